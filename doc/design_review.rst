@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and worked only from the
+requirements and the plan. A second review of the plan followed. Both worked by reading and by hand
+calculation, so their figures are derived, not simulated. Each finding below gives the failing case,
+its severity, the fix and the test or run that covers it. Where nothing covers a finding yet, the
+table says so, and the open item is on the pending list of the sign-off configuration.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A cell range of 130 to 460 ps at tt misses 600 MHz at ss_hot (band 0 at 215 ps) and 400 MHz at
+       ff_cold (band 7 at 299 ps).
+     - high
+     - Cell sized for about 115 to 530 ps at tt, about 80 ps of fine range, band step at most 0.6 of
+       the fine range.
+     - The tuning bench (range_low, range_high, band_overlap) at three corners. The crossings outside
+       CI are not run yet.
+   * - R2
+     - A clock above every band locks at 2T after arm, with lock raised and no flag.
+     - high
+     - lksamp samples ref at mid's rising edge while the presets are closed; a low sample raises
+       out-of-band high and the PFDs are never armed.
+     - The range sampler is built in lksamp and run on its block bench. The controller, its logic-bench
+       case and the model case are not built yet.
+   * - R3
+     - fn spread from 5.3 to 18.5 MHz over corners, and varactor load on vc left out of C1 and C2.
+     - high
+     - Pump current from a replica of the delay inverter, so Ip·K stays nearly flat. C1 and C2 are node
+       totals in a 2:1 ratio.
+     - The replica leg is built in bias. The q and fn_mhz rows need the model bench, which is not built
+       yet.
+   * - R4
+     - A band step of 0.9 V against a 0.7 V window left the search below range.
+     - high
+     - Band step at most 0.6 of the fine range, window 0.5 to 1.3 V, and the search keeps the band
+       nearer the centre after an overshoot.
+     - The tuning bench prints the worst band step in volts beside the window. The search itself
+       (logic) and reset_to_lock (model) are not built yet.
+   * - R5
+     - 60 ps of split between the halves put vc2 near 0.27 V at ff_cold.
+     - high
+     - Split budgeted at 36 ps (receiver duty error 0.5%, tapmatch mismatch 8 ps); lock needs both
+       control voltages inside 0.4 to 1.4 V.
+     - The loop bench's locked figure checks vc1 and vc2 separately at every corner.
+   * - R6
+     - A dynamic PFD compared a 40 ps edge with a 250 ps edge, about 49 ps of static error at ss_hot.
+     - medium
+     - Equal restoring inverter pairs on ref, mid and out before every detector (tapmatch).
+     - The static_phase_error row of the loop bench at three corners.
+   * - R7
+     - A stopped clock stopped clk_div too, so lock stayed high.
+     - medium
+     - clkmon, a missing-edge detector reset by every ref edge, disarms the PFDs and resets the
+       controller within 50 ns.
+     - clkmon's block bench (400 MHz, stopped high, stopped low). The logic-bench case is not built yet.
+   * - R8
+     - 250 transistor cycles could take 13 to 44 minutes a corner.
+     - high
+     - Start from a 200 ps error and run 150 cycles; time ten cycles at ss_hot; split run above
+       30 minutes.
+     - The loop bench's run time, recorded in the design notes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At tt and 533 MHz the search stops in band 1 at 1.29 V. A rise of the supply to 1.89 V then
+       pushes the lock point past the range and lock drops.
+     - high
+     - The search steps until the mean lies within half a band step of the window centre, and the
+       fine range absorbs supply and temperature drift after lock.
+     - Not built yet (logic and model). Listed as pending.
+   * - S2
+     - At ss_hot and 600 MHz band 0 leaves the mean just past the short-delay edge with a comparator
+       offset, and the search neither ends nor steps.
+     - high
+     - In band 0 a mean past the short-delay edge ends the search; out-of-band high is raised when a
+       control voltage then lies outside its range.
+     - Not built yet (logic). Listed as pending.
+   * - S3
+     - Only one delay cell drawn; abutted cells could short vc1 to vc2 at the midpoint unseen.
+     - high
+     - The layout script draws the whole eight-cell line, with the vc rail broken at the middle and the
+       midpoint tap brought out, and DRC, LVS and extraction run on the line.
+     - Not built yet (layout). Listed as pending.
+   * - S4
+     - The lock rule needs vc1 and vc2 separately, but the only comparator judged their mean.
+     - medium
+     - wincmp gains clocked comparisons of vc1 and vc2 against 0.4 and 1.4 V (v1hi, v1lo, v2hi, v2lo)
+       for the lock and loss counters.
+     - Built in wincmp and run on its block bench, with vc1 and vc2 apart. The counters that use them
+       (logic) are not built yet.
+   * - S5
+     - Band override at ss_hot and 500 MHz locks loop one at 3T with lock raised.
+     - high
+     - With override set the controller still starts and locks in band 0 and steps one band at a time
+       towards the override value.
+     - Not built yet (logic). Listed as pending.
+   * - S6
+     - Settling measured against 10% of the starting error reads 150 cycles for both runs when the
+       static error exceeds it, so the agreement row passes whatever the model does.
+     - medium
+     - Settling is measured to 10% of each run's own step about its own final value, and the figure
+       fails when a run has not settled before its end.
+     - The settling measurement and its tests. The model run it compares against is not built yet.

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+README = ROOT / "README.md"
+BEGIN = "<!-- results table: written by doc/results_table.py; do not edit by hand -->"
+END = "<!-- end of results table -->"
+
+
+def table(run_dir, run_name):
+    with open(ROOT / "signoff" / "sirdll.limits.toml", "rb") as f:
+        rows = tomllib.load(f)["spec"]
+    values = {}
+    with open(Path(run_dir) / "values.csv") as f:
+        for v in csv.DictReader(f):
+            values.setdefault(v["row"], []).append(v)
+
+    lines = [f"Figures of {run_name}. A corner column of '-' means the row was not measured in that run.",
+             "",
+             "| Row | Limit | tt | ss_hot | ff_cold | Unit | Source |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        limit = " to ".join(str(row[k]) for k in ("min", "max") if k in row)
+        if "min" in row and "max" not in row:
+            limit = f"at least {row['min']}"
+        elif "max" in row and "min" not in row:
+            limit = f"at most {row['max']}"
+        if row.get("stretch"):
+            limit += " (stretch)"
+        got = {v["where"]: v for v in values.get(row["name"], [])}
+        cells = []
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            v = got.get(corner)
+            cells.append(f"{float(v['value']):.4g}" if v and v["value"] != "" else "-")
+        bench = row["figure"].split(".")[0]
+        sources = {v["netlist"] for v in got.values() if v.get("netlist")}
+        source = "model" if bench == "model" else ", ".join(sorted(sources)) or "-"
+        lines.append(f"| {row['about']} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")
+    return "\n".join(lines)
+
+
+def main(run_dir, run_name):
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit("README has no results markers")
+    new = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
+                 lambda _: f"{BEGIN}\n{table(run_dir, run_name)}\n{END}", text, flags=re.S)
+    README.write_text(new)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])

@@ -1,0 +1,116 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+COMBINED = KIT / "libs.tech" / "combined"
+STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+LIMITS = ROOT / "signoff" / "sirdll.limits.toml"
+
+# ngspice prints these for problems that still let it exit 0
+FATAL = re.compile(r"^(error|fatal)|could not find a valid modelname|"
+                   r"timestep too small|singular matrix|no such vector|"
+                   r"unknown subckt|unable to find definition", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def corner_header(name, seed=1):
+    """Model includes for one corner, in the order the kit's own library section uses."""
+    c = corners()[name]
+    level = {"high": "high", "low": "low"}
+    res, cap = (level.get(c.get(k), "nom") for k in ("res", "cap"))
+    rescap = "res_{}__cap_{}".format(*("typical" if w == "nom" else w for w in (res, cap)))
+    cont = COMBINED / "continuous"
+    lines = [f"* {name}"]
+    lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                       "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f".include {cont}/parameters_fet_{c['process']}.spice",
+              f".include {cont}/parameters_res_{res}.spice",
+              f".include {cont}/parameters_cap_{cap}.spice"]
+    lines += [f".include {cont}/models_{m}.spice"
+              for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {COMBINED}/corners/{c['process']}.spice",
+              f".include {COMBINED}/corners/{c['process']}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/{rescap}.spice",
+              f".include {COMBINED}/rescap/{rescap}__lin.spice",
+              f".option seed={seed}",
+              f".temp {c['temp']}",
+              f".param vdd={c['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_header():
+    """The header of this run: signoff's where it set one, else the corner's own."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return corner_header(os.environ.get("SIGNOFF_CORNER", "tt"))
+
+
+def run_corner():
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    c = dict(corners()[name])
+    if os.environ.get("SIGNOFF_VDD"):
+        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_TEMP"):
+        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    return c
+
+
+def cells_netlist():
+    """The leaf cells: signoff's netlist where it gave one, else the sources in cells/."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.spice")))
+
+
+def run(deck, workdir, name):
+    """Run one deck in batch mode; raise SpiceError on any failure."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(proc.stdout)
+    bad = FATAL.search(proc.stdout)
+    if proc.returncode != 0 or bad:
+        why = bad.group(0) if bad else f"exit {proc.returncode}"
+        raise SpiceError(f"{deck_path}: {why}; see {log_path}")
+    return proc.stdout
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    with open(path) as f:
+        names = f.readline().split()
+    if not names:
+        raise SpiceError(f"{path}: no header line")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != len(names):
+        raise SpiceError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def measures(log):
+    """'name = value' lines of a batch log."""
+    out = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out

@@ -1,0 +1,76 @@
+# sirdll
+
+sirdll is the forwarded-clock receive DLL of a SKY130 die-to-die link. It takes a 400 to 600 MHz
+differential forwarded clock, delays it by exactly one period through an eight-cell voltage-controlled
+line and hands the link a clean, deskewed copy (clk_out) together with a divided clock for its
+controller. It runs from 1.8 V ±5% between -40 and 125 °C. The loop is a second-order Butterworth DLL
+after "Low Jitter Butterworth Delay-Locked Loops" (Section II): the line is split into two halves of
+four cells, loop one aligns the line output with the reference and steers the first half through vc1,
+and loop two aligns the output with the inverted midpoint and steers the second half through vc2.
+With the node totals C1 = 2·C2 the loop has Q = 1/√2, so a line disturbance below the natural
+frequency is rejected at 40 dB per decade.
+
+Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors, one
+block a file in cells/. The SystemVerilog controller, the phase model and the layout of the line are
+not built yet (see the pending list below).
+
+## Block diagram
+
+```
+ clk_p, clk_n
+     |
+  [clkrx] ref --+-----------------------------------------------+
+     |          |                                               |
+     |      [dcell x4] -- mid --+-- [dcell x4] -- out --+-------+-- [outbuf] -- clk_out (100 fF)
+     |        ^ vc1             |     ^ vc2             |       |
+     |        |            [tapmatch]  restoring pairs: refr, midr, outr
+     |        |              midpoint inverter: midb   transmission gate: outm
+     |        |                 |          |
+     |   [cpump1] <- [pfd1] <- refr, outr          [lksamp] <- refr, outr, midr
+     |    cfilt x3   [pfd2] <- midb, outm
+     |   [cpump2] <-----'
+     |    cfilt x1
+     |
+  [div8] clk_div --> [wincmp] (vc1, vc2)    [clkmon] (ref) --> miss
+  [bias] beta multiplier and replica-inverter leg --> pump and monitor currents
+                        band[2:0], pre, arm <-- controller (not built yet)
+```
+
+## Results
+
+<!-- results table: written by doc/results_table.py; do not edit by hand -->
+<!-- end of results table -->
+
+## Set-up
+
+On a fresh machine of the project's kind (ngspice, the sky130A kit under PDK_ROOT and `signoff` on
+the PATH), from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make lock` | runs the closed transistor loop at the typical corner, prints its figures and writes doc/plots/lock_tt.png |
+| `make test` | the test command: pytest on the measurement code, then `signoff run` whole on each configuration in signoff/ |
+
+`bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest) and
+runs `make test`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It runs the project's
+benches at the typical, slow-hot and fast-cold corners and holds every figure to the specification's
+limits (signoff/sirdll.limits.toml, a locked copy that is never edited). Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending
+list, signoff/pending, which also names each part of the specification that is not built yet.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one leaf block a file, hand-written SPICE with the reason for each size beside the device |
+| top/ | the delay line (vcdl.spice) and the analog top (sirdll.spice), instances and filter units only |
+| bench/ | benches: ngspice decks and the command benches run by signoff; bench/behavioural/ holds the stand-ins |
+| model/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code |
+| sizing/ | gm/ID and inverter-delay sweeps out of ngspice and the tables they write |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes, plots |
+| tests/ | pytest for the measurement code; tests/cases, tests/fixtures, tests/faults |
