@@ -10,43 +10,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import measure, netlist, spice  # noqa: E402
-from model.line import delay_table  # noqa: E402
+from model import line, measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
 PERIOD = 1 / FREF
 START_ERROR = 200e-12
 ARM_AT = 4e-9
 CYCLES = 150
-STEP = 5e-12
-PRESET_VC = np.round(np.arange(0.0, 1.81, 0.1), 2)
+STEP = 10e-12
+PRESET_VC = np.round(np.arange(0.0, 1.81, 0.2), 2)
 
 
-def pick_preset(table, period=PERIOD, start_error=START_ERROR):
-    """Band whose lock voltage lies nearest the window centre, and the start voltage for the phase error."""
-    vcs = np.asarray(table["vc"])
-    best = None
-    for band, delays in enumerate(table["out"]):
-        delays = np.asarray(delays)
-        if not delays[0] <= period <= delays[-1]:
-            continue
-        lock_vc = float(np.interp(period, delays, vcs))
-        if best is None or abs(lock_vc - 0.9) < abs(best[1] - 0.9):
-            best = (band, lock_vc, delays)
-    if best is None:
-        raise spice.SpiceError("no band reaches one period at this corner")
-    band, lock_vc, delays = best
-    target = period - start_error
-    start_vc = float(np.interp(target, delays, vcs)) if target >= delays[0] else float(vcs[0])
-    return band, lock_vc, start_vc
-
-
-def deck(header, cells, corner, band, start_vc, cycles, step):
+def deck(header, cells, corner, band, start_vc, cycles, step, operating_point=False):
     vdd = corner["vdd"]
     stop = ARM_AT + cycles * PERIOD
     bits = [(band >> i) & 1 for i in range(3)]
-    half = PERIOD / 2
-    edge = 50e-12
     lines = ["* sirdll closed loop", header, cells, netlist.top_level(),
              netlist.kit_cell("sky130_fd_sc_hd__buf_2")]
 
@@ -56,10 +34,7 @@ def deck(header, cells, corner, band, start_vc, cycles, step):
               f"vdig vdig 0 {vdd}"]
 
     # 50 ohm source with 50 ps edges, 0.9 V common mode, 0.2 V a leg
-    lines += ["* FORWARDED CLOCK",
-              f"vclkp sp 0 pulse(0.7 1.1 0 {edge} {edge} {half - edge} {PERIOD})",
-              f"vclkn sn 0 pulse(1.1 0.7 0 {edge} {edge} {half - edge} {PERIOD})",
-              "rsp sp clk_p 50", "rsn sn clk_n 50"]
+    lines += ["* FORWARDED CLOCK", stimulus.forwarded_clock(PERIOD)]
 
     lines += ["* CONTROLLER OUTPUTS THROUGH KIT BUFFERS"]
     controls = {f"b{i}": f"pwl(0 {vdd * bit})" for i, bit in enumerate(bits)}
@@ -73,20 +48,43 @@ def deck(header, cells, corner, band, start_vc, cycles, step):
               "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mlo v1hi v1lo "
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
-              f".ic v(xdll.vc1)={start_vc:.4f} v(xdll.vc2)={start_vc:.4f}",
-              ".options method=trap",
+              ".options method=trap"]
+    if operating_point:
+        lines += [f"vhold{n} xdll.vc{n} 0 {start_vc:.4f}" for n in (1, 2)]
+    else:
+        lines += [f".ic v(xdll.vc1)={start_vc:.4f} v(xdll.vc2)={start_vc:.4f}"]
+    lines += [
               ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save xdll.refr xdll.outr xdll.vc1 xdll.vc2 early late i(vdd) i(vddl) vdd vddl",
-              f"tran {step} {stop}",
-              "wrdata loop.dat v(xdll.refr) v(xdll.outr) v(xdll.vc1) v(xdll.vc2) v(early) v(late) "
-              "i(vdd) i(vddl)",
-              "rusage time",
+              "set num_threads=1"]
+    if operating_point:
+        lines += ["op", "print all > op.txt"]
+    else:
+        lines += ["set wr_singlescale",
+                  "set wr_vecnames",
+                  "save xdll.refr xdll.outr xdll.midb xdll.outm xdll.vc1 xdll.vc2 early late i(vdd) i(vddl) vdd vddl",
+                  f"tran {step} {stop}",
+                  "wrdata loop.dat v(xdll.refr) v(xdll.outr) v(xdll.midb) v(xdll.outm) v(xdll.vc1) v(xdll.vc2) v(early) v(late) "
+                  "i(vdd) i(vddl)",
+                  "rusage time"]
+    lines += [
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_operating_point(path, vdd, margin=0.3):
+    """Fail on a node outside the rails: ngspice can converge to a state no circuit reaches."""
+    bad = []
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not value or "#" in name:
+            continue
+        v = float(value)
+        if not -margin <= v <= vdd + margin:
+            bad.append(f"{name} = {v:.3g} V")
+    if bad:
+        raise spice.SpiceError("operating point outside the rails: " + ", ".join(bad[:8]))
 
 
 def figures(data, vdd, release, cycles=32):
@@ -100,16 +98,20 @@ def figures(data, vdd, release, cycles=32):
 
     # flags settle after each reference edge, so read them half a period later
     mid_cycle = times + PERIOD / 2
-    early = measure.sample_at(t, data["v(early)"], mid_cycle) > level
-    late = measure.sample_at(t, data["v(late)"], mid_cycle) > level
+    early = measure.sample_at(t, data["v(early)"], mid_cycle)
+    late = measure.sample_at(t, data["v(late)"], mid_cycle)
     vc1 = measure.sample_at(t, data["v(xdll.vc1)"], times)
     vc2 = measure.sample_at(t, data["v(xdll.vc2)"], times)
-    result = measure.lock_figures(times, errors, vc1, vc2, early, late, cycles=cycles)
+    result = measure.lock_figures(times, errors, vc1, vc2, early, late, cycles=cycles, level=level)
 
     t1 = times[-1]
     t0 = times[-cycles]
-    power = (measure.average_power(t, vdd, data["i(vdd)"], t0, t1)
-             + measure.average_power(t, vdd, data["i(vddl)"], t0, t1))
+    power = 0.0
+    for supply in ("i(vdd)", "i(vddl)"):
+        delivered = measure.average_power(t, vdd, data[supply], t0, t1)
+        if delivered <= 0:
+            raise spice.SpiceError(f"{supply} delivers {delivered * 1e3:.3g} mW: the run is not physical")
+        power += delivered
     result["power_mw"] = power * 1e3
     return result, dict(time=times, error=errors, vc1=vc1, vc2=vc2, early=early, late=late)
 
@@ -132,11 +134,13 @@ def main():
         cells = netlist.swap(cells, stand_ins)
 
     # PRESET CODES FROM THE LINE AT THIS CORNER
-    table = delay_table(header, cells, work / "line", PRESET_VC)
-    band, lock_vc, start_vc = pick_preset(table)
+    table = line.delay_table(header, cells, work / "line", PRESET_VC)
+    band, lock_vc, start_vc = line.lock_setting(table, PERIOD, START_ERROR)
     print(f"# preset band {band}, lock near vc {lock_vc:.3f} V, start vc {start_vc:.3f} V")
 
     # CLOSED LOOP
+    spice.run(deck(header, cells, corner, band, start_vc, args.cycles, STEP, operating_point=True), work, "op")
+    check_operating_point(work / "op.txt", corner["vdd"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(header, cells, corner, band, start_vc, args.cycles, STEP), work, "loop")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -150,11 +154,11 @@ def main():
         writer = csv.writer(f)
         writer.writerow(["time_ns", "error_ps", "vc1_v", "vc2_v", "early", "late"])
         for row in zip(series["time"] * 1e9, series["error"] * 1e12, series["vc1"], series["vc2"],
-                       series["early"].astype(int), series["late"].astype(int)):
+                       series["early"], series["late"]):
             writer.writerow([f"{v:.6g}" for v in row])
 
     print(f"# loop run: {args.cycles} cycles, {steps} time points, {cpu:.1f} s CPU")
-    print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['pp_ps']:.2f} ps p-p over the last "
+    print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over the last "
           f"{tail} cycles; vc1 {result['vc1_min']:.3f}..{result['vc1_max']:.3f} V, "
           f"vc2 {result['vc2_min']:.3f}..{result['vc2_max']:.3f} V")
     print(f"locked = {result['locked']}")

@@ -3,6 +3,8 @@ from pathlib import Path
 
 from model import spice
 
+CELLS = ("clkrx", "dcell", "tapmatch", "pfd", "cpump", "cfilt", "bias", "div8", "wincmp", "lksamp",
+         "clkmon", "outbuf")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
 
 
@@ -23,7 +25,7 @@ def swap(cells_text, stand_ins):
     """Replace the named cells with their behavioural stand-ins of bench/behavioural/."""
     bodies = subckts(cells_text)
     for name in stand_ins:
-        if name not in bodies:
+        if name not in CELLS:
             raise spice.SpiceError(f"{name}: no such cell to swap")
         path = spice.ROOT / "bench" / "behavioural" / f"{name}.spice"
         bodies[name] = Path(path).read_text()

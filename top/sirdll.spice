@@ -14,11 +14,14 @@ xcp1 dn1 up1 pre ip1 vc1 vdd vss cpump
 xc1a vc1 vss cfilt
 xc1b vc1 vss cfilt
 xc1c vc1 vss cfilt
+xc1d vc1 vss cfilt
+xc1e vc1 vss cfilt
 
 * LOOP TWO
 xpfd2 midb outm arm up2 dn2 vdd vss pfd
 xcp2 dn2 up2 pre ip2 vc2 vdd vss cpump
 xc2a vc2 vss cfilt
+xc2b vc2 vss cfilt
 
 * BIAS, DIVIDER AND MONITORS
 xbias ip1 ip2 imon vdd vss bias

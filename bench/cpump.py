@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
+
+IREF = 5e-6                  # pump reference, as the bias block sinks it
+VC_SWEEP = (0.3, 1.5, 0.05)
+VC_WINDOW = (0.4, 1.4)
+VC_PULSED = (0.4, 0.9, 1.4)
+PERIOD = 2e-9
+WIDTH = 150e-12              # both outputs of the detector at lock
+EXTRAS = (20e-12, 40e-12)    # lone pulse on top of the lock width
+CYCLES = 6
+NODE_VC = (0.5, 0.9, 1.3)
+UNITS = ((3, 1), (5, 2))     # filter units on vc1 and vc2
+MOVES = ((0.9, 1.0), (1.0, 0.9), (0.4, 0.5), (1.4, 1.3),
+         (0.6, 1.1), (1.1, 0.6), (0.9, 1.4), (0.9, 0.4))
+NET_DN = 200e-12             # extra dn width, about -45 fC a cycle as in the loop
+MOVE_AT = 4                  # cycle in which vc moves
+AFTER = 12                   # cycles recorded after the move
+
+
+def cell():
+    return (ROOT / "cells" / "cpump.spice").read_text()
+
+
+def dc_deck(corner, work):
+    vdd = spice.corners()[corner]["vdd"]
+    return f"""* cpump static currents, {corner}
+{spice.corner_header(corner)}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+vup up 0 0
+vdn dn 0 0
+vpre pre 0 0
+iref ibias 0 {IREF}
+vvc vc 0 0.9
+xdut up dn pre ibias vc vdd 0 cpump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alter vup dc = {vdd}
+dc vvc {VC_SWEEP[0]} {VC_SWEEP[1]} {VC_SWEEP[2]}
+let isup = -i(vsup)
+let ivc = i(vvc)
+wrdata {work}/up.txt ivc isup
+alter vup dc = 0
+alter vdn dc = {vdd}
+dc vvc {VC_SWEEP[0]} {VC_SWEEP[1]} {VC_SWEEP[2]}
+let isup = -i(vsup)
+let ivc = -i(vvc)
+wrdata {work}/dn.txt ivc isup
+alter vdn dc = 0
+dc vvc {VC_SWEEP[0]} {VC_SWEEP[1]} {VC_SWEEP[2]}
+let isup = -i(vsup)
+let ivc = i(vvc)
+wrdata {work}/idle.txt ivc isup
+.endc
+.end
+"""
+
+
+def pulse(name, node, start, width):
+    # detector-like drive: 30 ps edges behind 50 ohm
+    return (f"v{name} {name}s 0 pulse(0 {{vdd}} {start} 30p 30p {width} {PERIOD})\n"
+            f"r{name} {name}s {node} 50\n")
+
+
+def tran_deck(corner, work, vc, case, extra):
+    start = 0.5e-9
+    up_width = WIDTH + (extra if case == "up" else 0)
+    dn_width = WIDTH + (extra if case == "dn" else 0)
+    stop = (CYCLES + 0.25) * PERIOD
+    return f"""* cpump charge per cycle, {corner}, vc {vc}, {case}
+{spice.corner_header(corner)}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+{pulse("up", "up", start, up_width)}{pulse("dn", "dn", start, dn_width)}vpre pre 0 0
+iref ibias 0 {IREF}
+vvc vc 0 {vc}
+xdut up dn pre ibias vc vdd 0 cpump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop}
+linearize
+let isup = -i(vsup)
+let ivc = i(vvc)
+wrdata {work}/tran_{case}_{int(extra * 1e12)}_{vc}.txt ivc isup v(xdut.dummy)
+.endc
+.end
+"""
+
+
+def move_deck(corner, work, tag, v0, v1):
+    # vc follows a forced PWL: steady, one period of linear move, steady
+    start = 0.5e-9
+    t0 = MOVE_AT * PERIOD
+    stop = (MOVE_AT + 1 + AFTER) * PERIOD
+    return f"""* cpump charge after a vc move, {corner}, {v0} to {v1}
+{spice.corner_header(corner)}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+{pulse("up", "up", start, WIDTH)}{pulse("dn", "dn", start, WIDTH + NET_DN)}vpre pre 0 0
+iref ibias 0 {IREF}
+vvc vc 0 pwl(0 {v0} {t0} {v0} {t0 + PERIOD} {v1})
+xdut up dn pre ibias vc vdd 0 cpump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop}
+linearize
+let isup = -i(vsup)
+let ivc = i(vvc)
+wrdata {work}/{tag}.txt ivc isup v(vc) v(xdut.dummy) v(xdut.nbias) v(xdut.rep)
+.endc
+.end
+"""
+
+
+def track_deck(corner, work, tag, wave):
+    # pump idle, vc forced; dummy and nbias must follow
+    return f"""* cpump tracking, {corner}, {tag}
+{spice.corner_header(corner)}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+vup up 0 0
+vdn dn 0 0
+vpre pre 0 0
+iref ibias 0 {IREF}
+vvc vc 0 pwl({wave})
+xdut up dn pre ibias vc vdd 0 cpump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 60n
+linearize
+wrdata {work}/{tag}.txt v(vc) v(xdut.dummy) v(xdut.nbias) v(xdut.rep)
+.endc
+.end
+"""
+
+
+def cycle_charges(path, start=0.25e-9):
+    d = spice.read_wrdata(path)
+    t, i = d["time"], d["ivc"]
+    edges = start + PERIOD * np.arange(int((t[-1] - start) / PERIOD) + 1)
+    q = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        sel = (t >= a) & (t < b)
+        q.append(np.trapezoid(i[sel], t[sel]))
+    return np.array(q), d
+
+
+def moves(corner, work):
+    # charge each cycle after a move against the steady charge at the new vc
+    rows = []
+    for v0, v1 in MOVES:
+        tag = f"move_{v0}_{v1}"
+        spice.run(move_deck(corner, work, tag, v0, v1), work, tag)
+        q, d = cycle_charges(work / f"{tag}.txt")
+        ref = f"move_{v1}_{v1}"
+        if not (work / f"{ref}.txt").exists():
+            spice.run(move_deck(corner, work, ref, v1, v1), work, ref)
+        # cycles 1 and 2 of the steady run, while dummy still sits at its operating point
+        q_ref = cycle_charges(work / f"{ref}.txt")[0][1:3].mean()
+        after = q[MOVE_AT + 1:]
+        error = 100 * (after - q_ref) / abs(q_ref)
+        bad = np.nonzero(np.abs(error) > 10)[0]
+        settled = bad[-1] + 2 if len(bad) else 1
+        if len(bad) and bad[-1] == len(error) - 1:
+            settled = 0                      # still off in the last cycle
+        rows.append((v0, v1, 1e15 * q_ref, settled, error))
+    return rows
+
+
+def tracking(corner, work, rerun=True):
+    # ramp at 50 mV/ns up and down, then 0.3 V steps
+    ramp = "0 0.4 5n 0.4 25n 1.4 30n 1.4 50n 0.4"
+    step = "0 0.6 5n 0.6 5.05n 0.9 20n 0.9 20.05n 0.6 35n 0.6 35.05n 1.2 50n 1.2 50.05n 0.9"
+    out = {}
+    for tag, wave in (("ramp", ramp), ("step", step)):
+        if rerun:
+            spice.run(track_deck(corner, work, tag, wave), work, tag)
+        out[tag] = spice.read_wrdata(work / f"{tag}.txt")
+    d = out["ramp"]
+    t = d["time"]
+    lag = d["v(xdut.dummy)"] - d["v(vc)"]
+    rep = d["v(xdut.rep)"] - d["v(vc)"]
+    rising = (t > 10e-9) & (t < 25e-9)
+    falling = (t > 35e-9) & (t < 50e-9)
+    res = {"ramp_up_dummy_lag_mv": 1e3 * np.abs(lag[rising]).max(),
+           "ramp_down_dummy_lag_mv": 1e3 * np.abs(lag[falling]).max(),
+           "ramp_up_rep_lag_mv": 1e3 * np.abs(rep[rising]).max(),
+           "ramp_down_rep_lag_mv": 1e3 * np.abs(rep[falling]).max()}
+    d = out["step"]
+    t = d["time"]
+    lag = d["v(xdut.dummy)"] - d["v(vc)"]
+    for name, (a, b) in (("0.6_0.9", (5.05e-9, 20e-9)), ("0.9_0.6", (20.05e-9, 35e-9)),
+                         ("0.6_1.2", (35.05e-9, 50e-9)), ("1.2_0.9", (50.05e-9, 60e-9))):
+        sel = (t > a) & (t < b)
+        res[f"step_{name}_ns_to_20mv"] = settling(t[sel] - a, np.abs(lag[sel]), 0.02)
+        nb = d["v(xdut.nbias)"][sel]
+        res[f"step_{name}_lag_mv_at_end"] = 1e3 * lag[sel][-1]
+        res[f"step_{name}_nbias_move_mv"] = 1e3 * (nb[-1] - nb[0])
+    return res
+
+
+def settling(t, error, limit):
+    # nan when the error is still above the limit at the end of the window
+    late = np.nonzero(error > limit)[0]
+    if not len(late):
+        return 0.0
+    if late[-1] == len(error) - 1:
+        return np.nan
+    return 1e9 * t[late[-1]]
+
+
+def preset_deck(corner, work):
+    # vc starts at 1.4 V on about the loop-one node total
+    return f"""* cpump preset, {corner}
+{spice.corner_header(corner)}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+vup up 0 0
+vdn dn 0 0
+vpres pres 0 pulse(0 {{vdd}} 2n 50p 50p 40n 100n)
+rpre pres pre 50
+iref ibias 0 {IREF}
+cload vc 0 1.2p
+xdut up dn pre ibias vc vdd 0 cpump
+.ic v(vc)=1.4
+.control
+set num_threads=1
+tran 10p 40n uic
+meas tran t_fall when v(vc)=0.1 fall=1
+meas tran v_before find v(vc) at=1.9n
+.endc
+.end
+"""
+
+
+def node_deck(corner, vc, parts):
+    # small-signal capacitance of one control node at 10 MHz
+    load = {
+        "line": ("x1 in0 n1 vc b0 b1 b2 vdd 0 dcell\nx2 n1 n2 vc b0 b1 b2 vdd 0 dcell\n"
+                 "x3 n2 n3 vc b0 b1 b2 vdd 0 dcell\nx4 n3 n4 vc b0 b1 b2 vdd 0 dcell\n"
+                 "x5 n4 n5 vnext b0 b1 b2 vdd 0 dcell\nvnext vnext 0 0.9\n"),
+        "pump": "xcp 0 0 0 ibias vc vdd 0 cpump\niref ibias 0 {}\n".format(IREF),
+        "unit": "xunit vc 0 cfilt\n",
+    }
+    lib = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("dcell", "cpump", "cfilt"))
+    return f"""* control node capacitance, {corner}, vc {vc}
+{spice.corner_header(corner)}
+{lib}
+vsup vdd 0 {{vdd}}
+vin in0 0 0
+vb0 b0 0 0
+vb1 b1 0 {{vdd}}
+vb2 b2 0 0
+vvc vc 0 dc {vc} ac 1
+{"".join(load[p] for p in parts)}
+.control
+set num_threads=1
+ac lin 1 10meg 10meg
+let cnode = -imag(i(vvc)) / (2 * 3.14159265 * 10e6)
+print cnode
+.endc
+.end
+"""
+
+
+def node_capacitance(corner, work):
+    out = {}
+    for vc in NODE_VC:
+        for part in ("line", "pump"):
+            log = spice.run(node_deck(corner, vc, [part]), work, f"node_{part}_{vc}")
+            out[(part, vc)] = spice.measures(log)["cnode"]
+    out["unit"] = spice.measures(spice.run(node_deck(corner, 0.9, ["unit"]), work, "node_unit"))["cnode"]
+    return out
+
+
+def charge(path):
+    d = spice.read_wrdata(path)
+    t, i = d["time"], d["ivc"]
+    isup = d["isup"]
+    sel = (t >= 0.25e-9 + (CYCLES - 3) * PERIOD) & (t < 0.25e-9 + CYCLES * PERIOD)
+    q = np.trapezoid(i[sel], t[sel]) / 3
+    p = np.trapezoid(isup[sel], t[sel]) / (3 * PERIOD)
+    return q, p, d["v(xdut.dummy)"][sel]
+
+
+def move_table(corner, work):
+    for key, value in tracking(corner, work).items():
+        print(f"{key:32s} {value:8.2f}")
+    print("v0  v1  q_ref_fc  settled_cycle (0: never)  error_pct per cycle after the move")
+    for v0, v1, q_ref, settled, error in moves(corner, work):
+        print(f"{v0:3.1f} {v1:3.1f} {q_ref:8.2f} {settled:4d}   " + " ".join(f"{e:6.1f}" for e in error))
+
+
+def run_corner(corner):
+    work = ROOT / "build" / "pumpfix" / "cpump" / corner
+    work.mkdir(parents=True, exist_ok=True)
+    spice.run(dc_deck(corner, work), work, "dc")
+    up = spice.read_wrdata(work / "up.txt")
+    dn = spice.read_wrdata(work / "dn.txt")
+    idle = spice.read_wrdata(work / "idle.txt")
+    vc = up["v-sweep"]
+    iup, idn = up["ivc"], dn["ivc"]
+    window = (vc >= VC_WINDOW[0] - 1e-6) & (vc <= VC_WINDOW[1] + 1e-6)
+    mismatch = 100 * np.abs(iup - idn) / ((iup + idn) / 2)
+    vdd = spice.corners()[corner]["vdd"]
+    res = {
+        "iup_ua_at_0v9": 1e6 * np.interp(0.9, vc, iup),
+        "idn_ua_at_0v9": 1e6 * np.interp(0.9, vc, idn),
+        "ip_ua_min": 1e6 * min(iup[window].min(), idn[window].min()),
+        "ip_ua_max": 1e6 * max(iup[window].max(), idn[window].max()),
+        "mismatch_pct_max": mismatch[window].max(),
+        "mismatch_vc": vc[window][np.argmax(mismatch[window])],
+        "leak_na_max": 1e9 * np.abs(idle["ivc"][window]).max(),
+        "power_uw_idle": 1e6 * vdd * np.interp(0.9, vc, idle["isup"]),
+    }
+    rows = []
+    for v in VC_PULSED:
+        tag = f"lock_0_{v}"
+        spice.run(tran_deck(corner, work, v, "lock", 0), work, f"tran_{tag}")
+        q_lock, p, _ = charge(work / f"tran_{tag}.txt")
+        res[f"power_uw_lock_{v}"] = 1e6 * vdd * p
+        for extra in EXTRAS:
+            q = {}
+            for case in ("up", "dn"):
+                tag = f"{case}_{int(extra * 1e12)}_{v}"
+                spice.run(tran_deck(corner, work, v, case, extra), work, f"tran_{tag}")
+                q[case], _, _ = charge(work / f"tran_{tag}.txt")
+            qup = q["up"] - q_lock
+            qdn = q_lock - q["dn"]
+            rows.append((v, 1e12 * extra, 1e15 * q_lock, 1e15 * qup, 1e15 * qdn,
+                         100 * abs(qup - qdn) / ((qup + qdn) / 2), 1e6 * qup / extra, 1e6 * qdn / extra))
+    log = spice.run(preset_deck(corner, work), work, "preset")
+    m = spice.measures(log)
+    res["preset_ns"] = 1e9 * (m["t_fall"] - 2e-9)
+    return res, rows, node_capacitance(corner, work)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", action="append", choices=list(spice.corners()))
+    parser.add_argument("--moves", action="store_true", help="tracking and vc move cases only")
+    args = parser.parse_args()
+    for corner in args.corner or list(spice.corners()):
+        if args.moves:
+            work = ROOT / "build" / "pumpfix" / "cpump" / corner
+            work.mkdir(parents=True, exist_ok=True)
+            print(f"== cpump {corner}")
+            move_table(corner, work)
+            continue
+        res, rows, node = run_corner(corner)
+        print(f"== cpump {corner}")
+        for key, value in res.items():
+            print(f"{key:20s} {value:10.3f}")
+        print("vc_v  extra_ps  q_lock_fc  q_up_fc  q_dn_fc  q_mismatch_pct  i_up_ua  i_dn_ua")
+        for r in rows:
+            print("{:4.2f} {:8.0f} {:10.3f} {:8.2f} {:8.2f} {:15.2f} {:8.1f} {:8.1f}".format(*r))
+        unit = node["unit"]
+        print(f"filter unit {1e15 * unit:.1f} fF")
+        print("vc_v  line_ff  pump_ff  " + "  ".join(f"c1_{a}u_ff c2_{b}u_ff ratio" for a, b in UNITS))
+        for vc in NODE_VC:
+            p = node[("line", vc)] + node[("pump", vc)]
+            cols = []
+            for a, b in UNITS:
+                c1, c2 = a * unit + p, b * unit + p
+                cols.append(f"{1e15 * c1:9.0f} {1e15 * c2:9.0f} {c1 / c2:5.2f}")
+            print(f"{vc:4.2f} {1e15 * node[('line', vc)]:8.1f} {1e15 * node[('pump', vc)]:8.1f}  " + "  ".join(cols))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
+
+IREF = 5e-6
+VC = 0.9
+ERRORS_PS = list(range(-100, 101, 10))
+CYCLES = 6
+FREQS_MHZ = (400, 500, 600)
+RACE_PS = (80, 120, 160)     # reference edge after the first feedback edge
+
+# restoring pair in front of each detector input, as in the tap buffers
+PAIR = """.subckt pair in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends pair
+"""
+
+
+def cells():
+    return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("pfd", "cpump"))
+
+
+def clock(name, node, delay, period):
+    return (f"v{name} {name}s 0 pulse(0 {{vdd}} {delay} 50p 50p {period / 2 - 50e-12} {period})\n"
+            f"r{name} {name}s {name}r 50\n"
+            f"x{name}pair {name}r {node} vdd 0 pair\n")
+
+
+def deck(corner, work, tag, error, period, arm_at=0.0):
+    # phase error is the feedback edge time minus the reference edge time
+    start = 0.6e-9
+    stop = start + CYCLES * period
+    arm = (f"varms arms 0 pwl(0 0 {arm_at} 0 {arm_at + 50e-12} {{vdd}})\nrarm arms arm 50\n"
+           if arm_at else "varm arm 0 {vdd}\n")
+    return f"""* pfd with one pump, {corner}, {tag}
+{spice.corner_header(corner)}
+.options method=trap
+{cells()}
+{PAIR}
+vsup vdd 0 {{vdd}}
+{clock("ref", "ref", start, period)}{clock("fb", "fb", start + error, period)}{arm}vpre pre 0 0
+iref ibias 0 {IREF}
+vvc vc 0 {VC}
+xpfd ref fb arm up dn vdd 0 pfd
+xcp dn up pre ibias vc vdd 0 cpump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop}
+linearize
+let ivc = i(vvc)
+wrdata {work}/{tag}.txt ivc v(ref) v(fb) v(up) v(dn) v(arm) v(xcp.dummy)
+.endc
+.end
+"""
+
+
+def crossings(t, v, level, rising=True):
+    above = v > level
+    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def transfer(corner, work, period, errors=ERRORS_PS):
+    vdd = spice.corners()[corner]["vdd"]
+
+    def one(error_ps):
+        tag = f"err_{int(1e12 * period)}_{error_ps}"
+        spice.run(deck(corner, work, tag, error_ps * 1e-12, period), work, tag)
+        d = spice.read_wrdata(work / f"{tag}.txt")
+        t = d["time"]
+        end = t[-1] - 0.25 * period
+        sel = (t >= end - 3 * period) & (t < end)
+        q = np.trapezoid(d["ivc"][sel], t[sel]) / 3
+        up_r = crossings(t, d["v(up)"], vdd / 2, True)
+        up_f = crossings(t, d["v(up)"], vdd / 2, False)
+        dn_r = crossings(t, d["v(dn)"], vdd / 2, True)
+        dn_f = crossings(t, d["v(dn)"], vdd / 2, False)
+        up_w = np.median(up_f[-3:] - up_r[-3:]) if len(up_r) >= 3 and len(up_f) >= 3 else np.nan
+        dn_w = np.median(dn_f[-3:] - dn_r[-3:]) if len(dn_r) >= 3 and len(dn_f) >= 3 else np.nan
+        return error_ps, q, up_w, dn_w
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, errors))
+
+
+def arm_check(corner, work, period):
+    # line shorter than T: feedback 600 ps after ref; arm rises 100 ps before a ref
+    # edge, which the reference side must ignore
+    start = 0.6e-9
+    arm_at = start + 2 * period - 100e-12
+    tag = f"arm_{int(1e12 * period)}"
+    spice.run(deck(corner, work, tag, 600e-12, period, arm_at), work, tag)
+    d = spice.read_wrdata(work / f"{tag}.txt")
+    vdd = spice.corners()[corner]["vdd"]
+    t = d["time"]
+    up_r = crossings(t, d["v(up)"], vdd / 2, True)
+    dn_r = crossings(t, d["v(dn)"], vdd / 2, True)
+    before = np.sum(up_r < arm_at) + np.sum(dn_r < arm_at)
+    first_up = up_r[up_r > arm_at][0] if np.any(up_r > arm_at) else np.inf
+    first_dn = dn_r[dn_r > arm_at][0] if np.any(dn_r > arm_at) else np.inf
+    return before, first_dn < first_up, first_dn - arm_at
+
+
+def race_check(corner, work, period, lag_ps):
+    # the first feedback edge after arm is followed closely by a reference edge,
+    # as when the loop starts with the line shorter than one period
+    start = 0.6e-9
+    first_fb = start + 2 * period - lag_ps * 1e-12
+    arm_at = first_fb - 300e-12
+    tag = f"race_{int(1e12 * period)}_{lag_ps}"
+    spice.run(deck(corner, work, tag, -lag_ps * 1e-12, period, arm_at), work, tag)
+    d = spice.read_wrdata(work / f"{tag}.txt")
+    vdd = spice.corners()[corner]["vdd"]
+    t = d["time"]
+    widths = {}
+    for name in ("up", "dn"):
+        rise = crossings(t, d[f"v({name})"], vdd / 2, True)
+        fall = crossings(t, d[f"v({name})"], vdd / 2, False)
+        fall = fall[fall > arm_at]
+        rise = rise[rise > arm_at][:len(fall)]
+        widths[name] = 1e12 * (fall[:len(rise)] - rise)
+    fb_r = crossings(t, d["v(fb)"], vdd / 2, True)
+    ref_r = crossings(t, d["v(ref)"], vdd / 2, True)
+    fb_first = fb_r[fb_r > arm_at][0]
+    ref_first = ref_r[ref_r > fb_first][0]
+    return 1e12 * (ref_first - fb_first), widths
+
+
+def race_table(corner, work):
+    print("race: lag_ps  measured_ps  first three dn widths_ps  |  first three up widths_ps")
+    for lag in RACE_PS:
+        measured, w = race_check(corner, work, 2e-9, lag)
+        print(f"{lag:6d} {measured:8.1f}   " + " ".join(f"{x:6.1f}" for x in w["dn"][:3])
+              + "   |  " + " ".join(f"{x:6.1f}" for x in w["up"][:3]))
+
+
+def run_corner(corner):
+    work = ROOT / "build" / "pumpfix" / "pfd" / corner
+    work.mkdir(parents=True, exist_ok=True)
+    print(f"== pfd {corner}")
+    rows = transfer(corner, work, 2e-9)
+    e = np.array([r[0] for r in rows], float)
+    q = np.array([r[1] for r in rows]) * 1e15
+    lead = e >= 0
+    lag = e <= 0
+    slope_lead = np.polyfit(e[lead], q[lead], 1)
+    slope_lag = np.polyfit(e[lag], q[lag], 1)
+    fit = np.polyfit(e, q, 1)
+    resid = q - np.polyval(fit, e)
+    print("error_ps  q_fc  up_width_ps  dn_width_ps")
+    for (err, qq, uw, dw) in rows:
+        print(f"{err:6d} {1e15 * qq:8.3f} {1e12 * uw:8.1f} {1e12 * dw:8.1f}")
+    print(f"gain_lead_fc_per_ps {slope_lead[0]:.4f}  gain_lag_fc_per_ps {slope_lag[0]:.4f}")
+    print(f"gain_all_fc_per_ps {fit[0]:.4f}  offset_ps {-fit[1] / fit[0]:.2f}  "
+          f"worst_residual_fc {np.abs(resid).max():.3f}")
+    for f in FREQS_MHZ:
+        if f == 500:
+            continue
+        rows_f = transfer(corner, work, 1e-6 / f, (0, 50))
+        print(f"{f} MHz: error 0 ps up {1e12 * rows_f[0][2]:.1f} ps dn {1e12 * rows_f[0][3]:.1f} ps, "
+              f"error 50 ps q {1e15 * rows_f[1][1]:.3f} fC")
+    before, dn_first, delay = arm_check(corner, work, 2e-9)
+    print(f"arm: pulses before arm {before}, first pulse after arm is dn {dn_first}, "
+          f"{1e12 * delay:.0f} ps after arm")
+    race_table(corner, work)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", action="append", choices=list(spice.corners()))
+    parser.add_argument("--race", action="store_true", help="arm race cases only")
+    args = parser.parse_args()
+    for corner in args.corner or list(spice.corners()):
+        if args.race:
+            work = ROOT / "build" / "pumpfix" / "pfd" / corner
+            work.mkdir(parents=True, exist_ok=True)
+            print(f"== pfd {corner}")
+            race_table(corner, work)
+        else:
+            run_corner(corner)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,107 @@
+.subckt cpump up dn pre ibias vc vdd vss
+
+* REFERENCE
+* The pin current is one finger of the steered source (1:48).
+xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one source finger
+xptailref nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of reference
+xntailref nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail diode
+
+* STEERED SOURCE AND SINK
+xpsource ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=48 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 48 source fingers, gm/ID 11, pfet table at L 0.5
+xpout vc upb ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
+xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xpout
+xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
+xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
+xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 sink fingers, gm/ID 12, nfet table at L 0.5
+xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, keeps dummy ripple small at low vc
+cwps ps vss 2f $ wire load
+cwns ns vss 2f $ wire load
+cwdummy dummy vss 1f $ wire load
+cwvc vc vss 2f $ wire load
+
+* MATCHING REPLICA
+* One source finger and one sink finger, each with a quarter of a switch finger
+* (four in series) held on. The matching amplifier moves nbias until rep sits at
+* vc, so the sink equals the source at the present vc even where the source has
+* left saturation. rep is tied to vc through xrtie so that it follows a vc move
+* at once and nbias need not swing to move it. A Miller capacitor here made rep
+* lag a 50 mV/ns ramp by 0.8 V.
+xprsource rp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ source finger
+xprswitch1 rp1 vss rp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, a quarter finger
+xprswitch2 rp2 vss rp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xprswitch3 rp3 vss rp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xprswitch4 rep vss rp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xnrswitch1 rep vdd rn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, a quarter finger
+xnrswitch2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
+xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
+xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
+xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
+xrtie rep vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 120 kohm, trades rep lag against mismatch
+cwrep rep vss 1f $ wire load
+cwnbias nbias vss 2f $ wire load
+xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ dominant pole, holds nbias against switch kicks
+
+* MATCHING AMPLIFIER
+* Two PMOS pairs share the output. The first sees rep and vc directly and covers
+* vc up to about 0.7 V, the second sees them shifted down by matched source
+* followers and covers the rest. An NMOS pair is not used, because its tail would
+* rise above nbias at the top of the range.
+xmptail mtp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ tail
+xmpin1 mpd rep mtp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xmpin2 nbias vc mtp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xmnload1 mpd mpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xmnload2 nbias mpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xmfollowrep vdd rep repshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ level shift, about 0.7 V
+xmfollowvc vdd vc vcshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xmfollowrep
+xmsinkrep repshift nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail current
+xmsinkvc vcshift nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail current
+xmptail2 mtp2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ tail
+xmpin3 mpd2 repshift mtp2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xmpin4 nbias vcshift mtp2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xmnload3 mpd2 mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xmnload4 nbias mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+
+* DUMMY BUFFER
+* Complementary pairs in parallel, because neither pair alone covers vc 0.4 to
+* 1.4 V at 1.71 V. The output follows the input, so both pairs stay saturated.
+xbntail btn nb vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ tail, carries the dummy imbalance
+xbnin1 bnd vc btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
+xbnin2 dummy dummy btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
+xbpload1 bnd bnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, keeps the pair saturated to 1.4 V
+xbpload2 dummy bnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, keeps the pair saturated to 1.4 V
+xbptail btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ tail, carries the dummy imbalance
+xbpin1 bpd vc btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xbpin2 dummy dummy btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xbnload1 bpd bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xbnload2 dummy bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+
+* SWITCH DRIVERS
+* True phases pass two inverters and complements a gate plus one inverter, so
+* both phases of a pair switch together. The last inverters are skewed so that
+* each switch pair makes before it breaks. A pair that is briefly off lets ps or
+* ns run away from vc and returns that charge to vc.
+xnupa upa up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light pump input
+xpupa upa up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light pump input
+xnupt upt upa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives xpdummy
+xpupt upt upa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release
+xnupg upg vdd up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matching gate, always on
+xpupg upg vss up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matching gate, always on
+xnupb upb upg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives xpout
+xpupb upb upg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release
+xndna dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light pump input
+xpdna dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light pump input
+xndnt dnt dna vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives xnout
+xpdnt dnt dna vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ strong, fast turn-on
+xndng dng vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matching gate, always on
+xpdng dng vss dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matching gate, always on
+xndnb dnb dng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives xndummy
+xpdnb dnb dng vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ strong, fast turn-on
+cwupt upt vss 1f $ wire load
+cwupb upb vss 1f $ wire load
+cwdnt dnt vss 1f $ wire load
+cwdnb dnb vss 1f $ wire load
+
+* PRESET
+xnpre vc pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for low leakage
+
+.ends cpump

@@ -1,0 +1,247 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+
+VCDL = spice.ROOT / "top" / "vcdl.spice"
+CONTROL_RANGE = (0.4, 1.4)
+WINDOW = (0.5, 1.3)
+
+
+# DECK PIECES
+
+def header_vdd(header):
+    """Supply of a corner header, from its vdd parameter or else the run's corner."""
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*\{?\s*([0-9.eE+-]+)", header, re.I | re.M)
+    if match:
+        return float(match.group(1))
+    return float(spice.run_corner()["vdd"])
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def driver(node):
+    """Pulse behind 50 ohm and two bench inverters, which give ref an edge of about 50 ps."""
+    return f"""
+* CLOCK DRIVER
+rsrc src drv_in 50
+xdn1 drv drv_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdp1 drv drv_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdn2 {node} drv 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdp2 {node} drv vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+"""
+
+
+def line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep=20e-12, title="line delay table"):
+    """One deck that runs a transient for every (band, vc) point and writes each to its own file."""
+    lines = [f"* {title}", header, ".options method=trap", cells, VCDL.read_text(), ""]
+    lines.append(f"""
+* SUPPLIES AND CONTROLS
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vvc vc 0 0.9
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12} {period})
+{driver("ref")}
+* LINE AND ITS LOADS
+* Inputs of div8, clkmon, outbuf, the detectors and lksamp are estimated as capacitors.
+xline ref mid out vc vc b0 b1 b2 vddl 0 vcdl
+xtap ref mid out refr midr midb outm outr vddl 0 tapmatch
+cwref ref 0 4f $ wire load
+cdivmon ref 0 3f
+coutbuf out 0 2f
+crefr refr 0 3f
+coutr outr 0 5f
+cmidb midb 0 3f
+coutm outm 0 3f
+cmidr midr 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+""")
+    names = []
+    for band, vc in points:
+        name = f"b{band}_vc{vc:.3f}"
+        names.append(name)
+        for bit, level in zip(("vb0", "vb1", "vb2"), band_bits(band)):
+            lines.append(f"alter {bit} dc = {vdd * level}")
+        lines.append(f"alter vvc dc = {vc}")
+        lines.append(f"tran 10p {tstop} 0 {maxstep}")
+        lines.append(f"wrdata {name}.txt v(ref) v(mid) v(out) v(midb) v(outm)")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+# EDGE TIMES
+
+def edges(time, wave, level, rising=True):
+    """Times at which a waveform crosses level in one direction, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_delays(data, level, edge):
+    """Delays ref to mid and ref to out of one rising edge, counted from the start of the run."""
+    time = data["time"]
+    start = edges(time, data["v(ref)"], level)
+    delays = []
+    for node in ("v(mid)", "v(out)"):
+        stop = edges(time, data[node], level)
+        if len(start) <= edge or len(stop) <= edge:
+            raise spice.SpiceError(f"{node} has {len(stop)} rising edges for ref's {len(start)}")
+        delays.append(stop[edge] - start[edge])
+    return tuple(delays)
+
+
+def follow(time, source, target, level, source_rising, target_rising, edge):
+    """Delay from one edge of source to the next edge of target."""
+    starts = edges(time, source, level, source_rising)
+    if len(starts) <= edge:
+        raise spice.SpiceError(f"only {len(starts)} source edges")
+    stops = edges(time, target, level, target_rising)
+    stops = stops[stops > starts[edge]]
+    if len(stops) == 0:
+        raise spice.SpiceError("no target edge after the source edge")
+    return stops[0] - starts[edge]
+
+
+def tap_delays(data, level, edge):
+    """Delays to the rising edges that pfd2 compares: mid falling to midb, out rising to outm."""
+    time = data["time"]
+    return {
+        "inv_rise": follow(time, data["v(mid)"], data["v(midb)"], level, False, True, edge),
+        "tg_rise": follow(time, data["v(out)"], data["v(outm)"], level, True, True, edge),
+    }
+
+
+# DELAY TABLE
+
+def delay_table(header, cells, workdir, vcs, bands=range(8), vddl=None, vdd=None, period=4e-9,
+                edge=1, longest=8e-9, maxstep=20e-12):
+    """Rising-edge delays in seconds for every band and vc, with vc1 = vc2 = vc.
+
+    mid and out are the delays from ref, inv_rise and tg_rise those of the two paths into pfd2.
+    """
+    vcs = [float(v) for v in vcs]
+    bands = [int(b) for b in bands]
+    if vdd is None:
+        vdd = header_vdd(header)
+    if vddl is None:
+        vddl = vdd
+    points = [(band, vc) for band in bands for vc in vcs]
+    tstop = 0.2e-9 + edge * period + longest
+    deck, names = line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep)
+    workdir = Path(workdir)
+    spice.run(deck, workdir, "line")
+
+    # The bank's floating plates settle over the first edges, so an edge after them is timed.
+    shape = (len(bands), len(vcs))
+    table = {"bands": np.array(bands), "vcs": np.array(vcs), "vddl": vddl}
+    for key in ("mid", "out", "inv_rise", "tg_rise"):
+        table[key] = np.empty(shape)
+    for (band, vc), name in zip(points, names):
+        i, j = bands.index(band), vcs.index(vc)
+        data = spice.read_wrdata(workdir / f"{name}.txt")
+        table["mid"][i, j], table["out"][i, j] = edge_delays(data, vddl / 2, edge)
+        for key, value in tap_delays(data, vddl / 2, edge).items():
+            table[key][i, j] = value
+    return table
+
+
+# TUNING FIGURES
+
+def _value_at(vcs, delays, vc):
+    return float(np.interp(vc, vcs, delays))
+
+
+def _vc_for_delay(vcs, delays, target):
+    """vc at which a rising delay curve reaches target, extended linearly past either end."""
+    if target <= delays[0]:
+        slope = (delays[1] - delays[0]) / (vcs[1] - vcs[0])
+        return vcs[0] + (target - delays[0]) / slope
+    if target >= delays[-1]:
+        slope = (delays[-1] - delays[-2]) / (vcs[-1] - vcs[-2])
+        return vcs[-1] + (target - delays[-1]) / slope
+    return float(np.interp(target, delays, vcs))
+
+
+def tuning_figures(vcs, bands, delays, control=CONTROL_RANGE, window=WINDOW):
+    """Range, overlap and band-step figures of a line delay table (delays[band, vc] in seconds)."""
+    vcs = np.asarray(vcs, dtype=float)
+    bands = list(bands)
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape != (len(bands), len(vcs)):
+        raise ValueError(f"delay table of shape {delays.shape} for {len(bands)} bands and {len(vcs)} vc")
+    if bands != list(range(8)):
+        raise ValueError(f"bands {bands} are not 0 to 7")
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ValueError("delay table holds a missing or non-positive value")
+    if np.any(np.diff(vcs) <= 0):
+        raise ValueError("vc points are not strictly rising")
+    low, high = control
+    for edge in (low, high, *window):
+        if not np.any(np.isclose(vcs, edge)):
+            raise ValueError(f"vc {edge} V is not a point of the table")
+    if np.any(np.diff(delays, axis=1) <= 0):
+        raise ValueError("delay does not rise with vc in some band")
+
+    # Ends of the control range
+    lower = np.array([_value_at(vcs, row, low) for row in delays])
+    upper = np.array([_value_at(vcs, row, high) for row in delays])
+    if np.any(np.diff(lower) <= 0) or np.any(np.diff(upper) <= 0):
+        raise ValueError("delay does not rise with the band code")
+
+    # Overlap of adjacent bands, against the wider of the two spans
+    span = upper - lower
+    overlap = (upper[:-1] - lower[1:]) / np.maximum(span[:-1], span[1:]) * 100
+
+    # Band step seen from the window's long-delay edge
+    steps = []
+    for band in range(7):
+        target = _value_at(vcs, delays[band], window[1])
+        steps.append(window[1] - _vc_for_delay(vcs, delays[band + 1], target))
+
+    return {
+        "f_low_mhz": 1e-6 / upper[-1],
+        "f_high_mhz": 1e-6 / lower[0],
+        "overlap_min_pct": float(np.min(overlap)),
+        "band_step_max_v": float(np.max(steps)),
+        "window_v": window[1] - window[0],
+        "overlap_pct": overlap,
+        "band_step_v": np.array(steps),
+    }
+
+
+# LOCK SETTING
+
+def lock_setting(table, period, start_error=0.0, centre=0.9):
+    """Band whose one-period voltage lies nearest the window centre, that voltage, and the
+    voltage at which the line is start_error shorter than the period (vc1 = vc2)."""
+    vcs = np.asarray(table["vcs"], dtype=float)
+    best = None
+    for band, delays in zip(table["bands"], np.asarray(table["out"], dtype=float)):
+        if not delays[0] <= period <= delays[-1]:
+            continue
+        lock_vc = float(np.interp(period, delays, vcs))
+        if best is None or abs(lock_vc - centre) < abs(best[1] - centre):
+            best = (int(band), lock_vc, delays)
+    if best is None:
+        raise spice.SpiceError(f"no band reaches {period * 1e9:.3g} ns of delay")
+    band, lock_vc, delays = best
+    start_vc = float(np.interp(period - start_error, delays, vcs))
+    return band, lock_vc, start_vc

@@ -1,0 +1,205 @@
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _vector(x, name, allow_empty=False):
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-D vector, got shape {a.shape}")
+    if a.size == 0 and not allow_empty:
+        raise ValueError(f"{name}: empty")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: NaN or inf")
+    return a
+
+
+def _increasing(a, name):
+    if np.any(np.diff(a) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return a
+
+
+def _trace(t, v):
+    t = _increasing(_vector(t, "t"), "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples, v has {v.size}")
+    if t.size < 2:
+        raise ValueError("a trace needs at least two samples")
+    return t, v
+
+
+def _same_length(**vectors):
+    sizes = {name: np.asarray(a).size for name, a in vectors.items()}
+    if len(set(sizes.values())) != 1:
+        raise ValueError(f"lengths differ: {sizes}")
+
+
+# EDGES
+
+def _crossings(t, v, level, rising):
+    t, v = _trace(t, v)
+    if not np.isfinite(level):
+        raise ValueError("level: NaN or inf")
+    below = v < level
+    if rising:
+        i = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        i = np.flatnonzero(~below[:-1] & below[1:])
+    if i.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    frac = (level - v[i]) / (v[i + 1] - v[i])
+    return t[i] + frac * (t[i + 1] - t[i])
+
+
+def rising_edges(t, v, level):
+    """Times at which v crosses level going up, interpolated between samples."""
+    return _crossings(t, v, level, rising=True)
+
+
+def falling_edges(t, v, level):
+    """Times at which v crosses level going down, interpolated between samples."""
+    return _crossings(t, v, level, rising=False)
+
+
+def phase_errors(ref_edges, fb_edges, period=None):
+    """Nearest feedback edge minus each reference edge, in seconds (positive: feedback late).
+
+    Reference edges with no feedback edge within half a period on either side are
+    left out. The period defaults to the median spacing of the reference edges.
+    """
+    ref = _increasing(_vector(ref_edges, "ref_edges"), "ref_edges")
+    fb = _increasing(_vector(fb_edges, "fb_edges"), "fb_edges")
+    if period is None:
+        if ref.size < 2:
+            raise ValueError("ref_edges: two edges are needed to find the period")
+        period = float(np.median(np.diff(ref)))
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period: {period}")
+
+    # nearest feedback edge on either side
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    late = fb[after] - ref
+    early = fb[before] - ref
+    error = np.where(np.abs(early) < np.abs(late), early, late)
+
+    keep = np.abs(error) <= period / 2
+    if not np.any(keep):
+        raise ValueError("no feedback edge within half a period of any reference edge")
+    return ref[keep], error[keep]
+
+
+# SAMPLING
+
+def sample_at(t, v, times):
+    """Values of v at the given times, by linear interpolation."""
+    t, v = _trace(t, v)
+    times = _vector(times, "times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("times outside the trace")
+    return np.interp(times, t, v)
+
+
+# LOCK
+
+def lock_figures(times, errors, vc1, vc2, early, late, cycles=32, pp_max=10e-12,
+                 vmin=0.4, vmax=1.4, level=0.9):
+    """Lock figures over the last `cycles` reference edges.
+
+    All vectors hold one value a reference edge (times and errors from phase_errors,
+    the rest from sample_at at those times). Locked means the error stays within
+    pp_max peak to peak, vc1 and vc2 stay inside [vmin, vmax], and early and late
+    stay below level throughout.
+    """
+    vectors = {"times": times, "errors": errors, "vc1": vc1, "vc2": vc2,
+               "early": early, "late": late}
+    vectors = {name: _vector(a, name) for name, a in vectors.items()}
+    _same_length(**vectors)
+    _increasing(vectors["times"], "times")
+    if cycles < 2:
+        raise ValueError(f"cycles: {cycles}")
+    if vectors["times"].size < cycles:
+        raise ValueError(f"{vectors['times'].size} reference edges, {cycles} needed")
+
+    last = {name: a[-cycles:] for name, a in vectors.items()}
+    error = last["errors"]
+    pp = float(error.max() - error.min())
+    mean = float(error.mean())
+    vc_low = min(last["vc1"].min(), last["vc2"].min())
+    vc_high = max(last["vc1"].max(), last["vc2"].max())
+    flags_low = max(last["early"].max(), last["late"].max()) < level
+    locked = pp < pp_max and vc_low >= vmin and vc_high <= vmax and flags_low
+
+    return {
+        "locked": int(locked),
+        "static_phase_error_ps": abs(mean) * 1e12,
+        "mean_error_ps": mean * 1e12,
+        "error_pp_ps": pp * 1e12,
+        "vc1_min": float(last["vc1"].min()),
+        "vc1_max": float(last["vc1"].max()),
+        "vc2_min": float(last["vc2"].min()),
+        "vc2_max": float(last["vc2"].max()),
+        "early_max": float(last["early"].max()),
+        "late_max": float(last["late"].max()),
+    }
+
+
+# POWER
+
+def average_power(t, v, i, t0, t1):
+    """Mean power that a supply delivers over [t0, t1].
+
+    ngspice gives a voltage source's current flowing into its + terminal, so the
+    delivered power is -v*i. v can be a scalar or a trace on the same time axis.
+    """
+    t = _increasing(_vector(t, "t"), "t")
+    i = _vector(i, "i")
+    if np.ndim(v) == 0:
+        v = np.full(t.size, float(v))
+    v = _vector(v, "v")
+    _same_length(t=t, v=v, i=i)
+    if not (np.isfinite(t0) and np.isfinite(t1)):
+        raise ValueError("window: NaN or inf")
+    if t1 <= t0 or t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window [{t0}, {t1}] is empty or outside [{t[0]}, {t[-1]}]")
+
+    power = -v * i
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    pw = np.concatenate(([np.interp(t0, t, power)], power[inside], [np.interp(t1, t, power)]))
+    energy = np.sum(0.5 * (pw[1:] + pw[:-1]) * np.diff(tw))
+    return float(energy / (t1 - t0))
+
+
+# SETTLING
+
+def settling_time(times, errors, t_release, tail=32):
+    """Time after t_release at which the error last lies outside 10% of its step.
+
+    The final value is the mean of the last `tail` errors, and the step is the
+    distance of the first error after release from it. A last excursion inside
+    the tail window means the run ended before it settled, and raises.
+    """
+    times = _increasing(_vector(times, "times"), "times")
+    errors = _vector(errors, "errors")
+    _same_length(times=times, errors=errors)
+    if not np.isfinite(t_release):
+        raise ValueError("t_release: NaN or inf")
+    if tail < 1 or times.size < tail:
+        raise ValueError(f"{times.size} errors for a tail of {tail}")
+
+    final = float(errors[-tail:].mean())
+    after = np.flatnonzero(times > t_release)
+    if after.size == 0:
+        raise ValueError("no error after release")
+    step = abs(errors[after[0]] - final)
+    if step == 0:
+        raise ValueError("zero step")
+
+    outside = after[np.abs(errors[after] - final) > 0.1 * step]
+    last = outside[-1]
+    if last >= times.size - tail:
+        raise ValueError("not settled before the tail window")
+    return float(times[last] - t_release)

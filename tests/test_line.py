@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from model import line, spice
+
+VCS = np.round(np.arange(0.4, 1.401, 0.1), 2)
+PS = 1e-12
+
+
+def linear_table(step_ps, base_ps=120.0, gain_ps=80.0):
+    """Line delays of eight cells with cell delay base + sum of band steps + gain * (vc - 0.4)."""
+    offsets = np.concatenate([[0.0], np.cumsum(step_ps)])
+    cell = base_ps + offsets[:, None] + gain_ps * (VCS[None, :] - 0.4)
+    return 8 * cell * PS
+
+
+# KNOWN ANSWERS
+
+def test_linear_table_figures():
+    figures = line.tuning_figures(VCS, range(8), linear_table([40.0] * 7))
+    assert figures["f_high_mhz"] == pytest.approx(1e6 / (8 * 120.0), rel=1e-6)
+    assert figures["f_low_mhz"] == pytest.approx(1e6 / (8 * (120.0 + 280.0 + 80.0)), rel=1e-6)
+    assert figures["overlap_min_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["band_step_max_v"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["window_v"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_band_step_uses_gain_where_vc_lands():
+    # Gain of 40 ps/V up to 0.9 V and 120 ps/V above: a 60 ps step from 1.3 V lands at 0.6 V.
+    gain = np.where(VCS <= 0.9, 40.0 * (VCS - 0.4), 20.0 + 120.0 * (VCS - 0.9))
+    cell = 100.0 + 60.0 * np.arange(8)[:, None] + gain[None, :]
+    figures = line.tuning_figures(VCS, range(8), 8 * cell * PS)
+    assert figures["band_step_max_v"] == pytest.approx(0.7, rel=1e-6)
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (80.0 - 60.0) / 80.0, rel=1e-6)
+
+
+def test_step_past_the_table_extends_the_end_gain():
+    # A 100 ps step from 1.3 V needs vc 0.05 V at 80 ps/V, below the first point.
+    figures = line.tuning_figures(VCS, range(8), linear_table([100.0] * 7, gain_ps=80.0))
+    assert figures["band_step_max_v"] == pytest.approx(1.25, rel=1e-6)
+    assert figures["overlap_min_pct"] == pytest.approx(-25.0, rel=1e-6)
+
+
+# WORST OF UNEQUAL BANDS
+
+@pytest.mark.parametrize("wide", [0, 6])
+def test_worst_band_pair_in_either_position(wide):
+    steps = [40.0] * 7
+    steps[wide] = 60.0
+    figures = line.tuning_figures(VCS, range(8), linear_table(steps))
+    assert figures["overlap_min_pct"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["band_step_max_v"] == pytest.approx(0.75, rel=1e-6)
+    assert np.argmin(figures["overlap_pct"]) == wide
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overlap_takes_the_wider_span(order):
+    # Gains of 70 and 90 ps/V in alternate bands, in both orders.
+    gains = [70.0, 90.0][::order] * 4
+    cell = np.array([120.0 + 40.0 * b + gains[b] * (VCS - 0.4) for b in range(8)])
+    figures = line.tuning_figures(VCS, range(8), 8 * cell * PS)
+    worst = min((g0 - 40.0) / max(g0, g1) for g0, g1 in zip(gains[:-1], gains[1:]))
+    assert figures["overlap_min_pct"] == pytest.approx(100 * worst, rel=1e-6)
+
+
+# BAD INPUT
+
+def test_delay_falling_with_vc_fails():
+    with pytest.raises(ValueError, match="rise with vc"):
+        line.tuning_figures(VCS, range(8), linear_table([40.0] * 7, base_ps=300.0, gain_ps=-80.0))
+
+
+def test_band_order_swapped_fails():
+    with pytest.raises(ValueError, match="band code"):
+        line.tuning_figures(VCS, range(8), linear_table([40.0] * 7)[::-1])
+
+
+def test_missing_value_fails():
+    table = linear_table([40.0] * 7)
+    table[3, 5] = np.nan
+    with pytest.raises(ValueError, match="missing"):
+        line.tuning_figures(VCS, range(8), table)
+
+
+def test_short_table_fails():
+    with pytest.raises(ValueError, match="shape"):
+        line.tuning_figures(VCS, range(8), linear_table([40.0] * 7)[:7])
+
+
+def test_control_edge_missing_fails():
+    keep = VCS < 1.35
+    with pytest.raises(ValueError, match="1.4"):
+        line.tuning_figures(VCS[keep], range(8), linear_table([40.0] * 7)[:, keep])
+
+
+def test_bands_other_than_eight_fail():
+    with pytest.raises(ValueError, match="bands"):
+        line.tuning_figures(VCS, range(1, 9), linear_table([40.0] * 7))
+
+
+# EDGES FROM WAVEFORMS
+
+def ramp_data(start, delays, rise=100e-12, stop=10e-9, vdd=1.8):
+    """Piecewise-linear rising edges: ref at start, mid and out after their delays."""
+    time = np.linspace(0, stop, 20001)
+
+    def wave(at):
+        return np.clip((time - at) / rise, 0, 1) * vdd
+
+    return {"time": time, "v(ref)": wave(start), "v(mid)": wave(start + delays[0]),
+            "v(out)": wave(start + delays[1])}
+
+
+def test_edge_delays_known_answer():
+    data = ramp_data(1e-9, (1.1e-9, 2.3e-9))
+    mid, out = line.edge_delays(data, 0.9, 0)
+    assert mid == pytest.approx(1.1e-9, abs=1e-13)
+    assert out == pytest.approx(2.3e-9, abs=1e-13)
+
+
+def test_edge_missing_at_the_output_fails():
+    data = ramp_data(1e-9, (1.1e-9, 12e-9))
+    with pytest.raises(spice.SpiceError, match="v\\(out\\)"):
+        line.edge_delays(data, 0.9, 0)
+
+
+def test_falling_edges_found_in_their_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert line.edges(time, wave, 0.9, rising=False) == pytest.approx([2.5])
+    assert line.edges(time, wave, 0.9, rising=True) == pytest.approx([0.5])
+
+
+def test_header_supply():
+    assert line.header_vdd("* x\n.param vdd=1.71\n") == pytest.approx(1.71)

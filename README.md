@@ -27,9 +27,9 @@ not built yet (see the pending list below).
      |        |              midpoint inverter: midb   transmission gate: outm
      |        |                 |          |
      |   [cpump1] <- [pfd1] <- refr, outr          [lksamp] <- refr, outr, midr
-     |    cfilt x3   [pfd2] <- midb, outm
+     |    cfilt x5   [pfd2] <- midb, outm
      |   [cpump2] <-----'
-     |    cfilt x1
+     |    cfilt x2
      |
   [div8] clk_div --> [wincmp] (vc1, vc2)    [clkmon] (ref) --> miss
   [bias] beta multiplier and replica-inverter leg --> pump and monitor currents
