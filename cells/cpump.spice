@@ -36,7 +36,7 @@ xnrswitch2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
-xrtie rep vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 120 kohm, trades rep lag against mismatch
+xrtie rep vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ 147 kohm at tt, trades rep lag against mismatch
 cwrep rep vss 1f $ wire load
 cwnbias nbias vss 2f $ wire load
 xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ dominant pole, holds nbias against switch kicks

@@ -37,19 +37,22 @@ xcr14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap 
 * Each is a StrongARM stage followed by a set-reset latch, so a flag holds for the whole clk period.
 * The NMOS-input stages reach their latch through inverters. Driving the latch gates directly gave
 * their outputs a load that depended on the stored flag, and about 20 mV of hysteresis.
-* The two mean comparators put about 20 kOhm under every input device. The pair currents then add linearly,
+* The two mean comparators put about 20 kOhm of poly under every input device. The pair currents then add linearly,
 * and vc1 = 1.5 V with vc2 = 0.9 V no longer reads as a mean above 1.3 V.
 
 * MEAN ABOVE 1.3 V
+* The degeneration is high_po poly, not xhigh_po. The xhigh_po model's body resistance turns
+* negative past about 20 V across a short unit, and with the tails open the loop's operating
+* point settled there.
 xntmh tmh ck vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail
 xnilmh1 dlmh vc1 slmh1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
-xrslmh1 slmh1 tmh vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, about 20 kOhm
+xrslmh1 slmh1 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
 xnilmh2 dlmh vc2 slmh2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
-xrslmh2 slmh2 tmh vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, about 20 kOhm
+xrslmh2 slmh2 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
 xnirmh1 drmh r13 srmh1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
-xrsrmh1 srmh1 tmh vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, matched
+xrsrmh1 srmh1 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
 xnirmh2 drmh r13 srmh2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
-xrsrmh2 srmh2 tmh vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, matched
+xrsrmh2 srmh2 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
 xnllmh olmh ormh dlmh vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
 xnlrmh ormh olmh drmh vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
 xpllmh olmh ormh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
@@ -148,13 +151,13 @@ cwqb2h qb2h vss 0.5f $ wire load
 * MEAN BELOW 0.5 V
 xptml tml ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clocked tail
 xpilml1 dlml vc1 slml1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same area as the NMOS inputs
-xrslml1 tml slml1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, about 20 kOhm
+xrslml1 tml slml1 vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
 xpilml2 dlml vc2 slml2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same area as the NMOS inputs
-xrslml2 tml slml2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, about 20 kOhm
+xrslml2 tml slml2 vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
 xpirml1 drml r05 srml1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
-xrsrml1 tml srml1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, matched
+xrsrml1 tml srml1 vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
 xpirml2 drml r05 srml2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
-xrsrml2 tml srml2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ degeneration, matched
+xrsrml2 tml srml2 vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
 xpllml olml orml dlml vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
 xplrml orml olml drml vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
 xnllml olml orml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch pair

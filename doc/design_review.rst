@@ -70,7 +70,8 @@ First review
      - high
      - Start from a 200 ps error and run 150 cycles; time ten cycles at ss_hot; split run above
        30 minutes.
-     - The loop bench's run time, recorded in the design notes.
+     - The loop bench's run time, recorded in the design notes: 150 transistor cycles took 10 to 20
+       minutes of CPU a corner, so no corner needs the split run.
 
 Second review
 -------------

@@ -231,17 +231,19 @@ def tuning_figures(vcs, bands, delays, control=CONTROL_RANGE, window=WINDOW):
 
 def lock_setting(table, period, start_error=0.0, centre=0.9):
     """Band whose one-period voltage lies nearest the window centre, that voltage, and the
-    voltage at which the line is start_error shorter than the period (vc1 = vc2)."""
+    voltage at which the line is start_error shorter than the period (vc1 = vc2).
+
+    Bands in which the table reaches the start point come first, so that the start error holds."""
     vcs = np.asarray(table["vcs"], dtype=float)
-    best = None
+    candidates = []
     for band, delays in zip(table["bands"], np.asarray(table["out"], dtype=float)):
         if not delays[0] <= period <= delays[-1]:
             continue
         lock_vc = float(np.interp(period, delays, vcs))
-        if best is None or abs(lock_vc - centre) < abs(best[1] - centre):
-            best = (int(band), lock_vc, delays)
-    if best is None:
+        reaches_start = delays[0] <= period - start_error
+        candidates.append((not reaches_start, abs(lock_vc - centre), int(band), lock_vc, delays))
+    if not candidates:
         raise spice.SpiceError(f"no band reaches {period * 1e9:.3g} ns of delay")
-    band, lock_vc, delays = best
+    _, _, band, lock_vc, delays = min(candidates, key=lambda c: c[:2])
     start_vc = float(np.interp(period - start_error, delays, vcs))
     return band, lock_vc, start_vc

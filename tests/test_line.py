@@ -133,3 +133,37 @@ def test_falling_edges_found_in_their_direction():
 
 def test_header_supply():
     assert line.header_vdd("* x\n.param vdd=1.71\n") == pytest.approx(1.71)
+
+
+# LOCK SETTING
+
+def lock_table(rows):
+    return {"bands": np.arange(len(rows)), "vcs": np.array([0.0, 0.5, 1.0, 1.5]),
+            "out": np.array(rows) * 1e-9}
+
+
+def test_lock_setting_known_answer():
+    table = lock_table([[1.5, 1.7, 1.9, 2.1], [2.1, 2.3, 2.5, 2.7]])
+    band, lock_vc, start_vc = line.lock_setting(table, 2e-9, 200e-12)
+    assert band == 0
+    assert lock_vc == pytest.approx(1.25)
+    assert start_vc == pytest.approx(0.75)
+
+
+def test_lock_setting_prefers_centre_in_both_orders():
+    near = [1.5, 1.8, 2.1, 2.4]      # one period at 0.83 V
+    far = [1.2, 1.4, 1.6, 2.0]       # one period at 1.5 V
+    assert line.lock_setting(lock_table([near, far]), 2e-9)[0] == 0
+    assert line.lock_setting(lock_table([far, near]), 2e-9)[0] == 1
+
+
+def test_lock_setting_prefers_a_band_that_reaches_the_start():
+    centred = [1.9, 1.95, 2.0, 2.05]   # centred, but never 200 ps short
+    reaching = [1.6, 1.7, 1.9, 2.1]
+    assert line.lock_setting(lock_table([centred, reaching]), 2e-9, 200e-12)[0] == 1
+    assert line.lock_setting(lock_table([reaching, centred]), 2e-9, 200e-12)[0] == 0
+
+
+def test_lock_setting_fails_without_a_band():
+    with pytest.raises(spice.SpiceError):
+        line.lock_setting(lock_table([[1.0, 1.1, 1.2, 1.3]]), 2e-9)

@@ -15,34 +15,45 @@ The pump must deliver the charge within 10% from the second cycle after a 0.1 V 
 
 ## Cause
 
-Two effects put more current on the dummy node than the buffer can return (4 uA tails).
+Two effects were found. Both put more current on the dummy node than the buffer can return (4 uA tails).
 
 - The matching loop could not follow vc. rep is a high-impedance node between one source finger and one sink finger, so it could only move after the amplifier had pulled nbias far from its final value. With 1.5 uA tails, a Miller capacitor of 100 fF and the gates of 49 sink fingers on nbias, rep lagged a 50 mV/ns ramp by about 0.8 V, and nbias swung by 100 to 180 mV after a 0.3 V step although its final value hardly depends on vc. While nbias was away from its final value, source and sink differed by several percent of 224 uA.
-- Every lone pulse leaves its charge on dummy. A 200 ps lone dn pulse steers 45 fC of source current into dummy, which is 22 uA averaged over a cycle. dummy then drifts until the output conductance of the source and the sink balances the charge. At every switching event ps and ns carry their charge, set by dummy minus vc, into vc. This is the kick the loop showed.
+- Every lone pulse leaves its charge on dummy. A 200 ps lone dn pulse steers 45 fC of source current into dummy, which is 22 uA averaged over a cycle. dummy then drifts until the output conductance of the source and the sink balances the charge. At every switching event ps and ns carry their charge, set by dummy minus vc, into vc. This is most likely the kick the loop showed.
 
-## Fix
+## Partial fix
 
-The Miller capacitor is replaced by a resistor of about 120 kohm (xrtie) from rep to vc, and a 100 fF capacitor on nbias sets the dominant pole of the matching loop. rep now follows a vc move through the resistor, so nbias stays close to its final value. No current flows in the resistor once the loop has settled. The resistor turns the residual error of the amplifier into a small current difference between the replica fingers, so a lower value gives faster tracking and more mismatch. At about 30 kohm the charge mismatch at vc 0.4 V reached 7% at tt, and at about 60 kohm it reached 5.2% at ff_cold.
+The Miller capacitor is replaced by a resistor of 147 kohm at tt (xrtie, 125 to 169 kohm over the corners) from rep to vc, and a 100 fF capacitor on nbias sets the dominant pole of the matching loop. rep now follows a vc move through the resistor, so nbias stays close to its final value. Once the loop has settled, only the small residual current described below flows in the resistor. The resistor turns the residual error of the amplifier into a small current difference between the replica fingers, so a lower value gives faster tracking and more mismatch. At 37 kohm the charge mismatch at vc 0.4 V reached 7% at tt, and at 74 kohm it reached 5.5% at ff_cold.
 
 ## Results
 
-| figure | before tt | tt | ss_hot | ff_cold |
+| figure | tt before | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| rep lag, ramp up and down (mV) | 773, 806 | FIX_REP_TT | FIX_REP_SS | FIX_REP_FF |
-| dummy lag, ramp up and down (mV) | 251, 993 | FIX_DUM_TT | FIX_DUM_SS | FIX_DUM_FF |
-| worst error after a 0.1 V move (%) | 113 | FIX_E1_TT | FIX_E1_SS | FIX_E1_FF |
-| worst error after a 0.5 V move (%) | 273 | FIX_E5_TT | FIX_E5_SS | FIX_E5_FF |
-| DC mismatch, vc 0.4 to 1.4 V (%) | 0.84 | FIX_DC_TT | FIX_DC_SS | FIX_DC_FF |
-| charge mismatch, 20 and 40 ps (%) | 3.28, 3.66 | FIX_Q_TT | FIX_Q_SS | FIX_Q_FF |
-| power at lock (uW) | 499 | FIX_P_TT | FIX_P_SS | FIX_P_FF |
+| rep lag, ramp up and down (mV) | 773, 806 | 70, 120 | 87, 197 | 48, 54 |
+| dummy lag, ramp up and down (mV) | 251, 993 | 294, 270 | 375, 433 | 211, 181 |
+| worst error after a 0.1 V move (%) | 113 | 45 | 40 | 53 |
+| worst error after a 0.5 V move (%) | 265 | 30 | 35 | 42 |
+| DC mismatch, vc 0.4 to 1.4 V (%) | 0.84 | 1.31 | 1.69 | 1.19 |
+| charge mismatch, 20 and 40 ps (%) | 3.28, 3.66 | 3.71, 3.99 | 2.44, 0.85 | 4.39, 4.76 |
+| power at lock, worst vc (uW) | 499 | 499 | 473 | 528 |
+| vc current with both inputs low (nA) | 0.01 | 21 | 31 | 17 |
 
-The worst move errors are taken from the second cycle on (0.1 V) and from the tenth cycle on (0.5 V). Before the fix the errors at ss_hot and ff_cold were 110 and 126% for a 0.1 V move, and 234 and 344% for a 0.5 V move.
+The worst move errors are taken over eight moves, from the second cycle on for 0.1 V and from the tenth cycle on for 0.5 V. Before the fix, four moves at ss_hot and ff_cold gave 110 and 126% for 0.1 V, and 234 and 300% for 0.5 V. The mismatch rows come from the normal run of bench/cpump.py, with the charge mismatch taken as the worst over vc 0.4, 0.9 and 1.4 V.
+
+The resistor has two side effects. A current of up to 31 nA now flows into vc with both inputs low, which is 0.06 fC a cycle. rep adds about 28 fF to the pump's share of the control node at 10 MHz, so the node totals with 3 and 1 filter units come out 1.97 to 2.03 at tt. The charge error after a move still rings, with a period of about 10 cycles.
 
 ## Open
 
-The charge is still off by about 20 to 40% after a move, which fails both limits. The remaining error comes from the lone-pulse charge on dummy, and it appears without any move as well. At 45 fC a cycle, the charge at tt drifts by about 24% over 16 cycles. To hold dummy within about 20 mV of vc, the buffer must return about 25 uA averaged over a cycle with a time constant near 1 ns. The cell already takes 499 uW at lock at tt, so class-A tails of that size do not fit the 500 uW budget. A class-AB output stage on the buffer is needed, or a switched sink and source that take the source current off dummy during a lone dn pulse and the sink current during a lone up pulse.
+The charge is still off by 30 to 53% after a move, which fails both limits. Three runs at tt, with the bench cell edited in build/ only, show where the rest comes from:
 
-These two attempts were run at tt with the same bench and reverted:
+- With dummy forced to vc by an ideal source, the error after a 0.5 V move still reached 112% and rang with a period of about 10 cycles. Most of the remaining error therefore comes from the matching loop. Its response to a vc move is underdamped, most likely because the rep pole set by xrtie lies close to the loop's unity-gain frequency.
+- A 200 fF capacitor across xrtie removed the ringing but left a slow recovery, with errors up to 65% for the ideal dummy and 84% for the real one.
+- Buffer tails four times larger (16 uA each) changed the move errors little.
+
+The lone-pulse charge on dummy adds a drift of its own. At 45 fC a cycle and a fixed vc, the charge at tt drifts from -46.2 to -35.4 fC over 16 cycles.
+
+A fix needs a matching loop that settles in a few nanoseconds without ringing, for example with a larger replica current so that the replica fingers have more transconductance against the nbias capacitance. It also needs a dummy buffer that returns about 25 uA averaged over a cycle. The cell already takes 499 uW at lock at tt, so this cannot be done with class-A tail current within the 500 uW budget. A class-AB buffer output is needed, or a switched sink and source that take the source current off dummy during a lone dn pulse and the sink current during a lone up pulse.
+
+Two earlier attempts were run at tt with the same bench and reverted:
 
 - Dummy capacitor of 0.29 pF and buffer tails three times larger. The ramp lag of dummy rose to 529 mV, because the smaller node runs away faster under the same imbalance.
 - In addition, matching amplifier tails three times larger and a Miller capacitor of 50 fF. The matching loop rang, and the charge error swung between -530% and +310%.
