@@ -31,14 +31,27 @@ def table(run_dir, run_name):
             limit = f"at most {row['max']}"
         if row.get("stretch"):
             limit += " (stretch)"
-        got = {v["where"]: v for v in values.get(row["name"], [])}
+        got = {}
+        for v in values.get(row["name"], []):
+            if v["value"] != "":
+                got.setdefault(v["where"].split(" sample ")[0], []).append(float(v["value"]))
         cells = []
         for corner in ("tt", "ss_hot", "ff_cold"):
-            v = got.get(corner)
-            cells.append(f"{float(v['value']):.4g}" if v and v["value"] != "" else "-")
+            found = got.get(corner)
+            if not found:
+                cells.append("-")
+            elif len(found) == 1:
+                cells.append(f"{found[0]:.4g}")
+            else:
+                cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
         bench = row["figure"].split(".")[0]
-        sources = {v["netlist"] for v in got.values() if v.get("netlist")}
-        source = "model" if bench == "model" else ", ".join(sorted(sources)) or "-"
+        sources = {v["netlist"] for v in values.get(row["name"], []) if v.get("netlist") and v["value"] != ""}
+        if not got:
+            source = "-"
+        elif bench == "model":
+            source = "model"
+        else:
+            source = ", ".join(sorted(sources))
         lines.append(f"| {row['about']} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")
     return "\n".join(lines)
 

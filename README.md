@@ -11,8 +11,10 @@ With the node totals C1 = 2·C2 the loop has Q = 1/√2, so a line disturbance b
 frequency is rejected at 40 dB per decade.
 
 Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors, one
-block a file in cells/. The SystemVerilog controller, the phase model and the layout of the line are
-not built yet (see the pending list below).
+block a file in cells/, and the closed loop of all twelve blocks locks on transistors at every corner.
+The SystemVerilog controller, the phase model and the layout of the line are not built yet, and the
+pending list (signoff/pending) names them with every row they leave open. doc/datasheet.md holds the
+block and loop figures, and doc/design_review.rst the review of the plan.
 
 ## Block diagram
 
@@ -39,6 +41,35 @@ not built yet (see the pending list below).
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
+Figures of the sign-off run of commit 809563e (signoff run signoff/sirdll.toml, from .ci/run on a clean clone, 2026-12-20). A corner column of '-' means the row was not measured in that run.
+
+| Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
+|---|---|---|---|---|---|---|
+| Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | schematic |
+| Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 3.874 | 0.853 | 3.173 | ps | schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 3.03 | - | - | mW | schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | - | - | - | % | - |
+| Lowest reference frequency at which some band reaches one period of delay | at most 400 | 242.2 | 162.3 | 351.4 | MHz | schematic |
+| Highest reference frequency at which some band reaches one period of delay | at least 600 | 915.1 | 661.7 | 1217 | MHz | schematic |
+| Least overlap of adjacent bands, as a share of the control range | at least 10 | 56.9 | 47.16 | 65.72 | % | schematic |
+| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.78 to 52.75 (20 samples) | - | - | % | schematic |
+| Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.04 | 50.4 | 50.3 | % | schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | - | - | - |  | - |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | - | - | - | MHz | - |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | - | - | - | ps | - |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | - | - | - | ps | - |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | - | - | - | ps | - |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | - | - | - | ps | - |
+| Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | - | - | - | us | - |
+| Failed checks of the self-checking logic bench closed around the model | at most 0 | - | - | - |  | - |
+| Cases run by the logic bench | at least 6 | - | - | - |  | - |
+| A clock outside every band is flagged | at least 1 | - | - | - |  | - |
+| Outputs unknown after reset in Icarus | at most 0 | - | - | - |  | - |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | - | - | - | ns | - |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | - | - | ns | - |
+| Router violations of the routed logic | at most 0 | - | - | - |  | - |
+| Antenna violations of the routed logic | at most 0 | - | - | - |  | - |
 <!-- end of results table -->
 
 ## Set-up

@@ -41,21 +41,21 @@ dynamics rows (Q, fn, jitter, reset to lock) have no figure. Random jitter has n
 
 The loop bench (bench/loop.py) picks the preset band from a line delay table at the corner, starts the
 line about 180 ps short of one period with vc1 = vc2, arms both detectors at 4 ns and runs 150 reference
-cycles at 500 MHz. The figures are over the last 32 cycles, on the schematic. The runs named here used the
-triode degeneration of wincmp that its design note describes. The README's table holds the sign-off run
-of the cells as committed.
+cycles at 500 MHz. The figures are over the last 32 cycles, on the schematic, from the sign-off run of
+commit 809563e (signoff run signoff/sirdll.toml, from .ci/run on a clean clone). The power at ss_hot and
+ff_cold is printed by the same runs, although the power row is judged at tt only.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset band, one-period voltage | 2, 0.88 V | 0, 0.99 V | 4, 1.10 V |
+| Preset band, one-period voltage | 2, 0.88 V | 0, 0.99 V | 4, 1.11 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | −3.9 ps | −1.0 ps | −2.9 ps |
-| Error peak to peak | 0.6 ps | 1.4 ps | 2.6 ps |
-| vc1, vc2 at lock | 0.92, 0.80 V | 1.02, 0.95 V | 1.14, 1.03 V |
+| Static phase error at pfd1 (mean) | −3.87 ps | −0.85 ps | −3.17 ps |
+| Error peak to peak | 0.66 ps | 1.67 ps | 2.57 ps |
+| vc1, vc2 at lock | 0.92, 0.80 V | 1.02, 0.95 V | 1.15, 1.04 V |
 | Power of the analog blocks | 3.03 mW | 2.54 mW | 3.69 mW |
-| Run | signoff sim signoff/sirdll.toml loop --corner tt | bench/loop.py with SIGNOFF_CORNER=ss_hot | bench/loop.py with SIGNOFF_CORNER=ff_cold |
+| CPU time of the 150-cycle transient | 1,210 s | 1,246 s | 1,279 s |
 
-doc/plots/lock_tt.png shows the tt run. vc2 settles 0.07 to 0.12 V below vc1, because ref's sharp edge
+doc/plots/lock_tt.png shows the tt run of the same sign-off run. vc2 settles 0.07 to 0.12 V below vc1, because ref's sharp edge
 at the line input makes the second half slower than the first.
 
 Supply-induced and random jitter, Q, fn and reset to lock need the phase model, which is not built yet.
@@ -64,12 +64,12 @@ Supply-induced and random jitter, Q, fn and reset to lock need the phase model, 
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency that some band reaches | 242 MHz | 162 MHz | 350 MHz | at most 400 MHz | bench/tuning.py |
-| Highest frequency that some band reaches | 915 MHz | 662 MHz | 1213 MHz | at least 600 MHz | bench/tuning.py |
-| Least overlap of adjacent bands | 56.9% | 47.1% | 65.7% | at least 10% | bench/tuning.py |
+| Lowest frequency that some band reaches | 242 MHz | 162 MHz | 351 MHz | at most 400 MHz | sign-off run, tuning bench |
+| Highest frequency that some band reaches | 915 MHz | 662 MHz | 1217 MHz | at least 600 MHz | sign-off run, tuning bench |
+| Least overlap of adjacent bands | 56.9% | 47.2% | 65.7% | at least 10% | sign-off run, tuning bench |
 | Worst band step, against a 0.8 V window | 0.35 V | 0.45 V | 0.27 V | | bench/tuning.py |
-| clk_out duty cycle, nominal devices | 50.04% | 50.40% | 50.27% | 47 to 53% | bench/duty.py |
-| clk_out duty cycle, 20 mismatch samples | 47.78 to 52.75% | | | 47 to 53% | signoff sim signoff/sirdll.toml duty --corner tt --samples 20 |
+| clk_out duty cycle, nominal devices | 50.04% | 50.40% | 50.30% | 47 to 53% | sign-off run, duty bench |
+| clk_out duty cycle, 20 mismatch samples | 47.78 to 52.75% | | | 47 to 53% | sign-off run, duty bench |
 
 doc/plots/tuning.png shows the delay a cell against vc in every band at the three corners.
 
@@ -98,6 +98,10 @@ Schematic, from the block benches in bench/, at tt / ss_hot / ff_cold.
 
 Notes on these figures:
 
+- The wincmp trip points at ss_hot and ff_cold were measured before its degeneration became high_po poly. At tt the sweeps were run again after the change and gave the same equal-input trip points.
 - The wincmp window edges come from a kit-resistor ladder on vdd, so they scale with the supply (0.95 of nominal at ss_hot, 1.05 at ff_cold).
 - The lksamp window is wider than ±60 ps at ss_hot. Lock is judged with the window closed, so this widens only the capture range of the lock counter.
 - The varactors are NMOS devices in inversion (gate on vc). The requirement names PMOS varactors. The PMOS forms that were simulated are listed in the design notes, and this item stays open on the pending list.
+
+The plots in doc/plots/ are written by doc/plot_lock.py and doc/plot_tuning.py (`make plots`) from the
+sign-off run named above, and the README's results table by doc/results_table.py.

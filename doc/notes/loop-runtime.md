@@ -17,4 +17,4 @@ These two runs used the cells as they stood during integration, before the final
 | ss_hot, bench/loop.py | 150 | 32,236 | 788 s |
 | ff_cold, bench/loop.py | 150 | 32,236 | 619 s |
 
-The tt run shared the machine with eleven other ngspice runs, which explains most of its extra CPU time. Every corner stays well under the 30 minutes above which the split run would serve, so every corner runs the whole transistor loop. These three runs used the triode degeneration of wincmp that is described in its note, and the sign-off run repeats them on the cells as committed.
+The tt run shared the machine with eleven other ngspice runs, which explains most of its extra CPU time. Every corner stays well under the 30 minutes above which the split run would serve, so every corner runs the whole transistor loop. These three runs used the triode degeneration of wincmp that is described in its note. The sign-off run of commit 809563e, on the cells as committed and with the three corners side by side, took 1,210 s at tt, 1,246 s at ss_hot and 1,279 s at ff_cold, and the whole sign-off run took 25 minutes on 8 cores.

@@ -8,6 +8,6 @@ Three changes were tried, each checked with the loop's operating-point deck at s
 
 - Holding the open tails at a rail while the clock is low cleared the mean-below comparator, but the mean-above one still failed at 0.8, 1.0 and 1.6 V.
 - Triode MOS in place of the resistors cleared every operating point. However, the wincmp bench at tt then failed 5 of its 63 checks, because the mean with vc1 and vc2 0.3 V apart tripped at 0.43 V instead of 0.5 V. The triode resistance follows the input voltage, so the two pairs no longer add linearly.
-- res_high_po units of the same value (w 0.35, l 17) are a linear resistor in the kit's model. Every operating point is then inside the rails at tt, ss_hot and ff_cold. This is the cell as it stands, and its trip points are in the wincmp bench (bench/wincmp.py).
+- res_high_po units of the same value (w 0.35, l 17) are a linear resistor in the kit's model. Every operating point is then inside the rails at tt, ss_hot and ff_cold. This is the cell as it stands. The sweeps of the wincmp bench at tt (bench/wincmp.py --corner tt --part sweeps) then passed all 54 checks, with the mean tripping at 0.504 and 1.309 V when vc1 and vc2 are 0.3 V apart. The sweeps at ss_hot and ff_cold, the held cases and kickback were not run again after this change.
 
 The reference ladder keeps its xhigh_po units. Each carries about 0.1 V and always has a DC path.
