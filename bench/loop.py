@@ -33,7 +33,6 @@ def deck(header, cells, corner, band, start_vc, cycles, step, operating_point=Fa
               f"vddl vddl 0 {vdd}",
               f"vdig vdig 0 {vdd}"]
 
-    # 50 ohm source with 50 ps edges, 0.9 V common mode, 0.2 V a leg
     lines += ["* FORWARDED CLOCK", stimulus.forwarded_clock(PERIOD)]
 
     lines += ["* CONTROLLER OUTPUTS THROUGH KIT BUFFERS"]

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import spice  # noqa: E402
+from model.measure import rising_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "aux" / "wincmp"
@@ -166,12 +167,6 @@ wrdata kick.dat v(clk) v(vc1) v(vc2) i(vdd)
 .endc
 .end
 """
-
-
-def rising_edges(t, v, level):
-    above = v > level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
 def samples(data, vdd):
