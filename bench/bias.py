@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 RAMPS_US = (0.1, 10.0)
 

@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 IREF = 5e-6                  # pump reference, as the bias block sinks it
 VC_SWEEP = (0.3, 1.5, 0.05)

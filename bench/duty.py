@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import line, spice, stimulus  # noqa: E402
+from sim import line, spice, stimulus  # noqa: E402
 
 PERIOD = 2e-9
 EDGE = 50e-12

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import line, measure, netlist, spice, stimulus  # noqa: E402
+from sim import line, measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
 PERIOD = 1 / FREF

@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 IREF = 5e-6
 VC = 0.9

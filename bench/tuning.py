@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import line, spice  # noqa: E402
+from sim import line, spice  # noqa: E402
 
 VCS = [round(0.4 + 0.1 * i, 2) for i in range(11)]
 FIGURES = ("f_low_mhz", "f_high_mhz", "overlap_min_pct", "band_step_max_v", "window_v")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import line, spice
+from sim import line, spice
 
 VCS = np.round(np.arange(0.4, 1.401, 0.1), 2)
 PS = 1e-12

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from sim import measure
 
 T = 2e-9
 

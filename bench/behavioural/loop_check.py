@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CELLS = ("clkrx", "dcell", "tapmatch", "pfd", "cpump", "cfilt", "bias", "div8", "wincmp",

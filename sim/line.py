@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from sim import spice
 
 VCDL = spice.ROOT / "top" / "vcdl.spice"
 CONTROL_RANGE = (0.4, 1.4)

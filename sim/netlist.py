@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from model import spice
+from sim import spice
 
 CELLS = ("clkrx", "dcell", "tapmatch", "pfd", "cpump", "cfilt", "bias", "div8", "wincmp", "lksamp",
          "clkmon", "outbuf")

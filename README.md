@@ -100,7 +100,8 @@ list, signoff/pending, which also names each part of the specification that is n
 | cells/ | one leaf block a file, hand-written SPICE with the reason for each size beside the device |
 | top/ | the delay line (vcdl.spice) and the analog top (sirdll.spice), instances and filter units only |
 | bench/ | benches: ngspice decks and the command benches run by signoff; bench/behavioural/ holds the stand-ins |
-| model/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code |
+| sim/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code |
+| model/ | the edge-by-edge phase model and its fits |
 | sizing/ | gm/ID and inverter-delay sweeps out of ngspice and the tables they write |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |

@@ -83,7 +83,7 @@ Schematic, from the block benches in bench/, at tt / ss_hot / ff_cold.
 | clkrx | power at 500 MHz with its load | 445 µW | 442 µW | 532 µW | bench/clkrx.sp |
 | dcell | delay a cell over all bands and vc 0.4 to 1.4 V | 137 to 516 ps | 189 to 770 ps | 103 to 357 ps | bench/tuning.py |
 | dcell | fine range a cell, vc 0.4 to 1.4 V | 95 ps | 125 ps | 75 ps | bench/tuning.py |
-| tapmatch | midpoint inverter against transmission gate at the 500 MHz lock point | −6.3 to +5.6 ps | +3.8 ps | −3.0 to −2.3 ps | model/line.py delay table |
+| tapmatch | midpoint inverter against transmission gate at the 500 MHz lock point | −6.3 to +5.6 ps | +3.8 ps | −3.0 to −2.3 ps | sim/line.py delay table |
 | cpump | up and down current at vc 0.9 V | 224 µA | 224 µA | 224 µA | bench/cpump.py |
 | cpump | worst DC up/down mismatch, vc 0.4 to 1.4 V | 0.84% | 1.01% | 0.81% | bench/cpump.py |
 | pfd | up and dn pulse at zero error | 128 ps | 170 ps | 99 ps | bench/pfd.py |

@@ -1,6 +1,6 @@
 # Sizing tables
 
-The tables are simulated from the kit models through `model/spice.py` and are rewritten by
+The tables are simulated from the kit models through `sim/spice.py` and are rewritten by
 
 ```
 python3 sizing/gmid.py

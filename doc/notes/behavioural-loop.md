@@ -29,7 +29,7 @@ Some points matter when these cells are mixed with transistor cells:
 
 ## Loop check
 
-bench/behavioural/loop_check.py assembles top/sirdll.spice with all twelve cells. The clock is differential at 500 MHz with 0.9 V common mode, 0.2 V a leg and 50 ps edges, behind 50 ohm. Band 2, pre and arm come from PWL sources through sky130_fd_sc_hd__buf_2 on a supply of their own, and clk_out carries 100 fF. A first run times one edge through the line at vc 0.5 and 0.7 V, and vc1 and vc2 start (by .ic) where the line is 200 ps shorter than the period. arm rises at 4 ns and the run lasts 150 cycles. The figures come from model/measure.py over the last 32 cycles.
+bench/behavioural/loop_check.py assembles top/sirdll.spice with all twelve cells. The clock is differential at 500 MHz with 0.9 V common mode, 0.2 V a leg and 50 ps edges, behind 50 ohm. Band 2, pre and arm come from PWL sources through sky130_fd_sc_hd__buf_2 on a supply of their own, and clk_out carries 100 fF. A first run times one edge through the line at vc 0.5 and 0.7 V, and vc1 and vc2 start (by .ic) where the line is 200 ps shorter than the period. arm rises at 4 ns and the run lasts 150 cycles. The figures come from sim/measure.py over the last 32 cycles.
 
 | Corner | Locked | Static error (ps) | Error p-p (ps) | vc1 (V) | vc2 (V) | Settling (ns) | Power (mW) | Run folder |
 |---|---|---|---|---|---|---|---|---|

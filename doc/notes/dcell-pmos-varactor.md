@@ -24,7 +24,7 @@ The notes on each form are:
 
 ## Line delay with each form
 
-We ran the line delay table from model/line.py at tt with the candidate cell in place of the current one, over bands 0, 3 and 7. Cell delays in band 3 (ps) are given below. The row of the current cell comes from its full table, with vc 0.65 and 1.15 V interpolated.
+We ran the line delay table from sim/line.py at tt with the candidate cell in place of the current one, over bands 0, 3 and 7. Cell delays in band 3 (ps) are given below. The row of the current cell comes from its full table, with vc 0.65 and 1.15 V interpolated.
 
 | varactor | vc 0.4 | vc 0.65 | vc 0.9 | vc 1.15 | vc 1.4 |
 |---|---|---|---|---|---|
