@@ -91,6 +91,24 @@ def phase_errors(ref_edges, fb_edges, period=None):
     return ref[keep], error[keep]
 
 
+def line_delays(ref_edges, fb_edges):
+    """Delay of the line for each reference edge, with edges paired by count.
+
+    The k-th feedback edge after the first reference edge is the one that the k-th
+    reference edge launched, so a line settled at 2T gives delays of two periods where
+    the nearest-edge pairing of phase_errors sees a small error. The line must start
+    empty and lose no edge. Returns the reference edges that have a feedback edge and
+    their delays.
+    """
+    ref = _increasing(_vector(ref_edges, "ref_edges"), "ref_edges")
+    fb = _increasing(_vector(fb_edges, "fb_edges"), "fb_edges")
+    fb = fb[fb > ref[0]]
+    if fb.size == 0:
+        raise ValueError("no feedback edge after the first reference edge")
+    count = min(ref.size, fb.size)
+    return ref[:count], fb[:count] - ref[:count]
+
+
 # SAMPLING
 
 def sample_at(t, v, times):
@@ -104,17 +122,19 @@ def sample_at(t, v, times):
 
 # LOCK
 
-def lock_figures(times, errors, vc1, vc2, early, late, cycles=32, pp_max=10e-12,
+def lock_figures(times, errors, vc1, vc2, early, late, delays, period, cycles=32, pp_max=10e-12,
                  vmin=0.4, vmax=1.4, level=0.9):
     """Lock figures over the last `cycles` reference edges.
 
     All vectors hold one value a reference edge (times and errors from phase_errors,
-    the rest from sample_at at those times). Locked means the error stays within
-    pp_max peak to peak, vc1 and vc2 stay inside [vmin, vmax], and early and late
-    stay below level throughout.
+    delays from line_delays, the rest from sample_at at those times). Locked means the
+    error stays within pp_max peak to peak, vc1 and vc2 stay inside [vmin, vmax], early
+    and late stay below level, and the line delays each edge by one period, not two or three.
     """
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period: {period}")
     vectors = {"times": times, "errors": errors, "vc1": vc1, "vc2": vc2,
-               "early": early, "late": late}
+               "early": early, "late": late, "delays": delays}
     vectors = {name: _vector(a, name) for name, a in vectors.items()}
     _same_length(**vectors)
     _increasing(vectors["times"], "times")
@@ -130,7 +150,9 @@ def lock_figures(times, errors, vc1, vc2, early, late, cycles=32, pp_max=10e-12,
     vc_low = min(last["vc1"].min(), last["vc2"].min())
     vc_high = max(last["vc1"].max(), last["vc2"].max())
     flags_low = max(last["early"].max(), last["late"].max()) < level
-    locked = pp < pp_max and vc_low >= vmin and vc_high <= vmax and flags_low
+    periods = last["delays"] / period
+    one_period = bool(np.all(np.abs(periods - 1) < 0.5))
+    locked = pp < pp_max and vc_low >= vmin and vc_high <= vmax and flags_low and one_period
 
     return {
         "locked": int(locked),
@@ -143,6 +165,8 @@ def lock_figures(times, errors, vc1, vc2, early, late, cycles=32, pp_max=10e-12,
         "vc2_max": float(last["vc2"].max()),
         "early_max": float(last["early"].max()),
         "late_max": float(last["late"].max()),
+        "delay_periods_min": float(periods.min()),
+        "delay_periods_max": float(periods.max()),
     }
 
 

@@ -18,13 +18,28 @@ FATAL = re.compile(r"^(error|fatal)|could not find a valid modelname|"
                    r"unknown subckt|unable to find definition", re.I | re.M)
 
 
+# CORNERS OUTSIDE THE SIGN-OFF SET
+# tt_cold is the end point of the model's cooling case. The crossings set the ends of the
+# specification's ranges against each other, and run outside CI.
+EXTRA_CORNERS = {
+    "tt_cold": dict(process="tt", vdd=1.8, temp=-40),
+    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
+    "ff_hot": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
+    "ss_rclow": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
+    "ff_rchigh": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+}
+CROSSINGS = ("ss_cold", "ff_hot", "ss_rclow", "ff_rchigh")
+
+
 class SpiceError(RuntimeError):
     pass
 
 
 def corners():
     with open(LIMITS, "rb") as f:
-        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+        signoff = {c["name"]: c for c in tomllib.load(f)["corner"]}
+    extra = {name: dict(corner, name=name) for name, corner in EXTRA_CORNERS.items()}
+    return {**extra, **signoff}
 
 
 def corner_header(name, seed=1):

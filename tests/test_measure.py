@@ -153,7 +153,7 @@ def lock_inputs(count=40, error=None, vc1=0.9, vc2=0.8):
     if error is None:
         error = np.full(count, 4e-12)
     return dict(times=times, errors=error, vc1=np.full(count, vc1), vc2=np.full(count, vc2),
-                early=np.zeros(count), late=np.zeros(count))
+                early=np.zeros(count), late=np.zeros(count), delays=T + error, period=T)
 
 
 def test_lock_figures_locked():
@@ -225,7 +225,49 @@ def test_lock_figures_need_enough_edges():
         measure.lock_figures(**lock_inputs(count=31))
 
 
-@pytest.mark.parametrize("name", ["errors", "vc1", "late"])
+@pytest.mark.parametrize("periods", [2, 3])
+def test_lock_figures_reject_a_harmonic_lock(periods):
+    ref = 0.2e-9 + T * np.arange(60)
+    fb = ref[:-periods] + periods * T + 3e-12
+    times, errors = measure.phase_errors(ref, fb, T)
+    assert np.allclose(errors, 3e-12)
+    paired, delays = measure.line_delays(ref, fb)
+    assert np.allclose(delays, periods * T + 3e-12)
+    count = 40
+    inputs = lock_inputs(count=count, error=errors[-count:])
+    inputs["delays"] = delays[-count:]
+    figures = measure.lock_figures(**inputs)
+    assert figures["locked"] == 0
+    assert figures["delay_periods_min"] == pytest.approx(periods, abs=0.01)
+
+
+def test_lock_figures_at_one_period_after_a_start_from_rest():
+    ref = 0.2e-9 + T * np.arange(60)
+    fb = ref + T - 5e-12
+    paired, delays = measure.line_delays(ref, np.concatenate(([0.05e-9], fb)))
+    assert paired.size == 60
+    assert np.allclose(delays, T - 5e-12)
+    inputs = lock_inputs(error=np.full(40, -5e-12))
+    inputs["delays"] = delays[-40:]
+    assert measure.lock_figures(**inputs)["locked"] == 1
+
+
+def test_line_delays_pair_edges_by_count_not_by_distance():
+    ref = T * np.arange(10)
+    fb = ref[:8] + 2.4e-9
+    paired, delays = measure.line_delays(ref, fb)
+    assert paired.size == 8
+    assert np.allclose(delays, 2.4e-9)
+
+
+@pytest.mark.parametrize("ref, fb", [([], [1e-9]), ([1e-9], []), ([1e-9, 0.5e-9], [2e-9]),
+                                     ([2e-9], [1e-9]), ([np.nan], [1e-9])])
+def test_line_delays_reject_bad_edges(ref, fb):
+    with pytest.raises(ValueError):
+        measure.line_delays(ref, fb)
+
+
+@pytest.mark.parametrize("name", ["errors", "vc1", "late", "delays"])
 def test_lock_figures_reject_bad_vectors(name):
     inputs = lock_inputs()
     inputs[name] = inputs[name][:-1]
