@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/sirdll.sim.loop/spec/loop/tt
 
-.PHONY: lock test pytest signoff sizing tuning duty plots results clean
+.PHONY: lock test pytest signoff sizing tuning duty fits crossings plots results clean
 
 # Closed transistor loop at the typical corner, with its lock transient plot.
 # signoff sim exits non-zero while a loop row has no figure yet (the model's agreement),
@@ -29,6 +29,17 @@ tuning:
 
 duty:
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/sirdll.toml duty --corner $$corner; done
+
+# Fits that the logic bench closes around, committed with their generator
+FIT_CORNERS := tt ss_hot ff_cold tt_cold
+fits:
+	for corner in $(FIT_CORNERS); do \
+		$(PYTHON) -m model.fit --corner $$corner --work build/fits/$$corner --out model/fits/$$corner.json || exit 1; \
+	done
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) bench/crossings.py --note doc/notes/crossings.md
 
 # Tuning curves and the README's results table, from the last whole sign-off run
 RUN := build/signoff/sirdll/spec

@@ -13,17 +13,47 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sim import line, measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
-PERIOD = 1 / FREF
-START_ERROR = 200e-12
-ARM_AT = 4e-9
+START_AT = 4e-9
 CYCLES = 150
 STEP = 10e-12
 PRESET_VC = np.round(np.arange(0.0, 1.81, 0.2), 2)
+WINDOW = (0.5, 1.3)
+CENTRE = 0.9
 
 
-def deck(header, cells, corner, band, start_vc, cycles, step, operating_point=False):
+def search_band(table, period, vdd):
+    """Band in which the controller's search ends for this line and period.
+
+    The search starts in band 0 and steps up while the mean control voltage lies above the
+    centring threshold (11/18 of vdd, a tap of wincmp's ladder). Past the short-delay edge after
+    a step it keeps whichever of the two bands left the mean nearer the centre.
+    """
+    vcs = np.asarray(table["vcs"], dtype=float)
+    delays = np.asarray(table["out"], dtype=float)
+    threshold = 11 / 18 * vdd
+
+    def lock_vc(band):
+        row = delays[band]
+        if period > row[-1]:
+            return np.inf
+        if period < row[0]:
+            return -np.inf
+        return float(np.interp(period, row, vcs))
+
+    band = 0
+    while band < len(delays) - 1 and lock_vc(band) > threshold:
+        band += 1
+    if band > 0 and lock_vc(band) < WINDOW[0]:
+        if abs(lock_vc(band - 1) - CENTRE) < abs(lock_vc(band) - CENTRE):
+            band -= 1
+    return band, lock_vc(band)
+
+
+def deck(header, cells, corner, band, period, cycles, step, operating_point=False):
+    """The closed loop from the start-up's own state: presets closed, so vc1 = vc2 = vss, in
+    the band the search ends in. The presets open and both detectors arm at START_AT."""
     vdd = corner["vdd"]
-    stop = ARM_AT + cycles * PERIOD
+    stop = START_AT + cycles * period
     bits = [(band >> i) & 1 for i in range(3)]
     lines = ["* sirdll closed loop", header, cells, netlist.top_level(),
              netlist.kit_cell("sky130_fd_sc_hd__buf_2")]
@@ -33,12 +63,12 @@ def deck(header, cells, corner, band, start_vc, cycles, step, operating_point=Fa
               f"vddl vddl 0 {vdd}",
               f"vdig vdig 0 {vdd}"]
 
-    lines += ["* FORWARDED CLOCK", stimulus.forwarded_clock(PERIOD)]
+    lines += ["* FORWARDED CLOCK", stimulus.forwarded_clock(period)]
 
     lines += ["* CONTROLLER OUTPUTS THROUGH KIT BUFFERS"]
     controls = {f"b{i}": f"pwl(0 {vdd * bit})" for i, bit in enumerate(bits)}
-    controls["pre"] = "pwl(0 0)"
-    controls["arm"] = f"pwl(0 0 {ARM_AT} 0 {ARM_AT + 100e-12} {vdd})"
+    controls["pre"] = f"pwl(0 {vdd} {START_AT} {vdd} {START_AT + 100e-12} 0)"
+    controls["arm"] = f"pwl(0 0 {START_AT} 0 {START_AT + 100e-12} {vdd})"
     for name, source in controls.items():
         lines += [f"v{name}_src {name}_src 0 {source}",
                   f"xbuf_{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2"]
@@ -48,10 +78,6 @@ def deck(header, cells, corner, band, start_vc, cycles, step, operating_point=Fa
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
               ".options method=trap"]
-    if operating_point:
-        lines += [f"vhold{n} xdll.vc{n} 0 {start_vc:.4f}" for n in (1, 2)]
-    else:
-        lines += [f".ic v(xdll.vc1)={start_vc:.4f} v(xdll.vc2)={start_vc:.4f}"]
     lines += [
               ".control",
               "set num_threads=1"]
@@ -86,22 +112,26 @@ def check_operating_point(path, vdd, margin=0.3):
         raise spice.SpiceError("operating point outside the rails: " + ", ".join(bad[:8]))
 
 
-def figures(data, vdd, release, cycles=32):
+def figures(data, vdd, period, release, cycles=32):
     t = data["time"]
     level = vdd / 2
     ref = measure.rising_edges(t, data["v(xdll.refr)"], level)
     out = measure.rising_edges(t, data["v(xdll.outr)"], level)
-    times, errors = measure.phase_errors(ref, out)
-    keep = times > release
-    times, errors = times[keep], errors[keep]
+    times, errors = measure.phase_errors(ref, out, period)
+    paired, delays = measure.line_delays(ref, out)
 
-    # flags settle after each reference edge, so read them half a period later
-    mid_cycle = times + PERIOD / 2
+    # flags settle after each reference edge, so they are read half a period later, and an
+    # edge whose reading falls past the end of the run is dropped
+    keep = (times > release) & (times + period / 2 <= t[-1]) & np.isin(times, paired)
+    times, errors = times[keep], errors[keep]
+    delays = delays[np.isin(paired, times)]
+    mid_cycle = times + period / 2
     early = measure.sample_at(t, data["v(early)"], mid_cycle)
     late = measure.sample_at(t, data["v(late)"], mid_cycle)
     vc1 = measure.sample_at(t, data["v(xdll.vc1)"], times)
     vc2 = measure.sample_at(t, data["v(xdll.vc2)"], times)
-    result = measure.lock_figures(times, errors, vc1, vc2, early, late, cycles=cycles, level=level)
+    result = measure.lock_figures(times, errors, vc1, vc2, early, late, delays, period, cycles=cycles,
+                                  level=level)
 
     t1 = times[-1]
     t0 = times[-cycles]
@@ -118,6 +148,7 @@ def figures(data, vdd, release, cycles=32):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--fref", type=float, default=FREF, help="reference frequency in Hz")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells replaced by their behavioural stand-ins")
     args = parser.parse_args()
@@ -132,23 +163,25 @@ def main():
     if stand_ins:
         cells = netlist.swap(cells, stand_ins)
 
-    # PRESET CODES FROM THE LINE AT THIS CORNER
+    period = 1 / args.fref
+
+    # BAND OF THE SEARCH AT THIS CORNER
     table = line.delay_table(header, cells, work / "line", PRESET_VC)
-    band, lock_vc, start_vc = line.lock_setting(table, PERIOD, START_ERROR)
-    print(f"# preset band {band}, lock near vc {lock_vc:.3f} V, start vc {start_vc:.3f} V")
+    band, lock_vc = search_band(table, period, corner["vdd"])
+    print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
 
     # CLOSED LOOP
-    spice.run(deck(header, cells, corner, band, start_vc, args.cycles, STEP, operating_point=True), work, "op")
+    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True), work, "op")
     check_operating_point(work / "op.txt", corner["vdd"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, cells, corner, band, start_vc, args.cycles, STEP), work, "loop")
+    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP), work, "loop")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     data = spice.read_wrdata(work / "loop.dat")
     steps = len(data["time"])
 
     tail = min(32, args.cycles // 2)
-    result, series = figures(data, corner["vdd"], ARM_AT, cycles=tail)
+    result, series = figures(data, corner["vdd"], period, START_AT, cycles=tail)
     with open(work / "loop_cycles.csv", "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["time_ns", "error_ps", "vc1_v", "vc2_v", "early", "late"])
@@ -160,6 +193,7 @@ def main():
     print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over the last "
           f"{tail} cycles; vc1 {result['vc1_min']:.3f}..{result['vc1_max']:.3f} V, "
           f"vc2 {result['vc2_min']:.3f}..{result['vc2_max']:.3f} V")
+    print(f"# line delay {result['delay_periods_min']:.3f} to {result['delay_periods_max']:.3f} periods")
     print(f"locked = {result['locked']}")
     print(f"static_phase_error_ps = {result['static_phase_error_ps']:.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
