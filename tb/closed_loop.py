@@ -64,6 +64,19 @@ class Sample:
     rst_n: int
 
 
+class Trace(list):
+    """Samples of a run, one per clk_div cycle, indexed by cycle."""
+
+    def since(self, start):
+        return self[start:]
+
+    def first(self, start, test):
+        for sample in self[start:]:
+            if test(sample):
+                return sample
+        return None
+
+
 @dataclass
 class Case:
     name: str
@@ -92,7 +105,7 @@ class ClosedLoop:
     def __init__(self, dut, fit, fref):
         self.dut = dut
         self.loop = Loop(fit, fref)
-        self.trace = []
+        self.trace = Trace()
         self.rst_n = 0
         self.released_at = None
 
@@ -174,26 +187,15 @@ class ClosedLoop:
         await self.settle()
         return int(self.dut.reg_rdata.value)
 
-    # TRACE QUERIES
-
-    def since(self, start):
-        return self.trace[start:]
-
-    def first(self, start, test):
-        for sample in self.trace[start:]:
-            if test(sample):
-                return sample
-        return None
-
 
 # CHECKS SHARED BY THE CASES
 
-def check_start(case, bench, start):
+def check_start(case, trace, start):
     """Presets closed and the detectors disarmed in band 0 before arm; arm and preset never together."""
-    samples = bench.since(start)
+    samples = trace.since(start)
     both = [s.cycle for s in samples if s.arm and s.pre]
     case.check("arm and preset never together", not both, f"cycles {both[:5]}" if both else "")
-    armed = bench.first(start, lambda s: s.arm)
+    armed = trace.first(start, lambda s: s.arm)
     if armed is None:
         return case.check("detectors armed after the range check", False, "arm never rose")
     closed = [s for s in samples if s.cycle < armed.cycle and s.rst_n]
@@ -202,9 +204,9 @@ def check_start(case, bench, start):
                       f"{len(closed)} cycles, arm in band {armed.band}")
 
 
-def check_band_steps(case, bench, start, end=None):
+def check_band_steps(case, trace, start, end=None):
     """One band at a time, with at least a read interval between moves."""
-    samples = bench.since(start)[: None if end is None else end - start]
+    samples = trace.since(start)[: None if end is None else end - start]
     moves = [(b.cycle, a.band, b.band) for a, b in zip(samples, samples[1:]) if a.band != b.band and b.arm]
     jumps = [m for m in moves if abs(m[2] - m[1]) != 1]
     close = [(m, n) for m, n in zip(moves, moves[1:]) if n[0] - m[0] < READ_CYCLES]
@@ -212,12 +214,12 @@ def check_band_steps(case, bench, start, end=None):
                       f"moves {[(m[1], m[2]) for m in moves]}")
 
 
-def check_lock(case, bench, start, hold_cycles):
+def check_lock(case, trace, start, hold_cycles):
     """Lock within the budget, at one period with both nodes in range, held afterwards."""
-    locked = bench.first(start, lambda s: s.lock)
+    locked = trace.first(start, lambda s: s.lock)
     if locked is None:
-        return case.check("lock rises", False, f"no lock in {len(bench.trace) - start} cycles")
-    took = locked.time - bench.trace[start].time
+        return case.check("lock rises", False, f"no lock in {len(trace) - start} cycles")
+    took = locked.time - trace[start].time
     case.check("lock within 2 us of release", took <= LOCK_BUDGET, f"{took * 1e6:.3f} us")
     nodes_ok = NODE_LOW <= locked.vc1 <= NODE_HIGH and NODE_LOW <= locked.vc2 <= NODE_HIGH
     case.check("both nodes inside 0.4 to 1.4 V at lock", nodes_ok,
@@ -228,11 +230,11 @@ def check_lock(case, bench, start, hold_cycles):
     centred = not inputs["mhi"] and not inputs["mlo"] and (not inputs["mcen"] or locked.band == 7)
     case.check("band search left the mean inside the window, below the centring threshold", centred,
                f"band {locked.band}, mean {(locked.vc1 + locked.vc2) / 2:.3f} V")
-    after = [s for s in bench.since(locked.cycle) if s.cycle < locked.cycle + hold_cycles]
+    after = [s for s in trace.since(locked.cycle) if s.cycle < locked.cycle + hold_cycles]
     dropped = [s.cycle for s in after if not s.lock]
     case.check(f"lock held for {hold_cycles} cycles", not dropped and len(after) == hold_cycles,
                f"dropped at cycle {dropped[0]}" if dropped else f"{len(after)} cycles")
-    flags = [s.cycle for s in bench.since(start) if s.low or s.high]
+    flags = [s.cycle for s in trace.since(start) if s.low or s.high]
     case.check("no out-of-band flag", not flags, f"flag at cycle {flags[0]}" if flags else "")
     return locked
 
@@ -242,7 +244,7 @@ async def lock_from_reset(case, bench, hold_cycles=64, limit=200):
     start = bench.released_at
     await bench.cycles(limit, until=lambda s: s.lock)
     await bench.cycles(hold_cycles)
-    check_start(case, bench, start)
-    locked = bench.first(start, lambda s: s.lock)
-    check_band_steps(case, bench, start, None if locked is None else locked.cycle)
-    return check_lock(case, bench, start, hold_cycles)
+    check_start(case, bench.trace, start)
+    locked = bench.trace.first(start, lambda s: s.lock)
+    check_band_steps(case, bench.trace, start, None if locked is None else locked.cycle)
+    return check_lock(case, bench.trace, start, hold_cycles)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ff_cold", "tt_cold")
-CASES = ("lock_400", "lock_500", "lock_600", "above_every_band", "below_every_band", "just_above_band_0",
+CASES = ("lock_400", "lock_500", "lock_600", "lock_400_ff_cold", "lock_600_ss_hot", "above_every_band", "below_every_band", "just_above_band_0",
          "clock_stop", "reset_while_locked", "override_6", "supply_and_cooling", "offset_plus_50mv",
          "offset_minus_50mv", "mean_past_window", "node_out_of_range")
 FLAG_CHECKS = {"above_every_band": "out-of-band high within four cycles of release",
@@ -50,6 +50,39 @@ def simulate(runner, work, module, env):
 
 # LOGIC BENCH
 
+def summarise(records, reset):
+    """Report lines and the four figures from the case records and the reset test's result.
+    Every failed check counts, and a case that reported nothing counts as one failure."""
+    records = {record["name"]: record for record in records}
+    report = []
+    failures = 0
+    for name in ("fits_current",) + CASES:
+        record = records.get(name)
+        if record is None:
+            failures += 1
+            report.append(f"{name}: FAIL, the case reported nothing")
+            continue
+        failed = [c for c in record["checks"] if not c["ok"]]
+        if not record["checks"]:
+            failed = [{"what": "the case made no check", "detail": ""}]
+        failures += len(failed)
+        report.append(f"{name}: {'FAIL' if failed else 'pass'} ({record['setting']}, {len(record['checks'])} checks)")
+        for check in failed:
+            report.append(f"    failed: {check['what']}" + (f" ({check['detail']})" if check["detail"] else ""))
+
+    def flagged(name):
+        record = records.get(name, {"checks": []})
+        return any(c["ok"] and c["what"].startswith(FLAG_CHECKS[name]) for c in record["checks"])
+
+    figures = {
+        "failures": failures,
+        "cases": sum(name in records for name in CASES),
+        "out_of_band_flagged": int(flagged("above_every_band") and flagged("below_every_band")),
+        "unknown_outputs": int(reset["unknown_outputs"]),
+    }
+    return report, figures
+
+
 def logic(fits):
     missing = [c for c in CORNERS if not (fits / f"{c}.json").is_file()]
     if missing:
@@ -62,28 +95,10 @@ def logic(fits):
         print(f"unknown after reset: {name} at {', '.join(points)}")
 
     lines = simulate(runner, work, "test_logic", {"LOGIC_FITS": str(fits)}).read_text().splitlines()
-    records = {r["name"]: r for r in map(json.loads, lines)}
-    failures = 0
-    for name in ("fits_current",) + CASES:
-        record = records.get(name)
-        if record is None:
-            failures += 1
-            print(f"{name}: FAIL, the case reported nothing")
-            continue
-        failed = [c for c in record["checks"] if not c["ok"]]
-        failures += len(failed)
-        print(f"{name}: {'FAIL' if failed else 'pass'} ({record['setting']}, {len(record['checks'])} checks)")
-        for check in failed:
-            print(f"    failed: {check['what']}" + (f" ({check['detail']})" if check["detail"] else ""))
-
-    def flagged(name):
-        record = records.get(name, {"checks": []})
-        return any(c["ok"] and c["what"].startswith(FLAG_CHECKS[name]) for c in record["checks"])
-
-    print(f"failures = {failures}")
-    print(f"cases = {sum(name in records for name in CASES)}")
-    print(f"out_of_band_flagged = {int(flagged('above_every_band') and flagged('below_every_band'))}")
-    print(f"unknown_outputs = {reset['unknown_outputs']}")
+    report, figures = summarise([json.loads(line) for line in lines], reset)
+    print("\n".join(report))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 
@@ -95,20 +110,26 @@ def reset_to_lock(fit):
     work = work_folder("reset_to_lock")
     runner = build(work)
     rows = json.loads(simulate(runner, work, "test_reset_to_lock", {"LOGIC_FIT": str(Path(fit).resolve())}).read_text())
-    worst = 0.0
     for row in rows:
         mhz = row["fref"] / 1e6
         if row["us"] is None:
             print(f"{mhz:.0f} MHz: no lock")
-            worst = None
         else:
             print(f"{mhz:.0f} MHz: lock after {row['us']:.3f} us ({row['cycles']} clk_div cycles), band {row['band']}")
-            if worst is not None:
-                worst = max(worst, row["us"])
-    if worst is None or len(rows) != 3:
+    result = worst(rows)
+    if result is None:
         return 1
-    print(f"reset_to_lock_us = {worst:.4g}")
+    print(f"reset_to_lock_us = {result:.4g}")
     return 0
+
+
+def worst(rows):
+    """Longest reset to lock over 400, 500 and 600 MHz, or None when one is missing or never locked."""
+    if sorted(round(row["fref"]) for row in rows) != [400_000_000, 500_000_000, 600_000_000]:
+        return None
+    if any(row["us"] is None for row in rows):
+        return None
+    return max(float(row["us"]) for row in rows)
 
 
 def main():

@@ -66,6 +66,16 @@ async def lock_600(dut):
     await lock_case(dut, "lock_600", "tt", 600e6)
 
 
+@cocotb.test()
+async def lock_400_ff_cold(dut):
+    await lock_case(dut, "lock_400_ff_cold", "ff_cold", 400e6)
+
+
+@cocotb.test()
+async def lock_600_ss_hot(dut):
+    await lock_case(dut, "lock_600_ss_hot", "ss_hot", 600e6)
+
+
 # CLOCKS OUTSIDE EVERY BAND
 
 @cocotb.test()
@@ -81,8 +91,8 @@ async def above_every_band(dut):
         await bench.reset()
         start = bench.released_at
         await bench.cycles(200)
-        samples = bench.since(start)
-        flagged = bench.first(start, lambda s: s.high)
+        samples = bench.trace.since(start)
+        flagged = bench.trace.first(start, lambda s: s.high)
         case.check("out-of-band high within four cycles of release",
                    flagged is not None and flagged.cycle - start <= 4,
                    "never" if flagged is None else f"cycle {flagged.cycle - start}")
@@ -104,16 +114,16 @@ async def below_every_band(dut):
         await bench.reset()
         start = bench.released_at
         await bench.cycles(200)
-        samples = bench.since(start)
-        flagged = bench.first(start, lambda s: s.low)
+        samples = bench.trace.since(start)
+        flagged = bench.trace.first(start, lambda s: s.low)
         limit = 2 + 8 * READ_CYCLES + 4
         case.check(f"out-of-band low within {limit} cycles, in band 7",
                    flagged is not None and flagged.cycle - start <= limit and flagged.band == 7,
                    "never" if flagged is None else f"cycle {flagged.cycle - start}, band {flagged.band}")
         case.check("lock never rises", not any(s.lock for s in samples))
         case.check("out-of-band high stays low", not any(s.high for s in samples))
-        check_start(case, bench, start)
-        check_band_steps(case, bench, start)
+        check_start(case, bench.trace, start)
+        check_band_steps(case, bench.trace, start)
     await run(dut, "below_every_band", "tt", body)
 
 
@@ -129,13 +139,13 @@ async def just_above_band_0(dut):
         await bench.reset()
         start = bench.released_at
         await bench.cycles(150)
-        samples = bench.since(start)
-        flagged = bench.first(start, lambda s: s.high)
+        samples = bench.trace.since(start)
+        flagged = bench.trace.first(start, lambda s: s.high)
         case.check("out-of-band high after the first read, in band 0",
                    flagged is not None and flagged.band == 0,
                    "never" if flagged is None else f"cycle {flagged.cycle - start}, band {flagged.band}")
         case.check("lock never rises", not any(s.lock for s in samples))
-        check_start(case, bench, start)
+        check_start(case, bench.trace, start)
     await run(dut, "just_above_band_0", "tt", body)
 
 
@@ -160,8 +170,8 @@ async def clock_stop(dut):
         back = len(bench.trace)
         await bench.cycles(200, until=lambda s: s.lock)
         await bench.cycles(HOLD)
-        check_start(case, bench, back)
-        check_lock(case, bench, back, HOLD)
+        check_start(case, bench.trace, back)
+        check_lock(case, bench.trace, back, HOLD)
         status = await bench.read_register(STATUS)
         case.check("status records the missing clock", status & 0x10, f"status 0x{status:02x}")
     await run(dut, "clock_stop", "tt, 500 MHz, 1 us stop", body)
@@ -184,8 +194,8 @@ async def reset_while_locked(dut):
         start = len(bench.trace)
         await bench.cycles(200, until=lambda s: s.lock)
         await bench.cycles(HOLD)
-        check_start(case, bench, start)
-        check_lock(case, bench, start, HOLD)
+        check_start(case, bench.trace, start)
+        check_lock(case, bench.trace, start, HOLD)
     await run(dut, "reset_while_locked", "tt, 500 MHz", body)
 
 
@@ -200,25 +210,25 @@ async def override_6(dut):
         await bench.write(CONTROL, 0x0F)    # enable, auto-relock, override, restart
         start = len(bench.trace)
         await bench.cycles(250)
-        samples = bench.since(start)
-        check_start(case, bench, start)
-        check_band_steps(case, bench, start)
+        samples = bench.trace.since(start)
+        check_start(case, bench.trace, start)
+        check_band_steps(case, bench.trace, start)
         bad = [s.cycle for s in samples if s.lock and abs(s.delay / s.period - 1) >= 0.1]
         case.check("lock never rises with the line away from one period", not bad,
                    f"cycles {bad[:5]}" if bad else "")
-        short = bench.first(start, lambda s: s.arm and s.band > 0 and s.inputs["mlo"])
+        short = bench.trace.first(start, lambda s: s.arm and s.band > 0 and s.inputs["mlo"])
         final = samples[-1]
         if short is None:
             case.check("override band reached and locked", final.band == 6 and final.lock,
                        f"band {final.band}, lock {final.lock}")
         else:
-            flagged = bench.first(short.cycle, lambda s: s.high)
+            flagged = bench.trace.first(short.cycle, lambda s: s.high)
             case.check("out-of-band high within a read of the mean passing the short-delay edge",
                        flagged is not None and flagged.cycle - short.cycle <= READ_CYCLES,
                        f"mlo in band {short.band} at cycle {short.cycle - start}")
-            higher = [s.band for s in bench.since(short.cycle) if s.band > short.band]
+            higher = [s.band for s in bench.trace.since(short.cycle) if s.band > short.band]
             case.check("no band past the one where the mean passed the edge", not higher)
-            case.check("lock stays low once flagged", not any(s.lock for s in bench.since(short.cycle)))
+            case.check("lock stays low once flagged", not any(s.lock for s in bench.trace.since(short.cycle)))
         case.check("line ends at one period", abs(final.delay / final.period - 1) < 0.1,
                    f"delay/T {final.delay / final.period:.3f}, band {final.band}")
     await run(dut, "override_6", "ss_hot, 500 MHz, override band 6", body)
@@ -242,7 +252,7 @@ async def supply_and_cooling(dut):
             bench.loop.temperature_blend = index / ramp
             await bench.cycle()
         await bench.cycles(HOLD)
-        samples = bench.since(start)
+        samples = bench.trace.since(start)
         dropped = [s.cycle - start for s in samples if not s.lock]
         case.check("lock held through 1.8 to 1.89 V and cooling", not dropped,
                    f"dropped at cycle {dropped[0]}" if dropped else "")
@@ -263,13 +273,13 @@ async def offset_case(dut, name, offset):
         await bench.reset()
         start = bench.released_at
         await bench.cycles(250)
-        samples = bench.since(start)
+        samples = bench.trace.since(start)
         bad = [s.cycle - start for s in samples if s.lock and not (nodes_in_range(s) and abs(s.delay / s.period - 1) < 0.1)]
         case.check("lock never rises with a node out of range or the line away from one period", not bad,
                    f"cycles {bad[:5]}" if bad else "")
         final = samples[-1]
-        locked = bench.first(start, lambda s: s.lock)
-        flagged = bench.first(start, lambda s: s.high)
+        locked = bench.trace.first(start, lambda s: s.lock)
+        flagged = bench.trace.first(start, lambda s: s.high)
         case.check("ends either locked or flagged out-of-band high",
                    (final.lock and not final.high) or (final.high and locked is None),
                    f"lock {final.lock}, high {final.high}, band {final.band}, "
@@ -320,7 +330,7 @@ async def mean_past_window(dut):
             await bench.cycle()
         await bench.cycles(HOLD)
         above = bench.trace[-1]
-        samples = bench.since(start)
+        samples = bench.trace.since(start)
         case.check("mean reads inside the window at 1.29 V and past it at 1.31 V",
                    not below.inputs["mhi"] and above.inputs["mhi"],
                    f"mhi {below.inputs['mhi']} then {above.inputs['mhi']}")
@@ -343,8 +353,8 @@ async def node_out_of_range(dut):
         start = len(bench.trace)
         await hold_at(bench, 1.5, 0.9)
         await bench.cycles(150)
-        samples = bench.since(start)
-        fell = bench.first(start, lambda s: not s.lock)
+        samples = bench.trace.since(start)
+        fell = bench.trace.first(start, lambda s: not s.lock)
         held = [s for s in samples[3:] if fell is None or s.cycle < fell.cycle]
         in_window = [s for s in held if not s.inputs["early"] and not s.inputs["late"]
                      and not s.inputs["mhi"] and not s.inputs["mlo"]]

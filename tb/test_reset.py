@@ -38,7 +38,9 @@ async def reset_outputs_known(dut):
 
     def note(point, names):
         for name in names:
-            found.setdefault(name, []).append(point)
+            points = found.setdefault(name, [])
+            if point not in points:
+                points.append(point)
 
     # RESET WITHOUT A CLOCK EDGE
     dut.clk_div.value = 0
