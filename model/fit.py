@@ -1,8 +1,14 @@
+import argparse
 import hashlib
 import json
+import os
+import sys
 from pathlib import Path
 
+import numpy as np
+
 from model.tables import check
+from sim import line, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("cells/*.spice", "top/*.spice")
@@ -44,3 +50,311 @@ def load_fit(fit):
     if data.get("cold"):
         check(data["cold"])
     return data
+
+
+# PUMP BENCH
+
+PERIOD = 2e-9
+PUMP_VCS = np.round(np.arange(0.0, 1.801, 0.2), 3)
+# Signs alternate so that the pump's dummy node, which integrates any imbalance, stays centred.
+PUMP_ERRORS = np.array([0, 20, -20, 60, -60, 150, -150, 300, -300]) * 1e-12
+SETTLE = 3                    # cycles before the first error group
+GROUP = 2                     # cycles at each error, the last one measured
+EDGE = 50e-12
+
+# Restoring pair as tapmatch builds it, in front of each detector input.
+PAIR = """.subckt pair in out vdd vss
+xn1 a in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1 a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 out a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 out a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends pair
+"""
+
+
+def feedback_edges(errors, vdd):
+    """PWL of the feedback clock: each error held for GROUP cycles after SETTLE at the first."""
+    shifts = [errors[0]] * SETTLE + [e for e in errors for _ in range(GROUP)]
+    points = [(0.0, 0.0)]
+    for k, shift in enumerate(shifts):
+        rise = (k + 1) * PERIOD + shift
+        fall = rise + PERIOD / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points), (len(shifts) + 1) * PERIOD + PERIOD / 2
+
+
+def pump_deck(header, cells, vdd, vcs, errors):
+    """Loop one's detector and pump, fed by the bias cell, with vc held at each level.
+
+    Loop two's pump is the same cell on an equal bias output, so one table serves both."""
+    fb_wave, stop = feedback_edges(errors, vdd)
+    lines = [f"* detector and pump charge per cycle", header, ".options method=trap", cells, PAIR, f"""
+vsup vdd 0 {vdd}
+vref refs 0 pulse(0 {vdd} {PERIOD - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+vfb fbs 0 pwl({fb_wave})
+rref refs refi 50
+rfb fbs fbi 50
+varm arms 0 {vdd}
+rarm arms arm 50
+vpre pre 0 0
+
+* BIAS, METERED INTO EACH PUMP
+xbias ip1 ip2 imon vdd 0 bias
+vmip1 ip1 ip1p 0
+xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump two's reference finger
+xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
+
+* LOOP ONE: up and dn cross into the pump as in the analog top
+xpr1 refi refr1 vdd 0 pair
+xpf1 fbi fbr1 vdd 0 pair
+xpfd1 refr1 fbr1 arm up1 dn1 vdd 0 pfd
+xcp1 dn1 up1 pre ip1p vc1 vdd 0 cpump
+xc1a vc1 0 cfilt
+xc1b vc1 0 cfilt
+xc1c vc1 0 cfilt
+xc1d vc1 0 cfilt
+xc1e vc1 0 cfilt
+vhold1 vc1 0 0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ipump = -i(vmip1)
+print ipump
+alter varm dc = 0
+dc vhold1 0 {vdd:.4g} 0.1
+let leak = i(vhold1)
+wrdata leak.txt leak
+alter varm dc = {vdd}
+"""]
+    names = []
+    for vc in vcs:
+        name = f"pump_vc{vc:.3f}"
+        names.append(name)
+        lines += [f"alter vhold1 dc = {vc}",
+                  f"tran 2p {stop:.6e} 0 20p",
+                  "let ivc = i(vhold1)",
+                  f"wrdata {name}.txt ivc", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def cycle_charge(time, current, errors):
+    """Charge into the node in the last cycle of each error group, over a window centred on
+    the reference edge. ngspice's source current flows into its + terminal, that is out of the
+    held node, so it equals the pump's current into the node."""
+    charges = []
+    for j in range(len(errors)):
+        edge = (SETTLE + (j + 1) * GROUP) * PERIOD
+        inside = (time >= edge - PERIOD / 2) & (time <= edge + PERIOD / 2)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"no samples in the cycle at {edge * 1e9:.1f} ns")
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.array(charges)
+
+
+# NODE TOTALS
+
+NODE_VCS = np.round(np.arange(0.0, 1.801, 0.45), 3)
+NODE_FREQUENCY = 10e6
+
+
+def node_deck(header, cells, vdd, band, vcs):
+    """The analog top with ref held low and vc1, vc2 held; an AC volt on one node at a time
+    gives its total capacitance (filter units, varactors, pump, wincmp and wires).
+
+    ref is forced, because the receiver's input coupling leaves it at its self-bias point on a
+    stopped clock. Each cell then has one node high and one low, as it has between edges,
+    and the other clock level only swaps the two varactors of a cell."""
+    bits = [(band >> i) & 1 for i in range(3)]
+    lines = ["* control node totals", header, cells, netlist.top_level(),
+             netlist.kit_cell("sky130_fd_sc_hd__buf_2"), f"""
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vdig vdig 0 {vdd}
+vclkp clk_p 0 0.9
+vclkn clk_n 0 0.9
+"""]
+    controls = {f"b{i}": vdd * bit for i, bit in enumerate(bits)}
+    controls.update(pre=0.0, arm=0.0)
+    for name, level in controls.items():
+        lines += [f"v{name}_src {name}_src 0 {level}",
+                  f"xbuf_{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2"]
+    lines += ["xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mlo v1hi v1lo "
+              "v2hi v2lo miss vdd vddl 0 sirdll",
+              "cload clk_out 0 100f",
+              "vforce xdll.ref 0 0",
+              "vhold1 xdll.vc1 0 dc 0.9 ac 1",
+              "vhold2 xdll.vc2 0 dc 0.9 ac 0",
+              ".control", "set num_threads=1"]
+    names = []
+    for vc in vcs:
+        lines += [f"alter vhold1 dc = {vc}", f"alter vhold2 dc = {vc}"]
+        for node, (one, two) in ((1, (1, 0)), (2, (0, 1))):
+            name = f"c{node}_{int(round(vc * 1000))}"
+            names.append((name, vc, node))
+            lines += [f"alter @vhold1[acmag] = {one}", f"alter @vhold2[acmag] = {two}",
+                      f"ac lin 1 {NODE_FREQUENCY} {NODE_FREQUENCY}",
+                      f"let {name} = -imag(i(vhold{node})) / (2 * pi * {NODE_FREQUENCY})",
+                      f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def node_totals(log, names, vcs):
+    """C1 and C2 against vc."""
+    values = spice.measures(log)
+    totals = {1: np.zeros(len(vcs)), 2: np.zeros(len(vcs))}
+    for name, vc, node in names:
+        if name not in values:
+            raise spice.SpiceError(f"node deck printed no {name}")
+        totals[node][list(vcs).index(vc)] = values[name]
+    for node, c in totals.items():
+        if not np.all(np.isfinite(c)) or np.any(c <= 0):
+            raise spice.SpiceError(f"node total C{node} is not positive: {c}")
+    return totals[1], totals[2]
+
+
+# LINE BENCH
+
+LINE_VCS = np.round(np.arange(0.0, 1.801, 0.1), 3)
+SUPPLY_VCS = np.round(np.arange(0.0, 1.801, 0.3), 3)
+SUPPLY_SHIFT = 0.03
+
+
+def line_tables(header, cells, work, vdd):
+    """Half delays at every band and vc at vddl nominal, and at vddl +-30 mV on a coarser vc
+    grid whose change is carried onto the fine one."""
+    nominal = line.delay_table(header, cells, Path(work) / "line", LINE_VCS, vddl=vdd, vdd=vdd)
+    first = nominal["mid"]
+    second = nominal["out"] - nominal["mid"]
+    halves = {"first": [], "second": []}
+    levels = (vdd - SUPPLY_SHIFT, vdd, vdd + SUPPLY_SHIFT)
+    for level in levels:
+        if level == vdd:
+            halves["first"].append(first)
+            halves["second"].append(second)
+            continue
+        shifted = line.delay_table(header, cells, Path(work) / f"line_{int(round(level * 1000))}",
+                                   SUPPLY_VCS, vddl=level, vdd=vdd)
+        coarse = {"first": shifted["mid"], "second": shifted["out"] - shifted["mid"]}
+        for key, base in (("first", first), ("second", second)):
+            at_coarse = base[:, [list(LINE_VCS).index(v) for v in SUPPLY_VCS]]
+            change = coarse[key] - at_coarse
+            halves[key].append(base + np.array([np.interp(LINE_VCS, SUPPLY_VCS, row) for row in change]))
+    return {"bands": list(range(8)), "vcs": LINE_VCS.tolist(), "vddl": list(levels),
+            "first": np.array(halves["first"]).tolist(), "second": np.array(halves["second"]).tolist(),
+            "inv_rise": nominal["inv_rise"].tolist(), "tg_rise": nominal["tg_rise"].tolist(), "duty": 0.5}
+
+
+def pump_table(header, cells, work, vdd):
+    deck, names = pump_deck(header, cells, vdd, PUMP_VCS, PUMP_ERRORS)
+    log = spice.run(deck, work, "pump")
+    order = np.argsort(PUMP_ERRORS)
+    charge = []
+    for name in names:
+        data = spice.read_wrdata(Path(work) / f"{name}.txt")
+        charge.append(cycle_charge(data["time"], data["ivc"], PUMP_ERRORS)[order])
+    leak = spice.read_wrdata(Path(work) / "leak.txt")
+    reference = spice.measures(log).get("ipump")
+    if reference is None or not reference > 0:
+        raise spice.SpiceError(f"pump bench: bias current {reference}")
+    return {"vcs": PUMP_VCS.tolist(), "errors": PUMP_ERRORS[order].tolist(),
+            "charge": np.array(charge).tolist(), "period": PERIOD,
+            "leak": np.interp(PUMP_VCS, leak["v-sweep"], leak["leak"]).tolist(),
+            "reference": reference}
+
+
+# WHOLE FIT
+
+# Comparator thresholds are the taps of wincmp's ladder (k/18 of vdd), the lock window is
+# lksamp's design window, and the clkmon trip times are those its bench recorded at 5 uA.
+LADDER = {"mean_high": 13, "mean_centre": 11, "mean_low": 5, "node_high": 14, "node_low": 4}
+LOCK_WINDOW = (-60e-12, 60e-12)
+CLKMON_TRIP = {"tt": 22.5e-9, "ss_hot": 26.3e-9, "ff_cold": 19.6e-9}
+
+
+def fit_corner(corner, work, generator):
+    header = spice.run_header()
+    cells = spice.cells_netlist()
+    vdd = line.header_vdd(header)
+    work = Path(work)
+    fit = {"generator": generator, "corner": corner, "sources": source_hashes(), "vdd": vdd,
+           "thresholds": {name: k / 18 * vdd for name, k in LADDER.items()},
+           "lksamp_window": list(LOCK_WINDOW),
+           "clkmon_trip": CLKMON_TRIP.get(corner, CLKMON_TRIP["tt"])}
+
+    fit["line"] = line_tables(header, cells, work, vdd)
+    pump = pump_table(header, cells, work / "pump", vdd)
+    fit["pump1"] = pump
+    fit["pump2"] = pump
+
+    from model.loop import lock_point
+    band, vc1, vc2 = lock_point({**fit, "nodes": {"vcs": [0, 1], "c1": [1, 1], "c2": [1, 1]}}, 500e6)
+    deck, names = node_deck(header, cells, vdd, band, NODE_VCS)
+    c1, c2 = node_totals(spice.run(deck, work / "nodes", "nodes"), names, NODE_VCS)
+    fit["nodes"] = {"vcs": NODE_VCS.tolist(), "c1": c1.tolist(), "c2": c2.tolist(), "band": band}
+    fit["figures"] = figures(fit)
+    return check(fit)
+
+
+def figures(fit, fref=500e6):
+    """Loop numbers at the lock point: K, Ip and C of each loop, WN1, WN2, fn and Q, and fn
+    with both nodes at each window edge."""
+    from model.loop import lock_point
+    from model.tables import Tables
+    tables = Tables(fit)
+    band, vc1, vc2 = lock_point(fit, fref)
+
+    def numbers(which, vc):
+        line_ = tables.line
+        step = 0.1
+        gain = (line_.half(which, band, vc + step, line_.nominal)
+                - line_.half(which, band, vc - step, line_.nominal)) / (2 * step)
+        pump = tables.pumps[which - 1]
+        current = -(pump.charge(vc, 20e-12) - pump.charge(vc, -20e-12)) / 40e-12
+        capacitance = tables.nodes.capacitance(which, vc)
+        return gain, current, capacitance, fref * current * gain / capacitance
+
+    out = {"fref": fref, "band": band, "vc1": vc1, "vc2": vc2}
+    for which, vc in ((1, vc1), (2, vc2)):
+        k, ip, c, wn = numbers(which, vc)
+        out.update({f"k{which}": k, f"ip{which}": ip, f"c{which}": c, f"wn{which}": wn})
+    out["fn"] = np.sqrt(out["wn1"] * out["wn2"]) / (2 * np.pi)
+    out["q"] = np.sqrt(out["wn1"] / out["wn2"])
+    th = fit["thresholds"]
+    for edge, vc in (("low", th["mean_low"]), ("high", th["mean_high"])):
+        wn1, wn2 = numbers(1, vc)[3], numbers(2, vc)[3]
+        out[f"fn_{edge}"] = np.sqrt(wn1 * wn2) / (2 * np.pi)
+        out[f"q_{edge}"] = np.sqrt(wn1 / wn2)
+    return {key: float(value) for key, value in out.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.fit")
+    parser.add_argument("--corner", help="corner when signoff gives no header (else SIGNOFF_CORNER)")
+    parser.add_argument("--out", required=True, help="fit file to write")
+    parser.add_argument("--work", help="run folder (else SIGNOFF_DIR)")
+    parser.add_argument("--cold", help="a tt_cold fit to carry as the cooling case's end point")
+    args = parser.parse_args(argv)
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    work = args.work or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "model" / corner)
+    generator = " ".join(["python3 -m model.fit"] + (argv if argv is not None else sys.argv[1:]))
+    fit = fit_corner(corner, work, generator)
+    if args.cold:
+        fit["cold"] = load_fit(args.cold)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(fit, indent=1) + "\n")
+    numbers = fit["figures"]
+    print(f"# {corner}: band {numbers['band']}, vc1 {numbers['vc1']:.3f} V, vc2 {numbers['vc2']:.3f} V")
+    for key in ("k1", "k2", "ip1", "ip2", "c1", "c2", "wn1", "wn2", "fn", "q", "fn_low", "fn_high"):
+        print(f"{key} = {numbers[key]:.4g}")
+    return fit
+
+
+if __name__ == "__main__":
+    main()

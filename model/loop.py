@@ -336,6 +336,43 @@ def settling_from(fit, fref, band, vc1, vc2, arm_after=4e-9, cycles=150):
     return measure.settling_time(run["time"], run["error"], arm_after)
 
 
+def settle_in_lock(fit, fref, edges=400, below=0.1):
+    """A loop armed just below its lock point and run for some edges, with recording on.
+
+    Both halves start a little short, as they do after the presets: armed with zero error,
+    a detector can take the feedback edge of one cycle with the reference edge of the next
+    and drive its node to the rail, and so can the cell."""
+    band, vc1, vc2 = lock_point(fit, fref)
+    loop = Loop(fit, fref)
+    loop.record = True
+    loop.hold(max(vc1 - below, 0.0), max(vc2 - below, 0.0))
+    loop.run_edges(1, band, 0, 0)
+    loop.hold()
+    loop.run_edges(edges, band, 0, 1)
+    return loop, band
+
+
+def output_offsets(loop, since):
+    """Output edge minus its reference edge plus one period, for reference edges after since."""
+    count = len(loop.out_times)
+    refs = np.array(loop.ref_times[:count])
+    outs = np.array(loop.out_times)
+    keep = refs >= since
+    return refs[keep], outs[keep] - refs[keep] - loop.period
+
+
+def supply_jitter(fit, fref=500e6, ripple_pp=0.02, frequency=2e6, periods=4):
+    """Peak-to-peak output jitter in lock for a sine on vddl, over whole ripple periods after
+    the first, which holds the start transient."""
+    loop, band = settle_in_lock(fit, fref)
+    start = loop.time
+    nominal = float(loop.vdd)
+    loop.vddl = lambda t: nominal + ripple_pp / 2 * np.sin(2 * np.pi * frequency * (t - start))
+    loop.run_edges(int(round((periods + 1) / frequency * fref)), band, 0, 1)
+    _, offsets = output_offsets(loop, start + 1 / frequency)
+    return float(offsets.max() - offsets.min())
+
+
 def lock_point(fit, fref, band=None):
     """Band and the vc1, vc2 at which both detectors see zero error at fref (vddl nominal)."""
     tables = Tables(load_fit(fit))

@@ -1,0 +1,222 @@
+import json
+
+import numpy as np
+import pytest
+from scipy.optimize import curve_fit
+
+from model import fit as fitting
+from model.loop import Detector, Loop, lock_point, output_offsets, run_from, settle_in_lock, supply_jitter
+from model.tables import linear_fit
+from sim import spice
+
+FREF = 500e6
+GAIN = 300e-12               # s/V of one half in the linear fit
+
+
+def vc_for(error, gain=GAIN):
+    """vc at which a half of the linear fit (band 3) is error longer than T/2."""
+    return 0.9 + error / gain
+
+
+def amplitude(times, values, frequency):
+    """Amplitude of the sine at frequency in a record, by least squares with an offset."""
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(times)])
+    coeffs = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(np.hypot(coeffs[0], coeffs[1]))
+
+
+# LOOP NUMBERS OF A KNOWN FIT
+
+def test_figures_of_a_linear_fit():
+    fit = linear_fit(wn1=3e7, wn2=7e7)
+    numbers = fitting.figures(fit)
+    assert numbers["band"] == 3
+    assert numbers["vc1"] == pytest.approx(0.9, abs=1e-6)
+    assert numbers["k1"] == pytest.approx(GAIN, rel=1e-6)
+    assert numbers["ip2"] == pytest.approx(240e-6, rel=1e-6)
+    assert numbers["wn1"] == pytest.approx(3e7, rel=1e-6)
+    assert numbers["wn2"] == pytest.approx(7e7, rel=1e-6)
+    assert numbers["q"] == pytest.approx(np.sqrt(3 / 7), rel=1e-6)
+    assert numbers["fn"] == pytest.approx(np.sqrt(21e14) / (2 * np.pi), rel=1e-6)
+
+
+# STEP RESPONSE: TWO REAL POLES
+
+@pytest.mark.parametrize("wn1, wn2", [(1e7, 2e7), (2e7, 1e7)])
+def test_step_response_has_real_poles_at_wn1_and_wn2(wn1, wn2):
+    # First half 150 ps short, second half 50 ps short: loop two settles alone at WN2 and
+    # loop one takes its residue as a disturbance, so E = A exp(-WN1 t) + B exp(-WN2 t)
+    # with B = WN2 e2 / (WN2 - WN1). Both halves start short, as after the presets, so that
+    # each detector's first edge after arm is a feedback edge.
+    fit = linear_fit(wn1=wn1, wn2=wn2)
+    e1, e2 = -150e-12, -50e-12
+    run = run_from(fit, FREF, 3, vc_for(e1), vc_for(e2), 4e-9, 400)
+    armed = run["time"] > 4e-9
+    t = run["time"][armed] - 4e-9
+    error = run["error"][armed]
+    assert error[0] == pytest.approx(e1 + e2, abs=1e-15)
+
+    def model(t, a, rate_a, b, rate_b):
+        return a * np.exp(-rate_a * t) + b * np.exp(-rate_b * t)
+
+    b_expected = wn2 * e2 / (wn2 - wn1)
+    a_expected = e1 + e2 - b_expected
+    guess = (0.8 * a_expected, 0.8 * wn1, 1.2 * b_expected, 1.25 * wn2)
+    (a, rate_a, b, rate_b), _ = curve_fit(model, t, error, p0=guess, maxfev=20000)
+    # The discrete loop's pole per cycle is 1 - WN/Fref, a rate of -ln(1 - WN/Fref) Fref.
+    assert rate_a == pytest.approx(-np.log(1 - wn1 / FREF) * FREF, rel=0.03)
+    assert rate_b == pytest.approx(-np.log(1 - wn2 / FREF) * FREF, rel=0.03)
+    assert b == pytest.approx(b_expected, rel=0.05)
+    assert a == pytest.approx(a_expected, rel=0.05)
+
+
+def test_short_line_raises_both_voltages():
+    fit = linear_fit()
+    run = run_from(fit, FREF, 3, vc_for(-100e-12), vc_for(-100e-12), 4e-9, 60)
+    assert run["vc1"][-1] > vc_for(-100e-12) + 0.2
+    assert run["vc2"][-1] > vc_for(-100e-12) + 0.2
+    assert abs(run["error"][-1]) < 2e-12
+
+
+# DISTURBANCE REJECTION
+
+def rejection(half, frequency, wn1=2e7, wn2=4e7, size=10e-12):
+    fit = linear_fit(wn1=wn1, wn2=wn2)
+    loop, band = settle_in_lock(fit, FREF, edges=200)
+    start = loop.time
+    loop.delay_offset = lambda which, t: size * np.sin(2 * np.pi * frequency * (t - start)) if which == half else 0.0
+    loop.run_edges(int(round(1.2 / frequency * FREF)), band, 0, 1)
+    refs, offsets = output_offsets(loop, start + 0.2 / frequency)
+    return amplitude(refs - start, offsets, frequency) / size
+
+
+@pytest.mark.parametrize("half, slope", [(2, 40.0), (1, 20.0)])
+def test_disturbance_rejection_slope(half, slope):
+    low, high = rejection(half, 50e3), rejection(half, 500e3)
+    assert 20 * np.log10(high / low) == pytest.approx(slope, abs=2.0)
+    s = 2j * np.pi * 500e3
+    expected = abs(s / (s + 2e7)) * (abs(s / (s + 4e7)) if half == 2 else 1.0)
+    assert high == pytest.approx(expected, rel=0.1)
+
+
+def test_supply_jitter_of_a_linear_fit():
+    # Both halves move by T/2 * 1.0/V * 10 mV peak; at 2 MHz the loop passes each through its
+    # high-pass, s/(s+WN1) for the first half and s^2/((s+WN1)(s+WN2)) for the second.
+    fit = linear_fit(wn1=4.4e7, wn2=8.9e7, supply_sensitivity=-1.0)
+    s = 2j * np.pi * 2e6
+    first = s / (s + 4.4e7)
+    second = first * s / (s + 8.9e7)
+    expected = 2 * 1e-9 * 0.01 * abs(first + second)
+    assert supply_jitter(fit, periods=2) == pytest.approx(expected, rel=0.1)
+
+
+# DETECTOR, PRESET AND CONTROLLER OUTPUTS
+
+def test_detector_ignores_reference_until_first_feedback():
+    detector = Detector()
+    detector.set_arm(1)
+    assert detector.reference(0.0) is None
+    assert detector.pending is None
+    assert detector.feedback(1.5e-9) is None
+    assert detector.reference(2.0e-9) == pytest.approx(-0.5e-9)
+    assert detector.reference(4.0e-9) is None
+    assert detector.feedback(4.2e-9) == pytest.approx(0.2e-9)
+
+
+def test_preset_holds_vss_and_outputs_follow():
+    loop = Loop(linear_fit())
+    loop.step(0, 1, 1)
+    assert loop.vc1 == 0.0 and loop.vc2 == 0.0
+    out = loop.outputs()
+    assert (out["mlo"], out["v1lo"], out["v2lo"], out["mhi"], out["miss"]) == (1, 1, 1, 0, 0)
+    loop.hold(vc1=1.5, vc2=0.9)
+    loop.step(3, 0, 0)
+    out = loop.outputs()
+    assert (out["v1hi"], out["v2hi"], out["mcen"], out["mhi"]) == (1, 0, 1, 0)
+    loop.stop_clock(100e-9)
+    assert loop.outputs()["miss"] == 1
+
+
+def test_range_sample_sees_a_half_longer_than_the_high_time():
+    fit = linear_fit()
+    short, long = Loop(fit), Loop(fit, fref=1.5e9)
+    short.step(0, 1, 0)
+    long.step(0, 1, 0)
+    assert short.outputs()["rng"] == 1      # band 0 at vss: 406 ps against 1 ns
+    assert long.outputs()["rng"] == 0       # against 333 ps
+
+
+def test_lock_point_picks_the_band_nearest_the_centre():
+    band, vc1, vc2 = lock_point(linear_fit(), 500e6)
+    assert (band, vc1, vc2) == (3, pytest.approx(0.9), pytest.approx(0.9))
+    band, vc1, _ = lock_point(linear_fit(), 1 / (2e-9 + 2 * GAIN * 0.36))
+    assert band == 4 and vc1 == pytest.approx(0.9, abs=1e-6)
+
+
+# MISSING OR GARBLED INPUT
+
+@pytest.mark.parametrize("section", ["line", "pump1", "pump2", "nodes", "thresholds"])
+def test_missing_table_fails(section):
+    fit = linear_fit()
+    del fit[section]
+    with pytest.raises(ValueError):
+        Loop(fit)
+
+
+def test_garbled_table_fails():
+    fit = linear_fit()
+    fit["line"]["first"][1][3][4] = float("nan")
+    with pytest.raises(ValueError):
+        Loop(fit)
+    fit = linear_fit()
+    fit["pump1"]["charge"] = fit["pump1"]["charge"][:-1]
+    with pytest.raises(ValueError):
+        Loop(fit)
+
+
+def test_missing_or_truncated_fit_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        fitting.load_fit(tmp_path / "none.json")
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(linear_fit())[:500])
+    with pytest.raises(ValueError):
+        fitting.load_fit(path)
+
+
+def test_garbled_bench_output_fails(tmp_path):
+    names = [("c1_0", 0.0, 1), ("c2_0", 0.0, 2)]
+    with pytest.raises(spice.SpiceError):
+        fitting.node_totals("c1_0 = 8.1e-13\n", names, [0.0])
+    with pytest.raises(spice.SpiceError):
+        fitting.node_totals("c1_0 = 8.1e-13\nc2_0 = -4e-13\n", names, [0.0])
+    with pytest.raises(ValueError):
+        fitting.cycle_charge(np.linspace(0, 5e-9, 50), np.zeros(50), fitting.PUMP_ERRORS)
+    path = tmp_path / "pump.txt"
+    path.write_text("time ivc\n1e-9\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(path)
+
+
+def test_cycle_charge_of_known_pulses():
+    # 240 uA pulses as wide as each group's error, centred on the reference edge
+    time = np.arange(0, (fitting.SETTLE + (len(fitting.PUMP_ERRORS) + 1) * fitting.GROUP) * fitting.PERIOD, 1e-12)
+    current = np.zeros_like(time)
+    for j, error in enumerate(fitting.PUMP_ERRORS):
+        edge = (fitting.SETTLE + (j + 1) * fitting.GROUP) * fitting.PERIOD
+        current[(time >= edge) & (time < edge + abs(error))] = -240e-6 * np.sign(error)
+    charge = fitting.cycle_charge(time, current, fitting.PUMP_ERRORS)
+    assert charge == pytest.approx(-240e-6 * fitting.PUMP_ERRORS, abs=0.3e-15)
+
+
+def test_stale_names_changed_and_new_sources(tmp_path):
+    for name in ("cells", "top"):
+        (tmp_path / name).mkdir()
+    (tmp_path / "cells" / "a.spice").write_text("* a\n")
+    (tmp_path / "top" / "b.spice").write_text("* b\n")
+    fit = linear_fit()
+    fit["sources"] = fitting.source_hashes(tmp_path)
+    assert fitting.stale(fit, tmp_path) == []
+    (tmp_path / "cells" / "a.spice").write_text("* a, mended\n")
+    (tmp_path / "cells" / "c.spice").write_text("* c\n")
+    assert fitting.stale(fit, tmp_path) == ["cells/a.spice", "cells/c.spice"]
