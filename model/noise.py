@@ -1,0 +1,501 @@
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import line, spice  # noqa: E402
+
+FREF = 500e6
+BAND = (10e3, 250e6)
+POINTS = 600                         # integration grid over the band
+
+# LOOP NUMBERS
+# The architecture's starting point at tt and 500 MHz, until fitted values are passed in.
+WN1 = 4.4e7                          # rad/s
+WN2 = 8.9e7                          # rad/s
+K_HALF = 300e-12                     # s/V, delay gain of one half
+C1 = 0.8e-12
+C2 = 0.4e-12
+PULSE_WIDTH = 150e-12                # both pump inputs high each cycle at lock (detector reset delay)
+
+# Lock points (band, vc1, vc2) and detector pulse widths at zero error, from the sign-off
+# run of commit 809563e, for runs by hand.
+LOCK = {"tt": (2, 0.92, 0.80), "ss_hot": (0, 1.02, 0.95), "ff_cold": (4, 1.15, 1.04)}
+PFD_WIDTH = {"tt": 128e-12, "ss_hot": 170e-12, "ff_cold": 99e-12}
+
+# CHARGE KICKS
+KICK = 1e-15                         # C, moves a 40 fF node by about 25 mV
+KICK_WIDTH = 2e-12
+OFFSETS = np.arange(-400e-12, 226e-12, 25e-12)
+WARM = 3                             # cycles before the first kick
+NEXT_LOAD = 3e-15                    # input of the cell after the next one
+
+NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
+TRANSITIONS = ("x_fall", "out_rise", "x_rise", "out_fall")
+CELLS_PER_HALF = 4
+
+
+class NoiseError(spice.SpiceError):
+    pass
+
+
+# LOOP TRANSFERS
+# Delay disturbances of the line and pump currents to the rising edge of the line output,
+# noiseless reference. Loop one integrates e1 = D1 + D2 - T, loop two e2 = D1r - D1f + D2 - T/2,
+# because pfd2 compares the midpoint's falling edge (inverted) with the output's rising edge.
+
+def first_half_rising(s, wn1, wn2):
+    return s**2 / ((s + wn1) * (s + wn2))
+
+
+def first_half_falling(s, wn1, wn2):
+    return s * wn2 / ((s + wn1) * (s + wn2))
+
+
+def first_half_both_edges(s, wn1, wn2):
+    return first_half_rising(s, wn1, wn2) + first_half_falling(s, wn1, wn2)   # = s / (s + wn1)
+
+
+def second_half(s, wn1, wn2):
+    return s**2 / ((s + wn1) * (s + wn2))
+
+
+def pump_one(s, wn1, wn2, k1, c1):
+    return first_half_both_edges(s, wn1, wn2) * k1 / (s * c1)                  # = k1 / (c1 (s + wn1))
+
+
+def pump_two(s, wn1, wn2, k2, c2):
+    return second_half(s, wn1, wn2) * k2 / (s * c2)
+
+
+# Falling edge of the line output. Neither detector sees the second half's falling edges.
+
+def falling_output(s, wn1, wn2):
+    p1, p2 = s + wn1, s + wn2
+    common = -(wn1 * s + wn2 * p1) / (p1 * p2)
+    return {"first_rising": common,
+            "first_falling": 1 - wn1 * wn2 / (p1 * p2) + wn2 / p2,
+            "second_rising": common,
+            "second_falling": np.ones_like(s)}
+
+
+# NOISE OF SAMPLED EDGES
+
+def window_spectrum(offsets, gamma, f):
+    """Fourier transform of a sampled sensitivity Gamma(t), linear between samples, zero outside."""
+    t = np.asarray(offsets, dtype=float)
+    g = np.asarray(gamma, dtype=float)
+    f = np.asarray(f, dtype=float)
+    dense = np.linspace(t[0], t[-1], 20 * len(t))
+    gd = np.interp(dense, t, g)
+    weights = np.full(len(dense), dense[1] - dense[0])
+    weights[[0, -1]] /= 2
+    phase = np.exp(-2j * np.pi * np.multiply.outer(f, dense))
+    return phase @ (gd * weights)
+
+
+def log_interp(f, freq, psd):
+    """PSD at f, log-log between sweep points, held flat past either end."""
+    lf = np.log(np.clip(f, freq[0], freq[-1]))
+    return np.exp(np.interp(lf, np.log(freq), np.log(psd)))
+
+
+def edge_delay_psd(f, freq, current_psd, offsets, gamma, fs=FREF):
+    """One-sided PSD (s^2/Hz) of the delay of one edge a cycle, from a node's noise current
+    (A^2/Hz) and the delay per injected charge Gamma (s/C) at kick offsets (s).
+
+    The edge sequence is sampled at fs, so every band of the current folds into 0 to fs/2."""
+    f = np.asarray(f, dtype=float)
+    folds = int(freq[-1] / fs)
+    grid = np.linspace(0, (folds + 1) * fs, 20 * (folds + 1) + 1)
+    window = np.abs(window_spectrum(offsets, gamma, grid))**2
+    m = np.arange(-folds, folds + 1)
+    nu = np.abs(f[:, None] - m[None, :] * fs)
+    shaped = np.interp(nu, grid, window) * log_interp(np.maximum(nu, freq[0]), freq, current_psd)
+    return np.sum(shaped, axis=1)
+
+
+def integrate_rms(f, psd, band=BAND):
+    f = np.asarray(f, dtype=float)
+    keep = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if keep.sum() < 2:
+        raise NoiseError("no frequency points inside the band")
+    return float(np.sqrt(np.trapezoid(psd[keep], f[keep])))
+
+
+def read_spectrum(path):
+    """Noise density (unit/sqrt(Hz)) of a wrdata file, as PSD; fails on a missing or garbled file."""
+    path = Path(path)
+    if not path.exists():
+        raise NoiseError(f"{path}: no noise output")
+    try:
+        data = spice.read_wrdata(path)
+    except ValueError as err:
+        raise NoiseError(f"{path}: {err}") from err
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise NoiseError(f"{path}: columns {sorted(data)}")
+    freq, density = data["frequency"], data["onoise_spectrum"]
+    if len(freq) < 10 or np.any(np.diff(freq) <= 0):
+        raise NoiseError(f"{path}: frequency points missing or out of order")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise NoiseError(f"{path}: non-positive or non-finite noise density")
+    return freq, density**2
+
+
+# DECK PIECES
+
+def supplies(vdd, band, vc1, vc2):
+    bits = line.band_bits(band)
+    return "\n".join([f"vvdd vdd 0 {vdd}", f"vvddl vddl 0 {vdd}",
+                      f"vvc1 vc1 0 {vc1}", f"vvc2 vc2 0 {vc2}"]
+                     + [f"vb{i} b{i} 0 {vdd * bit}" for i, bit in enumerate(bits)])
+
+
+def chain(tag, half):
+    """Shaping cell, the cell under test and its load, the next cell."""
+    vc = f"vc{half}"
+    return "\n".join([
+        f"x{tag}s ref {tag}_in {vc} b0 b1 b2 vddl 0 dcell",
+        f"x{tag}d {tag}_in {tag}_out {vc} b0 b1 b2 vddl 0 dcell",
+        f"x{tag}n {tag}_out {tag}_next {vc} b0 b1 b2 vddl 0 dcell",
+        f"c{tag}n {tag}_next 0 {NEXT_LOAD}"])
+
+
+def clock(vdd, period):
+    return (f"vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12} {period})\n"
+            + line.driver("ref"))
+
+
+def kick_source(name, node, times):
+    points = ["0 0"]
+    peak = KICK / KICK_WIDTH                 # triangle of area KICK
+    for t in sorted(times):
+        points.append(f"{t - KICK_WIDTH:.5e} 0 {t:.5e} {peak:.5e} {t + KICK_WIDTH:.5e} 0")
+    return f"i{name} 0 {node} pwl({' '.join(points)})"
+
+
+def transient_control(stop, save, out):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9",
+                      f"tran 1p {stop} 0 2p",
+                      f"wrdata {out} {' '.join(save)}",
+                      "quit", ".endc", ".end", ""])
+
+
+# DELAY CELL: SWITCHING POINTS
+
+def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
+    """Crossing times, slews and node voltages of the cell under test, each half's vc."""
+    stop = (WARM + 1.6) * period
+    body = [f"* delay cell switching points", header, ".options method=trap", cells,
+            supplies(vdd, band, *vcs), clock(vdd, period)]
+    save = []
+    for half in (1, 2):
+        tag = f"h{half}r"
+        body.append(chain(tag, half))
+        save += [f"v({tag}_in)", f"v(x{tag}d.x)", f"v({tag}_out)"]
+    spice.run("\n".join(body) + "\n" + transient_control(stop, save, "baseline.txt"), workdir, "baseline")
+    data = spice.read_wrdata(Path(workdir) / "baseline.txt")
+
+    time = data["time"]
+    start = 0.2e-9 + WARM * period
+    points = {}
+    for half in (1, 2):
+        tag = f"h{half}r"
+        nodes = {"in": data[f"v({tag}_in)"], "x": data[f"v(x{tag}d.x)"], "out": data[f"v({tag}_out)"]}
+        for name in TRANSITIONS:
+            node, direction = name.split("_")
+            crossings = line.edges(time, nodes[node], vdd / 2, rising=direction == "rise")
+            crossings = crossings[crossings > start]
+            if len(crossings) == 0:
+                raise NoiseError(f"half {half}: no {name} crossing after {start * 1e9:.2f} ns")
+            t = crossings[0]
+            slope = np.gradient(nodes[node], time)
+            points[half, name] = {
+                "time": t,
+                "slew": abs(float(np.interp(t, time, slope))),
+                "bias": {k: float(np.interp(t, time, v)) for k, v in nodes.items()},
+            }
+    return points
+
+
+# DELAY CELL: SENSITIVITY TO CHARGE
+
+def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points):
+    """Delay of the next cell's first node per charge kicked into x or out of the cell under test.
+
+    Chain a kicks x on rising input edges and out on falling ones, chain b the other way round,
+    and chain r is not kicked; every edge is timed against the same edge of chain r."""
+    cycles = len(OFFSETS)
+    stop = (WARM + cycles + 0.6) * period
+    body = ["* delay cell charge kicks", header, ".options method=trap", cells,
+            supplies(vdd, band, *vcs), clock(vdd, period)]
+    save = []
+    plan = {"a": {"x": "x_fall", "out": "out_fall"}, "b": {"out": "out_rise", "x": "x_rise"}}
+    for half in (1, 2):
+        for role in ("r", "a", "b"):
+            tag = f"h{half}{role}"
+            body.append(chain(tag, half))
+            save.append(f"v(x{tag}n.x)")
+            if role == "r":
+                continue
+            for node, name in plan[role].items():
+                base = points[half, name]["time"]
+                times = [base + (j * period) + offset for j, offset in enumerate(OFFSETS)]
+                target = f"x{tag}d.x" if node == "x" else f"{tag}_out"
+                body.append(kick_source(f"{tag}{node}", target, times))
+    spice.run("\n".join(body) + "\n" + transient_control(stop, save, "kicks.txt"), workdir, "kicks")
+    data = spice.read_wrdata(Path(workdir) / "kicks.txt")
+
+    time = data["time"]
+    gamma = {}
+    for half in (1, 2):
+        for role, kicked in plan.items():
+            for node, name in kicked.items():
+                # rising input edges make the next cell's x fall
+                rising_input = name in ("x_fall", "out_rise")
+                start = points[half, name]["time"]
+                shifts = []
+                for tag in (f"h{half}r", f"h{half}{role}"):
+                    t = line.edges(time, data[f"v(x{tag}n.x)"], vdd / 2, rising=not rising_input)
+                    t = t[t > start]
+                    if len(t) < cycles:
+                        raise NoiseError(f"{tag}: {len(t)} edges of the next cell for {cycles} kicks")
+                    shifts.append(t[:cycles])
+                gamma[half, name] = kick_sensitivity(*shifts, name=f"half {half}, {name}")
+    return gamma
+
+
+def kick_sensitivity(reference, kicked, kick=KICK, name="edge"):
+    """Delay per injected charge (s/C) from edge times without and with the kicks.
+
+    The ends must have fallen well below the peak, or the kicks missed part of the edge."""
+    reference = np.asarray(reference, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    if reference.shape != kicked.shape or reference.size < 3:
+        raise NoiseError(f"{name}: {kicked.size} kicked edges against {reference.size}")
+    g = (kicked - reference) / kick
+    peak = np.max(np.abs(g))
+    if not np.isfinite(peak) or peak == 0:
+        raise NoiseError(f"{name}: the kicks moved no edge")
+    if max(abs(g[0]), abs(g[-1])) > 0.15 * peak:
+        raise NoiseError(f"{name}: the kicks miss part of the edge's sensitivity "
+                         f"(ends {g[0]:.3g}, {g[-1]:.3g} s/C against a peak of {peak:.3g})")
+    return g
+
+
+# DELAY CELL: NOISE AT THE SWITCHING POINTS
+
+def cell_noise(header, cells, workdir, vdd, band, vcs, points):
+    """Noise current (A^2/Hz) into x or out of the cell under test, every node held where it
+    was when that node crossed vddl/2."""
+    start, stop, per_decade = NOISE_SWEEP
+    body = ["* delay cell noise at its switching points", header, cells, supplies(vdd, band, *vcs),
+            "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
+            "vin in 0 0.9", "vxhold xh 0 0.9", "vxsense xh xdut.x 0", "vouthold oh 0 0.9",
+            "voutsense oh out 0",
+            "hx xcur 0 vxsense 1", "hout outcur 0 voutsense 1",
+            "xdut in out vc b0 b1 b2 vddl 0 dcell",
+            "xnext out next vc b0 b1 b2 vddl 0 dcell",
+            f"cnext next 0 {NEXT_LOAD}",
+            "vvc vc 0 0.9",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    files = {}
+    for half in (1, 2):
+        for name in TRANSITIONS:
+            bias = points[half, name]["bias"]
+            node = name.split("_")[0]
+            files[half, name] = f"noise_h{half}_{name}.txt"
+            body += [f"alter vvc dc = {vcs[half - 1]}",
+                     f"alter vin dc = {bias['in']:.6f}",
+                     f"alter vxhold dc = {bias['x']:.6f}",
+                     f"alter vouthold dc = {bias['out']:.6f}",
+                     f"noise v({'xcur' if node == 'x' else 'outcur'}) vprobe dec {per_decade} {start} {stop}",
+                     "setplot noise1",
+                     f"wrdata {files[half, name]} onoise_spectrum",
+                     "destroy all"]
+    body += ["quit", ".endc", ".end", ""]
+    spice.run("\n".join(body), workdir, "cell_noise")
+    return {key: read_spectrum(Path(workdir) / path) for key, path in files.items()}
+
+
+# PUMP NOISE
+
+def pump_noise(header, cells, workdir, vdd, vcs):
+    """Noise current (A^2/Hz) of each pump into its held vc, between pulses and with both
+    outputs on, biased by the bias block as in the loop."""
+    start, stop, per_decade = NOISE_SWEEP
+    body = ["* pump output noise", header, cells,
+            f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
+            "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
+            "xbias ip1 ip2 vdd vdd 0 bias"]
+    for half in (1, 2):
+        body += [f"vhold{half} held{half} 0 {vcs[half - 1]}",
+                 f"vsense{half} held{half} vc{half} 0",
+                 f"hcur{half} cur{half} 0 vsense{half} 1",
+                 f"xcp{half} up dn pre ip{half} vc{half} vdd 0 cpump"]
+    body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    files = {}
+    for state, level in (("idle", 0), ("pulse", vdd)):
+        for half in (1, 2):
+            files[half, state] = f"pump{half}_{state}.txt"
+            body += [f"alter vup dc = {level}", f"alter vdn dc = {level}",
+                     f"noise v(cur{half}) vprobe dec {per_decade} {start} {stop}",
+                     "setplot noise1",
+                     f"wrdata {files[half, state]} onoise_spectrum",
+                     "destroy all"]
+    body += ["quit", ".endc", ".end", ""]
+    spice.run("\n".join(body), workdir, "pump_noise")
+    return {key: read_spectrum(Path(workdir) / path) for key, path in files.items()}
+
+
+def window_weights(duty, folds):
+    """|c_k|^2 of a periodic window that is on for a share duty of each cycle, k = -folds..folds."""
+    k = np.arange(-folds, folds + 1)
+    c = np.where(k == 0, duty, np.sin(np.pi * k * duty) / (np.pi * np.where(k == 0, 1, k)))
+    return k, np.abs(c)**2
+
+
+def pump_psd(f, idle, pulse, duty, fs=FREF):
+    """Pump noise current reaching vc, averaged over a cycle (A^2/Hz).
+
+    The source and sink conduct all the time, and the switches pass their noise to vc only
+    during the pulse, so the pulse state's noise is a stationary noise times a window of the
+    pulse's duty. Its low-frequency PSD is the sum over k of |c_k|^2 S(f - k fs): flicker comes
+    in about duty^2 times, white noise duty times. The idle state takes the rest of the cycle."""
+    f = np.asarray(f, dtype=float)
+    total = np.zeros(len(f))
+    for (freq, psd), share in ((pulse, duty), (idle, 1 - duty)):
+        k, weight = window_weights(share, int(freq[-1] / fs))
+        nu = np.maximum(np.abs(f[:, None] - k[None, :] * fs), freq[0])
+        total += np.sum(weight[None, :] * log_interp(nu, freq, psd), axis=1)
+    return total
+
+
+# ESTIMATE
+
+def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF, fref=FREF,
+                  band=2, vc1=0.9, vc2=0.9, c1=C1, c2=C2, pulse_width=PULSE_WIDTH, vdd=None):
+    """Estimate of the line-induced random jitter of the output's rising edge, noiseless
+    reference, from .noise of the delay cell and the pumps shaped by the loop's transfers."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if vdd is None:
+        vdd = line.header_vdd(header)
+    period = 1 / fref
+    vcs = (vc1, vc2)
+
+    points = cell_baseline(header, cells, workdir, vdd, band, vcs, period)
+    gamma = cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points)
+    currents = cell_noise(header, cells, workdir, vdd, band, vcs, points)
+    pumps = pump_noise(header, cells, workdir, vdd, vcs)
+
+    f = np.geomspace(BAND[0], BAND[1], POINTS)
+    s = 2j * np.pi * f
+
+    # delay PSD of each half, one edge a cycle
+    edge = {}
+    for key, (freq, psd) in currents.items():
+        edge[key] = edge_delay_psd(f, freq, psd, OFFSETS, gamma[key], fs=fref)
+    half_psd = {}
+    for half in (1, 2):
+        half_psd[half, "rising"] = CELLS_PER_HALF * (edge[half, "x_fall"] + edge[half, "out_rise"])
+        half_psd[half, "falling"] = CELLS_PER_HALF * (edge[half, "x_rise"] + edge[half, "out_fall"])
+
+    # pump current PSD, cycle average
+    duty = pulse_width * fref
+    pump_at_f = {half: pump_psd(f, pumps[half, "idle"], pumps[half, "pulse"], duty, fref)
+                 for half in (1, 2)}
+
+    # shaped by the loop
+    out = {
+        "cells_first": np.abs(first_half_rising(s, wn1, wn2))**2 * half_psd[1, "rising"]
+        + np.abs(first_half_falling(s, wn1, wn2))**2 * half_psd[1, "falling"],
+        "cells_second": np.abs(second_half(s, wn1, wn2))**2 * half_psd[2, "rising"],
+        "pump1": np.abs(pump_one(s, wn1, wn2, k1, c1))**2 * pump_at_f[1],
+        "pump2": np.abs(pump_two(s, wn1, wn2, k2, c2))**2 * pump_at_f[2],
+    }
+    total = sum(out.values())
+    parts = {name: integrate_rms(f, psd) * 1e12 for name, psd in out.items()}
+
+    falling = falling_output(s, wn1, wn2)
+    falling_psd = (np.abs(falling["first_rising"])**2 * half_psd[1, "rising"]
+                   + np.abs(falling["first_falling"])**2 * half_psd[1, "falling"]
+                   + np.abs(falling["second_rising"])**2 * half_psd[2, "rising"]
+                   + np.abs(falling["second_falling"])**2 * half_psd[2, "falling"]
+                   + out["pump1"] + out["pump2"])
+
+    transitions = {}
+    for (half, name), (freq, psd) in currents.items():
+        g = gamma[half, name]
+        transitions[f"h{half}_{name}"] = {
+            "slew_v_per_ns": points[half, name]["slew"] * 1e-9,
+            "bias": points[half, name]["bias"],
+            "gamma_area_ps_per_ua": float(np.trapezoid(g, OFFSETS)) * 1e12 * 1e-6,
+            "gamma_ends_ps_per_fc": (float(g[0]) * 1e-3, float(g[-1]) * 1e-3),
+            "gamma_peak_ps_per_fc": float(np.max(np.abs(g))) * 1e-3,
+            "noise_pa_rthz_10k": float(np.sqrt(log_interp(1e4, freq, psd))) * 1e12,
+            "noise_pa_rthz_1g": float(np.sqrt(log_interp(1e9, freq, psd))) * 1e12,
+            "edge_rms_ps": integrate_rms(f, edge[half, name], (BAND[0], fref / 2)) * 1e12,
+        }
+
+    return {
+        "rj_ps_rms": integrate_rms(f, total) * 1e12,
+        "parts_ps_rms": parts,
+        "falling_edge_ps_rms": integrate_rms(f, falling_psd) * 1e12,
+        "unshaped_ps_rms": {f"half{h}_{e}": integrate_rms(f, half_psd[h, e]) * 1e12
+                            for h in (1, 2) for e in ("rising", "falling")},
+        "transitions": transitions,
+        "loop": {"wn1": wn1, "wn2": wn2, "k1": k1, "k2": k2, "c1": c1, "c2": c2, "fref": fref,
+                 "band": band, "vc1": vc1, "vc2": vc2, "pump_duty": duty},
+        "psd": {"f": f, "total": total, **out},
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vc1", type=float)
+    parser.add_argument("--vc2", type=float)
+    parser.add_argument("--json", help="write the figures here")
+    args = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    band, vc1, vc2 = LOCK.get(corner, LOCK["tt"])
+    band = band if args.band is None else args.band
+    vc1 = vc1 if args.vc1 is None else args.vc1
+    vc2 = vc2 if args.vc2 is None else args.vc2
+    work = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "noise" / corner)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = random_jitter(spice.run_header(), spice.cells_netlist(), work, band=band, vc1=vc1, vc2=vc2,
+                           pulse_width=PFD_WIDTH.get(corner, PULSE_WIDTH))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    print(f"# {corner}: band {band}, vc1 {vc1} V, vc2 {vc2} V, ngspice CPU {cpu:.1f} s, "
+          f"pump duty {result['loop']['pump_duty']:.3f}")
+    for name, value in result["transitions"].items():
+        shown = {k: v for k, v in value.items() if k != "bias"}
+        print(f"# {name}: " + ", ".join(f"{k} {np.round(v, 4)}" for k, v in shown.items()))
+    for name, value in result["unshaped_ps_rms"].items():
+        print(f"# unshaped {name}: {value:.4f} ps")
+    print(f"# falling edge (estimate): {result['falling_edge_ps_rms']:.4f} ps")
+    for name, value in result["parts_ps_rms"].items():
+        print(f"rj_{name}_ps_rms = {value:.4f}")
+    print(f"rj_ps_rms = {result['rj_ps_rms']:.4f}")
+    if args.json:
+        keep = {k: v for k, v in result.items() if k != "psd"}
+        keep.update(corner=corner, cpu_s=cpu)
+        Path(args.json).write_text(json.dumps(keep, indent=1))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from model import noise
+
+WN1 = 4.4e7
+WN2 = 2 * WN1
+PS = 1e-12
+
+
+def approx(expected, **tolerance):
+    # no absolute floor: the figures are of order 1e-13 s
+    tolerance.setdefault("abs", 0)
+    return pytest.approx(expected, **tolerance)
+
+
+def at(f):
+    return 2j * np.pi * np.asarray(f, dtype=float)
+
+
+def slope_db_per_decade(transfer, f):
+    return 20 * np.log10(abs(transfer(at(10 * f))) / abs(transfer(at(f))))
+
+
+# LOOP TRANSFERS
+
+def test_transfers_at_wn1():
+    s = 1j * WN1
+    assert abs(noise.second_half(s, WN1, WN2)) == approx(1 / np.sqrt(10), rel=1e-9)
+    assert abs(noise.first_half_rising(s, WN1, WN2)) == approx(1 / np.sqrt(10), rel=1e-9)
+    assert abs(noise.first_half_falling(s, WN1, WN2)) == approx(2 / np.sqrt(10), rel=1e-9)
+    assert abs(noise.first_half_both_edges(s, WN1, WN2)) == approx(1 / np.sqrt(2), rel=1e-9)
+
+
+def test_both_edges_of_first_half_is_first_order():
+    s = at(np.geomspace(1e3, 1e9, 25))
+    assert np.allclose(noise.first_half_both_edges(s, WN1, WN2), s / (s + WN1), rtol=1e-12)
+
+
+def test_pump_transfers():
+    k, c = 300 * PS, 0.8e-12
+    low = at(1e2)
+    assert abs(noise.pump_one(low, WN1, WN2, k, c)) == approx(k / (c * WN1), rel=1e-4)
+    assert abs(noise.pump_one(1j * WN1, WN1, WN2, k, c)) == approx(k / (c * WN1 * np.sqrt(2)), rel=1e-9)
+    # pump two at wn1: k/c * j wn1 / ((1+j) wn1 (2+j) wn1)
+    assert abs(noise.pump_two(1j * WN1, WN1, WN2, k, c / 2)) == approx(
+        2 * k / (c * WN1 * np.sqrt(10)), rel=1e-9)
+
+
+@pytest.mark.parametrize("transfer, slope", [
+    (lambda s: noise.second_half(s, WN1, WN2), 40),
+    (lambda s: noise.first_half_rising(s, WN1, WN2), 40),
+    (lambda s: noise.first_half_falling(s, WN1, WN2), 20),
+    (lambda s: noise.first_half_both_edges(s, WN1, WN2), 20),
+    (lambda s: noise.pump_two(s, WN1, WN2, 1.0, 1.0), 20),
+    (lambda s: noise.pump_one(s, WN1, WN2, 1.0, 1.0), 0),
+])
+def test_slopes_below_the_loop(transfer, slope):
+    assert slope_db_per_decade(transfer, 1e3) == approx(slope, abs=0.05)
+
+
+@pytest.mark.parametrize("transfer, slope", [
+    (lambda s: noise.second_half(s, WN1, WN2), 0),
+    (lambda s: noise.first_half_falling(s, WN1, WN2), -20),
+    (lambda s: noise.pump_one(s, WN1, WN2, 1.0, 1.0), -20),
+    (lambda s: noise.pump_two(s, WN1, WN2, 1.0, 1.0), -20),
+])
+def test_slopes_above_the_loop(transfer, slope):
+    assert slope_db_per_decade(transfer, 1e10) == approx(slope, abs=0.05)
+
+
+def test_falling_output_for_a_disturbance_on_both_edges():
+    s = at(np.geomspace(1e3, 1e9, 25))
+    falling = noise.falling_output(s, WN1, WN2)
+    assert np.allclose(falling["first_rising"] + falling["first_falling"], s / (s + WN1), rtol=1e-9)
+    assert np.allclose(falling["second_rising"] + falling["second_falling"],
+                       noise.second_half(s, WN1, WN2), rtol=1e-9, atol=1e-15)
+    # the second half's falling edges reach the falling output unrejected
+    assert np.all(falling["second_falling"] == 1)
+
+
+# EDGE DELAY FROM A NOISE CURRENT
+
+def rectangle(height, width, step=5 * PS):
+    t = np.arange(-width / 2 - 2 * step, width / 2 + 2.5 * step, step)
+    return t, np.where(np.abs(t) < width / 2 + step / 2, height, 0.0)
+
+
+def test_white_current_gives_known_edge_jitter():
+    # delay variance of one edge is (S/2) * integral of Gamma^2
+    freq = np.geomspace(1e3, 1e11, 81)
+    white = np.full(len(freq), 1e-23)
+    t, g = rectangle(3e3, 200 * PS)
+    f = np.linspace(1e3, 250e6, 2001)
+    psd = noise.edge_delay_psd(f, freq, white, t, g)
+    sigma = np.sqrt(np.trapezoid(psd, f))
+    expected = np.sqrt(1e-23 / 2 * np.trapezoid(g**2, t))
+    assert sigma == approx(expected, rel=0.03)
+
+
+def test_flicker_current_gives_known_delay_psd():
+    # well below the sample rate the delay follows the current times the area of Gamma
+    freq = np.geomspace(1e3, 1e11, 81)
+    flicker = 1e-16 / freq
+    t, g = rectangle(3e3, 200 * PS)
+    f = np.array([1e4, 1e5])
+    psd = noise.edge_delay_psd(f, freq, flicker, t, g)
+    area = np.trapezoid(g, t)
+    assert psd == approx(area**2 * 1e-16 / f, rel=0.02)
+
+
+def test_integrated_rms_of_a_flat_psd():
+    f = np.geomspace(1e4, 250e6, 400)
+    rms = noise.integrate_rms(f, np.full(len(f), 1e-30))
+    assert rms == approx(np.sqrt(1e-30 * (250e6 - 1e4)), rel=1e-6)
+
+
+def test_band_without_points_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_rms(np.array([1.0, 2.0]), np.ones(2))
+
+
+# PUMP DUTY
+
+def test_pump_white_noise_scales_with_duty():
+    freq = np.geomspace(1e3, 1e11, 81)
+    white = np.full(len(freq), 1e-22)
+    quiet = (freq, np.full(len(freq), 1e-40))
+    psd = noise.pump_psd(np.array([1e5, 1e7]), quiet, (freq, white), 0.07)
+    assert psd == approx(0.07 * 1e-22, rel=0.02)
+
+
+def test_pump_flicker_scales_with_duty_squared():
+    freq = np.geomspace(1e3, 1e11, 81)
+    flicker = 1e-16 / freq
+    quiet = (freq, np.full(len(freq), 1e-40))
+    psd = noise.pump_psd(np.array([1e4]), quiet, (freq, flicker), 0.07)
+    assert psd[0] == approx(0.07**2 * 1e-16 / 1e4, rel=0.02)
+
+
+def test_idle_state_fills_the_rest_of_the_cycle():
+    freq = np.geomspace(1e3, 1e11, 81)
+    white = (freq, np.full(len(freq), 1e-22))
+    quiet = (freq, np.full(len(freq), 1e-40))
+    psd = noise.pump_psd(np.array([1e6]), white, quiet, 0.07)
+    assert psd[0] == approx(0.93 * 1e-22, rel=0.02)
+
+
+# KICKS
+
+def test_kick_sensitivity_sign_and_scale():
+    reference = np.arange(5) * 2e-9
+    shift = np.array([0.0, 1.0, 3.0, 1.0, 0.0]) * PS
+    g = noise.kick_sensitivity(reference, reference + shift, kick=1e-15)
+    assert g[2] == approx(3e3, rel=1e-6)
+    assert noise.kick_sensitivity(reference, reference - shift, kick=1e-15)[2] == approx(-3e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("ends", [(2.0, 0.0), (0.0, 2.0)])
+def test_kicks_that_miss_the_edge_fail(ends):
+    reference = np.arange(5) * 2e-9
+    shift = np.array([ends[0], 1.0, 3.0, 1.0, ends[1]]) * PS
+    with pytest.raises(noise.NoiseError):
+        noise.kick_sensitivity(reference, reference + shift)
+
+
+def test_kicks_that_move_nothing_fail():
+    reference = np.arange(5) * 2e-9
+    with pytest.raises(noise.NoiseError):
+        noise.kick_sensitivity(reference, reference.copy())
+
+
+# NOISE OUTPUT
+
+def write_spectrum(path, rows, header="frequency       onoise_spectrum"):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{v:.8e}" for v in row) for row in rows) + "\n")
+
+
+def test_spectrum_is_read_as_psd(tmp_path):
+    freq = np.geomspace(1e3, 1e6, 13)
+    write_spectrum(tmp_path / "n.txt", [(f, 2e-12) for f in freq])
+    got_f, psd = noise.read_spectrum(tmp_path / "n.txt")
+    assert np.allclose(got_f, freq)
+    assert np.allclose(psd, 4e-24, rtol=1e-6, atol=0)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("case", ["columns", "negative", "short", "order", "text", "nan"])
+def test_garbled_spectrum_fails(tmp_path, case):
+    freq = np.geomspace(1e3, 1e6, 13)
+    path = tmp_path / "n.txt"
+    if case == "columns":
+        write_spectrum(path, [(f, 1e-12) for f in freq], header="frequency inoise_spectrum")
+    elif case == "negative":
+        write_spectrum(path, [(f, -1e-12) for f in freq])
+    elif case == "short":
+        write_spectrum(path, [(f, 1e-12) for f in freq[:3]])
+    elif case == "order":
+        write_spectrum(path, [(f, 1e-12) for f in freq[::-1]])
+    elif case == "nan":
+        write_spectrum(path, [(f, np.nan) for f in freq])
+    else:
+        path.write_text("frequency onoise_spectrum\nError: no such vector\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(path)
