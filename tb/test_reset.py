@@ -33,7 +33,7 @@ async def read_all(dut):
 
 @cocotb.test()
 async def reset_outputs_known(dut):
-    """No output is x or z after an asynchronous reset, a clocked reset or a clock miss."""
+    """No output is x or z in reset, with the analog inputs still floating, after release or after a clock miss."""
     found = {}
 
     def note(point, names):
@@ -42,22 +42,23 @@ async def reset_outputs_known(dut):
             if point not in points:
                 points.append(point)
 
-    # RESET WITHOUT A CLOCK EDGE
+    # RESET WITH THE ANALOG INPUTS FLOATING
     dut.clk_div.value = 0
     dut.rst_n.value = 0
-    for name in ANALOG_INPUTS:
-        getattr(dut, name).value = 0
-    dut.rng.value = 1
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
     await Timer(1, "ns")
     note("reset, no clock", unknown(dut))
     note("reset, no clock", await read_all(dut))
-
-    # CLOCKED RESET AND RELEASE
     await cycle(dut, 4)
     note("reset, clocked", unknown(dut))
+
+    # RELEASE
+    for name in ANALOG_INPUTS:
+        getattr(dut, name).value = 0
+    dut.rng.value = 1
+    await cycle(dut, 1)
     dut.rst_n.value = 1
     await cycle(dut, 6)
     note("released", unknown(dut))
