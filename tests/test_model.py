@@ -220,3 +220,15 @@ def test_stale_names_changed_and_new_sources(tmp_path):
     (tmp_path / "cells" / "a.spice").write_text("* a, mended\n")
     (tmp_path / "cells" / "c.spice").write_text("* c\n")
     assert fitting.stale(fit, tmp_path) == ["cells/a.spice", "cells/c.spice"]
+
+
+def test_stopped_clock_ramps_vc1_and_trips_miss():
+    fit = linear_fit()
+    loop, band = settle_in_lock(fit, FREF)
+    loop.stop_clock(15e-9)
+    assert loop.outputs()["miss"] == 0
+    loop.stop_clock(15e-9)
+    assert loop.outputs()["miss"] == 1
+    assert loop.vc1 == pytest.approx(fit["vdd"])
+    loop.step(band, 0, 0)
+    assert loop.outputs()["miss"] == 0

@@ -1,0 +1,88 @@
+# Phase model: edge-by-edge loop and its fits
+
+The model (model/loop.py) times every edge of the loop. Each reference edge enters the line,
+and each cell adds a quarter of its half's delay, looked up at the band and at that half's vc
+at the moment the edge enters the cell. A change of vc therefore reaches an edge that is
+already part way down the line, as in the three-terminal picture of "A Comprehensive
+Phase-Transfer Model for Delay-Locked Loops" (Model Topology). The falling edge of ref is
+carried through the first half to give midb, because the cells delay both edges alike.
+
+The two detectors see the edge pairs of the analog top:
+
+| Detector | Reference input | Feedback input | Pump node |
+|---|---|---|---|
+| pfd1 | refr (ref rising) | outr (out rising) | vc1 |
+| pfd2 | midb (mid falling, plus the midpoint inverter) | outm (out rising, plus the transmission gate) | vc2 |
+
+The restoring pairs in front of refr and outr are equal, so they add no offset in the model.
+A detector pairs edges as a tri-state detector does, and after arm it ignores reference edges
+until the first feedback edge. When a pair completes, its charge is looked up in the pump
+table (charge per cycle against vc and phase error) and moves vc by charge / C(vc). A pulse
+longer than the table's errors adds the pump current of the table's end for the rest of its
+width, and a pulse held open past a period (a stopped clock) charges the node as it goes.
+Leakage of the idle pump is applied at every reference edge. While pre is 1 both nodes sit at
+vss.
+
+The controller's inputs are taken from these states: the wincmp comparisons from vc1 and vc2
+against the ladder's taps, early and late from the latest pfd1 error against the lock
+window, rng from whether mid rose within ref's high time, and miss from the time since the
+last reference edge against clkmon's trip time.
+
+## Fits
+
+`python3 -m model.fit --corner NAME --out FILE` fits one corner from the schematic, through
+the corner header and cells that signoff gives (or that sim.spice builds for the corner).
+
+| Table | Bench | Points |
+|---|---|---|
+| half delays, inv_rise, tg_rise | sim.line.delay_table, vc1 = vc2 | bands 0 to 7, vc 0 to 1.8 V in 0.1 V steps, vddl nominal |
+| supply sensitivity | the same, vddl 30 mV either side | vc 0 to 1.8 V in 0.3 V steps, carried onto the fine grid |
+| charge per cycle | pfd1 and its pump from the bias cell's ip1, vc held, 500 MHz edges through restoring pairs | vc 0 to 1.8 V in 0.2 V steps, errors 0, ±20, ±60, ±150, ±300 ps |
+| idle leakage | the same deck, detector disarmed, DC sweep | vc 0 to 1.8 V |
+| C1, C2 | the analog top, ref held low, an AC volt on one node at 10 MHz | vc 0 to 1.8 V in 0.45 V steps, band of the lock point |
+
+Loop two's pump is the same cell on an equal output of the bias cell. A run with both pumps in
+one deck gave equal charge to 1e-6, so one table serves both and the run time is halved.
+Each error is held for two cycles and the second is measured, with the signs alternating so
+that the pump's dummy node stays centred. Held for five cycles at 300 ps, the charge drifts by
+about 1% a cycle as the dummy node moves.
+
+ref is forced low for the node totals, because the receiver's input coupling leaves ref at its
+self-bias point on a stopped clock. Each cell then has one node high and one low, as between
+edges, and the other clock level only swaps the two varactors of a cell.
+
+Three figures are not simulated by the fit. The comparator thresholds are wincmp's ladder taps
+(4, 5, 11, 13 and 14 eighteenths of vdd), the lock window is lksamp's design window of about
+±60 ps, and the clkmon trip times are those its bench recorded (22.5, 26.3 and 19.6 ns at tt,
+ss_hot and ff_cold; tt's figure serves tt_cold).
+
+A fit records the sha256 of every file in cells/ and top/, and `model.fit.stale(fit)` lists
+the files that have changed since. The tt fit can carry the tt_cold fit (`--cold FILE`) as
+the end point of the cooling case.
+
+## Loop numbers
+
+WN_i = Fref · Ip_i · K_i / C_i at the 500 MHz lock point, with K_i the slope of the half's
+delay over ±0.1 V, Ip_i the pump's charge slope over ±20 ps and C_i the node total at vc_i.
+The first fit at tt (schematic, NMOS varactors, cells of commit 35ad7e6) gave:
+
+| Quantity | Loop one | Loop two |
+|---|---|---|
+| vc at lock, band 2 | 0.942 V | 0.816 V |
+| K | 424 ps/V | 384 ps/V |
+| Ip | 240 µA | 244 µA |
+| C | 880 fF | 441 fF |
+| WN | 5.80e7 rad/s | 1.06e8 rad/s |
+
+These give fn = 12.5 MHz and Q = 0.738, against 10 MHz and 0.707 in the plan. K is above the
+plan's 300 ps/V at this vc, because the NMOS varactor's gain rises steeply above 0.9 V. With
+both nodes at the window edges fn is 6.5 MHz (0.5 V) and 14.8 MHz (1.3 V). The fit took
+4.3 minutes of CPU.
+
+## Found with the model
+
+A detector armed with its feedback edge at or after its reference edge takes the feedback
+edge of one cycle with the reference edge of the next. It then sees almost a period of
+leading feedback and drives its node to the rail, and the other loop follows. The start-up
+never arms this way, because the presets leave both halves short, but a run that arms at
+the lock point must start a little short (model.loop.settle_in_lock starts 0.1 V below).
