@@ -2,6 +2,7 @@ import argparse
 import hashlib
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -161,6 +162,15 @@ NODE_VCS = np.round(np.arange(0.0, 1.801, 0.45), 3)
 NODE_FREQUENCY = 10e6
 
 
+def top_ports():
+    """Ports of the analog top, read from its netlist so that a new output needs no edit here."""
+    text = (ROOT / "top" / "sirdll.spice").read_text()
+    match = re.search(r"^\.subckt\s+sirdll\s+(.*?)\n(?!\+)", text, re.I | re.M | re.S)
+    if not match:
+        raise spice.SpiceError("top/sirdll.spice has no sirdll subcircuit")
+    return match.group(1).replace("\n+", " ").split()
+
+
 def node_deck(header, cells, vdd, band, vcs):
     """The analog top with ref held low and vc1, vc2 held; an AC volt on one node at a time
     gives its total capacitance (filter units, varactors, pump, wincmp and wires).
@@ -182,8 +192,7 @@ vclkn clk_n 0 0.9
     for name, level in controls.items():
         lines += [f"v{name}_src {name}_src 0 {level}",
                   f"xbuf_{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2"]
-    lines += ["xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mlo v1hi v1lo "
-              "v2hi v2lo miss vdd vddl 0 sirdll",
+    lines += [f"xdll {' '.join('0' if port == 'vss' else port for port in top_ports())} sirdll",
               "cload clk_out 0 100f",
               "vforce xdll.ref 0 0",
               "vhold1 xdll.vc1 0 dc 0.9 ac 1",

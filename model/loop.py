@@ -311,16 +311,18 @@ class Loop:
 
 def run_from(fit, fref, band, vc1, vc2, arm_after, cycles):
     """Presets open at band, vc1 and vc2, detectors armed at the first reference edge after
-    arm_after, then cycles reference edges. Returns per-edge time, pfd1 error (nearest
+    arm_after, then cycles reference edges. With vc1 = vc2 = 0 the presets stay closed until
+    arm, as in the start-up. Returns per-edge time, pfd1 error (nearest
     feedback edge, + = feedback late), vc1 and vc2, as the transistor loop bench measures them."""
     loop = Loop(fit, fref)
     loop.record = True
-    loop.hold(vc1, vc2)
-    loop.run_edges(1, band, 0, 0)
+    preset = int(vc1 == 0 and vc2 == 0)
+    loop.hold(None if preset else vc1, None if preset else vc2)
+    loop.run_edges(1, band, preset, 0)
     loop.hold()
     before = max(0, int(np.ceil(arm_after * fref)) - 1)
     if before:
-        loop.run_edges(before, band, 0, 0)
+        loop.run_edges(before, band, preset, 0)
     loop.run_edges(cycles, band, 0, 1)
 
     refs = np.array(loop.ref_times)
