@@ -1,4 +1,3 @@
-import bisect
 import heapq
 
 import numpy as np
