@@ -14,7 +14,7 @@ from sim import line, spice  # noqa: E402
 
 FREF = 500e6
 BAND = (10e3, 250e6)
-POINTS = 600                         # integration grid over the band
+POINTS = 4000                        # integration grid over the band, resolves the pump's peak
 
 # LOOP NUMBERS
 # The architecture's starting point at tt and 500 MHz, until fitted values are passed in.
@@ -23,12 +23,11 @@ WN2 = 8.9e7                          # rad/s
 K_HALF = 300e-12                     # s/V, delay gain of one half
 C1 = 0.8e-12
 C2 = 0.4e-12
-PULSE_WIDTH = 150e-12                # both pump inputs high each cycle at lock (detector reset delay)
 
-# Lock points (band, vc1, vc2) and detector pulse widths at zero error, from the sign-off
-# run of commit 809563e, for runs by hand.
+# Lock points (band, vc1, vc2) of the sign-off run of commit 809563e, for runs by hand.
 LOCK = {"tt": (2, 0.92, 0.80), "ss_hot": (0, 1.02, 0.95), "ff_cold": (4, 1.15, 1.04)}
-PFD_WIDTH = {"tt": 128e-12, "ss_hot": 170e-12, "ff_cold": 99e-12}
+DETECTOR_CYCLES = 6
+DETECTOR_EDGE = 50e-12
 
 # CHARGE KICKS
 KICK = 1e-15                         # C, moves a 40 fF node by about 25 mV
@@ -38,6 +37,9 @@ WARM = 3                             # cycles before the first kick
 NEXT_LOAD = 3e-15                    # input of the cell after the next one
 
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
+# The pump's output noise has a narrow peak (Q about 20, near 60 MHz at tt), which 10 points a
+# decade undersample by a third of its rms.
+PUMP_SWEEP = (1e3, 1e11, 500)
 TRANSITIONS = ("x_fall", "out_rise", "x_rise", "out_fall")
 CELLS_PER_HALF = 4
 
@@ -269,11 +271,11 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points):
                     if len(t) < cycles:
                         raise NoiseError(f"{tag}: {len(t)} edges of the next cell for {cycles} kicks")
                     shifts.append(t[:cycles])
-                gamma[half, name] = kick_sensitivity(*shifts, name=f"half {half}, {name}")
+                gamma[half, name] = kick_sensitivity(*shifts, KICK, name=f"half {half}, {name}")
     return gamma
 
 
-def kick_sensitivity(reference, kicked, kick=KICK, name="edge"):
+def kick_sensitivity(reference, kicked, kick, name="edge"):
     """Delay per injected charge (s/C) from edge times without and with the kicks.
 
     The ends must have fallen well below the peak, or the kicks missed part of the edge."""
@@ -331,7 +333,7 @@ def cell_noise(header, cells, workdir, vdd, band, vcs, points):
 def pump_noise(header, cells, workdir, vdd, vcs):
     """Noise current (A^2/Hz) of each pump into its held vc, between pulses and with both
     outputs on, biased by the bias block as in the loop."""
-    start, stop, per_decade = NOISE_SWEEP
+    start, stop, per_decade = PUMP_SWEEP
     body = ["* pump output noise", header, cells,
             f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
@@ -354,6 +356,45 @@ def pump_noise(header, cells, workdir, vdd, vcs):
     body += ["quit", ".endc", ".end", ""]
     spice.run("\n".join(body), workdir, "pump_noise")
     return {key: read_spectrum(Path(workdir) / path) for key, path in files.items()}
+
+
+def detector_pulses(header, cells, workdir, vdd, vcs, fref):
+    """Width of the up and dn pulses of each detector at zero phase error, driving its pump at
+    the lock vc, as the loop holds them between corrections."""
+    from model.fit import PAIR
+
+    period = 1 / fref
+    edge = DETECTOR_EDGE
+    clock = f"pulse(0 {vdd} {period - edge / 2} {edge} {edge} {period / 2 - edge} {period})"
+    body = ["* detector pulses at zero error", header, ".options method=trap", cells, PAIR,
+            f"vvdd vdd 0 {vdd}", f"vref refs 0 {clock}", f"vfb fbs 0 {clock}",
+            "rref refs refi 50", "rfb fbs fbi 50", f"varm arm 0 {vdd}", "vpre pre 0 0",
+            "xbias ip1 ip2 vdd vdd 0 bias"]
+    for half in (1, 2):
+        body += [f"xpr{half} refi refr{half} vdd 0 pair",
+                 f"xpf{half} fbi fbr{half} vdd 0 pair",
+                 f"xpfd{half} refr{half} fbr{half} arm up{half} dn{half} vdd 0 pfd",
+                 f"xcp{half} dn{half} up{half} pre ip{half} vc{half} vdd 0 cpump",
+                 f"vhold{half} vc{half} 0 {vcs[half - 1]}"]
+    save = [f"v({pin}{half})" for half in (1, 2) for pin in ("up", "dn")]
+    stop = (DETECTOR_CYCLES + 0.75) * period
+    spice.run("\n".join(body) + "\n" + transient_control(stop, save, "detector.txt"), workdir, "detector")
+    data = spice.read_wrdata(Path(workdir) / "detector.txt")
+    widths = {}
+    for half in (1, 2):
+        both = [last_pulse_width(data["time"], data[f"v({pin}{half})"], vdd / 2) for pin in ("up", "dn")]
+        widths[half] = float(np.mean(both))
+    return widths
+
+
+def last_pulse_width(time, wave, level, count=3):
+    """Median width of the last whole pulses of a waveform."""
+    rises = line.edges(time, wave, level, rising=True)
+    falls = line.edges(time, wave, level, rising=False)
+    pairs = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
+    if len(pairs) < count:
+        raise NoiseError(f"{len(pairs)} whole pulses, at least {count} needed")
+    return float(np.median([f - r for r, f in pairs[-count:]]))
 
 
 def window_weights(duty, folds):
@@ -382,7 +423,7 @@ def pump_psd(f, idle, pulse, duty, fs=FREF):
 # ESTIMATE
 
 def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF, fref=FREF,
-                  band=2, vc1=0.9, vc2=0.9, c1=C1, c2=C2, pulse_width=PULSE_WIDTH, vdd=None):
+                  band=2, vc1=0.9, vc2=0.9, c1=C1, c2=C2, pulse_width=None, vdd=None):
     """Estimate of the line-induced random jitter of the output's rising edge, noiseless
     reference, from .noise of the delay cell and the pumps shaped by the loop's transfers."""
     workdir = Path(workdir)
@@ -410,8 +451,12 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
         half_psd[half, "falling"] = CELLS_PER_HALF * (edge[half, "x_rise"] + edge[half, "out_fall"])
 
     # pump current PSD, cycle average
-    duty = pulse_width * fref
-    pump_at_f = {half: pump_psd(f, pumps[half, "idle"], pumps[half, "pulse"], duty, fref)
+    if pulse_width is None:
+        widths = detector_pulses(header, cells, workdir, vdd, vcs, fref)
+    else:
+        widths = {1: pulse_width, 2: pulse_width}
+    duty = {half: widths[half] * fref for half in (1, 2)}
+    pump_at_f = {half: pump_psd(f, pumps[half, "idle"], pumps[half, "pulse"], duty[half], fref)
                  for half in (1, 2)}
 
     # shaped by the loop
@@ -454,7 +499,7 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
                             for h in (1, 2) for e in ("rising", "falling")},
         "transitions": transitions,
         "loop": {"wn1": wn1, "wn2": wn2, "k1": k1, "k2": k2, "c1": c1, "c2": c2, "fref": fref,
-                 "band": band, "vc1": vc1, "vc2": vc2, "pump_duty": duty},
+                 "band": band, "vc1": vc1, "vc2": vc2, "pump_duty": [duty[1], duty[2]]},
         "psd": {"f": f, "total": total, **out},
     }
 
@@ -465,6 +510,7 @@ def main():
     parser.add_argument("--vc1", type=float)
     parser.add_argument("--vc2", type=float)
     parser.add_argument("--json", help="write the figures here")
+    parser.add_argument("--psd", help="write the output jitter PSD of each source here (CSV)")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -475,13 +521,12 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "noise" / corner)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = random_jitter(spice.run_header(), spice.cells_netlist(), work, band=band, vc1=vc1, vc2=vc2,
-                           pulse_width=PFD_WIDTH.get(corner, PULSE_WIDTH))
+    result = random_jitter(spice.run_header(), spice.cells_netlist(), work, band=band, vc1=vc1, vc2=vc2)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     print(f"# {corner}: band {band}, vc1 {vc1} V, vc2 {vc2} V, ngspice CPU {cpu:.1f} s, "
-          f"pump duty {result['loop']['pump_duty']:.3f}")
+          f"pump duty {np.round(result['loop']['pump_duty'], 4)}")
     for name, value in result["transitions"].items():
         shown = {k: v for k, v in value.items() if k != "bias"}
         print(f"# {name}: " + ", ".join(f"{k} {np.round(v, 4)}" for k, v in shown.items()))
@@ -495,6 +540,12 @@ def main():
         keep = {k: v for k, v in result.items() if k != "psd"}
         keep.update(corner=corner, cpu_s=cpu)
         Path(args.json).write_text(json.dumps(keep, indent=1))
+    if args.psd:
+        psd = result["psd"]
+        names = [name for name in psd if name != "f"]
+        rows = np.column_stack([psd["f"]] + [psd[name] for name in names])
+        np.savetxt(args.psd, rows, delimiter=",", header=",".join(["f_hz"] + [f"{n}_s2_per_hz" for n in names]),
+                   comments="")
 
 
 if __name__ == "__main__":

@@ -161,13 +161,13 @@ def test_kicks_that_miss_the_edge_fail(ends):
     reference = np.arange(5) * 2e-9
     shift = np.array([ends[0], 1.0, 3.0, 1.0, ends[1]]) * PS
     with pytest.raises(noise.NoiseError):
-        noise.kick_sensitivity(reference, reference + shift)
+        noise.kick_sensitivity(reference, reference + shift, 1e-15)
 
 
 def test_kicks_that_move_nothing_fail():
     reference = np.arange(5) * 2e-9
     with pytest.raises(noise.NoiseError):
-        noise.kick_sensitivity(reference, reference.copy())
+        noise.kick_sensitivity(reference, reference.copy(), 1e-15)
 
 
 # NOISE OUTPUT
@@ -207,3 +207,24 @@ def test_garbled_spectrum_fails(tmp_path, case):
         path.write_text("frequency onoise_spectrum\nError: no such vector\n")
     with pytest.raises(noise.NoiseError):
         noise.read_spectrum(path)
+
+
+# DETECTOR PULSES
+
+def pulses(widths, period=2e-9, step=1e-12):
+    t = np.arange(0, period * len(widths), step)
+    v = np.zeros(len(t))
+    for k, width in enumerate(widths):
+        v[(t >= k * period + 0.5e-9) & (t < k * period + 0.5e-9 + width)] = 1.8
+    return t, v
+
+
+def test_pulse_width_of_the_last_pulses():
+    t, v = pulses([300 * PS, 200 * PS, 130 * PS, 128 * PS, 126 * PS])
+    assert noise.last_pulse_width(t, v, 0.9) == approx(128 * PS, rel=0.02)
+
+
+def test_too_few_pulses_fail():
+    t, v = pulses([130 * PS, 128 * PS])
+    with pytest.raises(noise.NoiseError):
+        noise.last_pulse_width(t, v, 0.9)
