@@ -1,41 +1,54 @@
 .subckt dcell in out vc b0 b1 b2 vddl vss
 
 * INVERTERS
-xn1 x in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ band 0 under 208 ps at ss_hot
-xp1 x in vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ balanced edges
-xn2 out x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xn1, both nodes alike
-xp2 out x vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xp1, both nodes alike
+xn1 x in vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ band 0 under 189 ps at ss_hot against the well junctions
+xp1 x in vddl vddl sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 2:1, faster than 2.5:1 for the same width
+xn2 out x vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ as xn1, both nodes alike
+xp2 out x vddl vddl sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ as xp1, both nodes alike
 
 * VARACTORS
-* NMOS in inversion, gate on vc and channel on the node. A PMOS with its bulk on vddl
-* inverts only below vc - 0.9 V, which left the lower half of the control range with almost no gain.
-xvx x vc x vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 95 ps fine range at tt
-xvout out vc out vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xvx
+* PMOS in accumulation: gate on vc, n-well on the node, source and drain on vss. The channel
+* cannot invert, so C rises with vc at every node level. Each well sits alone on its node.
+xvx vss vc vss x sky130_fd_pr__pfet_01v8 w=1.6 l=4.8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ long L, less S/D junction for its area
+xvout vss vc vss out sky130_fd_pr__pfet_01v8 w=1.6 l=4.8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as xvx
 
 * BAND BANK ON X
-xcx1 x sx0 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ unit, step 0.53 of fine range at ss_hot
-xsx0 sx0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit
-xcx2 x sx1 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xcx3 x sx1 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xsx1 sx1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two units, twice xsx0
-xcx4 x sx2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xcx5 x sx2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xcx6 x sx2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xcx7 x sx2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xsx2 sx2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four units, four times xsx0
+* Top plates on the node, met3 bottom plates on the switches.
+xcx1 x sx0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ unit, step 0.56 of the window at ss_hot
+xsx0 sx0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ small drain: its junction loads band 0
+xcx2 x sx1 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xcx3 x sx1 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xsx1 sx1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ two units, twice xsx0
+xcx4 x sx2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xcx5 x sx2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xcx6 x sx2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xcx7 x sx2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xsx2 sx2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ four units, four times xsx0
 
 * BAND BANK ON OUT
-xco1 out so0 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xso0 so0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsx0
-xco2 out so1 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xco3 out so1 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xso1 so1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsx1
-xco4 out so2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xco5 out so2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xco6 out so2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xco7 out so2 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.39 $ bank unit
-xso2 so2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xsx2
+xco1 out so0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xso0 so0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ as xsx0
+xco2 out so1 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xco3 out so1 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xso1 so1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ as xsx1
+xco4 out so2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xco5 out so2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xco6 out so2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xco7 out so2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
+xso2 so2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ as xsx2
 
-cwx x vss 1.5f $ wire load
-cwout out vss 1.5f $ wire load
+* ESTIMATED LOADS
+* From the floor plan in the note on the PMOS varactor; all of these leave when the line is drawn.
+* The n-well junctions are capacitors because Magic extracts no well diode.
+cjx x vss 9.0f $ varactor well junction, ps2nw at ss_hot, 0.855 V
+cjout out vss 9.0f $ as cjx
+cwx x vss 2.44f $ wire load
+cwout out vss 2.85f $ wire load, with the route to the next cell
+cwvc vc vss 2.85f $ wire load, two vc rails
+cpx0 sx0 vss 0.71f $ bottom plate and switch wire
+cpx1 sx1 vss 1.08f $ bottom plate and switch wire
+cpx2 sx2 vss 1.82f $ bottom plate and switch wire
+cpo0 so0 vss 0.71f $ bottom plate and switch wire
+cpo1 so1 vss 1.08f $ bottom plate and switch wire
+cpo2 so2 vss 1.82f $ bottom plate and switch wire
 .ends dcell
