@@ -22,7 +22,7 @@ BEGIN = "<!-- crossings table: written by bench/crossings.py --note; do not edit
 END = "<!-- end of crossings table -->"
 
 BLOCKS = ("clkrx", "dcell", "tapmatch", "pfd", "cpump", "cfilt", "bias", "div8", "wincmp", "lksamp",
-          "clkmon", "outbuf")
+          "clkmon", "outbuf", "path")
 BENCHES = {
     "clkrx": "bench/clkrx.sp",
     "dcell": "bench/tuning.py",
@@ -36,6 +36,7 @@ BENCHES = {
     "lksamp": "bench/lksamp.py",
     "clkmon": "bench/clkmon.py",
     "outbuf": "bench/outbuf.sp",
+    "path": "bench/duty.py",
 }
 
 # LIMITS
@@ -503,8 +504,27 @@ def wincmp(crossing, work):
     return text, faults
 
 
+def path(crossing, work):
+    """The receive path of the duty bench: clkrx, the line at its 500 MHz lock point, tapmatch and outbuf."""
+    proc = subprocess.run([sys.executable, str(ROOT / "bench" / "duty.py")], cwd=ROOT,
+                          env=bench_env(crossing, work), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    (work / "duty.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        last = (proc.stderr.strip().splitlines() or [f"exit {proc.returncode}"])[-1]
+        raise BenchFault(f"duty.py: {last}")
+    header_check(work, crossing)
+    duty = require(spice.measures(proc.stdout), ("duty_pct",), "duty.py")["duty_pct"]
+    setting = re.search(r"band (\d+), vc1 and vc2 at (\S+) V", proc.stdout)
+    where = f" (band {setting.group(1)}, {setting.group(2)} V)" if setting else ""
+    faults = []
+    if not DUTY_ROW_PCT[0] <= duty <= DUTY_ROW_PCT[1]:
+        faults.append(f"clk_out duty {duty:.2f}%, outside {DUTY_ROW_PCT[0]:g} to {DUTY_ROW_PCT[1]:g}%")
+    return f"clk_out duty {duty:.2f}% at the 500 MHz lock point{where}", faults
+
+
 RUNNERS = {"clkrx": clkrx, "dcell": dcell, "tapmatch": tapmatch, "pfd": pfd, "cpump": cpump, "cfilt": cfilt,
-           "bias": bias, "div8": div8, "wincmp": wincmp, "lksamp": lksamp, "clkmon": clkmon, "outbuf": outbuf}
+           "bias": bias, "div8": div8, "wincmp": wincmp, "lksamp": lksamp, "clkmon": clkmon, "outbuf": outbuf,
+           "path": path}
 
 
 # ONE ROW
@@ -522,6 +542,8 @@ CELLS = {
     "lksamp": ("cells/lksamp.spice",),
     "clkmon": ("cells/clkmon.spice",),
     "outbuf": ("cells/outbuf.spice", "cells/dcell.spice", "cells/tapmatch.spice"),
+    "path": ("cells/clkrx.spice", "cells/dcell.spice", "cells/tapmatch.spice", "cells/outbuf.spice",
+             "top/vcdl.spice"),
 }
 
 
