@@ -247,3 +247,129 @@ def lock_setting(table, period, start_error=0.0, centre=0.9):
     _, _, band, lock_vc, delays = min(candidates, key=lambda c: c[:2])
     start_vc = float(np.interp(period - start_error, delays, vcs))
     return band, lock_vc, start_vc
+
+
+# LOCK POINT FIGURES
+
+def half_gains(table, band, vc):
+    """Delay gains (s/V) of the first half (ref to mid) and the second half (mid to out) at vc in
+    one band, from the local slopes of a table run with vc1 = vc2."""
+    vcs = np.asarray(table["vcs"], dtype=float)
+    bands = [int(b) for b in table["bands"]]
+    if band not in bands:
+        raise ValueError(f"band {band} is not in the table")
+    if len(vcs) < 2 or np.any(np.diff(vcs) <= 0):
+        raise ValueError("vc points are not strictly rising")
+    if not vcs[0] <= vc <= vcs[-1]:
+        raise ValueError(f"vc {vc} V lies outside the table")
+    row = bands.index(band)
+    first = np.asarray(table["mid"], dtype=float)[row]
+    second = np.asarray(table["out"], dtype=float)[row] - first
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("delay table holds a missing value")
+    return tuple(float(np.interp(vc, vcs, np.gradient(half, vcs))) for half in (first, second))
+
+
+def control_capacitance(time, charge_current, voltage, period, start):
+    """Capacitance that a slowly ramped control node shows, one figure for every whole period after
+    the first one past start.
+
+    The line's edges kick the node every period, and their timing drifts as the ramp moves the delay,
+    so a window of one period catches a varying part of a kick. The charge and the voltage are
+    therefore averaged over a sliding period first, which takes in every phase of the kicks."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(charge_current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or current.shape != time.shape or voltage.shape != time.shape:
+        raise ValueError("time, current and voltage are not one trace")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise ValueError("NaN or inf in the trace")
+    # ngspice repeats the time of a breakpoint, so equal neighbours are allowed
+    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ValueError("time goes back or does not advance")
+    if period <= 0:
+        raise ValueError(f"period {period}")
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if count < 3 or start < time[0]:
+        raise ValueError("the trace holds fewer than three whole periods after start")
+
+    def integral(values):
+        return np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+
+    charge = integral(current)
+    bounds = start + period * np.arange(count + 1)
+    sliding = []
+    for wave in (charge, voltage):
+        area = np.interp(bounds, time, integral(wave))
+        sliding.append(np.diff(area) / period)
+    charge_mean, voltage_mean = sliding
+    rise = np.diff(voltage_mean)
+    if np.any(np.abs(rise) < 1e-9):
+        raise ValueError("the voltage does not move within a period")
+    return (voltage_mean[:-1] + voltage_mean[1:]) / 2, np.diff(charge_mean) / rise
+
+
+def ramp_deck(header, cells, band, vdd, vddl, period, v0, v1, hold, ramp, maxstep=20e-12):
+    """vc1 and vc2 held at v0 for hold, then ramped together to v1 over ramp, with their currents."""
+    bits = [vdd * level for level in band_bits(band)]
+    tstop = 0.2e-9 + hold + ramp
+    wave = f"pwl(0 {v0} {0.2e-9 + hold} {v0} {tstop} {v1})"
+    return f"""* control node capacitance
+{header}
+.options method=trap
+{cells}
+{VCDL.read_text()}
+
+* SUPPLIES AND CONTROLS
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vvc1 vc1 0 {wave}
+vvc2 vc2 0 {wave}
+vb0 b0 0 {bits[0]}
+vb1 b1 0 {bits[1]}
+vb2 b2 0 {bits[2]}
+vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12} {period})
+{driver("ref")}
+* LINE AND ITS LOADS
+xline ref mid out vc1 vc2 b0 b1 b2 vddl 0 vcdl
+xtap ref mid out refr midr midb outm outr vddl 0 tapmatch
+cwref ref 0 4f $ wire load
+cdivmon ref 0 3f
+coutbuf out 0 2f
+crefr refr 0 3f
+coutr outr 0 5f
+cmidb midb 0 3f
+coutm outm 0 3f
+cmidr midr 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10p {tstop} 0 {maxstep}
+wrdata ramp.txt v(vc1) v(vc2) i(vvc1) i(vvc2)
+quit
+.endc
+.end
+"""
+
+
+def control_table(header, cells, workdir, band, vdd=None, vddl=None, period=2e-9, v0=0.0, v1=1.4,
+                  hold=8e-9, ramp=140e-9):
+    """Capacitance of each half's control node against its voltage, with the line running."""
+    if vdd is None:
+        vdd = header_vdd(header)
+    if vddl is None:
+        vddl = vdd
+    workdir = Path(workdir)
+    spice.run(ramp_deck(header, cells, band, vdd, vddl, period, v0, v1, hold, ramp), workdir, "ramp")
+    data = spice.read_wrdata(workdir / "ramp.txt")
+    start = 0.2e-9 + hold
+    result = {}
+    for half in ("vc1", "vc2"):
+        # A source's current flows from its positive node through it, so the node takes -i.
+        volts, farads = control_capacitance(data["time"], -data[f"i(v{half})"], data[f"v({half})"],
+                                            period, start)
+        result["vc"], result[half] = volts, farads
+    return result

@@ -167,3 +167,117 @@ def test_lock_setting_prefers_a_band_that_reaches_the_start():
 def test_lock_setting_fails_without_a_band():
     with pytest.raises(spice.SpiceError):
         line.lock_setting(lock_table([[1.0, 1.1, 1.2, 1.3]]), 2e-9)
+
+
+# HALF GAINS
+
+def gain_table(first_ps_per_v, second_ps_per_v, bands=(0, 1)):
+    vcs = np.array([0.4, 0.6, 0.8, 1.0])
+    mid = np.array([4 * 200.0 + first_ps_per_v * (vcs - 0.4) + 50 * b for b in bands]) * PS
+    out = mid + np.array([4 * 210.0 + second_ps_per_v * (vcs - 0.4) for _ in bands]) * PS
+    return {"bands": np.array(bands), "vcs": vcs, "mid": mid, "out": out}
+
+
+@pytest.mark.parametrize("first, second", [(300.0, 450.0), (450.0, 300.0)])
+def test_half_gains_known_answer_in_both_orders(first, second):
+    k1, k2 = line.half_gains(gain_table(first, second), 1, 0.7)
+    assert k1 == pytest.approx(first * PS, rel=1e-9)
+    assert k2 == pytest.approx(second * PS, rel=1e-9)
+
+
+def test_half_gains_follow_the_local_slope():
+    table = gain_table(300.0, 300.0)
+    table["mid"][0] += np.array([0.0, 0.0, 0.0, 40.0]) * PS   # steeper between 0.8 and 1.0 V
+    low, _ = line.half_gains(table, 0, 0.5)
+    high, _ = line.half_gains(table, 0, 1.0)
+    assert low == pytest.approx(300.0 * PS, rel=1e-9)
+    assert high == pytest.approx(500.0 * PS, rel=1e-9)
+
+
+def test_half_gains_outside_the_table_fail():
+    with pytest.raises(ValueError, match="outside"):
+        line.half_gains(gain_table(300.0, 300.0), 0, 1.2)
+
+
+def test_half_gains_missing_band_fails():
+    with pytest.raises(ValueError, match="band 3"):
+        line.half_gains(gain_table(300.0, 300.0), 3, 0.7)
+
+
+def test_half_gains_missing_value_fails():
+    table = gain_table(300.0, 300.0)
+    table["out"][0, 2] = np.nan
+    with pytest.raises(ValueError, match="missing"):
+        line.half_gains(table, 0, 0.7)
+
+
+# CONTROL NODE CAPACITANCE
+
+def ramp_trace(farads, slope=1e7, period=2e-9, periods=20, kick=50e-6, steps=400):
+    """A capacitor charged by a ramp, with a large kick current that repeats every period."""
+    time = np.linspace(0, periods * period, periods * steps + 1)
+    voltage = 0.2 + slope * time
+    current = farads * slope + kick * np.sin(2 * np.pi * time / period) \
+        + 0.5 * kick * np.sin(4 * np.pi * time / period + 1.0)
+    return time, current, voltage
+
+
+@pytest.mark.parametrize("farads", [40e-15, 120e-15])
+def test_control_capacitance_known_answer(farads):
+    time, current, voltage = ramp_trace(farads)
+    volts, caps = line.control_capacitance(time, current, voltage, 2e-9, 0.0)
+    assert len(caps) == 19
+    assert caps == pytest.approx(np.full(19, farads), rel=1e-3)
+    assert volts[0] == pytest.approx(0.2 + 1e7 * 2e-9, rel=1e-6)
+
+
+def test_control_capacitance_ignores_drifting_kicks():
+    # A 20 fC kick each period that comes 60 ps later every period, as the ramp slows the line
+    period, farads, slope = 2e-9, 100e-15, 1e7
+    time = np.linspace(0, 30 * period, 30 * 2000 + 1)
+    current = np.full(time.size, farads * slope)
+    for k in range(30):
+        at = k * period + 0.3e-9 + 60e-12 * k
+        current += 20e-15 / 20e-12 * (np.abs(time - at) < 10e-12)
+        current -= 20e-15 / 20e-12 * (np.abs(time - at - 0.5e-9) < 10e-12)
+    _, caps = line.control_capacitance(time, current, 0.1 + slope * time, period, 0.0)
+    assert caps == pytest.approx(np.full(caps.size, farads), rel=0.02)
+
+
+def test_control_capacitance_follows_the_voltage():
+    # C rises from 50 to 150 fF along the ramp: q = 50f*v + 50f*v^2 for v from 0 to 1
+    time = np.linspace(0, 40e-9, 40001)
+    voltage = time / 40e-9
+    current = (50e-15 + 100e-15 * voltage) / 40e-9
+    volts, caps = line.control_capacitance(time, current, voltage, 2e-9, 0.0)
+    assert caps == pytest.approx(50e-15 + 100e-15 * volts, rel=1e-3)
+
+
+def test_control_capacitance_sign_of_the_current():
+    time, current, voltage = ramp_trace(80e-15)
+    _, caps = line.control_capacitance(time, -current, voltage, 2e-9, 0.0)
+    assert np.all(caps < 0)
+
+
+def test_control_capacitance_flat_voltage_fails():
+    time, current, _ = ramp_trace(80e-15)
+    with pytest.raises(ValueError, match="does not move"):
+        line.control_capacitance(time, current, np.full(time.size, 0.9), 2e-9, 0.0)
+
+
+def test_control_capacitance_short_trace_fails():
+    time, current, voltage = ramp_trace(80e-15, periods=3)
+    with pytest.raises(ValueError, match="three whole periods"):
+        line.control_capacitance(time, current, voltage, 2e-9, 0.5e-9)
+
+
+def test_control_capacitance_garbled_input_fails():
+    time, current, voltage = ramp_trace(80e-15)
+    with pytest.raises(ValueError):
+        line.control_capacitance(time, current[:-1], voltage, 2e-9, 0.0)
+    current[100] = np.nan
+    with pytest.raises(ValueError):
+        line.control_capacitance(time, current, voltage, 2e-9, 0.0)
+    time[50], time[51] = time[51], time[50]
+    with pytest.raises(ValueError):
+        line.control_capacitance(time, ramp_trace(80e-15)[1], voltage, 2e-9, 0.0)
