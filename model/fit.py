@@ -359,7 +359,7 @@ def main(argv=None):
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(fit, indent=1) + "\n")
     numbers = fit["figures"]
-    print(f"# {corner}: band {numbers['band']}, vc1 {numbers['vc1']:.3f} V, vc2 {numbers['vc2']:.3f} V")
+    print(f"# {corner}: band {numbers['band']:.0f}, vc1 {numbers['vc1']:.3f} V, vc2 {numbers['vc2']:.3f} V")
     for key in ("k1", "k2", "ip1", "ip2", "c1", "c2", "wn1", "wn2", "fn", "q", "fn_low", "fn_high"):
         print(f"{key} = {numbers[key]:.4g}")
     return fit

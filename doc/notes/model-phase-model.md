@@ -21,7 +21,9 @@ table (charge per cycle against vc and phase error) and moves vc by charge / C(v
 longer than the table's errors adds the pump current of the table's end for the rest of its
 width, and a pulse held open past a period (a stopped clock) charges the node as it goes.
 Leakage of the idle pump is applied at every reference edge. While pre is 1 both nodes sit at
-vss.
+vss. Supply ripple enters through the half delays at vddl 30 mV either side of nominal. The
+tapmatch paths also run on vddl, but each detector compares two of them, so their supply
+change is left out.
 
 The controller's inputs are taken from these states: the wincmp comparisons from vc1 and vc2
 against the ladder's taps, early and late from the latest pfd1 error against the lock
@@ -64,20 +66,26 @@ the end point of the cooling case.
 
 WN_i = Fref · Ip_i · K_i / C_i at the 500 MHz lock point, with K_i the slope of the half's
 delay over ±0.1 V, Ip_i the pump's charge slope over ±20 ps and C_i the node total at vc_i.
-The first fit at tt (schematic, NMOS varactors, cells of commit 35ad7e6) gave:
+The first fits (`python3 -m model.fit` on the schematic with NMOS varactors, the cells as
+committed before the PMOS varactor and the pump repair) gave:
 
-| Quantity | Loop one | Loop two |
-|---|---|---|
-| vc at lock, band 2 | 0.942 V | 0.816 V |
-| K | 424 ps/V | 384 ps/V |
-| Ip | 240 µA | 244 µA |
-| C | 880 fF | 441 fF |
-| WN | 5.80e7 rad/s | 1.06e8 rad/s |
+| Quantity | tt | ss_hot | ff_cold | Plan |
+|---|---|---|---|---|
+| Lock band, vc1, vc2 | 2, 0.94, 0.82 V | 0, 1.00, 0.98 V | 5, 0.88, 0.71 V | centred |
+| K1, K2 (ps/V) | 424, 384 | 567, 564 | 323, 272 | about 300 |
+| Ip1, Ip2 (µA) | 240, 244 | 217, 217 | 316, 321 | about 240 |
+| C1, C2 (fF) | 880, 441 | 981, 486 | 788, 395 | 800, 400 |
+| WN1, WN2 (1e7 rad/s) | 5.80, 10.6 | 6.27, 12.6 | 6.48, 11.1 | 4.4, 8.9 |
+| fn (MHz) | 12.5 | 14.2 | 13.5 | 10 |
+| Q | 0.738 | 0.705 | 0.765 | 0.707 |
+| fn with both nodes at 0.5 V, 1.3 V (MHz) | 6.5, 14.8 | 7.3, 14.6 | 7.8, 17.6 | |
+| Fit, ngspice CPU | 263 s | 271 s | 327 s | |
 
-These give fn = 12.5 MHz and Q = 0.738, against 10 MHz and 0.707 in the plan. K is above the
-plan's 300 ps/V at this vc, because the NMOS varactor's gain rises steeply above 0.9 V. With
-both nodes at the window edges fn is 6.5 MHz (0.5 V) and 14.8 MHz (1.3 V). The fit took
-4.3 minutes of CPU.
+Every corner lies inside the specification's Q and fn rows. fn runs above the plan's 10 MHz
+because K is higher than planned where the NMOS varactor locks, and Q moves with the ratio
+K2/K1, because vc2 sits 0.03 to 0.17 V below vc1 where the gain is lower. The same bench at tt
+gave 4.74 ps peak to peak for the 2 MHz ripple (model) and 1.01 ps rms of random jitter
+(estimate from .noise).
 
 ## Found with the model
 
