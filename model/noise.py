@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import line, spice  # noqa: E402
+from sim import line, netlist, spice  # noqa: E402
 
 FREF = 500e6
 BAND = (10e3, 250e6)
@@ -24,21 +25,23 @@ K_HALF = 300e-12                     # s/V, delay gain of one half
 C1 = 0.8e-12
 C2 = 0.4e-12
 
-# Lock points (band, vc1, vc2) of the sign-off run of commit 809563e, for runs by hand.
-LOCK = {"tt": (2, 0.92, 0.80), "ss_hot": (0, 1.02, 0.95), "ff_cold": (4, 1.15, 1.04)}
+LOCK_VCS = np.round(np.arange(0.2, 1.61, 0.2), 2)   # line table of runs by hand
 DETECTOR_CYCLES = 6
 DETECTOR_EDGE = 50e-12
 
 # CHARGE KICKS
 KICK = 1e-15                         # C, moves a 40 fF node by about 25 mV
 KICK_WIDTH = 2e-12
-OFFSETS = np.arange(-400e-12, 226e-12, 25e-12)
+# Kick times against the kicked node's crossing, in cell delays. The window is checked after
+# the run: the sensitivity at both ends must have fallen well below its peak.
+KICK_SPAN = (-1.7, 1.5)
+KICK_COUNT = 33
 WARM = 3                             # cycles before the first kick
 NEXT_LOAD = 3e-15                    # input of the cell after the next one
 
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
-# The pump's output noise has a narrow peak (Q about 20, near 60 MHz at tt), which 10 points a
-# decade undersample by a third of its rms.
+# The pump's matching loop rings near 60 MHz at tt, a narrow peak that 10 points a decade
+# undersample.
 PUMP_SWEEP = (1e3, 1e11, 500)
 TRANSITIONS = ("x_fall", "out_rise", "x_rise", "out_fall")
 CELLS_PER_HALF = 4
@@ -212,6 +215,7 @@ def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
     for half in (1, 2):
         tag = f"h{half}r"
         nodes = {"in": data[f"v({tag}_in)"], "x": data[f"v(x{tag}d.x)"], "out": data[f"v({tag}_out)"]}
+        points[half, "delay"] = cell_delay(time, nodes["in"], nodes["out"], vdd / 2, start)
         for name in TRANSITIONS:
             node, direction = name.split("_")
             crossings = line.edges(time, nodes[node], vdd / 2, rising=direction == "rise")
@@ -230,12 +234,31 @@ def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
 
 # DELAY CELL: SENSITIVITY TO CHARGE
 
-def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points):
+def cell_delay(time, node_in, node_out, level, start):
+    """Delay of the first rising edge after start, input to output."""
+    rises = line.edges(time, node_in, level, rising=True)
+    rises = rises[rises > start]
+    outs = line.edges(time, node_out, level, rising=True)
+    if len(rises) == 0 or not np.any(outs > rises[0]):
+        raise NoiseError("no rising edge through the cell under test")
+    return float(outs[outs > rises[0]][0] - rises[0])
+
+
+def kick_offsets(delay, period):
+    """Kick times against a node's crossing, scaled to the cell delay."""
+    span = (KICK_SPAN[1] - KICK_SPAN[0]) * delay
+    if span > 0.45 * period:
+        raise NoiseError(f"a cell delay of {delay * 1e12:.0f} ps is far from lock at this period, "
+                         "so the kicks of one edge would reach the next")
+    return np.linspace(KICK_SPAN[0] * delay, KICK_SPAN[1] * delay, KICK_COUNT)
+
+
+def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets):
     """Delay of the next cell's first node per charge kicked into x or out of the cell under test.
 
     Chain a kicks x on rising input edges and out on falling ones, chain b the other way round,
     and chain r is not kicked; every edge is timed against the same edge of chain r."""
-    cycles = len(OFFSETS)
+    cycles = len(offsets)
     stop = (WARM + cycles + 0.6) * period
     body = ["* delay cell charge kicks", header, ".options method=trap", cells,
             supplies(vdd, band, *vcs), clock(vdd, period)]
@@ -250,7 +273,7 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points):
                 continue
             for node, name in plan[role].items():
                 base = points[half, name]["time"]
-                times = [base + (j * period) + offset for j, offset in enumerate(OFFSETS)]
+                times = [base + (j * period) + offset for j, offset in enumerate(offsets)]
                 target = f"x{tag}d.x" if node == "x" else f"{tag}_out"
                 body.append(kick_source(f"{tag}{node}", target, times))
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "kicks.txt"), workdir, "kicks")
@@ -330,31 +353,62 @@ def cell_noise(header, cells, workdir, vdd, band, vcs, points):
 
 # PUMP NOISE
 
-def pump_noise(header, cells, workdir, vdd, vcs):
-    """Noise current (A^2/Hz) of each pump into its held vc, between pulses and with both
-    outputs on, biased by the bias block as in the loop."""
+def probed_pump(cells):
+    """A copy of the pump whose dummy switches reach the dummy node through current probes,
+    with their net current (into dummy) as the voltage of an added port, isum."""
+    body = netlist.subckts(cells).get("cpump")
+    if body is None:
+        raise NoiseError("no cpump subcircuit in the netlist")
+    body, count = re.subn(r"^(\.subckt\s+)cpump(\b.*)$", r"\1cpump_probed\2 isum", body, count=1,
+                          flags=re.I | re.M)
+    for device, probe in (("xpdummy", "dprobe_p"), ("xndummy", "dprobe_n")):
+        body, found = re.subn(rf"^({device}\s+)dummy\b", rf"\g<1>{probe}", body, flags=re.I | re.M)
+        count += found
+    if count != 3:
+        raise NoiseError("the pump's dummy switches are not where the probes expect them")
+    probes = "\n".join(["vprobe_p dprobe_p dummy 0", "vprobe_n dummy dprobe_n 0",
+                        "hprobe_p isum isum_n vprobe_p 1", "hprobe_n isum_n vss vprobe_n -1", ""])
+    return re.sub(r"^\.ends\b", lambda m: probes + m.group(0), body, count=1, flags=re.I | re.M)
+
+
+def pump_noise(header, cells, workdir, vdd, vcs, capacitances):
+    """Noise currents (A^2/Hz) of each pump: into its held vc between pulses, and the net
+    current that its source and sink steer into the dummy node, which the switches pass to vc
+    during a pulse.
+
+    The steered current is taken between pulses, with vc on its node capacitance (held for DC
+    only, through a large inductor) and the dummy node on its own buffer. The matching loop
+    rings near 60 MHz, and its damping depends on the impedance at the steered node, so a
+    pump held in the pulse state with vc on an ideal source overstates that peak many times."""
     start, stop, per_decade = PUMP_SWEEP
-    body = ["* pump output noise", header, cells,
-            f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
-            "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
-            "xbias ip1 ip2 vdd vdd 0 bias"]
+    common = [header, cells, f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
+              "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k", "xbias ip1 ip2 vdd vdd 0 bias"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    idle = ["* pump noise between pulses, vc held"] + common
+    steered = ["* pump steered current, vc on its node", probed_pump(cells)] + common
     for half in (1, 2):
-        body += [f"vhold{half} held{half} 0 {vcs[half - 1]}",
+        vc = vcs[half - 1]
+        idle += [f"vhold{half} held{half} 0 {vc}",
                  f"vsense{half} held{half} vc{half} 0",
                  f"hcur{half} cur{half} 0 vsense{half} 1",
                  f"xcp{half} up dn pre ip{half} vc{half} vdd 0 cpump"]
-    body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        steered += [f"vhold{half} held{half} 0 {vc}",
+                    f"lhold{half} held{half} vc{half} 1e6",
+                    f"cnode{half} vc{half} 0 {capacitances[half - 1]:.4e}",
+                    f"xcp{half} up dn pre ip{half} vc{half} vdd 0 isum{half} cpump_probed"]
+
     files = {}
-    for state, level in (("idle", 0), ("pulse", vdd)):
+    for name, deck, output in (("idle", idle, "cur"), ("pulse", steered, "isum")):
+        lines = deck + control
         for half in (1, 2):
-            files[half, state] = f"pump{half}_{state}.txt"
-            body += [f"alter vup dc = {level}", f"alter vdn dc = {level}",
-                     f"noise v(cur{half}) vprobe dec {per_decade} {start} {stop}",
-                     "setplot noise1",
-                     f"wrdata {files[half, state]} onoise_spectrum",
-                     "destroy all"]
-    body += ["quit", ".endc", ".end", ""]
-    spice.run("\n".join(body), workdir, "pump_noise")
+            files[half, name] = f"pump{half}_{name}.txt"
+            lines += [f"noise v({output}{half}) vprobe dec {per_decade} {start} {stop}",
+                      "setplot noise1",
+                      f"wrdata {files[half, name]} onoise_spectrum",
+                      "destroy all"]
+        lines += ["quit", ".endc", ".end", ""]
+        spice.run("\n".join(lines), workdir, f"pump_{name}")
     return {key: read_spectrum(Path(workdir) / path) for key, path in files.items()}
 
 
@@ -434,9 +488,10 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
     vcs = (vc1, vc2)
 
     points = cell_baseline(header, cells, workdir, vdd, band, vcs, period)
-    gamma = cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points)
+    offsets = kick_offsets(max(points[1, "delay"], points[2, "delay"]), period)
+    gamma = cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets)
     currents = cell_noise(header, cells, workdir, vdd, band, vcs, points)
-    pumps = pump_noise(header, cells, workdir, vdd, vcs)
+    pumps = pump_noise(header, cells, workdir, vdd, vcs, (c1, c2))
 
     f = np.geomspace(BAND[0], BAND[1], POINTS)
     s = 2j * np.pi * f
@@ -444,7 +499,7 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
     # delay PSD of each half, one edge a cycle
     edge = {}
     for key, (freq, psd) in currents.items():
-        edge[key] = edge_delay_psd(f, freq, psd, OFFSETS, gamma[key], fs=fref)
+        edge[key] = edge_delay_psd(f, freq, psd, offsets, gamma[key], fs=fref)
     half_psd = {}
     for half in (1, 2):
         half_psd[half, "rising"] = CELLS_PER_HALF * (edge[half, "x_fall"] + edge[half, "out_rise"])
@@ -483,7 +538,7 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
         transitions[f"h{half}_{name}"] = {
             "slew_v_per_ns": points[half, name]["slew"] * 1e-9,
             "bias": points[half, name]["bias"],
-            "gamma_area_ps_per_ua": float(np.trapezoid(g, OFFSETS)) * 1e12 * 1e-6,
+            "gamma_area_ps_per_ua": float(np.trapezoid(g, offsets)) * 1e12 * 1e-6,
             "gamma_ends_ps_per_fc": (float(g[0]) * 1e-3, float(g[-1]) * 1e-3),
             "gamma_peak_ps_per_fc": float(np.max(np.abs(g))) * 1e-3,
             "noise_pa_rthz_10k": float(np.sqrt(log_interp(1e4, freq, psd))) * 1e12,
@@ -495,6 +550,7 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
         "rj_ps_rms": integrate_rms(f, total) * 1e12,
         "parts_ps_rms": parts,
         "falling_edge_ps_rms": integrate_rms(f, falling_psd) * 1e12,
+        "cell_delay_ps": [points[1, "delay"] * 1e12, points[2, "delay"] * 1e12],
         "unshaped_ps_rms": {f"half{h}_{e}": integrate_rms(f, half_psd[h, e]) * 1e12
                             for h in (1, 2) for e in ("rising", "falling")},
         "transitions": transitions,
@@ -504,29 +560,55 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
     }
 
 
+def lock_point(header, cells, workdir, fref=FREF):
+    """Band, the vc of each half at which it delays by half a period, and each half's delay gain
+    there, from the line's delay table at vc1 = vc2 (sim/line.py), for runs by hand."""
+    period = 1 / fref
+    table = line.delay_table(header, cells, Path(workdir) / "line", LOCK_VCS)
+    band, _, _ = line.lock_setting(table, period)
+    row = list(table["bands"]).index(band)
+    first = table["mid"][row]
+    second = table["out"][row] - table["mid"][row]
+    vcs = table["vcs"]
+    for delays in (first, second):
+        if not delays[0] <= period / 2 <= delays[-1] or np.any(np.diff(delays) <= 0):
+            raise NoiseError(f"band {band}: a half does not reach {period / 2 * 1e12:.0f} ps on the table")
+    vc1 = float(np.interp(period / 2, first, vcs))
+    vc2 = float(np.interp(period / 2, second, vcs))
+    gains = (line.half_gains(table, band, vc1)[0], line.half_gains(table, band, vc2)[1])
+    return band, vc1, vc2, gains
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int)
+    parser.add_argument("--band", type=int, help="with --vc1 and --vc2; else the lock point is found")
     parser.add_argument("--vc1", type=float)
     parser.add_argument("--vc2", type=float)
+    for name, value in (("wn1", WN1), ("wn2", WN2), ("k1", K_HALF), ("k2", K_HALF), ("c1", C1), ("c2", C2)):
+        parser.add_argument(f"--{name}", type=float, default=value, help=f"SI units, default {value:g}")
     parser.add_argument("--json", help="write the figures here")
     parser.add_argument("--psd", help="write the output jitter PSD of each source here (CSV)")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    band, vc1, vc2 = LOCK.get(corner, LOCK["tt"])
-    band = band if args.band is None else args.band
-    vc1 = vc1 if args.vc1 is None else args.vc1
-    vc2 = vc2 if args.vc2 is None else args.vc2
     work = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "noise" / corner)
+    header, cells = spice.run_header(), spice.cells_netlist()
+    if None in (args.band, args.vc1, args.vc2):
+        band, vc1, vc2, gains = lock_point(header, cells, work)
+        print(f"# line table: delay gain of each half at its lock vc {gains[0] * 1e12:.0f}, "
+              f"{gains[1] * 1e12:.0f} ps/V")
+    else:
+        band, vc1, vc2 = args.band, args.vc1, args.vc2
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = random_jitter(spice.run_header(), spice.cells_netlist(), work, band=band, vc1=vc1, vc2=vc2)
+    result = random_jitter(header, cells, work, wn1=args.wn1, wn2=args.wn2, k1=args.k1, k2=args.k2,
+                           c1=args.c1, c2=args.c2, band=band, vc1=vc1, vc2=vc2)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-    print(f"# {corner}: band {band}, vc1 {vc1} V, vc2 {vc2} V, ngspice CPU {cpu:.1f} s, "
-          f"pump duty {np.round(result['loop']['pump_duty'], 4)}")
+    print(f"# {corner}: band {band}, vc1 {vc1:.3f} V, vc2 {vc2:.3f} V, ngspice CPU {cpu:.1f} s, "
+          f"pump duty {np.round(result['loop']['pump_duty'], 4)}, "
+          f"cell delay {np.round(result['cell_delay_ps'], 1)} ps")
     for name, value in result["transitions"].items():
         shown = {k: v for k, v in value.items() if k != "bias"}
         print(f"# {name}: " + ", ".join(f"{k} {np.round(v, 4)}" for k, v in shown.items()))

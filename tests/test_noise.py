@@ -228,3 +228,24 @@ def test_too_few_pulses_fail():
     t, v = pulses([130 * PS, 128 * PS])
     with pytest.raises(noise.NoiseError):
         noise.last_pulse_width(t, v, 0.9)
+
+
+def test_kick_window_follows_the_cell_delay():
+    offsets = noise.kick_offsets(250 * PS, 2e-9)
+    assert offsets[0] == approx(noise.KICK_SPAN[0] * 250 * PS, rel=1e-9)
+    assert offsets[-1] == approx(noise.KICK_SPAN[1] * 250 * PS, rel=1e-9)
+    assert len(offsets) == noise.KICK_COUNT
+
+
+def test_kick_window_of_a_cell_far_from_lock_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.kick_offsets(500 * PS, 2e-9)
+
+
+def test_cell_delay_of_a_known_edge():
+    t = np.arange(0, 2e-9, 1e-12)
+    node_in = np.clip((t - 0.5e-9) / 50e-12, 0, 1) * 1.8
+    node_out = np.clip((t - 0.75e-9) / 50e-12, 0, 1) * 1.8
+    assert noise.cell_delay(t, node_in, node_out, 0.9, 0.0) == approx(250 * PS, rel=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.cell_delay(t, node_out, node_in, 0.9, 0.0)
