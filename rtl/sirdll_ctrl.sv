@@ -69,6 +69,7 @@ module sirdll_ctrl (
         .mlo              (mlo),
         .node_out         (node_out),
         .rng              (rng),
+        .lock             (lock),
         .lost             (lost),
         .band             (band),
         .pre              (pre),

@@ -12,6 +12,7 @@ module sirdll_sequencer (
     input  logic       mlo,              // mean past the short-delay edge
     input  logic       node_out,         // vc1 or vc2 outside 0.4 to 1.4 V
     input  logic       rng,              // 0: shortest half longer than the high time
+    input  logic       lock,
     input  logic       lost,
     output logic [2:0] band,
     output logic       pre,
@@ -23,7 +24,8 @@ module sirdll_sequencer (
     output logic       out_of_band_high
 );
 
-    localparam int unsigned READ_CYCLES = 6;
+    localparam int unsigned READ_CYCLES  = 6;
+    localparam int unsigned STUCK_CYCLES = 16;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -39,6 +41,7 @@ module sirdll_sequencer (
     logic       last_high;    // the read before this step had the mean past the long-delay edge
     logic       read_now;
     logic [2:0] last_band;
+    logic [4:0] stuck;        // consecutive samples with a node out of range after the search
 
     assign read_now    = (state == SEARCH) && (timer == 3'(READ_CYCLES - 1));
     assign searching   = (state == PRESET) || (state == RANGE) || (state == SEARCH);
@@ -58,6 +61,7 @@ module sirdll_sequencer (
             band             <= 3'd0;
             arm              <= 1'b0;
             timer            <= '0;
+            stuck            <= '0;
             last_high        <= 1'b0;
             out_of_band_low  <= 1'b0;
             out_of_band_high <= 1'b0;
@@ -67,6 +71,7 @@ module sirdll_sequencer (
             band             <= 3'd0;
             arm              <= 1'b0;
             timer            <= '0;
+            stuck            <= '0;
             last_high        <= 1'b0;
             out_of_band_low  <= 1'b0;
             out_of_band_high <= 1'b0;
@@ -136,11 +141,25 @@ module sirdll_sequencer (
                 end
 
             // LOCK AND LOSS
+            // A loop held in band 0 or 7 with a node railed can leave the mean inside the
+            // window, which no read flags. A node out of range for STUCK_CYCLES samples
+            // after the search then raises the flag of that end.
             TRACK:
                 if (lost && auto_relock) begin
                     band  <= 3'd0;
                     arm   <= 1'b0;
+                    stuck <= '0;
                     state <= PRESET;
+                end else if (lock || !node_out) begin
+                    stuck <= '0;
+                end else if (stuck != 5'(STUCK_CYCLES - 1)) begin
+                    stuck <= stuck + 5'd1;
+                end else if (band == 3'd0) begin
+                    out_of_band_high <= 1'b1;
+                    state            <= PARK;
+                end else if (band == 3'd7) begin
+                    out_of_band_low <= 1'b1;
+                    state           <= PARK;
                 end
 
             // OUT OF BAND, LOCK HELD LOW

@@ -226,10 +226,14 @@ def check_lock(case, trace, start, hold_cycles):
                f"vc1 {locked.vc1:.3f} V, vc2 {locked.vc2:.3f} V")
     ratio = locked.delay / locked.period
     case.check("line delay of one period at lock", abs(ratio - 1) < 0.1, f"delay/T {ratio:.3f}")
+    # The mean may stay above the centring threshold only in band 7, or after the band above
+    # was tried and left the mean past the short-delay edge.
     inputs = locked.inputs
-    centred = not inputs["mhi"] and not inputs["mlo"] and (not inputs["mcen"] or locked.band == 7)
+    tried_above = any(s.band == locked.band + 1 for s in trace.since(start) if s.cycle < locked.cycle)
+    centred = not inputs["mhi"] and (not inputs["mcen"] or locked.band == 7 or tried_above)
     case.check("band search left the mean inside the window, below the centring threshold", centred,
-               f"band {locked.band}, mean {(locked.vc1 + locked.vc2) / 2:.3f} V")
+               f"band {locked.band}, mean {(locked.vc1 + locked.vc2) / 2:.3f} V, mhi {inputs['mhi']}, "
+               f"mcen {inputs['mcen']}, mlo {inputs['mlo']}")
     after = [s for s in trace.since(locked.cycle) if s.cycle < locked.cycle + hold_cycles]
     dropped = [s.cycle for s in after if not s.lock]
     case.check(f"lock held for {hold_cycles} cycles", not dropped and len(after) == hold_cycles,

@@ -347,23 +347,30 @@ async def mean_past_window(dut):
 async def node_out_of_range(dut):
     async def body(dut, case):
         bench = ClosedLoop(dut, corner_fit("tt"), 500e6)
-        locked = await lock_from_reset(case, bench, 16)
-        if locked is None:
-            return
+        await bench.reset()
+        # Without auto-relock the band and the retimed clock stay put after lock falls,
+        # so lksamp stays in window and only the per-node flags can keep lock low.
+        await bench.write(CONTROL, 0x01)
         start = len(bench.trace)
+        await bench.cycles(200, until=lambda s: s.lock)
+        await bench.cycles(16)
+        check_lock(case, bench.trace, start, 16)
+        if bench.trace.first(start, lambda s: s.lock) is None:
+            return
+        held = len(bench.trace)
         await hold_at(bench, 1.5, 0.9)
         await bench.cycles(150)
-        samples = bench.trace.since(start)
-        fell = bench.trace.first(start, lambda s: not s.lock)
-        held = [s for s in samples[3:] if fell is None or s.cycle < fell.cycle]
-        in_window = [s for s in held if not s.inputs["early"] and not s.inputs["late"]
+        samples = bench.trace.since(held)
+        settled = samples[3:]
+        in_window = [s for s in settled if not s.inputs["early"] and not s.inputs["late"]
                      and not s.inputs["mhi"] and not s.inputs["mlo"]]
-        case.check("lock sampler and mean window both read in range before lock falls",
-                   len(in_window) == len(held), f"{len(in_window)} of {len(held)} samples")
-        case.check("lock falls within five cycles", fell is not None and fell.cycle - start <= 5,
-                   "never" if fell is None else f"cycle {fell.cycle - start}")
-        again = [s.cycle - start for s in samples if fell is not None and s.cycle > fell.cycle and s.lock]
+        case.check("lock sampler and mean window read in range while vc1 is held at 1.5 V",
+                   len(in_window) == len(settled), f"{len(in_window)} of {len(settled)} samples")
+        fell = bench.trace.first(held, lambda s: not s.lock)
+        case.check("lock falls within five cycles", fell is not None and fell.cycle - held <= 5,
+                   "never" if fell is None else f"cycle {fell.cycle - held}")
+        again = [s.cycle - held for s in samples if fell is not None and s.cycle > fell.cycle and s.lock]
         case.check("lock never rises again while vc1 is at 1.5 V", not again,
                    f"rose at cycle {again[0]}" if again else "")
         bench.loop.hold()
-    await run(dut, "node_out_of_range", "tt, 500 MHz, vc1 held at 1.5 V, vc2 at 0.9 V", body)
+    await run(dut, "node_out_of_range", "tt, 500 MHz, auto-relock off, vc1 held at 1.5 V, vc2 at 0.9 V", body)
