@@ -77,7 +77,9 @@ def deck(header, cells, vdd, band, vc):
     bits = [vdd * ((band >> bit) & 1) for bit in range(3)]
     return f"""* duty cycle of the receive path
 {header}
-.options method=trap num_threads=1
+* 1 Tohm from every node to ground: without it the ff_cold operating point with the PMOS-varactor
+* line falls back to source stepping, which reports a singular matrix at the receiver's xrx.ip.
+.options method=trap num_threads=1 rshunt=1e12
 {cells}
 {line.VCDL.read_text()}
 

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(target, *sources):
+def main(target, *sources, title="Schematic line, tuning bench (bench/tuning.py)"):
     """Cell delay against vc for every band, one panel a corner, from tuning-bench tables."""
     fig, axes = plt.subplots(1, len(sources), sharey=True, figsize=(3.2 * len(sources), 3.6), dpi=100,
                              squeeze=False)
@@ -29,9 +29,15 @@ def main(target, *sources):
         axis.set_xlabel("vc1 = vc2 (V)")
     axes[0][0].set_ylabel("delay a cell (ps)")
     axes[0][-1].legend(fontsize=6, loc="upper left")
+    fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(target)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], *sys.argv[2:])
+    args = sys.argv[1:]
+    if "--title" in args:
+        at = args.index("--title")
+        main(*args[:at], *args[at + 2:], title=args[at + 1])
+    else:
+        main(*args)

@@ -1,6 +1,16 @@
 # PMOS varactor for the delay cell
 
-The candidate cell (build/varactor/dcell_pmos.spice) loads each inverter output with a pfet_01v8 of W 1 um and L 3 um in accumulation. Its gate is on vc, its n-well is on the node, and its source and drain are on vss. The inverters and the band bank are the same as in cells/dcell.spice, and the port list is unchanged. We tried this form after the PMOS connections named for the cell failed to give gain in the lower half of the control range.
+Each inverter output of the delay cell is loaded by a pfet_01v8 in accumulation. Its gate is on vc, its n-well is on the node, and its source and drain are on vss. The channel cannot invert, because the holes would have to come from a junction that is always below the gate, so the capacitance rises with vc at every node level and the delay rises with vc in every band. The port list is unchanged.
+
+| Device | Size | Reason |
+|---|---|---|
+| xn1, xn2 | W 2.73 um, L 0.15 um | band 0 at vc 0.4 V under 189 ps at ss_hot, against the fixed well junctions |
+| xp1, xp2 | W 5.46 um, L 0.15 um | 2:1, faster than 2.5:1 for the same total width |
+| xvx, xvout | W 1.6 um, L 4.8 um | fine range for a band step near 0.56 of the window at ss_hot; a long device has less source and drain junction for its area |
+| MIM units | 2.39 x 2.39 um, 1, 2 and 4 a bit on each node | band step |
+| bank switches | 0.66, 1.32 and 2.64 um | small drains, since their junctions sit in series with the off units in band 0 |
+
+Each varactor sits in its own n-well, separate from the vddl well of the inverter PMOS. The well's junction to the substrate (9.0 fF), the wiring of x, out and vc, and the bottom plates of the bank are estimated loads in the netlist, computed in the note on the floor plan. They leave when the line is drawn. The note on the well junction records how the sizes were reached.
 
 ## Capacitance of each form
 
@@ -24,11 +34,11 @@ The notes on each form are:
 
 ## Line delay with each form
 
-We ran the line delay table from sim/line.py at tt with the candidate cell in place of the current one, over bands 0, 3 and 7. Cell delays in band 3 (ps) are given below. The row of the current cell comes from its full table, with vc 0.65 and 1.15 V interpolated.
+We ran the line delay table from sim/line.py at tt with each candidate in place of the NMOS cell, over bands 0, 3 and 7, with the NMOS cell's inverters and bank. Cell delays in band 3 (ps) are given below. The row of the NMOS cell that this one replaced comes from its full table, with vc 0.65 and 1.15 V interpolated.
 
 | varactor | vc 0.4 | vc 0.65 | vc 0.9 | vc 1.15 | vc 1.4 |
 |---|---|---|---|---|---|
-| NMOS, W 2.8 L 1 (current cell) | 255.3 | 269.4 | 292.1 | 320.4 | 352.0 |
+| NMOS, W 2.8 L 1 (earlier cell) | 255.3 | 269.4 | 292.1 | 320.4 | 352.0 |
 | pfet_01v8, gate on node, bulk vddl, W 2.8 L 1 | 257.0 | 257.2 | 258.5 | 267.6 | 289.9 |
 | pfet_01v8_lvt, same, W 2.8 L 1 | 255.6 | 256.4 | 265.5 | 288.8 | 319.4 |
 | pfet_01v8_lvt, same, W 2.8 L 0.35 | 228.3 | 229.9 | 236.7 | 246.7 | 258.5 |
@@ -40,29 +50,53 @@ We ran the line delay table from sim/line.py at tt with the candidate cell in pl
 
 The inversion forms with the bulk on vddl gain under 2 ps a cell between vc 0.4 and 0.65 V. The shorter lvt device lowers the threshold, but its gate area is too small to give a useful range. The accumulation form gains between 15 and 29 ps a cell in every quarter of the range.
 
-The accumulation device carries more fixed load than the NMOS form, because its depletion capacitance is a quarter or less of its accumulation capacitance. For the same gate area, a narrow and long device has less junction on the node. Band 0 at vc 0.4 V is the limit at ss_hot, where it must stay under 208 ps. In the three-band run it gave 190.2 ps for L 2.4 um, 199.2 ps for L 2.8 um and 208.1 ps for L 3.2 um. The band step at ss_hot shrinks as L grows, so we settled on L 3 um.
+The accumulation device carries more fixed load than the NMOS form, because its depletion capacitance is a quarter or less of its accumulation capacitance. For the same gate area, a narrow and long device has less junction on the node.
 
 ## Tuning figures
 
-The full table (bands 0 to 7, vc 0.4 to 1.4 V in 0.1 V steps) was run at every corner with W 1 um, L 3 um and the bank as it is in cells/dcell.spice. The band step is given in volts and as a share of the 0.8 V window.
+The tuning bench was run at the three corners on the schematic (`signoff sim signoff/sirdll.toml tuning --corner tt,ss_hot,ff_cold -j 3`, run folder build/line/signoff_tuning). doc/plots/tuning.png shows the tables.
 
-| corner | f_low (MHz) | f_high (MHz) | least overlap (%) | band step (V) | step / window |
+| Corner | f_low (MHz) | f_high (MHz) | Least overlap (%) | Worst band step (V) | Step / window |
 |---|---|---|---|---|---|
-| tt | 224.6 | 755.3 | 61.4 | 0.360 | 0.45 |
-| ss_hot | 158.2 | 613.9 | 49.2 | 0.454 | 0.57 |
-| ff_cold | 311.3 | 913.4 | 69.9 | 0.293 | 0.37 |
+| tt | 275.4 | 807.2 | 59.5 | 0.383 | 0.48 |
+| ss_hot | 203.8 | 666.7 | 50.5 | 0.446 | 0.56 |
+| ff_cold | 379.5 | 1003.4 | 66.0 | 0.332 | 0.42 |
 
-Delay rises with vc in every band and with the band code at every corner. At tt, 500 MHz locks in band 1 near vc 0.86 V, with these cell delays:
+f_high at ss_hot is 666.7 MHz with the estimated loads in place, so the schematic keeps 11% over the 600 MHz limit for the drawn line. Cell delays run from 154.9 to 453.9 ps at tt, 187.5 to 613.3 ps at ss_hot and 124.6 to 329.4 ps at ff_cold.
 
-| vc (V) | 0.4 | 0.65 | 0.9 | 1.15 | 1.4 |
-|---|---|---|---|---|---|
-| cell delay (ps) | 204.1 | 227.5 | 254.5 | 283.5 | 311.2 |
+## Lock point at 500 MHz
 
-The fine range is 107 ps a cell, so one half of the line has a gain of about 430 ps/V at tt. That is higher than the 300 ps/V planned for the loop.
+The lock band and voltage were taken from each full table with vc1 = vc2 (bench/tuning.py --lock at each corner, run folder build/line/lock). The gain of a half is the slope of its four cells' delay at the lock voltage.
 
-## Open points
+| Corner | Band | vc (V) | K, first half (ps/V) | K, second half (ps/V) |
+|---|---|---|---|---|
+| tt | 2 | 0.866 | 343 | 353 |
+| ss_hot | 0 | 1.073 | 423 | 441 |
+| ff_cold | 5 | 0.815 | 267 | 274 |
 
-- The pfet model leaves out the junction from each n-well to the substrate. With 1 fF added on x and on out, band 0 at vc 0.4 V at ss_hot grew from 203.6 to 215.5 ps, and f_high fell to 580 MHz.
-- With that 1 fF in place, a varactor of L 2.4 um and a bank unit of 1.25 x 1.25 um gave f_high 771, 619 and 941 MHz and a band step of 0.46, 0.59 and 0.37 of the window at tt, ss_hot and ff_cold. f_low was 261, 183 and 362 MHz, and the least overlap was 47% or more.
-- The well of each varactor sits on a switching node and needs its own n-well, separate from the inverter PMOS wells on vddl.
-- vc sees the gates, as in the NMOS form.
+The second half gains about 3% more than the first. The planned 300 ps/V is exceeded at tt and ss_hot.
+
+The start-up climbs from vc = 0 V in the lock band. The delay of one cell in that band is given below (ps), from the same runs. It rises from 0 V at every corner, so the preset at vss is the shortest delay. Between 0 and 0.3 V the gain is only 23 to 52 ps/V a cell, against 67 to 106 ps/V at the lock point, so the climb from the preset starts slowly.
+
+| vc (V) | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.6 | 0.8 | 1.0 | 1.2 | 1.4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, band 2 | 195.8 | 198.4 | 202.0 | 207.2 | 213.5 | 228.0 | 244.3 | 261.9 | 279.3 | 295.5 |
+| ss_hot, band 0 | 173.0 | 175.3 | 178.2 | 182.1 | 187.5 | 202.7 | 221.4 | 242.1 | 263.8 | 285.1 |
+| ff_cold, band 5 | 207.8 | 210.4 | 214.4 | 219.2 | 224.4 | 236.0 | 249.0 | 262.7 | 275.9 | 288.1 |
+
+## Control node capacitance
+
+Each control node sees the gates of eight varactors (four cells) and the estimated vc wiring of those cells (4 x 2.85 fF). The same runs ramped vc1 and vc2 together from 0 to 1.4 V over 140 ns with the line running at 500 MHz in the lock band, and took the capacitance from each source's charge, averaged over a sliding period (control_capacitance in sim/line.py). vc1 and vc2 agree within 1%, and the table gives vc1 (fF).
+
+| Corner | vc 0 V | vc 0.4 V | vc 0.9 V | vc 1.4 V |
+|---|---|---|---|---|
+| tt | 135 | 245 | 292 | 334 |
+| ss_hot | 120 | 207 | 280 | 322 |
+| ff_cold | 153 | 255 | 298 | 340 |
+
+About 11 fF of each figure is wiring. The planned node totals were about 0.4 pF and 0.8 pF, so the varactors alone now take most of the smaller one.
+
+## Power
+
+With the line locked at 500 MHz in band 2 at vc 0.863 V at tt, vddl draws 2.49 mW for the line and tapmatch, against 0.71 mW for the NMOS cell in band 1 at vc 0.9 V. Both figures come from the line deck of sim/line.py on the schematic, with the vddl current averaged over the last eight periods of a 20 ns run. The supply row of the last closed-loop run (3.03 mW) would then be about 4.8 mW against its 5 mW limit.
+
