@@ -25,7 +25,8 @@ def band_bits(band):
 
 
 def driver(node):
-    """Pulse behind 50 ohm and two bench inverters, which give ref an edge of about 50 ps."""
+    """Pulse behind 50 ohm and two bench inverters. Loaded by the line's first cell and tapmatch, ref
+    rises in about 95 ps and falls in about 58 ps (10 to 90%) at tt."""
     return f"""
 * CLOCK DRIVER
 rsrc src drv_in 50
