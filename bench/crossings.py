@@ -141,13 +141,15 @@ def run_deck_bench(deck, crossing, work):
 
 
 def clkrx_verdict(values):
-    faults = []
+    faults, missing = [], []
     for level, cm in (("low", 0.6), ("mid", 0.9), ("high", 1.2)):
         duty = values.get(f"duty_{level}")
         if not finite(duty):
-            faults.append(f"common mode {cm} V: ref has no duty figure (no 15th rising edge)")
+            missing.append(f"{cm:g}")
         elif abs(duty - 50.0) > RX_DUTY_ERROR_PCT:
             faults.append(f"common mode {cm} V: ref duty {duty:.2f}%, beyond 50 +- {RX_DUTY_ERROR_PCT}%")
+    if missing:
+        faults.insert(0, f"no duty figure (ref lacks rising edge 14 or 15) at common mode {', '.join(missing)} V")
     return faults
 
 
@@ -508,7 +510,7 @@ def path(crossing, work):
     """The receive path of the duty bench: clkrx, the line at its 500 MHz lock point, tapmatch and outbuf."""
     proc = subprocess.run([sys.executable, str(ROOT / "bench" / "duty.py")], cwd=ROOT,
                           env=bench_env(crossing, work), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    (work / "duty.log").write_text(proc.stdout + proc.stderr)
+    (work / "bench.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         last = (proc.stderr.strip().splitlines() or [f"exit {proc.returncode}"])[-1]
         raise BenchFault(f"duty.py: {last}")

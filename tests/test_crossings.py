@@ -172,8 +172,9 @@ def test_clkrx_duty_limits_and_missing_figures():
     assert crossings.clkrx_verdict(good) == []
     assert len(crossings.clkrx_verdict(dict(good, duty_high=50.6))) == 1
     assert len(crossings.clkrx_verdict(dict(good, duty_low=49.4))) == 1
-    missing = crossings.clkrx_verdict({"duty_mid": 50.0})
-    assert len(missing) == 2 and all("no duty" in f for f in missing)
+    missing = crossings.clkrx_verdict({"duty_mid": 50.0, "duty_high": 50.7})
+    assert len(missing) == 2
+    assert "no duty" in missing[0] and "0.6, 1.2 V" not in missing[0] and "0.6 V" in missing[0]
 
 
 def test_tuning_limits_on_each_side():

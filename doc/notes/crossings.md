@@ -41,4 +41,137 @@ are printed and not judged here.
 ## Results
 
 <!-- crossings table: written by bench/crossings.py --note; do not edit by hand -->
+| Crossing | Block | Bench | Figures | Verdict | Cells | CPU s |
+|---|---|---|---|---|---|---|
+| ss_cold | clkrx | bench/clkrx.sp | ref duty none/none/none% at common mode 0.6/0.9/1.2 V, power 226 uW | fail | 622d0a7 | 16 |
+| ss_cold | dcell | bench/tuning.py | f_low 185.9 MHz, f_high 583.3 MHz, overlap 52.6%, band step 0.47 V, cell delay 214.3 to 672.6 ps | fail | 622d0a7 | 65 |
+| ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +1.4 ps (band 1, 0.86 V), 500 MHz: +5.3 ps (band 0, 0.73 V), 600 MHz: no band | pass | 622d0a7 | 0 |
+| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
+| ss_cold | cpump | bench/cpump.py (DC sweep, preset) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 399 uW, preset to 0.1 V 11.0 ns | pass | 809563e | 3 |
+| ss_cold | cfilt | bench/cpump.py (node deck) | one unit 164.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
+| ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 32 |
+| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 39 |
+| ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 8 |
+| ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.21% (line end 48.02%, shift +1.19%), delay 241 ps, power 188 uW | pass | 622d0a7 | 6 |
+| ss_cold | path | bench/duty.py | no figures | fail | 622d0a7 | 43 |
+| ff_hot | clkrx | bench/clkrx.sp | ref duty none/none/none% at common mode 0.6/0.9/1.2 V, power 991 uW | fail | 622d0a7 | 18 |
+| ff_hot | dcell | bench/tuning.py | f_low 331.8 MHz, f_high 905.0 MHz, overlap 66.4%, band step 0.30 V, cell delay 138.1 to 376.8 ps | pass | 622d0a7 | 63 |
+| ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.6 ps (band 6, 0.92 V), 500 MHz: -6.0 ps (band 3, 1.05 V), 600 MHz: -6.3 ps (band 2, 0.81 V) | pass | 622d0a7 | 0 |
+| ff_hot | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
+| ff_hot | cpump | bench/cpump.py (DC sweep, preset) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.57% at 0.40 V, idle power 437 uW, preset to 0.1 V 15.5 ns | pass | 809563e | 3 |
+| ff_hot | cfilt | bench/cpump.py (node deck) | one unit 125.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
+| ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
+| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
+| ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 8 |
+| ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.47% (line end 49.38%, shift +1.09%), delay 175 ps, power 194 uW | pass | 622d0a7 | 4 |
+| ff_hot | path | bench/duty.py | clk_out duty 50.68% at the 500 MHz lock point (band 3, 1.048 V) | pass | 622d0a7 | 39 |
+| ss_rclow | clkrx | bench/clkrx.sp | ref duty 50.16/50.16/50.16% at common mode 0.6/0.9/1.2 V, power 748 uW | pass | 622d0a7 | 20 |
+| ss_rclow | dcell | bench/tuning.py | f_low 247.5 MHz, f_high 669.2 MHz, overlap 66.2%, band step 0.30 V, cell delay 186.8 to 505.0 ps | pass | 622d0a7 | 63 |
+| ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.8 ps (band 3, 0.82 V), 500 MHz: -6.6 ps (band 1, 0.81 V), 600 MHz: -5.5 ps (band 0, 0.67 V) | pass | 622d0a7 | 0 |
+| ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
+| ss_rclow | cpump | bench/cpump.py (DC sweep, preset) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.93% at 0.40 V, idle power 425 uW, preset to 0.1 V 18.7 ns | pass | 809563e | 2 |
+| ss_rclow | cfilt | bench/cpump.py (node deck) | one unit 125.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
+| ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
+| ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 43 |
+| ss_rclow | clkmon | bench/clkmon.py | trip 29.4/20.9/15.2 ns at 3.5/5/7 uA, ramp peak while running 92 mV | pass | 876acc6 | 8 |
+| ss_rclow | outbuf | bench/outbuf.sp | clk_out duty 50.28% (line end 48.93%, shift +1.35%), delay 230 ps, power 192 uW | pass | 622d0a7 | 4 |
+| ss_rclow | path | bench/duty.py | clk_out duty 50.71% at the 500 MHz lock point (band 1, 0.810 V) | pass | 622d0a7 | 39 |
+| ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.85/49.85/49.85% at common mode 0.6/0.9/1.2 V, power 977 uW | pass | 622d0a7 | 19 |
+| ff_rchigh | dcell | bench/tuning.py | f_low 313.1 MHz, f_high 1000.7 MHz, overlap 50.5%, band step 0.47 V, cell delay 124.9 to 399.2 ps | pass | 622d0a7 | 67 |
+| ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +14.9 ps (band 5, 1.01 V), 500 MHz: +12.1 ps (band 3, 1.00 V), 600 MHz: +13.2 ps (band 2, 0.83 V) | fail | 622d0a7 | 0 |
+| ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
+| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 468 uW, preset to 0.1 V 7.7 ns | pass | 809563e | 3 |
+| ff_rchigh | cfilt | bench/cpump.py (node deck) | one unit 164.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 9 |
+| ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 34 |
+| ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 40 |
+| ff_rchigh | clkmon | bench/clkmon.py | trip 35.3/24.9/17.9 ns at 3.5/5/7 uA, ramp peak while running 70 mV | pass | 876acc6 | 8 |
+| ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
+| ff_rchigh | path | bench/duty.py | no figures | fail | 622d0a7 | 42 |
+
+CPU time of the rows above: 14.7 min, one ngspice process at a time.
+
+Failed rows:
+
+- ss_cold, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
+- ss_cold, dcell: f_high 583.3 MHz, below 600
+- ss_cold, pfd: not run
+- ss_cold, wincmp: not run
+- ss_cold, path: bench did not run to the end: BenchFault: duty.py: ValueError: 1 rising edges, 9 needed
+- ff_hot, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
+- ff_hot, pfd: not run
+- ff_hot, wincmp: not run
+- ss_rclow, pfd: not run
+- ss_rclow, wincmp: not run
+- ff_rchigh, tapmatch: inverter against gate +12.1 ps at 500 MHz, beyond 8 ps
+- ff_rchigh, pfd: not run
+- ff_rchigh, wincmp: not run
+- ff_rchigh, path: bench did not run to the end: BenchFault: duty.py: sim.spice.SpiceError: /work/main/build/crossings/ff_rchigh/path/duty.sp: singular matrix; see /work/main/build/crossings/ff_rchigh/path/duty.log
 <!-- end of crossings table -->
+
+## What failed
+
+### clkrx stops at ss_cold
+
+At ss_cold the receiver gives no clock. In bench/clkrx.sp ref stays at 1.71 V at every common mode, so
+the duty measures fail, and the supply power drops to 226 µW. A copy of the deck with min and max
+measures added (build/crossings/diag_clkrx/ss_cold) shows why: the amplifier outputs oa and ob swing only
+from -0.06 to 0.70 V, against 0.02 to 1.78 V at tt, so neither restoring inverter overcomes the
+cross-coupled pair, which holds xa low and xb high. vbias sits at 0.77 V. ss_rclow, with the same
+transistors and supply at 125 °C, passes with 50.16%, so the cold end is what stops it. The receive path
+of the duty bench fails at ss_cold for the same reason (ref gives one rising edge, nine are needed).
+The block must be mended, or the case listed.
+
+### clkrx bench at ff_hot
+
+At ff_hot the receiver works, but the bench cannot measure it. ref starts high, so its first edge is a
+fall at 1.44 ns and only 14 rising edges fit in the 30.2 ns run. The duty measures use rising edges 14
+and 15, and fail. The same copy of the deck, writing v(xmid.ref), gives a duty of 50.27% over the last five
+periods and a period of 2.000 ns. The bench needs a small change: measure on rising edges 13 and 14, or
+run to 32.2 ns.
+
+### Line range at ss_cold
+
+With the PMOS accumulation varactors of commit 622d0a7 the tuning bench gives f_high 583.3 MHz at
+ss_cold, below the 600 MHz row. Band 0 at vc 0.4 V delays 214.3 ps a cell, where 600 MHz needs 208.3 ps.
+The earlier NMOS varactors (commit a011a6f) gave 687.5 MHz at the same crossing. f_low, the overlap and
+the band step pass at every crossing.
+
+### Midpoint inverter against transmission gate
+
+At ff_rchigh the inverter path is 12.1 ps slower than the gate path at the 500 MHz lock point (band 3,
+1.00 V), against the 8 ps budget. With the NMOS varactors the same figure was -13.9 ps at ff_hot, which
+now passes at -6.0 ps. At 400 and 600 MHz the difference reaches -12.8 to +14.9 ps at several crossings.
+These are printed and not judged, as at tt, where 400 and 600 MHz already reach -9.4 and +8.3 ps.
+
+### Receive path at ff_rchigh
+
+The duty bench's run at ff_rchigh is rejected by sim/spice.py. The operating point of the receiver
+needed source stepping, which prints "singular matrix: check node xrx.ip" and then completes, and the
+FATAL pattern of sim/spice.py treats that line as fatal. The transient ran to the end. Read from the
+duty.txt it wrote, clk_out has a duty of 50.65% and ref 49.88%. Either the pattern must let a warning
+of the stepping that then completes pass, or the receiver's bias node needs a start that converges
+directly.
+
+## Benches at a crossing
+
+tuning.py and duty.py take the crossing through SIGNOFF_CORNER and run_header(), with their folder from
+SIGNOFF_DIR. The other block benches take the corner as --corner and do not read SIGNOFF_CORNER:
+
+- bias.py, pfd.py and cpump.py accept a crossing on the command line, but write to fixed folders
+  (build/pump, build/pumpfix). crossings.py builds their decks with the benches' own functions and runs
+  them in build/crossings.
+- div8.py, clkmon.py, lksamp.py and wincmp.py accept only tt, ss_hot and ff_cold on the command line,
+  and run two ngspice processes by default. crossings.py calls their run functions with the crossing,
+  one at a time, with their folder pointed at build/crossings.
+- clkrx.sp and outbuf.sp include header.spice from the folder they run in. crossings.py writes the
+  crossing's header there. Their comments still name model/spice.py, which is now sim/spice.py.
+
+crossings.py checks that every deck a bench wrote carries the crossing's header.
