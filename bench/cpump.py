@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from sim import spice  # noqa: E402
 
 IREF = 5e-6                  # pump reference, as the bias block sinks it
+CORNERS = ("tt", "ss_hot", "ff_cold")
 VC_SWEEP = (0.3, 1.5, 0.05)
 VC_WINDOW = (0.4, 1.4)
 VC_PULSED = (0.4, 0.9, 1.4)
@@ -24,6 +26,16 @@ MOVES = ((0.9, 1.0), (1.0, 0.9), (0.4, 0.5), (1.4, 1.3),
 NET_DN = 200e-12             # extra dn width, about -45 fC a cycle as in the loop
 MOVE_AT = 4                  # cycle in which vc moves
 AFTER = 12                   # cycles recorded after the move
+TABLE_VC = tuple(round(0.1 * k, 1) for k in range(16))
+TABLE_ERRORS = (-800e-12, -400e-12, -200e-12, -100e-12, -20e-12, 0.0,
+                20e-12, 100e-12, 200e-12, 400e-12, 800e-12)
+TABLE_CYCLES = 24
+STEADY = 16                  # last cycles averaged for a steady charge
+LOW_VC = (0.0, 0.1, 0.2, 0.3, 0.4, 0.9, 1.4)
+LOW_ERRORS = (-100e-12, -20e-12, 0.0, 20e-12, 100e-12)
+CLIMB_ERROR = 100e-12        # steady phase error after the preset opens
+CLIMB_LOAD = 1.2e-12         # about the loop-one node total
+CLIMB_CYCLES = 24
 
 
 def cell():
@@ -157,13 +169,104 @@ wrdata {work}/{tag}.txt v(vc) v(xdut.dummy) v(xdut.nbias) v(xdut.rep)
 
 def cycle_charges(path, start=0.25e-9):
     d = spice.read_wrdata(path)
-    t, i = d["time"], d["ivc"]
-    edges = start + PERIOD * np.arange(int((t[-1] - start) / PERIOD) + 1)
+    return per_cycle(d["time"], d["ivc"], start), d
+
+
+def per_cycle(t, i, start=0.25e-9, period=PERIOD):
+    """Charge of each whole period from start on."""
+    t = np.asarray(t, float)
+    i = np.asarray(i, float)
+    if t.ndim != 1 or t.shape != i.shape or len(t) < 2 or not np.all(np.isfinite(i)):
+        raise ValueError("time and current must be finite vectors of one length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
+    count = int((t[-1] - start) / period + 1e-6)
+    if count < 1:
+        raise ValueError("record shorter than one period")
+    edges = start + period * np.arange(count + 1)
     q = []
     for a, b in zip(edges[:-1], edges[1:]):
-        sel = (t >= a) & (t < b)
-        q.append(np.trapezoid(i[sel], t[sel]))
-    return np.array(q), d
+        grid = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
+        q.append(np.trapezoid(np.interp(grid, t, i), grid))
+    return np.array(q)
+
+
+def steady(q, last=STEADY):
+    """Mean and spread (max - min) of the last cycles.
+
+    Under a steady lone pulse the dummy loop makes the charge wander with a period
+    of about 30 cycles, so the mean of the last cycles stands for the steady charge
+    and the spread goes with it. A spread above 30% and 0.5 fC means an unsettled
+    record and fails."""
+    q = np.asarray(q, float)
+    if last < 2 or len(q) < last + 1 or not np.all(np.isfinite(q)):
+        raise ValueError(f"{len(q)} cycles, need more than {last} finite ones")
+    tail = q[-last:]
+    mean, spread = tail.mean(), np.ptp(tail)
+    if spread > 0.3 * abs(mean) + 0.5e-15:
+        raise ValueError(f"charge not steady: {spread:.3e} C spread about {mean:.3e} C")
+    return mean, spread
+
+
+def widths(error, lock=WIDTH):
+    """up and dn widths of a detector with a lock width; positive error lengthens up."""
+    return lock + max(error, 0.0), lock + max(-error, 0.0)
+
+
+def fraction(q, error, ip):
+    """Charge against its nominal ip * error."""
+    if error == 0 or ip <= 0:
+        raise ValueError("fraction needs a nonzero error and a positive current")
+    return q / (ip * error)
+
+
+def table_deck(header, work, vc, errors, cycles=TABLE_CYCLES):
+    # one pump per phase error, each on its own forced vc
+    start = 0.5e-9
+    parts = []
+    for k, error in enumerate(errors):
+        up, dn = widths(error)
+        parts.append(pulse(f"up{k}", f"up{k}", start, up) + pulse(f"dn{k}", f"dn{k}", start, dn)
+                     + f"iref{k} ibias{k} 0 {IREF}\nvvc{k} vc{k} 0 {vc}\n"
+                     + f"xdut{k} up{k} dn{k} 0 ibias{k} vc{k} vdd 0 cpump\n")
+    probes = " ".join(f"i(vvc{k})" for k in range(len(errors)))
+    return f"""* cpump charge table, vc {vc}
+{header}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+{"".join(parts)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {(cycles + 0.25) * PERIOD} 0 10p
+wrdata {work}/table_{vc}.txt {probes}
+.endc
+.end
+"""
+
+
+def charge_table(header, work, vcs=TABLE_VC, errors=TABLE_ERRORS):
+    """Steady charge per cycle (C) into vc and its spread, rows vc, columns phase error."""
+    out = np.zeros((len(vcs), len(errors)))
+    spread = np.zeros_like(out)
+    for row, vc in enumerate(vcs):
+        spice.run(table_deck(header, work, vc, errors), work, f"table_{vc}")
+        d = spice.read_wrdata(work / f"table_{vc}.txt")
+        for col in range(len(errors)):
+            out[row, col], spread[row, col] = steady(per_cycle(d["time"], d[f"i(vvc{col})"]))
+    return out, spread
+
+
+def write_table(path, vcs, errors, q, spread):
+    with open(path, "w") as f:
+        f.write("vc_v,up_ps,dn_ps,charge_fc,spread_fc\n")
+        for row, vc in enumerate(vcs):
+            for col, error in enumerate(errors):
+                up, dn = widths(error)
+                f.write(f"{vc:.2f},{1e12 * up:.0f},{1e12 * dn:.0f},"
+                        f"{1e15 * q[row, col]:.3f},{1e15 * spread[row, col]:.3f}\n")
 
 
 def moves(corner, work):
@@ -186,6 +289,22 @@ def moves(corner, work):
             settled = 0                      # still off in the last cycle
         rows.append((v0, v1, 1e15 * q_ref, settled, error))
     return rows
+
+
+def move_worst(rows):
+    """Worst |error| (%) from the second cycle after 0.1 V moves and the tenth after 0.5 V moves."""
+    small, large = [], []
+    for v0, v1, _, _, error in rows:
+        step = round(abs(v1 - v0), 3)
+        if step == 0.1:
+            small.append(np.abs(error[1:]).max())
+        elif step == 0.5:
+            large.append(np.abs(error[9:]).max())
+        else:
+            raise ValueError(f"move {v0} to {v1} is neither 0.1 nor 0.5 V")
+    if not small or not large:
+        raise ValueError("need both 0.1 V and 0.5 V moves")
+    return max(small), max(large)
 
 
 def tracking(corner, work, rerun=True):
@@ -255,6 +374,45 @@ meas tran v_before find v(vc) at=1.9n
 """
 
 
+def climb_deck(corner, work):
+    # preset holds vc at vss for 20 ns, then opens; the detector asks for a rise every cycle
+    release = 20e-9
+    start = release + 0.5e-9
+    up, dn = widths(CLIMB_ERROR)
+    stop = start - 0.25e-9 + CLIMB_CYCLES * PERIOD
+    return f"""* cpump climb from the preset, {corner}
+{spice.corner_header(corner)}
+.options method=trap
+{cell()}
+vsup vdd 0 {{vdd}}
+{pulse("up", "up", start, up)}{pulse("dn", "dn", start, dn)}vpres pres 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 50e-12} 0)
+rpre pres pre 50
+iref ibias 0 {IREF}
+xdut up dn pre ibias vc vdd 0 cpump
+vmeter vc load 0
+cload load 0 {CLIMB_LOAD}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop} 0 10p
+let ivc = i(vmeter)
+wrdata {work}/climb.txt ivc v(vc) v(xdut.nbias) v(xdut.dummy)
+.endc
+.end
+"""
+
+
+def climb(corner, work, ip):
+    """vc at the start of each cycle after the preset opens, and that cycle's share of ip * error."""
+    spice.run(climb_deck(corner, work), work, "climb")
+    d = spice.read_wrdata(work / "climb.txt")
+    start = 20.25e-9
+    q = per_cycle(d["time"], d["ivc"], start)
+    vc = np.interp(start + PERIOD * np.arange(len(q)), d["time"], d["v(vc)"])
+    return vc, q / (ip * CLIMB_ERROR)
+
+
 def node_deck(corner, vc, parts):
     # small-signal capacitance of one control node at 10 MHz
     load = {
@@ -309,13 +467,22 @@ def move_table(corner, work):
     for key, value in tracking(corner, work).items():
         print(f"{key:32s} {value:8.2f}")
     print("v0  v1  q_ref_fc  settled_cycle (0: never)  error_pct per cycle after the move")
-    for v0, v1, q_ref, settled, error in moves(corner, work):
+    rows = moves(corner, work)
+    for v0, v1, q_ref, settled, error in rows:
         print(f"{v0:3.1f} {v1:3.1f} {q_ref:8.2f} {settled:4d}   " + " ".join(f"{e:6.1f}" for e in error))
+    small, large = move_worst(rows)
+    print(f"worst error from cycle 2 after 0.1 V moves {small:.1f} %, from cycle 10 after 0.5 V moves {large:.1f} %")
+
+
+def work_dir(corner):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pump")).resolve()
+    work = base / "cpump" / corner
+    work.mkdir(parents=True, exist_ok=True)
+    return work
 
 
 def run_corner(corner):
-    work = ROOT / "build" / "pumpfix" / "cpump" / corner
-    work.mkdir(parents=True, exist_ok=True)
+    work = work_dir(corner)
     spice.run(dc_deck(corner, work), work, "dc")
     up = spice.read_wrdata(work / "up.txt")
     dn = spice.read_wrdata(work / "dn.txt")
@@ -357,15 +524,36 @@ def run_corner(corner):
     return res, rows, node_capacitance(corner, work)
 
 
+def low_vc(corner, work, ip):
+    """Fraction of the nominal charge ip * error, rows LOW_VC, columns LOW_ERRORS."""
+    q, spread = charge_table(spice.corner_header(corner), work, LOW_VC, LOW_ERRORS)
+    rows = []
+    for row, vc in enumerate(LOW_VC):
+        zero = q[row, LOW_ERRORS.index(0.0)]
+        parts = [fraction(q[row, col], e, ip) for col, e in enumerate(LOW_ERRORS) if e != 0]
+        gains = [fraction(q[row, col] - zero, e, ip) for col, e in enumerate(LOW_ERRORS) if e != 0]
+        rows.append((vc, 1e15 * zero, 1e15 * spread[row].max(), *parts, *gains))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append", choices=list(spice.corners()))
     parser.add_argument("--moves", action="store_true", help="tracking and vc move cases only")
+    parser.add_argument("--table", metavar="CSV",
+                        help="write the charge per cycle against vc and pulse widths at the "
+                             "corner of SIGNOFF_CORNER or SIGNOFF_HEADER, and nothing else")
     args = parser.parse_args()
-    for corner in args.corner or list(spice.corners()):
+    if args.table:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        work = work_dir(corner)
+        q, spread = charge_table(spice.run_header(), work)
+        write_table(args.table, TABLE_VC, TABLE_ERRORS, q, spread)
+        print(f"wrote {args.table}: {len(TABLE_VC)} vc by {len(TABLE_ERRORS)} errors, {corner}")
+        return
+    for corner in args.corner or CORNERS:
         if args.moves:
-            work = ROOT / "build" / "pumpfix" / "cpump" / corner
-            work.mkdir(parents=True, exist_ok=True)
+            work = work_dir(corner)
             print(f"== cpump {corner}")
             move_table(corner, work)
             continue
@@ -386,6 +574,18 @@ def main():
                 c1, c2 = a * unit + p, b * unit + p
                 cols.append(f"{1e15 * c1:9.0f} {1e15 * c2:9.0f} {c1 / c2:5.2f}")
             print(f"{vc:4.2f} {1e15 * node[('line', vc)]:8.1f} {1e15 * node[('pump', vc)]:8.1f}  " + "  ".join(cols))
+        ip = 0.5e-6 * (res["iup_ua_at_0v9"] + res["idn_ua_at_0v9"])
+        print("steady pulse pairs: charge at zero error, worst spread, then the charge and the "
+              "charge less the zero-error charge as fractions of ip * error, ip at vc 0.9 V")
+        steps = "  ".join(f"{1e12 * e:+.0f}ps" for e in LOW_ERRORS if e != 0)
+        print(f"vc_v  q_0_fc  spread_fc  {steps}  {steps}")
+        for r in low_vc(corner, work_dir(corner), ip):
+            print(f"{r[0]:4.2f} {r[1]:7.2f} {r[2]:9.2f}  " + "  ".join(f"{f:6.2f}" for f in r[3:]))
+        vc, share = climb(corner, work_dir(corner), ip)
+        print(f"climb from the preset, {1e12 * CLIMB_ERROR:.0f} ps, {1e12 * CLIMB_LOAD:.1f} pF: "
+              "vc_v at cycle start and share of ip * error")
+        for k in range(0, len(vc), 2):
+            print(f"{k:3d} {vc[k]:6.3f} {share[k]:6.2f}")
 
 
 if __name__ == "__main__":

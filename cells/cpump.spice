@@ -13,7 +13,6 @@ xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as
 xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
 xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
 xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 sink fingers, gm/ID 12, nfet table at L 0.5
-xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, keeps dummy ripple small at low vc
 cwps ps vss 2f $ wire load
 cwns ns vss 2f $ wire load
 cwdummy dummy vss 1f $ wire load
@@ -24,8 +23,13 @@ cwvc vc vss 2f $ wire load
 * (four in series) held on. The matching amplifier moves nbias until rep sits at
 * vc, so the sink equals the source at the present vc even where the source has
 * left saturation. rep is tied to vc through xrtie so that it follows a vc move
-* at once and nbias need not swing to move it. A Miller capacitor here made rep
-* lag a 50 mV/ns ramp by 0.8 V.
+* at once and nbias need not swing to move it. The amplifier sees vc through
+* xrtievc, an equal resistor, so that both of its inputs lag a vc move alike and
+* a move leaves no differential error to slew nbias.
+* Below about 0.1 V the replica sink runs out of drain voltage and the amplifier
+* would drive nbias to its rail, where it sat for some 50 ns after the preset
+* opened. xfloorrep and xfloorvc hold rep and vcf up to about nbias - 0.7 V, so
+* nbias stays within 90 mV of its working value with vc at vss.
 xprsource rp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ source finger
 xprswitch1 rp1 vss rp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, a quarter finger
 xprswitch2 rp2 vss rp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
@@ -37,9 +41,13 @@ xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
 xrtie rep vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ 147 kohm at tt, trades rep lag against mismatch
+xrtievc vcf vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ equal to xrtie
+xfloorrep vdd nbias rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off above vc 0.3 V
+xfloorvc vdd nbias vcf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xfloorrep
 cwrep rep vss 1f $ wire load
+cwvcf vcf vss 1f $ wire load
 cwnbias nbias vss 2f $ wire load
-xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ dominant pole, holds nbias against switch kicks
+xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; holds nbias against vc and switch coupling
 
 * MATCHING AMPLIFIER
 * Two PMOS pairs share the output. The first sees rep and vc directly and covers
@@ -48,11 +56,11 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ dominant pole, holds nbia
 * rise above nbias at the top of the range.
 xmptail mtp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ tail
 xmpin1 mpd rep mtp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
-xmpin2 nbias vc mtp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xmpin2 nbias vcf mtp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
 xmnload1 mpd mpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xmnload2 nbias mpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xmfollowrep vdd rep repshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ level shift, about 0.7 V
-xmfollowvc vdd vc vcshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xmfollowrep
+xmfollowvc vdd vcf vcshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xmfollowrep
 xmsinkrep repshift nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail current
 xmsinkvc vcshift nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail current
 xmptail2 mtp2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ tail
@@ -62,18 +70,34 @@ xmnload3 mpd2 mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xmnload4 nbias mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 
 * DUMMY BUFFER
-* Complementary pairs in parallel, because neither pair alone covers vc 0.4 to
-* 1.4 V at 1.71 V. The output follows the input, so both pairs stay saturated.
-xbntail btn nb vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ tail, carries the dummy imbalance
-xbnin1 bnd vc btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
-xbnin2 dummy dummy btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
+* Two stages. Complementary input pairs, because neither pair alone covers vc
+* 0 to 1.4 V at 1.71 V, drive one high-impedance node, and an inverter on that
+* node drives dummy. The inverter is class AB: it idles at a few uA but returns
+* the lone-pulse charge (224 uA for the width of the lone pulse) within the
+* cycle. xcc with xrz is the Miller compensation; a larger xcc settles moves
+* more cleanly but slews the drive node more slowly after the preset.
+* The buffer follows vcb, which xfloorbuf holds above 0.10 to 0.17 V. With vc
+* near vss the sink cannot take the source current, and holding dummy at vc
+* would leave the drive node at its rail when the preset opens.
+xbntail btn nb vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ 6 uA tail
+xbnin1 bnd dummy btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
+xbnin2 drive vcb btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
 xbpload1 bnd bnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, keeps the pair saturated to 1.4 V
-xbpload2 dummy bnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, keeps the pair saturated to 1.4 V
-xbptail btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ tail, carries the dummy imbalance
-xbpin1 bpd vc btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
-xbpin2 dummy dummy btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xbpload2 drive bnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, keeps the pair saturated to 1.4 V
+xbptail btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 6 uA tail
+xbpin1 bpd dummy btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
+xbpin2 drive vcb btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
 xbnload1 bpd bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xbnload2 dummy bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xbnload2 drive bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xbnout dummy drive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ class AB, 2 uA idle at vc 0.9 V
+xbpout dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ class AB, sources 44 uA at ss_hot with drive at vss
+xcc ccz drive sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF
+xrz dummy ccz vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm, nulling resistor
+xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, keeps dummy ripple small
+xrbuf vcb vc vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm, 1 ns against the pair gates
+xfloorbuf vdd nbias vcb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off above vc 0.3 V
+cwdrive drive vss 1f $ wire load
+cwvcb vcb vss 1f $ wire load
 
 * SWITCH DRIVERS
 * True phases pass two inverters and complements a gate plus one inverter, so

@@ -1,0 +1,137 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import cpump  # noqa: E402
+
+PERIOD = cpump.PERIOD
+
+
+def pulse_train(charges, start=0.25e-9, width=200e-12, step=1e-12):
+    """Current into vc with one square pulse of a known charge in each period."""
+    t = np.arange(0, start + len(charges) * PERIOD + step / 2, step)
+    i = np.zeros_like(t)
+    for k, q in enumerate(charges):
+        a = start + k * PERIOD + 0.5e-9
+        i[(t >= a) & (t < a + width)] = q / width
+    return t, i
+
+
+# CHARGE PER CYCLE
+def test_per_cycle_known_charges_and_sign():
+    charges = [45e-15, -20e-15, 5e-15, -45e-15]
+    q = cpump.per_cycle(*pulse_train(charges))
+    assert q == pytest.approx(charges, rel=0.01, abs=0.05e-15)
+
+
+def test_per_cycle_uneven_time_steps():
+    t, i = pulse_train([30e-15, 30e-15])
+    keep = np.ones_like(t, bool)
+    keep[1::3] = False
+    q = cpump.per_cycle(t[keep], i[keep])
+    assert q == pytest.approx([30e-15, 30e-15], rel=0.02)
+
+
+def test_per_cycle_rejects_bad_input():
+    t, i = pulse_train([10e-15, 10e-15])
+    with pytest.raises(ValueError):
+        cpump.per_cycle(t, i[:-1])
+    with pytest.raises(ValueError):
+        cpump.per_cycle(t[::-1], i)
+    bad = i.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        cpump.per_cycle(t, bad)
+    with pytest.raises(ValueError):
+        cpump.per_cycle(t[:100], i[:100])
+
+
+# STEADY CHARGE
+def test_steady_mean_and_spread_of_the_last_cycles():
+    q = [-80e-15, -60e-15] + [-42e-15, -48e-15] * 4
+    mean, spread = cpump.steady(q, last=8)
+    assert mean == pytest.approx(-45e-15)
+    assert spread == pytest.approx(6e-15)
+
+
+def test_steady_refuses_an_unsettled_record():
+    q = [-45e-15] * 4 + [-30e-15, -60e-15] * 4
+    with pytest.raises(ValueError):
+        cpump.steady(q, last=8)
+    with pytest.raises(ValueError):
+        cpump.steady(q[::-1][:-4] + [-45e-15] * 4, last=8)
+
+
+def test_steady_needs_enough_finite_cycles():
+    with pytest.raises(ValueError):
+        cpump.steady([1e-15] * 8, last=8)
+    with pytest.raises(ValueError):
+        cpump.steady([1e-15] * 8 + [np.nan], last=8)
+
+
+# PULSE WIDTHS AND FRACTION
+def test_widths_follow_the_error_sign():
+    assert cpump.widths(20e-12, lock=150e-12) == pytest.approx((170e-12, 150e-12))
+    assert cpump.widths(-20e-12, lock=150e-12) == pytest.approx((150e-12, 170e-12))
+    assert cpump.widths(0.0, lock=150e-12) == pytest.approx((150e-12, 150e-12))
+
+
+def test_fraction_keeps_sign_and_size():
+    assert cpump.fraction(4.48e-15, 20e-12, 224e-6) == pytest.approx(1.0)
+    assert cpump.fraction(-2.24e-15, -20e-12, 224e-6) == pytest.approx(0.5)
+    assert cpump.fraction(2.24e-15, -20e-12, 224e-6) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        cpump.fraction(1e-15, 0.0, 224e-6)
+    with pytest.raises(ValueError):
+        cpump.fraction(1e-15, 20e-12, 0.0)
+
+
+# TABLE FILE
+def test_write_table_rows(tmp_path):
+    path = tmp_path / "table.csv"
+    q = np.array([[1e-15, 2e-15], [-3e-15, 4e-15]])
+    spread = np.array([[0.1e-15, 0.0], [0.0, 0.5e-15]])
+    cpump.write_table(path, (0.0, 0.1), (-20e-12, 10e-12), q, spread)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "vc_v,up_ps,dn_ps,charge_fc,spread_fc"
+    assert lines[1:] == ["0.00,150,170,1.000,0.100", "0.00,160,150,2.000,0.000",
+                         "0.10,150,170,-3.000,0.000", "0.10,160,150,4.000,0.500"]
+
+
+# SETTLING
+def test_settling_picks_the_last_excursion():
+    t = np.arange(10) * 1e-9
+    assert cpump.settling(t, np.array([5, 1, 0, 3, 0, 0, 0, 0, 0, 0.0]), 2) == pytest.approx(3.0)
+    assert cpump.settling(t, np.array([0, 3, 0, 1, 0, 0, 0, 0, 0, 0.0]), 2) == pytest.approx(1.0)
+    assert np.isnan(cpump.settling(t, np.array([0, 0, 0, 0, 0, 0, 0, 0, 0, 3.0]), 2))
+
+
+# MOVE SUMMARY
+def _row(v0, v1, error):
+    return (v0, v1, -45.0, 0, np.array(error, float))
+
+
+def test_move_worst_windows_and_sign():
+    small = [50.0, -12.0] + [3.0] * 9
+    large = [90.0] * 9 + [-7.0, 4.0]
+    rows = [_row(0.9, 1.0, small), _row(0.9, 1.4, large)]
+    assert cpump.move_worst(rows) == pytest.approx((12.0, 7.0))
+
+
+def test_move_worst_takes_the_worse_move_in_either_order():
+    a = _row(0.9, 1.0, [0.0, 4.0] + [0.0] * 9)
+    b = _row(1.0, 0.9, [0.0, -9.0] + [0.0] * 9)
+    big = _row(0.9, 0.4, [0.0] * 11)
+    assert cpump.move_worst([a, b, big])[0] == pytest.approx(9.0)
+    assert cpump.move_worst([b, a, big])[0] == pytest.approx(9.0)
+
+
+def test_move_worst_refuses_odd_or_missing_moves():
+    with pytest.raises(ValueError):
+        cpump.move_worst([_row(0.9, 1.2, [0.0] * 11)])
+    with pytest.raises(ValueError):
+        cpump.move_worst([_row(0.9, 1.0, [0.0] * 11)])
