@@ -15,7 +15,7 @@ from sim import line, netlist, spice  # noqa: E402
 
 FREF = 500e6
 BAND = (10e3, 250e6)
-POINTS = 4000                        # integration grid over the band, resolves the pump's peak
+POINTS = 8000                        # integration grid over the band, resolves the pump's peak
 
 # LOOP NUMBERS
 # The architecture's starting point at tt and 500 MHz, until fitted values are passed in.
@@ -40,9 +40,9 @@ WARM = 3                             # cycles before the first kick
 NEXT_LOAD = 3e-15                    # input of the cell after the next one
 
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
-# The pump's matching loop rings near 60 MHz at tt, a narrow peak that 10 points a decade
-# undersample.
-PUMP_SWEEP = (1e3, 1e11, 500)
+# The pump's matching loop rings at 35 to 80 MHz, with a peak as narrow as 1.4% at ff_cold,
+# which 10 points a decade miss.
+PUMP_SWEEP = (1e3, 1e11, 1000)
 TRANSITIONS = ("x_fall", "out_rise", "x_rise", "out_fall")
 CELLS_PER_HALF = 4
 
@@ -474,6 +474,54 @@ def pump_psd(f, idle, pulse, duty, fs=FREF):
     return total
 
 
+# CHECK OF THE SENSITIVITY BY INJECTED NOISE
+
+def noise_source(name, node, stop, sigma, step, seed):
+    """Seeded white current into a node: independent samples every step, linear between them,
+    one-sided PSD 2 sigma^2 step well below 1/step."""
+    rng = np.random.default_rng(seed)
+    times = step * np.arange(int(round(stop / step)) + 1)
+    values = rng.normal(0.0, sigma, len(times))
+    points = [f"{t:.6e} {v:.6e}" for t, v in zip(times, values)]
+    rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return f"i{name} 0 {node} pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sigma=20e-6, step=2e-12,
+                    seed=1, vdd=None):
+    """Edge jitter of the first half's cell under white noise injected into x, against the
+    sensitivity's prediction sqrt(sigma^2 step * integral of Gamma^2)."""
+    workdir = Path(workdir)
+    if vdd is None:
+        vdd = line.header_vdd(header)
+    period = 1 / fref
+    points = cell_baseline(header, cells, workdir, vdd, band, vcs, period)
+    offsets = kick_offsets(max(points[1, "delay"], points[2, "delay"]), period)
+    gamma = cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets)
+
+    stop = (WARM + cycles + 0.6) * period
+    body = ["* delay cell under injected noise", header, ".options method=trap", cells,
+            supplies(vdd, band, *vcs), clock(vdd, period), chain("h1r", 1), chain("h1q", 1),
+            noise_source("inject", "xh1qd.x", stop, sigma, step, seed)]
+    save = ["v(xh1rn.x)", "v(xh1qn.x)"]
+    spice.run("\n".join(body) + "\n" + transient_control(stop, save, "injected.txt"), workdir, "injected")
+    data = spice.read_wrdata(workdir / "injected.txt")
+
+    out = {}
+    for name, rising_input in (("x_fall", True), ("x_rise", False)):
+        start = points[1, name]["time"]
+        times = []
+        for tag in ("h1r", "h1q"):
+            t = line.edges(data["time"], data[f"v(x{tag}n.x)"], vdd / 2, rising=not rising_input)
+            times.append(t[t > start][:cycles])
+        if min(len(t) for t in times) < cycles:
+            raise NoiseError(f"{name}: fewer than {cycles} edges under injection")
+        measured = float(np.std(times[1] - times[0]))
+        predicted = float(np.sqrt(sigma**2 * step * np.trapezoid(gamma[1, name]**2, offsets)))
+        out[name] = {"measured_ps": measured * 1e12, "predicted_ps": predicted * 1e12}
+    return out
+
+
 # ESTIMATE
 
 def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF, fref=FREF,
@@ -588,6 +636,8 @@ def main():
         parser.add_argument(f"--{name}", type=float, default=value, help=f"SI units, default {value:g}")
     parser.add_argument("--json", help="write the figures here")
     parser.add_argument("--psd", help="write the output jitter PSD of each source here (CSV)")
+    parser.add_argument("--check-injection", action="store_true",
+                        help="only compare edge jitter under injected white noise with the sensitivity")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -599,6 +649,12 @@ def main():
               f"{gains[1] * 1e12:.0f} ps/V")
     else:
         band, vc1, vc2 = args.band, args.vc1, args.vc2
+
+    if args.check_injection:
+        for name, value in injection_check(header, cells, work / "injection", band, (vc1, vc2)).items():
+            print(f"# {corner} {name} under injected noise: measured {value['measured_ps']:.4f} ps, "
+                  f"predicted {value['predicted_ps']:.4f} ps")
+        return
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = random_jitter(header, cells, work, wn1=args.wn1, wn2=args.wn2, k1=args.k1, k2=args.k2,

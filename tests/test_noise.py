@@ -249,3 +249,47 @@ def test_cell_delay_of_a_known_edge():
     assert noise.cell_delay(t, node_in, node_out, 0.9, 0.0) == approx(250 * PS, rel=1e-3)
     with pytest.raises(noise.NoiseError):
         noise.cell_delay(t, node_out, node_in, 0.9, 0.0)
+
+
+# PUMP PROBES
+
+PUMP = """.subckt cpump up dn pre ibias vc vdd vss
+xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12
+xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12
+xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.ends cpump
+"""
+
+
+def test_probes_sit_between_the_dummy_switches_and_their_node():
+    text = noise.probed_pump(PUMP)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt cpump_probed up dn pre ibias vc vdd vss isum"
+    assert "xpdummy dprobe_p upt ps vdd" in text and "xndummy dprobe_n dnb ns vss" in text
+    assert "xcdummy dummy vss" in text
+    # net current into dummy: the source's probe counts positive, the sink's negative
+    assert "vprobe_p dprobe_p dummy 0" in lines and "vprobe_n dummy dprobe_n 0" in lines
+    assert "hprobe_p isum isum_n vprobe_p 1" in lines and "hprobe_n isum_n vss vprobe_n -1" in lines
+    assert lines[-1].startswith(".ends")
+
+
+@pytest.mark.parametrize("missing", ["xpdummy", "xndummy"])
+def test_pump_without_its_dummy_switch_fails(missing):
+    text = "\n".join(line for line in PUMP.splitlines() if not line.startswith(missing)) + "\n"
+    with pytest.raises(noise.NoiseError):
+        noise.probed_pump(text)
+
+
+def test_netlist_without_a_pump_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.probed_pump(".subckt dcell in out\n.ends dcell\n")
+
+
+def test_injected_noise_is_seeded_and_sized():
+    first = noise.noise_source("a", "n", 1e-9, 20e-6, 2e-12, seed=1)
+    assert first == noise.noise_source("a", "n", 1e-9, 20e-6, 2e-12, seed=1)
+    body = first.split("pwl(")[1].rstrip(")")
+    numbers = np.array([word for row in body.splitlines() for word in row.lstrip("+ ").split()], dtype=float)
+    values = numbers[1::2]
+    assert len(values) == 501
+    assert np.std(values) == approx(20e-6, rel=0.1)
