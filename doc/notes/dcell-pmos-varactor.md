@@ -96,7 +96,25 @@ Each control node sees the gates of eight varactors (four cells) and the estimat
 
 About 11 fF of each figure is wiring. The planned node totals were about 0.4 pF and 0.8 pF, so the varactors alone now take most of the smaller one.
 
+## Duty cycle
+
+The duty bench (clkrx, the line, tapmatch and outbuf into 100 fF, 50% input with 50 ps edges) was run with nominal devices at the three corners (`signoff sim signoff/sirdll.toml duty --corner tt,ss_hot,ff_cold -j 3 --samples 0`, run folder build/line/signoff_duty) and with 20 mismatch samples at tt (`--corner tt --samples 20`, run folder build/line/signoff_duty_mc).
+
+| Run | Band, vc (V) | clk_out duty (%) |
+|---|---|---|
+| tt, nominal | 2, 0.865 | 50.23 |
+| ss_hot, nominal | 0, 1.072 | 50.93 |
+| ff_cold, nominal | 5, 0.813 | 50.68 |
+| tt, 20 mismatch samples | 2, 0.865 | 48.96 to 51.92 (sigma 0.76) |
+
+The duty deck now carries rshunt = 1 Tohm. Without it the ff_cold operating point fell back to source stepping, which reported a singular matrix at the receiver's node xrx.ip and failed the run. The nominal figures at tt and ss_hot moved from 50.40 and 50.66% without it to 50.23 and 50.93% with it.
+
 ## Power
 
 With the line locked at 500 MHz in band 2 at vc 0.863 V at tt, vddl draws 2.49 mW for the line and tapmatch, against 0.71 mW for the NMOS cell in band 1 at vc 0.9 V. Both figures come from the line deck of sim/line.py on the schematic, with the vddl current averaged over the last eight periods of a 20 ns run. The supply row of the last closed-loop run (3.03 mW) would then be about 4.8 mW against its 5 mW limit.
 
+## Open points
+
+- The lock-point gains (267 to 441 ps/V a half) and the control node capacitance (0.21 to 0.34 pF a node between 0.4 and 1.4 V) differ from the plan, so the pumps and filters must be sized again from these figures, and again from the drawn line.
+- The first cell's input is about three times the earlier one. With the bench driver of sim/line.py, ref now rises in about 95 ps at tt. The receiver's output stage was sized for 20 fF.
+- The line delay tables run down to vc = 0 V and at a shifted vddl with delay_table as before (band 2 at tt with vddl 1.71 V gave 214.8 ps a cell at vc 0 V against 195.8 ps at 1.8 V).
