@@ -76,7 +76,7 @@ The lock band and voltage were taken from each full table with vc1 = vc2 (bench/
 
 The second half gains about 3% more than the first. The planned 300 ps/V is exceeded at tt and ss_hot.
 
-The start-up climbs from vc = 0 V in the lock band. The delay of one cell in that band is given below (ps), from the same runs. It rises from 0 V at every corner, so the preset at vss is the shortest delay. Between 0 and 0.3 V the gain is only 23 to 52 ps/V a cell, against 67 to 106 ps/V at the lock point, so the climb from the preset starts slowly.
+The start-up climbs from vc = 0 V in the lock band. The delay of one cell in that band is given below (ps), from the same runs. It rises from 0 V at every corner. A further table of every band at vc 0 to 0.4 V in 0.1 V steps (delay_table at each corner, run folder build/line/low) rises in every band at every corner, by at least 2.3 ps a cell a step, so the preset at vss is always the shortest delay. Between 0 and 0.3 V the gain is only 23 to 52 ps/V a cell, against 67 to 106 ps/V at the lock point, so the climb from the preset starts slowly.
 
 | vc (V) | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.6 | 0.8 | 1.0 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|---|---|
