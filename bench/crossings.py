@@ -28,7 +28,7 @@ BENCHES = {
     "dcell": "bench/tuning.py",
     "tapmatch": "bench/tuning.py (delay table)",
     "pfd": "bench/pfd.py (reduced transfer, arm, race)",
-    "cpump": "bench/cpump.py (DC sweep, preset)",
+    "cpump": "bench/cpump.py (DC sweep, preset, climb)",
     "cfilt": "bench/cpump.py (node deck)",
     "bias": "bench/bias.py",
     "div8": "bench/div8.py",
@@ -343,6 +343,18 @@ def pump_currents(vc, iup, idn, window=(0.4, 1.4)):
             "mismatch_pct": float(mismatch[worst]), "mismatch_vc": float(vc[inside][worst])}
 
 
+def climb_faults(vc):
+    """Faults of the climb from the preset: vc at the start of each cycle must rise every cycle."""
+    vc = np.asarray(vc, dtype=float)
+    if vc.ndim != 1 or vc.size < 3 or not np.all(np.isfinite(vc)):
+        raise ValueError("climb needs at least three finite cycle starts")
+    stalled = np.flatnonzero(np.diff(vc) <= 0)
+    if stalled.size:
+        k = int(stalled[0])
+        return [f"climb from the preset stalls in cycle {k + 1} at {vc[k]:.3f} V"]
+    return []
+
+
 def cpump(crossing, work):
     module = load_bench("cpump")
     work.mkdir(parents=True, exist_ok=True)
@@ -352,8 +364,9 @@ def cpump(crossing, work):
     vdd = spice.corners()[crossing]["vdd"]
     power = 1e6 * vdd * np.interp(0.9, idle["v-sweep"], idle["isup"])
     preset = spice.measures(spice.run(module.preset_deck(crossing, work), work, "preset"))
+    vc, share = module.climb(crossing, work.resolve(), (fig["iup_09"] + fig["idn_09"]) / 2)
     header_check(work, crossing)
-    faults = []
+    faults = climb_faults(vc)
     if fig["mismatch_pct"] > PUMP_MISMATCH_PCT:
         faults.append(f"up/down mismatch {fig['mismatch_pct']:.2f}% at vc {fig['mismatch_vc']:.2f} V, "
                       f"above {PUMP_MISMATCH_PCT:g}%")
@@ -363,7 +376,8 @@ def cpump(crossing, work):
     else:
         pre = f"{1e9 * (preset['t_fall'] - 2e-9):.1f} ns"
     text = (f"up/dn {1e6 * fig['iup_09']:.0f}/{1e6 * fig['idn_09']:.0f} uA at 0.9 V, worst mismatch "
-            f"{fig['mismatch_pct']:.2f}% at {fig['mismatch_vc']:.2f} V, idle power {power:.0f} uW, preset to 0.1 V {pre}")
+            f"{fig['mismatch_pct']:.2f}% at {fig['mismatch_vc']:.2f} V, idle power {power:.0f} uW, preset to 0.1 V {pre}, "
+            f"climb from the preset to {vc[-1]:.3f} V in {len(vc)} cycles, least share of ip x error {min(share[1:]):.2f}")
     return text, faults
 
 
@@ -573,7 +587,8 @@ def run_block(crossing, block):
     try:
         figures, faults = RUNNERS[block](crossing, work)
     except Exception as error:  # noqa: BLE001, every crash is a failed row
-        figures, faults = "no figures", [f"bench did not run to the end: {type(error).__name__}: {error}"]
+        message = str(error).replace(f"{ROOT}/", "")
+        figures, faults = "no figures", [f"bench did not run to the end: {type(error).__name__}: {message}"]
     row = {"crossing": crossing, "block": block, "bench": BENCHES[block], "figures": figures,
            "faults": list(faults), "cells": commit, "cpu_s": round(child_cpu() - start, 1)}
     (work / "row.json").write_text(json.dumps(row, indent=1) + "\n")

@@ -156,6 +156,16 @@ def test_garbled_pump_sweep_fails(damage):
         crossings.pump_currents(vc, iup, idn)
 
 
+def test_climb_must_rise_every_cycle():
+    assert crossings.climb_faults([0.01, 0.07, 0.10, 0.13]) == []
+    assert "cycle 2" in crossings.climb_faults([0.01, 0.07, 0.07, 0.13])[0]
+    assert "cycle 1" in crossings.climb_faults([0.05, 0.04, 0.10, 0.13])[0]
+    with pytest.raises(ValueError):
+        crossings.climb_faults([0.01, np.nan, 0.1])
+    with pytest.raises(ValueError):
+        crossings.climb_faults([0.01, 0.02])
+
+
 # BIAS START-UP
 
 def test_bias_start_up_passes_and_fails():

@@ -28,7 +28,7 @@ are printed and not judged here.
 | dcell | bench/tuning.py, eight bands, vc 0.4 to 1.4 V | f_low at most 400 MHz, f_high at least 600 MHz, band overlap at least 10%, worst band step inside the 0.8 V window |
 | tapmatch | delay table of the same tuning run, at the lock point of 400, 500 and 600 MHz | midpoint inverter against transmission gate within ±8 ps at 500 MHz |
 | pfd | bench/pfd.py with its pump: errors of 0, ±10, ±20 and ±100 ps at 500 MHz, the arm case, the race case at 120 ps | charge monotonic in the error, gain within ±10 ps at least half the overall gain, pulses on both outputs at zero error, no pulse before arm and dn first, first dn of the race within 20 ps of the steady ones |
-| cpump | bench/cpump.py, DC sweep and preset | up/down mismatch at most 5% over vc 0.4 to 1.4 V, preset pulls vc below 0.1 V |
+| cpump | bench/cpump.py, DC sweep, preset, and the climb from the preset with a 100 ps error into 1.2 pF | up/down mismatch at most 5% over vc 0.4 to 1.4 V, preset pulls vc below 0.1 V, vc rises in every cycle of the climb |
 | cfilt | node deck of bench/cpump.py, one unit at 10 MHz | a capacitance is measured (the unit has no limit of its own) |
 | bias | bench/bias.py, operating point and supply ramps of 0.1 and 10 µs | ip1 reaches 2 µA and ends within 5% of the operating point on both ramps |
 | div8 | bench/div8.py, 300 to 700 MHz and four seeded start states at 500 MHz | divides by 8 with full swing in every run |
@@ -47,7 +47,7 @@ are printed and not judged here.
 | ss_cold | dcell | bench/tuning.py | f_low 185.9 MHz, f_high 583.3 MHz, overlap 52.6%, band step 0.47 V, cell delay 214.3 to 672.6 ps | fail | 622d0a7 | 65 |
 | ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +1.4 ps (band 1, 0.86 V), 500 MHz: +5.3 ps (band 0, 0.73 V), 600 MHz: no band | pass | 622d0a7 | 0 |
 | ss_cold | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
-| ss_cold | cpump | bench/cpump.py (DC sweep, preset) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 399 uW, preset to 0.1 V 11.0 ns | pass | 809563e | 3 |
+| ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.353 V in 24 cycles, least share of ip x error 0.47 | pass | 8f65ab1 | 7 |
 | ss_cold | cfilt | bench/cpump.py (node deck) | one unit 164.7 fF at 10 MHz | pass | 876acc6 | 0 |
 | ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 32 |
@@ -60,7 +60,7 @@ are printed and not judged here.
 | ff_hot | dcell | bench/tuning.py | f_low 331.8 MHz, f_high 905.0 MHz, overlap 66.4%, band step 0.30 V, cell delay 138.1 to 376.8 ps | pass | 622d0a7 | 63 |
 | ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.6 ps (band 6, 0.92 V), 500 MHz: -6.0 ps (band 3, 1.05 V), 600 MHz: -6.3 ps (band 2, 0.81 V) | pass | 622d0a7 | 0 |
 | ff_hot | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
-| ff_hot | cpump | bench/cpump.py (DC sweep, preset) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.57% at 0.40 V, idle power 437 uW, preset to 0.1 V 15.5 ns | pass | 809563e | 3 |
+| ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.346 V in 24 cycles, least share of ip x error 0.36 | pass | 8f65ab1 | 9 |
 | ff_hot | cfilt | bench/cpump.py (node deck) | one unit 125.7 fF at 10 MHz | pass | 876acc6 | 0 |
 | ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
@@ -73,7 +73,7 @@ are printed and not judged here.
 | ss_rclow | dcell | bench/tuning.py | f_low 247.5 MHz, f_high 669.2 MHz, overlap 66.2%, band step 0.30 V, cell delay 186.8 to 505.0 ps | pass | 622d0a7 | 63 |
 | ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.8 ps (band 3, 0.82 V), 500 MHz: -6.6 ps (band 1, 0.81 V), 600 MHz: -5.5 ps (band 0, 0.67 V) | pass | 622d0a7 | 0 |
 | ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
-| ss_rclow | cpump | bench/cpump.py (DC sweep, preset) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.93% at 0.40 V, idle power 425 uW, preset to 0.1 V 18.7 ns | pass | 809563e | 2 |
+| ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.94% at 0.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.335 V in 24 cycles, least share of ip x error 0.31 | pass | 8f65ab1 | 7 |
 | ss_rclow | cfilt | bench/cpump.py (node deck) | one unit 125.7 fF at 10 MHz | pass | 876acc6 | 0 |
 | ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
@@ -86,7 +86,7 @@ are printed and not judged here.
 | ff_rchigh | dcell | bench/tuning.py | f_low 313.1 MHz, f_high 1000.7 MHz, overlap 50.5%, band step 0.47 V, cell delay 124.9 to 399.2 ps | pass | 622d0a7 | 67 |
 | ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +14.9 ps (band 5, 1.01 V), 500 MHz: +12.1 ps (band 3, 1.00 V), 600 MHz: +13.2 ps (band 2, 0.83 V) | fail | 622d0a7 | 0 |
 | ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, race) | not run | fail | - | 0 |
-| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 468 uW, preset to 0.1 V 7.7 ns | pass | 809563e | 3 |
+| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.361 V in 24 cycles, least share of ip x error 0.54 | pass | 8f65ab1 | 8 |
 | ff_rchigh | cfilt | bench/cpump.py (node deck) | one unit 164.7 fF at 10 MHz | pass | 876acc6 | 0 |
 | ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 9 |
 | ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 34 |
@@ -96,7 +96,7 @@ are printed and not judged here.
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
 | ff_rchigh | path | bench/duty.py | no figures | fail | 622d0a7 | 42 |
 
-CPU time of the rows above: 14.7 min, one ngspice process at a time.
+CPU time of the rows above: 15.0 min, one ngspice process at a time.
 
 Failed rows:
 
@@ -113,7 +113,7 @@ Failed rows:
 - ff_rchigh, tapmatch: inverter against gate +12.1 ps at 500 MHz, beyond 8 ps
 - ff_rchigh, pfd: not run
 - ff_rchigh, wincmp: not run
-- ff_rchigh, path: bench did not run to the end: BenchFault: duty.py: sim.spice.SpiceError: /work/main/build/crossings/ff_rchigh/path/duty.sp: singular matrix; see /work/main/build/crossings/ff_rchigh/path/duty.log
+- ff_rchigh, path: bench did not run to the end: BenchFault: duty.py: sim.spice.SpiceError: build/crossings/ff_rchigh/path/duty.sp: singular matrix; see build/crossings/ff_rchigh/path/duty.log
 <!-- end of crossings table -->
 
 ## What failed
