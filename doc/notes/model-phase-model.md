@@ -87,6 +87,40 @@ K2/K1, because vc2 sits 0.03 to 0.17 V below vc1 where the gain is lower. The sa
 gave 4.74 ps peak to peak for the 2 MHz ripple (model) and 1.01 ps rms of random jitter
 (estimate from .noise).
 
+With the PMOS accumulation varactor (cells of commit b1fe093, pump not yet repaired) the fit
+at tt gave band 2, vc1 0.89 V, vc2 0.85 V, K1 and K2 of 345 and 351 ps/V, Ip of 242 µA,
+C1 = 1070 fF and C2 = 634 fF, so WN1 = 3.90e7 and WN2 = 6.72e7 rad/s, fn = 8.1 MHz and
+Q = 0.761. The PMOS varactors put more on each node than the NMOS ones did, and the totals
+are now 1.69 to 1 rather than 2 to 1, which raises Q. fn with both nodes at either window
+edge is 7.0 MHz.
+
+## Against transistors
+
+The closed transistor loop of the loop bench was run at tt with the same cells (commit
+b1fe093), band 2, both nodes started 200 ps short (vc1 = vc2 = 0.560 V by an initial
+condition), presets open and both detectors armed at 4 ns, for 100 cycles. The model ran
+from the same start through `model.loop.run_from`.
+
+| Time | Error, transistors | Error, model | vc1, vc2, transistors | vc1, vc2, model |
+|---|---|---|---|---|
+| 2.6 ns | -165.8 ps | -200.0 ps | 0.550, 0.616 V | 0.560, 0.560 V |
+| 12.6 ns | -128.6 ps | -132.1 ps | 0.694, 0.727 V | 0.679, 0.660 V |
+| 22.6 ns | -68.9 ps | -62.5 ps | 0.792, 0.794 V | 0.794, 0.756 V |
+| 42.6 ns | -20.1 ps | -13.9 ps | 0.865, 0.847 V | 0.870, 0.822 V |
+| 82.6 ns | -0.6 ps | -1.3 ps | 0.886, 0.877 V | 0.885, 0.844 V |
+| 202.6 ns | -0.5 ps | -1.4 ps | 0.880, 0.885 V | 0.883, 0.846 V |
+
+Settling to 10% of the step (sim.measure.settling_time) took 38.6 ns on transistors and
+32.0 ns in the model, 17% short. Two differences stand out:
+
+- The transistor nodes do not hold their initial condition before arm: vc2 rises by 56 mV
+  and the first error is -166 ps, so the two runs settle from different steps.
+- vc2 settles 0.04 V higher on transistors and creeps up over the last 100 ns, so loop two's
+  lock point in the model is off by about 14 ps of second-half delay. The model takes the
+  line's falling edges as fast as its rising ones. In the line bench the first half's falling
+  edge is 12 to 14 ps faster at vc 0.8 to 0.9 V, which would move vc2 the other way, so the
+  cause lies elsewhere (pump two's offset or ref's duty cycle are left to check).
+
 ## Found with the model
 
 A detector armed with its feedback edge at or after its reference edge takes the feedback
