@@ -11,17 +11,17 @@ xout out clk_out vdd vss outbuf
 * Delay rises with vc, so a leading reference (up) must lower vc: up and dn cross here.
 xpfd1 refr outr arm up1 dn1 vdd vss pfd
 xcp1 dn1 up1 pre ip1 vc1 vdd vss cpump
+* Four units on vc1 and one on vc2 set the node totals near 2:1 over the window, with the
+* varactors, pump and comparator inputs adding about 340 fF to each node.
 xc1a vc1 vss cfilt
 xc1b vc1 vss cfilt
 xc1c vc1 vss cfilt
 xc1d vc1 vss cfilt
-xc1e vc1 vss cfilt
 
 * LOOP TWO
 xpfd2 midb outm arm up2 dn2 vdd vss pfd
 xcp2 dn2 up2 pre ip2 vc2 vdd vss cpump
 xc2a vc2 vss cfilt
-xc2b vc2 vss cfilt
 
 * BIAS, DIVIDER AND MONITORS
 xbias ip1 ip2 imon vdd vss bias
