@@ -27,6 +27,10 @@ C2 = 0.4e-12
 
 LOCK_VCS = np.round(np.arange(0.2, 1.61, 0.2), 2)   # line table of runs by hand
 DETECTOR_CYCLES = 6
+# The pump's compensation node floats while the operating point steps its sources, and ngspice
+# then reports a singular matrix. 1 Tohm from every node to ground holds it and adds noise
+# some eight orders below the pump's own.
+RSHUNT = 1e12
 DETECTOR_EDGE = 50e-12
 
 # CHARGE KICKS
@@ -381,7 +385,7 @@ def pump_noise(header, cells, workdir, vdd, vcs, capacitances):
     rings near 60 MHz, and its damping depends on the impedance at the steered node, so a
     pump held in the pulse state with vc on an ideal source overstates that peak many times."""
     start, stop, per_decade = PUMP_SWEEP
-    common = [header, cells, f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
+    common = [header, f".options rshunt={RSHUNT:g}", cells, f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
               "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k", "xbias ip1 ip2 vdd vdd 0 bias"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
@@ -420,7 +424,7 @@ def detector_pulses(header, cells, workdir, vdd, vcs, fref):
     period = 1 / fref
     edge = DETECTOR_EDGE
     clock = f"pulse(0 {vdd} {period - edge / 2} {edge} {edge} {period / 2 - edge} {period})"
-    body = ["* detector pulses at zero error", header, ".options method=trap", cells, PAIR,
+    body = ["* detector pulses at zero error", header, f".options method=trap rshunt={RSHUNT:g}", cells, PAIR,
             f"vvdd vdd 0 {vdd}", f"vref refs 0 {clock}", f"vfb fbs 0 {clock}",
             "rref refs refi 50", "rfb fbs fbi 50", f"varm arm 0 {vdd}", "vpre pre 0 0",
             "xbias ip1 ip2 vdd vdd 0 bias"]
