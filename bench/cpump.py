@@ -12,7 +12,7 @@ from sim import spice  # noqa: E402
 
 IREF = 5e-6                  # pump reference, as the bias block sinks it
 CORNERS = ("tt", "ss_hot", "ff_cold")
-VC_SWEEP = (0.3, 1.5, 0.05)
+VC_SWEEP = (0.0, 1.5, 0.05)
 VC_WINDOW = (0.4, 1.4)
 VC_PULSED = (0.4, 0.9, 1.4)
 PERIOD = 2e-9

@@ -2,58 +2,78 @@
 
 ## What was seen
 
-In the closed-loop run at tt, 500 MHz, band 2, vc2 moved by 0.9 V in one cycle after arm. For the next 10 cycles the pump delivered almost no net charge, although the detector pulses asked for about -45 fC a cycle. Each time the switches turned off, a kick of about +118 uA cancelled the charge of the pulse. The same pulses fed to a pump whose operating point was set at the final vc gave -40 to -50 fC a cycle.
+In the closed-loop run at tt, 500 MHz, band 2, vc2 moved by 0.9 V in one cycle after arm. For the next 10 cycles the pump delivered almost no net charge, although the detector pulses asked for about −45 fC a cycle. Each time the switches turned off, a kick of about +118 uA cancelled the charge of the pulse. The same pulses fed to a pump whose operating point was set at the final vc gave −40 to −50 fC a cycle.
 
 ## Bench
 
 The `--moves` option of bench/cpump.py forces vc with a PWL source. It contains two parts:
 
 - Tracking with both inputs low. vc is ramped at 50 mV/ns between 0.4 and 1.4 V and then stepped by 0.3 V. The bench reports how far dummy and rep lag behind vc.
-- Charge after a move. The pump is driven every cycle with 150 ps on up and 350 ps on dn (about -45 fC, as in the loop). In cycle 4, vc moves by 0.1 or 0.5 V within one period. The charge of each of the next 12 cycles is compared with the charge at the new vc in a run without a move (its cycles 1 and 2).
+- Charge after a move. The pump is driven every cycle with 150 ps on up and 350 ps on dn (about −45 fC, as in the loop). In cycle 4, vc moves by 0.1 or 0.5 V within one period. The charge of each of the next 11 cycles is compared with the charge at the new vc in a run without a move (its cycles 1 and 2).
 
-The pump must deliver the charge within 10% from the second cycle after a 0.1 V move and from the tenth cycle after a 0.5 V move.
+The pump must deliver the charge within 10% from the second cycle after a 0.1 V move and from the tenth cycle after a 0.5 V move. The bench prints the worst error of the eight moves in each of these two windows.
 
 ## Cause
 
-Two effects were found. Both put more current on the dummy node than the buffer can return (4 uA tails).
+Two effects put the charge off.
 
-- The matching loop could not follow vc. rep is a high-impedance node between one source finger and one sink finger, so it could only move after the amplifier had pulled nbias far from its final value. With 1.5 uA tails, a Miller capacitor of 100 fF and the gates of 49 sink fingers on nbias, rep lagged a 50 mV/ns ramp by about 0.8 V, and nbias swung by 100 to 180 mV after a 0.3 V step although its final value hardly depends on vc. While nbias was away from its final value, source and sink differed by several percent of 224 uA.
-- Every lone pulse leaves its charge on dummy. A 200 ps lone dn pulse steers 45 fC of source current into dummy, which is 22 uA averaged over a cycle. dummy then drifts until the output conductance of the source and the sink balances the charge. At every switching event ps and ns carry their charge, set by dummy minus vc, into vc. This is most likely the kick the loop showed.
+- The matching loop could not follow vc. rep is a high-impedance node between one source finger and one sink finger, so it moved only after the amplifier had pulled nbias away from its final value, and while nbias was away, source and sink differed by several percent of 224 uA. With a resistor from rep to vc (xrtie) rep followed at once, but the amplifier still saw rep lag vc by R·C of the rep node, and the loop rang with a period of about 10 cycles.
+- Every lone pulse leaves its charge on dummy (45 fC for a 200 ps lone dn pulse, 22 uA averaged over a cycle). dummy then drifts until the buffer or the output conductance of source and sink returns the charge. At every switching event ps and ns carry a charge set by dummy minus vc into vc.
 
-## Partial fix
+## Attempts
 
-The Miller capacitor is replaced by a resistor of 147 kohm at tt (xrtie, 125 to 169 kohm over the corners) from rep to vc, and a 100 fF capacitor on nbias sets the dominant pole of the matching loop. rep now follows a vc move through the resistor, so nbias stays close to its final value. Once the loop has settled, only the small residual current described below flows in the resistor. The resistor turns the residual error of the amplifier into a small current difference between the replica fingers, so a lower value gives faster tracking and more mismatch. At 37 kohm the charge mismatch at vc 0.4 V reached 7% at tt, and at 74 kohm it reached 5.5% at ff_cold.
+### 1. Matching loop
 
-## Results
+The amplifier's vc input now comes through xrtievc, a resistor equal to xrtie, so both inputs lag a move alike and a move leaves no differential error to slew nbias. The capacitor on nbias was raised from 0.1 pF to take the coupling of vc and of the switches. With the dummy forced to vc by an ideal source (an edited copy of the cell in build/, five of the eight moves, tt), the worst errors were:
 
-| figure | tt before | tt | ss_hot | ff_cold |
+| nbias capacitor | after 0.1 V moves (%) | after 0.5 V moves (%) |
+|---|---|---|
+| 0.1 pF, no xrtievc | 25 | 19 |
+| 0.4 pF | 6.1 | 9.1 |
+| 0.8 pF | 2.5 | 7.7 |
+
+The matching loop no longer rings. The cell keeps 0.2 pF, because nbias must also come down by 40 to 80 mV quickly after the preset (see the note on the climb from the preset), and that value was not run with the ideal dummy. With the class-A buffer of the earlier cell the errors stayed at 20 and 36%, so the dummy had become the larger part.
+
+### 2. Class-A buffer with four times the tail current
+
+Buffer tails of 16 uA each and a 0.47 pF dummy capacitor, with the matching loop of attempt 1 (0.8 pF), gave 8.3% after 0.1 V moves and 14.8% after 0.5 V moves at tt (five moves). The dummy still drifted by up to 160 mV under the steady lone pulse. The extra 24 uA (about 43 uW) would take the cell well past its power budget, so this was not kept.
+
+### 3. Class-AB dummy buffer
+
+The buffer is now two stages. The complementary input pairs drive one node, and an inverter (2 uA idle at vc 0.9 V, able to source 44 uA and sink 60 uA at ss_hot) drives dummy, with a 0.17 pF Miller capacitor and a 22 kohm nulling resistor. The dummy capacitor stays at 1.3 pF. The committed cell gives, over the eight moves:
+
+| corner | after 0.1 V moves, before (%) | after 0.1 V moves (%) | after 0.5 V moves, before (%) | after 0.5 V moves (%) |
 |---|---|---|---|---|
-| rep lag, ramp up and down (mV) | 773, 806 | 70, 120 | 87, 197 | 48, 54 |
-| dummy lag, ramp up and down (mV) | 251, 993 | 294, 270 | 375, 433 | 211, 181 |
-| worst error after a 0.1 V move (%) | 113 | 45 | 40 | 53 |
-| worst error after a 0.5 V move (%) | 265 | 30 | 35 | 42 |
-| DC mismatch, vc 0.4 to 1.4 V (%) | 0.84 | 1.31 | 1.69 | 1.19 |
-| charge mismatch, 20 and 40 ps (%) | 3.28, 3.66 | 3.71, 3.99 | 2.44, 0.85 | 4.39, 4.76 |
-| power at lock, worst vc (uW) | 499 | 499 | 473 | 528 |
-| vc current with both inputs low (nA) | 0.01 | 21 | 31 | 17 |
+| tt | 45 | 29.1 | 30 | 5.6 |
+| ss_hot | 40 | 49.3 | 35 | 16.3 |
+| ff_cold | 53 | 25.0 | 42 | 20.7 |
 
-The worst move errors are taken over eight moves, from the second cycle on for 0.1 V and from the tenth cycle on for 0.5 V. Before the fix, four moves at ss_hot and ff_cold gave 110 and 126% for 0.1 V, and 234 and 300% for 0.5 V. The mismatch rows come from the normal run of bench/cpump.py, with the charge mismatch taken as the worst over vc 0.4, 0.9 and 1.4 V.
+At tt the 0.5 V moves now meet the 10% limit, and so do two of the four 0.1 V moves (9.2 and 7.2%). 1.0 to 0.9 V gives 11.5%. The worst 0.1 V move at every corner is 1.4 to 1.3 V, where the source has the least headroom (Ip falls to 172 uA at 1.4 V at ss_hot).
 
-The resistor has two side effects. A current of up to 31 nA now flows into vc with both inputs low, which is 0.06 fC a cycle. rep adds about 28 fF to the pump's share of the control node at 10 MHz, so the node totals with 3 and 1 filter units come out 1.97 to 2.03 at tt. The charge error after a move still rings, with a period of about 10 cycles.
+Variants run at tt on five moves, all with the loop of attempt 1:
 
-## Open
+| variant | after 0.1 V moves (%) | after 0.5 V moves (%) |
+|---|---|---|
+| 0.29 pF Miller capacitor, 0.47 pF dummy, 4 uA tails | 5.3 | 15.3 |
+| 0.29 pF Miller capacitor, 1.3 pF dummy, 8 uA tails | 8.0 | 9.3 |
+| 0.17 pF Miller capacitor, 1.3 pF dummy, 6 uA tails (committed) | 9.2 | 5.5 |
+| 0.7 pF Miller capacitor, 0.2 pF dummy, 6 uA tails, eight moves | 28.5 | 29.6 |
 
-The charge is still off by 30 to 53% after a move, which fails both limits. Three runs at tt, with the bench cell edited in build/ only, show where the rest comes from:
+## Why it stays out of reach
 
-- With dummy forced to vc by an ideal source, the error after a 0.5 V move still reached 112% and rang with a period of about 10 cycles. Most of the remaining error therefore comes from the matching loop. Its response to a vc move is underdamped, most likely because the rep pole set by xrtie lies close to the loop's unity-gain frequency.
-- A 200 fF capacitor across xrtie removed the ringing but left a slow recovery, with errors up to 65% for the ideal dummy and 84% for the real one.
-- Buffer tails four times larger (16 uA each) changed the move errors little.
+The dummy loop rings slowly. Under a steady 200 ps lone dn pulse at a fixed vc of 1.3 V (tt), dummy rises 80 mV above vc within 10 ns and swings 20 mV below it over the next 30 ns, and the charge follows it from −45.0 to −39.8 and back to −48.8 fC. Most of the move errors above are this wander, which starts with the lone pulses and not with the move. The charge table therefore averages 16 cycles and records the spread with each entry (up to 4.3 fC at tt).
 
-The lone-pulse charge on dummy adds a drift of its own. At 45 fC a cycle and a fixed vc, the charge at tt drifts from -46.2 to -35.4 fC over 16 cycles.
+Most likely the 1.3 pF on dummy, together with the main source and sink that load it, puts the output pole of the two-stage buffer close to or below the Miller loop's unity-gain frequency. A smaller dummy capacitor with a larger Miller capacitor (last row) rang more, so the simple pole picture does not cover it. A buffer whose only high-impedance node is dummy, with an output current that grows with its input (an adaptively biased or class-AB input stage), would make the 1.3 pF the dominant pole and is the next thing to try.
 
-A fix needs a matching loop that settles in a few nanoseconds without ringing, for example with a larger replica current so that the replica fingers have more transconductance against the nbias capacitance. It also needs a dummy buffer that returns about 25 uA averaged over a cycle. The cell already takes 499 uW at lock at tt, so this cannot be done with class-A tail current within the 500 uW budget. A class-AB buffer output is needed, or a switched sink and source that take the source current off dummy during a lone dn pulse and the sink current during a lone up pulse.
+## Other figures
 
-Two earlier attempts were run at tt with the same bench and reverted:
+`bench/cpump.py` and `bench/cpump.py --moves`, schematic, committed cell.
 
-- Dummy capacitor of 0.29 pF and buffer tails three times larger. The ramp lag of dummy rose to 529 mV, because the smaller node runs away faster under the same imbalance.
-- In addition, matching amplifier tails three times larger and a Miller capacitor of 50 fF. The matching loop rang, and the charge error swung between -530% and +310%.
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DC mismatch, vc 0.4 to 1.4 V (%) | 1.31 | 1.71 | 1.19 |
+| charge mismatch, 20 and 40 ps, worst of vc 0.4, 0.9, 1.4 V (%) | 2.14, 2.25 | 3.14, 1.55 | 2.58, 2.63 |
+| power at lock, worst vc (uW) | 508 | 484 | 537 |
+| vc current with both inputs low, vc 0.4 to 1.4 V (nA) | 22 | 41 | 17 |
+| rep lag, ramp up and down (mV) | 124, 155 | 150, 228 | 112, 123 |
+| dummy lag, ramp up and down (mV) | 617, 541 | 705, 612 | 497, 461 |

@@ -15,4 +15,8 @@ The steered current alone costs 430 uW at 1.8 V, so the reference, the replica, 
 - Amplifier tails of 1.5 uA, except the dummy buffer at 4 uA.
 - Pump reference 5.0 uA at tt from bias, so the steered current is 224 uA.
 
-The cpump bench at tt now gives 446 uW idle and at most 499 uW at lock.
+The cpump bench at tt then gave 446 uW idle and at most 499 uW at lock.
+
+## Class-AB dummy buffer
+
+The two-stage dummy buffer (see the note on the pump charge after a vc move) has 6 uA tails and an output inverter that idles at about 2 uA. The cpump bench at tt now gives 455 uW idle and 502, 508 and 484 uW at lock with vc at 0.4, 0.9 and 1.4 V, so the cell is 8 uW over 500 uW. A class-A buffer that returns the lone-pulse charge would need about 24 uA more.
