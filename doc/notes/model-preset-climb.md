@@ -22,8 +22,23 @@ error, is already a little high at low vc.
 In the free run nbias starts at 0.94 V, where the preset left the matching amplifier, and falls
 at about 5 mV/ns to 0.82 V at vc 0.3 V, against 0.77 V held at 0.25 V, so the sink is too
 strong during every reset pulse. The dummy node stays near 0.06 to 0.09 V while vc climbs to
-0.3 V. The closed transistor loop at tt (band 2, presets released at 4 ns) shows the same: after
-80 ns the error is still -149 ps and vc2 is near 0.15 V, while the model locks in about 60 ns.
+0.3 V. The closed loop shows the same.
+At tt with the PMOS varactors (cells of commit b1fe093, pump before repair), band 2, presets
+released and detectors armed at 4 ns:
+
+| Time | Error, transistors | Error, model | vc1, vc2, transistors | vc1, vc2, model |
+|---|---|---|---|---|
+| 2.6 ns | -396 ps | -434 ps | 0.00, 0.03 V | 0.00, 0.00 V |
+| 12.6 ns | -353 ps | -327 ps | 0.25, 0.30 V | 0.33, 0.40 V |
+| 22.6 ns | -368 ps | -172 ps | 0.28, 0.16 V | 0.63, 0.59 V |
+| 42.6 ns | -341 ps | -36 ps | 0.39, 0.18 V | 0.84, 0.78 V |
+| 82.6 ns | -89 ps | -1.5 ps | 0.95, 0.53 V | 0.89, 0.84 V |
+| 142.6 ns | +10.5 ps | -1.2 ps | 0.95, 0.84 V | 0.88, 0.85 V |
+
+Settling to 10% of the step took 88.6 ns on transistors and 34.0 ns in the model, 62% short,
+against 17% short for the same loop started 200 ps from lock at 0.56 V (the phase model's
+note). vc2 on transistors rises to 0.30 V, falls back to 0.16 V and climbs again only after
+vc1 has passed 0.5 V.
 
 The cause is the pump's matching loop and dummy buffer at low vc (the design review,
 findings L2 and L4), which the pump's repair addresses. Until they settle within a cycle or two of a move,
