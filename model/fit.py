@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.tables import check
-from sim import line, netlist, spice
+from sim import line, netlist, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("cells/*.spice", "top/*.spice")
@@ -276,6 +276,51 @@ def pump_table(header, cells, work, vdd):
             "reference": reference}
 
 
+# RECEIVER DUTY
+
+def duty_deck(header, cells, vdd, band):
+    """The receiver from the forwarded clock into the line and tapmatch, as in the analog top."""
+    bits = [(band >> i) & 1 for i in range(3)]
+    return f"""* receiver duty cycle into the line
+{header}
+.options method=trap
+{cells}
+{line.VCDL.read_text()}
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vvc vc 0 0.9
+{chr(10).join(f"vb{i} b{i} 0 {vdd * bit}" for i, bit in enumerate(bits))}
+{stimulus.forwarded_clock(PERIOD)}
+xrx clk_p clk_n ref vdd 0 clkrx
+xline ref mid out vc vc b0 b1 b2 vddl 0 vcdl
+xtap ref mid out refr midr midb outm outr vddl 0 tapmatch
+cwref ref 0 4f $ wire load
+cdivmon ref 0 3f $ div8 and clkmon inputs
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {12 * PERIOD:.6e}
+wrdata duty.txt v(ref)
+quit
+.endc
+.end
+"""
+
+
+def high_share(time, wave, level, skip=4):
+    """Mean high time of a clock over its period, after the first few cycles."""
+    rises = line.edges(time, wave, level, rising=True)
+    falls = line.edges(time, wave, level, rising=False)
+    rises = rises[skip:]
+    falls = falls[falls > rises[0]] if len(rises) else falls
+    count = min(len(rises) - 1, len(falls))
+    if count < 3:
+        raise spice.SpiceError(f"ref has {len(rises)} rising and {len(falls)} falling edges to time")
+    period = np.mean(np.diff(rises[:count + 1]))
+    return float(np.mean(falls[:count] - rises[:count]) / period)
+
+
 # WHOLE FIT
 
 # Comparator thresholds are the taps of wincmp's ladder (k/18 of vdd), the lock window is
@@ -296,6 +341,9 @@ def fit_corner(corner, work, generator):
            "clkmon_trip": CLKMON_TRIP.get(corner, CLKMON_TRIP["tt"])}
 
     fit["line"] = line_tables(header, cells, work, vdd)
+    spice.run(duty_deck(header, cells, vdd, 0), work / "duty", "duty")
+    data = spice.read_wrdata(work / "duty" / "duty.txt")
+    fit["line"]["duty"] = high_share(data["time"], data["v(ref)"], vdd / 2)
     pump = pump_table(header, cells, work / "pump", vdd)
     fit["pump1"] = pump
     fit["pump2"] = pump

@@ -232,3 +232,16 @@ def test_stopped_clock_ramps_vc1_and_trips_miss():
     assert loop.vc1 == pytest.approx(fit["vdd"])
     loop.step(band, 0, 0)
     assert loop.outputs()["miss"] == 0
+
+
+@pytest.mark.parametrize("share", [0.4, 0.6])
+def test_high_share_of_a_known_clock(share):
+    time = np.arange(0, 20e-9, 1e-12)
+    wave = np.where((time % 2e-9) < share * 2e-9, 1.8, 0.0)
+    assert fitting.high_share(time, wave, 0.9) == pytest.approx(share, abs=1e-3)
+
+
+def test_high_share_fails_without_edges():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(spice.SpiceError):
+        fitting.high_share(time, np.full_like(time, 1.8), 0.9)

@@ -42,6 +42,7 @@ the corner header and cells that signoff gives (or that sim.spice builds for the
 | charge per cycle | pfd1 and its pump from the bias cell's ip1, vc held, 500 MHz edges through restoring pairs | vc 0 to 1.8 V in 0.2 V steps, errors 0, ±20, ±60, ±150, ±300 ps |
 | idle leakage | the same deck, detector disarmed, DC sweep | vc 0 to 1.8 V |
 | C1, C2 | the analog top, ref held low, an AC volt on one node at 10 MHz | vc 0 to 1.8 V in 0.45 V steps, band of the lock point |
+| ref's high time | the receiver from the forwarded clock (50 ps edges) into the line and tapmatch | 12 cycles at 500 MHz |
 
 Loop two's pump is the same cell on an equal output of the bias cell. A run with both pumps in
 one deck gave equal charge to 1e-6, so one table serves both and the run time is halved.
