@@ -141,11 +141,21 @@ async def just_above_band_0(dut):
         await bench.cycles(150)
         samples = bench.trace.since(start)
         flagged = bench.trace.first(start, lambda s: s.high)
-        case.check("out-of-band high after the first read, in band 0",
-                   flagged is not None and flagged.band == 0,
+        case.check("out-of-band high in band 0", flagged is not None and flagged.band == 0,
                    "never" if flagged is None else f"cycle {flagged.cycle - start}, band {flagged.band}")
         case.check("lock never rises", not any(s.lock for s in samples))
-        check_start(case, bench.trace, start)
+        if check_start(case, bench.trace, start):
+            # The first read comes six cycles after arm. With the mean past the short-delay
+            # edge and a node out of range it must flag there, else within 16 more samples.
+            armed = bench.trace.first(start, lambda s: s.arm)
+            read = bench.trace[armed.cycle + READ_CYCLES]
+            inputs = read.inputs
+            at_once = inputs["mlo"] and (inputs["v1hi"] or inputs["v1lo"] or inputs["v2hi"] or inputs["v2lo"])
+            latest = read.cycle if at_once else read.cycle + 17
+            case.check("flag at the first read when it shows the mean and a node low, else within 16 samples",
+                       flagged is not None and flagged.cycle <= latest,
+                       f"first read at cycle {read.cycle - start}, mlo {inputs['mlo']}, "
+                       f"flag at cycle {'never' if flagged is None else flagged.cycle - start}")
     await run(dut, "just_above_band_0", "tt", body)
 
 
