@@ -45,6 +45,8 @@ The search reads wincmp every six clk_div cycles after arm:
 
 The band is frozen once the search ends, so that a drift of the mean after lock never moves it. The centring threshold leaves the fine range to take up that drift.
 
+A loop can also end the search in band 0 with one node railed and the other far off, so that the mean lies inside the window and no read flags it. On a tt fit of the earlier NMOS-varactor delay cell, the model held in band 0 at 939 MHz settled with vc1 at 0.04 V and vc2 at 1.80 V (mean 0.92 V). After the search, a node out of range for 16 consecutive samples without lock therefore raises out_of_band_high in band 0 and out_of_band_low in band 7. In the bands between, lock simply stays low.
+
 ## Lock and loss
 
 A sample is good when early and late are both low and v1hi, v1lo, v2hi and v2lo are all low. The per-node flags are used, not the mean window, so a mean just past 1.3 V with both nodes inside 0.4 to 1.4 V still counts, while vc1 at 1.5 V with vc2 at 0.9 V does not. Good samples are counted from arm and the count is cleared at every band change, so the samples after the last step count towards lock. Lock rises on the sixteenth consecutive good sample once the search has ended. Once locked, four consecutive bad samples drop lock. With auto-relock set the sequencer then starts again from band 0 with the presets closed. Without it the band and loop are kept and the lock counter starts again. Both counts come from the lock threshold register.
