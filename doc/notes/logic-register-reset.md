@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The override case of the logic bench wrote the band register and then the control register in the first two clk_div cycles after rst_n was released. Neither write took effect: the controller ran the ordinary band search and locked in band 3 instead of stepping towards the override.
+The override case of the logic bench wrote the band register and then the control register in the first two clk_div cycles after rst_n was released. Neither write took effect: on the synthetic linear fits the controller ran the ordinary band search and locked in band 3 instead of stepping towards the override.
 
 ## Cause
 
