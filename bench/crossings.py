@@ -27,7 +27,7 @@ BENCHES = {
     "clkrx": "bench/clkrx.sp",
     "dcell": "bench/tuning.py",
     "tapmatch": "bench/tuning.py (delay table)",
-    "pfd": "bench/pfd.py (reduced transfer, arm, race)",
+    "pfd": "bench/pfd.py (reduced transfer, arm, two races)",
     "cpump": "bench/cpump.py (DC sweep, preset, climb)",
     "cfilt": "bench/cpump.py (node deck)",
     "bias": "bench/bias.py",
@@ -50,10 +50,9 @@ RX_DUTY_ERROR_PCT = 0.5
 TAP_MISMATCH_PS = 8.0
 PUMP_MISMATCH_PCT = 5.0
 BIAS_START_TOLERANCE = 0.05
-RACE_TOLERANCE_PS = 20.0
 
 PFD_ERRORS_PS = (-100, -20, -10, 0, 10, 20, 100)
-PFD_RACE_PS = 120
+PFD_RACE_PS = (120, -40)
 TAP_FREQS_MHZ = (400, 500, 600)
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
                      "SIGNOFF_CORNER", "SIGNOFF_DIR")
@@ -120,6 +119,20 @@ def bench_env(crossing, work):
 # DECK BENCHES
 
 MEASURE_ERROR = re.compile(r"^Error: measure .*\n(?:\s*\n)*\s*\.meas.* failed!$", re.M)
+
+
+STEPPING_VARIANT = "-stepping"
+STEPPING = re.compile(r"^Warning: singular matrix:.*$(?=[\s\S]*^Note: .*stepping completed)", re.M)
+
+
+class SteppingTolerant:
+    """A fatal pattern that lets pass a singular matrix met during gmin or source stepping that then completed."""
+
+    def __init__(self, strict):
+        self.strict = strict
+
+    def search(self, log):
+        return self.strict.search(STEPPING.sub("", log))
 
 
 def log_fault(log):
@@ -300,6 +313,7 @@ def transfer_faults(errors_ps, charges):
 def pfd(crossing, work):
     module = load_bench("pfd")
     work.mkdir(parents=True, exist_ok=True)
+    work = work.resolve()
     rows = module.transfer(crossing, work, 2e-9, PFD_ERRORS_PS)
     errors = [r[0] for r in rows]
     charges = [1e15 * r[1] for r in rows]
@@ -310,19 +324,20 @@ def pfd(crossing, work):
     before, dn_first, _ = module.arm_check(crossing, work, 2e-9)
     if before or not dn_first:
         faults.append(f"arm: {before} pulses before arm, first pulse after arm {'dn' if dn_first else 'up'}")
-    _, widths = module.race_check(crossing, work, 2e-9, PFD_RACE_PS)
-    dn = widths["dn"]
-    if len(dn) < 3:
-        faults.append(f"race at {PFD_RACE_PS} ps: {len(dn)} dn pulses")
-        race = "none"
-    else:
-        race = f"{dn[0]:.0f} ps against {np.mean(dn[1:3]):.0f} ps"
-        if abs(dn[0] - np.mean(dn[1:3])) > RACE_TOLERANCE_PS:
-            faults.append(f"race at {PFD_RACE_PS} ps: first dn {race}")
+
+    # race cases as the bench judges them, against its feedback-first reference case
+    reference = module.race_reference(module.race_check(crossing, work, 2e-9, module.REFERENCE_LAG))
+    races = []
+    for lag in PFD_RACE_PS:
+        figures = module.race_check(crossing, work, 2e-9, lag)
+        failed = module.race_verdict(figures, lag, reference)
+        races.append(f"{lag:+d} ps {1e12 * figures['dn_first']:.0f}/{1e12 * figures['dn_steady']:.0f} ps")
+        if failed:
+            faults.append(f"race at {lag:+d} ps: {', '.join(failed)} wrong")
     header_check(work, crossing)
     gain = np.polyfit(errors, charges, 1)[0]
     text = (f"up/dn at zero error {1e12 * zero[2]:.0f}/{1e12 * zero[3]:.0f} ps, net {charges[errors.index(0)]:+.2f} fC, "
-            f"gain {gain:.3f} fC/ps, first dn after arm race {race}")
+            f"gain {gain:.3f} fC/ps, race first/steady dn {', '.join(races)}")
     return text, faults
 
 
@@ -493,7 +508,7 @@ def wincmp(crossing, work):
     module = load_bench("wincmp")
     module.RUNS = work
     vdd = spice.corners()[crossing]["vdd"]
-    sweeps = ("equal_low", "equal_high")
+    sweeps = tuple(name for name in ("equal_low", "equal_centre", "equal_high") if name in module.SWEEPS)
     report = module.run_corner(crossing, ("sweeps", "cases"), sweeps)
     header_check(work, crossing)
     faults = []
@@ -515,8 +530,10 @@ def wincmp(crossing, work):
     def show(value):
         return f"{value:.3f}" if finite(value) else "none"
 
-    text = (f"mlo/mhi {show(low['mlo'])}/{show(high['mhi'])} V, v1lo/v1hi {show(low['v1lo'])}/{show(high['v1hi'])} V, "
-            f"held cases {len(report['cases']) - len(wrong)} of {len(report['cases'])} right")
+    centre = report["sweeps"].get("equal_centre", {})
+    middle = f", mcen {show(centre['mcen'])} V" if "mcen" in centre else ""
+    text = (f"mlo/mhi {show(low['mlo'])}/{show(high['mhi'])} V{middle}, v1lo/v1hi {show(low['v1lo'])}/"
+            f"{show(high['v1hi'])} V, held cases {len(report['cases']) - len(wrong)} of {len(report['cases'])} right")
     return text, faults
 
 
@@ -578,9 +595,9 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_block(crossing, block):
+def run_block(crossing, block, variant=""):
     """One row: the block's bench at one crossing. A bench that raises is a failed row."""
-    work = RUNS / crossing / block
+    work = RUNS / crossing / (block + variant)
     work.mkdir(parents=True, exist_ok=True)
     commit = cells_commit(block)
     start = child_cpu()
@@ -589,7 +606,8 @@ def run_block(crossing, block):
     except Exception as error:  # noqa: BLE001, every crash is a failed row
         message = str(error).replace(f"{ROOT}/", "")
         figures, faults = "no figures", [f"bench did not run to the end: {type(error).__name__}: {message}"]
-    row = {"crossing": crossing, "block": block, "bench": BENCHES[block], "figures": figures,
+    bench = BENCHES[block] + (", stepping warnings accepted" if variant else "")
+    row = {"crossing": crossing, "block": block, "bench": bench, "figures": figures,
            "faults": list(faults), "cells": commit, "cpu_s": round(child_cpu() - start, 1)}
     (work / "row.json").write_text(json.dumps(row, indent=1) + "\n")
     return row
@@ -611,6 +629,9 @@ def stored_rows(crossings=spice.CROSSINGS, blocks=BLOCKS):
             else:
                 rows.append({"crossing": crossing, "block": block, "bench": BENCHES[block], "figures": "not run",
                              "faults": ["not run"], "cells": "-", "cpu_s": 0.0})
+            tolerant = RUNS / crossing / (block + STEPPING_VARIANT) / "row.json"
+            if tolerant.exists():
+                rows.append(json.loads(tolerant.read_text()))
     return rows
 
 
@@ -643,7 +664,14 @@ def main():
     parser.add_argument("--block", action="append", choices=BLOCKS)
     parser.add_argument("--table-only", action="store_true", help="print the stored rows without running")
     parser.add_argument("--note", action="store_true", help=f"write the table into {NOTE.relative_to(ROOT)}")
+    parser.add_argument("--stepping", action="store_true",
+                        help="accept a singular matrix met during gmin or source stepping that then "
+                             "completed, in the benches run inside this process; kept as extra rows")
     args = parser.parse_args()
+    variant = ""
+    if args.stepping:
+        spice.FATAL = SteppingTolerant(spice.FATAL)
+        variant = STEPPING_VARIANT
     for name in SIGNOFF_VARIABLES:
         os.environ.pop(name, None)
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -653,7 +681,7 @@ def main():
     if not args.table_only:
         for crossing in crossings:
             for block in blocks:
-                row = run_block(crossing, block)
+                row = run_block(crossing, block, variant)
                 print(f"{crossing:9} {block:8} {verdict(row):4} {row['cpu_s']:7.0f} s  {row['figures']}", flush=True)
                 for fault in row["faults"]:
                     print(f"{'':19} {fault}", flush=True)

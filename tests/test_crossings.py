@@ -210,6 +210,26 @@ def test_failed_measure_is_not_a_fatal_log():
     assert crossings.log_fault("Error: measure high_low : out of interval\nsingular matrix\n") is not None
 
 
+STEPPING_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xcp.ccz
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+No. of Data Rows : 6458
+"""
+
+
+def test_stepping_warning_passes_only_when_stepping_completed():
+    tolerant = crossings.SteppingTolerant(crossings.spice.FATAL)
+    assert crossings.spice.FATAL.search(STEPPING_LOG) is not None
+    assert tolerant.search(STEPPING_LOG) is None
+    failed = STEPPING_LOG.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
+    assert tolerant.search(failed) is not None
+    assert tolerant.search(STEPPING_LOG + "Error: no such vector v(up)\n") is not None
+    assert tolerant.search("Note: gmin stepping completed\nWarning: singular matrix: check node a\n") is not None
+
+
 def test_require_names_missing_and_garbled_figures():
     with pytest.raises(crossings.BenchFault, match="duty_out"):
         crossings.require({"duty_line": 50.0, "duty_out": float("nan")}, ("duty_line", "duty_out"), "outbuf")
@@ -246,3 +266,17 @@ def test_note_table_replaced_between_markers_only(tmp_path):
     note.write_text("no markers\n")
     with pytest.raises(crossings.BenchFault):
         crossings.write_note("new\n", note)
+
+
+def test_stepping_row_follows_its_strict_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RUNS", tmp_path)
+
+    def ok(crossing, work):
+        return "figures", []
+
+    monkeypatch.setitem(crossings.RUNNERS, "pfd", ok)
+    crossings.run_block("ss_cold", "pfd", crossings.STEPPING_VARIANT)
+    rows = crossings.stored_rows(("ss_cold",), ("pfd",))
+    assert [r["figures"] for r in rows] == ["not run", "figures"]
+    assert [crossings.verdict(r) for r in rows] == ["fail", "pass"]
+    assert "stepping warnings accepted" in rows[1]["bench"]
