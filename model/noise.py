@@ -26,15 +26,9 @@ C1 = 0.8e-12
 C2 = 0.4e-12
 
 LOCK_VCS = np.round(np.arange(0.2, 1.61, 0.2), 2)   # line table of runs by hand
-DETECTOR_CYCLES = 6
-# The pump's compensation node floats while the operating point steps its sources, and ngspice
-# then reports a singular matrix. 1 Tohm from every node to ground holds it and adds noise
-# some eight orders below the pump's own.
-RSHUNT = 1e12
-DETECTOR_EDGE = 50e-12
 
 # CHARGE KICKS
-KICK = 1e-15                         # C, moves a 40 fF node by about 25 mV
+KICK = 1e-15                         # C, a few tens of mV on a cell node
 KICK_WIDTH = 2e-12
 # Kick times against the kicked node's crossing, in cell delays. The window is checked after
 # the run: the sensitivity at both ends must have fallen well below its peak.
@@ -42,11 +36,19 @@ KICK_SPAN = (-1.7, 1.5)
 KICK_COUNT = 33
 WARM = 3                             # cycles before the first kick
 NEXT_LOAD = 3e-15                    # input of the cell after the next one
-
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
-# The pump's matching loop rings at 35 to 80 MHz, with a peak as narrow as 1.4% at ff_cold,
-# which 10 points a decade miss.
+
+# PUMP AND DETECTOR
+# The pump's matching loop can ring at 35 to 80 MHz. Before the pump's repair its peak was
+# 1.4% wide at ff_cold, which 10 points a decade miss.
 PUMP_SWEEP = (1e3, 1e11, 1000)
+# The pump's compensation node floats while the operating point steps its sources, and ngspice
+# then reports a singular matrix. 1 Tohm from every node to ground holds it and adds noise
+# some eight orders below the pump's own.
+RSHUNT = 1e12
+DETECTOR_CYCLES = 6
+DETECTOR_EDGE = 50e-12
+
 TRANSITIONS = ("x_fall", "out_rise", "x_rise", "out_fall")
 CELLS_PER_HALF = 4
 
