@@ -29,15 +29,15 @@ SIGNOFF_CORNER=tt SIGNOFF_NETLIST=build/noise/cells_d591563.spice python3 model/
 | Pump 2 | 0.408 | 0.346 | 0.464 |
 | Total, rising edge of clk_out | 0.62 | 0.60 | 0.64 |
 | Falling edge of clk_out (not the row) | 0.66 | 0.66 | 0.67 |
-| ngspice CPU of the estimate | 91 s | 99 s | 108 s |
+| ngspice CPU of the estimate, line table not counted | 91 s | 99 s | 108 s |
 
 The worst corner is ff_cold at 0.64 ps, against the limit of 3 ps and the stretch target of 2 ps.
 doc/plots/jitter_sources.png (doc/plot_noise.py, from the `--psd` tables of these runs) shows the output
 jitter density of each source. The cells are nearly white at the output above the natural frequency,
 and the pumps dominate below about 60 MHz.
 
-The architecture's K is below what the line gives at these lock points (337, 346 ps/V at tt, 416, 436
-at ss_hot and 263, 268 at ff_cold for the two halves, from the same table). With those gains, and WN
+The line's gains at these lock points differ from the architecture's 300 ps/V (337, 346 ps/V at tt,
+416, 436 at ss_hot and 263, 268 at ff_cold for the two halves, from the same table). With those gains, and WN
 scaled by them at the plan's Ip and C, the totals are 0.65 ps (tt), 0.65 ps (ss_hot) and 0.62 ps
 (ff_cold), same command with `--k1 --k2 --wn1 --wn2`. The model bench passes its own fitted WN, K, C and
 lock point to `random_jitter` at each corner, and those runs supersede the table above.
