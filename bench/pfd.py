@@ -1,21 +1,26 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sim import spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 IREF = 5e-6
 VC = 0.9
 ERRORS_PS = list(range(-100, 101, 10))
 CYCLES = 6
 FREQS_MHZ = (400, 500, 600)
-RACE_PS = (80, 120, 160)     # reference edge after the first feedback edge
+# reference edge after the first feedback edge after arm; negative where the reference edge comes first
+RACE_PS = (0, 20, 40, 60, 80, 120, 160, -20, -40, -60, -80)
+RACE_CYCLES = 8
+RACE_TOLERANCE = 10e-12  # first pulse against the steady ones
+REFERENCE_LAG = 160
+RUNS = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "wincmp-pfd")) / "pfd"
 
 # restoring pair in front of each detector input, as in the tap buffers
 PAIR = """.subckt pair in out vdd vss
@@ -37,10 +42,10 @@ def clock(name, node, delay, period):
             f"x{name}pair {name}r {node} vdd 0 pair\n")
 
 
-def deck(corner, work, tag, error, period, arm_at=0.0):
+def deck(corner, work, tag, error, period, arm_at=0.0, cycles=CYCLES):
     # phase error is the feedback edge time minus the reference edge time
     start = 0.6e-9
-    stop = start + CYCLES * period
+    stop = start + cycles * period
     arm = (f"varms arms 0 pwl(0 0 {arm_at} 0 {arm_at + 50e-12} {{vdd}})\nrarm arms arm 50\n"
            if arm_at else "varm arm 0 {vdd}\n")
     return f"""* pfd with one pump, {corner}, {tag}
@@ -92,8 +97,7 @@ def transfer(corner, work, period, errors=ERRORS_PS):
         dn_w = np.median(dn_f[-3:] - dn_r[-3:]) if len(dn_r) >= 3 and len(dn_f) >= 3 else np.nan
         return error_ps, q, up_w, dn_w
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(one, errors))
+    return [one(e) for e in errors]
 
 
 def arm_check(corner, work, period):
@@ -114,41 +118,107 @@ def arm_check(corner, work, period):
     return before, first_dn < first_up, first_dn - arm_at
 
 
+def pulses(t, v, level, after):
+    """Rise times and widths of the whole pulses of v that rise after the given time."""
+    rise = measure.rising_edges(t, v, level)
+    fall = measure.falling_edges(t, v, level)
+    rise = rise[rise > after]
+    if rise.size:
+        fall = fall[fall > rise[0]]
+    count = min(rise.size, fall.size)
+    return rise[:count], fall[:count] - rise[:count]
+
+
+def race_figures(t, up, dn, fb, ref, level, arm_at):
+    """Widths of the first and steady pulses after arm, and the interval that the first pulse spans.
+
+    The steady width is the median of the last two whole pulses. The first interval runs from the
+    first feedback edge after arm to the next reference edge."""
+    figures = {}
+    first_rise = {}
+    for name, v in (("up", up), ("dn", dn)):
+        rise, width = pulses(t, v, level, arm_at)
+        if width.size < 3:
+            raise ValueError(f"{name}: {width.size} whole pulses after arm, at least 3 needed")
+        first_rise[name] = rise[0]
+        figures[f"{name}_first"] = float(width[0])
+        figures[f"{name}_steady"] = float(np.median(width[-2:]))
+    figures["first"] = "dn" if first_rise["dn"] <= first_rise["up"] else "up"
+    fb_edges = measure.rising_edges(t, fb, level)
+    fb_edges = fb_edges[fb_edges > arm_at]
+    if fb_edges.size == 0:
+        raise ValueError("no feedback edge after arm")
+    ref_edges = measure.rising_edges(t, ref, level)
+    ref_edges = ref_edges[ref_edges > fb_edges[0]]
+    if ref_edges.size == 0:
+        raise ValueError("no reference edge after the first feedback edge")
+    figures["interval"] = float(ref_edges[0] - fb_edges[0])
+    return figures
+
+
+def race_verdict(figures, lag, reference):
+    """Names of the failed checks of one race case.
+
+    Every case must pulse dn first. Where the feedback edge comes first, the first pulses must
+    equal the steady ones. Where the reference edge comes first, that edge is ignored and the
+    first pulse must carry exactly the interval from the first feedback edge to the next reference
+    edge: dn minus up, less that interval, equals the offset of the steady pulses of the reference
+    case (feedback 160 ps first), and the first up pulse is the reset pulse of that case."""
+    failed = []
+    if figures["first"] != "dn":
+        failed.append("first")
+    if lag >= 0:
+        for name in ("up", "dn"):
+            if abs(figures[f"{name}_first"] - figures[f"{name}_steady"]) > RACE_TOLERANCE:
+                failed.append(name)
+        return failed
+    charge = figures["dn_first"] - figures["up_first"] - figures["interval"]
+    if abs(charge - reference["offset"]) > RACE_TOLERANCE:
+        failed.append("charge")
+    if abs(figures["up_first"] - reference["up"]) > RACE_TOLERANCE:
+        failed.append("reset")
+    return failed
+
+
 def race_check(corner, work, period, lag_ps):
-    # the first feedback edge after arm is followed closely by a reference edge,
-    # as when the loop starts with the line shorter than one period
+    # the first feedback edge after arm is followed or preceded closely by a reference edge,
+    # as when the loop starts with the line nearly one period long
     start = 0.6e-9
     first_fb = start + 2 * period - lag_ps * 1e-12
     arm_at = first_fb - 300e-12
     tag = f"race_{int(1e12 * period)}_{lag_ps}"
-    spice.run(deck(corner, work, tag, -lag_ps * 1e-12, period, arm_at), work, tag)
+    spice.run(deck(corner, work, tag, -lag_ps * 1e-12, period, arm_at, RACE_CYCLES), work, tag)
     d = spice.read_wrdata(work / f"{tag}.txt")
     vdd = spice.corners()[corner]["vdd"]
-    t = d["time"]
-    widths = {}
-    for name in ("up", "dn"):
-        rise = crossings(t, d[f"v({name})"], vdd / 2, True)
-        fall = crossings(t, d[f"v({name})"], vdd / 2, False)
-        fall = fall[fall > arm_at]
-        rise = rise[rise > arm_at][:len(fall)]
-        widths[name] = 1e12 * (fall[:len(rise)] - rise)
-    fb_r = crossings(t, d["v(fb)"], vdd / 2, True)
-    ref_r = crossings(t, d["v(ref)"], vdd / 2, True)
-    fb_first = fb_r[fb_r > arm_at][0]
-    ref_first = ref_r[ref_r > fb_first][0]
-    return 1e12 * (ref_first - fb_first), widths
+    return race_figures(d["time"], d["v(up)"], d["v(dn)"], d["v(fb)"], d["v(ref)"], vdd / 2, arm_at)
 
 
-def race_table(corner, work):
-    print("race: lag_ps  measured_ps  first three dn widths_ps  |  first three up widths_ps")
-    for lag in RACE_PS:
-        measured, w = race_check(corner, work, 2e-9, lag)
-        print(f"{lag:6d} {measured:8.1f}   " + " ".join(f"{x:6.1f}" for x in w["dn"][:3])
-              + "   |  " + " ".join(f"{x:6.1f}" for x in w["up"][:3]))
+def race_reference(figures):
+    """Offset and reset pulse of the steady pulses of a feedback-first case."""
+    if figures["dn_steady"] < figures["up_steady"]:
+        raise ValueError("reference case: dn is not the leading output")
+    return {"offset": figures["dn_steady"] - figures["up_steady"] - figures["interval"],
+            "up": figures["up_steady"]}
+
+
+def race_table(corner, work, lags=RACE_PS):
+    reference = race_reference(race_check(corner, work, 2e-9, REFERENCE_LAG))
+    print(f"race reference (feedback {REFERENCE_LAG} ps first): offset {1e12 * reference['offset']:.1f} ps, "
+          f"reset pulse {1e12 * reference['up']:.1f} ps")
+    print("race: lag_ps interval_ps first  dn first/steady_ps  up first/steady_ps  verdict")
+    failures = 0
+    for lag in lags:
+        f = race_check(corner, work, 2e-9, lag)
+        failed = race_verdict(f, lag, reference)
+        failures += bool(failed)
+        print(f"{lag:6d} {1e12 * f['interval']:8.1f}   {f['first']:>4}  {1e12 * f['dn_first']:7.1f} "
+              f"{1e12 * f['dn_steady']:7.1f}   {1e12 * f['up_first']:6.1f} {1e12 * f['up_steady']:6.1f}   "
+              + (",".join(failed) if failed else "ok"))
+    return failures
 
 
 def run_corner(corner):
-    work = ROOT / "build" / "pumpfix" / "pfd" / corner
+    work = RUNS / corner
     work.mkdir(parents=True, exist_ok=True)
     print(f"== pfd {corner}")
     rows = transfer(corner, work, 2e-9)
@@ -175,23 +245,27 @@ def run_corner(corner):
     before, dn_first, delay = arm_check(corner, work, 2e-9)
     print(f"arm: pulses before arm {before}, first pulse after arm is dn {dn_first}, "
           f"{1e12 * delay:.0f} ps after arm")
-    race_table(corner, work)
+    return race_table(corner, work)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append", choices=list(spice.corners()))
     parser.add_argument("--race", action="store_true", help="arm race cases only")
+    parser.add_argument("--lag", type=int, action="append", help="race lags in ps (default: all)")
     args = parser.parse_args()
+    failures = 0
     for corner in args.corner or list(spice.corners()):
         if args.race:
-            work = ROOT / "build" / "pumpfix" / "pfd" / corner
+            work = RUNS / corner
             work.mkdir(parents=True, exist_ok=True)
             print(f"== pfd {corner}")
-            race_table(corner, work)
+            failures += race_table(corner, work, args.lag or RACE_PS)
         else:
-            run_corner(corner)
+            failures += run_corner(corner)
+    print(f"pfd: {failures} race cases failed")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

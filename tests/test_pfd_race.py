@@ -1,0 +1,130 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import pfd  # noqa: E402
+
+T = 2e-9
+VDD = 1.8
+ARM = 3.5e-9
+t = np.arange(0, 16e-9, 1e-12)
+
+
+def pulse_train(starts, widths):
+    v = np.zeros_like(t)
+    for start, width in zip(starts, widths):
+        v[(t >= start) & (t < start + width)] = VDD
+    return v
+
+
+def clock(first):
+    starts = first + T * np.arange(-3, 8)
+    return pulse_train(starts, [T / 2] * len(starts))
+
+
+def detector(fb_first, lag, reset=130e-12, offset=8e-12, first=None):
+    """Detector outputs after arm with each feedback edge paired to the next reference edge
+    (lag >= 0), or with the reference edge before it after the first cycle (lag < 0)."""
+    cycles = 5
+    fb = fb_first + T * np.arange(cycles)
+    if lag >= 0:
+        dn_start, dn_width = fb, [lag + reset + offset] * cycles
+        up_start, up_width = fb + lag, [reset] * cycles
+    else:
+        # the first dn runs to the next reference edge; the feedback edge after it falls inside
+        # the reset pulse, and the reference leads from then on
+        up_start = np.concatenate(([fb[0] + T + lag], fb[2:] + lag))
+        up_width = [reset] + [-lag + reset] * (cycles - 2)
+        dn_start = np.concatenate(([fb[0]], fb[2:]))
+        dn_width = [T + lag + reset + offset] + [reset] * (cycles - 2)
+    if first is not None:
+        dn_width = [first] + list(dn_width[1:])
+    return pulse_train(up_start, up_width), pulse_train(dn_start, dn_width), clock(fb_first), clock(fb_first + lag)
+
+
+REFERENCE = {"offset": 8e-12, "up": 130e-12}
+
+
+# FEEDBACK FIRST
+
+def test_steady_first_pulse_passes():
+    up, dn, fb, ref = detector(4e-9, 40e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert f["first"] == "dn"
+    assert f["dn_first"] == pytest.approx(178e-12, abs=2e-12)
+    assert f["interval"] == pytest.approx(40e-12, abs=2e-12)
+    assert pfd.race_verdict(f, 40, REFERENCE) == []
+
+
+def test_lost_reference_edge_fails():
+    up, dn, fb, ref = detector(4e-9, 40e-12, first=T + 178e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert "dn" in pfd.race_verdict(f, 40, REFERENCE)
+
+
+def test_late_first_pulse_by_a_tolerance_and_a_half_fails():
+    up, dn, fb, ref = detector(4e-9, 0.0, first=138e-12 + 15e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert pfd.race_verdict(f, 0, REFERENCE) == ["dn"]
+
+
+def test_up_before_dn_fails():
+    up, dn, fb, ref = detector(4e-9, 40e-12)
+    f = pfd.race_figures(t, dn, up, fb, ref, VDD / 2, ARM)
+    assert "first" in pfd.race_verdict(f, 40, REFERENCE)
+
+
+# REFERENCE FIRST
+
+def test_ignored_reference_edge_passes():
+    up, dn, fb, ref = detector(4e-9, -40e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert f["interval"] == pytest.approx(T - 40e-12, abs=2e-12)
+    assert pfd.race_verdict(f, -40, REFERENCE) == []
+
+
+def test_late_reference_edge_after_a_reference_first_start_fails():
+    up, dn, fb, ref = detector(4e-9, -40e-12, first=T - 40e-12 + 138e-12 + 30e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert "charge" in pfd.race_verdict(f, -40, REFERENCE)
+
+
+def test_counted_reference_edge_fails():
+    # the reference edge before the first feedback edge is taken: up leads from the start
+    up, dn, fb, ref = detector(4e-9 + T, -40e-12)
+    ref_edge = 4e-9 + T - 40e-12 - T
+    up = np.maximum(up, pulse_train([ref_edge], [170e-12]))
+    dn = np.maximum(dn, pulse_train([ref_edge + 40e-12], [130e-12]))
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert "first" in pfd.race_verdict(f, -40, REFERENCE)
+
+
+# REFERENCE CASE AND BAD INPUT
+
+def test_reference_reads_offset_and_reset():
+    up, dn, fb, ref = detector(4e-9, 160e-12)
+    r = pfd.race_reference(pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM))
+    assert r["offset"] == pytest.approx(8e-12, abs=2e-12)
+    assert r["up"] == pytest.approx(130e-12, abs=2e-12)
+
+
+def test_reference_with_up_leading_fails():
+    up, dn, fb, ref = detector(4e-9, 160e-12)
+    with pytest.raises(ValueError):
+        pfd.race_reference(pfd.race_figures(t, dn, up, fb, ref, VDD / 2, ARM))
+
+
+def test_too_few_pulses_fail():
+    up, dn, fb, ref = detector(4e-9, 40e-12)
+    with pytest.raises(ValueError):
+        pfd.race_figures(t, up, np.zeros_like(t), fb, ref, VDD / 2, ARM)
+
+
+def test_no_feedback_edge_after_arm_fails():
+    up, dn, fb, ref = detector(4e-9, 40e-12)
+    with pytest.raises(ValueError):
+        pfd.race_figures(t, up, dn, np.zeros_like(t), ref, VDD / 2, ARM)

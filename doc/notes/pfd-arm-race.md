@@ -36,3 +36,5 @@ The race case in bench/pfd.py (`--race`) arms both sides 300 ps before a feedbac
 | ff_cold | 160 | 263.1 | 265.1 | 93.4 | 93.5 |
 
 The existing arm case still holds at every corner. With arm rising 100 ps before a reference edge and the feedback edge 600 ps after it, no pulse appears before arm and the first pulse is dn. At zero phase error the widths are now 131 and 139 ps at tt (up and dn), 173 and 182 ps at ss_hot, and 101 and 109 ps at ff_cold. The net charge with the pump at zero error is -0.16, +0.26 and +0.28 fC, because the slightly longer dn pulse offsets the pump's own -2 fC. These figures come from a reduced sweep (-100, -20, 0, 20 and 100 ps, and zero error at 400 and 600 MHz), not from the full transfer of bench/pfd.py.
+
+The race case was later extended down to zero lag with either edge first, which changed the arm latch again. The note "Reference edge counted late at small lags after arm" has the present design and figures.
