@@ -195,7 +195,7 @@ def steady(q, last=STEADY):
     """Mean and spread (max - min) of the last cycles.
 
     Under a steady lone pulse the dummy loop makes the charge wander with a period
-    of about 30 cycles, so the mean of the last cycles stands for the steady charge
+    of 15 to 30 cycles, so the mean of the last cycles stands for the steady charge
     and the spread goes with it. A spread above 30% and 0.5 fC means an unsettled
     record and fails."""
     q = np.asarray(q, float)

@@ -61,7 +61,7 @@ Variants run at tt on five moves, all with the loop of attempt 1:
 
 ## Why it stays out of reach
 
-The dummy loop rings slowly. Under a steady 200 ps lone dn pulse at a fixed vc of 1.3 V (tt), dummy rises 80 mV above vc within 10 ns and swings 20 mV below it over the next 30 ns, and the charge follows it from −45.0 to −39.8 and back to −48.8 fC. Most of the move errors above are this wander, which starts with the lone pulses and not with the move. The charge table therefore averages 16 cycles and records the spread with each entry (up to 4.3 fC at tt).
+The dummy loop rings slowly. Under a steady 200 ps lone dn pulse at a fixed vc of 1.3 V (tt), dummy rises 80 mV above vc within 10 ns and swings 20 mV below it over the next 30 ns, and the charge follows it from −45.0 to −39.8 and back to −48.8 fC. Most of the move errors above are this wander, which starts with the lone pulses and not with the move. The charge table therefore averages 16 cycles and records the spread with each entry. At tt the spread is at most 4.3 fC for errors up to 100 ps and reaches 41 fC, 30% of the charge, for an 800 ps error at vc 1.3 V.
 
 Most likely the 1.3 pF on dummy, together with the main source and sink that load it, puts the output pole of the two-stage buffer close to or below the Miller loop's unity-gain frequency. A smaller dummy capacitor with a larger Miller capacitor (last row) rang more, so the simple pole picture does not cover it. A buffer whose only high-impedance node is dummy, with an output current that grows with its input (an adaptively biased or class-AB input stage), would make the 1.3 pF the dominant pole and is the next thing to try.
 
