@@ -37,7 +37,7 @@ The dummy buffer had the same trouble in a milder form. Near vss the source curr
 | 0.3 | ss_hot | −0.5 | 0.91 | 0.97 | 0.94 | 0.94 | 0.93 | 0.92 |
 | 0.3 | ff_cold | −1.1 | 0.98 | 0.96 | 0.99 | 0.98 | 1.03 | 0.92 |
 
-The total columns are the whole charge as a fraction of Ip · error, so a negative entry has the wrong sign. From 0.2 V up every entry has the right sign and at least 0.65 of the nominal size. At 0.1 V the up direction keeps its full gain, the down direction 0.60 to 0.77 of it, and the charge at zero error (13 to 28 fC) outweighs a −100 ps error, so the node still rises. At 0 V only the up direction works, because the sink has no drain voltage, and any pulse pair raises vc by about 65 fC. Rising is the only way out of vss, so this does not hold the start-up back, but the pump cannot by itself hold vc below about 0.15 V.
+The total columns are the whole charge as a fraction of Ip · error, so a negative entry has the wrong sign. From 0.2 V up every entry has the right sign and at least 0.65 of the nominal size. At 0.1 V the up direction keeps its full gain, the down direction 0.60 to 0.77 of it, and the charge at zero error (13 to 28 fC) outweighs a −100 ps error, so the node still rises. At 0 V only the up direction works, because the sink has no drain voltage, and any pulse pair raises vc by about 65 fC. Rising is the only way out of vss, so this does not hold the start-up back. Near 0.1 V, though, the pump lowers vc only for errors beyond about 120 ps (at tt, −100 ps still gives +3.4 fC and −200 ps gives −12 fC), so a loop cannot settle there.
 
 The same bench with a 1.2 pF load on vc, a preset that opens at 20 ns and a steady +100 ps error gives the climb below. The share is the charge of one cycle as a fraction of Ip · 100 ps.
 
