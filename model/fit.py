@@ -63,6 +63,10 @@ SETTLE = 3                    # cycles before the first error group
 GROUP = 2                     # cycles at each error, the last one measured
 EDGE = 50e-12
 
+# The pump's nulling resistor, a kit poly model, fails ngspice's dynamic gmin stepping at
+# the operating point. A 1 Tohm shunt on every node lets it converge and draws at most 2 pA.
+SHUNT = "rshunt=1e12"
+
 # Restoring pair as tapmatch builds it, in front of each detector input.
 PAIR = """.subckt pair in out vdd vss
 xn1 a in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -84,12 +88,21 @@ def feedback_edges(errors, vdd):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points), (len(shifts) + 1) * PERIOD + PERIOD / 2
 
 
+def filter_units(node):
+    """The filter units of one control node, as the analog top places them."""
+    text = (ROOT / "top" / "sirdll.spice").read_text()
+    units = re.findall(rf"^x\w+\s+vc{node}\s+vss\s+cfilt\s*$", text, re.I | re.M)
+    if not units:
+        raise spice.SpiceError(f"top/sirdll.spice has no filter unit on vc{node}")
+    return "\n".join(f"xfilter{node}_{i} vc{node} 0 cfilt" for i in range(len(units)))
+
+
 def pump_deck(header, cells, vdd, vcs, errors):
     """Loop one's detector and pump, fed by the bias cell, with vc held at each level.
 
     Loop two's pump is the same cell on an equal bias output, so one table serves both."""
     fb_wave, stop = feedback_edges(errors, vdd)
-    lines = [f"* detector and pump charge per cycle", header, ".options method=trap", cells, PAIR, f"""
+    lines = [f"* detector and pump charge per cycle", header, f".options method=trap {SHUNT}", cells, PAIR, f"""
 vsup vdd 0 {vdd}
 vref refs 0 pulse(0 {vdd} {PERIOD - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 vfb fbs 0 pwl({fb_wave})
@@ -110,11 +123,7 @@ xpr1 refi refr1 vdd 0 pair
 xpf1 fbi fbr1 vdd 0 pair
 xpfd1 refr1 fbr1 arm up1 dn1 vdd 0 pfd
 xcp1 dn1 up1 pre ip1p vc1 vdd 0 cpump
-xc1a vc1 0 cfilt
-xc1b vc1 0 cfilt
-xc1c vc1 0 cfilt
-xc1d vc1 0 cfilt
-xc1e vc1 0 cfilt
+{filter_units(1)}
 vhold1 vc1 0 0.9
 
 .control
@@ -179,7 +188,7 @@ def node_deck(header, cells, vdd, band, vcs):
     stopped clock. Each cell then has one node high and one low, as it has between edges,
     and the other clock level only swaps the two varactors of a cell."""
     bits = [(band >> i) & 1 for i in range(3)]
-    lines = ["* control node totals", header, cells, netlist.top_level(),
+    lines = ["* control node totals", header, f".options {SHUNT}", cells, netlist.top_level(),
              netlist.kit_cell("sky130_fd_sc_hd__buf_2"), f"""
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
