@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import load_fit  # noqa: E402
 from model.loop import Loop  # noqa: E402
+
 INPUTS = ("miss", "mhi", "mcen", "mlo", "v1hi", "v1lo", "v2hi", "v2lo", "early", "late", "rng")
 NODE_LOW, NODE_HIGH = 0.4, 1.4
 LOCK_BUDGET = 2e-6
