@@ -77,7 +77,8 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
               "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mlo v1hi v1lo "
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
-              ".options method=trap"]
+              "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes",
+              ".options method=trap rshunt=1e12"]
     lines += [
               ".control",
               "set num_threads=1"]
