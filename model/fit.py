@@ -63,9 +63,11 @@ SETTLE = 3                    # cycles before the first error group
 GROUP = 2                     # cycles at each error, the last one measured
 EDGE = 50e-12
 
-# The pump's nulling resistor, a kit poly model, fails ngspice's dynamic gmin stepping at
-# the operating point. A 1 Tohm shunt on every node lets it converge and draws at most 2 pA.
-SHUNT = "rshunt=1e12"
+# With the pump's nulling resistor (a kit poly model) ngspice's gmin stepping reports a
+# singular matrix before it converges, which sim.spice takes as a failure. The operating
+# point is found without it and is the same. A shunt on every node (rshunt) is no way out,
+# because it moves a high-impedance node of the pump and adds 65 uA of offset.
+SHUNT = "gminsteps=0"
 
 # Restoring pair as tapmatch builds it, in front of each detector input.
 PAIR = """.subckt pair in out vdd vss
@@ -180,6 +182,16 @@ def top_ports():
     return match.group(1).replace("\n+", " ").split()
 
 
+def pump_nodesets(cells, vdd):
+    """A first guess for the pumps' compensation node, from which the top's operating point
+    converges without the singular-matrix step that sim.spice takes as a failure."""
+    if not re.search(r"\bccz\b", netlist.subckts(cells).get("cpump", "")):
+        return ""
+    text = (ROOT / "top" / "sirdll.spice").read_text()
+    pumps = re.findall(r"^(x\w+)\s.*\scpump\s*$", text, re.I | re.M)
+    return ".nodeset " + " ".join(f"v(xdll.{name}.ccz)={vdd / 2:.3g}" for name in pumps)
+
+
 def node_deck(header, cells, vdd, band, vcs):
     """The analog top with ref held low and vc1, vc2 held; an AC volt on one node at a time
     gives its total capacitance (filter units, varactors, pump, wincmp and wires).
@@ -204,6 +216,7 @@ vclkn clk_n 0 0.9
     lines += [f"xdll {' '.join('0' if port == 'vss' else port for port in top_ports())} sirdll",
               "cload clk_out 0 100f",
               "vforce xdll.ref 0 0",
+              pump_nodesets(cells, vdd),
               "vhold1 xdll.vc1 0 dc 0.9 ac 1",
               "vhold2 xdll.vc2 0 dc 0.9 ac 0",
               ".control", "set num_threads=1"]
