@@ -88,12 +88,21 @@ K2/K1, because vc2 sits 0.03 to 0.17 V below vc1 where the gain is lower. The sa
 gave 4.74 ps peak to peak for the 2 MHz ripple (model) and 1.01 ps rms of random jitter
 (estimate from .noise).
 
-With the PMOS accumulation varactor (cells of commit b1fe093, pump not yet repaired) the fit
-at tt gave band 2, vc1 0.89 V, vc2 0.85 V, K1 and K2 of 345 and 351 ps/V, Ip of 242 µA,
-C1 = 1070 fF and C2 = 634 fF, so WN1 = 3.90e7 and WN2 = 6.72e7 rad/s, fn = 8.1 MHz and
-Q = 0.761. The PMOS varactors put more on each node than the NMOS ones did, and the totals
-are now 1.69 to 1 rather than 2 to 1, which raises Q. fn with both nodes at either window
-edge is 7.0 MHz.
+With the PMOS accumulation varactors, the repaired pump and detector and four filter units
+on vc1 and one on vc2 (cells of commit 89c5301), the model bench at tt gave:
+
+| Quantity | Loop one | Loop two |
+|---|---|---|
+| vc at lock, band 2 | 0.896 V | 0.837 V |
+| K | 345 ps/V | 350 ps/V |
+| Ip | 241 µA | 241 µA |
+| C | 945 fF | 509 fF |
+| WN | 4.40e7 rad/s | 8.27e7 rad/s |
+
+So fn = 9.60 MHz and Q = 0.729 (8.3 and 8.2 MHz with both nodes at 0.5 and 1.3 V), the
+2 MHz ripple gives 5.37 ps peak to peak (model), the random jitter estimate is 0.594 ps rms,
+and reset to lock through the controller takes 0.88 µs at worst (400 MHz). The fit took
+285 s of ngspice CPU and the whole bench 6.6 minutes.
 
 ## Against transistors
 
