@@ -52,7 +52,7 @@ PUMP_MISMATCH_PCT = 5.0
 BIAS_START_TOLERANCE = 0.05
 
 PFD_ERRORS_PS = (-100, -20, -10, 0, 10, 20, 100)
-PFD_RACE_PS = (120, -40)
+PFD_RACE_PS = (0, 20, -20)
 TAP_FREQS_MHZ = (400, 500, 600)
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
                      "SIGNOFF_CORNER", "SIGNOFF_DIR")
@@ -524,7 +524,7 @@ def wincmp(crossing, work):
             elif trip is not None:
                 faults.append(f"{name}: {o} trips where it must not")
     wrong = [(vc1, vc2) for vc1, vc2, expected, got in report["cases"] if expected != got]
-    faults += [f"held case vc1 {vc1:.1f} V, vc2 {vc2:.1f} V (scaled): wrong outputs" for vc1, vc2 in wrong]
+    faults += [f"held case vc1 {vc1:.2f} V, vc2 {vc2:.2f} V (scaled): wrong outputs" for vc1, vc2 in wrong]
     low, high = report["sweeps"]["equal_low"], report["sweeps"]["equal_high"]
 
     def show(value):
