@@ -29,7 +29,7 @@ BENCHES = {
     "tapmatch": "bench/tuning.py (delay table)",
     "pfd": "bench/pfd.py (reduced transfer, arm, two races)",
     "cpump": "bench/cpump.py (DC sweep, preset, climb)",
-    "cfilt": "bench/cpump.py (node deck)",
+    "cfilt": "bench/cpump.py (node decks)",
     "bias": "bench/bias.py",
     "div8": "bench/div8.py",
     "wincmp": "bench/wincmp.py (equal sweeps, cases)",
@@ -396,14 +396,39 @@ def cpump(crossing, work):
     return text, faults
 
 
+def filter_units(netlist):
+    """Filter units on vc1 and on vc2 in the analog top."""
+    counts = []
+    for node in ("vc1", "vc2"):
+        counts.append(len(re.findall(rf"^x\S+\s+{node}\s+\S+\s+cfilt\s*$", netlist, re.I | re.M)))
+    if not all(counts):
+        raise BenchFault(f"filter units on vc1 and vc2: {counts[0]} and {counts[1]}")
+    return tuple(counts)
+
+
+def node_ratios(node, units):
+    """C1/C2 at each vc of a node_capacitance result, with the given units on each node."""
+    ratios = {}
+    for vc in sorted({key[1] for key in node if isinstance(key, tuple)}):
+        shared = node[("line", vc)] + node[("pump", vc)]
+        ratios[vc] = (units[0] * node["unit"] + shared) / (units[1] * node["unit"] + shared)
+    if not ratios:
+        raise ValueError("no node capacitance")
+    return ratios
+
+
 def cfilt(crossing, work):
     module = load_bench("cpump")
-    log = spice.run(module.node_deck(crossing, 0.9, ["unit"]), work, "node_unit")
+    units = filter_units((ROOT / "top" / "sirdll.spice").read_text())
+    node = module.node_capacitance(crossing, work)
     header_check(work, crossing)
-    unit = spice.measures(log).get("cnode")
+    unit = node["unit"]
     if not finite(unit) or unit <= 0:
         raise BenchFault("node deck gave no capacitance")
-    return f"one unit {1e15 * unit:.1f} fF at 10 MHz", []
+    ratios = node_ratios(node, units)
+    text = (f"one unit {1e15 * unit:.1f} fF at 10 MHz, C1/C2 with {units[0]} and {units[1]} units "
+            + "/".join(f"{r:.2f}" for r in ratios.values()) + " at vc " + "/".join(f"{v:g}" for v in ratios) + " V")
+    return text, []
 
 
 # BIAS
@@ -568,7 +593,7 @@ CELLS = {
     "tapmatch": ("cells/dcell.spice", "cells/tapmatch.spice", "top/vcdl.spice"),
     "pfd": ("cells/pfd.spice", "cells/cpump.spice"),
     "cpump": ("cells/cpump.spice",),
-    "cfilt": ("cells/cfilt.spice",),
+    "cfilt": ("cells/cfilt.spice", "cells/dcell.spice", "cells/cpump.spice", "top/sirdll.spice"),
     "bias": ("cells/bias.spice",),
     "div8": ("cells/div8.spice",),
     "wincmp": ("cells/wincmp.spice",),

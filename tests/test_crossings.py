@@ -166,6 +166,23 @@ def test_climb_must_rise_every_cycle():
         crossings.climb_faults([0.01, 0.02])
 
 
+# FILTER NODES
+
+def test_filter_units_counted_per_node():
+    top = "xc1a vc1 vss cfilt\nxc1b vc1 vss cfilt\nxc2a vc2 vss cfilt\nxline ref mid out vc1 vc2 vcdl\n"
+    assert crossings.filter_units(top) == (2, 1)
+    with pytest.raises(crossings.BenchFault):
+        crossings.filter_units("xc1a vc1 vss cfilt\n")
+
+
+def test_node_ratio_known_answer():
+    node = {("line", 0.9): 100e-15, ("pump", 0.9): 20e-15, "unit": 140e-15}
+    assert crossings.node_ratios(node, (4, 1))[0.9] == pytest.approx((560 + 120) / (140 + 120))
+    assert crossings.node_ratios(node, (1, 4))[0.9] == pytest.approx((140 + 120) / (560 + 120))
+    with pytest.raises(ValueError):
+        crossings.node_ratios({"unit": 140e-15}, (4, 1))
+
+
 # BIAS START-UP
 
 def test_bias_start_up_passes_and_fails():

@@ -29,7 +29,7 @@ are printed and not judged here.
 | tapmatch | delay table of the same tuning run, at the lock point of 400, 500 and 600 MHz | midpoint inverter against transmission gate within ±8 ps at 500 MHz |
 | pfd | bench/pfd.py with its pump: errors of 0, ±10, ±20 and ±100 ps at 500 MHz, the arm case, and the race cases at 0 and 20 ps (feedback edge first) and -20 ps (reference edge first) | charge monotonic in the error, gain within ±10 ps at least half the overall gain, pulses on both outputs at zero error, no pulse before arm and dn first, each race case as the bench's own race_verdict judges it against its 160 ps reference case |
 | cpump | bench/cpump.py, DC sweep, preset, and the climb from the preset with a 100 ps error into 1.2 pF | up/down mismatch at most 5% over vc 0.4 to 1.4 V, preset pulls vc below 0.1 V, vc rises in every cycle of the climb |
-| cfilt | node deck of bench/cpump.py, one unit at 10 MHz | a capacitance is measured (the unit has no limit of its own) |
+| cfilt | node decks of bench/cpump.py at 10 MHz: one unit, and the line and pump loads at vc 0.5, 0.9 and 1.3 V | a capacitance is measured. The ratio C1/C2 of the node totals, with the units of top/sirdll.spice, is printed for the loop's Q row, which the model judges |
 | bias | bench/bias.py, operating point and supply ramps of 0.1 and 10 µs | ip1 reaches 2 µA and ends within 5% of the operating point on both ramps |
 | div8 | bench/div8.py, 300 to 700 MHz and four seeded start states at 500 MHz | divides by 8 with full swing in every run |
 | wincmp | bench/wincmp.py, the rising equal-input sweeps at each threshold, and the held cases | trip points within 50 mV of their ladder taps, no other output trips, every held case right |
@@ -49,7 +49,7 @@ are printed and not judged here.
 | ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | no figures | fail | 0f80c18 | 12 |
 | ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races), stepping warnings accepted | up/dn at zero error 160/167 ps, net -1.29 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 258/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 0f80c18 | 135 |
 | ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.353 V in 24 cycles, least share of ip x error 0.47 | pass | 8f65ab1 | 7 |
-| ss_cold | cfilt | bench/cpump.py (node deck) | one unit 164.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 32 |
 | ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 809563e with uncommitted changes | 369 |
@@ -63,7 +63,7 @@ are printed and not judged here.
 | ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | no figures | fail | 0f80c18 | 11 |
 | ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races), stepping warnings accepted | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.227 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 0f80c18 | 137 |
 | ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.346 V in 24 cycles, least share of ip x error 0.36 | pass | 8f65ab1 | 9 |
-| ff_hot | cfilt | bench/cpump.py (node deck) | one unit 125.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
 | ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
@@ -76,7 +76,7 @@ are printed and not judged here.
 | ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.8 ps (band 3, 0.82 V), 500 MHz: -6.6 ps (band 1, 0.81 V), 600 MHz: -5.5 ps (band 0, 0.67 V) | pass | 622d0a7 | 0 |
 | ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | no figures | fail | 0f80c18 | 4 |
 | ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.94% at 0.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.335 V in 24 cycles, least share of ip x error 0.31 | pass | 8f65ab1 | 7 |
-| ss_rclow | cfilt | bench/cpump.py (node deck) | one unit 125.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
 | ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
@@ -89,7 +89,7 @@ are printed and not judged here.
 | ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +14.9 ps (band 5, 1.01 V), 500 MHz: +12.1 ps (band 3, 1.00 V), 600 MHz: +13.2 ps (band 2, 0.83 V) | fail | 622d0a7 | 0 |
 | ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 0f80c18 | 140 |
 | ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.361 V in 24 cycles, least share of ip x error 0.54 | pass | 8f65ab1 | 8 |
-| ff_rchigh | cfilt | bench/cpump.py (node deck) | one unit 164.7 fF at 10 MHz | pass | 876acc6 | 0 |
+| ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.92/1.91 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 9 |
 | ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 34 |
 | ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
@@ -98,7 +98,7 @@ are printed and not judged here.
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
 | ff_rchigh | path | bench/duty.py | no figures | fail | 622d0a7 | 42 |
 
-CPU time of the rows above: 28.5 min, one ngspice process at a time.
+CPU time of the rows above: 28.7 min, one ngspice process at a time.
 
 Failed rows:
 
