@@ -74,7 +74,7 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
                   f"xbuf_{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2"]
 
     lines += ["* DEVICE UNDER TEST",
-              "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mlo v1hi v1lo "
+              "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mcen mlo v1hi v1lo "
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
               "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes",

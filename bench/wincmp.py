@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,9 +12,9 @@ from sim import spice  # noqa: E402
 from sim.measure import rising_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "aux" / "wincmp"
+RUNS = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "wincmp-pfd")) / "wincmp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-OUTPUTS = ("mhi", "mlo", "v1hi", "v1lo", "v2hi", "v2lo")
+OUTPUTS = ("mhi", "mcen", "mlo", "v1hi", "v1lo", "v2hi", "v2lo")
 PERIOD = 16e-9  # clk_div at 500 MHz
 SLOPE = 3e-3  # volts per comparison
 FILTER_CAP = 0.4e-12
@@ -30,30 +31,45 @@ SWEEPS = {
     "equal_low_falling": (0.0, 0.545, 0.355),
     "equal_high_falling": (0.0, 1.445, 1.255),
     "split_up_high_falling": (0.3, 1.38, 1.22),
+    # vc1 and vc2 only 0.4 V apart around the centring threshold, to keep them off the 1.4 V taps
+    "equal_centre": (0.0, 1.005, 1.195),
+    "split_up_centre": (0.2, 1.02, 1.18),
+    "split_down_centre": (-0.2, 1.02, 1.18),
+    "equal_centre_falling": (0.0, 1.195, 1.005),
+    "split_up_centre_falling": (0.2, 1.18, 1.02),
 }
 SERIES_R = "100k"  # source resistance in front of each 0.4 pF filter node
-NOMINAL = {"mhi": 1.3, "mlo": 0.5, "v1hi": 1.4, "v1lo": 0.4, "v2hi": 1.4, "v2lo": 0.4}
+NOMINAL = {"mhi": 1.3, "mcen": 1.1, "mlo": 0.5, "v1hi": 1.4, "v1lo": 0.4, "v2hi": 1.4, "v2lo": 0.4}
 TRIP_TOLERANCE = 0.05  # volts from the ladder tap
 
 
 def expected_trips(name):
     """Outputs that must trip once inside a sweep. The others must not trip."""
     side = name.replace("_falling", "").rsplit("_", 1)[1]
-    mean = {"low": ("mlo",), "high": ("mhi",)}[side]
-    single = {"low": ("v1lo", "v2lo"), "high": ("v1hi", "v2hi")}[side]
+    mean = {"low": ("mlo",), "centre": ("mcen",), "high": ("mhi",)}[side]
+    single = {"low": ("v1lo", "v2lo"), "centre": (), "high": ("v1hi", "v2hi")}[side]
     return mean + single if name.startswith("equal") else mean
 
-# held cases at vdd = 1.8 V, scaled like the sweeps: vc1, vc2, expected mhi mlo v1hi v1lo v2hi v2lo
+# held cases at vdd = 1.8 V, scaled like the sweeps: vc1, vc2, expected mhi mcen mlo v1hi v1lo v2hi v2lo
 CASES = [
-    (1.5, 0.9, (0, 0, 1, 0, 0, 0)),
-    (0.9, 1.5, (0, 0, 0, 0, 1, 0)),
-    (1.8, 0.0, (0, 0, 1, 0, 0, 1)),
-    (0.0, 1.8, (0, 0, 0, 1, 1, 0)),
-    (1.8, 1.8, (1, 0, 1, 0, 1, 0)),
-    (0.0, 0.0, (0, 1, 0, 1, 0, 1)),
-    (0.9, 0.9, (0, 0, 0, 0, 0, 0)),
-    (0.3, 0.6, (0, 1, 0, 1, 0, 0)),
-    (1.2, 1.5, (1, 0, 0, 0, 1, 0)),
+    (1.5, 0.9, (0, 1, 0, 1, 0, 0, 0)),
+    (0.9, 1.5, (0, 1, 0, 0, 0, 1, 0)),
+    (1.8, 0.0, (0, 0, 0, 1, 0, 0, 1)),
+    (0.0, 1.8, (0, 0, 0, 0, 1, 1, 0)),
+    (1.8, 1.8, (1, 1, 0, 1, 0, 1, 0)),
+    (0.0, 0.0, (0, 0, 1, 0, 1, 0, 1)),
+    (0.9, 0.9, (0, 0, 0, 0, 0, 0, 0)),
+    (0.3, 0.6, (0, 0, 1, 0, 1, 0, 0)),
+    (1.2, 1.5, (1, 1, 0, 0, 0, 1, 0)),
+    # centring threshold with unequal inputs
+    (1.7, 0.7, (0, 1, 0, 1, 0, 0, 0)),
+    (0.7, 1.7, (0, 1, 0, 0, 0, 1, 0)),
+    (1.35, 0.95, (0, 1, 0, 0, 0, 0, 0)),
+    (0.95, 1.35, (0, 1, 0, 0, 0, 0, 0)),
+    (1.35, 0.7, (0, 0, 0, 0, 0, 0, 0)),
+    (0.7, 1.35, (0, 0, 0, 0, 0, 0, 0)),
+    (1.3, 1.0, (0, 1, 0, 0, 0, 0, 0)),
+    (1.0, 1.3, (0, 1, 0, 0, 0, 0, 0)),
 ]
 HOLD = 3  # comparisons per held case
 
@@ -81,7 +97,7 @@ vsrc src 0 pulse(0 {{vdd}} 10n 100p 100p {PERIOD / 2 * 1e9 - 0.1:.3f}n {PERIOD *
 rsrc src clk 50
 
 * DEVICE UNDER TEST AND CONTROLLER INPUTS
-xdut vc1 vc2 clk mhi mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
+xdut vc1 vc2 clk mhi mcen mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
 """ + "".join(f"xld{o} {o} 0 0 vdd vdd ld{o} sky130_fd_sc_hd__inv_1\n" for o in OUTPUTS)
 
 
@@ -198,6 +214,22 @@ def trips(data, vdd, split):
     return result
 
 
+def threshold_figures(sweeps, output, side, tap):
+    """Threshold, offset from the tap and hysteresis of one mean output from its equal sweeps,
+    and the worst shift of its trip with vc1 and vc2 apart."""
+    rising = sweeps[f"equal_{side}"][output]
+    falling = sweeps[f"equal_{side}_falling"][output]
+    if rising is None or falling is None or np.isnan(rising) or np.isnan(falling):
+        raise ValueError(f"{output}: no single trip in the equal {side} sweeps")
+    splits = [trip[output] for name, trip in sweeps.items()
+              if name.startswith("split_") and name.endswith(f"_{side}")]
+    if not splits or any(x is None or np.isnan(x) for x in splits):
+        raise ValueError(f"{output}: no single trip in the split {side} sweeps")
+    threshold = (rising + falling) / 2
+    return {"threshold": threshold, "offset": threshold - tap, "hysteresis": rising - falling,
+            "split_shift": max(splits, key=lambda x: abs(x - rising)) - rising}
+
+
 def kickback(data, vdd):
     """Charge moved into each 0.4 pF node during evaluation and over a whole cycle."""
     t = data["time"]
@@ -285,11 +317,16 @@ def main():
                 if bad:
                     failures += 1
                     print(f"sweep {name}: {o} trip {fmt(trip)} WRONG")
+        if all(name in rep["sweeps"] for name in ("equal_centre", "equal_centre_falling")):
+            f = threshold_figures(rep["sweeps"], "mcen", "centre", NOMINAL["mcen"] * vdd / 1.8)
+            print(f"mcen: threshold {f['threshold']:.3f} V, offset {1e3 * f['offset']:+.1f} mV, "
+                  f"hysteresis {1e3 * f['hysteresis']:+.1f} mV, trip shift with vc1 and vc2 apart "
+                  f"{1e3 * f['split_shift']:+.1f} mV")
         for vc1, vc2, expected, got in rep["cases"]:
             checks += 1
             ok = expected == got
             failures += not ok
-            print(f"case vc1 {vc1:.1f} vc2 {vc2:.1f} (x{vdd / 1.8:.3f}): {''.join(map(str, got))} "
+            print(f"case vc1 {vc1:.2f} vc2 {vc2:.2f} (x{vdd / 1.8:.3f}): {''.join(map(str, got))} "
                   f"expected {''.join(map(str, expected))} {'ok' if ok else 'WRONG'}")
         for level, k in rep["kick"].items():
             print(f"kickback at {level} V: vc1 eval {k['vc1']['eval_fc']:+.2f} fC cycle "

@@ -1,15 +1,16 @@
-.subckt wincmp vc1 vc2 clk mhi mlo v1hi v1lo v2hi v2lo vdd vss
+.subckt wincmp vc1 vc2 clk mhi mcen mlo v1hi v1lo v2hi v2lo vdd vss
 
 * CLOCK BUFFER
 xpck1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 for equal edges
 xnck1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xpck2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives three tails
-xnck2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three tails
+xpck2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four tails
+xnck2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four tails
 cwckb ckb vss 2f $ wire load
-cwck ck vss 2f $ wire load
+cwck ck vss 2.5f $ wire load
 
 * REFERENCE LADDER
-* Eighteen equal units from vdd to vss put the taps at 4, 5, 13 and 14 eighteenths of vdd (0.4, 0.5, 1.3 and 1.4 V at 1.8 V).
+* Eighteen equal units from vdd to vss put the taps at 4, 5, 11, 13 and 14 eighteenths of vdd
+* (0.4, 0.5, 1.1, 1.3 and 1.4 V at 1.8 V).
 xr00 l01 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ unit about 44 kOhm, 2.3 uA string
 xr01 l02 l01 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr02 l03 l02 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
@@ -20,8 +21,8 @@ xr06 l07 l06 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr07 l08 l07 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr08 l09 l08 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr09 l10 l09 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
-xr10 l11 l10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
-xr11 l12 l11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
+xr10 r11 l10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
+xr11 l12 r11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr12 r13 l12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr13 r14 r13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr14 l15 r14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
@@ -30,6 +31,7 @@ xr16 l17 l16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xr17 vdd l17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ equal unit
 xcr04 r04 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap against kickback
 xcr05 r05 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap against kickback
+xcr11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap against kickback
 xcr13 r13 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap against kickback
 xcr14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap against kickback
 
@@ -37,7 +39,7 @@ xcr14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap 
 * Each is a StrongARM stage followed by a set-reset latch, so a flag holds for the whole clk period.
 * The NMOS-input stages reach their latch through inverters. Driving the latch gates directly gave
 * their outputs a load that depended on the stored flag, and about 20 mV of hysteresis.
-* The two mean comparators put about 20 kOhm of poly under every input device. The pair currents then add linearly,
+* The three mean comparators put about 20 kOhm of poly under every input device. The pair currents then add linearly,
 * and vc1 = 1.5 V with vc2 = 0.9 V no longer reads as a mean above 1.3 V.
 
 * MEAN ABOVE 1.3 V
@@ -81,6 +83,49 @@ cwolmh olmh vss 0.5f $ wire load
 cwormh ormh vss 0.5f $ wire load
 cwmhi mhi vss 1f $ wire load
 cwqbmh qbmh vss 0.5f $ wire load
+
+* MEAN ABOVE 1.1 V
+* The centring threshold sits on 11/18 of vdd, 0.2 V above the window's centre. That is half the
+* band step at tt (0.36 V) to within a tap, between half the step at ff_cold (0.3 V) and at ss_hot
+* (0.45 V). A band step down from just above it lands at 0.65 V or more, still inside the window.
+* Same stage as the 1.3 V comparator, degeneration included.
+xntmc tmc ck vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail
+xnilmc1 dlmc vc1 slmc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
+xrslmc1 slmc1 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
+xnilmc2 dlmc vc2 slmc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
+xrslmc2 slmc2 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
+xnirmc1 drmc r11 srmc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
+xrsrmc1 srmc1 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
+xnirmc2 drmc r11 srmc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
+xrsrmc2 srmc2 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
+xnllmc olmc ormc dlmc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
+xnlrmc ormc olmc drmc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
+xpllmc olmc ormc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
+xplrmc ormc olmc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
+xprolmc olmc ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xprormc ormc ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xprxlmc dlmc ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xprxrmc drmc ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xpblmc blmc olmc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fixed load on the latch node
+xnblmc blmc olmc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed load on the latch node
+xpbrmc brmc ormc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fixed load on the latch node
+xnbrmc brmc ormc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed load on the latch node
+xpsamc samc brmc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set-reset latch, series pair
+xpsbmc mcenl qbmc samc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xnsamc mcenl brmc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnsbmc mcenl qbmc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xpramc ramc blmc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xprbmc qbmc mcenl ramc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xnramc qbmc blmc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnrbmc qbmc mcenl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+cwblmc blmc vss 0.5f $ wire load
+cwbrmc brmc vss 0.5f $ wire load
+cwdlmc dlmc vss 0.5f $ wire load
+cwdrmc drmc vss 0.5f $ wire load
+cwolmc olmc vss 0.5f $ wire load
+cwormc ormc vss 0.5f $ wire load
+cwmcenl mcenl vss 0.5f $ wire load
+cwqbmc qbmc vss 0.5f $ wire load
 
 * VC1 ABOVE 1.4 V
 xnt1h t1h ck vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail
@@ -167,18 +212,18 @@ xnrorml orml ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xnrylml dlml ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 xnryrml drml ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 xpsaml saml orml vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set-reset latch, series pair
-xpsbml mlo qbml saml vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
-xnsaml mlo orml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xnsbml mlo qbml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xpsbml mlol qbml saml vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xnsaml mlol orml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnsbml mlol qbml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 xpraml raml olml vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
-xprbml qbml mlo raml vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xprbml qbml mlol raml vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
 xnraml qbml olml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xnrbml qbml mlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnrbml qbml mlol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 cwdlml dlml vss 0.5f $ wire load
 cwdrml drml vss 0.5f $ wire load
 cwolml olml vss 0.5f $ wire load
 cworml orml vss 0.5f $ wire load
-cwmlo mlo vss 1f $ wire load
+cwmlol mlol vss 0.5f $ wire load
 cwqbml qbml vss 0.5f $ wire load
 
 * VC1 BELOW 0.4 V
@@ -234,5 +279,26 @@ cwol2l ol2l vss 0.5f $ wire load
 cwor2l or2l vss 0.5f $ wire load
 cwv2lo v2lo vss 1f $ wire load
 cwqb2l qb2l vss 0.5f $ wire load
+
+* MEAN FLAGS QUALIFIED BY THE SINGLE-INPUT FLAGS
+* A mean stage loses its linearity once one input cuts its device off. With vc1 at vdd and
+* vc2 at 0 V, mcen read a mean above 1.1 V at every corner and mlo a mean below 0.5 V at
+* ff_cold. An input below 0.4 V caps the mean at 11/18 of vdd, so mcen is cleared by
+* v1lo or v2lo. An input above 1.4 V puts the mean above 0.7 V, so mlo is cleared by
+* v1hi or v2hi.
+xpcen1 pcen1 v1lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xpcen2 pcen2 v2lo pcen1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xpcen3 mcen qbmc pcen2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xncen1 mcen v1lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xncen2 mcen v2lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xncen3 mcen qbmc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xplo1 plo1 v1hi vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xplo2 plo2 v2hi plo1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xplo3 mlo qbml plo2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xnlo1 mlo v1hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnlo2 mlo v2hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnlo3 mlo qbml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+cwmcen mcen vss 1f $ wire load
+cwmlo mlo vss 1f $ wire load
 
 .ends wincmp

@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import wincmp  # noqa: E402
+
+VDD = 1.8
+PERIOD = wincmp.PERIOD
+
+
+def sweep_data(start, stop, trips, comparisons=40, split=0.0):
+    """A sweep of the mean from start to stop; each output goes high one clock after its
+    trip is passed (None: never)."""
+    t = np.linspace(0, (comparisons + 1) * PERIOD, (comparisons + 1) * 400 + 1)
+    phase = np.mod(t - 1e-9, PERIOD)
+    clk = VDD * ((phase > 0) & (phase < PERIOD / 2))
+    mean = start + (stop - start) * t / t[-1]
+    data = {"time": t, "v(clk)": clk, "v(vc1)": mean + split, "v(vc2)": mean - split}
+    edges = 1e-9 + PERIOD * np.arange(comparisons + 1)
+    for name in wincmp.OUTPUTS:
+        trip = trips.get(name)
+        out = np.zeros_like(t)
+        if trip is not None:
+            sampled = start + (stop - start) * edges / t[-1]
+            above = sampled > trip if stop > start else sampled < trip
+            for edge, flag in zip(edges, above):
+                out[t > edge + 0.5e-9] = VDD * flag if stop > start else VDD * (not flag)
+        data[f"v({name})"] = out
+    return data
+
+
+# TRIP POINTS
+
+def test_trip_of_the_mean_rising():
+    data = sweep_data(1.0, 1.2, {"mcen": 1.1}, split=0.2)
+    trips = wincmp.trips(data, VDD, 0.2)
+    assert trips["mcen"] == pytest.approx(1.1, abs=0.006)
+    assert trips["mhi"] is None
+
+
+def test_trip_of_a_single_input_uses_its_own_node():
+    # the flag rises where the mean passes 1.15 V, so where vc1, 0.1 V above it, passes 1.25 V
+    data = sweep_data(1.1, 1.3, {"v1hi": 1.15}, split=0.1)
+    trips = wincmp.trips(data, VDD, 0.1)
+    assert trips["v1hi"] == pytest.approx(1.25, abs=0.006)
+
+
+def test_chatter_reads_as_nan():
+    data = sweep_data(1.0, 1.2, {"mcen": 1.1})
+    t = data["time"]
+    data["v(mcen)"][(t > 5 * PERIOD) & (t < 6 * PERIOD)] = VDD
+    assert np.isnan(wincmp.trips(data, VDD, 0.0)["mcen"])
+
+
+def test_missing_output_fails():
+    data = sweep_data(1.0, 1.2, {"mcen": 1.1})
+    del data["v(mcen)"]
+    with pytest.raises(KeyError):
+        wincmp.trips(data, VDD, 0.0)
+
+
+# THRESHOLD FIGURES
+
+def sweeps(rising, falling, up, down):
+    empty = {o: None for o in wincmp.OUTPUTS}
+    return {"equal_centre": {**empty, "mcen": rising},
+            "equal_centre_falling": {**empty, "mcen": falling},
+            "split_up_centre": {**empty, "mcen": up},
+            "split_down_centre": {**empty, "mcen": down},
+            "equal_high": {**empty, "mhi": 1.3}}
+
+
+def test_threshold_offset_and_hysteresis():
+    f = wincmp.threshold_figures(sweeps(1.104, 1.096, 1.095, 1.098), "mcen", "centre", 1.1)
+    assert f["threshold"] == pytest.approx(1.100)
+    assert f["offset"] == pytest.approx(0.0, abs=1e-9)
+    assert f["hysteresis"] == pytest.approx(0.008)
+
+
+def test_split_shift_takes_the_worst_in_either_order():
+    a = wincmp.threshold_figures(sweeps(1.104, 1.104, 1.090, 1.101), "mcen", "centre", 1.1)
+    b = wincmp.threshold_figures(sweeps(1.104, 1.104, 1.101, 1.090), "mcen", "centre", 1.1)
+    assert a["split_shift"] == pytest.approx(-0.014)
+    assert b["split_shift"] == pytest.approx(-0.014)
+
+
+def test_offset_sign_follows_the_trip():
+    f = wincmp.threshold_figures(sweeps(1.13, 1.13, 1.13, 1.13), "mcen", "centre", 1.1)
+    assert f["offset"] == pytest.approx(0.03)
+
+
+def test_missing_trip_fails():
+    with pytest.raises(ValueError):
+        wincmp.threshold_figures(sweeps(1.104, None, 1.095, 1.098), "mcen", "centre", 1.1)
+    with pytest.raises(ValueError):
+        wincmp.threshold_figures(sweeps(1.104, 1.1, float("nan"), 1.098), "mcen", "centre", 1.1)
+    with pytest.raises(KeyError):
+        wincmp.threshold_figures({"equal_centre": {"mcen": 1.1}}, "mcen", "centre", 1.1)
