@@ -107,8 +107,9 @@ cwrst rst vss 1.5f $ wire load
 * enb = not((fb.fbset.refb + fbq).refbd + en.arm). fbset is high only once the feedback
 * flop has precharged after arm, so a feedback level present at arm does not count
 * as an edge. refb decides which came first. The latch sets on a feedback edge only
-* while refb is still high, so a reference edge up to about 10 ps before the feedback
-* edge is ignored and one at the same time or later is counted. refbd, the reference
+* while refb is still high, so a reference edge 20 ps or more before the feedback edge
+* is ignored and one at the same time or later is counted. The fall of refb (xnrefb)
+* puts the decision between 10 and 20 ps before at every corner. refbd, the reference
 * as the gate sees it, keeps the latch from releasing the clock while the gate's ref is
 * high, and fbq holds the request until ref falls when ref leads.
 xnarm armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
