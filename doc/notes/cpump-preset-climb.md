@@ -51,4 +51,4 @@ The earlier cell reached 0.08 V after 24 cycles at ff_cold. The dip after the fi
 
 ## Charge table
 
-`bench/cpump.py --table FILE` writes the steady charge per cycle for vc 0 to 1.5 V in 0.1 V steps and phase errors of 0, ±20, ±100, ±200, ±400 and ±800 ps (up and dn widths in the file, both 150 ps at zero error), at the corner of SIGNOFF_CORNER, or of SIGNOFF_HEADER when that is set. Each entry is the mean of cycles 9 to 24, and the spread column gives the range of those 16 cycles. The widths are the pump's own inputs; in the top level the pump's up and dn are crossed. A corner takes about 20 minutes (16 decks of 11 pumps, one ngspice process). At tt and ss_hot the table gives 85 to 98% of Ip · 800 ps at vc 0.9 V, the up direction being the weaker one.
+`bench/cpump.py --table FILE` writes the steady charge per cycle for vc 0 to 1.5 V in 0.1 V steps and phase errors of 0, ±20, ±100, ±200, ±400 and ±800 ps (up and dn widths in the file, both 150 ps at zero error), at the corner of SIGNOFF_CORNER, or of SIGNOFF_HEADER when that is set. Each entry is the mean of cycles 9 to 24, and the spread column gives the range of those 16 cycles. The widths are the pump's own inputs; in the top level the pump's up and dn are crossed. A corner takes about 20 minutes (16 decks of 11 pumps, one ngspice process). At the three corners the table gives 85 to 102% of Ip · 800 ps at vc 0.9 V, the up direction being the weaker one.
