@@ -219,7 +219,8 @@ def check_lock(case, trace, start, hold_cycles):
     """Lock within the budget, at one period with both nodes in range, held afterwards."""
     locked = trace.first(start, lambda s: s.lock)
     if locked is None:
-        return case.check("lock rises", False, f"no lock in {len(trace) - start} cycles")
+        case.check("lock rises", False, f"no lock in {len(trace) - start} cycles")
+        return None
     took = locked.time - trace[start].time
     case.check("lock within 2 us of release", took <= LOCK_BUDGET, f"{took * 1e6:.3f} us")
     nodes_ok = NODE_LOW <= locked.vc1 <= NODE_HIGH and NODE_LOW <= locked.vc2 <= NODE_HIGH

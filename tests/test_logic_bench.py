@@ -61,7 +61,7 @@ def test_lock_drop_fails():
 
 def test_no_lock_fails():
     case = Case("lock", "")
-    assert not check_lock(case, locking_trace(lock_at=10_000), 0, 64)
+    assert check_lock(case, locking_trace(lock_at=10_000), 0, 64) is None
     assert failed(case) == ["lock rises"]
 
 
