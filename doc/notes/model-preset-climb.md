@@ -45,3 +45,24 @@ findings L2 and L4), which the pump's repair addresses. Until they settle within
 a model fitted to the held pump cannot agree with transistors on settling from the presets,
 and its reset-to-lock figure is optimistic. The comparison has to be repeated with the
 repaired pump.
+
+## With the repaired pump
+
+The same start was run again with the repaired pump and detector and four filter units on
+vc1 and one on vc2 (cells of commit 89c5301), against the fit that the model bench made from
+those cells.
+
+| Time | Error, transistors | Error, model | vc1, vc2, transistors | vc1, vc2, model |
+|---|---|---|---|---|
+| 2.6 ns | -394 ps | -434 ps | 0.00, 0.06 V | 0.00, 0.00 V |
+| 12.6 ns | -355 ps | -270 ps | 0.31, 0.26 V | 0.38, 0.54 V |
+| 22.6 ns | -282 ps | -136 ps | 0.51, 0.38 V | 0.64, 0.68 V |
+| 42.6 ns | -87 ps | -36 ps | 0.83, 0.72 V | 0.83, 0.80 V |
+| 72.6 ns | +7.4 ps | -11.1 ps | 0.92, 0.88 V | 0.88, 0.82 V |
+| 302.6 ns | -6.9 ps | -7.9 ps | 0.88, 0.89 V | 0.89, 0.82 V |
+
+Settling took 42.6 ns on transistors and 32.0 ns in the model, 25% short, against 62% before
+the repair. The static error now agrees (-7 against -8 ps). The model still climbs faster in
+the first 20 ns, most of all on vc2, and the transistor loop overshoots by 7 ps where the
+model does not, so the model row (20%) is not met from this start yet.
+
