@@ -68,7 +68,7 @@ python3 tb/run.py logic --fits build/logic/fits_020797c
 
 with fits that `python3 -m model.fit --corner C --out build/logic/fits_020797c/C.json` made, one corner at a time, from an export of commit 020797c (schematic cells with the PMOS-varactor delay cell). The run printed `failures = 4`, `cases = 16`, `out_of_band_flagged = 1` and `unknown_outputs = 0`. The four failures are the stale-fit checks: cells/cpump.spice, cells/pfd.spice, cells/wincmp.spice and top/sirdll.spice had changed since that commit, so these fits cannot pass and the committed fits of `make fits` must replace them. Every case passed. The same cases on the synthetic linear fits of the model (model.tables.linear_fit) also pass with no failure.
 
-The same bench on fits made the same way from commit 2a0c053 (which holds the later pump changes) printed `failures = 26`, with 4 stale-fit failures again. On those fits the model loop locks at no frequency: at tt, 500 MHz and band 2 it settles with vc2 at 1.80 V and the phase error at +407 ps, and its pump1 charge table is positive at every phase error in the middle of the vc range. All locking cases then fail with no lock. The controller walks every band up to band 7 and raises out_of_band_low (offset_plus_50mv, offset_minus_50mv), and under override it reaches band 6 with the line at 2.38 T but never raises lock. The two out-of-band cases pass. The fits and the pump bench are outside this note; the cases stay in and will pass or fail on the committed fits.
+The same bench on fits made the same way from commit 2a0c053 (which holds the later pump changes) printed `failures = 26`, with 4 stale-fit failures again. On those fits the model loop locks at no frequency: at tt, 500 MHz and band 2 it settles with vc2 at 1.80 V and the phase error at +407 ps, and both pump charge tables of the tt fit are positive at every phase error and every vc (23 to 441 fC a cycle), so vc can only rise. All locking cases then fail with no lock. The controller walks every band up to band 7 and raises out_of_band_low (offset_plus_50mv, offset_minus_50mv), and under override it reaches band 6 with the line at 2.38 T but never raises lock. The two out-of-band cases pass. The fault lies in the pump fit, since the model alone with the band held and the detectors armed does the same, and the cases stay in to be judged again on the committed fits.
 
 `python3 tb/run.py reset-to-lock` on the fits of commit 020797c gave:
 
