@@ -94,5 +94,5 @@ A write to the control register applies to enable, auto-relock and the override 
 
 ## Checks run
 
-- `iverilog -g2012` and `yosys -p "read_slang rtl/*.sv; synth -top sirdll_ctrl"` build the controller without warnings. The generic synthesis gives 52 flip-flops and 325 cells, with no latch.
+- `iverilog -g2012` and `yosys -p "read_slang rtl/*.sv; synth -top sirdll_ctrl"` build the controller without warnings. The generic synthesis gives 57 flip-flops and 359 cells, with no latch, and `iverilog -Wall` reports nothing.
 - The Icarus reset test and the cases closed around the model are in the note on the logic bench.
