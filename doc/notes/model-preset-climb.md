@@ -66,3 +66,8 @@ the repair. The static error now agrees (-7 against -8 ps). The model still clim
 the first 20 ns, most of all on vc2, and the transistor loop overshoots by 7 ps where the
 model does not, so the model row (20%) is not met from this start yet.
 
+The pump alone shows part of it. Driven by pfd1 with a steady 200 ps of leading feedback into
+four filter units, the repaired pump lifts its free node by 0.03 to 0.06 V a cycle between
+0.2 and 0.4 V, where its held table gives about 0.07 V, so in motion it still delivers a half
+to two thirds of its held charge at low vc.
+
