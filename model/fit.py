@@ -67,7 +67,7 @@ EDGE = 50e-12
 # singular matrix before it converges, which sim.spice takes as a failure. The operating
 # point is found without it and is the same. A shunt on every node (rshunt) is no way out,
 # because it moves a high-impedance node of the pump and adds 65 uA of offset.
-SHUNT = "gminsteps=0"
+OP_OPTIONS = "gminsteps=0"
 
 # Restoring pair as tapmatch builds it, in front of each detector input.
 PAIR = """.subckt pair in out vdd vss
@@ -104,7 +104,7 @@ def pump_deck(header, cells, vdd, vcs, errors):
 
     Loop two's pump is the same cell on an equal bias output, so one table serves both."""
     fb_wave, stop = feedback_edges(errors, vdd)
-    lines = [f"* detector and pump charge per cycle", header, f".options method=trap {SHUNT}", cells, PAIR, f"""
+    lines = ["* detector and pump charge per cycle", header, f".options method=trap {OP_OPTIONS}", cells, PAIR, f"""
 vsup vdd 0 {vdd}
 vref refs 0 pulse(0 {vdd} {PERIOD - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 vfb fbs 0 pwl({fb_wave})
@@ -114,7 +114,7 @@ varm arms 0 {vdd}
 rarm arms arm 50
 vpre pre 0 0
 
-* BIAS, METERED INTO EACH PUMP
+* BIAS, METERED INTO PUMP ONE
 xbias ip1 ip2 imon vdd 0 bias
 vmip1 ip1 ip1p 0
 xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump two's reference finger
@@ -200,7 +200,7 @@ def node_deck(header, cells, vdd, band, vcs):
     stopped clock. Each cell then has one node high and one low, as it has between edges,
     and the other clock level only swaps the two varactors of a cell."""
     bits = [(band >> i) & 1 for i in range(3)]
-    lines = ["* control node totals", header, f".options {SHUNT}", cells, netlist.top_level(),
+    lines = ["* control node totals", header, f".options {OP_OPTIONS}", cells, netlist.top_level(),
              netlist.kit_cell("sky130_fd_sc_hd__buf_2"), f"""
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
