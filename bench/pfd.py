@@ -50,7 +50,8 @@ def deck(corner, work, tag, error, period, arm_at=0.0, cycles=CYCLES):
            if arm_at else "varm arm 0 {vdd}\n")
     return f"""* pfd with one pump, {corner}, {tag}
 {spice.corner_header(corner)}
-.options method=trap
+* 1 Tohm from every node to ground lets the operating point pass the pump's nulling node
+.options method=trap rshunt=1e12
 {cells()}
 {PAIR}
 vsup vdd 0 {{vdd}}
