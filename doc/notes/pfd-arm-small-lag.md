@@ -61,6 +61,6 @@ The full transfer of the same bench runs, with the detector and its pump, has no
 
 The arm case still holds at every corner: with arm 100 ps before a reference edge and the feedback edge 600 ps after it, no pulse comes before arm and the first pulse is dn.
 
-These runs had the pump as it stood before its repair for charge from 0 V. With the repaired pump the bench needs 1 TOhm from every node to ground (rshunt) for its operating point, as the loop bench does, and the race case then gave the same figures to within 0.5 ps at all three corners. The transfer was not run again with the repaired pump.
+These runs had the pump as it stood before its repair for charge from 0 V. With the repaired pump the bench needs 1 TOhm from every node to ground (rshunt) for its operating point, as the loop bench does, and the race case then gave the same figures to within 0.5 ps at all three corners. At tt the full bench was run again with the pump as it then stood in the work tree, which included changes not yet committed: gain -0.2373 fC/ps, offset -6.82 ps, worst residual 0.52 fC, up and dn pulses of 132.4 and 136.5 ps and a net charge of -1.48 fC at zero error. The transfer at ss_hot and ff_cold was not run again with the repaired pump.
 
 A loop run armed with a small error was not repeated here.
