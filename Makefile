@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/sirdll.sim.loop/spec/loop/tt
 
-.PHONY: lock test pytest signoff sizing tuning duty fits crossings plots results clean
+.PHONY: lock test pytest signoff sizing tuning duty fits logic crossings plots results clean
 
 # Closed transistor loop at the typical corner, with its lock transient plot.
 # signoff sim exits non-zero while a loop row has no figure yet (the model's agreement),
@@ -31,11 +31,15 @@ duty:
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/sirdll.toml duty --corner $$corner; done
 
 # Fits that the logic bench closes around, committed with their generator
-FIT_CORNERS := tt ss_hot ff_cold tt_cold
+FIT_CORNERS := tt_cold tt ss_hot ff_cold
 fits:
 	for corner in $(FIT_CORNERS); do \
 		$(PYTHON) -m model.fit --corner $$corner --work build/fits/$$corner --out model/fits/$$corner.json || exit 1; \
 	done
+
+# Controller closed around the committed fits, and its reset test
+logic:
+	$(PYTHON) tb/run.py logic
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings:

@@ -92,9 +92,11 @@ xbnload2 drive bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xbnout dummy drive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ class AB, 2 uA idle at vc 0.9 V
 xbpout dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ class AB, sources 44 uA at ss_hot with drive at vss
 xcc ccz drive sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF
-xrz dummy ccz vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm, nulling resistor
+* The two 22 kohm units are high_po, not xhigh_po. ccz and vcb reach DC only through them, and the
+* xhigh_po model turns negative past about 20 V across a short unit, where the operating point settled.
+xrz dummy ccz vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, nulling resistor
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, keeps dummy ripple small
-xrbuf vcb vc vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm, 1 ns against the pair gates
+xrbuf vcb vc vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, 1 ns against the pair gates
 xfloorbuf vdd nbias vcb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off above vc 0.3 V
 cwdrive drive vss 1f $ wire load
 cwvcb vcb vss 1f $ wire load

@@ -161,7 +161,7 @@ xbiaslow ip1low ip2low imonlow vdd 0 bias
 * DIVIDER AND WINDOW COMPARATOR, BOTH CONTROL VOLTAGES RAMPED
 xdiv ref div vdd 0 div8
 vramp ramp 0 pwl(0 0.2 100n 1.6)
-xwin ramp ramp div mhi mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
+xwin ramp ramp div mhi mcen mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
 
 * DELAY LAW, ONE RISING EDGE AT 1 NS
 vvc04 vc04 0 0.4
