@@ -548,8 +548,10 @@ def wincmp(crossing, work):
                     faults.append(f"{name}: {o} trips at {trip:.3f} V, tap {tap:.3f} V")
             elif trip is not None:
                 faults.append(f"{name}: {o} trips where it must not")
-    wrong = [(vc1, vc2) for vc1, vc2, expected, got in report["cases"] if expected != got]
-    faults += [f"held case vc1 {vc1:.2f} V, vc2 {vc2:.2f} V (scaled): wrong outputs" for vc1, vc2 in wrong]
+    wrong = [case for case in report["cases"] if case[2] != case[3]]
+    order = " ".join(module.OUTPUTS)
+    faults += [f"held case vc1 {vc1:.2f} V, vc2 {vc2:.2f} V (scaled): {order} {''.join(map(str, got))}, "
+               f"expected {''.join(map(str, expected))}" for vc1, vc2, expected, got in wrong]
     low, high = report["sweeps"]["equal_low"], report["sweeps"]["equal_high"]
 
     def show(value):

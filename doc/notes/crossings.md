@@ -52,7 +52,7 @@ are printed and not judged here.
 | ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 32 |
-| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 809563e with uncommitted changes | 369 |
+| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 60b742c | 294 |
 | ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 39 |
 | ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 8 |
 | ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.21% (line end 48.02%, shift +1.19%), delay 241 ps, power 188 uW | pass | 622d0a7 | 6 |
@@ -66,7 +66,7 @@ are printed and not judged here.
 | ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
-| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.472/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.330 V, held cases 17 of 17 right | pass | 809563e with uncommitted changes | 309 |
 | ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
 | ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 8 |
 | ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.47% (line end 49.38%, shift +1.09%), delay 175 ps, power 194 uW | pass | 622d0a7 | 4 |
@@ -79,7 +79,7 @@ are printed and not judged here.
 | ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
 | ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
-| ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.333 V, held cases 17 of 17 right | pass | 60b742c | 289 |
 | ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 43 |
 | ss_rclow | clkmon | bench/clkmon.py | trip 29.4/20.9/15.2 ns at 3.5/5/7 uA, ramp peak while running 92 mV | pass | 876acc6 | 8 |
 | ss_rclow | outbuf | bench/outbuf.sp | clk_out duty 50.28% (line end 48.93%, shift +1.35%), delay 230 ps, power 192 uW | pass | 622d0a7 | 4 |
@@ -98,7 +98,7 @@ are printed and not judged here.
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
 | ff_rchigh | path | bench/duty.py | no figures | fail | 622d0a7 | 42 |
 
-CPU time of the rows above: 28.7 min, one ngspice process at a time.
+CPU time of the rows above: 37.4 min, one ngspice process at a time.
 
 Failed rows:
 
@@ -106,13 +106,11 @@ Failed rows:
 - ss_cold, dcell: f_high 583.3 MHz, below 600
 - ss_cold, pfd: bench did not run to the end: SpiceError: build/crossings/ss_cold/pfd/err_2000_-100.sp: singular matrix; see build/crossings/ss_cold/pfd/err_2000_-100.log
 - ss_cold, pfd: race at +0 ps: up, dn wrong
-- ss_cold, wincmp: held case vc1 1.8 V, vc2 0.0 V (scaled): wrong outputs; held case vc1 0.0 V, vc2 1.8 V (scaled): wrong outputs; held case vc1 1.4 V, vc2 0.7 V (scaled): wrong outputs; held case vc1 0.7 V, vc2 1.4 V (scaled): wrong outputs
+- ss_cold, wincmp: held case vc1 1.80 V, vc2 0.00 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1001001, expected 0001001; held case vc1 0.00 V, vc2 1.80 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1000110, expected 0000110; held case vc1 1.35 V, vc2 0.70 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000; held case vc1 0.70 V, vc2 1.35 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000
 - ss_cold, path: bench did not run to the end: BenchFault: duty.py: ValueError: 1 rising edges, 9 needed
 - ff_hot, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
 - ff_hot, pfd: bench did not run to the end: SpiceError: build/crossings/ff_hot/pfd/err_2000_-100.sp: singular matrix; see build/crossings/ff_hot/pfd/err_2000_-100.log
-- ff_hot, wincmp: not run
 - ss_rclow, pfd: bench did not run to the end: SpiceError: build/crossings/ss_rclow/pfd/err_2000_-100.sp: Timestep too small; see build/crossings/ss_rclow/pfd/err_2000_-100.log
-- ss_rclow, wincmp: not run
 - ff_rchigh, tapmatch: inverter against gate +12.1 ps at 500 MHz, beyond 8 ps
 - ff_rchigh, wincmp: not run
 - ff_rchigh, path: bench did not run to the end: BenchFault: duty.py: sim.spice.SpiceError: build/crossings/ff_rchigh/path/duty.sp: singular matrix; see build/crossings/ff_rchigh/path/duty.log
@@ -178,17 +176,35 @@ commit 8f65ab1:
   to the end, and the pump's own pulsed deck (lock case at vc 0.9 V, bench/cpump.py) runs at this
   crossing too, so the failure comes from the pump driven directly by the detector.
 
+### Window comparator at ss_cold
+
+With the centring comparator of commit 60b742c, every trip point of the equal-input sweeps lies within
+50 mV of its tap at every crossing, but four held cases fail at ss_cold (outputs in the order mhi, mcen,
+mlo, v1hi, v1lo, v2hi, v2lo, inputs at 1.8 V scaled by 0.95):
+
+| vc1, vc2 | Got | Expected |
+|---|---|---|
+| 1.80, 0.00 V | 1001001 | 0001001 |
+| 0.00, 1.80 V | 1000110 | 0000110 |
+| 1.35, 0.70 V | 0100000 | 0000000 |
+| 0.70, 1.35 V | 0100000 | 0000000 |
+
+With one input at each rail, mhi is not cleared by the single-input flags. With the inputs 0.65 V apart
+and their mean 0.974 V, 71 mV below the centring threshold (1.045 V), mcen is set. The mean comparators therefore
+lose their linearity for split inputs in the cold. The same cases pass at the other crossings.
+
 ## Benches at a crossing
 
 tuning.py and duty.py take the crossing through SIGNOFF_CORNER and run_header(), with their folder from
 SIGNOFF_DIR. The other block benches take the corner as --corner and do not read SIGNOFF_CORNER:
 
-- bias.py, pfd.py and cpump.py accept a crossing on the command line, but write to fixed folders
-  (build/pump, build/pumpfix). crossings.py builds their decks with the benches' own functions and runs
-  them in build/crossings.
+- bias.py, pfd.py and cpump.py accept a crossing on the command line. bias.py writes to a fixed folder
+  (build/pump/bias), and pfd.py and cpump.py to one under SIGNOFF_DIR. crossings.py builds their decks
+  with the benches' own functions and runs them in build/crossings.
 - div8.py, clkmon.py, lksamp.py and wincmp.py accept only tt, ss_hot and ff_cold on the command line,
-  and run two ngspice processes by default. crossings.py calls their run functions with the crossing,
-  one at a time, with their folder pointed at build/crossings.
+  and run two ngspice processes by default. A crossing needs their choice lists widened to
+  spice.corners(). Until then crossings.py calls their run functions with the crossing, one at a time,
+  with their folder pointed at build/crossings.
 - clkrx.sp and outbuf.sp include header.spice from the folder they run in. crossings.py writes the
   crossing's header there. Their comments still name model/spice.py, which is now sim/spice.py.
 
