@@ -65,8 +65,9 @@ EDGE = 50e-12
 
 # With the pump's nulling resistor (a kit poly model) ngspice's gmin stepping reports a
 # singular matrix before it converges, which sim.spice takes as a failure. The operating
-# point is found without it and is the same. A shunt on every node (rshunt) is no way out,
-# because it moves a high-impedance node of the pump and adds 65 uA of offset.
+# point is found without it and is the same. A shunt on every node (rshunt=1e12) is no way
+# out: with vc held it lands the pump on a state no circuit reaches (its compensation node at
+# -1e9 V, dummy at 2.8 V), and the table then shows 130 fC a cycle of offset.
 OP_OPTIONS = "gminsteps=0"
 
 # Restoring pair as tapmatch builds it, in front of each detector input.
