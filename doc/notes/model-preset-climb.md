@@ -61,7 +61,8 @@ those cells.
 | 72.6 ns | +7.4 ps | -11.1 ps | 0.92, 0.88 V | 0.88, 0.82 V |
 | 302.6 ns | -6.9 ps | -7.9 ps | 0.88, 0.89 V | 0.89, 0.82 V |
 
-Settling took 42.6 ns on transistors and 32.0 ns in the model, 25% short, against 62% before
+The loop deck ran once with the loop bench's node shunt (rshunt=1e12) and once with
+gminsteps=0 instead, with the same errors to 0.1 ps. Settling took 42.6 ns on transistors and 32.0 ns in the model, 25% short, against 62% before
 the repair. The static error now agrees (-7 against -8 ps). The model still climbs faster in
 the first 20 ns, most of all on vc2, and the transistor loop overshoots by 7 ps where the
 model does not, so the model row (20%) is not met from this start yet.
