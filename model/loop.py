@@ -92,6 +92,7 @@ class Loop:
         self._next_ref = 0.0
         self._last_ref = -self.period
         self._recent_refs = []
+        self._queued_refs = []
         self._range = 1
         self._early = 0
         self._late = 0
@@ -106,6 +107,7 @@ class Loop:
         self._set_controls(band, pre, arm)
         for _ in range(count):
             self._push(self._next_ref, "ref")
+            self._queued_refs.append(self._next_ref)
             self._next_ref += self.period
         self._run_until(self._next_ref)
         self.time = self._next_ref
@@ -161,6 +163,7 @@ class Loop:
         self._drift(end)
 
     def _on_ref(self, t):
+        self._queued_refs.pop(0)
         self._last_ref = t
         self._recent_refs = self._recent_refs[-3:] + [t]
         if self.record:
@@ -195,7 +198,7 @@ class Loop:
     def _on_out(self, t):
         if self.record:
             self.out_times.append(t)
-        refs = self._recent_refs + [self._next_ref]
+        refs = self._recent_refs + [self._queued_refs[0] if self._queued_refs else self._next_ref]
         self.error = t - min(refs, key=lambda r: abs(t - r))
         self._early = int(self.error < self.window[0])
         self._late = int(self.error > self.window[1])

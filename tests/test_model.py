@@ -138,6 +138,20 @@ def test_preset_holds_vss_and_outputs_follow():
     assert loop.outputs()["miss"] == 1
 
 
+def test_out_edge_before_a_queued_reference_pairs_with_it():
+    # At 600 MHz the line settles a hair short of a period, so every out edge comes just
+    # before its reference edge, which may still be queued in the step.
+    loop = Loop(linear_fit(fref=420e6), 600e6)
+    loop.step(0, 1, 0)
+    loop.step(0, 1, 0)
+    errors = []
+    for _ in range(40):
+        loop.step(0, 0, 1)
+        errors.append(loop.error)
+    assert max(abs(e) for e in errors[-16:]) < 5e-12
+    assert (loop.outputs()["early"], loop.outputs()["late"]) == (0, 0)
+
+
 def test_range_sample_sees_a_half_longer_than_the_high_time():
     fit = linear_fit()
     short, long = Loop(fit), Loop(fit, fref=1.5e9)
