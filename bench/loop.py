@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import os
 import resource
 import sys
@@ -10,13 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import line, measure, netlist, spice, stimulus  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model.loop import run_from  # noqa: E402
+from sim import measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
 START_AT = 4e-9
 CYCLES = 150
 STEP = 10e-12
-PRESET_VC = np.round(np.arange(0.0, 1.81, 0.2), 2)
 WINDOW = (0.5, 1.3)
 CENTRE = 0.9
 
@@ -146,6 +148,18 @@ def figures(data, vdd, period, release, cycles=32):
     return result, dict(time=times, error=errors, vc1=vc1, vc2=vc2, early=early, late=late)
 
 
+def write_cycles(path, series):
+    """One row a reference edge: time, pfd1 error, control voltages and, where present, the flags."""
+    columns = [("time_ns", "time", 1e9), ("error_ps", "error", 1e12), ("vc1_v", "vc1", 1), ("vc2_v", "vc2", 1),
+               ("early", "early", 1), ("late", "late", 1)]
+    columns = [c for c in columns if c[1] in series]
+    with open(path, "w", newline="") as f:
+        writer = csv.writer(f)
+        writer.writerow([c[0] for c in columns])
+        for row in zip(*(np.asarray(series[c[1]]) * c[2] for c in columns)):
+            writer.writerow([f"{v:.6g}" for v in row])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -166,8 +180,18 @@ def main():
 
     period = 1 / args.fref
 
-    # BAND OF THE SEARCH AT THIS CORNER
-    table = line.delay_table(header, cells, work / "line", PRESET_VC)
+    # MODEL FITTED AT THIS CORNER
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fit = fitting.fit_corner(name, work / "fit", f"bench/loop.py at {name}")
+    (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# model fit: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")
+
+    # BAND OF THE SEARCH, FROM THE FITTED LINE
+    halves = fit["line"]
+    nominal = halves["vddl"].index(fit["vdd"])
+    table = {"vcs": halves["vcs"],
+             "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
     band, lock_vc = search_band(table, period, corner["vdd"])
     print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
 
@@ -183,12 +207,7 @@ def main():
 
     tail = min(32, args.cycles // 2)
     result, series = figures(data, corner["vdd"], period, START_AT, cycles=tail)
-    with open(work / "loop_cycles.csv", "w", newline="") as f:
-        writer = csv.writer(f)
-        writer.writerow(["time_ns", "error_ps", "vc1_v", "vc2_v", "early", "late"])
-        for row in zip(series["time"] * 1e9, series["error"] * 1e12, series["vc1"], series["vc2"],
-                       series["early"], series["late"]):
-            writer.writerow([f"{v:.6g}" for v in row])
+    write_cycles(work / "loop_cycles.csv", series)
 
     print(f"# loop run: {args.cycles} cycles, {steps} time points, {cpu:.1f} s CPU")
     print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over the last "
@@ -198,6 +217,21 @@ def main():
     print(f"locked = {result['locked']}")
     print(f"static_phase_error_ps = {result['static_phase_error_ps']:.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
+
+    # MODEL AGAINST TRANSISTORS FROM THE SAME START
+    # A run that has not settled gives no figure, and the row then fails as not measured.
+    run = run_from(fit, args.fref, band, 0.0, 0.0, START_AT, args.cycles)
+    write_cycles(work / "model_cycles.csv", run)
+    try:
+        measured = measure.settling_time(series["time"], series["error"], START_AT, tail=tail)
+        modelled = measure.settling_time(run["time"], run["error"], START_AT)
+    except ValueError as error:
+        print(f"# settling: {error}")
+        return
+    difference = (modelled - measured) / measured * 100
+    print(f"# settling to 10% of the step: transistors {measured * 1e9:.1f} ns, model {modelled * 1e9:.1f} ns "
+          f"({difference:+.1f}%)")
+    print(f"settling_error_pct = {abs(difference):.2f}")
 
 
 if __name__ == "__main__":

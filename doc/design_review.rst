@@ -125,3 +125,100 @@ Second review
      - Settling is measured to 10% of each run's own step about its own final value, and the figure
        fails when a run has not settled before its end.
      - The settling measurement and its tests. The model run it compares against is not built yet.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was reviewed after it landed, from the cells, the netlists, the benches, the
+notes and a repeated sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The delay cell is loaded by NMOS varactors, where the requirement names PMOS varactors.
+     - high
+     - PMOS varactors in accumulation (gate on vc, n-well on the node, source and drain on vss), with
+       each well's junction carried as an estimated load beside the wire loads, and f_high at ss_hot
+       held at 660 MHz or more on the schematic.
+     - The tuning, duty and loop rows at three corners with the new cell.
+   * - L2
+     - The start-up closes the presets, so vc1 and vc2 start at vss, but the loop bench started near
+       the lock point. At ff_cold a run from 0 V climbed too slowly to lock.
+     - high
+     - The pump delivers its charge from vss upward, the model's tables reach 0 V, and the loop bench
+       starts with the presets closed in the band that the search ends in, opens them and arms.
+     - The loop bench at three corners (lock_every_corner), and the pump's sweep from 0 V.
+   * - L3
+     - Pairing each reference edge with the nearest feedback edge lets a line settled at 2T or 3T read
+       as locked. The loop bench also stopped at 400 and 600 MHz when the last flag reading fell past
+       the end of the run.
+     - high
+     - locked also needs a line delay of one period, with feedback edges paired to reference edges by
+       count from the start of the run. A reference edge whose flag reading falls past the end is
+       dropped.
+     - Tests of the measurement with feedback traces two and three periods late (locked = 0).
+   * - L4
+     - The pump's charge is 30 to 53% off for ten cycles after a control-voltage move.
+     - medium
+     - A matching loop that settles without ringing and a dummy that returns the lone-pulse charge.
+     - The pump bench's move runs at three corners, and the model_agreement row.
+   * - L5
+     - The phase model's folder holds the bench helpers.
+     - low
+     - The bench helpers moved to sim/, and model/ holds the phase model and its fits.
+     - Reading the tree.
+   * - L6
+     - A detector armed with a small phase error lost its first reference edge at tt and ss_hot.
+     - medium
+     - The race case of the pfd bench runs down to zero lag with either edge first, and the arm logic
+       gives the first pulse the steady width at every lag.
+     - The pfd bench's race case at three corners.
+
+Review of the remaining plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The loop is fitted on the schematic line, which the layout then slows.
+     - high
+     - The cell's loads are estimated from a floor plan, f_high at ss_hot is held at 660 MHz or more
+       on the schematic, and every committed fit records the netlists it came from.
+     - The logic bench's stale-fit check. The refit on the drawn line waits for the layout.
+   * - P2
+     - A transistor run of the whole start-up needs the model and the controller first, and 350 to
+       650 cycles from reset take 50 to 90 minutes a corner.
+     - high
+     - The climb from the preset is shown by a loop run that starts with the presets closed in the
+       band that the search ends in. The whole cold start on transistors waits for the last work.
+     - The loop bench at three corners.
+   * - P3
+     - No comparator can see the window's centre, which the search must find.
+     - high
+     - wincmp compares the mean of vc1 and vc2 with a centring threshold about half a band step above
+       the centre (mcen).
+     - The wincmp bench at three corners, and the logic bench's drift case at 533 MHz.
+   * - P4
+     - The crossings ran after the line was drawn.
+     - medium
+     - The crossings run with the corners, before the line is drawn.
+     - The crossings' table in the design notes.
+   * - P5
+     - A well diode in the schematic would fail LVS.
+     - medium
+     - The well junction is an estimated capacitor beside the wire loads until the line is drawn.
+     - The delay cell's netlist. LVS of the drawn line waits for the layout.
