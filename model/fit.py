@@ -82,7 +82,11 @@ xp2 out a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 
 def feedback_edges(errors, vdd):
     """PWL of the feedback clock: each error held for GROUP cycles after SETTLE at the first."""
-    shifts = [errors[0]] * SETTLE + [e for e in errors for _ in range(GROUP)]
+    return feedback_wave([errors[0]] * SETTLE + [e for e in errors for _ in range(GROUP)], vdd)
+
+
+def feedback_wave(shifts, vdd):
+    """PWL of the feedback clock with its rising edge k shifted from (k + 1) periods."""
     points = [(0.0, 0.0)]
     for k, shift in enumerate(shifts):
         rise = (k + 1) * PERIOD + shift
@@ -139,7 +143,8 @@ print ipump
 alter varm dc = 0
 dc vhold1 0 {vdd:.4g} 0.1
 let leak = i(vhold1)
-wrdata leak.txt leak
+let nbias = v(xcp1.nbias)
+wrdata leak.txt leak nbias
 alter varm dc = {vdd}
 """]
     names = []
@@ -166,6 +171,137 @@ def cycle_charge(time, current, errors):
             raise ValueError(f"no samples in the cycle at {edge * 1e9:.1f} ns")
         charges.append(np.trapezoid(current[inside], time[inside]))
     return np.array(charges)
+
+
+# CLIMB BENCH
+
+# The error steps down as it does in the loop's climb, so that the fit sees the pump at more
+# than one rate of climb.
+CLIMB_ERRORS = np.array([-300, -200, -150, -100, -60]) * 1e-12
+CLIMB_GROUP = 6               # cycles at each error
+CLIMB_RELEASE = 5.5e-9        # arm while feedback is low, just ahead of its edge, as in the loop
+CLIMB_TOP = 1.5               # cycles above this vc are left out, as the lock window ends at 1.3 V
+LAG_TAUS = np.geomspace(0.5e-9, 100e-9, 61)
+
+
+def climb_errors():
+    """Phase error of each cycle after the release."""
+    return np.repeat(CLIMB_ERRORS, CLIMB_GROUP)
+
+
+def climb_deck(header, cells, vdd, load):
+    """Loop one's detector and pump as in pump_deck, but into a free node of the node total at
+    the lock point, presets released and detector armed at CLIMB_RELEASE, and the feedback
+    leading by the steps of CLIMB_ERRORS. A zero-volt source meters the pump's output."""
+    before = int(np.floor(CLIMB_RELEASE / PERIOD))
+    errors = climb_errors()
+    fb_wave, _ = feedback_wave([errors[0]] * before + list(errors) + [errors[-1]], vdd)
+    stop = (before + len(errors) + 1.5) * PERIOD
+    ramp = CLIMB_RELEASE - 100e-12
+    return f"""* detector and pump climbing from the presets
+{header}
+.options method=trap {OP_OPTIONS}
+{cells}
+{PAIR}
+vsup vdd 0 {vdd}
+vref refs 0 pulse(0 {vdd} {PERIOD - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+vfb fbs 0 pwl({fb_wave})
+rref refs refi 50
+rfb fbs fbi 50
+varm arms 0 pwl(0 0 {ramp:.4e} 0 {CLIMB_RELEASE:.4e} {vdd})
+rarm arms arm 50
+vpres pres 0 pwl(0 {vdd} {ramp:.4e} {vdd} {CLIMB_RELEASE:.4e} 0)
+rpre pres pre 50
+
+* BIAS
+xbias ip1 ip2 imon vdd 0 bias
+xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump two's reference finger
+xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
+
+* LOOP ONE INTO A FREE NODE
+xpr1 refi refr1 vdd 0 pair
+xpf1 fbi fbr1 vdd 0 pair
+xpfd1 refr1 fbr1 arm up1 dn1 vdd 0 pfd
+xcp1 dn1 up1 pre ip1 vcp vdd 0 cpump
+vmout vcp vc1 0
+cnode vc1 0 {load:.4e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.6e} 0 20p
+let iout = i(vmout)
+let nbias = v(xcp1.nbias)
+wrdata climb.txt v(vc1) iout nbias
+quit
+.endc
+.end
+"""
+
+
+def climb_cycles(time, vc, current, release=CLIMB_RELEASE, top=CLIMB_TOP):
+    """vc at the start of each cycle after release and the charge into the node over that
+    cycle, the window centred on its reference edge as in cycle_charge."""
+    starts, charges = [], []
+    first = int(np.floor(release / PERIOD)) + 1
+    for k in range(first, first + len(climb_errors())):
+        edge = k * PERIOD
+        inside = (time >= edge - PERIOD / 2) & (time <= edge + PERIOD / 2)
+        if np.count_nonzero(inside) < 3:
+            break
+        start = float(np.interp(edge - PERIOD / 2, time, vc))
+        if start > top:
+            break
+        starts.append(start)
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    if len(starts) < 6 or not np.all(np.isfinite(charges)):
+        raise ValueError(f"climb run gives {len(starts)} usable cycles")
+    return np.array(starts), np.array(charges)
+
+
+def fit_lag(starts, charges, held, period=PERIOD, taus=LAG_TAUS):
+    """A first-order lag of the pump's matching loop, from a climb.
+
+    The matching loop is described by the vc it has settled to (its level), which follows vc
+    with time constant tau from where the presets leave it. The charge of a cycle falls short
+    of the held table by slope times the distance of vc above that level. held is the held
+    table's charge at each cycle's vc. Returns tau, slope (C/V), start (the level at the
+    release, V) and the rms misfit (C)."""
+    starts, charges, held = (np.asarray(a, dtype=float) for a in (starts, charges, held))
+    if not (starts.shape == charges.shape == held.shape) or starts.size < 6:
+        raise ValueError("climb cycles and held charges differ in length or are too few")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(held))):
+        raise ValueError("climb cycles hold a missing value")
+    shortfall = held - charges
+    best = None
+    for tau in taus:
+        keep = np.exp(-period / tau)
+        level, lags = 0.0, []
+        for v in starts:
+            level = v + keep * (level - v)
+            lags.append(v - level)
+        decay = keep ** np.arange(1, starts.size + 1)
+        basis = np.column_stack([lags, decay])
+        (slope, offset), *_ = np.linalg.lstsq(basis, shortfall, rcond=None)
+        misfit = float(np.sqrt(np.mean((shortfall - basis @ (slope, offset)) ** 2)))
+        if best is None or misfit < best[3]:
+            best = (float(tau), float(slope), float(-offset / slope) if slope else 0.0, misfit)
+    return dict(zip(("tau", "slope", "start", "misfit"), best))
+
+
+def climb_lag(header, cells, work, vdd, pump, load):
+    """Lag of the pump in motion, fitted from the climb run against the held table."""
+    from model.tables import Pump
+    spice.run(climb_deck(header, cells, vdd, load), work, "climb")
+    data = spice.read_wrdata(Path(work) / "climb.txt")
+    starts, charges = climb_cycles(data["time"], data["v(vc1)"], data["iout"])
+    table = Pump(pump)
+    errors = climb_errors()[:len(starts)]
+    held = [table.charge(v, e) + table.leak(v) * table.period for v, e in zip(starts, errors)]
+    lag = fit_lag(starts, charges, held)
+    lag.update(load=load, error=errors.tolist(), vc=starts.tolist(), charge=charges.tolist(), held=held)
+    return lag
 
 
 # NODE TOTALS
@@ -376,6 +512,11 @@ def fit_corner(corner, work, generator):
     deck, names = node_deck(header, cells, vdd, band, NODE_VCS)
     c1, c2 = node_totals(spice.run(deck, work / "nodes", "nodes"), names, NODE_VCS)
     fit["nodes"] = {"vcs": NODE_VCS.tolist(), "c1": c1.tolist(), "c2": c2.tolist(), "band": band}
+
+    # Each pump climbs into its own node total, because the lag depends on how fast vc moves.
+    for which, (vc, totals) in enumerate(((vc1, c1), (vc2, c2)), start=1):
+        load = float(np.interp(vc, NODE_VCS, totals))
+        fit[f"pump{which}"] = dict(pump, lag=climb_lag(header, cells, work / f"climb{which}", vdd, pump, load))
     fit["figures"] = figures(fit)
     return check(fit)
 

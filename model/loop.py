@@ -82,6 +82,8 @@ class Loop:
         self.band, self.pre, self.arm = 0, 1, 0
         self.detectors = (Detector(), Detector())
         self.held = [None, None]
+        self.levels = [0.0, 0.0]      # matching loop of each pump, as the vc it has settled to
+        self._level_times = [0.0, 0.0]
 
         self.record = False
         self.ref_times, self.out_times, self.vc_samples = [], [], []
@@ -169,7 +171,7 @@ class Loop:
         if self.record:
             self.ref_times.append(t)
             self.vc_samples.append((self.vc1, self.vc2))
-        self._pump(1, self.detectors[0].reference(t))
+        self._pump(1, t, self.detectors[0].reference(t))
         self._push(t, "cell", 0, True, t)
         self._push(t + self.duty * self.period, "cell", 0, False, t)
 
@@ -193,7 +195,7 @@ class Loop:
             self._push(t + self._tap("inverter", self.vc1), "midb")
 
     def _on_midb(self, t):
-        self._pump(2, self.detectors[1].reference(t))
+        self._pump(2, t, self.detectors[1].reference(t))
 
     def _on_out(self, t):
         if self.record:
@@ -202,11 +204,11 @@ class Loop:
         self.error = t - min(refs, key=lambda r: abs(t - r))
         self._early = int(self.error < self.window[0])
         self._late = int(self.error > self.window[1])
-        self._pump(1, self.detectors[0].feedback(t))
+        self._pump(1, t, self.detectors[0].feedback(t))
         self._push(t + self._tap("gate", self.vc2), "outm")
 
     def _on_outm(self, t):
-        self._pump(2, self.detectors[1].feedback(t))
+        self._pump(2, t, self.detectors[1].feedback(t))
 
     # LINE
 
@@ -248,16 +250,32 @@ class Loop:
         if self.held[1] is not None:
             self.vc2 = float(self.held[1])
 
+        # Under the presets the matching loop sits where the climb bench found it at release;
+        # behind a held node it has settled to that node.
+        for which in (1, 2):
+            if self.held[which - 1] is not None:
+                self.levels[which - 1] = self._node(which)
+            elif self.pre:
+                self.levels[which - 1] = self.tables.pumps[which - 1].lag_start
+            else:
+                continue
+            self._level_times[which - 1] = self._now
+
     def _capacitance(self, which, vc):
         return self._blend(lambda tables: tables.nodes.capacitance(which, vc))
 
-    def _pump(self, which, error):
-        """Charge of one completed pulse pair onto its node: the table within its errors,
-        then the pump current held for the rest of a longer pulse."""
+    def _pump(self, which, t, error):
+        """Charge of one completed pulse pair onto its node: the table within its errors, less
+        the shortfall of a matching loop that lags vc, then the pump current held for the rest
+        of a longer pulse."""
         if error is None:
             return
         vc = self._node(which)
+        pump = self.tables.pumps[which - 1]
+        level = pump.follow(self.levels[which - 1], vc, t - self._level_times[which - 1])
+        self.levels[which - 1], self._level_times[which - 1] = level, t
         charge = self._blend(lambda tables: tables.pumps[which - 1].charge(vc, error))
+        charge -= pump.shortfall(vc, level)
         self._set_node(which, vc + charge / self._capacitance(which, vc))
         errors = self.tables.pumps[which - 1].errors
         rest = error - np.clip(error, errors[0], errors[-1])

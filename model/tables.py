@@ -39,6 +39,11 @@ def check(fit):
             raise ValueError(f"{name} charge table is missing values or has shape {charge.shape}")
         if len(pump["leak"]) != len(pump["vcs"]):
             raise ValueError(f"{name} leak has {len(pump['leak'])} points for {len(pump['vcs'])} vc")
+        lag = pump.get("lag")
+        if lag is not None:
+            values = [lag.get(key) for key in ("tau", "slope")] + [lag.get("start", 0.0)]
+            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[0] <= 0:
+                raise ValueError(f"{name} lag needs a positive tau and a finite slope and start")
     nodes = fit["nodes"]
     for key in ("c1", "c2"):
         c = np.asarray(nodes[key], dtype=float)
@@ -92,6 +97,10 @@ class Pump:
         step = self.errors[-1] - self.errors[-2], self.errors[1] - self.errors[0]
         self.late_current = (self.charge_table[:, -1] - self.charge_table[:, -2]) / step[0]
         self.early_current = -(self.charge_table[:, 1] - self.charge_table[:, 0]) / step[1]
+        lag = pump.get("lag") or {}
+        self.lag_tau = float(lag.get("tau", 0.0))
+        self.lag_slope = float(lag.get("slope", 0.0))
+        self.lag_start = float(lag.get("start", 0.0))
 
     def _row(self, vc):
         i = int(np.clip(np.searchsorted(self.vcs, vc) - 1, 0, len(self.vcs) - 2))
@@ -113,6 +122,16 @@ class Pump:
 
     def leak(self, vc):
         return float(np.interp(vc, self.vcs, self.leak_table))
+
+    def follow(self, level, vc, elapsed):
+        """Level of the matching loop after elapsed seconds of following vc."""
+        if self.lag_tau <= 0:
+            return vc
+        return level + (vc - level) * (1 - np.exp(-elapsed / self.lag_tau))
+
+    def shortfall(self, vc, level):
+        """Charge a cycle lost while the matching loop lags vc at level."""
+        return self.lag_slope * (vc - level)
 
 
 class Nodes:

@@ -259,3 +259,98 @@ def test_high_share_fails_without_edges():
     time = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(spice.SpiceError):
         fitting.high_share(time, np.full_like(time, 1.8), 0.9)
+
+
+# PUMP IN MOTION
+
+def climb(tau, slope, start, cycles=20, rise=0.06):
+    """vc at each cycle of a climb and the charge that a lag of tau, slope and start leaves."""
+    starts = np.minimum(rise * np.arange(cycles) ** 1.2, 1.4)
+    held = 80e-15 - 10e-15 * starts
+    level, lags = start, []
+    for v in starts:
+        level += (1 - np.exp(-fitting.PERIOD / tau)) * (v - level)
+        lags.append(v - level)
+    return starts, held - slope * np.array(lags), held
+
+
+@pytest.mark.parametrize("index, slope, start", [(20, 60e-15, -0.3), (50, -40e-15, 1.1)])
+def test_lag_of_a_known_climb(index, slope, start):
+    tau = fitting.LAG_TAUS[index]
+    starts, charges, held = climb(tau, slope, start)
+    lag = fitting.fit_lag(starts, charges, held)
+    assert lag["tau"] == pytest.approx(tau, rel=1e-6)
+    assert lag["slope"] == pytest.approx(slope, rel=1e-3)
+    assert lag["start"] == pytest.approx(start, abs=1e-3)
+    assert lag["misfit"] < 1e-18
+
+
+def test_lag_fails_on_short_or_garbled_climbs():
+    starts, charges, held = climb(6e-9, 60e-15, 0.0)
+    with pytest.raises(ValueError):
+        fitting.fit_lag(starts[:4], charges[:4], held[:4])
+    with pytest.raises(ValueError):
+        fitting.fit_lag(starts, charges[:-1], held)
+    charges[3] = np.nan
+    with pytest.raises(ValueError):
+        fitting.fit_lag(starts, charges, held)
+
+
+def test_climb_cycles_of_known_pulses():
+    # 40 fC a cycle into 1 pF: vc climbs 40 mV a cycle from the release
+    time = np.arange(0, 70e-9, 1e-12)
+    current = np.zeros_like(time)
+    first = int(fitting.CLIMB_RELEASE / fitting.PERIOD) + 1
+    for k in range(first, first + len(fitting.climb_errors())):
+        current[(time >= k * fitting.PERIOD - 0.3e-9) & (time < k * fitting.PERIOD - 0.1e-9)] = 200e-6
+    vc = np.concatenate(([0.0], np.cumsum(current[1:] * np.diff(time)))) / 1e-12
+    starts, charges = fitting.climb_cycles(time, vc, current)
+    assert len(starts) == len(fitting.climb_errors())
+    assert charges == pytest.approx(40e-15, rel=0.01)
+    assert starts[:3] == pytest.approx([0.0, 0.04, 0.08], abs=1e-3)
+    assert len(fitting.climb_cycles(time, vc, current, top=0.5)[0]) == 13
+    with pytest.raises(ValueError):
+        fitting.climb_cycles(time[:4000], vc[:4000], current[:4000])
+
+
+def lag_fit(tau, slope, start=0.0):
+    fit = linear_fit()
+    for name in ("pump1", "pump2"):
+        fit[name] = dict(fit[name], lag={"tau": tau, "slope": slope, "start": start})
+    return fit
+
+
+def test_matching_loop_starts_where_the_presets_leave_it():
+    loop = Loop(lag_fit(4e-9, 50e-15, start=-0.3))
+    loop.step(3, 1, 0)
+    assert loop.levels == [-0.3, -0.3]
+    loop.hold(vc1=0.5)
+    loop.step(3, 0, 0)
+    assert loop.levels == [0.5, -0.3]
+
+
+@pytest.mark.parametrize("lag", [{"tau": -1e-9, "slope": 1e-14}, {"tau": 1e-9}, {"tau": 1e-9, "slope": float("nan")}])
+def test_garbled_lag_fails(lag):
+    fit = linear_fit()
+    fit["pump1"]["lag"] = lag
+    with pytest.raises(ValueError):
+        Loop(fit)
+
+
+def test_pump_lag_follows_and_falls_short():
+    pump = Loop(lag_fit(4e-9, 50e-15)).tables.pumps[0]
+    assert pump.follow(0.0, 0.5, 4e-9) == pytest.approx(0.5 * (1 - np.exp(-1)))
+    assert pump.shortfall(0.5, 0.3) == pytest.approx(10e-15)
+    assert pump.shortfall(0.3, 0.5) == pytest.approx(-10e-15)
+
+
+def test_lagging_pump_climbs_slower_and_locks_alike():
+    start = vc_for(-150e-12)
+    plain = run_from(linear_fit(), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    settled = run_from(lag_fit(1e-15, 100e-15), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    lagging = run_from(lag_fit(5e-9, 100e-15), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    assert settled["error"] == pytest.approx(plain["error"], abs=1e-15)
+    assert lagging["vc1"][10] < plain["vc1"][10] - 0.05
+    assert lagging["error"][-1] == pytest.approx(plain["error"][-1], abs=1e-12)
+    held = run_from(lag_fit(5e-9, 100e-15), FREF, 3, start, start, 4e-9, 5)
+    assert held["error"][:3] == pytest.approx(run_from(linear_fit(), FREF, 3, start, start, 4e-9, 5)["error"][:3], abs=1e-15)
