@@ -46,10 +46,9 @@ are printed and not judged here.
 | ss_cold | clkrx | bench/clkrx.sp | ref duty none/none/none% at common mode 0.6/0.9/1.2 V, power 226 uW | fail | 622d0a7 | 16 |
 | ss_cold | dcell | bench/tuning.py | f_low 185.9 MHz, f_high 583.3 MHz, overlap 52.6%, band step 0.47 V, cell delay 214.3 to 672.6 ps | fail | 622d0a7 | 65 |
 | ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +1.4 ps (band 1, 0.86 V), 500 MHz: +5.3 ps (band 0, 0.73 V), 600 MHz: no band | pass | 622d0a7 | 0 |
-| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | no figures | fail | 0f80c18 | 12 |
-| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races), stepping warnings accepted | up/dn at zero error 160/167 ps, net -1.29 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 258/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 0f80c18 | 135 |
-| ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.353 V in 24 cycles, least share of ip x error 0.47 | pass | 8f65ab1 | 7 |
-| ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
+| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -1.26 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 261/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 2de17ad | 103 |
+| ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.348 V in 24 cycles, least share of ip x error 0.46 | pass | 2de17ad | 6 |
+| ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
 | ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 32 |
 | ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 60b742c | 294 |
@@ -60,13 +59,12 @@ are printed and not judged here.
 | ff_hot | clkrx | bench/clkrx.sp | ref duty none/none/none% at common mode 0.6/0.9/1.2 V, power 991 uW | fail | 622d0a7 | 18 |
 | ff_hot | dcell | bench/tuning.py | f_low 331.8 MHz, f_high 905.0 MHz, overlap 66.4%, band step 0.30 V, cell delay 138.1 to 376.8 ps | pass | 622d0a7 | 63 |
 | ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.6 ps (band 6, 0.92 V), 500 MHz: -6.0 ps (band 3, 1.05 V), 600 MHz: -6.3 ps (band 2, 0.81 V) | pass | 622d0a7 | 0 |
-| ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | no figures | fail | 0f80c18 | 11 |
-| ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races), stepping warnings accepted | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.227 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 0f80c18 | 137 |
-| ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.346 V in 24 cycles, least share of ip x error 0.36 | pass | 8f65ab1 | 9 |
-| ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
+| ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.228 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 2de17ad | 99 |
+| ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.350 V in 24 cycles, least share of ip x error 0.36 | pass | 2de17ad | 6 |
+| ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
 | ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
-| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.472/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.330 V, held cases 17 of 17 right | pass | 809563e with uncommitted changes | 309 |
+| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.472/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.330 V, held cases 17 of 17 right | pass | 60b742c | 276 |
 | ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
 | ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 8 |
 | ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.47% (line end 49.38%, shift +1.09%), delay 175 ps, power 194 uW | pass | 622d0a7 | 4 |
@@ -74,9 +72,9 @@ are printed and not judged here.
 | ss_rclow | clkrx | bench/clkrx.sp | ref duty 50.16/50.16/50.16% at common mode 0.6/0.9/1.2 V, power 748 uW | pass | 622d0a7 | 20 |
 | ss_rclow | dcell | bench/tuning.py | f_low 247.5 MHz, f_high 669.2 MHz, overlap 66.2%, band step 0.30 V, cell delay 186.8 to 505.0 ps | pass | 622d0a7 | 63 |
 | ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.8 ps (band 3, 0.82 V), 500 MHz: -6.6 ps (band 1, 0.81 V), 600 MHz: -5.5 ps (band 0, 0.67 V) | pass | 622d0a7 | 0 |
-| ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | no figures | fail | 0f80c18 | 4 |
-| ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.94% at 0.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.335 V in 24 cycles, least share of ip x error 0.31 | pass | 8f65ab1 | 7 |
-| ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
+| ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 176/178 ps, net -1.44 fC, gain -0.237 fC/ps, race first/steady dn +0 ps 181/178 ps, +20 ps 195/194 ps, -20 ps 2157/167 ps | pass | 2de17ad | 104 |
+| ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/2605 uA at 0.9 V, worst mismatch 175.81% at 1.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.336 V in 24 cycles, least share of ip x error 0.05 | fail | 2de17ad | 6 |
+| ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
 | ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
 | ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
 | ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.333 V, held cases 17 of 17 right | pass | 60b742c | 289 |
@@ -87,32 +85,29 @@ are printed and not judged here.
 | ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.85/49.85/49.85% at common mode 0.6/0.9/1.2 V, power 977 uW | pass | 622d0a7 | 19 |
 | ff_rchigh | dcell | bench/tuning.py | f_low 313.1 MHz, f_high 1000.7 MHz, overlap 50.5%, band step 0.47 V, cell delay 124.9 to 399.2 ps | pass | 622d0a7 | 67 |
 | ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +14.9 ps (band 5, 1.01 V), 500 MHz: +12.1 ps (band 3, 1.00 V), 600 MHz: +13.2 ps (band 2, 0.83 V) | fail | 622d0a7 | 0 |
-| ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 0f80c18 | 140 |
-| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.361 V in 24 cycles, least share of ip x error 0.54 | pass | 8f65ab1 | 8 |
-| ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.92/1.91 at vc 0.5/0.9/1.3 V | pass | a1cafc7 with uncommitted changes | 3 |
+| ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 2de17ad | 104 |
+| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.360 V in 24 cycles, least share of ip x error 0.54 | pass | 2de17ad | 6 |
+| ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.92/1.91 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
 | ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 9 |
 | ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 34 |
-| ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | not run | fail | - | 0 |
+| ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.523/1.369 V, mcen 1.157 V, v1lo/v1hi 0.420/1.472 V, held cases 17 of 17 right | pass | 60b742c | 358 |
 | ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 40 |
 | ff_rchigh | clkmon | bench/clkmon.py | trip 35.3/24.9/17.9 ns at 3.5/5/7 uA, ramp peak while running 70 mV | pass | 876acc6 | 8 |
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
 | ff_rchigh | path | bench/duty.py | no figures | fail | 622d0a7 | 42 |
 
-CPU time of the rows above: 37.4 min, one ngspice process at a time.
+CPU time of the rows above: 42.2 min, one ngspice process at a time.
 
 Failed rows:
 
 - ss_cold, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
 - ss_cold, dcell: f_high 583.3 MHz, below 600
-- ss_cold, pfd: bench did not run to the end: SpiceError: build/crossings/ss_cold/pfd/err_2000_-100.sp: singular matrix; see build/crossings/ss_cold/pfd/err_2000_-100.log
 - ss_cold, pfd: race at +0 ps: up, dn wrong
 - ss_cold, wincmp: held case vc1 1.80 V, vc2 0.00 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1001001, expected 0001001; held case vc1 0.00 V, vc2 1.80 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1000110, expected 0000110; held case vc1 1.35 V, vc2 0.70 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000; held case vc1 0.70 V, vc2 1.35 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000
 - ss_cold, path: bench did not run to the end: BenchFault: duty.py: ValueError: 1 rising edges, 9 needed
 - ff_hot, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
-- ff_hot, pfd: bench did not run to the end: SpiceError: build/crossings/ff_hot/pfd/err_2000_-100.sp: singular matrix; see build/crossings/ff_hot/pfd/err_2000_-100.log
-- ss_rclow, pfd: bench did not run to the end: SpiceError: build/crossings/ss_rclow/pfd/err_2000_-100.sp: Timestep too small; see build/crossings/ss_rclow/pfd/err_2000_-100.log
+- ss_rclow, cpump: up/down mismatch 175.81% at vc 1.40 V, above 5%
 - ff_rchigh, tapmatch: inverter against gate +12.1 ps at 500 MHz, beyond 8 ps
-- ff_rchigh, wincmp: not run
 - ff_rchigh, path: bench did not run to the end: BenchFault: duty.py: sim.spice.SpiceError: build/crossings/ff_rchigh/path/duty.sp: singular matrix; see build/crossings/ff_rchigh/path/duty.log
 <!-- end of crossings table -->
 
@@ -160,21 +155,27 @@ duty.txt it wrote, clk_out has a duty of 50.65% and ref 49.88%. Either the patte
 of the stepping that then completes pass, or the receiver's bias node needs a start that converges
 directly.
 
-### Detector with its pump
+### Detector at ss_cold
 
-The detector bench (the detector driving one pump) cannot run at three crossings with the pump of
-commit 8f65ab1:
+With the arm latch of commit 0f80c18 and the pump of commit 2de17ad the detector bench runs at every
+crossing. At ss_cold the race case at zero lag counts the reference edge late: the first dn pulse is
+261 ps against a steady 167 ps, so the latch's decision point lies after the feedback edge there. The
+cases at 20 ps and -20 ps pass, and so does every case at the other crossings.
 
-- At ss_cold and ff_hot the operating point meets a singular matrix at node xcp.ccz during gmin stepping,
-  which then completes. sim/spice.py treats the warning as fatal, so the bench stops at its first deck.
-  With such warnings accepted (`--stepping`, kept as extra rows) ff_hot passes every case, and ss_cold
-  counts the reference edge late in the race case at zero lag: the first dn pulse is 258 ps against a
-  steady 167 ps, so the arm latch's decision point lies after the feedback edge at this crossing. The
-  cases at 20 ps and -20 ps pass there.
-- At ss_rclow every transient stops with "timestep too small" (at 0.50, 0.66 and 1.6 ns, on the branch
-  of the source that holds pre or arm). The same deck with the pump replaced by 5 fF on up and dn runs
-  to the end, and the pump's own pulsed deck (lock case at vc 0.9 V, bench/cpump.py) runs at this
-  crossing too, so the failure comes from the pump driven directly by the detector.
+With the pump of commit 8f65ab1 the same bench could not run at three crossings. At ss_cold and ff_hot
+the operating point met a singular matrix at node xcp.ccz during gmin stepping, which sim/spice.py treats
+as fatal although the stepping then completed. At ss_rclow every transient stopped with "timestep too
+small", while the same deck with the pump replaced by 5 fF on up and dn ran to the end. Commit 2de17ad
+cleared both.
+
+### Pump DC sweep at ss_rclow
+
+With the pump of commit 2de17ad the DC sweep of bench/cpump.py at ss_rclow gives a down current of 1.6 to
+2.7 mA over the whole sweep, against an up current of 224 µA at 0.9 V, so the mismatch row reads 176%.
+The transient cases with the same pump at the same crossing behave normally (the detector bench nets
+-1.44 fC at zero error, and the climb from the preset rises every cycle), so the DC sweep most likely
+lands on a second operating point of the sink or its matching loop. The pump of commit 8f65ab1 gave
+224 and 223 µA and 1.94% here. The owner must find which solution the circuit takes from power-up.
 
 ### Window comparator at ss_cold
 
