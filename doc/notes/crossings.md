@@ -14,7 +14,9 @@ and the passives against the transistors. They are defined in sim/spice.py (EXTR
 `python3 bench/crossings.py` runs the shortest bench of every block at each crossing, one ngspice process
 at a time, in build/crossings/<crossing>/<block>/, and keeps each result there as row.json. `--crossing`
 and `--block` pick a subset, and `--note` writes the table below from the stored rows. The runs are not
-part of CI. Each row names the last commit of the cells its bench reads, so a row that predates a change
+part of CI. `--stepping` reruns the benches that run inside the script with a singular-matrix warning of
+gmin or source stepping accepted where the stepping then completed, and keeps those runs as extra rows.
+Each row names the last commit of the cells its bench reads, so a row that predates a change
 to those cells can be told apart. A bench that stops, or gives no figure, is a failed row.
 
 ## Benches and criteria
