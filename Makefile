@@ -43,7 +43,7 @@ logic:
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
-	$(PYTHON) bench/crossings.py --note doc/notes/crossings.md
+	$(PYTHON) bench/crossings.py --note
 
 # Tuning curves and the README's results table, from the last whole sign-off run
 RUN := build/signoff/sirdll/spec

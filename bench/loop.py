@@ -51,9 +51,10 @@ def search_band(table, period, vdd):
     return band, lock_vc(band)
 
 
-def deck(header, cells, corner, band, period, cycles, step, operating_point=False):
+def deck(header, cells, corner, band, period, cycles, step, operating_point=False, start_vc=None):
     """The closed loop from the start-up's own state: presets closed, so vc1 = vc2 = vss, in
-    the band the search ends in. The presets open and both detectors arm at START_AT."""
+    the band the search ends in. The presets open and both detectors arm at START_AT.
+    With start_vc the presets stay open and both nodes start there instead."""
     vdd = corner["vdd"]
     stop = START_AT + cycles * period
     bits = [(band >> i) & 1 for i in range(3)]
@@ -69,7 +70,7 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
 
     lines += ["* CONTROLLER OUTPUTS THROUGH KIT BUFFERS"]
     controls = {f"b{i}": f"pwl(0 {vdd * bit})" for i, bit in enumerate(bits)}
-    controls["pre"] = f"pwl(0 {vdd} {START_AT} {vdd} {START_AT + 100e-12} 0)"
+    controls["pre"] = f"pwl(0 {vdd} {START_AT} {vdd} {START_AT + 100e-12} 0)" if start_vc is None else "pwl(0 0)"
     controls["arm"] = f"pwl(0 0 {START_AT} 0 {START_AT + 100e-12} {vdd})"
     for name, source in controls.items():
         lines += [f"v{name}_src {name}_src 0 {source}",
@@ -81,6 +82,11 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
               "cload clk_out 0 100f",
               "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes",
               ".options method=trap rshunt=1e12"]
+    if start_vc is not None:
+        if operating_point:
+            lines += [f"vhold{n} xdll.vc{n} 0 {start_vc:.4f}" for n in (1, 2)]
+        else:
+            lines += [f".ic v(xdll.vc1)={start_vc:.4f} v(xdll.vc2)={start_vc:.4f}"]
     lines += [
               ".control",
               "set num_threads=1"]
@@ -164,6 +170,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--fref", type=float, default=FREF, help="reference frequency in Hz")
+    parser.add_argument("--armed-short", type=float, default=None,
+                        help="start with the presets open and the line this many seconds short of the period")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells replaced by their behavioural stand-ins")
     args = parser.parse_args()
@@ -193,13 +201,21 @@ def main():
     table = {"vcs": halves["vcs"],
              "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
     band, lock_vc = search_band(table, period, corner["vdd"])
-    print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
+    start_vc = None
+    if args.armed_short is None:
+        print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
+    else:
+        delays = table["out"][band]
+        start_vc = float(np.interp(period - args.armed_short, delays, table["vcs"]))
+        print(f"# band {band}, lock near vc {lock_vc:.3f} V; start {args.armed_short * 1e12:.0f} ps short "
+              f"at vc {start_vc:.3f} V with the presets open")
 
     # CLOSED LOOP
-    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True), work, "op")
+    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True, start_vc=start_vc),
+              work, "op")
     check_operating_point(work / "op.txt", corner["vdd"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP), work, "loop")
+    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, start_vc=start_vc), work, "loop")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     data = spice.read_wrdata(work / "loop.dat")
@@ -220,7 +236,8 @@ def main():
 
     # MODEL AGAINST TRANSISTORS FROM THE SAME START
     # A run that has not settled gives no figure, and the row then fails as not measured.
-    run = run_from(fit, args.fref, band, 0.0, 0.0, START_AT, args.cycles)
+    start = 0.0 if start_vc is None else start_vc
+    run = run_from(fit, args.fref, band, start, start, START_AT, args.cycles)
     write_cycles(work / "model_cycles.csv", run)
     try:
         measured = measure.settling_time(series["time"], series["error"], START_AT, tail=tail)

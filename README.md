@@ -11,10 +11,13 @@ With the node totals C1 = 2·C2 the loop has Q = 1/√2, so a line disturbance b
 frequency is rejected at 40 dB per decade.
 
 Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors, one
-block a file in cells/, and the closed loop of all twelve blocks locks on transistors at every corner.
-The SystemVerilog controller, the phase model and the layout of the line are not built yet, and the
-pending list (signoff/pending) names them with every row they leave open. doc/datasheet.md holds the
-block and loop figures, and doc/design_review.rst the review of the plan.
+block a file in cells/. The closed loop of all twelve blocks starts on transistors from the start-up's
+own state (presets closed, so both control voltages at vss) and locks at every corner. The controller is
+synthesisable SystemVerilog in rtl/, and its cocotb bench in tb/ closes it around the edge-by-edge phase
+model in model/, which is fitted to the block benches at each corner. The layout of the line and the
+controller's run through the OpenROAD flow are not built yet, and the pending list (signoff/pending)
+names them with every row they leave open. doc/datasheet.md holds the block, loop and model figures,
+and doc/design_review.rst the reviews of the plan and of the first loop.
 
 ## Block diagram
 
@@ -35,7 +38,7 @@ block and loop figures, and doc/design_review.rst the review of the plan.
      |
   [div8] clk_div --> [wincmp] (vc1, vc2)    [clkmon] (ref) --> miss
   [bias] beta multiplier and replica-inverter leg --> pump and monitor currents
-                        band[2:0], pre, arm <-- controller (not built yet)
+                        band[2:0], pre, arm <-- controller (rtl/, on clk_div)
 ```
 
 ## Results
@@ -79,11 +82,14 @@ the PATH), from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make lock` | runs the closed transistor loop at the typical corner, prints its figures and writes doc/plots/lock_tt.png |
-| `make test` | the test command: pytest on the measurement code, then `signoff run` whole on each configuration in signoff/ |
+| `make lock` | runs the closed transistor loop at the typical corner from the presets, prints its figures and writes doc/plots/lock_tt.png with the model's run beside it |
+| `make test` | the test command: pytest on the measurement code, the model and the logic bench's checks, then `signoff run` whole on each configuration in signoff/ |
+| `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around |
+| `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
+| `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
 
-`bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest) and
-runs `make test`.
+`bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb),
+falls back to Debian's ngspice and Icarus Verilog where the machine has none, and runs `make test`.
 
 ## Sign-off
 
@@ -101,7 +107,8 @@ list, signoff/pending, which also names each part of the specification that is n
 | top/ | the delay line (vcdl.spice) and the analog top (sirdll.spice), instances and filter units only |
 | bench/ | benches: ngspice decks and the command benches run by signoff; bench/behavioural/ holds the stand-ins |
 | sim/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code |
-| model/ | the edge-by-edge phase model and its fits |
+| model/ | the edge-by-edge phase model, its fit benches, the random-jitter estimate and the committed fits |
+| rtl/, tb/ | the controller in SystemVerilog, its cocotb bench closed around the model and its Icarus reset test |
 | sizing/ | gm/ID and inverter-delay sweeps out of ngspice and the tables they write |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
