@@ -20,6 +20,8 @@ until the first feedback edge. When a pair completes, its charge is looked up in
 table (charge per cycle against vc and phase error) and moves vc by charge / C(vc). A pulse
 longer than the table's errors adds the pump current of the table's end for the rest of its
 width, and a pulse held open past a period (a stopped clock) charges the node as it goes.
+While the pump's matching loop lags a moving vc, the charge falls short of the table by a
+fitted lag (model-agreement.md).
 Leakage of the idle pump is applied at every reference edge. While pre is 1 both nodes sit at
 vss. Supply ripple enters through the half delays at vddl 30 mV either side of nominal. The
 tapmatch paths also run on vddl, but each detector compares two of them, so their supply
@@ -41,6 +43,7 @@ the corner header and cells that signoff gives (or that sim.spice builds for the
 | supply sensitivity | the same, vddl 30 mV either side | vc 0 to 1.8 V in 0.3 V steps, carried onto the fine grid |
 | charge per cycle | pfd1 and its pump from the bias cell's ip1, vc held, 500 MHz edges through restoring pairs | vc 0 to 1.8 V in 0.2 V steps, errors 0, ±20, ±60, ±150, ±300 ps |
 | idle leakage | the same deck, detector disarmed, DC sweep | vc 0 to 1.8 V |
+| pump lag | the same detector and pump into a free node of each node total, presets released at 5.5 ns | errors -300 to -60 ps, six cycles each, up to vc 1.5 V |
 | C1, C2 | the analog top, ref held low, an AC volt on one node at 10 MHz | vc 0 to 1.8 V in 0.45 V steps, band of the lock point |
 | ref's high time | the receiver from the forwarded clock (50 ps edges) into the line and tapmatch | 12 cycles at 500 MHz |
 

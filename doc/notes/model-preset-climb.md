@@ -72,3 +72,5 @@ four filter units, the repaired pump lifts its free node by 0.03 to 0.06 V a cyc
 0.2 and 0.4 V, where its held table gives about 0.07 V, so in motion it still delivers a half
 to two thirds of its held charge at low vc.
 
+The model now reduces the table's charge by a lag of each pump fitted from a climb bench at
+every corner. The bench, the attempts and their figures are in model-agreement.md.
