@@ -25,8 +25,8 @@ smallest misfit is kept. The loop model updates the level at every completed pul
 subtracts the shortfall from the table's charge. A node held by a source has its level at vc,
 so runs that start from a held node and every figure in lock are unchanged.
 
-The two climbs add about 16 s of ngspice CPU to a fit. The whole fit took 240.7 s at tt and
-227.8 s at ss_hot and 275.3 s at ff_cold.
+The two climbs add about 16 s of ngspice CPU to a fit. The whole fit took 240.7 s of ngspice
+CPU at tt, 227.8 s at ss_hot and 275.3 s at ff_cold (bench/loop.py, fit step).
 
 ## What the climb shows
 
