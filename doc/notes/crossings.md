@@ -45,20 +45,20 @@ are printed and not judged here.
 <!-- crossings table: written by bench/crossings.py --note; do not edit by hand -->
 | Crossing | Block | Bench | Figures | Verdict | Cells | CPU s |
 |---|---|---|---|---|---|---|
-| ss_cold | clkrx | bench/clkrx.sp | ref duty none/none/none% at common mode 0.6/0.9/1.2 V, power 226 uW | fail | 622d0a7 | 16 |
-| ss_cold | dcell | bench/tuning.py | f_low 185.9 MHz, f_high 583.3 MHz, overlap 52.6%, band step 0.47 V, cell delay 214.3 to 672.6 ps | fail | 622d0a7 | 65 |
+| ss_cold | clkrx | bench/clkrx.sp | ref duty 50.07/50.07/50.07% at common mode 0.6/0.9/1.2 V, power 285 uW | pass | c8a9db2 | 17 |
+| ss_cold | dcell | bench/tuning.py | f_low 185.9 MHz, f_high 583.3 MHz, overlap 52.6%, band step 0.47 V, cell delay 214.3 to 672.6 ps | fail | 622d0a7 | 50 |
 | ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +1.4 ps (band 1, 0.86 V), 500 MHz: +5.3 ps (band 0, 0.73 V), 600 MHz: no band | pass | 622d0a7 | 0 |
-| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -1.26 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 261/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 2de17ad | 103 |
+| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -1.26 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 261/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 2de17ad | 99 |
 | ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.348 V in 24 cycles, least share of ip x error 0.46 | pass | 2de17ad | 6 |
 | ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
-| ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 32 |
-| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 60b742c | 294 |
-| ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 39 |
-| ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 8 |
-| ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.21% (line end 48.02%, shift +1.19%), delay 241 ps, power 188 uW | pass | 622d0a7 | 6 |
-| ss_cold | path | bench/duty.py | no figures | fail | 622d0a7 | 43 |
-| ff_hot | clkrx | bench/clkrx.sp | ref duty none/none/none% at common mode 0.6/0.9/1.2 V, power 991 uW | fail | 622d0a7 | 18 |
+| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 7 |
+| ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 26 |
+| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 60b742c | 262 |
+| ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 31 |
+| ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 6 |
+| ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.21% (line end 48.02%, shift +1.19%), delay 241 ps, power 188 uW | pass | 622d0a7 | 3 |
+| ss_cold | path | bench/duty.py | clk_out duty 50.09% at the 500 MHz lock point (band 0, 0.725 V) | pass | c8a9db2 | 30 |
+| ff_hot | clkrx | bench/clkrx.sp | ref duty 50.09/50.09/50.09% at common mode 0.6/0.9/1.2 V, power 353 uW | pass | c8a9db2 | 15 |
 | ff_hot | dcell | bench/tuning.py | f_low 331.8 MHz, f_high 905.0 MHz, overlap 66.4%, band step 0.30 V, cell delay 138.1 to 376.8 ps | pass | 622d0a7 | 63 |
 | ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.6 ps (band 6, 0.92 V), 500 MHz: -6.0 ps (band 3, 1.05 V), 600 MHz: -6.3 ps (band 2, 0.81 V) | pass | 622d0a7 | 0 |
 | ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.228 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 2de17ad | 99 |
@@ -70,8 +70,8 @@ are printed and not judged here.
 | ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
 | ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 8 |
 | ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.47% (line end 49.38%, shift +1.09%), delay 175 ps, power 194 uW | pass | 622d0a7 | 4 |
-| ff_hot | path | bench/duty.py | clk_out duty 50.68% at the 500 MHz lock point (band 3, 1.048 V) | pass | 622d0a7 | 39 |
-| ss_rclow | clkrx | bench/clkrx.sp | ref duty 50.16/50.16/50.16% at common mode 0.6/0.9/1.2 V, power 748 uW | pass | 622d0a7 | 20 |
+| ff_hot | path | bench/duty.py | clk_out duty 50.72% at the 500 MHz lock point (band 3, 1.048 V) | pass | c8a9db2 | 32 |
+| ss_rclow | clkrx | bench/clkrx.sp | ref duty 49.97/49.97/49.97% at common mode 0.6/0.9/1.2 V, power 279 uW | pass | c8a9db2 | 17 |
 | ss_rclow | dcell | bench/tuning.py | f_low 247.5 MHz, f_high 669.2 MHz, overlap 66.2%, band step 0.30 V, cell delay 186.8 to 505.0 ps | pass | 622d0a7 | 63 |
 | ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.8 ps (band 3, 0.82 V), 500 MHz: -6.6 ps (band 1, 0.81 V), 600 MHz: -5.5 ps (band 0, 0.67 V) | pass | 622d0a7 | 0 |
 | ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 176/178 ps, net -1.44 fC, gain -0.237 fC/ps, race first/steady dn +0 ps 181/178 ps, +20 ps 195/194 ps, -20 ps 2157/167 ps | pass | 2de17ad | 104 |
@@ -83,8 +83,8 @@ are printed and not judged here.
 | ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 43 |
 | ss_rclow | clkmon | bench/clkmon.py | trip 29.4/20.9/15.2 ns at 3.5/5/7 uA, ramp peak while running 92 mV | pass | 876acc6 | 8 |
 | ss_rclow | outbuf | bench/outbuf.sp | clk_out duty 50.28% (line end 48.93%, shift +1.35%), delay 230 ps, power 192 uW | pass | 622d0a7 | 4 |
-| ss_rclow | path | bench/duty.py | clk_out duty 50.71% at the 500 MHz lock point (band 1, 0.810 V) | pass | 622d0a7 | 39 |
-| ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.85/49.85/49.85% at common mode 0.6/0.9/1.2 V, power 977 uW | pass | 622d0a7 | 19 |
+| ss_rclow | path | bench/duty.py | clk_out duty 50.54% at the 500 MHz lock point (band 1, 0.810 V) | pass | c8a9db2 | 32 |
+| ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.93/49.93/49.93% at common mode 0.6/0.9/1.2 V, power 399 uW | pass | c8a9db2 | 15 |
 | ff_rchigh | dcell | bench/tuning.py | f_low 313.1 MHz, f_high 1000.7 MHz, overlap 50.5%, band step 0.47 V, cell delay 124.9 to 399.2 ps | pass | 622d0a7 | 67 |
 | ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +14.9 ps (band 5, 1.01 V), 500 MHz: +12.1 ps (band 3, 1.00 V), 600 MHz: +13.2 ps (band 2, 0.83 V) | fail | 622d0a7 | 0 |
 | ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 2de17ad | 104 |
@@ -96,21 +96,17 @@ are printed and not judged here.
 | ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 40 |
 | ff_rchigh | clkmon | bench/clkmon.py | trip 35.3/24.9/17.9 ns at 3.5/5/7 uA, ramp peak while running 70 mV | pass | 876acc6 | 8 |
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
-| ff_rchigh | path | bench/duty.py | no figures | fail | 622d0a7 | 42 |
+| ff_rchigh | path | bench/duty.py | clk_out duty 50.85% at the 500 MHz lock point (band 3, 1.005 V) | pass | c8a9db2 | 35 |
 
-CPU time of the rows above: 42.2 min, one ngspice process at a time.
+CPU time of the rows above: 40.2 min, one ngspice process at a time.
 
 Failed rows:
 
-- ss_cold, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
 - ss_cold, dcell: f_high 583.3 MHz, below 600
 - ss_cold, pfd: race at +0 ps: up, dn wrong
 - ss_cold, wincmp: held case vc1 1.80 V, vc2 0.00 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1001001, expected 0001001; held case vc1 0.00 V, vc2 1.80 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1000110, expected 0000110; held case vc1 1.35 V, vc2 0.70 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000; held case vc1 0.70 V, vc2 1.35 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000
-- ss_cold, path: bench did not run to the end: BenchFault: duty.py: ValueError: 1 rising edges, 9 needed
-- ff_hot, clkrx: no duty figure (ref lacks rising edge 14 or 15) at common mode 0.6, 0.9, 1.2 V
 - ss_rclow, cpump: up/down mismatch 175.81% at vc 1.40 V, above 5%
 - ff_rchigh, tapmatch: inverter against gate +12.1 ps at 500 MHz, beyond 8 ps
-- ff_rchigh, path: bench did not run to the end: BenchFault: duty.py: sim.spice.SpiceError: build/crossings/ff_rchigh/path/duty.sp: singular matrix; see build/crossings/ff_rchigh/path/duty.log
 <!-- end of crossings table -->
 
 ## What failed
