@@ -30,3 +30,6 @@ coupling capacitors off centre by half the swing, and it takes about 30 ns to se
 AC-coupled run (time constant 20 ns, clock starting low) ref duty was 71% over the first few cycles at
 tt. The receiver benches and bench/duty.py therefore start the clock from its midpoint. A loop bench
 that starts the clock from a level must allow 30 ns before it judges phase or duty.
+
+The two self-biased amplifiers were later replaced by one complementary pair with triode tails, which
+keeps the AC coupling and the replica. clkrx-slow-cold.md gives the reason and the present figures.

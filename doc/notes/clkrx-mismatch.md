@@ -11,3 +11,6 @@ together to 4/12 um brought it to 0.34%.
 
 We use 4/12 um for both. The receiver draws 445 uW at tt with its load, against 357 uW before. The
 spread under the 20 samples of bench/duty.py is now 0.42% (49.4% to 50.8%).
+
+These figures are for the two self-biased amplifiers. The present receiver has one pair with triode
+tails (clkrx-slow-cold.md), so the mismatch between two amplifiers no longer applies.
