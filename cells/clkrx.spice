@@ -12,8 +12,8 @@ xrn in vbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 $ matches xrp
 * One side of the amplifier at a third of its width, gate tied to drain.
 xnr vbias vbias tnr vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ xn1 over 3
 xpr vbias vbias tpr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xp1 over 3
-xntr tnr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of xnt over 3
-xptr tpr vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xpt over 3
+xntr tnr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 2/3 of xnt, below the pair's tail drop
+xptr tpr vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/3 of xpt, as xntr
 
 * AMPLIFIER
 * Complementary pair with both outputs used, oa in phase with clk_p and ob with clk_n.

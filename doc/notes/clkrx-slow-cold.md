@@ -31,7 +31,8 @@ inverters never flipped.
   threshold, but 150 mV of input raises the current of the device being turned on many times over.
   The long tails limit the rest current at tt and at the fast corners, so that the receiver draws no more
   power than before.
-- The replica is one side of the pair at a third of its width, with tails of the same current density.
+- The replica is one side of the pair at a third of its width. Its tails are at two thirds of the
+  pair's, so they drop less than the pair's tails. That moves only the rest level that oa and ob share.
 - A single ref inverter on xa gave 47.9% at ss_cold (run c1), because its rise and fall skew moves with
   the ratio of pfet to nfet strength. ref is now driven through two inverters of similar fanout (1.2/2.9
   um into 2/4.8 um), so that the skew of the first cancels that of the second over the corners. The
