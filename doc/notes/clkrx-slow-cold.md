@@ -98,6 +98,16 @@ and `--block path` at the crossings):
 At ss_cold and ff_rchigh the path did not run before. At ff_rchigh the operating point still goes
 through gmin stepping, but it now completes without a singular matrix.
 
+## Mismatch
+
+`signoff sim signoff/sirdll.toml duty --corner tt --samples 20 --out build/clkrx/duty -j 2` gives a
+clk_out duty of 48.10 to 52.64% over the 20 samples (standard deviation 1.00%), inside the 47 to 53% row
+with 0.36% to spare at the top (sample 7). ref duty ranges from 48.08 to 51.21% (standard deviation
+0.72%). The earlier receiver gave 49.4 to 50.8% on ref (clkrx-mismatch.md), on the smaller delay cell.
+The single pair is half the device area of the two amplifiers, and oa and ob now swing from 0.08 to
+1.65 V at tt, so the thresholds of the minimum-size restoring inverters and latch weigh more. Wider
+restoring inverters and latch devices are the next thing to try, and they were not run.
+
 ## Attempts
 
 Each attempt was run on a copy of the bench in build/clkrx/runs/<cell>_<corner>.
