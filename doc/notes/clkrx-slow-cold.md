@@ -105,8 +105,10 @@ clk_out duty of 48.10 to 52.64% over the 20 samples (standard deviation 1.00%), 
 with 0.36% to spare at the top (sample 7). ref duty ranges from 48.08 to 51.21% (standard deviation
 0.72%). The earlier receiver gave 49.4 to 50.8% on ref (clkrx-mismatch.md), on the smaller delay cell.
 The single pair is half the device area of the two amplifiers, and oa and ob now swing from 0.08 to
-1.65 V at tt, so the thresholds of the minimum-size restoring inverters and latch weigh more. Wider
-restoring inverters and latch devices are the next thing to try, and they were not run.
+1.65 V at tt, so the thresholds of the minimum-size restoring inverters and latch weigh more. With
+those devices at twice the width (run v2) the nominal duty stays within 49.80 to 50.09% at tt, ss_hot,
+ff_cold and ss_cold, but the receiver draws 419 uW at tt, so we kept the smaller devices. v2 was not run
+under mismatch.
 
 ## Attempts
 
