@@ -111,24 +111,14 @@ Failed rows:
 
 ## What failed
 
-### clkrx stops at ss_cold
+### Receiver at ss_cold and ff_hot (mended)
 
-At ss_cold the receiver gives no clock. In bench/clkrx.sp ref stays at 1.71 V at every common mode, so
-the duty measures fail, and the supply power drops to 226 µW. A copy of the deck with min and max
-measures added (build/crossings/diag_clkrx/ss_cold) shows why: the amplifier outputs oa and ob swing only
-from -0.06 to 0.70 V, against 0.02 to 1.78 V at tt, so neither restoring inverter overcomes the
-cross-coupled pair, which holds xa low and xb high. vbias sits at 0.77 V. ss_rclow, with the same
-transistors and supply at 125 °C, passes with 50.16%, so the cold end is what stops it. The receive path
-of the duty bench fails at ss_cold for the same reason (ref gives one rising edge, nine are needed).
-The block must be mended, or the case listed.
-
-### clkrx bench at ff_hot
-
-At ff_hot the receiver works, but the bench cannot measure it. ref starts high, so its first edge is a
-fall at 1.44 ns and only 14 rising edges fit in the 30.2 ns run. The duty measures use rising edges 14
-and 15, and fail. The same copy of the deck, writing v(xmid.ref), gives a duty of 50.27% over the last five
-periods and a period of 2.000 ns. The bench needs a small change: measure on rising edges 13 and 14, or
-run to 32.2 ns.
+With the receiver of commit 622d0a7 ref stayed at 1.71 V at ss_cold: the amplifier outputs swung only
+from -0.06 to 0.70 V, so the latch never flipped, and the receive path of the duty bench failed there
+too. At ff_hot the receiver worked, but the bench measured rising edges that did not fit in its run.
+The receiver was rebuilt (commit c8a9db2, the note on the receiver at the slow-cold crossing) and its
+bench now counts edges from 24 ns. Both rows and the receive path now pass at every crossing (ref duty
+49.89 to 50.09%).
 
 ### Line range at ss_cold
 
@@ -144,14 +134,11 @@ At ff_rchigh the inverter path is 12.1 ps slower than the gate path at the 500 M
 now passes at -6.0 ps. At 400 and 600 MHz the difference reaches -12.8 to +14.9 ps at several crossings.
 These are printed and not judged, as at tt, where 400 and 600 MHz already reach -9.4 and +8.3 ps.
 
-### Receive path at ff_rchigh
+### Receive path at ff_rchigh (passes now)
 
-The duty bench's run at ff_rchigh is rejected by sim/spice.py. The operating point of the receiver
-needed source stepping, which prints "singular matrix: check node xrx.ip" and then completes, and the
-FATAL pattern of sim/spice.py treats that line as fatal. The transient ran to the end. Read from the
-duty.txt it wrote, clk_out has a duty of 50.65% and ref 49.88%. Either the pattern must let a warning
-of the stepping that then completes pass, or the receiver's bias node needs a start that converges
-directly.
+With the receiver of commit 622d0a7 the operating point of the duty bench at ff_rchigh printed a
+singular matrix at xrx.ip during source stepping, which sim/spice.py takes as fatal. With the receiver of
+commit c8a9db2 the stepping completes without it, and the path gives 50.85%.
 
 ### Detector at ss_cold
 
@@ -205,6 +192,6 @@ SIGNOFF_DIR. The other block benches take the corner as --corner and do not read
   spice.corners(). Until then crossings.py calls their run functions with the crossing, one at a time,
   with their folder pointed at build/crossings.
 - clkrx.sp and outbuf.sp include header.spice from the folder they run in. crossings.py writes the
-  crossing's header there. Their comments still name model/spice.py, which is now sim/spice.py.
+  crossing's header there. 
 
 crossings.py checks that every deck a bench wrote carries the crossing's header.
