@@ -198,9 +198,12 @@ def climb_deck(header, cells, vdd, load):
     fb_wave, _ = feedback_wave([errors[0]] * before + list(errors) + [errors[-1]], vdd)
     stop = (before + len(errors) + 1.5) * PERIOD
     ramp = CLIMB_RELEASE - 100e-12
+    # The free node has no DC path but the pump. Under ngspice's hsa compatibility mode the
+    # operating point then settled with the node at -0.7 V and the transient stopped at ss_hot,
+    # so every node gets 1 Tohm to ground (at most 2 pA).
     return f"""* detector and pump climbing from the presets
 {header}
-.options method=trap {OP_OPTIONS}
+.options method=trap {OP_OPTIONS} rshunt=1e12
 {cells}
 {PAIR}
 vsup vdd 0 {vdd}
