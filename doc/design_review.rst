@@ -25,29 +25,29 @@ First review
      - high
      - Cell sized for about 115 to 530 ps at tt, about 80 ps of fine range, band step at most 0.6 of
        the fine range.
-     - The tuning bench (range_low, range_high, band_overlap) at three corners. The crossings outside
-       CI are not run yet.
+     - The tuning bench (range_low, range_high, band_overlap) at three corners, and the crossings
+       outside CI, where f_high falls to 583 MHz at ss_cold (listed as pending).
    * - R2
      - A clock above every band locks at 2T after arm, with lock raised and no flag.
      - high
      - lksamp samples ref at mid's rising edge while the presets are closed; a low sample raises
        out-of-band high and the PFDs are never armed.
-     - The range sampler is built in lksamp and run on its block bench. The controller, its logic-bench
-       case and the model case are not built yet.
+     - The range sampler is built in lksamp and run on its block bench. The logic bench's
+       above_every_band case, and the planted fault rng_polarity.
    * - R3
      - fn spread from 5.3 to 18.5 MHz over corners, and varactor load on vc left out of C1 and C2.
      - high
      - Pump current from a replica of the delay inverter, so Ip·K stays nearly flat. C1 and C2 are node
        totals in a 2:1 ratio.
-     - The replica leg is built in bias. The q and fn_mhz rows need the model bench, which is not built
-       yet.
+     - The replica leg is built in bias. The model bench's q and fn_mhz rows at three corners, with
+       the fitted node totals printed beside them.
    * - R4
      - A band step of 0.9 V against a 0.7 V window left the search below range.
      - high
      - Band step at most 0.6 of the fine range, window 0.5 to 1.3 V, and the search keeps the band
        nearer the centre after an overshoot.
-     - The tuning bench prints the worst band step in volts beside the window. The search itself
-       (logic) and reset_to_lock (model) are not built yet.
+     - The tuning bench prints the worst band step in volts beside the window. The model bench's
+       reset_to_lock at 400, 500 and 600 MHz with the controller in the loop.
    * - R5
      - 60 ps of split between the halves put vc2 near 0.27 V at ff_cold.
      - high
@@ -64,7 +64,7 @@ First review
      - medium
      - clkmon, a missing-edge detector reset by every ref edge, disarms the PFDs and resets the
        controller within 50 ns.
-     - clkmon's block bench (400 MHz, stopped high, stopped low). The logic-bench case is not built yet.
+     - clkmon's block bench (400 MHz, stopped high, stopped low), and the logic bench's clock_stop case.
    * - R8
      - 250 transistor cycles could take 13 to 44 minutes a corner.
      - high
@@ -91,14 +91,16 @@ Second review
      - high
      - The search steps until the mean lies within half a band step of the window centre, and the
        fine range absorbs supply and temperature drift after lock.
-     - Not built yet (logic and model). Listed as pending.
+     - The logic bench's supply_and_cooling case (tt to tt_cold, 533 MHz, vddl 1.8 to 1.89 V) and
+       wincmp's centring comparison (mcen) at three corners.
    * - S2
      - At ss_hot and 600 MHz band 0 leaves the mean just past the short-delay edge with a comparator
        offset, and the search neither ends nor steps.
      - high
      - In band 0 a mean past the short-delay edge ends the search; out-of-band high is raised when a
        control voltage then lies outside its range.
-     - Not built yet (logic). Listed as pending.
+     - The logic bench's offset cases (ss_hot, 600 MHz, ±50 mV on the mean comparators) and the clock
+       just above band 0.
    * - S3
      - Only one delay cell drawn; abutted cells could short vc1 to vc2 at the midpoint unseen.
      - high
@@ -110,21 +112,22 @@ Second review
      - medium
      - wincmp gains clocked comparisons of vc1 and vc2 against 0.4 and 1.4 V (v1hi, v1lo, v2hi, v2lo)
        for the lock and loss counters.
-     - Built in wincmp and run on its block bench, with vc1 and vc2 apart. The counters that use them
-       (logic) are not built yet.
+     - Built in wincmp and run on its block bench, with vc1 and vc2 apart. The logic bench's
+       mean_past_window and node_out_of_range cases.
    * - S5
      - Band override at ss_hot and 500 MHz locks loop one at 3T with lock raised.
      - high
      - With override set the controller still starts and locks in band 0 and steps one band at a time
        towards the override value.
-     - Not built yet (logic). Listed as pending.
+     - The logic bench's override_6 case (ss_hot, 500 MHz).
    * - S6
      - Settling measured against 10% of the starting error reads 150 cycles for both runs when the
        static error exceeds it, so the agreement row passes whatever the model does.
      - medium
      - Settling is measured to 10% of each run's own step about its own final value, and the figure
        fails when a run has not settled before its end.
-     - The settling measurement and its tests. The model run it compares against is not built yet.
+     - The settling measurement and its tests, and the loop bench's settling_error_pct, which compares
+       the model and the transistor loop from the same start at three corners.
 
 Review of the first closed loop
 -------------------------------

@@ -3,12 +3,16 @@
 sirdll delays a 400 to 600 MHz forwarded clock by exactly one period and hands the link a deskewed copy
 (clk_out) into 100 fF. The delay line has eight cells in two halves of four. Loop one compares ref with
 the line output and steers the first half through vc1. Loop two compares the inverted midpoint with the
-output and steers the second half through vc2. Each cell is two inverters loaded by varactors on vc and a
-3-bit bank of MIM units, so a band code sets the coarse delay and the control voltages trim it.
+output and steers the second half through vc2, so with the node totals C1 = 2·C2 the loop is the
+second-order Butterworth DLL of "Low Jitter Butterworth Delay-Locked Loops" (Section II). Each cell is two
+inverters loaded by PMOS varactors on vc and a 3-bit bank of MIM units, so the band code sets the coarse
+delay and the control voltages trim it. A controller on the divided clock brings the loop up from reset,
+picks the band and raises lock.
 
-Every figure below is from ngspice on the schematic netlists of cells/ (no layout exists yet), and names
-the bench that made it. No figure here comes from the phase model, which is not built yet, so the loop
-dynamics rows (Q, fn, jitter, reset to lock) have no figure. Random jitter has no estimate yet.
+Every figure below names the run that made it and its source: schematic (ngspice on the netlists of
+cells/ and top/, with junction areas and estimated wire loads), or model (the edge-by-edge phase model
+fitted to block benches at that corner). No layout exists yet, so no figure is extracted. Random jitter
+is an estimate from .noise and is labelled so.
 
 ## Operating conditions
 
@@ -19,89 +23,156 @@ dynamics rows (Q, fn, jitter, reset to lock) have no figure. Random jitter has n
 | Input clock | 400 to 600 MHz, differential, common mode 0.6 to 1.2 V, at least 150 mV a leg |
 | Output load | 100 fF |
 | Corners simulated | tt (1.8 V, 25 °C), ss_hot (ss, 1.71 V, 125 °C, res and cap high), ff_cold (ff, 1.89 V, -40 °C, res and cap low) |
+| Crossings, outside CI | ss_cold (ss, 1.71 V, -40 °C), ff_hot (ff, 1.71 V, 125 °C), ss_rclow and ff_rchigh (passives against transistors) |
 
-## Ports of the analog top
+## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | clk_p, clk_n | in | forwarded clock |
 | clk_out | out | deskewed clock, one period behind ref |
-| clk_div | out | ref divided by 8, for the controller |
-| b0, b1, b2 | in | band code, shared by all eight cells |
-| pre | in | high: both pumps pull vc1 and vc2 to vss (shortest delay) |
-| arm | in | high: both detectors run; the reference side waits for the first feedback edge |
-| early, late | out | lock window flags of lksamp, updated every reference cycle |
-| rng | out | ref sampled at the midpoint's rising edge (low: the clock lies above every band) |
-| mhi, mlo | out | mean of vc1 and vc2 above 1.3 V or below 0.5 V, sampled on clk_div |
-| v1hi, v1lo, v2hi, v2lo | out | vc1 or vc2 above 1.4 V or below 0.4 V, sampled on clk_div |
-| miss | out | no ref edge for about 20 ns |
-| vdd, vddl, vss | supply | vddl feeds the line and tapmatch only |
+| clk_div | out | ref divided by 8, clocks the controller and the register port |
+| lock | out | lock flag |
+| out_of_band_low, out_of_band_high | out | clock below every band, clock above the band in use or above every band |
+| rst_n | in | reset, asserted low, released on clk_div |
+| reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in, in, in, out | register port, synchronous to clk_div |
+| vdd, vddl, vss | supply | vddl feeds the line and tapmatch alone |
 
-## Closed loop
+Between the analog top (top/sirdll.spice) and the controller (rtl/sirdll_ctrl.sv) run band[2:0], pre and
+arm one way, and early, late, rng (lksamp), mhi, mcen, mlo, v1hi, v1lo, v2hi, v2lo (wincmp, on clk_div) and
+miss (clkmon) the other. The controller also has an output named wide for the pump's acquisition
+current; the analog top has no input for it yet.
 
-The loop bench (bench/loop.py) picks the preset band from a line delay table at the corner, starts the
-line about 180 ps short of one period with vc1 = vc2, arms both detectors at 4 ns and runs 150 reference
-cycles at 500 MHz. The figures are over the last 32 cycles, on the schematic, from the sign-off run of
-commit 809563e (signoff run signoff/sirdll.toml, from .ci/run on a clean clone). The power at ss_hot and
-ff_cold is printed by the same runs, although the power row is judged at tt only.
+## Start-up and calibration
+
+After reset the controller holds band 0 with both presets closed (vc1 and vc2 at vss, the shortest
+delay) and both detectors disarmed. lksamp samples ref at the midpoint's rising edge. A low sample means
+that even the shortest half is longer than ref's high time, so the clock lies above every band:
+out_of_band_high rises and the detectors are never armed. Otherwise the presets open and both detectors
+arm on one clk_div edge, with the line shorter than one period, so the loop meets T before 2T.
+
+Every six clk_div cycles the band search reads wincmp and steps the band up while the mean of vc1 and
+vc2 lies past the window's long-delay edge (1.3 V) or above the centring threshold (11/18 of vdd, 1.1 V at
+1.8 V). Past the short-delay edge (0.5 V) after a step it keeps the band that left the mean nearer the
+centre. Lock rises after 16 consecutive in-window lksamp samples with vc1 and vc2 each inside 0.4 to
+1.4 V, and falls after 4 misses. A stopped clock trips clkmon, which resets the controller at once and
+drops lock; the start-up runs again when the clock returns. A band override still starts and locks in
+band 0 and then steps towards the override value. doc/notes/logic-controller.md gives every decision.
+
+## Registers
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x0 | control | enable, auto-relock, band override enable, restart, pump setting force and value |
+| 0x1 | band | override value (rw), band in use (r) |
+| 0x2 | status | lock, searching, out of band low, out of band high, clock missing (sticky) |
+| 0x3 | lock thresholds | lock count (default 16), loss count (default 4) |
+
+Bit positions and reset values are in doc/notes/logic-controller.md.
+
+## Closed loop on transistors
+
+The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
+search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
+at 500 MHz. Lock is judged over the last 32 cycles and needs a line delay of one period (edges counted from
+the start of the run). Schematic, sign-off run of commit c6a3e1f (.ci/run on a clean clone).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset band, one-period voltage | 2, 0.88 V | 0, 0.99 V | 4, 1.11 V |
+| Band, one-period vc | 2, 0.87 V | 1, 0.69 V | 4, 1.11 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | −3.87 ps | −0.85 ps | −3.17 ps |
-| Error peak to peak | 0.66 ps | 1.67 ps | 2.57 ps |
-| vc1, vc2 at lock | 0.92, 0.80 V | 1.02, 0.95 V | 1.15, 1.04 V |
-| Power of the analog blocks | 3.03 mW | 2.54 mW | 3.69 mW |
-| CPU time of the 150-cycle transient | 1,210 s | 1,246 s | 1,279 s |
+| Static phase error at pfd1 (mean) | −6.86 ps | −7.28 ps | −3.85 ps |
+| Error peak to peak, last 32 cycles | 3.04 ps | 2.96 ps | 2.29 ps |
+| vc1, vc2 at lock | 0.88, 0.89 V | 0.69, 0.73 V | 1.13, 1.16 V |
+| Power of the analog blocks (row at tt only) | 4.88 mW | 3.98 mW | 6.22 mW |
+| Settling to 10% of the step, transistors | 44.7 ns | 58.6 ns | 36.6 ns |
+| Settling from the same start, model | 42.0 ns | see below | 40.0 ns |
+| CPU time of the 150-cycle transient | 455 s | 343 s | 485 s |
 
-doc/plots/lock_tt.png shows the tt run of the same sign-off run. vc2 settles 0.07 to 0.12 V below vc1, because ref's sharp edge
-at the line input makes the second half slower than the first.
+The model's settling at ss_hot came out 26% long in the runs recorded in the note on model agreement,
+against the 20% row, which therefore stays open. doc/plots/lock_tt.png shows the tt run with the model's
+run from the same start. A run armed 60 ps short of the period (the note on the loop armed short)
+locks at tt and ss_hot without losing a detector edge.
 
-Supply-induced and random jitter, Q, fn and reset to lock need the phase model, which is not built yet.
+## Loop dynamics (model)
+
+The model bench (bench/model.py) fits the model at each corner and measures WN1 and WN2 at the 500 MHz
+lock point by WN_i = Fref·Ip_i·K_i/C_i, with K_i the half's delay gain, Ip_i the pump's charge slope and
+C_i the measured node total. Model fed by block benches on the schematic, from the same sign-off run.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Lock point: band, vc1, vc2 | 2, 0.90, 0.84 V | 0, 1.06, 1.09 V | 5, 0.85, 0.78 V | |
+| K1, K2 | 345, 350 ps/V | 422, 443 ps/V | 268, 272 ps/V | |
+| Ip1, Ip2 | 241, 241 µA | 222, 221 µA | 317, 319 µA | |
+| C1, C2 | 946, 511 fF | 1044, 556 fF | 876, 494 fF | |
+| WN1, WN2 | 4.39e7, 8.25e7 rad/s | 4.50e7, 8.82e7 rad/s | 4.85e7, 8.77e7 rad/s | |
+| Q = sqrt(WN1/WN2) | 0.730 | 0.714 | 0.744 | 0.6 to 0.85 |
+| fn = sqrt(WN1·WN2)/2π | 9.58 MHz | 10.02 MHz | 10.38 MHz | 5 to 20 MHz |
+| Supply jitter, 20 mV p-p at 2 MHz on vddl | 3.49 ps p-p | 5.30 ps p-p | 4.22 ps p-p | 10 ps (stretch 6) |
+| Random jitter, 10 kHz to 250 MHz (estimate) | 0.60 ps rms | 0.62 ps rms | 0.55 ps rms | 3 ps (stretch 2) |
+| Reset to lock, worst of 400, 500, 600 MHz | 0.88 µs | 0.64 µs | 1.24 µs | 2 µs |
+
+The ss_hot column comes from `bench/model.py` run by hand at ss_hot on the cells of the same commit,
+because the sign-off run named above stopped there in the fit's climb deck, which now has a shunt on
+every node. Reset to lock is the SystemVerilog controller closed around the model by cocotb; the worst
+case is ff_cold at 400 MHz, which needs band 7 (62 clk_div cycles). The random-jitter estimate is split by
+source in doc/notes/noise-estimate.md and doc/plots/jitter_sources.png: the pumps dominate below about
+60 MHz and the delay cells above.
 
 ## Line and output
 
-| Figure | tt | ss_hot | ff_cold | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest frequency that some band reaches | 242 MHz | 162 MHz | 351 MHz | at most 400 MHz | sign-off run, tuning bench |
-| Highest frequency that some band reaches | 915 MHz | 662 MHz | 1217 MHz | at least 600 MHz | sign-off run, tuning bench |
-| Least overlap of adjacent bands | 56.9% | 47.2% | 65.7% | at least 10% | sign-off run, tuning bench |
-| Worst band step, against a 0.8 V window | 0.35 V | 0.45 V | 0.27 V | | bench/tuning.py |
-| clk_out duty cycle, nominal devices | 50.04% | 50.40% | 50.30% | 47 to 53% | sign-off run, duty bench |
-| clk_out duty cycle, 20 mismatch samples | 47.78 to 52.75% | | | 47 to 53% | sign-off run, duty bench |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Lowest frequency that some band reaches | 275 MHz | 204 MHz | 379 MHz | at most 400 MHz |
+| Highest frequency that some band reaches | 807 MHz | 667 MHz | 1003 MHz | at least 600 MHz |
+| Least overlap of adjacent bands | 59.5% | 50.5% | 66.0% | at least 10% |
+| clk_out duty cycle, nominal devices | 50.43% | 50.45% | 50.97% | 47 to 53% |
+| clk_out duty cycle, 20 mismatch samples | 48.10 to 52.64% | | | 47 to 53% |
 
-doc/plots/tuning.png shows the delay a cell against vc in every band at the three corners.
+Schematic, tuning and duty benches of the same sign-off run. doc/plots/tuning.png shows the delay a cell
+against vc in every band at the three corners.
+
+## Crossings
+
+Each block's shortest bench was run once at the four crossings (`make crossings`, table in
+doc/notes/crossings.md, schematic). Every block works at every crossing. These cases miss a row or a
+block budget there and are on the pending list:
+
+| Crossing | Block | Figure | Limit or budget |
+|---|---|---|---|
+| ss_cold | line | f_high 583.3 MHz | at least 600 MHz |
+| ss_cold | pfd | first dn pulse after arm at zero lag 261 ps, steady 167 ps | first pulse at the steady width |
+| ss_cold | wincmp | 4 of 17 held cases wrong with split inputs | every case right |
+| ff_rchigh | tapmatch | inverter path 12.1 ps slower than the gate path | ±8 ps |
+| ss_rclow | cpump | DC sweep on a second operating point, 176% mismatch | 5% |
 
 ## Block figures
 
-Schematic, from the block benches in bench/, at tt / ss_hot / ff_cold.
+Schematic, block benches in bench/, at tt / ss_hot / ff_cold.
 
 | Block | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| clkrx | ref duty cycle, 50% input, common mode 0.6 to 1.2 V | 49.99% | 50.16% | 50.03% | bench/clkrx.sp |
-| clkrx | power at 500 MHz with its load | 445 µW | 442 µW | 532 µW | bench/clkrx.sp |
-| dcell | delay a cell over all bands and vc 0.4 to 1.4 V | 137 to 516 ps | 189 to 770 ps | 103 to 357 ps | bench/tuning.py |
-| dcell | fine range a cell, vc 0.4 to 1.4 V | 95 ps | 125 ps | 75 ps | bench/tuning.py |
-| tapmatch | midpoint inverter against transmission gate at the 500 MHz lock point | −6.3 to +5.6 ps | +3.8 ps | −3.0 to −2.3 ps | sim/line.py delay table |
-| cpump | up and down current at vc 0.9 V | 224 µA | 224 µA | 224 µA | bench/cpump.py |
-| cpump | worst DC up/down mismatch, vc 0.4 to 1.4 V | 0.84% | 1.01% | 0.81% | bench/cpump.py |
-| pfd | up and dn pulse at zero error | 128 ps | 170 ps | 99 ps | bench/pfd.py |
-| bias | pump reference current (ip1, ip2) | 5.00 µA | 4.08 µA | 6.07 µA | bench/bias.py |
-| cfilt | one unit | 145 fF | 165 fF | 126 fF | bench/cpump.py |
-| div8 | divides by 8 from 300 to 700 MHz, output duty | 49.4 to 49.7% | 49.2 to 49.6% | 49.5 to 49.8% | bench/div8.py |
-| wincmp | trip points mlo, mhi (mean of vc1 and vc2) | 0.499, 1.302 V | 0.475, 1.236 V | 0.523, 1.368 V | bench/wincmp.py |
-| wincmp | trip points v1lo, v1hi | 0.399, 1.402 V | 0.378, 1.332 V | 0.420, 1.471 V | bench/wincmp.py |
+| clkrx | ref duty cycle, 50% input | 49.92% | 49.89% | 50.00% | bench/clkrx.sp |
+| clkrx | power at 500 MHz | 315 µW | 277 µW | 406 µW | bench/clkrx.sp |
+| dcell | delay gain of one half at the 500 MHz lock point | 343 ps/V | 423 ps/V | 267 ps/V | bench/tuning.py --lock |
+| dcell | varactor load on one control node, vc 0.4 to 1.4 V | 245 to 334 fF | | | bench/tuning.py --lock |
+| cpump | up current at vc 0.9 V | 224 µA | 224 µA | 224 µA | bench/cpump.py |
+| cpump | worst DC up/down mismatch, vc 0.4 to 1.4 V | 1.31% | 1.71% | 1.19% | bench/cpump.py |
+| cpump | power at lock | 508 µW | 484 µW | 537 µW | bench/cpump.py |
+| pfd | charge gain through zero error with its pump | −0.239 fC/ps | −0.246 fC/ps | −0.229 fC/ps | bench/pfd.py |
+| wincmp | centring threshold (mcen) | 1.104 V | 1.047 V | 1.157 V | bench/wincmp.py |
+| wincmp | trip points mlo, mhi | 0.499, 1.303 V | 0.475, 1.236 V | 0.523, 1.368 V | bench/wincmp.py |
 | lksamp | early and late window edges | −71, +61 ps | −111, +71 ps | −44, +54 ps | bench/lksamp.py |
-| clkmon | trip after the last edge, 5 µA reference | 22.5 ns | 26.3 ns | 19.6 ns | bench/clkmon.py |
-| outbuf | power and delay into 100 fF | 210 µW, 193 ps | 192 µW, 253 ps | 231 µW, 149 ps | bench/outbuf.sp |
+| clkmon | trip after the last edge | 22.5 ns | 26.3 ns | 19.6 ns | bench/clkmon.py |
 
 Notes on these figures:
 
-- The wincmp trip points at ss_hot and ff_cold were measured before its degeneration became high_po poly. At tt the sweeps were run again after the change and gave the same equal-input trip points.
-- The wincmp window edges come from a kit-resistor ladder on vdd, so they scale with the supply (0.95 of nominal at ss_hot, 1.05 at ff_cold).
-- The lksamp window is wider than ±60 ps at ss_hot. Lock is judged with the window closed, so this widens only the capture range of the lock counter.
-- The varactors are NMOS devices in inversion (gate on vc). The requirement names PMOS varactors. The PMOS forms that were simulated are listed in the design notes, and this item stays open on the pending list.
+- The pump's charge after a control-voltage move is still 6 to 49% off its own 10% target, after three
+  recorded attempts (doc/notes/cpump-dummy-tracking.md). The loop locks regardless.
+- The pump is 8 µW over its 500 µW budget at tt. The whole analog part stays inside the 5 mW row.
+- The wincmp trip points of mlo and mhi at ss_hot and ff_cold come from sweeps before the centring
+  comparator was added; at tt they were swept again and agree within 1 mV.
 
-The plots in doc/plots/ are written by doc/plot_lock.py and doc/plot_tuning.py (`make plots`) from the
-sign-off run named above, and the README's results table by doc/results_table.py.
+The plots in doc/plots/ are written by doc/plot_lock.py, doc/plot_tuning.py and doc/plot_noise.py, and
+the README's results table by doc/results_table.py.
