@@ -37,6 +37,23 @@ xdp2 {node} drv vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.974
 """
 
 
+def line_and_loads(vc1, vc2, estimate_note=False):
+    """The line with tapmatch, and the inputs that hang on its nodes as estimated capacitors."""
+    note = "* Inputs of div8, clkmon, outbuf, the detectors and lksamp are estimated as capacitors.\n"
+    return f"""* LINE AND ITS LOADS
+{note if estimate_note else ""}xline ref mid out {vc1} {vc2} b0 b1 b2 vddl 0 vcdl
+xtap ref mid out refr midr midb outm outr vddl 0 tapmatch
+cwref ref 0 4f $ wire load
+cdivmon ref 0 3f
+coutbuf out 0 2f
+crefr refr 0 3f
+coutr outr 0 5f
+cmidb midb 0 3f
+coutm outm 0 3f
+cmidr midr 0 2f
+"""
+
+
 def line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep=20e-12, title="line delay table"):
     """One deck that runs a transient for every (band, vc) point and writes each to its own file."""
     lines = [f"* {title}", header, ".options method=trap", cells, VCDL.read_text(), ""]
@@ -50,19 +67,7 @@ vb1 b1 0 0
 vb2 b2 0 0
 vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12} {period})
 {driver("ref")}
-* LINE AND ITS LOADS
-* Inputs of div8, clkmon, outbuf, the detectors and lksamp are estimated as capacitors.
-xline ref mid out vc vc b0 b1 b2 vddl 0 vcdl
-xtap ref mid out refr midr midb outm outr vddl 0 tapmatch
-cwref ref 0 4f $ wire load
-cdivmon ref 0 3f
-coutbuf out 0 2f
-crefr refr 0 3f
-coutr outr 0 5f
-cmidb midb 0 3f
-coutm outm 0 3f
-cmidr midr 0 2f
-
+{line_and_loads("vc", "vc", estimate_note=True)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -331,18 +336,7 @@ vb1 b1 0 {bits[1]}
 vb2 b2 0 {bits[2]}
 vsrc src 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12} {period})
 {driver("ref")}
-* LINE AND ITS LOADS
-xline ref mid out vc1 vc2 b0 b1 b2 vddl 0 vcdl
-xtap ref mid out refr midr midb outm outr vddl 0 tapmatch
-cwref ref 0 4f $ wire load
-cdivmon ref 0 3f
-coutbuf out 0 2f
-crefr refr 0 3f
-coutr outr 0 5f
-cmidb midb 0 3f
-coutm outm 0 3f
-cmidr midr 0 2f
-
+{line_and_loads("vc1", "vc2")}
 .control
 set num_threads=1
 set wr_singlescale
