@@ -50,6 +50,10 @@ def table(run_dir, run_name):
             source = "-"
         elif bench == "model":
             source = "model"
+        elif bench == "logic":
+            source = "logic bench around the model"
+        elif row["name"] == "model_agreement":
+            source = "model against schematic"
         else:
             source = ", ".join(sorted(sources))
         lines.append(f"| {row['about']} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")

@@ -75,24 +75,26 @@ Bit positions and reset values are in doc/notes/logic-controller.md.
 The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
 search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
 at 500 MHz. Lock is judged over the last 32 cycles and needs a line delay of one period (edges counted from
-the start of the run). Schematic, sign-off run of commit c6a3e1f (.ci/run on a clean clone).
+the start of the run). Schematic, from the sign-off run of commit b455ef9 (.ci/run on a clean clone,
+2026-12-21).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, one-period vc | 2, 0.87 V | 1, 0.69 V | 4, 1.11 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | −6.86 ps | −7.28 ps | −3.85 ps |
-| Error peak to peak, last 32 cycles | 3.04 ps | 2.96 ps | 2.29 ps |
-| vc1, vc2 at lock | 0.88, 0.89 V | 0.69, 0.73 V | 1.13, 1.16 V |
-| Power of the analog blocks (row at tt only) | 4.88 mW | 3.98 mW | 6.22 mW |
-| Settling to 10% of the step, transistors | 44.7 ns | 58.6 ns | 36.6 ns |
-| Settling from the same start, model | 42.0 ns | see below | 40.0 ns |
-| CPU time of the 150-cycle transient | 455 s | 343 s | 485 s |
+| Static phase error at pfd1 (mean) | −6.86 ps | −7.21 ps | −3.85 ps |
+| Error peak to peak, last 32 cycles | 3.04 ps | 2.71 ps | 2.29 ps |
+| vc1, vc2 at lock | 0.88, 0.89 V | 0.70, 0.72 V | 1.13, 1.16 V |
+| Power of the analog blocks (row at tt only) | 4.88 mW | 3.94 mW | 6.22 mW |
+| Settling to 10% of the step, transistors | 44.7 ns | 58.8 ns | 36.6 ns |
+| Settling from the same start, model | 42.0 ns | 76.0 ns | 40.0 ns |
+| Model against transistors | 6.0% | 29.2% | 9.4% |
+| CPU time of the 150-cycle transient | 514 s | 501 s | 592 s |
 
-The model's settling at ss_hot came out 26% long in the runs recorded in the note on model agreement,
-against the 20% row, which therefore stays open. doc/plots/lock_tt.png shows the tt run with the model's
-run from the same start. A run armed 60 ps short of the period (the note on the loop armed short)
-locks at tt and ss_hot without losing a detector edge.
+The model's settling at ss_hot misses the 20% row, which stays open (the note on model agreement records
+three attempts). doc/plots/lock_tt.png shows the tt run with the model's run from the same start. A run
+armed 60 ps short of the period (the note on the loop armed short) locks at tt and ss_hot without losing a
+detector edge.
 
 ## Loop dynamics (model)
 
@@ -102,23 +104,22 @@ C_i the measured node total. Model fed by block benches on the schematic, from t
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock point: band, vc1, vc2 | 2, 0.90, 0.84 V | 0, 1.06, 1.09 V | 5, 0.85, 0.78 V | |
-| K1, K2 | 345, 350 ps/V | 422, 443 ps/V | 268, 272 ps/V | |
+| Lock point: band, vc1, vc2 | 2, 0.90, 0.84 V | 0, 1.07, 1.08 V | 5, 0.85, 0.78 V | |
+| K1, K2 | 345, 350 ps/V | 423, 442 ps/V | 268, 272 ps/V | |
 | Ip1, Ip2 | 241, 241 µA | 222, 221 µA | 317, 319 µA | |
-| C1, C2 | 946, 511 fF | 1044, 556 fF | 876, 494 fF | |
-| WN1, WN2 | 4.39e7, 8.25e7 rad/s | 4.50e7, 8.82e7 rad/s | 4.85e7, 8.77e7 rad/s | |
-| Q = sqrt(WN1/WN2) | 0.730 | 0.714 | 0.744 | 0.6 to 0.85 |
-| fn = sqrt(WN1·WN2)/2π | 9.58 MHz | 10.02 MHz | 10.38 MHz | 5 to 20 MHz |
-| Supply jitter, 20 mV p-p at 2 MHz on vddl | 3.49 ps p-p | 5.30 ps p-p | 4.22 ps p-p | 10 ps (stretch 6) |
-| Random jitter, 10 kHz to 250 MHz (estimate) | 0.60 ps rms | 0.62 ps rms | 0.55 ps rms | 3 ps (stretch 2) |
+| C1, C2 | 946, 511 fF | 1046, 554 fF | 876, 494 fF | |
+| WN1, WN2 | 4.39e7, 8.25e7 rad/s | 4.48e7, 8.83e7 rad/s | 4.85e7, 8.77e7 rad/s | |
+| Q = sqrt(WN1/WN2) | 0.730 | 0.713 | 0.744 | 0.6 to 0.85 |
+| fn = sqrt(WN1·WN2)/2π | 9.58 MHz | 10.01 MHz | 10.38 MHz | 5 to 20 MHz |
+| Supply jitter, 20 mV p-p at 2 MHz on vddl | 3.49 ps p-p | 6.26 ps p-p | 4.22 ps p-p | 10 ps (stretch 6) |
+| Random jitter, 10 kHz to 250 MHz (estimate) | 0.60 ps rms | 0.63 ps rms | 0.55 ps rms | 3 ps (stretch 2) |
 | Reset to lock, worst of 400, 500, 600 MHz | 0.88 µs | 0.64 µs | 1.24 µs | 2 µs |
 
-The ss_hot column comes from `bench/model.py` run by hand at ss_hot on the cells of the same commit,
-because the sign-off run named above stopped there in the fit's climb deck, which now has a shunt on
-every node. Reset to lock is the SystemVerilog controller closed around the model by cocotb; the worst
-case is ff_cold at 400 MHz, which needs band 7 (62 clk_div cycles). The random-jitter estimate is split by
-source in doc/notes/noise-estimate.md and doc/plots/jitter_sources.png: the pumps dominate below about
-60 MHz and the delay cells above.
+The supply jitter at ss_hot misses the 6 ps stretch target, which gates nothing. Reset to lock is the
+SystemVerilog controller closed around the model by cocotb; the worst case is ff_cold at 400 MHz, which
+needs band 7 (62 clk_div cycles). The random-jitter estimate is split by source in
+doc/notes/noise-estimate.md and doc/plots/jitter_sources.png: the pumps dominate below about 60 MHz and
+the delay cells above.
 
 ## Line and output
 
@@ -130,7 +131,7 @@ source in doc/notes/noise-estimate.md and doc/plots/jitter_sources.png: the pump
 | clk_out duty cycle, nominal devices | 50.43% | 50.45% | 50.97% | 47 to 53% |
 | clk_out duty cycle, 20 mismatch samples | 48.10 to 52.64% | | | 47 to 53% |
 
-Schematic, tuning and duty benches of the same sign-off run. doc/plots/tuning.png shows the delay a cell
+Schematic, tuning and duty benches of the sign-off run of commit b455ef9. doc/plots/tuning.png shows the delay a cell
 against vc in every band at the three corners.
 
 ## Crossings
