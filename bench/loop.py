@@ -13,26 +13,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import fit as fitting  # noqa: E402
 from model.loop import run_from  # noqa: E402
-from sim import measure, netlist, spice, stimulus  # noqa: E402
+from sim import line, measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
 START_AT = 4e-9
 CYCLES = 150
 STEP = 10e-12
-WINDOW = (0.5, 1.3)
 CENTRE = 0.9
 
 
-def search_band(table, period, vdd):
+def search_band(table, period, threshold):
     """Band in which the controller's search ends for this line and period.
 
     The search starts in band 0 and steps up while the mean control voltage lies above the
-    centring threshold (11/18 of vdd, a tap of wincmp's ladder). Past the short-delay edge after
-    a step it keeps whichever of the two bands left the mean nearer the centre.
+    centring threshold (a tap of wincmp's ladder). Past the short-delay edge after a step it
+    keeps whichever of the two bands left the mean nearer the centre.
     """
     vcs = np.asarray(table["vcs"], dtype=float)
     delays = np.asarray(table["out"], dtype=float)
-    threshold = 11 / 18 * vdd
 
     def lock_vc(band):
         row = delays[band]
@@ -45,7 +43,7 @@ def search_band(table, period, vdd):
     band = 0
     while band < len(delays) - 1 and lock_vc(band) > threshold:
         band += 1
-    if band > 0 and lock_vc(band) < WINDOW[0]:
+    if band > 0 and lock_vc(band) < line.WINDOW[0]:
         if abs(lock_vc(band - 1) - CENTRE) < abs(lock_vc(band) - CENTRE):
             band -= 1
     return band, lock_vc(band)
@@ -109,8 +107,8 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
 def check_operating_point(path, vdd, margin=0.3):
     """Fail on a node outside the rails: ngspice can converge to a state no circuit reaches."""
     bad = []
-    for line in Path(path).read_text().splitlines():
-        name, _, value = line.partition("=")
+    for row in Path(path).read_text().splitlines():
+        name, _, value = row.partition("=")
         name = name.strip()
         if not value or "#" in name:
             continue
@@ -200,7 +198,7 @@ def main():
     nominal = halves["vddl"].index(fit["vdd"])
     table = {"vcs": halves["vcs"],
              "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
-    band, lock_vc = search_band(table, period, corner["vdd"])
+    band, lock_vc = search_band(table, period, fit["thresholds"]["mean_centre"])
     start_vc = None
     if args.armed_short is None:
         print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
