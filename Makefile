@@ -2,12 +2,23 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/sirdll.sim.loop/spec/loop/tt
 
-.PHONY: lock test pytest signoff sizing tuning duty fits logic crossings plots results clean
+.PHONY: layout extract lock test pytest signoff sizing tuning duty fits logic crossings plots results clean
+
+# The drawn delay line, which every sign-off run of the line reads
+layout: build/layout/vcdl.gds
+
+build/layout/vcdl.gds: layout/vcdl.py
+	mkdir -p build/layout
+	$(PYTHON) layout/vcdl.py $@
+
+# The extracted line that benches run by hand read, as signoff extracts it
+extract: build/layout/vcdl.gds
+	signoff extract signoff/vcdl.toml vcdl
 
 # Closed transistor loop at the typical corner, with its lock transient plot.
 # signoff sim exits non-zero while a loop row has no figure yet (the model's agreement),
 # so the plot step, which needs this run's cycles, is what fails a broken run.
-lock:
+lock: layout
 	rm -rf $(LOOP_RUN)
 	-signoff sim signoff/sirdll.toml loop --corner tt
 	$(PYTHON) doc/plot_lock.py $(LOOP_RUN)/loop_cycles.csv doc/plots/lock_tt.png
@@ -17,22 +28,22 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/invdelay.py
 
-tuning:
+tuning: layout
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/sirdll.toml tuning --corner $$corner; done
 
-duty:
+duty: layout
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/sirdll.toml duty --corner $$corner; done
 
 # Fits that the logic bench closes around, committed with their generator
 FIT_CORNERS := tt_cold tt ss_hot ff_cold
-fits:
+fits: extract
 	for corner in $(FIT_CORNERS); do \
 		$(PYTHON) -m model.fit --corner $$corner --work build/fits/$$corner --out model/fits/$$corner.json || exit 1; \
 	done
@@ -42,7 +53,7 @@ logic:
 	$(PYTHON) tb/run.py logic
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: extract
 	$(PYTHON) bench/crossings.py --note
 
 # Tuning curves and the README's results table, from the last whole sign-off run

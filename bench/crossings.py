@@ -591,8 +591,8 @@ RUNNERS = {"clkrx": clkrx, "dcell": dcell, "tapmatch": tapmatch, "pfd": pfd, "cp
 
 CELLS = {
     "clkrx": ("cells/clkrx.spice", "cells/dcell.spice"),
-    "dcell": ("cells/dcell.spice", "cells/tapmatch.spice", "top/vcdl.spice"),
-    "tapmatch": ("cells/dcell.spice", "cells/tapmatch.spice", "top/vcdl.spice"),
+    "dcell": ("cells/dcell.spice", "cells/tapmatch.spice", "cells/vcdl.spice"),
+    "tapmatch": ("cells/dcell.spice", "cells/tapmatch.spice", "cells/vcdl.spice"),
     "pfd": ("cells/pfd.spice", "cells/cpump.spice"),
     "cpump": ("cells/cpump.spice",),
     "cfilt": ("cells/cfilt.spice", "cells/dcell.spice", "cells/cpump.spice", "top/sirdll.spice"),
@@ -603,7 +603,7 @@ CELLS = {
     "clkmon": ("cells/clkmon.spice",),
     "outbuf": ("cells/outbuf.spice", "cells/dcell.spice", "cells/tapmatch.spice"),
     "path": ("cells/clkrx.spice", "cells/dcell.spice", "cells/tapmatch.spice", "cells/outbuf.spice",
-             "top/vcdl.spice"),
+             "cells/vcdl.spice"),
 }
 
 

@@ -81,7 +81,6 @@ def deck(header, cells, vdd, band, vc):
 * line falls back to source stepping, which reports a singular matrix at the receiver's xrx.ip.
 .options method=trap num_threads=1 rshunt=1e12
 {cells}
-{line.VCDL.read_text()}
 
 * SUPPLIES AND CONTROLS
 vvdd vdd 0 {vdd}

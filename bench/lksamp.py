@@ -146,7 +146,6 @@ def preset_deck(corner, freq_mhz):
     return f"""* lksamp range check on the preset line {corner} {freq_mhz} MHz
 {spice.corner_header(corner)}
 {spice.cells_netlist()}
-{(ROOT / 'top' / 'vcdl.spice').read_text()}
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {{vdd}}

@@ -37,18 +37,4 @@ xco6 out so2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
 xco7 out so2 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ bank unit
 xso2 so2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ as xsx2
 
-* ESTIMATED LOADS
-* From the floor plan in the note on the PMOS varactor; all of these leave when the line is drawn.
-* The n-well junctions are capacitors because Magic extracts no well diode.
-cjx x vss 9.0f $ varactor well junction, ps2nw at ss_hot, 0.855 V
-cjout out vss 9.0f $ as cjx
-cwx x vss 2.44f $ wire load
-cwout out vss 2.85f $ wire load, with the route to the next cell
-cwvc vc vss 2.85f $ wire load, two vc rails
-cpx0 sx0 vss 0.71f $ bottom plate and switch wire
-cpx1 sx1 vss 1.08f $ bottom plate and switch wire
-cpx2 sx2 vss 1.82f $ bottom plate and switch wire
-cpo0 so0 vss 0.71f $ bottom plate and switch wire
-cpo1 so1 vss 1.08f $ bottom plate and switch wire
-cpo2 so2 vss 1.82f $ bottom plate and switch wire
 .ends dcell

@@ -12,7 +12,7 @@ from model.tables import check
 from sim import line, netlist, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ("cells/*.spice", "top/*.spice")
+SOURCES = ("cells/*.spice", "top/*.spice", "layout/*.py")
 
 
 # FIT FILES
@@ -447,7 +447,6 @@ def duty_deck(header, cells, vdd, band):
 {header}
 .options method=trap
 {cells}
-{line.VCDL.read_text()}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vvc vc 0 0.9

@@ -5,7 +5,6 @@ import numpy as np
 
 from sim import spice
 
-VCDL = spice.ROOT / "top" / "vcdl.spice"
 CONTROL_RANGE = (0.4, 1.4)
 WINDOW = (0.5, 1.3)
 
@@ -56,7 +55,7 @@ cmidr midr 0 2f
 
 def line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep=20e-12, title="line delay table"):
     """One deck that runs a transient for every (band, vc) point and writes each to its own file."""
-    lines = [f"* {title}", header, ".options method=trap", cells, VCDL.read_text(), ""]
+    lines = [f"* {title}", header, ".options method=trap", cells, ""]
     lines.append(f"""
 * SUPPLIES AND CONTROLS
 vvdd vdd 0 {vdd}
@@ -324,7 +323,6 @@ def ramp_deck(header, cells, band, vdd, vddl, period, v0, v1, hold, ramp, maxste
 {header}
 .options method=trap
 {cells}
-{VCDL.read_text()}
 
 * SUPPLIES AND CONTROLS
 vvdd vdd 0 {vdd}

@@ -24,6 +24,9 @@ def kit_cell(name):
 def swap(cells_text, stand_ins):
     """Replace the named cells with their behavioural stand-ins of bench/behavioural/."""
     bodies = subckts(cells_text)
+    if "dcell" in stand_ins:
+        # The drawn line is flat, so the line around a stand-in cell is the schematic's.
+        bodies["vcdl"] = spice.schematic_cells(["vcdl"])
     for name in stand_ins:
         if name not in CELLS:
             raise spice.SpiceError(f"{name}: no such cell to swap")
@@ -33,5 +36,5 @@ def swap(cells_text, stand_ins):
 
 
 def top_level():
-    """The line and the analog top, which hold instances and filter units only."""
-    return "\n".join((spice.ROOT / "top" / f).read_text() for f in ("vcdl.spice", "sirdll.spice"))
+    """The analog top, which holds instances and filter units only."""
+    return (spice.ROOT / "top" / "sirdll.spice").read_text()

@@ -11,6 +11,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = KIT / "libs.tech" / "combined"
 STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 LIMITS = ROOT / "signoff" / "sirdll.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "vcdl.spice"
+LINE_CELLS = ("vcdl", "dcell")
 
 # ngspice prints these for problems that still let it exit 0
 FATAL = re.compile(r"^(error|fatal)|could not find a valid modelname|"
@@ -85,12 +87,24 @@ def run_corner():
     return c
 
 
+def schematic_cells(names=None):
+    """Schematic subcircuits from cells/, every file or the named ones."""
+    paths = sorted((ROOT / "cells").glob("*.spice"))
+    if names is not None:
+        paths = [ROOT / "cells" / f"{name}.spice" for name in names]
+    return "\n".join(p.read_text() for p in paths)
+
+
 def cells_netlist():
-    """The leaf cells: signoff's netlist where it gave one, else the sources in cells/."""
+    """The leaf cells: signoff's netlist where it gave one, else the extracted line of make extract
+    with the schematics of the other cells."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         return Path(path).read_text()
-    return "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.spice")))
+    if not EXTRACTED.is_file():
+        raise SpiceError(f"{EXTRACTED} is missing: run make extract")
+    others = sorted(p.stem for p in (ROOT / "cells").glob("*.spice") if p.stem not in LINE_CELLS)
+    return EXTRACTED.read_text() + "\n" + schematic_cells(others)
 
 
 def run(deck, workdir, name):

@@ -31,7 +31,7 @@ def kit_buffer():
 
 def netlist():
     parts = [(HERE / f"{cell}.spice").read_text() for cell in CELLS]
-    parts += [(ROOT / "top" / name).read_text() for name in ("vcdl.spice", "sirdll.spice")]
+    parts += [(ROOT / "cells" / "vcdl.spice").read_text(), (ROOT / "top" / "sirdll.spice").read_text()]
     return "\n".join(parts)
 
 
