@@ -61,6 +61,10 @@ RUN := build/signoff/sirdll/spec
 plots:
 	$(PYTHON) doc/plot_tuning.py doc/plots/tuning.png $(foreach c,tt ss_hot ff_cold,$(c)=$(RUN)/tuning/$(c)/delay_table.csv)
 
+# Picture of the drawn line for its note
+layout-plot: build/layout/vcdl.gds
+	$${PYTHON_EXE:-/opt/eda/bin/python3} doc/plot_layout.py build/layout/vcdl.gds doc/plots/vcdl_layout.png
+
 results:
 	$(PYTHON) doc/results_table.py $(RUN) "$(RUN_NAME)"
 
