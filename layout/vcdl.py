@@ -186,11 +186,11 @@ def draw_varactor(half, node, tap_left):
     half.box(DIFF, diff[0], VAR_DIFF[0], diff[1], VAR_DIFF[1])
 
     # gate, contacted under the vc rail outside the well
-    half.box(POLY, gate[0], 0.72, gate[1], VAR_DIFF[1] + 0.13)
-    contacts = [gate[0] + 0.6, (gate[0] + gate[1]) / 2, gate[1] - 0.6]
+    half.box(POLY, gate[0], VAR_DIFF[0] - 0.13, gate[1], VAR_DIFF[1] + 0.13)
+    contacts = [snap(x) for x in (gate[0] + 0.6, (gate[0] + gate[1]) / 2, gate[1] - 0.6)]
     half.box(NPC, contacts[0] - 0.185, 0.7, contacts[-1] + 0.185, 1.07)
     for x in contacts:
-        x = snap(x)
+        half.box(POLY, x - 0.135, 0.72, x + 0.135, VAR_DIFF[0] - 0.13)
         half.box(LICON, x - 0.085, 0.8, x + 0.085, 0.97)
         half.box(LI, x - 0.085, 0.71, x + 0.085, 1.06)
         half.box(MCON, x - 0.085, 0.8, x + 0.085, 0.97)
@@ -325,21 +325,21 @@ def draw_line(library, dcell):
     line.box(MET1, -2.3, VSS_RAIL[0], 0.05, VSS_RAIL[1])
     line.stack(-2.05, sum(VSS_RAIL) / 2, 1, 3)
 
-    # RIGHT END: band, vc2 and vss spines on met3, clear of cell eight's bank
+    # RIGHT END: band, vss and vc2 spines on met3, clear of cell eight's bank
     for bit, rail in enumerate(B_RAILS):
         x = end + 0.9 + 0.85 * bit
         for half in halves:
             half.box(MET2, end - 0.05, rail[0], x + 0.185, rail[1])
             half.stack(x, sum(rail) / 2, 2, 3)
         line.pin(MET3, f"b{bit}", x - 0.25, VSS_RAIL[0] - rail[1], x + 0.25, WELL_TOP + rail[1])
-    spines = [("vc2", end + 3.45, VC_RAIL, end - 0.3), ("vss", end + 4.3, SW_VSS, end - 0.05)]
+    spines = [("vss", end + 3.45, SW_VSS, end - 0.05), ("vc2", end + 4.3, VC_RAIL, end - 0.3)]
     for name, x, rail, reach in spines:
         for half in halves:
             half.box(MET1, reach, rail[0], x + 0.25, rail[1])
             half.stack(x, sum(rail) / 2, 1, 3)
         line.pin(MET3, name, x - 0.25, VSS_RAIL[0] - rail[1], x + 0.25, WELL_TOP + rail[1])
-    line.box(MET1, end - 0.05, VSS_RAIL[0], end + 4.55, VSS_RAIL[1])
-    line.stack(end + 4.3, sum(VSS_RAIL) / 2, 1, 3)
+    line.box(MET1, end - 0.05, VSS_RAIL[0], end + 3.7, VSS_RAIL[1])
+    line.stack(end + 3.45, sum(VSS_RAIL) / 2, 1, 3)
 
     # WELL END: the vddl tap strip runs to both ends of the line
     line.box(NWELL, -0.2, P_DIFF[0] - 0.18, 0, WELL_TOP)

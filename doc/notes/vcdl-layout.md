@@ -31,7 +31,7 @@ The cell has a core of two inverter rows with a mirrored half on either side. Th
 
 Inverter one sits at the left of the core and inverter two half a pitch further on. Each transistor is a single finger with 0.29 um of source and drain. The gate contacts are in the gap between the PMOS and NMOS rows. x runs on met1 in that gap from the drain of inverter one to the gate of inverter two. out leaves the drain of inverter two on met2 and meets the input stub of the next cell at the cell edge.
 
-Each node climbs on met2 from the end of its drain column to the tie of its varactor well, and a via stack there takes it up to met4. Its met4 then runs beside the bank plates to a strap in the 1.22 um gap between the two bank rows, and every unit is reached by a short stub from that strap to two via3 cuts at its edge. The switches' drains reach their met3 plates through via stacks, and the bit 2 plate comes down to its switch through a met3 strip at the right of the lower row.
+Each node climbs on met2 from the end of its drain column to the tie of its varactor well, and a via stack there takes it up to met4. Its met4 then runs beside the bank plates (past the left edge of the bank for x, through the gap between the bit 1 and bit 0 plates for out) to a strap in the 1.22 um gap between the two bank rows, and every unit is reached by a short stub from that strap to two via3 cuts at its edge. The switches' drains reach their met3 plates through via stacks, and the bit 2 plate comes down to its switch through a met3 strip at the right of the lower row.
 
 Each varactor well is 1.96 x 6.42 um (12.58 um², 16.76 um of perimeter). It holds the 1.6 x 4.8 um device, with its n-tap 0.27 um from the diffusion and 0.18 um of well around both. The gate is contacted outside the well under the vc rail, and source and drain are tied to the p-tap strip of the switch row, so only the well tie touches the node.
 
@@ -51,8 +51,8 @@ All ten ports are labelled on the pin datatype of their metal in the top cell: i
 
 - The pitch is 13.6 um instead of 12.6 um. The bit 2 plate spans 12.08 um of capm, and Magic's capm.11 keeps the next cell's plate (unrelated met3) 1.34 um from it, so the pitch cannot be under 13.56 um.
 - Different plates within a cell are 1.5 um apart in capm (1.22 um in met3), against 1.48 um in the floor plan, to keep a margin on the same rule.
-- The node's met4 does not cross the units. Magic's extraction puts no shield between met4 and met3 under a capm, so met4 over a unit counts as coupling from the node to the switch node (84 aF/um² and 70.5 aF/um of edge). With a met4 strap along each row over the units, x extracted at 11.5 fF. With the strap in the gap between the rows it extracts at 8.0 fF.
-- The vc rail lies between the varactor and the core, and the b0 to b2 rails lie under the lower bank row, so nothing but the node's own met2 and met4 crosses the rows between the core and the bank.
+- The node's met4 does not cross the units. Magic's extraction puts no shield between met4 and met3 under a capm, so met4 over a unit counts as coupling from the node to the switch node (84 aF/um² and 70.5 aF/um of edge). With a met4 strap along each row over the units, x extracted at 11.5 fF. With the strap in the gap between the rows it extracts at 8.03 fF.
+- The vc rail lies between the varactor and the core, and the b0 to b2 rails lie under the lower bank row, so the node's own met2 and met4 are the only wires that run from the core to the bank.
 - Both halves keep the 1.3 um gap that the n-well spacing needs on the x side, so that one mirrored drawing serves both halves.
 - The cell is 34.21 um tall against about 34 um.
 
@@ -60,13 +60,13 @@ All ten ports are labelled on the pin datatype of their metal in the top cell: i
 
 `signoff run signoff/vcdl.toml --only drc,lvs` passes. DRC finds no violation in Magic's full sky130 rules or in the kit's KLayout deck (antenna and density rules are not run). LVS matches 208 devices and 10 ports.
 
-The loads below are read from build/extracted/vcdl.spice (`signoff extract signoff/vcdl.toml vcdl`, Magic with coupling capacitance and no wire resistance). The values are for cells two to seven. Cell one's x carries 8.05 fF and the line's out 7.32 fF, because no next cell hangs on it.
+The loads below are read from build/extracted/vcdl.spice (`signoff extract signoff/vcdl.toml vcdl`, Magic with coupling capacitance and no wire resistance). The values are for cells two to seven. Cell one's x carries 8.06 fF. The line's out carries 7.33 fF, as no next cell hangs on it.
 
 | Net | Total (fF) | To vss (fF) | Largest couplings (fF) |
 |---|---|---|---|
-| x | 8.02 | 3.89 | vddl 1.21, sx2 1.02, sx1 0.67, vc 0.41, sx0 0.23 |
-| out | 7.89 | 4.06 | so2 0.99, vddl 0.96, so1 0.56, vc 0.41, so0 0.37 |
-| vc1 | 28.2 | 20.4 | vddl 3.19 |
-| vc2 | 29.5 | 20.5 | vddl 3.04, b2 1.36 |
+| x | 8.03 | 3.90 | vddl 1.22, sx2 1.02, sx1 0.67, vc 0.40, sx0 0.23 |
+| out | 7.90 | 4.07 | so2 0.99, vddl 0.96, so1 0.56, vc 0.41, so0 0.37 |
+| vc1 | 27.1 | 19.7 | vddl 2.92 |
+| vc2 | 27.8 | 20.4 | vddl 2.77 |
 
 Magic gives each varactor well only an area capacitance to the substrate, 120 aF/um², which is 1.51 fF for the 12.58 um² well and is part of the figure to vss above. It has no perimeter term and no bias dependence. The kit's ps2nw junction of the same well is 9.0 fF at ss_hot (delay cell floor plan note, section Varactor well junction), mostly from the perimeter. The extracted line therefore carries about 7.5 fF less on each of x and out than that junction would give. A bench that needs the junction must add it to the extracted netlist.
