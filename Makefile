@@ -11,14 +11,18 @@ build/layout/vcdl.gds: layout/vcdl.py
 	mkdir -p build/layout
 	$(PYTHON) layout/vcdl.py $@
 
-# The extracted line that benches run by hand read, as signoff extracts it
-extract: build/layout/vcdl.gds
-	signoff extract signoff/vcdl.toml vcdl
+# The extracted line that every bench simulates: Magic's, with the varactor wells' sidewall junctions
+EXTRACTED := build/layout/vcdl.extracted.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/vcdl.gds layout/junction.py cells/vcdl.spice cells/dcell.spice
+	signoff extract signoff/vcdl.toml vcdl -D extracted= --to build/magic
+	$(PYTHON) layout/junction.py build/layout/vcdl.gds build/magic/vcdl.spice $@
 
 # Closed transistor loop at the typical corner, with its lock transient plot.
 # signoff sim exits non-zero while a loop row has no figure yet (the model's agreement),
 # so the plot step, which needs this run's cycles, is what fails a broken run.
-lock: layout
+lock: extract
 	rm -rf $(LOOP_RUN)
 	-signoff sim signoff/sirdll.toml loop --corner tt
 	$(PYTHON) doc/plot_lock.py $(LOOP_RUN)/loop_cycles.csv doc/plots/lock_tt.png
@@ -28,17 +32,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/invdelay.py
 
-tuning: layout
+tuning: extract
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/sirdll.toml tuning --corner $$corner; done
 
-duty: layout
+duty: extract
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/sirdll.toml duty --corner $$corner; done
 
 # Fits that the logic bench closes around, committed with their generator

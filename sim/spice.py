@@ -11,7 +11,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = KIT / "libs.tech" / "combined"
 STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 LIMITS = ROOT / "signoff" / "sirdll.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted" / "vcdl.spice"
+EXTRACTED = ROOT / "build" / "layout" / "vcdl.extracted.spice"
 LINE_CELLS = ("vcdl", "dcell")
 
 # ngspice prints these for problems that still let it exit 0

@@ -69,4 +69,6 @@ The loads below are read from build/extracted/vcdl.spice (`signoff extract signo
 | vc1 | 27.1 | 19.7 | vddl 2.92 |
 | vc2 | 27.8 | 20.4 | vddl 2.77 |
 
-Magic gives each varactor well only an area capacitance to the substrate, 120 aF/um², which is 1.51 fF for the 12.58 um² well and is part of the figure to vss above. It has no perimeter term and no bias dependence. The kit's ps2nw junction of the same well is 9.0 fF at ss_hot (delay cell floor plan note, section Varactor well junction), mostly from the perimeter. The extracted line therefore carries about 7.5 fF less on each of x and out than that junction would give. A bench that needs the junction must add it to the extracted netlist.
+Magic gives each varactor well only an area capacitance to the substrate, 120 aF/um², which is 1.51 fF for the 12.58 um² well and is part of the figure to vss above. It has no perimeter term and no bias dependence. The kit's ps2nw junction of the same well is 9.0 fF at ss_hot (delay cell floor plan note, section Varactor well junction), mostly from the perimeter. Magic also puts the whole of the vss net's p+ diffusion (148.7 um², mostly the p-tap strips) on the source of one varactor and none on the other fifteen, which would hang about 150 fF of p+ junction on one node.
+
+The netlist that every bench simulates is therefore Magic's with two repairs, written by layout/junction.py (`make extract`, into build/layout/vcdl.extracted.spice). Each varactor's source area and perimeter are set to its drain's (0.464 um², 3.78 um), as drawn. Each varactor well gets the kit's sidewall term from the well to vss, 0.4875 fF/um at ss_hot and half of vddl, which is 8.17 fF for the 16.76 um perimeter. signoff reads this file as the cell's own extraction, checks it against the schematic and against Magic's capacitance, and simulates it. `signoff extract signoff/vcdl.toml vcdl -D extracted=` gives Magic's own.
