@@ -80,36 +80,37 @@ class Frame:
 SD = 0.29  # source or drain: 0.055 to the gate, licon, 0.065 of diffusion
 GATES = [1.0, 1.0 + PITCH / 2]
 NODES = [gate + 0.29 for gate in GATES]  # drain contact column: x, then out
-P_DIFF = (0.5, 5.96)
-N_DIFF = (-3.23, -0.5)
-NTAP = (6.23, 6.64)
-PTAP = (-3.91, -3.5)
-VDDL_RAIL = (6.19, 6.68)
-VSS_RAIL = (-3.95, -3.46)
-WELL_TOP = 6.82
+FINGER = 0.15 + SD  # gate to gate across the shared drain
+P_DIFF = (0.5, 3.23)  # finger width 2.73
+N_DIFF = (-1.865, -0.5)  # finger width 1.365
+NTAP = (3.5, 3.91)
+PTAP = (-2.545, -2.135)
+VDDL_RAIL = (3.46, 3.95)
+VSS_RAIL = (-2.585, -2.095)
+WELL_TOP = 4.09
 
 # HALF ROWS (u measured away from the core)
 VC_RAIL = (0.73, 1.03)
-VAR_WELL = (1.3, 3.26)
-VAR_DIFF = (1.48, 3.08)
-SW_TAP = (3.61, 4.02)
-SW_VSS = (3.575, 4.055)
-SW_DIFF = (4.29, 5.02)
-SW_GATE = (4.58, 4.73)
-SW_DRAIN = 4.87
-B_RAILS = [(5.35, 5.65), (5.85, 6.15), (6.35, 6.65)]
+VAR_DIFF = (1.48, 2.92)
+VAR_WELL = (1.3, 3.1)
+SW_TAP = (3.45, 3.86)
+SW_VSS = (3.415, 3.895)
+SW_DIFF = (4.13, 4.86)
+SW_GATE = (4.42, 4.57)
+SW_DRAIN = 4.71
+B_RAILS = [(5.19, 5.49), (5.69, 5.99), (6.19, 6.49)]
 UNIT = 2.39
 UNIT_GAP = 0.84  # units on one plate
 PLATE_GAP = 1.5  # capm to capm of another plate: 1.34 to its met3, 0.14 margin
 MARGIN = 0.14
-ROWS = [5.3, 5.3 + UNIT + PLATE_GAP]  # capm bottom of the lower and upper bank rows
+ROWS = [5.14, 5.14 + UNIT + PLATE_GAP]  # capm bottom of the lower and upper bank rows
 BANK_LEFT = 0.76
 STRAP = ROWS[0] + UNIT + PLATE_GAP / 2  # node strap on met4, in the gap between the bank rows
 
 
-def transistor_column(frame, gate, bottom, top):
-    frame.box(DIFF, gate - SD, bottom, gate + 0.15 + SD, top)
-    for left in (gate - 0.225, gate + 0.205):
+def finger_pair(frame, gate, bottom, top):
+    frame.box(DIFF, gate - SD, bottom, gate + FINGER + 0.15 + SD, top)
+    for left in (gate - 0.225, gate + 0.205, gate + FINGER + 0.205):
         frame.cuts(LICON, 0.17, 0.17, left, bottom + 0.06, left + 0.17, top - 0.06)
 
 
@@ -118,10 +119,10 @@ def draw_core(cell):
 
     # RAILS, TAPS, WELL AND IMPLANTS
     core.box(NWELL, 0, P_DIFF[0] - 0.18, PITCH, WELL_TOP)
-    core.box(PSDM, 0, P_DIFF[0] - 0.125, PITCH, 6.095)
-    core.box(NSDM, 0, 6.095, PITCH, NTAP[1] + 0.125)
-    core.box(NSDM, 0, -3.365, PITCH, N_DIFF[1] + 0.125)
-    core.box(PSDM, 0, PTAP[0] - 0.125, PITCH, -3.365)
+    core.box(PSDM, 0, P_DIFF[0] - 0.125, PITCH, P_DIFF[1] + 0.135)
+    core.box(NSDM, 0, P_DIFF[1] + 0.135, PITCH, NTAP[1] + 0.125)
+    core.box(NSDM, 0, N_DIFF[0] - 0.135, PITCH, N_DIFF[1] + 0.125)
+    core.box(PSDM, 0, PTAP[0] - 0.125, PITCH, N_DIFF[0] - 0.135)
     for tap, rail in ((NTAP, VDDL_RAIL), (PTAP, VSS_RAIL)):
         core.box(TAP, 0, tap[0], PITCH, tap[1])
         core.box(LI, 0, tap[0], PITCH, tap[1])
@@ -129,18 +130,20 @@ def draw_core(cell):
         core.cuts(MCON, 0.17, 0.19, 0.1, tap[0], PITCH - 0.1, tap[1])
         core.box(MET1, 0, rail[0], PITCH, rail[1])
 
-    # INVERTERS
+    # INVERTERS: two fingers about a shared drain, gates joined by a poly bar in the gap
     for gate, node in zip(GATES, NODES):
-        transistor_column(core, gate, *P_DIFF)
-        transistor_column(core, gate, *N_DIFF)
-        core.box(POLY, gate, N_DIFF[0] - 0.13, gate + 0.15, P_DIFF[1] + 0.13)
-        core.box(POLY, gate - 0.38, -0.165, gate + 0.15, 0.165)
+        finger_pair(core, gate, *P_DIFF)
+        finger_pair(core, gate, *N_DIFF)
+        for finger in (gate, gate + FINGER):
+            core.box(POLY, finger, N_DIFF[0] - 0.13, finger + 0.15, P_DIFF[1] + 0.13)
+        core.box(POLY, gate - 0.38, -0.165, gate + FINGER + 0.15, 0.165)
         core.box(LICON, gate - 0.3, -0.085, gate - 0.13, 0.085)
         core.box(NPC, gate - 0.4, -0.185, gate - 0.03, 0.185)
         core.box(LI, gate - 0.3, -0.175, gate - 0.13, 0.175)
         core.box(MCON, gate - 0.3, -0.085, gate - 0.13, 0.085)
-        core.box(LI, gate - 0.225, P_DIFF[0] - 0.02, gate - 0.055, NTAP[0] + 0.1)
-        core.box(LI, gate - 0.225, PTAP[1] - 0.1, gate - 0.055, N_DIFF[1] + 0.02)
+        for source in (gate - 0.225, gate + FINGER + 0.205):
+            core.box(LI, source, P_DIFF[0] - 0.02, source + 0.17, NTAP[0] + 0.1)
+            core.box(LI, source, PTAP[1] - 0.1, source + 0.17, N_DIFF[1] + 0.02)
         core.box(LI, node - 0.085, N_DIFF[0] - 0.02, node + 0.085, P_DIFF[1] + 0.02)
 
     # NODE X: drain of inverter one to the gate of inverter two
@@ -207,21 +210,21 @@ def draw_varactor(half, node, tap_left):
 
 def draw_switch(half, width, left, bit, stub):
     half.box(DIFF, left, SW_DIFF[0], left + width, SW_DIFF[1])
-    half.cuts(LICON, 0.17, 0.17, left + 0.06, 4.355, left + width - 0.06, 4.525)
-    half.cuts(LICON, 0.17, 0.17, left + 0.06, 4.785, left + width - 0.06, 4.955)
-    half.box(LI, left - 0.02, SW_TAP[0], left + width + 0.02, 4.525)
-    half.box(LI, left - 0.02, 4.785, left + width + 0.02, 4.955)
+    half.cuts(LICON, 0.17, 0.17, left + 0.06, 4.195, left + width - 0.06, 4.365)
+    half.cuts(LICON, 0.17, 0.17, left + 0.06, 4.625, left + width - 0.06, 4.795)
+    half.box(LI, left - 0.02, SW_TAP[0], left + width + 0.02, 4.365)
+    half.box(LI, left - 0.02, 4.625, left + width + 0.02, 4.795)
 
     # gate contact, then met1 up to its band rail
     contact = left - 0.285
     half.box(POLY, contact - 0.135, SW_GATE[0], left + width + 0.13, SW_GATE[1])
-    half.box(POLY, contact - 0.135, 4.49, contact + 0.135, 4.82)
-    half.box(NPC, contact - 0.185, 4.47, contact + 0.185, 4.84)
-    half.box(LICON, contact - 0.085, 4.57, contact + 0.085, 4.74)
-    half.box(LI, contact - 0.085, 4.48, contact + 0.085, 4.83)
-    half.box(MCON, contact - 0.085, 4.57, contact + 0.085, 4.74)
+    half.box(POLY, contact - 0.135, 4.33, contact + 0.135, 4.66)
+    half.box(NPC, contact - 0.185, 4.31, contact + 0.185, 4.68)
+    half.box(LICON, contact - 0.085, 4.41, contact + 0.085, 4.58)
+    half.box(LI, contact - 0.085, 4.32, contact + 0.085, 4.67)
+    half.box(MCON, contact - 0.085, 4.41, contact + 0.085, 4.58)
     rail = sum(B_RAILS[bit]) / 2
-    half.box(MET1, contact - 0.13, 4.51, contact + 0.13, rail + 0.16)
+    half.box(MET1, contact - 0.13, 4.35, contact + 0.13, rail + 0.16)
     half.box(VIA1, contact - 0.075, rail - 0.075, contact + 0.075, rail + 0.075)
 
     # drain up to its bottom plate
@@ -243,7 +246,7 @@ def draw_half(cell, base, sign, node, tap_left, core_end):
     half = Frame(cell, base, sign)
 
     # NODE UP FROM THE CORE, WELL TIE AND STACK TO MET4
-    tie = 2.28
+    tie = 2.2
     core_u = (core_end - base) * sign
     half.box(MET2, node - 0.07, core_u, node + 0.07, tie)
     half.stack(node, tie, 0, 4)
@@ -253,8 +256,8 @@ def draw_half(cell, base, sign, node, tap_left, core_end):
     half.box(MET1, 0.2, VC_RAIL[0], PITCH - 0.2, VC_RAIL[1])
 
     # SWITCH ROW: tap and vss strap, three switches, band rails
-    half.box(PSDM, 0, VAR_DIFF[1] + 0.125, PITCH, 4.155)
-    half.box(NSDM, 0, 4.155, PITCH, SW_DIFF[1] + 0.135)
+    half.box(PSDM, 0, VAR_DIFF[1] + 0.125, PITCH, 3.995)
+    half.box(NSDM, 0, 3.995, PITCH, SW_DIFF[1] + 0.135)
     half.box(TAP, 0, SW_TAP[0], PITCH, SW_TAP[1])
     half.box(LI, 0, SW_TAP[0], PITCH, SW_TAP[1])
     half.cuts(LICON, 0.17, 0.17, 0.1, SW_TAP[0], PITCH - 0.1, SW_TAP[1])
