@@ -70,7 +70,7 @@ layout-plot: build/layout/vcdl.gds
 	$${PYTHON_EXE:-/opt/eda/bin/python3} doc/plot_layout.py build/layout/vcdl.gds doc/plots/vcdl_layout.png
 
 results:
-	$(PYTHON) doc/results_table.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) doc/results_table.py $(RUN) "$(RUN_NAME)" build/signoff/vcdl/spec
 
 clean:
 	rm -rf build

@@ -1,16 +1,16 @@
 .subckt dcell in out vc b0 b1 b2 vddl vss
 
 * INVERTERS
-xn1 x in vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ band 0 under 189 ps at ss_hot against the well junctions
-xp1 x in vddl vddl sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ 2:1, faster than 2.5:1 for the same width
-xn2 out x vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ as xn1, both nodes alike
-xp2 out x vddl vddl sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5 $ as xp1, both nodes alike
+xn1 x in vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.3958 as=0.7917 pd=3.31 ps=6.62 $ band 0 at 197 ps at ss_hot, extracted; two fingers about a shared drain halve the drain junction
+xp1 x in vddl vddl sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=0.7917 as=1.5834 pd=6.04 ps=12.08 $ 2:1, faster than 2.5:1 for the same width
+xn2 out x vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.3958 as=0.7917 pd=3.31 ps=6.62 $ as xn1, both nodes alike
+xp2 out x vddl vddl sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=0.7917 as=1.5834 pd=6.04 ps=12.08 $ as xp1, both nodes alike
 
 * VARACTORS
 * PMOS in accumulation: gate on vc, n-well on the node, source and drain on vss. The channel
 * cannot invert, so C rises with vc at every node level. Each well sits alone on its node.
-xvx vss vc vss x sky130_fd_pr__pfet_01v8 w=1.6 l=4.8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ long L, less S/D junction for its area
-xvout vss vc vss out sky130_fd_pr__pfet_01v8 w=1.6 l=4.8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as xvx
+xvx vss vc vss x sky130_fd_pr__pfet_01v8 w=1.44 l=4.8 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ long L, less S/D junction for its area; 1.44 puts 600 MHz at ss_hot inside the window
+xvout vss vc vss out sky130_fd_pr__pfet_01v8 w=1.44 l=4.8 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ as xvx
 
 * BAND BANK ON X
 * Top plates on the node, met3 bottom plates on the switches.

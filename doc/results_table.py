@@ -11,13 +11,26 @@ BEGIN = "<!-- results table: written by doc/results_table.py; do not edit by han
 END = "<!-- end of results table -->"
 
 
-def table(run_dir, run_name):
-    with open(ROOT / "signoff" / "sirdll.limits.toml", "rb") as f:
+# Benches that hold the drawn line, which they simulate as extracted
+LINE_BENCHES = {"loop", "tuning", "duty", "line"}
+
+
+def read_rows(limits, run_dir):
+    with open(ROOT / "signoff" / limits, "rb") as f:
         rows = tomllib.load(f)["spec"]
     values = {}
     with open(Path(run_dir) / "values.csv") as f:
         for v in csv.DictReader(f):
             values.setdefault(v["row"], []).append(v)
+    return rows, values
+
+
+def table(run_dir, run_name, line_dir=None):
+    rows, values = read_rows("sirdll.limits.toml", run_dir)
+    if line_dir:
+        line_rows, line_values = read_rows("vcdl.limits.toml", line_dir)
+        rows += line_rows
+        values |= line_values
 
     lines = [f"Figures of {run_name}. A corner column of '-' means the row was not measured in that run.",
              "",
@@ -49,25 +62,31 @@ def table(run_dir, run_name):
         if not got:
             source = "-"
         elif bench == "model":
-            source = "model"
+            source = "model fitted on the extracted line"
         elif bench == "logic":
             source = "logic bench around the model"
         elif row["name"] == "model_agreement":
-            source = "model against schematic"
+            source = "model against transistors, extracted line"
+        elif bench == "line":
+            source = "extracted line"
+        elif bench in LINE_BENCHES:
+            source = "extracted line, other blocks schematic"
         else:
             source = ", ".join(sorted(sources))
         lines.append(f"| {row['about']} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")
     return "\n".join(lines)
 
 
-def main(run_dir, run_name):
+def main(run_dir, run_name, line_dir=None):
     text = README.read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit("README has no results markers")
     new = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
-                 lambda _: f"{BEGIN}\n{table(run_dir, run_name)}\n{END}", text, flags=re.S)
+                 lambda _: f"{BEGIN}\n{table(run_dir, run_name, line_dir)}\n{END}", text, flags=re.S)
     README.write_text(new)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: results_table.py SIRDLL_SPEC_DIR RUN_NAME [VCDL_SPEC_DIR]")
+    main(*sys.argv[1:])

@@ -1,6 +1,6 @@
 # Delay cell floor plan and estimated loads
 
-The estimated loads in cells/dcell.spice come from the floor plan below, which the line's layout script is expected to follow. They are schematic estimates only. The wire loads, the varactor well junctions and the bank's plate capacitors all leave the netlist when the drawn line is extracted.
+The estimated loads that cells/dcell.spice carried before the line was drawn came from the floor plan below. They were schematic estimates only and have left the netlist, because the drawn line is now simulated as extracted (notes on the drawn delay line and on the extracted delay line). The drawing departs from this plan in its pitch (13.6 um), its two-finger inverters and its 1.44 um varactors.
 
 ## Floor plan
 
