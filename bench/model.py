@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit as fitting  # noqa: E402
 from model.loop import supply_jitter  # noqa: E402
-from sim import netlist, spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 FREF = 500e6
 RIPPLE_PP = 0.02
@@ -29,11 +29,7 @@ def child_cpu():
 def random_jitter(fit, work):
     from model import noise
     numbers = fit["figures"]
-    cells = spice.cells_netlist()
-    if "dcell" not in netlist.subckts(cells):
-        # The drawn line is one flat subcircuit, so the cell-level noise benches run on the schematic cell.
-        cells += "\n" + spice.schematic_cells(["dcell"])
-    result = noise.random_jitter(spice.run_header(), cells, work,
+    result = noise.random_jitter(spice.run_header(), spice.cells_netlist(), work,
                                  wn1=numbers["wn1"], wn2=numbers["wn2"], k1=numbers["k1"], k2=numbers["k2"],
                                  c1=numbers["c1"], c2=numbers["c2"], fref=FREF, band=int(numbers["band"]),
                                  vc1=numbers["vc1"], vc2=numbers["vc2"])

@@ -35,7 +35,6 @@ KICK_WIDTH = 2e-12
 KICK_SPAN = (-1.7, 1.5)
 KICK_COUNT = 33
 WARM = 3                             # cycles before the first kick
-NEXT_LOAD = 3e-15                    # input of the cell after the next one
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
 
 # PUMP AND DETECTOR
@@ -170,13 +169,18 @@ def supplies(vdd, band, vc1, vc2):
 
 
 def chain(tag, half):
-    """Shaping cell, the cell under test and its load, the next cell."""
+    """A whole line at one half's vc. Its second cell is under test, shaped by the first and
+    loaded by the third as in the loop."""
     vc = f"vc{half}"
-    return "\n".join([
-        f"x{tag}s ref {tag}_in {vc} b0 b1 b2 vddl 0 dcell",
-        f"x{tag}d {tag}_in {tag}_out {vc} b0 b1 b2 vddl 0 dcell",
-        f"x{tag}n {tag}_out {tag}_next {vc} b0 b1 b2 vddl 0 dcell",
-        f"c{tag}n {tag}_next 0 {NEXT_LOAD}"])
+    return f"x{tag} ref {tag}_mid {tag}_out {vc} {vc} b0 b1 b2 vddl 0 vcdl"
+
+
+def nodes(tag, cells):
+    """The input, x and output of the cell under test in line x{tag}, and the next cell's x. An
+    extracted line is flat, so its inner nodes are named x2_x where the schematic has x2.x."""
+    flat = bool(re.search(r"\bx2_x\b", netlist.subckts(cells).get("vcdl", "")))
+    inner = (lambda k: f"x{tag}.x{k}_x") if flat else (lambda k: f"x{tag}.x{k}.x")
+    return {"in": f"x{tag}.n1", "x": inner(2), "out": f"x{tag}.n2", "next": inner(3)}
 
 
 def clock(vdd, period):
@@ -211,7 +215,7 @@ def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
     for half in (1, 2):
         tag = f"h{half}r"
         body.append(chain(tag, half))
-        save += [f"v({tag}_in)", f"v(x{tag}d.x)", f"v({tag}_out)"]
+        save += [f"v({nodes(tag, cells)[k]})" for k in ("in", "x", "out")]
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "baseline.txt"), workdir, "baseline")
     data = spice.read_wrdata(Path(workdir) / "baseline.txt")
 
@@ -220,20 +224,20 @@ def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
     points = {}
     for half in (1, 2):
         tag = f"h{half}r"
-        nodes = {"in": data[f"v({tag}_in)"], "x": data[f"v(x{tag}d.x)"], "out": data[f"v({tag}_out)"]}
-        points[half, "delay"] = cell_delay(time, nodes["in"], nodes["out"], vdd / 2, start)
+        waves = {k: data[f"v({nodes(tag, cells)[k]})"] for k in ("in", "x", "out")}
+        points[half, "delay"] = cell_delay(time, waves["in"], waves["out"], vdd / 2, start)
         for name in TRANSITIONS:
             node, direction = name.split("_")
-            crossings = line.edges(time, nodes[node], vdd / 2, rising=direction == "rise")
+            crossings = line.edges(time, waves[node], vdd / 2, rising=direction == "rise")
             crossings = crossings[crossings > start]
             if len(crossings) == 0:
                 raise NoiseError(f"half {half}: no {name} crossing after {start * 1e9:.2f} ns")
             t = crossings[0]
-            slope = np.gradient(nodes[node], time)
+            slope = np.gradient(waves[node], time)
             points[half, name] = {
                 "time": t,
                 "slew": abs(float(np.interp(t, time, slope))),
-                "bias": {k: float(np.interp(t, time, v)) for k, v in nodes.items()},
+                "bias": {k: float(np.interp(t, time, v)) for k, v in waves.items()},
             }
     return points
 
@@ -274,14 +278,13 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, off
         for role in ("r", "a", "b"):
             tag = f"h{half}{role}"
             body.append(chain(tag, half))
-            save.append(f"v(x{tag}n.x)")
+            save.append(f"v({nodes(tag, cells)['next']})")
             if role == "r":
                 continue
             for node, name in plan[role].items():
                 base = points[half, name]["time"]
                 times = [base + (j * period) + offset for j, offset in enumerate(offsets)]
-                target = f"x{tag}d.x" if node == "x" else f"{tag}_out"
-                body.append(kick_source(f"{tag}{node}", target, times))
+                body.append(kick_source(f"{tag}{node}", nodes(tag, cells)[node], times))
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "kicks.txt"), workdir, "kicks")
     data = spice.read_wrdata(Path(workdir) / "kicks.txt")
 
@@ -295,7 +298,8 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, off
                 start = points[half, name]["time"]
                 shifts = []
                 for tag in (f"h{half}r", f"h{half}{role}"):
-                    t = line.edges(time, data[f"v(x{tag}n.x)"], vdd / 2, rising=not rising_input)
+                    t = line.edges(time, data[f"v({nodes(tag, cells)['next']})"], vdd / 2,
+                                   rising=not rising_input)
                     t = t[t > start]
                     if len(t) < cycles:
                         raise NoiseError(f"{tag}: {len(t)} edges of the next cell for {cycles} kicks")
@@ -328,14 +332,13 @@ def cell_noise(header, cells, workdir, vdd, band, vcs, points):
     """Noise current (A^2/Hz) into x or out of the cell under test, every node held where it
     was when that node crossed vddl/2."""
     start, stop, per_decade = NOISE_SWEEP
+    held = nodes("line", cells)
     body = ["* delay cell noise at its switching points", header, cells, supplies(vdd, band, *vcs),
             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
-            "vin in 0 0.9", "vxhold xh 0 0.9", "vxsense xh xdut.x 0", "vouthold oh 0 0.9",
-            "voutsense oh out 0",
+            f"vin {held['in']} 0 0.9", "vxhold xh 0 0.9", f"vxsense xh {held['x']} 0",
+            "vouthold oh 0 0.9", f"voutsense oh {held['out']} 0",
             "hx xcur 0 vxsense 1", "hout outcur 0 voutsense 1",
-            "xdut in out vc b0 b1 b2 vddl 0 dcell",
-            "xnext out next vc b0 b1 b2 vddl 0 dcell",
-            f"cnext next 0 {NEXT_LOAD}",
+            "vlinein linein 0 0", "xline linein linemid lineout vc vc b0 b1 b2 vddl 0 vcdl",
             "vvc vc 0 0.9",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     files = {}
@@ -508,8 +511,8 @@ def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sig
     stop = (WARM + cycles + 0.6) * period
     body = ["* delay cell under injected noise", header, ".options method=trap", cells,
             supplies(vdd, band, *vcs), clock(vdd, period), chain("h1r", 1), chain("h1q", 1),
-            noise_source("inject", "xh1qd.x", stop, sigma, step, seed)]
-    save = ["v(xh1rn.x)", "v(xh1qn.x)"]
+            noise_source("inject", nodes("h1q", cells)["x"], stop, sigma, step, seed)]
+    save = [f"v({nodes(tag, cells)['next']})" for tag in ("h1r", "h1q")]
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "injected.txt"), workdir, "injected")
     data = spice.read_wrdata(workdir / "injected.txt")
 
@@ -518,7 +521,8 @@ def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sig
         start = points[1, name]["time"]
         times = []
         for tag in ("h1r", "h1q"):
-            t = line.edges(data["time"], data[f"v(x{tag}n.x)"], vdd / 2, rising=not rising_input)
+            t = line.edges(data["time"], data[f"v({nodes(tag, cells)['next']})"], vdd / 2,
+                           rising=not rising_input)
             times.append(t[t > start][:cycles])
         if min(len(t) for t in times) < cycles:
             raise NoiseError(f"{name}: fewer than {cycles} edges under injection")
