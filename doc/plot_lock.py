@@ -17,7 +17,7 @@ def read_cycles(path):
     return {name: [float(r[name]) for r in rows] for name in rows[0]}
 
 
-def main(source, target, title="Closed loop from the presets, tt, 500 MHz (schematic)"):
+def main(source, target, title="Closed loop from the presets, tt, 500 MHz (extracted line)"):
     loop = read_cycles(source)
     model_path = Path(source).with_name("model_cycles.csv")
     model = read_cycles(model_path) if model_path.is_file() else None

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(target, *sources, title="Schematic line, tuning bench (bench/tuning.py)"):
+def main(target, *sources, title="Extracted line, tuning bench (bench/tuning.py)"):
     """Cell delay against vc for every band, one panel a corner, from tuning-bench tables."""
     fig, axes = plt.subplots(1, len(sources), sharey=True, figsize=(3.2 * len(sources), 3.6), dpi=100,
                              squeeze=False)

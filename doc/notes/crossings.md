@@ -46,8 +46,8 @@ are printed and not judged here.
 | Crossing | Block | Bench | Figures | Verdict | Cells | CPU s |
 |---|---|---|---|---|---|---|
 | ss_cold | clkrx | bench/clkrx.sp | ref duty 50.07/50.07/50.07% at common mode 0.6/0.9/1.2 V, power 285 uW | pass | c8a9db2 | 17 |
-| ss_cold | dcell | bench/tuning.py | f_low 185.9 MHz, f_high 583.3 MHz, overlap 52.6%, band step 0.47 V, cell delay 214.3 to 672.6 ps | fail | 622d0a7 | 50 |
-| ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +1.4 ps (band 1, 0.86 V), 500 MHz: +5.3 ps (band 0, 0.73 V), 600 MHz: no band | pass | 622d0a7 | 0 |
+| ss_cold | dcell | bench/tuning.py | f_low 181.0 MHz, f_high 560.5 MHz, overlap 44.6%, band step 0.54 V, cell delay 223.0 to 690.7 ps | fail | a906c6b | 92 |
+| ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -0.4 ps (band 1, 0.79 V), 500 MHz: +5.0 ps (band 0, 0.67 V), 600 MHz: no band | pass | a906c6b | 0 |
 | ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -1.26 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 261/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 2de17ad | 99 |
 | ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.348 V in 24 cycles, least share of ip x error 0.46 | pass | 2de17ad | 6 |
 | ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
@@ -57,10 +57,10 @@ are printed and not judged here.
 | ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 31 |
 | ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 6 |
 | ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.21% (line end 48.02%, shift +1.19%), delay 241 ps, power 188 uW | pass | 622d0a7 | 3 |
-| ss_cold | path | bench/duty.py | clk_out duty 50.09% at the 500 MHz lock point (band 0, 0.725 V) | pass | c8a9db2 | 30 |
+| ss_cold | path | bench/duty.py | clk_out duty 50.33% at the 500 MHz lock point (band 0, 0.669 V) | pass | a906c6b | 54 |
 | ff_hot | clkrx | bench/clkrx.sp | ref duty 50.09/50.09/50.09% at common mode 0.6/0.9/1.2 V, power 353 uW | pass | c8a9db2 | 15 |
-| ff_hot | dcell | bench/tuning.py | f_low 331.8 MHz, f_high 905.0 MHz, overlap 66.4%, band step 0.30 V, cell delay 138.1 to 376.8 ps | pass | 622d0a7 | 63 |
-| ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.6 ps (band 6, 0.92 V), 500 MHz: -6.0 ps (band 3, 1.05 V), 600 MHz: -6.3 ps (band 2, 0.81 V) | pass | 622d0a7 | 0 |
+| ff_hot | dcell | bench/tuning.py | f_low 318.3 MHz, f_high 843.3 MHz, overlap 59.9%, band step 0.36 V, cell delay 148.2 to 392.7 ps | pass | a906c6b | 85 |
+| ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -13.4 ps (band 5, 1.02 V), 500 MHz: -9.3 ps (band 3, 0.90 V), 600 MHz: -2.7 ps (band 1, 0.99 V) | fail | a906c6b | 0 |
 | ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.228 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 2de17ad | 99 |
 | ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.350 V in 24 cycles, least share of ip x error 0.36 | pass | 2de17ad | 6 |
 | ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
@@ -70,10 +70,10 @@ are printed and not judged here.
 | ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
 | ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 8 |
 | ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.47% (line end 49.38%, shift +1.09%), delay 175 ps, power 194 uW | pass | 622d0a7 | 4 |
-| ff_hot | path | bench/duty.py | clk_out duty 50.72% at the 500 MHz lock point (band 3, 1.048 V) | pass | c8a9db2 | 32 |
+| ff_hot | path | bench/duty.py | clk_out duty 50.86% at the 500 MHz lock point (band 3, 0.897 V) | pass | a906c6b | 48 |
 | ss_rclow | clkrx | bench/clkrx.sp | ref duty 49.97/49.97/49.97% at common mode 0.6/0.9/1.2 V, power 279 uW | pass | c8a9db2 | 17 |
-| ss_rclow | dcell | bench/tuning.py | f_low 247.5 MHz, f_high 669.2 MHz, overlap 66.2%, band step 0.30 V, cell delay 186.8 to 505.0 ps | pass | 622d0a7 | 63 |
-| ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -12.8 ps (band 3, 0.82 V), 500 MHz: -6.6 ps (band 1, 0.81 V), 600 MHz: -5.5 ps (band 0, 0.67 V) | pass | 622d0a7 | 0 |
+| ss_rclow | dcell | bench/tuning.py | f_low 241.7 MHz, f_high 636.5 MHz, overlap 59.2%, band step 0.36 V, cell delay 196.4 to 517.2 ps | pass | a906c6b | 74 |
+| ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -8.7 ps (band 2, 1.03 V), 500 MHz: -1.5 ps (band 0, 1.04 V), 600 MHz: -5.6 ps (band 0, 0.57 V) | pass | a906c6b | 0 |
 | ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 176/178 ps, net -1.44 fC, gain -0.237 fC/ps, race first/steady dn +0 ps 181/178 ps, +20 ps 195/194 ps, -20 ps 2157/167 ps | pass | 2de17ad | 104 |
 | ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/2605 uA at 0.9 V, worst mismatch 175.81% at 1.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.336 V in 24 cycles, least share of ip x error 0.05 | fail | 2de17ad | 6 |
 | ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
@@ -83,10 +83,10 @@ are printed and not judged here.
 | ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 43 |
 | ss_rclow | clkmon | bench/clkmon.py | trip 29.4/20.9/15.2 ns at 3.5/5/7 uA, ramp peak while running 92 mV | pass | 876acc6 | 8 |
 | ss_rclow | outbuf | bench/outbuf.sp | clk_out duty 50.28% (line end 48.93%, shift +1.35%), delay 230 ps, power 192 uW | pass | 622d0a7 | 4 |
-| ss_rclow | path | bench/duty.py | clk_out duty 50.54% at the 500 MHz lock point (band 1, 0.810 V) | pass | c8a9db2 | 32 |
+| ss_rclow | path | bench/duty.py | clk_out duty 50.67% at the 500 MHz lock point (band 0, 1.034 V) | pass | a906c6b | 47 |
 | ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.93/49.93/49.93% at common mode 0.6/0.9/1.2 V, power 399 uW | pass | c8a9db2 | 15 |
-| ff_rchigh | dcell | bench/tuning.py | f_low 313.1 MHz, f_high 1000.7 MHz, overlap 50.5%, band step 0.47 V, cell delay 124.9 to 399.2 ps | pass | 622d0a7 | 67 |
-| ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +14.9 ps (band 5, 1.01 V), 500 MHz: +12.1 ps (band 3, 1.00 V), 600 MHz: +13.2 ps (band 2, 0.83 V) | fail | 622d0a7 | 0 |
+| ff_rchigh | dcell | bench/tuning.py | f_low 298.9 MHz, f_high 932.5 MHz, overlap 42.4%, band step 0.55 V, cell delay 134.0 to 418.2 ps | pass | a906c6b | 82 |
+| ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +10.4 ps (band 5, 0.74 V), 500 MHz: +11.5 ps (band 3, 0.81 V), 600 MHz: +11.8 ps (band 1, 1.14 V) | fail | a906c6b | 0 |
 | ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 2de17ad | 104 |
 | ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.360 V in 24 cycles, least share of ip x error 0.54 | pass | 2de17ad | 6 |
 | ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.92/1.91 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
@@ -96,17 +96,18 @@ are printed and not judged here.
 | ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 40 |
 | ff_rchigh | clkmon | bench/clkmon.py | trip 35.3/24.9/17.9 ns at 3.5/5/7 uA, ramp peak while running 70 mV | pass | 876acc6 | 8 |
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
-| ff_rchigh | path | bench/duty.py | clk_out duty 50.85% at the 500 MHz lock point (band 3, 1.005 V) | pass | c8a9db2 | 35 |
+| ff_rchigh | path | bench/duty.py | clk_out duty 50.98% at the 500 MHz lock point (band 3, 0.808 V) | pass | a906c6b | 51 |
 
-CPU time of the rows above: 40.2 min, one ngspice process at a time.
+CPU time of the rows above: 42.9 min, one ngspice process at a time.
 
 Failed rows:
 
-- ss_cold, dcell: f_high 583.3 MHz, below 600
+- ss_cold, dcell: f_high 560.5 MHz, below 600
 - ss_cold, pfd: race at +0 ps: up, dn wrong
 - ss_cold, wincmp: held case vc1 1.80 V, vc2 0.00 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1001001, expected 0001001; held case vc1 0.00 V, vc2 1.80 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1000110, expected 0000110; held case vc1 1.35 V, vc2 0.70 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000; held case vc1 0.70 V, vc2 1.35 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000
+- ff_hot, tapmatch: inverter against gate -9.3 ps at 500 MHz, beyond 8 ps
 - ss_rclow, cpump: up/down mismatch 175.81% at vc 1.40 V, above 5%
-- ff_rchigh, tapmatch: inverter against gate +12.1 ps at 500 MHz, beyond 8 ps
+- ff_rchigh, tapmatch: inverter against gate +11.5 ps at 500 MHz, beyond 8 ps
 <!-- end of crossings table -->
 
 ## What failed
@@ -122,17 +123,19 @@ bench now counts edges from 24 ns. Both rows and the receive path now pass at ev
 
 ### Line range at ss_cold
 
-With the PMOS accumulation varactors of commit 622d0a7 the tuning bench gives f_high 583.3 MHz at
-ss_cold, below the 600 MHz row. Band 0 at vc 0.4 V delays 214.3 ps a cell, where 600 MHz needs 208.3 ps.
-The earlier NMOS varactors (commit a011a6f) gave 687.5 MHz at the same crossing. f_low, the overlap and
-the band step pass at every crossing.
+With the PMOS accumulation varactors of commit 622d0a7 the tuning bench gave f_high 583.3 MHz at
+ss_cold on the schematic, below the 600 MHz row. On the extracted line of commit a906c6b it gives
+560.5 MHz. Band 0 at vc 0.4 V delays 223.0 ps a cell, where 600 MHz needs 208.3 ps. The earlier NMOS
+varactors (commit a011a6f) gave 687.5 MHz at the same crossing on the schematic. f_low, the overlap and
+the band step pass at every crossing. The rows of the line (dcell), tapmatch and the receive path were
+run again on the extracted line; the other blocks' rows predate it.
 
 ### Midpoint inverter against transmission gate
 
-At ff_rchigh the inverter path is 12.1 ps slower than the gate path at the 500 MHz lock point (band 3,
-1.00 V), against the 8 ps budget. With the NMOS varactors the same figure was -13.9 ps at ff_hot, which
-now passes at -6.0 ps. At 400 and 600 MHz the difference reaches -12.8 to +14.9 ps at several crossings.
-These are printed and not judged, as at tt, where 400 and 600 MHz already reach -9.4 and +8.3 ps.
+On the extracted line the inverter path is 11.5 ps slower than the gate path at the 500 MHz lock point
+at ff_rchigh (band 3, 0.81 V) and 9.3 ps faster at ff_hot (band 3, 0.90 V), both against the 8 ps
+budget. On the schematic the figures were +12.1 ps at ff_rchigh and -6.0 ps at ff_hot. At 400 and
+600 MHz the difference reaches -13.4 to +11.8 ps at several crossings. These are printed and not judged.
 
 ### Receive path at ff_rchigh (passes now)
 

@@ -85,6 +85,10 @@ The fitted parameters are not stable. Slope and start change sign between corner
 common to all six climbs is a shortfall of 26 to 64 fC in the first cycle, down to 9 fC or
 less by the end of the 60 ns climb. The misfit is 2.6 to 5.8 fC rms.
 
+## On the extracted line
+
+With the line drawn, extracted and refitted (commit a906c6b), the loop bench gives a settling error of 2.79% at tt, 8.79% at ss_hot and 19.24% at ff_cold (`signoff sim signoff/sirdll.toml loop` at each corner), so the row holds at every corner. ff_cold is within a point of the 20% limit. The model itself did not change, so the open points below still stand, and the better agreement at ss_hot comes with a line whose gain and node capacitance moved.
+
 ## Open points
 
 - At every corner the model's vc2 still climbs more slowly than on transistors (tt, 42 ns:

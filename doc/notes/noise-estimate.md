@@ -8,6 +8,8 @@ K/(sC), and each source is shaped by the loop's transfers and integrated from 10
 noiseless reference. The row is judged on the rising edge of clk_out, the edge that loop one aligns.
 Every figure in this note is an estimate on the schematic.
 
+Since the line was drawn, the cell under test is the second cell of the extracted line, shaped by the first cell and loaded by the third and the rest of the line. The extraction is flat, so its inner nodes carry the names x2_x and n2, and model/noise.py finds them by those names. The figures below were made on the schematic cell before that, and the datasheet gives the model bench's figures on the extracted line.
+
 ## Results
 
 Schematic, cells/ of commit d591563 (PMOS-varactor delay cell and repaired pump), written to one netlist
