@@ -11,13 +11,15 @@ With the node totals C1 = 2·C2 the loop has Q = 1/√2, so a line disturbance b
 frequency is rejected at 40 dB per decade.
 
 Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors, one
-block a file in cells/. The closed loop of all twelve blocks starts on transistors from the start-up's
-own state (presets closed, so both control voltages at vss) and locks at every corner. The controller is
-synthesisable SystemVerilog in rtl/, and its cocotb bench in tb/ closes it around the edge-by-edge phase
-model in model/, which is fitted to the block benches at each corner. The layout of the line and the
-controller's run through the OpenROAD flow are not built yet, and the pending list (signoff/pending)
-names them with every row they leave open. doc/datasheet.md holds the block, loop and model figures,
-and doc/design_review.rst the reviews of the plan and of the first loop.
+block a file in cells/. The delay line is drawn by a short gdstk script (layout/vcdl.py), checked in
+Magic and netgen, and simulated as extracted in every bench that holds it. The closed loop of all
+twelve blocks starts on transistors from the start-up's own state (presets closed, so both control
+voltages at vss) and locks at every corner. The controller is synthesisable SystemVerilog in rtl/, and
+its cocotb bench in tb/ closes it around the edge-by-edge phase model in model/, which is fitted to the
+block benches and the extracted line at each corner. The controller's run through the OpenROAD flow is
+not built yet, and the pending list (signoff/pending) names it with every row it leaves open.
+doc/datasheet.md holds the block, loop and model figures, and doc/design_review.rst the reviews of the
+plan and of the first loop.
 
 ## Block diagram
 
@@ -87,20 +89,25 @@ the PATH), from the repository root:
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the delay line into build/layout/vcdl.gds |
+| `make extract` | extracts the drawn line with Magic and adds the varactor wells' sidewall junctions (build/layout/vcdl.extracted.spice), the netlist that every bench of the line simulates |
+| `make layout-plot` | writes doc/plots/vcdl_layout.png from the built GDS |
 | `make lock` | runs the closed transistor loop at the typical corner from the presets, prints its figures and writes doc/plots/lock_tt.png with the model's run beside it |
 | `make test` | the test command: pytest on the measurement code, the model and the logic bench's checks, then `signoff run` whole on each configuration in signoff/ |
 | `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around |
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
 
-`bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb),
+`bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk),
 falls back to Debian's ngspice and Icarus Verilog where the machine has none, and runs `make test`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It runs the project's
 benches at the typical, slow-hot and fast-cold corners and holds every figure to the specification's
-limits (signoff/sirdll.limits.toml, a locked copy that is never edited). Its last line is the verdict,
+limits (signoff/sirdll.limits.toml and, for the drawn line alone, signoff/vcdl.limits.toml, locked copies
+that are never edited). signoff/vcdl.toml also runs Magic's and KLayout's DRC, the netgen LVS and the
+extraction of the line. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending
 list, signoff/pending, which also names each part of the specification that is not built yet.
 
@@ -108,8 +115,9 @@ list, signoff/pending, which also names each part of the specification that is n
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf block a file, hand-written SPICE with the reason for each size beside the device |
-| top/ | the delay line (vcdl.spice) and the analog top (sirdll.spice), instances and filter units only |
+| cells/ | one block a file, hand-written SPICE with the reason for each size beside the device; vcdl.spice is the drawn line's schematic, eight delay cells |
+| top/ | the analog top (sirdll.spice), instances and filter units only |
+| layout/ | the gdstk script of the delay line and the repair of Magic's extraction |
 | bench/ | benches: ngspice decks and the command benches run by signoff; bench/behavioural/ holds the stand-ins |
 | sim/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code |
 | model/ | the edge-by-edge phase model, its fit benches, the random-jitter estimate and the committed fits |
