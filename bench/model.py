@@ -63,7 +63,7 @@ def main():
     fit_path = work / "fit.json"
     fit_path.write_text(json.dumps(fit, indent=1) + "\n")
     n = fit["figures"]
-    print(f"# fit of the schematic at {corner}: ngspice CPU {child_cpu() - start:.1f} s, {fit_path}")
+    print(f"# fit of the blocks and the extracted line at {corner}: ngspice CPU {child_cpu() - start:.1f} s, {fit_path}")
     print(f"# lock point at {FREF / 1e6:.0f} MHz: band {n['band']:.0f}, vc1 {n['vc1']:.3f} V, vc2 {n['vc2']:.3f} V")
     for i in (1, 2):
         print(f"# loop {i}: K{i} = {n[f'k{i}'] * 1e12:.1f} ps/V, Ip{i} = {n[f'ip{i}'] * 1e6:.1f} uA, "

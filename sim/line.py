@@ -319,9 +319,10 @@ def ramp_deck(header, cells, band, vdd, vddl, period, v0, v1, hold, ramp, maxste
     bits = [vdd * level for level in band_bits(band)]
     tstop = 0.2e-9 + hold + ramp
     wave = f"pwl(0 {v0} {0.2e-9 + hold} {v0} {tstop} {v1})"
+    # A tighter reltol, because the default stopped on a too-small time step at tt on the extracted line.
     return f"""* control node capacitance
 {header}
-.options method=trap
+.options method=trap reltol=1e-4
 {cells}
 
 * SUPPLIES AND CONTROLS
