@@ -20,8 +20,8 @@ $(EXTRACTED): build/layout/vcdl.gds layout/junction.py cells/vcdl.spice cells/dc
 	$(PYTHON) layout/junction.py build/layout/vcdl.gds build/magic/vcdl.spice $@
 
 # Closed transistor loop at the typical corner, with its lock transient plot.
-# signoff sim exits non-zero while a loop row has no figure yet (the model's agreement),
-# so the plot step, which needs this run's cycles, is what fails a broken run.
+# signoff sim exits non-zero when any row misses, so the plot step, which needs this run's
+# cycles, is what fails a broken run.
 lock: extract
 	rm -rf $(LOOP_RUN)
 	-signoff sim signoff/sirdll.toml loop --corner tt

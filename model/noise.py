@@ -175,10 +175,13 @@ def chain(tag, half):
     return f"x{tag} ref {tag}_mid {tag}_out {vc} {vc} b0 b1 b2 vddl 0 vcdl"
 
 
-def nodes(tag, cells):
-    """The input, x and output of the cell under test in line x{tag}, and the next cell's x. An
-    extracted line is flat, so its inner nodes are named x2_x where the schematic has x2.x."""
-    flat = bool(re.search(r"\bx2_x\b", netlist.subckts(cells).get("vcdl", "")))
+def flat_line(cells):
+    """Whether the line is one flat subcircuit, as extracted, where the schematic's x2.x is x2_x."""
+    return bool(re.search(r"\bx2_x\b", netlist.subckts(cells).get("vcdl", "")))
+
+
+def nodes(tag, flat):
+    """The input, x and output of the cell under test in line x{tag}, and the next cell's x."""
     inner = (lambda k: f"x{tag}.x{k}_x") if flat else (lambda k: f"x{tag}.x{k}.x")
     return {"in": f"x{tag}.n1", "x": inner(2), "out": f"x{tag}.n2", "next": inner(3)}
 
@@ -208,6 +211,7 @@ def transient_control(stop, save, out):
 
 def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
     """Crossing times, slews and node voltages of the cell under test, each half's vc."""
+    flat = flat_line(cells)
     stop = (WARM + 1.6) * period
     body = [f"* delay cell switching points", header, ".options method=trap", cells,
             supplies(vdd, band, *vcs), clock(vdd, period)]
@@ -215,7 +219,7 @@ def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
     for half in (1, 2):
         tag = f"h{half}r"
         body.append(chain(tag, half))
-        save += [f"v({nodes(tag, cells)[k]})" for k in ("in", "x", "out")]
+        save += [f"v({nodes(tag, flat)[k]})" for k in ("in", "x", "out")]
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "baseline.txt"), workdir, "baseline")
     data = spice.read_wrdata(Path(workdir) / "baseline.txt")
 
@@ -224,7 +228,7 @@ def cell_baseline(header, cells, workdir, vdd, band, vcs, period):
     points = {}
     for half in (1, 2):
         tag = f"h{half}r"
-        waves = {k: data[f"v({nodes(tag, cells)[k]})"] for k in ("in", "x", "out")}
+        waves = {k: data[f"v({nodes(tag, flat)[k]})"] for k in ("in", "x", "out")}
         points[half, "delay"] = cell_delay(time, waves["in"], waves["out"], vdd / 2, start)
         for name in TRANSITIONS:
             node, direction = name.split("_")
@@ -268,6 +272,7 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, off
 
     Chain a kicks x on rising input edges and out on falling ones, chain b the other way round,
     and chain r is not kicked; every edge is timed against the same edge of chain r."""
+    flat = flat_line(cells)
     cycles = len(offsets)
     stop = (WARM + cycles + 0.6) * period
     body = ["* delay cell charge kicks", header, ".options method=trap", cells,
@@ -278,13 +283,13 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, off
         for role in ("r", "a", "b"):
             tag = f"h{half}{role}"
             body.append(chain(tag, half))
-            save.append(f"v({nodes(tag, cells)['next']})")
+            save.append(f"v({nodes(tag, flat)['next']})")
             if role == "r":
                 continue
             for node, name in plan[role].items():
                 base = points[half, name]["time"]
                 times = [base + (j * period) + offset for j, offset in enumerate(offsets)]
-                body.append(kick_source(f"{tag}{node}", nodes(tag, cells)[node], times))
+                body.append(kick_source(f"{tag}{node}", nodes(tag, flat)[node], times))
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "kicks.txt"), workdir, "kicks")
     data = spice.read_wrdata(Path(workdir) / "kicks.txt")
 
@@ -298,7 +303,7 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, off
                 start = points[half, name]["time"]
                 shifts = []
                 for tag in (f"h{half}r", f"h{half}{role}"):
-                    t = line.edges(time, data[f"v({nodes(tag, cells)['next']})"], vdd / 2,
+                    t = line.edges(time, data[f"v({nodes(tag, flat)['next']})"], vdd / 2,
                                    rising=not rising_input)
                     t = t[t > start]
                     if len(t) < cycles:
@@ -332,7 +337,7 @@ def cell_noise(header, cells, workdir, vdd, band, vcs, points):
     """Noise current (A^2/Hz) into x or out of the cell under test, every node held where it
     was when that node crossed vddl/2."""
     start, stop, per_decade = NOISE_SWEEP
-    held = nodes("line", cells)
+    held = nodes("line", flat_line(cells))
     body = ["* delay cell noise at its switching points", header, cells, supplies(vdd, band, *vcs),
             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
             f"vin {held['in']} 0 0.9", "vxhold xh 0 0.9", f"vxsense xh {held['x']} 0",
@@ -500,6 +505,7 @@ def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sig
                     seed=1, vdd=None):
     """Edge jitter of the first half's cell under white noise injected into x, against the
     sensitivity's prediction sqrt(sigma^2 step * integral of Gamma^2)."""
+    flat = flat_line(cells)
     workdir = Path(workdir)
     if vdd is None:
         vdd = line.header_vdd(header)
@@ -511,8 +517,8 @@ def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sig
     stop = (WARM + cycles + 0.6) * period
     body = ["* delay cell under injected noise", header, ".options method=trap", cells,
             supplies(vdd, band, *vcs), clock(vdd, period), chain("h1r", 1), chain("h1q", 1),
-            noise_source("inject", nodes("h1q", cells)["x"], stop, sigma, step, seed)]
-    save = [f"v({nodes(tag, cells)['next']})" for tag in ("h1r", "h1q")]
+            noise_source("inject", nodes("h1q", flat)["x"], stop, sigma, step, seed)]
+    save = [f"v({nodes(tag, flat)['next']})" for tag in ("h1r", "h1q")]
     spice.run("\n".join(body) + "\n" + transient_control(stop, save, "injected.txt"), workdir, "injected")
     data = spice.read_wrdata(workdir / "injected.txt")
 
@@ -521,7 +527,7 @@ def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sig
         start = points[1, name]["time"]
         times = []
         for tag in ("h1r", "h1q"):
-            t = line.edges(data["time"], data[f"v({nodes(tag, cells)['next']})"], vdd / 2,
+            t = line.edges(data["time"], data[f"v({nodes(tag, flat)['next']})"], vdd / 2,
                            rising=not rising_input)
             times.append(t[t > start][:cycles])
         if min(len(t) for t in times) < cycles:

@@ -87,12 +87,9 @@ def run_corner():
     return c
 
 
-def schematic_cells(names=None):
-    """Schematic subcircuits from cells/, every file or the named ones."""
-    paths = sorted((ROOT / "cells").glob("*.spice"))
-    if names is not None:
-        paths = [ROOT / "cells" / f"{name}.spice" for name in names]
-    return "\n".join(p.read_text() for p in paths)
+def schematic_cells(names):
+    """Schematic subcircuits of the named cells, from cells/."""
+    return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
 
 
 def cells_netlist():

@@ -293,3 +293,22 @@ def test_injected_noise_is_seeded_and_sized():
     values = numbers[1::2]
     assert len(values) == 501
     assert np.std(values) == approx(20e-6, rel=0.1)
+
+
+# LINE NODES
+
+FLAT_LINE = ".subckt vcdl in mid out vc1 vc2 b0 b1 b2 vddl vss\nX3 x2_x n1 vss vss nfet\n.ends vcdl\n"
+SCHEMATIC_LINE = ".subckt vcdl in mid out vc1 vc2 b0 b1 b2 vddl vss\nx2 n1 n2 vc1 b0 b1 b2 vddl vss dcell\n.ends vcdl\n"
+
+
+def test_flat_line_found_only_in_an_extraction():
+    assert noise.flat_line(FLAT_LINE + SCHEMATIC_LINE.replace("vcdl", "other"))
+    assert not noise.flat_line(SCHEMATIC_LINE)
+    assert not noise.flat_line(".subckt dcell in out\n.ends dcell\n")
+
+
+def test_nodes_of_the_cell_under_test():
+    flat = noise.nodes("h1r", True)
+    assert flat == {"in": "xh1r.n1", "x": "xh1r.x2_x", "out": "xh1r.n2", "next": "xh1r.x3_x"}
+    assert noise.nodes("h1r", False)["x"] == "xh1r.x2.x"
+    assert noise.nodes("h1r", False)["next"] == "xh1r.x3.x"
