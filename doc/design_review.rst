@@ -106,7 +106,8 @@ Second review
      - high
      - The layout script draws the whole eight-cell line, with the vc rail broken at the middle and the
        midpoint tap brought out, and DRC, LVS and extraction run on the line.
-     - Not built yet (layout). Listed as pending.
+     - LVS of the drawn line in signoff/vcdl.toml, and the planted fault vc_rail_joined, which bridges
+       the rail at the midpoint and which LVS catches.
    * - S4
      - The lock rule needs vc1 and vc2 separately, but the only comparator judged their mean.
      - medium
@@ -201,7 +202,10 @@ Review of the remaining plan
      - high
      - The cell's loads are estimated from a floor plan, f_high at ss_hot is held at 660 MHz or more
        on the schematic, and every committed fit records the netlists it came from.
-     - The logic bench's stale-fit check. The refit on the drawn line waits for the layout.
+     - The logic bench's stale-fit check, with the fits now made from the extracted line (which also
+       hash layout/), and the loop, model and tuning rows run on the extracted line. Extraction took
+       f_high at ss_hot to 617 MHz and put the 600 MHz lock point at the window's edge, so the cell
+       was redrawn (the note on the extracted delay line).
    * - P2
      - A transistor run of the whole start-up needs the model and the controller first, and 350 to
        650 cycles from reset take 50 to 90 minutes a corner.
@@ -224,4 +228,5 @@ Review of the remaining plan
      - A well diode in the schematic would fail LVS.
      - medium
      - The well junction is an estimated capacitor beside the wire loads until the line is drawn.
-     - The delay cell's netlist. LVS of the drawn line waits for the layout.
+     - LVS of the drawn line, which passes. Magic gives the well an area term only, so the sidewall
+       junction is added to the extracted netlist by layout/junction.py.

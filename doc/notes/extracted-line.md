@@ -26,3 +26,19 @@ The bare schematic, with no wire or well load at all, reaches 915 MHz at ss_hot 
 2. Second drawing (cell 13.6 x 29.795 um). Each inverter transistor is two fingers about a shared drain, which halves the drain junction on x and out, and the varactors are 1.44 um wide. A netlist experiment on the first extraction predicted 656 MHz at ss_hot. The drawn cell gives 633 MHz, because a 1.365 um nfet finger drives less per micron than the 2.73 um device in the kit's width bins. The 600 MHz point at ss_hot moves to about 0.56 V, and lock_600_ss_hot passes on fits made from this line.
 
 The narrower varactor costs fine range, so the largest band step at ss_hot grew from 0.471 to 0.546 V against the 0.8 V window, and the smallest overlap fell to 41%.
+
+## Loop on the extracted line
+
+The committed fits were made again from the second drawing (the four corners of `make fits`, run side by side), and the logic bench passes all 16 cases around them, lock_600_ss_hot among them. On the second drawing the preset-start loop runs and the model bench give the following (`signoff sim signoff/sirdll.toml loop` at each corner on commit a906c6b, and `model` on commit 2c9bfd4, which only moves the noise estimate to the extracted line).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Half gains at the lock point (ps/V) | 313, 311 | 390, 405 | 254, 265 |
+| Q | 0.732 | 0.708 | 0.732 |
+| fn (MHz) | 8.82 | 9.57 | 10.02 |
+| Locked from the presets | 1 | 1 | 1 |
+| Static phase error (ps) | 6.27 | 5.20 | 3.84 |
+| Power (mW, row at tt) | 4.82 | 3.80 | 6.07 |
+| Model against transistors (%) | 2.8 | 8.8 | 19.2 |
+
+The half gains fell by 3 to 11% against the schematic fits, so fn fell from 9.6 to 10.4 MHz to 8.8 to 10.0 MHz, and Q stays between 0.70 and 0.74. No pump or filter change was needed. Magic's own area term for the second drawing's 11.56 um² well is 1.39 fF, beside 8.01 fF of added sidewall, against the 9.0 fF estimate of the floor plan.
