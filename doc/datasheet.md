@@ -76,7 +76,7 @@ Bit positions and reset values are in doc/notes/logic-controller.md.
 The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
 search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
 at 500 MHz. Lock is judged over the last 32 cycles and needs a line delay of one period (edges counted from
-the start of the run). Extracted line with the other blocks as schematic, from RUN_NAME.
+the start of the run). Extracted line with the other blocks as schematic, from the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -101,7 +101,7 @@ extracted line.
 
 The model bench (bench/model.py) fits the model at each corner and measures WN1 and WN2 at the 500 MHz
 lock point by WN_i = Fref·Ip_i·K_i/C_i, with K_i the half's delay gain, Ip_i the pump's charge slope and
-C_i the measured node total. Model fed by block benches and the extracted line, from RUN_NAME.
+C_i the measured node total. Model fed by block benches and the extracted line, from the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ delay cells above.
 | clk_out duty cycle, nominal devices | 50.61% | 50.59% | 51.05% | 47 to 53% |
 | clk_out duty cycle, 20 mismatch samples | 49.37 to 52.50% | | | 47 to 53% |
 
-Extracted line, tuning and duty benches of RUN_NAME, and the line's own configuration
+Extracted line, tuning and duty benches of the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21), and the line's own configuration
 (signoff/vcdl.toml) for the highest frequency, which is the same figure on the line with its taps.
 doc/plots/tuning.png shows the delay a cell against vc in every band at the three corners. The note on
 the extracted delay line sets these beside the schematic figures with estimated loads: extraction took
@@ -145,7 +145,7 @@ the 600 MHz lock point at ss_hot back inside the window.
 The delay line is the one drawn block. layout/vcdl.py draws the delay cell once and places it eight
 times at a 13.6 um pitch, with the control rail broken between cells 4 and 5 and the midpoint brought
 out. Magic's full DRC and the kit's KLayout deck find no violation and netgen matches 208 devices and 10
-ports (RUN_NAME, signoff/vcdl.toml).
+ports (the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21), signoff/vcdl.toml).
 
 | Figure | Value |
 |---|---|
