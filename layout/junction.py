@@ -5,9 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-POLY = (66, 20)
+from vcdl import DIFF, NWELL, POLY
+
 VARACTOR = "sky130_fd_pr__pfet_01v8"
 VARACTOR_L = 4.8
 
