@@ -30,7 +30,7 @@ def op_deck(corner):
 {cell()}
 vsup vdd 0 {{vdd}}
 {LOADS}
-xbias ip1 ip2 imon vdd 0 bias
+xbias ip1 ip2 imon 0 vdd 0 bias
 .control
 set num_threads=1
 op
@@ -50,7 +50,7 @@ def ramp_deck(corner, ramp):
 {cell()}
 vsup vdd 0 pwl(0 0 {ramp} {{vdd}})
 {LOADS}
-xbias ip1 ip2 imon vdd 0 bias
+xbias ip1 ip2 imon 0 vdd 0 bias
 .control
 set num_threads=1
 tran {ramp / 2000} {stop} uic

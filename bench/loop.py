@@ -70,12 +70,15 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
     controls = {f"b{i}": f"pwl(0 {vdd * bit})" for i, bit in enumerate(bits)}
     controls["pre"] = f"pwl(0 {vdd} {START_AT} {vdd} {START_AT + 100e-12} 0)" if start_vc is None else "pwl(0 0)"
     controls["arm"] = f"pwl(0 0 {START_AT} 0 {START_AT + 100e-12} {vdd})"
+    # The run starts near lock and is compared with the model in the lock setting, which is
+    # the one the Q and fn rows judge, as the control register can force it.
+    controls["wide"] = "pwl(0 0)"
     for name, source in controls.items():
         lines += [f"v{name}_src {name}_src 0 {source}",
                   f"xbuf_{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2"]
 
     lines += ["* DEVICE UNDER TEST",
-              "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mcen mlo v1hi v1lo "
+              "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm wide early late rng mhi mcen mlo v1hi v1lo "
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
               "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes",

@@ -1,4 +1,4 @@
-.subckt bias ip1 ip2 imon vdd vss
+.subckt bias ip1 ip2 imon wide vdd vss
 
 * BETA MULTIPLIER
 xnref ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for output matching
@@ -32,5 +32,15 @@ xnkick pg start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xnip1 ip1 ng vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ 5 uA at tt
 xnip2 ip2 ng vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ 5 uA at tt
 xnimon imon ng vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ 5 uA at tt
+
+* WIDE SETTING
+* A second, equal leg on each pump reference doubles both pump currents while wide is
+* high. WN1 and WN2 double together, so Q stays and fn doubles.
+xnsw1 ip1 wide w1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, about 10 mV at 5 uA
+xnip1w w1 ng vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ as xnip1
+xnsw2 ip2 wide w2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnsw1
+xnip2w w2 ng vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ as xnip2
+cww1 w1 vss 1f $ wire load
+cww2 w2 vss 1f $ wire load
 
 .ends bias

@@ -104,8 +104,9 @@ def filter_units(node):
     return "\n".join(f"xfilter{node}_{i} vc{node} 0 cfilt" for i in range(len(units)))
 
 
-def pump_deck(header, cells, vdd, vcs, errors):
-    """Loop one's detector and pump, fed by the bias cell, with vc held at each level.
+def pump_deck(header, cells, vdd, vcs, errors, wide=0):
+    """Loop one's detector and pump, fed by the bias cell, with vc held at each level, in the
+    lock setting or with wide high.
 
     Loop two's pump is the same cell on an equal bias output, so one table serves both."""
     fb_wave, stop = feedback_edges(errors, vdd)
@@ -118,9 +119,10 @@ rfb fbs fbi 50
 varm arms 0 {vdd}
 rarm arms arm 50
 vpre pre 0 0
+vwide wide 0 {vdd * wide}
 
 * BIAS, METERED INTO PUMP ONE
-xbias ip1 ip2 imon vdd 0 bias
+xbias ip1 ip2 imon wide vdd 0 bias
 vmip1 ip1 ip1p 0
 xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump two's reference finger
 xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
@@ -217,7 +219,7 @@ vpres pres 0 pwl(0 {vdd} {ramp:.4e} {vdd} {CLIMB_RELEASE:.4e} 0)
 rpre pres pre 50
 
 * BIAS
-xbias ip1 ip2 imon vdd 0 bias
+xbias ip1 ip2 imon 0 vdd 0 bias
 xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pump two's reference finger
 xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
 
@@ -349,7 +351,7 @@ vclkp clk_p 0 0.9
 vclkn clk_n 0 0.9
 """]
     controls = {f"b{i}": vdd * bit for i, bit in enumerate(bits)}
-    controls.update(pre=0.0, arm=0.0)
+    controls.update(pre=0.0, arm=0.0, wide=0.0)
     for name, level in controls.items():
         lines += [f"v{name}_src {name}_src 0 {level}",
                   f"xbuf_{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2"]
@@ -420,8 +422,8 @@ def line_tables(header, cells, work, vdd):
             "inv_rise": nominal["inv_rise"].tolist(), "tg_rise": nominal["tg_rise"].tolist(), "duty": 0.5}
 
 
-def pump_table(header, cells, work, vdd):
-    deck, names = pump_deck(header, cells, vdd, PUMP_VCS, PUMP_ERRORS)
+def pump_table(header, cells, work, vdd, wide=0):
+    deck, names = pump_deck(header, cells, vdd, PUMP_VCS, PUMP_ERRORS, wide)
     log = spice.run(deck, work, "pump")
     order = np.argsort(PUMP_ERRORS)
     charge = []
@@ -506,6 +508,7 @@ def fit_corner(corner, work, generator):
     data = spice.read_wrdata(work / "duty" / "duty.txt")
     fit["line"]["duty"] = high_share(data["time"], data["v(ref)"], vdd / 2)
     pump = pump_table(header, cells, work / "pump", vdd)
+    wide = pump_table(header, cells, work / "pump_wide", vdd, wide=1)
     fit["pump1"] = pump
     fit["pump2"] = pump
 
@@ -519,24 +522,26 @@ def fit_corner(corner, work, generator):
     for which, (vc, totals) in enumerate(((vc1, c1), (vc2, c2)), start=1):
         load = float(np.interp(vc, NODE_VCS, totals))
         fit[f"pump{which}"] = dict(pump, lag=climb_lag(header, cells, work / f"climb{which}", vdd, pump, load))
+        # The climb is run in the lock setting only, and its lag is carried over to wide.
+        fit[f"pump{which}_wide"] = dict(wide, lag=fit[f"pump{which}"]["lag"])
     fit["figures"] = figures(fit)
     return check(fit)
 
 
 def figures(fit, fref=500e6):
-    """Loop numbers at the lock point: K, Ip and C of each loop, WN1, WN2, fn and Q, and fn
-    with both nodes at each window edge."""
+    """Loop numbers at the lock point: K, Ip and C of each loop, WN1, WN2, fn and Q in the lock
+    setting and with wide high, and fn with both nodes at each window edge."""
     from model.loop import lock_point
     from model.tables import Tables
     tables = Tables(fit)
     band, vc1, vc2 = lock_point(fit, fref)
 
-    def numbers(which, vc):
+    def numbers(which, vc, pumps=tables.pumps):
         line_ = tables.line
         step = 0.1
         gain = (line_.half(which, band, vc + step, line_.nominal)
                 - line_.half(which, band, vc - step, line_.nominal)) / (2 * step)
-        pump = tables.pumps[which - 1]
+        pump = pumps[which - 1]
         current = -(pump.charge(vc, 20e-12) - pump.charge(vc, -20e-12)) / 40e-12
         capacitance = tables.nodes.capacitance(which, vc)
         return gain, current, capacitance, fref * current * gain / capacitance
@@ -547,6 +552,11 @@ def figures(fit, fref=500e6):
         out.update({f"k{which}": k, f"ip{which}": ip, f"c{which}": c, f"wn{which}": wn})
     out["fn"] = np.sqrt(out["wn1"] * out["wn2"]) / (2 * np.pi)
     out["q"] = np.sqrt(out["wn1"] / out["wn2"])
+    wide = [numbers(which, vc, tables.wide_pumps) for which, vc in ((1, vc1), (2, vc2))]
+    out["ip1_wide"], out["ip2_wide"] = wide[0][1], wide[1][1]
+    out["wn1_wide"], out["wn2_wide"] = wide[0][3], wide[1][3]
+    out["fn_wide"] = np.sqrt(out["wn1_wide"] * out["wn2_wide"]) / (2 * np.pi)
+    out["q_wide"] = np.sqrt(out["wn1_wide"] / out["wn2_wide"])
     th = fit["thresholds"]
     for edge, vc in (("low", th["mean_low"]), ("high", th["mean_high"])):
         wn1, wn2 = numbers(1, vc)[3], numbers(2, vc)[3]

@@ -79,7 +79,7 @@ class Loop:
         self.vc1 = 0.0
         self.vc2 = 0.0
         self.error = 0.0
-        self.band, self.pre, self.arm = 0, 1, 0
+        self.band, self.pre, self.arm, self.wide = 0, 1, 0, 0
         self.detectors = (Detector(), Detector())
         self.held = [None, None]
         self.levels = [0.0, 0.0]      # matching loop of each pump, as the vc it has settled to
@@ -101,12 +101,12 @@ class Loop:
 
     # CONTROLLER INTERFACE
 
-    def step(self, band, pre, arm):
+    def step(self, band, pre, arm, wide=0):
         """One clk_div period: eight reference edges with the controller's outputs held."""
-        self.run_edges(EDGES_PER_STEP, band, pre, arm)
+        self.run_edges(EDGES_PER_STEP, band, pre, arm, wide)
 
-    def run_edges(self, count, band, pre, arm):
-        self._set_controls(band, pre, arm)
+    def run_edges(self, count, band, pre, arm, wide=0):
+        self._set_controls(band, pre, arm, wide)
         for _ in range(count):
             self._push(self._next_ref, "ref")
             self._queued_refs.append(self._next_ref)
@@ -231,6 +231,10 @@ class Loop:
 
     # PUMPS AND NODES
 
+    def _pumps(self, tables):
+        """Pump tables of the present setting: wide high doubles the reference current."""
+        return tables.wide_pumps if self.wide else tables.pumps
+
     def _node(self, which):
         return self.vc1 if which == 1 else self.vc2
 
@@ -256,7 +260,7 @@ class Loop:
             if self.held[which - 1] is not None:
                 self.levels[which - 1] = self._node(which)
             elif self.pre:
-                self.levels[which - 1] = self.tables.pumps[which - 1].lag_start
+                self.levels[which - 1] = self._pumps(self.tables)[which - 1].lag_start
             else:
                 continue
             self._level_times[which - 1] = self._now
@@ -271,17 +275,17 @@ class Loop:
         if error is None:
             return
         vc = self._node(which)
-        pump = self.tables.pumps[which - 1]
+        pump = self._pumps(self.tables)[which - 1]
         level = pump.follow(self.levels[which - 1], vc, t - self._level_times[which - 1])
         self.levels[which - 1], self._level_times[which - 1] = level, t
-        charge = self._blend(lambda tables: tables.pumps[which - 1].charge(vc, error))
+        charge = self._blend(lambda tables: self._pumps(tables)[which - 1].charge(vc, error))
         charge -= pump.shortfall(vc, level)
         self._set_node(which, vc + charge / self._capacitance(which, vc))
-        errors = self.tables.pumps[which - 1].errors
+        errors = pump.errors
         rest = error - np.clip(error, errors[0], errors[-1])
         if rest:
             first = "ref" if rest > 0 else "fb"
-            self._integrate(which, abs(rest), lambda tables, v: tables.pumps[which - 1].current(v, first))
+            self._integrate(which, abs(rest), lambda tables, v: self._pumps(tables)[which - 1].current(v, first))
 
     def _integrate(self, which, duration, current):
         steps = max(1, int(np.ceil(duration / DRIFT_STEP)))
@@ -304,7 +308,7 @@ class Loop:
             long_pulse = pending is not None and t - pending[1] > self.period
 
             def current(tables, vc, pending=pending, long_pulse=long_pulse):
-                pump = tables.pumps[which - 1]
+                pump = self._pumps(tables)[which - 1]
                 amps = pump.leak(vc)
                 if long_pulse:
                     amps += pump.current(vc, pending[0])
@@ -318,10 +322,11 @@ class Loop:
 
     # CONTROLS
 
-    def _set_controls(self, band, pre, arm):
+    def _set_controls(self, band, pre, arm, wide=0):
         if not 0 <= int(band) < 8:
             raise ValueError(f"band {band} outside 0 to 7")
         self.band, self.pre, self.arm = int(band), int(bool(pre)), int(bool(arm))
+        self.wide = int(bool(wide))
         for detector in self.detectors:
             detector.set_arm(self.arm)
         self._apply_holds()

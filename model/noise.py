@@ -396,7 +396,7 @@ def pump_noise(header, cells, workdir, vdd, vcs, capacitances):
     pump held in the pulse state with vc on an ideal source overstates that peak many times."""
     start, stop, per_decade = PUMP_SWEEP
     common = [header, f".options rshunt={RSHUNT:g}", cells, f"vvdd vdd 0 {vdd}", "vup up 0 0", "vdn dn 0 0", "vpre pre 0 0",
-              "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k", "xbias ip1 ip2 vdd vdd 0 bias"]
+              "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k", "xbias ip1 ip2 vdd 0 vdd 0 bias"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     idle = ["* pump noise between pulses, vc held"] + common
@@ -437,7 +437,7 @@ def detector_pulses(header, cells, workdir, vdd, vcs, fref):
     body = ["* detector pulses at zero error", header, f".options method=trap rshunt={RSHUNT:g}", cells, PAIR,
             f"vvdd vdd 0 {vdd}", f"vref refs 0 {clock}", f"vfb fbs 0 {clock}",
             "rref refs refi 50", "rfb fbs fbi 50", f"varm arm 0 {vdd}", "vpre pre 0 0",
-            "xbias ip1 ip2 vdd vdd 0 bias"]
+            "xbias ip1 ip2 vdd 0 vdd 0 bias"]
     for half in (1, 2):
         body += [f"xpr{half} refi refr{half} vdd 0 pair",
                  f"xpf{half} fbi fbr{half} vdd 0 pair",

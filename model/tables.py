@@ -4,6 +4,8 @@ REQUIRED = {
     "line": ("bands", "vcs", "vddl", "first", "second", "inv_rise", "tg_rise"),
     "pump1": ("vcs", "errors", "charge", "period", "leak"),
     "pump2": ("vcs", "errors", "charge", "period", "leak"),
+    "pump1_wide": ("vcs", "errors", "charge", "period", "leak"),
+    "pump2_wide": ("vcs", "errors", "charge", "period", "leak"),
     "nodes": ("vcs", "c1", "c2"),
     "thresholds": ("mean_high", "mean_centre", "mean_low", "node_high", "node_low"),
 }
@@ -32,7 +34,7 @@ def check(fit):
         table = np.asarray(line[key], dtype=float)
         if table.shape != shape[1:] or not np.all(np.isfinite(table)):
             raise ValueError(f"line {key} is missing values or has shape {table.shape}")
-    for name in ("pump1", "pump2"):
+    for name in ("pump1", "pump2", "pump1_wide", "pump2_wide"):
         pump = fit[name]
         charge = np.asarray(pump["charge"], dtype=float)
         if charge.shape != (len(pump["vcs"]), len(pump["errors"])) or not np.all(np.isfinite(charge)):
@@ -148,6 +150,7 @@ class Tables:
         check(fit)
         self.line = Line(fit["line"])
         self.pumps = (Pump(fit["pump1"]), Pump(fit["pump2"]))
+        self.wide_pumps = (Pump(fit["pump1_wide"]), Pump(fit["pump2_wide"]))
         self.nodes = Nodes(fit["nodes"])
 
 
@@ -170,6 +173,7 @@ def linear_fit(fref=500e6, wn1=4.4e7, wn2=8.9e7, gain=300e-12, current=240e-6, b
     pump = {"vcs": vcs.tolist(), "errors": errors.tolist(),
             "charge": (-current * errors[None, :] * np.ones((len(vcs), 1))).tolist(),
             "period": 2e-9, "leak": [0.0] * len(vcs)}
+    wide = dict(pump, charge=(2 * np.asarray(pump["charge"])).tolist())
     c1 = fref * current * gain / wn1
     c2 = fref * current * gain / wn2
     return {
@@ -183,6 +187,8 @@ def linear_fit(fref=500e6, wn1=4.4e7, wn2=8.9e7, gain=300e-12, current=240e-6, b
                  "tg_rise": np.full((8, len(vcs)), tap).tolist(), "duty": duty},
         "pump1": pump,
         "pump2": dict(pump),
+        "pump1_wide": wide,
+        "pump2_wide": dict(wide),
         "nodes": {"vcs": [0.0, 1.8], "c1": [c1, c1], "c2": [c2, c2]},
         "thresholds": {"mean_high": 13 / 18 * vdd, "mean_centre": 11 / 18 * vdd, "mean_low": 5 / 18 * vdd,
                        "node_high": 14 / 18 * vdd, "node_low": 4 / 18 * vdd},

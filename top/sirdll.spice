@@ -1,4 +1,4 @@
-.subckt sirdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm early late rng mhi mcen mlo v1hi v1lo v2hi v2lo
+.subckt sirdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm wide early late rng mhi mcen mlo v1hi v1lo v2hi v2lo
 + miss vdd vddl vss
 
 * RECEIVER AND LINE
@@ -24,7 +24,7 @@ xcp2 dn2 up2 pre ip2 vc2 vdd vss cpump
 xc2a vc2 vss cfilt
 
 * BIAS, DIVIDER AND MONITORS
-xbias ip1 ip2 imon vdd vss bias
+xbias ip1 ip2 imon wide vdd vss bias
 xdiv ref clk_div vdd vss div8
 xwin vc1 vc2 clk_div mhi mcen mlo v1hi v1lo v2hi v2lo vdd vss wincmp
 xlk refr outr midr early late rng vdd vss lksamp

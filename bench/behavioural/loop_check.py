@@ -147,7 +147,7 @@ vup up 0 pwl(0 0 5n 0 5.05n {high} 10n {high} 10.05n 0)
 vdn dn 0 pwl(0 0 15n 0 15.05n {high} 20n {high} 20.05n 0)
 vpre pre 0 pwl(0 0 25n 0 25.05n {high})
 vvc vc 0 0.9
-xbias ip1 ip2 imon vdd 0 bias
+xbias ip1 ip2 imon 0 vdd 0 bias
 xpump up dn pre ip1 vc vdd 0 cpump
 rip2 vdd ip2 25k
 
@@ -156,7 +156,7 @@ bhigh stophigh 0 v = time < 20e-9 ? {vdd / 2}*(1 + tanh(20*sin(2*pi*400e6*time))
 blow stoplow 0 v = time < 18.75e-9 ? {vdd / 2}*(1 - tanh(20*sin(2*pi*400e6*time))) : 0
 xmonhigh stophigh imon misshigh vdd 0 clkmon
 xmonlow stoplow imonlow misslow vdd 0 clkmon
-xbiaslow ip1low ip2low imonlow vdd 0 bias
+xbiaslow ip1low ip2low imonlow 0 vdd 0 bias
 
 * DIVIDER AND WINDOW COMPARATOR, BOTH CONTROL VOLTAGES RAMPED
 xdiv ref div vdd 0 div8
