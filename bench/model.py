@@ -70,6 +70,8 @@ def main():
               f"C{i} = {n[f'c{i}'] * 1e15:.1f} fF, WN{i} = {n[f'wn{i}']:.4g} rad/s")
     print(f"# fn with both nodes at the window edges: {n['fn_low'] / 1e6:.2f} MHz at low, "
           f"{n['fn_high'] / 1e6:.2f} MHz at high; Q {n['q_low']:.3f} and {n['q_high']:.3f}")
+    print(f"# wide setting (acquisition): Ip1 = {n['ip1_wide'] * 1e6:.1f} uA, Ip2 = {n['ip2_wide'] * 1e6:.1f} uA, "
+          f"fn {n['fn_wide'] / 1e6:.2f} MHz, Q {n['q_wide']:.3f}; the rows below are the lock setting's")
     print(f"q = {n['q']:.4f}")
     print(f"fn_mhz = {n['fn'] / 1e6:.4f}")
 

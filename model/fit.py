@@ -509,8 +509,8 @@ def fit_corner(corner, work, generator):
     fit["line"]["duty"] = high_share(data["time"], data["v(ref)"], vdd / 2)
     pump = pump_table(header, cells, work / "pump", vdd)
     wide = pump_table(header, cells, work / "pump_wide", vdd, wide=1)
-    fit["pump1"] = pump
-    fit["pump2"] = pump
+    fit["pump1"] = fit["pump2"] = pump
+    fit["pump1_wide"] = fit["pump2_wide"] = wide
 
     from model.loop import lock_point
     band, vc1, vc2 = lock_point({**fit, "nodes": {"vcs": [0, 1], "c1": [1, 1], "c2": [1, 1]}}, 500e6)

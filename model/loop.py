@@ -71,6 +71,7 @@ class Loop:
 
         self.period = 1 / fref
         self.vddl = self.vdd
+        self.rippled = (1, 2)       # halves whose cells see vddl when it is a function of time
         self.temperature_blend = 0.0
         self.comparator_offset = 0.0
         self.delay_offset = None     # optional f(half, t): seconds added to that half
@@ -220,7 +221,9 @@ class Loop:
 
     def _cell_delay(self, half, t):
         vc = self.vc1 if half == 1 else self.vc2
-        vddl = self.vddl(t) if callable(self.vddl) else self.vddl
+        vddl = self.vddl
+        if callable(vddl):
+            vddl = vddl(t) if half in self.rippled else self.vdd
         delay = self._blend(lambda tables: tables.line.half(half, self.band, vc, vddl))
         if self.delay_offset is not None:
             delay += self.delay_offset(half, t)
@@ -363,7 +366,7 @@ def settling_from(fit, fref, band, vc1, vc2, arm_after=4e-9, cycles=150):
     return measure.settling_time(run["time"], run["error"], arm_after)
 
 
-def settle_in_lock(fit, fref, edges=400, below=0.1):
+def settle_in_lock(fit, fref, edges=400, below=0.1, wide=0):
     """A loop armed just below its lock point and run for some edges, with recording on.
 
     Both halves start a little short, as they do after the presets: armed with zero error,
@@ -373,9 +376,9 @@ def settle_in_lock(fit, fref, edges=400, below=0.1):
     loop = Loop(fit, fref)
     loop.record = True
     loop.hold(max(vc1 - below, 0.0), max(vc2 - below, 0.0))
-    loop.run_edges(1, band, 0, 0)
+    loop.run_edges(1, band, 0, 0, wide)
     loop.hold()
-    loop.run_edges(edges, band, 0, 1)
+    loop.run_edges(edges, band, 0, 1, wide)
     return loop, band
 
 
@@ -388,14 +391,27 @@ def output_offsets(loop, since):
     return refs[keep], outs[keep] - refs[keep] - loop.period
 
 
-def supply_jitter(fit, fref=500e6, ripple_pp=0.02, frequency=2e6, periods=4):
+SETTINGS = ("lock", "wide", "first_order")
+
+
+def supply_jitter(fit, fref=500e6, ripple_pp=0.02, frequency=2e6, periods=4, setting="lock", halves=(1, 2)):
     """Peak-to-peak output jitter in lock for a sine on vddl, over whole ripple periods after
-    the first, which holds the start transient."""
-    loop, band = settle_in_lock(fit, fref)
+    the first, which holds the start transient.
+
+    setting is the lock setting, wide (both pump currents doubled) or first_order, the
+    conventional loop that the lock setting becomes with vc2 held where it settled. halves
+    names the halves of the line whose cells see the ripple."""
+    if setting not in SETTINGS:
+        raise ValueError(f"setting {setting} is not one of {', '.join(SETTINGS)}")
+    wide = int(setting == "wide")
+    loop, band = settle_in_lock(fit, fref, wide=wide)
+    loop.rippled = tuple(halves)
+    if setting == "first_order":
+        loop.hold(vc2=loop.vc2)
     start = loop.time
     nominal = float(loop.vdd)
     loop.vddl = lambda t: nominal + ripple_pp / 2 * np.sin(2 * np.pi * frequency * (t - start))
-    loop.run_edges(int(round((periods + 1) / frequency * fref)), band, 0, 1)
+    loop.run_edges(int(round((periods + 1) / frequency * fref)), band, 0, 1, wide)
     _, offsets = output_offsets(loop, start + 1 / frequency)
     return float(offsets.max() - offsets.min())
 

@@ -63,6 +63,7 @@ class Sample:
     delay: float
     period: float
     rst_n: int
+    wide: int = 0
 
 
 class Trace(list):
@@ -123,7 +124,7 @@ class ClosedLoop:
         return {
             "band": int(dut.band.value), "pre": int(dut.pre.value), "arm": int(dut.arm.value),
             "lock": int(dut.lock.value), "low": int(dut.out_of_band_low.value),
-            "high": int(dut.out_of_band_high.value),
+            "high": int(dut.out_of_band_high.value), "wide": int(dut.wide.value),
         }
 
     async def settle(self):
@@ -146,8 +147,8 @@ class ClosedLoop:
         self.trace.append(Sample(len(self.trace), loop.time, inputs, pins["band"], pins["pre"],
                                  pins["arm"], pins["lock"], pins["low"], pins["high"], loop.vc1,
                                  loop.vc2, loop.error, line_delay(loop, pins["band"], loop.vc1, loop.vc2),
-                                 loop.period, self.rst_n))
-        loop.step(pins["band"], pins["pre"], pins["arm"])
+                                 loop.period, self.rst_n, pins["wide"]))
+        loop.step(pins["band"], pins["pre"], pins["arm"], pins["wide"])
         await Timer(self.half_period_ps(), "ps")
         dut.clk_div.value = 0
         return self.trace[-1]
@@ -240,6 +241,11 @@ def check_lock(case, trace, start, hold_cycles):
     dropped = [s.cycle for s in after if not s.lock]
     case.check(f"lock held for {hold_cycles} cycles", not dropped and len(after) == hold_cycles,
                f"dropped at cycle {dropped[0]}" if dropped else f"{len(after)} cycles")
+    acquiring = [s.cycle for s in trace.since(start) if s.cycle < locked.cycle and s.rst_n and not s.wide]
+    case.check("wide setting held from release until lock", not acquiring,
+               f"wide low at cycle {acquiring[0]}" if acquiring else "")
+    narrow = [s.cycle for s in after if s.lock and s.wide]
+    case.check("lock setting while locked", not narrow, f"wide high at cycle {narrow[0]}" if narrow else "")
     flags = [s.cycle for s in trace.since(start) if s.low or s.high]
     case.check("no out-of-band flag", not flags, f"flag at cycle {flags[0]}" if flags else "")
     return locked

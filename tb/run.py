@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ff_cold", "tt_cold")
 CASES = ("lock_400", "lock_500", "lock_600", "lock_400_ff_cold", "lock_600_ss_hot", "above_every_band", "below_every_band", "just_above_band_0",
          "clock_stop", "reset_while_locked", "override_6", "supply_and_cooling", "offset_plus_50mv",
-         "offset_minus_50mv", "mean_past_window", "node_out_of_range")
+         "offset_minus_50mv", "mean_past_window", "node_out_of_range", "loop_setting_forced")
 FLAG_CHECKS = {"above_every_band": "out-of-band high within four cycles of release",
                "below_every_band": "out-of-band low within"}
 

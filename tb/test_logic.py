@@ -209,6 +209,41 @@ async def reset_while_locked(dut):
     await run(dut, "reset_while_locked", "tt, 500 MHz", body)
 
 
+# LOOP SETTING FORCED BY THE CONTROL REGISTER
+
+@cocotb.test()
+async def loop_setting_forced(dut):
+    async def body(dut, case):
+        bench = ClosedLoop(dut, corner_fit("tt"), 500e6)
+        await bench.reset()
+        await bench.write(CONTROL, 0x13)
+        start = len(bench.trace)
+        locked = await bench.cycles(200, until=lambda s: s.lock)
+        case.check("locks in the lock setting forced from release", locked is not None)
+        wide = [s.cycle for s in bench.trace.since(start) if s.wide]
+        case.check("wide stays low while forced low", not wide, f"wide at cycle {wide[0]}" if wide else "")
+        if locked is not None:
+            took = locked.time - bench.trace[start].time
+            case.check("lock within 2 us in the lock setting", took <= 2e-6, f"{took * 1e6:.3f} us")
+
+        await bench.write(CONTROL, 0x33)
+        start = len(bench.trace)
+        await bench.cycles(HOLD)
+        samples = bench.trace.since(start)
+        case.check("wide high while forced high", all(s.wide for s in samples))
+        dropped = [s.cycle for s in samples if not s.lock]
+        case.check("lock held with wide forced high", not dropped, f"dropped at cycle {dropped[0]}" if dropped else "")
+
+        await bench.write(CONTROL, 0x03)
+        start = len(bench.trace)
+        await bench.cycles(HOLD)
+        samples = bench.trace.since(start)
+        case.check("force released: lock setting while locked", all(s.lock and not s.wide for s in samples))
+        control = await bench.read_register(CONTROL)
+        case.check("control reads back with the force bits clear", control & 0x30 == 0, f"0x{control:02x}")
+    await run(dut, "loop_setting_forced", "tt, 500 MHz, control register forces lock then wide", body)
+
+
 # BAND OVERRIDE
 
 @cocotb.test()

@@ -1,3 +1,4 @@
+import csv
 import json
 import os
 
@@ -8,6 +9,17 @@ from model.fit import load_fit
 
 FREQUENCIES = (400e6, 500e6, 600e6)
 LIMIT = 400
+
+
+def write_trace(trace, name):
+    """The controller's outputs and the model's nodes, one row a clk_div cycle, beside the result."""
+    path = os.path.join(os.path.dirname(os.environ["LOGIC_RESULT"]), name)
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["cycle", "time_s", "rst_n", "band", "pre", "arm", "wide", "lock", "vc1", "vc2", "error_s"])
+        for s in trace:
+            out.writerow([s.cycle, f"{s.time:.6e}", s.rst_n, s.band, s.pre, s.arm, s.wide, s.lock,
+                          f"{s.vc1:.5f}", f"{s.vc2:.5f}", f"{s.error:.4e}"])
 
 
 @cocotb.test()
@@ -25,5 +37,6 @@ async def reset_to_lock(dut):
             row.update(cycles=locked.cycle - start, us=(locked.time - bench.trace[start].time) * 1e6,
                        band=locked.band)
         rows.append(row)
+        write_trace(bench.trace, f"trace_{fref / 1e6:.0f}.csv")
     with open(os.environ["LOGIC_RESULT"], "w") as handle:
         json.dump(rows, handle)

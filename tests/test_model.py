@@ -111,6 +111,29 @@ def test_supply_jitter_of_a_linear_fit():
     assert supply_jitter(fit, periods=2) == pytest.approx(expected, rel=0.1)
 
 
+@pytest.mark.parametrize("setting, halves, wn1, wn2", [
+    ("lock", (1,), 4.4e7, None),
+    ("lock", (2,), 4.4e7, 8.9e7),
+    ("wide", (1, 2), 8.8e7, 17.8e7),
+    ("first_order", (1, 2), 4.4e7, None),
+])
+def test_supply_jitter_by_setting_and_half(setting, halves, wn1, wn2):
+    # wide doubles both pump currents; with vc2 held (first order) the second half's ripple
+    # passes to loop one as the first half's does.
+    fit = linear_fit(wn1=4.4e7, wn2=8.9e7, supply_sensitivity=-1.0)
+    s = 2j * np.pi * 2e6
+    first = s / (s + wn1)
+    second = first * s / (s + wn2) if wn2 else first
+    parts = {1: first, 2: second}
+    expected = 2 * 1e-9 * 0.01 * abs(sum(parts[h] for h in halves))
+    assert supply_jitter(fit, periods=2, setting=setting, halves=halves) == pytest.approx(expected, rel=0.1)
+
+
+def test_supply_jitter_refuses_an_unknown_setting():
+    with pytest.raises(ValueError):
+        supply_jitter(linear_fit(), periods=2, setting="narrow")
+
+
 # DETECTOR, PRESET AND CONTROLLER OUTPUTS
 
 def test_detector_ignores_reference_until_first_feedback():
