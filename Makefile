@@ -56,6 +56,11 @@ fits: extract
 logic:
 	$(PYTHON) tb/run.py logic
 
+# Controller through the stock OpenROAD flow on sky130hd, into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: extract
 	$(PYTHON) bench/crossings.py --note
