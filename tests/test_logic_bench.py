@@ -14,16 +14,19 @@ CYCLE = 8 * PERIOD
 QUIET = {"mhi": 0, "mcen": 0, "mlo": 0}
 
 
-def sample(cycle, band=0, pre=0, arm=1, lock=0, delay=PERIOD, vc=0.9, inputs=QUIET):
-    return Sample(cycle, cycle * CYCLE, dict(inputs), band, pre, arm, lock, 0, 0, vc, vc, 0.0, delay, PERIOD, 1)
+def sample(cycle, band=0, pre=0, arm=1, lock=0, delay=PERIOD, vc=0.9, inputs=QUIET, wide=None):
+    wide = int(not lock) if wide is None else wide
+    return Sample(cycle, cycle * CYCLE, dict(inputs), band, pre, arm, lock, 0, 0, vc, vc, 0.0, delay, PERIOD, 1,
+                  wide)
 
 
-def locking_trace(lock_at=40, length=120, delay=PERIOD, drop_at=None):
+def locking_trace(lock_at=40, length=120, delay=PERIOD, drop_at=None, wide=None):
+    """wide, where given, is the setting in every cycle; otherwise it follows the scheme."""
     trace = Trace()
     for cycle in range(length):
         closed = cycle < 2
         locked = lock_at <= cycle and (drop_at is None or cycle < drop_at)
-        trace.append(sample(cycle, pre=int(closed), arm=int(not closed), lock=int(locked), delay=delay))
+        trace.append(sample(cycle, pre=int(closed), arm=int(not closed), lock=int(locked), delay=delay, wide=wide))
     return trace
 
 
@@ -57,6 +60,14 @@ def test_lock_drop_fails():
     case = Case("lock", "")
     check_lock(case, locking_trace(drop_at=70), 0, 64)
     assert failed(case) == ["lock held for 64 cycles"]
+
+
+@pytest.mark.parametrize("wide, miss", [(0, "wide setting held from release until lock"),
+                                        (1, "lock setting while locked")])
+def test_loop_setting_against_lock_fails(wide, miss):
+    case = Case("lock", "")
+    check_lock(case, locking_trace(wide=wide), 0, 64)
+    assert failed(case) == [miss]
 
 
 def test_no_lock_fails():
