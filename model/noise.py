@@ -33,7 +33,9 @@ KICK_WIDTH = 2e-12
 # Kick times against the kicked node's crossing, in cell delays. The window is checked after
 # the run: the sensitivity at both ends must have fallen well below its peak.
 KICK_SPAN = (-1.7, 1.5)
-KICK_COUNT = 33
+# 17 kicks, 0.2 cell delays apart. 33 gave the same estimate at tt within 0.3% (0.5543 against
+# 0.5529 ps rms on the extracted line) for 1.65 times the CPU.
+KICK_COUNT = 17
 WARM = 3                             # cycles before the first kick
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
 

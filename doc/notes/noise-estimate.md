@@ -150,3 +150,7 @@ edge's figure in the results table is printed for the link designer and is not t
 - Every deck uses ngspice's default matrix solver, since KLU breaks .noise. The pump and detector decks
   set rshunt to 1 Tohm so that the pump's compensation node holds while the operating point steps its
   sources.
+
+## Kick count
+
+The kick transient was the longest run of the model bench (9.5 minutes at ff_cold on the extracted line). At tt, with the loop numbers of the fits of commit cd78e79, 33 kicks gave 0.5543 ps rms (620 s of ngspice CPU) and 17 kicks 0.5529 ps rms (376 s); the delay cells' parts moved by 1%, and the pumps' parts not at all. The estimate now uses 17 kicks, 0.2 cell delays apart over the same span. Both runs: `python3 model/noise.py` at tt with the fit's band, vc1, vc2, K, C and WN values, one with KICK_COUNT set to 17.
