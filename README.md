@@ -14,12 +14,13 @@ Every analog block is hand-written SPICE on the kit's transistors, resistors and
 block a file in cells/. The delay line is drawn by a short gdstk script (layout/vcdl.py), checked in
 Magic and netgen, and simulated as extracted in every bench that holds it. The closed loop of all
 twelve blocks starts on transistors from the start-up's own state (presets closed, so both control
-voltages at vss) and locks at every corner. The controller is synthesisable SystemVerilog in rtl/, and
-its cocotb bench in tb/ closes it around the edge-by-edge phase model in model/, which is fitted to the
-block benches and the extracted line at each corner. The controller's run through the OpenROAD flow is
-not built yet, and the pending list (signoff/pending) names it with every row it leaves open.
-doc/datasheet.md holds the block, loop and model figures, and doc/design_review.rst the reviews of the
-plan and of the first loop.
+voltages at vss) and locks at every corner. The pumps have two settings, after the dynamic
+bandwidth-adjusting scheme of the same paper (Section IV): the controller doubles their reference
+current until lock and drops it at lock. The controller is synthesisable SystemVerilog in rtl/, taken
+through the stock OpenROAD flow on sky130hd by flow/run.sh, and its cocotb bench in tb/ closes it
+around the edge-by-edge phase model in model/, which is fitted to the block benches and the extracted
+line at each corner. doc/datasheet.md is the datasheet, and doc/design_review.rst holds the reviews of
+the plan and of the first loop.
 
 ## Block diagram
 
@@ -39,8 +40,8 @@ plan and of the first loop.
      |    cfilt x2
      |
   [div8] clk_div --> [wincmp] (vc1, vc2)    [clkmon] (ref) --> miss
-  [bias] beta multiplier and replica-inverter leg --> pump and monitor currents
-                        band[2:0], pre, arm <-- controller (rtl/, on clk_div)
+  [bias] beta multiplier, replica-inverter leg, wide leg --> pump and monitor currents
+                  band[2:0], pre, arm, wide <-- controller (rtl/, on clk_div)
 ```
 
 ## Results
@@ -98,6 +99,9 @@ the PATH), from the repository root:
 | `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around |
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, into build/flow |
+| `make coldstart` | the whole start-up at tt on transistors, with the controller's outputs from the model's trace, outside CI |
+| `make ripple-check` | one supply-ripple point at tt on transistors beside the model's, outside CI |
 
 `bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk),
 falls back to Debian's ngspice and Icarus Verilog where the machine has none, and runs `make test`.
@@ -125,5 +129,6 @@ list, signoff/pending, which also names each part of the specification that is n
 | rtl/, tb/ | the controller in SystemVerilog, its cocotb bench closed around the model and its Icarus reset test |
 | sizing/ | gm/ID and inverter-delay sweeps out of ngspice and the tables they write |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, plots |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the controller |
+| doc/ | datasheet, design review, design notes, plots and the scripts that write them |
 | tests/ | pytest for the measurement code; tests/cases, tests/fixtures, tests/faults |
