@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from bench import deck  # noqa: E402
 from sim import spice  # noqa: E402
 
 RAMPS_US = (0.1, 10.0)
+SETTINGS = ("low", "high")  # wide
+FIGURES = ("ip1", "ip2", "imon", "own")
 
 # loads as the pumps and clkmon present them, each behind a 0 V meter
 LOADS = """vmip1 vdd mip1 0
@@ -24,25 +28,26 @@ def cell():
     return (ROOT / "cells" / "bias.spice").read_text()
 
 
-def op_deck(corner):
-    return f"""* bias operating point, {corner}
-{spice.corner_header(corner)}
-{cell()}
-vsup vdd 0 {{vdd}}
-{LOADS}
-xbias ip1 ip2 imon 0 vdd 0 bias
-.control
-set num_threads=1
-op
-let own = -i(vsup) - i(vmip1) - i(vmip2) - i(vmimon)
-print i(vmip1) i(vmip2) i(vmimon) own v(xbias.start)
-.endc
-.end
-"""
+def op_figures(values):
+    """Output currents and own supply current (A) for each wide setting, from the measures of
+    bench/bias.sp."""
+    out = {}
+    for setting in SETTINGS:
+        out[setting] = {}
+        for name in FIGURES:
+            value = values.get(f"{name}_{setting}")
+            if value is None or not np.isfinite(value):
+                raise ValueError(f"bias.sp gave no {name}_{setting}")
+            out[setting][name] = float(value)
+    return out
+
+
+def operating_point(corner, work):
+    return op_figures(spice.measures(deck.run("bias", corner, work)))
 
 
 def ramp_deck(corner, ramp):
-    # every node starts at 0 V and the supply ramps up
+    # every node starts at 0 V and the supply ramps up, with wide low
     stop = ramp + 3e-6
     return f"""* bias start-up, {corner}, {ramp} s ramp
 {spice.corner_header(corner)}
@@ -61,20 +66,29 @@ meas tran t_up when i(vmip1)=2e-6 rise=1
 """
 
 
+def start_up(corner, work):
+    """ip1 at the end of each ramp and the time it reaches 2 uA, keyed by the ramp time in us."""
+    ramps = {}
+    for ramp in RAMPS_US:
+        m = spice.measures(spice.run(ramp_deck(corner, ramp * 1e-6), work, f"ramp_{ramp}"))
+        ramps[ramp] = (m.get("i_end"), m.get("t_up"))
+    return ramps
+
+
 def run_corner(corner):
     work = ROOT / "build" / "pump" / "bias" / corner
     vdd = spice.corners()[corner]["vdd"]
-    log = spice.run(op_deck(corner), work, "op")
-    values = dict(re.findall(r"^(\S+) = (\S+)", log, re.M))
-    ip1, ip2, imon = (float(values[f"i(vm{o})"]) for o in ("ip1", "ip2", "imon"))
-    own = float(values["own"])
+    op = operating_point(corner, work)
     print(f"== bias {corner}")
-    print(f"ip1_ua {1e6 * ip1:.3f}  ip2_ua {1e6 * ip2:.3f}  imon_ua {1e6 * imon:.3f}")
-    print(f"power_uw own {1e6 * vdd * own:.1f}  with outputs {1e6 * vdd * (own + ip1 + ip2 + imon):.1f}")
-    for ramp in RAMPS_US:
-        m = spice.measures(spice.run(ramp_deck(corner, ramp * 1e-6), work, f"ramp_{ramp}"))
-        print(f"ramp {ramp} us: ip1 {1e6 * m['i_end']:.3f} uA at the end, "
-              f"2 uA reached {1e6 * m['t_up']:.3f} us after the ramp began")
+    for setting in SETTINGS:
+        f = op[setting]
+        outputs = f["ip1"] + f["ip2"] + f["imon"]
+        label = "" if setting == "low" else "wide high: "
+        print(f"{label}ip1_ua {1e6 * f['ip1']:.3f}  ip2_ua {1e6 * f['ip2']:.3f}  imon_ua {1e6 * f['imon']:.3f}")
+        print(f"{label}power_uw own {1e6 * vdd * f['own']:.1f}  with outputs {1e6 * vdd * (f['own'] + outputs):.1f}")
+    for ramp, (end, t_up) in start_up(corner, work).items():
+        print(f"ramp {ramp} us: ip1 {1e6 * end:.3f} uA at the end, "
+              f"2 uA reached {1e6 * t_up:.3f} us after the ramp began")
 
 
 def main():

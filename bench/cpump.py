@@ -8,11 +8,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from bench import deck  # noqa: E402
 from sim import spice  # noqa: E402
 
 IREF = 5e-6                  # pump reference, as the bias block sinks it
 CORNERS = ("tt", "ss_hot", "ff_cold")
-VC_SWEEP = (0.0, 1.5, 0.05)
 VC_WINDOW = (0.4, 1.4)
 VC_PULSED = (0.4, 0.9, 1.4)
 PERIOD = 2e-9
@@ -33,51 +33,19 @@ TABLE_CYCLES = 24
 STEADY = 16                  # last cycles averaged for a steady charge
 LOW_VC = (0.0, 0.1, 0.2, 0.3, 0.4, 0.9, 1.4)
 LOW_ERRORS = (-100e-12, -20e-12, 0.0, 20e-12, 100e-12)
+# climb as bench/cpump_climb.sp drives it
 CLIMB_ERROR = 100e-12        # steady phase error after the preset opens
 CLIMB_LOAD = 1.2e-12         # about the loop-one node total
-CLIMB_CYCLES = 24
 
 
 def cell():
     return (ROOT / "cells" / "cpump.spice").read_text()
 
 
-def dc_deck(corner, work):
-    vdd = spice.corners()[corner]["vdd"]
-    return f"""* cpump static currents, {corner}
-{spice.corner_header(corner)}
-.options method=trap
-{cell()}
-vsup vdd 0 {{vdd}}
-vup up 0 0
-vdn dn 0 0
-vpre pre 0 0
-iref ibias 0 {IREF}
-vvc vc 0 0.9
-xdut up dn pre ibias vc vdd 0 cpump
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-alter vup dc = {vdd}
-dc vvc {VC_SWEEP[0]} {VC_SWEEP[1]} {VC_SWEEP[2]}
-let isup = -i(vsup)
-let ivc = i(vvc)
-wrdata {work}/up.txt ivc isup
-alter vup dc = 0
-alter vdn dc = {vdd}
-dc vvc {VC_SWEEP[0]} {VC_SWEEP[1]} {VC_SWEEP[2]}
-let isup = -i(vsup)
-let ivc = -i(vvc)
-wrdata {work}/dn.txt ivc isup
-alter vdn dc = 0
-dc vvc {VC_SWEEP[0]} {VC_SWEEP[1]} {VC_SWEEP[2]}
-let isup = -i(vsup)
-let ivc = i(vvc)
-wrdata {work}/idle.txt ivc isup
-.endc
-.end
-"""
+def static_currents(corner, work):
+    """Sweeps of bench/cpump_dc.sp against vc: up on, dn on and idle."""
+    deck.run("cpump_dc", corner, work)
+    return {name: spice.read_wrdata(work / f"{name}.txt") for name in ("up", "dn", "idle")}
 
 
 def pulse(name, node, start, width):
@@ -349,63 +317,9 @@ def settling(t, error, limit):
     return 1e9 * t[late[-1]]
 
 
-def preset_deck(corner, work):
-    # vc starts at 1.4 V on about the loop-one node total
-    return f"""* cpump preset, {corner}
-{spice.corner_header(corner)}
-.options method=trap
-{cell()}
-vsup vdd 0 {{vdd}}
-vup up 0 0
-vdn dn 0 0
-vpres pres 0 pulse(0 {{vdd}} 2n 50p 50p 40n 100n)
-rpre pres pre 50
-iref ibias 0 {IREF}
-cload vc 0 1.2p
-xdut up dn pre ibias vc vdd 0 cpump
-.ic v(vc)=1.4
-.control
-set num_threads=1
-tran 10p 40n uic
-meas tran t_fall when v(vc)=0.1 fall=1
-meas tran v_before find v(vc) at=1.9n
-.endc
-.end
-"""
-
-
-def climb_deck(corner, work):
-    # preset holds vc at vss for 20 ns, then opens; the detector asks for a rise every cycle
-    release = 20e-9
-    start = release + 0.5e-9
-    up, dn = widths(CLIMB_ERROR)
-    stop = start - 0.25e-9 + CLIMB_CYCLES * PERIOD
-    return f"""* cpump climb from the preset, {corner}
-{spice.corner_header(corner)}
-.options method=trap
-{cell()}
-vsup vdd 0 {{vdd}}
-{pulse("up", "up", start, up)}{pulse("dn", "dn", start, dn)}vpres pres 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 50e-12} 0)
-rpre pres pre 50
-iref ibias 0 {IREF}
-xdut up dn pre ibias vc vdd 0 cpump
-vmeter vc load 0
-cload load 0 {CLIMB_LOAD}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {stop} 0 10p
-let ivc = i(vmeter)
-wrdata {work}/climb.txt ivc v(vc) v(xdut.nbias) v(xdut.dummy)
-.endc
-.end
-"""
-
-
 def climb(corner, work, ip):
     """vc at the start of each cycle after the preset opens, and that cycle's share of ip * error."""
-    spice.run(climb_deck(corner, work), work, "climb")
+    deck.run("cpump_climb", corner, work)
     d = spice.read_wrdata(work / "climb.txt")
     start = 20.25e-9
     q = per_cycle(d["time"], d["ivc"], start)
@@ -481,12 +395,20 @@ def work_dir(corner):
     return work
 
 
+def fall_time(measures, edge=2e-9):
+    """Time (s) from the preset edge until vc falls through 0.1 V, NaN where it never does."""
+    t_fall = measures.get("t_fall", np.nan)
+    return float(t_fall - edge) if t_fall > edge else np.nan
+
+
+def preset_fall(corner, work):
+    return fall_time(spice.measures(deck.run("cpump_preset", corner, work)))
+
+
 def run_corner(corner):
     work = work_dir(corner)
-    spice.run(dc_deck(corner, work), work, "dc")
-    up = spice.read_wrdata(work / "up.txt")
-    dn = spice.read_wrdata(work / "dn.txt")
-    idle = spice.read_wrdata(work / "idle.txt")
+    sweeps = static_currents(corner, work)
+    up, dn, idle = sweeps["up"], sweeps["dn"], sweeps["idle"]
     vc = up["v-sweep"]
     iup, idn = up["ivc"], dn["ivc"]
     window = (vc >= VC_WINDOW[0] - 1e-6) & (vc <= VC_WINDOW[1] + 1e-6)
@@ -518,9 +440,7 @@ def run_corner(corner):
             qdn = q_lock - q["dn"]
             rows.append((v, 1e12 * extra, 1e15 * q_lock, 1e15 * qup, 1e15 * qdn,
                          100 * abs(qup - qdn) / ((qup + qdn) / 2), 1e6 * qup / extra, 1e6 * qdn / extra))
-    log = spice.run(preset_deck(corner, work), work, "preset")
-    m = spice.measures(log)
-    res["preset_ns"] = 1e9 * (m["t_fall"] - 2e-9)
+    res["preset_ns"] = 1e9 * preset_fall(corner, work)
     return res, rows, node_capacitance(corner, work)
 
 

@@ -50,6 +50,7 @@ RX_DUTY_ERROR_PCT = 0.5
 TAP_MISMATCH_PS = 8.0
 PUMP_MISMATCH_PCT = 5.0
 BIAS_START_TOLERANCE = 0.05
+WIDE_TOLERANCE = 0.05  # against twice the current with wide low
 
 PFD_ERRORS_PS = (-100, -20, -10, 0, 10, 20, 100)
 PFD_RACE_PS = (0, 20, -20)
@@ -100,9 +101,10 @@ def require(values, names, what):
 
 
 def header_check(work, crossing):
-    """Every deck a bench wrote under work carries the crossing's own header."""
+    """Every deck a bench wrote under work, and every header.spice that a deck of bench/ read there,
+    carries the crossing's own header."""
     header = spice.corner_header(crossing)
-    decks = sorted(Path(work).rglob("*.sp"))
+    decks = sorted(Path(work).rglob("*.sp")) + sorted(Path(work).rglob("header.spice"))
     if not decks:
         raise BenchFault(f"no deck written under {work}")
     wrong = [d.name for d in decks if header not in d.read_text()]
@@ -373,23 +375,23 @@ def climb_faults(vc):
 def cpump(crossing, work):
     module = load_bench("cpump")
     work.mkdir(parents=True, exist_ok=True)
-    spice.run(module.dc_deck(crossing, work), work, "dc")
-    up, dn, idle = (spice.read_wrdata(work / f"{n}.txt") for n in ("up", "dn", "idle"))
+    sweeps = module.static_currents(crossing, work)
+    up, dn, idle = sweeps["up"], sweeps["dn"], sweeps["idle"]
     fig = pump_currents(up["v-sweep"], up["ivc"], dn["ivc"], module.VC_WINDOW)
     vdd = spice.corners()[crossing]["vdd"]
     power = 1e6 * vdd * np.interp(0.9, idle["v-sweep"], idle["isup"])
-    preset = spice.measures(spice.run(module.preset_deck(crossing, work), work, "preset"))
+    fall = module.preset_fall(crossing, work)
     vc, share = module.climb(crossing, work.resolve(), (fig["iup_09"] + fig["idn_09"]) / 2)
     header_check(work, crossing)
     faults = climb_faults(vc)
     if fig["mismatch_pct"] > PUMP_MISMATCH_PCT:
         faults.append(f"up/down mismatch {fig['mismatch_pct']:.2f}% at vc {fig['mismatch_vc']:.2f} V, "
                       f"above {PUMP_MISMATCH_PCT:g}%")
-    if not finite(preset.get("t_fall")):
+    if not finite(fall):
         faults.append("preset never pulls vc below 0.1 V")
         pre = "none"
     else:
-        pre = f"{1e9 * (preset['t_fall'] - 2e-9):.1f} ns"
+        pre = f"{1e9 * fall:.1f} ns"
     text = (f"up/dn {1e6 * fig['iup_09']:.0f}/{1e6 * fig['idn_09']:.0f} uA at 0.9 V, worst mismatch "
             f"{fig['mismatch_pct']:.2f}% at {fig['mismatch_vc']:.2f} V, idle power {power:.0f} uW, preset to 0.1 V {pre}, "
             f"climb from the preset to {vc[-1]:.3f} V in {len(vc)} cycles, least share of ip x error {min(share[1:]):.2f}")
@@ -446,22 +448,34 @@ def bias_faults(ip1, ramps):
     return faults
 
 
+def wide_faults(low, high):
+    """Faults of the wide setting: ip1 and ip2 with wide high against twice their value with wide low.
+    low and high map each output to its current."""
+    faults = []
+    for name in ("ip1", "ip2"):
+        base, wide = low.get(name), high.get(name)
+        if not (finite(base) and finite(wide)) or base <= 0:
+            faults.append(f"wide: no {name} figure in both settings ({base!r}, {wide!r})")
+        elif abs(wide - 2 * base) > WIDE_TOLERANCE * 2 * base:
+            faults.append(f"wide high: {name} {1e6 * wide:.2f} uA, not within {100 * WIDE_TOLERANCE:g}% "
+                          f"of twice {1e6 * base:.2f} uA")
+    return faults
+
+
 def bias(crossing, work):
     module = load_bench("bias")
-    log = spice.run(module.op_deck(crossing), work, "op")
-    values = {k: float(v) for k, v in re.findall(r"^(\S+) = (\S+)", log, re.M)}
-    v = require(values, ("i(vmip1)", "i(vmip2)", "i(vmimon)", "own"), "bias op")
-    ramps = {}
-    for ramp in module.RAMPS_US:
-        m = spice.measures(spice.run(module.ramp_deck(crossing, ramp * 1e-6), work, f"ramp_{ramp}"))
-        ramps[ramp] = (m.get("i_end"), m.get("t_up"))
+    op = module.operating_point(crossing, work)
+    ramps = module.start_up(crossing, work)
     header_check(work, crossing)
     vdd = spice.corners()[crossing]["vdd"]
-    faults = bias_faults(v["i(vmip1)"], ramps)
+    low, high = op["low"], op["high"]
+    start_faults = bias_faults(low["ip1"], ramps)
+    faults = start_faults + wide_faults(low, high)
     ramp_times = " and ".join(f"{r:g}" for r in module.RAMPS_US)
-    text = (f"ip1/ip2 {1e6 * v['i(vmip1)']:.2f}/{1e6 * v['i(vmip2)']:.2f} uA, imon {1e6 * v['i(vmimon)']:.2f} uA, "
-            f"own power {1e6 * vdd * v['own']:.0f} uW, start-up on {ramp_times} us ramps "
-            f"{'fails' if faults else 'reaches the operating point'}")
+    text = (f"ip1/ip2 {1e6 * low['ip1']:.2f}/{1e6 * low['ip2']:.2f} uA with wide low and "
+            f"{1e6 * high['ip1']:.2f}/{1e6 * high['ip2']:.2f} uA with wide high, imon {1e6 * low['imon']:.2f} uA, "
+            f"own power {1e6 * vdd * low['own']:.0f} uW, start-up on {ramp_times} us ramps "
+            f"{'fails' if start_faults else 'reaches the operating point'}")
     return text, faults
 
 

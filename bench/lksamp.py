@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bench import deck  # noqa: E402
 from sim import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,9 +15,10 @@ RUNS = ROOT / "build" / "aux" / "lksamp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PERIOD = 2e-9
 EDGE = 50e-12
-START = 4e-9
-SPAN = 200e-12  # offsets swept from -SPAN to +SPAN
-STEP = 2.5e-12  # offset change per cycle
+# offsets of outr and midr as bench/lksamp.sp sweeps them
+SPAN = 200e-12  # from -SPAN to +SPAN
+STEP = 2.5e-12  # change per cycle
+STEP_TOLERANCE_PS = 0.5
 WINDOW_PS = 60.0
 
 # range check on the real line at preset (band 0, vc1 = vc2 = 0)
@@ -29,16 +31,6 @@ def offsets():
     return np.arange(-SPAN, SPAN + STEP / 2, STEP)
 
 
-def clock(rises, width, vdd):
-    """PWL text of a clock with the given rising edges, each high for width."""
-    points = ["0 0"]
-    for r in rises:
-        f = r + width
-        points += [f"{r * 1e9:.5f}n 0", f"{(r + EDGE) * 1e9:.5f}n {vdd}",
-                   f"{f * 1e9:.5f}n {vdd}", f"{(f + EDGE) * 1e9:.5f}n 0"]
-    return " ".join(points)
-
-
 def driver(name, node):
     """Two inverters of kit devices, as in the tapmatch restoring pair, behind a 50 Ohm source."""
     return f"""rs{name} s{name} c{name} 50
@@ -46,55 +38,6 @@ xpa{name} b{name} c{name} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xna{name} b{name} c{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpb{name} {node} b{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb{name} {node} b{name} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-"""
-
-
-def kit_cell(name):
-    text = Path(spice.STDCELLS).read_text()
-    start = text.index(f".subckt {name} ")
-    return text[start:text.index(".ends", start) + 5]
-
-
-def deck(corner):
-    vdd = spice.corners()[corner]["vdd"]
-    steps = offsets()
-    ref_rises = START + PERIOD * np.arange(len(steps) + 2)
-    out_rises = ref_rises[1:-1] + steps
-    mid_rises = ref_rises[1:-1] + PERIOD / 2 + steps  # against the falling edge of refr
-    t_end = ref_rises[-1] + PERIOD
-    return f"""* lksamp bench {corner}
-{spice.corner_header(corner)}
-{(ROOT / 'cells' / 'lksamp.spice').read_text()}
-{kit_cell('sky130_fd_sc_hd__inv_1')}
-
-* SUPPLIES AND SOURCES
-vdd vdd 0 {{vdd}}
-vdut vdut 0 {{vdd}}
-vsref sref 0 pwl({clock(ref_rises, PERIOD / 2 - EDGE, vdd)})
-vsout sout 0 pwl({clock(out_rises, PERIOD / 2 - EDGE, vdd)})
-vsmid smid 0 pwl({clock(mid_rises, PERIOD / 2 - EDGE, vdd)})
-
-* TAPMATCH STAND-INS
-{driver('ref', 'refr')}{driver('out', 'outr')}{driver('mid', 'midr')}
-* pfd inputs on refr and outr
-crefr refr 0 4f
-coutr outr 0 4f
-
-* DEVICE UNDER TEST AND CONTROLLER INPUTS
-xdut refr outr midr early late rng vdut 0 lksamp
-xlde early 0 0 vdd vdd lde sky130_fd_sc_hd__inv_1
-xldl late 0 0 vdd vdd ldl sky130_fd_sc_hd__inv_1
-xldr rng 0 0 vdd vdd ldr sky130_fd_sc_hd__inv_1
-
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 2p {t_end * 1e9:.3f}n 0 5p
-wrdata lksamp.dat v(refr) v(outr) v(midr) v(early) v(late) v(rng) i(vdut)
-.endc
-.end
 """
 
 
@@ -122,10 +65,16 @@ def measure(data, vdd):
     mid_up = crossings(t, data["v(midr)"], vdd / 2, True)
 
     # offsets at the cell's pins, one a cycle
+    # A deck whose sweep differs from offsets() fails here instead of giving edges on a wrong scale.
     n = len(offsets())
+    if len(out_up) != n or len(mid_up) != n or len(ref_up) < n + 2 or len(ref_down) < n + 1:
+        raise ValueError(f"{len(out_up)} outr and {len(mid_up)} midr edges, the sweep has {n}")
     refs = ref_up[1:1 + n]
-    out_off = (out_up[:n] - refs) * 1e12
-    mid_off = (mid_up[:n] - ref_down[1:1 + n]) * 1e12
+    out_off = (out_up - refs) * 1e12
+    mid_off = (mid_up - ref_down[1:1 + n]) * 1e12
+    for name, off in (("outr", out_off), ("midr", mid_off)):
+        if np.abs(np.diff(off) - 1e12 * STEP).max() > STEP_TOLERANCE_PS:
+            raise ValueError(f"{name} does not step by {1e12 * STEP:g} ps a cycle against refr")
     read = refs + PERIOD - 0.1e-9
     bits = {k: (np.interp(read, t, data[f"v({k})"]) > vdd / 2).astype(int) for k in ("early", "late", "rng")}
 
@@ -201,7 +150,7 @@ def preset_check(corner, freq_mhz):
 
 def one(corner):
     work = RUNS / corner
-    spice.run(deck(corner), work, "lksamp")
+    deck.run("lksamp", corner, work)
     return measure(spice.read_wrdata(work / "lksamp.dat"), spice.corners()[corner]["vdd"])
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bench import deck  # noqa: E402
 from sim import spice  # noqa: E402
 from sim.measure import rising_edges  # noqa: E402
 
@@ -50,7 +51,8 @@ def expected_trips(name):
     single = {"low": ("v1lo", "v2lo"), "centre": (), "high": ("v1hi", "v2hi")}[side]
     return mean + single if name.startswith("equal") else mean
 
-# held cases at vdd = 1.8 V, scaled like the sweeps: vc1, vc2, expected mhi mcen mlo v1hi v1lo v2hi v2lo
+# held cases of bench/wincmp.sp, in its order, at vdd = 1.8 V and scaled like the sweeps:
+# vc1, vc2, expected mhi mcen mlo v1hi v1lo v2hi v2lo
 CASES = [
     (1.5, 0.9, (0, 1, 0, 1, 0, 0, 0)),
     (0.9, 1.5, (0, 1, 0, 0, 0, 1, 0)),
@@ -72,6 +74,7 @@ CASES = [
     (1.0, 1.3, (0, 1, 0, 0, 0, 0, 0)),
 ]
 HOLD = 3  # comparisons per held case
+CASE_TOLERANCE = 0.01  # volts between a held input and its case
 
 # kickback levels on both filter nodes
 KICK_LEVELS = (0.4, 0.9, 1.4)
@@ -130,37 +133,6 @@ wrdata sweep.dat v(clk) v(vc1) v(vc2) {' '.join(f'v({o})' for o in OUTPUTS)}
 """
 
 
-def cases_deck(corner):
-    scale = spice.corners()[corner]["vdd"] / 1.8
-    points = []
-    t = 0.0
-    for vc1, vc2, _ in CASES:
-        points.append((t + 1e-9, vc1 * scale, vc2 * scale))
-        t += HOLD * PERIOD
-        points.append((t, vc1 * scale, vc2 * scale))
-    pwl1 = " ".join(f"{p[0] * 1e9:.2f}n {p[1]:.4f}" for p in points)
-    pwl2 = " ".join(f"{p[0] * 1e9:.2f}n {p[2]:.4f}" for p in points)
-    return common(corner, f"wincmp cases {corner}") + f"""
-* FILTER NODES
-vvc1 s1 0 pwl(0 {points[0][1]:.4f} {pwl1})
-vvc2 s2 0 pwl(0 {points[0][2]:.4f} {pwl2})
-rvc1 s1 vc1 1k
-rvc2 s2 vc2 1k
-cvc1 vc1 0 {FILTER_CAP}
-cvc2 vc2 0 {FILTER_CAP}
-
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p {t * 1e9 + 20:.1f}n 0 20p
-wrdata cases.dat v(clk) v(vc1) v(vc2) {' '.join(f'v({o})' for o in OUTPUTS)}
-.endc
-.end
-"""
-
-
 def kick_deck(corner, level):
     t_end = 10e-9 + KICK_CYCLES * PERIOD
     return common(corner, f"wincmp kickback {corner} at {level} V") + f"""
@@ -194,6 +166,25 @@ def samples(data, vdd):
     late = edges + PERIOD - 1e-9
     bits = {o: (np.interp(late, t, data[f"v({o})"]) > vdd / 2).astype(int) for o in OUTPUTS}
     return edges, at_edge, bits
+
+
+def case_results(data, vdd):
+    """vc1, vc2, expected and latched outputs of each held case, at the last comparison of its hold.
+
+    The inputs at that comparison must be the case's own, so that the deck and CASES cannot drift
+    apart unnoticed."""
+    edges, at_edge, bits = samples(data, vdd)
+    if len(edges) < len(CASES) * HOLD:
+        raise ValueError(f"{len(edges)} comparisons for {len(CASES)} cases of {HOLD}")
+    scale = vdd / 1.8
+    results = []
+    for i, (vc1, vc2, expected) in enumerate(CASES):
+        k = (i + 1) * HOLD - 1
+        for name, level in (("vc1", vc1), ("vc2", vc2)):
+            if not abs(at_edge[name][k] - level * scale) <= CASE_TOLERANCE:
+                raise ValueError(f"case {i + 1}: {name} {at_edge[name][k]:.3f} V, expected {level * scale:.3f} V")
+        results.append((vc1, vc2, expected, tuple(int(bits[o][k]) for o in OUTPUTS)))
+    return results
 
 
 def trips(data, vdd, split):
@@ -264,12 +255,8 @@ def run_corner(corner, parts=PARTS, sweeps=tuple(SWEEPS)):
         report["sweeps"][name] = trips(spice.read_wrdata(work / name / "sweep.dat"), vdd, split)
 
     if "cases" in parts:
-        spice.run(cases_deck(corner), work / "cases", "cases")
-        _, _, bits = samples(spice.read_wrdata(work / "cases" / "cases.dat"), vdd)
-        for i, (vc1, vc2, expected) in enumerate(CASES):
-            k = (i + 1) * HOLD - 1  # last comparison of the hold
-            got = tuple(int(bits[o][k]) for o in OUTPUTS)
-            report["cases"].append((vc1, vc2, expected, got))
+        deck.run("wincmp", corner, work / "cases")
+        report["cases"] = case_results(spice.read_wrdata(work / "cases" / "cases.dat"), vdd)
 
     for level in (KICK_LEVELS if "kick" in parts else ()):
         name = f"kick_{level}"

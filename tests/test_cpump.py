@@ -135,3 +135,14 @@ def test_move_worst_refuses_odd_or_missing_moves():
         cpump.move_worst([_row(0.9, 1.2, [0.0] * 11)])
     with pytest.raises(ValueError):
         cpump.move_worst([_row(0.9, 1.0, [0.0] * 11)])
+
+
+# PRESET
+
+def test_preset_fall_time_from_the_edge():
+    assert cpump.fall_time({"t_fall": 12.3e-9, "v_before": 1.4}) == pytest.approx(10.3e-9)
+
+
+@pytest.mark.parametrize("measures", [{"v_before": 1.4}, {"t_fall": float("nan")}, {"t_fall": 1.5e-9}])
+def test_preset_without_a_fall_gives_no_time(measures):
+    assert np.isnan(cpump.fall_time(measures))

@@ -192,6 +192,49 @@ def test_bias_start_up_passes_and_fails():
     assert crossings.bias_faults(float("nan"), {}) != []
 
 
+# BIAS WIDE SETTING
+
+LOW = {"ip1": 5.00e-6, "ip2": 5.01e-6}
+
+
+def test_wide_doubling_passes():
+    assert crossings.wide_faults(LOW, {"ip1": 9.96e-6, "ip2": 9.98e-6}) == []
+
+
+@pytest.mark.parametrize("factor", [1.0, 4.0, -2.0, 1.89, 2.11])
+def test_wide_not_doubling_fails(factor):
+    high = {name: factor * value for name, value in LOW.items()}
+    assert len(crossings.wide_faults(LOW, high)) == 2
+
+
+@pytest.mark.parametrize("bad", ["ip1", "ip2"])
+def test_wide_judges_each_output(bad):
+    high = {name: 2 * value for name, value in LOW.items()}
+    high[bad] = LOW[bad]
+    faults = crossings.wide_faults(LOW, high)
+    assert len(faults) == 1 and bad in faults[0]
+
+
+@pytest.mark.parametrize("low, high", [
+    ({"ip1": 5e-6}, {"ip1": 1e-5, "ip2": 1e-5}),
+    (LOW, {"ip1": 1e-5, "ip2": float("nan")}),
+    ({"ip1": 0.0, "ip2": 5e-6}, {"ip1": 0.0, "ip2": 1e-5}),
+])
+def test_wide_missing_or_garbled_figure_fails(low, high):
+    assert len(crossings.wide_faults(low, high)) == 1
+
+
+# HEADERS
+
+def test_header_check_reads_plain_deck_headers(tmp_path):
+    (tmp_path / "header.spice").write_text(crossings.spice.corner_header("ss_cold"))
+    crossings.header_check(tmp_path, "ss_cold")
+    with pytest.raises(crossings.BenchFault):
+        crossings.header_check(tmp_path, "ff_hot")
+    with pytest.raises(crossings.BenchFault):
+        crossings.header_check(tmp_path / "empty", "ss_cold")
+
+
 # CRITERIA OF THE DECK BENCHES AND THE LINE
 
 def test_clkrx_duty_limits_and_missing_figures():

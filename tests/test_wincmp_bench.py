@@ -100,3 +100,49 @@ def test_missing_trip_fails():
         wincmp.threshold_figures(sweeps(1.104, 1.1, float("nan"), 1.098), "mcen", "centre", 1.1)
     with pytest.raises(KeyError):
         wincmp.threshold_figures({"equal_centre": {"mcen": 1.1}}, "mcen", "centre", 1.1)
+
+
+# HELD CASES
+
+def cases_data(vdd=VDD, cases=None, flip=None, stop=836e-9):
+    """The held-case record: each case held for HOLD comparisons from 10 ns on with its expected
+    outputs, or with one output of one case flipped."""
+    cases = cases or wincmp.CASES
+    scale = vdd / 1.8
+    t = np.arange(0, stop, 0.1e-9)
+    phase = np.mod(t - 10e-9, PERIOD)
+    data = {"time": t, "v(clk)": vdd * ((t >= 10e-9) & (phase < PERIOD / 2))}
+    index = np.minimum(((t - 10e-9) // (wincmp.HOLD * PERIOD)).astype(int), len(cases) - 1)
+    index[t < 10e-9] = 0
+    data["v(vc1)"] = np.array([cases[i][0] for i in index]) * scale
+    data["v(vc2)"] = np.array([cases[i][1] for i in index]) * scale
+    for n, name in enumerate(wincmp.OUTPUTS):
+        bits = np.array([case[2][n] for case in cases])
+        if flip and flip[1] == name:
+            bits[flip[0]] ^= 1
+        data[f"v({name})"] = vdd * bits[index]
+    return data
+
+
+def test_held_cases_read_at_their_last_comparison():
+    results = wincmp.case_results(cases_data(), VDD)
+    assert len(results) == len(wincmp.CASES)
+    assert all(got == expected for _, _, expected, got in results)
+
+
+def test_held_case_with_a_wrong_output_is_reported():
+    results = wincmp.case_results(cases_data(1.71, flip=(4, "mcen")), 1.71)
+    wrong = [(vc1, vc2) for vc1, vc2, expected, got in results if got != expected]
+    assert wrong == [wincmp.CASES[4][:2]]
+
+
+def test_held_cases_out_of_order_fail():
+    cases = list(wincmp.CASES)
+    cases[2], cases[3] = cases[3], cases[2]
+    with pytest.raises(ValueError, match="case 3"):
+        wincmp.case_results(cases_data(cases=cases), VDD)
+
+
+def test_short_cases_record_fails():
+    with pytest.raises(ValueError):
+        wincmp.case_results(cases_data(stop=600e-9), VDD)

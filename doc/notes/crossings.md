@@ -30,12 +30,12 @@ are printed and not judged here.
 | dcell | bench/tuning.py, eight bands, vc 0.4 to 1.4 V | f_low at most 400 MHz, f_high at least 600 MHz, band overlap at least 10%, worst band step inside the 0.8 V window |
 | tapmatch | delay table of the same tuning run, at the lock point of 400, 500 and 600 MHz | midpoint inverter against transmission gate within ±8 ps at 500 MHz |
 | pfd | bench/pfd.py with its pump: errors of 0, ±10, ±20 and ±100 ps at 500 MHz, the arm case, and the race cases at 0 and 20 ps (feedback edge first) and -20 ps (reference edge first) | charge monotonic in the error, gain within ±10 ps at least half the overall gain, pulses on both outputs at zero error, no pulse before arm and dn first, each race case as the bench's own race_verdict judges it against its 160 ps reference case |
-| cpump | bench/cpump.py, DC sweep, preset, and the climb from the preset with a 100 ps error into 1.2 pF | up/down mismatch at most 5% over vc 0.4 to 1.4 V, preset pulls vc below 0.1 V, vc rises in every cycle of the climb |
+| cpump | bench/cpump_dc.sp (DC sweep), bench/cpump_preset.sp, and bench/cpump_climb.sp (the climb from the preset with a 100 ps error into 1.2 pF), measured by bench/cpump.py | up/down mismatch at most 5% over vc 0.4 to 1.4 V, preset pulls vc below 0.1 V, vc rises in every cycle of the climb |
 | cfilt | node decks of bench/cpump.py at 10 MHz: one unit, and the line and pump loads at vc 0.5, 0.9 and 1.3 V | a capacitance is measured. The ratio C1/C2 of the node totals, with the units of top/sirdll.spice, is printed for the loop's Q row, which the model judges |
-| bias | bench/bias.py, operating point and supply ramps of 0.1 and 10 µs | ip1 reaches 2 µA and ends within 5% of the operating point on both ramps |
+| bias | bench/bias.sp, operating point with wide low and with wide high, and the supply ramps of 0.1 and 10 µs of bench/bias.py with wide low | ip1 and ip2 with wide high within 5% of twice their value with wide low, and on both ramps ip1 reaches 2 µA and ends within 5% of the operating point |
 | div8 | bench/div8.py, 300 to 700 MHz and four seeded start states at 500 MHz | divides by 8 with full swing in every run |
-| wincmp | bench/wincmp.py, the rising equal-input sweeps at each threshold, and the held cases | trip points within 50 mV of their ladder taps, no other output trips, every held case right |
-| lksamp | bench/lksamp.py, outr swept ±200 ps against refr | every flag changes once, with the right polarity |
+| wincmp | bench/wincmp.py, the rising equal-input sweeps at each threshold, and the held cases of bench/wincmp.sp | trip points within 50 mV of their ladder taps, no other output trips, every held case right |
+| lksamp | bench/lksamp.sp, outr and midr swept ±200 ps against refr, measured by bench/lksamp.py | every flag changes once, with the right polarity |
 | clkmon | bench/clkmon.py, 3.5, 5 and 7 µA | trips within 50 ns of the last edge, never while the clock runs at 400 MHz |
 | outbuf | bench/outbuf.sp, last two line cells, tapmatch and the buffer into 100 fF | clk_out duty within 47 to 53% |
 | path | bench/duty.py, receiver, line at its 500 MHz lock point, tapmatch and outbuf | clk_out duty within 47 to 53% |
@@ -51,7 +51,7 @@ are printed and not judged here.
 | ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -1.26 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 261/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 2de17ad | 99 |
 | ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.348 V in 24 cycles, least share of ip x error 0.46 | pass | 2de17ad | 6 |
 | ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 7 |
+| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA with wide low and 7.37/7.37 uA with wide high, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 9 |
 | ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 26 |
 | ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 60b742c | 262 |
 | ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 31 |
@@ -64,7 +64,7 @@ are printed and not judged here.
 | ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.228 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 2de17ad | 99 |
 | ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.350 V in 24 cycles, least share of ip x error 0.36 | pass | 2de17ad | 6 |
 | ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
+| ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA with wide low and 12.08/12.08 uA with wide high, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 10 |
 | ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
 | ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.472/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.330 V, held cases 17 of 17 right | pass | 60b742c | 276 |
 | ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
@@ -77,7 +77,7 @@ are printed and not judged here.
 | ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 176/178 ps, net -1.44 fC, gain -0.237 fC/ps, race first/steady dn +0 ps 181/178 ps, +20 ps 195/194 ps, -20 ps 2157/167 ps | pass | 2de17ad | 104 |
 | ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/2605 uA at 0.9 V, worst mismatch 175.81% at 1.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.336 V in 24 cycles, least share of ip x error 0.05 | fail | 2de17ad | 6 |
 | ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 8 |
+| ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA with wide low and 9.63/9.63 uA with wide high, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 10 |
 | ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
 | ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.333 V, held cases 17 of 17 right | pass | 60b742c | 289 |
 | ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 43 |
@@ -90,7 +90,7 @@ are printed and not judged here.
 | ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 2de17ad | 104 |
 | ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.360 V in 24 cycles, least share of ip x error 0.54 | pass | 2de17ad | 6 |
 | ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.92/1.91 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | 876acc6 | 9 |
+| ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA with wide low and 8.99/8.99 uA with wide high, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 9 |
 | ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 34 |
 | ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.523/1.369 V, mcen 1.157 V, v1lo/v1hi 0.420/1.472 V, held cases 17 of 17 right | pass | 60b742c | 358 |
 | ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 40 |
@@ -98,7 +98,7 @@ are printed and not judged here.
 | ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
 | ff_rchigh | path | bench/duty.py | clk_out duty 50.98% at the 500 MHz lock point (band 3, 0.808 V) | pass | a906c6b | 51 |
 
-CPU time of the rows above: 42.9 min, one ngspice process at a time.
+CPU time of the rows above: 43.0 min, one ngspice process at a time.
 
 Failed rows:
 
@@ -188,13 +188,16 @@ tuning.py and duty.py take the crossing through SIGNOFF_CORNER and run_header(),
 SIGNOFF_DIR. The other block benches take the corner as --corner and do not read SIGNOFF_CORNER:
 
 - bias.py, pfd.py and cpump.py accept a crossing on the command line. bias.py writes to a fixed folder
-  (build/pump/bias), and pfd.py and cpump.py to one under SIGNOFF_DIR. crossings.py builds their decks
-  with the benches' own functions and runs them in build/crossings.
+  (build/pump/bias), and pfd.py and cpump.py to one under SIGNOFF_DIR. crossings.py calls the benches'
+  own functions with a folder in build/crossings.
 - div8.py, clkmon.py, lksamp.py and wincmp.py accept only tt, ss_hot and ff_cold on the command line,
   and run two ngspice processes by default. A crossing needs their choice lists widened to
   spice.corners(). Until then crossings.py calls their run functions with the crossing, one at a time,
   with their folder pointed at build/crossings.
-- clkrx.sp and outbuf.sp include header.spice from the folder they run in. crossings.py writes the
-  crossing's header there. 
+- The plain decks of bench/ (clkrx.sp, outbuf.sp, bias.sp, cpump_dc.sp, cpump_preset.sp,
+  cpump_climb.sp, lksamp.sp and wincmp.sp) include header.spice from the folder they run in. The bench
+  or crossings.py writes the crossing's header there and runs the deck where it lies in bench/, because
+  its cell includes are relative to it.
 
-crossings.py checks that every deck a bench wrote carries the crossing's header.
+crossings.py checks that every deck a bench wrote, and every header.spice a plain deck read, carries the
+crossing's header.
