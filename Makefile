@@ -65,6 +65,20 @@ flow:
 crossings: extract
 	$(PYTHON) bench/crossings.py --note
 
+# Cold start on transistors, with the controller's outputs taken from the model's trace, and
+# one supply-ripple point of the locked loop, both at tt and outside CI
+.PHONY: coldstart ripple-check
+TRACE_500 := build/logic/reset_to_lock/trace_500.csv
+coldstart: extract $(TRACE_500)
+	$(PYTHON) bench/coldstart.py
+	$(PYTHON) doc/plot_coldstart.py build/coldstart/tt doc/plots/coldstart_tt.png
+
+$(TRACE_500): model/fits/tt.json model/loop.py tb/closed_loop.py tb/test_reset_to_lock.py $(wildcard rtl/*.sv)
+	$(PYTHON) tb/run.py reset-to-lock model/fits/tt.json
+
+ripple-check: extract
+	$(PYTHON) bench/ripple_check.py
+
 # Tuning curves and the README's results table, from the last whole sign-off run
 RUN := build/signoff/sirdll/spec
 plots:

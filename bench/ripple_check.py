@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import importlib.util
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.fit import load_fit  # noqa: E402
+from model.loop import output_offsets, settle_in_lock, supply_jitter  # noqa: E402
+from sim import measure, spice  # noqa: E402
+
+
+def _bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+closed_loop = _bench("loop")
+coldstart = _bench("coldstart")
+
+FREF = 500e6
+FIT = ROOT / "model" / "fits" / "tt.json"
+ARMED_SHORT = 60e-12
+SETTLE_CYCLES = 60
+RIPPLE_PP = 0.02
+RIPPLE_HZ = 10e6
+PERIODS = 4                  # measured ripple periods, after the first
+
+
+# MEASUREMENT
+
+def offset_pp(times, offsets, start, ripple_period, periods):
+    """Peak-to-peak of the per-cycle output offsets whose reference edges lie in the whole
+    ripple periods 2 to periods + 1 after start. The run must reach the end of the last one."""
+    times = measure._increasing(measure._vector(times, "times"), "times")
+    offsets = measure._vector(offsets, "offsets")
+    measure._same_length(times=times, offsets=offsets)
+    if not (np.isfinite(start) and np.isfinite(ripple_period)) or ripple_period <= 0:
+        raise ValueError(f"start {start}, ripple period {ripple_period}")
+    if periods < 1:
+        raise ValueError(f"periods: {periods}")
+    begin = start + ripple_period
+    end = start + (periods + 1) * ripple_period
+    spacing = float(np.median(np.diff(times))) if times.size > 1 else np.inf
+    if times[0] > begin or times[-1] < end - 1.5 * spacing:
+        raise ValueError(f"edges from {times[0]:.4g} to {times[-1]:.4g} s do not cover {begin:.4g} to {end:.4g} s")
+    inside = offsets[(times >= begin) & (times < end)]
+    return float(inside.max() - inside.min())
+
+
+def sine_component(times, values, frequency):
+    """Amplitude and phase (rad, of a sine starting at t = 0) of the frequency component, with
+    the mean, from a least-squares fit; the residual's peak-to-peak comes with them."""
+    times = measure._vector(times, "times")
+    values = measure._vector(values, "values")
+    measure._same_length(times=times, values=values)
+    if times.size < 4:
+        raise ValueError(f"{times.size} samples, four at least")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency: {frequency}")
+    angle = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(times)])
+    (a, b, mean), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ np.array([a, b, mean])
+    return {"amplitude": float(np.hypot(a, b)), "phase": float(np.arctan2(b, a)), "mean": float(mean),
+            "residual_pp": float(residual.max() - residual.min())}
+
+
+# DECK
+
+def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, operating_point=False):
+    vdd = corner["vdd"]
+    cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
+    base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
+                            operating_point=operating_point, start_vc=start_vc)
+    supply = {"vddl": f"vddl vddl 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {RIPPLE_HZ:.6g} {ripple_start:.6g})"}
+    if operating_point:
+        return coldstart.rework(base, supply)
+    saved = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2", "vddl", "early", "late")
+    control = ["set wr_singlescale",
+               "set wr_vecnames",
+               "save " + " ".join(saved),
+               f"tran {closed_loop.STEP} {stop}",
+               "wrdata ripple.dat " + " ".join(f"v({name})" for name in saved),
+               "rusage time"]
+    return coldstart.rework(base, supply, control)
+
+
+def model_offsets(fit, fref, periods):
+    """The model's run of supply_jitter in the lock setting, its offsets and reference times
+    measured from the start of the ripple."""
+    loop, band = settle_in_lock(fit, fref)
+    start = loop.time
+    nominal = float(loop.vdd)
+    loop.vddl = lambda t: nominal + RIPPLE_PP / 2 * np.sin(2 * np.pi * RIPPLE_HZ * (t - start))
+    loop.run_edges(int(round((periods + 1) / RIPPLE_HZ * fref)), band, 0, 1, 0)
+    times, offsets = output_offsets(loop, start)
+    return times - start, offsets
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fit", type=Path, default=FIT)
+    parser.add_argument("--reuse", action="store_true", help="measure the last run's data again")
+    args = parser.parse_args()
+
+    corner = spice.run_corner()
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ripple_check" / name)
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    period = 1 / FREF
+    fit = load_fit(args.fit)
+
+    # BAND AND START FROM THE FITTED LINE
+    halves = fit["line"]
+    nominal = halves["vddl"].index(fit["vdd"])
+    table = {"vcs": halves["vcs"],
+             "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
+    band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
+    start_vc = float(np.interp(period - ARMED_SHORT, table["out"][band], table["vcs"]))
+    ripple_start = closed_loop.START_AT + SETTLE_CYCLES * period
+    ripple_period = 1 / RIPPLE_HZ
+    stop = ripple_start + (PERIODS + 1) * ripple_period + period
+    print(f"# band {band}, lock near vc {lock_vc:.3f} V; start {ARMED_SHORT * 1e12:.0f} ps short at vc "
+          f"{start_vc:.3f} V, armed at {closed_loop.START_AT * 1e9:.0f} ns; {RIPPLE_PP * 1e3:.0f} mV p-p "
+          f"{RIPPLE_HZ / 1e6:.0f} MHz on vddl from {ripple_start * 1e9:.0f} ns to {stop * 1e9:.0f} ns")
+
+    # TRANSISTORS
+    if not args.reuse:
+        header = spice.run_header()
+        cells = spice.cells_netlist()
+        spice.run(deck(header, cells, corner, band, period, start_vc, ripple_start, stop, operating_point=True),
+                  work, "op")
+        closed_loop.check_operating_point(work / "op.txt", vdd)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck(header, cells, corner, band, period, start_vc, ripple_start, stop), work, "ripple")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        (work / "cpu.txt").write_text(f"{cpu:.1f}\n")
+    cpu = float((work / "cpu.txt").read_text())
+    data = spice.read_wrdata(work / "ripple.dat")
+    t = data["time"]
+    print(f"# transistor run: {t[-1] * 1e9:.1f} ns, {len(t)} time points, {cpu:.1f} s CPU "
+          f"({cpu / (t[-1] * FREF):.2f} s a reference cycle)")
+
+    level = vdd / 2
+    refs = measure.rising_edges(t, data["v(xdll.refr)"], level)
+    outs = measure.rising_edges(t, data["v(xdll.outr)"], level)
+    refs, delays = measure.line_delays(refs, outs)
+    keep = refs + period < t[-1]
+    refs, offsets = refs[keep], delays[keep] - period
+    if np.any(np.abs(offsets) > period / 4):
+        raise SystemExit("an output edge lies more than a quarter period from one period of delay")
+    supply = measure.sample_at(t, data["v(vddl)"], refs)
+    vc1 = measure.sample_at(t, data["v(xdll.vc1)"], refs)
+    vc2 = measure.sample_at(t, data["v(xdll.vc2)"], refs)
+    with open(work / "ripple_cycles.csv", "w", newline="") as f:
+        writer = csv.writer(f)
+        writer.writerow(["time_ns", "offset_ps", "vddl_v", "vc1_v", "vc2_v"])
+        for row in zip(refs * 1e9, offsets * 1e12, supply, vc1, vc2):
+            writer.writerow([f"{v:.6g}" for v in row])
+
+    # SETTLED BEFORE THE RIPPLE
+    settled = (refs >= ripple_start - 16 * period) & (refs < ripple_start)
+    print(f"# last 16 cycles before the ripple: offset {offsets[settled].mean() * 1e12:+.2f} ps mean, "
+          f"{np.ptp(offsets[settled]) * 1e12:.2f} ps p-p; vc1 {vc1[settled].mean():.3f} V, "
+          f"vc2 {vc2[settled].mean():.3f} V")
+
+    # JITTER
+    measured = offset_pp(refs, offsets, ripple_start, ripple_period, PERIODS)
+    modelled = supply_jitter(fit, FREF, RIPPLE_PP, RIPPLE_HZ, setting="lock")
+    model_times, model_offsets_s = model_offsets(fit, FREF, PERIODS)
+    check = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, PERIODS)
+    if abs(check - modelled) > 1e-15:
+        raise SystemExit(f"the model's offsets give {check * 1e12:.3f} ps, supply_jitter {modelled * 1e12:.3f} ps")
+    window = (refs >= ripple_start + ripple_period) & (refs < ripple_start + (PERIODS + 1) * ripple_period)
+    inside = (model_times >= ripple_period) & (model_times < (PERIODS + 1) * ripple_period)
+    parts = {"transistors": sine_component(refs[window] - ripple_start, offsets[window], RIPPLE_HZ),
+             "model": sine_component(model_times[inside], model_offsets_s[inside], RIPPLE_HZ)}
+    for label, part in parts.items():
+        print(f"# {label}: {RIPPLE_HZ / 1e6:.0f} MHz part {2 * part['amplitude'] * 1e12:.2f} ps p-p at "
+              f"{np.degrees(part['phase']):+.0f} deg to the ripple, mean {part['mean'] * 1e12:+.2f} ps, "
+              f"residual {part['residual_pp'] * 1e12:.2f} ps p-p")
+    print(f"# output offset p-p over {PERIODS} ripple periods after the first: transistors {measured * 1e12:.2f} ps, "
+          f"model {modelled * 1e12:.2f} ps ({(modelled - measured) / measured * 100:+.1f}%)")
+    print(f"ripple_jitter_ps = {measured * 1e12:.3f}")
+    print(f"model_ripple_jitter_ps = {modelled * 1e12:.3f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

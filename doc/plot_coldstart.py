@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+import csv
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TRACE = ROOT / "build" / "logic" / "reset_to_lock" / "trace_500.csv"
+FIT = ROOT / "model" / "fits" / "tt.json"
+
+
+def read_columns(path):
+    with open(path) as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    return {name: [float(r[name]) for r in rows] for name in rows[0]}
+
+
+def events(trace):
+    """Times (ns) at which the controller released the presets, stepped the band and dropped wide."""
+    marks = []
+    for before, now, time in zip(zip(trace["band"], trace["arm"], trace["wide"]),
+                                 zip(trace["band"][1:], trace["arm"][1:], trace["wide"][1:]),
+                                 trace["time_s"][1:]):
+        if now[1] and not before[1]:
+            marks.append((time * 1e9, "arm"))
+        if now[0] != before[0]:
+            marks.append((time * 1e9, f"band {now[0]:.0f}"))
+        if before[2] and not now[2]:
+            marks.append((time * 1e9, "lock, wide low"))
+    return marks
+
+
+def main(run, target, trace=TRACE, fit=FIT):
+    run = Path(run)
+    window = [edge * 1e12 for edge in json.loads(Path(fit).read_text())["lksamp_window"]]
+    loop = read_columns(run / "coldstart_cycles.csv")
+    model = read_columns(run / "model_cycles.csv")
+    marks = events(read_columns(trace))
+
+    fig, (top, zoom, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7.2, 7.2), dpi=100,
+                                            gridspec_kw={"height_ratios": (2, 2, 3)})
+    for axis in (top, zoom):
+        axis.plot(loop["time_ns"], loop["error_ps"], ".-", ms=2, lw=0.8, label="transistors")
+        axis.plot(model["time_ns"], model["error_ps"], "-", lw=0.8, label="model")
+        axis.axhline(0, color="0.6", lw=0.6)
+    top.set_ylabel("pfd1 error (ps)")
+    top.set_title("Cold start at tt, 500 MHz, controller outputs from the model's trace (extracted line)",
+                  fontsize="medium")
+    top.legend(loc="lower right", fontsize="small")
+    zoom.axhspan(*window, color="0.92", zorder=0)
+    zoom.set_ylim(1.5 * window[0], 1.5 * window[1])
+    zoom.set_ylabel("pfd1 error (ps),\nlksamp window shaded")
+
+    bottom.plot(loop["time_ns"], loop["vc1_mean_v"], color="C0", label="vc1")
+    bottom.plot(loop["time_ns"], loop["vc2_mean_v"], color="C1", label="vc2")
+    bottom.plot(model["time_ns"], model["vc1_v"], "--", lw=0.8, color="C0", label="vc1, model")
+    bottom.plot(model["time_ns"], model["vc2_v"], "--", lw=0.8, color="C1", label="vc2, model")
+    bottom.axhspan(0.4, 1.4, color="0.92", zorder=0)
+    bottom.set_ylabel("control voltage (V),\ntransistors as cycle means")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(loc="upper right", fontsize="small", ncol=2)
+
+    for time, label in marks:
+        for axis in (top, zoom, bottom):
+            axis.axvline(time, color="0.4", lw=0.7, ls=":")
+        bottom.annotate(label, (time, 0.02), xycoords=("data", "axes fraction"), rotation=90,
+                        fontsize="x-small", ha="right", va="bottom")
+    fig.tight_layout()
+    fig.savefig(target, metadata={"Software": "doc/plot_coldstart.py"})
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_coldstart.py RUN_FOLDER OUT.png")
+    main(*sys.argv[1:3])

@@ -1,0 +1,67 @@
+import importlib.util
+
+import numpy as np
+import pytest
+
+from sim import spice
+
+spec = importlib.util.spec_from_file_location("ripple_check", spice.ROOT / "bench" / "ripple_check.py")
+ripple_check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ripple_check)
+
+T = 2e-9
+RIPPLE = 100e-9
+
+
+def edges(count=260, start=0.0):
+    return start + T * np.arange(count)
+
+
+def test_peak_to_peak_of_a_sine_in_whole_periods():
+    times = edges()
+    offsets = 5e-12 * np.sin(2 * np.pi * times / RIPPLE)
+    assert ripple_check.offset_pp(times, offsets, 0.0, RIPPLE, 4) == pytest.approx(10e-12, rel=1e-3)
+
+
+def test_first_ripple_period_is_left_out():
+    times = edges()
+    offsets = np.zeros(times.size)
+    offsets[10] = 40e-12
+    offsets[120] = 3e-12
+    assert ripple_check.offset_pp(times, offsets, 0.0, RIPPLE, 4) == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("high, low", [(60, 200), (200, 60)])
+def test_spike_and_dip_in_either_order(high, low):
+    times = edges()
+    offsets = np.zeros(times.size)
+    offsets[high] = 8e-12
+    offsets[low] = -3e-12
+    assert ripple_check.offset_pp(times, offsets, 0.0, RIPPLE, 4) == pytest.approx(11e-12)
+
+
+@pytest.mark.parametrize("times, offsets", [
+    (edges(200), np.zeros(200)),                     # ends a ripple period short
+    (edges(260, start=120e-9), np.zeros(260)),       # starts after the first period
+    (edges(260), np.zeros(259)),
+    (np.array([]), np.array([])),
+])
+def test_run_that_does_not_cover_the_periods_fails(times, offsets):
+    with pytest.raises(ValueError):
+        ripple_check.offset_pp(times, offsets, 0.0, RIPPLE, 4)
+
+
+@pytest.mark.parametrize("amplitude, phase", [(7e-12, 0.4), (3e-12, -2.0)])
+def test_sine_component_gives_amplitude_phase_and_mean(amplitude, phase):
+    times = edges()
+    values = amplitude * np.sin(2 * np.pi * times / RIPPLE + phase) - 2e-12
+    part = ripple_check.sine_component(times, values, 1 / RIPPLE)
+    assert part["amplitude"] == pytest.approx(amplitude, rel=1e-6)
+    assert part["phase"] == pytest.approx(phase, abs=1e-6)
+    assert part["mean"] == pytest.approx(-2e-12, rel=1e-6)
+    assert part["residual_pp"] < 1e-18
+
+
+def test_sine_component_of_too_few_samples_fails():
+    with pytest.raises(ValueError):
+        ripple_check.sine_component(edges(3), np.zeros(3), 1 / RIPPLE)

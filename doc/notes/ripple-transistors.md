@@ -1,0 +1,35 @@
+# Supply ripple on transistors
+
+The supply-induced jitter row is the model's figure. The model takes the line's sensitivity to vddl from the line tables fitted at three supply voltages and the loop's response from the pump tables. We checked one point of the model's sweep on transistors: the locked loop at tt and 500 MHz in the lock setting, with a 20 mV peak-to-peak, 10 MHz sine on vddl. 10 MHz lies just above fn (8.84 MHz), where the loop passes most of the ripple, so the point tests the line's supply sensitivity and the loop's phase response together.
+
+## Testbench
+
+bench/ripple_check.py (`make ripple-check`, outside CI) takes the closed-loop deck of bench/loop.py and replaces vddl's DC source with a sine source.
+
+- Band 2, from the search on the fit's line table, as the loop bench picks it.
+- Presets open, both nodes started at 0.693 V, where the line is 60 ps short of the period (the start of `bench/loop.py --armed-short 60e-12`), both detectors armed at 4 ns, wide low throughout.
+- 60 reference cycles to settle, then the sine from 124 ns, starting at zero phase, for five ripple periods to 626 ns.
+- The offset of a cycle is the rising outr edge minus its refr edge, paired by count, minus one period. The figure is its peak-to-peak over ripple periods 2 to 5, as supply_jitter measures the model with its default of four periods after the first.
+- The model's figure is `supply_jitter(fit, 500e6, 0.02, 10e6, setting="lock")` on model/fits/tt.json. The bench repeats the model's run to get its offsets and fails unless they give the same figure.
+
+The run used the cells, top and fits of commit cd78e79 at tt, with the extracted line and every other block as its schematic. ngspice took 1,305 s of CPU on one thread for 313 reference cycles (4.17 s a cycle, 66,368 time points), beside the cold start.
+
+## Results
+
+| Figure, ripple periods 2 to 5 | Transistors | Model |
+|---|---|---|
+| Output offset, peak to peak | 31.48 ps | 31.11 ps |
+| 10 MHz part of the offset, peak to peak | 30.14 ps | 30.56 ps |
+| Phase of the 10 MHz part to the ripple | -114 deg | -106 deg |
+| Mean offset | -6.50 ps | -6.90 ps |
+| Residual after the 10 MHz part and the mean, peak to peak | 2.37 ps | 1.22 ps |
+
+The 10 MHz part is a least-squares fit of a sine at the ripple frequency and a constant to the offsets of the same window, with its phase taken against the ripple's own sine. The model gives the figure 1.2% below transistors, the 10 MHz part within 1.4% and its phase within 8 degrees.
+
+## Differences
+
+- The transistor residual is larger because the cells add a disturbance at the clk_div rate. Its largest spectral line is at 62.5 MHz (about 1.3 ps peak to peak), the next at 20 MHz, the ripple's second harmonic. In the settled lock setting of the cold start both nodes step up once every clk_div period, about 0.3 ns after its falling edge (about 1 mV on vc1 and 2 to 3 mV on vc2, near 1 fC each). wincmp's comparators reset on that edge, and their input devices are the only clocked load on both nodes. The loop works the step off over the next cycles, and the pfd1 error swings by about 1.4 ps peak to peak at the clk_div rate. The model has no such kick.
+- The transistor loop had not settled as far as the model's when the ripple started. Over the 16 cycles before it the offset moved by 4.8 ps peak to peak around -5.7 ps, while the model had run 400 edges from its start. The residual's p-p includes what was left of this.
+- vddl also supplies tapmatch's restoring pairs on transistors, while the model ripples the two halves of the line only. refr and outr pass through equal pairs one period apart, so most of this cancels. We have not separated it, nor traced the 8 degrees of phase.
+
+The 10 MHz point can be drawn on the model's sweep with `doc/plot_ripple.py --transistor 1e7=31.48`.
