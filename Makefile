@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/sirdll.sim.loop/spec/loop/tt
 
-.PHONY: layout extract lock test pytest signoff sizing tuning duty fits logic crossings plots results clean
+.PHONY: layout extract lock test pytest signoff sizing tuning duty fits logic crossings plots ripple-plot noise-plot results clean
 
 # The drawn delay line, which every sign-off run of the line reads
 layout: build/layout/vcdl.gds
@@ -83,6 +83,17 @@ ripple-check: extract
 RUN := build/signoff/sirdll/spec
 plots:
 	$(PYTHON) doc/plot_tuning.py doc/plots/tuning.png $(foreach c,tt ss_hot ff_cold,$(c)=$(RUN)/tuning/$(c)/delay_table.csv)
+	$(PYTHON) doc/plot_lock.py $(RUN)/loop/tt/loop_cycles.csv doc/plots/lock_tt.png
+
+# Model supply-ripple sweep on the committed fits, with the transistor point of make ripple-check
+RIPPLE_POINT := 1e7=31.48
+ripple-plot:
+	$(PYTHON) doc/plot_ripple.py --transistor $(RIPPLE_POINT) --run "make ripple-check on commit cd78e79"
+
+# Jitter by source at tt with the loop's transfers, from a noise run on the tt fit's loop numbers
+noise-plot:
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/noise/tt $(PYTHON) model/noise.py $$($(PYTHON) -c "import json; n = json.load(open('model/fits/tt.json'))['figures']; print(' '.join(f'--{k} {n[k]:.6g}' for k in ('wn1', 'wn2', 'k1', 'k2', 'c1', 'c2', 'vc1', 'vc2')), '--band', int(n['band']))") --psd build/noise/tt_psd.csv
+	$(PYTHON) doc/plot_noise.py doc/plots/jitter_sources.png "tt, extracted line=build/noise/tt_psd.csv" fit=model/fits/tt.json
 
 # Picture of the drawn line for its note
 layout-plot: build/layout/vcdl.gds

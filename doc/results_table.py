@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-README = ROOT / "README.md"
+TARGETS = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
 BEGIN = "<!-- results table: written by doc/results_table.py; do not edit by hand -->"
 END = "<!-- end of results table -->"
 
@@ -65,6 +65,8 @@ def table(run_dir, run_name, line_dir=None):
             source = "model fitted on the extracted line"
         elif bench == "logic":
             source = "logic bench around the model"
+        elif bench == "flow":
+            source = "routed controller, OpenROAD on sky130hd"
         elif row["name"] == "model_agreement":
             source = "model against transistors, extracted line"
         elif bench == "line":
@@ -78,12 +80,14 @@ def table(run_dir, run_name, line_dir=None):
 
 
 def main(run_dir, run_name, line_dir=None):
-    text = README.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit("README has no results markers")
-    new = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
-                 lambda _: f"{BEGIN}\n{table(run_dir, run_name, line_dir)}\n{END}", text, flags=re.S)
-    README.write_text(new)
+    result = table(run_dir, run_name, line_dir)
+    texts = {target: target.read_text() for target in TARGETS}
+    for target, text in texts.items():
+        if BEGIN not in text or END not in text:
+            raise SystemExit(f"{target.name} has no results markers")
+    for target, text in texts.items():
+        target.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
+                                 lambda _: f"{BEGIN}\n{result}\n{END}", text, flags=re.S))
 
 
 if __name__ == "__main__":
