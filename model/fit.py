@@ -230,6 +230,9 @@ xpfd1 refr1 fbr1 arm up1 dn1 vdd 0 pfd
 xcp1 dn1 up1 pre ip1 vcp vdd 0 cpump
 vmout vcp vc1 0
 cnode vc1 0 {load:.4e}
+* Under hsa mode the operating point of the bias with its wide leg put the node at -0.72 V again
+* at ss_hot, and the transient stopped; the closed preset holds it at vss.
+.nodeset v(vc1)=0
 
 .control
 set num_threads=1
