@@ -74,3 +74,9 @@ to two thirds of its held charge at low vc.
 
 The model now reduces the table's charge by a lag of each pump fitted from a climb bench at
 every corner. The bench, the attempts and their figures are in model-agreement.md.
+
+## Climb operating point under hsa mode
+
+The sign-off run of commit 70c101a stopped the climb deck at ss_hot in both the model and the loop bench ("Timestep too small" at 59 ns, at the body of the pump's xfloorvc). Its operating point had the free node vc1 at -0.72 V, the state that the 1 Tohm shunt on every node had removed before. The bias's new wide leg changed the operating-point solve enough to bring it back. The fits made with `make fits`, outside signoff's hsa compatibility mode, had found the node at vss.
+
+The climb deck now carries `.nodeset v(vc1)=0`. The presets are closed at the start, so vss is where the node is. Run by hand in the failed run's folder with its .spiceinit, the deck then finds vc1 at 0.024 V and runs to its end (4,078 points); without the nodeset it repeats the failure.
