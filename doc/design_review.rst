@@ -211,8 +211,10 @@ Review of the remaining plan
        650 cycles from reset take 50 to 90 minutes a corner.
      - high
      - The climb from the preset is shown by a loop run that starts with the presets closed in the
-       band that the search ends in. The whole cold start on transistors waits for the last work.
-     - The loop bench at three corners.
+       band that the search ends in. The whole cold start on transistors runs once outside CI, with
+       the controller's outputs taken from the model's trace.
+     - The loop bench at three corners, and the cold start at tt on the extracted line (454 cycles,
+       1,850 s of CPU, lock at 0.560 us as in the model; the note on the cold start).
    * - P3
      - No comparator can see the window's centre, which the search must find.
      - high
