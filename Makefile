@@ -33,6 +33,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
+	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 sizing:

@@ -47,13 +47,13 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 5152ffd (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 6.265 | 5.197 | 3.839 | ps | extracted line, other blocks schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 6.266 | 5.197 | 3.839 | ps | extracted line, other blocks schematic |
 | Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.822 | - | - | mW | extracted line, other blocks schematic |
 | Model against transistors, settling time of the same phase step | at most 20 | 2.79 | 8.79 | 19.24 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 270.1 | 198.4 | 364 | MHz | extracted line, other blocks schematic |
@@ -61,28 +61,33 @@ Figures of the sign-off run of commit 5152ffd (signoff run signoff/sirdll.toml a
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 52.13 | 41.26 | 59.81 | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 49.37 to 52.5 (20 samples) | - | - | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.61 | 50.59 | 51.05 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.7324 | 0.7077 | 0.7322 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.82 | 9.574 | 10.02 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5553 | 0.6338 | 0.6006 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5553 | 0.6338 | 0.6006 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 3.489 | 6.264 | 4.401 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 3.489 | 6.264 | 4.401 | ps | model fitted on the extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.7313 | 0.7077 | 0.7321 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.834 | 9.576 | 10.03 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
-| Cases run by the logic bench | at least 6 | 16 | - | - |  | logic bench around the model |
+| Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
 | A clock outside every band is flagged | at least 1 | 1 | - | - |  | logic bench around the model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | - | - |  | logic bench around the model |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | - | - | - | ns | - |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | - | - | - | ns | - |
-| Router violations of the routed logic | at most 0 | - | - | - |  | - |
-| Antenna violations of the routed logic | at most 0 | - | - | - |  | - |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.052 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.149 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
+| Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line |
 <!-- end of results table -->
 
-The run ended SIGNOFF OPEN. Five rows are unmet and stay on the pending list: the model's agreement with
-the transistor loop at ss_hot (29.2% against 20%, after three recorded attempts), and the four rows of the
-controller's OpenROAD flow, which is not built yet. The supply-jitter stretch target (6 ps) is missed at
-ss_hot with 6.26 ps; stretch rows gate nothing.
+Both configurations ended SIGNOFF PASS. Every row is met at every corner it is judged at, all four
+planted faults of signoff/sirdll.toml are caught (and the drawn line's own), and the flow rows sit in
+the tt column because the flow bench runs once and times its slow and fast corners itself. The
+supply-jitter stretch target (6 ps) is missed at ss_hot with 6.26 ps; stretch rows gate nothing, and
+doc/notes/stretch-rows.md gives the cause and what would meet it. signoff/pending, which CI prints,
+still lists two kinds of item outside the rows. One is the pump's charge after a control-voltage move,
+a block target of the pump's own (10%), which three recorded attempts left at 5.6 to 49%
+(doc/notes/cpump-dummy-tracking.md). The others are six cases of the crossings run outside CI
+(doc/notes/crossings.md).
 
 ## Set-up
 

@@ -1,19 +1,75 @@
 # sirdll datasheet
 
-sirdll delays a 400 to 600 MHz forwarded clock by exactly one period and hands the link a deskewed copy
-(clk_out) into 100 fF. The delay line has eight cells in two halves of four. Loop one compares ref with
-the line output and steers the first half through vc1. Loop two compares the inverted midpoint with the
-output and steers the second half through vc2, so with the node totals C1 = 2·C2 the loop is the
-second-order Butterworth DLL of "Low Jitter Butterworth Delay-Locked Loops" (Section II). Each cell is two
-inverters loaded by PMOS varactors on vc and a 3-bit bank of MIM units, so the band code sets the coarse
-delay and the control voltages trim it. A controller on the divided clock brings the loop up from reset,
-picks the band and raises lock.
+sirdll is a forwarded-clock receive DLL for a die-to-die link on SKY130. It takes a 400 to 600 MHz
+differential forwarded clock, delays it by exactly one period and drives a deskewed copy (clk_out) into
+100 fF, with a divided clock (clk_div) for its own controller and the link's logic. It runs from 1.8 V
+±5% between -40 and 125 °C.
 
-Every figure below names the run that made it and its source: extracted (the drawn line as Magic
-extracts it, with the varactor wells' sidewall junctions added, and every other block as schematic),
-schematic (ngspice on the netlists of cells/ and top/, with junction areas), or model (the edge-by-edge
-phase model fitted to block benches and the extracted line at that corner). Only the delay line is
-drawn. Random jitter is an estimate from .noise and is labelled so.
+The delay line has eight cells in two halves of four. Loop one compares ref with the line output and
+steers the first half through vc1. Loop two compares the inverted midpoint with the output and steers
+the second half through vc2. With the node totals C1 = 2·C2 this is the second-order Butterworth DLL of
+"Low Jitter Butterworth Delay-Locked Loops" (Section II), with Q near 1/√2. Each cell is two inverters
+loaded by PMOS varactors on vc and a 3-bit bank of MIM units, so the band code sets the coarse delay and
+the control voltages trim it. A controller on clk_div brings the loop up from reset, picks the band,
+raises lock and switches the pumps from their acquisition setting to their lock setting.
+
+Every figure below names the run that made it and its source:
+
+- extracted: the drawn delay line as Magic extracts it, with the varactor wells' sidewall junctions
+  added, and every other block as schematic;
+- schematic: ngspice on the netlists of cells/ and top/, with junction areas and estimated wire loads;
+- model: the edge-by-edge phase model, fitted at that corner to the block benches and the extracted line.
+
+Random jitter is an estimate from .noise and is labelled so. All offsets are untrimmed.
+
+## Block diagram
+
+```
+ clk_p, clk_n
+     |
+  [clkrx] ref --+-----------------------------------------------+
+     |          |                                               |
+     |      [dcell x4] -- mid --+-- [dcell x4] -- out --+-------+-- [outbuf] -- clk_out (100 fF)
+     |        ^ vc1             |     ^ vc2             |
+     |        |            [tapmatch]  refr, midr, outr, midb, outm
+     |   [cpump1] <- [pfd1] <- refr, outr          [lksamp] <- refr, outr, midr
+     |    4 cfilt    [pfd2] <- midb, outm
+     |   [cpump2] <-----'
+     |    1 cfilt
+     |
+  [div8] clk_div --> [wincmp] (vc1, vc2)      [clkmon] (ref) --> miss
+  [bias] beta multiplier, replica leg, wide leg --> pump and monitor currents
+                band[2:0], pre, arm, wide <-- controller (rtl/, on clk_div)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_p, clk_n | in | forwarded clock, differential, 400 to 600 MHz |
+| clk_out | out | deskewed clock, one period behind ref, into 100 fF |
+| clk_div | out | ref divided by 8, clocks the controller and the register port |
+| lock | out | lock flag |
+| out_of_band_low, out_of_band_high | out | clock below every band, clock above the band in use or above every band |
+| rst_n | in | reset, asserted low, released on clk_div |
+| reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in, in, in, out | register port, synchronous to clk_div; reg_rdata follows reg_addr without a register |
+| vdd | supply | receiver, pumps, bias, comparators, divider, output buffer and the controller's buffers |
+| vddl | supply | the delay line and tapmatch alone |
+| vss | supply | ground |
+
+Inside the IP the analog top (top/sirdll.spice) and the controller (rtl/sirdll_ctrl.sv) are joined by
+these signals. The controller's outputs reach the analog blocks through kit buffers
+(sky130_fd_sc_hd__buf_2 in every transistor bench).
+
+| Signal | From | To | Meaning |
+|---|---|---|---|
+| band[2:0] | controller | line | band code of all eight cells |
+| pre | controller | both pumps | presets closed, vc1 and vc2 at vss (shortest delay) |
+| arm | controller | both PFDs | detectors armed |
+| wide | controller | bias | acquisition setting, both pump references doubled |
+| early, late, rng | lksamp | controller | lock window and range check |
+| mhi, mcen, mlo, v1hi, v1lo, v2hi, v2lo | wincmp | controller | control voltages against the window, centring threshold and node range |
+| miss | clkmon | controller | clock missing, resets the controller at once |
 
 ## Operating conditions
 
@@ -21,62 +77,132 @@ drawn. Random jitter is an estimate from .noise and is labelled so.
 |---|---|
 | Supply (vdd, vddl) | 1.8 V ±5% |
 | Temperature | -40 to 125 °C |
-| Input clock | 400 to 600 MHz, differential, common mode 0.6 to 1.2 V, at least 150 mV a leg |
+| Input clock | 400 to 600 MHz, differential, common mode 0.6 to 1.2 V, at least 150 mV a leg, 50 ps edges in the benches |
 | Output load | 100 fF |
-| Corners simulated | tt (1.8 V, 25 °C), ss_hot (ss, 1.71 V, 125 °C, res and cap high), ff_cold (ff, 1.89 V, -40 °C, res and cap low) |
+| Corners judged | tt (1.8 V, 25 °C), ss_hot (ss, 1.71 V, 125 °C, res and cap high), ff_cold (ff, 1.89 V, -40 °C, res and cap low) |
 | Crossings, outside CI | ss_cold (ss, 1.71 V, -40 °C), ff_hot (ff, 1.71 V, 125 °C), ss_rclow and ff_rchigh (passives against transistors) |
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| clk_p, clk_n | in | forwarded clock |
-| clk_out | out | deskewed clock, one period behind ref |
-| clk_div | out | ref divided by 8, clocks the controller and the register port |
-| lock | out | lock flag |
-| out_of_band_low, out_of_band_high | out | clock below every band, clock above the band in use or above every band |
-| rst_n | in | reset, asserted low, released on clk_div |
-| reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in, in, in, out | register port, synchronous to clk_div |
-| vdd, vddl, vss | supply | vddl feeds the line and tapmatch alone |
-
-Between the analog top (top/sirdll.spice) and the controller (rtl/sirdll_ctrl.sv) run band[2:0], pre and
-arm one way, and early, late, rng (lksamp), mhi, mcen, mlo, v1hi, v1lo, v2hi, v2lo (wincmp, on clk_div) and
-miss (clkmon) the other. The controller also has an output named wide for the pump's acquisition
-current; the analog top has no input for it yet.
 
 ## Start-up and calibration
 
-After reset the controller holds band 0 with both presets closed (vc1 and vc2 at vss, the shortest
-delay) and both detectors disarmed. lksamp samples ref at the midpoint's rising edge. A low sample means
-that even the shortest half is longer than ref's high time, so the clock lies above every band:
-out_of_band_high rises and the detectors are never armed. Otherwise the presets open and both detectors
-arm on one clk_div edge, with the line shorter than one period, so the loop meets T before 2T.
+After reset the controller holds band 0 with both presets closed and both detectors disarmed, and
+drives wide high. lksamp samples ref at the midpoint's rising edge. A low sample means that even the
+shortest half is longer than ref's high time, so the clock lies above every band: out_of_band_high rises
+and the detectors are never armed, because an armed loop would lock at 2T. Otherwise the presets open and
+both detectors arm on one clk_div edge with the line shorter than one period, so the loop meets T
+before 2T.
 
-Every six clk_div cycles the band search reads wincmp and steps the band up while the mean of vc1 and
-vc2 lies past the window's long-delay edge (1.3 V) or above the centring threshold (11/18 of vdd, 1.1 V at
-1.8 V). Past the short-delay edge (0.5 V) after a step it keeps the band that left the mean nearer the
-centre. Lock rises after 16 consecutive in-window lksamp samples with vc1 and vc2 each inside 0.4 to
-1.4 V, and falls after 4 misses. A stopped clock trips clkmon, which resets the controller at once and
-drops lock; the start-up runs again when the clock returns. A band override still starts and locks in
-band 0 and then steps towards the override value. doc/notes/logic-controller.md gives every decision.
+Every six clk_div cycles the band search reads wincmp. It steps the band up while the mean of vc1 and vc2
+lies past the window's long-delay edge (1.3 V at 1.8 V) or above the centring threshold (11/18 of vdd).
+Past the short-delay edge (0.5 V) after a step it keeps the band that left the mean nearer the centre.
+The band is then frozen, and the fine range absorbs supply and temperature drift.
+
+Lock rises after 16 consecutive good lksamp samples, each in the lock window with vc1 and vc2 inside 0.4
+to 1.4 V. At lock wide falls and the pumps drop to their lock setting. Four consecutive bad samples drop
+lock, and with auto-relock set the start-up runs again from band 0 with wide high. A stopped clock trips
+clkmon, which resets the controller at once and drops lock. A band override still starts and locks in
+band 0 and then steps one band at a time towards the override value, so it can never lock the line at
+2T or 3T. A clock below every band ends in band 7 with out_of_band_low high and lock low.
+
+The worst case is 400 MHz at ff_cold, which needs band 7. The register block keeps its settings through
+a clock miss and is reset by rst_n alone.
 
 ## Registers
 
-| Address | Register | Fields |
-|---|---|---|
-| 0x0 | control | enable, auto-relock, band override enable, restart, pump setting force and value |
-| 0x1 | band | override value (rw), band in use (r) |
-| 0x2 | status | lock, searching, out of band low, out of band high, clock missing (sticky) |
-| 0x3 | lock thresholds | lock count (default 16), loss count (default 4) |
+Unused bits read 0. Writes to unused addresses and to read-only fields are ignored.
 
-Bit positions and reset values are in doc/notes/logic-controller.md.
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | enable; low holds band 0, presets closed and the PFDs disarmed | rw | 1 |
+| | | 1 | auto-relock after loss of lock | rw | 1 |
+| | | 2 | band override enable | rw | 0 |
+| | | 3 | restart from the range check (reads 0) | w | 0 |
+| | | 4 | force the loop setting | rw | 0 |
+| | | 5 | forced setting, 1 for the wide (acquisition) setting | rw | 0 |
+| 0x1 | band | 2:0 | override value | rw | 0 |
+| | | 6:4 | band in use | r | 0 |
+| 0x2 | status | 0 | lock | r | 0 |
+| | | 1 | searching (start-up or band search) | r | 0 |
+| | | 2 | out of band low | r | 0 |
+| | | 3 | out of band high | r | 0 |
+| | | 4 | clock missing since last cleared | r, write 1 to clear | 0 |
+| | | 5 | lock lost since last cleared | r, write 1 to clear | 0 |
+| | | 6 | armed (presets open) | r | 0 |
+| | | 7 | wide setting in use | r | 1 |
+| 0x3 | lock thresholds | 4:0 | lock count, 0 for 32 | rw | 16 |
+| | | 7:5 | loss count, 0 for 8 | rw | 4 |
+
+With bit 4 clear, the wide setting is in use from release until lock. doc/notes/logic-controller.md
+gives every decision of the sequencer.
+
+## Specification rows
+
+Every row of the specification at each corner it is judged at, from the sign-off run of commit
+1f41ed6 (.ci/run on a clean clone, 2026-12-21). The source column says whether a figure is extracted,
+schematic or model. Stretch rows gate nothing.
+
+<!-- results table: written by doc/results_table.py; do not edit by hand -->
+Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21). A corner column of '-' means the row was not measured in that run.
+
+| Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
+|---|---|---|---|---|---|---|
+| Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
+| Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 6.266 | 5.197 | 3.839 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.822 | - | - | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 2.79 | 8.79 | 19.24 | % | model against transistors, extracted line |
+| Lowest reference frequency at which some band reaches one period of delay | at most 400 | 270.1 | 198.4 | 364 | MHz | extracted line, other blocks schematic |
+| Highest reference frequency at which some band reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range | at least 10 | 52.13 | 41.26 | 59.81 | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 49.37 to 52.5 (20 samples) | - | - | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.61 | 50.59 | 51.05 | % | extracted line, other blocks schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.7313 | 0.7077 | 0.7321 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.834 | 9.576 | 10.03 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
+| Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
+| Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
+| Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
+| A clock outside every band is flagged | at least 1 | 1 | - | - |  | logic bench around the model |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | - | - |  | logic bench around the model |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.052 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.149 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
+| Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
+| Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line |
+<!-- end of results table -->
+
+## Loop settings
+
+The model bench fits both pump settings at each corner and gives the loop numbers at the 500 MHz lock
+point. Model, from the sign-off run of commit 1f41ed6. The Q and fn rows judge the lock setting.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Lock point: band, vc1, vc2 | 2, 0.83, 0.75 V | 0, 1.02, 1.03 V | 4, 0.95, 0.87 V | |
+| K1, K2 | 313, 311 ps/V | 390, 405 ps/V | 254, 265 ps/V | |
+| C1, C2 | 930, 495 fF | 1023, 532 fF | 867, 487 fF | |
+| Ip1, Ip2, lock setting | 241, 242 µA | 224, 223 µA | 315, 317 µA | |
+| WN1, WN2, lock setting | 4.06e7, 7.59e7 rad/s | 4.26e7, 8.50e7 rad/s | 4.61e7, 8.61e7 rad/s | |
+| Q, lock setting | 0.731 | 0.708 | 0.732 | 0.6 to 0.85 |
+| fn, lock setting | 8.83 MHz | 9.58 MHz | 10.03 MHz | 5 to 20 MHz |
+| Q at the window edges (mean 0.5 and 1.3 V) | 0.722, 0.701 | 0.702, 0.703 | 0.739, 0.712 | |
+| fn at the window edges | 7.70, 7.81 MHz | 6.80, 8.75 MHz | 9.33, 7.92 MHz | |
+| Ip1, Ip2, wide setting | 439, 443 µA | 373, 369 µA | 577, 586 µA | |
+| Q, wide setting | 0.729 | 0.710 | 0.728 | |
+| fn, wide setting | 16.14 MHz | 15.91 MHz | 18.45 MHz | |
+
+Both WN1 and WN2 scale with the pump reference, so Q hardly moves between the settings. The wide
+setting can be forced for lock from the control register. It lowers the supply-induced jitter at 2 MHz
+(table below) but leaves less margin to the natural-frequency row at ff_cold.
 
 ## Closed loop on transistors
 
 The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
 search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
-at 500 MHz. Lock is judged over the last 32 cycles and needs a line delay of one period (edges counted from
-the start of the run). Extracted line with the other blocks as schematic, from the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21).
+at 500 MHz, in the lock setting. Lock is judged over the last 32 cycles. Extracted line with every other
+block as schematic, from the sign-off run of commit 1f41ed6.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -84,68 +210,127 @@ the start of the run). Extracted line with the other blocks as schematic, from t
 | Locked | 1 | 1 | 1 |
 | Static phase error at pfd1 (mean) | −6.27 ps | −5.20 ps | −3.84 ps |
 | Error peak to peak, last 32 cycles | 2.19 ps | 4.66 ps | 1.69 ps |
-| vc1, vc2 at lock | 0.81, 0.81 V | 1.04, 1.08 V | 0.92, 0.95 V |
+| vc1, vc2 at lock (at refr's rising edge) | 0.81, 0.81 V | 1.04, 1.08 V | 0.92, 0.95 V |
 | Power of the analog blocks (row at tt only) | 4.82 mW | 3.80 mW | 6.07 mW |
 | Settling to 10% of the step, transistors | 46.7 ns | 58.8 ns | 38.6 ns |
 | Settling from the same start, model | 48.0 ns | 64.0 ns | 46.0 ns |
 | Model against transistors | 2.8% | 8.8% | 19.2% |
-| CPU time of the 150-cycle transient | 548 s | 563 s | 561 s |
+| CPU time of the 150-cycle transient | 645 s | 629 s | 655 s |
 
-Every loop row holds at every corner, the model's agreement at ff_cold within a point of its 20% limit
-(the note on model agreement keeps the open points of the pump's description). doc/plots/lock_tt.png
-shows the tt run with the model's run from the same start. A run armed 60 ps short of the period (the
-note on the loop armed short) locked at tt and ss_hot on the schematic line; it was not repeated on the
-extracted line.
+The control nodes carry an in-cycle kick of 70 to 140 mV from the line's edges (the note on the cold
+start), so the node values above, sampled at refr's rising edge, sit about 16 mV off their cycle means.
 
-## Loop dynamics (model)
+doc/plots/lock_tt.png shows the tt run with the model's run from the same start.
 
-The model bench (bench/model.py) fits the model at each corner and measures WN1 and WN2 at the 500 MHz
-lock point by WN_i = Fref·Ip_i·K_i/C_i, with K_i the half's delay gain, Ip_i the pump's charge slope and
-C_i the measured node total. Model fed by block benches and the extracted line, from the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21).
+![Lock transient at tt on the extracted line](plots/lock_tt.png)
+
+## Cold start on transistors
+
+The whole start-up was run once at tt and 500 MHz on the extracted line (`make coldstart`, outside CI,
+commit cd78e79, 1,850 s of ngspice CPU). The controller's outputs were PWL sources through kit buffers,
+stepped at the clk_div times of the model's trace, which is the SystemVerilog controller closed around
+the model.
+
+| Figure | Transistors (extracted line) | Model |
+|---|---|---|
+| rst_n released to lock flag | 0.560 us, 35 clk_div cycles, band 2 | 0.560 us, 35 cycles, band 2 |
+| pfd1 error over the last 32 cycles | -6.29 ps mean, 1.83 ps p-p | -7.19 ps mean |
+| Step at the drop of wide: vc1, vc2, pfd1 error | +13.7 mV, -20.5 mV, -2.33 ps | +0.4 mV, -11.2 mV, -3.36 ps |
+| Largest departure after the drop: vc1, vc2, pfd1 error | -34.2 mV, -76.5 mV, -34.3 ps | -3.6 mV, -12.1 mV, -4.5 ps |
+
+On the transistor samples the controller would have made every decision of the trace, at the same
+cycles. Lock is held through the drop of wide. None of the 149 cycles after it leaves lksamp's ±60 ps
+window, so the loss count never starts. The dip after the drop is the pump settling to its halved
+reference (about 7 ns for the reference node, and 3 ns more for the sink's gate), which the model does
+not carry. At tt it leaves 26 ps of the window. The other corners were not run. The note on the cold
+start gives the inputs cycle by cycle.
+
+![Cold start at tt, transistors beside the model](plots/coldstart_tt.png)
+
+## Jitter
+
+Random jitter is an estimate: .noise of the delay cell at its switching bias points inside the extracted
+line and of each pump at its output, shaped by the loop's transfers and integrated from 10 kHz to
+250 MHz with a noiseless reference. The pumps dominate below about 60 MHz and the delay cells above.
+
+![Jitter by source at tt, with the loop's transfers](plots/jitter_sources.png)
+
+The plot is the noise run at tt with the loop numbers of the fits of commit cd78e79 (extracted line,
+33 charge kicks a transition; the bench uses 17, which gives the same figure within 0.3%).
+
+Supply-induced jitter is the model's peak-to-peak output jitter for a 20 mV peak-to-peak sine on vddl,
+over whole ripple periods in lock. Below fn the first half's share falls at 20 dB per decade, because
+loop one alone corrects it, and the second half's share at 40 dB per decade, which the right-hand panel
+shows. Below about 1 MHz the figure flattens at 0.3 to 2.4 ps. The model gives no jitter without the ripple,
+and we have not traced this floor; a static phase error that moves with vc, through the pumps' up/down
+mismatch, would give it. The first-order loop is the lock
+setting with vc2 held where it settled.
+
+![Supply-induced jitter against ripple frequency](plots/ripple.png)
+
+The sweep is doc/plot_ripple.py on the committed fits of commit cd78e79 (model; the table is
+doc/plots/ripple.csv). One point was checked on transistors (`make ripple-check`, outside CI,
+commit cd78e79, extracted line, lock setting): 10 MHz gives 31.48 ps p-p on transistors against 31.11 ps
+in the model, the star in the left-hand panel.
+
+| Setting, 2 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Lock setting | 3.45 ps | 5.95 ps | 4.09 ps |
+| Wide setting | 1.82 ps | 4.14 ps | 2.16 ps |
+| First-order loop (vc2 held) | 7.65 ps | 14.50 ps | 8.23 ps |
+
+Model, committed fits of commit cd78e79. The row's own figures come from the model bench's fresh fit
+in the sign-off run and are in the table of rows.
+
+## Delay line and output
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock point: band, vc1, vc2 | 2, 0.83, 0.75 V | 0, 1.02, 1.03 V | 4, 0.95, 0.87 V | |
-| K1, K2 | 313, 311 ps/V | 390, 405 ps/V | 254, 265 ps/V | |
-| Ip1, Ip2 | 241, 241 µA | 224, 223 µA | 315, 317 µA | |
-| C1, C2 | 930, 495 fF | 1023, 532 fF | 867, 487 fF | |
-| WN1, WN2 | 4.06e7, 7.57e7 rad/s | 4.26e7, 8.50e7 rad/s | 4.61e7, 8.60e7 rad/s | |
-| Q = sqrt(WN1/WN2) | 0.732 | 0.708 | 0.732 | 0.6 to 0.85 |
-| fn = sqrt(WN1·WN2)/2π | 8.82 MHz | 9.57 MHz | 10.02 MHz | 5 to 20 MHz |
-| Supply jitter, 20 mV p-p at 2 MHz on vddl | 3.49 ps p-p | 6.26 ps p-p | 4.40 ps p-p | 10 ps (stretch 6) |
-| Random jitter, 10 kHz to 250 MHz (estimate) | 0.56 ps rms | 0.63 ps rms | 0.60 ps rms | 3 ps (stretch 2) |
-| Reset to lock, worst of 400, 500, 600 MHz | 0.88 µs | 0.64 µs | 1.24 µs | 2 µs |
-
-The supply jitter at ss_hot misses the 6 ps stretch target, which gates nothing. Reset to lock is the
-SystemVerilog controller closed around the model by cocotb; the worst case is ff_cold at 400 MHz. The
-random-jitter estimate takes the delay cell's noise and charge sensitivity from the second cell of the
-extracted line. Its split by source in doc/notes/noise-estimate.md and doc/plots/jitter_sources.png was
-made on the schematic cell before the line was drawn: the pumps dominate below about 60 MHz and the
-delay cells above.
-
-## Line and output
-
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
+| Cell delay over every band and vc | 161.5 to 462.7 ps | 197.4 to 630.0 ps | 133.1 to 343.4 ps | |
 | Lowest frequency that some band reaches | 270 MHz | 198 MHz | 364 MHz | at most 400 MHz |
 | Highest frequency that some band reaches | 774 MHz | 633 MHz | 939 MHz | at least 600 MHz |
+| Largest band step, against a 0.8 V window | 0.45 V | 0.53 V | 0.39 V | |
 | Least overlap of adjacent bands | 52.1% | 41.3% | 59.8% | at least 10% |
 | clk_out duty cycle, nominal devices | 50.61% | 50.59% | 51.05% | 47 to 53% |
 | clk_out duty cycle, 20 mismatch samples | 49.37 to 52.50% | | | 47 to 53% |
 
-Extracted line, tuning and duty benches of the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21), and the line's own configuration
-(signoff/vcdl.toml) for the highest frequency, which is the same figure on the line with its taps.
-doc/plots/tuning.png shows the delay a cell against vc in every band at the three corners. The note on
-the extracted delay line sets these beside the schematic figures with estimated loads: extraction took
-f_high at ss_hot from 667 to 617 MHz on the first drawing, and the redrawn cell gives 633 MHz, which puts
-the 600 MHz lock point at ss_hot back inside the window.
+Extracted line, tuning and duty benches of the sign-off run of commit 1f41ed6. The line's own
+configuration (signoff/vcdl.toml) gives the same highest frequency on the line alone. doc/plots/tuning.png shows the delay a cell against
+vc in every band at the three corners.
+
+![Delay a cell against vc in every band](plots/tuning.png)
+
+## Controller
+
+The controller is 322 kit cells with 57 registers after synthesis. flow/run.sh takes it through the
+stock OpenROAD flow on sky130hd with the slow and fast corners and a 5% derate, clk_div constrained at
+10 ns (75 MHz at most in use). In the sign-off run of commit 1f41ed6 the worst setup slack was
+1.052 ns and the worst hold slack 0.149 ns, both at the slow corner, with no router and no antenna
+violation. The kit has no slow view at 125 °C, so the slow corner is its ss_100C_1v60 view, whose
+supply 0.11 V below the lowest is taken to cover the last 25 °C (an assumption the note on the flow
+records). The fast corner is ff_n40C_1v95.
+
+| Result | Value |
+|---|---|
+| Die, core utilisation after routing | 80 x 80 um, 72% |
+| Cell area | 3,999 um² |
+| Worst setup path | reg_addr to reg_rdata through the read multiplexer, slow corner |
+| Worst hold check | removal of rst_n at the loss count register, slow corner |
+
+Integration notes:
+
+- reg_rdata follows reg_addr without a register, so a read is a combinational path through the block.
+- The port budgets are 3 ns of the 10 ns clk_div period on each side, counted from the registers'
+  mean clock arrival.
+- clkmon's miss is asynchronous and reaches the sequencer and lock counter through their reset. Its
+  release is synchronised to clk_div.
 
 ## Layout
 
 The delay line is the one drawn block. layout/vcdl.py draws the delay cell once and places it eight
 times at a 13.6 um pitch, with the control rail broken between cells 4 and 5 and the midpoint brought
 out. Magic's full DRC and the kit's KLayout deck find no violation and netgen matches 208 devices and 10
-ports (the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21), signoff/vcdl.toml).
+ports (the sign-off run of commit 1f41ed6, signoff/vcdl.toml).
 
 | Figure | Value |
 |---|---|
@@ -155,14 +340,18 @@ ports (the sign-off run of commit 5152ffd (.ci/run on a clean clone, 2026-12-21)
 | Varactor well junction | 1.39 fF area term (Magic) and 8.01 fF sidewall term (added) |
 | Extracted control rails vc1, vc2 (Magic) | 26.3 and 27.0 fF of wiring |
 
-doc/plots/vcdl_layout.png shows the drawn line. Antenna and density rules are not run on it.
+![The drawn delay line](plots/vcdl_layout.png)
 
-## Crossings
+Antenna and density rules are not run on the line. The other eleven blocks are not drawn, so their
+area, wiring and the line's placement beside them are still to be done by the chip team. Keep vddl a
+separate, quiet supply for the line and tapmatch, and keep vc1 and vc2 short and shielded from clocks.
+
+## Crossings and open items
 
 Each block's shortest bench was run once at the four crossings (`make crossings`, table in
 doc/notes/crossings.md). The line, tapmatch and the receive path were run on the extracted line and the
-other blocks on the schematic. Every block works at every crossing. These cases miss a row or a block
-budget there and are on the pending list:
+other blocks on the schematic; the bias block was run again with its wide leg and passes at all four.
+Every block works at every crossing. These cases miss a row or a block budget there:
 
 | Crossing | Block | Figure | Limit or budget |
 |---|---|---|---|
@@ -173,9 +362,16 @@ budget there and are on the pending list:
 | ff_hot | tapmatch | inverter path 9.3 ps faster than the gate path (extracted line) | ±8 ps |
 | ss_rclow | cpump | DC sweep on a second operating point, 176% mismatch | 5% |
 
+ss_cold, at -40 °C and 1.71 V, lies outside the three judged corners, so a chip that must lock at
+600 MHz there needs a faster band 0 than this line has.
+
 ## Block figures
 
-Schematic unless marked, block benches in bench/, at tt / ss_hot / ff_cold. The line's rows are `python3 bench/tuning.py --lock` at each corner, outside CI (tt on commit 55daf26, ss_hot and ff_cold on 6b91388, which differ only in the ramp deck's reltol).
+Schematic unless marked, block benches in bench/, at tt / ss_hot / ff_cold, outside CI. The line's rows
+are `python3 bench/tuning.py --lock` at each corner (tt on commit 55daf26, ss_hot and ff_cold on
+6b91388, which differ only in the ramp deck's reltol). The bias rows are bench/bias.py on commit
+1f41ed6. The others were run on the commits named in the notes of each block, and the blocks have not
+changed since.
 
 | Block | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -183,6 +379,7 @@ Schematic unless marked, block benches in bench/, at tt / ss_hot / ff_cold. The 
 | clkrx | power at 500 MHz | 315 µW | 277 µW | 406 µW | bench/clkrx.sp |
 | vcdl (extracted) | delay gain of each half at the 500 MHz lock point | 310, 318 ps/V | 390, 405 ps/V | 257, 267 ps/V | bench/tuning.py --lock |
 | vcdl (extracted) | load on each control node, vc 0.4 to 1.4 V | 235 to 317 fF | 199 to 306 fF | 244 to 322 fF | bench/tuning.py --lock |
+| bias | pump reference ip1, ip2, wide low and high | 5.00, 9.96 µA | 4.08, 8.11 µA | 6.07, 12.09 µA | bench/bias.py |
 | cpump | up current at vc 0.9 V | 224 µA | 224 µA | 224 µA | bench/cpump.py |
 | cpump | worst DC up/down mismatch, vc 0.4 to 1.4 V | 1.31% | 1.71% | 1.19% | bench/cpump.py |
 | cpump | power at lock | 508 µW | 484 µW | 537 µW | bench/cpump.py |
@@ -192,13 +389,19 @@ Schematic unless marked, block benches in bench/, at tt / ss_hot / ff_cold. The 
 | lksamp | early and late window edges | −71, +61 ps | −111, +71 ps | −44, +54 ps | bench/lksamp.py |
 | clkmon | trip after the last edge | 22.5 ns | 26.3 ns | 19.6 ns | bench/clkmon.py |
 
-Notes on these figures:
+The pump is 8 µW over its 500 µW budget at tt. The whole analog part stays inside the 5 mW row. The
+wincmp trip points of mlo and mhi at ss_hot and ff_cold come from sweeps before the centring comparator
+was added; at tt they were swept again and agree within 1 mV.
 
-- The pump's charge after a control-voltage move is still 6 to 49% off its own 10% target, after three
-  recorded attempts (doc/notes/cpump-dummy-tracking.md). The loop locks regardless.
-- The pump is 8 µW over its 500 µW budget at tt. The whole analog part stays inside the 5 mW row.
-- The wincmp trip points of mlo and mhi at ss_hot and ff_cold come from sweeps before the centring
-  comparator was added; at tt they were swept again and agree within 1 mV.
+## Open items
 
-The plots in doc/plots/ are written by doc/plot_lock.py, doc/plot_tuning.py and doc/plot_noise.py, and
-the README's results table by doc/results_table.py.
+Every row of the specification is met at every corner in the run above, and every planted fault is
+caught. These items stay on signoff/pending:
+
+- The pump's charge after a control-voltage move is 5.6 to 49% off its own 10% block target (worst of
+  eight moves, ss_hot at a 0.1 V move), after three recorded attempts
+  (doc/notes/cpump-dummy-tracking.md). The loop locks and the model agrees with the transistor loop
+  within 20% regardless.
+- The six crossing cases in the table above.
+- The supply-jitter stretch target is missed at ss_hot (6.26 ps against 6 ps), and stretch rows gate
+  nothing. doc/notes/stretch-rows.md gives its cause and what would meet it.

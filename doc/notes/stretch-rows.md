@@ -4,11 +4,11 @@ The specification sets two stretch targets beside its rows: supply-induced jitte
 
 ## Random jitter
 
-Met at every corner. The estimate (model bench, .noise of the delay cell inside the extracted line and of the pump, shaped by the loop's transfers) was 0.56, 0.63 and 0.60 ps rms at tt, ss_hot and ff_cold in the sign-off run of commit 5152ffd, with more than a factor of three to the stretch target. It is an estimate, and the note on the noise estimate lists what it leaves out.
+Met at every corner. The estimate (model bench, .noise of the delay cell inside the extracted line and of the pump, shaped by the loop's transfers) was 0.55, 0.63 and 0.60 ps rms at tt, ss_hot and ff_cold in the sign-off run of commit 1f41ed6, with more than a factor of three to the stretch target. It is an estimate, and the note on the noise estimate lists what it leaves out.
 
 ## Supply-induced jitter
 
-Missed at ss_hot in the sign-off run of commit 5152ffd (6.26 ps against 6 ps; tt 3.49 ps, ff_cold 4.40 ps). With the fits of commit cd78e79 the model gives 5.95 ps at ss_hot, so the figure sits on the target and either side of it from one fit to the next.
+Missed at ss_hot in the sign-off run of commit 1f41ed6 (6.26 ps against 6 ps; tt 3.45 ps, ff_cold 4.38 ps). With the committed fits of commit cd78e79 the model gives 5.95 ps at ss_hot, so the figure sits on the target and either side of it from one fit to the next.
 
 Cause. vddl moves the delay of both halves alike. Loop two corrects the second half's share and passes the rest to loop one, so that share falls at 40 dB per decade below fn. The first half's share is corrected by loop one alone and falls at only 20 dB per decade below WN1. This is the three-terminal behaviour of "A Comprehensive Phase-Transfer Model for Delay-Locked Loops" (Model Topology). At 2 MHz the first half sets almost the whole figure: at ss_hot the model gives 6.39 ps with ripple on the first half alone and 0.53 ps on the second half alone. ss_hot is the worst corner because the line's delay is most sensitive to its supply there (slow devices at 1.71 V, working closer to their threshold), while WN1 is about the same as at tt (4.26e7 against 4.06e7 rad/s).
 
