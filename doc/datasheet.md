@@ -261,10 +261,10 @@ The plot is the noise run at tt with the loop numbers of the fits of commit cd78
 Supply-induced jitter is the model's peak-to-peak output jitter for a 20 mV peak-to-peak sine on vddl,
 over whole ripple periods in lock. Below fn the first half's share falls at 20 dB per decade, because
 loop one alone corrects it, and the second half's share at 40 dB per decade, which the right-hand panel
-shows. Below about 1 MHz the figure flattens at 0.3 to 2.4 ps. The model gives no jitter without the ripple,
-and we have not traced this floor; a static phase error that moves with vc, through the pumps' up/down
-mismatch, would give it. The first-order loop is the lock
-setting with vc2 held where it settled.
+shows. Below about 1 MHz the figure flattens at 0.3 to 2.4 ps. The model gives no jitter without the
+ripple, and we have not traced this floor; a static phase error that moves with vc, through the pumps'
+up/down mismatch, would give it. The first-order loop is the lock setting with vc2 held where it
+settled.
 
 ![Supply-induced jitter against ripple frequency](plots/ripple.png)
 
@@ -295,8 +295,8 @@ in the sign-off run and are in the table of rows.
 | clk_out duty cycle, 20 mismatch samples | 49.37 to 52.50% | | | 47 to 53% |
 
 Extracted line, tuning and duty benches of the sign-off run of commit 1f41ed6. The line's own
-configuration (signoff/vcdl.toml) gives the same highest frequency on the line alone. doc/plots/tuning.png shows the delay a cell against
-vc in every band at the three corners.
+configuration (signoff/vcdl.toml) gives the same highest frequency on the line alone.
+doc/plots/tuning.png shows the delay a cell against vc in every band at the three corners.
 
 ![Delay a cell against vc in every band](plots/tuning.png)
 
