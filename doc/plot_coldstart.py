@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import csv
 import json
 import sys
 from pathlib import Path
@@ -10,16 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+from plot_lock import read_cycles as read_columns  # noqa: E402
 TRACE = ROOT / "build" / "logic" / "reset_to_lock" / "trace_500.csv"
 FIT = ROOT / "model" / "fits" / "tt.json"
-
-
-def read_columns(path):
-    with open(path) as f:
-        rows = list(csv.DictReader(f))
-    if not rows:
-        raise SystemExit(f"{path}: no rows")
-    return {name: [float(r[name]) for r in rows] for name in rows[0]}
 
 
 def events(trace):
