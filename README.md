@@ -113,13 +113,16 @@ falls back to Debian's ngspice and Icarus Verilog where the machine has none, an
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It runs the project's
-benches at the typical, slow-hot and fast-cold corners and holds every figure to the specification's
-limits (signoff/sirdll.limits.toml and, for the drawn line alone, signoff/vcdl.limits.toml, locked copies
-that are never edited). signoff/vcdl.toml also runs Magic's and KLayout's DRC, the netgen LVS and the
-extraction of the line. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending
-list, signoff/pending, which also names each part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command, on the PATH; the project does not ship it. It runs
+the project's benches at the typical, slow-hot and fast-cold corners (and, where a row says so, at the
+crossings of temperature and supply) and holds every figure to the specification's limits
+(signoff/sirdll.limits.toml and, for the drawn line alone, signoff/vcdl.limits.toml, locked copies that
+are never edited). signoff/vcdl.toml also runs Magic's and KLayout's DRC, the netgen LVS and the
+extraction of the line. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every item that failed is on the pending list, signoff/pending,
+which also names each part of the specification that is not built yet. The locked files of the
+third-order variant and of the pump, detector and tap matching blocks are copied into signoff/ as well,
+and no configuration includes them yet, so they judge nothing.
 
 ## Repository
 
