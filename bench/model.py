@@ -98,6 +98,12 @@ def main():
     except Exception as error:
         failures.append(f"reset_to_lock_us: {error}")
 
+    # RUN TIME
+    print("# ngspice CPU by deck:")
+    for row in spice.cpu_report():
+        print(f"#   {row}")
+    print(f"# python CPU {time.process_time():.1f} s, child CPU {child_cpu():.1f} s")
+
     for failure in failures:
         print(f"model bench: no figure for {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -589,6 +589,8 @@ def main(argv=None):
     print(f"# {corner}: band {numbers['band']:.0f}, vc1 {numbers['vc1']:.3f} V, vc2 {numbers['vc2']:.3f} V")
     for key in ("k1", "k2", "ip1", "ip2", "c1", "c2", "wn1", "wn2", "fn", "q", "fn_low", "fn_high"):
         print(f"{key} = {numbers[key]:.4g}")
+    for row in spice.cpu_report():
+        print(f"# {row}")
     return fit
 
 

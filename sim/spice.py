@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -35,6 +36,28 @@ CROSSINGS = ("ss_cold", "ff_hot", "ss_rclow", "ff_rchigh")
 
 class SpiceError(RuntimeError):
     pass
+
+
+# RUN RECORD
+# ngspice CPU of every deck that run() finished in this process, in order (folder, name, seconds)
+RUNS = []
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_report(runs=None, since=0):
+    """Lines of a per-deck CPU table, longest first, with the total."""
+    runs = RUNS[since:] if runs is None else runs
+    if not runs:
+        raise SpiceError("no ngspice run to report")
+    width = max(len(f"{Path(folder).name}/{name}") for folder, name, _ in runs)
+    lines = [f"{Path(folder).name + '/' + name:<{width}}  {seconds:8.1f} s"
+             for folder, name, seconds in sorted(runs, key=lambda run: -run[2])]
+    lines.append(f"{'total':<{width}}  {sum(run[2] for run in runs):8.1f} s")
+    return lines
 
 
 def corners():
@@ -111,13 +134,16 @@ def run(deck, workdir, name):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
+    before = child_cpu()
     proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(proc.stdout)
+    seconds = child_cpu() - before
+    log_path.write_text(proc.stdout + f"\n* ngspice CPU {seconds:.2f} s\n")
     bad = FATAL.search(proc.stdout)
     if proc.returncode != 0 or bad:
         why = bad.group(0) if bad else f"exit {proc.returncode}"
         raise SpiceError(f"{deck_path}: {why}; see {log_path}")
+    RUNS.append((str(workdir), name, seconds))
     return proc.stdout
 
 
