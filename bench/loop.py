@@ -190,8 +190,9 @@ def main():
     period = 1 / args.fref
 
     # MODEL FITTED AT THIS CORNER
+    # The comparison runs at vddl nominal, so the fit leaves out the line's supply tables.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fit = fitting.fit_corner(name, work / "fit", f"bench/loop.py at {name}")
+    fit = fitting.fit_corner(name, work / "fit", f"bench/loop.py at {name}", supply=False)
     (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# model fit: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")

@@ -398,23 +398,28 @@ def node_totals(log, names, vcs):
 LINE_VCS = np.round(np.arange(0.0, 1.801, 0.1), 3)
 SUPPLY_VCS = np.round(np.arange(0.0, 1.801, 0.3), 3)
 SUPPLY_SHIFT = 0.03
+# Every point is first run 4.5 ns past its timed reference edge, which covers the whole line
+# at tt and ff_cold. Only the slow bands at high vc are then run again to the full 8 ns.
+LINE_FIRST_TAIL = 4.5e-9
 
 
-def line_tables(header, cells, work, vdd):
+def line_tables(header, cells, work, vdd, supply=True):
     """Half delays at every band and vc at vddl nominal, and at vddl +-30 mV on a coarser vc
-    grid whose change is carried onto the fine one."""
-    nominal = line.delay_table(header, cells, Path(work) / "line", LINE_VCS, vddl=vdd, vdd=vdd)
+    grid whose change is carried onto the fine one. Without supply the table holds vddl
+    nominal alone."""
+    nominal = line.delay_table(header, cells, Path(work) / "line", LINE_VCS, vddl=vdd, vdd=vdd,
+                               first_tail=LINE_FIRST_TAIL)
     first = nominal["mid"]
     second = nominal["out"] - nominal["mid"]
     halves = {"first": [], "second": []}
-    levels = (vdd - SUPPLY_SHIFT, vdd, vdd + SUPPLY_SHIFT)
+    levels = (vdd - SUPPLY_SHIFT, vdd, vdd + SUPPLY_SHIFT) if supply else (vdd,)
     for level in levels:
         if level == vdd:
             halves["first"].append(first)
             halves["second"].append(second)
             continue
         shifted = line.delay_table(header, cells, Path(work) / f"line_{int(round(level * 1000))}",
-                                   SUPPLY_VCS, vddl=level, vdd=vdd)
+                                   SUPPLY_VCS, vddl=level, vdd=vdd, first_tail=LINE_FIRST_TAIL)
         coarse = {"first": shifted["mid"], "second": shifted["out"] - shifted["mid"]}
         for key, base in (("first", first), ("second", second)):
             at_coarse = base[:, [list(LINE_VCS).index(v) for v in SUPPLY_VCS]]
@@ -425,8 +430,9 @@ def line_tables(header, cells, work, vdd):
             "inv_rise": nominal["inv_rise"].tolist(), "tg_rise": nominal["tg_rise"].tolist(), "duty": 0.5}
 
 
-def pump_table(header, cells, work, vdd, wide=0):
-    deck, names = pump_deck(header, cells, vdd, PUMP_VCS, PUMP_ERRORS, wide)
+def pump_table(header, cells, work, vdd, wide=0, vcs=PUMP_VCS):
+    vcs = np.asarray(vcs, dtype=float)
+    deck, names = pump_deck(header, cells, vdd, vcs, PUMP_ERRORS, wide)
     log = spice.run(deck, work, "pump")
     order = np.argsort(PUMP_ERRORS)
     charge = []
@@ -437,9 +443,9 @@ def pump_table(header, cells, work, vdd, wide=0):
     reference = spice.measures(log).get("ipump")
     if reference is None or not reference > 0:
         raise spice.SpiceError(f"pump bench: bias current {reference}")
-    return {"vcs": PUMP_VCS.tolist(), "errors": PUMP_ERRORS[order].tolist(),
+    return {"vcs": vcs.tolist(), "errors": PUMP_ERRORS[order].tolist(),
             "charge": np.array(charge).tolist(), "period": PERIOD,
-            "leak": np.interp(PUMP_VCS, leak["v-sweep"], leak["leak"]).tolist(),
+            "leak": np.interp(vcs, leak["v-sweep"], leak["leak"]).tolist(),
             "reference": reference}
 
 
@@ -487,6 +493,13 @@ def high_share(time, wave, level, skip=4):
     return float(np.mean(falls[:count] - rises[:count]) / period)
 
 
+def receiver_duty(header, cells, work, vdd):
+    """ref's high share of the period, behind the receiver in band 0."""
+    spice.run(duty_deck(header, cells, vdd, 0), work, "duty")
+    data = spice.read_wrdata(Path(work) / "duty.txt")
+    return high_share(data["time"], data["v(ref)"], vdd / 2)
+
+
 # WHOLE FIT
 
 # Comparator thresholds are the taps of wincmp's ladder (k/18 of vdd), the lock window is
@@ -496,7 +509,7 @@ LOCK_WINDOW = (-60e-12, 60e-12)
 CLKMON_TRIP = {"tt": 22.5e-9, "ss_hot": 26.3e-9, "ff_cold": 19.6e-9}
 
 
-def fit_corner(corner, work, generator):
+def fit_corner(corner, work, generator, supply=True):
     header = spice.run_header()
     cells = spice.cells_netlist()
     vdd = line.header_vdd(header)
@@ -506,10 +519,8 @@ def fit_corner(corner, work, generator):
            "lksamp_window": list(LOCK_WINDOW),
            "clkmon_trip": CLKMON_TRIP.get(corner, CLKMON_TRIP["tt"])}
 
-    fit["line"] = line_tables(header, cells, work, vdd)
-    spice.run(duty_deck(header, cells, vdd, 0), work / "duty", "duty")
-    data = spice.read_wrdata(work / "duty" / "duty.txt")
-    fit["line"]["duty"] = high_share(data["time"], data["v(ref)"], vdd / 2)
+    fit["line"] = line_tables(header, cells, work, vdd, supply)
+    fit["line"]["duty"] = receiver_duty(header, cells, work / "duty", vdd)
     pump = pump_table(header, cells, work / "pump", vdd)
     wide = pump_table(header, cells, work / "pump_wide", vdd, wide=1)
     fit["pump1"] = fit["pump2"] = pump
@@ -531,6 +542,27 @@ def fit_corner(corner, work, generator):
     return check(fit)
 
 
+GAIN_STEP = 0.1              # V either side of the lock point for K
+PUMP_STEP = 20e-12           # s of phase error either side of zero for Ip
+
+
+def loop_numbers(line_table, pump, nodes, which, band, vc, fref=500e6):
+    """K, Ip, C and WN of one loop at its node voltage, from the tables' own classes: the
+    half's delay slope over +-0.1 V at vddl nominal, the pump's charge slope over +-20 ps and
+    the node total."""
+    step = GAIN_STEP
+    gain = (line_table.half(which, band, vc + step, line_table.nominal)
+            - line_table.half(which, band, vc - step, line_table.nominal)) / (2 * step)
+    current = -(pump.charge(vc, PUMP_STEP) - pump.charge(vc, -PUMP_STEP)) / (2 * PUMP_STEP)
+    capacitance = nodes.capacitance(which, vc)
+    return gain, current, capacitance, fref * current * gain / capacitance
+
+
+def rates(wn1, wn2):
+    """Natural frequency (Hz) and Q of the two loops."""
+    return np.sqrt(wn1 * wn2) / (2 * np.pi), np.sqrt(wn1 / wn2)
+
+
 def figures(fit, fref=500e6):
     """Loop numbers at the lock point: K, Ip and C of each loop, WN1, WN2, fn and Q in the lock
     setting and with wide high, and fn with both nodes at each window edge."""
@@ -540,31 +572,21 @@ def figures(fit, fref=500e6):
     band, vc1, vc2 = lock_point(fit, fref)
 
     def numbers(which, vc, pumps=tables.pumps):
-        line_ = tables.line
-        step = 0.1
-        gain = (line_.half(which, band, vc + step, line_.nominal)
-                - line_.half(which, band, vc - step, line_.nominal)) / (2 * step)
-        pump = pumps[which - 1]
-        current = -(pump.charge(vc, 20e-12) - pump.charge(vc, -20e-12)) / 40e-12
-        capacitance = tables.nodes.capacitance(which, vc)
-        return gain, current, capacitance, fref * current * gain / capacitance
+        return loop_numbers(tables.line, pumps[which - 1], tables.nodes, which, band, vc, fref)
 
     out = {"fref": fref, "band": band, "vc1": vc1, "vc2": vc2}
     for which, vc in ((1, vc1), (2, vc2)):
         k, ip, c, wn = numbers(which, vc)
         out.update({f"k{which}": k, f"ip{which}": ip, f"c{which}": c, f"wn{which}": wn})
-    out["fn"] = np.sqrt(out["wn1"] * out["wn2"]) / (2 * np.pi)
-    out["q"] = np.sqrt(out["wn1"] / out["wn2"])
+    out["fn"], out["q"] = rates(out["wn1"], out["wn2"])
     wide = [numbers(which, vc, tables.wide_pumps) for which, vc in ((1, vc1), (2, vc2))]
     out["ip1_wide"], out["ip2_wide"] = wide[0][1], wide[1][1]
     out["wn1_wide"], out["wn2_wide"] = wide[0][3], wide[1][3]
-    out["fn_wide"] = np.sqrt(out["wn1_wide"] * out["wn2_wide"]) / (2 * np.pi)
-    out["q_wide"] = np.sqrt(out["wn1_wide"] / out["wn2_wide"])
+    out["fn_wide"], out["q_wide"] = rates(out["wn1_wide"], out["wn2_wide"])
     th = fit["thresholds"]
     for edge, vc in (("low", th["mean_low"]), ("high", th["mean_high"])):
         wn1, wn2 = numbers(1, vc)[3], numbers(2, vc)[3]
-        out[f"fn_{edge}"] = np.sqrt(wn1 * wn2) / (2 * np.pi)
-        out[f"q_{edge}"] = np.sqrt(wn1 / wn2)
+        out[f"fn_{edge}"], out[f"q_{edge}"] = rates(wn1, wn2)
     return {key: float(value) for key, value in out.items()}
 
 

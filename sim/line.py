@@ -53,7 +53,8 @@ cmidr midr 0 2f
 """
 
 
-def line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep=20e-12, title="line delay table"):
+def line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep=20e-12, title="line delay table",
+              prefix=""):
     """One deck that runs a transient for every (band, vc) point and writes each to its own file."""
     lines = [f"* {title}", header, ".options method=trap", cells, ""]
     lines.append(f"""
@@ -75,7 +76,7 @@ option numdgt=7
 """)
     names = []
     for band, vc in points:
-        name = f"b{band}_vc{vc:.3f}"
+        name = f"{prefix}b{band}_vc{vc:.3f}"
         names.append(name)
         for bit, level in zip(("vb0", "vb1", "vb2"), band_bits(band)):
             lines.append(f"alter {bit} dc = {vdd * level}")
@@ -136,11 +137,30 @@ def tap_delays(data, level, edge):
 
 # DELAY TABLE
 
+# A point of a first pass counts only when its last timed crossing lies this far before the
+# stop. The steps that ngspice shortens to land on the stop then stay clear of every crossing,
+# so the point is the same as in a full-length run.
+FIRST_PASS_MARGIN = 100e-12
+
+
+def point_timing(data, level, edge):
+    """Delays of one table point and the time of the last crossing that they use."""
+    time = data["time"]
+    mid, out = edge_delays(data, level, edge)
+    taps = tap_delays(data, level, edge)
+    start = edges(time, data["v(ref)"], level)[edge]
+    fall = edges(time, data["v(mid)"], level, rising=False)[edge]
+    latest = max(start + out + taps["tg_rise"], fall + taps["inv_rise"])
+    return {"mid": mid, "out": out, **taps}, latest
+
+
 def delay_table(header, cells, workdir, vcs, bands=range(8), vddl=None, vdd=None, period=4e-9,
-                edge=1, longest=8e-9, maxstep=20e-12):
+                edge=1, longest=8e-9, maxstep=20e-12, first_tail=None):
     """Rising-edge delays in seconds for every band and vc, with vc1 = vc2 = vc.
 
     mid and out are the delays from ref, inv_rise and tg_rise those of the two paths into pfd2.
+    With first_tail every point is first run to first_tail past the timed reference edge, and
+    only the points whose edges have not all passed by then are run again to longest.
     """
     vcs = [float(v) for v in vcs]
     bands = [int(b) for b in bands]
@@ -148,22 +168,44 @@ def delay_table(header, cells, workdir, vcs, bands=range(8), vddl=None, vdd=None
         vdd = header_vdd(header)
     if vddl is None:
         vddl = vdd
-    points = [(band, vc) for band in bands for vc in vcs]
-    tstop = 0.2e-9 + edge * period + longest
-    deck, names = line_deck(header, cells, points, vdd, vddl, tstop, period, maxstep)
     workdir = Path(workdir)
-    spice.run(deck, workdir, "line")
+    start = 0.2e-9 + edge * period
+    passes = [("line", start + longest, "")]
+    if first_tail is not None and first_tail < longest:
+        passes.insert(0, ("line_first", start + first_tail, "first_"))
 
     # The bank's floating plates settle over the first edges, so an edge after them is timed.
+    pending = [(band, vc) for band in bands for vc in vcs]
+    found = {}
+    for deck_name, tstop, prefix in passes:
+        if not pending:
+            break
+        last = deck_name == "line"
+        deck, names = line_deck(header, cells, pending, vdd, vddl, tstop, period, maxstep, prefix=prefix)
+        spice.run(deck, workdir, deck_name)
+        again = []
+        for point, name in zip(pending, names):
+            data = spice.read_wrdata(workdir / f"{name}.txt")
+            try:
+                values, latest = point_timing(data, vddl / 2, edge)
+            except spice.SpiceError:
+                if last:
+                    raise
+                again.append(point)
+                continue
+            if not last and latest > tstop - FIRST_PASS_MARGIN:
+                again.append(point)
+                continue
+            found[point] = values
+        pending = again
+
     shape = (len(bands), len(vcs))
     table = {"bands": np.array(bands), "vcs": np.array(vcs), "vddl": vddl}
     for key in ("mid", "out", "inv_rise", "tg_rise"):
         table[key] = np.empty(shape)
-    for (band, vc), name in zip(points, names):
+    for (band, vc), values in found.items():
         i, j = bands.index(band), vcs.index(vc)
-        data = spice.read_wrdata(workdir / f"{name}.txt")
-        table["mid"][i, j], table["out"][i, j] = edge_delays(data, vddl / 2, edge)
-        for key, value in tap_delays(data, vddl / 2, edge).items():
+        for key, value in values.items():
             table[key][i, j] = value
     return table
 
