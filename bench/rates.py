@@ -36,7 +36,7 @@ def touched(grid, vcs, reach=0.0):
 
 def lock_of_line(table, vdd, fref=FREF):
     """Band, vc1 and vc2 of the model's lock point on a line table alone."""
-    # lock_point reads the line and its duty only; the linear fit fills the other tables that
+    # lock_point reads only the line and its duty. The linear fit fills the other tables that
     # the fit check asks for.
     return lock_point({**linear_fit(vdd=vdd), "line": table}, fref)
 

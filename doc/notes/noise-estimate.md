@@ -154,3 +154,5 @@ edge's figure in the results table is printed for the link designer and is not t
 ## Kick count
 
 The kick transient was the longest run of the model bench (9.5 minutes at ff_cold on the extracted line). At tt, with the loop numbers of the fits of commit cd78e79, 33 kicks gave 0.5543 ps rms (620 s of ngspice CPU) and 17 kicks 0.5529 ps rms (376 s); the delay cells' parts moved by 1%, and the pumps' parts not at all. The estimate now uses 17 kicks, 0.2 cell delays apart over the same span. Both runs: `python3 model/noise.py` at tt with the fit's band, vc1, vc2, K, C and WN values, one with KICK_COUNT set to 17.
+
+The kick transient is still the largest deck of the model bench. In `signoff sim signoff/sirdll.toml model --corner tt` on commit 664e79f, with other simulations on the machine, it took 620 s of the bench's 1,305 s of ngspice CPU, and the rest of the estimate 74 s. Six whole lines are simulated at a 2 ps maximum step although only three cells of each matter, because the extracted line is flat and cannot be cut.
