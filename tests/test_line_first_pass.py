@@ -84,8 +84,8 @@ def test_first_pass_gives_the_known_delays(tmp_path, monkeypatch):
 
 
 def test_only_points_past_the_first_stop_run_again(tmp_path, monkeypatch):
-    # out of band 7 at 1.8 V lands at 4.2 + 5.2 ns, past the first stop of 8.7 ns; band 7 at 0 V
-    # (out at 7.6 ns, outm at 7.71 ns) and band 0 end in time
+    # Out of band 7 at 1.8 V lands at 4.2 + 5.2 ns, past the first stop of 8.7 ns. Band 7 at 0 V
+    # (outm at 7.71 ns) and band 0 end in time.
     _, decks = table(tmp_path, monkeypatch, 4.5e-9)
     assert [name for name, _ in decks] == ["line_first", "line"]
     assert len(points_of(decks[0][1])) == 4

@@ -40,7 +40,7 @@ take longer to reach lock at ff_cold.
 
 ## Bench time by deck
 
-sim.spice records the ngspice CPU of every deck that it runs and appends it to the deck's log, and the model and rates benches print it by deck. We measured the model bench at tt with `signoff sim signoff/sirdll.toml model --corner tt`, once on commit 0d70570 (the code as it stood, with only this record added) and once on commit 664e79f. Five other members' simulations shared the 8 cores at the time (load 6 to 8), and under that load the same deck takes up to 1.7 times the CPU of a quiet machine: the kick transient took 376 s quiet (the noise estimate's note) and 620 to 640 s here.
+sim.spice records the ngspice CPU of every deck that it runs and appends it to the deck's log, and the model and rates benches print it by deck. We measured the model bench at tt with `signoff sim signoff/sirdll.toml model --corner tt`, once on commit 0d70570 (the code as it stood, with only this record added) and once on commit 664e79f. Other simulations shared the 8 cores at the time (load 6 to 8), and under that load a deck takes up to 1.7 times the CPU of a quiet machine. The kick transient, for example, took 376 s on a quiet machine (Random jitter estimate, Kick count) and 620 to 640 s here.
 
 | Deck | What it runs | 0d70570 | 664e79f |
 |---|---|---|---|
@@ -59,9 +59,11 @@ sim.spice records the ngspice CPU of every deck that it runs and appends it to t
 
 Python took 5 s of CPU in both runs, of which the supply-ripple run of the model is 0.8 s. The controller's three reset-to-lock runs through Icarus take a few seconds. The fit is 706 s of the 1,423 s, and the line tables alone are 412 s of it, in 264 transients of 1.5 s each.
 
+The loop bench at tt on commit 664e79f (`signoff sim signoff/sirdll.toml loop --corner tt`, load about 8) took 27.3 minutes: 426 s of ngspice CPU for its fit, 14 s for the operating point and 1,181 s for the 150-cycle transient (32,236 time points). Its fit on commit 0d70570 is the model bench's fit above (706 s). The loop bench was not run on 0d70570, because its transient deck did not change. The fit without the supply tables holds the same nominal line, pump, lag and node tables to the last digit as the model bench's fit, and the bench gave the figures of the datasheet's sign-off run at tt (static phase error 6.266 ps, power 4.8224 mW, settling error 2.79%).
+
 ## What was cut
 
-- Line tables. Each point is first run 4.5 ns past its timed reference edge (8.7 ns in all) instead of 8 ns past it, and only a point whose last timed crossing falls within 100 ps of that stop is run again to the full length. ngspice takes the same time steps up to the stop, so the delays are bit-identical: eight bands at 0.9 V gave the same out delays to the last digit at both stops, and the whole tt fit of 664e79f is identical to that of 0d70570 in every table and figure. At tt no point needed the second run. The first pass saves 28% of the line's CPU, less than its 29% of simulated time, because every transient first solves its operating point (about 0.4 s a point at tt).
+- Line tables. Each point is first run 4.5 ns past its timed reference edge (8.7 ns in all) instead of 8 ns past it, and only a point whose last timed crossing falls within 100 ps of that stop is run again to the full length. ngspice takes the same time steps up to the stop, so the delays are bit-identical: eight bands at 0.9 V gave the same out delays to the last digit at both stops, and the whole tt fit of 664e79f is identical to that of 0d70570 in every table and figure. At tt no point needed the second run. Eight points at 0.9 V run on their own took 9.5 s against 11.6 s at the full stop (18% less for 29% less simulated time), because each transient first solves its operating point, about 0.4 s a point. In the fits the line tables took 298 s against 412 s, and part of that difference is the machine's load.
 - Loop bench. Its comparison with the model runs at vddl nominal, so its fit leaves out the two supply tables (174 s at tt). The bench already took its preset band from the nominal table of its own fit and builds no second line table.
 - Fault. filters_swapped now fails rates_q, a row of the rates bench (below), instead of loop_q, which reran the whole model bench at three corners.
 
@@ -84,4 +86,34 @@ bench/rates.py prints q and fn_mhz from the same tables as the model: the nomina
 | reset_to_lock_us | 0.88 | 0.88 | |
 | ngspice CPU | 1,423 s | 1,305 s | 240 s |
 
-All figures come from the model fitted on the extracted line and the schematics of the other cells. The rates bench's pump rows are byte-identical to the fit's. Its node totals at 0.45 V differ from the fit's by 0.0015%, because the node deck there starts at that point rather than after 0 V and its operating point converges from another guess. With tests/faults/filters_swapped.patch applied to a copy of the tree, the rates bench at tt gave q = 1.3704 (fn 8.8279 MHz), so rates_q fails, in 4 minutes.
+All figures come from the model fitted on the extracted line and the schematics of the other cells. The rates bench's pump rows are byte-identical to the fit's. Its node totals at 0.45 V differ from the fit's by 0.0015%, because the node deck there starts at that point rather than after 0 V and its operating point converges from another guess. The rates bench at the other two corners, same command on commit 664e79f:
+
+| Corner | Band, vc1, vc2 | q | fn_mhz | ngspice CPU | Wall time |
+|---|---|---|---|---|---|
+| tt | 2, 0.830, 0.752 V | 0.7313 | 8.8339 | 240 s | 4.1 min |
+| ss_hot | 0, 1.018, 1.032 V | 0.7077 | 9.5761 | 250 s | 4.2 min |
+| ff_cold | 4, 0.949, 0.873 V | 0.7321 | 10.0298 | 381 s | 6.4 min |
+
+At ss_hot 38 of the 152 line points were run again to the full stop (42 s). At ff_cold the node deck took 124 s for three points, against 23 s for two at tt. The model bench was not run at ss_hot or ff_cold, so the rates bench's figures there are not compared with it.
+
+With tests/faults/filters_swapped.patch applied to a copy of the tree, the rates bench at tt gave q = 1.3704 (fn 8.8279 MHz), so rates_q fails, in 4 minutes.
+
+## CI estimate
+
+The loop and model benches were timed at tt only, and the rates bench at every corner. For the other corners we scale the first two by the ratios of the sign-off run of commit b455ef9 (ff_cold took 1.19 times tt in the loop bench and 1.32 times in the model bench, and ss_hot about as long as tt). These are estimates at the load of our runs (about 8 on 8 cores), which is close to what CI puts on the machine itself.
+
+| Stage | Before (0d70570) | After (664e79f) |
+|---|---|---|
+| Spec stage, longest bench (loop at ff_cold) | about 38 min | about 32.5 min |
+| Model bench at ff_cold | about 32 min | about 31 min |
+| filters_swapped fault, longest corner | model bench with the loop ringing, at least 31 min | rates bench, about 6.5 min (ff_cold) |
+| Other three faults (tuning, duty, logic) | a few minutes | a few minutes |
+
+The sum of these stages before the change is more than the recorded 52 to 60 minutes of CI, so the loaded machine here runs slower than CI did. We scale the recorded time by the ratio of the two columns and leave about 5 minutes for the packages, pytest and the line's own configuration as they were. CI should then take about 31 to 36 minutes after the change. The spec stage is then bound by the loop and model benches at ff_cold, which are within a few minutes of each other, and the fault stage by the rates bench.
+
+About 15 more short bench runs for the crossing rows take one core each for about 3 minutes. During the spec stage the six long benches hold six of the eight cores for about 30 minutes, which leaves about 60 core-minutes for the short benches. The three rates runs and the short benches already in CI (tuning, duty with its 20 samples, logic, flow) use about 40 of them. The crossing rows need about 45 core-minutes against the 20 left, which lengthens the spec stage by about 3 minutes, so CI would take about 34 to 39 minutes.
+
+A second loop and model bench pair for the third-order variant does not fit. Twelve long benches on eight cores would make the spec stage about 55 minutes. Staying under 45 minutes then needs at least one of the following:
+- A shorter noise estimate. The kick transient is 620 s of the model bench's 1,305 s at tt, and its six whole lines could become chains of three cells if a three-cell cut of the extracted line were drawn and extracted.
+- Fewer fits per corner. The loop and model benches each fit the line (300 s with the supply tables, 172 s without) and both pump settings (190 s) at every corner, so the variant would make four fits a corner. The loop bench needs only the lock setting's pump table, but the fit check asks for both.
+- The variant's configuration on a second CI machine, since it is a configuration of its own.
