@@ -12,7 +12,8 @@ xpout vc upb ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.12
 xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xpout
 xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
 xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
-xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 sink fingers, gm/ID 12, nfet table at L 0.5
+xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 trimmed sink fingers, gm/ID 12, nfet table at L 0.5
+xnfix ns nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers at 0.3 of a source finger each
 cwps ps vss 2f $ wire load
 cwns ns vss 2f $ wire load
 cwdummy dummy vss 1f $ wire load
@@ -40,14 +41,26 @@ xnrswitch2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
-xrtie rep vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ 147 kohm at tt, trades rep lag against mismatch
-xrtievc vcf vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ equal to xrtie
+xnrfix rn nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed sink finger
+* xrtie and xrtievc are high_po units. With xhigh_po the DC sweep at ss_rclow found a state
+* with vcf at about 2 MV, where that model's resistance turns negative.
+xrtie rep vc vss sky130_fd_pr__res_high_po_0p35 l=147 $ 147 kohm at tt, trades rep lag against mismatch
+xrtievc vcf vc vss sky130_fd_pr__res_high_po_0p35 l=147 $ equal to xrtie
 xfloorrep vdd nbias rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off above vc 0.3 V
 xfloorvc vdd nbias vcf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xfloorrep
 cwrep rep vss 1f $ wire load
 cwvcf vcf vss 1f $ wire load
 cwnbias nbias vss 2f $ wire load
 xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; holds nbias against vc and switch coupling
+
+* FIXED SINK
+* The matching loop turns the trimmed sink off once the source has no headroom, so a node at
+* the top rail would see no down current. The fixed fingers keep 0.3 of the nominal sink there,
+* which is below the source's current over vc 0.4 to 1.4 V at every corner in both settings.
+xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
+xnfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
+xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds nfix against ns coupling
+cwnfix nfix vss 2f $ wire load
 
 * MATCHING AMPLIFIER
 * Two PMOS pairs share the output. The first sees rep and vc directly and covers
