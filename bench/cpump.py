@@ -36,6 +36,9 @@ LOW_ERRORS = (-100e-12, -20e-12, 0.0, 20e-12, 100e-12)
 # climb as bench/cpump_climb.sp drives it
 CLIMB_ERROR = 100e-12        # steady phase error after the preset opens
 CLIMB_LOAD = 1.2e-12         # about the loop-one node total
+RAIL_FIGURES = ("ip_ua", "vc_start", "vc_4", "vc_8", "vc_16", "fall_mv_per_cycle",
+                "rail_share", "rail_drop_mv")
+STATE_RAMPS = (0.1e-6, 10e-6)  # supply ramps of the second-state check
 
 
 def cell():
@@ -456,6 +459,105 @@ def low_vc(corner, work, ip):
     return rows
 
 
+# TOP RAIL
+
+def rail_deck(header):
+    """bench/cpump_rail.sp behind a corner header, with its cell includes made absolute."""
+    text = (ROOT / "bench" / "cpump_rail.sp").read_text()
+    text = text.replace(".include ../cells/", f".include {ROOT}/cells/")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{header}\n{rest}"
+
+
+def rail_figures(log):
+    """The printed figures of the rail deck; every one must be there and finite."""
+    found = spice.measures(log)
+    missing = [name for name in RAIL_FIGURES if name not in found]
+    if missing:
+        raise spice.SpiceError(f"rail deck printed no {', '.join(missing)}")
+    figures = {name: found[name] for name in RAIL_FIGURES}
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise spice.SpiceError(f"rail deck figures not finite: {', '.join(bad)}")
+    if figures["ip_ua"] <= 0:
+        raise spice.SpiceError(f"rail deck reference pump current {figures['ip_ua']} uA")
+    return figures
+
+
+def rail(corner, work):
+    log = spice.run(rail_deck(spice.corner_header(corner)), work, "rail")
+    return rail_figures(log)
+
+
+# SECOND OPERATING POINT
+
+def state_deck(header, cell_text, vdd, sweep=None, ramp=None, ideal=False, after_up=False):
+    """The pump on its bias output, or on the forced 5 uA of bench/cpump_dc.sp, with dn held and
+    vc forced: a DC sweep of vc in either direction, or a supply ramp with vc at 0.9 V. With
+    after_up the dn sweep starts from the end of an up sweep, as in bench/cpump_dc.sp."""
+    if ideal:
+        reference = f"iref ip1 0 {IREF}"
+    else:
+        reference = ("vwide wide 0 0\nxbias ip1 ip2 imon wide vdd 0 bias\n"
+                     "xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
+                     "xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    if ramp:
+        supply = f"vsup vdd 0 pwl(0 0 {ramp:.4g} {vdd})\nvup up 0 0\nvdn dn vdd 0"
+        analysis = (f"tran {ramp / 2000:.4g} {ramp + 200e-9:.4g}\n"
+                    f"meas tran idn_end find i(vvc) at={ramp + 190e-9:.4g}\n"
+                    f"meas tran nbias_end find v(xdut.nbias) at={ramp + 190e-9:.4g}\n"
+                    f"meas tran vcf_end find v(xdut.vcf) at={ramp + 190e-9:.4g}")
+    else:
+        start, stop, step = sweep
+        supply = f"vsup vdd 0 {vdd}\nvup up 0 0\nvdn dn 0 {vdd}"
+        analysis = ""
+        if after_up:
+            analysis = (f"alter vup dc = {vdd}\nalter vdn dc = 0\ndc vvc {start} {stop} {step}\n"
+                        f"alter vup dc = 0\nalter vdn dc = {vdd}\n")
+        analysis += (f"dc vvc {start} {stop} {step}\n"
+                     "let idn = -i(vvc)\nlet nbias = v(xdut.nbias)\nlet vcf = v(xdut.vcf)\n"
+                     "wrdata state.txt idn nbias vcf")
+    return f"""* cpump state with dn held
+{header}
+{cell_text}
+{(ROOT / "cells" / "bias.spice").read_text()}
+{supply}
+{reference}
+xdut up dn 0 ip1 vc vdd 0 cpump
+vvc vc 0 0.9
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+.end
+"""
+
+
+def second_state(corner, work, cell_text):
+    """Down current at vc 0.9 V from DC sweeps up and down and from supply ramps."""
+    vdd = spice.corners()[corner]["vdd"]
+    header = spice.corner_header(corner)
+    out = {}
+    cases = [(ideal, direction, False) for ideal in (False, True) for direction in ("up", "down")]
+    cases += [(True, "up", True)]
+    for ideal, direction, after_up in cases:
+        sweep = (0, 1.5, 0.05) if direction == "up" else (1.5, 0, -0.05)
+        name = f"sweep_{direction}_{'forced_5ua' if ideal else 'bias'}{'_after_up' if after_up else ''}"
+        spice.run(state_deck(header, cell_text, vdd, sweep=sweep, ideal=ideal, after_up=after_up), work, name)
+        d = spice.read_wrdata(work / "state.txt")
+        order = np.argsort(d["v-sweep"])
+        vc = d["v-sweep"][order]
+        out[name] = {key: float(np.interp(0.9, vc, d[key][order])) for key in ("idn", "nbias", "vcf")}
+        out[name]["idn_max"] = float(np.abs(d["idn"]).max())
+    for ramp in STATE_RAMPS:
+        log = spice.run(state_deck(header, cell_text, vdd, ramp=ramp), work, f"ramp_{ramp:.0e}")
+        m = spice.measures(log)
+        out[f"ramp_{1e6 * ramp:g}us"] = {"idn": -m["idn_end"], "nbias": m["nbias_end"], "vcf": m["vcf_end"]}
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append", choices=list(spice.corners()))
@@ -463,7 +565,21 @@ def main():
     parser.add_argument("--table", metavar="CSV",
                         help="write the charge per cycle against vc and pulse widths at the "
                              "corner of SIGNOFF_CORNER or SIGNOFF_HEADER, and nothing else")
+    parser.add_argument("--rail", action="store_true", help="the rail deck only")
+    parser.add_argument("--second-state", metavar="CELL",
+                        help="down current with dn held from DC sweeps both ways and supply ramps, "
+                             "for the pump netlist in CELL")
     args = parser.parse_args()
+    if args.rail or args.second_state:
+        for corner in args.corner or CORNERS:
+            work = work_dir(corner)
+            if args.rail:
+                figures = rail(corner, work)
+                print(f"== rail {corner} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items()))
+            else:
+                for case, row in second_state(corner, work, Path(args.second_state).read_text()).items():
+                    print(f"== {corner} {case} " + " ".join(f"{k}={v:.4g}" for k, v in row.items()))
+        return
     if args.table:
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         work = work_dir(corner)

@@ -55,12 +55,16 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; 
 
 * FIXED SINK
 * The matching loop turns the trimmed sink off once the source has no headroom, so a node at
-* the top rail would see no down current. The fixed fingers keep 0.3 of the nominal sink there,
-* which is below the source's current over vc 0.4 to 1.4 V at every corner in both settings.
-xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
+* the top rail would see no down current. The fixed fingers keep 0.3 of the nominal sink there.
+* xnfixon passes their reference only with vc above about 1.2 V, because near vss they slowed
+* the climb from the preset (vc 0.27 V against 0.34 V after 22 cycles at tt). The replica
+* carries a fixed finger too, so the loop trims the sink to the source whatever nfix is.
+xpfixref nfixd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
+xnfixon nfixd vc nfix vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on above vc 1.2 V with body effect
 xnfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
 xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds nfix against ns coupling
 cwnfix nfix vss 2f $ wire load
+cwnfixd nfixd vss 1f $ wire load
 
 * MATCHING AMPLIFIER
 * Two PMOS pairs share the output. The first sees rep and vc directly and covers
