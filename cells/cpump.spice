@@ -13,7 +13,8 @@ xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as
 xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
 xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
 xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 trimmed sink fingers, gm/ID 12, nfet table at L 0.5
-xnfix ns nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers at 0.3 of a source finger each
+xnfixcas ns vc nsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gated by vc, off near vss
+xnfix nsf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers at 0.3 of a source finger each
 cwps ps vss 2f $ wire load
 cwns ns vss 2f $ wire load
 cwdummy dummy vss 1f $ wire load
@@ -41,7 +42,8 @@ xnrswitch2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
-xnrfix rn nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed sink finger
+xnrfixcas rn vc rnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to one xnfixcas unit
+xnrfix rnf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed sink finger
 * xrtie and xrtievc are high_po units. With xhigh_po the DC sweep at ss_rclow found a state
 * with vcf at about 2 MV, where that model's resistance turns negative.
 xrtie rep vc vss sky130_fd_pr__res_high_po_0p35 l=147 $ 147 kohm at tt, trades rep lag against mismatch
@@ -56,15 +58,14 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; 
 * FIXED SINK
 * The matching loop turns the trimmed sink off once the source has no headroom, so a node at
 * the top rail would see no down current. The fixed fingers keep 0.3 of the nominal sink there.
-* xnfixon passes their reference only with vc above about 1.2 V, because near vss they slowed
-* the climb from the preset (vc 0.27 V against 0.34 V after 22 cycles at tt). The replica
-* carries a fixed finger too, so the loop trims the sink to the source whatever nfix is.
-xpfixref nfixd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
-xnfixon nfixd vc nfix vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on above vc 1.2 V with body effect
+* Their cascodes are gated by vc and cut them off near vss, where their drain load on ns slowed
+* the climb from the preset (vc 0.27 V against 0.34 V after 22 cycles at tt). The replica holds
+* one fixed finger and cascode, so the loop trims the sink to the source at every vc.
+xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
 xnfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
 xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds nfix against ns coupling
 cwnfix nfix vss 2f $ wire load
-cwnfixd nfixd vss 1f $ wire load
+cwnsf nsf vss 2f $ wire load
 
 * MATCHING AMPLIFIER
 * Two PMOS pairs share the output. The first sees rep and vc directly and covers
