@@ -461,9 +461,14 @@ def low_vc(corner, work, ip):
 
 # TOP RAIL
 
-def rail_deck(header):
-    """bench/cpump_rail.sp behind a corner header, with its cell includes made absolute."""
+def rail_deck(header, cell=None):
+    """bench/cpump_rail.sp behind a corner header, with its cell includes made absolute and the
+    pump taken from cell where one is given."""
     text = (ROOT / "bench" / "cpump_rail.sp").read_text()
+    if cell:
+        if ".include ../cells/cpump.spice" not in text:
+            raise spice.SpiceError("bench/cpump_rail.sp does not include the pump")
+        text = text.replace(".include ../cells/cpump.spice", f".include {Path(cell).resolve()}")
     text = text.replace(".include ../cells/", f".include {ROOT}/cells/")
     title, rest = text.split("\n", 1)
     return f"{title}\n{header}\n{rest}"
@@ -484,8 +489,8 @@ def rail_figures(log):
     return figures
 
 
-def rail(corner, work):
-    log = spice.run(rail_deck(spice.corner_header(corner)), work, "rail")
+def rail(corner, work, cell=None):
+    log = spice.run(rail_deck(spice.corner_header(corner), cell), work, "rail")
     return rail_figures(log)
 
 
@@ -566,6 +571,7 @@ def main():
                         help="write the charge per cycle against vc and pulse widths at the "
                              "corner of SIGNOFF_CORNER or SIGNOFF_HEADER, and nothing else")
     parser.add_argument("--rail", action="store_true", help="the rail deck only")
+    parser.add_argument("--cell", help="the pump netlist that --rail runs, cells/cpump.spice by default")
     parser.add_argument("--second-state", metavar="CELL",
                         help="down current with dn held from DC sweeps both ways and supply ramps, "
                              "for the pump netlist in CELL")
@@ -574,7 +580,7 @@ def main():
         for corner in args.corner or CORNERS:
             work = work_dir(corner)
             if args.rail:
-                figures = rail(corner, work)
+                figures = rail(corner, work, args.cell)
                 print(f"== rail {corner} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items()))
             else:
                 for case, row in second_state(corner, work, Path(args.second_state).read_text()).items():

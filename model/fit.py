@@ -56,7 +56,9 @@ def load_fit(fit):
 # PUMP BENCH
 
 PERIOD = 2e-9
-PUMP_VCS = np.round(np.arange(0.0, 1.801, 0.2), 3)
+# Up to 2.0 V, past the fast corner's supply by the line's kick on vc (70 to 140 mV), so that
+# the model sees the pump at the top rail as well as at vss.
+PUMP_VCS = np.round(np.arange(0.0, 2.001, 0.2), 3)
 # Signs alternate so that the pump's dummy node, which integrates any imbalance, stays centred.
 PUMP_ERRORS = np.array([0, 20, -20, 60, -60, 150, -150, 300, -300]) * 1e-12
 SETTLE = 3                    # cycles before the first error group
@@ -143,7 +145,7 @@ op
 let ipump = -i(vmip1)
 print ipump
 alter varm dc = 0
-dc vhold1 0 {vdd:.4g} 0.1
+dc vhold1 0 {max(vdd, vcs[-1]):.4g} 0.1
 let leak = i(vhold1)
 let nbias = v(xcp1.nbias)
 wrdata leak.txt leak nbias

@@ -146,3 +146,46 @@ def test_preset_fall_time_from_the_edge():
 @pytest.mark.parametrize("measures", [{"v_before": 1.4}, {"t_fall": float("nan")}, {"t_fall": 1.5e-9}])
 def test_preset_without_a_fall_gives_no_time(measures):
     assert np.isnan(cpump.fall_time(measures))
+
+
+# TOP RAIL
+RAIL_LOG = (ROOT / "tests" / "cases" / "cpump" / "rail.log").read_text()
+
+
+def test_rail_figures_read_the_printed_values():
+    figures = cpump.rail_figures(RAIL_LOG)
+    assert figures["rail_drop_mv"] == pytest.approx(402.0)
+    assert figures["rail_share"] == pytest.approx(0.5667)
+    assert figures["ip_ua"] == pytest.approx(421.3)
+    assert figures["vc_start"] > figures["vc_4"] > figures["vc_16"]
+
+
+def test_rail_figures_fail_on_a_missing_or_garbled_figure():
+    missing = RAIL_LOG.replace("rail_share = 5.667000e-01\n", "")
+    with pytest.raises(cpump.spice.SpiceError):
+        cpump.rail_figures(missing)
+    garbled = RAIL_LOG.replace("rail_drop_mv = 4.020000e+02", "rail_drop_mv = nan")
+    with pytest.raises(cpump.spice.SpiceError):
+        cpump.rail_figures(garbled)
+    with pytest.raises(cpump.spice.SpiceError):
+        cpump.rail_figures("")
+
+
+def test_rail_figures_refuse_a_reference_pump_that_sources():
+    wrong = RAIL_LOG.replace("ip_ua = 4.213000e+02", "ip_ua = -4.213000e+02")
+    with pytest.raises(cpump.spice.SpiceError):
+        cpump.rail_figures(wrong)
+
+
+def test_rail_deck_puts_the_header_first_and_swaps_only_the_pump(tmp_path):
+    cell = tmp_path / "old_cpump.spice"
+    cell.write_text(".subckt cpump up dn pre ibias vc vdd vss\n.ends cpump\n")
+    deck = cpump.rail_deck("* corner header", cell)
+    lines = deck.splitlines()
+    assert lines[0].startswith("* cpump")
+    assert lines[1] == "* corner header"
+    assert f".include {cell.resolve()}" in deck
+    assert f".include {ROOT}/cells/bias.spice" in deck
+    assert "../cells/" not in deck
+    plain = cpump.rail_deck("* header")
+    assert f".include {ROOT}/cells/cpump.spice" in plain
