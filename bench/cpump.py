@@ -494,6 +494,70 @@ def rail(corner, work, cell=None):
     return rail_figures(log)
 
 
+# CURRENTS TO THE RAILS
+
+def rail_current_deck(header, vdd, wide, cell=None):
+    """Pump one on its bias output, vc swept from vss to 0.2 V past the supply with up held and
+    then with dn held."""
+    pump = Path(cell) if cell else ROOT / "cells" / "cpump.spice"
+    cells = (ROOT / "cells" / "bias.spice").read_text() + "\n" + pump.read_text()
+    return f"""* cpump currents to the rails, wide {wide}
+{header}
+{cells}
+vsup vdd 0 {vdd}
+vwide wide 0 {vdd * wide}
+xbias ip1 ip2 imon wide vdd 0 bias
+xlip2 ip2 ip2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vup up 0 {vdd}
+vdn dn 0 0
+vvc vc 0 0.9
+xdut up dn 0 ip1 vc vdd 0 cpump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vvc 0 {vdd + 0.2:.3f} 0.05
+let iup = i(vvc)
+wrdata rail_up_{wide}.txt iup
+alter vup dc = 0
+alter vdn dc = {vdd}
+dc vvc 0 {vdd + 0.2:.3f} 0.05
+let idn = -i(vvc)
+wrdata rail_dn_{wide}.txt idn
+.endc
+.end
+"""
+
+
+def rail_currents(corner, work, cell=None):
+    """Up and down current at 0.9 V, at the supply and 0.1 V past it, and the worst mismatch
+    over VC_WINDOW, in the lock and wide settings."""
+    vdd = spice.corners()[corner]["vdd"]
+    rows = {}
+    for wide in (0, 1):
+        spice.run(rail_current_deck(spice.corner_header(corner), vdd, wide, cell), work, f"rail_dc_{wide}")
+        up = spice.read_wrdata(work / f"rail_up_{wide}.txt")
+        dn = spice.read_wrdata(work / f"rail_dn_{wide}.txt")
+        rows["wide" if wide else "lock"] = rail_row(up["v-sweep"], up["iup"], dn["idn"], vdd)
+    return rows
+
+
+def rail_row(vc, iup, idn, vdd, window=VC_WINDOW):
+    vc, iup, idn = (np.asarray(x, float) for x in (vc, iup, idn))
+    if vc.ndim != 1 or not (vc.shape == iup.shape == idn.shape) or len(vc) < 2 or np.any(np.diff(vc) <= 0):
+        raise ValueError("vc must rise and the currents must match it")
+    if vc[0] > window[0] or vc[-1] < vdd + 0.1:
+        raise ValueError(f"sweep {vc[0]:.2f} to {vc[-1]:.2f} V does not reach from the window to past the supply")
+    inside = (vc >= window[0] - 1e-6) & (vc <= window[1] + 1e-6)
+    mismatch = 100 * np.abs(iup - idn)[inside] / ((iup + idn)[inside] / 2)
+    worst = int(np.argmax(mismatch))
+    return {"up_09_ua": 1e6 * np.interp(0.9, vc, iup), "dn_09_ua": 1e6 * np.interp(0.9, vc, idn),
+            "mismatch_pct": float(mismatch[worst]), "mismatch_vc": float(vc[inside][worst]),
+            "dn_vdd_ua": 1e6 * np.interp(vdd, vc, idn), "dn_past_ua": 1e6 * np.interp(vdd + 0.1, vc, idn),
+            "dn_least_ua": 1e6 * idn[(vc >= 0.3) & (vc <= vdd + 0.1 + 1e-6)].min()}
+
+
 # SECOND OPERATING POINT
 
 def state_deck(header, cell_text, vdd, sweep=None, ramp=None, ideal=False, after_up=False):
@@ -571,15 +635,20 @@ def main():
                         help="write the charge per cycle against vc and pulse widths at the "
                              "corner of SIGNOFF_CORNER or SIGNOFF_HEADER, and nothing else")
     parser.add_argument("--rail", action="store_true", help="the rail deck only")
-    parser.add_argument("--cell", help="the pump netlist that --rail runs, cells/cpump.spice by default")
+    parser.add_argument("--rail-currents", action="store_true",
+                        help="up and down currents on the bias from vss to past the supply, both settings")
+    parser.add_argument("--cell", help="the pump netlist that --rail and --rail-currents run, cells/cpump.spice by default")
     parser.add_argument("--second-state", metavar="CELL",
                         help="down current with dn held from DC sweeps both ways and supply ramps, "
                              "for the pump netlist in CELL")
     args = parser.parse_args()
-    if args.rail or args.second_state:
+    if args.rail or args.second_state or args.rail_currents:
         for corner in args.corner or CORNERS:
             work = work_dir(corner)
-            if args.rail:
+            if args.rail_currents:
+                for setting, row in rail_currents(corner, work, args.cell).items():
+                    print(f"== {corner} {setting} " + " ".join(f"{k}={v:.4g}" for k, v in row.items()))
+            elif args.rail:
                 figures = rail(corner, work, args.cell)
                 print(f"== rail {corner} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items()))
             else:

@@ -189,3 +189,45 @@ def test_rail_deck_puts_the_header_first_and_swaps_only_the_pump(tmp_path):
     assert "../cells/" not in deck
     plain = cpump.rail_deck("* header")
     assert f".include {ROOT}/cells/cpump.spice" in plain
+
+
+# CURRENTS TO THE RAILS
+def rail_sweep(vdd=1.8):
+    vc = np.round(np.arange(0, vdd + 0.2001, 0.05), 3)
+    iup = np.where(vc < vdd - 0.2, 224e-6, 0.0)
+    idn = np.where(vc < 0.2, 100e-6, 220e-6)
+    idn = np.where(vc > vdd - 0.2, 110e-6, idn)
+    return vc, iup, idn
+
+
+def test_rail_row_known_currents():
+    vc, iup, idn = rail_sweep()
+    row = cpump.rail_row(vc, iup, idn, 1.8)
+    assert row["up_09_ua"] == pytest.approx(224)
+    assert row["dn_09_ua"] == pytest.approx(220)
+    assert row["dn_vdd_ua"] == pytest.approx(110)
+    assert row["dn_past_ua"] == pytest.approx(110)
+    assert row["dn_least_ua"] == pytest.approx(110)
+    assert row["mismatch_pct"] == pytest.approx(100 * 4 / 222, rel=1e-3)
+
+
+def test_rail_row_finds_the_worst_mismatch_in_either_order():
+    vc, iup, idn = rail_sweep()
+    low = idn.copy()
+    low[np.isclose(vc, 0.5)] = 200e-6
+    assert cpump.rail_row(vc, iup, low, 1.8)["mismatch_vc"] == pytest.approx(0.5)
+    high = idn.copy()
+    high[np.isclose(vc, 1.3)] = 250e-6
+    row = cpump.rail_row(vc, iup, high, 1.8)
+    assert row["mismatch_vc"] == pytest.approx(1.3)
+    assert row["mismatch_pct"] == pytest.approx(100 * 26 / 237, rel=1e-3)
+
+
+def test_rail_row_fails_on_a_short_or_garbled_sweep():
+    vc, iup, idn = rail_sweep()
+    with pytest.raises(ValueError):
+        cpump.rail_row(vc[vc <= 1.8], iup[vc <= 1.8], idn[vc <= 1.8], 1.8)
+    with pytest.raises(ValueError):
+        cpump.rail_row(vc[::-1], iup, idn, 1.8)
+    with pytest.raises(ValueError):
+        cpump.rail_row(vc, iup[:-1], idn, 1.8)
