@@ -156,14 +156,15 @@ as fatal although the stepping then completed. At ss_rclow every transient stopp
 small", while the same deck with the pump replaced by 5 fF on up and dn ran to the end. Commit 2de17ad
 cleared both.
 
-### Pump DC sweep at ss_rclow
+### Pump DC sweep at ss_rclow (mended)
 
-With the pump of commit 2de17ad the DC sweep of bench/cpump.py at ss_rclow gives a down current of 1.6 to
-2.7 mA over the whole sweep, against an up current of 224 µA at 0.9 V, so the mismatch row reads 176%.
-The transient cases with the same pump at the same crossing behave normally (the detector bench nets
--1.44 fC at zero error, and the climb from the preset rises every cycle), so the DC sweep most likely
-lands on a second operating point of the sink or its matching loop. The pump of commit 8f65ab1 gave
-224 and 223 µA and 1.94% here. The owner must find which solution the circuit takes from power-up.
+With the pump of commit 2de17ad the DC sweep of bench/cpump.py at ss_rclow gave a down current of 1.6 to
+2.7 mA over the whole sweep, against an up current of 224 µA at 0.9 V, so the mismatch row read 176%.
+The solver had landed on a state with the matching amplifier's vc input at about 2 MV, where the kit's
+xhigh_po model of the tie resistor turns negative. No supply ramp and no other sweep of the pump reaches
+it. The tie resistors are now high_po units, and with the pump of commit 37dbc2a the row gives 224/223 µA
+at 0.9 V and 1.92% (the note on the pump's second DC state). The table above still holds the row of
+commit 2de17ad until it is written again.
 
 ### Window comparator at ss_cold
 
