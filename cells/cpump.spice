@@ -13,7 +13,7 @@ xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as
 xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
 xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
 xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 trimmed sink fingers, gm/ID 12, nfet table at L 0.5
-xnfixcas ns vc nsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gated by vc, off near vss; few units, light load on ns
+xnfixcas ns vc nsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gated by vc, off near vss
 xnfix nsf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers at 0.3 of a source finger each
 cwps ps vss 2f $ wire load
 cwns ns vss 2f $ wire load
@@ -42,14 +42,7 @@ xnrswitch2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
-xnrfixcas1 rn vc rf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight in series, one eighth of xnfixcas
-xnrfixcas2 rf1 vc rf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
-xnrfixcas3 rf2 vc rf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
-xnrfixcas4 rf3 vc rf4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
-xnrfixcas5 rf4 vc rf5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
-xnrfixcas6 rf5 vc rf6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
-xnrfixcas7 rf6 vc rf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
-xnrfixcas8 rf7 vc rnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrfixcas1
+xnrfixcas rn vc rnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to one xnfixcas unit
 xnrfix rnf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed sink finger
 * xrtie and xrtievc are high_po units. With xhigh_po the DC sweep at ss_rclow found a state
 * with vcf at about 2 MV, where that model's resistance turns negative.
@@ -67,9 +60,7 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; 
 * the top rail would see no down current. The fixed fingers keep 0.3 of the nominal sink there.
 * Their cascodes are gated by vc and cut them off near vss, where their drain load on ns slowed
 * the climb from the preset (vc 0.27 V against 0.34 V after 22 cycles at tt). The replica holds
-* one fixed finger behind an eighth of the cascode, so the loop trims the sink to the source at
-* every vc. Six cascode units, not 48, because each unit's drain on ns added to the charge
-* mismatch of lone pulses at ss_hot (13.6% at vc 1.4 V with 48, 6.2% with six).
+* one fixed finger and cascode, so the loop trims the sink to the source at every vc.
 xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
 xnfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
 xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds nfix against ns coupling
