@@ -95,6 +95,48 @@ and 9 to 16). Below about 1.6 V the source has its current back, while nbias, wh
 fixed sink opposes the source during the lock-width overlap. A faster matching loop (see the note on
 the pump charge after a vc move) would remove this.
 
+## Other budgets
+
+`python3 bench/cpump.py` with the cells of commit 37dbc2a, schematic, in the lock setting on a forced
+5 µA reference. The figures before the change are those of the note on the pump charge after a vc
+move and of the note on the climb from the preset.
+
+| Figure | tt | ss_hot | ff_cold | Before (tt, ss_hot, ff_cold) |
+|---|---|---|---|---|
+| DC mismatch, vc 0.4 to 1.4 V | 1.31% | 1.70% | 1.19% | 1.31, 1.71, 1.19% |
+| charge mismatch, 20 and 40 ps lone pulses, worst of vc 0.4, 0.9, 1.4 V | 2.08, 2.19% | 13.56, 11.25% | 2.48, 2.65% | 2.14 and 2.25, 3.14 and 1.55, 2.58 and 2.63% |
+| power at lock, worst vc | 513 µW | 488 µW | 543 µW | 508, 484, 537 µW |
+| idle power at 0.9 V | 459 µW | 440 µW | 484 µW | 455 µW at tt |
+| preset, 1.4 V to 0.1 V | 11.1 ns | 18.2 ns | 7.4 ns | |
+| climb from the preset, vc after 22 cycles | 0.330 V | 0.324 V | 0.344 V | 0.34, 0.33, 0.35 V |
+| climb, least share of Ip · 100 ps | 0.39 | 0.32 | 0.50 | 0.41, 0.33, 0.51 |
+
+The budgets hold except the charge mismatch at ss_hot. There the extra 20 ps of a lone dn pulse
+carries 3.80 fC at vc 1.4 V against 3.32 fC for up, while the DC currents agree within 0.3%. It is
+6.67% at 0.9 V. This is open. The detector bench and the rail bench were not used to judge it, and
+the transistor loop has not been run at ss_hot with the new pump, so its effect on the static phase
+error is not known. Variants run at ss_hot (bench/cpump.py's charge decks on edited copies of the cell
+in build/, 20 ps lone pulses):
+
+| Variant | vc 1.4 V | vc 0.9 V | DC mismatch |
+|---|---|---|---|
+| cell of f6b1de5 with high_po tie resistors only | 3.14% | 1.72% | as before |
+| committed cell (48 cascode units) | 13.56% | 6.67% | at most 1.9% |
+| committed cell with the tie resistors as xhigh_po | 13.56% | 6.67% | |
+| fixed sink without cascodes | 13.42% | | |
+| half the fixed reference current | 13.18% | | |
+| cascode gates on vdd | 17.69% | | |
+| cascode gates on vcb | 13.41% | 6.71% | |
+| fixed reference off, devices in place | 9.48% | | |
+| 12 cascode units, four in series in the replica | 7.89% | 5.67% | up to 9.0% at ff_rchigh |
+| 6 cascode units, eight in series in the replica | 6.22% | 4.86% | up to 9.3% at ff_rchigh |
+| 6 cascode units, one in the replica | 3.65% | 19.87% | 27 to 30% |
+
+Fewer cascode units on ns lower the charge mismatch, so the cascodes' drains on ns account for much
+of it, but fewer units either starve the fixed sink at 0.9 V or need a replica stack that does not
+scale. A fixed sink whose drain load on ns is one or two units, with a replica that scales, is the
+next thing to try.
+
 ## Rail bench
 
 bench/cpump_rail.sp holds pump one on its bias output in the wide setting, loop one's detector behind
