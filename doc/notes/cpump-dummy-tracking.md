@@ -77,3 +77,25 @@ Most likely the 1.3 pF on dummy, together with the main source and sink that loa
 | vc current with both inputs low, vc 0.4 to 1.4 V (nA) | 22 | 41 | 17 |
 | rep lag, ramp up and down (mV) | 124, 155 | 150, 228 | 112, 123 |
 | dummy lag, ramp up and down (mV) | 617, 541 | 705, 612 | 497, 461 |
+
+## With the fixed sink
+
+The fixed sink of the note on the pump at the top rail (commit 37dbc2a) makes the move errors worse.
+`python3 bench/cpump.py --moves`, schematic, eight moves:
+
+| corner | after 0.1 V moves (%) | after 0.5 V moves (%) | rep lag, ramp up and down (mV) | dummy lag, ramp up and down (mV) |
+|---|---|---|---|---|
+| tt | 33.9 | 29.9 | 322, 310 | 919, 856 |
+| ss_hot | 53.6 | 36.8 | 365, 421 | 1002, 917 |
+| ff_cold | 30.1 | 31.6 | 275, 228 | 746, 713 |
+
+The tie resistors are not the cause: with the fixed sink and xhigh_po ties the rep lag at tt is 308
+and 287 mV, against 124 and 155 mV for the cell of commit f6b1de5. The trimmed sink now carries 0.7
+of the current, so a move that changes the source's headroom asks for a larger relative step of the
+trimmed current, and nbias must slew further through the same 1.5 µA tails. Three times the tail
+current of the matching amplifier (an edited copy in build/, tt, four of the eight moves) gave 33.7%
+for 1.4 to 1.3 V and 24.2% for 0.6 to 1.1 V, against 33.9 and 29.9% for the committed cell, for
+about 11 µW more, so it was not kept.
+
+The target stays open with its best figures from attempt 3 (5.6 to 49%, before the fixed sink). A
+matching loop that slews nbias in a few ns, which the rail recovery needs as well, was not attempted.
