@@ -14,7 +14,7 @@ xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.12
 xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
 xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 trimmed sink fingers, gm/ID 12, nfet table at L 0.5
 xnfixcas ns vc nsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gated by vc, off near vss
-xnfix nsf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers at 0.3 of a source finger each
+xnfix nsf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers, each mirroring xnfixdiode
 cwps ps vss 2f $ wire load
 cwns ns vss 2f $ wire load
 cwdummy dummy vss 1f $ wire load
@@ -57,11 +57,11 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; 
 
 * FIXED SINK
 * The matching loop turns the trimmed sink off once the source has no headroom, so a node at
-* the top rail would see no down current. The fixed fingers keep 0.3 of the nominal sink there.
+* the top rail would see no down current. The fixed fingers keep about half the nominal sink there.
 * Their cascodes are gated by vc and cut them off near vss, where their drain load on ns slowed
 * the climb from the preset (vc 0.27 V against 0.34 V after 22 cycles at tt). The replica holds
 * one fixed finger and cascode, so the loop trims the sink to the source at every vc.
-xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger
+xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger's width, about 0.45 of its current
 xnfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
 xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds nfix against ns coupling
 cwnfix nfix vss 2f $ wire load

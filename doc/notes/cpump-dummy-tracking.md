@@ -90,8 +90,8 @@ The fixed sink of the note on the pump at the top rail (commit 37dbc2a) makes th
 | ff_cold | 30.1 | 31.6 | 275, 228 | 746, 713 |
 
 The tie resistors are not the cause: with the fixed sink and xhigh_po ties the rep lag at tt is 308
-and 287 mV, against 124 and 155 mV for the cell of commit f6b1de5. The trimmed sink now carries 0.7
-of the current, so a move that changes the source's headroom asks for a larger relative step of the
+and 287 mV, against 124 and 155 mV for the cell of commit f6b1de5. The trimmed sink now carries 0.58
+of the current at vc 0.9 V (129 of 223 µA at tt), so a move that changes the source's headroom asks for a larger relative step of the
 trimmed current, and nbias must slew further through the same 1.5 µA tails. Three times the tail
 current of the matching amplifier (an edited copy in build/, tt, four of the eight moves) gave 33.7%
 for 1.4 to 1.3 V and 24.2% for 0.6 to 1.1 V, against 33.9 and 29.9% for the committed cell, for
