@@ -4,11 +4,11 @@ Each pump now has a fixed sink beside the trimmed one. The trimmed sink (48 fing
 set by the matching loop so that the sink equals the source at the present vc. The fixed sink is 48
 more fingers of the same size on nfix, a diode finger fed by a PMOS of 0.3 of a source finger's
 width. The narrow PMOS gives about 0.45 of a finger's current, so the fixed sink carries 94 µA of
-the 223 µA at vc 0.9 V and 116 µA at the supply (tt, lock setting), whatever the matching loop does. Each fixed finger sits
-behind a minimum NMOS cascode whose gate is vc, so the fixed sink is off near vss and acts from
-about 0.6 V up to and past the supply. The replica holds one fixed finger with its cascode, so the
-loop still trims the total sink to the source over the whole window and the up/down match inside
-vc 0.4 to 1.4 V is unchanged.
+the 223 µA at vc 0.9 V and 116 µA at the supply (tt, lock setting), whatever the matching loop
+does. Each fixed finger sits behind a minimum NMOS cascode whose gate is vc, so the fixed sink is
+off near vss and acts from about 0.6 V up to and past the supply. The replica holds one fixed
+finger with its cascode, so the loop still trims the total sink to the source over the whole
+window, and the DC up/down match inside vc 0.4 to 1.4 V is unchanged.
 
 ## Failing case
 
@@ -43,7 +43,7 @@ the detector asks for.
 - The fixed sink and its reference, as described above. The trimmed share at vc 0.9 V drops to
   0.58 of the current, and nbias sits about 40 mV lower (operating point at tt).
 - A first version without the cascodes (commit 41f0b19) slowed the climb from the preset at tt from
-  0.34 to 0.27 V after 22 cycles, because the 48 fixed drains doubled the load on ns near vss. A
+  0.34 to 0.27 V after 22 cycles, most likely because the 48 fixed drains doubled the load on ns. A
   second version gated the fixed reference by vc instead (commit 808bf3b). It kept the climb, but
   the fixed sink faded below about 1.6 V while nbias was still coming back, and the rail bench
   stalled at 1.55 V at tt. The cascodes keep the climb and the fall.
