@@ -32,8 +32,32 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 """
 
 
+class Setting:
+    """Name, model header, cell netlist and supply of the runs of one corner."""
+
+    def __init__(self, name, header, cells, vdd):
+        self.name, self.header, self.cells, self.vdd = name, header, cells, vdd
+
+
 def cells():
     return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("pfd", "cpump"))
+
+
+def setting(corner):
+    """A corner name of sim/spice.py with the cells of cells/, or a Setting as it is."""
+    if isinstance(corner, Setting):
+        return corner
+    return Setting(corner, spice.corner_header(corner), cells(), spice.corners()[corner]["vdd"])
+
+
+def signoff_setting():
+    """The corner of a signoff run: its header, its netlist and its supply."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or "SIGNOFF_HEADER" not in os.environ:
+        raise spice.SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+    corner = spice.run_corner()
+    return Setting(f"{corner['name']} at {corner['temp']} C", spice.run_header(), Path(netlist).read_text(),
+                   corner["vdd"])
 
 
 def clock(name, node, delay, period):
@@ -48,11 +72,12 @@ def deck(corner, work, tag, error, period, arm_at=0.0, cycles=CYCLES):
     stop = start + cycles * period
     arm = (f"varms arms 0 pwl(0 0 {arm_at} 0 {arm_at + 50e-12} {{vdd}})\nrarm arms arm 50\n"
            if arm_at else "varm arm 0 {vdd}\n")
-    return f"""* pfd with one pump, {corner}, {tag}
-{spice.corner_header(corner)}
+    run = setting(corner)
+    return f"""* pfd with one pump, {run.name}, {tag}
+{run.header}
 * 1 Tohm from every node to ground lets the operating point pass the pump's nulling node
 .options method=trap rshunt=1e12
-{cells()}
+{run.cells}
 {PAIR}
 vsup vdd 0 {{vdd}}
 {clock("ref", "ref", start, period)}{clock("fb", "fb", start + error, period)}{arm}vpre pre 0 0
@@ -80,7 +105,7 @@ def crossings(t, v, level, rising=True):
 
 
 def transfer(corner, work, period, errors=ERRORS_PS):
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = setting(corner).vdd
 
     def one(error_ps):
         tag = f"err_{int(1e12 * period)}_{error_ps}"
@@ -109,7 +134,7 @@ def arm_check(corner, work, period):
     tag = f"arm_{int(1e12 * period)}"
     spice.run(deck(corner, work, tag, 600e-12, period, arm_at), work, tag)
     d = spice.read_wrdata(work / f"{tag}.txt")
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = setting(corner).vdd
     t = d["time"]
     up_r = crossings(t, d["v(up)"], vdd / 2, True)
     dn_r = crossings(t, d["v(dn)"], vdd / 2, True)
@@ -181,6 +206,21 @@ def race_verdict(figures, lag, reference):
     return failed
 
 
+def race_deviation(figures, lag, reference):
+    """Worst of the differences that race_verdict holds to RACE_TOLERANCE in one case, in seconds.
+
+    The order of the first pulses is not a difference, so a case with up first can pass here and
+    still fail race_verdict."""
+    if lag >= 0:
+        values = [figures[f"{name}_first"] - figures[f"{name}_steady"] for name in ("up", "dn")]
+    else:
+        values = [figures["dn_first"] - figures["up_first"] - figures["interval"] - reference["offset"],
+                  figures["up_first"] - reference["up"]]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"race case at {lag} ps: a pulse width is not a number")
+    return float(np.max(np.abs(values)))
+
+
 def race_check(corner, work, period, lag_ps):
     # the first feedback edge after arm is followed or preceded closely by a reference edge,
     # as when the loop starts with the line nearly one period long
@@ -190,7 +230,7 @@ def race_check(corner, work, period, lag_ps):
     tag = f"race_{int(1e12 * period)}_{lag_ps}"
     spice.run(deck(corner, work, tag, -lag_ps * 1e-12, period, arm_at, RACE_CYCLES), work, tag)
     d = spice.read_wrdata(work / f"{tag}.txt")
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = setting(corner).vdd
     return race_figures(d["time"], d["v(up)"], d["v(dn)"], d["v(fb)"], d["v(ref)"], vdd / 2, arm_at)
 
 

@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bench import deck  # noqa: E402
 from sim import spice  # noqa: E402
 from sim.measure import rising_edges  # noqa: E402
 
@@ -102,6 +101,12 @@ rsrc src clk 50
 * DEVICE UNDER TEST AND CONTROLLER INPUTS
 xdut vc1 vc2 clk mhi mcen mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
 """ + "".join(f"xld{o} {o} 0 0 vdd vdd ld{o} sky130_fd_sc_hd__inv_1\n" for o in OUTPUTS)
+
+
+def cases_deck(corner):
+    """bench/wincmp.sp with the corner's header and the cell placed below its title line."""
+    title, rest = (ROOT / "bench" / "wincmp.sp").read_text().split("\n", 1)
+    return f"{title}\n{spice.corner_header(corner)}\n{(ROOT / 'cells' / 'wincmp.spice').read_text()}\n{rest}"
 
 
 def sweep_deck(corner, split, low, high):
@@ -255,7 +260,7 @@ def run_corner(corner, parts=PARTS, sweeps=tuple(SWEEPS)):
         report["sweeps"][name] = trips(spice.read_wrdata(work / name / "sweep.dat"), vdd, split)
 
     if "cases" in parts:
-        deck.run("wincmp", corner, work / "cases")
+        spice.run(cases_deck(corner), work / "cases", "cases")
         report["cases"] = case_results(spice.read_wrdata(work / "cases" / "cases.dat"), vdd)
 
     for level in (KICK_LEVELS if "kick" in parts else ()):
@@ -273,7 +278,7 @@ def fmt(v):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=CORNERS, action="append")
+    parser.add_argument("--corner", choices=list(spice.corners()), action="append")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--part", choices=PARTS, action="append", help="run only these parts")
     parser.add_argument("--sweep", choices=tuple(SWEEPS), action="append", help="run only these sweeps")

@@ -1,9 +1,6 @@
 * wincmp outputs for 17 held pairs of vc1 and vc2
-* Run in a folder beside header.spice, the corner header of sim/spice.py:
-*   ngspice -b ../../../bench/wincmp.sp
-
-.include header.spice
-.include ../cells/wincmp.spice
+* The corner's models and cells/wincmp.spice are supplied by signoff, or placed below the title by
+* bench/wincmp.py.
 
 * KIT INVERTER
 * Copied from the kit's standard-cell netlist (sky130_fd_sc_hd__inv_1).

@@ -27,9 +27,11 @@ xnrefout2 up refqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xprefout2 up refqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives one pump input
 
 * REFERENCE CLOCK GATE
-* The flop's clock runs through four inverters more than the arm latch's view of ref,
+* The flop's clock runs through eight inverters more than the arm latch's view of ref,
 * so the latch has settled before the edge it decided on reaches the gate. The feedback
-* side repeats the chain to keep the two paths equal.
+* side repeats the chain to keep the two paths equal. Four inverters were enough at tt,
+* but at ss_cold the latch took up to 470 ps from the feedback edge to settle with the
+* reference edge at the same time, and the edge was counted late.
 xnrefb refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow fall, sets where the arm latch decides
 xprefb refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xnrefb
 xnrefbi refbi refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
@@ -38,8 +40,16 @@ xnrefbj refbj refbi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xprefbj refbj refbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
 xnrefbk refbk refbj vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
 xprefbk refbk refbj vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
-xnrefbd refbd refbk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the gate and the arm latch
-xprefbd refbd refbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xnrefbd
+xnrefbl refbl refbk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xprefbl refbl refbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnrefbm refbm refbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xprefbm refbm refbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnrefbn refbn refbm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xprefbn refbn refbm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnrefbo refbo refbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xprefbo refbo refbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnrefbd refbd refbo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the gate and the arm latch
+xprefbd refbd refbo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xnrefbd
 xprefg1 refgp eng vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR pull-up, enable side
 xprefg2 refg refbd refgp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR pull-up, clock side
 xnrefg1 refg refbd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down
@@ -83,8 +93,16 @@ xnfbbj fbbj fbbi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpfbbj fbbj fbbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
 xnfbbk fbbk fbbj vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
 xpfbbk fbbk fbbj vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
-xnfbbd fbbd fbbk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equals xnrefbd
-xpfbbd fbbd fbbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equals xprefbd
+xnfbbl fbbl fbbk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xpfbbl fbbl fbbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnfbbm fbbm fbbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xpfbbm fbbm fbbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnfbbn fbbn fbbm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xpfbbn fbbn fbbm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnfbbo fbbo fbbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
+xpfbbo fbbo fbbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock delay, minimum
+xnfbbd fbbd fbbo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equals xnrefbd
+xpfbbd fbbd fbbo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equals xprefbd
 xpfbg1 fbgp armb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR pull-up, arm side
 xpfbg2 fbg fbbd fbgp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR pull-up, clock side
 xnfbg1 fbg fbbd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down
@@ -109,9 +127,10 @@ cwrst rst vss 1.5f $ wire load
 * as an edge. refb decides which came first. The latch sets on a feedback edge only
 * while refb is still high, so a reference edge 20 ps or more before the feedback edge
 * is ignored and one at the same time or later is counted. The fall of refb (xnrefb)
-* puts the decision between 10 and 20 ps before at every corner. refbd, the reference
-* as the gate sees it, keeps the latch from releasing the clock while the gate's ref is
-* high, and fbq holds the request until ref falls when ref leads.
+* puts the decision between 10 and 20 ps before at tt, ss_hot and ff_cold and about 6 ps
+* before at ss_cold. refbd, the reference as the gate sees it, keeps the latch from
+* releasing the clock while the gate's ref is high, and fbq holds the request until ref
+* falls when ref leads.
 xnarm armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xparm armb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice xnarm
 xnoai1 enb fb enn1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ set stack, fb at the output

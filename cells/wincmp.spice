@@ -47,13 +47,13 @@ xcr14 r14 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF holds the tap 
 * negative past about 20 V across a short unit, and with the tails open the loop's operating
 * point settled there.
 xntmh tmh ck vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail
-xnilmh1 dlmh vc1 slmh1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
+xnilmh1 dlmh vc1 slmh1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback, lvt for the slow cold corner
 xrslmh1 slmh1 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
-xnilmh2 dlmh vc2 slmh2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
+xnilmh2 dlmh vc2 slmh2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback, lvt for the slow cold corner
 xrslmh2 slmh2 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
-xnirmh1 drmh r13 srmh1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
+xnirmh1 drmh r13 srmh1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched, lvt for the slow cold corner
 xrsrmh1 srmh1 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
-xnirmh2 drmh r13 srmh2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
+xnirmh2 drmh r13 srmh2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched, lvt for the slow cold corner
 xrsrmh2 srmh2 tmh vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
 xnllmh olmh ormh dlmh vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
 xnlrmh ormh olmh drmh vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
@@ -68,20 +68,20 @@ xnblmh blmh olmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpbrmh brmh ormh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fixed load on the latch node
 xnbrmh brmh ormh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed load on the latch node
 xpsamh samh brmh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set-reset latch, series pair
-xpsbmh mhi qbmh samh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
-xnsamh mhi brmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xnsbmh mhi qbmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xpsbmh mhil qbmh samh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xnsamh mhil brmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnsbmh mhil qbmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 xpramh ramh blmh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
-xprbmh qbmh mhi ramh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
+xprbmh qbmh mhil ramh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x minimum
 xnramh qbmh blmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xnrbmh qbmh mhi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnrbmh qbmh mhil vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 cwblmh blmh vss 0.5f $ wire load
 cwbrmh brmh vss 0.5f $ wire load
 cwdlmh dlmh vss 0.5f $ wire load
 cwdrmh drmh vss 0.5f $ wire load
 cwolmh olmh vss 0.5f $ wire load
 cwormh ormh vss 0.5f $ wire load
-cwmhi mhi vss 1f $ wire load
+cwmhil mhil vss 0.5f $ wire load
 cwqbmh qbmh vss 0.5f $ wire load
 
 * MEAN ABOVE 1.1 V
@@ -90,13 +90,13 @@ cwqbmh qbmh vss 0.5f $ wire load
 * (0.45 V). A band step down from just above it lands at 0.65 V or more, still inside the window.
 * Same stage as the 1.3 V comparator, degeneration included.
 xntmc tmc ck vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail
-xnilmc1 dlmc vc1 slmc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
+xnilmc1 dlmc vc1 slmc1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback, lvt for the slow cold corner
 xrslmc1 slmc1 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
-xnilmc2 dlmc vc2 slmc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback
+xnilmc2 dlmc vc2 slmc2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input, small for low kickback, lvt for the slow cold corner
 xrslmc2 slmc2 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, about 20 kOhm
-xnirmc1 drmc r11 srmc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
+xnirmc1 drmc r11 srmc1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched, lvt for the slow cold corner
 xrsrmc1 srmc1 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
-xnirmc2 drmc r11 srmc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched
+xnirmc2 drmc r11 srmc2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference input, matched, lvt for the slow cold corner
 xrsrmc2 srmc2 tmc vss sky130_fd_pr__res_high_po w=0.35 l=17 $ degeneration, matched
 xnllmc olmc ormc dlmc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
 xnlrmc ormc olmc drmc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair
@@ -282,10 +282,16 @@ cwqb2l qb2l vss 0.5f $ wire load
 
 * MEAN FLAGS QUALIFIED BY THE SINGLE-INPUT FLAGS
 * A mean stage loses its linearity once one input cuts its device off. With vc1 at vdd and
-* vc2 at 0 V, mcen read a mean above 1.1 V at every corner and mlo a mean below 0.5 V at
-* ff_cold. An input below 0.4 V caps the mean at 11/18 of vdd, so mcen is cleared by
-* v1lo or v2lo. An input above 1.4 V puts the mean above 0.7 V, so mlo is cleared by
-* v1hi or v2hi.
+* vc2 at 0 V, mcen read a mean above 1.1 V at every corner, mlo a mean below 0.5 V at
+* ff_cold and mhi a mean above 1.3 V at ss_cold. An input below 0.4 V caps the mean at
+* 11/18 of vdd, so mhi and mcen are cleared by v1lo or v2lo. An input above 1.4 V puts the
+* mean above 0.7 V, so mlo is cleared by v1hi or v2hi.
+xphi1 phi1 v1lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xphi2 phi2 v2lo phi1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xphi3 mhi qbmh phi2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
+xnhi1 mhi v1lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnhi2 mhi v2lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xnhi3 mhi qbmh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 xpcen1 pcen1 v1lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
 xpcen2 pcen2 v2lo pcen1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
 xpcen3 mcen qbmc pcen2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, 3x minimum
@@ -298,6 +304,7 @@ xplo3 mlo qbml plo2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 xnlo1 mlo v1hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 xnlo2 mlo v2hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 xnlo3 mlo qbml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+cwmhi mhi vss 1f $ wire load
 cwmcen mcen vss 1f $ wire load
 cwmlo mlo vss 1f $ wire load
 

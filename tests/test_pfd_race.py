@@ -128,3 +128,53 @@ def test_no_feedback_edge_after_arm_fails():
     up, dn, fb, ref = detector(4e-9, 40e-12)
     with pytest.raises(ValueError):
         pfd.race_figures(t, up, dn, np.zeros_like(t), ref, VDD / 2, ARM)
+
+
+# DEVIATION AND THE ROW'S SUMMARY
+
+def figures(dn_first, dn_steady, up_first, up_steady, interval, first="dn"):
+    return {"dn_first": dn_first, "dn_steady": dn_steady, "up_first": up_first, "up_steady": up_steady,
+            "interval": interval, "first": first}
+
+
+def test_deviation_of_a_late_first_pulse():
+    up, dn, fb, ref = detector(4e-9, 0.0, first=138e-12 + 15e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert pfd.race_deviation(f, 0, REFERENCE) == pytest.approx(15e-12, abs=1e-12)
+
+
+def test_deviation_takes_the_worse_output_in_either_order():
+    up_worse = figures(150e-12, 145e-12, 142e-12, 130e-12, 10e-12)
+    dn_worse = figures(157e-12, 145e-12, 135e-12, 130e-12, 10e-12)
+    assert pfd.race_deviation(up_worse, 10, REFERENCE) == pytest.approx(12e-12)
+    assert pfd.race_deviation(dn_worse, 10, REFERENCE) == pytest.approx(12e-12)
+
+
+def test_deviation_of_a_reference_first_case():
+    up, dn, fb, ref = detector(4e-9, -40e-12, first=T - 40e-12 + 138e-12 + 30e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert pfd.race_deviation(f, -40, REFERENCE) == pytest.approx(30e-12, abs=1e-12)
+    good = pfd.race_figures(t, *detector(4e-9, -40e-12), VDD / 2, ARM)
+    assert pfd.race_deviation(good, -40, REFERENCE) < 2e-12
+
+
+def test_deviation_of_a_missing_width_fails():
+    with pytest.raises(ValueError):
+        pfd.race_deviation(figures(float("nan"), 145e-12, 130e-12, 130e-12, 10e-12), 10, REFERENCE)
+    with pytest.raises(KeyError):
+        pfd.race_deviation({"dn_first": 1e-10}, 10, REFERENCE)
+
+
+def test_row_summary_counts_and_takes_the_worst():
+    import pfd_race
+    clean = figures(145e-12, 145e-12, 130e-12, 130e-12, 10e-12)
+    late = figures(190e-12, 145e-12, 130e-12, 130e-12, 10e-12)
+    slightly = figures(150e-12, 145e-12, 130e-12, 130e-12, 10e-12)
+    for cases in ([(0, late), (10, slightly), (20, clean)], [(20, clean), (10, slightly), (0, late)]):
+        worst, failed = pfd_race.summary(cases, REFERENCE)
+        assert worst == pytest.approx(45e-12)
+        assert failed == 1
+    up_first = figures(145e-12, 145e-12, 130e-12, 130e-12, 10e-12, first="up")
+    assert pfd_race.summary([(0, up_first)], REFERENCE) == (0.0, 1)
+    with pytest.raises(ValueError):
+        pfd_race.summary([], REFERENCE)
