@@ -178,3 +178,25 @@ def test_row_summary_counts_and_takes_the_worst():
     assert pfd_race.summary([(0, up_first)], REFERENCE) == (0.0, 1)
     with pytest.raises(ValueError):
         pfd_race.summary([], REFERENCE)
+
+
+def test_signoff_setting_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(pfd.spice.SpiceError):
+        pfd.signoff_setting()
+
+
+def test_signoff_setting_reads_header_netlist_and_supply(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n.temp -40\n.param vdd=1.71\n")
+    (tmp_path / "netlist.spice").write_text(".subckt pfd ref fb arm up dn vdd vss\n.ends pfd\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    run = pfd.signoff_setting()
+    assert run.vdd == pytest.approx(1.71)
+    assert ".temp -40" in run.header
+    deck = pfd.deck(run, tmp_path, "race", 0.0, T, ARM)
+    assert ".subckt pfd" in deck and ".temp -40" in deck and "ss_hot" in deck.splitlines()[0]

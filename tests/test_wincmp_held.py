@@ -40,3 +40,12 @@ def test_missing_cases_fail():
     results = wincmp.case_results(cases_data(VDD), VDD)
     with pytest.raises(ValueError):
         wincmp_held.wrong_cases(results[:-1])
+
+
+def test_cases_deck_keeps_its_title_first():
+    deck = wincmp.cases_deck("ss_cold")
+    lines = deck.splitlines()
+    assert lines[0].startswith("* wincmp outputs for 17 held pairs")
+    assert lines[1] == "* ss_cold"
+    assert ".subckt wincmp" in deck and ".temp -40" in deck
+    assert ".include header.spice" not in deck

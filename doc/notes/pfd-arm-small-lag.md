@@ -64,3 +64,5 @@ The arm case still holds at every corner: with arm 100 ps before a reference edg
 These runs had the pump as it stood before its repair for charge from 0 V. With the repaired pump the bench needs 1 TOhm from every node to ground (rshunt) for its operating point, as the loop bench does, and the race case then gave the same figures to within 0.5 ps at all three corners. At tt the full bench was run again with the pump as it then stood in the work tree, which included changes not yet committed: gain -0.2373 fC/ps, offset -6.82 ps, worst residual 0.52 fC, up and dn pulses of 132.4 and 136.5 ps and a net charge of -1.48 fC at zero error. The transfer at ss_hot and ff_cold was not run again with the repaired pump.
 
 A loop run armed with a small error was not repeated here.
+
+At the slow cold crossing the zero-lag case was later found to count the reference edge late, and both clock chains were lengthened to eight inverters. The note "Arm latch at the slow cold crossing" has the change and its figures.

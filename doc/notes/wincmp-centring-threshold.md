@@ -21,6 +21,8 @@ Both rules follow the ladder, because every tap is a fixed fraction of vdd.
 
 The qualification leaves one region where mcen can still read high with the mean below the threshold: one input between 0.4 V and about 0.65 V while the other is above about 1.55 V. vc1 = 1.6 V with vc2 = 0.55 V (mean 1.075 V) read mcen = 1 at tt. The inputs are then about 1 V apart, far beyond the 0.13 V split that the loops hold at lock, and v1hi or v2hi is high, so the search should not act on mcen while any single-input flag is set.
 
+At the slow cold crossing mhi was later found to need the same qualification, and the NMOS mean stages were given lvt inputs. The note "wincmp: mean flags with split inputs in the cold" has the change and its figures.
+
 ## Figures
 
 bench/wincmp.py, schematic, clk at 62.5 MHz through 50 Ohm, each output loaded by a kit inverter. The mean is swept by 3 mV a comparison, so hysteresis below 3 mV does not show. The threshold is the mean of the rising and falling trips with vc1 = vc2, the offset is taken from the tap at the corner's vdd, and the split shift is the worst change of the rising trip with vc1 and vc2 0.4 V apart, in either order.
