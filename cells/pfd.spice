@@ -30,8 +30,8 @@ xprefout2 up refqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 * The flop's clock runs through eight inverters more than the arm latch's view of ref,
 * so the latch has settled before the edge it decided on reaches the gate. The feedback
 * side repeats the chain to keep the two paths equal. Four inverters were enough at tt,
-* but at ss_cold the latch took up to 470 ps from the feedback edge to settle with the
-* reference edge at the same time, and the edge was counted late.
+* but at ss_cold with both edges together the latch took about 360 ps after fb to settle,
+* and the reference edge reached the gate first and was counted late.
 xnrefb refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow fall, sets where the arm latch decides
 xprefb refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xnrefb
 xnrefbi refbi refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock delay, minimum
