@@ -33,7 +33,7 @@ The PMOS-input mean stage (mlo) was left as it is. Its held cases pass at every 
 
 ## Result
 
-The crossings run (`python3 bench/crossings.py --block wincmp`, commit 8f2b243, schematic, the rising equal-input sweeps at each threshold and the held cases) passed at all four crossings, with all 17 held cases right at each. At the corners the held cases and the equal sweeps of mcen and mhi (with v1hi and v2hi) were run with `python3 bench/wincmp.py --jobs 1 --corner C --part cases --part sweeps --sweep equal_centre --sweep equal_high` on commit 8f2b243. CORNER_TEXT
+The crossings run (`python3 bench/crossings.py --block wincmp`, commit 8f2b243, schematic, the rising equal-input sweeps at each threshold and the held cases) passed at all four crossings, with all 17 held cases right at each. At the corners the held cases and the equal sweeps of mcen and mhi (with v1hi and v2hi) were run with `python3 bench/wincmp.py --jobs 1 --corner C --part cases --part sweeps --sweep equal_centre --sweep equal_high` on commit 8f2b243. All 17 held cases were right at tt, ss_hot and ff_cold as well. The low-side sweeps were not run at the three corners, because the stages behind mlo, v1lo and v2lo are unchanged.
 
 Trip points of the equal-input sweeps (rising, vc1 = vc2, V):
 
@@ -44,7 +44,8 @@ Trip points of the equal-input sweeps (rising, vc1 = vc2, V):
 | ss_rclow | 0.475, 1.045, 1.235, 0.380, 1.330 | 0.472 | 1.047 | 1.237 | 0.378 | 1.333 |
 | ff_rchigh | 0.525, 1.155, 1.365, 0.420, 1.470 | 0.524 | 1.158 | 1.369 | 0.420 | 1.472 |
 | tt | 0.500, 1.100, 1.300, 0.400, 1.400 | not run | 1.104 | 1.303 | not run | 1.403 |
-CORNER_ROWS
+| ss_hot | 0.475, 1.045, 1.235, 0.380, 1.330 | not run | 1.047 | 1.237 | not run | 1.333 |
+| ff_cold | 0.525, 1.155, 1.365, 0.420, 1.470 | not run | 1.158 | 1.369 | not run | 1.472 |
 Every trip point lies within 4 mV of its tap, against the 50 mV of the bench. Before the change the same sweeps at ss_cold gave mcen 1.047 V and mhi 1.237 V, so the lvt inputs did not move the equal-input trips there.
 
 Note that the held cases and the equal-input sweeps are all that was run. The split sweeps and the kickback part of bench/wincmp.py were not run again with the lvt inputs, so the split shift and the kick figures of the note on the centring threshold are those of the previous cell. The region where a mean flag can still be wrong with one input close to the input threshold and the other far above the tap was not mapped again.
