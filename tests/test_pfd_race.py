@@ -128,3 +128,75 @@ def test_no_feedback_edge_after_arm_fails():
     up, dn, fb, ref = detector(4e-9, 40e-12)
     with pytest.raises(ValueError):
         pfd.race_figures(t, up, dn, np.zeros_like(t), ref, VDD / 2, ARM)
+
+
+# DEVIATION AND THE ROW'S SUMMARY
+
+def figures(dn_first, dn_steady, up_first, up_steady, interval, first="dn"):
+    return {"dn_first": dn_first, "dn_steady": dn_steady, "up_first": up_first, "up_steady": up_steady,
+            "interval": interval, "first": first}
+
+
+def test_deviation_of_a_late_first_pulse():
+    up, dn, fb, ref = detector(4e-9, 0.0, first=138e-12 + 15e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert pfd.race_deviation(f, 0, REFERENCE) == pytest.approx(15e-12, abs=1e-12)
+
+
+def test_deviation_takes_the_worse_output_in_either_order():
+    up_worse = figures(150e-12, 145e-12, 142e-12, 130e-12, 10e-12)
+    dn_worse = figures(157e-12, 145e-12, 135e-12, 130e-12, 10e-12)
+    assert pfd.race_deviation(up_worse, 10, REFERENCE) == pytest.approx(12e-12)
+    assert pfd.race_deviation(dn_worse, 10, REFERENCE) == pytest.approx(12e-12)
+
+
+def test_deviation_of_a_reference_first_case():
+    up, dn, fb, ref = detector(4e-9, -40e-12, first=T - 40e-12 + 138e-12 + 30e-12)
+    f = pfd.race_figures(t, up, dn, fb, ref, VDD / 2, ARM)
+    assert pfd.race_deviation(f, -40, REFERENCE) == pytest.approx(30e-12, abs=1e-12)
+    good = pfd.race_figures(t, *detector(4e-9, -40e-12), VDD / 2, ARM)
+    assert pfd.race_deviation(good, -40, REFERENCE) < 2e-12
+
+
+def test_deviation_of_a_missing_width_fails():
+    with pytest.raises(ValueError):
+        pfd.race_deviation(figures(float("nan"), 145e-12, 130e-12, 130e-12, 10e-12), 10, REFERENCE)
+    with pytest.raises(KeyError):
+        pfd.race_deviation({"dn_first": 1e-10}, 10, REFERENCE)
+
+
+def test_row_summary_counts_and_takes_the_worst():
+    import pfd_race
+    clean = figures(145e-12, 145e-12, 130e-12, 130e-12, 10e-12)
+    late = figures(190e-12, 145e-12, 130e-12, 130e-12, 10e-12)
+    slightly = figures(150e-12, 145e-12, 130e-12, 130e-12, 10e-12)
+    for cases in ([(0, late), (10, slightly), (20, clean)], [(20, clean), (10, slightly), (0, late)]):
+        worst, failed = pfd_race.summary(cases, REFERENCE)
+        assert worst == pytest.approx(45e-12)
+        assert failed == 1
+    up_first = figures(145e-12, 145e-12, 130e-12, 130e-12, 10e-12, first="up")
+    assert pfd_race.summary([(0, up_first)], REFERENCE) == (0.0, 1)
+    with pytest.raises(ValueError):
+        pfd_race.summary([], REFERENCE)
+
+
+def test_signoff_setting_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(pfd.spice.SpiceError):
+        pfd.signoff_setting()
+
+
+def test_signoff_setting_reads_header_netlist_and_supply(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n.temp -40\n.param vdd=1.71\n")
+    (tmp_path / "netlist.spice").write_text(".subckt pfd ref fb arm up dn vdd vss\n.ends pfd\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    run = pfd.signoff_setting()
+    assert run.vdd == pytest.approx(1.71)
+    assert ".temp -40" in run.header
+    deck = pfd.deck(run, tmp_path, "race", 0.0, T, ARM)
+    assert ".subckt pfd" in deck and ".temp -40" in deck and "ss_hot" in deck.splitlines()[0]
