@@ -2,8 +2,12 @@
 import argparse
 import csv
 import importlib.util
+import json
 import os
+import re
 import resource
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,31 +25,38 @@ closed_loop = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(closed_loop)
 
 FREF = 500e6
-TRACE = ROOT / "build" / "logic" / "reset_to_lock" / "trace_500.csv"
-FIT = ROOT / "model" / "fits" / "tt.json"
-AFTER_LOCK = 150             # reference cycles run past the model's lock flag
+CORNERS = ("tt", "ss_hot", "ff_cold")
+WRAPPER = ROOT / "bench" / "coldstart_ctrl.sv"
+AFTER_LOCK = 80              # reference cycles run past the lock flag
+CYCLE_LIMIT = 600            # reference cycles at most, locked or not
 EDGE = 100e-12
 SETUP = 20e-12               # flags are read this long before the clk_div edge
-CONTROLS = ("b0", "b1", "b2", "pre", "arm", "wide")
+CLOCK_DELAY = 1e-12
+OUTPUT_DELAY = 300e-12       # clock to output of the controller's flops
+RELEASE = 40e-9              # rst_n is taken on the first falling clk_div edge after this
+CONTROLS = ("b2", "b1", "b0", "pre", "arm", "wide")
 FLAGS = ("mhi", "mcen", "mlo", "v1hi", "v1lo", "v2hi", "v2lo", "early", "late", "rng")
 NODE_FLAGS = ("v1hi", "v1lo", "v2hi", "v2lo")
+CONTROLLER_INPUTS = ("clk_div", "rst_n", "miss") + FLAGS
+CONTROLLER_OUTPUTS = CONTROLS + ("lock", "low", "high", "rst")
+MONITORS = ("lock", "low", "high", "rst")
+WRAPPER_NAMES = {"band": ("b2", "b1", "b0"), "out_of_band_low": ("low",), "out_of_band_high": ("high",),
+                 "rst_n": ("rst",)}
 TRACE_COLUMNS = ("cycle", "time_s", "rst_n", "band", "pre", "arm", "wide", "lock", "vc1", "vc2", "error_s")
 SWITCH_AT = 100e-9
 SWITCH_STOP = 200e-9
 SWITCH_VC = 0.80             # near the transistor lock point of band 2 at tt
 PUMP_NODES = ("xdll.ip1", "xdll.xcp1.nbias", "xdll.xcp2.nbias")
-LOCK_COUNT = 16
 LOSS_COUNT = 4
-READ_CYCLES = 6
 
 
-# CONTROLLER TRACE
+# MODEL TRACE
 
 def read_trace(path):
-    """Rows of the controller's reset-to-lock trace, one a clk_div cycle, as numbers."""
+    """Rows of the controller's reset-to-lock trace around the model, one a clk_div cycle, as numbers."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"{path}: no trace; run python3 tb/run.py reset-to-lock model/fits/tt.json")
+        raise ValueError(f"{path}: no trace; run make coldstart, which writes it with tb/run.py reset-to-lock")
     with open(path) as f:
         reader = csv.DictReader(f)
         missing = [c for c in TRACE_COLUMNS if c not in (reader.fieldnames or [])]
@@ -73,39 +84,114 @@ def read_trace(path):
     return rows
 
 
-def control_levels(row):
-    band = row["band"]
-    return {"b0": band & 1, "b1": band >> 1 & 1, "b2": band >> 2 & 1,
-            "pre": row["pre"], "arm": row["arm"], "wide": row["wide"]}
+def model_run(fit, rows, period, stop):
+    """The model stepped by the trace's controller outputs and held at its last row until stop,
+    one row a reference cycle."""
+    loop = Loop(fit, 1 / period)
+    loop.record = True
+    spacing = rows[1]["time_s"] - rows[0]["time_s"]
+    count = int(np.floor((stop - rows[0]["time_s"]) / spacing))
+    for cycle in range(count):
+        row = rows[min(cycle, len(rows) - 1)]
+        if cycle < len(rows):
+            drift = max(abs(loop.vc1 - row["vc1"]), abs(loop.vc2 - row["vc2"]))
+            if drift > 2e-5 or abs(loop.time - row["time_s"]) > 1e-13:
+                raise ValueError(f"the model leaves the trace at cycle {cycle} ({drift * 1e3:.2f} mV): "
+                                 f"the trace is not of this fit")
+        loop.step(row["band"], row["pre"], row["arm"], row["wide"])
+    refs = np.array(loop.ref_times)
+    times, errors = measure.phase_errors(refs, np.array(loop.out_times), period)
+    nodes = np.array(loop.vc_samples)[np.searchsorted(refs, times)]
+    return {"time": times, "error": errors, "vc1": nodes[:, 0], "vc2": nodes[:, 1]}
 
 
-def control_sources(rows, vdd, edge=EDGE):
-    """One PWL a controller output, stepping with a linear edge at each clk_div time where the
-    trace changes it."""
-    sources = {}
-    for name in CONTROLS:
-        level = control_levels(rows[0])[name]
-        points = [(0.0, level)]
-        for row in rows[1:]:
-            new = control_levels(row)[name]
-            if new != level:
-                points += [(row["time_s"], level), (row["time_s"] + edge, new)]
-                level = new
-        sources[name] = "pwl(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")"
-    return sources
+# CONTROLLER IN ICARUS
+
+def build_controller(work):
+    """The wrapper and rtl/ compiled for ivlng into work/controller.vvp."""
+    if shutil.which("iverilog") is None:
+        raise spice.SpiceError("iverilog is not on the PATH")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise spice.SpiceError("no SystemVerilog sources in rtl/")
+    check_wrapper(WRAPPER.read_text())
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    # The wrapper goes first so that its timescale holds for the files after it.
+    command = ["iverilog", "-g2012", "-s", "coldstart_ctrl", "-o", str(work / "controller.vvp"), str(WRAPPER)]
+    proc = subprocess.run(command + [str(s) for s in sources], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (work / "iverilog.log").write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed; see {work / 'iverilog.log'}")
+    return work / "controller.vvp"
+
+
+def wrapper_pins(text):
+    """Names in the input and output concatenations of the wrapper, in order."""
+    found = {}
+    for vector, pattern in (("in", r"assign\s*\{([^}]*)\}\s*=\s*pins_in\s*;"),
+                            ("out", r"assign\s+pins_out\s*=\s*\{([^}]*)\}\s*;")):
+        hits = re.findall(pattern, text)
+        if len(hits) != 1:
+            raise ValueError(f"the wrapper has {len(hits)} assignments of pins_{vector}, one expected")
+        found[vector] = tuple(name.strip() for name in hits[0].split(","))
+    return found["in"], found["out"]
+
+
+def check_wrapper(text):
+    """Fail unless the wrapper's pin vectors list the deck's bridge nodes in the same order."""
+    inputs, outputs = wrapper_pins(text)
+    if inputs != CONTROLLER_INPUTS:
+        raise ValueError(f"the wrapper reads {', '.join(inputs)}; the deck drives {', '.join(CONTROLLER_INPUTS)}")
+    named = tuple(WRAPPER_NAMES.get(name, (name,)) for name in outputs)
+    flat = tuple(pin for group in named for pin in group)
+    if flat != CONTROLLER_OUTPUTS:
+        raise ValueError(f"the wrapper drives {', '.join(flat)}; the deck reads {', '.join(CONTROLLER_OUTPUTS)}")
+
+
+def controller_block(vdd, program="controller.vvp"):
+    """The controller in d_cosim, fed by bridges from the transistor flags and driving the
+    buffer inputs b0_src to wide_src, with lock, the out-of-band flags and rst_n on monitor nodes."""
+    level = vdd / 2
+    inputs = " ".join(f"d_{name}" for name in CONTROLLER_INPUTS)
+    outputs = " ".join(f"d_{name}" for name in CONTROLLER_OUTPUTS)
+    analog = " ".join(f"{name}_src" if name in CONTROLS else f"{name}_pin" for name in CONTROLLER_OUTPUTS)
+    flags = " ".join(("miss",) + FLAGS)
+    return "\n".join([
+        "* CONTROLLER IN ICARUS",
+        f"vrelease release 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {vdd})",
+        "abridge_clock [clk_div release] [d_clk_div d_release] clock_bridge",
+        f".model clock_bridge adc_bridge in_low={level} in_high={level} rise_delay={CLOCK_DELAY:.3g} "
+        f"fall_delay={CLOCK_DELAY:.3g}",
+        # Each flag reaches the controller SETUP later than clk_div, so a flop reads it as it was
+        # SETUP before the edge.
+        f"abridge_flags [{flags}] [" + " ".join(f"d_{n}" for n in ("miss",) + FLAGS) + "] flag_bridge",
+        f".model flag_bridge adc_bridge in_low={level} in_high={level} rise_delay={CLOCK_DELAY + SETUP:.3g} "
+        f"fall_delay={CLOCK_DELAY + SETUP:.3g}",
+        "arelease d_release ~d_clk_div null null d_rst_n null release_flop",
+        f".model release_flop d_dff clk_delay={CLOCK_DELAY:.3g} set_delay={CLOCK_DELAY:.3g} "
+        f"reset_delay={CLOCK_DELAY:.3g} rise_delay={CLOCK_DELAY:.3g} fall_delay={CLOCK_DELAY:.3g} ic=0",
+        f"actrl [{inputs}] [{outputs}] controller",
+        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay={OUTPUT_DELAY:.3g}",
+        f"adrive [{outputs}] [{analog}] drive_bridge",
+        f".model drive_bridge dac_bridge out_low=0 out_high={vdd} out_undef={level} t_rise={EDGE:.3g} "
+        f"t_fall={EDGE:.3g}",
+    ])
 
 
 # DECK
 
 def rework(deck, lines=None, control=None):
     """Deck of bench/loop.py with whole lines replaced, each found by its first word, and the
-    .control block replaced."""
+    .control block replaced. A line replaced by None is dropped."""
     rows = deck.splitlines()
     for first, new in (lines or {}).items():
-        hits = [i for i, row in enumerate(rows) if row.split(" ", 1)[0] == first]
+        hits = [i for i, row in enumerate(rows) if row is not None and row.split(" ", 1)[0] == first]
         if len(hits) != 1:
             raise spice.SpiceError(f"{first}: {len(hits)} lines in the loop deck, one expected")
         rows[hits[0]] = new
+    rows = [row for row in rows if row is not None]
     if control is not None:
         starts = [i for i, row in enumerate(rows) if row.strip() == ".control"]
         ends = [i for i, row in enumerate(rows) if row.strip() == ".endc"]
@@ -115,21 +201,34 @@ def rework(deck, lines=None, control=None):
     return "\n".join(rows) + "\n"
 
 
-SAVED = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2", "early", "late", "clk_div", "mhi", "mcen", "mlo",
-         "v1hi", "v1lo", "v2hi", "v2lo", "rng", "wide", "arm", "b1")
+SAVED = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2", "clk_div", "miss") + FLAGS + CONTROLS \
+    + tuple(f"{name}_pin" for name in MONITORS)
 
 
-def deck(header, cells, corner, rows, period, stop, operating_point=False):
+def deck(header, cells, corner, period, limit, after, operating_point=False):
+    """The loop deck from power-up with the controller in d_cosim in place of the six sources.
+    The transient stops `after` past the rise of lock, or at `limit`."""
+    vdd = corner["vdd"]
     base = closed_loop.deck(header, cells, corner, 0, period, 1, closed_loop.STEP,
                             operating_point=operating_point)
-    sources = {f"v{name}_src": f"v{name}_src {name}_src 0 {source}"
-               for name, source in control_sources(rows, corner["vdd"]).items()}
     if operating_point:
-        return rework(base, sources)
+        # d_cosim starts every output low, so the transient's operating point has the presets
+        # open and band 0 until the reset state arrives OUTPUT_DELAY later. The check sees the same.
+        return rework(base, {f"v{name}_src": f"v{name}_src {name}_src 0 0" for name in CONTROLS})
+    sources = {f"v{name}_src": None for name in CONTROLS}
+    sources["vb0_src"] = controller_block(vdd)
     control = ["set wr_singlescale",
                "set wr_vecnames",
                "save " + " ".join(SAVED) + " i(vdd) i(vddl)",
-               f"tran {closed_loop.STEP} {stop}",
+               f"stop when v(lock_pin) > {vdd / 2}",
+               f"tran {closed_loop.STEP} {limit:.6g}",
+               "let stopped = time[length(time) - 1]",
+               f"if stopped < {limit * (1 - 1e-6):.6g}",
+               "  delete all",
+               f"  let finish = stopped + {after:.6g}",
+               "  stop when time > $&finish",
+               "  resume",
+               "end",
                "wrdata coldstart.dat " + " ".join(f"v({name})" for name in SAVED) + " i(vdd) i(vddl)",
                "rusage time"]
     return rework(base, sources, control)
@@ -151,23 +250,39 @@ def switch_deck(header, cells, corner, band, period):
     return rework(base, {"vwide_src": wide}, control)
 
 
-def switch_run(work, band, period, vdd, reuse):
-    """Pump bias nodes and both control nodes, as cycle means, around the drop of wide."""
+def transient(operating_point, deck_text, work, name, vdd, reuse=False):
+    """Operating-point check, then the transient with its CPU time kept beside the data."""
     work = Path(work)
     if not reuse:
-        corner = spice.run_corner()
+        spice.run(operating_point, work, f"{name}_op")
+        closed_loop.check_operating_point(work / "op.txt", vdd)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(switch_deck(spice.run_header(), spice.cells_netlist(), corner, band, period), work, "switch")
+        spice.run(deck_text, work, name)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        (work / "switch_cpu.txt").write_text(f"{(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}\n")
-    data = spice.read_wrdata(work / "switch.dat")
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        (work / f"{name}_cpu.txt").write_text(f"{cpu:.1f}\n")
+    return float((work / f"{name}_cpu.txt").read_text())
+
+
+def switch_run(work, band, period, corner, reuse):
+    """Pump bias nodes and both control nodes, as cycle means, around the drop of wide."""
+    vdd = corner["vdd"]
+    if reuse:
+        cpu = transient(None, None, work, "switch", vdd, reuse=True)
+    else:
+        header, cells = spice.run_header(), spice.cells_netlist()
+        text = switch_deck(header, cells, corner, band, period)
+        op = text.replace(f"tran {closed_loop.STEP} {SWITCH_STOP}", "op\nprint all > op.txt")
+        op = "\n".join(row for row in op.splitlines() if not row.startswith(("wrdata", ".ic", "save")))
+        holds = "\n".join(f"vhold{n} xdll.vc{n} 0 {SWITCH_VC:.4f}" for n in (1, 2))
+        cpu = transient(op.replace(".control", holds + "\n.control") + "\n", text, work, "switch", vdd)
+    data = spice.read_wrdata(Path(work) / "switch.dat")
     t = data["time"]
     refs = measure.rising_edges(t, data["v(xdll.refr)"], vdd / 2)
     times, errors = measure.phase_errors(refs, measure.rising_edges(t, data["v(xdll.outr)"], vdd / 2), period)
     nodes = ("xdll.vc1", "xdll.vc2") + PUMP_NODES
     means = {node: cycle_means(t, data[f"v({node})"], refs) for node in nodes}
-    print(f"# wide falls at {SWITCH_AT * 1e9:.0f} ns, start {SWITCH_VC:.2f} V in band {band}; "
-          f"{float((work / 'switch_cpu.txt').read_text()):.1f} s CPU")
+    print(f"# wide falls at {SWITCH_AT * 1e9:.0f} ns, start {SWITCH_VC:.2f} V in band {band}; {cpu:.1f} s CPU")
     print("# time_ns error_ps " + " ".join(node.replace("xdll.", "") for node in nodes) + " (cycle means, V)")
     for k, edge in enumerate(refs[:-1]):
         if SWITCH_AT - 4 * period <= edge <= SWITCH_AT + 30 * period:
@@ -179,7 +294,7 @@ def switch_run(work, band, period, vdd, reuse):
 
 def flag_samples(t, waves, clock, vdd, names=FLAGS, setup=SETUP):
     """Each flag as logic at every rising clk_div edge, read setup before the edge as the
-    controller's flops would see it. Returns the edge times and one 0/1 vector a flag."""
+    controller's flops see it. Returns the edge times and one 0/1 vector a flag."""
     level = vdd / 2
     edges = measure.rising_edges(t, clock, level)
     edges = edges[edges - setup >= t[0]]
@@ -193,17 +308,50 @@ def flag_samples(t, waves, clock, vdd, names=FLAGS, setup=SETUP):
     return edges, read
 
 
-def pair_cycles(model_times, edges, spacing):
-    """Index into edges of the clk_div edge nearest each model cycle, -1 where none lies within
-    half a clk_div period."""
-    model_times = np.asarray(model_times, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if edges.size == 0:
-        raise ValueError("no clk_div edges")
-    after = np.clip(np.searchsorted(edges, model_times), 0, edges.size - 1)
-    before = np.clip(after - 1, 0, edges.size - 1)
-    nearest = np.where(np.abs(edges[before] - model_times) < np.abs(edges[after] - model_times), before, after)
-    return np.where(np.abs(edges[nearest] - model_times) < spacing / 2, nearest, -1)
+def levels(t, waves, times, vdd):
+    """The controller's outputs as logic at the given times: band from its three bits, and
+    pre, arm, wide, lock, the out-of-band flags and rst_n where their waves are given."""
+    times = measure._vector(times, "times")
+    level = vdd / 2
+    out = {}
+    for name, wave in waves.items():
+        out[name] = (measure.sample_at(t, wave, times) > level).astype(int)
+    missing = [b for b in ("b0", "b1", "b2") if b not in out]
+    if missing:
+        raise ValueError(f"no wave for {', '.join(missing)}")
+    out["band"] = out.pop("b0") + 2 * out.pop("b1") + 4 * out.pop("b2")
+    return out
+
+
+def decisions(edges, after):
+    """Per clk_div edge the controller's outputs after it, with the edges at which rst_n is
+    first seen high, arm rises, the band steps and lock rises and falls."""
+    edges = measure._increasing(measure._vector(edges, "edges"), "edges")
+    for name in ("band", "arm", "lock", "rst"):
+        if name not in after:
+            raise ValueError(f"no {name} after each edge")
+        if len(after[name]) != edges.size:
+            raise ValueError(f"{name}: {len(after[name])} values for {edges.size} edges")
+    rst = np.asarray(after["rst"], dtype=int)
+    released = np.flatnonzero(rst)
+    if released.size == 0:
+        raise ValueError("rst_n never rises")
+    released = int(released[0])
+    if not np.all(rst[released:]):
+        raise ValueError("rst_n falls again after its release")
+    band = np.asarray(after["band"], dtype=int)
+    arm = np.asarray(after["arm"], dtype=int)
+    lock = np.asarray(after["lock"], dtype=int)
+    steps = [(int(k), int(band[k - 1]), int(band[k])) for k in range(1, edges.size) if band[k] != band[k - 1]]
+    armed = next((k for k in range(released, edges.size) if arm[k]), None)
+    rises = [k for k in range(1, edges.size) if lock[k] and not lock[k - 1]]
+    falls = [k for k in range(1, edges.size) if lock[k - 1] and not lock[k]]
+    if lock[0]:
+        raise ValueError("lock is high before the first edge")
+    if rises and rises[0] < released:
+        raise ValueError("lock rises before rst_n is released")
+    return {"released": released, "armed": armed, "steps": steps,
+            "lock": rises[0] if rises else None, "falls": [k for k in falls if rises and k > rises[0]]}
 
 
 def cycle_means(t, v, edges):
@@ -223,104 +371,6 @@ def cycle_means(t, v, edges):
 
     whole = integral(edges)
     return np.diff(whole) / np.diff(edges)
-
-
-# CONTROLLER ON SAMPLED INPUTS
-
-def good(inputs):
-    return int(not inputs["early"] and not inputs["late"] and not any(inputs[n] for n in NODE_FLAGS))
-
-
-def search_read(inputs, band, last_high):
-    """One read of the band search with the override off: (band, last_high, state) after it."""
-    node_out = any(inputs[n] for n in NODE_FLAGS)
-    if inputs["mhi"] and band == 7:
-        return band, last_high, "park"
-    if (inputs["mhi"] or inputs["mcen"]) and band != 7:
-        return band + 1, bool(inputs["mhi"]), "search"
-    if inputs["mlo"] and band != 0:
-        return (band if last_high else band - 1), last_high, "track"
-    if inputs["mlo"] and node_out:
-        return band, last_high, "park"
-    return band, last_high, "track"
-
-
-def controller(inputs, released, lock_count=LOCK_COUNT, loss_count=LOSS_COUNT):
-    """The sequencer and lock counter of rtl/ on a list of sampled inputs, one a clk_div edge,
-    with rst_n high from edge `released` on. Returns per edge the band, arm, lock, state, a
-    note of each decision, and the good and miss runs."""
-    # The reset synchroniser holds the core for two more edges.
-    active = released + 2
-    state, band, arm, timer, last_high = "preset", 0, 0, 0, False
-    last_band, good_run, miss_run, lock = 0, 0, 0, 0
-    out = []
-    for cycle, sample in enumerate(inputs):
-        note = ""
-        clear = not arm or band != last_band
-        tracking = state == "track"
-        is_good = good(sample)
-        last_band = band
-
-        # LOCK COUNTER
-        if cycle >= active:
-            if clear:
-                good_run, miss_run, lock = 0, 0, 0
-            elif not lock:
-                miss_run = 0
-                good_run = good_run + 1 if is_good else 0
-                if tracking and is_good and good_run >= lock_count:
-                    lock = 1
-                    note = "lock"
-            elif is_good:
-                miss_run = 0
-            elif miss_run + 1 >= loss_count:
-                lock, good_run, miss_run = 0, 0, 0
-                note = "lost"
-            else:
-                miss_run += 1
-
-        # SEQUENCER
-        if cycle < active:
-            pass
-        elif state == "preset":
-            state = "range"
-        elif state == "range":
-            if sample["rng"]:
-                arm, timer, state = 1, 0, "search"
-                note = "arm"
-            else:
-                state, note = "park", "out of band high"
-        elif state == "search":
-            if timer != READ_CYCLES - 1:
-                timer += 1
-            else:
-                timer = 0
-                before = band
-                band, last_high, state = search_read(sample, band, last_high)
-                note = {"search": f"band {before} to {band}", "park": "out of band",
-                        "track": f"track in band {band}"}[state]
-        out.append({"band": band, "arm": arm, "lock": lock, "note": note, "good": is_good,
-                    "good_run": good_run, "miss_run": miss_run, "state": state})
-    return out
-
-
-def lock_on_samples(goods, clears, tracking, lock_count=LOCK_COUNT):
-    """First edge at which the lock counter raises the flag on the given good samples, with the
-    count cleared and enabled on the given schedule; None if it never does."""
-    goods, clears, tracking = (np.asarray(a, dtype=bool) for a in (goods, clears, tracking))
-    if not goods.size == clears.size == tracking.size:
-        raise ValueError("goods, clears and tracking differ in length")
-    if goods.size == 0:
-        raise ValueError("no samples")
-    run = 0
-    for cycle, (ok, clear, enabled) in enumerate(zip(goods, clears, tracking)):
-        if clear:
-            run = 0
-            continue
-        run = run + 1 if ok else 0
-        if enabled and ok and run >= lock_count:
-            return cycle
-    return None
 
 
 def longest_run(values):
@@ -359,53 +409,22 @@ def step_at(times, values, at, span=8, tail=32):
     return {"before": level, "after": settled, "step": settled - level, "peak": peak}
 
 
-# MODEL REPLAY
-
-def replay(fit, rows, period, stop):
-    """The model stepped by the trace's controller outputs and held at its last row until stop.
-    Returns the model's inputs and nodes at each clk_div edge and its per-reference-cycle run."""
-    loop = Loop(fit, 1 / period)
-    loop.record = True
-    spacing = rows[1]["time_s"] - rows[0]["time_s"]
-    count = int(np.floor((stop - rows[0]["time_s"]) / spacing))
-    samples = []
-    for cycle in range(count):
-        row = rows[min(cycle, len(rows) - 1)]
-        if cycle < len(rows):
-            drift = max(abs(loop.vc1 - row["vc1"]), abs(loop.vc2 - row["vc2"]))
-            if drift > 2e-5 or abs(loop.time - row["time_s"]) > 1e-13:
-                raise ValueError(f"model replay leaves the trace at cycle {cycle} ({drift * 1e3:.2f} mV): "
-                                 f"the trace is not of this fit")
-        inputs = loop.outputs()
-        samples.append({"time": loop.time, "vc1": loop.vc1, "vc2": loop.vc2, **inputs})
-        loop.step(row["band"], row["pre"], row["arm"], row["wide"])
-    refs = np.array(loop.ref_times)
-    times, errors = measure.phase_errors(refs, np.array(loop.out_times), period)
-    index = np.searchsorted(refs, times)
-    nodes = np.array(loop.vc_samples)[index]
-    cycles = {"time": times, "error": errors, "vc1": nodes[:, 0], "vc2": nodes[:, 1]}
-    return samples, cycles
+def window_margin(dip, window):
+    """Distance from the furthest error after the switch to the lksamp window edge on its side,
+    negative once outside."""
+    low, high = window
+    if not low < 0 < high:
+        raise ValueError(f"window {low * 1e12:.0f} to {high * 1e12:.0f} ps does not hold zero")
+    return dip - low if dip < 0 else high - dip
 
 
 # REPORT
 
-def write_samples(path, cycles, model, transistor, edges, pairs, vc1, vc2):
-    with open(path, "w", newline="") as f:
-        writer = csv.writer(f)
-        writer.writerow(["cycle", "model_time_ns", "edge_ns", "model_vc1", "model_vc2", "vc1", "vc2"]
-                        + [f"model_{n}" for n in FLAGS] + list(FLAGS))
-        for cycle in cycles:
-            index = pairs[cycle]
-            writer.writerow([cycle, f"{model[cycle]['time'] * 1e9:.3f}", f"{edges[index] * 1e9:.3f}",
-                             f"{model[cycle]['vc1']:.4f}", f"{model[cycle]['vc2']:.4f}",
-                             f"{vc1[index]:.4f}", f"{vc2[index]:.4f}"]
-                            + [model[cycle][n] for n in FLAGS] + [transistor[n][index] for n in FLAGS])
-
-
-def write_cycles(path, series):
-    columns = [("time_ns", "time", 1e9), ("error_ps", "error", 1e12), ("vc1_v", "vc1", 1), ("vc2_v", "vc2", 1),
-               ("vc1_mean_v", "vc1_mean", 1), ("vc2_mean_v", "vc2_mean", 1), ("early", "early", 1),
-               ("late", "late", 1)]
+def write_rows(path, series, columns):
+    """One row a sample, columns given as (heading, key, scale); a key missing from series fails."""
+    missing = [key for _, key, _ in columns if key not in series]
+    if missing:
+        raise ValueError(f"no series {', '.join(missing)}")
     with open(path, "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow([c[0] for c in columns])
@@ -413,173 +432,157 @@ def write_cycles(path, series):
             writer.writerow([f"{v:.6g}" for v in row])
 
 
+CYCLE_COLUMNS = [("time_ns", "time", 1e9), ("error_ps", "error", 1e12), ("vc1_v", "vc1", 1), ("vc2_v", "vc2", 1),
+                 ("vc1_mean_v", "vc1_mean", 1), ("vc2_mean_v", "vc2_mean", 1), ("early", "early", 1),
+                 ("late", "late", 1), ("band", "band", 1), ("pre", "pre", 1), ("arm", "arm", 1),
+                 ("wide", "wide", 1), ("lock", "lock", 1)]
+MODEL_COLUMNS = [("time_ns", "time", 1e9), ("error_ps", "error", 1e12), ("vc1_v", "vc1", 1), ("vc2_v", "vc2", 1)]
+CLKDIV_COLUMNS = [("edge_ns", "edge", 1e9), ("vc1_v", "vc1", 1), ("vc2_v", "vc2", 1)] \
+    + [(name, name, 1) for name in FLAGS] \
+    + [(f"{name}_after", name, 1) for name in ("band", "pre", "arm", "wide", "lock", "low", "high", "rst")]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--trace", type=Path, default=TRACE)
-    parser.add_argument("--fit", type=Path, default=FIT)
+    parser.add_argument("--corner", choices=CORNERS, default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--trace", type=Path, help="the model's trace (default: the run folder's own)")
     parser.add_argument("--after-lock", type=int, default=AFTER_LOCK,
-                        help="reference cycles run past the model's lock flag")
-    parser.add_argument("--stop", type=float, default=None, help="end the transient here instead (s)")
+                        help="reference cycles run past the controller's lock flag")
+    parser.add_argument("--cycles", type=int, default=CYCLE_LIMIT,
+                        help="reference cycles at most, locked or not")
     parser.add_argument("--reuse", action="store_true", help="measure the last run's data again")
     parser.add_argument("--switch", action="store_true",
                         help="only the drop of wide near lock, with the pump bias nodes")
     args = parser.parse_args()
 
+    if os.environ.get("SIGNOFF_CORNER", args.corner) != args.corner:
+        raise SystemExit(f"SIGNOFF_CORNER is {os.environ['SIGNOFF_CORNER']}, not {args.corner}")
+    os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.run_corner()
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
-    if name != "tt":
-        raise SystemExit(f"the trace is of tt, not {name}")
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "coldstart" / name)
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "coldstart" / args.corner)
     work.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
     period = 1 / FREF
+    fit_path = ROOT / "model" / "fits" / f"{args.corner}.json"
+    fit = load_fit(fit_path)
 
-    rows = read_trace(args.trace)
+    rows = read_trace(args.trace or work / "model" / "reset_to_lock" / "trace_500.csv")
+    model_released = next(r["cycle"] for r in rows if r["rst_n"])
+    model_lock = next(r for r in rows if r["lock"])
     if args.switch:
-        band = next(r["band"] for r in rows if r["lock"])
-        switch_run(work / "switch", band, period, vdd, args.reuse)
+        switch_run(work / "switch", model_lock["band"], period, corner, args.reuse)
         return
-    fit = load_fit(args.fit)
-    spacing = rows[1]["time_s"] - rows[0]["time_s"]
-    lock_row = next(r for r in rows if r["lock"])
-    released = next(r["cycle"] for r in rows if r["rst_n"])
-    switch = lock_row["time_s"]
-    stop = args.stop if args.stop else switch + args.after_lock * period
-    print(f"# trace {args.trace}: released at cycle {released}, model lock flag at cycle {lock_row['cycle']} "
-          f"({switch * 1e9:.1f} ns), band {lock_row['band']}; run to {stop * 1e9:.1f} ns")
 
-    # MODEL ON THE TRACE'S CONTROLS
-    model, model_cycles = replay(fit, rows, period, stop)
-    closed_loop.write_cycles(work / "model_cycles.csv", model_cycles)
-    replayed = controller(model, released)
-    bands = [s["band"] for s in replayed[:len(rows)]]
-    locks = [s["lock"] for s in replayed[:len(rows)]]
-    if bands != [r["band"] for r in rows] or locks != [r["lock"] for r in rows]:
-        raise SystemExit("the controller replayed on the model's inputs does not give the trace's band and lock")
-    print(f"# model reset to lock: {(switch - rows[released]['time_s']) * 1e6:.3f} us "
-          f"({lock_row['cycle'] - released} clk_div cycles)")
-
-    # TRANSISTORS
+    # TRANSISTORS WITH THE CONTROLLER
+    limit = closed_loop.START_AT + args.cycles * period
     if not args.reuse:
         header = spice.run_header()
         cells = spice.cells_netlist()
-        spice.run(deck(header, cells, corner, rows, period, stop, operating_point=True), work, "op")
-        closed_loop.check_operating_point(work / "op.txt", vdd)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck(header, cells, corner, rows, period, stop), work, "coldstart")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        (work / "cpu.txt").write_text(f"{cpu:.1f}\n")
-    cpu = float((work / "cpu.txt").read_text())
+        build_controller(work)
+        transient(deck(header, cells, corner, period, limit, args.after_lock * period, operating_point=True),
+                  deck(header, cells, corner, period, limit, args.after_lock * period), work, "coldstart", vdd)
+    cpu = float((work / "coldstart_cpu.txt").read_text())
     data = spice.read_wrdata(work / "coldstart.dat")
     t = data["time"]
-    print(f"# transistor run: {t[-1] * 1e9:.1f} ns, {len(t)} time points, {cpu:.1f} s CPU "
-          f"({cpu / (t[-1] * FREF):.2f} s a reference cycle)")
+    print(f"# {args.corner}, 500 MHz: transistor run to {t[-1] * 1e9:.1f} ns, {len(t)} time points, "
+          f"{cpu:.1f} s CPU ({cpu / (t[-1] * FREF):.2f} s a reference cycle)")
 
+    # CONTROLLER DECISIONS AT CLK_DIV
+    waves = {n: data[f"v({n})"] for n in FLAGS}
+    edges, flags = flag_samples(t, waves, data["v(clk_div)"], vdd)
+    spacing = float(np.median(np.diff(edges)))
+    outputs = {name: data[f"v({name})"] for name in CONTROLS}
+    outputs.update({name: data[f"v({name}_pin)"] for name in MONITORS})
+    after = levels(t, outputs, np.minimum(edges + spacing / 2, t[-1]), vdd)
+    found = decisions(edges, after)
+    means = {node: cycle_means(t, data[f"v(xdll.{node})"], np.append(edges, min(edges[-1] + spacing, t[-1])))
+             for node in ("vc1", "vc2")}
+    write_rows(work / "clkdiv_samples.csv", {"edge": edges, **means, **flags, **after}, CLKDIV_COLUMNS)
+    released = found["released"]
+    misses = data["v(miss)"] > vdd / 2
+    print(f"# rst_n seen high from clk_div edge {released} ({edges[released] * 1e9:.1f} ns); "
+          f"clkmon's miss high for {np.ptp(t[misses]) * 1e9 if misses.any() else 0:.1f} ns of the run")
+    print(f"# arm at edge {found['armed']}, band steps " +
+          (", ".join(f"{b} to {a} at edge {k}" for k, b, a in found["steps"]) or "none"))
+    model_steps = [(r["cycle"], p["band"], r["band"]) for p, r in zip(rows, rows[1:]) if r["band"] != p["band"]]
+    model_armed = next(r["cycle"] for r in rows if r["arm"])
+    print(f"# model: rst_n high from cycle {model_released}, arm at cycle {model_armed}, band steps " +
+          (", ".join(f"{b} to {a} at cycle {k}" for k, b, a in model_steps) or "none"))
+
+    # RESET TO LOCK
+    model_us = (model_lock["time_s"] - rows[model_released]["time_s"]) * 1e6
+    model_cycles = model_lock["cycle"] - model_released
+    lock = found["lock"]
+    if lock is None:
+        print(f"# no lock flag in the run; model {model_us:.3f} us ({model_cycles} clk_div cycles)")
+        print("transistor_lock = 0")
+    else:
+        took = (edges[lock] - edges[released]) * 1e6
+        print(f"# reset to lock: transistors {took:.3f} us ({lock - released} clk_div cycles, band "
+              f"{after['band'][lock]}), model {model_us:.3f} us ({model_cycles}, band {model_lock['band']})")
+        print("transistor_lock = 1")
+        print(f"reset_to_lock_us = {took:.3f}")
+
+    # PER REFERENCE CYCLE
     result, series = closed_loop.figures(data, vdd, period, 0.0)
-
-    # The varactors kick both nodes at every cell's edge, by tens of mV within a cycle, so a
-    # node is compared by its mean over the reference cycle and not by its value at refr's edge.
     refs = measure.rising_edges(t, data["v(xdll.refr)"], vdd / 2)
     index = np.searchsorted(refs, series["time"])
     keep = index < refs.size - 1
     series = {key: value[keep] for key, value in series.items()}
+    # The varactors kick both nodes at every cell's edge, by tens of mV within a cycle, so a
+    # node is compared by its mean over the reference cycle and not by its value at refr's edge.
     for node in ("vc1", "vc2"):
         series[f"{node}_mean"] = cycle_means(t, data[f"v(xdll.{node})"], refs)[index[keep]]
-    write_cycles(work / "coldstart_cycles.csv", series)
+    series.update(levels(t, outputs, series["time"], vdd))
+    write_rows(work / "coldstart_cycles.csv", series, CYCLE_COLUMNS)
 
-    # FLAGS AT CLK_DIV
-    waves = {n: data[f"v({n})"] for n in FLAGS}
-    edges, flags = flag_samples(t, waves, data["v(clk_div)"], vdd)
-    vc1 = measure.sample_at(t, data["v(xdll.vc1)"], edges - SETUP)
-    vc2 = measure.sample_at(t, data["v(xdll.vc2)"], edges - SETUP)
-    pairs = pair_cycles([s["time"] for s in model], edges, spacing)
-    offsets = edges[pairs[pairs >= 0]] - np.array([s["time"] for s in model])[pairs >= 0]
-    print(f"# clk_div edges on transistors lie {offsets.min() * 1e9:+.3f} to {offsets.max() * 1e9:+.3f} ns "
-          f"from the model's")
-    paired = [c for c in range(len(model)) if pairs[c] >= 0]
-    write_samples(work / "clkdiv_samples.csv", paired, model, flags, edges, pairs, vc1, vc2)
+    model_stop = rows[model_released]["time_s"] + (t[-1] - edges[released])
+    model = model_run(fit, rows, period, max(model_stop, model_lock["time_s"] + 64 * period))
+    write_rows(work / "model_cycles.csv", model, MODEL_COLUMNS)
 
-    transistor = [{n: int(flags[n][pairs[c]]) for n in FLAGS} if pairs[c] >= 0 else None
-                  for c in range(len(model))]
+    summary = {"corner": args.corner, "cpu_s": cpu, "stop_ns": t[-1] * 1e9, "released_edge": released,
+               "lock_edge": lock, "model_reset_to_lock_us": model_us, "power_mw": result["power_mw"],
+               "lksamp_window_ps": [w * 1e12 for w in fit["lksamp_window"]]}
 
-    # INPUT BY INPUT
-    print("# inputs that differ from the model's at the same clk_div cycle (cycle: flag model/transistors)")
-    for cycle in paired:
-        differ = [f"{n} {model[cycle][n]}/{transistor[cycle][n]}" for n in FLAGS
-                  if model[cycle][n] != transistor[cycle][n]]
-        if differ:
-            print(f"#   {cycle}: " + ", ".join(differ))
-
-    # wincmp latches at each clk_div edge, so the controller reads the flags of the edge before
-    print("# wincmp flags evaluated at the same clk_div cycle, read one cycle later (cycle: flag model/transistors)")
-    for cycle in paired:
-        if cycle + 1 >= len(model) or transistor[cycle + 1] is None:
-            continue
-        differ = [f"{n} {model[cycle][n]}/{transistor[cycle + 1][n]}" for n in FLAGS[:7]
-                  if model[cycle][n] != transistor[cycle + 1][n]]
-        if differ:
-            print(f"#   {cycle}: " + ", ".join(differ) + f" (model vc {model[cycle]['vc1']:.3f}, "
-                  f"{model[cycle]['vc2']:.3f} V; transistors {vc1[pairs[cycle]]:.3f}, {vc2[pairs[cycle]]:.3f} V)")
-
-    # DECISIONS
-    first = paired[0]
-    if first > released:
-        raise SystemExit(f"no transistor clk_div edge for cycles {released} to {first - 1}")
-    filled = [transistor[c] if transistor[c] is not None else model[c] for c in range(len(model))]
-    decided = controller(filled, released)
-    for cycle, (m, d) in enumerate(zip(replayed, decided)):
-        if m["note"] != d["note"] and (m["note"] or d["note"]):
-            print(f"# decision at cycle {cycle}: model '{m['note'] or 'none'}', transistors '{d['note'] or 'none'}'")
-    diverged = next((c for c, (m, d) in enumerate(zip(replayed, decided))
-                     if (m["band"], m["arm"]) != (d["band"], d["arm"])), None)
-    if diverged is None:
-        print("# the controller on transistor samples drives the same band and arm as on the model's")
+    # HOLD THROUGH THE DROP OF WIDE
+    wide_falls = measure.falling_edges(t, data["v(wide)"], vdd / 2) if lock is not None else []
+    if len(wide_falls) == 0:
+        print("# wide never falls, so there is no switch to judge")
+        print("lock_held = 0")
     else:
-        print(f"# the controller on transistor samples leaves the model's band and arm at cycle {diverged}")
-
-    # LOCK ON TRANSISTOR SAMPLES
-    # The count runs on the trace's schedule, which is the controller's as long as the
-    # decisions agree.
-    clears = [not replayed[c - 1]["arm"] or (c >= 2 and replayed[c - 1]["band"] != replayed[c - 2]["band"])
-              if c >= 1 else True for c in range(len(model))]
-    tracking = [c >= 1 and replayed[c - 1]["state"] == "track" for c in range(len(model))]
-    goods = [good(filled[c]) for c in range(len(model))]
-    lock_cycle = lock_on_samples(goods, clears, tracking)
-    if lock_cycle is None:
-        print("# lock counter on transistor samples: no lock in the run")
-        print("transistor_lock = 0")
-    else:
-        took = model[lock_cycle]["time"] - rows[released]["time_s"]
-        print(f"# reset to lock: transistors {took * 1e6:.3f} us ({lock_cycle - released} clk_div cycles), "
-              f"model {(switch - rows[released]['time_s']) * 1e6:.3f} us ({lock_row['cycle'] - released})")
-        print("transistor_lock = 1")
-        print(f"reset_to_lock_us = {took * 1e6:.3f}")
-
-    # HOLD THROUGH THE SWITCH
-    window = fit["lksamp_window"]
-    later = [c for c in paired if c >= lock_row["cycle"]]
-    misses = [not good(transistor[c]) for c in later]
-    outside = (series["time"] >= switch) & ((series["error"] < window[0]) | (series["error"] > window[1]))
-    nodes = series["time"] >= switch
-    since = t >= switch
-    low = min(data["v(xdll.vc1)"][since].min(), data["v(xdll.vc2)"][since].min())
-    high = max(data["v(xdll.vc1)"][since].max(), data["v(xdll.vc2)"][since].max())
-    longest = longest_run(misses) if misses else 0
-    print(f"# after the switch at {switch * 1e9:.1f} ns: {int(outside.sum())} of {int(nodes.sum())} reference "
-          f"cycles outside lksamp's window ({window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps), nodes within "
-          f"{low:.3f} to {high:.3f} V, {sum(misses)} bad clk_div samples of {len(later)}, longest run {longest}")
-    held = int(lock_cycle is not None and not outside.any() and low >= 0.4 and high <= 1.4 and longest < LOSS_COUNT)
-    print(f"lock_held = {held}")
-    for what, scale, unit in (("vc1", 1e3, "mV"), ("vc2", 1e3, "mV"), ("error", 1e12, "ps")):
-        for label, cycles in (("transistors", series), ("model", model_cycles)):
-            name = what + "_mean" if label == "transistors" and what != "error" else what
-            s = step_at(cycles["time"], cycles[name], switch)
-            print(f"# {what} at the switch, {label}: {s['before'] * scale:.2f} before, {s['after'] * scale:.2f} "
+        switch = float(wide_falls[-1])
+        window = fit["lksamp_window"]
+        later = np.arange(edges.size) >= lock
+        bad = np.array([flags["early"][k] or flags["late"][k] or any(flags[n][k] for n in NODE_FLAGS)
+                        for k in np.flatnonzero(later)], dtype=bool)
+        since = series["time"] >= switch
+        outside = since & ((series["error"] < window[0]) | (series["error"] > window[1]))
+        span = t >= switch
+        low = min(data["v(xdll.vc1)"][span].min(), data["v(xdll.vc2)"][span].min())
+        high = max(data["v(xdll.vc1)"][span].max(), data["v(xdll.vc2)"][span].max())
+        dip = step_at(series["time"], series["error"], switch)
+        margin = window_margin(dip["peak"], window)
+        held = int(not found["falls"] and int(since.sum()) >= 32 and longest_run(bad) < LOSS_COUNT)
+        print(f"# wide falls at {switch * 1e9:.1f} ns; after it {int(outside.sum())} of {int(since.sum())} reference "
+              f"cycles outside lksamp's window ({window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps), nodes within "
+              f"{low:.3f} to {high:.3f} V, {int(bad.sum())} bad clk_div samples of {bad.size} from the lock edge, "
+              f"longest run {longest_run(bad)}, lock falls at edges {found['falls'] or 'none'}")
+        print(f"lock_held = {held}")
+        for what, scale, unit in (("vc1", 1e3, "mV"), ("vc2", 1e3, "mV"), ("error", 1e12, "ps")):
+            name = what + "_mean" if what != "error" else what
+            s = step_at(series["time"], series[name], switch)
+            print(f"# {what} at the switch: {s['before'] * scale:.2f} before, {s['after'] * scale:.2f} "
                   f"settled, step {s['step'] * scale:+.2f} {unit}, furthest {s['peak'] * scale:+.2f} {unit}")
+        print(f"switch_dip_ps = {dip['peak'] * 1e12:.2f}")
+        print(f"window_margin_ps = {margin * 1e12:.2f}")
+        summary.update(switch_ns=switch * 1e9, lock_held=held, dip_ps=dip["peak"] * 1e12,
+                       window_margin_ps=margin * 1e12, cycles_after_switch=int(since.sum()))
     print(f"# last 32 cycles: error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p, "
-          f"locked = {result['locked']}, power {result['power_mw']:.3f} mW")
+          f"vc1 {series['vc1_mean'][-32:].mean():.3f} V, vc2 {series['vc2_mean'][-32:].mean():.3f} V (cycle means), "
+          f"locked = {result['locked']}")
+    print(f"power_mw = {result['power_mw']:.3f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
+    (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
 if __name__ == "__main__":

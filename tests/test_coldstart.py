@@ -10,15 +10,10 @@ coldstart = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(coldstart)
 
 HEADER = "cycle,time_s,rst_n,band,pre,arm,wide,lock,vc1,vc2,error_s\n"
-QUIET = {name: 0 for name in coldstart.FLAGS}
 
 
 def trace_text(rows):
     return HEADER + "".join(",".join(str(v) for v in row) + "\n" for row in rows)
-
-
-def sample(**flags):
-    return {**QUIET, "rng": 1, **flags}
 
 
 # TRACE
@@ -54,17 +49,7 @@ def test_missing_trace_fails(tmp_path):
         coldstart.read_trace(tmp_path / "none.csv")
 
 
-# SOURCES AND DECK
-
-def test_band_bits_step_at_the_clk_div_times():
-    rows = [{"time_s": 16e-9 * c, "band": b, "pre": p, "arm": a, "wide": w}
-            for c, (b, p, a, w) in enumerate([(0, 1, 0, 1), (1, 0, 1, 1), (2, 0, 1, 0)])]
-    sources = coldstart.control_sources(rows, 1.8)
-    assert sources["b0"] == "pwl(0 0 1.6e-08 0 1.61e-08 1.8 3.2e-08 1.8 3.21e-08 0)"
-    assert sources["b1"] == "pwl(0 0 3.2e-08 0 3.21e-08 1.8)"
-    assert sources["b2"] == "pwl(0 0)"
-    assert sources["wide"] == "pwl(0 1.8 3.2e-08 1.8 3.21e-08 0)"
-
+# DECK
 
 DECK = "* t\nvdd vdd 0 1.8\nvddl vddl 0 1.8\n.control\nset num_threads=1\ntran 1p 1n\n.endc\n.end\n"
 
@@ -80,6 +65,11 @@ def test_rework_replaces_lines_and_the_control_block():
 def test_rework_fails_on_a_missing_or_repeated_line(deck, lines):
     with pytest.raises(spice.SpiceError):
         coldstart.rework(deck, lines)
+
+
+def test_rework_drops_a_line_replaced_by_nothing():
+    text = coldstart.rework(DECK, {"vddl": None, "vdd": "vdd vdd 0 1.71"})
+    assert "vddl" not in text and "vdd vdd 0 1.71\n.control" in text
 
 
 def test_rework_fails_without_a_control_block():
@@ -107,11 +97,6 @@ def test_flag_without_a_wave_fails():
         coldstart.flag_samples(t, {}, clock, 1.8, names=("mhi",))
 
 
-def test_cycles_pair_with_the_nearest_edge_or_none():
-    pairs = coldstart.pair_cycles([0.0, 16e-9, 32e-9, 48e-9], [10e-9, 26e-9, 42e-9], 16e-9)
-    assert list(pairs) == [-1, 0, 1, 2]
-
-
 def test_cycle_means_of_a_ramp_and_a_pulse():
     t = np.linspace(0, 10e-9, 1001)
     assert coldstart.cycle_means(t, t * 1e9, [1.234e-9, 3.5e-9, 8e-9]) == pytest.approx([2.367, 5.75])
@@ -127,49 +112,145 @@ def test_cycle_means_fail_without_two_edges_inside_the_trace(edges):
         coldstart.cycle_means(t, np.zeros(101), edges)
 
 
-# CONTROLLER
+# CONTROLLER IN THE DECK
 
-def test_search_steps_up_on_the_mean_and_locks_after_sixteen_good_samples():
-    inputs = [sample(mhi=1, mcen=1, early=1)] * 12 + [sample(mcen=1)] * 6 + [sample()] * 30
-    run = coldstart.controller(inputs, released=0)
-    assert [c for c, r in enumerate(run) if r["note"] == "arm"] == [3]
-    assert run[9]["band"] == 1 and run[15]["band"] == 2
-    assert run[21]["note"] == "track in band 2" and run[21]["band"] == 2
-    # the step at edge 15 clears the count at edge 16, so edges 17 to 32 are the sixteen good ones
-    assert [c for c, r in enumerate(run) if r["lock"]][0] == 32
+WRAPPER = coldstart.WRAPPER.read_text()
 
 
-def test_overshoot_after_a_centring_step_goes_back_one_band():
-    inputs = [sample(mcen=1)] * 10 + [sample(mlo=1)] * 10
-    run = coldstart.controller(inputs, released=0)
-    assert run[9]["band"] == 1 and run[15]["band"] == 0 and run[15]["state"] == "track"
+def test_wrapper_pins_follow_the_bridges():
+    inputs, outputs = coldstart.wrapper_pins(WRAPPER)
+    assert inputs[:3] == ("clk_div", "rst_n", "miss") and outputs[0] == "band"
+    coldstart.check_wrapper(WRAPPER)
 
 
-def test_low_range_sample_parks_the_search():
-    run = coldstart.controller([sample(rng=0)] * 8, released=0)
-    assert run[3]["note"] == "out of band high" and not any(r["arm"] for r in run)
-
-
-def test_four_misses_drop_lock():
-    inputs = [sample()] * 40 + [sample(late=1)] * 3 + [sample()] + [sample(v2hi=1)] * 4
-    run = coldstart.controller(inputs, released=0)
-    locked = [c for c, r in enumerate(run) if r["lock"]]
-    assert locked[0] == 19
-    assert run[43]["lock"] == 1 and run[47]["lock"] == 0 and run[47]["note"] == "lost"
-
-
-def test_lock_counter_on_samples():
-    goods = [1] * 20
-    clears = [1, 1] + [0] * 18
-    tracking = [0] * 5 + [1] * 15
-    assert coldstart.lock_on_samples(goods, clears, tracking) == 17
-    goods[10] = 0
-    assert coldstart.lock_on_samples(goods, clears, tracking) is None
+@pytest.mark.parametrize("old, new", [("mhi, mcen, mlo", "mcen, mhi, mlo"),
+                                      ("lock, out_of_band_low", "out_of_band_low, lock"),
+                                      ("early, late, rng}", "early, late}")])
+def test_wrapper_with_pins_swapped_or_missing_fails(old, new):
+    assert old in WRAPPER
     with pytest.raises(ValueError):
-        coldstart.lock_on_samples(goods, clears, tracking[:-1])
-    with pytest.raises(ValueError):
-        coldstart.lock_on_samples([], [], [])
+        coldstart.check_wrapper(WRAPPER.replace(old, new))
 
+
+def test_wrapper_without_its_input_assignment_fails():
+    with pytest.raises(ValueError):
+        coldstart.wrapper_pins(WRAPPER.replace("= pins_in;", "= 13'd0;"))
+
+
+def test_every_bridge_gate_and_cosim_delay_is_set():
+    block = coldstart.controller_block(1.8)
+    needed = {"adc_bridge": ("rise_delay", "fall_delay"), "dac_bridge": ("t_rise", "t_fall"),
+              "d_dff": ("clk_delay", "set_delay", "reset_delay", "rise_delay", "fall_delay"),
+              "d_cosim": ("delay",)}
+    models = [row.split() for row in block.splitlines() if row.startswith(".model")]
+    assert sorted({m[2] for m in models}) == sorted(needed)
+    for model in models:
+        for name in needed[model[2]]:
+            assert any(word.startswith(name + "=") for word in model[3:]), (model[1], name)
+    instances = [row for row in block.splitlines() if row.startswith("a")]
+    assert {row.split()[-1] for row in instances} == {m[1] for m in models}
+
+
+def test_flags_reach_the_controller_later_than_clk_div_by_the_setup_time():
+    block = coldstart.controller_block(1.8)
+    delay = {row.split()[1]: float(row.split("rise_delay=")[1].split()[0])
+             for row in block.splitlines() if "adc_bridge" in row}
+    assert delay["flag_bridge"] - delay["clock_bridge"] == pytest.approx(coldstart.SETUP)
+
+
+def test_deck_replaces_the_six_sources_and_stops_after_lock():
+    text = coldstart.deck("* header", "* cells", {"vdd": 1.8}, 2e-9, 1.2e-6, 3e-7)
+    assert not any(row.startswith(f"v{name}_src") for row in text.splitlines() for name in coldstart.CONTROLS)
+    assert "actrl [d_clk_div d_rst_n d_miss" in text
+    assert "stop when v(lock_pin) > 0.9" in text and "let finish = stopped + 3e-07" in text
+    assert "tran 1e-11 1.2e-06" in text
+    op = coldstart.deck("* header", "* cells", {"vdd": 1.8}, 2e-9, 1.2e-6, 3e-7, operating_point=True)
+    assert "d_cosim" not in op
+    assert all(f"v{name}_src {name}_src 0 0" in op for name in coldstart.CONTROLS)
+
+
+# CONTROLLER OUTPUTS
+
+def test_band_is_read_from_its_three_bits():
+    t = np.linspace(0, 4e-9, 401)
+    high, low = np.full(t.size, 1.8), np.zeros(t.size)
+    late = np.where(t >= 2e-9, 1.8, 0.0)
+    out = coldstart.levels(t, {"b0": late, "b1": low, "b2": high, "arm": late}, [1e-9, 3e-9], 1.8)
+    assert list(out["band"]) == [4, 5] and list(out["arm"]) == [0, 1]
+    swapped = coldstart.levels(t, {"b0": high, "b1": low, "b2": late}, [1e-9, 3e-9], 1.8)
+    assert list(swapped["band"]) == [1, 5]
+
+
+def test_band_without_a_bit_fails():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError):
+        coldstart.levels(t, {"b0": np.zeros(t.size), "b2": np.zeros(t.size)}, [1e-9], 1.8)
+
+
+def after(rst, band, arm, lock):
+    return {"rst": rst, "band": band, "arm": arm, "lock": lock}
+
+
+EDGES = 16e-9 * np.arange(12)
+
+
+def test_release_arm_band_steps_and_lock():
+    found = coldstart.decisions(EDGES, after(rst=[0, 0, 0] + [1] * 9,
+                                             band=[0] * 6 + [1] * 3 + [2] * 3,
+                                             arm=[0] * 4 + [1] * 8,
+                                             lock=[0] * 10 + [1] * 2))
+    assert found["released"] == 3 and found["armed"] == 4
+    assert found["steps"] == [(6, 0, 1), (9, 1, 2)]
+    assert found["lock"] == 10 and found["falls"] == []
+
+
+def test_lock_that_falls_is_reported_and_a_run_without_lock_gives_none():
+    found = coldstart.decisions(EDGES, after([1] * 12, [0] * 12, [1] * 12, [0] * 5 + [1] * 3 + [0] * 4))
+    assert found["lock"] == 5 and found["falls"] == [8]
+    assert coldstart.decisions(EDGES, after([1] * 12, [0] * 12, [1] * 12, [0] * 12))["lock"] is None
+
+
+@pytest.mark.parametrize("values", [
+    after([0] * 12, [0] * 12, [0] * 12, [0] * 12),                      # never released
+    after([0, 1, 1, 0] + [1] * 8, [0] * 12, [0] * 12, [0] * 12),        # reset again
+    after([0] * 6 + [1] * 6, [0] * 12, [1] * 12, [0, 0, 1] + [1] * 9),  # lock before release
+    after([1] * 12, [0] * 12, [1] * 12, [1] * 12),                      # lock high from the start
+    after([1] * 11, [0] * 12, [1] * 12, [0] * 12),                      # one value short
+])
+def test_garbled_controller_outputs_fail(values):
+    with pytest.raises(ValueError):
+        coldstart.decisions(EDGES, values)
+
+
+def test_edges_out_of_order_fail():
+    with pytest.raises(ValueError):
+        coldstart.decisions(EDGES[::-1], after([1] * 12, [0] * 12, [1] * 12, [0] * 12))
+
+
+# WINDOW MARGIN
+
+@pytest.mark.parametrize("dip, margin", [(-34e-12, 37e-12), (+34e-12, 27e-12), (-75e-12, -4e-12), (0.0, 61e-12)])
+def test_margin_is_taken_on_the_side_of_the_dip(dip, margin):
+    assert coldstart.window_margin(dip, (-71e-12, 61e-12)) == pytest.approx(margin)
+
+
+def test_window_without_zero_fails():
+    with pytest.raises(ValueError):
+        coldstart.window_margin(-1e-12, (10e-12, 60e-12))
+
+
+def test_rows_with_a_missing_series_fail(tmp_path):
+    with pytest.raises(ValueError):
+        coldstart.write_rows(tmp_path / "rows.csv", {"time": [1e-9]}, coldstart.MODEL_COLUMNS)
+
+
+def test_rows_are_scaled(tmp_path):
+    path = tmp_path / "rows.csv"
+    coldstart.write_rows(path, {"time": [2e-9], "error": [-3e-12], "vc1": [0.8], "vc2": [0.7]}, coldstart.MODEL_COLUMNS)
+    assert path.read_text().splitlines() == ["time_ns,error_ps,vc1_v,vc2_v", "2,-3,0.8,0.7"]
+
+
+# RUNS
 
 @pytest.mark.parametrize("values", [[1, 1, 0, 1, 1, 1, 0], [0, 1, 1, 1, 0, 1, 1]])
 def test_longest_run_in_either_order(values):
