@@ -66,16 +66,17 @@ flow:
 crossings: extract
 	$(PYTHON) bench/crossings.py --note
 
-# Cold start on transistors, with the controller's outputs taken from the model's trace, and
-# one supply-ripple point of the locked loop, both at tt and outside CI
+# Cold start on transistors closed on the controller of rtl/ (CORNER=tt, ss_hot or ff_cold), and
+# one supply-ripple point of the locked loop at tt, both outside CI
 .PHONY: coldstart ripple-check
-TRACE_500 := build/logic/reset_to_lock/trace_500.csv
-coldstart: extract $(TRACE_500)
-	$(PYTHON) bench/coldstart.py
-	$(PYTHON) doc/plot_coldstart.py build/coldstart/tt doc/plots/coldstart_tt.png
+CORNER ?= tt
+COLDSTART_TRACE := build/coldstart/$(CORNER)/model/reset_to_lock/trace_500.csv
+coldstart: extract $(COLDSTART_TRACE)
+	$(PYTHON) bench/coldstart.py --corner $(CORNER)
+	$(PYTHON) doc/plot_coldstart.py build/coldstart/$(CORNER) doc/plots/coldstart_$(CORNER).png
 
-$(TRACE_500): model/fits/tt.json model/loop.py tb/closed_loop.py tb/test_reset_to_lock.py $(wildcard rtl/*.sv)
-	$(PYTHON) tb/run.py reset-to-lock model/fits/tt.json
+build/coldstart/%/model/reset_to_lock/trace_500.csv: model/fits/%.json model/loop.py tb/closed_loop.py tb/test_reset_to_lock.py $(wildcard rtl/*.sv)
+	SIGNOFF_DIR=build/coldstart/$*/model $(PYTHON) tb/run.py reset-to-lock $<
 
 ripple-check: extract
 	$(PYTHON) bench/ripple_check.py

@@ -234,13 +234,16 @@ def deck(header, cells, corner, period, limit, after, operating_point=False):
     return rework(base, sources, control)
 
 
-def switch_deck(header, cells, corner, band, period):
+def switch_deck(header, cells, corner, band, period, operating_point=False):
     """The loop started near lock with the presets open and wide high, which falls at SWITCH_AT."""
     vdd = corner["vdd"]
     cycles = int(np.ceil((SWITCH_STOP - closed_loop.START_AT) / period))
-    base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP, start_vc=SWITCH_VC)
-    saved = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2") + PUMP_NODES
+    base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP, start_vc=SWITCH_VC,
+                            operating_point=operating_point)
     wide = f"vwide_src wide_src 0 pwl(0 {vdd} {SWITCH_AT:.6g} {vdd} {SWITCH_AT + EDGE:.6g} 0)"
+    if operating_point:
+        return rework(base, {"vwide_src": wide})
+    saved = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2") + PUMP_NODES
     control = ["set wr_singlescale",
                "set wr_vecnames",
                "save " + " ".join(saved),
@@ -271,11 +274,8 @@ def switch_run(work, band, period, corner, reuse):
         cpu = transient(None, None, work, "switch", vdd, reuse=True)
     else:
         header, cells = spice.run_header(), spice.cells_netlist()
-        text = switch_deck(header, cells, corner, band, period)
-        op = text.replace(f"tran {closed_loop.STEP} {SWITCH_STOP}", "op\nprint all > op.txt")
-        op = "\n".join(row for row in op.splitlines() if not row.startswith(("wrdata", ".ic", "save")))
-        holds = "\n".join(f"vhold{n} xdll.vc{n} 0 {SWITCH_VC:.4f}" for n in (1, 2))
-        cpu = transient(op.replace(".control", holds + "\n.control") + "\n", text, work, "switch", vdd)
+        cpu = transient(switch_deck(header, cells, corner, band, period, operating_point=True),
+                        switch_deck(header, cells, corner, band, period), work, "switch", vdd)
     data = spice.read_wrdata(Path(work) / "switch.dat")
     t = data["time"]
     refs = measure.rising_edges(t, data["v(xdll.refr)"], vdd / 2)
@@ -418,6 +418,31 @@ def window_margin(dip, window):
     return dip - low if dip < 0 else high - dip
 
 
+def hold(times, errors, switch, window, edges, lock_after, lock_edge, reads=LOSS_COUNT):
+    """Lock is held through the drop of wide when the controller's flag stays high from its
+    rise to the end of the run and the run has at least `reads` clk_div edges after the drop,
+    enough for the loss count to act. Also the dip (the error's furthest departure after the
+    drop from its level before), the margin that the error itself leaves to lksamp's window
+    there, and the reference cycles outside the window."""
+    times = measure._increasing(measure._vector(times, "times"), "times")
+    errors = measure._vector(errors, "errors")
+    measure._same_length(times=times, errors=errors)
+    edges = measure._increasing(measure._vector(edges, "edges"), "edges")
+    lock_after = np.asarray(lock_after, dtype=int)
+    if lock_after.size != edges.size:
+        raise ValueError(f"{lock_after.size} lock values for {edges.size} edges")
+    if not 0 <= lock_edge < edges.size or not lock_after[lock_edge]:
+        raise ValueError(f"lock is not high after edge {lock_edge}")
+    step = step_at(times, errors, switch)
+    dip = step["peak"]
+    since = times >= switch
+    outside = since & ((errors < window[0]) | (errors > window[1]))
+    count = int(np.sum(edges > switch))
+    held = int(bool(np.all(lock_after[lock_edge:])) and count >= reads)
+    return {"held": held, "dip": dip, "margin": window_margin(step["before"] + dip, window),
+            "outside": int(outside.sum()), "cycles": int(since.sum()), "reads": count}
+
+
 # REPORT
 
 def write_rows(path, series, columns):
@@ -538,11 +563,17 @@ def main():
 
     model_stop = rows[model_released]["time_s"] + (t[-1] - edges[released])
     model = model_run(fit, rows, period, max(model_stop, model_lock["time_s"] + 64 * period))
+    # The model's clk_div starts at t = 0, and div8 starts from its operating point, so the model
+    # is moved to the transistors' release edge.
+    shift = edges[released] - rows[model_released]["time_s"]
+    model["time"] = model["time"] + shift
     write_rows(work / "model_cycles.csv", model, MODEL_COLUMNS)
 
     summary = {"corner": args.corner, "cpu_s": cpu, "stop_ns": t[-1] * 1e9, "released_edge": released,
-               "lock_edge": lock, "model_reset_to_lock_us": model_us, "power_mw": result["power_mw"],
-               "lksamp_window_ps": [w * 1e12 for w in fit["lksamp_window"]]}
+               "lock_edge": lock, "model_reset_to_lock_us": model_us, "model_shift_ns": shift * 1e9,
+               "power_mw": result["power_mw"], "lksamp_window_ps": [w * 1e12 for w in fit["lksamp_window"]]}
+    if lock is not None:
+        summary.update(reset_to_lock_us=(edges[lock] - edges[released]) * 1e6, band=int(after["band"][lock]))
 
     # HOLD THROUGH THE DROP OF WIDE
     wide_falls = measure.falling_edges(t, data["v(wide)"], vdd / 2) if lock is not None else []
@@ -552,31 +583,28 @@ def main():
     else:
         switch = float(wide_falls[-1])
         window = fit["lksamp_window"]
-        later = np.arange(edges.size) >= lock
-        bad = np.array([flags["early"][k] or flags["late"][k] or any(flags[n][k] for n in NODE_FLAGS)
-                        for k in np.flatnonzero(later)], dtype=bool)
-        since = series["time"] >= switch
-        outside = since & ((series["error"] < window[0]) | (series["error"] > window[1]))
+        figures = hold(series["time"], series["error"], switch, window, edges, after["lock"], lock)
+        bad = [flags["early"][k] or flags["late"][k] or any(flags[n][k] for n in NODE_FLAGS)
+               for k in range(lock, edges.size)]
         span = t >= switch
         low = min(data["v(xdll.vc1)"][span].min(), data["v(xdll.vc2)"][span].min())
         high = max(data["v(xdll.vc1)"][span].max(), data["v(xdll.vc2)"][span].max())
-        dip = step_at(series["time"], series["error"], switch)
-        margin = window_margin(dip["peak"], window)
-        held = int(not found["falls"] and int(since.sum()) >= 32 and longest_run(bad) < LOSS_COUNT)
-        print(f"# wide falls at {switch * 1e9:.1f} ns; after it {int(outside.sum())} of {int(since.sum())} reference "
+        print(f"# wide falls at {switch * 1e9:.1f} ns; after it {figures['outside']} of {figures['cycles']} reference "
               f"cycles outside lksamp's window ({window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps), nodes within "
-              f"{low:.3f} to {high:.3f} V, {int(bad.sum())} bad clk_div samples of {bad.size} from the lock edge, "
-              f"longest run {longest_run(bad)}, lock falls at edges {found['falls'] or 'none'}")
-        print(f"lock_held = {held}")
+              f"{low:.3f} to {high:.3f} V, {sum(bad)} bad clk_div samples of {len(bad)} from the lock edge "
+              f"(longest run {longest_run(bad)}), {figures['reads']} reads after the switch, lock falls at edges "
+              f"{found['falls'] or 'none'}")
+        print(f"lock_held = {figures['held']}")
         for what, scale, unit in (("vc1", 1e3, "mV"), ("vc2", 1e3, "mV"), ("error", 1e12, "ps")):
             name = what + "_mean" if what != "error" else what
             s = step_at(series["time"], series[name], switch)
             print(f"# {what} at the switch: {s['before'] * scale:.2f} before, {s['after'] * scale:.2f} "
                   f"settled, step {s['step'] * scale:+.2f} {unit}, furthest {s['peak'] * scale:+.2f} {unit}")
-        print(f"switch_dip_ps = {dip['peak'] * 1e12:.2f}")
-        print(f"window_margin_ps = {margin * 1e12:.2f}")
-        summary.update(switch_ns=switch * 1e9, lock_held=held, dip_ps=dip["peak"] * 1e12,
-                       window_margin_ps=margin * 1e12, cycles_after_switch=int(since.sum()))
+        print(f"switch_dip_ps = {figures['dip'] * 1e12:.2f}")
+        print(f"window_margin_ps = {figures['margin'] * 1e12:.2f}")
+        summary.update(switch_ns=switch * 1e9, lock_held=figures["held"], dip_ps=figures["dip"] * 1e12,
+                       window_margin_ps=figures["margin"] * 1e12, cycles_after_switch=figures["cycles"],
+                       reads_after_switch=figures["reads"])
     print(f"# last 32 cycles: error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p, "
           f"vc1 {series['vc1_mean'][-32:].mean():.3f} V, vc2 {series['vc2_mean'][-32:].mean():.3f} V (cycle means), "
           f"locked = {result['locked']}")

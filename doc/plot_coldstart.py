@@ -11,31 +11,31 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 from plot_lock import read_cycles as read_columns  # noqa: E402
-TRACE = ROOT / "build" / "logic" / "reset_to_lock" / "trace_500.csv"
-FIT = ROOT / "model" / "fits" / "tt.json"
 
 
-def events(trace):
-    """Times (ns) at which the controller released the presets, stepped the band and dropped wide."""
+def events(cycles):
+    """Times (ns) at which the controller armed, stepped the band and dropped wide, from its
+    outputs at each reference edge."""
     marks = []
-    for before, now, time in zip(zip(trace["band"], trace["arm"], trace["wide"]),
-                                 zip(trace["band"][1:], trace["arm"][1:], trace["wide"][1:]),
-                                 trace["time_s"][1:]):
+    steps = zip(zip(cycles["band"], cycles["arm"], cycles["wide"]),
+                zip(cycles["band"][1:], cycles["arm"][1:], cycles["wide"][1:]), cycles["time_ns"][1:])
+    for before, now, time in steps:
         if now[1] and not before[1]:
-            marks.append((time * 1e9, "arm"))
+            marks.append((time, "arm"))
         if now[0] != before[0]:
-            marks.append((time * 1e9, f"band {now[0]:.0f}"))
+            marks.append((time, f"band {now[0]:.0f}"))
         if before[2] and not now[2]:
-            marks.append((time * 1e9, "lock, wide low"))
+            marks.append((time, "lock, wide low"))
     return marks
 
 
-def main(run, target, trace=TRACE, fit=FIT):
+def main(run, target):
     run = Path(run)
-    window = [edge * 1e12 for edge in json.loads(Path(fit).read_text())["lksamp_window"]]
+    summary = json.loads((run / "summary.json").read_text())
+    window = summary["lksamp_window_ps"]
     loop = read_columns(run / "coldstart_cycles.csv")
     model = read_columns(run / "model_cycles.csv")
-    marks = events(read_columns(trace))
+    marks = events(loop)
 
     fig, (top, zoom, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7.2, 7.2), dpi=100,
                                             gridspec_kw={"height_ratios": (2, 2, 3)})
@@ -44,7 +44,7 @@ def main(run, target, trace=TRACE, fit=FIT):
         axis.plot(model["time_ns"], model["error_ps"], "-", lw=0.8, label="model")
         axis.axhline(0, color="0.6", lw=0.6)
     top.set_ylabel("pfd1 error (ps)")
-    top.set_title("Cold start at tt, 500 MHz, controller outputs from the model's trace (extracted line)",
+    top.set_title(f"Cold start at {summary['corner']}, 500 MHz, controller of rtl/ in d_cosim (extracted line)",
                   fontsize="medium")
     top.legend(loc="lower right", fontsize="small")
     zoom.axhspan(*window, color="0.92", zorder=0)
@@ -57,7 +57,7 @@ def main(run, target, trace=TRACE, fit=FIT):
     bottom.plot(model["time_ns"], model["vc2_v"], "--", lw=0.8, color="C1", label="vc2, model")
     bottom.axhspan(0.4, 1.4, color="0.92", zorder=0)
     bottom.set_ylabel("control voltage (V),\ntransistors as cycle means")
-    bottom.set_xlabel("time (ns)")
+    bottom.set_xlabel("time (ns), model moved to the transistors' release edge")
     bottom.legend(loc="upper right", fontsize="small", ncol=2)
 
     for time, label in marks:

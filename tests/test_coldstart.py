@@ -250,6 +250,45 @@ def test_rows_are_scaled(tmp_path):
     assert path.read_text().splitlines() == ["time_ns,error_ps,vc1_v,vc2_v", "2,-3,0.8,0.7"]
 
 
+# HOLD THROUGH THE DROP OF WIDE
+
+TIMES = 2e-9 * np.arange(120)
+SWITCH = 100e-9
+CLOCK = 16e-9 * np.arange(15)
+
+
+def dip_trace(depth):
+    errors = np.full(TIMES.size, -4e-12)
+    errors[55] = -4e-12 + depth
+    return errors
+
+
+def test_lock_held_with_a_dip_inside_the_window():
+    lock = [0] * 6 + [1] * 9
+    figures = coldstart.hold(TIMES, dip_trace(-30e-12), SWITCH, (-60e-12, 60e-12), CLOCK, lock, 6)
+    assert figures["held"] == 1 and figures["dip"] == pytest.approx(-30e-12)
+    assert figures["margin"] == pytest.approx(26e-12) and figures["outside"] == 0
+    assert figures["cycles"] == 70 and figures["reads"] == 8
+
+
+def test_dip_outside_the_window_is_counted_and_its_margin_negative():
+    lock = [0] * 6 + [1] * 9
+    figures = coldstart.hold(TIMES, dip_trace(-70e-12), SWITCH, (-60e-12, 60e-12), CLOCK, lock, 6)
+    assert figures["outside"] == 1 and figures["margin"] == pytest.approx(-14e-12)
+
+
+@pytest.mark.parametrize("lock, edges", [([0] * 6 + [1] * 5 + [0] * 4, CLOCK),      # lock falls after the drop
+                                          ([0] * 6 + [1] * 3, CLOCK[:9])])           # three reads after it
+def test_lock_that_falls_or_is_not_read_long_enough_is_not_held(lock, edges):
+    assert coldstart.hold(TIMES, dip_trace(-30e-12), SWITCH, (-60e-12, 60e-12), edges, lock, 6)["held"] == 0
+
+
+@pytest.mark.parametrize("lock, edge", [([0] * 15, 6), ([0] * 6 + [1] * 9, 20), ([0] * 6 + [1] * 8, 6)])
+def test_hold_without_a_lock_edge_or_with_unequal_lengths_fails(lock, edge):
+    with pytest.raises(ValueError):
+        coldstart.hold(TIMES, dip_trace(-30e-12), SWITCH, (-60e-12, 60e-12), CLOCK, lock, edge)
+
+
 # RUNS
 
 @pytest.mark.parametrize("values", [[1, 1, 0, 1, 1, 1, 0], [0, 1, 1, 1, 0, 1, 1]])
