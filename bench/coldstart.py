@@ -558,7 +558,9 @@ def main():
     # node is compared by its mean over the reference cycle and not by its value at refr's edge.
     for node in ("vc1", "vc2"):
         series[f"{node}_mean"] = cycle_means(t, data[f"v(xdll.{node})"], refs)[index[keep]]
-    series.update(levels(t, outputs, series["time"], vdd))
+    # Outputs are read mid-cycle, away from refr's edge, which lies within a buffer delay of
+    # the controller's own output edges.
+    series.update(levels(t, outputs, np.minimum(series["time"] + period / 2, t[-1]), vdd))
     write_rows(work / "coldstart_cycles.csv", series, CYCLE_COLUMNS)
 
     model_stop = rows[model_released]["time_s"] + (t[-1] - edges[released])
