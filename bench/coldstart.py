@@ -534,6 +534,13 @@ def main():
     print(f"# model: rst_n high from cycle {model_released}, arm at cycle {model_armed}, band steps " +
           (", ".join(f"{b} to {a} at cycle {k}" for k, b, a in model_steps) or "none"))
 
+    if found["armed"] is not None:
+        armed = t >= edges[found["armed"]]
+        for node in ("vc1", "vc2"):
+            wave = data[f"v(xdll.{node})"][armed]
+            print(f"# {node} after arm: highest {wave.max():.3f} V at {t[armed][np.argmax(wave)] * 1e9:.1f} ns, "
+                  f"{means[node][found['armed']:].max():.3f} V as a clk_div cycle mean")
+
     # RESET TO LOCK
     model_us = (model_lock["time_s"] - rows[model_released]["time_s"]) * 1e6
     model_cycles = model_lock["cycle"] - model_released
