@@ -47,7 +47,7 @@ Lock is held through the drop of wide when the controller's lock flag stays high
 | Corner | Command | Commit | Stop | CPU (one thread) |
 |---|---|---|---|---|
 | tt | `python3 bench/coldstart.py --corner tt`, figures from `--reuse` at 814b9fb | e5ecea0 | 778 ns, 83,734 time points | 2,267 s (5.82 s a reference cycle) |
-| ss_hot | `make coldstart CORNER=ss_hot` | 15bdb97 | SS_STOP | SS_CPU |
+| ss_hot | `make coldstart CORNER=ss_hot`, figures from `--reuse` at e3b5f9d | 15bdb97 | 635 ns, 67,647 time points | 1,658 s (5.22 s a reference cycle) |
 
 Both ran on the extracted line of `make extract` and the cells, top and fits of f6b1de5, with other members' simulations on the same machine.
 
@@ -55,16 +55,16 @@ Both ran on the extracted line of `make extract` and the cells, top and fits of 
 
 | Figure | tt | tt, model | ss_hot | ss_hot, model |
 |---|---|---|---|---|
-| rst_n released to lock flag | 0.560 us (35 clk_div cycles) | 0.560 us (35) | SS_LOCK | 0.336 us (21) |
-| arm and band steps (clk_div edge) | arm 6, 0 to 1 at 12, 1 to 2 at 18 | the same | SS_STEPS | SS_MODEL_STEPS |
-| Band at lock | 2 | 2 | SS_BAND | 0 |
-| Lock held through the drop of wide | yes, 10 reads after it | | SS_HELD | |
-| Dip of the pfd1 error at the drop | -34.4 ps from -3.9 ps | | SS_DIP | |
-| Margin left to lksamp's window (-60 to 60 ps) | 21.7 ps | | SS_MARGIN | |
-| Reference cycles outside the window after the drop | 0 of 79 | | SS_OUTSIDE | |
-| pfd1 error over the last 32 cycles | -6.31 ps mean, 5.81 ps p-p | | SS_ERROR | |
-| vc1, vc2 over the last 32 cycles (cycle means) | 0.822, 0.797 V | | SS_NODES | |
-| Supply power over the last 32 cycles | 4.82 mW | | SS_POWER | |
+| rst_n released to lock flag | 0.560 us (35 clk_div cycles) | 0.560 us (35) | 0.416 us (26) | 0.336 us (21) |
+| arm and band steps (clk_div edge) | arm 6, 0 to 1 at 12, 1 to 2 at 18 | the same | arm 6, 0 to 1 at 12 | arm 6, no step |
+| Band at lock | 2 | 2 | 1 | 0 |
+| Lock held through the drop of wide | yes, 10 reads after it | | yes, 10 reads after it | |
+| Dip of the pfd1 error at the drop | -34.4 ps from -3.9 ps | | -52.0 ps from 0.0 ps | |
+| Margin left to lksamp's window (-60 to 60 ps) | 21.7 ps | | 8.0 ps | |
+| Reference cycles outside the window after the drop | 0 of 79 | | 0 of 79 | |
+| pfd1 error over the last 32 cycles | -6.31 ps mean, 5.81 ps p-p | | -7.65 ps mean, 7.09 ps p-p | |
+| vc1, vc2 over the last 32 cycles (cycle means) | 0.822, 0.797 V | | 0.591, 0.562 V | |
+| Supply power over the last 32 cycles | 4.82 mW | | 3.87 mW | |
 
 ![Cold start at tt](../plots/coldstart_tt.png)
 
@@ -80,7 +80,15 @@ The controller's outputs now change 0.44 ns after the transistor clk_div edge. I
 
 ### ss_hot
 
-SS_TEXT
+At ss_hot the controller on the transistors takes a decision that the model does not. In band 0 both loops climb to cycle means of 1.05 to 1.09 V, and at the read on edge 12 wincmp reports the mean above the centring threshold (1.045 V at this corner), so the search steps to band 1. The model's nodes stand at 1.00 and 1.02 V there, below the threshold, and the model's search ends in band 0. This is the case that a replay of the model's trace could not follow. In band 1 the nodes settle at 0.59 V, inside wincmp's window (0.475 to 1.235 V), the read on edge 18 ends the search, and the 16 good samples on edges 14 to 29 raise lock at 0.416 us, 80 ns after the model.
+
+Lock holds through the drop of wide, but with little room:
+
+- The error dips to -52.0 ps, 8.0 ps inside lksamp's window, against 21.7 ps at tt. No reference cycle leaves the window.
+- vc2 falls to a cycle mean of 0.468 V and to 0.424 V at its lowest point, kicks included, 44 mV above the node comparators' low threshold (0.38 V at this corner). vc1 falls to a cycle mean of 0.532 V.
+- No clk_div sample from the lock edge on is bad, so the loss count never starts.
+
+We have not separated the causes of the larger dip. Both nodes sit at 0.59 V here against 0.81 V at tt. The band step moved the mean by about 0.48 V (from 1.07 to 0.59 V), so a step taken with the mean just above the centring threshold leaves the lock point low in the window, and the drop of wide then takes vc2 towards its low threshold.
 
 ## Not run
 
