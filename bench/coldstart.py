@@ -609,6 +609,11 @@ def main():
             s = step_at(series["time"], series[name], switch)
             print(f"# {what} at the switch: {s['before'] * scale:.2f} before, {s['after'] * scale:.2f} "
                   f"settled, step {s['step'] * scale:+.2f} {unit}, furthest {s['peak'] * scale:+.2f} {unit}")
+        model_switch = model_lock["time_s"] + shift
+        for what, scale, unit in (("vc1", 1e3, "mV"), ("vc2", 1e3, "mV"), ("error", 1e12, "ps")):
+            s = step_at(model["time"], model[what], model_switch)
+            print(f"# {what} at the model's switch ({model_switch * 1e9:.1f} ns): "
+                  f"step {s['step'] * scale:+.2f} {unit}, furthest {s['peak'] * scale:+.2f} {unit}")
         print(f"switch_dip_ps = {figures['dip'] * 1e12:.2f}")
         print(f"window_margin_ps = {figures['margin'] * 1e12:.2f}")
         summary.update(switch_ns=switch * 1e9, lock_held=figures["held"], dip_ps=figures["dip"] * 1e12,

@@ -59,7 +59,7 @@ Both ran on the extracted line of `make extract` and the cells, top and fits of 
 | arm and band steps (clk_div edge) | arm 6, 0 to 1 at 12, 1 to 2 at 18 | the same | arm 6, 0 to 1 at 12 | arm 6, no step |
 | Band at lock | 2 | 2 | 1 | 0 |
 | Lock held through the drop of wide | yes, 10 reads after it | | yes, 10 reads after it | |
-| Dip of the pfd1 error at the drop | -34.4 ps from -3.9 ps | | -52.0 ps from 0.0 ps | |
+| Dip of the pfd1 error at the drop | -34.4 ps from -3.9 ps | -4.5 ps | -52.0 ps from 0.0 ps | -11.4 ps |
 | Margin left to lksamp's window (-60 to 60 ps) | 21.7 ps | | 8.0 ps | |
 | Reference cycles outside the window after the drop | 0 of 79 | | 0 of 79 | |
 | pfd1 error over the last 32 cycles | -6.31 ps mean, 5.81 ps p-p | | -7.65 ps mean, 7.09 ps p-p | |
