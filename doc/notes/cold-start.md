@@ -44,12 +44,13 @@ Lock is held through the drop of wide when the controller's lock flag stays high
 
 ## Runs
 
-| Corner | Command | Commit | Stop | CPU (one thread) |
+| Corner | Command | Transient run at | Stop | CPU (one thread) |
 |---|---|---|---|---|
-| tt | `python3 bench/coldstart.py --corner tt`, figures from `--reuse` at 814b9fb | e5ecea0 | 778 ns, 83,734 time points | 2,267 s (5.82 s a reference cycle) |
-| ss_hot | `make coldstart CORNER=ss_hot`, figures from `--reuse` at e3b5f9d | 15bdb97 | 635 ns, 67,647 time points | 1,658 s (5.22 s a reference cycle) |
+| tt | `python3 bench/coldstart.py --corner tt`, figures from `--reuse` at e6122c5 | e5ecea0 | 778 ns, 83,734 time points | 2,267 s (5.82 s a reference cycle) |
+| ss_hot | `make coldstart CORNER=ss_hot`, figures from `--reuse` at e6122c5 | 15bdb97 | 635 ns, 67,647 time points | 1,658 s (5.22 s a reference cycle) |
+| ff_cold, short | `python3 bench/coldstart.py --corner ff_cold --cycles 110` | e6122c5 | 224 ns by the cycle count, 24,511 time points | 783 s (6.99 s a reference cycle) |
 
-Both ran on the extracted line of `make extract` and the cells, top and fits of f6b1de5, with other members' simulations on the same machine.
+All three ran on the extracted line of `make extract` and the cells, top and fits of f6b1de5, with other members' simulations on the same machine.
 
 ## Results
 
@@ -92,7 +93,7 @@ We have not separated the causes of the larger dip. Both nodes sit at 0.59 V her
 
 ## Not run
 
-- ff_cold was not run. On today's pump vc1 sticks at the top rail there and the loop never locks (design review, S8). The cold start at ff_cold must be run once the pump can pull its node down from the rail.
+- The whole cold start at ff_cold was not run. On today's pump vc1 sticks at the top rail there and the loop never locks (design review, S8). It must be run once the pump can pull its node down from the rail. The short run of 110 reference cycles shows the start of it: the controller arms at edge 6 and vc1 climbs past the 1.89 V supply as a cycle mean 34 ns after arm, reaching 2.006 V (1.992 V as a clk_div cycle mean). The search steps to band 1 at edge 12, as the model's does, and the run ends there.
 - The drop of wide alone (`--switch`) was not rerun. Its figures below are from the replay bench.
 - 400 and 600 MHz were not run on transistors at any corner.
 
