@@ -77,8 +77,21 @@ coldstart: extract $(TRACE_500)
 $(TRACE_500): model/fits/tt.json model/loop.py tb/closed_loop.py tb/test_reset_to_lock.py $(wildcard rtl/*.sv)
 	$(PYTHON) tb/run.py reset-to-lock model/fits/tt.json
 
+# One supply-ripple point on transistors beside the model, outside CI. The 2 MHz point of the
+# supply-jitter row: make ripple-check RIPPLE_HZ=2e6 RIPPLE_OPTIONS="--settle 80 --skip 60e-9 --span 500e-9"
+CORNER ?= tt
+RIPPLE_HZ ?= 10e6
+RIPPLE_OPTIONS ?=
 ripple-check: extract
-	$(PYTHON) bench/ripple_check.py
+	$(PYTHON) bench/ripple_check.py --corner $(CORNER) --frequency $(RIPPLE_HZ) $(RIPPLE_OPTIONS)
+
+# Small-signal rates of the locked transistor loop beside the model's, outside CI: a kicked and a
+# quiet deck side by side, then the step from the presets (make smallsignal CORNER=ss_hot)
+.PHONY: smallsignal
+smallsignal: extract
+	$(PYTHON) bench/smallsignal.py --corner $(CORNER) --jobs 2
+	$(PYTHON) bench/smallsignal.py --corner $(CORNER) --only step
+	$(PYTHON) bench/smallsignal.py --corner $(CORNER) --reuse
 
 # Tuning curves and the README's results table, from the last whole sign-off run
 RUN := build/signoff/sirdll/spec

@@ -28,12 +28,12 @@ closed_loop = _bench("loop")
 coldstart = _bench("coldstart")
 
 FREF = 500e6
-FIT = ROOT / "model" / "fits" / "tt.json"
 ARMED_SHORT = 60e-12
 SETTLE_CYCLES = 60
 RIPPLE_PP = 0.02
 RIPPLE_HZ = 10e6
 PERIODS = 4                  # measured ripple periods, after the first
+HARMONICS = 3
 
 
 # MEASUREMENT
@@ -75,17 +75,47 @@ def sine_component(times, values, frequency):
             "residual_pp": float(residual.max() - residual.min())}
 
 
+def harmonic_component(times, values, frequency, harmonics=HARMONICS):
+    """Peak-to-peak of the fundamental at frequency from a least-squares fit of the mean, a
+    straight line and the first harmonics, over a window that holds at least one period.
+
+    The line takes up the loop's last settling, which would otherwise leak into the
+    fundamental of a window only one ripple period long."""
+    times = measure._vector(times, "times")
+    values = measure._vector(values, "values")
+    measure._same_length(times=times, values=values)
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency: {frequency}")
+    if harmonics < 1:
+        raise ValueError(f"harmonics: {harmonics}")
+    if np.ptp(times) * frequency < 0.95:
+        raise ValueError(f"{np.ptp(times):.4g} s of samples hold less than one period of {frequency:.4g} Hz")
+    columns = [np.ones_like(times), times - times.mean()]
+    for k in range(1, harmonics + 1):
+        angle = 2 * np.pi * k * frequency * times
+        columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(columns)
+    if times.size <= basis.shape[1]:
+        raise ValueError(f"{times.size} samples for {basis.shape[1]} terms")
+    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ weights
+    return {"pp": float(2 * np.hypot(weights[2], weights[3])), "phase": float(np.arctan2(weights[3], weights[2])),
+            "mean": float(weights[0]), "slope": float(weights[1]),
+            "residual_pp": float(residual.max() - residual.min())}
+
+
 # DECK
 
-def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, operating_point=False):
+def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, operating_point=False,
+         frequency=RIPPLE_HZ):
     vdd = corner["vdd"]
     cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
     base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
                             operating_point=operating_point, start_vc=start_vc)
-    supply = {"vddl": f"vddl vddl 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {RIPPLE_HZ:.6g} {ripple_start:.6g})"}
+    supply = {"vddl": f"vddl vddl 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {frequency:.6g} {ripple_start:.6g})"}
     if operating_point:
         return coldstart.rework(base, supply)
-    saved = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2", "vddl", "early", "late")
+    saved = ("xdll.refr", "xdll.outr", "xdll.midb", "xdll.outm", "xdll.vc1", "xdll.vc2", "vddl", "early", "late")
     control = ["set wr_singlescale",
                "set wr_vecnames",
                "save " + " ".join(saved),
@@ -95,31 +125,47 @@ def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, oper
     return coldstart.rework(base, supply, control)
 
 
-def model_offsets(fit, fref, periods):
+def model_offsets(fit, fref, periods, frequency=RIPPLE_HZ, duration=None):
     """The model's run of supply_jitter in the lock setting, its offsets and reference times
-    measured from the start of the ripple."""
+    measured from the start of the ripple. duration, where given, replaces periods + 1 ripple
+    periods."""
     loop, band = settle_in_lock(fit, fref)
     start = loop.time
     nominal = float(loop.vdd)
-    loop.vddl = lambda t: nominal + RIPPLE_PP / 2 * np.sin(2 * np.pi * RIPPLE_HZ * (t - start))
-    loop.run_edges(int(round((periods + 1) / RIPPLE_HZ * fref)), band, 0, 1, 0)
+    loop.vddl = lambda t: nominal + RIPPLE_PP / 2 * np.sin(2 * np.pi * frequency * (t - start))
+    if duration is None:
+        duration = (periods + 1) / frequency
+    loop.run_edges(int(round(duration * fref)), band, 0, 1, 0)
     times, offsets = output_offsets(loop, start)
     return times - start, offsets
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fit", type=Path, default=FIT)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--frequency", type=float, default=RIPPLE_HZ, help="ripple frequency in Hz")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the ripple")
+    parser.add_argument("--skip", type=float, default=None,
+                        help="seconds of ripple left out before the window, default one ripple period")
+    parser.add_argument("--span", type=float, default=None,
+                        help="seconds of the measured window, default four ripple periods")
+    parser.add_argument("--fit", type=Path, default=None, help="default model/fits/CORNER.json")
     parser.add_argument("--reuse", action="store_true", help="measure the last run's data again")
     args = parser.parse_args()
 
+    os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.run_corner()
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ripple_check" / name)
+    frequency = args.frequency
+    label = f"{frequency / 1e6:g}MHz"
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ripple_check" / args.corner / label)
     work.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
     period = 1 / FREF
-    fit = load_fit(args.fit)
+    fit = load_fit(args.fit or ROOT / "model" / "fits" / f"{args.corner}.json")
+    ripple_period = 1 / frequency
+    skip = ripple_period if args.skip is None else args.skip
+    span = PERIODS * ripple_period if args.span is None else args.span
+    whole_periods = args.skip is None and args.span is None
 
     # BAND AND START FROM THE FITTED LINE
     halves = fit["line"]
@@ -128,12 +174,12 @@ def main():
              "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
     band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
     start_vc = float(np.interp(period - ARMED_SHORT, table["out"][band], table["vcs"]))
-    ripple_start = closed_loop.START_AT + SETTLE_CYCLES * period
-    ripple_period = 1 / RIPPLE_HZ
-    stop = ripple_start + (PERIODS + 1) * ripple_period + period
-    print(f"# band {band}, lock near vc {lock_vc:.3f} V; start {ARMED_SHORT * 1e12:.0f} ps short at vc "
+    ripple_start = closed_loop.START_AT + args.settle * period
+    stop = ripple_start + skip + span + period
+    print(f"# {args.corner}: band {band}, lock near vc {lock_vc:.3f} V; start {ARMED_SHORT * 1e12:.0f} ps short at vc "
           f"{start_vc:.3f} V, armed at {closed_loop.START_AT * 1e9:.0f} ns; {RIPPLE_PP * 1e3:.0f} mV p-p "
-          f"{RIPPLE_HZ / 1e6:.0f} MHz on vddl from {ripple_start * 1e9:.0f} ns to {stop * 1e9:.0f} ns")
+          f"{frequency / 1e6:g} MHz on vddl from {ripple_start * 1e9:.0f} ns to {stop * 1e9:.0f} ns "
+          f"({int(np.ceil(stop * FREF))} cycles), measured from {(ripple_start + skip) * 1e9:.0f} ns")
 
     # TRANSISTORS
     if not args.reuse:
@@ -143,7 +189,8 @@ def main():
                   work, "op")
         closed_loop.check_operating_point(work / "op.txt", vdd)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck(header, cells, corner, band, period, start_vc, ripple_start, stop), work, "ripple")
+        spice.run(deck(header, cells, corner, band, period, start_vc, ripple_start, stop, frequency=frequency),
+                  work, "ripple")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         (work / "cpu.txt").write_text(f"{cpu:.1f}\n")
@@ -177,24 +224,36 @@ def main():
           f"vc2 {vc2[settled].mean():.3f} V")
 
     # JITTER
-    measured = offset_pp(refs, offsets, ripple_start, ripple_period, PERIODS)
-    modelled = supply_jitter(fit, FREF, RIPPLE_PP, RIPPLE_HZ, setting="lock")
-    model_times, model_offsets_s = model_offsets(fit, FREF, PERIODS)
-    check = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, PERIODS)
-    if abs(check - modelled) > 1e-15:
-        raise SystemExit(f"the model's offsets give {check * 1e12:.3f} ps, supply_jitter {modelled * 1e12:.3f} ps")
-    window = (refs >= ripple_start + ripple_period) & (refs < ripple_start + (PERIODS + 1) * ripple_period)
-    inside = (model_times >= ripple_period) & (model_times < (PERIODS + 1) * ripple_period)
-    parts = {"transistors": sine_component(refs[window] - ripple_start, offsets[window], RIPPLE_HZ),
-             "model": sine_component(model_times[inside], model_offsets_s[inside], RIPPLE_HZ)}
-    for label, part in parts.items():
-        print(f"# {label}: {RIPPLE_HZ / 1e6:.0f} MHz part {2 * part['amplitude'] * 1e12:.2f} ps p-p at "
+    model_times, model_offsets_s = model_offsets(fit, FREF, PERIODS, frequency, skip + span)
+    window = (refs >= ripple_start + skip) & (refs < ripple_start + skip + span)
+    inside = (model_times >= skip) & (model_times < skip + span)
+    if whole_periods:
+        measured = offset_pp(refs, offsets, ripple_start, ripple_period, PERIODS)
+        modelled = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
+        check = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, PERIODS)
+        if abs(check - modelled) > 1e-15:
+            raise SystemExit(f"the model's offsets give {check * 1e12:.3f} ps, supply_jitter {modelled * 1e12:.3f} ps")
+    else:
+        if refs[0] > ripple_start + skip or refs[-1] < ripple_start + skip + span - 1.5 * period:
+            raise SystemExit("the run does not cover the measured window")
+        measured = float(np.ptp(offsets[window]))
+        modelled = float(np.ptp(model_offsets_s[inside]))
+    parts = {"transistors": harmonic_component(refs[window] - ripple_start, offsets[window], frequency),
+             "model": harmonic_component(model_times[inside], model_offsets_s[inside], frequency)}
+    for name, part in parts.items():
+        print(f"# {name}: {frequency / 1e6:g} MHz part {part['pp'] * 1e12:.2f} ps p-p at "
               f"{np.degrees(part['phase']):+.0f} deg to the ripple, mean {part['mean'] * 1e12:+.2f} ps, "
-              f"residual {part['residual_pp'] * 1e12:.2f} ps p-p")
-    print(f"# output offset p-p over {PERIODS} ripple periods after the first: transistors {measured * 1e12:.2f} ps, "
+              f"drift {part['slope'] * 1e12 * 1e-6:+.3f} ps/us, residual {part['residual_pp'] * 1e12:.2f} ps p-p")
+    print(f"# output offset p-p over the window: transistors {measured * 1e12:.2f} ps, "
           f"model {modelled * 1e12:.2f} ps ({(modelled - measured) / measured * 100:+.1f}%)")
+    row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
+    fundamental = (parts["model"]["pp"] - parts["transistors"]["pp"]) / parts["transistors"]["pp"] * 100
+    print(f"# model's supply-jitter figure (four periods after the first): {row * 1e12:.3f} ps")
     print(f"ripple_jitter_ps = {measured * 1e12:.3f}")
     print(f"model_ripple_jitter_ps = {modelled * 1e12:.3f}")
+    print(f"fundamental_ps = {parts['transistors']['pp'] * 1e12:.3f}")
+    print(f"model_fundamental_ps = {parts['model']['pp'] * 1e12:.3f}")
+    print(f"fundamental_error_pct = {abs(fundamental):.2f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
 
 

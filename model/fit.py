@@ -183,7 +183,7 @@ CLIMB_ERRORS = np.array([-300, -200, -150, -100, -60]) * 1e-12
 CLIMB_GROUP = 6               # cycles at each error
 CLIMB_RELEASE = 5.5e-9        # arm while feedback is low, just ahead of its edge, as in the loop
 CLIMB_TOP = 1.5               # cycles above this vc are left out, as the lock window ends at 1.3 V
-LAG_TAUS = np.geomspace(0.5e-9, 100e-9, 61)
+RELEASE_TAUS = np.geomspace(0.5e-9, 100e-9, 121)
 
 
 def climb_errors():
@@ -268,38 +268,33 @@ def climb_cycles(time, vc, current, release=CLIMB_RELEASE, top=CLIMB_TOP):
     return np.array(starts), np.array(charges)
 
 
-def fit_lag(starts, charges, held, period=PERIOD, taus=LAG_TAUS):
-    """A first-order lag of the pump's matching loop, from a climb.
+def fit_release(charges, held, period=PERIOD, taus=RELEASE_TAUS):
+    """Charge a cycle that the pump loses after the presets open, from a climb.
 
-    The matching loop is described by the vc it has settled to (its level), which follows vc
-    with time constant tau from where the presets leave it. The charge of a cycle falls short
-    of the held table by slope times the distance of vc above that level. held is the held
-    table's charge at each cycle's vc. Returns tau, slope (C/V), start (the level at the
-    release, V) and the rms misfit (C)."""
-    starts, charges, held = (np.asarray(a, dtype=float) for a in (starts, charges, held))
-    if not (starts.shape == charges.shape == held.shape) or starts.size < 6:
-        raise ValueError("climb cycles and held charges differ in length or are too few")
-    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(held))):
+    The shortfall of cycle k against the held table is taken as charge * exp(-k period / tau):
+    the matching loop and the dummy buffer start from where the presets left them and recover.
+    For each tau on the grid the charge follows by least squares, and the tau of the smallest
+    misfit is kept. Returns charge (C), tau (s) and the rms misfit (C)."""
+    charges, held = (np.asarray(a, dtype=float) for a in (charges, held))
+    if charges.shape != held.shape or charges.size < 6:
+        raise ValueError("climb charges and held charges differ in length or are too few")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(held))):
         raise ValueError("climb cycles hold a missing value")
     shortfall = held - charges
+    cycles = np.arange(1, charges.size + 1)
     best = None
     for tau in taus:
-        keep = np.exp(-period / tau)
-        level, lags = 0.0, []
-        for v in starts:
-            level = v + keep * (level - v)
-            lags.append(v - level)
-        decay = keep ** np.arange(1, starts.size + 1)
-        basis = np.column_stack([lags, decay])
-        (slope, offset), *_ = np.linalg.lstsq(basis, shortfall, rcond=None)
-        misfit = float(np.sqrt(np.mean((shortfall - basis @ (slope, offset)) ** 2)))
-        if best is None or misfit < best[3]:
-            best = (float(tau), float(slope), float(-offset / slope) if slope else 0.0, misfit)
-    return dict(zip(("tau", "slope", "start", "misfit"), best))
+        shape = np.exp(-cycles * period / tau)
+        charge = float(shape @ shortfall / (shape @ shape))
+        misfit = float(np.sqrt(np.mean((shortfall - charge * shape) ** 2)))
+        if best is None or misfit < best[2]:
+            best = (charge, float(tau), misfit)
+    return dict(zip(("charge", "tau", "misfit"), best))
 
 
-def climb_lag(header, cells, work, vdd, pump, load):
-    """Lag of the pump in motion, fitted from the climb run against the held table."""
+def climb_release(header, cells, work, vdd, pump, load):
+    """Shortfall of the pump after the presets open, fitted from the climb run against the held
+    table."""
     from model.tables import Pump
     spice.run(climb_deck(header, cells, vdd, load), work, "climb")
     data = spice.read_wrdata(Path(work) / "climb.txt")
@@ -307,9 +302,139 @@ def climb_lag(header, cells, work, vdd, pump, load):
     table = Pump(pump)
     errors = climb_errors()[:len(starts)]
     held = [table.charge(v, e) + table.leak(v) * table.period for v, e in zip(starts, errors)]
-    lag = fit_lag(starts, charges, held)
-    lag.update(load=load, error=errors.tolist(), vc=starts.tolist(), charge=charges.tolist(), held=held)
-    return lag
+    release = fit_release(charges, held)
+    release.update(load=load, error=errors.tolist(), vc=starts.tolist(), climb=charges.tolist(), held=held)
+    return release
+
+
+# STEP BENCH
+
+STEP_VC = 0.9
+STEP_SIZE = 0.02              # a small move, as a charge kick gives on vc1 in lock
+STEP_AT = 8                   # cycle in which the held vc steps
+STEP_AFTER = 24               # cycles measured after the step
+STEP_EDGE = 100e-12
+
+
+def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE):
+    """Two detectors and pumps on the bias cell's two outputs, both with their edges
+    coincident as in lock. Pump one's held vc steps by size in cycle STEP_AT; pump two's stays
+    where it was, so the difference of the two metered charges is the response to the move."""
+    step = STEP_AT * PERIOD + PERIOD / 2
+    stop = (STEP_AT + STEP_AFTER + 1.5) * PERIOD
+    return f"""* detector and pump after a small vc step
+{header}
+.options method=trap {OP_OPTIONS}
+{cells}
+{PAIR}
+vsup vdd 0 {vdd}
+vref refs 0 pulse(0 {vdd} {PERIOD - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+rref refs refi 50
+varm arms 0 {vdd}
+rarm arms arm 50
+vpre pre 0 0
+vwide wide 0 0
+xbias ip1 ip2 imon wide vdd 0 bias
+xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
+
+* TWO LOOPS ON ONE REFERENCE
+xpr1 refi refr1 vdd 0 pair
+xpf1 refi fbr1 vdd 0 pair
+xpfd1 refr1 fbr1 arm up1 dn1 vdd 0 pfd
+xcp1 dn1 up1 pre ip1 vc1 vdd 0 cpump
+vhold1 vc1 0 pwl(0 {vc} {step:.6e} {vc} {step + STEP_EDGE:.6e} {vc + size})
+xpr2 refi refr2 vdd 0 pair
+xpf2 refi fbr2 vdd 0 pair
+xpfd2 refr2 fbr2 arm up2 dn2 vdd 0 pfd
+xcp2 dn2 up2 pre ip2 vc2 vdd 0 cpump
+vhold2 vc2 0 {vc}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.6e} 0 20p
+let i1 = i(vhold1)
+let i2 = i(vhold2)
+wrdata step.txt i1 i2 v(xcp1.dummy) v(xcp2.dummy) v(xcp1.nbias) v(xcp2.nbias)
+alter vhold2 dc = 0
+op
+let floor = v(xcp2.dummy)
+print floor
+quit
+.endc
+.end
+"""
+
+
+def step_charges(time, current, first=STEP_AT - 2, count=STEP_AFTER + 2):
+    """Charge of each cycle from cycle first on, the window centred on its reference edge as in
+    cycle_charge."""
+    charges = []
+    for k in range(first, first + count):
+        edge = (k + 1) * PERIOD
+        inside = (time >= edge - PERIOD / 2) & (time <= edge + PERIOD / 2)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"no samples in the cycle at {edge * 1e9:.1f} ns")
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.array(charges)
+
+
+def follower_step(time, frequency, damping, size):
+    """Step response of a second-order follower with damping below 1, from t = 0."""
+    t = np.clip(np.asarray(time, dtype=float), 0.0, None)
+    ring = frequency * np.sqrt(1 - damping ** 2)
+    decay = np.exp(-damping * frequency * t)
+    return size * (1 - decay * (np.cos(ring * t) + damping / np.sqrt(1 - damping ** 2) * np.sin(ring * t)))
+
+
+def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
+    """The dummy buffer as a second-order follower of vc, and the charge that the switch nodes
+    carry between the two, from a held step of vc.
+
+    dummy is pump one's dummy node less pump two's against time, and charges the difference of
+    their charges a cycle, one value for each reference edge from cycle STEP_AT - 1 on. The
+    first skip cycles after the step also hold the charge that went into the pump's resistor-fed
+    nodes, which the node total already counts, and are left out of the share."""
+    from scipy.optimize import least_squares
+    time, dummy, charges = (np.asarray(a, dtype=float) for a in (time, dummy, charges))
+    if time.shape != dummy.shape or not np.all(np.isfinite(dummy)) or not np.all(np.isfinite(charges)):
+        raise ValueError("dummy trace and time differ in length or hold a missing value")
+    if not np.isfinite(size) or size == 0:
+        raise ValueError(f"step size {size}")
+    keep = (time >= step) & (time < step + STEP_AFTER * period)
+    if np.count_nonzero(keep) < 20:
+        raise ValueError("the dummy trace does not cover the cycles after the step")
+    x, y = time[keep] - step, dummy[keep]
+    result = least_squares(lambda p: follower_step(x, p[0], p[1], size) - y, [1e8, 0.3],
+                           bounds=([1e6, 0.01], [1e11, 0.99]), x_scale=[1e8, 0.1])
+    frequency, damping = (float(v) for v in result.x)
+
+    edges = (STEP_AT + np.arange(charges.size)) * period
+    lag = np.interp(edges, time, dummy) - np.where(edges > step, size, 0.0)
+    used = edges > step + skip * period
+    if np.count_nonzero(used) < 6:
+        raise ValueError(f"{np.count_nonzero(used)} cycles for the share, six at least")
+    share = float(lag[used] @ charges[used] / (lag[used] @ lag[used]))
+    misfit = float(np.sqrt(np.mean((charges[used] - share * lag[used]) ** 2)))
+    return {"share": share, "frequency": frequency, "damping": damping,
+            "follow_misfit": float(np.sqrt(np.mean(result.fun ** 2))), "share_misfit": misfit}
+
+
+def pump_step(header, cells, work, vdd, vc, size=STEP_SIZE):
+    """Dummy follower and switch-node share of the pump at vc, and the dummy's floor with vc at
+    vss, from one run of step_deck."""
+    log = spice.run(step_deck(header, cells, vdd, vc, size), work, "step")
+    data = spice.read_wrdata(Path(work) / "step.txt")
+    time = data["time"]
+    charges = step_charges(time, data["i1"]) - step_charges(time, data["i2"])
+    step = STEP_AT * PERIOD + PERIOD / 2
+    dummy = fit_dummy(time, data["v(xcp1.dummy)"] - data["v(xcp2.dummy)"], charges[1:], step, size)
+    floor = spice.measures(log).get("floor")
+    if floor is None or not -0.1 < floor < vdd:
+        raise spice.SpiceError(f"step bench: dummy floor {floor}")
+    dummy.update(floor=floor, vc=vc, size=size, charge=charges[1:].tolist())
+    return dummy
 
 
 # NODE TOTALS
@@ -521,12 +646,15 @@ def fit_corner(corner, work, generator):
     c1, c2 = node_totals(spice.run(deck, work / "nodes", "nodes"), names, NODE_VCS)
     fit["nodes"] = {"vcs": NODE_VCS.tolist(), "c1": c1.tolist(), "c2": c2.tolist(), "band": band}
 
-    # Each pump climbs into its own node total, because the lag depends on how fast vc moves.
+    # Each pump climbs into its own node total, because the shortfall depends on how fast vc
+    # moves. The dummy follower is measured at each pump's own lock point.
     for which, (vc, totals) in enumerate(((vc1, c1), (vc2, c2)), start=1):
         load = float(np.interp(vc, NODE_VCS, totals))
-        fit[f"pump{which}"] = dict(pump, lag=climb_lag(header, cells, work / f"climb{which}", vdd, pump, load))
-        # The climb is run in the lock setting only, and its lag is carried over to wide.
-        fit[f"pump{which}_wide"] = dict(wide, lag=fit[f"pump{which}"]["lag"])
+        release = climb_release(header, cells, work / f"climb{which}", vdd, pump, load)
+        dummy = pump_step(header, cells, work / f"step{which}", vdd, round(vc, 3))
+        fit[f"pump{which}"] = dict(pump, release=release, dummy=dummy)
+        # Both are run in the lock setting only, and carried over to wide.
+        fit[f"pump{which}_wide"] = dict(wide, release=release, dummy=dummy)
     fit["figures"] = figures(fit)
     return check(fit)
 

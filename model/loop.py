@@ -83,8 +83,9 @@ class Loop:
         self.band, self.pre, self.arm, self.wide = 0, 1, 0, 0
         self.detectors = (Detector(), Detector())
         self.held = [None, None]
-        self.levels = [0.0, 0.0]      # matching loop of each pump, as the vc it has settled to
-        self._level_times = [0.0, 0.0]
+        self.dummies = [(0.0, 0.0), (0.0, 0.0)]    # each pump's dummy node, voltage and slope
+        self._dummy_times = [0.0, 0.0]
+        self.opened = None          # time the presets last opened
 
         self.record = False
         self.ref_times, self.out_times, self.vc_samples = [], [], []
@@ -257,32 +258,34 @@ class Loop:
         if self.held[1] is not None:
             self.vc2 = float(self.held[1])
 
-        # Under the presets the matching loop sits where the climb bench found it at release;
-        # behind a held node it has settled to that node.
+        # Under the presets the dummy buffer sits on its floor; behind a held node it has
+        # settled to that node.
         for which in (1, 2):
             if self.held[which - 1] is not None:
-                self.levels[which - 1] = self._node(which)
+                self.dummies[which - 1] = (self._node(which), 0.0)
             elif self.pre:
-                self.levels[which - 1] = self._pumps(self.tables)[which - 1].lag_start
+                self.dummies[which - 1] = (self._pumps(self.tables)[which - 1].dummy_floor, 0.0)
             else:
                 continue
-            self._level_times[which - 1] = self._now
+            self._dummy_times[which - 1] = self._now
 
     def _capacitance(self, which, vc):
         return self._blend(lambda tables: tables.nodes.capacitance(which, vc))
 
     def _pump(self, which, t, error):
-        """Charge of one completed pulse pair onto its node: the table within its errors, less
-        the shortfall of a matching loop that lags vc, then the pump current held for the rest
-        of a longer pulse."""
+        """Charge of one completed pulse pair onto its node: the table within its errors, plus
+        the charge that the switch nodes carry between vc and a dummy node that lags it, then
+        the pump current held for the rest of a longer pulse."""
         if error is None:
             return
         vc = self._node(which)
         pump = self._pumps(self.tables)[which - 1]
-        level = pump.follow(self.levels[which - 1], vc, t - self._level_times[which - 1])
-        self.levels[which - 1], self._level_times[which - 1] = level, t
+        dummy = pump.follow(self.dummies[which - 1], vc, t - self._dummy_times[which - 1])
+        self.dummies[which - 1], self._dummy_times[which - 1] = dummy, t
         charge = self._blend(lambda tables: self._pumps(tables)[which - 1].charge(vc, error))
-        charge -= pump.shortfall(vc, level)
+        charge += pump.sharing(vc, dummy)
+        if self.opened is not None:
+            charge -= pump.release(t - self.opened)
         self._set_node(which, vc + charge / self._capacitance(which, vc))
         errors = pump.errors
         rest = error - np.clip(error, errors[0], errors[-1])
@@ -328,6 +331,9 @@ class Loop:
     def _set_controls(self, band, pre, arm, wide=0):
         if not 0 <= int(band) < 8:
             raise ValueError(f"band {band} outside 0 to 7")
+        # A node let go from a holding source starts settled, so only the presets start a release.
+        if self.pre and not pre and self.held == [None, None]:
+            self.opened = self._now
         self.band, self.pre, self.arm = int(band), int(bool(pre)), int(bool(arm))
         self.wide = int(bool(wide))
         for detector in self.detectors:

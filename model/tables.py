@@ -9,6 +9,7 @@ REQUIRED = {
     "nodes": ("vcs", "c1", "c2"),
     "thresholds": ("mean_high", "mean_centre", "mean_low", "node_high", "node_low"),
 }
+DUMMY = ("share", "frequency", "damping", "floor")
 
 
 def check(fit):
@@ -41,11 +42,19 @@ def check(fit):
             raise ValueError(f"{name} charge table is missing values or has shape {charge.shape}")
         if len(pump["leak"]) != len(pump["vcs"]):
             raise ValueError(f"{name} leak has {len(pump['leak'])} points for {len(pump['vcs'])} vc")
-        lag = pump.get("lag")
-        if lag is not None:
-            values = [lag.get(key) for key in ("tau", "slope")] + [lag.get("start", 0.0)]
-            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[0] <= 0:
-                raise ValueError(f"{name} lag needs a positive tau and a finite slope and start")
+        release = pump.get("release")
+        if release is not None:
+            values = [release.get(key) for key in ("charge", "tau")]
+            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[1] <= 0:
+                raise ValueError(f"{name} release needs a finite charge and a positive tau")
+        dummy = pump.get("dummy")
+        if dummy is not None:
+            values = [dummy.get(key) for key in DUMMY]
+            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values):
+                raise ValueError(f"{name} dummy needs a finite {', '.join(DUMMY)}")
+            if dummy["share"] < 0 or dummy["frequency"] <= 0 or not 0 < dummy["damping"] < 1:
+                raise ValueError(f"{name} dummy needs a share of at least 0, a positive frequency and a "
+                                 f"damping between 0 and 1")
     nodes = fit["nodes"]
     for key in ("c1", "c2"):
         c = np.asarray(nodes[key], dtype=float)
@@ -99,10 +108,14 @@ class Pump:
         step = self.errors[-1] - self.errors[-2], self.errors[1] - self.errors[0]
         self.late_current = (self.charge_table[:, -1] - self.charge_table[:, -2]) / step[0]
         self.early_current = -(self.charge_table[:, 1] - self.charge_table[:, 0]) / step[1]
-        lag = pump.get("lag") or {}
-        self.lag_tau = float(lag.get("tau", 0.0))
-        self.lag_slope = float(lag.get("slope", 0.0))
-        self.lag_start = float(lag.get("start", 0.0))
+        dummy = pump.get("dummy") or {}
+        self.share = float(dummy.get("share", 0.0))
+        self.dummy_frequency = float(dummy.get("frequency", 1.0))
+        self.dummy_damping = float(dummy.get("damping", 0.5))
+        self.dummy_floor = float(dummy.get("floor", 0.0))
+        release = pump.get("release") or {}
+        self.release_charge = float(release.get("charge", 0.0))
+        self.release_tau = float(release.get("tau", 1.0))
 
     def _row(self, vc):
         i = int(np.clip(np.searchsorted(self.vcs, vc) - 1, 0, len(self.vcs) - 2))
@@ -125,15 +138,30 @@ class Pump:
     def leak(self, vc):
         return float(np.interp(vc, self.vcs, self.leak_table))
 
-    def follow(self, level, vc, elapsed):
-        """Level of the matching loop after elapsed seconds of following vc."""
-        if self.lag_tau <= 0:
-            return vc
-        return level + (vc - level) * (1 - np.exp(-elapsed / self.lag_tau))
+    def follow(self, dummy, vc, elapsed):
+        """Dummy node voltage and slope after elapsed seconds of following a constant vc.
 
-    def shortfall(self, vc, level):
-        """Charge a cycle lost while the matching loop lags vc at level."""
-        return self.lag_slope * (vc - level)
+        The dummy buffer is a second-order follower: its deviation x from vc obeys
+        x'' + 2 z w x' + w^2 x = 0."""
+        level, slope = dummy
+        w, z = self.dummy_frequency, self.dummy_damping
+        sigma, ring = z * w, w * np.sqrt(1 - z * z)
+        x0 = level - vc
+        a, b = x0, (slope + sigma * x0) / ring
+        decay = np.exp(-sigma * elapsed)
+        c, s = np.cos(ring * elapsed), np.sin(ring * elapsed)
+        x = decay * (a * c + b * s)
+        v = decay * ((ring * b - sigma * a) * c - (sigma * b + ring * a) * s)
+        return vc + float(x), float(v)
+
+    def release(self, elapsed):
+        """Charge a cycle lost elapsed seconds after the presets open, while the matching loop
+        and the dummy buffer recover from the state the presets left them in."""
+        return self.release_charge * np.exp(-elapsed / self.release_tau)
+
+    def sharing(self, vc, dummy):
+        """Charge into vc a cycle from the switch nodes, which swing between vc and dummy."""
+        return self.share * (dummy[0] - vc)
 
 
 class Nodes:

@@ -286,37 +286,31 @@ def test_high_share_fails_without_edges():
 
 # PUMP IN MOTION
 
-def climb(tau, slope, start, cycles=20, rise=0.06):
-    """vc at each cycle of a climb and the charge that a lag of tau, slope and start leaves."""
-    starts = np.minimum(rise * np.arange(cycles) ** 1.2, 1.4)
-    held = 80e-15 - 10e-15 * starts
-    level, lags = start, []
-    for v in starts:
-        level += (1 - np.exp(-fitting.PERIOD / tau)) * (v - level)
-        lags.append(v - level)
-    return starts, held - slope * np.array(lags), held
+def climb(tau, charge, cycles=30):
+    """Held and climbing charges a cycle of a pump that loses charge * exp(-k T / tau)."""
+    held = 80e-15 - 2e-15 * np.arange(cycles)
+    return held - charge * np.exp(-np.arange(1, cycles + 1) * fitting.PERIOD / tau), held
 
 
-@pytest.mark.parametrize("index, slope, start", [(20, 60e-15, -0.3), (50, -40e-15, 1.1)])
-def test_lag_of_a_known_climb(index, slope, start):
-    tau = fitting.LAG_TAUS[index]
-    starts, charges, held = climb(tau, slope, start)
-    lag = fitting.fit_lag(starts, charges, held)
-    assert lag["tau"] == pytest.approx(tau, rel=1e-6)
-    assert lag["slope"] == pytest.approx(slope, rel=1e-3)
-    assert lag["start"] == pytest.approx(start, abs=1e-3)
-    assert lag["misfit"] < 1e-18
+@pytest.mark.parametrize("index, charge", [(40, 50e-15), (90, 30e-15)])
+def test_release_of_a_known_climb(index, charge):
+    tau = fitting.RELEASE_TAUS[index]
+    charges, held = climb(tau, charge)
+    release = fitting.fit_release(charges, held)
+    assert release["tau"] == pytest.approx(tau, rel=1e-9)
+    assert release["charge"] == pytest.approx(charge, rel=1e-6)
+    assert release["misfit"] < 1e-20
 
 
-def test_lag_fails_on_short_or_garbled_climbs():
-    starts, charges, held = climb(6e-9, 60e-15, 0.0)
+def test_release_fails_on_short_or_garbled_climbs():
+    charges, held = climb(20e-9, 50e-15)
     with pytest.raises(ValueError):
-        fitting.fit_lag(starts[:4], charges[:4], held[:4])
+        fitting.fit_release(charges[:4], held[:4])
     with pytest.raises(ValueError):
-        fitting.fit_lag(starts, charges[:-1], held)
+        fitting.fit_release(charges[:-1], held)
     charges[3] = np.nan
     with pytest.raises(ValueError):
-        fitting.fit_lag(starts, charges, held)
+        fitting.fit_release(charges, held)
 
 
 def test_climb_cycles_of_known_pulses():
@@ -336,44 +330,123 @@ def test_climb_cycles_of_known_pulses():
         fitting.climb_cycles(time[:4000], vc[:4000], current[:4000])
 
 
-def lag_fit(tau, slope, start=0.0):
+def dummy_fit(share, frequency=1.3e8, damping=0.13, floor=0.12, release=None):
     fit = linear_fit()
     for name in ("pump1", "pump2"):
-        fit[name] = dict(fit[name], lag={"tau": tau, "slope": slope, "start": start})
+        fit[name] = dict(fit[name], dummy={"share": share, "frequency": frequency, "damping": damping,
+                                           "floor": floor})
+        if release:
+            fit[name]["release"] = release
     return fit
 
 
-def test_matching_loop_starts_where_the_presets_leave_it():
-    loop = Loop(lag_fit(4e-9, 50e-15, start=-0.3))
-    loop.step(3, 1, 0)
-    assert loop.levels == [-0.3, -0.3]
-    loop.hold(vc1=0.5)
-    loop.step(3, 0, 0)
-    assert loop.levels == [0.5, -0.3]
+def test_release_shortfall_slows_only_the_climb_from_the_presets():
+    release = {"charge": 20e-15, "tau": 10e-9}
+    plain = run_from(linear_fit(), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    slowed = run_from(dummy_fit(0.0, release=release), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    assert slowed["vc1"][5] < plain["vc1"][5] - 0.02
+    assert slowed["error"][-1] == pytest.approx(plain["error"][-1], abs=1e-12)
+    start = vc_for(-150e-12)
+    held = run_from(dummy_fit(0.0, release=release), FREF, 3, start, start, 4e-9, 20)
+    assert held["error"] == pytest.approx(run_from(linear_fit(), FREF, 3, start, start, 4e-9, 20)["error"], abs=1e-15)
 
 
-@pytest.mark.parametrize("lag", [{"tau": -1e-9, "slope": 1e-14}, {"tau": 1e-9}, {"tau": 1e-9, "slope": float("nan")}])
-def test_garbled_lag_fails(lag):
+@pytest.mark.parametrize("release", [{"charge": 1e-14, "tau": 0.0}, {"charge": float("nan"), "tau": 1e-8}, {"tau": 1e-8}])
+def test_garbled_release_fails(release):
     fit = linear_fit()
-    fit["pump1"]["lag"] = lag
+    fit["pump1"]["release"] = release
     with pytest.raises(ValueError):
         Loop(fit)
 
 
-def test_pump_lag_follows_and_falls_short():
-    pump = Loop(lag_fit(4e-9, 50e-15)).tables.pumps[0]
-    assert pump.follow(0.0, 0.5, 4e-9) == pytest.approx(0.5 * (1 - np.exp(-1)))
-    assert pump.shortfall(0.5, 0.3) == pytest.approx(10e-15)
-    assert pump.shortfall(0.3, 0.5) == pytest.approx(-10e-15)
+def test_dummy_sits_on_its_floor_under_the_presets_and_at_a_held_node():
+    loop = Loop(dummy_fit(30e-15, floor=0.12))
+    loop.step(3, 1, 0)
+    assert loop.dummies == [(0.12, 0.0), (0.12, 0.0)]
+    loop.hold(vc1=0.5)
+    loop.step(3, 0, 0)
+    assert loop.dummies == [(0.5, 0.0), (0.12, 0.0)]
 
 
-def test_lagging_pump_climbs_slower_and_locks_alike():
+@pytest.mark.parametrize("dummy", [
+    {"share": -1e-15, "frequency": 1e8, "damping": 0.2, "floor": 0.1},
+    {"share": 3e-14, "frequency": 1e8, "damping": 1.2, "floor": 0.1},
+    {"share": 3e-14, "frequency": 0.0, "damping": 0.2, "floor": 0.1},
+    {"share": 3e-14, "frequency": 1e8, "damping": 0.2},
+    {"share": float("nan"), "frequency": 1e8, "damping": 0.2, "floor": 0.1},
+])
+def test_garbled_dummy_fails(dummy):
+    fit = linear_fit()
+    fit["pump1"]["dummy"] = dummy
+    with pytest.raises(ValueError):
+        Loop(fit)
+
+
+@pytest.mark.parametrize("frequency, damping", [(1.3e8, 0.13), (0.8e8, 0.6)])
+def test_dummy_follows_a_step_as_a_second_order_follower(frequency, damping):
+    pump = Loop(dummy_fit(30e-15, frequency, damping)).tables.pumps[0]
+    times = np.array([1e-9, 5e-9, 20e-9, 60e-9])
+    expected = 0.7 + fitting.follower_step(times, frequency, damping, 0.02)
+    got = [pump.follow((0.7, 0.0), 0.72, t)[0] for t in times]
+    assert got == pytest.approx(expected, abs=1e-9)
+    steps = [pump.follow((0.7, 0.0), 0.72, 2e-9)]
+    for _ in range(9):
+        steps.append(pump.follow(steps[-1], 0.72, 2e-9))
+    assert steps[-1][0] == pytest.approx(pump.follow((0.7, 0.0), 0.72, 20e-9)[0], abs=1e-12)
+    assert pump.follow((0.7, 0.0), 0.72, 1e-5)[0] == pytest.approx(0.72, abs=1e-9)
+
+
+def test_switch_nodes_pull_vc_towards_the_dummy():
+    pump = Loop(dummy_fit(30e-15)).tables.pumps[0]
+    assert pump.sharing(0.8, (0.82, 0.0)) == pytest.approx(0.6e-15)
+    assert pump.sharing(0.82, (0.8, 0.0)) == pytest.approx(-0.6e-15)
+
+
+def test_lagging_dummy_climbs_slower_and_locks_alike():
     start = vc_for(-150e-12)
     plain = run_from(linear_fit(), FREF, 3, 0.0, 0.0, 4e-9, 200)
-    settled = run_from(lag_fit(1e-15, 100e-15), FREF, 3, 0.0, 0.0, 4e-9, 200)
-    lagging = run_from(lag_fit(5e-9, 100e-15), FREF, 3, 0.0, 0.0, 4e-9, 200)
-    assert settled["error"] == pytest.approx(plain["error"], abs=1e-15)
-    assert lagging["vc1"][10] < plain["vc1"][10] - 0.05
+    idle = run_from(dummy_fit(0.0), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    lagging = run_from(dummy_fit(100e-15, floor=0.0), FREF, 3, 0.0, 0.0, 4e-9, 200)
+    assert idle["error"] == pytest.approx(plain["error"], abs=1e-15)
+    assert lagging["vc1"][10] < plain["vc1"][10] - 0.02
     assert lagging["error"][-1] == pytest.approx(plain["error"][-1], abs=1e-12)
-    held = run_from(lag_fit(5e-9, 100e-15), FREF, 3, start, start, 4e-9, 5)
-    assert held["error"][:3] == pytest.approx(run_from(linear_fit(), FREF, 3, start, start, 4e-9, 5)["error"][:3], abs=1e-15)
+    held = run_from(dummy_fit(100e-15), FREF, 3, start, start, 4e-9, 2)
+    assert held["error"][:2] == pytest.approx(run_from(linear_fit(), FREF, 3, start, start, 4e-9, 2)["error"][:2],
+                                              abs=1e-15)
+
+
+# DUMMY FIT
+
+def step_record(frequency, damping, share, size=0.02):
+    """Dummy trace and charges a cycle of a held step, with the resistor-fed charge in the
+    first cycles."""
+    step = fitting.STEP_AT * fitting.PERIOD + fitting.PERIOD / 2
+    time = np.arange(0, (fitting.STEP_AT + fitting.STEP_AFTER + 1.5) * fitting.PERIOD, 20e-12)
+    dummy = fitting.follower_step(time - step, frequency, damping, size) * (time >= step)
+    edges = (fitting.STEP_AT + np.arange(fitting.STEP_AFTER + 1)) * fitting.PERIOD
+    lag = np.interp(edges, time, dummy) - np.where(edges > step, size, 0.0)
+    charges = share * lag
+    charges[1:3] -= [1e-15, 0.4e-15]
+    return time, dummy, charges, step
+
+
+@pytest.mark.parametrize("frequency, damping, share", [(1.27e8, 0.13, 27e-15), (1.0e8, 0.22, 35e-15)])
+def test_dummy_fit_of_a_known_step(frequency, damping, share):
+    time, dummy, charges, step = step_record(frequency, damping, share)
+    fitted = fitting.fit_dummy(time, dummy, charges, step, 0.02)
+    assert fitted["frequency"] == pytest.approx(frequency, rel=1e-3)
+    assert fitted["damping"] == pytest.approx(damping, rel=1e-3)
+    assert fitted["share"] == pytest.approx(share, rel=1e-6)
+
+
+def test_dummy_fit_fails_on_short_or_garbled_records():
+    time, dummy, charges, step = step_record(1.27e8, 0.13, 27e-15)
+    with pytest.raises(ValueError):
+        fitting.fit_dummy(time, dummy[:-1], charges, step, 0.02)
+    with pytest.raises(ValueError):
+        fitting.fit_dummy(time, dummy, charges[:5], step, 0.02)
+    with pytest.raises(ValueError):
+        fitting.fit_dummy(time, dummy, charges, step, 0.0)
+    dummy[300] = np.nan
+    with pytest.raises(ValueError):
+        fitting.fit_dummy(time, dummy, charges, step, 0.02)

@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+import argparse
+import copy
+import csv
+import json
+import importlib.util
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import fit as fitting  # noqa: E402
+from model.fit import load_fit  # noqa: E402
+from model.loop import run_from, settle_in_lock  # noqa: E402
+from sim import measure, spice  # noqa: E402
+
+
+def _bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+closed_loop = _bench("loop")
+coldstart = _bench("coldstart")
+
+FREF = 500e6
+ARMED_SHORT = 60e-12
+SETTLE_CYCLES = 80
+CHARGE = 20e-15
+KICK_CURRENT = 100e-6
+KICK_EDGE = 20e-12
+KICK_SOURCE_OHMS = 1e9
+GAP_CYCLES = 70              # from the vc1 kick to the vc2 kick
+FIT_WINDOW = 120e-9
+FAST_WINDOW = 6e-9
+NODES = ("vc1", "vc2")
+PUMP_NODES = ("dummy", "nbias", "rep")
+RUNS = ("kicked", "quiet")
+STEP_CYCLES = 150
+
+
+# MEASUREMENT
+
+def cycle_means(t, v, bounds):
+    """Mean of v over each interval between consecutive bounds, by the trapezoid rule."""
+    t, v = measure._trace(t, v)
+    bounds = measure._increasing(measure._vector(bounds, "bounds"), "bounds")
+    if bounds.size < 2:
+        raise ValueError("two bounds at least")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError(f"bounds {bounds[0]:.4g} to {bounds[-1]:.4g} s outside the trace")
+    inside = (t > bounds[0]) & (t < bounds[-1])
+    grid = np.union1d(t[inside], bounds)
+    values = np.interp(grid, t, v)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    at_bounds = np.interp(bounds, grid, area)
+    return np.diff(at_bounds) / np.diff(bounds)
+
+
+def decay_fit(times, values, start, window):
+    """One exponential a*exp(-rate*(t - start)) fitted to the samples in [start, start + window).
+
+    Returns the rate (1/s), the amplitude and the rms residual. Needs a decay: a response that
+    grows, changes sign at once or holds fewer than five samples raises."""
+    times = measure._increasing(measure._vector(times, "times"), "times")
+    values = measure._vector(values, "values")
+    measure._same_length(times=times, values=values)
+    if not (np.isfinite(start) and np.isfinite(window)) or window <= 0:
+        raise ValueError(f"start {start}, window {window}")
+    keep = (times >= start) & (times < start + window)
+    if keep.sum() < 5:
+        raise ValueError(f"{keep.sum()} samples in the fit window, five at least")
+    x, y = times[keep] - start, values[keep]
+    if y[0] == 0:
+        raise ValueError("no response at the start of the window")
+
+    # start from the log slope of the first half, where the samples stand clear of the wander
+    head = slice(0, max(3, x.size // 2))
+    positive = y[head] * np.sign(y[0]) > 0
+    if positive.sum() >= 2:
+        guess = -np.polyfit(x[head][positive], np.log(np.abs(y[head][positive])), 1)[0]
+    else:
+        guess = 1 / window
+    guess = max(guess, 0.1 / window)
+    result = least_squares(lambda p: p[0] * np.exp(-p[1] * x) - y, [y[0], guess],
+                           bounds=([-np.inf, 0.0], [np.inf, np.inf]), x_scale=[abs(y[0]), guess])
+    amplitude, rate = result.x
+    if not result.success or rate <= 0.2 / window:
+        raise ValueError(f"no decay in the window (rate {rate:.3g} 1/s)")
+    return {"rate": float(rate), "amplitude": float(amplitude),
+            "rms": float(np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def kick_response(times, difference, kick_end, window=FIT_WINDOW, fast=FAST_WINDOW):
+    """Figures of one node's kicked-minus-quiet cycle means after a kick ending at kick_end.
+
+    step is the first cycle mean after the kick, fast_share the part of it gone fast seconds
+    later, and undershoot the largest excursion of the opposite sign inside the window."""
+    times = measure._increasing(measure._vector(times, "times"), "times")
+    difference = measure._vector(difference, "difference")
+    measure._same_length(times=times, difference=difference)
+    after = np.flatnonzero(times >= kick_end)
+    if after.size < 2 or times[-1] < kick_end + window:
+        raise ValueError(f"cycle means end at {times[-1]:.4g} s, before {kick_end + window:.4g} s")
+    first = after[0]
+    step = float(difference[first])
+    if step == 0:
+        raise ValueError("the kick left no step")
+    later = float(np.interp(times[first] + fast, times, difference))
+    inside = (times >= times[first]) & (times < times[first] + window)
+    opposite = -np.sign(step) * difference[inside]
+    fit = decay_fit(times, difference, times[first], window)
+    return {"step": step, "fast_share": 1 - later / step, "undershoot": float(max(0.0, opposite.max())),
+            **fit}
+
+
+def worst_mismatch(pairs):
+    """Largest relative difference of model against transistors, with its label.
+
+    pairs maps a label to (transistors, model)."""
+    if not pairs:
+        raise ValueError("no pairs")
+    worst = None
+    for label, (measured, modelled) in pairs.items():
+        if not (np.isfinite(measured) and np.isfinite(modelled)) or measured == 0:
+            raise ValueError(f"{label}: transistors {measured}, model {modelled}")
+        share = (modelled - measured) / measured
+        if worst is None or abs(share) > abs(worst[1]):
+            worst = (label, share)
+    return worst
+
+
+# DECK
+
+def kick_times(period):
+    """Start of each node's charge pulse, half a period after a reference edge."""
+    first = closed_loop.START_AT + SETTLE_CYCLES * period + period / 2
+    return {"vc1": first, "vc2": first + GAP_CYCLES * period}
+
+
+def pulse_width(charge=CHARGE, current=KICK_CURRENT, edge=KICK_EDGE):
+    width = charge / current - edge
+    if width <= 0:
+        raise ValueError(f"{charge} C at {current} A is shorter than its edges")
+    return width
+
+
+def deck(header, cells, corner, band, period, start_vc, stop, kicked, operating_point=False):
+    cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
+    base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
+                            operating_point=operating_point, start_vc=start_vc)
+    if operating_point:
+        return base
+    amplitude = KICK_CURRENT if kicked else 0.0
+    width = pulse_width()
+    sources = ["* CHARGE KICKS BEHIND 1 GOHM"]
+    for node, start in kick_times(period).items():
+        sources += [f"ikick_{node} 0 xdll.{node} pulse(0 {amplitude:.6g} {start:.6g} {KICK_EDGE:.6g} "
+                    f"{KICK_EDGE:.6g} {width:.6g} 1)",
+                    f"rkick_{node} xdll.{node} 0 {KICK_SOURCE_OHMS:.6g}"]
+    saved = ["xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2"]
+    saved += [f"xdll.xcp{n}.{node}" for n in (1, 2) for node in PUMP_NODES]
+    control = ["set wr_singlescale",
+               "set wr_vecnames",
+               "save " + " ".join(saved),
+               f"tran {closed_loop.STEP} {stop}",
+               "wrdata smallsignal.dat " + " ".join(f"v({name})" for name in saved),
+               "rusage time"]
+    text = coldstart.rework(base, control=control)
+    head, tail = text.split("\n.control\n", 1)
+    return head + "\n" + "\n".join(sources) + "\n.control\n" + tail
+
+
+def run_deck(header, cells, corner, band, period, start_vc, stop, work, kicked):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck(header, cells, corner, band, period, start_vc, stop, kicked), work, "smallsignal")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def run_step(header, cells, corner, band, period, work):
+    """The loop bench's own deck from the presets, whose settling the model must match."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(closed_loop.deck(header, cells, corner, band, period, STEP_CYCLES, closed_loop.STEP), work, "loop")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def step_settling(fit, work, vdd, band, period):
+    """Settling of the step from the presets on transistors and in the model, as bench/loop.py
+    measures it."""
+    data = spice.read_wrdata(work / "loop.dat")
+    tail = min(32, STEP_CYCLES // 2)
+    _, series = closed_loop.figures(data, vdd, period, closed_loop.START_AT, cycles=tail)
+    closed_loop.write_cycles(work / "loop_cycles.csv", series)
+    run = run_from(fit, 1 / period, band, 0.0, 0.0, closed_loop.START_AT, STEP_CYCLES)
+    closed_loop.write_cycles(work / "model_cycles.csv", run)
+    measured = measure.settling_time(series["time"], series["error"], closed_loop.START_AT, tail=tail)
+    modelled = measure.settling_time(run["time"], run["error"], closed_loop.START_AT)
+    return measured, modelled
+
+
+# MODEL
+
+def model_response(fit, fref, band_hint=None):
+    """Cycle means of the model's vc1 and vc2, kicked minus quiet, with the same charges at the
+    same offsets from a settled lock. The model holds vc constant between reference edges, so a
+    cycle mean is the value after each edge."""
+    period = 1 / fref
+    offsets = {node: t - kick_times(period)["vc1"] for node, t in kick_times(period).items()}
+    stop = offsets["vc2"] + FIT_WINDOW + 4 * period
+    runs = {}
+    for kicked in (True, False):
+        loop, band = settle_in_lock(fit, fref)
+        origin = loop.time + period / 2
+        loop.ref_times, loop.vc_samples = [], []
+        for node in NODES:
+            edges = int(round((origin + offsets[node] - loop.time) / period))
+            if edges > 0:
+                loop.run_edges(edges, band, 0, 1)
+            if kicked:
+                which = 1 if node == "vc1" else 2
+                vc = loop._node(which)
+                loop._set_node(which, vc + CHARGE / loop._capacitance(which, vc))
+        loop.run_edges(int(np.ceil((origin + stop - loop.time) / period)), band, 0, 1)
+        runs[kicked] = (np.array(loop.ref_times) - origin, np.array(loop.vc_samples))
+    times, kicked_vc = runs[True]
+    _, quiet_vc = runs[False]
+    count = min(len(kicked_vc), len(quiet_vc))
+    times = times[:count] + period / 2
+    difference = kicked_vc[:count] - quiet_vc[:count]
+    return {node: kick_response(times, difference[:, i], offsets[node]) for i, node in enumerate(NODES)}
+
+
+def with_dummy(fit, corner, work):
+    """The fit with each pump's dummy follower and switch-node share from model.fit.pump_step
+    at its lock point, and the release shortfall refitted from its stored climb, for a fit made
+    before the fit measured them. A run folder that already holds the dummy runs reads them
+    again."""
+    path = work / "dummy.json"
+    if not path.is_file():
+        header = spice.run_header()
+        cells = spice.cells_netlist()
+        vdd = float(fit["vdd"])
+        dummies = {f"pump{n}": fitting.pump_step(header, cells, work / f"dummy{n}", vdd,
+                                                  round(fit["figures"][f"vc{n}"], 3)) for n in (1, 2)}
+        path.write_text(json.dumps(dummies, indent=1) + "\n")
+    dummies = json.loads(path.read_text())
+    merged = copy.deepcopy(fit)
+    merged["generator"] += f"; dummy tables from model.fit.pump_step at {corner}"
+    for n in (1, 2):
+        climb = fit[f"pump{n}"].get("release") or fit[f"pump{n}"].get("lag")
+        if climb is None:
+            raise SystemExit(f"the fit holds no climb of pump {n}")
+        release = fitting.fit_release(climb.get("climb", climb.get("charge")), climb["held"])
+        for name in (f"pump{n}", f"pump{n}_wide"):
+            merged[name].pop("lag", None)
+            merged[name]["dummy"] = dummies[f"pump{n}"]
+            merged[name]["release"] = release
+    return load_fit(merged)
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--fit", type=Path, default=None, help="default model/fits/CORNER.json")
+    parser.add_argument("--only", choices=RUNS + ("step",),
+                        help="run one deck and stop: kicked, quiet, or step (the loop bench's start from the presets)")
+    parser.add_argument("--reuse", action="store_true", help="measure the last runs' data again")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--dummy", action="store_true",
+                        help="measure each pump's dummy follower at this corner and carry it into the fit")
+    args = parser.parse_args()
+
+    os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.run_corner()
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "smallsignal" / args.corner)
+    work.mkdir(parents=True, exist_ok=True)
+    fit = load_fit(args.fit or ROOT / "model" / "fits" / f"{args.corner}.json")
+    if args.dummy:
+        fit = with_dummy(fit, args.corner, work)
+        (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    period = 1 / FREF
+    vdd = corner["vdd"]
+
+    # BAND AND START FROM THE FITTED LINE
+    halves = fit["line"]
+    nominal = halves["vddl"].index(fit["vdd"])
+    table = {"vcs": halves["vcs"],
+             "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
+    band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
+    start_vc = float(np.interp(period - ARMED_SHORT, table["out"][band], table["vcs"]))
+    kicks = kick_times(period)
+    stop = kicks["vc2"] + FIT_WINDOW + 4 * period
+    print(f"# {args.corner}: band {band}, lock near vc {lock_vc:.3f} V; start {ARMED_SHORT * 1e12:.0f} ps short "
+          f"at vc {start_vc:.3f} V; {CHARGE * 1e15:.0f} fC on vc1 at {kicks['vc1'] * 1e9:.1f} ns and on vc2 at "
+          f"{kicks['vc2'] * 1e9:.1f} ns; stop {stop * 1e9:.0f} ns ({int(np.ceil(stop * FREF))} cycles)")
+
+    # TRANSISTORS
+    if args.only == "step" and not args.reuse:
+        cpu = run_step(spice.run_header(), spice.cells_netlist(), corner, band, period, work / "step")
+        (work / "step" / "cpu.txt").write_text(f"{cpu:.1f}\n")
+        return
+    runs = [args.only] if args.only else list(RUNS)
+    if not args.reuse:
+        header = spice.run_header()
+        cells = spice.cells_netlist()
+        work.mkdir(parents=True, exist_ok=True)
+        # one operating point a process, so that two decks started side by side share no folder
+        check = work / ("op_" + "_".join(runs))
+        spice.run(deck(header, cells, corner, band, period, start_vc, stop, False, operating_point=True), check, "op")
+        closed_loop.check_operating_point(check / "op.txt", vdd)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start_vc, stop,
+                                         work / name, name == "kicked") for name in runs}
+            for name, future in futures.items():
+                (work / name / "cpu.txt").write_text(f"{future.result():.1f}\n")
+        if args.only:
+            return
+    data = {}
+    for name in RUNS:
+        path = work / name / "smallsignal.dat"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing: run bench/smallsignal.py --corner {args.corner} first")
+        data[name] = spice.read_wrdata(path)
+        cpu = float((work / name / "cpu.txt").read_text())
+        t = data[name]["time"]
+        print(f"# {name} run: {t[-1] * 1e9:.1f} ns, {len(t)} time points, {cpu:.1f} s CPU")
+
+    quiet = data["quiet"]
+    refs = measure.rising_edges(quiet["time"], quiet["v(xdll.refr)"], vdd / 2)
+    refs = refs[(refs > closed_loop.START_AT) & (refs < stop)]
+    bounds = refs[refs + period <= min(d["time"][-1] for d in data.values())]
+    centres = 0.5 * (bounds[1:] + bounds[:-1])
+    columns = [("vc1", "v(xdll.vc1)"), ("vc2", "v(xdll.vc2)")]
+    columns += [(f"{node}{n}", f"v(xdll.xcp{n}.{node})") for n in (1, 2) for node in PUMP_NODES]
+    differences = {label: cycle_means(data["kicked"]["time"], data["kicked"][name], bounds)
+                   - cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns}
+    quiet_means = {label: cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns[:2]}
+    with open(work / "smallsignal_cycles.csv", "w", newline="") as f:
+        writer = csv.writer(f)
+        writer.writerow(["time_ns", "vc1_quiet_v", "vc2_quiet_v"] + [f"d{label}_mv" for label, _ in columns])
+        for i, t in enumerate(centres):
+            writer.writerow([f"{t * 1e9:.6g}", f"{quiet_means['vc1'][i]:.6g}", f"{quiet_means['vc2'][i]:.6g}"]
+                            + [f"{differences[label][i] * 1e3:.6g}" for label, _ in columns])
+
+    # RESPONSES SIDE BY SIDE
+    kick_ends = {node: t + pulse_width() + KICK_EDGE for node, t in kicks.items()}
+    transistors = {node: kick_response(centres, differences[node], kick_ends[node]) for node in NODES}
+    model = model_response(fit, FREF)
+    print(f"# quiet lock before the first kick: vc1 {np.interp(kicks['vc1'], centres, quiet_means['vc1']):.3f} V, "
+          f"vc2 {np.interp(kicks['vc1'], centres, quiet_means['vc2']):.3f} V")
+    print("# node  run          step (mV)  fast part  undershoot (mV)  rate (rad/s)  rms (mV)")
+    for node in NODES:
+        for label, figures in (("transistors", transistors[node]), ("model", model[node])):
+            print(f"# {node}   {label:<11}  {figures['step'] * 1e3:9.2f}  {figures['fast_share'] * 100:8.1f}%  "
+                  f"{figures['undershoot'] * 1e3:15.2f}  {figures['rate']:12.3e}  {figures['rms'] * 1e3:8.3f}")
+    wn1, wn2 = transistors["vc1"]["rate"], transistors["vc2"]["rate"]
+    model_wn1, model_wn2 = model["vc1"]["rate"], model["vc2"]["rate"]
+    for label, a, b in (("transistors", wn1, wn2), ("model", model_wn1, model_wn2)):
+        print(f"# {label}: Q {np.sqrt(a / b):.3f}, fn {np.sqrt(a * b) / 2 / np.pi / 1e6:.2f} MHz")
+    label, share = worst_mismatch({"WN1": (wn1, model_wn1), "WN2": (wn2, model_wn2)})
+    print(f"# worst rate: {label}, model {share * 100:+.1f}% against transistors")
+    print(f"wn1_transistors = {wn1:.4g}")
+    print(f"wn2_transistors = {wn2:.4g}")
+    print(f"wn1_model = {model_wn1:.4g}")
+    print(f"wn2_model = {model_wn2:.4g}")
+    print(f"rate_error_pct = {abs(share) * 100:.2f}")
+
+    # STEP FROM THE PRESETS
+    if (work / "step" / "loop.dat").is_file():
+        measured, modelled = step_settling(fit, work / "step", vdd, band, period)
+        difference = (modelled - measured) / measured * 100
+        print(f"# step from the presets, {float((work / 'step' / 'cpu.txt').read_text()):.1f} s CPU: settling "
+              f"transistors {measured * 1e9:.1f} ns, model {modelled * 1e9:.1f} ns ({difference:+.1f}%)")
+        print(f"settling_error_pct = {abs(difference):.2f}")
+    else:
+        print(f"# no step run in {work / 'step'}: bench/smallsignal.py --corner {args.corner} --only step")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,148 @@
+import importlib.util
+
+import numpy as np
+import pytest
+
+from sim import spice
+
+spec = importlib.util.spec_from_file_location("smallsignal", spice.ROOT / "bench" / "smallsignal.py")
+smallsignal = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(smallsignal)
+
+T = 2e-9
+
+
+def cycle_times(count=120, start=0.0):
+    return start + T * (np.arange(count) + 0.5)
+
+
+# CYCLE MEANS
+
+def test_cycle_mean_removes_a_ripple_at_the_cycle_rate():
+    t = np.linspace(0, 20 * T, 4001)
+    v = 0.8 + 0.05 * np.sin(2 * np.pi * t / T)
+    means = smallsignal.cycle_means(t, v, T * np.arange(21))
+    assert means == pytest.approx(np.full(20, 0.8), abs=1e-6)
+
+
+def test_cycle_mean_of_a_ramp_is_its_midpoint():
+    t = np.linspace(0, 10 * T, 777)
+    v = 1e6 * t
+    means = smallsignal.cycle_means(t, v, T * np.arange(11))
+    assert means == pytest.approx(1e6 * T * (np.arange(10) + 0.5), rel=1e-9)
+
+
+def test_cycle_mean_outside_the_trace_fails():
+    t = np.linspace(0, 10 * T, 101)
+    with pytest.raises(ValueError):
+        smallsignal.cycle_means(t, np.zeros(101), T * np.arange(12))
+    with pytest.raises(ValueError):
+        smallsignal.cycle_means(t, np.zeros(100), T * np.arange(5))
+
+
+# DECAY FIT
+
+@pytest.mark.parametrize("rate, amplitude", [(5.5e7, 20e-3), (7.8e7, -35e-3)])
+def test_decay_fit_recovers_a_known_exponential(rate, amplitude):
+    times = cycle_times()
+    values = amplitude * np.exp(-rate * (times - times[0]))
+    fit = smallsignal.decay_fit(times, values, times[0], 120e-9)
+    assert fit["rate"] == pytest.approx(rate, rel=1e-4)
+    assert fit["amplitude"] == pytest.approx(amplitude, rel=1e-4)
+
+
+def test_decay_fit_tells_a_factor_of_two():
+    times = cycle_times()
+    fast = smallsignal.decay_fit(times, np.exp(-8e7 * times), times[0], 120e-9)["rate"]
+    slow = smallsignal.decay_fit(times, np.exp(-4e7 * times), times[0], 120e-9)["rate"]
+    assert fast / slow == pytest.approx(2, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [
+    np.exp(2e7 * cycle_times()),                     # grows
+    np.zeros(120),                                   # no response
+    np.full(120, np.nan),
+])
+def test_decay_fit_of_no_decay_fails(values):
+    times = cycle_times()
+    with pytest.raises(ValueError):
+        smallsignal.decay_fit(times, values, times[0], 120e-9)
+
+
+def test_decay_fit_of_too_few_samples_fails():
+    times = cycle_times(4)
+    with pytest.raises(ValueError):
+        smallsignal.decay_fit(times, np.exp(-5e7 * times), times[0], 120e-9)
+
+
+# KICK RESPONSE
+
+def test_kick_response_gives_step_fast_part_and_undershoot():
+    times = cycle_times(200)
+    kick = 20e-9
+    after = np.clip(times - kick, 0, None)
+    slow = 14e-3 * np.exp(-6e7 * after)
+    fast = 7e-3 * np.exp(-after / 1e-9)
+    dip = -2e-3 * np.exp(-((after - 60e-9) / 15e-9) ** 2)
+    difference = np.where(times >= kick, slow + fast + dip, 0.0)
+    figures = smallsignal.kick_response(times, difference, kick)
+    first = np.flatnonzero(times >= kick)[0]
+    assert figures["step"] == pytest.approx(difference[first])
+    expected = 1 - np.interp(times[first] + 6e-9, times, difference) / difference[first]
+    assert figures["fast_share"] == pytest.approx(expected)
+    assert 0.3 < figures["fast_share"] < 0.45
+    assert figures["undershoot"] == pytest.approx(-difference.min())
+    assert 1.5e-3 < figures["undershoot"] < 2e-3
+    assert figures["rate"] > 6e7
+
+
+def test_kick_response_of_a_negative_kick_keeps_its_sign():
+    times = cycle_times(200)
+    difference = np.where(times >= 10e-9, -10e-3 * np.exp(-5e7 * (times - 10e-9)), 0.0)
+    figures = smallsignal.kick_response(times, difference, 10e-9)
+    assert figures["step"] < 0
+    assert figures["undershoot"] == 0
+    assert figures["rate"] == pytest.approx(5e7, rel=1e-3)
+
+
+def test_kick_response_of_a_run_too_short_fails():
+    times = cycle_times(40)
+    with pytest.raises(ValueError):
+        smallsignal.kick_response(times, np.exp(-5e7 * times), 10e-9)
+
+
+# WORST OF THE RATES
+
+@pytest.mark.parametrize("pairs, label", [
+    ({"WN1": (5.5e7, 4.1e7), "WN2": (7.8e7, 7.6e7)}, "WN1"),
+    ({"WN2": (7.8e7, 7.6e7), "WN1": (5.5e7, 4.1e7)}, "WN1"),
+    ({"WN1": (5.5e7, 5.4e7), "WN2": (7.8e7, 9.9e7)}, "WN2"),
+    ({"WN2": (7.8e7, 9.9e7), "WN1": (5.5e7, 5.4e7)}, "WN2"),
+])
+def test_worst_mismatch_in_either_order(pairs, label):
+    worst, share = smallsignal.worst_mismatch(pairs)
+    assert worst == label
+    measured, modelled = pairs[label]
+    assert share == pytest.approx((modelled - measured) / measured)
+
+
+@pytest.mark.parametrize("pairs", [{}, {"WN1": (0.0, 4e7)}, {"WN1": (np.nan, 4e7)}])
+def test_worst_mismatch_of_garbled_pairs_fails(pairs):
+    with pytest.raises(ValueError):
+        smallsignal.worst_mismatch(pairs)
+
+
+# DECK
+
+def test_pulse_carries_the_charge():
+    width = smallsignal.pulse_width()
+    charge = smallsignal.KICK_CURRENT * (width + smallsignal.KICK_EDGE)
+    assert charge == pytest.approx(smallsignal.CHARGE)
+
+
+def test_kicks_fall_between_reference_edges_and_decay_apart():
+    kicks = smallsignal.kick_times(T)
+    for start in kicks.values():
+        phase = (start - smallsignal.closed_loop.START_AT) % T
+        assert phase == pytest.approx(T / 2)
+    assert kicks["vc2"] - kicks["vc1"] > smallsignal.FIT_WINDOW
