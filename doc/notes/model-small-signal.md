@@ -1,0 +1,125 @@
+# Small-signal rates: model against transistors
+
+In the three-terminal picture of "A Comprehensive Phase-Transfer Model for Delay-Locked Loops" (Model Topology) a charge put on vc1 relaxes at WN1 alone, because loop two sees only the second half, and a charge on vc2 relaxes at WN2. The Q and fn rows are computed from the model's WN1 and WN2, so the model has to give the transistor loop's rates.
+
+## Testbench
+
+bench/smallsignal.py (`make smallsignal CORNER=tt`, outside CI) takes the closed-loop deck of bench/loop.py and adds a charge source on each control node.
+
+- Band of the search on the fit's line table, presets open, both nodes started where the line is 60 ps short, both detectors armed at 4 ns, lock setting throughout.
+- Each kick is a current pulse of 100 uA for 200 ps (20 fC) from a source behind 1 Gohm, half a period after a reference edge: on vc1 at 165.0 ns (80 cycles after arm) and on vc2 at 305.0 ns. The vc1 response has decayed to under 0.1% by the vc2 kick.
+- The same deck runs with both pulses at zero, side by side with the kicked one, and the quiet run is subtracted. The locked loop wanders by a few mV over tens of ns, and the wander is the same in both runs to well under 0.1 mV.
+- The figures are taken from cycle means, the mean of each node over each period between rising refr edges. Sampled at the reference edge instead, vc carries the line's in-cycle kick (tens of mV), and the locked vc2 then reads about 50 mV above its mean.
+- One exponential with no offset is fitted to the kicked-minus-quiet cycle means over the 120 ns after the kick. Its rate is WN1 for the vc1 kick and WN2 for the vc2 kick. The step is the first cycle mean after the kick, the fast part is the share of the step gone 6 ns later, and the undershoot is the largest excursion past zero inside the window.
+- The model runs the same charges at the same offsets from a settled lock (`settle_in_lock`) with and without them, and is measured the same way.
+
+Each transistor deck takes 217 reference cycles. The runs used the cells, top and fits of commit f6b1de5, the extracted line and every other block as its schematic, one ngspice thread each:
+
+| Corner | Kicked deck | Quiet deck | Step from the presets |
+|---|---|---|---|
+| tt | 1,251 s | 1,262 s | 795 s |
+| ss_hot | 1,207 s | 1,244 s | 811 s |
+| ff_cold | not finished | not run | 903 s |
+
+The ff_cold kicked and quiet decks were still running or queued when this note was written, so the ff_cold rates below are the design review's.
+
+## Results at tt
+
+| Figure | Transistors | Model, fitted lag (commit f6b1de5) | Model, dummy follower |
+|---|---|---|---|
+| vc1 step | 17.3 mV | 21.5 mV | 21.5 mV |
+| vc1 fast part | 15.3% | 5.9% | 24.3% |
+| vc1 undershoot | 0.77 mV | 1.78 mV | 0.17 mV |
+| WN1 | 5.14e7 rad/s | 4.20e7 rad/s | 4.64e7 rad/s |
+| vc2 step | 32.1 mV | 40.3 mV | 40.4 mV |
+| vc2 fast part | 39.7% | 23.5% | 42.3% |
+| vc2 undershoot | 2.96 mV | 1.22 mV | 2.90 mV |
+| WN2 | 7.58e7 rad/s | 8.34e7 rad/s | 7.73e7 rad/s |
+| Q | 0.823 | 0.710 | 0.775 |
+| fn | 9.93 MHz | 9.42 MHz | 9.53 MHz |
+
+The transistor rates are within 7% of those in the design review (5.5e7 and 7.8e7 rad/s). The row figures of the committed fit (Q 0.731, fn 8.84 MHz) come from the formula Fref·Ip·K/C, not from a kick, and differ again.
+
+## Results at every corner
+
+Command `python3 bench/smallsignal.py --corner CORNER --reuse --dummy` on the runs above, model of commit 5359b4b. Model figures with the dummy follower.
+
+| Corner | WN1, transistors | WN1, model | WN2, transistors | WN2, model | Q, transistors | Q, model |
+|---|---|---|---|---|---|---|
+| tt | 5.14e7 | 4.64e7 (-9.6%) | 7.58e7 | 7.73e7 (+1.9%) | 0.823 | 0.775 |
+| ss_hot | 3.74e7 | 4.42e7 (+18.0%) | 6.64e7 | 8.93e7 (+34.5%) | 0.751 | 0.703 |
+| ff_cold | 6.0e7 (design review) | 5.10e7 (-15.1%) | 7.9e7 (design review) | 9.32e7 (+18.0%) | 0.87 (design review) | 0.739 |
+
+The ff_cold model rates were measured on the model alone, with the same kicks, against the design review's transistor rates. WN1 and WN2 agree within 20% at tt and, against the design review's figures, at ff_cold. At ss_hot WN2 is 34.5% high, so the 20% target is missed there.
+
+At ss_hot the shapes agree closely for both kicks (fast part 21.8 and 51.0% on transistors, 25.0 and 45.7% in the model, undershoot of vc2 2.0 and 1.7 mV), but after the first 10 ns the transistor vc2 decays more slowly and rings at a longer period. The pump's charge at small errors is not the cause: the pump deck of the fit run with errors of 0, ±5, ±10, ±20 and ±40 ps at the lock vc gives 202 to 263 uA between neighbouring points at ss_hot (`model.fit.pump_deck`, vc 1.02 and 1.03 V), where the table's ±20 ps secant is 237 uA. We have not found what slows loop two on transistors at ss_hot.
+
+## What the model left out
+
+The kicked runs record each pump's dummy, nbias and rep nodes. After the vc1 kick, pump one's dummy node rises over about 15 ns to 21 mV while vc1 has fallen to 8 mV, swings to -10 mV at 211 ns and back to +8 mV at 239 ns. vc1 follows it: its decay stalls while dummy stands above it and runs past zero while dummy stands below. nbias moves by less than 0.5 mV, so the matching loop plays no part in the small signal.
+
+The steering switches connect ps and ns to vc during each pulse and to dummy between pulses, and both switch every cycle in lock. Their nodes therefore carry a charge of C·(dummy - vc) into vc every cycle, and the dummy buffer, whose loop rings, returns dummy to vc some 15 ns late. The held charge table cannot see this, because it holds vc and dummy together. The fitted lag of the climb bench stood in for it with a slope of the wrong sign in lock (-44 fC/V at tt for pump one), which let the vc1 response lag by a cycle and then undershoot.
+
+## Mend
+
+model.fit.step_deck holds vc at each pump's lock point and steps it by 20 mV in cycle 8, with a second detector and pump on the bias cell's other output held still beside it. The difference of their charges a cycle and of their dummy nodes gives:
+
+- the dummy follower, fitted as a second-order step response (frequency and damping),
+- the share, the charge a cycle per volt of dummy above vc, by least squares from the fourth cycle after the step on, because the first three also hold the charge that went into the resistor-fed nodes rep, vcf and vcb, which the node total already counts,
+- the floor, dummy's operating point with vc at vss, where xfloorbuf holds it.
+
+| Corner | Pump | vc | Share | Frequency | Damping | Floor |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.830 V | 27.2 fF | 1.27e8 rad/s | 0.130 | 0.128 V |
+| tt | 2 | 0.752 V | 32.6 fF | 1.30e8 rad/s | 0.129 | 0.128 V |
+| ss_hot | 1 | 1.018 V | 33.4 fF | 1.01e8 rad/s | 0.219 | 0.154 V |
+| ss_hot | 2 | 1.032 V | 35.0 fF | 1.02e8 rad/s | 0.219 | 0.154 V |
+| ff_cold | 1 | 0.944 V | 32.4 fF | 1.71e8 rad/s | 0.086 | 0.111 V |
+| ff_cold | 2 | 0.855 V | 33.4 fF | 1.69e8 rad/s | 0.099 | 0.111 V |
+
+The share misfit is about 0.1 fC a cycle. The model (model/loop.py) keeps each pump's dummy voltage and slope, advances them exactly between that pump's pulse pairs with vc constant, adds share·(dummy - vc) to every pair's charge, puts dummy on its floor under the presets and on vc behind a held node.
+
+## Large step from the presets
+
+The fitted lag also carried the climb from the presets, where each pump delivers 25 to 55% of its held charge for the first 20 to 40 ns. The dummy follower gives only a few fC of that. The climb bench's records now fit a release shortfall instead: the charge a cycle falls short of the table by charge·exp(-t/tau) after the presets open, from where the matching loop and the dummy buffer were left. A node let go from a holding source starts settled and has no release, so every run that starts in lock is unchanged by it.
+
+The transistor figure is the loop bench's own deck from the presets (`bench/smallsignal.py --only step`, 150 cycles), settling by sim.measure.settling_time.
+
+| Corner | Transistors | Fitted lag (commit f6b1de5) | Table only | Dummy and release |
+|---|---|---|---|---|
+| tt | 46.7 ns | 48.0 ns (+2.8%) | 34.0 ns (-27.2%) | 52.0 ns (+11.4%) |
+| ss_hot | 58.8 ns | 62.0 ns (+5.4%) | 36.0 ns (-38.8%) | 56.0 ns (-4.8%) |
+| ff_cold | 38.6 ns | 46.0 ns (+19.2%) | 30.0 ns (-22.2%) | 46.0 ns (+19.2%) |
+
+The fitted lag's figures here come from the committed fits, so they differ from the sign-off run's (2.79, 8.79 and 19.24%), whose fits were made afresh. The release keeps every corner inside the 20% row and misses the 10% target at tt and ff_cold.
+
+| Corner | Pump 1 release | Pump 2 release |
+|---|---|---|
+| tt | 51.0 fC, 21.3 ns | 63.5 fC, 21.3 ns |
+| ss_hot | 37.7 fC, 36.2 ns | 51.2 fC, 29.0 ns |
+| ff_cold | 58.7 fC, 16.4 ns | 63.6 fC, 22.3 ns |
+
+The climb shows what a better description needs. The shortfall a cycle is a fraction of the held charge that builds up over each group of six cycles at one error (0.33 to 0.56 of the charge at -300 ps at tt), jumps when the error steps down and then falls, and pump two loses more than pump one. That is a memory of the lone pulses, which the switches steer onto dummy with the opposite sign, so dummy is driven away from vc for as long as the pulses stay one-sided. It is large for the 30 to 80 fC pulses of the climb and absent in the small signal, where the kick leaves 1 to 2 fC a cycle and the linear follower alone matches the transistors. A dummy model that carries the lone-pulse charge and the buffer's current limit, fitted from the climb bench's dummy node (which the climb deck does not yet write), is the next step.
+
+## Attempts
+
+| # | Change | WN1, WN2 against transistors at tt | Settling at tt, ss_hot, ff_cold |
+|---|---|---|---|
+| 0 | Committed model, fitted lag | -18.2%, +10.0% | +2.8, +5.4, +19.2% |
+| 1 | Lag removed, held table only | -2.5%, +15.5% | -27.2, -38.8, -22.2% |
+| 2 | Dummy follower with share, fitted lag gone | -9.6%, +1.9% | -31.5% at tt |
+| 3 | Attempt 2 with the dummy taking the opposite of each pulse pair's charge (1.4 pF) | -10.4%, -0.5% | -31.5% at tt |
+| 4 | Attempt 2 with the release transient (committed) | -9.6%, +1.9% | +11.4, -4.8, +19.2% |
+
+Attempt 3 changed little and was dropped. Its dummy capacitance was the cell's value, not a measurement.
+
+## Filter units
+
+The transistors' Q is 0.823 at tt and 0.751 at ss_hot, inside 0.6 to 0.85, and 0.87 at ff_cold in the design review's run, above it. From the transistors' rates, with WN inversely proportional to the node total:
+
+| Change in top/sirdll.spice | Q at tt, ss_hot, ff_cold | fn at tt, ss_hot, ff_cold |
+|---|---|---|
+| A fifth unit on vc1 (C1 +145 fF) | 0.77, 0.70, 0.81 | 9.2, 7.4, 10.1 MHz |
+| The unit on vc2 removed | 0.69, 0.64, 0.73 | 11.8, 9.3, 13.1 MHz |
+
+A fifth unit on vc1 brings every corner back inside the row with the most margin, at the cost of about 14% on WN1, which raises the supply-induced jitter by about as much. These are estimates from the rates; top/sirdll.spice was not changed, and no transistor run was made with either change.
