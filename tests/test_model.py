@@ -450,3 +450,18 @@ def test_dummy_fit_fails_on_short_or_garbled_records():
     dummy[300] = np.nan
     with pytest.raises(ValueError):
         fitting.fit_dummy(time, dummy, charges, step, 0.02)
+
+
+def test_step_charges_of_known_pulses():
+    # 3 fC a cycle, with one cycle of 5 fC two cycles after the step
+    time = np.arange(0, (fitting.STEP_AT + fitting.STEP_AFTER + 1.5) * fitting.PERIOD, 10e-12)
+    current = np.zeros_like(time)
+    for k in range(1, fitting.STEP_AT + fitting.STEP_AFTER + 1):
+        width = 50e-12 if k == fitting.STEP_AT + 2 else 30e-12
+        current[(time >= k * fitting.PERIOD) & (time < k * fitting.PERIOD + width)] = 100e-6
+    charges = fitting.step_charges(time, current)
+    assert charges.size == fitting.STEP_AFTER + 2
+    assert charges[0] == pytest.approx(3e-15, rel=0.02)
+    assert charges[3] == pytest.approx(5e-15, rel=0.02)
+    with pytest.raises(ValueError):
+        fitting.step_charges(time[:1000], current[:1000])

@@ -65,3 +65,34 @@ def test_sine_component_gives_amplitude_phase_and_mean(amplitude, phase):
 def test_sine_component_of_too_few_samples_fails():
     with pytest.raises(ValueError):
         ripple_check.sine_component(edges(3), np.zeros(3), 1 / RIPPLE)
+
+
+# HARMONIC FIT OVER ONE PERIOD
+
+SLOW = 2e6
+
+
+def window(start=60e-9, span=500e-9):
+    return start + T * np.arange(int(span / T))
+
+
+@pytest.mark.parametrize("pp, phase", [(6.1e-12, 0.3), (3.05e-12, -1.9)])
+def test_fundamental_under_harmonics_and_drift(pp, phase):
+    times = window()
+    angle = 2 * np.pi * SLOW * times
+    values = pp / 2 * np.sin(angle + phase) + 0.8e-12 * np.sin(2 * angle) - 5e-12 + 4e-6 * (times - 3e-7)
+    part = ripple_check.harmonic_component(times, values, SLOW)
+    assert part["pp"] == pytest.approx(pp, rel=1e-6)
+    assert part["phase"] == pytest.approx(phase, abs=1e-6)
+    assert part["slope"] == pytest.approx(4e-6, rel=1e-6)
+    assert part["residual_pp"] < 1e-18
+
+
+@pytest.mark.parametrize("times, values", [
+    (window(span=300e-9), np.zeros(window(span=300e-9).size)),     # under one period
+    (window(), np.zeros(window().size - 1)),
+    (window(), np.full(window().size, np.nan)),
+])
+def test_harmonic_fit_of_a_short_or_garbled_window_fails(times, values):
+    with pytest.raises(ValueError):
+        ripple_check.harmonic_component(times, values, SLOW)
