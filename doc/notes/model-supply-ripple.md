@@ -15,6 +15,22 @@ bench/ripple_check.py (`make ripple-check`, outside CI) takes the closed-loop de
 
 The 2 MHz point is `make ripple-check CORNER=tt RIPPLE_HZ=2e6 RIPPLE_OPTIONS="--settle 80 --skip 60e-9 --span 500e-9"`. Beside the peak-to-peak of the output offset over the window, the bench fits the mean, a straight line and the first three harmonics of the ripple to the offsets of the window and prints the peak-to-peak of the fundamental, for transistors and for the model's run from the same window. The straight line takes up what is left of the loop's settling, which would otherwise leak into the fundamental of a window one period long. The bench also prints the model's row figure (four periods after the first).
 
+## Transistor point at tt
+
+`make ripple-check CORNER=tt RIPPLE_HZ=2e6 RIPPLE_OPTIONS="--settle 80 --skip 60e-9 --span 500e-9"`, cells, top and fits of commit f6b1de5, extracted line, every other block as its schematic. ngspice took 1,956 s of CPU for 363 reference cycles (5.39 s a cycle). The model column was measured again from the same run with `--reuse --fit build/smallsignal/tt/fit.json`, the committed tt fit with the dummy tables (`bench/smallsignal.py --corner tt --dummy`).
+
+| Figure, 224 to 724 ns | Transistors | Model, dummy follower | Model, committed fit |
+|---|---|---|---|
+| 2 MHz part, peak to peak | 6.18 ps | 5.34 ps (-13.6%) | 5.27 ps |
+| Phase of the 2 MHz part to the ripple | -101 deg | -99 deg | -100 deg |
+| Mean offset | -6.38 ps | -7.18 ps | -7.18 ps |
+| Residual after the fit, peak to peak | 1.73 ps | 0.15 ps | 0.13 ps |
+| Output offset, peak to peak | 7.49 ps | 5.41 ps | 5.31 ps |
+
+The committed fit has the fitted lag, which the model of commit 5359b4b no longer reads, so its column is the held table alone. The transistor figure agrees with the design review's 6.1 ps. The transistor residual is the clk_div-rate disturbance described in the note on supply ripple on transistors (wincmp's comparators kicking both nodes), which the model does not carry. It adds about 1.3 ps to the peak-to-peak.
+
+The 2 MHz points at ss_hot and ff_cold were not run on transistors here, for lack of CPU time before the other runs. The table below compares the model with the design review's figures there.
+
 ## Model figures
 
 Model only, committed fits of commit f6b1de5. "Dummy follower" is the model of commit 5359b4b on the same fits with each pump's dummy tables from `model.fit.pump_step` at the corner and the release refitted from the stored climb (`bench/smallsignal.py --dummy`).
@@ -28,7 +44,7 @@ Model only, committed fits of commit f6b1de5. "Dummy follower" is the model of c
 | 10 MHz row, fitted lag | 31.11 ps | 23.64 ps | 24.29 ps |
 | 10 MHz row, dummy follower | 27.52 ps | 30.36 ps | 22.60 ps |
 
-The path the model missed below fn was the pump's own. With the fitted lag the pump in lock changed its charge by slope·(vc - level), the level following vc with tau of 12 to 59 ns and the slope of either sign (-44 to +33 fC/V). With a negative slope, as for both pumps at tt, that takes slope·tau·Fref off the node's capacitance below about 3 MHz (1.3 pF of pump one's 0.93 pF at tt), and it held the 2 MHz figure at tt to 3.45 ps where the same fit without any lag gives 5.31 ps. The model with the dummy follower and no lag in lock (note on the small-signal rates) is within 13% of the design review's transistor figures at tt and 9% at ff_cold. At ss_hot it is 24% under them, and the model's small-signal WN1 and WN2 there are 18% and 35% above the transistors' (note on the small-signal rates), which accounts for most of it.
+The path the model missed below fn was the pump's own. With the fitted lag the pump in lock changed its charge by slope·(vc - level), the level following vc with tau of 12 to 59 ns and the slope of either sign (-44 to +33 fC/V). With a negative slope, as for both pumps at tt, that takes slope·tau·Fref off the node's capacitance below about 3 MHz (1.3 pF of pump one's 0.93 pF at tt), and it held the 2 MHz figure at tt to 3.45 ps where the same fit without any lag gives 5.31 ps. The model with the dummy follower and no lag in lock (note on the small-signal rates) is within 14% of the transistors at tt (5.34 against 6.18 ps, run above) and within 9% of the design review's figure at ff_cold. At ss_hot it is 24% under them, and the model's small-signal WN1 and WN2 there are 18% and 35% above the transistors' (note on the small-signal rates), which accounts for most of it.
 
 The 10 MHz point at tt, which the fitted lag matched within 1.2% (31.11 against 31.48 ps, note on supply ripple on transistors), now gives 27.52 ps, 12.6% under. The agreement at 10 MHz came with the lag.
 
