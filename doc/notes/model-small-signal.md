@@ -7,9 +7,9 @@ In the three-terminal picture of "A Comprehensive Phase-Transfer Model for Delay
 bench/smallsignal.py (`make smallsignal CORNER=tt`, outside CI) takes the closed-loop deck of bench/loop.py and adds a charge source on each control node.
 
 - Band of the search on the fit's line table, presets open, both nodes started where the line is 60 ps short, both detectors armed at 4 ns, lock setting throughout.
-- Each kick is a current pulse of 100 uA for 200 ps (20 fC) from a source behind 1 Gohm, half a period after a reference edge: on vc1 at 165.0 ns (80 cycles after arm) and on vc2 at 305.0 ns. The vc1 response has decayed to under 0.1% by the vc2 kick.
-- The same deck runs with both pulses at zero, side by side with the kicked one, and the quiet run is subtracted. The locked loop wanders by a few mV over tens of ns, and the wander is the same in both runs to well under 0.1 mV.
-- The figures are taken from cycle means, the mean of each node over each period between rising refr edges. Sampled at the reference edge instead, vc carries the line's in-cycle kick (tens of mV), and the locked vc2 then reads about 50 mV above its mean.
+- Each kick is a current pulse of 100 uA for 200 ps (20 fC) from a source behind 1 Gohm, half a period after a reference edge: on vc1 at 165.0 ns (80 cycles after arm) and on vc2 at 305.0 ns. The vc1 response has decayed to under 1% by the vc2 kick at every corner.
+- The same deck runs with both pulses at zero, side by side with the kicked one, and the quiet run is subtracted. The locked loop wanders by a few mV over tens of ns, and the two runs are identical up to the first kick.
+- The figures are taken from cycle means, the mean of each node over each period between rising refr edges. The line's edges kick both nodes within the cycle, so at the refr edge itself the locked vc1 reads 15 mV under its mean and vc2 13 mV over it (tt).
 - One exponential with no offset is fitted to the kicked-minus-quiet cycle means over the 120 ns after the kick. Its rate is WN1 for the vc1 kick and WN2 for the vc2 kick. The step is the first cycle mean after the kick, the fast part is the share of the step gone 6 ns later, and the undershoot is the largest excursion past zero inside the window.
 - The model runs the same charges at the same offsets from a settled lock (`settle_in_lock`) with and without them, and is measured the same way.
 
