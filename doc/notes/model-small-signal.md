@@ -19,9 +19,7 @@ Each transistor deck takes 217 reference cycles. The runs used the cells, top an
 |---|---|---|---|
 | tt | 1,251 s | 1,262 s | 795 s |
 | ss_hot | 1,207 s | 1,244 s | 811 s |
-| ff_cold | not finished | not run | 903 s |
-
-The ff_cold kicked and quiet decks were still running or queued when this note was written, so the ff_cold rates below are the design review's.
+| ff_cold | 1,216 s | 1,201 s | 903 s |
 
 ## Results at tt
 
@@ -48,9 +46,9 @@ Command `python3 bench/smallsignal.py --corner CORNER --reuse --dummy` on the ru
 |---|---|---|---|---|---|---|
 | tt | 5.14e7 | 4.64e7 (-9.6%) | 7.58e7 | 7.73e7 (+1.9%) | 0.823 | 0.775 |
 | ss_hot | 3.74e7 | 4.42e7 (+18.0%) | 6.64e7 | 8.93e7 (+34.5%) | 0.751 | 0.703 |
-| ff_cold | 6.0e7 (design review) | 5.10e7 (-15.1%) | 7.9e7 (design review) | 9.32e7 (+18.0%) | 0.87 (design review) | 0.739 |
+| ff_cold | 5.49e7 | 5.10e7 (-7.2%) | 7.45e7 | 9.32e7 (+25.2%) | 0.859 | 0.739 |
 
-The ff_cold model rates were measured on the model alone, with the same kicks, against the design review's transistor rates. WN1 and WN2 agree within 20% at tt and, against the design review's figures, at ff_cold. At ss_hot WN2 is 34.5% high, so the 20% target is missed there.
+WN1 and WN2 agree within 20% at tt. WN2 is 34.5% high at ss_hot and 25.2% high at ff_cold, so the 20% target is missed at both.
 
 At ss_hot the shapes agree closely for both kicks (fast part 21.8 and 51.0% on transistors, 25.0 and 45.7% in the model, undershoot of vc2 2.0 and 1.7 mV), but after the first 10 ns the transistor vc2 decays more slowly and rings at a longer period. The pump's charge at small errors is not the cause: the pump deck of the fit run with errors of 0, ±5, ±10, ±20 and ±40 ps at the lock vc gives 202 to 263 uA between neighbouring points at ss_hot (`model.fit.pump_deck`, vc 1.02 and 1.03 V), where the table's ±20 ps secant is 237 uA. We have not found what slows loop two on transistors at ss_hot.
 
@@ -115,7 +113,7 @@ Attempt 3 changed little and was dropped. Its dummy capacitance was the cell's v
 
 ## Filter units
 
-The transistors' Q is 0.823 at tt and 0.751 at ss_hot, inside 0.6 to 0.85, and 0.87 at ff_cold in the design review's run, above it. From the transistors' rates, with WN inversely proportional to the node total:
+The transistors' Q is 0.823 at tt and 0.751 at ss_hot, inside 0.6 to 0.85, and 0.859 at ff_cold, above it (0.87 in the design review's run). The estimates below use the design review's ff_cold rates. From the transistors' rates, with WN inversely proportional to the node total:
 
 | Change in top/sirdll.spice | Q at tt, ss_hot, ff_cold | fn at tt, ss_hot, ff_cold |
 |---|---|---|
