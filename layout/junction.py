@@ -5,14 +5,13 @@ from pathlib import Path
 
 import gdstk
 
-from vcdl import DIFF, NWELL, POLY
+from vcdl import DIFF, NWELL, POLY, VARACTOR_L
 
 VARACTOR = "sky130_fd_pr__pfet_01v8"
-VARACTOR_L = 4.8
 
 # The kit's ps2nw sidewall term at ss_hot with the well at half of vddl (582.2 aF/um at 0 V, mjsw
-# 0.2433, pb 0.5348 V, with the corner's multiplier and temperature terms). ss_hot sets the line's
-# highest frequency, and the value is about 15% high at ff_cold.
+# 0.2433, pb 0.5348 V, with the corner's multiplier and temperature terms). It serves every corner,
+# so it overstates the junction in the cold (by about 15% at ff_cold).
 SIDEWALL_F_PER_UM = 0.4875e-15
 
 

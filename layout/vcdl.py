@@ -26,6 +26,7 @@ CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 # cut, cut size and landing pad (side) on the metal above, from li (level 0) to met4
@@ -82,16 +83,18 @@ GATES = [1.0, 1.0 + PITCH / 2]
 NODES = [gate + 0.29 for gate in GATES]  # drain contact column: x, then out
 FINGER = 0.15 + SD  # gate to gate across the shared drain
 P_DIFF = (0.5, 3.23)  # finger width 2.73
-N_DIFF = (-1.865, -0.5)  # finger width 1.365
+N_DIFF = (-1.55, -0.5)  # finger width 1.05
 NTAP = (3.5, 3.91)
-PTAP = (-2.545, -2.135)
+PTAP = (-2.23, -1.82)
 VDDL_RAIL = (3.46, 3.95)
-VSS_RAIL = (-2.585, -2.095)
+VSS_RAIL = (-2.27, -1.78)
 WELL_TOP = 4.09
+LVTN_ROW = (N_DIFF[0] - 0.18, N_DIFF[1] + 0.18)  # lvtn around the NMOS gates
 
 # HALF ROWS (u measured away from the core)
 VC_RAIL = (0.73, 1.03)
 VAR_DIFF = (1.48, 2.92)
+VARACTOR_L = 3.8
 VAR_WELL = (1.3, 3.1)
 SW_TAP = (3.45, 3.86)
 SW_VSS = (3.415, 3.895)
@@ -99,13 +102,14 @@ SW_DIFF = (4.13, 4.86)
 SW_GATE = (4.42, 4.57)
 SW_DRAIN = 4.71
 B_RAILS = [(5.19, 5.49), (5.69, 5.99), (6.19, 6.49)]
-UNIT = 2.39
+UNIT = 2.39  # along the line
+UNIT_HEIGHT = 2.49
 UNIT_GAP = 0.84  # units on one plate
 PLATE_GAP = 1.5  # capm to capm of another plate: 1.34 to its met3, 0.14 margin
 MARGIN = 0.14
-ROWS = [5.14, 5.14 + UNIT + PLATE_GAP]  # capm bottom of the lower and upper bank rows
+ROWS = [5.14, 5.14 + UNIT_HEIGHT + PLATE_GAP]  # capm bottom of the lower and upper bank rows
 BANK_LEFT = 0.76
-STRAP = ROWS[0] + UNIT + PLATE_GAP / 2  # node strap on met4, in the gap between the bank rows
+STRAP = ROWS[0] + UNIT_HEIGHT + PLATE_GAP / 2  # node strap on met4, in the gap between the bank rows
 
 
 def finger_pair(frame, gate, bottom, top):
@@ -123,6 +127,7 @@ def draw_core(cell):
     core.box(NSDM, 0, P_DIFF[1] + 0.135, PITCH, NTAP[1] + 0.125)
     core.box(NSDM, 0, N_DIFF[0] - 0.135, PITCH, N_DIFF[1] + 0.125)
     core.box(PSDM, 0, PTAP[0] - 0.125, PITCH, N_DIFF[0] - 0.135)
+    core.box(LVTN, 0, LVTN_ROW[0], PITCH, LVTN_ROW[1])
     for tap, rail in ((NTAP, VDDL_RAIL), (PTAP, VSS_RAIL)):
         core.box(TAP, 0, tap[0], PITCH, tap[1])
         core.box(LI, 0, tap[0], PITCH, tap[1])
@@ -171,12 +176,12 @@ def draw_core(cell):
 def draw_varactor(half, node, tap_left):
     if tap_left:
         tap = (node - 0.205, node + 0.205)
-        diff = (tap[1] + 0.27, tap[1] + 0.27 + 2 * SD + 4.8)
+        diff = (tap[1] + 0.27, tap[1] + 0.27 + 2 * SD + VARACTOR_L)
         border = tap[1] + 0.135
         nplus, pplus = (tap[0] - 0.135, border), (border, diff[1] + 0.135)
     else:
         tap = (node - 0.205, node + 0.205)
-        diff = (tap[0] - 0.27 - 2 * SD - 4.8, tap[0] - 0.27)
+        diff = (tap[0] - 0.27 - 2 * SD - VARACTOR_L, tap[0] - 0.27)
         border = tap[0] - 0.135
         nplus, pplus = (border, tap[1] + 0.135), (diff[0] - 0.135, border)
     gate = (diff[0] + SD, diff[1] - SD)
@@ -232,9 +237,9 @@ def draw_switch(half, width, left, bit, stub):
 
 
 def draw_unit(half, x, u, upper):
-    half.box(CAPM, x, u, x + UNIT, u + UNIT)
+    half.box(CAPM, x, u, x + UNIT, u + UNIT_HEIGHT)
     middle = x + UNIT / 2
-    row = u + 0.14 if upper else u + UNIT - 0.34
+    row = u + 0.14 if upper else u + UNIT_HEIGHT - 0.34
     for left in (middle - 0.3, middle + 0.1):
         half.box(VIA3, left, row, left + 0.2, row + 0.2)
     reach = row + 0.265 if upper else row - 0.065
@@ -271,9 +276,9 @@ def draw_half(cell, base, sign, node, tap_left, core_end):
     bit0 = bit1[1] + UNIT + PLATE_GAP
     bit2 = [BANK_LEFT + i * step for i in range(4)]
     strip = snap(bit0 + UNIT + 1.34 + 0.11)
-    sx1 = (1.32, 3.0, 1, bit1[0] + UNIT + UNIT_GAP / 2)
-    sx0 = (0.66, 7.9, 0, 8.23)
-    sx2 = (2.64, 9.71, 2, strip + 0.15)
+    sx1 = (0.84, 3.15, 1, bit1[0] + UNIT + UNIT_GAP / 2)
+    sx0 = (0.42, 8.02, 0, 8.23)
+    sx2 = (1.68, 11.03, 2, strip + 0.15)
     for width, left, bit, stub in (sx1, sx0, sx2):
         draw_switch(half, width, left, bit, stub)
 
@@ -282,9 +287,9 @@ def draw_half(cell, base, sign, node, tap_left, core_end):
     half.box(MET3, sx1[3] - 0.25, SW_DRAIN, sx1[3] + 0.25, lower)
     half.box(MET3, sx0[3] - 0.25, SW_DRAIN, sx0[3] + 0.25, lower)
     half.box(MET3, strip, SW_DRAIN, strip + 0.3, upper)
-    half.box(MET3, bit1[0] - MARGIN, lower - MARGIN, bit1[1] + UNIT + MARGIN, lower + UNIT + MARGIN)
-    half.box(MET3, bit0 - MARGIN, lower - MARGIN, bit0 + UNIT + MARGIN, lower + UNIT + MARGIN)
-    half.box(MET3, bit2[0] - MARGIN, upper - MARGIN, bit2[3] + UNIT + MARGIN, upper + UNIT + MARGIN)
+    half.box(MET3, bit1[0] - MARGIN, lower - MARGIN, bit1[1] + UNIT + MARGIN, lower + UNIT_HEIGHT + MARGIN)
+    half.box(MET3, bit0 - MARGIN, lower - MARGIN, bit0 + UNIT + MARGIN, lower + UNIT_HEIGHT + MARGIN)
+    half.box(MET3, bit2[0] - MARGIN, upper - MARGIN, bit2[3] + UNIT + MARGIN, upper + UNIT_HEIGHT + MARGIN)
     middles = [draw_unit(half, x, lower, False) for x in bit1 + [bit0]]
     middles += [draw_unit(half, x, upper, True) for x in bit2]
 

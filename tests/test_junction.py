@@ -8,17 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import junction  # noqa: E402
 
-MAGIC = """* vcdl, extracted by Magic
+LENGTH = junction.VARACTOR_L
+MAGIC = f"""* vcdl, extracted by Magic
 .subckt vcdl in out vc vss
-X0 vss vc vss x1 sky130_fd_pr__pfet_01v8 ad=0.464 pd=3.78 as=148.672 ps=776.2 w=1.6 l=4.8
-X1 vss vc vss x2 sky130_fd_pr__pfet_01v8 ad=0.464 pd=3.78 as=0 ps=0 w=1.6 l=4.8
+X0 vss vc vss x1 sky130_fd_pr__pfet_01v8 ad=0.464 pd=3.78 as=148.672 ps=776.2 w=1.6 l={LENGTH}
+X1 vss vc vss x2 sky130_fd_pr__pfet_01v8 ad=0.464 pd=3.78 as=0 ps=0 w=1.6 l={LENGTH}
 X2 x1 in vss vss sky130_fd_pr__nfet_01v8 ad=0.79 pd=6.04 as=0.79 ps=6.04 w=2.73 l=0.15
 Cw0 x1 vss 1e-15
 .ends vcdl
 """
 
 
-def layout(path, wells=2, long_side=4.8, second_well=(2.0, 7.0)):
+def layout(path, wells=2, long_side=LENGTH, second_well=(2.0, 7.0)):
     """Wells of 2 x 7 um over one 1.6 um wide gate each, and a wide well with a short gate."""
     library = gdstk.Library()
     top = library.new_cell("vcdl")
@@ -68,7 +69,7 @@ def test_garbled_netlist_fails(tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text("* something else\n.subckt vcdl a b\n.ends\n")
     assert junction.main(["junction.py", str(gds), str(bad), str(tmp_path / "out.spice")]) == 1
-    no_varactor = MAGIC.replace("l=4.8", "l=0.15")
+    no_varactor = MAGIC.replace(f"l={LENGTH}", "l=0.15")
     with pytest.raises(junction.JunctionError):
         junction.with_junctions(no_varactor, [18.0, 18.0])
     assert junction.main(["junction.py", str(tmp_path / "missing.gds"), str(bad), str(tmp_path / "o.spice")]) == 1
