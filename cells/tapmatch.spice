@@ -20,10 +20,11 @@ xpob outr oa vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 
 * MIDPOINT INVERTER
 * A high threshold makes it switch on the upper part of the falling mid edge, which the
-* varactors do not slow. The MIM load then sets its delay equal to the gate's path.
+* varactors do not slow. Its load is a MOS gate, because a MIM load moved with the capacitor
+* corner alone and the gate path has no MIM to follow it.
 xnmi mi mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak pull-down, high threshold
-xpmi mi mid vddl vddl sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ threshold near 1 V
-xcmi mi vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ centres the mismatch at tt
+xpmi mi mid vddl vddl sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ threshold above mid-rail; 3.36 drifted 16 ps from ff_cold to ff_hot
+xcmi vss mi vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ inverts earlier when hot, so the path slows with the gate path
 
 * MIDB PAIR
 xnba ba mi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the ref pair
@@ -40,6 +41,7 @@ xnca ca ot vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xpca ca ot vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the ref pair
 xncb outm ca vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the ref pair
 xpcb outm ca vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal to the ref pair
+xcca vss ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim that centres the match over the corners
 
 cwmi mi vss 0.5f $ wire load
 cwot ot vss 0.5f $ wire load
