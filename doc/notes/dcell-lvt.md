@@ -14,7 +14,7 @@ All figures are from the extracted line of commit 5c4b93d, with `signoff sim sig
 | ss_cold | 184.4 | 626.0 | 25.9 | 0.716 | 181.0, 560.5, 44.6, 0.54 |
 | ff_hot | 338.5 | 948.6 | 49.0 | 0.453 | 318.3, 843.3, 59.9, 0.36 |
 
-Band 0 at vc 0.4 V now takes 199.7 ps a cell at ss_cold, against 223.0 ps before. The band step grew with the shorter varactor, and at ss_hot it is 0.728 V of the 0.8 V window.
+The drawn line's own configuration (`signoff run signoff/vcdl.toml -j 1`, commit 5c4b93d) gives line_range_high at tt, ss_hot and ff_cold and 626.7 MHz for the new row at ss_cold, which fails its 630 MHz. Band 0 at vc 0.4 V now takes 199.7 ps a cell at ss_cold, against 223.0 ps before. The band step grew with the shorter varactor, and at ss_hot it is 0.728 V of the 0.8 V window.
 
 The line's own vddl power at the 500 MHz lock point at tt was measured with a short deck that is not part of the project: the driver of sim/line.py, the extracted line and tapmatch on a supply of its own, 12 periods, the vddl current averaged over the last four, at three voltages about the lock point and interpolated to a delay of one period. The band is the one the loop's search ends in, the lowest whose lock voltage is under the 1.10 V centring threshold.
 
@@ -23,6 +23,17 @@ The line's own vddl power at the 500 MHz lock point at tt was measured with a sh
 | commit f6b1de5 | 2, 0.788 | 2.329 |
 | commit 5c4b93d | 2, 1.087 | 2.273 |
 | commit 5c4b93d, had the search ended in band 3 | 3, 0.608 | 2.358 |
+
+## Loop numbers
+
+The model bench was run on the new line (`signoff sim signoff/sirdll.toml model --corner X`, commit of the tapmatch in the note on the midpoint inverter). The runs were stopped after the loop numbers and the supply ripple, so the noise estimate and the reset-to-lock runs of these benches were not run. The figures before are those of the note on the extracted delay line.
+
+| Corner | Lock band, vc1, vc2 (V) | K1, K2 (ps/V) | C1, C2 (fF) | Q | fn (MHz) | Supply jitter (ps) | Before: K1, K2, Q, fn |
+|---|---|---|---|---|---|---|---|
+| tt | 2, 1.118, 1.066 | 268.0, 286.8 | 890.5, 454.5 | 0.689 | 8.26 | 5.42 | 313, 311, 0.732, 8.82 |
+| ss_hot | 1, 0.913, 0.848 | 354.4, 352.3 | 949.5, 453.3 | 0.693 | 9.60 | 6.08 | 390, 405, 0.708, 9.57 |
+
+The half gains fell by 9 to 14% with the shorter varactor. Q and fn stay inside their rows, and the filter units were not changed. The supply-induced jitter at tt rose from 3.45 to 5.42 ps, still under the 10 ps row and the 6 ps stretch target.
 
 ## Attempts
 
