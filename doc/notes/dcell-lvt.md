@@ -32,8 +32,9 @@ The model bench was run on the new line (`signoff sim signoff/sirdll.toml model 
 |---|---|---|---|---|---|---|---|
 | tt | 2, 1.118, 1.066 | 268.0, 286.8 | 890.5, 454.5 | 0.689 | 8.26 | 5.42 | 313, 311, 0.732, 8.82 |
 | ss_hot | 1, 0.913, 0.848 | 354.4, 352.3 | 949.5, 453.3 | 0.693 | 9.60 | 6.08 | 390, 405, 0.708, 9.57 |
+| ff_cold | 5, 0.864, 0.761 | 216.8, 214.6 | 807.7, 425.3 | 0.726 | 9.33 | 4.25 | 254, 265, 0.732, 10.02 |
 
-The half gains fell by 9 to 14% with the shorter varactor. Q and fn stay inside their rows, and the filter units were not changed. The supply-induced jitter at tt rose from 3.45 to 5.42 ps, still under the 10 ps row and the 6 ps stretch target.
+The half gains fell by 8 to 19% with the shorter varactor. Q and fn stay inside their rows, and the filter units were not changed. The supply-induced jitter at tt rose from 3.45 to 5.42 ps, still under the 10 ps row and the 6 ps stretch target.
 
 ## Attempts
 

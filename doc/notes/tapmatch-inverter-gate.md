@@ -26,3 +26,5 @@ The midpoint inverter is now loaded by the gate of a 0.7 x 1.1 um nfet_01v8 inst
 | as above with the 0.42 x 0.34 um trim on ca (now) | +1.9 | -0.8 | -0.5 | -6.4 | +0.5 | +7.5 | +4.7 |
 
 Each figure is the inverter path minus the gate path in ps. The deck's figures lie within about 2 ps of the delay-table figures of the tuning bench at the same corner. ff_rchigh is now the closest to the 8 ps budget, with 0.5 ps to spare.
+
+The crossing run of bench/crossings.py (`python3 bench/crossings.py --block dcell --block tapmatch --block path`, commit of this tapmatch, extracted line of commit 5c4b93d) gives at 500 MHz -1.6 ps at ss_cold, -9.6 ps at ff_hot, +0.9 ps at ss_rclow and +6.8 ps at ff_rchigh. ff_hot is still 1.6 ps past the 8 ps budget, because the delay-table figure there lies 3.2 ps below the short deck's. The sign-off corners were run with the short deck only. The spread from ff_hot to ff_rchigh is about 16 ps, the whole budget, so a further trim cannot meet both ends. That needs a gate path that speeds up with heat as the inverter path does.
