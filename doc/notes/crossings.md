@@ -130,12 +130,29 @@ varactors (commit a011a6f) gave 687.5 MHz at the same crossing on the schematic.
 the band step pass at every crossing. The rows of the line (dcell), tapmatch and the receive path were
 run again on the extracted line; the other blocks' rows predate it.
 
+With the lvt delay cell of commit 5c4b93d (note on the lvt delay cell) the line gives 626.7 MHz at
+ss_cold, so the 600 MHz row holds there, but the project's 630 MHz margin row does not. The dcell,
+tapmatch and path rows of that line were run at the four crossings (`python3 bench/crossings.py
+--block dcell --block tapmatch --block path`). The table above was not rewritten, because the run
+folder held no rows of the other blocks. The new rows are:
+
+| Crossing | dcell | tapmatch at 500 MHz | path |
+|---|---|---|---|
+| ss_cold | f_low 184.4 MHz, f_high 626.7 MHz, overlap 25.9%, band step 0.72 V, pass | -1.6 ps, pass | 50.45%, pass |
+| ff_hot | f_low 338.3 MHz, f_high 948.5 MHz, overlap 49.1%, band step 0.45 V, pass | -9.6 ps, fail | 50.61%, pass |
+| ss_rclow | f_low 247.2 MHz, f_high 693.5 MHz, overlap 45.7%, band step 0.49 V, pass | +0.9 ps, pass | 50.72%, pass |
+| ff_rchigh | f_low 311.0 MHz, f_high 1053.2 MHz, overlap 25.3%, band step 0.72 V, pass | +6.8 ps, pass | 50.72%, pass |
+
 ### Midpoint inverter against transmission gate
 
 On the extracted line the inverter path is 11.5 ps slower than the gate path at the 500 MHz lock point
 at ff_rchigh (band 3, 0.81 V) and 9.3 ps faster at ff_hot (band 3, 0.90 V), both against the 8 ps
 budget. On the schematic the figures were +12.1 ps at ff_rchigh and -6.0 ps at ff_hot. At 400 and
 600 MHz the difference reaches -13.4 to +11.8 ps at several crossings. These are printed and not judged.
+
+With the tapmatch of the note on the midpoint inverter and the lvt line, the difference at 500 MHz is
+-1.6, -9.6, +0.9 and +6.8 ps at ss_cold, ff_hot, ss_rclow and ff_rchigh. ff_rchigh now passes, and
+ff_hot still misses by 1.6 ps.
 
 ### Receive path at ff_rchigh (passes now)
 
