@@ -24,6 +24,8 @@ The line's own vddl power at the 500 MHz lock point at tt was measured with a sh
 | commit 5c4b93d | 2, 1.087 | 2.273 |
 | commit 5c4b93d, had the search ended in band 3 | 3, 0.608 | 2.358 |
 
+The duty bench with nominal devices (`signoff sim signoff/sirdll.toml duty --corner tt,ss_hot,ff_cold --samples 0 -j 1`, with the tapmatch of the note on the midpoint inverter) gives 50.48, 50.62 and 50.84% at tt, ss_hot and ff_cold.
+
 ## Loop numbers
 
 The model bench was run on the new line (`signoff sim signoff/sirdll.toml model --corner X`, commit of the tapmatch in the note on the midpoint inverter). The runs were stopped after the loop numbers and the supply ripple, so the noise estimate and the reset-to-lock runs of these benches were not run. The figures before are those of the note on the extracted delay line.
