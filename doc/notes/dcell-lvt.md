@@ -24,7 +24,7 @@ The line's own vddl power at the 500 MHz lock point at tt was measured with a sh
 | commit 5c4b93d | 2, 1.087 | 2.273 |
 | commit 5c4b93d, had the search ended in band 3 | 3, 0.608 | 2.358 |
 
-The duty bench with nominal devices (`signoff sim signoff/sirdll.toml duty --corner tt,ss_hot,ff_cold --samples 0 -j 1`, with the tapmatch of the note on the midpoint inverter) gives 50.48, 50.62 and 50.84% at tt, ss_hot and ff_cold.
+The duty bench with nominal devices (`signoff sim signoff/sirdll.toml duty --corner tt,ss_hot,ff_cold --samples 0 -j 1`, with the tapmatch of the note on the midpoint inverter) gives 50.48, 50.62 and 50.84% at tt, ss_hot and ff_cold. The 20-sample mismatch run at tt (`--corner tt --samples 20 -j 1`) was stopped after 8 samples, which gave 49.86 to 52.04%, so the duty_cycle row is not yet judged on this line.
 
 ## Loop numbers
 
