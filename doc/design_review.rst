@@ -211,10 +211,11 @@ Review of the remaining plan
        650 cycles from reset take 50 to 90 minutes a corner.
      - high
      - The climb from the preset is shown by a loop run that starts with the presets closed in the
-       band that the search ends in. The whole cold start on transistors runs once outside CI, with
-       the controller's outputs taken from the model's trace.
-     - The loop bench at three corners, and the cold start at tt on the extracted line (454 cycles,
-       1,850 s of CPU, lock at 0.560 us as in the model; the note on the cold start).
+       band that the search ends in. The whole cold start on transistors runs outside CI, first
+       with the controller's outputs taken from the model's trace, now with the controller itself
+       in the deck (S5).
+     - The loop bench at three corners, and the cold starts on the extracted line (the note on the
+       cold start).
    * - P3
      - No comparator can see the window's centre, which the search must find.
      - high
@@ -232,3 +233,131 @@ Review of the remaining plan
      - The well junction is an estimated capacitor beside the wire loads until the line is drawn.
      - LVS of the drawn line, which passes. Magic gives the well an area term only, so the sidewall
        junction is added to the extracted netlist by layout/junction.py.
+
+Review of the signed-off design
+-------------------------------
+
+The design was reviewed after every row had been met at tt, ss_hot and ff_cold: the netlists, the
+loop and model benches, the crossing run, the cold start and the lock waveform at tt. The figures in
+the last column come from the runs named there, on the lvt line, the pump with its fixed sink and the
+detector and comparator of the crossing repairs unless a run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_cold band 0 of the extracted line gave 223.0 ps a cell at vc 0.4 V against the 208.3 ps
+       that 600 MHz needs, so f_high was 560.5 MHz.
+     - high
+     - nfet_01v8_lvt in the delay inverters at 2.1 um, shorter varactors, minimum bank switches, the
+       line redrawn. The line's power at the tt lock point fell from 2.33 to 2.27 mW.
+     - range_high_ss_cold, band_overlap_ss_cold, range_low_ff_hot and band_overlap_ff_hot of the
+       tuning bench, and line_range_high_ss_cold of the drawn line, judged with ``at`` in CI. f_high
+       is 626.7 MHz at ss_cold, short of the 630 MHz margin after seven recorded attempts (pending).
+   * - S2
+     - tapmatch +11.5 ps at ff_rchigh and -9.3 ps at ff_hot; the detector's first dn pulse after arm
+       261 ps against 167 ps at ss_cold; 4 of 17 held cases of wincmp wrong at ss_cold; a second
+       operating point of the pump's DC sweep at ss_rclow.
+     - medium
+     - tapmatch's midpoint inverter loaded by a MOS gate with a trim gate; eight-inverter clock
+       delays in the detector; mhi cleared by the node flags and lvt mean inputs in wincmp; the
+       pump's tie resistors in high_po, whose model has no negative-resistance state.
+     - Rows pfd_arm_race, pfd_arm_race_first_pulse and wincmp_held_cases at three corners and at
+       ss_cold in CI. The crossing table, rerun whole on the final cells. tapmatch at ff_hot stays at
+       -9.6 ps (pending); ff_rchigh gives +6.8 ps.
+   * - S3
+     - The start-up and the drop of wide were run on transistors at tt alone.
+     - high
+     - The cold start runs at tt, ss_hot and ff_cold, closed on the controller.
+     - The cold-start runs at three corners (the note on the cold start).
+   * - S4
+     - Model agreement at 19.2% of the 20% row at ff_cold, and a vc2 offset of about 70 mV at tt.
+     - medium
+     - The model's fitted lag is replaced by the pump's dummy node as a second-order follower with
+       the switch nodes' charge share, measured at each corner, and a release shortfall after the
+       presets open. Part of the vc2 offset was a sampling artefact (vc2 at refr's edge reads 13 mV
+       above its cycle mean).
+     - model_agreement of the loop bench: 14.8, 1.2 and 18.6% at tt, ss_hot and ff_cold. The 10%
+       target is missed at tt and ff_cold (pending).
+   * - S5
+     - bench/coldstart.py held a Python copy of the sequencer and lock counter.
+     - medium
+     - The copy is removed. The SystemVerilog controller runs in the ngspice deck through d_cosim and
+       Icarus, on the transistors' own flags.
+     - The cold-start runs at three corners and the bench's tests of the wrapper's pin order.
+   * - S6
+     - CI took about 60 minutes, and the filter fault reran the whole model bench.
+     - medium
+     - The filter fault is aimed at the rates bench, which fits only the loop numbers. Line points
+       run to a shorter first stop and only the late ones are rerun, and the loop bench's fit skips
+       the supply tables.
+     - The time of CI's own run, recorded in the README.
+   * - S7
+     - The transistor loop's small-signal Q was 0.77 to 0.87 against the model's 0.71 to 0.73.
+     - high
+     - A small-signal bench (20 fC on one node, the unkicked run subtracted) and the dummy follower
+       in the model.
+     - bench/smallsignal.py at three corners (the note on the small-signal rates). WN2 is still 25 to
+       35% high in the model at ss_hot and ff_cold, and the transistors' Q at ff_cold is 0.86
+       (pending).
+   * - S8
+     - At ff_cold vc1 stuck at the top rail during the band search, because the matching loop turned
+       the sink off with the source.
+     - high
+     - 48 fixed sink fingers behind cascodes gated by vc, which the matching loop cannot turn off,
+       with one in the replica. The pump table of the fit reaches 2.0 V.
+     - pump_rail_drop and pump_rail_share of the rail bench at every corner in CI, and the cold start
+       at ff_cold.
+   * - S9
+     - The model's supply-induced jitter at 2 MHz was 1.2 to 1.8 times under the transistors'.
+     - medium
+     - The dummy follower carries the ripple that reaches the nodes below fn. The floor of the sweep
+       below 1 MHz is the pump's charge at zero error changing with vc as vc follows vddl.
+     - A transistor point at 2 MHz at tt, 6.18 ps against the model's 5.34 ps (the note on supply
+       ripple). ss_hot and ff_cold are not run on transistors (pending).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The third-order node ratio was 2:1:1 with both sections of the shared node counted in its
+       rate, where the paper's eqs. 5 and 6 give 4:2:1 with rates defined per section.
+     - high
+     - Rates per two-cell section, W1 : Wa : W2 = 1/2 : 1 : 2.
+     - Nothing yet. The variant is not built (pending).
+   * - B2
+     - A pump current cut by four cannot keep fn over 5 MHz with 350 fF of bare node load.
+     - high
+     - The pump current stays, and the margin at ss_cold comes from the line.
+     - The q, fn and supply_jitter rows at three corners with the lvt line.
+   * - B3
+     - A third pump of today's current breaks the 5 mW row.
+     - high
+     - The third order is a variant with its own top, and its pumps take unequal currents from legs
+       of their own.
+     - Nothing yet. The variant is not built (pending).
+   * - B4
+     - A switch between control nodes is off at mid-rail at ss_cold.
+     - high
+     - No switch in a control path; the variant is wired.
+     - Nothing yet. The variant is not built (pending).
+   * - B5
+     - pfet_01v8_lvt is neither allowed nor faster at 0.15 um.
+     - medium
+     - Only nfet_01v8_lvt, with the PMOS kept at 0.15 um.
+     - cells/dcell.spice, and the tuning rows at ss_cold and ff_hot.

@@ -105,8 +105,9 @@ the PATH), from the repository root:
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, into build/flow |
-| `make coldstart` | the whole start-up at tt on transistors, with the controller's outputs from the model's trace, outside CI |
-| `make ripple-check` | one supply-ripple point at tt on transistors beside the model's, outside CI |
+| `make coldstart CORNER=tt` | the whole start-up on transistors at tt, ss_hot or ff_cold, with the SystemVerilog controller in the deck through d_cosim, beside the model's run, outside CI |
+| `make ripple-check CORNER=tt RIPPLE_HZ=2e6` | one supply-ripple point on transistors beside the model's, outside CI |
+| `make smallsignal CORNER=tt` | a 20 fC kick on each control node of the locked transistor loop, with the unkicked run subtracted, beside the model's response, outside CI |
 
 `bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk),
 falls back to Debian's ngspice and Icarus Verilog where the machine has none, and runs `make test`.
