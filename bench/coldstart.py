@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import importlib.util
 import json
 import os
 import re
@@ -18,11 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import load_fit  # noqa: E402
 from model.loop import Loop  # noqa: E402
-from sim import measure, spice  # noqa: E402
+from sim import benches, measure, spice  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("bench_loop", ROOT / "bench" / "loop.py")
-closed_loop = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(closed_loop)
+closed_loop = benches.load("loop")
 
 FREF = 500e6
 CORNERS = ("tt", "ss_hot", "ff_cold")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import json
 import os
 import random
@@ -14,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sim import line, spice  # noqa: E402
+from sim import benches, line, spice  # noqa: E402
 
 RUNS = ROOT / "build" / "crossings"
 NOTE = ROOT / "doc" / "notes" / "crossings.md"
@@ -80,9 +79,7 @@ class Serial:
 
 
 def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = benches.load(name)
     if hasattr(module, "ThreadPoolExecutor"):
         module.ThreadPoolExecutor = Serial
     return module

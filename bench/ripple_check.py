@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import importlib.util
 import os
 import resource
 import sys
@@ -14,18 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import load_fit  # noqa: E402
 from model.loop import output_offsets, settle_in_lock, supply_jitter  # noqa: E402
-from sim import measure, spice  # noqa: E402
+from sim import benches, measure, spice  # noqa: E402
 
 
-def _bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-closed_loop = _bench("loop")
-coldstart = _bench("coldstart")
+closed_loop = benches.load("loop")
+coldstart = benches.load("coldstart")
 
 FREF = 500e6
 ARMED_SHORT = 60e-12

@@ -176,49 +176,64 @@ Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml a
 ## Loop settings
 
 The model bench fits both pump settings at each corner and gives the loop numbers at the 500 MHz lock
-point. Model, from the sign-off run of commit 1f41ed6. The Q and fn rows judge the lock setting.
+point. Model, from `signoff sim signoff/sirdll.toml model --corner X` at each corner on commit 11feb6e
+(the lvt line as extracted, every other block schematic). The Q and fn rows judge the lock setting.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock point: band, vc1, vc2 | 2, 0.83, 0.75 V | 0, 1.02, 1.03 V | 4, 0.95, 0.87 V | |
-| K1, K2 | 313, 311 ps/V | 390, 405 ps/V | 254, 265 ps/V | |
-| C1, C2 | 930, 495 fF | 1023, 532 fF | 867, 487 fF | |
-| Ip1, Ip2, lock setting | 241, 242 µA | 224, 223 µA | 315, 317 µA | |
-| WN1, WN2, lock setting | 4.06e7, 7.59e7 rad/s | 4.26e7, 8.50e7 rad/s | 4.61e7, 8.61e7 rad/s | |
-| Q, lock setting | 0.731 | 0.708 | 0.732 | 0.6 to 0.85 |
-| fn, lock setting | 8.83 MHz | 9.58 MHz | 10.03 MHz | 5 to 20 MHz |
-| Q at the window edges (mean 0.5 and 1.3 V) | 0.722, 0.701 | 0.702, 0.703 | 0.739, 0.712 | |
-| fn at the window edges | 7.70, 7.81 MHz | 6.80, 8.75 MHz | 9.33, 7.92 MHz | |
-| Ip1, Ip2, wide setting | 439, 443 µA | 373, 369 µA | 577, 586 µA | |
-| Q, wide setting | 0.729 | 0.710 | 0.728 | |
-| fn, wide setting | 16.14 MHz | 15.91 MHz | 18.45 MHz | |
+| Lock point: band, vc1, vc2 | 2, 1.12, 1.07 V | 1, 0.91, 0.85 V | 5, 0.86, 0.76 V | |
+| K1, K2 | 268, 287 ps/V | 354, 352 ps/V | 217, 215 ps/V | |
+| C1, C2 | 917, 481 fF | 983, 486 fF | 829, 446 fF | |
+| Ip1, Ip2, lock setting | 259, 261 µA | 229, 229 µA | 303, 302 µA | |
+| WN1, WN2, lock setting | 3.79e7, 7.77e7 rad/s | 4.13e7, 8.29e7 rad/s | 3.96e7, 7.27e7 rad/s | |
+| Q, lock setting | 0.698 | 0.706 | 0.738 | 0.6 to 0.85 |
+| fn, lock setting | 8.64 MHz | 9.31 MHz | 8.54 MHz | 5 to 20 MHz |
+| Q at the window edges (mean 0.5 and 1.3 V) | 0.717, 0.695 | 0.695, 0.699 | 0.726, 0.704 | |
+| fn at the window edges | 7.39, 7.62 MHz | 6.34, 8.52 MHz | 7.58, 6.91 MHz | |
+| Ip1, Ip2, wide setting | 455, 463 µA | 390, 390 µA | 576, 579 µA | |
+| Q, wide setting | 0.694 | 0.705 | 0.735 | |
+| fn, wide setting | 15.23 MHz | 15.85 MHz | 16.30 MHz | |
 
 Both WN1 and WN2 scale with the pump reference, so Q hardly moves between the settings. The wide
-setting can be forced for lock from the control register. It lowers the supply-induced jitter at 2 MHz
-(table below) but leaves less margin to the natural-frequency row at ff_cold.
+setting can be forced for lock from the control register. The rates bench (bench/rates.py) gives the
+same Q and fn from the nominal line, the pump at the lock point and the node totals alone, and is the
+bench that the planted filter fault is aimed at.
+
+The small-signal response of the transistor loop (bench/smallsignal.py, a 20 fC kick on one node with
+the unkicked run subtracted) is compared with the model in the note on the small-signal rates. On the
+cells before the lvt line and the fixed sink, the transistors gave Q of 0.823, 0.751 and 0.859 at tt,
+ss_hot and ff_cold, so the transistor loop's own Q is above the 0.85 bar at ff_cold while the model's
+is 0.74. This is open (signoff/pending).
 
 ## Closed loop on transistors
 
 The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
 search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
 at 500 MHz, in the lock setting. Lock is judged over the last 32 cycles. Extracted line with every other
-block as schematic, from the sign-off run of commit 1f41ed6.
+block as schematic, from `signoff sim signoff/sirdll.toml loop --corner X` at each corner on commit
+94bfe1f (the same circuits and benches as 11feb6e).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, one-period vc | 2, 0.79 V | 0, 1.03 V | 4, 0.91 V |
+| Band, one-period vc | 2, 1.09 V | 1, 0.88 V | 5, 0.81 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | −6.27 ps | −5.20 ps | −3.84 ps |
-| Error peak to peak, last 32 cycles | 2.19 ps | 4.66 ps | 1.69 ps |
-| vc1, vc2 at lock (at refr's rising edge) | 0.81, 0.81 V | 1.04, 1.08 V | 0.92, 0.95 V |
-| Power of the analog blocks (row at tt only) | 4.82 mW | 3.80 mW | 6.07 mW |
-| Settling to 10% of the step, transistors | 46.7 ns | 58.8 ns | 38.6 ns |
-| Settling from the same start, model | 48.0 ns | 64.0 ns | 46.0 ns |
-| Model against transistors | 2.8% | 8.8% | 19.2% |
-| CPU time of the 150-cycle transient | 645 s | 629 s | 655 s |
+| Static phase error at pfd1 (mean) | −4.53 ps | −14.02 ps | −1.38 ps |
+| Error peak to peak, last 32 cycles | 2.83 ps | 3.23 ps | 1.10 ps |
+| vc1, vc2 at lock (at refr's rising edge) | 1.16, 1.06 V | 0.87, 0.92 V | 0.98, 0.68 V |
+| Power of the analog blocks (row at tt only) | 4.82 mW | 3.91 mW | 6.16 mW |
+| Settling to 10% of the step, transistors | 58.7 ns | 68.8 ns | 50.6 ns |
+| Settling from the same start, model | 50.0 ns | 68.0 ns | 60.0 ns |
+| Model against transistors | 14.8% | 1.2% | 18.6% |
+| CPU time of the 150-cycle transient | 1,119 s | 1,113 s | 1,178 s |
+
+The static error at ss_hot rose from 5.2 to 14.0 ps with the pump's fixed sink, whose lone-pulse charge
+mismatch there is 13.6% at vc 1.4 V (the note on the pump at the top rail). At ff_cold vc1 and vc2
+settle 0.30 V apart, more than the 0.13 V that the split budget allows, and both stay inside 0.4 to
+1.4 V. The model's settling is inside the 20% row at every corner and outside the 10% target at tt and
+ff_cold (signoff/pending).
 
 The control nodes carry an in-cycle kick of 70 to 140 mV from the line's edges (the note on the cold
-start), so the node values above, sampled at refr's rising edge, sit about 16 mV off their cycle means.
+start), so the node values above, sampled at refr's rising edge, sit some mV off their cycle means.
 
 doc/plots/lock_tt.png shows the tt run with the model's run from the same start.
 
