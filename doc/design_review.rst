@@ -303,9 +303,10 @@ detector and comparator of the crossing repairs unless a run says otherwise.
      - high
      - A small-signal bench (20 fC on one node, the unkicked run subtracted) and the dummy follower
        in the model.
-     - bench/smallsignal.py at three corners (the note on the small-signal rates). WN2 is still 25 to
-       35% high in the model at ss_hot and ff_cold, and the transistors' Q at ff_cold is 0.86
-       (pending).
+     - bench/smallsignal.py (the note on the small-signal rates). On the lvt line and the fixed sink
+       at ff_cold the transistors give WN1 7.27e7 and WN2 5.99e7 rad/s, Q 1.10, where the model gives
+       WN1 44.6% lower and the model bench Q 0.74. The filter is not resized yet, and tt and ss_hot
+       are not rerun on these cells (pending).
    * - S8
      - At ff_cold vc1 stuck at the top rail during the band search, because the matching loop turned
        the sink off with the source.

@@ -202,8 +202,11 @@ bench that the planted filter fault is aimed at.
 The small-signal response of the transistor loop (bench/smallsignal.py, a 20 fC kick on one node with
 the unkicked run subtracted) is compared with the model in the note on the small-signal rates. On the
 cells before the lvt line and the fixed sink, the transistors gave Q of 0.823, 0.751 and 0.859 at tt,
-ss_hot and ff_cold, so the transistor loop's own Q is above the 0.85 bar at ff_cold while the model's
-is 0.74. This is open (signoff/pending).
+ss_hot and ff_cold. On the present cells at ff_cold (`make smallsignal CORNER=ff_cold`, commit
+11feb6e) they give WN1 7.27e7 and WN2 5.99e7 rad/s, so Q 1.10 and fn 10.5 MHz, where the model bench
+gives Q 0.74. The transistor loop itself is therefore not Butterworth at ff_cold, although the Q row,
+which the specification judges on the model, is met. This is open (signoff/pending), and tt and ss_hot
+were not rerun on the present cells.
 
 ## Closed loop on transistors
 
@@ -241,26 +244,33 @@ doc/plots/lock_tt.png shows the tt run with the model's run from the same start.
 
 ## Cold start on transistors
 
-The whole start-up was run once at tt and 500 MHz on the extracted line (`make coldstart`, outside CI,
-commit cd78e79, 1,850 s of ngspice CPU). The controller's outputs were PWL sources through kit buffers,
-stepped at the clk_div times of the model's trace, which is the SystemVerilog controller closed around
-the model.
+The whole start-up runs on transistors at 500 MHz (`make coldstart CORNER=X`, outside CI, commit
+11feb6e): the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
+inside the ngspice deck through d_cosim with Icarus. The controller reads the transistors' own wincmp,
+lksamp and clkmon flags on the transistor clk_div and drives band, pre, arm and wide through kit
+buffers, so every decision comes from the transistors. The model runs beside it from the same fit.
 
-| Figure | Transistors (extracted line) | Model |
-|---|---|---|
-| rst_n released to lock flag | 0.560 us, 35 clk_div cycles, band 2 | 0.560 us, 35 cycles, band 2 |
-| pfd1 error over the last 32 cycles | -6.29 ps mean, 1.83 ps p-p | -7.19 ps mean |
-| Step at the drop of wide: vc1, vc2, pfd1 error | +13.7 mV, -20.5 mV, -2.33 ps | +0.4 mV, -11.2 mV, -3.36 ps |
-| Largest departure after the drop: vc1, vc2, pfd1 error | -34.2 mV, -76.5 mV, -34.3 ps | -3.6 mV, -12.1 mV, -4.5 ps |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rst_n released to lock flag, transistors | 0.624 us, band 3 | 0.416 us, band 1 | 0.816 us, band 5 |
+| The same, model | 0.512 us, band 2 | 0.416 us, band 1 | 0.800 us, band 5 |
+| Highest vc1 during the search (cycle mean) | 1.76 V | 1.32 V | 1.89 V |
+| Lock held through the drop of wide | yes | yes | yes |
+| Dip of the pfd1 error at the drop | -36.5 ps | -41.0 ps | -21.6 ps |
+| Reference cycles outside ±60 ps after the drop | 0 of 79 | 0 of 79 | 0 of 79 |
+| vc1, vc2 at the end (cycle means) | 0.73, 0.50 V | 0.88, 0.89 V | 0.96, 0.69 V |
+| Supply power at the end | 4.91 mW | 3.92 mW | 6.16 mW |
+| ngspice CPU | 2,532 s | 1,863 s | 3,320 s |
 
-On the transistor samples the controller would have made every decision of the trace, at the same
-cycles. Lock is held through the drop of wide. None of the 149 cycles after it leaves lksamp's ±60 ps
-window, so the loss count never starts. The dip after the drop is the pump settling to its halved
-reference (about 7 ns for the reference node, and 3 ns more for the sink's gate), which the model does
-not carry. At tt it leaves 26 ps of the window. The other corners were not run. The note on the cold
-start gives the inputs cycle by cycle.
+At ff_cold vc1 reaches the supply while the early bands are too short, and the pump's fixed sink pulls
+it back once the band passes the lock point. At tt the transistors' mean in band 2 reads just above the
+centring threshold, so the search ends in band 3, where vc2 settles at 0.50 V and dips to 0.377 V after
+the drop of wide for one clk_div sample, and the power is 4.91 mW. Both are open items. The note on the
+cold start gives the runs edge by edge.
 
 ![Cold start at tt, transistors beside the model](plots/coldstart_tt.png)
+
+![Cold start at ff_cold, transistors beside the model](plots/coldstart_ff_cold.png)
 
 ## Jitter
 

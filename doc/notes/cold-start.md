@@ -42,7 +42,52 @@ The bench writes into build/coldstart/CORNER/:
 
 Lock is held through the drop of wide when the controller's lock flag stays high from its rise to the end of the run and the run has at least four clk_div edges after the drop, enough for the loss count to act. The dip is the furthest departure of the pfd1 error from its mean over the 8 reference cycles before the drop. The margin is what the error itself leaves to the corner's lksamp window (from the fit) at that point.
 
-## Runs
+## Runs at three corners on the margin repairs
+
+These runs hold the lvt line as extracted, the pump with its fixed sink, the detector and comparator of
+the crossing repairs and the fits of commit 11feb6e (`make coldstart CORNER=X` on that commit, one
+thread each, with other simulations on the machine).
+
+| Figure | tt | tt, model | ss_hot | ss_hot, model | ff_cold | ff_cold, model |
+|---|---|---|---|---|---|---|
+| rst_n released to lock flag | 0.624 us (39 clk_div cycles) | 0.512 us (32) | 0.416 us (26) | 0.416 us (26) | 0.816 us (51) | 0.800 us (50) |
+| Band at lock | 3 | 2 | 1 | 1 | 5 | 5 |
+| Highest vc1 after arm (cycle mean over a clk_div cycle) | 1.757 V | | 1.319 V | | 1.889 V | |
+| Lock held through the drop of wide | yes, 10 reads after it | | yes | | yes | |
+| Dip of the pfd1 error at the drop | -36.5 ps | | -41.0 ps | | -21.6 ps | |
+| Margin to the design window (-60 to 60 ps) | 22.1 ps | | 11.4 ps | | 39.4 ps | |
+| Reference cycles outside the window after the drop | 0 of 79 | | 0 of 79 | | 0 of 79 | |
+| Lowest node after the drop (kicks included) | vc2 0.377 V | | 0.764 V | | 0.610 V | |
+| pfd1 error over the last 32 cycles | -2.10 ps mean, 2.63 ps p-p | | -14.60 ps mean, 10.30 ps p-p | | -1.00 ps mean, 1.79 ps p-p | |
+| vc1, vc2 over the last 32 cycles (cycle means) | 0.733, 0.498 V | | 0.884, 0.889 V | | 0.959, 0.686 V | |
+| Supply power over the last 32 cycles | 4.91 mW | | 3.92 mW | | 6.16 mW | |
+| CPU | 2,532 s | | 1,863 s | | 3,320 s | |
+
+![Cold start at tt](../plots/coldstart_tt.png)
+
+![Cold start at ss_hot](../plots/coldstart_ss_hot.png)
+
+![Cold start at ff_cold](../plots/coldstart_ff_cold.png)
+
+The loop locks from reset at all three corners and holds lock through the drop of wide. lksamp's own
+windows are wider than the design window at ss_hot (-111 to +71 ps on its block bench) and narrower at
+ff_cold (-44 to +54 ps), so the dips leave about 70 ps and 22 ps of those windows. The controller reads
+lksamp itself, so the held lock is the transistors' verdict.
+
+- At ff_cold vc1 still runs to the supply while band 0 to 3 are too short, as the search expects, and
+  leaves it once the band passes the lock point. The fixed sink pulls it from 1.87 to 1.55 V in the
+  band 4 read and to 0.93 V in band 5 (the note on the pump at the top rail). Before the repair it
+  stayed at 1.92 to 1.97 V and the loop never locked.
+- At tt the transistors end the search in band 3 where the model ends in band 2. Band 2's lock point
+  lies at a mean of about 1.09 V, 10 mV under the 1.10 V centring threshold, and the transistors' mean
+  in band 2 read above it. In band 3 vc2 settles at 0.50 V and dips to 0.377 V after the drop of wide,
+  under the node comparators' 0.40 V threshold for one clk_div sample. One bad sample does not start a
+  loss, so lock holds, and the power in band 3 is 4.91 mW against 4.82 mW in band 2. Both figures
+  are open items (signoff/pending).
+- At ss_hot the last 32 cycles still carry the end of the settling after the drop (10.3 ps p-p), so
+  they would not pass the loop bench's 10 ps criterion. The run stops 80 cycles after lock.
+
+## Runs on the cells of commit f6b1de5
 
 | Corner | Command | Transient run at | Stop | CPU (one thread) |
 |---|---|---|---|---|
@@ -52,7 +97,7 @@ Lock is held through the drop of wide when the controller's lock flag stays high
 
 All three ran on the extracted line of `make extract` and the cells, top and fits of f6b1de5, with other members' simulations on the same machine.
 
-## Results
+## Results on the cells of commit f6b1de5
 
 | Figure | tt | tt, model | ss_hot | ss_hot, model |
 |---|---|---|---|---|
@@ -67,11 +112,7 @@ All three ran on the extracted line of `make extract` and the cells, top and fit
 | vc1, vc2 over the last 32 cycles (cycle means) | 0.822, 0.797 V | | 0.591, 0.562 V | |
 | Supply power over the last 32 cycles | 4.82 mW | | 3.87 mW | |
 
-![Cold start at tt](../plots/coldstart_tt.png)
-
-![Cold start at ss_hot](../plots/coldstart_ss_hot.png)
-
-The plots are written by doc/plot_coldstart.py from the run folder. Transistor nodes are plotted as cycle means (see below).
+The plots of these runs were replaced by those of the runs above. doc/plot_coldstart.py writes them from the run folder, with the transistor nodes as cycle means (see below).
 
 ### tt against the replay run
 
@@ -93,7 +134,7 @@ We have not separated the causes of the larger dip. Both nodes sit at 0.59 V her
 
 ## Not run
 
-- The whole cold start at ff_cold was not run. On today's pump vc1 sticks at the top rail there and the loop never locks (design review, S8). It must be run once the pump can pull its node down from the rail. The short run of 110 reference cycles shows the start of it: the controller arms at edge 6 and vc1 climbs past the 1.89 V supply as a cycle mean 34 ns after arm, reaching 2.006 V (1.992 V as a clk_div cycle mean). The search steps to band 1 at edge 12, as the model's does, and the run ends there.
+- On the cells of commit f6b1de5 the whole cold start at ff_cold was not run, because vc1 stuck at the top rail there and the loop never locked (design review, S8). It has since been run on the repaired pump (above). The short run of 110 reference cycles shows the start of it: the controller arms at edge 6 and vc1 climbs past the 1.89 V supply as a cycle mean 34 ns after arm, reaching 2.006 V (1.992 V as a clk_div cycle mean). The search steps to band 1 at edge 12, as the model's does, and the run ends there.
 - The drop of wide alone (`--switch`) was not rerun. Its figures below are from the replay bench.
 - 400 and 600 MHz were not run on transistors at any corner.
 

@@ -45,69 +45,64 @@ are printed and not judged here.
 <!-- crossings table: written by bench/crossings.py --note; do not edit by hand -->
 | Crossing | Block | Bench | Figures | Verdict | Cells | CPU s |
 |---|---|---|---|---|---|---|
-| ss_cold | clkrx | bench/clkrx.sp | ref duty 50.07/50.07/50.07% at common mode 0.6/0.9/1.2 V, power 285 uW | pass | c8a9db2 | 17 |
-| ss_cold | dcell | bench/tuning.py | f_low 181.0 MHz, f_high 560.5 MHz, overlap 44.6%, band step 0.54 V, cell delay 223.0 to 690.7 ps | fail | a906c6b | 92 |
-| ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -0.4 ps (band 1, 0.79 V), 500 MHz: +5.0 ps (band 0, 0.67 V), 600 MHz: no band | pass | a906c6b | 0 |
-| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -1.26 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 261/167 ps, +20 ps 184/184 ps, -20 ps 2147/156 ps | fail | 2de17ad | 99 |
-| ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/211 uA at 0.9 V, worst mismatch 1.75% at 0.60 V, idle power 409 uW, preset to 0.1 V 10.3 ns, climb from the preset to 0.348 V in 24 cycles, least share of ip x error 0.46 | pass | 2de17ad | 6 |
-| ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.92/1.95/1.83 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA with wide low and 7.37/7.37 uA with wide high, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 9 |
-| ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 26 |
-| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.330 V, held cases 13 of 17 right | fail | 60b742c | 262 |
-| ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 31 |
-| ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 6 |
-| ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.21% (line end 48.02%, shift +1.19%), delay 241 ps, power 188 uW | pass | 622d0a7 | 3 |
-| ss_cold | path | bench/duty.py | clk_out duty 50.33% at the 500 MHz lock point (band 0, 0.669 V) | pass | a906c6b | 54 |
-| ff_hot | clkrx | bench/clkrx.sp | ref duty 50.09/50.09/50.09% at common mode 0.6/0.9/1.2 V, power 353 uW | pass | c8a9db2 | 15 |
-| ff_hot | dcell | bench/tuning.py | f_low 318.3 MHz, f_high 843.3 MHz, overlap 59.9%, band step 0.36 V, cell delay 148.2 to 392.7 ps | pass | a906c6b | 85 |
-| ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -13.4 ps (band 5, 1.02 V), 500 MHz: -9.3 ps (band 3, 0.90 V), 600 MHz: -2.7 ps (band 1, 0.99 V) | fail | a906c6b | 0 |
-| ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 137/140 ps, net -1.50 fC, gain -0.228 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2116/131 ps | pass | 2de17ad | 99 |
-| ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.56% at 0.40 V, idle power 449 uW, preset to 0.1 V 14.7 ns, climb from the preset to 0.350 V in 24 cycles, least share of ip x error 0.36 | pass | 2de17ad | 6 |
-| ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.85/1.79/1.71 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA with wide low and 12.08/12.08 uA with wide high, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 10 |
-| ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 29 |
-| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.472/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.330 V, held cases 17 of 17 right | pass | 60b742c | 276 |
-| ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 37 |
-| ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 8 |
-| ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.47% (line end 49.38%, shift +1.09%), delay 175 ps, power 194 uW | pass | 622d0a7 | 4 |
-| ff_hot | path | bench/duty.py | clk_out duty 50.86% at the 500 MHz lock point (band 3, 0.897 V) | pass | a906c6b | 48 |
-| ss_rclow | clkrx | bench/clkrx.sp | ref duty 49.97/49.97/49.97% at common mode 0.6/0.9/1.2 V, power 279 uW | pass | c8a9db2 | 17 |
-| ss_rclow | dcell | bench/tuning.py | f_low 241.7 MHz, f_high 636.5 MHz, overlap 59.2%, band step 0.36 V, cell delay 196.4 to 517.2 ps | pass | a906c6b | 74 |
-| ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -8.7 ps (band 2, 1.03 V), 500 MHz: -1.5 ps (band 0, 1.04 V), 600 MHz: -5.6 ps (band 0, 0.57 V) | pass | a906c6b | 0 |
-| ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 176/178 ps, net -1.44 fC, gain -0.237 fC/ps, race first/steady dn +0 ps 181/178 ps, +20 ps 195/194 ps, -20 ps 2157/167 ps | pass | 2de17ad | 104 |
-| ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/2605 uA at 0.9 V, worst mismatch 175.81% at 1.40 V, idle power 436 uW, preset to 0.1 V 17.8 ns, climb from the preset to 0.336 V in 24 cycles, least share of ip x error 0.05 | fail | 2de17ad | 6 |
-| ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.83/1.79/1.69 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA with wide low and 9.63/9.63 uA with wide high, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 10 |
-| ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 36 |
-| ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.333 V, held cases 17 of 17 right | pass | 60b742c | 289 |
-| ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 43 |
-| ss_rclow | clkmon | bench/clkmon.py | trip 29.4/20.9/15.2 ns at 3.5/5/7 uA, ramp peak while running 92 mV | pass | 876acc6 | 8 |
-| ss_rclow | outbuf | bench/outbuf.sp | clk_out duty 50.28% (line end 48.93%, shift +1.35%), delay 230 ps, power 192 uW | pass | 622d0a7 | 4 |
-| ss_rclow | path | bench/duty.py | clk_out duty 50.67% at the 500 MHz lock point (band 0, 1.034 V) | pass | a906c6b | 47 |
-| ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.93/49.93/49.93% at common mode 0.6/0.9/1.2 V, power 399 uW | pass | c8a9db2 | 15 |
-| ff_rchigh | dcell | bench/tuning.py | f_low 298.9 MHz, f_high 932.5 MHz, overlap 42.4%, band step 0.55 V, cell delay 134.0 to 418.2 ps | pass | a906c6b | 82 |
-| ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +10.4 ps (band 5, 0.74 V), 500 MHz: +11.5 ps (band 3, 0.81 V), 600 MHz: +11.8 ps (band 1, 1.14 V) | fail | a906c6b | 0 |
-| ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.17 fC, gain -0.230 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 2de17ad | 104 |
-| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 479 uW, preset to 0.1 V 7.2 ns, climb from the preset to 0.360 V in 24 cycles, least share of ip x error 0.54 | pass | 2de17ad | 6 |
-| ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.92/1.91 at vc 0.5/0.9/1.3 V | pass | 2de17ad | 3 |
-| ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA with wide low and 8.99/8.99 uA with wide high, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 9 |
-| ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 34 |
-| ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.523/1.369 V, mcen 1.157 V, v1lo/v1hi 0.420/1.472 V, held cases 17 of 17 right | pass | 60b742c | 358 |
-| ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 40 |
-| ff_rchigh | clkmon | bench/clkmon.py | trip 35.3/24.9/17.9 ns at 3.5/5/7 uA, ramp peak while running 70 mV | pass | 876acc6 | 8 |
-| ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.23% (line end 48.87%, shift +1.36%), delay 143 ps, power 230 uW | pass | 622d0a7 | 4 |
-| ff_rchigh | path | bench/duty.py | clk_out duty 50.98% at the 500 MHz lock point (band 3, 0.808 V) | pass | a906c6b | 51 |
+| ss_cold | clkrx | bench/clkrx.sp | ref duty 50.05/50.05/50.05% at common mode 0.6/0.9/1.2 V, power 284 uW | pass | 5c4b93d | 26 |
+| ss_cold | dcell | bench/tuning.py | f_low 184.4 MHz, f_high 626.7 MHz, overlap 25.9%, band step 0.72 V, cell delay 199.5 to 677.7 ps | pass | e6971d4 | 117 |
+| ss_cold | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -9.7 ps (band 1, 1.14 V), 500 MHz: -1.6 ps (band 0, 0.98 V), 600 MHz: -5.0 ps (band 0, 0.51 V) | pass | e6971d4 | 0 |
+| ss_cold | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 160/167 ps, net -0.60 fC, gain -0.236 fC/ps, race first/steady dn +0 ps 170/167 ps, +20 ps 185/184 ps, -20 ps 2146/156 ps | pass | 13693b6 | 179 |
+| ss_cold | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 213/212 uA at 0.9 V, worst mismatch 1.80% at 0.60 V, idle power 413 uW, preset to 0.1 V 10.5 ns, climb from the preset to 0.338 V in 24 cycles, least share of ip x error 0.43 | pass | 6727407 | 8 |
+| ss_cold | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 2.04/2.14/1.93 at vc 0.5/0.9/1.3 V | pass | 94bfe1f | 4 |
+| ss_cold | bias | bench/bias.py | ip1/ip2 3.70/3.70 uA with wide low and 7.37/7.37 uA with wide high, imon 3.69 uA, own power 18 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 12 |
+| ss_cold | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.1 to 49.6%, power 37 uW at 500 MHz | pass | 876acc6 | 39 |
+| ss_cold | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.475/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.333 V, held cases 17 of 17 right | pass | 8f2b243 | 497 |
+| ss_cold | lksamp | bench/lksamp.py | early/late edges -99/+84 ps, rng edge -4 ps, power 112 uW | pass | 876acc6 | 50 |
+| ss_cold | clkmon | bench/clkmon.py | trip 35.6/25.5/18.6 ns at 3.5/5/7 uA, ramp peak while running 72 mV | pass | 876acc6 | 9 |
+| ss_cold | outbuf | bench/outbuf.sp | clk_out duty 49.16% (line end 47.39%, shift +1.77%), delay 219 ps, power 189 uW | pass | e6971d4 | 4 |
+| ss_cold | path | bench/duty.py | clk_out duty 50.45% at the 500 MHz lock point (band 0, 0.984 V) | pass | e6971d4 | 76 |
+| ff_hot | clkrx | bench/clkrx.sp | ref duty 50.05/50.05/50.05% at common mode 0.6/0.9/1.2 V, power 351 uW | pass | 5c4b93d | 26 |
+| ff_hot | dcell | bench/tuning.py | f_low 338.3 MHz, f_high 948.5 MHz, overlap 49.1%, band step 0.45 V, cell delay 131.8 to 369.5 ps | pass | e6971d4 | 107 |
+| ff_hot | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -11.2 ps (band 6, 0.94 V), 500 MHz: -9.6 ps (band 4, 0.79 V), 600 MHz: -0.4 ps (band 2, 1.00 V) | fail | e6971d4 | 0 |
+| ff_hot | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 137/140 ps, net -1.56 fC, gain -0.229 fC/ps, race first/steady dn +0 ps 142/140 ps, +20 ps 155/155 ps, -20 ps 2115/131 ps | pass | 13693b6 | 153 |
+| ff_hot | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 229/228 uA at 0.9 V, worst mismatch 1.49% at 0.40 V, idle power 454 uW, preset to 0.1 V 15.1 ns, climb from the preset to 0.345 V in 24 cycles, least share of ip x error 0.36 | pass | 6727407 | 8 |
+| ff_hot | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.96/1.93/1.82 at vc 0.5/0.9/1.3 V | pass | 94bfe1f | 5 |
+| ff_hot | bias | bench/bias.py | ip1/ip2 6.07/6.07 uA with wide low and 12.08/12.08 uA with wide high, imon 6.04 uA, own power 27 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 15 |
+| ff_hot | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 40 uW at 500 MHz | pass | 876acc6 | 44 |
+| ff_hot | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.473/1.237 V, mcen 1.047 V, v1lo/v1hi 0.379/1.334 V, held cases 17 of 17 right | pass | 8f2b243 | 475 |
+| ff_hot | lksamp | bench/lksamp.py | early/late edges -59/+59 ps, rng edge -9 ps, power 127 uW | pass | 876acc6 | 53 |
+| ff_hot | clkmon | bench/clkmon.py | trip 27.5/19.4/14.0 ns at 3.5/5/7 uA, ramp peak while running 91 mV | pass | 876acc6 | 10 |
+| ff_hot | outbuf | bench/outbuf.sp | clk_out duty 50.53% (line end 49.15%, shift +1.37%), delay 164 ps, power 194 uW | pass | e6971d4 | 5 |
+| ff_hot | path | bench/duty.py | clk_out duty 50.61% at the 500 MHz lock point (band 4, 0.780 V) | pass | e6971d4 | 73 |
+| ss_rclow | clkrx | bench/clkrx.sp | ref duty 49.93/49.93/49.93% at common mode 0.6/0.9/1.2 V, power 278 uW | pass | 5c4b93d | 27 |
+| ss_rclow | dcell | bench/tuning.py | f_low 247.2 MHz, f_high 693.5 MHz, overlap 45.7%, band step 0.49 V, cell delay 180.2 to 505.6 ps | pass | e6971d4 | 121 |
+| ss_rclow | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: -7.1 ps (band 3, 0.93 V), 500 MHz: +0.9 ps (band 1, 0.99 V), 600 MHz: +0.3 ps (band 0, 0.83 V) | pass | e6971d4 | 0 |
+| ss_rclow | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 176/178 ps, net -0.98 fC, gain -0.241 fC/ps, race first/steady dn +0 ps 182/178 ps, +20 ps 196/194 ps, -20 ps 2156/167 ps | pass | 13693b6 | 191 |
+| ss_rclow | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.92% at 0.40 V, idle power 440 uW, preset to 0.1 V 18.2 ns, climb from the preset to 0.330 V in 24 cycles, least share of ip x error 0.30 | pass | 6727407 | 10 |
+| ss_rclow | cfilt | bench/cpump.py (node decks) | one unit 125.7 fF at 10 MHz, C1/C2 with 4 and 1 units 1.95/1.89/1.78 at vc 0.5/0.9/1.3 V | pass | 94bfe1f | 5 |
+| ss_rclow | bias | bench/bias.py | ip1/ip2 4.84/4.84 uA with wide low and 9.63/9.63 uA with wide high, imon 4.81 uA, own power 22 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 14 |
+| ss_rclow | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.2 to 49.6%, power 39 uW at 500 MHz | pass | 876acc6 | 44 |
+| ss_rclow | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.472/1.237 V, mcen 1.047 V, v1lo/v1hi 0.378/1.333 V, held cases 17 of 17 right | pass | 8f2b243 | 438 |
+| ss_rclow | lksamp | bench/lksamp.py | early/late edges -111/+71 ps, rng edge -1 ps, power 123 uW | pass | 876acc6 | 48 |
+| ss_rclow | clkmon | bench/clkmon.py | trip 29.4/20.9/15.2 ns at 3.5/5/7 uA, ramp peak while running 92 mV | pass | 876acc6 | 11 |
+| ss_rclow | outbuf | bench/outbuf.sp | clk_out duty 50.42% (line end 48.67%, shift +1.75%), delay 214 ps, power 192 uW | pass | e6971d4 | 4 |
+| ss_rclow | path | bench/duty.py | clk_out duty 50.72% at the 500 MHz lock point (band 1, 0.986 V) | pass | e6971d4 | 66 |
+| ff_rchigh | clkrx | bench/clkrx.sp | ref duty 49.90/49.90/49.90% at common mode 0.6/0.9/1.2 V, power 397 uW | pass | 5c4b93d | 23 |
+| ff_rchigh | dcell | bench/tuning.py | f_low 311.0 MHz, f_high 1053.2 MHz, overlap 25.3%, band step 0.72 V, cell delay 118.7 to 401.9 ps | pass | e6971d4 | 129 |
+| ff_rchigh | tapmatch | bench/tuning.py (delay table) | inverter minus gate path, 400 MHz: +7.2 ps (band 5, 0.99 V), 500 MHz: +6.8 ps (band 3, 1.17 V), 600 MHz: +8.4 ps (band 2, 1.00 V) | pass | e6971d4 | 0 |
+| ff_rchigh | pfd | bench/pfd.py (reduced transfer, arm, two races) | up/dn at zero error 102/107 ps, net -1.00 fC, gain -0.232 fC/ps, race first/steady dn +0 ps 109/107 ps, +20 ps 123/125 ps, -20 ps 2086/100 ps | pass | 13693b6 | 176 |
+| ff_rchigh | cpump | bench/cpump.py (DC sweep, preset, climb) | up/dn 224/223 uA at 0.9 V, worst mismatch 1.09% at 0.40 V, idle power 484 uW, preset to 0.1 V 7.4 ns, climb from the preset to 0.349 V in 24 cycles, least share of ip x error 0.52 | pass | 6727407 | 10 |
+| ff_rchigh | cfilt | bench/cpump.py (node decks) | one unit 164.7 fF at 10 MHz, C1/C2 with 4 and 1 units 2.09/2.06/2.05 at vc 0.5/0.9/1.3 V | pass | 94bfe1f | 5 |
+| ff_rchigh | bias | bench/bias.py | ip1/ip2 4.51/4.51 uA with wide low and 8.99/8.99 uA with wide high, imon 4.49 uA, own power 24 uW, start-up on 0.1 and 10 us ramps reaches the operating point | pass | e32af41 | 13 |
+| ff_rchigh | div8 | bench/div8.py | divides by 8 in 9 of 9 runs (300 to 700 MHz, 4 start states), duty 49.5 to 49.8%, power 45 uW at 500 MHz | pass | 876acc6 | 44 |
+| ff_rchigh | wincmp | bench/wincmp.py (equal sweeps, cases) | mlo/mhi 0.524/1.369 V, mcen 1.158 V, v1lo/v1hi 0.420/1.472 V, held cases 17 of 17 right | pass | 8f2b243 | 554 |
+| ff_rchigh | lksamp | bench/lksamp.py | early/late edges -44/+54 ps, rng edge -5 ps, power 141 uW | pass | 876acc6 | 59 |
+| ff_rchigh | clkmon | bench/clkmon.py | trip 35.3/24.9/17.9 ns at 3.5/5/7 uA, ramp peak while running 70 mV | pass | 876acc6 | 10 |
+| ff_rchigh | outbuf | bench/outbuf.sp | clk_out duty 50.14% (line end 48.57%, shift +1.57%), delay 133 ps, power 231 uW | pass | e6971d4 | 5 |
+| ff_rchigh | path | bench/duty.py | clk_out duty 50.72% at the 500 MHz lock point (band 3, 1.168 V) | pass | e6971d4 | 71 |
 
-CPU time of the rows above: 43.0 min, one ngspice process at a time.
+CPU time of the rows above: 67.9 min, one ngspice process at a time.
 
 Failed rows:
 
-- ss_cold, dcell: f_high 560.5 MHz, below 600
-- ss_cold, pfd: race at +0 ps: up, dn wrong
-- ss_cold, wincmp: held case vc1 1.80 V, vc2 0.00 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1001001, expected 0001001; held case vc1 0.00 V, vc2 1.80 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 1000110, expected 0000110; held case vc1 1.35 V, vc2 0.70 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000; held case vc1 0.70 V, vc2 1.35 V (scaled): mhi mcen mlo v1hi v1lo v2hi v2lo 0100000, expected 0000000
-- ff_hot, tapmatch: inverter against gate -9.3 ps at 500 MHz, beyond 8 ps
-- ss_rclow, cpump: up/down mismatch 175.81% at vc 1.40 V, above 5%
-- ff_rchigh, tapmatch: inverter against gate +11.5 ps at 500 MHz, beyond 8 ps
+- ff_hot, tapmatch: inverter against gate -9.6 ps at 500 MHz, beyond 8 ps
 <!-- end of crossings table -->
 
 ## What failed

@@ -121,3 +121,25 @@ The transistors' Q is 0.823 at tt and 0.751 at ss_hot, inside 0.6 to 0.85, and 0
 | The unit on vc2 removed | 0.69, 0.64, 0.73 | 11.8, 9.3, 13.1 MHz |
 
 A fifth unit on vc1 brings every corner back inside the row with the most margin, at the cost of about 14% on WN1, which raises the supply-induced jitter by about as much. These are estimates from the rates; top/sirdll.spice was not changed, and no transistor run was made with either change.
+
+## Rerun on the lvt line and the fixed sink
+
+`make smallsignal CORNER=ff_cold` on commit 11feb6e (the lvt line as extracted, the pump with its fixed
+sink, the committed fits of that commit), 2,374 s of CPU for the quiet deck and about as much for the
+kicked one. The quiet lock before the first kick is vc1 0.956 V, vc2 0.686 V in band 5.
+
+| Node | Run | Step | Fast part | Undershoot | Rate |
+|---|---|---|---|---|---|
+| vc1 | transistors | 17.27 mV | 18.6% | 3.81 mV | 7.27e7 rad/s |
+| vc1 | model | 24.15 mV | 26.4% | 0.64 mV | 4.03e7 rad/s |
+| vc2 | transistors | 26.29 mV | 43.8% | 3.19 mV | 5.99e7 rad/s |
+| vc2 | model | 44.90 mV | 43.3% | 5.85 mV | 6.50e7 rad/s |
+
+The transistors give Q 1.10 and fn 10.5 MHz, the model's kick 0.79 and 8.1 MHz, and the model bench's
+definitions 0.74 and 8.5 MHz. WN1 on transistors rose by a third against the cells before (5.49e7) and
+WN2 fell by a fifth (7.45e7). We have not separated the causes. The fixed sink's cascodes are gated by
+vc, so its current during each dn pulse moves with vc before the matching loop trims it back, which adds
+a restoring term to loop one that neither the held table nor the dummy follower carries; vc2 now sits
+0.27 V below vc1, where the half's gain is lower. A filter resized from these rates would need about
+twice C1 to bring Q back to 0.75. The runs at tt and ss_hot were not repeated on these cells, and the
+filter is not changed.
