@@ -15,14 +15,57 @@ END = "<!-- end of results table -->"
 LINE_BENCHES = {"loop", "tuning", "duty", "line"}
 
 
+# Crossings that signoff reaches from a corner with `at`
+CROSSINGS = {"ss_hot temp=-40 vdd=1.71": "ss_cold", "ff_cold temp=125 vdd=1.71": "ff_hot"}
+
+
 def read_rows(limits, run_dir):
     with open(ROOT / "signoff" / limits, "rb") as f:
-        rows = tomllib.load(f)["spec"]
+        rows = tomllib.load(f).get("spec", [])
     values = {}
     with open(Path(run_dir) / "values.csv") as f:
         for v in csv.DictReader(f):
             values.setdefault(v["row"], []).append(v)
     return rows, values
+
+
+def limit_text(row):
+    limit = " to ".join(str(row[k]) for k in ("min", "max") if k in row)
+    if "min" in row and "max" not in row:
+        limit = f"at least {row['min']}"
+    elif "max" in row and "min" not in row:
+        limit = f"at most {row['max']}"
+    if row.get("stretch"):
+        limit += " (stretch)"
+    return limit
+
+
+def measured(values, row):
+    got = {}
+    for v in values.get(row["name"], []):
+        if v["value"] != "":
+            got.setdefault(v["where"].split(" sample ")[0], []).append(float(v["value"]))
+    return got
+
+
+def source_text(row, values, got):
+    bench = row["figure"].split(".")[0]
+    sources = {v["netlist"] for v in values.get(row["name"], []) if v.get("netlist") and v["value"] != ""}
+    if not got:
+        return "-"
+    if bench in ("model", "rates"):
+        return "model fitted on the extracted line"
+    if bench == "logic":
+        return "logic bench around the model"
+    if bench == "flow":
+        return "routed controller, OpenROAD on sky130hd"
+    if row["name"] == "model_agreement":
+        return "model against transistors, extracted line"
+    if bench == "line":
+        return "extracted line"
+    if bench in LINE_BENCHES:
+        return "extracted line, other blocks schematic"
+    return ", ".join(sorted(sources))
 
 
 def table(run_dir, run_name, line_dir=None):
@@ -37,17 +80,7 @@ def table(run_dir, run_name, line_dir=None):
              "| Row | Limit | tt | ss_hot | ff_cold | Unit | Source |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
-        limit = " to ".join(str(row[k]) for k in ("min", "max") if k in row)
-        if "min" in row and "max" not in row:
-            limit = f"at least {row['min']}"
-        elif "max" in row and "min" not in row:
-            limit = f"at most {row['max']}"
-        if row.get("stretch"):
-            limit += " (stretch)"
-        got = {}
-        for v in values.get(row["name"], []):
-            if v["value"] != "":
-                got.setdefault(v["where"].split(" sample ")[0], []).append(float(v["value"]))
+        got = measured(values, row)
         cells = []
         for corner in ("tt", "ss_hot", "ff_cold"):
             found = got.get(corner)
@@ -57,25 +90,24 @@ def table(run_dir, run_name, line_dir=None):
                 cells.append(f"{found[0]:.4g}")
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
-        bench = row["figure"].split(".")[0]
-        sources = {v["netlist"] for v in values.get(row["name"], []) if v.get("netlist") and v["value"] != ""}
-        if not got:
-            source = "-"
-        elif bench == "model":
-            source = "model fitted on the extracted line"
-        elif bench == "logic":
-            source = "logic bench around the model"
-        elif bench == "flow":
-            source = "routed controller, OpenROAD on sky130hd"
-        elif row["name"] == "model_agreement":
-            source = "model against transistors, extracted line"
-        elif bench == "line":
-            source = "extracted line"
-        elif bench in LINE_BENCHES:
-            source = "extracted line, other blocks schematic"
-        else:
-            source = ", ".join(sorted(sources))
-        lines.append(f"| {row['about']} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")
+        lines.append(f"| {row['about']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {row.get('unit', '')} | {source_text(row, values, got)} |")
+
+    own, own_values = read_rows("sirdll.toml", run_dir)
+    if line_dir:
+        line_own, line_own_values = read_rows("vcdl.toml", line_dir)
+        own += line_own
+        own_values |= line_own_values
+    if own:
+        lines += ["", "Rows of the project's own configurations, in the same run (crossings reached with `at`).", "",
+                  "| Row | Limit | Where: figure | Unit | Source |", "|---|---|---|---|---|"]
+    for row in own:
+        got = measured(values | own_values, row)
+        where = ", ".join(f"{CROSSINGS.get(place, place)}: {found[0]:.4g}" if len(found) == 1
+                          else f"{CROSSINGS.get(place, place)}: {min(found):.4g} to {max(found):.4g}"
+                          for place, found in got.items()) or "-"
+        lines.append(f"| {row['about']} | {limit_text(row)} | {where} | {row.get('unit', '')} | "
+                     f"{source_text(row, values | own_values, got)} |")
     return "\n".join(lines)
 
 

@@ -47,26 +47,26 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit e13cf5b (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21, 37.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 6.266 | 5.197 | 3.839 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.822 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 2.79 | 8.79 | 19.24 | % | model against transistors, extracted line |
-| Lowest reference frequency at which some band reaches one period of delay | at most 400 | 270.1 | 198.4 | 364 | MHz | extracted line, other blocks schematic |
-| Highest reference frequency at which some band reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line, other blocks schematic |
-| Least overlap of adjacent bands, as a share of the control range | at least 10 | 52.13 | 41.26 | 59.81 | % | extracted line, other blocks schematic |
-| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 49.37 to 52.5 (20 samples) | - | - | % | extracted line, other blocks schematic |
-| Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.61 | 50.59 | 51.05 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.7313 | 0.7077 | 0.7321 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.834 | 9.576 | 10.03 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 4.535 | 14.02 | 1.375 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.823 | - | - | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 14.81 | 1.21 | 18.63 | % | model against transistors, extracted line |
+| Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
+| Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6981 | 0.7061 | 0.7381 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.638 | 9.314 | 8.536 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
@@ -76,18 +76,40 @@ Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml a
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.149 | - | - | ns | routed controller, OpenROAD on sky130hd |
 | Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
-| Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line |
+| Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line |
+
+Rows of the project's own configurations, in the same run (crossings reached with `at`).
+
+| Row | Limit | Where: figure | Unit | Source |
+|---|---|---|---|---|
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6981, ss_hot: 0.7061, ff_cold: 0.7381 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.638, ss_hot: 9.314, ff_cold: 8.536 | MHz | model fitted on the extracted line |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 402.9, ss_hot: 335.7, ff_cold: 491.4 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5675, ss_hot: 0.7123, ff_cold: 0.4608 |  | schematic |
+| Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
+| Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range, fast and hot | at least 10 | ff_hot: 49.01 | % | extracted line, other blocks schematic |
+| Arm race cases of the detector (lags 0, 10, 20 and -20 ps) whose first pulses fail their checks | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
+| Worst first pulse after arm against the steady one, same race cases | at most 10 | tt: 2.33, ss_hot: 3.72, ff_cold: 1.51 | ps | schematic |
+| Arm race cases of the detector whose first pulses fail their checks, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
+| Worst first pulse after arm against the steady one, ss_cold crossing | at most 10 | ss_cold: 3.61 | ps | schematic |
+| Held pairs of vc1 and vc2 (17, scaled with vdd) on which a window comparator output is wrong | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
+| Held pairs of vc1 and vc2 on which a window comparator output is wrong, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
+| Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
-Both configurations ended SIGNOFF PASS. Every row is met at every corner it is judged at, all four
-planted faults of signoff/sirdll.toml are caught (and the drawn line's own), and the flow rows sit in
-the tt column because the flow bench runs once and times its slow and fast corners itself. The
-supply-jitter stretch target (6 ps) is missed at ss_hot with 6.26 ps; stretch rows gate nothing, and
-doc/notes/stretch-rows.md gives the cause and what would meet it. signoff/pending, which CI prints,
-still lists two kinds of item outside the rows. One is the pump's charge after a control-voltage move,
-a block target of the pump's own (10%), which three recorded attempts left at 5.6 to 49%
-(doc/notes/cpump-dummy-tracking.md). The others are six cases of the crossings run outside CI
-(doc/notes/crossings.md).
+Both configurations ended SIGNOFF PASS, and the whole of .ci/run took 37.5 minutes on 8 cores. Every
+row is met at every corner it is judged at, the crossing rows included, all four planted faults of
+signoff/sirdll.toml are caught (and the drawn line's own), and the flow rows sit in the tt column
+because the flow bench runs once and times its slow and fast corners itself. The supply-jitter stretch
+target (6 ps) is missed at tt with 7.31 ps; stretch rows gate nothing (doc/notes/stretch-rows.md). The
+duty cycle under mismatch reaches 47.52%, 0.5% inside its row. signoff/pending, which CI prints, lists
+what is still missed outside the rows, each with its figure: block targets of the pump, the 630 MHz
+margin at ss_cold, tapmatch at ff_hot and the tt lock point on a band boundary; the model against the
+transistors on settling within 10%, on the small-signal rates (the transistor loop's own Q is 1.10 at
+ff_cold) and on 2 MHz supply ripple at ss_hot and ff_cold; and the parts not built yet (the
+third-order variant and the drawn pump, detector and tap matching blocks).
 
 ## Set-up
 

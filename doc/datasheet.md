@@ -141,26 +141,26 @@ Every row of the specification at each corner it is judged at, from the sign-off
 schematic or model. Stretch rows gate nothing.
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit e13cf5b (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21, 37.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 6.266 | 5.197 | 3.839 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.822 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 2.79 | 8.79 | 19.24 | % | model against transistors, extracted line |
-| Lowest reference frequency at which some band reaches one period of delay | at most 400 | 270.1 | 198.4 | 364 | MHz | extracted line, other blocks schematic |
-| Highest reference frequency at which some band reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line, other blocks schematic |
-| Least overlap of adjacent bands, as a share of the control range | at least 10 | 52.13 | 41.26 | 59.81 | % | extracted line, other blocks schematic |
-| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 49.37 to 52.5 (20 samples) | - | - | % | extracted line, other blocks schematic |
-| Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.61 | 50.59 | 51.05 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.7313 | 0.7077 | 0.7321 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.834 | 9.576 | 10.03 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5529 | 0.6312 | 0.5973 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 3.448 | 6.26 | 4.378 | ps | model fitted on the extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 4.535 | 14.02 | 1.375 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.823 | - | - | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 14.81 | 1.21 | 18.63 | % | model against transistors, extracted line |
+| Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
+| Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6981 | 0.7061 | 0.7381 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.638 | 9.314 | 8.536 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
@@ -170,7 +170,27 @@ Figures of the sign-off run of commit 1f41ed6 (signoff run signoff/sirdll.toml a
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.149 | - | - | ns | routed controller, OpenROAD on sky130hd |
 | Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
-| Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 774 | 633.1 | 939.3 | MHz | extracted line |
+| Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line |
+
+Rows of the project's own configurations, in the same run (crossings reached with `at`).
+
+| Row | Limit | Where: figure | Unit | Source |
+|---|---|---|---|---|
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6981, ss_hot: 0.7061, ff_cold: 0.7381 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.638, ss_hot: 9.314, ff_cold: 8.536 | MHz | model fitted on the extracted line |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 402.9, ss_hot: 335.7, ff_cold: 491.4 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5675, ss_hot: 0.7123, ff_cold: 0.4608 |  | schematic |
+| Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
+| Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
+| Least overlap of adjacent bands, as a share of the control range, fast and hot | at least 10 | ff_hot: 49.01 | % | extracted line, other blocks schematic |
+| Arm race cases of the detector (lags 0, 10, 20 and -20 ps) whose first pulses fail their checks | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
+| Worst first pulse after arm against the steady one, same race cases | at most 10 | tt: 2.33, ss_hot: 3.72, ff_cold: 1.51 | ps | schematic |
+| Arm race cases of the detector whose first pulses fail their checks, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
+| Worst first pulse after arm against the steady one, ss_cold crossing | at most 10 | ss_cold: 3.61 | ps | schematic |
+| Held pairs of vc1 and vc2 (17, scaled with vdd) on which a window comparator output is wrong | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
+| Held pairs of vc1 and vc2 on which a window comparator output is wrong, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
+| Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
 ## Loop settings
@@ -311,15 +331,14 @@ in the sign-off run and are in the table of rows.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Cell delay over every band and vc | 161.5 to 462.7 ps | 197.4 to 630.0 ps | 133.1 to 343.4 ps | |
-| Lowest frequency that some band reaches | 270 MHz | 198 MHz | 364 MHz | at most 400 MHz |
-| Highest frequency that some band reaches | 774 MHz | 633 MHz | 939 MHz | at least 600 MHz |
-| Largest band step, against a 0.8 V window | 0.45 V | 0.53 V | 0.39 V | |
-| Least overlap of adjacent bands | 52.1% | 41.3% | 59.8% | at least 10% |
-| clk_out duty cycle, nominal devices | 50.61% | 50.59% | 51.05% | 47 to 53% |
-| clk_out duty cycle, 20 mismatch samples | 49.37 to 52.50% | | | 47 to 53% |
+| Lowest frequency that some band reaches | 279 MHz | 201 MHz | 384 MHz | at most 400 MHz |
+| Highest frequency that some band reaches | 860 MHz | 691 MHz | 1060 MHz | at least 600 MHz |
+| Largest band step, against a 0.8 V window | 0.59 V | 0.73 V | 0.51 V | |
+| Least overlap of adjacent bands | 37.3% | 22.9% | 47.1% | at least 10% |
+| clk_out duty cycle, nominal devices | 50.48% | 50.62% | 50.84% | 47 to 53% |
+| clk_out duty cycle, 20 mismatch samples | 47.52 to 52.04% | | | 47 to 53% |
 
-Extracted line, tuning and duty benches of the sign-off run of commit 1f41ed6. The line's own
+Extracted line, tuning and duty benches of the sign-off run of commit e13cf5b; the band steps are those of the note on the delay cell with lvt NMOS. The line's own
 configuration (signoff/vcdl.toml) gives the same highest frequency on the line alone.
 doc/plots/tuning.png shows the delay a cell against vc in every band at the three corners.
 
@@ -354,16 +373,17 @@ Integration notes:
 
 The delay line is the one drawn block. layout/vcdl.py draws the delay cell once and places it eight
 times at a 13.6 um pitch, with the control rail broken between cells 4 and 5 and the midpoint brought
-out. Magic's full DRC and the kit's KLayout deck find no violation and netgen matches 208 devices and 10
-ports (the sign-off run of commit 1f41ed6, signoff/vcdl.toml).
+out. The NMOS row sits under an lvtn layer for the nfet_01v8_lvt devices. Magic's full DRC and the
+kit's KLayout deck find no violation and netgen matches 208 devices and 10 ports (the note on the drawn
+delay line, `signoff run signoff/vcdl.toml --only drc,lvs`).
 
 | Figure | Value |
 |---|---|
-| Delay cell | 13.6 x 29.795 um |
-| Line with its end spines | 115.65 x 29.795 um, 3445.8 um² |
-| Extracted wiring on x and out (Magic) | 7.82 and 7.66 fF |
-| Varactor well junction | 1.39 fF area term (Magic) and 8.01 fF sidewall term (added) |
-| Extracted control rails vc1, vc2 (Magic) | 26.3 and 27.0 fF of wiring |
+| Delay cell | 13.6 x 29.88 um (406.4 um²) |
+| Line with its end spines | 115.65 x 29.88 um, 3455.6 um² |
+| Extracted wiring on x and out (Magic, cells two to seven) | 7.53 and 7.37 fF |
+| Varactor well junction | 1.17 fF area term (Magic) and 7.04 fF sidewall term (added) |
+| Extracted control rails vc1, vc2 (Magic) | 24.3 and 25.0 fF of wiring |
 
 ![The drawn delay line](plots/vcdl_layout.png)
 
@@ -373,22 +393,20 @@ separate, quiet supply for the line and tapmatch, and keep vc1 and vc2 short and
 
 ## Crossings and open items
 
-Each block's shortest bench was run once at the four crossings (`make crossings`, table in
-doc/notes/crossings.md). The line, tapmatch and the receive path were run on the extracted line and the
-other blocks on the schematic; the bias block was run again with its wide leg and passes at all four.
-Every block works at every crossing. These cases miss a row or a block budget there:
+Each block's shortest bench was run at the four crossings on the final cells (`python3
+bench/crossings.py --crossing X` for each crossing on commit 11feb6e, table in doc/notes/crossings.md).
+The line, tapmatch and the receive path were run on the extracted line and the other blocks on the
+schematic. Every block works at every crossing, and one case misses a block budget:
 
-| Crossing | Block | Figure | Limit or budget |
+| Crossing | Block | Figure | Budget |
 |---|---|---|---|
-| ss_cold | line | f_high 560.5 MHz (extracted) | at least 600 MHz |
-| ss_cold | pfd | first dn pulse after arm at zero lag 261 ps, steady 167 ps | first pulse at the steady width |
-| ss_cold | wincmp | 4 of 17 held cases wrong with split inputs | every case right |
-| ff_rchigh | tapmatch | inverter path 11.5 ps slower than the gate path (extracted line) | ±8 ps |
-| ff_hot | tapmatch | inverter path 9.3 ps faster than the gate path (extracted line) | ±8 ps |
-| ss_rclow | cpump | DC sweep on a second operating point, 176% mismatch | 5% |
+| ff_hot | tapmatch | inverter path 9.6 ps faster than the gate path at the 500 MHz lock point (extracted line) | ±8 ps |
 
-ss_cold, at -40 °C and 1.71 V, lies outside the three judged corners, so a chip that must lock at
-600 MHz there needs a faster band 0 than this line has.
+The crossings that signoff can reach by temperature and supply are rows of signoff/sirdll.toml and
+signoff/vcdl.toml, judged in CI: the line's range and band overlap at ss_cold and ff_hot, the
+detector's arm race and the comparator's held cases at ss_cold. f_high at ss_cold is 626.7 MHz on the
+drawn line, which holds the specification's 600 MHz there with 4.5% to spare, short of the 5% that the
+margin work aimed at. The passives crossings (ss_rclow, ff_rchigh) stay in the recorded run.
 
 ## Block figures
 
@@ -421,12 +439,15 @@ was added; at tt they were swept again and agree within 1 mV.
 ## Open items
 
 Every row of the specification is met at every corner in the run above, and every planted fault is
-caught. These items stay on signoff/pending:
+caught. signoff/pending, which CI prints, holds the items below:
 
-- The pump's charge after a control-voltage move is 5.6 to 49% off its own 10% block target (worst of
-  eight moves, ss_hot at a 0.1 V move), after three recorded attempts
-  (doc/notes/cpump-dummy-tracking.md). The loop locks and the model agrees with the transistor loop
-  within 20% regardless.
-- The six crossing cases in the table above.
-- The supply-jitter stretch target is missed at ss_hot (6.26 ps against 6 ps), and stretch rows gate
-  nothing. doc/notes/stretch-rows.md gives its cause and what would meet it.
+- Block targets. The pump's charge after a control-voltage move (29.9 to 53.6% off its own 10% target
+  with the fixed sink), its lone-pulse charge mismatch at ss_hot (13.6% at vc 1.4 V), the 630 MHz
+  margin at ss_cold (626.7 MHz), tapmatch at ff_hot (-9.6 ps) and the tt lock point on the band 2 to 3
+  boundary.
+- The model against the transistors. Settling within 10% (14.8% at tt, 18.6% at ff_cold, inside the 20%
+  row), the small-signal rates within 20% (WN1 44.6% low at ff_cold), the transistor loop's own Q at
+  ff_cold (1.10), the 2 MHz ripple on transistors at ss_hot and ff_cold, and the supply-jitter stretch
+  target at tt (7.31 ps against 6 ps; stretch rows gate nothing, doc/notes/stretch-rows.md).
+- Parts not built yet. The third-order variant and its drawn line, and the drawn pump, detector and
+  tap matching blocks, whose locked limits no configuration includes yet.
