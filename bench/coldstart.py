@@ -278,7 +278,7 @@ def switch_run(work, band, period, corner, reuse):
     refs = measure.rising_edges(t, data["v(xdll.refr)"], vdd / 2)
     times, errors = measure.phase_errors(refs, measure.rising_edges(t, data["v(xdll.outr)"], vdd / 2), period)
     nodes = ("xdll.vc1", "xdll.vc2") + PUMP_NODES
-    means = {node: cycle_means(t, data[f"v({node})"], refs) for node in nodes}
+    means = {node: measure.cycle_means(t, data[f"v({node})"], refs) for node in nodes}
     print(f"# wide falls at {SWITCH_AT * 1e9:.0f} ns, start {SWITCH_VC:.2f} V in band {band}; {cpu:.1f} s CPU")
     print("# time_ns error_ps " + " ".join(node.replace("xdll.", "") for node in nodes) + " (cycle means, V)")
     for k, edge in enumerate(refs[:-1]):
@@ -349,25 +349,6 @@ def decisions(edges, after):
         raise ValueError("lock rises before rst_n is released")
     return {"released": released, "armed": armed, "steps": steps,
             "lock": rises[0] if rises else None, "falls": [k for k in falls if rises and k > rises[0]]}
-
-
-def cycle_means(t, v, edges):
-    """Mean of v over each interval between consecutive edges, one value fewer than edges."""
-    t, v = measure._trace(t, v)
-    edges = measure._increasing(measure._vector(edges, "edges"), "edges")
-    if edges.size < 2:
-        raise ValueError("two edges at least are needed")
-    if edges[0] < t[0] or edges[-1] > t[-1]:
-        raise ValueError("edges outside the trace")
-    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
-
-    def integral(x):
-        k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
-        vx = np.interp(x, t, v)
-        return area[k] + 0.5 * (v[k] + vx) * (x - t[k])
-
-    whole = integral(edges)
-    return np.diff(whole) / np.diff(edges)
 
 
 def longest_run(values):
@@ -517,7 +498,7 @@ def main():
     outputs.update({name: data[f"v({name}_pin)"] for name in MONITORS})
     after = levels(t, outputs, np.minimum(edges + spacing / 2, t[-1]), vdd)
     found = decisions(edges, after)
-    means = {node: cycle_means(t, data[f"v(xdll.{node})"], np.append(edges, min(edges[-1] + spacing, t[-1])))
+    means = {node: measure.cycle_means(t, data[f"v(xdll.{node})"], np.append(edges, min(edges[-1] + spacing, t[-1])))
              for node in ("vc1", "vc2")}
     write_rows(work / "clkdiv_samples.csv", {"edge": edges, **means, **flags, **after}, CLKDIV_COLUMNS)
     released = found["released"]
@@ -561,7 +542,7 @@ def main():
     # The varactors kick both nodes at every cell's edge, by tens of mV within a cycle, so a
     # node is compared by its mean over the reference cycle and not by its value at refr's edge.
     for node in ("vc1", "vc2"):
-        series[f"{node}_mean"] = cycle_means(t, data[f"v(xdll.{node})"], refs)[index[keep]]
+        series[f"{node}_mean"] = measure.cycle_means(t, data[f"v(xdll.{node})"], refs)[index[keep]]
     # Outputs are read mid-cycle, away from refr's edge, which lies within a buffer delay of
     # the controller's own output edges.
     series.update(levels(t, outputs, np.minimum(series["time"] + period / 2, t[-1]), vdd))

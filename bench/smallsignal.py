@@ -42,22 +42,6 @@ STEP_CYCLES = 150
 
 # MEASUREMENT
 
-def cycle_means(t, v, bounds):
-    """Mean of v over each interval between consecutive bounds, by the trapezoid rule."""
-    t, v = measure._trace(t, v)
-    bounds = measure._increasing(measure._vector(bounds, "bounds"), "bounds")
-    if bounds.size < 2:
-        raise ValueError("two bounds at least")
-    if bounds[0] < t[0] or bounds[-1] > t[-1]:
-        raise ValueError(f"bounds {bounds[0]:.4g} to {bounds[-1]:.4g} s outside the trace")
-    inside = (t > bounds[0]) & (t < bounds[-1])
-    grid = np.union1d(t[inside], bounds)
-    values = np.interp(grid, t, v)
-    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
-    at_bounds = np.interp(bounds, grid, area)
-    return np.diff(at_bounds) / np.diff(bounds)
-
-
 def decay_fit(times, values, start, window):
     """One exponential a*exp(-rate*(t - start)) fitted to the samples in [start, start + window).
 
@@ -337,9 +321,9 @@ def main():
     centres = 0.5 * (bounds[1:] + bounds[:-1])
     columns = [("vc1", "v(xdll.vc1)"), ("vc2", "v(xdll.vc2)")]
     columns += [(f"{node}{n}", f"v(xdll.xcp{n}.{node})") for n in (1, 2) for node in PUMP_NODES]
-    differences = {label: cycle_means(data["kicked"]["time"], data["kicked"][name], bounds)
-                   - cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns}
-    quiet_means = {label: cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns[:2]}
+    differences = {label: measure.cycle_means(data["kicked"]["time"], data["kicked"][name], bounds)
+                   - measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns}
+    quiet_means = {label: measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns[:2]}
     with open(work / "smallsignal_cycles.csv", "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["time_ns", "vc1_quiet_v", "vc2_quiet_v"] + [f"d{label}_mv" for label, _ in columns])

@@ -227,3 +227,22 @@ def settling_time(times, errors, t_release, tail=32):
     if last >= times.size - tail:
         raise ValueError("not settled before the tail window")
     return float(times[last] - t_release)
+
+
+def cycle_means(t, v, edges):
+    """Mean of v over each interval between consecutive edges, one value fewer than edges."""
+    t, v = _trace(t, v)
+    edges = _increasing(_vector(edges, "edges"), "edges")
+    if edges.size < 2:
+        raise ValueError("two edges at least are needed")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("edges outside the trace")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+
+    def integral(x):
+        k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+        vx = np.interp(x, t, v)
+        return area[k] + 0.5 * (v[k] + vx) * (x - t[k])
+
+    whole = integral(edges)
+    return np.diff(whole) / np.diff(edges)

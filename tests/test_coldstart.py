@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from sim import spice
+from sim import measure, spice
 
 spec = importlib.util.spec_from_file_location("coldstart", spice.ROOT / "bench" / "coldstart.py")
 coldstart = importlib.util.module_from_spec(spec)
@@ -99,9 +99,9 @@ def test_flag_without_a_wave_fails():
 
 def test_cycle_means_of_a_ramp_and_a_pulse():
     t = np.linspace(0, 10e-9, 1001)
-    assert coldstart.cycle_means(t, t * 1e9, [1.234e-9, 3.5e-9, 8e-9]) == pytest.approx([2.367, 5.75])
+    assert measure.cycle_means(t, t * 1e9, [1.234e-9, 3.5e-9, 8e-9]) == pytest.approx([2.367, 5.75])
     pulse = np.where(np.mod(t, 2e-9) < 0.6e-9, 1.8, 0.0)
-    means = coldstart.cycle_means(t, pulse, [0.3e-9, 2.3e-9, 4.3e-9])
+    means = measure.cycle_means(t, pulse, [0.3e-9, 2.3e-9, 4.3e-9])
     assert means == pytest.approx([0.54, 0.54], abs=0.01)
 
 
@@ -109,7 +109,7 @@ def test_cycle_means_of_a_ramp_and_a_pulse():
 def test_cycle_means_fail_without_two_edges_inside_the_trace(edges):
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(ValueError):
-        coldstart.cycle_means(t, np.zeros(101), edges)
+        measure.cycle_means(t, np.zeros(101), edges)
 
 
 # CONTROLLER IN THE DECK

@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from sim import spice
+from sim import measure, spice
 
 spec = importlib.util.spec_from_file_location("smallsignal", spice.ROOT / "bench" / "smallsignal.py")
 smallsignal = importlib.util.module_from_spec(spec)
@@ -21,23 +21,23 @@ def cycle_times(count=120, start=0.0):
 def test_cycle_mean_removes_a_ripple_at_the_cycle_rate():
     t = np.linspace(0, 20 * T, 4001)
     v = 0.8 + 0.05 * np.sin(2 * np.pi * t / T)
-    means = smallsignal.cycle_means(t, v, T * np.arange(21))
+    means = measure.cycle_means(t, v, T * np.arange(21))
     assert means == pytest.approx(np.full(20, 0.8), abs=1e-6)
 
 
 def test_cycle_mean_of_a_ramp_is_its_midpoint():
     t = np.linspace(0, 10 * T, 777)
     v = 1e6 * t
-    means = smallsignal.cycle_means(t, v, T * np.arange(11))
+    means = measure.cycle_means(t, v, T * np.arange(11))
     assert means == pytest.approx(1e6 * T * (np.arange(10) + 0.5), rel=1e-9)
 
 
 def test_cycle_mean_outside_the_trace_fails():
     t = np.linspace(0, 10 * T, 101)
     with pytest.raises(ValueError):
-        smallsignal.cycle_means(t, np.zeros(101), T * np.arange(12))
+        measure.cycle_means(t, np.zeros(101), T * np.arange(12))
     with pytest.raises(ValueError):
-        smallsignal.cycle_means(t, np.zeros(100), T * np.arange(5))
+        measure.cycle_means(t, np.zeros(100), T * np.arange(5))
 
 
 # DECAY FIT
