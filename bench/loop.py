@@ -96,10 +96,11 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
     else:
         lines += ["set wr_singlescale",
                   "set wr_vecnames",
-                  "save xdll.refr xdll.outr xdll.midb xdll.outm xdll.vc1 xdll.vc2 early late i(vdd) i(vddl) vdd vddl",
+                  "save xdll.refr xdll.outr xdll.midb xdll.outm xdll.ref xdll.mid xdll.out xdll.vc1 xdll.vc2 "
+                  "early late i(vdd) i(vddl) vdd vddl",
                   f"tran {step} {stop}",
-                  "wrdata loop.dat v(xdll.refr) v(xdll.outr) v(xdll.midb) v(xdll.outm) v(xdll.vc1) v(xdll.vc2) v(early) v(late) "
-                  "i(vdd) i(vddl)",
+                  "wrdata loop.dat v(xdll.refr) v(xdll.outr) v(xdll.midb) v(xdll.outm) v(xdll.ref) v(xdll.mid) "
+                  "v(xdll.out) v(xdll.vc1) v(xdll.vc2) v(early) v(late) i(vdd) i(vddl)",
                   "rusage time"]
     lines += [
               ".endc",
@@ -155,10 +156,44 @@ def figures(data, vdd, period, release, cycles=32):
     return result, dict(time=times, error=errors, vc1=vc1, vc2=vc2, early=early, late=late)
 
 
+def loop_two(data, vdd, period, times, cycles=32):
+    """pfd2's error, the split of the halves and each node's cycle mean at every reference edge
+    in times, and loop two's figures over the last `cycles` of them."""
+    t = data["time"]
+    level = vdd / 2
+    midb = measure.rising_edges(t, data["v(xdll.midb)"], level)
+    outm = measure.rising_edges(t, data["v(xdll.outm)"], level)
+    pfd2_times, pfd2_errors = measure.phase_errors(midb, outm, period)
+
+    # The line's own nodes are timed at half of vddl, the level of the line delay tables, so that
+    # D1 and D2 are the tables' first and second halves and the split reads against their gains.
+    ref, mid, out = (measure.rising_edges(t, data[f"v(xdll.{node})"], level) for node in ("ref", "mid", "out"))
+    launched, first, second = measure.half_delays(ref, mid, out)
+
+    columns = {"error2": measure.nearest_values(times, pfd2_times, pfd2_errors, period),
+               "first": measure.nearest_values(times, launched, first, period),
+               "second": measure.nearest_values(times, launched, second, period)}
+    columns["split"] = columns["second"] - columns["first"]
+
+    # The line's edges kick both nodes within every cycle, each in its own half, so a node's lock
+    # point is its mean over the cycle and not its value at refr's edge.
+    for node in ("vc1", "vc2"):
+        means = measure.cycle_means(t, data[f"v(xdll.{node})"], times)
+        columns[f"{node}_mean"] = np.concatenate(([np.nan], means))
+
+    result = measure.loop_two_figures(columns["error2"], columns["split"], columns["vc1_mean"],
+                                      columns["vc2_mean"], cycles=cycles)
+    result["first_ps"] = float(np.mean(columns["first"][-cycles:])) * 1e12
+    result["second_ps"] = float(np.mean(columns["second"][-cycles:])) * 1e12
+    return result, columns
+
+
 def write_cycles(path, series):
-    """One row a reference edge: time, pfd1 error, control voltages and, where present, the flags."""
+    """One row a reference edge: time, pfd1 error, control voltages and, where present, the flags,
+    pfd2's error and the split of the halves."""
     columns = [("time_ns", "time", 1e9), ("error_ps", "error", 1e12), ("vc1_v", "vc1", 1), ("vc2_v", "vc2", 1),
-               ("early", "early", 1), ("late", "late", 1)]
+               ("early", "early", 1), ("late", "late", 1), ("pfd2_error_ps", "error2", 1e12),
+               ("split_ps", "split", 1e12)]
     columns = [c for c in columns if c[1] in series]
     with open(path, "w", newline="") as f:
         writer = csv.writer(f)
@@ -225,7 +260,6 @@ def main():
 
     tail = min(32, args.cycles // 2)
     result, series = figures(data, corner["vdd"], period, START_AT, cycles=tail)
-    write_cycles(work / "loop_cycles.csv", series)
 
     print(f"# loop run: {args.cycles} cycles, {steps} time points, {cpu:.1f} s CPU")
     print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over the last "
@@ -235,6 +269,25 @@ def main():
     print(f"locked = {result['locked']}")
     print(f"static_phase_error_ps = {result['static_phase_error_ps']:.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
+
+    # LOOP TWO AND THE HALVES
+    # A run that gives no figure here still goes on to the comparison, and these rows then fail
+    # as not measured.
+    try:
+        two, columns = loop_two(data, corner["vdd"], period, series["time"], cycles=tail)
+    except ValueError as error:
+        print(f"# loop two: {error}")
+    else:
+        series.update(error2=columns["error2"], split=columns["split"])
+        print(f"# pfd2 error {two['mean_pfd2_error_ps']:+.2f} ps mean (positive: outm late); halves D1 "
+              f"{two['first_ps']:.2f} ps, D2 {two['second_ps']:.2f} ps, D2 - D1 {two['mean_split_ps']:+.2f} ps")
+        print(f"# cycle means vc1 {two['vc1_mean']:.4f} V, vc2 {two['vc2_mean']:.4f} V, vc1 - vc2 "
+              f"{two['mean_split_v']:+.4f} V; least margin to 0.4..1.4 V on {two['lock_margin_node']}")
+        print(f"pfd2_error_ps = {two['pfd2_error_ps']:.3f}")
+        print(f"split_ps = {two['split_ps']:.3f}")
+        print(f"split_v = {two['split_v']:.4f}")
+        print(f"lock_margin_v = {two['lock_margin_v']:.4f}")
+    write_cycles(work / "loop_cycles.csv", series)
 
     # MODEL AGAINST TRANSISTORS FROM THE SAME START
     # A run that has not settled gives no figure, and the row then fails as not measured.

@@ -170,6 +170,75 @@ def lock_figures(times, errors, vc1, vc2, early, late, delays, period, cycles=32
     }
 
 
+# LOOP TWO AND THE HALVES
+
+def half_delays(ref_edges, mid_edges, out_edges):
+    """Delays of the two halves for each reference edge, with edges paired by count.
+
+    D1 runs from ref to mid and D2 from mid to out, each edge the one that the reference
+    edge launched, as in line_delays. Returns the reference edges, D1 and D2.
+    """
+    ref, to_mid = line_delays(ref_edges, mid_edges)
+    _, to_out = line_delays(ref_edges, out_edges)
+    count = min(to_mid.size, to_out.size)
+    return ref[:count], to_mid[:count], to_out[:count] - to_mid[:count]
+
+
+def nearest_values(times, event_times, values, period):
+    """Value of the event nearest each time, NaN where no event lies within half a period."""
+    times = _increasing(_vector(times, "times"), "times")
+    events = _increasing(_vector(event_times, "event_times"), "event_times")
+    values = _vector(values, "values")
+    _same_length(event_times=events, values=values)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period: {period}")
+
+    after = np.clip(np.searchsorted(events, times), 0, events.size - 1)
+    before = np.clip(after - 1, 0, events.size - 1)
+    nearest = np.where(np.abs(events[before] - times) < np.abs(events[after] - times), before, after)
+    found = np.abs(events[nearest] - times) <= period / 2
+    return np.where(found, values[nearest], np.nan)
+
+
+def loop_two_figures(errors2, splits, vc1, vc2, cycles=32, vmin=0.4, vmax=1.4):
+    """Loop two's static error, the split of the halves and the lock points over the last
+    `cycles` reference edges.
+
+    Every vector holds one value a reference edge: errors2 is pfd2's error (outm less midb,
+    positive when outm is late), splits is D2 - D1, and vc1 and vc2 are the nodes' means over
+    the cycle that ends at the edge. The lock margin is the least distance of either node's
+    mean from the nearer end of [vmin, vmax], negative outside it. A missing value inside the
+    window raises.
+    """
+    vectors = {"errors2": errors2, "splits": splits, "vc1": vc1, "vc2": vc2}
+    vectors = {name: np.asarray(a, dtype=float) for name, a in vectors.items()}
+    _same_length(**vectors)
+    if cycles < 2:
+        raise ValueError(f"cycles: {cycles}")
+    if vectors["vc1"].size < cycles:
+        raise ValueError(f"{vectors['vc1'].size} reference edges, {cycles} needed")
+    last = {name: _vector(a[-cycles:], name) for name, a in vectors.items()}
+
+    error2 = float(last["errors2"].mean())
+    split = float(last["splits"].mean())
+    means = {node: float(last[node].mean()) for node in ("vc1", "vc2")}
+    margins = {node: min(v - vmin, vmax - v) for node, v in means.items()}
+    tightest = min(margins, key=margins.get)
+
+    return {
+        "pfd2_error_ps": abs(error2) * 1e12,
+        "mean_pfd2_error_ps": error2 * 1e12,
+        "split_ps": abs(split) * 1e12,
+        "mean_split_ps": split * 1e12,
+        "split_v": abs(means["vc1"] - means["vc2"]),
+        "mean_split_v": means["vc1"] - means["vc2"],
+        "vc1_mean": means["vc1"],
+        "vc2_mean": means["vc2"],
+        "lock_margin_v": margins[tightest],
+        "lock_margin_node": tightest,
+    }
+
+
 # POWER
 
 def average_power(t, v, i, t0, t1):

@@ -67,14 +67,19 @@ def corners():
     return {**extra, **signoff}
 
 
-def corner_header(name, seed=1):
-    """Model includes for one corner, in the order the kit's own library section uses."""
-    c = corners()[name]
+def corner_header(name, seed=1, temp=None, vdd=None):
+    """Model includes for one corner, in the order the kit's own library section uses. temp and vdd,
+    where given, replace the corner's own, as at a crossing of the ranges."""
+    c = dict(corners()[name])
+    title = name
+    if temp is not None or vdd is not None:
+        c.update({key: f"{float(value):g}" for key, value in (("temp", temp), ("vdd", vdd)) if value is not None})
+        title = f"{name} at {c['temp']} C, {c['vdd']} V"
     level = {"high": "high", "low": "low"}
     res, cap = (level.get(c.get(k), "nom") for k in ("res", "cap"))
     rescap = "res_{}__cap_{}".format(*("typical" if w == "nom" else w for w in (res, cap)))
     cont = COMBINED / "continuous"
-    lines = [f"* {name}"]
+    lines = [f"* {title}"]
     lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
                                        "process_mc_factor=1", "mismatch_factor=1")]
     lines += [f".include {cont}/parameters_fet_{c['process']}.spice",
@@ -93,21 +98,46 @@ def corner_header(name, seed=1):
 
 
 def run_header():
-    """The header of this run: signoff's where it set one, else the corner's own."""
+    """The header of this run: signoff's where it set one, else the corner's own with the
+    temperature and supply that SIGNOFF_TEMP and SIGNOFF_VDD set."""
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         return Path(path).read_text()
-    return corner_header(os.environ.get("SIGNOFF_CORNER", "tt"))
+    name, temp, vdd = _run_setting()
+    return corner_header(name, temp=temp, vdd=vdd)
 
 
 def run_corner():
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    """The corner of this run, with the temperature and supply that signoff set."""
+    name, temp, vdd = _run_setting()
     c = dict(corners()[name])
-    if os.environ.get("SIGNOFF_VDD"):
-        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    if os.environ.get("SIGNOFF_TEMP"):
-        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    if temp is not None:
+        c["temp"] = temp
+    if vdd is not None:
+        c["vdd"] = vdd
     return c
+
+
+def _run_setting():
+    """Corner, temperature and supply from signoff's variables, None where one is unset or empty."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    known = corners()
+    if name not in known:
+        raise SpiceError(f"SIGNOFF_CORNER={name!r} is not a corner: {', '.join(sorted(known))}")
+    return name, _number("SIGNOFF_TEMP", -273.15), _number("SIGNOFF_VDD", 0.0)
+
+
+def _number(variable, floor):
+    text = os.environ.get(variable)
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"{variable}={text!r} is not a number") from None
+    if not np.isfinite(value) or value <= floor:
+        raise SpiceError(f"{variable}={text!r} is outside the range a run can take")
+    return value
 
 
 def schematic_cells(names):

@@ -279,6 +279,131 @@ def test_lock_figures_reject_bad_vectors(name):
         measure.lock_figures(**inputs)
 
 
+# LOOP TWO AND THE HALVES
+
+def test_half_delays_of_a_split_line():
+    ref = 0.2e-9 + T * np.arange(20)
+    first, second = 0.97e-9, 1.05e-9
+    launched, d1, d2 = measure.half_delays(ref, ref + first, ref + first + second)
+    assert launched == pytest.approx(ref)
+    assert d1 == pytest.approx(np.full(20, first), abs=1e-16)
+    assert d2 == pytest.approx(np.full(20, second), abs=1e-16)
+
+
+def test_half_delays_see_swapped_taps():
+    ref = 0.2e-9 + T * np.arange(20)
+    _, d1, d2 = measure.half_delays(ref, ref + 2.02e-9, ref + 0.97e-9)
+    assert d1 == pytest.approx(np.full(20, 2.02e-9), abs=1e-16)
+    assert d2 == pytest.approx(np.full(20, -1.05e-9), abs=1e-16)
+
+
+def test_half_delays_pair_by_count_from_a_start_at_rest():
+    ref = 0.2e-9 + T * np.arange(20)
+    mid = np.concatenate(([0.1e-9], ref + 1.3e-9))
+    out = ref[:-1] + 2.5e-9
+    launched, d1, d2 = measure.half_delays(ref, mid, out)
+    assert launched.size == 19
+    assert d1 == pytest.approx(np.full(19, 1.3e-9), abs=1e-16)
+    assert d2 == pytest.approx(np.full(19, 1.2e-9), abs=1e-16)
+
+
+@pytest.mark.parametrize("ref, mid, out", [([], [1e-9], [2e-9]), ([0.0], [], [2e-9]), ([0.0], [1e-9], []),
+                                           ([0.0], [1e-9], [np.nan]), ([0.0, 2e-9], [3e-9, 1e-9], [4e-9])])
+def test_half_delays_reject_bad_edges(ref, mid, out):
+    with pytest.raises(ValueError):
+        measure.half_delays(ref, mid, out)
+
+
+def test_nearest_values_pick_the_nearest_event_on_either_side():
+    times = T * np.arange(1, 5)
+    events = np.array([T - 0.3e-9, 2 * T + 0.6e-9, 3 * T + 0.2e-9, 4 * T - 0.1e-9, 4 * T + 0.5e-9])
+    values = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert measure.nearest_values(times, events, values, T) == pytest.approx([1.0, 2.0, 3.0, 4.0])
+
+
+def test_nearest_values_leave_a_gap_without_an_event():
+    times = T * np.arange(1, 4)
+    values = measure.nearest_values(times, [T + 0.1e-9, 3 * T - 0.2e-9], [7.0, 9.0], T)
+    assert values[0] == 7.0 and values[2] == 9.0
+    assert np.isnan(values[1])
+
+
+@pytest.mark.parametrize("times, events, values, period", [
+    ([1e-9], [1e-9, 2e-9], [1.0], T), ([1e-9], [], [], T), ([1e-9], [2e-9, 1e-9], [1.0, 2.0], T),
+    ([np.nan], [1e-9], [1.0], T), ([1e-9], [1e-9], [np.nan], T), ([1e-9], [1e-9], [1.0], 0.0),
+])
+def test_nearest_values_reject_bad_input(times, events, values, period):
+    with pytest.raises(ValueError):
+        measure.nearest_values(times, events, values, period)
+
+
+def loop_two_inputs(count=40, error2=3e-12, split=20e-12, vc1=0.9, vc2=0.8):
+    return dict(errors2=np.full(count, error2), splits=np.full(count, split),
+                vc1=np.full(count, vc1), vc2=np.full(count, vc2))
+
+
+def test_loop_two_figures_known_answer():
+    inputs = loop_two_inputs()
+    inputs["errors2"] = 3e-12 + 2e-12 * np.sin(np.arange(40))
+    inputs["vc2"] = 0.8 + 0.01 * np.cos(np.arange(40))
+    figures = measure.loop_two_figures(**inputs)
+    assert figures["mean_pfd2_error_ps"] == pytest.approx(inputs["errors2"][-32:].mean() * 1e12)
+    assert figures["pfd2_error_ps"] == pytest.approx(figures["mean_pfd2_error_ps"])
+    assert figures["split_ps"] == pytest.approx(20.0)
+    assert figures["vc2_mean"] == pytest.approx(inputs["vc2"][-32:].mean())
+    assert figures["split_v"] == pytest.approx(0.9 - inputs["vc2"][-32:].mean())
+    assert figures["lock_margin_v"] == pytest.approx(inputs["vc2"][-32:].mean() - 0.4)
+    assert figures["lock_margin_node"] == "vc2"
+
+
+def test_loop_two_figures_print_magnitudes_and_keep_signs():
+    figures = measure.loop_two_figures(**loop_two_inputs(error2=-6e-12, split=-25e-12, vc1=0.7, vc2=0.95))
+    assert figures["mean_pfd2_error_ps"] == pytest.approx(-6.0)
+    assert figures["pfd2_error_ps"] == pytest.approx(6.0)
+    assert figures["mean_split_ps"] == pytest.approx(-25.0)
+    assert figures["split_ps"] == pytest.approx(25.0)
+    assert figures["mean_split_v"] == pytest.approx(-0.25)
+    assert figures["split_v"] == pytest.approx(0.25)
+
+
+def test_loop_two_figures_look_only_at_the_last_cycles():
+    inputs = loop_two_inputs()
+    inputs["errors2"][:8] = np.nan
+    inputs["splits"][:8] = 300e-12
+    inputs["vc1"][0] = np.nan
+    figures = measure.loop_two_figures(**inputs)
+    assert figures["pfd2_error_ps"] == pytest.approx(3.0)
+    assert figures["split_ps"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("low, high, margin", [(0.55, 1.3, 0.1), (0.45, 1.2, 0.05), (0.3, 1.2, -0.1),
+                                               (0.9, 1.5, -0.1)])
+def test_loop_two_figures_least_margin_in_both_orders(order, low, high, margin):
+    vc1, vc2 = (low, high)[::order]
+    figures = measure.loop_two_figures(**loop_two_inputs(vc1=vc1, vc2=vc2))
+    assert figures["lock_margin_v"] == pytest.approx(margin)
+    tighter = low if low - 0.4 < 1.4 - high else high
+    assert figures["lock_margin_node"] == ("vc1" if vc1 == tighter else "vc2")
+
+
+def test_loop_two_figures_need_enough_edges():
+    with pytest.raises(ValueError):
+        measure.loop_two_figures(**loop_two_inputs(count=31))
+
+
+@pytest.mark.parametrize("name", ["errors2", "splits", "vc1", "vc2"])
+def test_loop_two_figures_reject_bad_vectors(name):
+    inputs = loop_two_inputs()
+    inputs[name] = inputs[name][:-1]
+    with pytest.raises(ValueError):
+        measure.loop_two_figures(**inputs)
+    inputs = loop_two_inputs()
+    inputs[name][-5] = np.nan
+    with pytest.raises(ValueError):
+        measure.loop_two_figures(**inputs)
+
+
 # POWER
 
 def test_average_power_of_a_constant_current():

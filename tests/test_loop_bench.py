@@ -1,0 +1,109 @@
+import csv
+import importlib.util
+
+import numpy as np
+import pytest
+
+from sim import spice
+
+spec = importlib.util.spec_from_file_location("loop_bench", spice.ROOT / "bench" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+T = 2e-9
+VDD = 1.8
+START = 0.5e-9
+FIRST = 0.99e-9
+SECOND = 1.03e-9
+
+
+def clock(t, delay, high=0.5, edge=50e-12):
+    phase = np.mod(t - delay, T)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high * T) / edge, 0, 1)
+    return VDD * (rise - fall) * (t >= delay)
+
+
+def locked_run(outm_late=7e-12, first=FIRST, second=SECOND, vc1=0.9, vc2=0.8):
+    """Waveforms of a locked loop: refr and outr behind equal pairs, midb from mid's falling edge."""
+    t = np.arange(0, 100e-9, 5e-12)
+    pair = 50e-12
+    out = START + first + second
+    data = {"time": t,
+            "v(xdll.ref)": clock(t, START),
+            "v(xdll.mid)": clock(t, START + first),
+            "v(xdll.out)": clock(t, out),
+            "v(xdll.refr)": clock(t, START + pair),
+            "v(xdll.outr)": clock(t, out + pair),
+            "v(xdll.midb)": clock(t, START + first + T / 2 + pair),
+            "v(xdll.vc1)": vc1 + 0.05 * np.sin(2 * np.pi * t / T),
+            "v(xdll.vc2)": np.full(t.size, vc2)}
+    data["v(xdll.outm)"] = clock(t, START + first + T / 2 + pair + outm_late)
+    times = np.arange(START + pair + 2 * T, 95e-9, T)
+    return data, times
+
+
+def test_loop_two_known_answer():
+    data, times = locked_run()
+    figures, columns = loop.loop_two(data, VDD, T, times)
+    assert figures["mean_pfd2_error_ps"] == pytest.approx(7.0, abs=0.01)
+    assert figures["first_ps"] == pytest.approx(FIRST * 1e12, abs=0.01)
+    assert figures["second_ps"] == pytest.approx(SECOND * 1e12, abs=0.01)
+    assert figures["mean_split_ps"] == pytest.approx(40.0, abs=0.01)
+    assert figures["mean_split_v"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["lock_margin_v"] == pytest.approx(0.4, abs=1e-4)
+    assert np.isnan(columns["vc1_mean"][0])
+    assert columns["error2"][-1] == pytest.approx(7e-12, abs=1e-14)
+
+
+def test_loop_two_signs_follow_the_late_edge_and_the_longer_half():
+    data, times = locked_run(outm_late=-9e-12, first=SECOND, second=FIRST, vc1=0.8, vc2=1.25)
+    figures, _ = loop.loop_two(data, VDD, T, times)
+    assert figures["mean_pfd2_error_ps"] == pytest.approx(-9.0, abs=0.01)
+    assert figures["pfd2_error_ps"] == pytest.approx(9.0, abs=0.01)
+    assert figures["mean_split_ps"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["mean_split_v"] == pytest.approx(-0.45, abs=1e-4)
+    assert figures["lock_margin_v"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["lock_margin_node"] == "vc2"
+
+
+@pytest.mark.parametrize("node", ["v(xdll.mid)", "v(xdll.outm)", "v(xdll.vc2)"])
+def test_loop_two_fails_without_a_node(node):
+    data, times = locked_run()
+    del data[node]
+    with pytest.raises(KeyError):
+        loop.loop_two(data, VDD, T, times)
+
+
+def test_loop_two_fails_on_a_stuck_node():
+    data, times = locked_run()
+    data["v(xdll.mid)"] = np.zeros(data["time"].size)
+    with pytest.raises(ValueError):
+        loop.loop_two(data, VDD, T, times)
+
+
+def test_cycles_file_holds_loop_two_where_measured(tmp_path):
+    data, times = locked_run()
+    _, columns = loop.loop_two(data, VDD, T, times)
+    series = {"time": times, "error": np.full(times.size, 3e-12), "vc1": np.full(times.size, 0.9),
+              "vc2": np.full(times.size, 0.8), "error2": columns["error2"], "split": columns["split"]}
+    loop.write_cycles(tmp_path / "loop.csv", series)
+    with open(tmp_path / "loop.csv") as f:
+        rows = list(csv.DictReader(f))
+    assert list(rows[0]) == ["time_ns", "error_ps", "vc1_v", "vc2_v", "pfd2_error_ps", "split_ps"]
+    assert float(rows[-1]["pfd2_error_ps"]) == pytest.approx(7.0, abs=0.01)
+    assert float(rows[-1]["split_ps"]) == pytest.approx(40.0, abs=0.01)
+
+    del series["error2"], series["split"]
+    loop.write_cycles(tmp_path / "model.csv", series)
+    with open(tmp_path / "model.csv") as f:
+        assert next(csv.reader(f)) == ["time_ns", "error_ps", "vc1_v", "vc2_v"]
+
+
+def test_deck_saves_the_line_nodes():
+    deck = loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 4, 10e-12)
+    save = next(row for row in deck.splitlines() if row.startswith("save "))
+    wrdata = next(row for row in deck.splitlines() if row.startswith("wrdata "))
+    for node in ("ref", "mid", "out", "midb", "outm"):
+        assert f"xdll.{node} " in save
+        assert f"v(xdll.{node})" in wrdata
