@@ -85,7 +85,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - T1
      - At tt and 533 MHz the search stops in band 1 at 1.29 V. A rise of the supply to 1.89 V then
        pushes the lock point past the range and lock drops.
      - high
@@ -93,7 +93,7 @@ Second review
        fine range absorbs supply and temperature drift after lock.
      - The logic bench's supply_and_cooling case (tt to tt_cold, 533 MHz, vddl 1.8 to 1.89 V) and
        wincmp's centring comparison (mcen) at three corners.
-   * - S2
+   * - T2
      - At ss_hot and 600 MHz band 0 leaves the mean just past the short-delay edge with a comparator
        offset, and the search neither ends nor steps.
      - high
@@ -101,27 +101,27 @@ Second review
        control voltage then lies outside its range.
      - The logic bench's offset cases (ss_hot, 600 MHz, ±50 mV on the mean comparators) and the clock
        just above band 0.
-   * - S3
+   * - T3
      - Only one delay cell drawn; abutted cells could short vc1 to vc2 at the midpoint unseen.
      - high
      - The layout script draws the whole eight-cell line, with the vc rail broken at the middle and the
        midpoint tap brought out, and DRC, LVS and extraction run on the line.
      - LVS of the drawn line in signoff/vcdl.toml, and the planted fault vc_rail_joined, which bridges
        the rail at the midpoint and which LVS catches.
-   * - S4
+   * - T4
      - The lock rule needs vc1 and vc2 separately, but the only comparator judged their mean.
      - medium
      - wincmp gains clocked comparisons of vc1 and vc2 against 0.4 and 1.4 V (v1hi, v1lo, v2hi, v2lo)
        for the lock and loss counters.
      - Built in wincmp and run on its block bench, with vc1 and vc2 apart. The logic bench's
        mean_past_window and node_out_of_range cases.
-   * - S5
+   * - T5
      - Band override at ss_hot and 500 MHz locks loop one at 3T with lock raised.
      - high
      - With override set the controller still starts and locks in band 0 and steps one band at a time
        towards the override value.
      - The logic bench's override_6 case (ss_hot, 500 MHz).
-   * - S6
+   * - T6
      - Settling measured against 10% of the starting error reads 150 cycles for both runs when the
        static error exceeds it, so the agreement row passes whatever the model does.
      - medium
@@ -362,3 +362,188 @@ Review of the plan beyond the specification
      - medium
      - Only nfet_01v8_lvt, with the PMOS kept at 0.15 um.
      - cells/dcell.spice, and the tuning rows at ss_cold and ff_hot.
+
+Review of the margin work
+-------------------------
+
+The margin work was reviewed once it had landed: the cold start closed on the controller at three
+corners, the lvt line, the pump's fixed sink, the crossing rows and the small-signal and ripple
+benches. CI was repeated on a clean clone, and the transistor loop was run outside the project's
+benches at three corners: a 20 fC kick on each node after lock, 20 mV at 2 MHz on vddl, and the
+rail deck with smaller errors. The figures in the failing cases come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - On the rail deck (loop one's detector and pump, wide setting) with the node started at 1.75 V
+       (1.65 V at ss_hot) and the line 80 ps too long, vc stalls near 1.48 V at tt and 1.40 V at
+       ss_hot, and at 1.54 V for 50 cycles at ff_cold. The charge that the switch nodes carry from
+       the dummy into vc each cycle cancels the down charge of a small error. The cold starts stall
+       the same way: at tt vc1 holds at 1.43 to 1.48 V for 95 ns in band 2, the mean reads high and
+       the search steps to band 3. The rail rows pass because their 200 ps error overwhelms the
+       share.
+     - high
+     - The pump must bring a node above the window back into it at a known share of Ip·error/C for
+       small errors as well as large ones. The first rule, on the down current at the rail, was
+       replaced by the rate rule of N5.
+     - The rail-rate bench (railrate, row pump_rail_rate) beside pump_rail_drop and pump_rail_share:
+       starts at 1.45 V and at the supply plus 0.1 V, the line 20, 40, 80 and 200 ps too long, both
+       settings, and the node must reach 1.2 V at no less than 0.4 of Ip·error/C. The cold start
+       (make coldstart) at tt, ss_hot and ff_cold.
+   * - M2
+     - In CI's loop runs loop two's detector inputs (midb and outm) end 16.6, 3.3 and 29.7 ps apart
+       at tt, ss_hot and ff_cold, against 4.5, 14.1 and 1.2 ps at loop one's. vc1 less vc2 is 0.10,
+       -0.05 and 0.30 V, and the ff_cold split was not on the pending list. At ff_cold vc2 sits at
+       0.69 V, where the fixed sink's cascode turns on and the half's gain is low, so K2/K1 falls and
+       Q rises (M3).
+     - high
+     - Each part of the split is measured at every corner (pump two's match at vc2, pfd2's inputs
+       through the inverter and the gate, ref's duty at mid, the loads of the halves) and its cause
+       removed. Both static errors, the split and the lock points become rows, with the budgets of
+       N2.
+     - New rows of the loop bench at every corner: loop one's static error at most 10 ps, loop two's
+       at most 5 ps, the split of the halves at most 36 ps, and each node's lock point at least 0.1 V
+       inside 0.4 to 1.4 V.
+   * - M3
+     - 20 fC kicks on the locked transistor loop, with the unkicked run subtracted, give Q of 0.756,
+       0.862 and 1.146 and fn of 6.8, 6.1 and 11.1 MHz at tt, ss_hot and ff_cold. The model's rows
+       give Q of 0.70 to 0.74 and fn of 8.5 to 9.3 MHz. No response is one exponential: a third of
+       the step goes within 6 ns, a plateau of about 20 ns follows, and vc1 undershoots by 16% at
+       ff_cold. The fitted dummy follower rings at 1.0 to 1.7e8 rad/s with damping of 0.09 to 0.22,
+       inside the loop's band.
+     - high
+     - The pump is mended before the filter (N1): each pump's small-signal charge gain is held at its
+       own lock point, the dummy's coupling into vc is budgeted (N3), and the charge a cycle no
+       longer moves with vc inside the window (M5). The loop's rates are then measured on transistors,
+       and the model is held within 20% of them. The specification's Q and fn rows stay
+       on the model.
+     - The pump bench (pump): small-signal charge gain within 10% of Ip and the two pumps within 5%
+       of each other, dummy within 10 mV of vc, DC and lone-pulse match within 5%. The rates bench:
+       coupling share·Fref/C under 0.1 of WN, follower damping at least 0.5. The transistor loop's
+       small-signal rates by make smallsignal at tt, ss_hot and ff_cold.
+   * - M4
+     - With 20 mV peak-to-peak at 2 MHz on vddl for 420 reference cycles, the 2 MHz part of the pfd1
+       error is 8.35, 6.56 and 6.08 ps at tt, ss_hot and ff_cold, and its whole peak-to-peak 10.84,
+       9.60 and 7.20 ps, over the 10 ps row at tt. The model gives 7.31, 4.60 and 5.65 ps. It leaves
+       out the clk_div-rate disturbance (2.7 ps peak-to-peak at tt without ripple) and the slower
+       rates of the transistors (M3).
+     - high
+     - The transistor figure is taken as the row defines it, over whole ripple periods with the quiet
+       run subtracted (N4). The loop's rates and the clk_div-rate disturbance are set so that it holds
+       the 10 ps row with margin, and the model is held within 20% of it.
+     - make ripple-check at 2 MHz at tt, ss_hot and ff_cold, recorded outside CI. The residual and
+       undershoot limits of the small-signal measurement.
+   * - M5
+     - With the fixed sink, loop one's static error at ss_hot rose from 5.2 to 14.0 ps, and the
+       pump's lone-pulse mismatch at vc 1.4 V from 3.1 to 13.6%. The fixed fingers' cascodes are gated
+       by vc and turn on near 0.6 V, inside the window, so the untrimmed share of the sink moves with
+       vc in lock.
+     - medium
+     - Whatever holds the down current near the rail is idle inside the window or trimmed with the
+       rest of the sink. The pump's DC and lone-pulse match is held within 5% over vc 0.4 to 1.4 V.
+     - The match rows of the pump bench, and the loop bench's row on loop one's static error.
+   * - M6
+     - At ff_cold the cold start settles vc1 at 0.96 V on transistors and at 0.85 V in the model. At
+       tt the two put vc2 61 to 69 mV apart, and the search ends in band 3 on transistors and in
+       band 2 in the model. At the ss_cold crossing the transistor loop locks with a slow tail: the
+       pfd1 error still drifts by about 10 ps over the last 48 of 150 cycles, and its peak-to-peak over
+       the last 32 (9.3 to 9.5 ps) nearly fills the 10 ps lock criterion.
+     - medium
+     - The model's line tables describe the line as it runs in the loop (the node's in-cycle kick,
+       the loads of tapmatch and the detectors), so that its lock point is within 30 mV of the
+       transistors' on each node and its search ends in the same band. The slow tail at ss_cold is
+       traced to its pole, the pump's release and dummy memory first, and removed with the pump's
+       repair.
+     - The loop bench's comparison of the model's lock points with the transistors' at every corner,
+       and the cold starts at tt, ss_hot and ff_cold.
+   * - M7
+     - The datasheet's supply-ripple sweep and its 2 MHz table (3.45 ps at tt) come from fits older
+       than the lvt line and the fixed sink, where the row gives 7.31 ps. This table named two series
+       S, the second review of the plan and the review of the signed-off design.
+     - low
+     - The sweep is redrawn from the fits of the final commit. The second review of the plan takes
+       the letter T, and the review of the signed-off design keeps S, the letter that the other
+       documents cite.
+     - The datasheet's ripple sweep redrawn from the final fits, and the letters of this table.
+
+Review of the plan for the loop on transistors
+----------------------------------------------
+
+The plan for the loop on transistors was written from M1 to M7 and read by a reviewer who had no
+part in it, with the figures of the margin work beside it. No simulation was run, so the figures
+below are derived.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - WN1/WN2 on transistors is 0.572, 0.744 and 1.314 at tt, ss_hot and ff_cold, a spread of 2.3
+       where Q of 0.6 to 0.85 allows 2.0. C1, C2 and the ratio of the pump currents move every corner
+       alike: bringing ff_cold to 0.85 leaves tt at 0.58 and ss_hot's fn under 5 MHz, and raising Ip2
+       by 1.68 takes tt to about 5.09 mW.
+     - high
+     - No filter change can fix the spread, which comes from the pump and the split. Each pump's
+       small-signal charge gain at its own lock point is budgeted, and the split with it (N2), and
+       both are met before the filter is touched. Supply jitter and fn come before Q when the
+       filter is retuned.
+     - The charge-gain rows of the pump bench (M3), and the small-signal rates by make smallsignal
+       at tt, ss_hot and ff_cold.
+   * - N2
+     - D2 − D1 = 2(T_high − T/2) + 2(t_inv − t_tg) + 2ε2 − ε1, so 10 ps of static error at each
+       detector adds 30 ps to the 36 ps budget, 0.19 to 0.31 V at lock-point gains of 215 to
+       353 ps/V a half. The 29.7 ps at pfd2 at ff_cold accounts for most of the 0.30 V split there.
+     - medium
+     - pfd2's static error is held to half of pfd1's because it counts twice. The split stays within
+       36 ps, and each lock point is kept 0.1 V inside the range, which is the tighter rule at
+       ff_cold.
+     - The loop bench's rows of M2.
+   * - N3
+     - A follower at five times WN2 with under 10% overshoot needs 13 to 28 times today's decay rate,
+       about 0.6 to 1.0 mS of output gm on the 1.3 pF dummy capacitor. That is 25 to 85 µA more a
+       pump (0.09 to 0.31 mW for two) against 0.18 mW of headroom at tt. A smaller dummy capacitor
+       lets the lone pulses of the climb swing the dummy by 0.1 to 0.27 V.
+     - high
+     - The coupling is budgeted in place of the speed. Less capacitance on the switch nodes ps and ns
+       brings share·Fref/C from about 0.4 of each node's WN to under 0.1, and a follower at about
+       twice WN2 with damping of at least 0.5 then fits in today's current, in both settings.
+     - The coupling and damping rows of the rates bench, and the dummy row of the pump bench (M3).
+   * - N4
+     - One exponential fitted over 120 ns to a response with a fast drop, a 20 ns plateau and an
+       undershoot gives a rate that depends on the window, and can pass a ringing loop or fail a good
+       one. The ripple's whole peak-to-peak at tt (10.84 ps) holds 2.5 ps that the ripple did not
+       cause, and 420 cycles hold only 1.3 ripple periods. Two whole periods with a quiet run beside
+       them take several thousand seconds of CPU a corner.
+     - high
+     - Each rate is the step over the area under the kicked response less the quiet one. The
+       measurement fails when one pole leaves a residual over 10% of the step or the undershoot
+       passes 10% of it. The ripple figure is the peak-to-peak over two whole periods after one of
+       settling, less the quiet run, whose own peak-to-peak is reported as a figure apart. Because
+       of its length the ripple run is a recorded make target, outside CI.
+     - The residual and undershoot limits of the small-signal measurement, and make ripple-check at
+       2 MHz at tt, ss_hot and ff_cold, recorded outside CI.
+   * - N5
+     - A rule of half the nominal down current from 1.4 V to the rail fails today's pump (0.47 to 0.49
+       of nominal in the wide setting), whose cold starts lock, and passes the stall of M1, where the
+       trimmed sink is near nominal. A rule to enter the window is met by the stall at 1.40 V at
+       ss_hot. A dummy cannot track above the supply, and one held to 0.1 V conflicts with the
+       buffer's floor of 0.11 to 0.15 V. Removing the vc-gated fixed sink brings back S8, and moving
+       its turn-on above the window leaves a gap at 1.4 to 1.5 V.
+     - high
+     - The rate rule alone, in both settings: from any start between 1.45 V and the supply plus the
+       line's kick, with the line 20 to 200 ps too long, the node reaches 1.2 V at no less than 0.4
+       of Ip·error/C. The dummy rule is one-sided near the rails. A floor on the trimmed sink's gate,
+       set from a half-current reference, is one design that stays idle inside the window.
+     - The rail-rate bench of M1, and the cold starts at tt, ss_hot and ff_cold.
