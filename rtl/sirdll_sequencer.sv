@@ -39,6 +39,7 @@ module sirdll_sequencer (
     state_t     state;
     logic [2:0] timer;
     logic       last_high;    // the read before this step had the mean past the long-delay edge
+    logic       centred;      // the last read found the mean inside the window, under the centring threshold
     logic       read_now;
     logic [2:0] last_band;
     logic [4:0] stuck;        // consecutive samples with a node out of range after the search
@@ -63,6 +64,7 @@ module sirdll_sequencer (
             timer            <= '0;
             stuck            <= '0;
             last_high        <= 1'b0;
+            centred          <= 1'b0;
             out_of_band_low  <= 1'b0;
             out_of_band_high <= 1'b0;
         end else if (!enable || restart) begin
@@ -73,6 +75,7 @@ module sirdll_sequencer (
             timer            <= '0;
             stuck            <= '0;
             last_high        <= 1'b0;
+            centred          <= 1'b0;
             out_of_band_low  <= 1'b0;
             out_of_band_high <= 1'b0;
         end else begin
@@ -103,7 +106,8 @@ module sirdll_sequencer (
                 if (!read_now) begin
                     timer <= timer + 3'd1;
                 end else begin
-                    timer <= '0;
+                    timer   <= '0;
+                    centred <= 1'b0;
                     if (override_enable) begin
                         if (mlo && (band != 3'd0 || override_band != 3'd0)) begin
                             // The override band is longer than the clock needs. Go back to the
@@ -135,6 +139,11 @@ module sirdll_sequencer (
                     end else if (mlo && node_out) begin
                         out_of_band_high <= 1'b1;
                         state            <= PARK;
+                    end else if (!centred) begin
+                        // A read can come while the loop still settles from the last step, and a
+                        // lock point just above the centring threshold would then end the search
+                        // one band low. The search ends on the second centred read in a row.
+                        centred <= 1'b1;
                     end else begin
                         state <= TRACK;
                     end
