@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.tables import check
+from model.tables import check, release_shape
 from sim import line, netlist, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,19 +186,22 @@ CLIMB_GROUP = 6               # cycles at each error
 CLIMB_RELEASE = 5.5e-9        # arm while feedback is low, just ahead of its edge, as in the loop
 CLIMB_TOP = 1.5               # cycles above this vc are left out, as the lock window ends at 1.3 V
 RELEASE_TAUS = np.geomspace(0.5e-9, 100e-9, 121)
+RELEASE_RISES = np.concatenate(([0.0], np.geomspace(1e-9, 100e-9, 41)))
+CLIMB_SCALES = {1: 1.0, 2: 0.5}  # each pump's climb error against loop one's
 
 
-def climb_errors():
+def climb_errors(scale=1.0):
     """Phase error of each cycle after the release."""
-    return np.repeat(CLIMB_ERRORS, CLIMB_GROUP)
+    return np.repeat(CLIMB_ERRORS, CLIMB_GROUP) * scale
 
 
-def climb_deck(header, cells, vdd, load):
+def climb_deck(header, cells, vdd, load, scale=1.0):
     """Loop one's detector and pump as in pump_deck, but into a free node of the node total at
     the lock point, presets released and detector armed at CLIMB_RELEASE, and the feedback
-    leading by the steps of CLIMB_ERRORS. A zero-volt source meters the pump's output."""
+    leading by the steps of CLIMB_ERRORS times scale. A zero-volt source meters the pump's
+    output."""
     before = int(np.floor(CLIMB_RELEASE / PERIOD))
-    errors = climb_errors()
+    errors = climb_errors(scale)
     fb_wave, _ = feedback_wave([errors[0]] * before + list(errors) + [errors[-1]], vdd)
     stop = (before + len(errors) + 1.5) * PERIOD
     ramp = CLIMB_RELEASE - 100e-12
@@ -270,13 +273,16 @@ def climb_cycles(time, vc, current, release=CLIMB_RELEASE, top=CLIMB_TOP):
     return np.array(starts), np.array(charges)
 
 
-def fit_release(charges, held, period=PERIOD, taus=RELEASE_TAUS):
+def fit_release(charges, held, period=PERIOD, taus=RELEASE_TAUS, rises=RELEASE_RISES):
     """Charge a cycle that the pump loses after the presets open, from a climb.
 
-    The shortfall of cycle k against the held table is taken as charge * exp(-k period / tau):
-    the matching loop and the dummy buffer start from where the presets left them and recover.
-    For each tau on the grid the charge follows by least squares, and the tau of the smallest
-    misfit is kept. Returns charge (C), tau (s) and the rms misfit (C)."""
+    The shortfall of cycle k against the held table is taken as
+    charge * exp(-k period / tau) * (1 - exp(-k period / rise)): the matching loop and the dummy
+    buffer start from where the presets left them, the shortfall builds up while nbias swings
+    past its working value (rise) and then decays as they recover (tau). A rise of 0 is a plain
+    exponential. For each tau and rise on the grids the charge follows by least squares, and the
+    pair of the smallest misfit is kept. Returns charge (C), tau (s), rise (s) and the rms misfit
+    (C)."""
     charges, held = (np.asarray(a, dtype=float) for a in (charges, held))
     if charges.shape != held.shape or charges.size < 6:
         raise ValueError("climb charges and held charges differ in length or are too few")
@@ -286,23 +292,24 @@ def fit_release(charges, held, period=PERIOD, taus=RELEASE_TAUS):
     cycles = np.arange(1, charges.size + 1)
     best = None
     for tau in taus:
-        shape = np.exp(-cycles * period / tau)
-        charge = float(shape @ shortfall / (shape @ shape))
-        misfit = float(np.sqrt(np.mean((shortfall - charge * shape) ** 2)))
-        if best is None or misfit < best[2]:
-            best = (charge, float(tau), misfit)
-    return dict(zip(("charge", "tau", "misfit"), best))
+        for rise in rises:
+            shape = release_shape(cycles * period, tau, rise)
+            charge = float(shape @ shortfall / (shape @ shape))
+            misfit = float(np.sqrt(np.mean((shortfall - charge * shape) ** 2)))
+            if best is None or misfit < best[3]:
+                best = (charge, float(tau), float(rise), misfit)
+    return dict(zip(("charge", "tau", "rise", "misfit"), best))
 
 
-def climb_release(header, cells, work, vdd, pump, load):
+def climb_release(header, cells, work, vdd, pump, load, scale=1.0):
     """Shortfall of the pump after the presets open, fitted from the climb run against the held
     table."""
     from model.tables import Pump
-    spice.run(climb_deck(header, cells, vdd, load), work, "climb")
+    spice.run(climb_deck(header, cells, vdd, load, scale), work, "climb")
     data = spice.read_wrdata(Path(work) / "climb.txt")
     starts, charges = climb_cycles(data["time"], data["v(vc1)"], data["iout"])
     table = Pump(pump)
-    errors = climb_errors()[:len(starts)]
+    errors = climb_errors(scale)[:len(starts)]
     held = [table.charge(v, e) + table.leak(v) * table.period for v, e in zip(starts, errors)]
     release = fit_release(charges, held)
     release.update(load=load, error=errors.tolist(), vc=starts.tolist(), climb=charges.tolist(), held=held)
@@ -318,10 +325,11 @@ STEP_AFTER = 24               # cycles measured after the step
 STEP_EDGE = 100e-12
 
 
-def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE):
+def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE, wide=0):
     """Two detectors and pumps on the bias cell's two outputs, both with their edges
     coincident as in lock. Pump one's held vc steps by size in cycle STEP_AT; pump two's stays
-    where it was, so the difference of the two metered charges is the response to the move."""
+    where it was, so the difference of the two metered charges is the response to the move.
+    With wide the bias cell's wide input is high."""
     step = STEP_AT * PERIOD + PERIOD / 2
     stop = (STEP_AT + STEP_AFTER + 1.5) * PERIOD
     return f"""* detector and pump after a small vc step
@@ -335,7 +343,7 @@ rref refs refi 50
 varm arms 0 {vdd}
 rarm arms arm 50
 vpre pre 0 0
-vwide wide 0 0
+vwide wide 0 {vdd * wide if wide else 0}
 xbias ip1 ip2 imon wide vdd 0 bias
 xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
 
@@ -423,10 +431,10 @@ def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
             "follow_misfit": float(np.sqrt(np.mean(result.fun ** 2))), "share_misfit": misfit}
 
 
-def pump_step(header, cells, work, vdd, vc, size=STEP_SIZE):
+def pump_step(header, cells, work, vdd, vc, size=STEP_SIZE, wide=0):
     """Dummy follower and switch-node share of the pump at vc, and the dummy's floor with vc at
     vss, from one run of step_deck."""
-    log = spice.run(step_deck(header, cells, vdd, vc, size), work, "step")
+    log = spice.run(step_deck(header, cells, vdd, vc, size, wide), work, "step")
     data = spice.read_wrdata(Path(work) / "step.txt")
     time = data["time"]
     charges = step_charges(time, data["i1"]) - step_charges(time, data["i2"])
@@ -660,10 +668,12 @@ def fit_corner(corner, work, generator, supply=True):
     fit["nodes"] = {"vcs": NODE_VCS.tolist(), "c1": c1.tolist(), "c2": c2.tolist(), "band": band}
 
     # Each pump climbs into its own node total, because the shortfall depends on how fast vc
-    # moves. The dummy follower is measured at each pump's own lock point.
+    # moves. Loop two's detector sees only the second half's share of the line's deficit, about
+    # half of loop one's error, so pump two climbs at half the error. The dummy follower is
+    # measured at each pump's own lock point.
     for which, (vc, totals) in enumerate(((vc1, c1), (vc2, c2)), start=1):
         load = float(np.interp(vc, NODE_VCS, totals))
-        release = climb_release(header, cells, work / f"climb{which}", vdd, pump, load)
+        release = climb_release(header, cells, work / f"climb{which}", vdd, pump, load, CLIMB_SCALES[which])
         dummy = pump_step(header, cells, work / f"step{which}", vdd, round(vc, 3))
         fit[f"pump{which}"] = dict(pump, release=release, dummy=dummy)
         # Both are run in the lock setting only, and carried over to wide.

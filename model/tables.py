@@ -44,9 +44,10 @@ def check(fit):
             raise ValueError(f"{name} leak has {len(pump['leak'])} points for {len(pump['vcs'])} vc")
         release = pump.get("release")
         if release is not None:
-            values = [release.get(key) for key in ("charge", "tau")]
-            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[1] <= 0:
-                raise ValueError(f"{name} release needs a finite charge and a positive tau")
+            values = [release.get(key) for key in ("charge", "tau")] + [release.get("rise", 0.0)]
+            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[1] <= 0 \
+                    or values[2] < 0:
+                raise ValueError(f"{name} release needs a finite charge, a positive tau and a rise of 0 or more")
         dummy = pump.get("dummy")
         if dummy is not None:
             values = [dummy.get(key) for key in DUMMY]
@@ -92,6 +93,15 @@ class Line:
         return float(np.interp(vc, self.vcs, self.tg_rise[band]))
 
 
+def release_shape(elapsed, tau, rise):
+    """Shape of a pump's shortfall against the time since the presets opened: it builds up while
+    nbias swings past its working value (rise) and decays as the pump recovers (tau). A rise of
+    0 is a plain exponential."""
+    elapsed = np.asarray(elapsed, dtype=float)
+    build = 1.0 if rise == 0 else 1 - np.exp(-elapsed / rise)
+    return np.exp(-elapsed / tau) * build
+
+
 class Pump:
     """Charge per cycle of one detector and pump into its node, against vc and phase error.
 
@@ -116,6 +126,7 @@ class Pump:
         release = pump.get("release") or {}
         self.release_charge = float(release.get("charge", 0.0))
         self.release_tau = float(release.get("tau", 1.0))
+        self.release_rise = float(release.get("rise", 0.0))
 
     def _row(self, vc):
         i = int(np.clip(np.searchsorted(self.vcs, vc) - 1, 0, len(self.vcs) - 2))
@@ -157,7 +168,7 @@ class Pump:
     def release(self, elapsed):
         """Charge a cycle lost elapsed seconds after the presets open, while the matching loop
         and the dummy buffer recover from the state the presets left them in."""
-        return self.release_charge * np.exp(-elapsed / self.release_tau)
+        return self.release_charge * release_shape(elapsed, self.release_tau, self.release_rise)
 
     def sharing(self, vc, dummy):
         """Charge into vc a cycle from the switch nodes, which swing between vc and dummy."""

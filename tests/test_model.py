@@ -6,7 +6,7 @@ from scipy.optimize import curve_fit
 
 from model import fit as fitting
 from model.loop import Detector, Loop, lock_point, output_offsets, run_from, settle_in_lock, supply_jitter
-from model.tables import linear_fit
+from model.tables import linear_fit, release_shape
 from sim import spice
 
 FREF = 500e6
@@ -286,10 +286,13 @@ def test_high_share_fails_without_edges():
 
 # PUMP IN MOTION
 
-def climb(tau, charge, cycles=30):
-    """Held and climbing charges a cycle of a pump that loses charge * exp(-k T / tau)."""
+def climb(tau, charge, cycles=30, rise=0.0):
+    """Held and climbing charges a cycle of a pump that loses
+    charge * exp(-k T / tau) * (1 - exp(-k T / rise))."""
     held = 80e-15 - 2e-15 * np.arange(cycles)
-    return held - charge * np.exp(-np.arange(1, cycles + 1) * fitting.PERIOD / tau), held
+    elapsed = np.arange(1, cycles + 1) * fitting.PERIOD
+    build = 1.0 if rise == 0 else 1 - np.exp(-elapsed / rise)
+    return held - charge * np.exp(-elapsed / tau) * build, held
 
 
 @pytest.mark.parametrize("index, charge", [(40, 50e-15), (90, 30e-15)])
@@ -298,8 +301,29 @@ def test_release_of_a_known_climb(index, charge):
     charges, held = climb(tau, charge)
     release = fitting.fit_release(charges, held)
     assert release["tau"] == pytest.approx(tau, rel=1e-9)
+    assert release["rise"] == 0
     assert release["charge"] == pytest.approx(charge, rel=1e-6)
     assert release["misfit"] < 1e-20
+
+
+@pytest.mark.parametrize("tau_index, rise_index", [(80, 20), (60, 30)])
+def test_release_that_builds_up_before_it_decays(tau_index, rise_index):
+    tau, rise = fitting.RELEASE_TAUS[tau_index], fitting.RELEASE_RISES[rise_index]
+    charges, held = climb(tau, 40e-15, rise=rise)
+    release = fitting.fit_release(charges, held)
+    assert release["tau"] == pytest.approx(tau, rel=1e-9)
+    assert release["rise"] == pytest.approx(rise, rel=1e-9)
+    assert release["charge"] == pytest.approx(40e-15, rel=1e-6)
+
+
+def test_release_shape_builds_then_decays():
+    elapsed = np.array([0.0, 2e-9, 10e-9, 40e-9])
+    plain = release_shape(elapsed, 10e-9, 0.0)
+    assert plain.tolist() == pytest.approx(np.exp(-elapsed / 10e-9).tolist())
+    built = release_shape(elapsed, 10e-9, 5e-9)
+    assert built[0] == 0
+    assert built[2] == pytest.approx(np.exp(-1) * (1 - np.exp(-2)))
+    assert np.all(built <= plain)
 
 
 def test_release_fails_on_short_or_garbled_climbs():
@@ -351,7 +375,8 @@ def test_release_shortfall_slows_only_the_climb_from_the_presets():
     assert held["error"] == pytest.approx(run_from(linear_fit(), FREF, 3, start, start, 4e-9, 20)["error"], abs=1e-15)
 
 
-@pytest.mark.parametrize("release", [{"charge": 1e-14, "tau": 0.0}, {"charge": float("nan"), "tau": 1e-8}, {"tau": 1e-8}])
+@pytest.mark.parametrize("release", [{"charge": 1e-14, "tau": 0.0}, {"charge": float("nan"), "tau": 1e-8}, {"tau": 1e-8},
+                                     {"charge": 1e-14, "tau": 1e-8, "rise": -1e-9}])
 def test_garbled_release_fails(release):
     fit = linear_fit()
     fit["pump1"]["release"] = release
@@ -465,3 +490,34 @@ def test_step_charges_of_known_pulses():
     assert charges[3] == pytest.approx(5e-15, rel=0.02)
     with pytest.raises(ValueError):
         fitting.step_charges(time[:1000], current[:1000])
+
+
+# STEP BENCH SETTINGS
+
+def test_step_deck_drives_wide_only_when_asked():
+    lock = fitting.step_deck("* header", "* cells", 1.8)
+    wide = fitting.step_deck("* header", "* cells", 1.8, wide=1)
+    assert "\nvwide wide 0 0\n" in lock
+    assert "\nvwide wide 0 1.8\n" in wide
+    assert lock.replace("vwide wide 0 0\n", "vwide wide 0 1.8\n") == wide
+
+
+@pytest.mark.parametrize("wide, level", [(0, "0"), (1, "1.71")])
+def test_pump_step_runs_the_deck_of_its_setting(tmp_path, monkeypatch, wide, level):
+    decks = []
+
+    def run(deck, work, name):
+        decks.append(deck)
+        raise spice.SpiceError("stop")
+
+    monkeypatch.setattr(fitting.spice, "run", run)
+    with pytest.raises(spice.SpiceError):
+        fitting.pump_step("* header", "* cells", tmp_path, 1.71, 0.9, wide=wide)
+    assert f"\nvwide wide 0 {level}\n" in decks[0]
+
+
+def test_pump_two_climbs_at_half_the_error():
+    assert fitting.CLIMB_SCALES == {1: 1.0, 2: 0.5}
+    full, half = fitting.climb_errors(), fitting.climb_errors(0.5)
+    assert half.tolist() == pytest.approx((full / 2).tolist())
+    assert np.all(full < 0) and full[0] == pytest.approx(-300e-12)
