@@ -110,3 +110,82 @@ def test_lock_of_a_line_that_never_locks_fails():
     fit = linear_fit()
     with pytest.raises(ValueError):
         bench.lock_of_line(fit["line"], fit["vdd"], fref=100e6)
+
+
+# DUMMY COUPLING AND FOLLOWER
+
+def loop_numbers(c1=1.0e-12, c2=0.5e-12, wn1=4e7, wn2=8e7, scale=1.0):
+    return {"c1": c1, "c2": c2, "wn1": wn1 * scale, "wn2": wn2 * scale}
+
+
+def dummy(share=10e-15, frequency=1.6e8, damping=0.6):
+    return {"share": share, "frequency": frequency, "damping": damping}
+
+
+def dummies():
+    return {(setting, which): dummy() for setting in bench.SETTINGS for which in (1, 2)}
+
+
+def test_dummy_figures_known_answer():
+    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
+    figures = bench.dummy_figures(numbers, dummies())
+    # 10 fF at 500 MHz on 0.5 pF against 8e7 rad/s
+    assert figures["coupling_ratio"] == pytest.approx(10e-15 * 500e6 / (0.5e-12 * 8e7))
+    assert figures["rows"][("wide", 2)]["coupling"] == pytest.approx(10e-15 * 500e6 / (0.5e-12 * 16e7))
+    assert figures["follower_ratio"] == pytest.approx(2.0)
+    assert figures["follower_damping"] == pytest.approx(0.6)
+
+
+def test_dummy_figures_hold_the_follower_to_the_lock_setting_wn2():
+    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
+    figures = bench.dummy_figures(numbers, dummies())
+    assert figures["rows"][("wide", 1)]["follower"] == pytest.approx(1.6e8 / 8e7)
+    assert figures["rows"][("wide", 1)]["wn"] == pytest.approx(8e7)
+
+
+@pytest.mark.parametrize("worse, better", [(("lock", 1), ("wide", 2)), (("wide", 2), ("lock", 1))])
+def test_dummy_figures_pick_the_worst_in_either_order(worse, better):
+    numbers = {"lock": loop_numbers(c1=0.5e-12), "wide": loop_numbers(c1=0.5e-12)}
+    changes = {worse: {"share": -60e-15, "frequency": 1.2e8, "damping": 0.3},
+               better: {"share": 20e-15, "frequency": 1.4e8, "damping": 0.4}}
+    found = dummies()
+    found.update({key: dummy(**value) for key, value in changes.items()})
+    figures = bench.dummy_figures(numbers, found)
+    wn = {1: 4e7, 2: 8e7}[worse[1]]
+    assert figures["coupling_ratio"] == pytest.approx(60e-15 * 500e6 / (0.5e-12 * wn))
+    assert figures["follower_ratio"] == pytest.approx(1.2e8 / 8e7)
+    assert figures["follower_damping"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("garble", ["missing", "setting", "nan", "wn", "damping"])
+def test_dummy_figures_fail_on_missing_or_garbled_input(garble):
+    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
+    found = dummies()
+    if garble == "missing":
+        del found[("wide", 2)]
+    elif garble == "setting":
+        del numbers["wide"]
+    elif garble == "nan":
+        found[("lock", 1)]["share"] = float("nan")
+    elif garble == "wn":
+        numbers["wide"]["wn1"] = 0.0
+    else:
+        found[("lock", 2)]["damping"] = -0.1
+    with pytest.raises(ValueError):
+        bench.dummy_figures(numbers, found)
+
+
+def test_dummy_table_marks_a_damping_on_the_fit_bounds():
+    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
+    found = dummies()
+    found[("lock", 2)] = dict(dummy(damping=bench.DAMPING_BOUNDS[0]), follow_misfit=2.5e-3)
+    found[("wide", 1)] = dummy(damping=bench.DAMPING_BOUNDS[1])
+    lines = bench.dummy_table(bench.dummy_figures(numbers, found), (1.118, 1.066))
+    assert all(line.startswith("#") for line in lines)
+    rows = [line for line in lines if line.startswith("# lock ") or line.startswith("# wide ")]
+    assert len(rows) == 4
+    assert "1.066" in rows[1] and "2.50" in rows[1]
+    floor = [line for line in lines if "floor" in line]
+    assert len(floor) == 1 and "node 2, lock setting" in floor[0]
+    ceiling = [line for line in lines if "ceiling" in line]
+    assert len(ceiling) == 1 and "node 1, wide setting" in ceiling[0]
