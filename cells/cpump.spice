@@ -90,10 +90,13 @@ xmnload4 nbias mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * DUMMY BUFFER
 * Two stages. Complementary input pairs, because neither pair alone covers vc
 * 0 to 1.4 V at 1.71 V, drive one high-impedance node, and an inverter on that
-* node drives dummy. The inverter is class AB: it idles at a few uA but returns
-* the lone-pulse charge (224 uA for the width of the lone pulse) within the
-* cycle. xcc with xrz is the Miller compensation; a larger xcc settles moves
-* more cleanly but slews the drive node more slowly after the preset.
+* node drives dummy. The inverter is class AB, so it returns the lone-pulse
+* charge (224 uA for the width of the lone pulse) within the cycle. Its idle
+* current of about 6 uA and the 0.5 pF Miller capacitor place the follower at
+* 1.4e8 to 2.5e8 rad/s with damping 0.2 to 0.3; with 2 uA and 0.17 pF it rang
+* at 1.0e8 to 1.7e8 rad/s with damping near 0.01. A larger output stage damped
+* it further in the lock setting, but then the buffer and the matching loop
+* oscillated together in the wide setting at ff_cold.
 * The buffer follows vcb, which xfloorbuf holds above 0.10 to 0.17 V. With vc
 * near vss the sink cannot take the source current, and holding dummy at vc
 * would leave the drive node at its rail when the preset opens.
@@ -107,12 +110,12 @@ xbpin1 bpd dummy btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xbpin2 drive vcb btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
 xbnload1 bpd bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xbnload2 drive bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xbnout dummy drive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ class AB, 2 uA idle at vc 0.9 V
-xbpout dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ class AB, sources 44 uA at ss_hot with drive at vss
-xcc ccz drive sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF
-* The two 22 kohm units are high_po, not xhigh_po. ccz and vcb reach DC only through them, and the
+xbnout dummy drive vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ class AB, about 6 uA idle at vc 0.9 V
+xbpout dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ three times xbnout's width
+xcc ccz drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.51 pF
+* xrz and xrbuf are high_po, not xhigh_po. ccz and vcb reach DC only through them, and the
 * xhigh_po model turns negative past about 20 V across a short unit, where the operating point settled.
-xrz dummy ccz vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, nulling resistor
+xrz dummy ccz vss sky130_fd_pr__res_high_po_0p35 l=12 $ 12 kohm, zero near the follower's crossover
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, keeps dummy ripple small
 xrbuf vcb vc vss sky130_fd_pr__res_high_po_0p35 l=21 $ 22 kohm, 1 ns against the pair gates
 xfloorbuf vdd nbias vcb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off above vc 0.3 V
@@ -131,7 +134,7 @@ xpupt upt upa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnupg upg vdd up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matching gate, always on
 xpupg upg vss up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matching gate, always on
 xnupb upb upg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives xpout
-xpupb upb upg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release
+xpupb upb upg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release; L 0.19 brings the charge at zero error from -3 fC to under 1 fC
 xndna dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light pump input
 xpdna dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light pump input
 xndnt dnt dna vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives xnout
