@@ -396,7 +396,8 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - The rail-rate bench (railrate, row pump_rail_rate) beside pump_rail_drop and pump_rail_share:
        starts at 1.45 V and at the supply plus 0.1 V, the line 20, 40, 80 and 200 ps too long, both
        settings, and the node must reach 1.2 V at no less than 0.4 of Ip·error/C. The cold start
-       (make coldstart) at tt, ss_hot and ff_cold.
+       (make coldstart) at tt, ss_hot and ff_cold, not yet rerun on the committed pump
+       (signoff/pending).
    * - M2
      - In CI's loop runs loop two's detector inputs (midb and outm) end 16.6, 3.3 and 29.7 ps apart
        at tt, ss_hot and ff_cold, against 4.5, 14.1 and 1.2 ps at loop one's. vc1 less vc2 is 0.10,
@@ -424,10 +425,11 @@ rail deck with smaller errors. The figures in the failing cases come from those 
        longer moves with vc inside the window (M5). The loop's rates are then measured on transistors,
        and the model is held within 20% of them. The specification's Q and fn rows stay
        on the model.
-     - The pump bench (pump): small-signal charge gain within 10% of Ip and the two pumps within 5%
+     - The pump bench (pumpbudget): small-signal charge gain within 10% of Ip and the two pumps within 5%
        of each other, dummy within 10 mV of vc, DC and lone-pulse match within 5%. The rates bench:
        coupling share·Fref/C under 0.1 of WN, follower damping at least 0.5. The transistor loop's
-       small-signal rates by make smallsignal at tt, ss_hot and ff_cold.
+       small-signal rates by make smallsignal at tt, ss_hot and ff_cold, not yet rerun on the
+       committed pump (signoff/pending).
    * - M4
      - With 20 mV peak-to-peak at 2 MHz on vddl for 420 reference cycles, the 2 MHz part of the pfd1
        error is 8.35, 6.56 and 6.08 ps at tt, ss_hot and ff_cold, and its whole peak-to-peak 10.84,
@@ -438,8 +440,9 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - The transistor figure is taken as the row defines it, over whole ripple periods with the quiet
        run subtracted (N4). The loop's rates and the clk_div-rate disturbance are set so that it holds
        the 10 ps row with margin, and the model is held within 20% of it.
-     - make ripple-check at 2 MHz at tt, ss_hot and ff_cold, recorded outside CI. The residual and
-       undershoot limits of the small-signal measurement.
+     - make ripple-check at 2 MHz at tt, ss_hot and ff_cold, recorded outside CI, and the residual
+       and undershoot limits of the small-signal measurement. Neither is built or run yet
+       (signoff/pending).
    * - M5
      - With the fixed sink, loop one's static error at ss_hot rose from 5.2 to 14.0 ps, and the
        pump's lone-pulse mismatch at vc 1.4 V from 3.1 to 13.6%. The fixed fingers' cascodes are gated
@@ -461,8 +464,9 @@ rail deck with smaller errors. The figures in the failing cases come from those 
        transistors' on each node and its search ends in the same band. The slow tail at ss_cold is
        traced to its pole, the pump's release and dummy memory first, and removed with the pump's
        repair.
-     - The loop bench's comparison of the model's lock points with the transistors' at every corner,
-       and the cold starts at tt, ss_hot and ff_cold.
+     - Not covered yet. The loop bench prints the transistors' lock points as cycle means at every
+       corner, but no bench compares the model's with them, and the cold starts at tt, ss_hot and
+       ff_cold were not rerun on the committed pump (signoff/pending).
    * - M7
      - The datasheet's supply-ripple sweep and its 2 MHz table (3.45 ps at tt) come from fits older
        than the lvt line and the fixed sink, where the row gives 7.31 ps. This table named two series
@@ -471,7 +475,7 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - The sweep is redrawn from the fits of the final commit. The second review of the plan takes
        the letter T, and the review of the signed-off design keeps S, the letter that the other
        documents cite.
-     - The datasheet's ripple sweep redrawn from the final fits, and the letters of this table.
+     - The letters of this table. The datasheet's ripple sweep is not redrawn yet.
 
 Review of the plan for the loop on transistors
 ----------------------------------------------
@@ -533,7 +537,8 @@ below are derived.
        settling, less the quiet run, whose own peak-to-peak is reported as a figure apart. Because
        of its length the ripple run is a recorded make target, outside CI.
      - The residual and undershoot limits of the small-signal measurement, and make ripple-check at
-       2 MHz at tt, ss_hot and ff_cold, recorded outside CI.
+       2 MHz at tt, ss_hot and ff_cold, recorded outside CI. Neither is built or run yet
+       (signoff/pending).
    * - N5
      - A rule of half the nominal down current from 1.4 V to the rail fails today's pump (0.47 to 0.49
        of nominal in the wide setting), whose cold starts lock, and passes the stall of M1, where the
@@ -546,4 +551,5 @@ below are derived.
        line's kick, with the line 20 to 200 ps too long, the node reaches 1.2 V at no less than 0.4
        of Ip·error/C. The dummy rule is one-sided near the rails. A floor on the trimmed sink's gate,
        set from a half-current reference, is one design that stays idle inside the window.
-     - The rail-rate bench of M1, and the cold starts at tt, ss_hot and ff_cold.
+     - The rail-rate bench of M1, and the cold starts at tt, ss_hot and ff_cold, not yet rerun on the
+       committed pump.
