@@ -47,33 +47,33 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit e13cf5b (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21, 37.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit ef3d0ae (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 31.6 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 4.535 | 14.02 | 1.375 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.823 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 14.81 | 1.21 | 18.63 | % | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.295 | 4.211 | 5.585 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.845 | - | - | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 2.22 | 13.32 | 16.65 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6981 | 0.7061 | 0.7381 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.638 | 9.314 | 8.536 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6996 | 0.7106 | 0.739 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.547 | 9.035 | 8.747 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4715 | 0.592 | 0.4386 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4715 | 0.592 | 0.4386 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 6.872 | 5.652 | 3.655 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 6.872 | 5.652 | 3.655 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
 | A clock outside every band is flagged | at least 1 | 1 | - | - |  | logic bench around the model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | - | - |  | logic bench around the model |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.052 | - | - | ns | routed controller, OpenROAD on sky130hd |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.149 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.68 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.071 | - | - | ns | routed controller, OpenROAD on sky130hd |
 | Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line |
@@ -82,34 +82,51 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6981, ss_hot: 0.7061, ff_cold: 0.7381 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.638, ss_hot: 9.314, ff_cold: 8.536 | MHz | model fitted on the extracted line |
-| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 402.9, ss_hot: 335.7, ff_cold: 491.4 | mV | schematic |
-| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5675, ss_hot: 0.7123, ff_cold: 0.4608 |  | schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.295, ss_hot: 4.211, ff_cold: 5.585 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 6.798, ss_hot: 15.07, ff_cold: 22.1 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 3.002, ss_hot: 28.22, ff_cold: 25.73 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2276, ss_hot: 0.48, ff_cold: 0.3311 | V | extracted line, other blocks schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6996, ss_hot: 0.7106, ff_cold: 0.7387 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.547, ss_hot: 9.035, ff_cold: 8.745 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6556, ss_hot: 0.7409, ff_cold: 0.9195 |  | model fitted on the extracted line |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.064, ss_hot: 1.715, ff_cold: 3.424 |  | model fitted on the extracted line |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3478, ss_hot: 0.2253, ff_cold: 0.0181 |  | model fitted on the extracted line |
+| Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
+| Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
+| Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
+| Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
+| DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
+| Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 371.8, ss_hot: 318.8, ff_cold: 440 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5624, ss_hot: 0.7113, ff_cold: 0.4521 |  | schematic |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1335, ss_hot: -0.0956, ff_cold: 0.0742 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, fast and hot | at least 10 | ff_hot: 49.01 | % | extracted line, other blocks schematic |
 | Arm race cases of the detector (lags 0, 10, 20 and -20 ps) whose first pulses fail their checks | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
-| Worst first pulse after arm against the steady one, same race cases | at most 10 | tt: 2.33, ss_hot: 3.72, ff_cold: 1.51 | ps | schematic |
+| Worst first pulse after arm against the steady one, same race cases | at most 10 | tt: 2.33, ss_hot: 3.73, ff_cold: 1.52 | ps | schematic |
 | Arm race cases of the detector whose first pulses fail their checks, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
-| Worst first pulse after arm against the steady one, ss_cold crossing | at most 10 | ss_cold: 3.61 | ps | schematic |
+| Worst first pulse after arm against the steady one, ss_cold crossing | at most 10 | ss_cold: 3.62 | ps | schematic |
 | Held pairs of vc1 and vc2 (17, scaled with vdd) on which a window comparator output is wrong | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
 | Held pairs of vc1 and vc2 on which a window comparator output is wrong, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
-Both configurations ended SIGNOFF PASS, and the whole of .ci/run took 37.5 minutes on 8 cores. Every
-row is met at every corner it is judged at, the crossing rows included, all four planted faults of
-signoff/sirdll.toml are caught (and the drawn line's own), and the flow rows sit in the tt column
-because the flow bench runs once and times its slow and fast corners itself. The supply-jitter stretch
-target (6 ps) is missed at tt with 7.31 ps; stretch rows gate nothing (doc/notes/stretch-rows.md). The
-duty cycle under mismatch reaches 47.52%, 0.5% inside its row. signoff/pending, which CI prints, lists
-what is still missed outside the rows, each with its figure: block targets of the pump, the 630 MHz
-margin at ss_cold, tapmatch at ff_hot and the tt lock point on a band boundary; the model against the
-transistors on settling within 10%, on the small-signal rates (the transistor loop's own Q is 1.10 at
-ff_cold) and on 2 MHz supply ripple at ss_hot and ff_cold; and the parts not built yet (the
-third-order variant and the drawn pump, detector and tap matching blocks).
+signoff/sirdll.toml ended SIGNOFF OPEN and signoff/vcdl.toml SIGNOFF PASS, and the whole of .ci/run
+took 31.6 minutes on 8 cores. Every row of the specification is met at every corner it is judged at,
+the crossing rows included, and all four planted faults of signoff/sirdll.toml are caught (and the drawn
+line's own). SIGNOFF OPEN means that every item that failed is on signoff/pending: these are the
+project's own rows on the pump's budgets (small-signal gain and its spread, the dummy's offset, coupling,
+follower speed and damping, the lone-pulse match at ss_hot and the rate down from above the window) and
+on loop two's static error, each with its figure. The flow rows sit in the tt column because the flow
+bench runs once and times its slow and fast corners itself. The supply-jitter stretch target (6 ps) is
+missed at tt with 6.87 ps; stretch rows gate nothing (doc/notes/stretch-rows.md). The duty cycle under
+mismatch reaches 47.52%, 0.5% inside its row. signoff/pending also lists what is missed outside the
+rows (the pump's charge after a move, the 630 MHz margin at ss_cold, tapmatch at ff_hot, the tt lock
+point near the centring threshold, the model against the transistors on settling within 10%, on the
+small-signal rates and on 2 MHz supply ripple) and the parts not built yet (the third-order variant and
+the drawn pump, detector and tap matching blocks).
 
 ## Set-up
 

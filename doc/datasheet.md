@@ -94,7 +94,9 @@ before 2T.
 Every six clk_div cycles the band search reads wincmp. It steps the band up while the mean of vc1 and vc2
 lies past the window's long-delay edge (1.3 V at 1.8 V) or above the centring threshold (11/18 of vdd).
 Past the short-delay edge (0.5 V) after a step it keeps the band that left the mean nearer the centre.
-The band is then frozen, and the fine range absorbs supply and temperature drift.
+The search ends on the second read in a row that finds the mean inside the window and under the centring
+threshold, so a read taken while the loop still settles from a step cannot end it one band low. The band
+is then frozen, and the fine range absorbs supply and temperature drift.
 
 Lock rises after 16 consecutive good lksamp samples, each in the lock window with vc1 and vc2 inside 0.4
 to 1.4 V. At lock wide falls and the pumps drop to their lock setting. Four consecutive bad samples drop
@@ -136,38 +138,38 @@ gives every decision of the sequencer.
 
 ## Specification rows
 
-Every row of the specification at each corner it is judged at, from the sign-off run of commit
-1f41ed6 (.ci/run on a clean clone, 2026-12-21). The source column says whether a figure is extracted,
-schematic or model. Stretch rows gate nothing.
+Every row of the specification at each corner it is judged at, from the sign-off run named with the
+table. The source column says whether a figure is extracted, schematic or model. Stretch rows gate
+nothing.
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit e13cf5b (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-21, 37.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit ef3d0ae (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 31.6 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 4.535 | 14.02 | 1.375 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.823 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 14.81 | 1.21 | 18.63 | % | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.295 | 4.211 | 5.585 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.845 | - | - | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 2.22 | 13.32 | 16.65 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6981 | 0.7061 | 0.7381 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.638 | 9.314 | 8.536 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.5001 | 0.5919 | 0.5388 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.314 | 4.601 | 5.653 | ps | model fitted on the extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6996 | 0.7106 | 0.739 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.547 | 9.035 | 8.747 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4715 | 0.592 | 0.4386 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4715 | 0.592 | 0.4386 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 6.872 | 5.652 | 3.655 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 6.872 | 5.652 | 3.655 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
 | A clock outside every band is flagged | at least 1 | 1 | - | - |  | logic bench around the model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | - | - |  | logic bench around the model |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.052 | - | - | ns | routed controller, OpenROAD on sky130hd |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.149 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.68 | - | - | ns | routed controller, OpenROAD on sky130hd |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.071 | - | - | ns | routed controller, OpenROAD on sky130hd |
 | Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line |
@@ -176,18 +178,32 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6981, ss_hot: 0.7061, ff_cold: 0.7381 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.638, ss_hot: 9.314, ff_cold: 8.536 | MHz | model fitted on the extracted line |
-| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 402.9, ss_hot: 335.7, ff_cold: 491.4 | mV | schematic |
-| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5675, ss_hot: 0.7123, ff_cold: 0.4608 |  | schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.295, ss_hot: 4.211, ff_cold: 5.585 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 6.798, ss_hot: 15.07, ff_cold: 22.1 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 3.002, ss_hot: 28.22, ff_cold: 25.73 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2276, ss_hot: 0.48, ff_cold: 0.3311 | V | extracted line, other blocks schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6996, ss_hot: 0.7106, ff_cold: 0.7387 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.547, ss_hot: 9.035, ff_cold: 8.745 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6556, ss_hot: 0.7409, ff_cold: 0.9195 |  | model fitted on the extracted line |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.064, ss_hot: 1.715, ff_cold: 3.424 |  | model fitted on the extracted line |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3478, ss_hot: 0.2253, ff_cold: 0.0181 |  | model fitted on the extracted line |
+| Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
+| Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
+| Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
+| Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
+| DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
+| Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 371.8, ss_hot: 318.8, ff_cold: 440 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5624, ss_hot: 0.7113, ff_cold: 0.4521 |  | schematic |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1335, ss_hot: -0.0956, ff_cold: 0.0742 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, fast and hot | at least 10 | ff_hot: 49.01 | % | extracted line, other blocks schematic |
 | Arm race cases of the detector (lags 0, 10, 20 and -20 ps) whose first pulses fail their checks | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
-| Worst first pulse after arm against the steady one, same race cases | at most 10 | tt: 2.33, ss_hot: 3.72, ff_cold: 1.51 | ps | schematic |
+| Worst first pulse after arm against the steady one, same race cases | at most 10 | tt: 2.33, ss_hot: 3.73, ff_cold: 1.52 | ps | schematic |
 | Arm race cases of the detector whose first pulses fail their checks, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
-| Worst first pulse after arm against the steady one, ss_cold crossing | at most 10 | ss_cold: 3.61 | ps | schematic |
+| Worst first pulse after arm against the steady one, ss_cold crossing | at most 10 | ss_cold: 3.62 | ps | schematic |
 | Held pairs of vc1 and vc2 (17, scaled with vdd) on which a window comparator output is wrong | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
 | Held pairs of vc1 and vc2 on which a window comparator output is wrong, ss_cold crossing | at most 0 | ss_cold: 0 |  | schematic |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
@@ -196,23 +212,23 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 ## Loop settings
 
 The model bench fits both pump settings at each corner and gives the loop numbers at the 500 MHz lock
-point. Model, from `signoff sim signoff/sirdll.toml model --corner X` at each corner on commit 11feb6e
-(the lvt line as extracted, every other block schematic). The Q and fn rows judge the lock setting.
+point. Model, from the sign-off run of commit ef3d0ae (the lvt line as extracted, every other block
+schematic). The Q and fn rows judge the lock setting.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Lock point: band, vc1, vc2 | 2, 1.12, 1.07 V | 1, 0.91, 0.85 V | 5, 0.86, 0.76 V | |
 | K1, K2 | 268, 287 ps/V | 354, 352 ps/V | 217, 215 ps/V | |
-| C1, C2 | 917, 481 fF | 983, 486 fF | 829, 446 fF | |
-| Ip1, Ip2, lock setting | 259, 261 µA | 229, 229 µA | 303, 302 µA | |
-| WN1, WN2, lock setting | 3.79e7, 7.77e7 rad/s | 4.13e7, 8.29e7 rad/s | 3.96e7, 7.27e7 rad/s | |
-| Q, lock setting | 0.698 | 0.706 | 0.738 | 0.6 to 0.85 |
-| fn, lock setting | 8.64 MHz | 9.31 MHz | 8.54 MHz | 5 to 20 MHz |
-| Q at the window edges (mean 0.5 and 1.3 V) | 0.717, 0.695 | 0.695, 0.699 | 0.726, 0.704 | |
-| fn at the window edges | 7.39, 7.62 MHz | 6.34, 8.52 MHz | 7.58, 6.91 MHz | |
-| Ip1, Ip2, wide setting | 455, 463 µA | 390, 390 µA | 576, 579 µA | |
-| Q, wide setting | 0.694 | 0.705 | 0.735 | |
-| fn, wide setting | 15.23 MHz | 15.85 MHz | 16.30 MHz | |
+| C1, C2 | 920, 485 fF | 994, 495 fF | 832, 449 fF | |
+| Ip1, Ip2, lock setting | 258, 260 µA | 226, 225 µA | 312, 311 µA | |
+| WN1, WN2, lock setting | 3.76e7, 7.68e7 rad/s | 4.03e7, 7.99e7 rad/s | 4.06e7, 7.44e7 rad/s | |
+| Q, lock setting | 0.700 | 0.711 | 0.739 | 0.6 to 0.85 |
+| fn, lock setting | 8.55 MHz | 9.04 MHz | 8.75 MHz | 5 to 20 MHz |
+| Q at the window edges (mean 0.5 and 1.3 V) | 0.715, 0.694 | 0.689, 0.695 | 0.727, 0.705 | |
+| fn at the window edges | 7.33, 7.56 MHz | 6.39, 8.62 MHz | 7.75, 7.00 MHz | |
+| Ip1, Ip2, wide setting | 458, 467 µA | 404, 409 µA | 591, 596 µA | |
+| Q, wide setting | 0.695 | 0.703 | 0.736 | |
+| fn, wide setting | 15.30 MHz | 16.29 MHz | 16.67 MHz | |
 
 Both WN1 and WN2 scale with the pump reference, so Q hardly moves between the settings. The wide
 setting can be forced for lock from the control register. The rates bench (bench/rates.py) gives the
@@ -228,35 +244,66 @@ gives Q 0.74. The transistor loop itself is therefore not Butterworth at ff_cold
 which the specification judges on the model, is met. This is open (signoff/pending), and tt and ss_hot
 were not rerun on the present cells.
 
+## Pump budgets
+
+Each pump is held to budgets of its own at every corner and in both settings, on the bias cell's
+outputs and driven by pulse sources with real edges, so that the figures are the pump's and not its
+detector's (bench/pump_budget.py, bench/rates.py at the lock point, bench/cpump_rail_rate.py). Schematic,
+from the sign-off run of commit ef3d0ae.
+
+| Figure | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Small-signal charge gain over ±10 ps against the DC current, worst of vc 0.5 to 1.3 V | within 10% | 15.8% | 22.1% | 7.6% |
+| Spread of that gain over vc and both pumps | within 5% | 19.6% | 30.3% | 9.9% |
+| Dummy less vc, cycle mean, vc 0.3 to 1.4 V | within 10 mV | 12.4 mV | 23.3 mV | 3.3 mV |
+| Points near either rail with the dummy beyond vc | none | 0 | 0 | 0 |
+| DC up against dn current, vc 0.4 to 1.4 V | within 5% | 2.3% | 3.8% | 1.6% |
+| Lone 20 and 40 ps pulses, up against dn | within 5% | 4.8% | 15.1% | 3.1% |
+| Switch-node share at the lock point, share·Fref/C over WN | under 0.1 | 0.66 | 0.74 | 0.92 |
+| Dummy follower over WN2 | at least 2 | 2.06 | 1.71 | 3.42 |
+| Dummy follower damping | at least 0.5 | 0.35 | 0.23 | 0.02 |
+| Rate to 1.2 V from above the window, share of Ip·error·Fref/C | at least 0.4 | −0.13 | −0.10 | 0.07 |
+
+The gain error and spread come from the wide setting at 1.3 V, where the doubled current leaves the
+source without headroom, and the dummy offset from 1.4 V, where the buffer's input pairs leave
+saturation. In the lock setting the gain stays within 3% over 0.5 to 1.3 V at tt. The lone-pulse
+mismatch at ss_hot and the share both come from the fixed sink and the switch nodes' capacitance. The
+rate from above the window is worst from 1.45 V in the wide setting at 20 ps, where the node still
+rises. Each miss is on signoff/pending, and the note on the pump budgets gives the attempts.
+
 ## Closed loop on transistors
 
 The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
 search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
 at 500 MHz, in the lock setting. Lock is judged over the last 32 cycles. Extracted line with every other
-block as schematic, from `signoff sim signoff/sirdll.toml loop --corner X` at each corner on commit
-94bfe1f (the same circuits and benches as 11feb6e).
+block as schematic, from the sign-off run of commit ef3d0ae (.ci/run on a clean clone).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, one-period vc | 2, 1.09 V | 1, 0.88 V | 5, 0.81 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | −4.53 ps | −14.02 ps | −1.38 ps |
-| Error peak to peak, last 32 cycles | 2.83 ps | 3.23 ps | 1.10 ps |
-| vc1, vc2 at lock (at refr's rising edge) | 1.16, 1.06 V | 0.87, 0.92 V | 0.98, 0.68 V |
-| Power of the analog blocks (row at tt only) | 4.82 mW | 3.91 mW | 6.16 mW |
-| Settling to 10% of the step, transistors | 58.7 ns | 68.8 ns | 50.6 ns |
-| Settling from the same start, model | 50.0 ns | 68.0 ns | 60.0 ns |
-| Model against transistors | 14.8% | 1.2% | 18.6% |
-| CPU time of the 150-cycle transient | 1,119 s | 1,113 s | 1,178 s |
+| Static phase error at pfd1 (mean) | +5.30 ps | −4.21 ps | +5.58 ps |
+| Error peak to peak, last 32 cycles | 2.83 ps | 2.11 ps | 1.03 ps |
+| Static phase error at pfd2, midb against outm (mean) | −6.80 ps | +15.07 ps | −22.10 ps |
+| Split of the halves, D2 − D1 | −3.00 ps | +28.22 ps | −25.73 ps |
+| vc1, vc2 at lock (cycle means) | 1.172, 1.088 V | 0.880, 0.918 V | 0.971, 0.731 V |
+| Power of the analog blocks (row at tt only) | 4.84 mW | 3.94 mW | 6.19 mW |
+| Settling to 10% of the step, transistors | 58.7 ns | 68.8 ns | 56.6 ns |
+| Settling from the same start, model | 60.0 ns | 78.0 ns | 66.0 ns |
+| Model against transistors | 2.2% | 13.3% | 16.7% |
+| CPU time of the 150-cycle transient | 455 s | 439 s | 529 s |
 
-The static error at ss_hot rose from 5.2 to 14.0 ps with the pump's fixed sink, whose lone-pulse charge
-mismatch there is 13.6% at vc 1.4 V (the note on the pump at the top rail). At ff_cold vc1 and vc2
-settle 0.30 V apart, more than the 0.13 V that the split budget allows, and both stay inside 0.4 to
-1.4 V. The model's settling is inside the 20% row at every corner and outside the 10% target at tt and
-ff_cold (signoff/pending).
+Loop one's static error stays within the project's own 10 ps at every corner. Loop two's does not meet
+its 5 ps, which matters because it counts twice in the split of the halves, and it is open
+(signoff/pending). The split itself stays within its 36 ps budget, and both lock points lie at least
+0.23 V inside 0.4 to 1.4 V. The pump's charge at zero error, about -3 fC a cycle before this commit,
+took 16.5 ps of error at pfd2 at tt and 14.0 ps at pfd1 at ss_hot. Both fell once it was brought under
+1 fC (the note on the pump budgets). The model's settling is inside the 20% row at every corner and
+outside the 10% target at ss_hot and ff_cold.
 
 The control nodes carry an in-cycle kick of 70 to 140 mV from the line's edges (the note on the cold
-start), so the node values above, sampled at refr's rising edge, sit some mV off their cycle means.
+start), so the table gives each node's cycle mean, which lies some mV off its value at refr's rising
+edge.
 
 doc/plots/lock_tt.png shows the tt run with the model's run from the same start.
 
@@ -424,15 +471,15 @@ changed since.
 | vcdl (extracted) | load on each control node, vc 0.4 to 1.4 V | 235 to 317 fF | 199 to 306 fF | 244 to 322 fF | bench/tuning.py --lock |
 | bias | pump reference ip1, ip2, wide low and high | 5.00, 9.96 µA | 4.08, 8.11 µA | 6.07, 12.09 µA | bench/bias.py |
 | cpump | up current at vc 0.9 V | 224 µA | 224 µA | 224 µA | bench/cpump.py |
-| cpump | worst DC up/down mismatch, vc 0.4 to 1.4 V | 1.31% | 1.71% | 1.19% | bench/cpump.py |
-| cpump | power at lock | 508 µW | 484 µW | 537 µW | bench/cpump.py |
+| cpump | worst DC up/down mismatch, vc 0.4 to 1.4 V, both settings on the bias cell | 2.31% | 3.83% | 1.60% | bench/pump_budget.py, sign-off run of ef3d0ae |
+| cpump | idle power at vc 0.9 V | 466 µW | not rerun | not rerun | a short deck of the cell alone |
 | pfd | charge gain through zero error with its pump | −0.239 fC/ps | −0.246 fC/ps | −0.229 fC/ps | bench/pfd.py |
 | wincmp | centring threshold (mcen) | 1.104 V | 1.047 V | 1.157 V | bench/wincmp.py |
 | wincmp | trip points mlo, mhi | 0.499, 1.303 V | 0.475, 1.236 V | 0.523, 1.368 V | bench/wincmp.py |
 | lksamp | early and late window edges | −71, +61 ps | −111, +71 ps | −44, +54 ps | bench/lksamp.py |
 | clkmon | trip after the last edge | 22.5 ns | 26.3 ns | 19.6 ns | bench/clkmon.py |
 
-The pump is 8 µW over its 500 µW budget at tt. The whole analog part stays inside the 5 mW row. The
+The pump's power at lock was 508 µW at tt before its dummy buffer took 6.7 µW more, against a 500 µW budget. The whole analog part stays inside the 5 mW row (4.84 mW at tt). The
 wincmp trip points of mlo and mhi at ss_hot and ff_cold come from sweeps before the centring comparator
 was added; at tt they were swept again and agree within 1 mV.
 
@@ -441,13 +488,18 @@ was added; at tt they were swept again and agree within 1 mV.
 Every row of the specification is met at every corner in the run above, and every planted fault is
 caught. signoff/pending, which CI prints, holds the items below:
 
-- Block targets. The pump's charge after a control-voltage move (29.9 to 53.6% off its own 10% target
-  with the fixed sink), its lone-pulse charge mismatch at ss_hot (13.6% at vc 1.4 V), the 630 MHz
-  margin at ss_cold (626.7 MHz), tapmatch at ff_hot (-9.6 ps) and the tt lock point on the band 2 to 3
-  boundary.
-- The model against the transistors. Settling within 10% (14.8% at tt, 18.6% at ff_cold, inside the 20%
-  row), the small-signal rates within 20% (WN1 44.6% low at ff_cold), the transistor loop's own Q at
-  ff_cold (1.10), the 2 MHz ripple on transistors at ss_hot and ff_cold, and the supply-jitter stretch
-  target at tt (7.31 ps against 6 ps; stretch rows gate nothing, doc/notes/stretch-rows.md).
+- The pump's own budgets. Its small-signal gain and the gain's spread in the wide setting near the top
+  of the window, the dummy's offset at 1.4 V, the lone-pulse mismatch at ss_hot (15.1%), the switch
+  nodes' share (0.66 to 0.92 of WN against 0.1), the dummy follower's speed at ss_hot and its damping,
+  the rate down from above the window, and the charge after a control-voltage move (20.9 to 54.6% off
+  its own 10% target).
+- The loop on transistors. Loop two's static error (6.8 to 22.1 ps against 5 ps), the tt lock point
+  near the centring threshold, the 630 MHz margin at ss_cold (626.7 MHz) and tapmatch at ff_hot
+  (-9.6 ps). The cold start and the small-signal runs were not rerun on this pump.
+- The model against the transistors. Settling within 10% (13.3% at ss_hot, 16.7% at ff_cold, inside the
+  20% row), the small-signal rates within 20% (WN1 44.6% low at ff_cold on the earlier pump), the
+  transistor loop's own Q at ff_cold (1.10 on the earlier pump), the 2 MHz ripple on transistors at
+  ss_hot and ff_cold, and the supply-jitter stretch target at tt (6.87 ps against 6 ps; stretch rows
+  gate nothing, doc/notes/stretch-rows.md).
 - Parts not built yet. The third-order variant and its drawn line, and the drawn pump, detector and
   tap matching blocks, whose locked limits no configuration includes yet.
