@@ -428,8 +428,8 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - The pump bench (pumpbudget): small-signal charge gain within 10% of Ip and the two pumps within 5%
        of each other, dummy within 10 mV of vc, DC and lone-pulse match within 5%. The rates bench:
        coupling share·Fref/C under 0.1 of WN, follower damping at least 0.5. The transistor loop's
-       small-signal rates by make smallsignal at tt, ss_hot and ff_cold, not yet rerun on the
-       committed pump (signoff/pending).
+       small-signal rates by make smallsignal at tt, ss_hot and ff_cold, recorded on the committed
+       pump in the note on the small-signal rates.
    * - M4
      - With 20 mV peak-to-peak at 2 MHz on vddl for 420 reference cycles, the 2 MHz part of the pfd1
        error is 8.35, 6.56 and 6.08 ps at tt, ss_hot and ff_cold, and its whole peak-to-peak 10.84,

@@ -237,12 +237,11 @@ bench that the planted filter fault is aimed at.
 
 The small-signal response of the transistor loop (bench/smallsignal.py, a 20 fC kick on one node with
 the unkicked run subtracted) is compared with the model in the note on the small-signal rates. On the
-cells before the lvt line and the fixed sink, the transistors gave Q of 0.823, 0.751 and 0.859 at tt,
-ss_hot and ff_cold. On the present cells at ff_cold (`make smallsignal CORNER=ff_cold`, commit
-11feb6e) they give WN1 7.27e7 and WN2 5.99e7 rad/s, so Q 1.10 and fn 10.5 MHz, where the model bench
-gives Q 0.74. The transistor loop itself is therefore not Butterworth at ff_cold, although the Q row,
-which the specification judges on the model, is met. This is open (signoff/pending), and tt and ss_hot
-were not rerun on the present cells.
+present cells (`make smallsignal CORNER=X`, commit 757a231) the transistors give Q 0.724, 0.803 and
+1.086 and fn 7.30, 7.23 and 10.21 MHz at tt, ss_hot and ff_cold. The transistor loop itself is therefore
+not Butterworth at ff_cold, although the Q row, which the specification judges on the model, is met.
+This is open (signoff/pending), as is the model's WN2, 45 to 48% over the transistors' at ss_hot and
+ff_cold.
 
 ## Pump budgets
 

@@ -143,3 +143,25 @@ a restoring term to loop one that neither the held table nor the dummy follower 
 0.27 V below vc1, where the half's gain is lower. A filter resized from these rates would need about
 twice C1 to bring Q back to 0.75. The runs at tt and ss_hot were not repeated on these cells, and the
 filter is not changed.
+
+## Rerun on the pump of commit ef3d0ae
+
+`make smallsignal CORNER=X` at tt, ss_hot and ff_cold on commit 757a231 (the pump with the slower up
+release and the wider dummy buffer, the committed fits of ef3d0ae), run side by side with the cold
+starts, 730 to 1,620 s of CPU a deck. Rates as bench/smallsignal.py gives them, schematic pump and
+extracted line.
+
+| Corner | WN1, transistors | WN2, transistors | Q, fn transistors | WN1, model | WN2, model | Q, fn model |
+|---|---|---|---|---|---|---|
+| tt | 3.32e7 rad/s | 6.33e7 rad/s | 0.724, 7.30 MHz | 3.63e7 rad/s | no figure | no figure |
+| ss_hot | 3.65e7 rad/s | 5.65e7 rad/s | 0.803, 7.23 MHz | 4.76e7 rad/s | 8.18e7 rad/s | 0.762, 9.93 MHz |
+| ff_cold | 6.97e7 rad/s | 5.91e7 rad/s | 1.086, 10.21 MHz | 5.79e7 rad/s | 8.76e7 rad/s | 0.813, 11.33 MHz |
+
+The transistor loop's Q is now inside 0.6 to 0.85 at tt and ss_hot (0.756 and 0.862 on the margin
+work's pump) and still above it at ff_cold (1.086 against 1.10). At tt the model's vc2 response rises
+past its step (a fast part of 105% and an undershoot of 13.5 mV), so its one-pole rate of 8.5e9 rad/s
+is no measure at all. The model carries the dummy as a follower with the switch nodes' share, both
+fitted to the step deck. With the faster buffer that fit gives a share of 45 to 64 fF, and 650 fF for
+pump two at tt, where the fitted response leaves no lag to divide by, against 30 to 64 fF held with the
+dummy forced (the note on the pump budgets). The tt figure is what breaks the model's vc2 there. The model's WN2 is 45% and
+48% high at ss_hot and ff_cold. Both stay open on the pending list.
