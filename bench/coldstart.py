@@ -289,6 +289,16 @@ def switch_run(work, band, period, corner, reuse):
 
 # SAMPLES AT CLK_DIV
 
+def single_times(data):
+    """The columns with each repeated time point kept once, at its last sample.
+
+    The run stops at lock and resumes for the cycles after it, and ngspice writes the time point of
+    each stop twice. A time that falls back is still an error for the measurements."""
+    t = np.asarray(data["time"], dtype=float)
+    keep = np.append(np.diff(t) != 0, True)
+    return {name: np.asarray(column)[keep] for name, column in data.items()}
+
+
 def flag_samples(t, waves, clock, vdd, names=FLAGS, setup=SETUP):
     """Each flag as logic at every rising clk_div edge, read setup before the edge as the
     controller's flops see it. Returns the edge times and one 0/1 vector a flag."""
@@ -485,7 +495,7 @@ def main():
         transient(deck(header, cells, corner, period, limit, args.after_lock * period, operating_point=True),
                   deck(header, cells, corner, period, limit, args.after_lock * period), work, "coldstart", vdd)
     cpu = float((work / "coldstart_cpu.txt").read_text())
-    data = spice.read_wrdata(work / "coldstart.dat")
+    data = single_times(spice.read_wrdata(work / "coldstart.dat"))
     t = data["time"]
     print(f"# {args.corner}, 500 MHz: transistor run to {t[-1] * 1e9:.1f} ns, {len(t)} time points, "
           f"{cpu:.1f} s CPU ({cpu / (t[-1] * FREF):.2f} s a reference cycle)")

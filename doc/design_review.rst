@@ -396,8 +396,8 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - The rail-rate bench (railrate, row pump_rail_rate) beside pump_rail_drop and pump_rail_share:
        starts at 1.45 V and at the supply plus 0.1 V, the line 20, 40, 80 and 200 ps too long, both
        settings, and the node must reach 1.2 V at no less than 0.4 of Ip·error/C. The cold start
-       (make coldstart) at tt, ss_hot and ff_cold, not yet rerun on the committed pump
-       (signoff/pending).
+       (make coldstart) at tt, ss_hot and ff_cold, recorded on the committed pump in the note on the
+       cold start.
    * - M2
      - In CI's loop runs loop two's detector inputs (midb and outm) end 16.6, 3.3 and 29.7 ps apart
        at tt, ss_hot and ff_cold, against 4.5, 14.1 and 1.2 ps at loop one's. vc1 less vc2 is 0.10,
@@ -464,9 +464,10 @@ rail deck with smaller errors. The figures in the failing cases come from those 
        transistors' on each node and its search ends in the same band. The slow tail at ss_cold is
        traced to its pole, the pump's release and dummy memory first, and removed with the pump's
        repair.
-     - Not covered yet. The loop bench prints the transistors' lock points as cycle means at every
-       corner, but no bench compares the model's with them, and the cold starts at tt, ss_hot and
-       ff_cold were not rerun on the committed pump (signoff/pending).
+     - Partly covered. The cold starts at tt, ss_hot and ff_cold, recorded on the committed pump, end
+       the search in the model's band at every corner. The loop bench prints the transistors' lock
+       points as cycle means at every corner, but no bench compares the model's with them, and the
+       ss_cold slow tail is not traced (signoff/pending).
    * - M7
      - The datasheet's supply-ripple sweep and its 2 MHz table (3.45 ps at tt) come from fits older
        than the lvt line and the fixed sink, where the row gives 7.31 ps. This table named two series
@@ -551,5 +552,4 @@ below are derived.
        line's kick, with the line 20 to 200 ps too long, the node reaches 1.2 V at no less than 0.4
        of Ip·error/C. The dummy rule is one-sided near the rails. A floor on the trimmed sink's gate,
        set from a half-current reference, is one design that stays idle inside the window.
-     - The rail-rate bench of M1, and the cold starts at tt, ss_hot and ff_cold, not yet rerun on the
-       committed pump.
+     - The rail-rate bench of M1, and the cold starts at tt, ss_hot and ff_cold.

@@ -325,3 +325,19 @@ def test_step_without_enough_samples_on_either_side_fails(at):
     times = np.arange(100) * 2e-9
     with pytest.raises(ValueError):
         coldstart.step_at(times, np.zeros(100), at)
+
+
+# REPEATED TIME POINTS
+
+def test_repeated_time_points_keep_the_last_sample():
+    data = {"time": np.array([0.0, 1e-9, 1e-9, 2e-9]), "v(x)": np.array([0.1, 0.2, 0.3, 0.4])}
+    once = coldstart.single_times(data)
+    assert once["time"].tolist() == [0.0, 1e-9, 2e-9]
+    assert once["v(x)"].tolist() == [0.1, 0.3, 0.4]
+    assert measure.rising_edges(once["time"], once["v(x)"], 0.25).size == 1
+
+
+def test_time_that_falls_back_still_fails():
+    data = coldstart.single_times({"time": np.array([0.0, 2e-9, 1e-9]), "v(x)": np.array([0.0, 1.0, 0.0])})
+    with pytest.raises(ValueError):
+        measure.rising_edges(data["time"], data["v(x)"], 0.5)

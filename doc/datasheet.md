@@ -311,28 +311,30 @@ doc/plots/lock_tt.png shows the tt run with the model's run from the same start.
 ## Cold start on transistors
 
 The whole start-up runs on transistors at 500 MHz (`make coldstart CORNER=X`, outside CI, commit
-11feb6e): the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
+8194ad3): the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
 inside the ngspice deck through d_cosim with Icarus. The controller reads the transistors' own wincmp,
 lksamp and clkmon flags on the transistor clk_div and drives band, pre, arm and wide through kit
 buffers, so every decision comes from the transistors. The model runs beside it from the same fit.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rst_n released to lock flag, transistors | 0.624 us, band 3 | 0.416 us, band 1 | 0.816 us, band 5 |
-| The same, model | 0.512 us, band 2 | 0.416 us, band 1 | 0.800 us, band 5 |
-| Highest vc1 during the search (cycle mean) | 1.76 V | 1.32 V | 1.89 V |
+| rst_n released to lock flag, transistors | 0.624 us, band 3 | 0.432 us, band 1 | 0.832 us, band 5 |
+| The same, model | 0.768 us, band 3 | 0.416 us, band 1 | 0.800 us, band 5 |
+| Highest vc1 during the search (cycle mean) | 1.76 V | 1.33 V | 1.89 V |
 | Lock held through the drop of wide | yes | yes | yes |
-| Dip of the pfd1 error at the drop | -36.5 ps | -41.0 ps | -21.6 ps |
+| Dip of the pfd1 error at the drop | -31.7 ps | -38.6 ps | -20.3 ps |
 | Reference cycles outside ±60 ps after the drop | 0 of 79 | 0 of 79 | 0 of 79 |
-| vc1, vc2 at the end (cycle means) | 0.73, 0.50 V | 0.88, 0.89 V | 0.96, 0.69 V |
-| Supply power at the end | 4.91 mW | 3.92 mW | 6.16 mW |
-| ngspice CPU | 2,532 s | 1,863 s | 3,320 s |
+| vc1, vc2 at the end (cycle means) | 0.73, 0.54 V | 0.88, 0.92 V | 0.96, 0.73 V |
+| Supply power at the end | 4.93 mW | 3.94 mW | 6.18 mW |
+| ngspice CPU | 1,338 s | 1,188 s | 1,691 s |
 
-At ff_cold vc1 reaches the supply while the early bands are too short, and the pump's fixed sink pulls
-it back once the band passes the lock point. At tt the transistors' mean in band 2 reads just above the
-centring threshold, so the search ends in band 3, where vc2 settles at 0.50 V and dips to 0.377 V after
-the drop of wide for one clk_div sample, and the power is 4.91 mW. Both are open items. The note on the
-cold start gives the runs edge by edge.
+The search ends in the same band on transistors and in the model at every corner. At ff_cold vc1
+reaches the supply while the early bands are too short, and the pump's fixed sink pulls it back once
+the band passes the lock point. At tt band 2's lock point lies 30 mV over the centring threshold, so the
+search ends in band 3, whose mean lies about as far under the window's centre as band 2's lies over it,
+and the power there is 4.93 mW. In band 2 vc1 also stalls at 1.43 to 1.50 V for about 90 ns, the pump's
+slow return from above the window that the rail-rate row still misses. Both are open items. The note on the cold start gives the runs edge by
+edge.
 
 ![Cold start at tt, transistors beside the model](plots/coldstart_tt.png)
 

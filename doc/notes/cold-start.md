@@ -156,3 +156,37 @@ At tt, from the run closed on the controller:
 - In band 0 the model's vc1 reaches vdd, while the transistor pump stops at 1.77 V (cycle mean).
 - After the step to band 2 the model undershoots (vc1 down to 0.659 V, error down to -56.8 ps at 398 ns), and the transistors settle without undershoot (error no lower than -5.2 ps). Both enter the lock window at 364 ns, so the lock count starts at the same clk_div edge. We have not traced the model's undershoot. It starts from vc1 at vdd, about 30 mV above where the transistor node starts.
 - The model's vc2 settles 69 mV below the transistor cycle mean in the wide setting (0.748 against 0.817 V) and 61 mV below it in the lock setting (0.737 against 0.798 V). This is the offset of loop two's lock point that the note on the phase model (Phase model: edge-by-edge loop and its fits) leaves open.
+
+## Rerun on the pump and controller of commit 8194ad3
+
+`make coldstart CORNER=X` at tt, ss_hot and ff_cold on commit 8194ad3 (the pump with the slower up
+release and the wider dummy buffer, the band search that ends on two centred reads, the committed fits
+of ef3d0ae), run side by side with the small-signal runs. The ff_cold run's record held three time
+points written twice where the run stops at lock and resumes, which the edge finder refused; the
+measurement now keeps each repeated time once (bench/coldstart.py, single_times) and was run again on
+the same record with --reuse.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rst_n released to lock flag, transistors | 0.624 us, band 3 | 0.432 us, band 1 | 0.832 us, band 5 |
+| The same, model | 0.768 us, band 3 | 0.416 us, band 1 | 0.800 us, band 5 |
+| Highest vc1 during the search (cycle mean) | 1.756 V | 1.325 V | 1.887 V |
+| Lock held through the drop of wide | yes | yes | yes |
+| Dip of the pfd1 error at the drop | -31.7 ps | -38.6 ps | -20.3 ps |
+| Margin left to lksamp's window at the dip | 36.9 ps | 24.9 ps | 49.5 ps |
+| Reference cycles outside ±60 ps after the drop | 0 of 79 | 0 of 79 | 0 of 79 |
+| Both nodes after the drop | 0.437 to 0.762 V | 0.802 to 0.986 V | 0.656 to 0.996 V |
+| pfd1 error, vc1, vc2 at the end (cycle means) | +7.96 ps, 0.734, 0.541 V | -4.42 ps, 0.880, 0.920 V | +6.71 ps, 0.956, 0.727 V |
+| Supply power at the end | 4.93 mW | 3.94 mW | 6.18 mW |
+| ngspice CPU | 1,338 s | 1,188 s | 1,691 s |
+
+Every corner locks and holds lock through the drop of wide, with no clk_div sample of the lock counter
+lost. The model's search now ends in the transistors' band at every corner. At tt both end in band 3:
+band 2's mean on transistors is 1.130 V, over the 1.100 V centring threshold, so the rule steps on,
+although band 2 (0.23 V over the window's centre) and band 3 (0.26 V under it) lie almost equally far
+from the centre. After the drop of wide vc2 at tt now stays at 0.437 V or more (0.377 V before), and
+its node comparator sees no sample under 0.4 V. At ff_cold vc1 still reaches 1.89 V as a cycle mean
+while the early bands are too short, and comes back once the band passes the lock point. At tt the
+stall of review M1 is still there: in band 2 vc1 sits at 1.43 to 1.50 V for about 90 ns with the
+error at +20 to +30 ps, so the mean reads high and the search steps on before the loop settles. The
+rail-rate row, which judges this, is still missed (doc/plots/coldstart_tt.png).
