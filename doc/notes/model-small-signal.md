@@ -165,3 +165,11 @@ fitted to the step deck. With the faster buffer that fit gives a share of 45 to 
 pump two at tt, where the fitted response leaves no lag to divide by, against 30 to 64 fF held with the
 dummy forced (the note on the pump budgets). The tt figure is what breaks the model's vc2 there. The model's WN2 is 45% and
 48% high at ss_hot and ff_cold. Both stay open on the pending list.
+
+The same make target's step from the presets, with the committed fits, settles 108% slower in the model
+than on transistors at tt (122.0 against 58.7 ns) and 13% slower at ss_hot and ff_cold. The loop bench,
+which fits the model afresh under signoff's header, gives 2.2% at tt. The two tt fits differ only in
+pump two's dummy: the committed one (make fits, with the project's own corner header) landed on a share
+of 650 fF at 8.8e7 rad/s and damping 0.99, the loop bench's on 41.6 fF at 1.6e8 rad/s and 0.35. The
+follower fit starts from one point and its misfit is not checked, so a small change in the decks can
+move it to another minimum. This is open.
