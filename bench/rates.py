@@ -16,7 +16,7 @@ from sim import line, spice  # noqa: E402
 
 FREF = 500e6
 SETTINGS = {"lock": 0, "wide": 1}      # level of the bias cell's wide input, as a share of vdd
-DAMPING_BOUNDS = (0.01, 0.99)          # bounds of fitting.fit_dummy's damping
+DAMPING_BOUNDS = fitting.DAMPING_BOUNDS
 
 
 def touched(grid, vcs, reach=0.0):

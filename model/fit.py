@@ -323,6 +323,7 @@ STEP_SIZE = 0.02              # a small move, as a charge kick gives on vc1 in l
 STEP_AT = 8                   # cycle in which the held vc steps
 STEP_AFTER = 24               # cycles measured after the step
 STEP_EDGE = 100e-12
+DAMPING_BOUNDS = (0.01, 0.99)  # of the dummy follower's fit
 
 
 def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE, wide=0):
@@ -417,7 +418,7 @@ def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
         raise ValueError("the dummy trace does not cover the cycles after the step")
     x, y = time[keep] - step, dummy[keep]
     result = least_squares(lambda p: follower_step(x, p[0], p[1], size) - y, [1e8, 0.3],
-                           bounds=([1e6, 0.01], [1e11, 0.99]), x_scale=[1e8, 0.1])
+                           bounds=([1e6, DAMPING_BOUNDS[0]], [1e11, DAMPING_BOUNDS[1]]), x_scale=[1e8, 0.1])
     frequency, damping = (float(v) for v in result.x)
 
     edges = (STEP_AT + np.arange(charges.size)) * period
