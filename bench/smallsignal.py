@@ -10,7 +10,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -26,12 +25,12 @@ coldstart = benches.load("coldstart")
 
 FREF = 500e6
 ARMED_SHORT = 60e-12
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 40
 CHARGE = 20e-15
 KICK_CURRENT = 100e-6
 KICK_EDGE = 20e-12
 KICK_SOURCE_OHMS = 1e9
-GAP_CYCLES = 70              # from the vc1 kick to the vc2 kick
+GAP_CYCLES = 62              # from the vc1 kick to the vc2 kick, past the vc1 window
 FIT_WINDOW = 120e-9
 FAST_WINDOW = 6e-9
 NODES = ("vc1", "vc2")
@@ -42,61 +41,41 @@ STEP_CYCLES = 150
 
 # MEASUREMENT
 
-def decay_fit(times, values, start, window):
-    """One exponential a*exp(-rate*(t - start)) fitted to the samples in [start, start + window).
-
-    Returns the rate (1/s), the amplitude and the rms residual. Needs a decay: a response that
-    grows, changes sign at once or holds fewer than five samples raises."""
-    times = measure._increasing(measure._vector(times, "times"), "times")
-    values = measure._vector(values, "values")
-    measure._same_length(times=times, values=values)
-    if not (np.isfinite(start) and np.isfinite(window)) or window <= 0:
-        raise ValueError(f"start {start}, window {window}")
-    keep = (times >= start) & (times < start + window)
-    if keep.sum() < 5:
-        raise ValueError(f"{keep.sum()} samples in the fit window, five at least")
-    x, y = times[keep] - start, values[keep]
-    if y[0] == 0:
-        raise ValueError("no response at the start of the window")
-
-    # start from the log slope of the first half, where the samples stand clear of the wander
-    head = slice(0, max(3, x.size // 2))
-    positive = y[head] * np.sign(y[0]) > 0
-    if positive.sum() >= 2:
-        guess = -np.polyfit(x[head][positive], np.log(np.abs(y[head][positive])), 1)[0]
-    else:
-        guess = 1 / window
-    guess = max(guess, 0.1 / window)
-    result = least_squares(lambda p: p[0] * np.exp(-p[1] * x) - y, [y[0], guess],
-                           bounds=([-np.inf, 0.0], [np.inf, np.inf]), x_scale=[abs(y[0]), guess])
-    amplitude, rate = result.x
-    if not result.success or rate <= 0.2 / window:
-        raise ValueError(f"no decay in the window (rate {rate:.3g} 1/s)")
-    return {"rate": float(rate), "amplitude": float(amplitude),
-            "rms": float(np.sqrt(np.mean(result.fun ** 2)))}
-
-
 def kick_response(times, difference, kick_end, window=FIT_WINDOW, fast=FAST_WINDOW):
     """Figures of one node's kicked-minus-quiet cycle means after a kick ending at kick_end.
 
-    step is the first cycle mean after the kick, fast_share the part of it gone fast seconds
-    later, and undershoot the largest excursion of the opposite sign inside the window."""
+    step is the first cycle mean after the kick and rate the step over the area under the
+    response from there to the end of the window (1/tau for one pole). residual is the largest
+    distance of the response from that one pole, undershoot the largest excursion of the opposite
+    sign and fast_share the part of the step gone fast seconds later, each a share of the step."""
     times = measure._increasing(measure._vector(times, "times"), "times")
     difference = measure._vector(difference, "difference")
     measure._same_length(times=times, difference=difference)
+    if not (np.isfinite(kick_end) and np.isfinite(window)) or window <= 0:
+        raise ValueError(f"kick end {kick_end}, window {window}")
     after = np.flatnonzero(times >= kick_end)
-    if after.size < 2 or times[-1] < kick_end + window:
-        raise ValueError(f"cycle means end at {times[-1]:.4g} s, before {kick_end + window:.4g} s")
+    if after.size < 2 or times[-1] < times[after[0]] + window:
+        raise ValueError(f"cycle means end at {times[-1]:.4g} s, before the window after {kick_end:.4g} s closes")
     first = after[0]
     step = float(difference[first])
-    if step == 0:
+    if not np.isfinite(step) or step == 0:
         raise ValueError("the kick left no step")
+    inside = (times >= times[first]) & (times <= times[first] + window)
+    if inside.sum() < 5:
+        raise ValueError(f"{inside.sum()} cycle means in the window, five at least")
+    x, y = times[inside] - times[first], difference[inside]
+    area = float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+    if not np.isfinite(area) or area * step <= 0:
+        raise ValueError(f"no decay: area {area:.3g} V s against a step of {step:.3g} V")
+    rate = step / area
+    if rate < 2 / window:
+        raise ValueError(f"no decay in the window: rate {rate:.3g} 1/s")
+    pole = step * np.exp(-rate * x)
     later = float(np.interp(times[first] + fast, times, difference))
-    inside = (times >= times[first]) & (times < times[first] + window)
-    opposite = -np.sign(step) * difference[inside]
-    fit = decay_fit(times, difference, times[first], window)
-    return {"step": step, "fast_share": 1 - later / step, "undershoot": float(max(0.0, opposite.max())),
-            **fit}
+    return {"step": step, "rate": float(rate),
+            "residual": float(np.max(np.abs(y - pole)) / abs(step)),
+            "undershoot": float(max(0.0, np.max(-np.sign(step) * y)) / abs(step)),
+            "fast_share": 1 - later / step}
 
 
 def worst_mismatch(pairs):
@@ -217,6 +196,13 @@ def model_response(fit, fref, band_hint=None):
     return {node: kick_response(times, difference[:, i], offsets[node]) for i, node in enumerate(NODES)}
 
 
+def model_lock_point(fit, fref, cycles=32):
+    """The model's vc1 and vc2 in lock, each the mean of its last values after settling."""
+    loop, _ = settle_in_lock(fit, fref)
+    samples = np.array(loop.vc_samples[-cycles:])
+    return {node: float(samples[:, i].mean()) for i, node in enumerate(NODES)}
+
+
 def with_dummy(fit, corner, work):
     """The fit with each pump's dummy follower and switch-node share from model.fit.pump_step
     at its lock point, and the release shortfall refitted from its stored climb, for a fit made
@@ -335,24 +321,35 @@ def main():
     kick_ends = {node: t + pulse_width() + KICK_EDGE for node, t in kicks.items()}
     transistors = {node: kick_response(centres, differences[node], kick_ends[node]) for node in NODES}
     model = model_response(fit, FREF)
-    print(f"# quiet lock before the first kick: vc1 {np.interp(kicks['vc1'], centres, quiet_means['vc1']):.3f} V, "
-          f"vc2 {np.interp(kicks['vc1'], centres, quiet_means['vc2']):.3f} V")
-    print("# node  run          step (mV)  fast part  undershoot (mV)  rate (rad/s)  rms (mV)")
+    quiet_lock = {node: float(np.interp(kicks["vc1"], centres, quiet_means[node])) for node in NODES}
+    model_lock = model_lock_point(fit, FREF)
+    print(f"# quiet lock before the first kick: vc1 {quiet_lock['vc1']:.3f} V, vc2 {quiet_lock['vc2']:.3f} V; "
+          f"model vc1 {model_lock['vc1']:.3f} V, vc2 {model_lock['vc2']:.3f} V")
+    print("# node  run          step (mV)  rate (rad/s)  residual  undershoot  fast part")
     for node in NODES:
         for label, figures in (("transistors", transistors[node]), ("model", model[node])):
-            print(f"# {node}   {label:<11}  {figures['step'] * 1e3:9.2f}  {figures['fast_share'] * 100:8.1f}%  "
-                  f"{figures['undershoot'] * 1e3:15.2f}  {figures['rate']:12.3e}  {figures['rms'] * 1e3:8.3f}")
+            print(f"# {node}   {label:<11}  {figures['step'] * 1e3:9.2f}  {figures['rate']:12.3e}  "
+                  f"{figures['residual'] * 100:7.1f}%  {figures['undershoot'] * 100:9.1f}%  "
+                  f"{figures['fast_share'] * 100:8.1f}%")
     wn1, wn2 = transistors["vc1"]["rate"], transistors["vc2"]["rate"]
     model_wn1, model_wn2 = model["vc1"]["rate"], model["vc2"]["rate"]
     for label, a, b in (("transistors", wn1, wn2), ("model", model_wn1, model_wn2)):
         print(f"# {label}: Q {np.sqrt(a / b):.3f}, fn {np.sqrt(a * b) / 2 / np.pi / 1e6:.2f} MHz")
     label, share = worst_mismatch({"WN1": (wn1, model_wn1), "WN2": (wn2, model_wn2)})
     print(f"# worst rate: {label}, model {share * 100:+.1f}% against transistors")
-    print(f"wn1_transistors = {wn1:.4g}")
-    print(f"wn2_transistors = {wn2:.4g}")
-    print(f"wn1_model = {model_wn1:.4g}")
-    print(f"wn2_model = {model_wn2:.4g}")
-    print(f"rate_error_pct = {abs(share) * 100:.2f}")
+    residual = max(transistors, key=lambda node: transistors[node]["residual"])
+    undershoot = max(transistors, key=lambda node: transistors[node]["undershoot"])
+    lock_node = max(NODES, key=lambda node: abs(model_lock[node] - quiet_lock[node]))
+    print(f"# largest residual on {residual}, largest undershoot on {undershoot}, "
+          f"lock point furthest from the model's on {lock_node}")
+    print(f"wn1 = {wn1:.4g}")
+    print(f"wn2 = {wn2:.4g}")
+    print(f"q = {np.sqrt(wn1 / wn2):.4f}")
+    print(f"fn_mhz = {np.sqrt(wn1 * wn2) / 2 / np.pi / 1e6:.4g}")
+    print(f"residual_pct = {transistors[residual]['residual'] * 100:.2f}")
+    print(f"undershoot_pct = {transistors[undershoot]['undershoot'] * 100:.2f}")
+    print(f"model_rate_error_pct = {abs(share) * 100:.2f}")
+    print(f"model_lock_mv = {abs(model_lock[lock_node] - quiet_lock[lock_node]) * 1e3:.1f}")
 
     # STEP FROM THE PRESETS
     if (work / "step" / "loop.dat").is_file():

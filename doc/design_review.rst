@@ -427,9 +427,10 @@ rail deck with smaller errors. The figures in the failing cases come from those 
        on the model.
      - The pump bench (pumpbudget): small-signal charge gain within 10% of Ip and the two pumps within 5%
        of each other, dummy within 10 mV of vc, DC and lone-pulse match within 5%. The rates bench:
-       coupling share·Fref/C under 0.1 of WN, follower damping at least 0.5. The transistor loop's
-       small-signal rates by make smallsignal at tt, ss_hot and ff_cold, recorded on the committed
-       pump in the note on the small-signal rates.
+       coupling share·Fref/C under 0.1 of WN, follower damping at least 0.5. The kick bench
+       (bench/smallsignal.py, bench kick) at tt, ss_hot and ff_cold in CI: rows kick_q (0.6 to
+       0.85) and kick_fn (5 to 20 MHz) on the transistor loop, and kick_model_rates (the model's WN1
+       and WN2 within 20%).
    * - M4
      - With 20 mV peak-to-peak at 2 MHz on vddl for 420 reference cycles, the 2 MHz part of the pfd1
        error is 8.35, 6.56 and 6.08 ps at tt, ss_hot and ff_cold, and its whole peak-to-peak 10.84,
@@ -440,9 +441,9 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - The transistor figure is taken as the row defines it, over whole ripple periods with the quiet
        run subtracted (N4). The loop's rates and the clk_div-rate disturbance are set so that it holds
        the 10 ps row with margin, and the model is held within 20% of it.
-     - make ripple-check at 2 MHz at tt, ss_hot and ff_cold, recorded outside CI, and the residual
-       and undershoot limits of the small-signal measurement. Neither is built or run yet
-       (signoff/pending).
+     - The residual and undershoot rows of the kick bench (kick_residual, kick_undershoot) in CI.
+       make ripple-check at 2 MHz is run at tt alone, on cells before the lvt line, and not yet at
+       ss_hot and ff_cold (signoff/pending, supply-ripple-2mhz).
    * - M5
      - With the fixed sink, loop one's static error at ss_hot rose from 5.2 to 14.0 ps, and the
        pump's lone-pulse mismatch at vc 1.4 V from 3.1 to 13.6%. The fixed fingers' cascodes are gated
@@ -451,7 +452,9 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - medium
      - Whatever holds the down current near the rail is idle inside the window or trimmed with the
        rest of the sink. The pump's DC and lone-pulse match is held within 5% over vc 0.4 to 1.4 V.
-     - The match rows of the pump bench, and the loop bench's row on loop one's static error.
+     - The match rows of the pump bench, and the loop bench's row on loop one's static error. The
+       fixed sink is replaced by a knee reference that keeps the sink matched to the source at the
+       knee above the window and adds nothing to ns (the note on the pump budgets).
    * - M6
      - At ff_cold the cold start settles vc1 at 0.96 V on transistors and at 0.85 V in the model. At
        tt the two put vc2 61 to 69 mV apart, and the search ends in band 3 on transistors and in
@@ -464,10 +467,12 @@ rail deck with smaller errors. The figures in the failing cases come from those 
        transistors' on each node and its search ends in the same band. The slow tail at ss_cold is
        traced to its pole, the pump's release and dummy memory first, and removed with the pump's
        repair.
-     - Partly covered. The cold starts at tt, ss_hot and ff_cold, recorded on the committed pump, end
-       the search in the model's band at every corner. The loop bench prints the transistors' lock
-       points as cycle means at every corner, but no bench compares the model's with them, and the
-       ss_cold slow tail is not traced (signoff/pending).
+     - Partly covered. The cold starts at tt, ss_hot and ff_cold, recorded on the committed pump in
+       the note on the cold start. The kick bench's row kick_model_lock compares the model's lock
+       point on each node with the transistors' cycle mean at tt, ss_hot and ff_cold. The loop at
+       the ss_cold crossing was rerun on the committed pump and the kick bench run there, outside
+       CI (the note on the pump budgets); the tail is the loop's own pair, which the filter is not
+       yet set against (signoff/pending).
    * - M7
      - The datasheet's supply-ripple sweep and its 2 MHz table (3.45 ps at tt) come from fits older
        than the lvt line and the fixed sink, where the row gives 7.31 ps. This table named two series
@@ -504,8 +509,8 @@ below are derived.
        small-signal charge gain at its own lock point is budgeted, and the split with it (N2), and
        both are met before the filter is touched. Supply jitter and fn come before Q when the
        filter is retuned.
-     - The charge-gain rows of the pump bench (M3), and the small-signal rates by make smallsignal
-       at tt, ss_hot and ff_cold.
+     - The charge-gain rows of the pump bench (M3), and the kick bench's kick_q and kick_fn rows at
+       tt, ss_hot and ff_cold in CI.
    * - N2
      - D2 − D1 = 2(T_high − T/2) + 2(t_inv − t_tg) + 2ε2 − ε1, so 10 ps of static error at each
        detector adds 30 ps to the 36 ps budget, 0.19 to 0.31 V at lock-point gains of 215 to
@@ -537,9 +542,10 @@ below are derived.
        passes 10% of it. The ripple figure is the peak-to-peak over two whole periods after one of
        settling, less the quiet run, whose own peak-to-peak is reported as a figure apart. Because
        of its length the ripple run is a recorded make target, outside CI.
-     - The residual and undershoot limits of the small-signal measurement, and make ripple-check at
-       2 MHz at tt, ss_hot and ff_cold, recorded outside CI. Neither is built or run yet
-       (signoff/pending).
+     - The kick bench measures each rate as the step over the area and prints the residual of one
+       pole and the undershoot as rows (kick_residual, kick_undershoot), with tests of the
+       measurement in tests/test_smallsignal.py. make ripple-check at 2 MHz at ss_hot and ff_cold is
+       not run yet (signoff/pending).
    * - N5
      - A rule of half the nominal down current from 1.4 V to the rail fails today's pump (0.47 to 0.49
        of nominal in the wide setting), whose cold starts lock, and passes the stall of M1, where the

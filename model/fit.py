@@ -368,10 +368,6 @@ tran 2p {stop:.6e} 0 20p
 let i1 = i(vhold1)
 let i2 = i(vhold2)
 wrdata step.txt i1 i2 v(xcp1.dummy) v(xcp2.dummy) v(xcp1.nbias) v(xcp2.nbias)
-alter vhold2 dc = 0
-op
-let floor = v(xcp2.dummy)
-print floor
 quit
 .endc
 .end
@@ -432,15 +428,43 @@ def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
             "follow_misfit": float(np.sqrt(np.mean(result.fun ** 2))), "share_misfit": misfit}
 
 
+def floor_deck(header, cells, vdd, wide=0):
+    """One pump on the bias cell with its node held at vss, as under the presets."""
+    return f"""* dummy floor under the presets
+{header}
+.options {OP_OPTIONS}
+{cells}
+vsup vdd 0 {vdd}
+vpre pre 0 {vdd}
+vwide wide 0 {vdd * wide if wide else 0}
+xbias ip1 ip2 imon wide vdd 0 bias
+xlimon imon imon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clkmon's mirror input
+xcp 0 0 pre ip2 vc vdd 0 cpump
+vhold vc 0 0
+
+.control
+set num_threads=1
+op
+let floor = v(xcp.dummy)
+print floor
+quit
+.endc
+.end
+"""
+
+
 def pump_step(header, cells, work, vdd, vc, size=STEP_SIZE, wide=0):
-    """Dummy follower and switch-node share of the pump at vc, and the dummy's floor with vc at
-    vss, from one run of step_deck."""
-    log = spice.run(step_deck(header, cells, vdd, vc, size, wide), work, "step")
+    """Dummy follower and switch-node share of the pump at vc, from one run of step_deck, and
+    the dummy's floor with vc at vss from an operating point of its own. An operating point
+    taken after the step run, from that run's state, landed the dummy at 1.55 V at tt, where a
+    transient from a held vc of 1.07 V dropped to vss settles at 0.13 V."""
+    spice.run(step_deck(header, cells, vdd, vc, size, wide), work, "step")
     data = spice.read_wrdata(Path(work) / "step.txt")
     time = data["time"]
     charges = step_charges(time, data["i1"]) - step_charges(time, data["i2"])
     step = STEP_AT * PERIOD + PERIOD / 2
     dummy = fit_dummy(time, data["v(xcp1.dummy)"] - data["v(xcp2.dummy)"], charges[1:], step, size)
+    log = spice.run(floor_deck(header, cells, vdd, wide), work, "floor")
     floor = spice.measures(log).get("floor")
     if floor is None or not -0.1 < floor < vdd:
         raise spice.SpiceError(f"step bench: dummy floor {floor}")

@@ -40,69 +40,75 @@ def test_cycle_mean_outside_the_trace_fails():
         measure.cycle_means(t, np.zeros(100), T * np.arange(5))
 
 
-# DECAY FIT
-
-@pytest.mark.parametrize("rate, amplitude", [(5.5e7, 20e-3), (7.8e7, -35e-3)])
-def test_decay_fit_recovers_a_known_exponential(rate, amplitude):
-    times = cycle_times()
-    values = amplitude * np.exp(-rate * (times - times[0]))
-    fit = smallsignal.decay_fit(times, values, times[0], 120e-9)
-    assert fit["rate"] == pytest.approx(rate, rel=1e-4)
-    assert fit["amplitude"] == pytest.approx(amplitude, rel=1e-4)
-
-
-def test_decay_fit_tells_a_factor_of_two():
-    times = cycle_times()
-    fast = smallsignal.decay_fit(times, np.exp(-8e7 * times), times[0], 120e-9)["rate"]
-    slow = smallsignal.decay_fit(times, np.exp(-4e7 * times), times[0], 120e-9)["rate"]
-    assert fast / slow == pytest.approx(2, rel=1e-3)
-
-
-@pytest.mark.parametrize("values", [
-    np.exp(2e7 * cycle_times()),                     # grows
-    np.zeros(120),                                   # no response
-    np.full(120, np.nan),
-])
-def test_decay_fit_of_no_decay_fails(values):
-    times = cycle_times()
-    with pytest.raises(ValueError):
-        smallsignal.decay_fit(times, values, times[0], 120e-9)
-
-
-def test_decay_fit_of_too_few_samples_fails():
-    times = cycle_times(4)
-    with pytest.raises(ValueError):
-        smallsignal.decay_fit(times, np.exp(-5e7 * times), times[0], 120e-9)
-
-
 # KICK RESPONSE
 
-def test_kick_response_gives_step_fast_part_and_undershoot():
+def one_pole(rate, step=15e-3, kick=20e-9, count=200):
+    times = cycle_times(count)
+    return times, np.where(times >= kick, step * np.exp(-rate * (times - times[times >= kick][0])), 0.0)
+
+
+@pytest.mark.parametrize("rate, step", [(5.5e7, 20e-3), (7.8e7, -35e-3)])
+def test_kick_response_of_one_pole_gives_its_rate(rate, step):
+    times, difference = one_pole(rate, step)
+    figures = smallsignal.kick_response(times, difference, 20e-9)
+    assert figures["step"] == pytest.approx(step)
+    assert figures["rate"] == pytest.approx(rate, rel=0.01)
+    assert figures["residual"] < 0.01
+    assert figures["undershoot"] == 0
+
+
+def test_kick_response_tells_a_factor_of_two():
+    fast = smallsignal.kick_response(*one_pole(8e7), 20e-9)["rate"]
+    slow = smallsignal.kick_response(*one_pole(4e7), 20e-9)["rate"]
+    assert fast / slow == pytest.approx(2, rel=0.02)
+
+
+def test_kick_response_gives_residual_undershoot_and_fast_part():
     times = cycle_times(200)
     kick = 20e-9
-    after = np.clip(times - kick, 0, None)
+    after = np.clip(times - times[times >= kick][0], 0, None)
     slow = 14e-3 * np.exp(-6e7 * after)
     fast = 7e-3 * np.exp(-after / 1e-9)
-    dip = -2e-3 * np.exp(-((after - 60e-9) / 15e-9) ** 2)
+    dip = -3e-3 * np.exp(-((after - 60e-9) / 15e-9) ** 2)
     difference = np.where(times >= kick, slow + fast + dip, 0.0)
     figures = smallsignal.kick_response(times, difference, kick)
     first = np.flatnonzero(times >= kick)[0]
-    assert figures["step"] == pytest.approx(difference[first])
-    expected = 1 - np.interp(times[first] + 6e-9, times, difference) / difference[first]
+    step = difference[first]
+    assert figures["step"] == pytest.approx(step)
+    area = np.sum(0.5 * (difference[first + 1:first + 61] + difference[first:first + 60])) * T
+    assert figures["rate"] == pytest.approx(step / area, rel=1e-9)
+    assert figures["undershoot"] == pytest.approx(-difference.min() / step)
+    assert 0.1 < figures["undershoot"] < 0.15
+    assert figures["residual"] > 0.1
+    expected = 1 - np.interp(times[first] + 6e-9, times, difference) / step
     assert figures["fast_share"] == pytest.approx(expected)
-    assert 0.3 < figures["fast_share"] < 0.45
-    assert figures["undershoot"] == pytest.approx(-difference.min())
-    assert 1.5e-3 < figures["undershoot"] < 2e-3
-    assert figures["rate"] > 6e7
 
 
 def test_kick_response_of_a_negative_kick_keeps_its_sign():
-    times = cycle_times(200)
-    difference = np.where(times >= 10e-9, -10e-3 * np.exp(-5e7 * (times - 10e-9)), 0.0)
+    times, difference = one_pole(5e7, -10e-3, kick=10e-9)
     figures = smallsignal.kick_response(times, difference, 10e-9)
     assert figures["step"] < 0
     assert figures["undershoot"] == 0
-    assert figures["rate"] == pytest.approx(5e7, rel=1e-3)
+    assert figures["rate"] == pytest.approx(5e7, rel=0.01)
+
+
+def test_kick_response_of_an_undershoot_on_a_negative_kick():
+    times, difference = one_pole(5e7, -10e-3, kick=10e-9)
+    difference = difference + 2e-3 * np.exp(-((times - 80e-9) / 15e-9) ** 2)
+    figures = smallsignal.kick_response(times, difference, 10e-9)
+    assert figures["undershoot"] == pytest.approx(difference.max() / 10e-3, rel=1e-6)
+    assert 0.15 < figures["undershoot"] < 0.2
+
+
+@pytest.mark.parametrize("values", [
+    np.exp(2e7 * cycle_times(200)),                  # grows
+    np.ones(200),                                    # holds
+    np.zeros(200),                                   # no response
+    np.full(200, np.nan),
+])
+def test_kick_response_with_no_decay_fails(values):
+    with pytest.raises(ValueError):
+        smallsignal.kick_response(cycle_times(200), values, 10e-9)
 
 
 def test_kick_response_of_a_run_too_short_fails():

@@ -146,7 +146,7 @@ the PATH), from the repository root:
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, into build/flow |
 | `make coldstart CORNER=tt` | the whole start-up on transistors at tt, ss_hot or ff_cold, with the SystemVerilog controller in the deck through d_cosim, beside the model's run, outside CI |
 | `make ripple-check CORNER=tt RIPPLE_HZ=2e6` | one supply-ripple point on transistors beside the model's, outside CI |
-| `make smallsignal CORNER=tt` | a 20 fC kick on each control node of the locked transistor loop, with the unkicked run subtracted, beside the model's response, outside CI |
+| `make smallsignal CORNER=tt` | the kick bench of CI (bench kick: a 20 fC kick on each control node of the locked transistor loop, the unkicked run subtracted, each rate the step over the area under the response, beside the model's), then the loop's step from the presets beside the model's |
 
 `bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk),
 falls back to Debian's ngspice and Icarus Verilog where the machine has none, and runs `make test`.

@@ -6,15 +6,19 @@ Two short benches now print these figures at every corner and in both settings, 
 (bench `pumpbudget`) and bench/cpump_rail_rate.py (bench `railrate`), and bench/rates.py adds the
 coupling and the follower at the lock point. Each figure is a row of signoff/sirdll.toml.
 
-The pump keeps its topology and its fixed sink. Two things changed in the cell:
+The pump keeps its topology. It was changed in two rounds:
 
-- The up switch's release is a little slower (xpupb L 0.19 um instead of 0.15 um), which brings the
-  pump's charge at zero error from about -3 fC to under 1 fC, and loop two's static error with it.
-- The dummy buffer's class AB output stage is four times wider, idling at about 6 uA instead of 2 uA,
-  with a 0.5 pF Miller capacitor instead of 0.17 pF and a 12 kohm nulling resistor.
+- First round. The up switch's release is a little slower (xpupb L 0.19 um instead of 0.15 um),
+  which brings the pump's charge at zero error from about -3 fC to under 1 fC. The dummy buffer's
+  class AB output stage is four times wider, idling at about 6 uA instead of 2 uA, with a 0.5 pF
+  Miller capacitor instead of 0.17 pF and a 12 kohm nulling resistor.
+- Second round. The fixed sink is gone. A knee reference keeps the sink matched to the source at
+  the knee once vc passes it, so a node above the window still sees down current, and nothing of it
+  sits on ns. nbias carries 0.4 pF instead of 0.2 pF. The buffer's output pair and nfet mirror are
+  resized so that the input pairs' drains sit alike at the ends of the window.
 
-A rebuild of the top-rail path without the fixed sink was designed and run at every corner, and then
-set aside, because it lost the rail rows in the wide setting (below).
+The first round's rebuild of the top rail with clamps on the replica was set aside because it lost
+the rail rows in the wide setting (below). The second round's knee reference keeps them.
 
 All figures are schematic, from decks in build/ outside the project's benches unless a bench is named.
 bench/cpump.py drives the pump from a forced 5 uA reference, the new benches from the bias cell.
@@ -147,3 +151,135 @@ showed:
 On the loop runs of a candidate pump (the clamp above) these two changes took the model's settling from
 the presets from -1.2%, +19.7% and +20.2% off the transistors at tt, ss_hot and ff_cold to +2.2%,
 +13.7% and +16.7%, refitted from the same climbs and rerun by the model outside the bench.
+
+## Loop two's static error
+
+In the loop bench loop two settled 6.8, 15.1 and 22.1 ps off at tt, ss_hot and ff_cold, against loop
+one's 5.3, 4.2 and 5.6 ps. We reran CI's loop decks of the first-round pump with the detector outputs,
+the dummy nodes and pump two's switch nodes saved, averaged the last 32 locked cycles, and replayed
+one cycle into each pump alone: its detector's up and dn outputs as drives, and the node's own
+waveform as a held vc. The charge a cycle into vc then splits into its parts (fC):
+
+| Pump, corner | whole cycle | detector widths, flat node | equal widths, node waveform | equal widths, flat node |
+|---|---|---|---|---|
+| two, tt | 0.00 | +2.12 | -2.04 to -2.55 | -0.07 to +0.41 |
+| two, ss_hot | -0.07 | -3.42 | +3.69 to +4.15 | -0.20 to -0.72 |
+| two, ff_cold | -0.33 | -7.79 | +7.16 to +8.32 | -0.26 to 0.00 |
+| one, tt | -0.02 | -1.28 | +1.29 to +1.33 | -0.09 to +0.01 |
+| one, ss_hot | -0.03 | +1.31 | -0.77 to -1.08 | -0.58 to -0.21 |
+| one, ff_cold | +0.10 | -2.20 | +1.78 to +1.88 | -0.53 to -0.36 |
+
+The ranges take equal widths at either of the detector's two widths. With equal widths on a flat node
+each pump is within 0.7 fC of zero, so the pump's own charge at zero error is small. The node's
+waveform within the cycle carries the whole error. The line's edges kick vc2 by 50 to 80 mV each
+half cycle, and an edge passes the second half during pfd2's pulses, since pfd2 compares the edge that
+has just entered it. ps and ns leave the pulse at the node's level and return to dummy, which sits at
+the cycle mean, so the node loses the switch nodes' capacitance times its distance from dummy at the
+pulse's end. That distance was +75 mV at ff_cold and -45 mV at ss_hot, which puts the share at 80 to
+100 fF with both switches on, mostly ns, which swung 100 to 130 mV within each pulse. vc1 carries four
+filter units, so its kick and loop one's error are smaller.
+
+Attempts, loop bench decks with the first-round pump unless named (ps; tt, ss_hot, ff_cold):
+
+| Attempt | pfd1 | pfd2 | split |
+|---|---|---|---|
+| first-round pump | +5.3, -4.3, +7.1 | -7.0, +15.1, -21.4 | -3.0, +28.2, -25.5 |
+| 10 kohm between each filter node and the line's rail, ss_hot and ff_cold | +1.3, +0.2 | -2.4, -4.2 | +52.6, +57.5 |
+| 3 kohm there | +2.7, +2.7 | -3.9, -7.9 | +43.6, +42.5 |
+| fixed sink replaced by the knee reference (below) | +4.0, -4.5, +3.0 | -9.8, +3.6, -5.1 | -6.7, +6.3, +11.4 |
+| the same with the gain attempt a4 (below) | -8.8, -22.8, -7.7 | -26.3, -12.1, -14.7 | -26.0, -7.2, +2.9 |
+| the same with xpupb at L 0.24 um | +2.1, -14.1, +0.8 | -18.8, -2.3, -6.0 | -21.7, +3.3, +12.0 |
+| committed (knee reference and the offset attempt a3) | +4.3, -4.3, +3.2 | -9.6, +3.8, -5.1 | -6.7, +6.5, +11.2 |
+
+The resistor keeps the kick off the pumps, but the line's rail then carries it alone, and the cells'
+rising and falling edges see the rail at different levels. The first half's duty moves, and the split
+passes its 36 ps. Taking the fixed sink's 48 cascode sources off ns cuts the share, and loop two's
+error falls at ss_hot and ff_cold and rises at tt, where vc2 sits at 1.08 V. Loop two stays over its
+5 ps at tt and ff_cold (pending). What is left of the share is the sink's and the switches' own
+drains on ns. A sink of fewer fingers at a higher current density would cut it further, at the cost
+of headroom near vss. It was not built.
+
+## Fixed sink replaced by a knee reference
+
+The 48 cascodes of the fixed sink turn on near vc 0.6 V and load ns. At ss_hot, 20 ps lone pulse in the
+lock setting, the lone-pulse mismatch was 8.99% at 0.9 V and 15.06% at 1.4 V, 8.37% and 10.84% with the
+cascodes held off, and 3.52% and 5.47% with the fixed sink deleted. The rest at 1.4 V is on the up side
+(a lone up pulse carries 2.98 fC against 3.13 fC from its DC current). Attempts at ss_hot:
+
+| Attempt | Lone-pulse mismatch | Where it failed |
+|---|---|---|
+| 12 or 6 fixed cascodes, the replica's cascode four or eight in series | 9.70%, 8.20% | lock-setting DC mismatch 3.1 to 3.6%, gain error 25.1% |
+| cascodes gated from vc shifted down about 0.9 V | 10.30% | rail share 0.50 and drop 83 mV at ss_hot, 0.37 at ff_cold |
+| fixed sink removed, pfet clamps on rep and vcf from a knee reference | not run | clamps conduct from about 1.2 V, DC mismatch at 1.4 V 20 to 27% |
+| fixed sink removed, knee as a third input of the amplifier's second pair, nbias 0.4 pF | 6.74% | gain error 25.2% against 22.1% |
+
+The last is committed, with the buffer below. knee is where a source finger behind four series
+switches still carries a quarter of a finger, 0.15 to 0.2 V above the window, so the path is idle inside
+it. With nbias at 0.2 pF pump_budget.py stopped on an unsteady charge in the wide setting at ff_cold.
+The fixed sink's extra dn charge had held the small-signal gain up at 1.3 V, so the gain rows at
+ss_hot worsen with it gone.
+
+## Charge gain at the top of the window
+
+In the wide setting at 1.3 V the source and the up switch run out of headroom (G/Ip 0.84 at tt, 0.78
+at ss_hot). At ss_hot the gain is also 5 to 7% high at mid-range in the lock setting. That part is
+the lock width: dnt rises late, both dn switches are off for 30 to 40 ps, the sink pulls ns from 0.57
+to 0.47 V, and the extra width samples the current at the trailing edge (up +3.7% and dn +13.8% at
+0.9 V, both within 1% with a 400 ps lock width). pump_budget.py, gain error and spread in %:
+
+| Attempt | tt | ss_hot | ff_cold | Where it failed |
+|---|---|---|---|---|
+| a1: up switch and its dummy 24 fingers, replica switch two in series | not run | 13.2, 17.6 | not run | dummy offset 28 mV, lone pulse 24.7% |
+| a2: a1 with the up drivers' last stage doubled | 3.1, 3.3 | 7.6, 8.0 | 2.3, 3.0 | rail share 0.394 at ff_cold |
+| a3: a2 with xpupb at L 0.22 um | 4.1, 4.4 | 7.7, 8.5 | 1.6, 3.0 | lone pulse 6.7% at ff_cold |
+| a4: a2 with xpupt 0.63 um wide | 1.7, 2.9 | 7.2, 9.5 | 1.7, 1.9 | rail share 0.396 at ff_cold, charge at zero error -3.0 fC |
+| a4 with the knee reference and the buffer below | 1.6, 2.7 | 8.6, 13.1 | 2.1, 1.6 | loop errors above (pfd1 22.8 ps at ss_hot) |
+| the same with xpupb at L 0.24 um | not run | not run | not run | pfd1 14.1 ps at ss_hot in the loop |
+
+Every attempt adds about 7.7 fF on ps. The wider up switch moves the pump's charge at zero error by
+about -3 fC, which the loop pays in static error, and no release length brought both loops within
+their budgets at every corner. The gain rows stay open.
+
+## Dummy offset at the top of the window
+
+At vc 1.4 V the buffer's pfet pair is off and the nfet pair carries the loop alone. drive idled where
+the class AB pair balances, about 0.69 V, 68 mV (tt) and 115 mV (ss_hot) under bnd, so xbnin2 had 0.05
+V across it and sat in triode. A narrower input pair alone left 12 mV at ss_hot. Worst offset in mV:
+
+| Attempt | tt | ss_hot | ff_cold | Where it fell short |
+|---|---|---|---|---|
+| a1: xbpout W 12 L 0.5, xbnout W 1.68 L 1 | not run | 9.48 | 2.79 | bottom of the window at ss_hot moved 2 mV |
+| a2: a1 with xbnload W 0.7 L 1.5 | 5.03 | 7.70 | 2.80 | follower damping 0.174 at ff_cold, 2.5 to 3.4 uW more |
+| a3: a2 with the output pair at today's idle current, xbpout W 9.6 L 0.5, xbnout W 1.33 L 1 | 5.31 | 8.34 | 2.84 | follower damping 0.194 against 0.201 at ff_cold |
+| a4: a3 with a 0.61 pF Miller capacitor | not run | 8.28 | 2.90 | lone pulse 3.50% at ff_cold |
+
+a3 is committed.
+
+## The committed pump
+
+pump_budget.py on the committed cell against the first round (tt, ss_hot, ff_cold):
+
+| Figure | First round | Committed |
+|---|---|---|
+| gain error | 15.76, 22.07, 7.62% | 15.89, 25.15, 7.30% |
+| gain spread | 19.6, 30.3, 9.9% | 19.3, 32.6, 9.5% |
+| dummy offset | 12.4, 23.3, 3.3 mV | 5.1, 8.4, 2.9 mV |
+| DC mismatch | 2.31, 3.83, 1.60% | 2.31, 3.80, 1.62% |
+| lone-pulse mismatch | 4.79, 15.06, 3.11% | 4.40, 5.45, 3.12% |
+| rail share and drop (bench/cpump.py --rail) | 0.56, 0.71, 0.45; 372, 319, 436 mV | 0.56, 0.70, 0.47; 407, 300, 706 mV |
+| rate to 1.2 V from above the window (bench/cpump_rail_rate.py) | -0.13, -0.10, 0.07 | -0.12, -0.06, 0.00 |
+| switch-node share over WN at the lock point (bench/rates.py) | 0.66, 0.74, 0.92 | 0.59, 0.34, 0.58 |
+| dummy follower over WN2 | 2.06, 1.71, 3.42 | 2.12, 1.27, 3.15 |
+| dummy follower damping | 0.35, 0.23, 0.02 | 0.42, 0.48, 0.40 |
+
+The lock setting now reaches 1.2 V from 1.45 V at 0.49 to 0.59 of Ip·error·Fref/C at tt, and the least
+rate is the wide setting from 1.45 V with 20 ps, where the node still rises. The wider up switch of
+the gain attempts raised the least rate to 0.17 to 0.24. The follower at ss_hot is pump two's, whose
+step fit leaves 2.2 mV of misfit. These runs are schematic, by hand on the committed cell, with the
+same benches as CI.
+
+The step fit's floor, the dummy's level with vc held at vss, was an operating point taken after the
+step run from that run's state. With the committed buffer it landed at 1.55 V for pump two at tt,
+where a transient from vc 1.07 V dropped to vss settles at 0.13 V, as does an operating point of its
+own. The floor now comes from a deck of its own (model/fit.py, floor_deck), and the tt fit was rebuilt.
+The other fits' floors match that deck within 1.2 mV.

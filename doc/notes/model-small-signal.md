@@ -173,3 +173,37 @@ pump two's dummy: the committed one (make fits, with the project's own corner he
 of 650 fF at 8.8e7 rad/s and damping 0.99, the loop bench's on 41.6 fF at 1.6e8 rad/s and 0.35. The
 follower fit starts from one point and its misfit is not checked, so a small change in the decks can
 move it to another minimum. This is open.
+
+## The kick bench in CI
+
+bench/smallsignal.py is now the kick bench of signoff/sirdll.toml at tt, ss_hot and ff_cold. Each rate
+is the step over the area under the kicked-less-quiet response from the first cycle after the kick to
+the end of a 120 ns window, which is 1/tau for one pole and does not depend on a fitted shape. Beside
+it the bench prints the largest distance of the response from that one pole and the largest excursion
+past zero, each as a share of the step. A response whose area rate is under twice the inverse window
+has not decayed in the window, and the bench stops. The kick on vc1 now comes 40 cycles after the
+start (80 before) and the kick on vc2 62 cycles after it, 169 cycles a deck. The model's figures come
+from the committed fit, with its lock point from 400 edges of settling.
+
+By hand on the committed pump and fits (the tt fit before its floor was rebuilt, which the kicks do
+not reach), schematic blocks and the extracted line:
+
+| Corner | WN1, WN2 (rad/s) | Q, fn | residual, undershoot | model WN1, WN2 | model lock against transistors |
+|---|---|---|---|---|---|
+| tt | 2.92e7, 7.50e7 | 0.624, 7.45 MHz | 18.9%, 1.1% | 3.55e7, 7.52e7 | vc1 61 mV |
+| ss_hot | 3.89e7, 7.65e7 | 0.713, 8.68 MHz | 12.7%, 0.0% | 5.23e7, 9.57e7 | vc2 54 mV |
+| ff_cold | no figure | no figure | no figure | | |
+| ss_cold crossing (loop bench's own fit) | 3.86e7, 7.96e7 | 0.696, 8.82 MHz | 12.2%, 4.5% | 4.36e7, 8.65e7 | vc2 106 mV |
+
+At ff_cold vc1's response stays at its 18 mV step for about 8 ns and then decays with about 80 ns, so
+its area rate is 1.45e7 rad/s and the bench stops. vc2 answers the vc1 kick with -9 mV. The pump's
+charge after a vc move is still 20 to 30% off for tens of cycles at tt (pending, pump-move-charge),
+which is where we look next. The decks took 560 to 1,320 s of CPU each, run four at a time.
+
+At the ss_cold crossing the loop bench on the committed pump locks with pfd1 at -2.6 ps, but the
+error swings 9.4 ps peak to peak over the last 32 cycles with a period of about 120 ns, and vc1 and
+vc2 swing with it by 10 to 20 mV. The kicks there give Q 0.70 and fn 8.8 MHz, so the swing is not the
+loop's small-signal pair ringing down. It is not traced further (pending, ss-cold-slow-tail).
+
+The committed tt fit no longer lands on the wrong dummy minimum of the earlier fit. Its follower fit
+gives 34.5 fF, 1.64e8 rad/s and damping 0.46 for pump two, but it still starts from one point.
