@@ -318,25 +318,36 @@ def main():
                             + [f"{differences[label][i] * 1e3:.6g}" for label, _ in columns])
 
     # RESPONSES SIDE BY SIDE
+    # A model response that gives no rate leaves its figures out, and signoff fails their rows as
+    # missing; the transistors' figures still print.
     kick_ends = {node: t + pulse_width() + KICK_EDGE for node, t in kicks.items()}
     transistors = {node: kick_response(centres, differences[node], kick_ends[node]) for node in NODES}
-    model = model_response(fit, FREF)
+    try:
+        model = model_response(fit, FREF)
+    except ValueError as why:
+        model = None
+        print(f"# model: no rate from its kicked response ({why})")
     quiet_lock = {node: float(np.interp(kicks["vc1"], centres, quiet_means[node])) for node in NODES}
     model_lock = model_lock_point(fit, FREF)
     print(f"# quiet lock before the first kick: vc1 {quiet_lock['vc1']:.3f} V, vc2 {quiet_lock['vc2']:.3f} V; "
           f"model vc1 {model_lock['vc1']:.3f} V, vc2 {model_lock['vc2']:.3f} V")
     print("# node  run          step (mV)  rate (rad/s)  residual  undershoot  fast part")
     for node in NODES:
-        for label, figures in (("transistors", transistors[node]), ("model", model[node])):
+        runs = [("transistors", transistors[node])] + ([("model", model[node])] if model else [])
+        for label, figures in runs:
             print(f"# {node}   {label:<11}  {figures['step'] * 1e3:9.2f}  {figures['rate']:12.3e}  "
                   f"{figures['residual'] * 100:7.1f}%  {figures['undershoot'] * 100:9.1f}%  "
                   f"{figures['fast_share'] * 100:8.1f}%")
     wn1, wn2 = transistors["vc1"]["rate"], transistors["vc2"]["rate"]
-    model_wn1, model_wn2 = model["vc1"]["rate"], model["vc2"]["rate"]
-    for label, a, b in (("transistors", wn1, wn2), ("model", model_wn1, model_wn2)):
-        print(f"# {label}: Q {np.sqrt(a / b):.3f}, fn {np.sqrt(a * b) / 2 / np.pi / 1e6:.2f} MHz")
-    label, share = worst_mismatch({"WN1": (wn1, model_wn1), "WN2": (wn2, model_wn2)})
-    print(f"# worst rate: {label}, model {share * 100:+.1f}% against transistors")
+    rates = [("transistors", wn1, wn2)]
+    if model:
+        model_wn1, model_wn2 = model["vc1"]["rate"], model["vc2"]["rate"]
+        rates.append(("model", model_wn1, model_wn2))
+    for label, first, second in rates:
+        print(f"# {label}: Q {np.sqrt(first / second):.3f}, fn {np.sqrt(first * second) / 2 / np.pi / 1e6:.2f} MHz")
+    if model:
+        label, share = worst_mismatch({"WN1": (wn1, model_wn1), "WN2": (wn2, model_wn2)})
+        print(f"# worst rate: {label}, model {share * 100:+.1f}% against transistors")
     residual = max(transistors, key=lambda node: transistors[node]["residual"])
     undershoot = max(transistors, key=lambda node: transistors[node]["undershoot"])
     lock_node = max(NODES, key=lambda node: abs(model_lock[node] - quiet_lock[node]))
@@ -348,7 +359,8 @@ def main():
     print(f"fn_mhz = {np.sqrt(wn1 * wn2) / 2 / np.pi / 1e6:.4g}")
     print(f"residual_pct = {transistors[residual]['residual'] * 100:.2f}")
     print(f"undershoot_pct = {transistors[undershoot]['undershoot'] * 100:.2f}")
-    print(f"model_rate_error_pct = {abs(share) * 100:.2f}")
+    if model:
+        print(f"model_rate_error_pct = {abs(share) * 100:.2f}")
     print(f"model_lock_mv = {abs(model_lock[lock_node] - quiet_lock[lock_node]) * 1e3:.1f}")
 
     # STEP FROM THE PRESETS

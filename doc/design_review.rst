@@ -452,9 +452,9 @@ rail deck with smaller errors. The figures in the failing cases come from those 
      - medium
      - Whatever holds the down current near the rail is idle inside the window or trimmed with the
        rest of the sink. The pump's DC and lone-pulse match is held within 5% over vc 0.4 to 1.4 V.
-     - The match rows of the pump bench, and the loop bench's row on loop one's static error. The
-       fixed sink is replaced by a knee reference that keeps the sink matched to the source at the
-       knee above the window and adds nothing to ns (the note on the pump budgets).
+     - The match rows of the pump bench, and the loop bench's row on loop one's static error. A knee
+       reference in place of the fixed sink brought the lone-pulse mismatch at ss_hot to 5.5%, and
+       was set aside because the model's settling moved past its row (the note on the pump budgets).
    * - M6
      - At ff_cold the cold start settles vc1 at 0.96 V on transistors and at 0.85 V in the model. At
        tt the two put vc2 61 to 69 mV apart, and the search ends in band 3 on transistors and in

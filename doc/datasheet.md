@@ -235,13 +235,13 @@ setting can be forced for lock from the control register. The rates bench (bench
 same Q and fn from the nominal line, the pump at the lock point and the node totals alone, and is the
 bench that the planted filter fault is aimed at.
 
-The small-signal response of the transistor loop (bench/smallsignal.py, a 20 fC kick on one node with
-the unkicked run subtracted) is compared with the model in the note on the small-signal rates. On the
-present cells (`make smallsignal CORNER=X`, commit 757a231) the transistors give Q 0.724, 0.803 and
-1.086 and fn 7.30, 7.23 and 10.21 MHz at tt, ss_hot and ff_cold. The transistor loop itself is therefore
-not Butterworth at ff_cold, although the Q row, which the specification judges on the model, is met.
-This is open (signoff/pending), as is the model's WN2, 45 to 48% over the transistors' at ss_hot and
-ff_cold.
+The kick bench (bench/smallsignal.py, a 20 fC kick on each node of the locked transistor loop with the
+unkicked run subtracted, each rate the step over the area under the response) holds the transistor loop
+to the same Q and fn ranges at every corner in CI. By hand on the committed cells it gives Q 0.696,
+0.771 and 0.735 and fn 7.33, 8.05 and 7.59 MHz at tt, ss_hot and ff_cold, so the transistor loop is
+inside the Butterworth range at every corner. The responses are not one pole (18 to 27% of the step
+off it), and the model's rates are 36 to 168% off the transistors'. Those rows are open
+(signoff/pending), as the note on the small-signal rates records.
 
 ## Pump budgets
 

@@ -6,19 +6,18 @@ Two short benches now print these figures at every corner and in both settings, 
 (bench `pumpbudget`) and bench/cpump_rail_rate.py (bench `railrate`), and bench/rates.py adds the
 coupling and the follower at the lock point. Each figure is a row of signoff/sirdll.toml.
 
-The pump keeps its topology. It was changed in two rounds:
+The pump keeps its topology and its fixed sink. Two things changed in the cell:
 
-- First round. The up switch's release is a little slower (xpupb L 0.19 um instead of 0.15 um),
-  which brings the pump's charge at zero error from about -3 fC to under 1 fC. The dummy buffer's
-  class AB output stage is four times wider, idling at about 6 uA instead of 2 uA, with a 0.5 pF
-  Miller capacitor instead of 0.17 pF and a 12 kohm nulling resistor.
-- Second round. The fixed sink is gone. A knee reference keeps the sink matched to the source at
-  the knee once vc passes it, so a node above the window still sees down current, and nothing of it
-  sits on ns. nbias carries 0.4 pF instead of 0.2 pF. The buffer's output pair and nfet mirror are
-  resized so that the input pairs' drains sit alike at the ends of the window.
+- The up switch's release is a little slower (xpupb L 0.19 um instead of 0.15 um), which brings the
+  pump's charge at zero error from about -3 fC to under 1 fC.
+- The dummy buffer's class AB output stage is four times wider, idling at about 6 uA instead of 2 uA,
+  with a 0.5 pF Miller capacitor instead of 0.17 pF and a 12 kohm nulling resistor.
 
-The first round's rebuild of the top rail with clamps on the replica was set aside because it lost
-the rail rows in the wide setting (below). The second round's knee reference keeps them.
+Two rebuilds of the top-rail path without the fixed sink were designed and run at every corner and
+then set aside. The first, with clamps on the replica, lost the rail rows in the wide setting. The
+second, a knee reference with a resized dummy buffer, met the rail rows and most of loop two's budget,
+but the model's settling from the presets moved to 33.7% off the transistors' at ss_hot, past the
+specification's 20% (below).
 
 All figures are schematic, from decks in build/ outside the project's benches unless a bench is named.
 bench/cpump.py drives the pump from a forced 5 uA reference, the new benches from the bias cell.
@@ -189,13 +188,13 @@ Attempts, loop bench decks with the first-round pump unless named (ps; tt, ss_ho
 | fixed sink replaced by the knee reference (below) | +4.0, -4.5, +3.0 | -9.8, +3.6, -5.1 | -6.7, +6.3, +11.4 |
 | the same with the gain attempt a4 (below) | -8.8, -22.8, -7.7 | -26.3, -12.1, -14.7 | -26.0, -7.2, +2.9 |
 | the same with xpupb at L 0.24 um | +2.1, -14.1, +0.8 | -18.8, -2.3, -6.0 | -21.7, +3.3, +12.0 |
-| committed (knee reference and the offset attempt a3) | +4.3, -4.3, +3.2 | -9.6, +3.8, -5.1 | -6.7, +6.5, +11.2 |
+| knee reference and the offset attempt a3 (the second round) | +4.3, -4.3, +3.2 | -9.6, +3.8, -5.1 | -6.7, +6.5, +11.2 |
 
 The resistor keeps the kick off the pumps, but the line's rail then carries it alone, and the cells'
 rising and falling edges see the rail at different levels. The first half's duty moves, and the split
 passes its 36 ps. Taking the fixed sink's 48 cascode sources off ns cuts the share, and loop two's
-error falls at ss_hot and ff_cold and rises at tt, where vc2 sits at 1.08 V. Loop two stays over its
-5 ps at tt and ff_cold (pending). What is left of the share is the sink's and the switches' own
+error falls at ss_hot and ff_cold and rises at tt, where vc2 sits at 1.08 V. That pump was set aside
+for the model's settling (below), so loop two stays at 6.8, 15.1 and 22.1 ps (pending). What is left of the share is the sink's and the switches' own
 drains on ns. A sink of fewer fingers at a higher current density would cut it further, at the cost
 of headroom near vss. It was not built.
 
@@ -213,7 +212,7 @@ cascodes held off, and 3.52% and 5.47% with the fixed sink deleted. The rest at 
 | fixed sink removed, pfet clamps on rep and vcf from a knee reference | not run | clamps conduct from about 1.2 V, DC mismatch at 1.4 V 20 to 27% |
 | fixed sink removed, knee as a third input of the amplifier's second pair, nbias 0.4 pF | 6.74% | gain error 25.2% against 22.1% |
 
-The last is committed, with the buffer below. knee is where a source finger behind four series
+The last went into the second round, with the buffer below. knee is where a source finger behind four series
 switches still carries a quarter of a finger, 0.15 to 0.2 V above the window, so the path is idle inside
 it. With nbias at 0.2 pF pump_budget.py stopped on an unsteady charge in the wide setting at ff_cold.
 The fixed sink's extra dn charge had held the small-signal gain up at 1.3 V, so the gain rows at
@@ -253,13 +252,14 @@ V across it and sat in triode. A narrower input pair alone left 12 mV at ss_hot.
 | a3: a2 with the output pair at today's idle current, xbpout W 9.6 L 0.5, xbnout W 1.33 L 1 | 5.31 | 8.34 | 2.84 | follower damping 0.194 against 0.201 at ff_cold |
 | a4: a3 with a 0.61 pF Miller capacitor | not run | 8.28 | 2.90 | lone pulse 3.50% at ff_cold |
 
-a3 is committed.
+a3 went into the second round.
 
-## The committed pump
+## The second round, set aside
 
-pump_budget.py on the committed cell against the first round (tt, ss_hot, ff_cold):
+The knee reference, nbias at 0.4 pF and the buffer attempt a3 together, on the same benches by hand,
+against the committed first-round pump (tt, ss_hot, ff_cold):
 
-| Figure | First round | Committed |
+| Figure | Committed | Second round |
 |---|---|---|
 | gain error | 15.76, 22.07, 7.62% | 15.89, 25.15, 7.30% |
 | gain spread | 19.6, 30.3, 9.9% | 19.3, 32.6, 9.5% |
@@ -275,11 +275,25 @@ pump_budget.py on the committed cell against the first round (tt, ss_hot, ff_col
 The lock setting now reaches 1.2 V from 1.45 V at 0.49 to 0.59 of Ip·error·Fref/C at tt, and the least
 rate is the wide setting from 1.45 V with 20 ps, where the node still rises. The wider up switch of
 the gain attempts raised the least rate to 0.17 to 0.24. The follower at ss_hot is pump two's, whose
-step fit leaves 2.2 mV of misfit. These runs are schematic, by hand on the committed cell, with the
-same benches as CI.
+step fit leaves 2.2 mV of misfit.
+
+The loop bench under signoff's header on this pump (signoff sim, its own fit) locked at every corner
+with pfd1 at 4.3, 4.2 and 2.3 ps, pfd2 at 9.6, 3.9 and 5.5 ps, the split at 6.7, 6.6 and 10.9 ps and
+4.85 mW at tt, but the model settled 14.4%, 33.7% and 19.4% off the transistors at tt, ss_hot and
+ff_cold (58.0 against 50.7 ns, 84.0 against 62.8 ns, 58.0 against 48.6 ns), where the committed pump
+gives 2.2%, 13.3% and 16.7% and the specification's row allows 20%. The transistors climb faster from
+the presets, and the model's climb, fitted to a free-node climb deck whose node stalls near 0.31 V at
+ss_hot with small errors, is slower. With pump one's fitted shortfall halved the model settles in
+70 ns (+11%), and without it in 56 ns. With nbias at 0.2 or 0.3 pF the model came to 78 and 80 ns,
+but pump_budget.py stopped on an unsteady charge in the wide setting at ff_cold with either. The
+second round was therefore set aside. The cold starts locked at all three corners on it (tt 0.608 us
+in band 3 with vc1 falling steadily through band 2, ss_hot 0.416 us in band 1, ff_cold 0.800 us in band
+5, each in the model's band, lock held through the drop of wide with dips of -39.9, -52.0 and -25.6 ps).
+The next step is a climb model that follows vc rather than the time since the release.
 
 The step fit's floor, the dummy's level with vc held at vss, was an operating point taken after the
-step run from that run's state. With the committed buffer it landed at 1.55 V for pump two at tt,
-where a transient from vc 1.07 V dropped to vss settles at 0.13 V, as does an operating point of its
-own. The floor now comes from a deck of its own (model/fit.py, floor_deck), and the tt fit was rebuilt.
-The other fits' floors match that deck within 1.2 mV.
+step run from that run's state. With the second round's buffer it landed at 1.55 V for pump two at
+tt, where a transient from vc 1.07 V dropped to vss settles at 0.13 V, as does an operating point of
+its own. The floor now comes from a deck of its own (model/fit.py, floor_deck). The committed fits'
+floors (0.104 to 0.153 V) are what that deck gives for the committed pump within 1 mV, so the fits
+were not rebuilt.

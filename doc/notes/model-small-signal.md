@@ -185,25 +185,30 @@ has not decayed in the window, and the bench stops. The kick on vc1 now comes 40
 start (80 before) and the kick on vc2 62 cycles after it, 169 cycles a deck. The model's figures come
 from the committed fit, with its lock point from 400 edges of settling.
 
-By hand on the committed pump and fits (the tt fit before its floor was rebuilt, which the kicks do
-not reach), schematic blocks and the extracted line:
+By hand on the committed pump and fits, schematic blocks and the extracted line:
 
 | Corner | WN1, WN2 (rad/s) | Q, fn | residual, undershoot | model WN1, WN2 | model lock against transistors |
 |---|---|---|---|---|---|
-| tt | 2.92e7, 7.50e7 | 0.624, 7.45 MHz | 18.9%, 1.1% | 3.55e7, 7.52e7 | vc1 61 mV |
-| ss_hot | 3.89e7, 7.65e7 | 0.713, 8.68 MHz | 12.7%, 0.0% | 5.23e7, 9.57e7 | vc2 54 mV |
-| ff_cold | no figure | no figure | no figure | | |
-| ss_cold crossing (loop bench's own fit) | 3.86e7, 7.96e7 | 0.696, 8.82 MHz | 12.2%, 4.5% | 4.36e7, 8.65e7 | vc2 106 mV |
+| tt | 3.21e7, 6.62e7 | 0.696, 7.33 MHz | 17.9%, 0.0% | 3.82e7, 1.77e8 | vc1 52 mV |
+| ss_hot | 3.90e7, 6.56e7 | 0.771, 8.05 MHz | 20.3%, 0.0% | 4.94e7, 8.94e7 | vc2 79 mV |
+| ff_cold | 3.51e7, 6.50e7 | 0.735, 7.59 MHz | 27.3%, 2.2% | 5.71e7, 9.28e7 | vc1 104 mV |
+| ss_cold crossing (loop bench's own fit) | 4.32e7, 6.39e7 | 0.823, 8.36 MHz | 24.0%, 12.3% | 4.27e7, 9.28e7 | vc2 171 mV |
 
-At ff_cold vc1's response stays at its 18 mV step for about 8 ns and then decays with about 80 ns, so
-its area rate is 1.45e7 rad/s and the bench stops. vc2 answers the vc1 kick with -9 mV. The pump's
-charge after a vc move is still 20 to 30% off for tens of cycles at tt (pending, pump-move-charge),
-which is where we look next. The decks took 560 to 1,320 s of CPU each, run four at a time.
+By the area, the transistor loop's Q lies inside 0.6 to 0.85 at all three corners. At ff_cold the
+one-pole fit of the earlier bench gave 1.086, because a third of the step goes within a few ns and a
+fit over the window weights that drop. No response is one pole: 10 to 53% of each step goes within
+6 ns. The model's tt vc2 response still passes its step (the committed tt fit's dummy share of 650
+fF), and elsewhere the model's rates are 36 to 63% fast. The decks took 500 to 1,110 s of CPU each,
+eight at a time.
 
-At the ss_cold crossing the loop bench on the committed pump locks with pfd1 at -2.6 ps, but the
-error swings 9.4 ps peak to peak over the last 32 cycles with a period of about 120 ns, and vc1 and
-vc2 swing with it by 10 to 20 mV. The kicks there give Q 0.70 and fn 8.8 MHz, so the swing is not the
-loop's small-signal pair ringing down. It is not traced further (pending, ss-cold-slow-tail).
+At the ss_cold crossing the loop bench on the committed pump locks with pfd1 at +0.2 ps, but the
+error swings with a period of about 120 ns, +14 ps near cycle 60 and -5 ps near cycle 100, and still
+5.5 ps peak to peak over the last 32 cycles, with vc2 swinging with it. The kicks there give Q 0.82 and
+an undershoot of 12% of the step, against 0.70 to 0.77 and at most 2% at the three corners. The tail
+is the loop's own pair, lightly damped at that crossing, where vc2 locks at 1.13 V and the split is
+92 ps. It is open (pending).
 
-The committed tt fit no longer lands on the wrong dummy minimum of the earlier fit. Its follower fit
-gives 34.5 fF, 1.64e8 rad/s and damping 0.46 for pump two, but it still starts from one point.
+The same kicks on the second-round pump of the note on the pump budgets (knee reference, set aside)
+gave Q 0.624 and 0.713 at tt and ss_hot, and at ff_cold a vc1 response that had not decayed in the
+window, so the bench stopped there. With a model response that gives no rate the bench now leaves the
+model's figures out and prints the transistors'.
