@@ -12,7 +12,7 @@ END = "<!-- end of results table -->"
 
 
 # Benches that hold the drawn line, which they simulate as extracted
-LINE_BENCHES = {"loop", "tuning", "duty", "line"}
+LINE_BENCHES = {"loop", "tuning", "duty", "line", "kick"}
 
 
 # Crossings that signoff reaches from a corner with `at`
@@ -59,7 +59,7 @@ def source_text(row, values, got):
         return "logic bench around the model"
     if bench == "flow":
         return "routed controller, OpenROAD on sky130hd"
-    if row["name"] == "model_agreement":
+    if row["name"] == "model_agreement" or row["name"].startswith("kick_model"):
         return "model against transistors, extracted line"
     if bench == "line":
         return "extracted line"

@@ -47,7 +47,7 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit ef3d0ae (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 31.6 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit f23e7cc (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 50.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -86,6 +86,12 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 | Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 6.798, ss_hot: 15.07, ff_cold: 22.1 | ps | extracted line, other blocks schematic |
 | Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 3.002, ss_hot: 28.22, ff_cold: 25.73 | ps | extracted line, other blocks schematic |
 | Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2276, ss_hot: 0.48, ff_cold: 0.3311 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.696, ss_hot: 0.7712, ff_cold: 0.6258 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.334, ss_hot: 8.03, ff_cold: 5.037 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 17.89, ss_hot: 20.46, ff_cold: 24.71 | % | extracted line, other blocks schematic |
+| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0 | % | extracted line, other blocks schematic |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 167.6, ss_hot: 36.6, ff_cold: 188.2 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 52.4, ss_hot: 79.5, ff_cold: 117.1 | mV | model against transistors, extracted line |
 | Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6996, ss_hot: 0.7106, ff_cold: 0.7387 |  | model fitted on the extracted line |
 | Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.547, ss_hot: 9.035, ff_cold: 8.745 | MHz | model fitted on the extracted line |
 | Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6556, ss_hot: 0.7409, ff_cold: 0.9195 |  | model fitted on the extracted line |
@@ -114,19 +120,21 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 <!-- end of results table -->
 
 signoff/sirdll.toml ended SIGNOFF OPEN and signoff/vcdl.toml SIGNOFF PASS, and the whole of .ci/run
-took 31.6 minutes on 8 cores. Every row of the specification is met at every corner it is judged at,
-the crossing rows included, and all four planted faults of signoff/sirdll.toml are caught (and the drawn
+took 50.5 minutes on 8 cores, over the project's 45-minute target: the kick bench's six decks took 795
+to 1,870 s of CPU each. Every row of the specification is met at every corner it is judged at, the
+crossing rows included, and all four planted faults of signoff/sirdll.toml are caught (and the drawn
 line's own). SIGNOFF OPEN means that every item that failed is on signoff/pending: these are the
-project's own rows on the pump's budgets (small-signal gain and its spread, the dummy's offset, coupling,
-follower speed and damping, the lone-pulse match at ss_hot and the rate down from above the window) and
-on loop two's static error, each with its figure. The flow rows sit in the tt column because the flow
-bench runs once and times its slow and fast corners itself. The supply-jitter stretch target (6 ps) is
-missed at tt with 6.87 ps; stretch rows gate nothing (doc/notes/stretch-rows.md). The duty cycle under
-mismatch reaches 47.52%, 0.5% inside its row. signoff/pending also lists what is missed outside the
-rows (the pump's charge after a move, the 630 MHz margin at ss_cold, tapmatch at ff_hot, the tt lock
-point near the centring threshold, the model against the transistors on settling within 10%, on the
-small-signal rates and on 2 MHz supply ripple) and the parts not built yet (the third-order variant and
-the drawn pump, detector and tap matching blocks).
+project's own rows on the pump's budgets (small-signal gain and its spread, the dummy's offset,
+coupling, follower speed and damping, the lone-pulse match at ss_hot and the rate down from above the
+window), on loop two's static error, and on the kick bench's residual of one pole and its model
+figures, each with its figure. The kick bench's Q and fn on transistors are met at every corner. The
+flow rows sit in the tt column because the flow bench runs once and times its slow and fast corners
+itself. The supply-jitter stretch target (6 ps) is missed at tt with 6.87 ps; stretch rows gate nothing
+(doc/notes/stretch-rows.md). signoff/pending also lists what is missed outside the rows (the pump's
+charge after a move, the 630 MHz margin at ss_cold, tapmatch at ff_hot, the tt lock point near the
+centring threshold, the loop's swing at the ss_cold crossing, the model against the transistors on
+settling within 10%, the committed tt fit's dummy and 2 MHz supply ripple) and the parts not built yet
+(the third-order variant and the drawn pump, detector and tap matching blocks).
 
 ## Set-up
 

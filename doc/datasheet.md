@@ -143,7 +143,7 @@ table. The source column says whether a figure is extracted, schematic or model.
 nothing.
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit ef3d0ae (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 31.6 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit f23e7cc (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 50.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -182,6 +182,12 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 | Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 6.798, ss_hot: 15.07, ff_cold: 22.1 | ps | extracted line, other blocks schematic |
 | Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 3.002, ss_hot: 28.22, ff_cold: 25.73 | ps | extracted line, other blocks schematic |
 | Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2276, ss_hot: 0.48, ff_cold: 0.3311 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.696, ss_hot: 0.7712, ff_cold: 0.6258 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.334, ss_hot: 8.03, ff_cold: 5.037 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 17.89, ss_hot: 20.46, ff_cold: 24.71 | % | extracted line, other blocks schematic |
+| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0 | % | extracted line, other blocks schematic |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 167.6, ss_hot: 36.6, ff_cold: 188.2 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 52.4, ss_hot: 79.5, ff_cold: 117.1 | mV | model against transistors, extracted line |
 | Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6996, ss_hot: 0.7106, ff_cold: 0.7387 |  | model fitted on the extracted line |
 | Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.547, ss_hot: 9.035, ff_cold: 8.745 | MHz | model fitted on the extracted line |
 | Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6556, ss_hot: 0.7409, ff_cold: 0.9195 |  | model fitted on the extracted line |
@@ -237,11 +243,11 @@ bench that the planted filter fault is aimed at.
 
 The kick bench (bench/smallsignal.py, a 20 fC kick on each node of the locked transistor loop with the
 unkicked run subtracted, each rate the step over the area under the response) holds the transistor loop
-to the same Q and fn ranges at every corner in CI. By hand on the committed cells it gives Q 0.696,
-0.771 and 0.735 and fn 7.33, 8.05 and 7.59 MHz at tt, ss_hot and ff_cold, so the transistor loop is
-inside the Butterworth range at every corner. The responses are not one pole (18 to 27% of the step
-off it), and the model's rates are 36 to 168% off the transistors'. Those rows are open
-(signoff/pending), as the note on the small-signal rates records.
+to the same Q and fn ranges at every corner in CI. In CI's run of commit f23e7cc it gives Q 0.696,
+0.771 and 0.626 and fn 7.33, 8.03 and 5.04 MHz at tt, ss_hot and ff_cold, so the transistor loop is
+inside the Butterworth range at every corner, with fn at ff_cold just over its 5 MHz. The responses are
+not one pole (18 to 25% of the step off it), and the model's rates are 37 to 188% off the
+transistors'. Those rows are open (signoff/pending), as the note on the small-signal rates records.
 
 ## Pump budgets
 
@@ -494,13 +500,16 @@ caught. signoff/pending, which CI prints, holds the items below:
   nodes' share (0.66 to 0.92 of WN against 0.1), the dummy follower's speed at ss_hot and its damping,
   the rate down from above the window, and the charge after a control-voltage move (20.9 to 54.6% off
   its own 10% target).
-- The loop on transistors. Loop two's static error (6.8 to 22.1 ps against 5 ps), the tt lock point
-  near the centring threshold, the 630 MHz margin at ss_cold (626.7 MHz) and tapmatch at ff_hot
-  (-9.6 ps). The cold start and the small-signal runs were not rerun on this pump.
+- The loop on transistors. Loop two's static error (6.8 to 22.1 ps against 5 ps), which the switch
+  nodes' share against the line's kick on vc2 sets, the tt lock point near the centring threshold, the
+  630 MHz margin at ss_cold (626.7 MHz), tapmatch at ff_hot (-9.6 ps) and the lightly damped pair at
+  the ss_cold crossing (Q 0.82 by kicks, a 120 ns swing of the pfd1 error, the split at 92 ps).
+- The small-signal rows on transistors. Q and fn by kicks are met at every corner (fn 5.04 MHz at
+  ff_cold), but no response is one pole (18 to 25% of the step off it), and the model's rates (37 to
+  188% off) and lock points (52 to 117 mV off) are outside their 20% and 30 mV.
 - The model against the transistors. Settling within 10% (13.3% at ss_hot, 16.7% at ff_cold, inside the
-  20% row), the small-signal rates within 20% (WN1 44.6% low at ff_cold on the earlier pump), the
-  transistor loop's own Q at ff_cold (1.10 on the earlier pump), the 2 MHz ripple on transistors at
-  ss_hot and ff_cold, and the supply-jitter stretch target at tt (6.87 ps against 6 ps; stretch rows
-  gate nothing, doc/notes/stretch-rows.md).
+  20% row), the committed tt fit's dummy for pump two, the 2 MHz ripple on transistors at ss_hot and
+  ff_cold, and the supply-jitter stretch target at tt (6.87 ps against 6 ps; stretch rows gate nothing,
+  doc/notes/stretch-rows.md).
 - Parts not built yet. The third-order variant and its drawn line, and the drawn pump, detector and
   tap matching blocks, whose locked limits no configuration includes yet.

@@ -194,6 +194,11 @@ By hand on the committed pump and fits, schematic blocks and the extracted line:
 | ff_cold | 3.51e7, 6.50e7 | 0.735, 7.59 MHz | 27.3%, 2.2% | 5.71e7, 9.28e7 | vc1 104 mV |
 | ss_cold crossing (loop bench's own fit) | 4.32e7, 6.39e7 | 0.823, 8.36 MHz | 24.0%, 12.3% | 4.27e7, 9.28e7 | vc2 171 mV |
 
+In CI's run of commit f23e7cc, under signoff's own header, tt and ss_hot repeat these within 0.3%,
+but at ff_cold vc1's kick decays at 1.98e7 rad/s, where the project's corner header gives 3.51e7. There
+the transistors give Q 0.626 and fn 5.04 MHz, just over the row's 5 MHz, and the model's WN1 is 188%
+fast. The two headers' runs were not compared further.
+
 By the area, the transistor loop's Q lies inside 0.6 to 0.85 at all three corners. At ff_cold the
 one-pole fit of the earlier bench gave 1.086, because a third of the step goes within a few ns and a
 fit over the window weights that drop. No response is one pole: 10 to 53% of each step goes within
