@@ -33,3 +33,25 @@ The 10 MHz part is a least-squares fit of a sine at the ripple frequency and a c
 - vddl also supplies tapmatch's restoring pairs on transistors, while the model ripples the two halves of the line only. refr and outr pass through equal pairs one period apart, so most of this cancels. We have not separated it, nor traced the 8 degrees of phase.
 
 The 10 MHz point can be drawn on the model's sweep with `doc/plot_ripple.py --transistor 1e7=31.48`.
+
+## 2 MHz at ss_hot and ff_cold
+
+`make ripple-check CORNER=X RIPPLE_HZ=2e6 RIPPLE_OPTIONS="--settle 80 --skip 60e-9 --span 500e-9"` on
+commit a94bc2f (the committed pump and fits), band and start as the loop bench picks them, the sine from
+164 ns and the offsets measured from 224 ns to 724 ns. That window holds one ripple period after 60 ns
+of settling, not the two whole periods after one of settling that the plan asks for, and no quiet run
+was subtracted, so the peak-to-peak holds the clk_div-rate disturbance and any drift left. One
+transistor run per corner, about 1,000 s of CPU each.
+
+| Figure | ss_hot, transistors | ss_hot, model | ff_cold, transistors | ff_cold, model |
+|---|---|---|---|---|
+| Output offset, peak to peak | 9.11 ps | 5.44 ps | 8.36 ps | 3.33 ps |
+| 2 MHz part, peak to peak | 7.05 ps | 5.39 ps | 7.35 ps | 3.36 ps |
+| Phase of the 2 MHz part to the ripple | -101 deg | -91 deg | -122 deg | -100 deg |
+| Residual after the 2 MHz part and the mean | 2.38 ps | 0.14 ps | 1.39 ps | 0.10 ps |
+
+Both corners stay under the row's 10 ps on transistors, but the model's 2 MHz part is 24% (ss_hot) and
+54% (ff_cold) under the transistors', against the 20% the plan holds it to. At ff_cold the kick bench
+also puts the transistors' WN1 well under the model's (188%, the note on the small-signal rates), and
+below fn the ripple that reaches the output scales with how slowly the loop follows, so the two misses
+are likely one. The runs with a quiet deck beside them and two whole periods are still to do.
