@@ -442,8 +442,9 @@ rail deck with smaller errors. The figures in the failing cases come from those 
        run subtracted (N4). The loop's rates and the clk_div-rate disturbance are set so that it holds
        the 10 ps row with margin, and the model is held within 20% of it.
      - The residual and undershoot rows of the kick bench (kick_residual, kick_undershoot) in CI.
-       make ripple-check at 2 MHz is run at tt alone, on cells before the lvt line, and not yet at
-       ss_hot and ff_cold (signoff/pending, supply-ripple-2mhz).
+       make ripple-check at 2 MHz ran at ss_hot and ff_cold on the committed cells (9.11 and 8.36 ps,
+       one rippled run each over one period, no quiet run), and at tt only on cells before the lvt
+       line (signoff/pending, supply-ripple-2mhz).
    * - M5
      - With the fixed sink, loop one's static error at ss_hot rose from 5.2 to 14.0 ps, and the
        pump's lone-pulse mismatch at vc 1.4 V from 3.1 to 13.6%. The fixed fingers' cascodes are gated
@@ -544,8 +545,8 @@ below are derived.
        of its length the ripple run is a recorded make target, outside CI.
      - The kick bench measures each rate as the step over the area and prints the residual of one
        pole and the undershoot as rows (kick_residual, kick_undershoot), with tests of the
-       measurement in tests/test_smallsignal.py. make ripple-check at 2 MHz at ss_hot and ff_cold is
-       not run yet (signoff/pending).
+       measurement in tests/test_smallsignal.py. make ripple-check at 2 MHz ran at ss_hot and ff_cold
+       without a quiet run and over one ripple period, not two (signoff/pending).
    * - N5
      - A rule of half the nominal down current from 1.4 V to the rail fails today's pump (0.47 to 0.49
        of nominal in the wide setting), whose cold starts lock, and passes the stall of M1, where the

@@ -508,8 +508,8 @@ caught. signoff/pending, which CI prints, holds the items below:
   ff_cold), but no response is one pole (18 to 25% of the step off it), and the model's rates (37 to
   188% off) and lock points (52 to 117 mV off) are outside their 20% and 30 mV.
 - The model against the transistors. Settling within 10% (13.3% at ss_hot, 16.7% at ff_cold, inside the
-  20% row), the committed tt fit's dummy for pump two, the 2 MHz ripple on transistors at ss_hot and
-  ff_cold, and the supply-jitter stretch target at tt (6.87 ps against 6 ps; stretch rows gate nothing,
+  20% row), the committed tt fit's dummy for pump two, the 2 MHz ripple on transistors (9.11 and 8.36 ps
+  at ss_hot and ff_cold, under the row, with the 2 MHz part 24 and 54% over the model's), and the supply-jitter stretch target at tt (6.87 ps against 6 ps; stretch rows gate nothing,
   doc/notes/stretch-rows.md).
 - Parts not built yet. The third-order variant and its drawn line, and the drawn pump, detector and
   tap matching blocks, whose locked limits no configuration includes yet.
