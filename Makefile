@@ -86,6 +86,12 @@ RIPPLE_OPTIONS ?=
 ripple-check: extract
 	$(PYTHON) bench/ripple_check.py --corner $(CORNER) --frequency $(RIPPLE_HZ) $(RIPPLE_OPTIONS)
 
+# The 2 MHz point of the supply-jitter row on transistors: a rippled and a quiet run side by side,
+# one ripple period of settling and two whole periods measured (make ripple-2mhz CORNER=ss_hot)
+.PHONY: ripple-2mhz
+ripple-2mhz: extract
+	$(PYTHON) bench/ripple_check.py --corner $(CORNER) --frequency 2e6 --settle 20 --periods 2 --quiet
+
 # Small-signal rates of the locked transistor loop beside the model's, outside CI: a kicked and a
 # quiet deck side by side, then the step from the presets (make smallsignal CORNER=ss_hot)
 .PHONY: smallsignal

@@ -4,6 +4,7 @@ import csv
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -96,15 +97,50 @@ def harmonic_component(times, values, frequency, harmonics=HARMONICS):
             "residual_pp": float(residual.max() - residual.min())}
 
 
+def quiet_difference(refs, offsets, quiet_refs, quiet_offsets, start, ripple_period, periods, frequency):
+    """Figures of the rippled run less the quiet run, edge by edge, over the whole ripple periods
+    2 to periods + 1 after start: the difference's peak-to-peak (the supply-jitter quantity with
+    the loop's own disturbances taken out), its part at frequency, and the peak-to-peak of each
+    run alone over the same window. Both runs share the reference clock, so each rippled edge
+    must have a quiet edge within a twentieth of the median spacing."""
+    refs = measure._increasing(measure._vector(refs, "refs"), "refs")
+    quiet_refs = measure._increasing(measure._vector(quiet_refs, "quiet refs"), "quiet refs")
+    offsets = measure._vector(offsets, "offsets")
+    quiet_offsets = measure._vector(quiet_offsets, "quiet offsets")
+    measure._same_length(refs=refs, offsets=offsets)
+    measure._same_length(quiet_refs=quiet_refs, quiet_offsets=quiet_offsets)
+    begin = start + ripple_period
+    end = start + (periods + 1) * ripple_period
+    inside = (refs >= begin) & (refs < end)
+    spacing = float(np.median(np.diff(refs))) if refs.size > 1 else np.inf
+    nearest = np.clip(np.searchsorted(quiet_refs, refs[inside]), 1, max(quiet_refs.size - 1, 1))
+    if quiet_refs.size < 2:
+        raise ValueError("the quiet run has fewer than two reference edges")
+    left, right = quiet_refs[nearest - 1], quiet_refs[nearest]
+    pick = np.where(np.abs(refs[inside] - left) <= np.abs(refs[inside] - right), nearest - 1, nearest)
+    if np.any(np.abs(quiet_refs[pick] - refs[inside]) > spacing / 20):
+        raise ValueError("a reference edge of the rippled run has no edge of the quiet run beside it")
+    # the window must be covered by both runs
+    offset_pp(refs, offsets, start, ripple_period, periods)
+    offset_pp(quiet_refs, quiet_offsets, start, ripple_period, periods)
+    difference = offsets[inside] - quiet_offsets[pick]
+    part = harmonic_component(refs[inside] - start, difference, frequency)
+    return {"pp": float(np.ptp(difference)), "fundamental_pp": part["pp"],
+            "rippled_pp": float(np.ptp(offsets[inside])), "quiet_pp": float(np.ptp(quiet_offsets[pick])),
+            "times": refs[inside], "difference": difference}
+
+
 # DECK
 
 def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, operating_point=False,
-         frequency=RIPPLE_HZ):
+         frequency=RIPPLE_HZ, ripple_pp=RIPPLE_PP):
+    """The loop deck from near lock with ripple_pp peak-to-peak at frequency on vddl from
+    ripple_start; ripple_pp = 0 gives the quiet run, the same deck with a flat vddl."""
     vdd = corner["vdd"]
     cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
     base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
                             operating_point=operating_point, start_vc=start_vc)
-    supply = {"vddl": f"vddl vddl 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {frequency:.6g} {ripple_start:.6g})"}
+    supply = {"vddl": f"vddl vddl 0 dc {vdd} sin({vdd} {ripple_pp / 2:.6g} {frequency:.6g} {ripple_start:.6g})"}
     if operating_point:
         return coldstart.rework(base, supply)
     saved = ("xdll.refr", "xdll.outr", "xdll.midb", "xdll.outm", "xdll.vc1", "xdll.vc2", "vddl", "early", "late")
@@ -132,15 +168,40 @@ def model_offsets(fit, fref, periods, frequency=RIPPLE_HZ, duration=None):
     return times - start, offsets
 
 
+def edge_offsets(data, vdd, period):
+    """Reference edge times and each output edge's offset from one period of delay."""
+    t = data["time"]
+    refs = measure.rising_edges(t, data["v(xdll.refr)"], vdd / 2)
+    outs = measure.rising_edges(t, data["v(xdll.outr)"], vdd / 2)
+    refs, delays = measure.line_delays(refs, outs)
+    keep = refs + period < t[-1]
+    refs, offsets = refs[keep], delays[keep] - period
+    if np.any(np.abs(offsets) > period / 4):
+        raise SystemExit("an output edge lies more than a quarter period from one period of delay")
+    return refs, offsets
+
+
+def run_deck(text, work, name):
+    """One transient in its own folder work/name."""
+    folder = work / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(text, folder, "ripple")
+    return folder
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--frequency", type=float, default=RIPPLE_HZ, help="ripple frequency in Hz")
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the ripple")
+    parser.add_argument("--periods", type=int, default=PERIODS,
+                        help="whole ripple periods measured after the first, which is left out")
     parser.add_argument("--skip", type=float, default=None,
                         help="seconds of ripple left out before the window, default one ripple period")
     parser.add_argument("--span", type=float, default=None,
-                        help="seconds of the measured window, default four ripple periods")
+                        help="seconds of the measured window, default --periods ripple periods")
+    parser.add_argument("--quiet", action="store_true",
+                        help="also run the same deck without the ripple, side by side, and measure the difference")
     parser.add_argument("--fit", type=Path, default=None, help="default model/fits/CORNER.json")
     parser.add_argument("--reuse", action="store_true", help="measure the last run's data again")
     args = parser.parse_args()
@@ -155,9 +216,12 @@ def main():
     period = 1 / FREF
     fit = load_fit(args.fit or ROOT / "model" / "fits" / f"{args.corner}.json")
     ripple_period = 1 / frequency
+    periods = args.periods
     skip = ripple_period if args.skip is None else args.skip
-    span = PERIODS * ripple_period if args.span is None else args.span
+    span = periods * ripple_period if args.span is None else args.span
     whole_periods = args.skip is None and args.span is None
+    if args.quiet and not whole_periods:
+        raise SystemExit("--quiet measures whole ripple periods; leave out --skip and --span")
 
     # BAND AND START FROM THE FITTED LINE
     halves = fit["line"]
@@ -171,9 +235,12 @@ def main():
     print(f"# {args.corner}: band {band}, lock near vc {lock_vc:.3f} V; start {ARMED_SHORT * 1e12:.0f} ps short at vc "
           f"{start_vc:.3f} V, armed at {closed_loop.START_AT * 1e9:.0f} ns; {RIPPLE_PP * 1e3:.0f} mV p-p "
           f"{frequency / 1e6:g} MHz on vddl from {ripple_start * 1e9:.0f} ns to {stop * 1e9:.0f} ns "
-          f"({int(np.ceil(stop * FREF))} cycles), measured from {(ripple_start + skip) * 1e9:.0f} ns")
+          f"({int(np.ceil(stop * FREF))} cycles), measured from {(ripple_start + skip) * 1e9:.0f} ns"
+          + (", beside a quiet run without the ripple" if args.quiet else ""))
 
     # TRANSISTORS
+    runs = {"rippled": RIPPLE_PP, "quiet": 0.0} if args.quiet else {"rippled": RIPPLE_PP}
+    folders = {name: work / name for name in runs}
     if not args.reuse:
         header = spice.run_header()
         cells = spice.cells_netlist()
@@ -181,25 +248,22 @@ def main():
                   work, "op")
         closed_loop.check_operating_point(work / "op.txt", vdd)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck(header, cells, corner, band, period, start_vc, ripple_start, stop, frequency=frequency),
-                  work, "ripple")
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            futures = [pool.submit(run_deck, deck(header, cells, corner, band, period, start_vc, ripple_start, stop,
+                                                  frequency=frequency, ripple_pp=pp), work, name)
+                       for name, pp in runs.items()]
+            for future in futures:
+                future.result()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         (work / "cpu.txt").write_text(f"{cpu:.1f}\n")
     cpu = float((work / "cpu.txt").read_text())
-    data = spice.read_wrdata(work / "ripple.dat")
+    data = spice.read_wrdata(folders["rippled"] / "ripple.dat")
     t = data["time"]
-    print(f"# transistor run: {t[-1] * 1e9:.1f} ns, {len(t)} time points, {cpu:.1f} s CPU "
-          f"({cpu / (t[-1] * FREF):.2f} s a reference cycle)")
+    print(f"# transistor runs: {len(runs)} of {t[-1] * 1e9:.1f} ns, {len(t)} time points in the rippled one, "
+          f"{cpu:.1f} s CPU in all ({cpu / len(runs) / (t[-1] * FREF):.2f} s a reference cycle a run)")
 
-    level = vdd / 2
-    refs = measure.rising_edges(t, data["v(xdll.refr)"], level)
-    outs = measure.rising_edges(t, data["v(xdll.outr)"], level)
-    refs, delays = measure.line_delays(refs, outs)
-    keep = refs + period < t[-1]
-    refs, offsets = refs[keep], delays[keep] - period
-    if np.any(np.abs(offsets) > period / 4):
-        raise SystemExit("an output edge lies more than a quarter period from one period of delay")
+    refs, offsets = edge_offsets(data, vdd, period)
     supply = measure.sample_at(t, data["v(vddl)"], refs)
     vc1 = measure.sample_at(t, data["v(xdll.vc1)"], refs)
     vc2 = measure.sample_at(t, data["v(xdll.vc2)"], refs)
@@ -216,15 +280,16 @@ def main():
           f"vc2 {vc2[settled].mean():.3f} V")
 
     # JITTER
-    model_times, model_offsets_s = model_offsets(fit, FREF, PERIODS, frequency, skip + span)
+    model_times, model_offsets_s = model_offsets(fit, FREF, periods, frequency, skip + span)
     window = (refs >= ripple_start + skip) & (refs < ripple_start + skip + span)
     inside = (model_times >= skip) & (model_times < skip + span)
     if whole_periods:
-        measured = offset_pp(refs, offsets, ripple_start, ripple_period, PERIODS)
-        modelled = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
-        check = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, PERIODS)
-        if abs(check - modelled) > 1e-15:
-            raise SystemExit(f"the model's offsets give {check * 1e12:.3f} ps, supply_jitter {modelled * 1e12:.3f} ps")
+        measured = offset_pp(refs, offsets, ripple_start, ripple_period, periods)
+        modelled = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, periods)
+        if periods == PERIODS:
+            row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
+            if abs(row - modelled) > 1e-15:
+                raise SystemExit(f"the model's offsets give {modelled * 1e12:.3f} ps, supply_jitter {row * 1e12:.3f} ps")
     else:
         if refs[0] > ripple_start + skip or refs[-1] < ripple_start + skip + span - 1.5 * period:
             raise SystemExit("the run does not cover the measured window")
@@ -239,10 +304,30 @@ def main():
     print(f"# output offset p-p over the window: transistors {measured * 1e12:.2f} ps, "
           f"model {modelled * 1e12:.2f} ps ({(modelled - measured) / measured * 100:+.1f}%)")
     row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
-    fundamental = (parts["model"]["pp"] - parts["transistors"]["pp"]) / parts["transistors"]["pp"] * 100
     print(f"# model's supply-jitter figure (four periods after the first): {row * 1e12:.3f} ps")
     print(f"ripple_jitter_ps = {measured * 1e12:.3f}")
     print(f"model_ripple_jitter_ps = {modelled * 1e12:.3f}")
+    reference = parts["transistors"]["pp"]
+
+    # LESS THE QUIET RUN
+    if args.quiet:
+        quiet = spice.read_wrdata(folders["quiet"] / "ripple.dat")
+        quiet_refs, quiet_offsets = edge_offsets(quiet, vdd, period)
+        less = quiet_difference(refs, offsets, quiet_refs, quiet_offsets, ripple_start, ripple_period, periods,
+                                frequency)
+        with open(work / "difference_cycles.csv", "w", newline="") as f:
+            writer = csv.writer(f)
+            writer.writerow(["time_ns", "difference_ps"])
+            for row_values in zip(less["times"] * 1e9, less["difference"] * 1e12):
+                writer.writerow([f"{v:.6g}" for v in row_values])
+        print(f"# rippled less quiet over periods 2 to {periods + 1}: {less['pp'] * 1e12:.2f} ps p-p, its "
+              f"{frequency / 1e6:g} MHz part {less['fundamental_pp'] * 1e12:.2f} ps; the quiet run alone "
+              f"{less['quiet_pp'] * 1e12:.2f} ps p-p, the rippled run alone {less['rippled_pp'] * 1e12:.2f} ps p-p")
+        print(f"difference_jitter_ps = {less['pp'] * 1e12:.3f}")
+        print(f"difference_fundamental_ps = {less['fundamental_pp'] * 1e12:.3f}")
+        print(f"quiet_pp_ps = {less['quiet_pp'] * 1e12:.3f}")
+        reference = less["fundamental_pp"]
+    fundamental = (parts["model"]["pp"] - reference) / reference * 100
     print(f"fundamental_ps = {parts['transistors']['pp'] * 1e12:.3f}")
     print(f"model_fundamental_ps = {parts['model']['pp'] * 1e12:.3f}")
     print(f"fundamental_error_pct = {abs(fundamental):.2f}")

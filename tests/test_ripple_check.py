@@ -96,3 +96,62 @@ def test_fundamental_under_harmonics_and_drift(pp, phase):
 def test_harmonic_fit_of_a_short_or_garbled_window_fails(times, values):
     with pytest.raises(ValueError):
         ripple_check.harmonic_component(times, values, SLOW)
+
+
+# RIPPLED LESS QUIET
+
+def quiet_pair(count=160):
+    """A rippled run with a 5 ps p-p sine at the ripple frequency on top of a 2 ps p-p
+    disturbance every other edge, and the quiet run with the disturbance alone."""
+    times = edges(count)
+    disturbance = 1e-12 * np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
+    ripple = 2.5e-12 * np.sin(2 * np.pi * times / RIPPLE)
+    return times, ripple + disturbance, disturbance
+
+
+def test_difference_takes_out_the_quiet_runs_disturbance():
+    times, rippled, quiet = quiet_pair()
+    less = ripple_check.quiet_difference(times, rippled, times, quiet, 0.0, RIPPLE, 2, 1 / RIPPLE)
+    assert less["pp"] == pytest.approx(5e-12, rel=0.01)
+    assert less["fundamental_pp"] == pytest.approx(5e-12, rel=0.01)
+    assert less["quiet_pp"] == pytest.approx(2e-12, rel=1e-6)
+    assert less["rippled_pp"] == pytest.approx(7e-12, rel=0.01)
+    # only periods 2 and 3 are measured
+    assert less["times"][0] >= RIPPLE and less["times"][-1] < 3 * RIPPLE
+
+
+def test_difference_is_rippled_less_quiet_not_the_other_way():
+    times, rippled, quiet = quiet_pair()
+    rippled = rippled + 3e-12 * (times > 2 * RIPPLE)      # a step in the rippled run alone
+    less = ripple_check.quiet_difference(times, rippled, times, quiet, 0.0, RIPPLE, 2, 1 / RIPPLE)
+    late = less["times"] > 2 * RIPPLE
+    assert np.mean(less["difference"][late]) > 2e-12
+    swapped = ripple_check.quiet_difference(times, quiet, times, rippled, 0.0, RIPPLE, 2, 1 / RIPPLE)
+    assert np.mean(swapped["difference"][late]) < -2e-12
+    assert swapped["quiet_pp"] > less["quiet_pp"]
+
+
+def test_quiet_edges_are_matched_by_time_not_by_index():
+    times, rippled, quiet = quiet_pair()
+    # the quiet run lost its first three edges: matching by index would shift it by three
+    less = ripple_check.quiet_difference(times, rippled, times[3:], quiet[3:], 0.0, RIPPLE, 2, 1 / RIPPLE)
+    assert less["pp"] == pytest.approx(5e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("quiet_times", [
+    edges(160) + 0.3 * T,          # the quiet run's edges lie between the rippled run's
+    edges(120),                    # the quiet run ends before the window does
+    edges(1),                      # one edge
+])
+def test_unmatched_or_short_quiet_run_fails(quiet_times):
+    times, rippled, _ = quiet_pair()
+    with pytest.raises(ValueError):
+        ripple_check.quiet_difference(times, rippled, quiet_times, np.zeros(quiet_times.size), 0.0, RIPPLE, 2,
+                                      1 / RIPPLE)
+
+
+def test_garbled_quiet_offsets_fail():
+    times, rippled, quiet = quiet_pair()
+    quiet[40] = np.nan
+    with pytest.raises(ValueError):
+        ripple_check.quiet_difference(times, rippled, times, quiet, 0.0, RIPPLE, 2, 1 / RIPPLE)
