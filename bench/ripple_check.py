@@ -112,10 +112,10 @@ def quiet_difference(refs, offsets, quiet_refs, quiet_offsets, start, ripple_per
     begin = start + ripple_period
     end = start + (periods + 1) * ripple_period
     inside = (refs >= begin) & (refs < end)
-    spacing = float(np.median(np.diff(refs))) if refs.size > 1 else np.inf
-    nearest = np.clip(np.searchsorted(quiet_refs, refs[inside]), 1, max(quiet_refs.size - 1, 1))
     if quiet_refs.size < 2:
         raise ValueError("the quiet run has fewer than two reference edges")
+    spacing = float(np.median(np.diff(refs))) if refs.size > 1 else np.inf
+    nearest = np.clip(np.searchsorted(quiet_refs, refs[inside]), 1, quiet_refs.size - 1)
     left, right = quiet_refs[nearest - 1], quiet_refs[nearest]
     pick = np.where(np.abs(refs[inside] - left) <= np.abs(refs[inside] - right), nearest - 1, nearest)
     if np.any(np.abs(quiet_refs[pick] - refs[inside]) > spacing / 20):
@@ -283,11 +283,11 @@ def main():
     model_times, model_offsets_s = model_offsets(fit, FREF, periods, frequency, skip + span)
     window = (refs >= ripple_start + skip) & (refs < ripple_start + skip + span)
     inside = (model_times >= skip) & (model_times < skip + span)
+    row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
     if whole_periods:
         measured = offset_pp(refs, offsets, ripple_start, ripple_period, periods)
         modelled = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, periods)
         if periods == PERIODS:
-            row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
             if abs(row - modelled) > 1e-15:
                 raise SystemExit(f"the model's offsets give {modelled * 1e12:.3f} ps, supply_jitter {row * 1e12:.3f} ps")
     else:
@@ -303,7 +303,6 @@ def main():
               f"drift {part['slope'] * 1e12 * 1e-6:+.3f} ps/us, residual {part['residual_pp'] * 1e12:.2f} ps p-p")
     print(f"# output offset p-p over the window: transistors {measured * 1e12:.2f} ps, "
           f"model {modelled * 1e12:.2f} ps ({(modelled - measured) / measured * 100:+.1f}%)")
-    row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
     print(f"# model's supply-jitter figure (four periods after the first): {row * 1e12:.3f} ps")
     print(f"ripple_jitter_ps = {measured * 1e12:.3f}")
     print(f"model_ripple_jitter_ps = {modelled * 1e12:.3f}")
