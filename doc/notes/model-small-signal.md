@@ -217,3 +217,25 @@ The same kicks on the second-round pump of the note on the pump budgets (knee re
 gave Q 0.624 and 0.713 at tt and ss_hot, and at ff_cold a vc1 response that had not decayed in the
 window, so the bench stopped there. With a model response that gives no rate the bench now leaves the
 model's figures out and prints the transistors'.
+
+## The ff_cold kicks against the time step
+
+The kick bench at ff_cold was run with signoff sim, kick bench alone, on commit 830d84b, with only the
+loop deck's print step changed (it sets ngspice's largest step). The ff_cold figures do not converge in
+the step:
+
+| Largest step | WN1 (rad/s) | WN2 (rad/s) | Q | fn | CPU a deck |
+|---|---|---|---|---|---|
+| 20 ps | 5.85e7 | 4.33e7 | 1.163 | 8.01 MHz | about 405 s |
+| 10 ps (CI) | 1.98e7 | 5.06e7 | 0.626 | 5.04 MHz | about 935 s |
+| 5 ps | 3.48e7 | 5.68e7 | 0.783 | 7.08 MHz | about 1,700 s |
+
+What moves is vc1's decay after its kick. At 10 ps only 3.6% of the step goes within 6 ns and the
+response is still 8% of the step 120 ns later. At 20 ps, 24% goes within 6 ns. The quiet runs drift
+differently as well: at 10 ps vc1 creeps from 0.961 to 0.972 V over 250 ns, and at 20 ps it falls from
+0.963 to 0.958 V. So the Q and fn rows that CI meets at ff_cold rest on a figure that has not settled
+in the step. The same 20 ps step stopped the tt loop and kick decks with "timestep too small" near
+132 ns, so a coarser step cannot shorten CI. The cause is not traced. The pump's small-signal gain
+near zero error at ff_cold is one candidate: its charge gain misses its budget by 22%, and the dummy's
+share is 0.92 against 0.1. reltol has not been tried. The finding is open on the pending list as
+kick-ff-cold-step.
