@@ -294,9 +294,9 @@ def single_times(data):
 
     The run stops at lock and resumes for the cycles after it, and ngspice writes the time point of
     each stop twice. A time that falls back is still an error for the measurements."""
-    t = np.asarray(data["time"], dtype=float)
-    keep = np.append(np.diff(t) != 0, True)
-    return {name: np.asarray(column)[keep] for name, column in data.items()}
+    names = list(data)
+    columns = measure.merge_repeated(data["time"], *(data[name] for name in names))
+    return dict(zip(names, columns[1:]))
 
 
 def flag_samples(t, waves, clock, vdd, names=FLAGS, setup=SETUP):

@@ -64,7 +64,7 @@ def tran_deck(corner, work, vc, case, extra):
     stop = (CYCLES + 0.25) * PERIOD
     return f"""* cpump charge per cycle, {corner}, vc {vc}, {case}
 {spice.corner_header(corner)}
-.options method=trap
+{spice.charge_options()}
 {cell()}
 vsup vdd 0 {{vdd}}
 {pulse("up", "up", start, up_width)}{pulse("dn", "dn", start, dn_width)}vpre pre 0 0
@@ -92,7 +92,7 @@ def move_deck(corner, work, tag, v0, v1):
     stop = (MOVE_AT + 1 + AFTER) * PERIOD
     return f"""* cpump charge after a vc move, {corner}, {v0} to {v1}
 {spice.corner_header(corner)}
-.options method=trap
+{spice.charge_options()}
 {cell()}
 vsup vdd 0 {{vdd}}
 {pulse("up", "up", start, WIDTH)}{pulse("dn", "dn", start, WIDTH + NET_DN)}vpre pre 0 0
@@ -117,7 +117,7 @@ def track_deck(corner, work, tag, wave):
     # pump idle, vc forced; dummy and nbias must follow
     return f"""* cpump tracking, {corner}, {tag}
 {spice.corner_header(corner)}
-.options method=trap
+{spice.charge_options()}
 {cell()}
 vsup vdd 0 {{vdd}}
 vup up 0 0
@@ -203,7 +203,7 @@ def table_deck(header, work, vc, errors, cycles=TABLE_CYCLES):
     probes = " ".join(f"i(vvc{k})" for k in range(len(errors)))
     return f"""* cpump charge table, vc {vc}
 {header}
-.options method=trap
+{spice.charge_options()}
 {cell()}
 vsup vdd 0 {{vdd}}
 {"".join(parts)}

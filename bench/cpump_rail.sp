@@ -2,7 +2,7 @@
 * signoff supplies the models and cells. By hand, python3 bench/cpump.py --rail puts the
 * corner's header in front.
 
-.options method=trap gminsteps=0
+.options method=trap chgtol=1e-16 gminsteps=0
 .include ../cells/bias.spice
 .include ../cells/cpump.spice
 .include ../cells/pfd.spice

@@ -25,11 +25,6 @@ LEVEL = 1.2
 LEAST = 0.4                  # the row's share; the run is bounded for a pump at exactly this
 EXTRA_CYCLES = 3
 MAX_STEP = 20e-12
-# ngspice's default charge tolerance (10 fC) leaves the switches' own charges out of the time-step
-# control, while the net charge of a small error is a few fC a cycle. On one candidate pump the
-# default gave 0.42 for a 40 ps case at ss_hot at any step from 5 to 20 ps, against 0.58 with
-# reltol 1e-4 and trtol 1. 3e-16 gives 0.60 there at four fifths of the time of 1e-16.
-OPTIONS = "method=trap gminsteps=0 chgtol=3e-16"
 NODE_POINTS = 5              # vc points of the node capacitance, 1.2 V to the supply plus the kick
 OTHER_CELLS = ("bias", "pfd", "tapmatch", "cfilt")
 
@@ -112,7 +107,7 @@ def reference_deck(header, cells, vdd, setting):
                      f"let c{k} = -imag(i(vforce)) / (2 * pi * {NODE_FREQUENCY:.4g})\nprint c{k}")
     return f"""* pump two's node idle at the top rail, {setting} setting
 {header}
-.options {OPTIONS}
+{spice.charge_options("gminsteps=0")}
 {cells}
 {circuit(SETTINGS[setting], 0.0, armed=False, reference=True)}
 vforce vc 0 dc {LEVEL} ac 1
@@ -237,7 +232,7 @@ def case_deck(header, cells, setting, start, error, cycles, data):
     release, stop = sample_times(cycles)[[0, -1]] + [0, 10e-12]
     return f"""* pump two's node from {start} V, {setting} setting, feedback {1e12 * error:.0f} ps late
 {header}
-.options {OPTIONS}
+{spice.charge_options("gminsteps=0")}
 {cells}
 {circuit(SETTINGS[setting], error, armed=True, reference=False)}
 * SAMPLER
@@ -261,7 +256,7 @@ set wr_vecnames
 * six digits, the default, printed two time points of one sample as one
 set numdgt=12
 stop when v(held) < {LEVEL}
-tran 5p {stop:.4g} 0 {MAX_STEP:.4g}
+tran 5p {stop:.4g} 0 {spice.largest_step(MAX_STEP):.4g}
 wrdata {data} v(vc)
 .endc
 .end

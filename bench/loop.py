@@ -18,7 +18,7 @@ from sim import line, measure, netlist, spice, stimulus  # noqa: E402
 FREF = 500e6
 START_AT = 4e-9
 CYCLES = 150
-STEP = 10e-12
+STEP = spice.largest_step(10e-12)
 CENTRE = 0.9
 
 
@@ -52,7 +52,8 @@ def search_band(table, period, threshold):
 def deck(header, cells, corner, band, period, cycles, step, operating_point=False, start_vc=None):
     """The closed loop from the start-up's own state: presets closed, so vc1 = vc2 = vss, in
     the band the search ends in. The presets open and both detectors arm at START_AT.
-    With start_vc the presets stay open and both nodes start there instead."""
+    With start_vc, one voltage or a (vc1, vc2) pair, the presets stay open and the nodes start
+    there instead."""
     vdd = corner["vdd"]
     stop = START_AT + cycles * period
     bits = [(band >> i) & 1 for i in range(3)]
@@ -82,12 +83,15 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
               "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes",
-              ".options method=trap rshunt=1e12"]
+              spice.charge_options("rshunt=1e12")]
     if start_vc is not None:
+        starts = (start_vc, start_vc) if np.ndim(start_vc) == 0 else tuple(start_vc)
+        if len(starts) != 2:
+            raise ValueError(f"start_vc {start_vc}: one voltage or a pair")
         if operating_point:
-            lines += [f"vhold{n} xdll.vc{n} 0 {start_vc:.4f}" for n in (1, 2)]
+            lines += [f"vhold{n} xdll.vc{n} 0 {vc:.4f}" for n, vc in zip((1, 2), starts)]
         else:
-            lines += [f".ic v(xdll.vc1)={start_vc:.4f} v(xdll.vc2)={start_vc:.4f}"]
+            lines += [f".ic v(xdll.vc1)={starts[0]:.4f} v(xdll.vc2)={starts[1]:.4f}"]
     lines += [
               ".control",
               "set num_threads=1"]

@@ -24,11 +24,6 @@ TOP_RAIL_STEPS = (-0.1, 0.0, 0.1)      # from vdd
 DC_STEP = 0.1
 CYCLES = 28                            # the last cpump.STEADY of them are measured
 MAX_STEP = 100e-12
-# chgtol is the charge floor of ngspice's truncation-error control. Its default, 10 fC, is
-# larger than the charge of a 10 ps error, so the steps across the pulses stayed long and the
-# gain came out 6 to 10% off with a 50 ps limit. At 0.1 fC and 100 ps it is within 0.3% of a run
-# held to 2 ps steps.
-TRAN_OPTIONS = "chgtol=1e-16"
 LOAD_IMON = ("sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
              "$ clkmon's mirror input")
 
@@ -163,12 +158,12 @@ def transient_deck(header, cells, vdd, pairs, runs, title, cycles=CYCLES):
             raise BudgetError(f"run {name} holds {sorted(vcs)}, the deck {sorted(ids)}")
         control.append(f"alter vwide dc = {vdd * SETTINGS[setting]:.4g}")
         control += [f"alter vhold{pump} dc = {vc:.4g}" for pump, vc in sorted(vcs.items())]
-        control += [f"tran 5p {(cycles + 0.25) * cpump.PERIOD:.6e} 0 {MAX_STEP:.3g}",
+        control += [f"tran 5p {(cycles + 0.25) * cpump.PERIOD:.6e} 0 {spice.largest_step(MAX_STEP):.3g}",
                     f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
     body = "\n".join(control)
     return f"""* {title}
 {header}
-.options method=trap {fitting.OP_OPTIONS} {TRAN_OPTIONS}
+{spice.charge_options(fitting.OP_OPTIONS)}
 {cells}
 vsup vdd 0 {vdd:.4g}
 vwide wide 0 0

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit as fitting  # noqa: E402
 from model.fit import load_fit  # noqa: E402
-from model.loop import run_from, settle_in_lock  # noqa: E402
+from model.loop import lock_point, run_from, settle_in_lock  # noqa: E402
 from sim import benches, measure, spice  # noqa: E402
 
 
@@ -24,19 +24,18 @@ closed_loop = benches.load("loop")
 coldstart = benches.load("coldstart")
 
 FREF = 500e6
-ARMED_SHORT = 60e-12
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 20           # from the model's lock point, presets open
 CHARGE = 20e-15
 KICK_CURRENT = 100e-6
 KICK_EDGE = 20e-12
 KICK_SOURCE_OHMS = 1e9
-GAP_CYCLES = 62              # from the vc1 kick to the vc2 kick, past the vc1 window
 FIT_WINDOW = 120e-9
 FAST_WINDOW = 6e-9
 NODES = ("vc1", "vc2")
 PUMP_NODES = ("dummy", "nbias", "rep")
-RUNS = ("kicked", "quiet")
+RUNS = ("quiet",) + NODES    # one deck a kicked node, each less the quiet one
 STEP_CYCLES = 150
+LOCK_CYCLES = 16             # the quiet run's last cycle means, its lock point
 
 
 # MEASUREMENT
@@ -96,10 +95,13 @@ def worst_mismatch(pairs):
 
 # DECK
 
-def kick_times(period):
-    """Start of each node's charge pulse, half a period after a reference edge."""
-    first = closed_loop.START_AT + SETTLE_CYCLES * period + period / 2
-    return {"vc1": first, "vc2": first + GAP_CYCLES * period}
+def kick_time(period):
+    """Start of the charge pulse, half a period after a reference edge."""
+    return closed_loop.START_AT + SETTLE_CYCLES * period + period / 2
+
+
+def stop_time(period):
+    return kick_time(period) + FIT_WINDOW + 4 * period
 
 
 def pulse_width(charge=CHARGE, current=KICK_CURRENT, edge=KICK_EDGE):
@@ -109,16 +111,22 @@ def pulse_width(charge=CHARGE, current=KICK_CURRENT, edge=KICK_EDGE):
     return width
 
 
-def deck(header, cells, corner, band, period, start_vc, stop, kicked, operating_point=False):
+def deck(header, cells, corner, band, period, start_vc, kicked=None, operating_point=False):
+    """The loop deck from start_vc (vc1, vc2) with the presets open, and a charge on the node
+    kicked, if any. Every run carries both kick sources, so the decks differ in one amplitude."""
+    stop = stop_time(period)
     cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
     base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
                             operating_point=operating_point, start_vc=start_vc)
     if operating_point:
         return base
-    amplitude = KICK_CURRENT if kicked else 0.0
+    if kicked not in (None,) + NODES:
+        raise ValueError(f"no node {kicked!r} to kick")
     width = pulse_width()
+    start = kick_time(period)
     sources = ["* CHARGE KICKS BEHIND 1 GOHM"]
-    for node, start in kick_times(period).items():
+    for node in NODES:
+        amplitude = KICK_CURRENT if node == kicked else 0.0
         sources += [f"ikick_{node} 0 xdll.{node} pulse(0 {amplitude:.6g} {start:.6g} {KICK_EDGE:.6g} "
                     f"{KICK_EDGE:.6g} {width:.6g} 1)",
                     f"rkick_{node} xdll.{node} 0 {KICK_SOURCE_OHMS:.6g}"]
@@ -135,9 +143,9 @@ def deck(header, cells, corner, band, period, start_vc, stop, kicked, operating_
     return head + "\n" + "\n".join(sources) + "\n.control\n" + tail
 
 
-def run_deck(header, cells, corner, band, period, start_vc, stop, work, kicked):
+def run_deck(header, cells, corner, band, period, start_vc, work, kicked):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, cells, corner, band, period, start_vc, stop, kicked), work, "smallsignal")
+    spice.run(deck(header, cells, corner, band, period, start_vc, kicked), work, "smallsignal")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -166,34 +174,31 @@ def step_settling(fit, work, vdd, band, period):
 
 # MODEL
 
-def model_response(fit, fref, band_hint=None):
-    """Cycle means of the model's vc1 and vc2, kicked minus quiet, with the same charges at the
-    same offsets from a settled lock. The model holds vc constant between reference edges, so a
-    cycle mean is the value after each edge."""
+def model_response(fit, fref):
+    """Cycle means of the model's vc1 and vc2, each kicked run less the quiet one, with the same
+    charge on each node from a settled lock. The model holds vc constant between reference
+    edges, so a cycle mean is the value after each edge."""
     period = 1 / fref
-    offsets = {node: t - kick_times(period)["vc1"] for node, t in kick_times(period).items()}
-    stop = offsets["vc2"] + FIT_WINDOW + 4 * period
+    window = FIT_WINDOW + 4 * period
     runs = {}
-    for kicked in (True, False):
+    for kicked in (None,) + NODES:
         loop, band = settle_in_lock(fit, fref)
         origin = loop.time + period / 2
         loop.ref_times, loop.vc_samples = [], []
-        for node in NODES:
-            edges = int(round((origin + offsets[node] - loop.time) / period))
-            if edges > 0:
-                loop.run_edges(edges, band, 0, 1)
-            if kicked:
-                which = 1 if node == "vc1" else 2
-                vc = loop._node(which)
-                loop._set_node(which, vc + CHARGE / loop._capacitance(which, vc))
-        loop.run_edges(int(np.ceil((origin + stop - loop.time) / period)), band, 0, 1)
+        if kicked:
+            which = NODES.index(kicked) + 1
+            vc = loop._node(which)
+            loop._set_node(which, vc + CHARGE / loop._capacitance(which, vc))
+        loop.run_edges(int(np.ceil(window / period)) + 1, band, 0, 1)
         runs[kicked] = (np.array(loop.ref_times) - origin, np.array(loop.vc_samples))
-    times, kicked_vc = runs[True]
-    _, quiet_vc = runs[False]
-    count = min(len(kicked_vc), len(quiet_vc))
-    times = times[:count] + period / 2
-    difference = kicked_vc[:count] - quiet_vc[:count]
-    return {node: kick_response(times, difference[:, i], offsets[node]) for i, node in enumerate(NODES)}
+    times, quiet_vc = runs[None]
+    times = times + period / 2
+    responses = {}
+    for i, node in enumerate(NODES):
+        kicked_vc = runs[node][1]
+        count = min(len(kicked_vc), len(quiet_vc))
+        responses[node] = kick_response(times[:count], kicked_vc[:count, i] - quiet_vc[:count, i], 0.0)
+    return responses
 
 
 def model_lock_point(fit, fref, cycles=32):
@@ -238,9 +243,10 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fit", type=Path, default=None, help="default model/fits/CORNER.json")
     parser.add_argument("--only", choices=RUNS + ("step",),
-                        help="run one deck and stop: kicked, quiet, or step (the loop bench's start from the presets)")
+                        help="run one deck and stop: quiet, vc1, vc2 (the node kicked) or step (the loop bench's "
+                             "start from the presets)")
     parser.add_argument("--reuse", action="store_true", help="measure the last runs' data again")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--jobs", type=int, default=len(RUNS), help="ngspice processes at a time")
     parser.add_argument("--dummy", action="store_true",
                         help="measure each pump's dummy follower at this corner and carry it into the fit")
     args = parser.parse_args()
@@ -262,12 +268,13 @@ def main():
     table = {"vcs": halves["vcs"],
              "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
     band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
-    start_vc = float(np.interp(period - ARMED_SHORT, table["out"][band], table["vcs"]))
-    kicks = kick_times(period)
-    stop = kicks["vc2"] + FIT_WINDOW + 4 * period
-    print(f"# {args.corner}: band {band}, lock near vc {lock_vc:.3f} V; start {ARMED_SHORT * 1e12:.0f} ps short "
-          f"at vc {start_vc:.3f} V; {CHARGE * 1e15:.0f} fC on vc1 at {kicks['vc1'] * 1e9:.1f} ns and on vc2 at "
-          f"{kicks['vc2'] * 1e9:.1f} ns; stop {stop * 1e9:.0f} ns ({int(np.ceil(stop * FREF))} cycles)")
+    _, *start_vc = lock_point(fit, FREF, band=band)
+    start_vc = tuple(round(v, 4) for v in start_vc)
+    kick = kick_time(period)
+    stop = stop_time(period)
+    print(f"# {args.corner}: band {band}; start at the fit's lock point, vc1 {start_vc[0]:.3f} V, vc2 "
+          f"{start_vc[1]:.3f} V, presets open; {CHARGE * 1e15:.0f} fC on one node at {kick * 1e9:.1f} ns; "
+          f"stop {stop * 1e9:.0f} ns ({int(np.ceil(stop * FREF))} cycles)")
 
     # TRANSISTORS
     if args.only == "step" and not args.reuse:
@@ -281,11 +288,11 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         # one operating point a process, so that two decks started side by side share no folder
         check = work / ("op_" + "_".join(runs))
-        spice.run(deck(header, cells, corner, band, period, start_vc, stop, False, operating_point=True), check, "op")
+        spice.run(deck(header, cells, corner, band, period, start_vc, operating_point=True), check, "op")
         closed_loop.check_operating_point(check / "op.txt", vdd)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start_vc, stop,
-                                         work / name, name == "kicked") for name in runs}
+            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start_vc, work / name,
+                                         None if name == "quiet" else name) for name in runs}
             for name, future in futures.items():
                 (work / name / "cpu.txt").write_text(f"{future.result():.1f}\n")
         if args.only:
@@ -305,31 +312,34 @@ def main():
     refs = refs[(refs > closed_loop.START_AT) & (refs < stop)]
     bounds = refs[refs + period <= min(d["time"][-1] for d in data.values())]
     centres = 0.5 * (bounds[1:] + bounds[:-1])
-    columns = [("vc1", "v(xdll.vc1)"), ("vc2", "v(xdll.vc2)")]
-    columns += [(f"{node}{n}", f"v(xdll.xcp{n}.{node})") for n in (1, 2) for node in PUMP_NODES]
-    differences = {label: measure.cycle_means(data["kicked"]["time"], data["kicked"][name], bounds)
-                   - measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns}
-    quiet_means = {label: measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name in columns[:2]}
+    # Each pump's own nodes are read in the run that kicked its control node.
+    columns = [("vc1", "v(xdll.vc1)", "vc1"), ("vc2", "v(xdll.vc2)", "vc2")]
+    columns += [(f"{node}{n}", f"v(xdll.xcp{n}.{node})", f"vc{n}") for n in (1, 2) for node in PUMP_NODES]
+    differences = {label: measure.cycle_means(data[run]["time"], data[run][name], bounds)
+                   - measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name, run in columns}
+    quiet_means = {label: measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name, _ in columns[:2]}
     with open(work / "smallsignal_cycles.csv", "w", newline="") as f:
         writer = csv.writer(f)
-        writer.writerow(["time_ns", "vc1_quiet_v", "vc2_quiet_v"] + [f"d{label}_mv" for label, _ in columns])
+        writer.writerow(["time_ns", "vc1_quiet_v", "vc2_quiet_v"] + [f"d{label}_mv" for label, _, _ in columns])
         for i, t in enumerate(centres):
             writer.writerow([f"{t * 1e9:.6g}", f"{quiet_means['vc1'][i]:.6g}", f"{quiet_means['vc2'][i]:.6g}"]
-                            + [f"{differences[label][i] * 1e3:.6g}" for label, _ in columns])
+                            + [f"{differences[label][i] * 1e3:.6g}" for label, _, _ in columns])
 
     # RESPONSES SIDE BY SIDE
     # A model response that gives no rate leaves its figures out, and signoff fails their rows as
     # missing; the transistors' figures still print.
-    kick_ends = {node: t + pulse_width() + KICK_EDGE for node, t in kicks.items()}
-    transistors = {node: kick_response(centres, differences[node], kick_ends[node]) for node in NODES}
+    kick_end = kick + pulse_width() + KICK_EDGE
+    transistors = {node: kick_response(centres, differences[node], kick_end) for node in NODES}
     try:
         model = model_response(fit, FREF)
     except ValueError as why:
         model = None
         print(f"# model: no rate from its kicked response ({why})")
-    quiet_lock = {node: float(np.interp(kicks["vc1"], centres, quiet_means[node])) for node in NODES}
+    # The quiet run starts at the model's lock point, so its own lock is read at its end.
+    quiet_lock = {node: float(np.mean(quiet_means[node][-LOCK_CYCLES:])) for node in NODES}
     model_lock = model_lock_point(fit, FREF)
-    print(f"# quiet lock before the first kick: vc1 {quiet_lock['vc1']:.3f} V, vc2 {quiet_lock['vc2']:.3f} V; "
+    print(f"# quiet lock over its last {LOCK_CYCLES} cycles: vc1 {quiet_lock['vc1']:.3f} V, "
+          f"vc2 {quiet_lock['vc2']:.3f} V; "
           f"model vc1 {model_lock['vc1']:.3f} V, vc2 {model_lock['vc2']:.3f} V")
     print("# node  run          step (mV)  rate (rad/s)  residual  undershoot  fast part")
     for node in NODES:

@@ -112,7 +112,7 @@ def pump_deck(header, cells, vdd, vcs, errors, wide=0):
 
     Loop two's pump is the same cell on an equal bias output, so one table serves both."""
     fb_wave, stop = feedback_edges(errors, vdd)
-    lines = ["* detector and pump charge per cycle", header, f".options method=trap {OP_OPTIONS}", cells, PAIR, f"""
+    lines = ["* detector and pump charge per cycle", header, spice.charge_options(OP_OPTIONS), cells, PAIR, f"""
 vsup vdd 0 {vdd}
 vref refs 0 pulse(0 {vdd} {PERIOD - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 vfb fbs 0 pwl({fb_wave})
@@ -156,7 +156,7 @@ alter varm dc = {vdd}
         name = f"pump_vc{vc:.3f}"
         names.append(name)
         lines += [f"alter vhold1 dc = {vc}",
-                  f"tran 2p {stop:.6e} 0 20p",
+                  f"tran 2p {stop:.6e} 0 {spice.largest_step(20e-12):.6g}",
                   "let ivc = i(vhold1)",
                   f"wrdata {name}.txt ivc", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
@@ -210,7 +210,7 @@ def climb_deck(header, cells, vdd, load, scale=1.0):
     # so every node gets 1 Tohm to ground (at most 2 pA).
     return f"""* detector and pump climbing from the presets
 {header}
-.options method=trap {OP_OPTIONS} rshunt=1e12
+{spice.charge_options(OP_OPTIONS, "rshunt=1e12")}
 {cells}
 {PAIR}
 vsup vdd 0 {vdd}
@@ -243,7 +243,7 @@ cnode vc1 0 {load:.4e}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.6e} 0 20p
+tran 2p {stop:.6e} 0 {spice.largest_step(20e-12):.6g}
 let iout = i(vmout)
 let nbias = v(xcp1.nbias)
 wrdata climb.txt v(vc1) iout nbias
@@ -324,6 +324,11 @@ STEP_AT = 8                   # cycle in which the held vc steps
 STEP_AFTER = 24               # cycles measured after the step
 STEP_EDGE = 100e-12
 DAMPING_BOUNDS = (0.01, 0.99)  # of the dummy follower's fit
+FREQUENCY_BOUNDS = (1e6, 1e11)  # rad/s
+FOLLOWER_STARTS = tuple((f, z) for f in (3e7, 1e8, 3e8, 1e9, 3e9) for z in (0.1, 0.4, 0.8))
+# The follower has no zero, so the dip at the start of the trace at ss_hot and ff_cold stays
+# in its misfit (21 to 40% of the step). Past half of the step the fit has found nothing.
+FOLLOWER_MISFIT = 0.5
 
 
 def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE, wide=0):
@@ -335,7 +340,7 @@ def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE, wide=0):
     stop = (STEP_AT + STEP_AFTER + 1.5) * PERIOD
     return f"""* detector and pump after a small vc step
 {header}
-.options method=trap {OP_OPTIONS}
+{spice.charge_options(OP_OPTIONS)}
 {cells}
 {PAIR}
 vsup vdd 0 {vdd}
@@ -364,7 +369,7 @@ vhold2 vc2 0 {vc}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.6e} 0 20p
+tran 2p {stop:.6e} 0 {spice.largest_step(20e-12):.6g}
 let i1 = i(vhold1)
 let i2 = i(vhold2)
 wrdata step.txt i1 i2 v(xcp1.dummy) v(xcp2.dummy) v(xcp1.nbias) v(xcp2.nbias)
@@ -413,9 +418,19 @@ def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
     if np.count_nonzero(keep) < 20:
         raise ValueError("the dummy trace does not cover the cycles after the step")
     x, y = time[keep] - step, dummy[keep]
-    result = least_squares(lambda p: follower_step(x, p[0], p[1], size) - y, [1e8, 0.3],
-                           bounds=([1e6, DAMPING_BOUNDS[0]], [1e11, DAMPING_BOUNDS[1]]), x_scale=[1e8, 0.1])
+
+    # Several starts, because one start landed on a damping of 0.99 with a far better minimum
+    # elsewhere. The best fit must lie inside its bounds and follow the trace.
+    lower, upper = (FREQUENCY_BOUNDS[0], DAMPING_BOUNDS[0]), (FREQUENCY_BOUNDS[1], DAMPING_BOUNDS[1])
+    result = min((least_squares(lambda p: follower_step(x, p[0], p[1], size) - y, start, bounds=(lower, upper),
+                                x_scale=[1e8, 0.1]) for start in FOLLOWER_STARTS), key=lambda r: r.cost)
     frequency, damping = (float(v) for v in result.x)
+    if not (1.01 * lower[0] < frequency < upper[0] / 1.01 and lower[1] + 1e-3 < damping < upper[1] - 1e-3):
+        raise ValueError(f"dummy follower fit on a bound: {frequency:.3g} rad/s, damping {damping:.3f}")
+    follow_misfit = float(np.sqrt(np.mean(result.fun ** 2)))
+    if follow_misfit > FOLLOWER_MISFIT * abs(size):
+        raise ValueError(f"dummy follower fit misses the trace by {follow_misfit * 1e3:.2f} mV rms "
+                         f"on a {abs(size) * 1e3:.0f} mV step")
 
     edges = (STEP_AT + np.arange(charges.size)) * period
     lag = np.interp(edges, time, dummy) - np.where(edges > step, size, 0.0)
@@ -425,7 +440,7 @@ def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
     share = float(lag[used] @ charges[used] / (lag[used] @ lag[used]))
     misfit = float(np.sqrt(np.mean((charges[used] - share * lag[used]) ** 2)))
     return {"share": share, "frequency": frequency, "damping": damping,
-            "follow_misfit": float(np.sqrt(np.mean(result.fun ** 2))), "share_misfit": misfit}
+            "follow_misfit": follow_misfit, "share_misfit": misfit}
 
 
 def floor_deck(header, cells, vdd, wide=0):

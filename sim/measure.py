@@ -20,11 +20,25 @@ def _increasing(a, name):
     return a
 
 
+def merge_repeated(t, *columns):
+    """The time axis and columns with every time point written more than once kept once, at its
+    last values. ngspice writes a breakpoint twice in some runs (the loop deck with reltol 1e-4).
+    A time that goes back still raises."""
+    t = _vector(t, "t")
+    columns = [_vector(c, "column") for c in columns]
+    _same_length(t=t, **{f"column {i}": c for i, c in enumerate(columns)})
+    steps = np.diff(t)
+    if np.any(steps < 0):
+        raise ValueError(f"t: goes back at {t[np.flatnonzero(steps < 0)[0]]:.6g}")
+    keep = np.concatenate((steps > 0, [True]))
+    return [t[keep]] + [c[keep] for c in columns]
+
+
 def _trace(t, v):
-    t = _increasing(_vector(t, "t"), "t")
-    v = _vector(v, "v")
+    t, v = _vector(t, "t"), _vector(v, "v")
     if t.size != v.size:
         raise ValueError(f"t has {t.size} samples, v has {v.size}")
+    t, v = merge_repeated(t, v)
     if t.size < 2:
         raise ValueError("a trace needs at least two samples")
     return t, v

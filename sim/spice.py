@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = KIT / "libs.tech" / "combined"
@@ -36,6 +38,41 @@ CROSSINGS = ("ss_cold", "ff_hot", "ss_rclow", "ff_rchigh")
 
 class SpiceError(RuntimeError):
     pass
+
+
+# TRANSIENT OPTIONS OF CHARGE DECKS
+# The loop deck and every bench built on it, the model's pump, climb and step decks and the pump
+# benches rest on charges of a few fC a cycle. ngspice's chgtol, the charge floor of its
+# truncation-error control, is 10 fC by default (about 45 ps of error at 224 uA), so those charges
+# never held the step down and the loop's kick rates moved by two with the largest step. 0.1 fC
+# holds every long-transient figure within the convergence note's 5%.
+CHARGE_OPTIONS = "method=trap chgtol=1e-16"
+
+# CONVERGENCE=step halves the largest step of every charge deck and CONVERGENCE=reltol sets
+# reltol to 1e-4, for the convergence check. Unset, the decks run as signed off.
+CONVERGENCE_SETTINGS = {"": "", "step": "", "reltol": "reltol=1e-4"}
+
+# Hand runs read the same ngspice start-up lines that signoff gives its benches (hsa behaviour,
+# ten digits in wrdata), so that a bench run by hand and the same bench in CI agree.
+USERINIT = ROOT / "sim" / "ngspice"
+
+
+def convergence_setting():
+    value = os.environ.get("CONVERGENCE", "")
+    if value not in CONVERGENCE_SETTINGS:
+        raise SpiceError(f"CONVERGENCE={value!r}: one of step, reltol or unset")
+    return value
+
+
+def charge_options(*extra):
+    """The .options line of a charge deck, with any deck-specific options after the shared ones."""
+    words = [CHARGE_OPTIONS, CONVERGENCE_SETTINGS[convergence_setting()], *extra]
+    return ".options " + " ".join(w for w in words if w)
+
+
+def largest_step(step):
+    """A charge deck's largest time step under the convergence setting of this run."""
+    return step / 2 if convergence_setting() == "step" else step
 
 
 # RUN RECORD
@@ -165,7 +202,9 @@ def run(deck, workdir, name):
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
     before = child_cpu()
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", str(USERINIT))
+    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     seconds = child_cpu() - before
     log_path.write_text(proc.stdout + f"\n* ngspice CPU {seconds:.2f} s\n")
@@ -187,7 +226,13 @@ def read_wrdata(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] == 0 or data.shape[1] != len(names):
         raise SpiceError(f"{path}: {data.shape[1]} columns for {len(names)} names")
-    return {n: data[:, i] for i, n in enumerate(names)}
+    columns = [data[:, i] for i in range(len(names))]
+    if names[0] == "time":
+        try:
+            columns = measure.merge_repeated(*columns)
+        except ValueError as error:
+            raise SpiceError(f"{path}: {error}") from None
+    return dict(zip(names, columns))
 
 
 def measures(log):

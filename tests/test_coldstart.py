@@ -338,6 +338,7 @@ def test_repeated_time_points_keep_the_last_sample():
 
 
 def test_time_that_falls_back_still_fails():
-    data = coldstart.single_times({"time": np.array([0.0, 2e-9, 1e-9]), "v(x)": np.array([0.0, 1.0, 0.0])})
     with pytest.raises(ValueError):
-        measure.rising_edges(data["time"], data["v(x)"], 0.5)
+        coldstart.single_times({"time": np.array([0.0, 2e-9, 1e-9]), "v(x)": np.array([0.0, 1.0, 0.0])})
+    with pytest.raises(ValueError):
+        measure.rising_edges(np.array([0.0, 2e-9, 1e-9]), np.array([0.0, 1.0, 0.0]), 0.5)

@@ -464,6 +464,39 @@ def test_dummy_fit_of_a_known_step(frequency, damping, share):
     assert fitted["share"] == pytest.approx(share, rel=1e-6)
 
 
+def two_followers(fast_share, fast, slow, size=0.02):
+    """A held step whose dummy trace is the sum of two followers, which leaves two minima."""
+    time, _, charges, step = step_record(1e8, 0.3, 0.0, size)
+    after = time - step
+    dummy = (fast_share * fitting.follower_step(after, *fast, size)
+             + (1 - fast_share) * fitting.follower_step(after, *slow, size)) * (time >= step)
+    return time, dummy, charges, step
+
+
+def test_dummy_fit_of_a_response_with_two_minima_finds_the_better_one():
+    # From the old single start (1e8 rad/s, 0.3) this trace ends on the damping bound at
+    # 2.5e8 rad/s; the better minimum is the fast follower's.
+    time, dummy, charges, step = two_followers(0.6, (1e9, 0.05), (6e7, 0.6))
+    fitted = fitting.fit_dummy(time, dummy, charges, step, 0.02)
+    assert fitted["frequency"] == pytest.approx(1e9, rel=0.05)
+    assert 0.05 < fitted["damping"] < 0.2
+    assert fitted["follow_misfit"] < 0.3 * 0.02
+
+
+def test_dummy_fit_on_a_bound_fails():
+    time, dummy, charges, step = two_followers(0.5, (3e8, 0.1), (4e7, 0.8))
+    with pytest.raises(ValueError, match="bound"):
+        fitting.fit_dummy(time, dummy, charges, step, 0.02)
+
+
+def test_dummy_fit_that_misses_the_trace_fails():
+    time, dummy, charges, step = step_record(1.27e8, 0.13, 27e-15)
+    after = time >= step
+    dummy[after] += 0.015 * np.sign(np.sin(2 * np.pi * time[after] / 3e-9))
+    with pytest.raises(ValueError, match="misses"):
+        fitting.fit_dummy(time, dummy, charges, step, 0.02)
+
+
 def test_dummy_fit_fails_on_short_or_garbled_records():
     time, dummy, charges, step = step_record(1.27e8, 0.13, 27e-15)
     with pytest.raises(ValueError):

@@ -146,9 +146,22 @@ def test_pulse_carries_the_charge():
     assert charge == pytest.approx(smallsignal.CHARGE)
 
 
-def test_kicks_fall_between_reference_edges_and_decay_apart():
-    kicks = smallsignal.kick_times(T)
-    for start in kicks.values():
-        phase = (start - smallsignal.closed_loop.START_AT) % T
-        assert phase == pytest.approx(T / 2)
-    assert kicks["vc2"] - kicks["vc1"] > smallsignal.FIT_WINDOW
+def test_kick_falls_between_reference_edges_and_the_run_holds_its_window():
+    start = smallsignal.kick_time(T)
+    assert (start - smallsignal.closed_loop.START_AT) % T == pytest.approx(T / 2)
+    assert smallsignal.stop_time(T) - start > smallsignal.FIT_WINDOW
+
+
+def test_decks_differ_only_in_the_kicked_node_amplitude():
+    decks = {node: smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), node)
+             for node in (None, "vc1", "vc2")}
+    kicks = {node: [row for row in text.splitlines() if row.startswith("ikick_")] for node, text in decks.items()}
+    assert all(" pulse(0 0 " in row for row in kicks[None])
+    assert [" pulse(0 0.0001 " in row for row in kicks["vc1"]] == [True, False]
+    assert [" pulse(0 0.0001 " in row for row in kicks["vc2"]] == [False, True]
+    others = {node: [row for row in text.splitlines() if not row.startswith("ikick_")] for node, text in decks.items()}
+    assert others[None] == others["vc1"] == others["vc2"]
+    assert ".ic v(xdll.vc1)=0.8100 v(xdll.vc2)=0.9300" in decks[None]
+    assert "vpre_src pre_src 0 pwl(0 0)" in decks[None]
+    with pytest.raises(ValueError):
+        smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), "vc3")

@@ -1,0 +1,5 @@
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set num_threads=1
