@@ -307,6 +307,8 @@ def main():
     difference = (modelled - measured) / measured * 100
     print(f"# settling to 10% of the step: transistors {measured * 1e9:.1f} ns, model {modelled * 1e9:.1f} ns "
           f"({difference:+.1f}%)")
+    print(f"settling_ns = {measured * 1e9:.2f}")
+    print(f"model_settling_ns = {modelled * 1e9:.2f}")
     print(f"settling_error_pct = {abs(difference):.2f}")
 
 
