@@ -108,15 +108,26 @@ def main():
     vdd = line.header_vdd(header)
 
     # LOCK POINT ON THE NOMINAL LINE
-    table = fitting.line_tables(header, cells, work, vdd, supply=False)
-    table["duty"] = fitting.receiver_duty(header, cells, work / "duty", vdd)
+    first = spice.parallel({"line": (fitting.line_tables, header, cells, work, vdd, False),
+                            "duty": (fitting.receiver_duty, header, cells, work / "duty", vdd)})
+    table = dict(first["line"], duty=first["duty"])
     band, vc1, vc2 = lock_of_line(table, vdd)
 
     # PUMP AND NODE TOTALS AT THE LOCK POINT
-    pump = fitting.pump_table(header, cells, work / "pump", vdd, vcs=touched(fitting.PUMP_VCS, (vc1, vc2)))
+    # The wide setting's pump and every dummy step run beside them, for the rows further down.
+    pump_vcs = touched(fitting.PUMP_VCS, (vc1, vc2))
     node_vcs = touched(fitting.NODE_VCS, (vc1, vc2))
     deck, names = fitting.node_deck(header, cells, vdd, band, node_vcs)
-    c1, c2 = fitting.node_totals(spice.run(deck, work / "nodes", "nodes"), names, node_vcs)
+    calls = {"lock": (fitting.pump_table, header, cells, work / "pump", vdd, 0, pump_vcs),
+             "wide": (fitting.pump_table, header, cells, work / "pump_wide", vdd, 1, pump_vcs),
+             "nodes": (spice.run, deck, work / "nodes", "nodes")}
+    for setting, level in SETTINGS.items():
+        for which, vc in ((1, vc1), (2, vc2)):
+            calls[(setting, which)] = (fitting.pump_step, header, cells, work / f"step{which}_{setting}", vdd,
+                                       round(vc, 3), fitting.STEP_SIZE, level)
+    runs = spice.parallel(calls)
+    pump = runs["lock"]
+    c1, c2 = fitting.node_totals(runs["nodes"], names, node_vcs)
     nodes = {"vcs": node_vcs.tolist(), "c1": c1.tolist(), "c2": c2.tolist()}
 
     # LOOP NUMBERS
@@ -131,12 +142,8 @@ def main():
 
     # DUMMY COUPLING AND FOLLOWER
     # The wide setting's WN takes the wide pump's Ip at the same lock point.
-    wide = fitting.pump_table(header, cells, work / "pump_wide", vdd, wide=1,
-                              vcs=touched(fitting.PUMP_VCS, (vc1, vc2)))
-    numbers = {"lock": n, "wide": loop_figures(table, wide, nodes, band, vc1, vc2)}
-    dummies = {(setting, which): fitting.pump_step(header, cells, work / f"step{which}_{setting}", vdd,
-                                                   round(vc, 3), wide=level)
-               for setting, level in SETTINGS.items() for which, vc in ((1, vc1), (2, vc2))}
+    numbers = {"lock": n, "wide": loop_figures(table, runs["wide"], nodes, band, vc1, vc2)}
+    dummies = {(setting, which): runs[(setting, which)] for setting in SETTINGS for which in (1, 2)}
     coupling = dummy_figures(numbers, dummies)
     for text in dummy_table(coupling, (vc1, vc2)):
         print(text)

@@ -694,10 +694,13 @@ def fit_corner(corner, work, generator, supply=True):
            "lksamp_window": list(LOCK_WINDOW),
            "clkmon_trip": CLKMON_TRIP.get(corner, CLKMON_TRIP["tt"])}
 
-    fit["line"] = line_tables(header, cells, work, vdd, supply)
-    fit["line"]["duty"] = receiver_duty(header, cells, work / "duty", vdd)
-    pump = pump_table(header, cells, work / "pump", vdd)
-    wide = pump_table(header, cells, work / "pump_wide", vdd, wide=1)
+    first = spice.parallel({"line": (line_tables, header, cells, work, vdd, supply),
+                            "duty": (receiver_duty, header, cells, work / "duty", vdd),
+                            "pump": (pump_table, header, cells, work / "pump", vdd),
+                            "wide": (pump_table, header, cells, work / "pump_wide", vdd, 1)})
+    fit["line"] = first["line"]
+    fit["line"]["duty"] = first["duty"]
+    pump, wide = first["pump"], first["wide"]
     fit["pump1"] = fit["pump2"] = pump
     fit["pump1_wide"] = fit["pump2_wide"] = wide
 
@@ -711,10 +714,15 @@ def fit_corner(corner, work, generator, supply=True):
     # moves. Loop two's detector sees only the second half's share of the line's deficit, about
     # half of loop one's error, so pump two climbs at half the error. The dummy follower is
     # measured at each pump's own lock point.
+    calls = {}
     for which, (vc, totals) in enumerate(((vc1, c1), (vc2, c2)), start=1):
         load = float(np.interp(vc, NODE_VCS, totals))
-        release = climb_release(header, cells, work / f"climb{which}", vdd, pump, load, CLIMB_SCALES[which])
-        dummy = pump_step(header, cells, work / f"step{which}", vdd, round(vc, 3))
+        calls[f"climb{which}"] = (climb_release, header, cells, work / f"climb{which}", vdd, pump, load,
+                                  CLIMB_SCALES[which])
+        calls[f"step{which}"] = (pump_step, header, cells, work / f"step{which}", vdd, round(vc, 3))
+    second = spice.parallel(calls)
+    for which in (1, 2):
+        release, dummy = second[f"climb{which}"], second[f"step{which}"]
         fit[f"pump{which}"] = dict(pump, release=release, dummy=dummy)
         # Both are run in the lock setting only, and carried over to wide.
         fit[f"pump{which}_wide"] = dict(wide, release=release, dummy=dummy)

@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -201,19 +202,31 @@ def run(deck, workdir, name):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
-    before = child_cpu()
     environment = dict(os.environ)
     environment.setdefault("SPICE_USERINIT_DIR", str(USERINIT))
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    seconds = child_cpu() - before
-    log_path.write_text(proc.stdout + f"\n* ngspice CPU {seconds:.2f} s\n")
-    bad = FATAL.search(proc.stdout)
+    # The child's own CPU, from wait4, so that decks run side by side in threads are timed apart
+    proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = proc.stdout.read()
+    proc.stdout.close()
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    log_path.write_text(output + f"\n* ngspice CPU {seconds:.2f} s\n")
+    bad = FATAL.search(output)
     if proc.returncode != 0 or bad:
         why = bad.group(0) if bad else f"exit {proc.returncode}"
         raise SpiceError(f"{deck_path}: {why}; see {log_path}")
     RUNS.append((str(workdir), name, seconds))
-    return proc.stdout
+    return output
+
+
+def parallel(calls):
+    """Results of independent simulations run side by side, by name. calls maps a name to a
+    function and its arguments; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = {name: pool.submit(function, *args) for name, (function, *args) in calls.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def read_wrdata(path):
