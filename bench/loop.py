@@ -192,6 +192,16 @@ def loop_two(data, vdd, period, times, cycles=32):
     return result, columns
 
 
+def cut(data, stop):
+    """A run's columns up to stop. A longer run cut there is the shorter run, as the largest
+    step is set apart from the stop time."""
+    t = data["time"]
+    if t[-1] < stop * (1 - 1e-9):
+        raise spice.SpiceError(f"the run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    keep = t <= stop * (1 + 1e-9)
+    return {name: column[keep] for name, column in data.items()}
+
+
 def write_cycles(path, series):
     """One row a reference edge: time, pfd1 error, control voltages and, where present, the flags,
     pfd2's error and the split of the halves."""
@@ -214,6 +224,8 @@ def main():
                         help="start with the presets open and the line this many seconds short of the period")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells replaced by their behavioural stand-ins")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the run folder's last fit and loop run again, cut to --cycles")
     args = parser.parse_args()
 
     corner = spice.run_corner()
@@ -230,11 +242,14 @@ def main():
 
     # MODEL FITTED AT THIS CORNER
     # The comparison runs at vddl nominal, so the fit leaves out the line's supply tables.
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fit = fitting.fit_corner(name, work / "fit", f"bench/loop.py at {name}", supply=False)
-    (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# model fit: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")
+    if args.reuse:
+        fit = fitting.load_fit(work / "fit.json")
+    else:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        fit = fitting.fit_corner(name, work / "fit", f"bench/loop.py at {name}", supply=False)
+        (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"# model fit: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")
 
     # BAND OF THE SEARCH, FROM THE FITTED LINE
     halves = fit["line"]
@@ -252,14 +267,17 @@ def main():
               f"at vc {start_vc:.3f} V with the presets open")
 
     # CLOSED LOOP
-    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True, start_vc=start_vc),
-              work, "op")
-    check_operating_point(work / "op.txt", corner["vdd"])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, start_vc=start_vc), work, "loop")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    data = spice.read_wrdata(work / "loop.dat")
+    if args.reuse:
+        cpu = float("nan")
+    else:
+        spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True,
+                       start_vc=start_vc), work, "op")
+        check_operating_point(work / "op.txt", corner["vdd"])
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, start_vc=start_vc), work, "loop")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    data = cut(spice.read_wrdata(work / "loop.dat"), START_AT + args.cycles * period)
     steps = len(data["time"])
 
     tail = min(32, args.cycles // 2)

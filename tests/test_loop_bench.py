@@ -107,3 +107,13 @@ def test_deck_saves_the_line_nodes():
     for node in ("ref", "mid", "out", "midb", "outm"):
         assert f"xdll.{node} " in save
         assert f"v(xdll.{node})" in wrdata
+
+
+def test_cut_keeps_the_run_up_to_its_stop():
+    data = {"time": np.linspace(0, 10e-9, 11), "v(a)": np.arange(11.0)}
+    short = loop.cut(data, 4e-9)
+    assert short["time"][-1] == pytest.approx(4e-9)
+    assert short["v(a)"].tolist() == [0, 1, 2, 3, 4]
+    assert loop.cut(data, 10e-9)["v(a)"].size == 11
+    with pytest.raises(spice.SpiceError):
+        loop.cut(data, 12e-9)
