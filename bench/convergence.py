@@ -25,7 +25,7 @@ BENCHES = {
     "loop": dict(command=["bench/loop.py"],
                  figures=[("static_phase_error_ps", "ps"), ("pfd2_error_ps", "ps"), ("split_ps", "ps"),
                           ("settling_ns", "share"), ("model_settling_ns", "share")]),
-    "kick": dict(command=["bench/smallsignal.py", "--jobs", "1"],
+    "kick": dict(command=["bench/smallsignal.py", "--jobs", "3"],
                  figures=[("wn1", "share"), ("wn2", "share"), ("q", "share"), ("fn_mhz", "share"),
                           ("residual_pct", "share"), ("undershoot_pct", "share"),
                           ("model_rate_error_pct", "share"), ("model_lock_mv", "share")]),
@@ -56,7 +56,8 @@ def move(base, other, kind):
         distance = abs(other - base)
         return distance, distance < STATIC_LIMIT
     if base == 0:
-        raise ValueError("a share of a zero figure")
+        # a zero figure (no undershoot) holds only where the other run gives zero too
+        return (0.0, True) if other == 0 else (float("inf"), False)
     distance = abs(other - base) / abs(base)
     return distance, distance < LIMIT
 

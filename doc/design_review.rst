@@ -560,3 +560,87 @@ below are derived.
        of Ip·error/C. The dummy rule is one-sided near the rails. A floor on the trimmed sink's gate,
        set from a half-current reference, is one design that stays idle inside the window.
      - The rail-rate bench of M1, and the cold starts at tt, ss_hot and ff_cold.
+
+Review of the pump work
+-----------------------
+
+The pump work was reviewed once it had landed: every pump budget as a row at three corners, the
+kick bench in CI and the cold start at three corners. CI was repeated on a clean clone, the kick
+bench's ff_cold deck was rerun outside the project with the largest step, reltol and chgtol changed,
+and the project's 2 MHz ripple target was run at tt. The figures in the failing cases come from
+those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A second round of the pump (a knee reference in place of the fixed sink) beat the committed
+       pump on loop two's error (9.6, 3.9 and 5.5 ps against 6.8, 15.1 and 22.1 ps), the lone-pulse
+       match at ss_hot (5.45% against 15.06%) and the follower's damping, and was set aside because
+       the model's settling from the presets moved to 33.7% off the transistors at ss_hot.
+     - high
+     - A better circuit and a model that follows it land in the same change. The model's climb
+       follows the state of the pump, not the time since the release.
+     - Not covered yet. The pump with still switch nodes (the plan's section of that name) is not
+       built; the settling row at three corners and the pump rows will cover it.
+   * - V2
+     - The kick bench's Q and fn at ff_cold moved by a factor of two with ngspice's largest step
+       (Q 1.163, 0.626 and 0.783 at 20, 10 and 5 ps). ngspice's default chgtol of 10 fC is far above
+       a pump's charge a cycle near lock, and the loop, kick, cold-start and ripple decks and the
+       model's fit decks used it.
+     - high
+     - Every deck whose figure rests on charges of a few fC takes chgtol 0.1 fC from one place
+       (sim/spice.py), and a test fails a deck without it. Each long-transient figure is rerun once
+       per corner with the largest step halved and with reltol 1e-4. The kick decks start from the
+       fit's lock point. The fits are rebuilt on the same options.
+     - tests/test_charge_options.py; the convergence note (doc/notes/convergence.md) with the
+       loop and kick benches at three corners; the kick rows in CI.
+   * - V3
+     - The switch nodes move. The coupling row misses by 6.6 to 9.2 times, the follower that chases
+       vc rings, and every faster buffer tried oscillated with the matching loop in the wide setting
+       at ff_cold. The same share sets loop two's error, the fast part of every kick and the model's
+       release and follower terms.
+     - high
+     - Switches that stay saturated when on, so that the switch nodes stand still and the off
+       branch needs no follower (the plan's section "The pump with still switch nodes").
+     - Not covered yet. The coupling, residual and loop-two rows at three corners stay on the
+       pending list until that pump is built.
+   * - V4
+     - The gain rows miss only in the wide setting at vc 1.3 V (charge gain 0.84 of Ip at tt, 0.78
+       at ss_hot), where twice the current flows through the same fingers.
+     - medium
+     - The wide setting switches in more fingers at the same current density.
+     - Not covered yet. The gain rows in both settings at three corners, with the pump with still
+       switch nodes.
+   * - V5
+     - The committed tt fit put pump two's dummy on 650 fF and damping 0.99, where the loop bench's
+       own fit found 41.6 fF and 0.35. The fit started from one point and checked no misfit, and the
+       project's hand runs read no ngspice start-up file, while signoff's benches run with hsa
+       behaviour, so a hand run and CI fitted different minima.
+     - high
+     - The follower is fitted from fifteen starts, and a fit on a bound or with an rms miss over half
+       of the step fails. Hand runs read the same start-up lines as signoff's benches
+       (sim/ngspice/.spiceinit). The fits are rebuilt with make fits.
+     - tests/test_model.py (a response with two minima, a fit on a bound, a fit that misses); the
+       committed fits against the loop bench's own fits in the convergence note.
+   * - V6
+     - The README called the transistor Q met at every corner while the ff_cold figure moved by a
+       factor of two with the step.
+     - low
+     - The README and the datasheet give the kick figures with the convergence note's verdict.
+     - Reading the README against the pending list.
+   * - V7
+     - make ripple-2mhz at tt gives 9.02 ps peak to peak of rippled less quiet output offset (9.06 ps
+       with chgtol 1e-16), 1 ps under the row, while the model's row gives 6.87 ps.
+     - medium
+     - Rerun on converged decks at tt, ss_hot and ff_cold; the filter and the clk_div-rate
+       disturbance are set so that the transistor figure holds the row with margin, and the model
+       within 20% of it.
+     - Not covered yet. One rippled and one quiet run now take about 2 hours of CPU each with the
+       shared options, and none was run at any corner on them (signoff/pending).

@@ -22,8 +22,14 @@ def test_move_is_the_same_in_both_orders_for_ps_and_tells_a_factor_of_two_for_sh
     assert convergence.move(1.163, 0.626, "share")[1] is False
 
 
+def test_a_zero_figure_holds_only_at_zero():
+    assert convergence.move(0.0, 0.0, "share") == (0.0, True)
+    assert convergence.move(0.0, 0.3, "share")[1] is False
+    assert convergence.move(0.3, 0.0, "share")[1] is False
+
+
 @pytest.mark.parametrize("base, other, kind", [(None, 1.0, "share"), (1.0, float("nan"), "share"),
-                                                (0.0, 1.0, "share"), (1.0, 1.0, "percent"), (1.0, "1", "ps")])
+                                                (1.0, 1.0, "percent"), (1.0, "1", "ps")])
 def test_missing_or_garbled_figures_fail(base, other, kind):
     with pytest.raises(ValueError):
         convergence.move(base, other, kind)
