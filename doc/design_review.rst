@@ -642,5 +642,5 @@ those runs.
      - Rerun on converged decks at tt, ss_hot and ff_cold; the filter and the clk_div-rate
        disturbance are set so that the transistor figure holds the row with margin, and the model
        within 20% of it.
-     - Not covered yet. One rippled and one quiet run now take about 2 hours of CPU each with the
+     - Not covered yet. One rippled and one quiet run now take 2 to 3 hours of CPU each with the
        shared options, and none was run at any corner on them (signoff/pending).
