@@ -239,3 +239,26 @@ in the step. The same 20 ps step stopped the tt loop and kick decks with "timest
 near zero error at ff_cold is one candidate: its charge gain misses its budget by 22%, and the dummy's
 share is 0.92 against 0.1. reltol has not been tried. The finding is open on the pending list as
 kick-ff-cold-step.
+
+## Kicks from the fit's lock point, on the shared charge options
+
+The kick bench now runs three decks a corner side by side (quiet, vc1 kicked, vc2 kicked), each from
+the fit's lock point at the band of the search with the presets open, with the charge half a period
+after the 20th reference edge and a 120 ns window after it (87 cycles a deck against 217 before). Every
+deck carries both kick sources, so the decks differ in one amplitude. The quiet run's lock point is its
+mean over its last 16 cycles, because it starts at the model's lock point and moves to its own over the
+first 60 ns (vc1 from 1.118 to 1.176 V at tt). The model runs the same three cases from its settled
+lock.
+
+With chgtol at 0.1 fC and the rebuilt fits (bench/convergence.py base runs, commit cffc092):
+
+| Corner | WN1 (rad/s) | WN2 (rad/s) | Q | fn | Model Q | Worst model rate | Model lock |
+|---|---|---|---|---|---|---|---|
+| tt | 2.87e7 | 5.85e7 | 0.700 | 6.51 MHz | 0.696 | WN2 +16.6% | 59.7 mV |
+| ss_hot | 4.10e7 | 6.60e7 | 0.788 | 8.28 MHz | 0.721 | WN1 −9.1% | 67.6 mV |
+| ff_cold | 4.52e7 | 5.11e7 | 0.940 | 7.65 MHz | 0.776 | WN2 +47.5% | 116.1 mV |
+
+The model now follows the transistors' rates within 20% at tt and ss_hot. At ff_cold the transistors'
+figures are still not converged in the step (Q 0.818 with the step halved, doc/notes/convergence.md),
+so the kick_q row misses there and stays on the pending list with both figures. The residual of one
+pole is 17.5 to 27.6% of the step, and the model's lock points miss by 60 to 116 mV.
