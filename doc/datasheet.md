@@ -241,13 +241,16 @@ setting can be forced for lock from the control register. The rates bench (bench
 same Q and fn from the nominal line, the pump at the lock point and the node totals alone, and is the
 bench that the planted filter fault is aimed at.
 
-The kick bench (bench/smallsignal.py, a 20 fC kick on each node of the locked transistor loop with the
-unkicked run subtracted, each rate the step over the area under the response) holds the transistor loop
-to the same Q and fn ranges at every corner in CI. In CI's run of commit f23e7cc it gives Q 0.696,
-0.771 and 0.626 and fn 7.33, 8.03 and 5.04 MHz at tt, ss_hot and ff_cold, so the transistor loop is
-inside the Butterworth range at every corner, with fn at ff_cold just over its 5 MHz. The responses are
-not one pole (18 to 25% of the step off it), and the model's rates are 37 to 188% off the
-transistors'. Those rows are open (signoff/pending), as the note on the small-signal rates records.
+The kick bench (bench/smallsignal.py) puts 20 fC on each node of the locked transistor loop in a deck
+of its own, from the fit's lock point, and subtracts the unkicked deck. Each rate is the step over the
+area under the response. Every deck of the loop rests on charges of a few fC a cycle, so it runs with
+ngspice's chgtol at 0.1 fC (doc/notes/convergence.md). On those options the transistor loop gives Q
+0.700 and 0.788 and fn 6.51 and 8.28 MHz at tt and ss_hot (bench/convergence.py base runs of commit cffc092). At ff_cold the figure is not
+converged in the time step even so: Q is 0.940 at the deck's 10 ps largest step and 0.818 with it
+halved, so the kick_q row misses there and is open on the pending list with both figures. The earlier
+Q of 0.626 at ff_cold came from ngspice's default tolerances, on which it moved by a factor of two with
+the step. The responses are not one pole (17.5 to 27.6% of the step off it). The model's rates are
+within 20% of the transistors' at tt and ss_hot, and its lock points are 60 to 116 mV off.
 
 ## Pump budgets
 
@@ -504,12 +507,14 @@ caught. signoff/pending, which CI prints, holds the items below:
   nodes' share against the line's kick on vc2 sets, the tt lock point near the centring threshold, the
   630 MHz margin at ss_cold (626.7 MHz), tapmatch at ff_hot (-9.6 ps) and the lightly damped pair at
   the ss_cold crossing (Q 0.82 by kicks, a 120 ns swing of the pfd1 error, the split at 92 ps).
-- The small-signal rows on transistors. Q and fn by kicks are met at every corner (fn 5.04 MHz at
-  ff_cold), but no response is one pole (18 to 25% of the step off it), and the model's rates (37 to
-  188% off) and lock points (52 to 117 mV off) are outside their 20% and 30 mV.
-- The model against the transistors. Settling within 10% (13.3% at ss_hot, 16.7% at ff_cold, inside the
-  20% row), the committed tt fit's dummy for pump two, the 2 MHz ripple on transistors (9.11 and 8.36 ps
-  at ss_hot and ff_cold, under the row, with the 2 MHz part 24 and 54% over the model's), and the supply-jitter stretch target at tt (6.87 ps against 6 ps; stretch rows gate nothing,
-  doc/notes/stretch-rows.md).
+- The small-signal rows on transistors. Q by kicks at ff_cold (0.940, 0.818 with the step halved, not
+  converged), no response one pole (17.5 to 27.6% of the step off it), the model's rates at ff_cold
+  (47.5% off) and its lock points (60 to 116 mV off) against their 20% and 30 mV. The convergence check
+  has not yet been run for the kicks at tt and ss_hot, the cold start or the 2 MHz ripple.
+- The model against the transistors. Settling within 10% at ff_cold (13.1%, inside the 20% row), the
+  dummy follower's miss of the dip at the start of its step, the 2 MHz ripple on transistors (not rerun
+  on the shared charge options; earlier 9.11 and 8.36 ps at ss_hot and ff_cold, under the row, with the
+  2 MHz part 24 and 54% over the model's), and the supply-jitter stretch target at tt (stretch rows
+  gate nothing, doc/notes/stretch-rows.md).
 - Parts not built yet. The third-order variant and its drawn line, and the drawn pump, detector and
   tap matching blocks, whose locked limits no configuration includes yet.

@@ -25,24 +25,26 @@ The runs used commit cffc092's benches (the loop bench's own fit, the committed 
 
 | Corner | Figure | base | step | reltol |
 |---|---|---|---|---|
-| tt | pfd1 error (ps) | 5.749 | 5.577 | RELTOL_TT_1 |
-| tt | pfd2 error (ps) | 7.250 | 6.363 | RELTOL_TT_2 |
-| tt | split (ps) | 4.314 | 2.570 | RELTOL_TT_3 |
-| tt | settling, transistors / model (ns) | 58.69 / 58.00 | 58.69 / 58.00 | RELTOL_TT_4 |
+| tt | pfd1 error (ps) | 5.749 | 5.577 | stopped |
+| tt | pfd2 error (ps) | 7.250 | 6.363 | stopped |
+| tt | split (ps) | 4.314 | 2.570 | stopped |
+| tt | settling, transistors / model (ns) | 58.69 / 58.00 | 58.69 / 58.00 | stopped |
 | ss_hot | pfd1 error (ps) | 4.301 | 4.102 | no run |
 | ss_hot | pfd2 error (ps) | 14.74 | 14.74 | no run |
 | ss_hot | split (ps) | 27.51 | 27.17 | no run |
 | ss_hot | settling, transistors / model (ns) | 68.83 / 74.00 | 68.83 / 72.00 | no run |
-| ff_cold | pfd1 error (ps) | 6.765 | 7.094 | RELTOL_FF_1 |
-| ff_cold | pfd2 error (ps) | 21.85 | 21.07 | RELTOL_FF_2 |
-| ff_cold | split (ps) | 26.33 | 25.24 | RELTOL_FF_3 |
-| ff_cold | settling, transistors / model (ns) | 56.58 / 64.00 | 56.58 / 64.00 | RELTOL_FF_4 |
+| ff_cold | pfd1 error (ps) | 6.765 | 7.094 | stopped |
+| ff_cold | pfd2 error (ps) | 21.85 | 21.07 | stopped |
+| ff_cold | split (ps) | 26.33 | 25.24 | stopped |
+| ff_cold | settling, transistors / model (ns) | 56.58 / 64.00 | 56.58 / 64.00 | stopped |
 
 The settling times do not move at all, and neither does the verdict of the specification's settling row (1.2%, 7.5% and 13.1% of the 20%). The static errors move by up to 0.89 ps, inside 1 ps, but the split at tt moves by 1.74 ps and at ff_cold by 1.09 ps. The split is 2ε2 − ε1 plus the line's own offsets, so it carries twice pfd2's move.
 
 The tt run has not finished settling when its last 32 cycles are read. Measured again from the same run cut to fewer cycles (`bench/loop.py --reuse --cycles N`), the pfd1 error is 7.34 ps over cycles 68 to 100, 6.42 ps over 78 to 110 and 5.75 ps over 118 to 150, and at ss_hot 2.85, 3.75 and 4.30 ps. The error overshoots to about 17 ps near 100 ns at tt and then decays slowly. A small change of the step moves the run along this tail, which is why the static figures move more than a settled lock would. The deck was not lengthened, because each cycle costs 10 to 15 s of CPU.
 
 At ss_hot the reltol run stopped in the loop bench's own fit. With reltol 1e-4 the step deck's operating point started pump two's dummy 0.22 V away from pump one's, the two had not met by the step, and the follower fit ended on its damping floor (6.5e9 rad/s, 0.010), which the fit now refuses. The base and step runs of the same deck start both dummies together. No reltol figure was taken at ss_hot.
+
+The reltol runs at tt and ff_cold finished their fits (2,630 and 3,160 s of CPU) but their loop decks were stopped unfinished after 4,040 and 2,590 s of CPU, to leave the machine to a CI run, so the table has no reltol figure. With reltol 1e-4 the loop deck takes more than twice the CPU of the base run.
 
 CPU of the loop deck: 1,878, 1,487 and 2,300 s at tt, ss_hot and ff_cold (base) and 2,527, 2,432 and 2,681 s (step). Each fit took 1,070 to 1,250 s (base), 1,000 to 1,540 s (step) and 2,630 to 3,160 s (reltol).
 
@@ -62,10 +64,12 @@ Three decks a corner (quiet, vc1 kicked, vc2 kicked), each from the fit's lock p
 | tt | Q, fn | 0.700, 6.51 MHz | no run | no run |
 | ss_hot | WN1, WN2 (rad/s) | 4.10e7, 6.60e7 | no run | no run |
 | ss_hot | Q, fn | 0.788, 8.28 MHz | no run | no run |
-| ff_cold | WN1, WN2 (rad/s) | 4.52e7, 5.11e7 | 3.71e7, 5.54e7 | KICK_FF_1 |
-| ff_cold | Q, fn | 0.940, 7.65 MHz | 0.818, 7.21 MHz | KICK_FF_2 |
-| ff_cold | residual, undershoot | 27.6%, 3.2% | 26.5%, 0.1% | KICK_FF_3 |
-| ff_cold | model rates, model lock | 47.5%, 116.1 mV | 36.2%, 114.7 mV | KICK_FF_4 |
+| ff_cold | WN1, WN2 (rad/s) | 4.52e7, 5.11e7 | 3.71e7, 5.54e7 | stopped |
+| ff_cold | Q, fn | 0.940, 7.65 MHz | 0.818, 7.21 MHz | stopped |
+| ff_cold | residual, undershoot | 27.6%, 3.2% | 26.5%, 0.1% | stopped |
+| ff_cold | model rates, model lock | 47.5%, 116.1 mV | 36.2%, 114.7 mV | stopped |
+
+The reltol run at ff_cold was stopped unfinished after about 1,320 s of CPU a deck, to leave the machine to a CI run.
 
 At ff_cold chgtol at 0.1 fC is not enough: halving the step still moves WN1 by 18% and Q from 0.940 to 0.818, and the kick_q row misses at the base setting. What moves is vc1's decay after its kick, as on the default options. The kick rows at ff_cold are on the pending list with both figures, and the bench has not yet moved to a step that the check shows converged. tt and ss_hot were not run with the step halved or with reltol 1e-4.
 
@@ -76,3 +80,4 @@ CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 
 - The cold start's lock time at any setting. make coldstart was not rerun on the shared options.
 - make ripple-2mhz at any corner. Each of its 773-cycle decks takes 2 to 3 hours of CPU on the shared options.
 - The kick bench at tt and ss_hot with the step halved or with reltol 1e-4, and the loop bench at ss_hot with reltol 1e-4 (its fit stopped, above).
+- The reltol runs of the loop bench at tt and ff_cold and of the kick bench at ff_cold, which were stopped unfinished.
