@@ -192,6 +192,17 @@ def loop_two(data, vdd, period, times, cycles=32):
     return result, columns
 
 
+def committed_fit(corner, folder=spice.ROOT / "model" / "fits"):
+    """The committed fit of a corner, refused where the sources it was made from have changed."""
+    fit = fitting.load_fit(Path(folder) / f"{corner}.json")
+    if fit["corner"] != corner:
+        raise spice.SpiceError(f"model/fits/{corner}.json holds the fit of {fit['corner']}")
+    changed = fitting.stale(fit)
+    if changed:
+        raise spice.SpiceError(f"model/fits/{corner}.json is older than {', '.join(changed)}: run make fits")
+    return fit
+
+
 def cut(data, stop):
     """A run's columns up to stop. A longer run cut there is the shorter run, as the largest
     step is set apart from the stop time."""
@@ -224,6 +235,7 @@ def main():
                         help="start with the presets open and the line this many seconds short of the period")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells replaced by their behavioural stand-ins")
+    parser.add_argument("--fresh", action="store_true", help="fit the model afresh instead of the committed fit")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the run folder's last fit and loop run again, cut to --cycles")
     args = parser.parse_args()
@@ -241,15 +253,22 @@ def main():
     period = 1 / args.fref
 
     # MODEL FITTED AT THIS CORNER
-    # The comparison runs at vddl nominal, so the fit leaves out the line's supply tables.
+    # The committed fit, made by make fits from the same decks and identical to a fit made here
+    # (doc/notes/convergence.md); a fit older than the cells, top or layout fails the run.
+    # --fresh fits afresh, leaving out the line's supply tables, since the comparison runs at vddl
+    # nominal.
     if args.reuse:
         fit = fitting.load_fit(work / "fit.json")
-    else:
+    elif args.fresh:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         fit = fitting.fit_corner(name, work / "fit", f"bench/loop.py at {name}", supply=False)
         (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"# model fit: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")
+    else:
+        fit = committed_fit(name)
+        (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+        print(f"# model fit: model/fits/{name}.json")
 
     # BAND OF THE SEARCH, FROM THE FITTED LINE
     halves = fit["line"]

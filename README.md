@@ -125,7 +125,8 @@ and fit figures move: the bench runs of the convergence note give Q by kicks 0.7
 tt, ss_hot and ff_cold (0.818 at ff_cold with the step halved, so that figure is not converged and the
 kick_q row is open), loop two's error 7.25, 14.74 and 21.85 ps and the model's settling 1.2, 7.5 and
 13.1% off the transistors. Each loop deck takes 1,500 to 2,300 s of CPU on them and each fit of the
-model 1,100 to 1,300 s. .ci/run on a clean clone of commit cffc092 was started on a machine shared with these runs, and its
+model 1,100 to 1,300 s, so the loop bench now reads the committed fit of its corner, which is identical
+to its own fit, and fails when that fit is stale. .ci/run on a clean clone of commit cffc092 was started on a machine shared with these runs, and its
 loop bench was stopped by mistake part way, so that run gives no whole sign-off and the table was not
 rebuilt from it.
 SIGNOFF OPEN means that every item that failed is on signoff/pending: the project's own rows on the

@@ -54,6 +54,8 @@ make fits on the shared options, with the dummy follower fitted from fifteen sta
 
 The follower has no zero, so the dip at the start of each step trace stays in its rms miss: 1.2 to 1.4 mV at tt, 4.2 to 5.6 mV at ss_hot and 5.2 to 8.2 mV at ff_cold on a 20 mV step. A fit that misses by more than half of the step, or ends on a bound, fails.
 
+Because the two are identical and each fit now takes 1,070 to 1,250 s of CPU, the loop bench reads the committed fit of its corner (as the kick bench does) and fails when the fit is older than the cells, top or layout it was made from; `bench/loop.py --fresh` fits afresh. The runs of the table above were made with the bench's own fit, before this change.
+
 ## Kick bench
 
 Three decks a corner (quiet, vc1 kicked, vc2 kicked), each from the fit's lock point at the band of the search with the presets open, 20 fC half a period after the 20th reference edge, 87 cycles. The quiet run's lock is its mean over its last 16 cycles.
