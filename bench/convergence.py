@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,7 @@ STATIC_LIMIT = 1.0           # ps, for a static timing offset
 # STATIC_LIMIT. The split of the halves is a static offset of the line's taps, so it is held
 # to the static errors' ps.
 BENCHES = {
-    "loop": dict(command=["bench/loop.py"],
+    "loop": dict(command=["bench/loop.py", "--fresh"],
                  figures=[("static_phase_error_ps", "ps"), ("pfd2_error_ps", "ps"), ("split_ps", "ps"),
                           ("settling_ns", "share"), ("model_settling_ns", "share")]),
     "kick": dict(command=["bench/smallsignal.py", "--jobs", "3"],
@@ -39,11 +38,6 @@ BENCHES = {
 
 
 # FIGURES
-
-def figures_of(log):
-    """The 'name = value' figures of a bench's output."""
-    return {name: value for name, value in spice.measures(log).items()}
-
 
 def move(base, other, kind):
     """How far other lies from base, and whether that is inside the check's limit."""
@@ -140,7 +134,7 @@ def report(benches):
             for setting in SETTINGS:
                 path = folder(bench, corner, setting) / "run.log"
                 if path.is_file():
-                    results[(corner, setting)] = figures_of(path.read_text())
+                    results[(corner, setting)] = spice.measures(path.read_text())
         rows, misses = table(results, bench)
         print(f"## {bench}")
         print("\n".join(format_rows(rows)))

@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -79,11 +78,6 @@ def largest_step(step):
 # RUN RECORD
 # ngspice CPU of every deck that run() finished in this process, in order (folder, name, seconds)
 RUNS = []
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_report(runs=None, since=0):

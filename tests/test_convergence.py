@@ -72,4 +72,4 @@ def test_table_fails_a_missing_run_or_figure():
 
 def test_figures_are_read_from_a_bench_log():
     log = "# band 2\nq = 0.8012\nfn_mhz = 7.9\nwn1 = 4.2e7\n"
-    assert convergence.figures_of(log) == {"q": 0.8012, "fn_mhz": 7.9, "wn1": 4.2e7}
+    assert convergence.spice.measures(log) == {"q": 0.8012, "fn_mhz": 7.9, "wn1": 4.2e7}
