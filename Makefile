@@ -32,9 +32,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations are independent, so they run side by side, each into its own log, and the
+# logs are printed whole one after another. Any run that exits non-zero fails the target.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: extract
 	@cat signoff/pending
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -82,8 +82,11 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
               "xdll clk_p clk_n clk_out clk_div b0 b1 b2 pre arm wide early late rng mhi mcen mlo v1hi v1lo "
               "v2hi v2lo miss vdd vddl 0 sirdll",
               "cload clk_out 0 100f",
-              "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes",
-              spice.charge_options("rshunt=1e12")]
+              "* 1 Tohm from every node to ground lets the operating point pass the pumps' nulling nodes.",
+              "* KLU, ngspice's sparse solver, takes about a fifth less CPU on this deck of about a",
+              "* thousand devices and gives the same control voltages within 0.3 mV over 30 cycles",
+              "* (doc/notes/convergence.md); no deck built on this one runs .noise, which KLU breaks.",
+              spice.charge_options("rshunt=1e12", "klu")]
     if start_vc is not None:
         starts = (start_vc, start_vc) if np.ndim(start_vc) == 0 else tuple(start_vc)
         if len(starts) != 2:
@@ -192,17 +195,6 @@ def loop_two(data, vdd, period, times, cycles=32):
     return result, columns
 
 
-def committed_fit(corner, folder=spice.ROOT / "model" / "fits"):
-    """The committed fit of a corner, refused where the sources it was made from have changed."""
-    fit = fitting.load_fit(Path(folder) / f"{corner}.json")
-    if fit["corner"] != corner:
-        raise spice.SpiceError(f"model/fits/{corner}.json holds the fit of {fit['corner']}")
-    changed = fitting.stale(fit)
-    if changed:
-        raise spice.SpiceError(f"model/fits/{corner}.json is older than {', '.join(changed)}: run make fits")
-    return fit
-
-
 def cut(data, stop):
     """A run's columns up to stop. A longer run cut there is the shorter run, as the largest
     step is set apart from the stop time."""
@@ -266,7 +258,7 @@ def main():
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"# model fit: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")
     else:
-        fit = committed_fit(name)
+        fit = fitting.committed_fit(name)
         (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
         print(f"# model fit: model/fits/{name}.json")
 

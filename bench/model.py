@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import os
 import re
@@ -52,18 +53,29 @@ def reset_to_lock(fit_path):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fresh", action="store_true", help="fit the model afresh instead of the committed fit")
+    args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / corner)
     work.mkdir(parents=True, exist_ok=True)
     failures = []
 
     # FIT AT THIS CORNER
-    start = child_cpu()
-    fit = fitting.fit_corner(corner, work / "fit", f"bench/model.py at {corner}")
+    # The committed fit, made by make fits from the same decks (doc/notes/convergence.md); a fit
+    # older than the cells, top or layout fails the run, and the rates bench refits the lock
+    # point's loop numbers in every run. --fresh fits afresh.
     fit_path = work / "fit.json"
+    if args.fresh:
+        start = child_cpu()
+        fit = fitting.fit_corner(corner, work / "fit", f"bench/model.py at {corner}")
+        made = f"fitted here, ngspice CPU {child_cpu() - start:.1f} s"
+    else:
+        fit = fitting.committed_fit(corner)
+        made = f"model/fits/{corner}.json"
     fit_path.write_text(json.dumps(fit, indent=1) + "\n")
     n = fit["figures"]
-    print(f"# fit of the blocks and the extracted line at {corner}: ngspice CPU {child_cpu() - start:.1f} s, {fit_path}")
+    print(f"# fit of the blocks and the extracted line at {corner}: {made}")
     print(f"# lock point at {FREF / 1e6:.0f} MHz: band {n['band']:.0f}, vc1 {n['vc1']:.3f} V, vc2 {n['vc2']:.3f} V")
     for i in (1, 2):
         print(f"# loop {i}: K{i} = {n[f'k{i}'] * 1e12:.1f} ps/V, Ip{i} = {n[f'ip{i}'] * 1e6:.1f} uA, "

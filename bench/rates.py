@@ -100,6 +100,29 @@ def dummy_table(coupling, vcs):
     return lines
 
 
+def step_or_refusal(*args):
+    """fitting.pump_step, or the refusal of its follower fit. A refused fit leaves the dummy rows
+    unmeasured and the loop numbers standing; any other failure ends the bench."""
+    try:
+        return fitting.pump_step(*args)
+    except fitting.FollowerRefused as refusal:
+        return refusal
+
+
+def dummy_report(numbers, dummies, vcs):
+    """Lines that the bench prints for the dummy rows: the table and the three figures, or, where
+    a fit was refused, the refusal and no figure, so that the rows fail as not measured."""
+    refused = {key: run for key, run in dummies.items() if isinstance(run, fitting.FollowerRefused)}
+    if refused:
+        lines = [f"# node {which}, {setting} setting: {refusal}" for (setting, which), refusal in refused.items()]
+        return lines + ["# coupling_ratio, follower_ratio and follower_damping are the worst of every node and "
+                        "setting, so none is printed while a fit is refused"]
+    coupling = dummy_figures(numbers, dummies)
+    return dummy_table(coupling, vcs) + [f"coupling_ratio = {coupling['coupling_ratio']:.4f}",
+                                         f"follower_ratio = {coupling['follower_ratio']:.4f}",
+                                         f"follower_damping = {coupling['follower_damping']:.4f}"]
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rates" / corner)
@@ -123,7 +146,7 @@ def main():
              "nodes": (spice.run, deck, work / "nodes", "nodes")}
     for setting, level in SETTINGS.items():
         for which, vc in ((1, vc1), (2, vc2)):
-            calls[(setting, which)] = (fitting.pump_step, header, cells, work / f"step{which}_{setting}", vdd,
+            calls[(setting, which)] = (step_or_refusal, header, cells, work / f"step{which}_{setting}", vdd,
                                        round(vc, 3), fitting.STEP_SIZE, level)
     runs = spice.parallel(calls)
     pump = runs["lock"]
@@ -144,12 +167,8 @@ def main():
     # The wide setting's WN takes the wide pump's Ip at the same lock point.
     numbers = {"lock": n, "wide": loop_figures(table, runs["wide"], nodes, band, vc1, vc2)}
     dummies = {(setting, which): runs[(setting, which)] for setting in SETTINGS for which in (1, 2)}
-    coupling = dummy_figures(numbers, dummies)
-    for text in dummy_table(coupling, (vc1, vc2)):
+    for text in dummy_report(numbers, dummies, (vc1, vc2)):
         print(text)
-    print(f"coupling_ratio = {coupling['coupling_ratio']:.4f}")
-    print(f"follower_ratio = {coupling['follower_ratio']:.4f}")
-    print(f"follower_damping = {coupling['follower_damping']:.4f}")
 
     # RUN TIME
     print("# ngspice CPU by deck:")

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.fit import load_fit  # noqa: E402
+from model.fit import committed_fit, load_fit  # noqa: E402
 from model.loop import output_offsets, settle_in_lock, supply_jitter  # noqa: E402
 from sim import benches, measure, spice  # noqa: E402
 
@@ -214,7 +214,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
     period = 1 / FREF
-    fit = load_fit(args.fit or ROOT / "model" / "fits" / f"{args.corner}.json")
+    # The committed fit, refused when older than the cells, top or layout; --fit names another.
+    fit = load_fit(args.fit) if args.fit else committed_fit(args.corner)
     ripple_period = 1 / frequency
     periods = args.periods
     skip = ripple_period if args.skip is None else args.skip

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import fit as fitting  # noqa: E402
-from model.fit import load_fit  # noqa: E402
+from model.fit import committed_fit, load_fit  # noqa: E402
 from model.loop import lock_point, run_from, settle_in_lock  # noqa: E402
 from sim import benches, measure, spice  # noqa: E402
 
@@ -255,7 +255,8 @@ def main():
     corner = spice.run_corner()
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "smallsignal" / args.corner)
     work.mkdir(parents=True, exist_ok=True)
-    fit = load_fit(args.fit or ROOT / "model" / "fits" / f"{args.corner}.json")
+    # The committed fit, refused when older than the cells, top or layout; --fit names another.
+    fit = load_fit(args.fit) if args.fit else committed_fit(args.corner)
     if args.dummy:
         fit = with_dummy(fit, args.corner, work)
         (work / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")

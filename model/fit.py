@@ -35,6 +35,17 @@ def stale(fit, root=ROOT):
     return sorted(changed + added)
 
 
+def committed_fit(corner, folder=ROOT / "model" / "fits"):
+    """The committed fit of a corner, refused where the sources it was made from have changed."""
+    fit = load_fit(Path(folder) / f"{corner}.json")
+    if fit["corner"] != corner:
+        raise spice.SpiceError(f"model/fits/{corner}.json holds the fit of {fit['corner']}")
+    changed = stale(fit)
+    if changed:
+        raise spice.SpiceError(f"model/fits/{corner}.json is older than {', '.join(changed)}: run make fits")
+    return fit
+
+
 def load_fit(fit):
     """A fit from a path or a dict, checked for every table the model reads."""
     if isinstance(fit, dict):
@@ -331,6 +342,11 @@ FOLLOWER_STARTS = tuple((f, z) for f in (3e7, 1e8, 3e8, 1e9, 3e9) for z in (0.1,
 FOLLOWER_MISFIT = 0.5
 
 
+class FollowerRefused(ValueError):
+    """A dummy trace that the second-order follower does not describe: its best fit lies on a
+    bound or misses the trace by over FOLLOWER_MISFIT of the step."""
+
+
 def step_deck(header, cells, vdd, vc=STEP_VC, size=STEP_SIZE, wide=0):
     """Two detectors and pumps on the bias cell's two outputs, both with their edges
     coincident as in lock. Pump one's held vc steps by size in cycle STEP_AT; pump two's stays
@@ -426,10 +442,10 @@ def fit_dummy(time, dummy, charges, step, size, period=PERIOD, skip=3):
                                 x_scale=[1e8, 0.1]) for start in FOLLOWER_STARTS), key=lambda r: r.cost)
     frequency, damping = (float(v) for v in result.x)
     if not (1.01 * lower[0] < frequency < upper[0] / 1.01 and lower[1] + 1e-3 < damping < upper[1] - 1e-3):
-        raise ValueError(f"dummy follower fit on a bound: {frequency:.3g} rad/s, damping {damping:.3f}")
+        raise FollowerRefused(f"dummy follower fit on a bound: {frequency:.3g} rad/s, damping {damping:.3f}")
     follow_misfit = float(np.sqrt(np.mean(result.fun ** 2)))
     if follow_misfit > FOLLOWER_MISFIT * abs(size):
-        raise ValueError(f"dummy follower fit misses the trace by {follow_misfit * 1e3:.2f} mV rms "
+        raise FollowerRefused(f"dummy follower fit misses the trace by {follow_misfit * 1e3:.2f} mV rms "
                          f"on a {abs(size) * 1e3:.0f} mV step")
 
     edges = (STEP_AT + np.arange(charges.size)) * period

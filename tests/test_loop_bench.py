@@ -1,6 +1,5 @@
 import csv
 import importlib.util
-import json
 
 import numpy as np
 import pytest
@@ -118,16 +117,3 @@ def test_cut_keeps_the_run_up_to_its_stop():
     assert loop.cut(data, 10e-9)["v(a)"].size == 11
     with pytest.raises(spice.SpiceError):
         loop.cut(data, 12e-9)
-
-
-def test_committed_fit_is_refused_when_stale_or_of_another_corner(tmp_path):
-    fit = loop.committed_fit("tt")
-    assert fit["corner"] == "tt"
-    data = json.loads((spice.ROOT / "model" / "fits" / "tt.json").read_text())
-    data["sources"] = dict(data["sources"], **{"cells/cpump.spice": "0" * 64})
-    (tmp_path / "tt.json").write_text(json.dumps(data))
-    with pytest.raises(spice.SpiceError, match="older"):
-        loop.committed_fit("tt", tmp_path)
-    (tmp_path / "ss_hot.json").write_text(json.dumps(dict(data, corner="tt")))
-    with pytest.raises(spice.SpiceError, match="holds the fit"):
-        loop.committed_fit("ss_hot", tmp_path)

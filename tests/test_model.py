@@ -485,7 +485,7 @@ def test_dummy_fit_of_a_response_with_two_minima_finds_the_better_one():
 
 def test_dummy_fit_on_a_bound_fails():
     time, dummy, charges, step = two_followers(0.5, (3e8, 0.1), (4e7, 0.8))
-    with pytest.raises(ValueError, match="bound"):
+    with pytest.raises(fitting.FollowerRefused, match="bound"):
         fitting.fit_dummy(time, dummy, charges, step, 0.02)
 
 
@@ -493,21 +493,21 @@ def test_dummy_fit_that_misses_the_trace_fails():
     time, dummy, charges, step = step_record(1.27e8, 0.13, 27e-15)
     after = time >= step
     dummy[after] += 0.015 * np.sign(np.sin(2 * np.pi * time[after] / 3e-9))
-    with pytest.raises(ValueError, match="misses"):
+    with pytest.raises(fitting.FollowerRefused, match="misses"):
         fitting.fit_dummy(time, dummy, charges, step, 0.02)
 
 
 def test_dummy_fit_fails_on_short_or_garbled_records():
+    # A garbled record is an error of its own, never a follower that the fit refused, which the
+    # rates bench reports and goes on from.
     time, dummy, charges, step = step_record(1.27e8, 0.13, 27e-15)
-    with pytest.raises(ValueError):
-        fitting.fit_dummy(time, dummy[:-1], charges, step, 0.02)
-    with pytest.raises(ValueError):
-        fitting.fit_dummy(time, dummy, charges[:5], step, 0.02)
-    with pytest.raises(ValueError):
-        fitting.fit_dummy(time, dummy, charges, step, 0.0)
-    dummy[300] = np.nan
-    with pytest.raises(ValueError):
-        fitting.fit_dummy(time, dummy, charges, step, 0.02)
+    bad = dummy.copy()
+    bad[300] = np.nan
+    for args in ((time, dummy[:-1], charges, step, 0.02), (time, dummy, charges[:5], step, 0.02),
+                 (time, dummy, charges, step, 0.0), (time, bad, charges, step, 0.02)):
+        with pytest.raises(ValueError) as caught:
+            fitting.fit_dummy(*args)
+        assert not isinstance(caught.value, fitting.FollowerRefused)
 
 
 def test_step_charges_of_known_pulses():
@@ -554,3 +554,16 @@ def test_pump_two_climbs_at_half_the_error():
     full, half = fitting.climb_errors(), fitting.climb_errors(0.5)
     assert half.tolist() == pytest.approx((full / 2).tolist())
     assert np.all(full < 0) and full[0] == pytest.approx(-300e-12)
+
+
+def test_committed_fit_is_refused_when_stale_or_of_another_corner(tmp_path):
+    fit = fitting.committed_fit("tt")
+    assert fit["corner"] == "tt"
+    data = json.loads((spice.ROOT / "model" / "fits" / "tt.json").read_text())
+    data["sources"] = dict(data["sources"], **{"cells/cpump.spice": "0" * 64})
+    (tmp_path / "tt.json").write_text(json.dumps(data))
+    with pytest.raises(spice.SpiceError, match="older"):
+        fitting.committed_fit("tt", tmp_path)
+    (tmp_path / "ss_hot.json").write_text(json.dumps(dict(data, corner="tt")))
+    with pytest.raises(spice.SpiceError, match="holds the fit"):
+        fitting.committed_fit("ss_hot", tmp_path)

@@ -189,3 +189,33 @@ def test_dummy_table_marks_a_damping_on_the_fit_bounds():
     assert len(floor) == 1 and "node 2, lock setting" in floor[0]
     ceiling = [line for line in lines if "ceiling" in line]
     assert len(ceiling) == 1 and "node 1, wide setting" in ceiling[0]
+
+
+def test_dummy_report_prints_the_three_figures():
+    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
+    lines = bench.dummy_report(numbers, dummies(), (1.0, 0.9))
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(figures["coupling_ratio"]) == pytest.approx(10e-15 * 500e6 / (0.5e-12 * 8e7), rel=1e-3)
+    assert float(figures["follower_ratio"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(figures["follower_damping"]) == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("key", [("lock", 1), ("wide", 2)])
+def test_dummy_report_of_a_refused_fit_prints_no_figure(key):
+    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
+    found = dummies()
+    found[key] = bench.fitting.FollowerRefused("dummy follower fit misses the trace by 12.25 mV rms")
+    lines = bench.dummy_report(numbers, found, (1.0, 0.9))
+    assert all(line.startswith("#") for line in lines)
+    assert any(f"node {key[1]}, {key[0]} setting" in line and "12.25" in line for line in lines)
+
+
+def test_a_step_error_other_than_a_refusal_ends_the_bench(monkeypatch):
+    def garbled(*args):
+        raise ValueError("no samples in the cycle at 16.0 ns")
+    monkeypatch.setattr(bench.fitting, "pump_step", garbled)
+    with pytest.raises(ValueError, match="no samples"):
+        bench.step_or_refusal()
+    monkeypatch.setattr(bench.fitting, "pump_step", lambda *args: (_ for _ in ()).throw(
+        bench.fitting.FollowerRefused("on a bound")))
+    assert isinstance(bench.step_or_refusal(), bench.fitting.FollowerRefused)

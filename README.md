@@ -153,7 +153,7 @@ the PATH), from the repository root:
 | `make layout-plot` | writes doc/plots/vcdl_layout.png from the built GDS |
 | `make lock` | runs the closed transistor loop at the typical corner from the presets, prints its figures and writes doc/plots/lock_tt.png with the model's run beside it |
 | `make test` | the test command: pytest on the measurement code, the model and the logic bench's checks, then `signoff run` whole on each configuration in signoff/ |
-| `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around |
+| `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around and the loop, model, kick and ripple benches read (each refuses a fit older than the cells, top or layout; a change to the fit's own decks needs this run by hand) |
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, into build/flow |

@@ -54,7 +54,15 @@ make fits on the shared options, with the dummy follower fitted from fifteen sta
 
 The follower has no zero, so the dip at the start of each step trace stays in its rms miss: 1.2 to 1.4 mV at tt, 4.2 to 5.6 mV at ss_hot and 5.2 to 8.2 mV at ff_cold on a 20 mV step. A fit that misses by more than half of the step, or ends on a bound, fails.
 
-Because the two are identical and each fit now takes 1,070 to 1,250 s of CPU, the loop bench reads the committed fit of its corner (as the kick bench does) and fails when the fit is older than the cells, top or layout it was made from; `bench/loop.py --fresh` fits afresh. The runs of the table above were made with the bench's own fit, before this change.
+Because the two are identical and each fit now takes 1,070 to 1,250 s of CPU, the loop bench reads the committed fit of its corner (as the kick bench does) and fails when the fit is older than the cells, top or layout it was made from; `bench/loop.py --fresh` fits afresh. The runs of the table above were made with the bench's own fit, before this change. The model bench now does the same (`bench/model.py --fresh` fits afresh), so no CI bench repeats a whole fit. The rates bench still simulates the lock point's line, pump and node tables and the four dummy steps at every corner in CI, and the filter fault is aimed at it.
+
+A fit stays stale-checked only against the cells, top and layout that it hashes. A change to the fit's own decks (model/fit.py, sim/) is not detected, and needs make fits by hand.
+
+The rates bench runs the dummy step in the wide setting as well, which the fit does not. At ff_cold (signoff sim of the rates bench on this code) the wide setting's follower on node 1 rings at a damping near 0.02 and misses its trace by 12.25 mV rms on the 20 mV step, over the half-step limit, so the fit is refused. The bench used to stop there, and with it the Q and fn rows at ff_cold, which is why CI's run of commit 0da6a6b failed rates_q. It now prints the refusal and no dummy figure (the three dummy rows are on the pending list and are not measured at ff_cold) and goes on to Q 0.7444 and fn 8.967 MHz. A follower refused in the lock setting would stop the model's fit, as before.
+
+## Solver
+
+The loop deck, and so the kick, cold-start and ripple decks, use KLU, ngspice's sparse solver (`.options klu`). The loop deck at tt, 30 cycles from the presets on commit 0da6a6b's deck: 256 s of CPU with KLU against 327 s without, 7,411 against 7,409 time points, and vc1 and vc2 within 0.20 and 0.32 mV of each other over the whole run (1.2075 V and 0.8140 V at its end). The tables above were run without KLU. KLU breaks .noise (tool notes), and none of these decks runs it; the fit decks keep the default solver.
 
 ## Kick bench
 
@@ -74,6 +82,8 @@ Three decks a corner (quiet, vc1 kicked, vc2 kicked), each from the fit's lock p
 The reltol run at ff_cold was stopped unfinished after about 1,320 s of CPU a deck, to leave the machine to a CI run.
 
 At ff_cold chgtol at 0.1 fC is not enough: halving the step still moves WN1 by 18% and Q from 0.940 to 0.818, and the kick_q row misses at the base setting. What moves is vc1's decay after its kick, as on the default options. The kick rows at ff_cold are on the pending list with both figures, and the bench has not yet moved to a step that the check shows converged. tt and ss_hot were not run with the step halved or with reltol 1e-4.
+
+The quiet run at ff_cold is still settling when the kicks land. Its vc1, from the fit's lock point of 0.864 V, is 0.954 V at the kick (cycle 20), 0.967 V 25 ns later and 0.975 V from about 90 ns on, a first-order approach with a time constant near 25 ns (1/WN1); vc2 and the pumps' dummy, bias and replica nodes sit within 5 mV of their end from cycle 15 on. The model's lock point lies 116 mV from the transistors' at ff_cold against 60 and 68 mV at tt and ss_hot, so ff_cold's kicks land furthest from a settled lock, and the kicked run less the quiet one is a difference of two runs along a moving, slightly nonlinear path. This is offered as the likely reason that ff_cold alone moves with the step, not shown: no run with a later kick or a closer start was made. The kick_model_lock row (the model's lock point within 30 mV) is what would put the start on the lock, and it is open.
 
 CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 1,390 s (ff_cold) at base; 1,540 to 4,690 s at ff_cold with the step halved.
 
