@@ -644,3 +644,14 @@ those runs.
        within 20% of it.
      - Not covered yet. One rippled and one quiet run now take 2 to 3 hours of CPU each with the
        shared options, and none was run at any corner on them (signoff/pending).
+   * - V8
+     - Once the follower fit refused a trace that it misses by over half the step (V5), the rates
+       bench stopped at ff_cold, where the wide setting's follower on node 1 rings at a damping near
+       0.02 and misses by 12.25 mV. Its Q and fn rows went unmeasured there, so the sign-off of the
+       change failed and the filter fault, aimed at rates_q, could catch nothing.
+     - high
+     - The rates bench prints a refused follower and leaves out the three dummy figures, whose rows
+       are on the pending list, and goes on to Q and fn; any other failure of a step deck still
+       stops it. The model's fit, which runs the lock setting only, still stops on a refusal.
+     - tests/test_rates.py (a refused fit prints no dummy figure; another error ends the bench);
+       tests/test_model.py (a garbled record is no refusal); the rates bench at ff_cold.
