@@ -62,7 +62,7 @@ The rates bench runs the dummy step in the wide setting as well, which the fit d
 
 ## Solver
 
-The loop deck, and so the kick, cold-start and ripple decks, use KLU, ngspice's sparse solver (`.options klu`). The loop deck at tt, 30 cycles from the presets on commit 0da6a6b's deck: 256 s of CPU with KLU against 327 s without, 7,411 against 7,409 time points, and vc1 and vc2 within 0.20 and 0.32 mV of each other over the whole run (1.2075 V and 0.8140 V at its end). The tables above were run without KLU. KLU breaks .noise (tool notes), and none of these decks runs it; the fit decks keep the default solver.
+The loop deck, and so the kick, cold-start and ripple decks, use KLU, ngspice's sparse solver (`.options klu`). The loop deck at tt, 30 cycles from the presets on commit 0da6a6b's deck: 256 s of CPU with KLU against 327 s without, 7,411 against 7,409 time points, and vc1 and vc2 within 0.20 and 0.32 mV of each other over the whole run (1.2075 V and 0.8140 V at its end). The whole loop bench at ff_cold on KLU (signoff sim of commit d81fed4, committed fit): pfd1 error 6.762 ps, pfd2 error 21.831 ps, split 26.295 ps and settling 56.58 / 64.00 ns, against 6.765, 21.85, 26.33 and 56.58 / 64.00 in the base run without it, for 1,741 s of CPU against 2,300 s. The tables above were run without KLU. KLU breaks .noise (tool notes), and none of these decks runs it; the fit decks keep the default solver.
 
 ## Kick bench
 
