@@ -62,7 +62,7 @@ The rates bench runs the dummy step in the wide setting as well, which the fit d
 
 ## Solver
 
-The loop deck, and so the kick, cold-start and ripple decks, use KLU, ngspice's sparse solver (`.options klu`). The loop deck at tt, 30 cycles from the presets on commit 0da6a6b's deck: 256 s of CPU with KLU against 327 s without, 7,411 against 7,409 time points, and vc1 and vc2 within 0.20 and 0.32 mV of each other over the whole run (1.2075 V and 0.8140 V at its end). The whole loop bench at ff_cold on KLU (signoff sim of commit d81fed4, committed fit): pfd1 error 6.762 ps, pfd2 error 21.831 ps, split 26.295 ps and settling 56.58 / 64.00 ns, against 6.765, 21.85, 26.33 and 56.58 / 64.00 in the base run without it, for 1,741 s of CPU against 2,300 s. The tables above were run without KLU. KLU breaks .noise (tool notes), and none of these decks runs it; the fit decks keep the default solver.
+The loop deck, and so the kick, cold-start and ripple decks, use KLU, ngspice's sparse solver (`.options klu`). The loop deck at tt, 30 cycles from the presets on commit 0da6a6b's deck: 256 s of CPU with KLU against 327 s without, 7,411 against 7,409 time points, and vc1 and vc2 within 0.20 and 0.32 mV of each other over the whole run (1.2075 V and 0.8140 V at its end). The whole loop bench at ff_cold on KLU (signoff sim of commit d81fed4, committed fit): pfd1 error 6.762 ps, pfd2 error 21.831 ps, split 26.295 ps and settling 56.58 / 64.00 ns, against 6.765, 21.85, 26.33 and 56.58 / 64.00 in the base run without it, for 1,741 s of CPU against 2,300 s. The kick bench on KLU (CI's sign-off run of commit 87b805f) moves further: Q 0.713, 0.789 and 0.954 at tt, ss_hot and ff_cold against 0.700, 0.788 and 0.940 in the base runs, WN1 2.94e7, 4.10e7 and 4.62e7 rad/s against 2.87e7, 4.10e7 and 4.52e7, and the model's rate error 18.2, 9.1 and 48.5% against 16.6, 9.1 and 47.5%. A change of the linear solver alone, which leaves the loop bench's figures within 0.04 ps, moves tt's and ff_cold's kick rates by 2%, another sign that those kick figures rest on differences that the simulator resolves only roughly. The tables above were run without KLU. KLU breaks .noise (tool notes), and none of these decks runs it; the fit decks keep the default solver.
 
 ## Kick bench
 
