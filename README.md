@@ -119,26 +119,26 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 | Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
-The table above is the sign-off run of commit f23e7cc, made before every deck that rests on charges of
-a few fC took ngspice's chgtol at 0.1 fC (doc/notes/convergence.md). On those options the loop, kick
-and fit figures move: the bench runs of the convergence note give Q by kicks 0.700, 0.788 and 0.940 at
-tt, ss_hot and ff_cold (0.818 at ff_cold with the step halved, so that figure is not converged and the
-kick_q row is open), loop two's error 7.25, 14.74 and 21.85 ps and the model's settling 1.2, 7.5 and
-13.1% off the transistors. Each loop deck takes 1,500 to 2,300 s of CPU on them and each fit of the
-model 1,100 to 1,300 s, so the loop bench now reads the committed fit of its corner, which is identical
-to its own fit, and fails when that fit is stale. .ci/run on a clean clone of commit cffc092 was started on a machine shared with these runs, and its
-loop bench was stopped by mistake part way, so that run gives no whole sign-off and the table was not
-rebuilt from it.
+The table above is CI's sign-off run of commit 6d5d0c0 on a clean clone (RUN_TIME). Every deck
+that rests on charges of a few fC takes ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and
+the loop deck and those built on it run on KLU. The loop, model and kick benches read the committed
+fit of their corner (make fits) and refuse a fit older than the cells, top or layout; the rates bench
+simulates the lock point's loop numbers afresh at every corner. Q by kicks is 0.713, 0.789 and 0.954
+at tt, ss_hot and ff_cold; the ff_cold figure moves to 0.818 with the largest step halved, so it is not
+converged and the kick_q row is open. The convergence note covers the loop bench at three corners and
+the kick bench at ff_cold with the step halved; the reltol runs, the kick bench at tt and ss_hot and
+the cold start were not rerun on these options.
 SIGNOFF OPEN means that every item that failed is on signoff/pending: the project's own rows on the
 pump's budgets (small-signal gain and its spread, the dummy's offset, coupling, follower speed and
 damping, the lone-pulse match at ss_hot and the rate down from above the window), on loop two's static
 error, and on the kick bench's transistor Q at ff_cold, residual of one pole and model figures, each
-with its figure. The flow rows sit in the tt column because the flow bench runs once and times its slow
+with its figure; at ff_cold the three dummy rows print no figure, because the wide setting's follower
+there rings and its fit is refused. The flow rows sit in the tt column because the flow bench runs once and times its slow
 and fast corners itself. Stretch rows gate nothing (doc/notes/stretch-rows.md). signoff/pending also
 lists what is missed outside the rows (the pump's charge after a move, the 630 MHz margin at ss_cold,
 tapmatch at ff_hot, the tt lock point near the centring threshold, the loop's swing at the ss_cold
 crossing, the model's settling within 10% at ff_cold, the dummy follower's miss, the convergence runs
-not yet made and 2 MHz supply ripple on the shared options) and the parts not built yet (the
+not yet made, 2 MHz supply ripple on the shared options and CI's time against 45 minutes) and the parts not built yet (the
 third-order variant and the drawn pump, detector and tap matching blocks).
 
 ## Set-up

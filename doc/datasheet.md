@@ -217,8 +217,8 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 ## Loop settings
 
-The model bench fits both pump settings at each corner and gives the loop numbers at the 500 MHz lock
-point. Model, from the sign-off run of commit ef3d0ae (the lvt line as extracted, every other block
+The committed fit of each corner (make fits, which the model bench reads) holds both pump settings and
+gives the loop numbers at the 500 MHz lock point. Model, from the sign-off run of commit ef3d0ae (the lvt line as extracted, every other block
 schematic). The Q and fn rows judge the lock setting.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
@@ -244,13 +244,16 @@ bench that the planted filter fault is aimed at.
 The kick bench (bench/smallsignal.py) puts 20 fC on each node of the locked transistor loop in a deck
 of its own, from the fit's lock point, and subtracts the unkicked deck. Each rate is the step over the
 area under the response. Every deck of the loop rests on charges of a few fC a cycle, so it runs with
-ngspice's chgtol at 0.1 fC (doc/notes/convergence.md). On those options the transistor loop gives Q
-0.700 and 0.788 and fn 6.51 and 8.28 MHz at tt and ss_hot (bench/convergence.py base runs of commit cffc092). At ff_cold the figure is not
-converged in the time step even so: Q is 0.940 at the deck's 10 ps largest step and 0.818 with it
-halved, so the kick_q row misses there and is open on the pending list with both figures. The earlier
-Q of 0.626 at ff_cold came from ngspice's default tolerances, on which it moved by a factor of two with
-the step. The responses are not one pole (17.5 to 27.6% of the step off it). The model's rates are
-within 20% of the transistors' at tt and ss_hot, and its lock points are 60 to 116 mV off.
+ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and on KLU. On those options the transistor
+loop gives Q 0.713 and 0.789 and fn 6.55 and 8.27 MHz at tt and ss_hot (CI's sign-off run of commit
+6d5d0c0; 0.700 and 0.788 in the convergence note's base runs without KLU). At ff_cold the figure is not
+converged in the time step: Q is 0.954 at the deck's 10 ps largest step (0.940 without KLU) and 0.818
+with it halved, so the kick_q row misses there and is open on the pending list with these figures. The
+quiet run at ff_cold is still settling from the model's lock point, 116 mV from the transistors', when
+the kicks land. The earlier Q of 0.626 at ff_cold came from ngspice's default tolerances, on which it
+moved by a factor of two with the step. The responses are not one pole (17.8 to 27.5% of the step off
+it). The model's rates are within 20% of the transistors' at tt and ss_hot (18.2 and 9.1%), and its
+lock points are 60 to 116 mV off.
 
 ## Pump budgets
 
@@ -381,8 +384,8 @@ in the model, the star in the left-hand panel.
 | Wide setting | 1.82 ps | 4.14 ps | 2.16 ps |
 | First-order loop (vc2 held) | 7.65 ps | 14.50 ps | 8.23 ps |
 
-Model, committed fits of commit cd78e79. The row's own figures come from the model bench's fresh fit
-in the sign-off run and are in the table of rows.
+Model, committed fits of commit cd78e79. The row's own figures come from the model bench in the
+sign-off run, on the committed fits of that commit, and are in the table of rows.
 
 ## Delay line and output
 
