@@ -143,26 +143,26 @@ table. The source column says whether a figure is extracted, schematic or model.
 nothing.
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit f23e7cc (signoff run signoff/sirdll.toml and signoff/vcdl.toml, from .ci/run on a clean clone, 2026-12-22, 50.5 minutes on 8 cores). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit 6d5d0c0 (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-23, 114 minutes on 8 cores, shared with six ripple decks for its first hour and with two for its last 37 minutes). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.295 | 4.211 | 5.585 | ps | extracted line, other blocks schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.753 | 4.301 | 6.762 | ps | extracted line, other blocks schematic |
 | Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.845 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 2.22 | 13.32 | 16.65 | % | model against transistors, extracted line |
+| Model against transistors, settling time of the same phase step | at most 20 | 1.18 | 7.51 | 13.12 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6996 | 0.7106 | 0.739 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.547 | 9.035 | 8.747 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4715 | 0.592 | 0.4386 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4715 | 0.592 | 0.4386 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 6.872 | 5.652 | 3.655 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 6.872 | 5.652 | 3.655 | ps | model fitted on the extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6978 | 0.7089 | 0.7446 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.442 | 8.204 | 8.97 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4741 | 0.6155 | 0.4356 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4741 | 0.6155 | 0.4356 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
@@ -178,30 +178,30 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.295, ss_hot: 4.211, ff_cold: 5.585 | ps | extracted line, other blocks schematic |
-| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 6.798, ss_hot: 15.07, ff_cold: 22.1 | ps | extracted line, other blocks schematic |
-| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 3.002, ss_hot: 28.22, ff_cold: 25.73 | ps | extracted line, other blocks schematic |
-| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2276, ss_hot: 0.48, ff_cold: 0.3311 | V | extracted line, other blocks schematic |
-| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.696, ss_hot: 0.7712, ff_cold: 0.6258 |  | extracted line, other blocks schematic |
-| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.334, ss_hot: 8.03, ff_cold: 5.037 | MHz | extracted line, other blocks schematic |
-| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 17.89, ss_hot: 20.46, ff_cold: 24.71 | % | extracted line, other blocks schematic |
-| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0 | % | extracted line, other blocks schematic |
-| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 167.6, ss_hot: 36.6, ff_cold: 188.2 | % | model against transistors, extracted line |
-| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 52.4, ss_hot: 79.5, ff_cold: 117.1 | mV | model against transistors, extracted line |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6996, ss_hot: 0.7106, ff_cold: 0.7387 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.547, ss_hot: 9.035, ff_cold: 8.745 | MHz | model fitted on the extracted line |
-| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6556, ss_hot: 0.7409, ff_cold: 0.9195 |  | model fitted on the extracted line |
-| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.064, ss_hot: 1.715, ff_cold: 3.424 |  | model fitted on the extracted line |
-| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3478, ss_hot: 0.2253, ff_cold: 0.0181 |  | model fitted on the extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.753, ss_hot: 4.301, ff_cold: 6.762 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 7.278, ss_hot: 14.74, ff_cold: 21.83 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 4.354, ss_hot: 27.51, ff_cold: 26.3 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.224, ss_hot: 0.4808, ff_cold: 0.3326 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7134, ss_hot: 0.7888, ff_cold: 0.9541 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 6.549, ss_hot: 8.27, ff_cold: 7.713 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 17.83, ss_hot: 17.87, ff_cold: 27.47 | % | extracted line, other blocks schematic |
+| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 2.87 | % | extracted line, other blocks schematic |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 18.2, ss_hot: 9.12, ff_cold: 48.47 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 59.8, ss_hot: 67.6, ff_cold: 116.1 | mV | model against transistors, extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | - |  | - |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | - |  | - |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | - |  | - |
 | Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
 | Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
 | Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
 | Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
 | DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
 | Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
-| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 371.8, ss_hot: 318.8, ff_cold: 440 | mV | schematic |
-| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5624, ss_hot: 0.7113, ff_cold: 0.4521 |  | schematic |
-| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1335, ss_hot: -0.0956, ff_cold: 0.0742 |  | schematic |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 372.3, ss_hot: 318.7, ff_cold: 441.1 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5626, ss_hot: 0.7114, ff_cold: 0.453 |  | schematic |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
