@@ -642,8 +642,8 @@ those runs.
      - Rerun on converged decks at tt, ss_hot and ff_cold; the filter and the clk_div-rate
        disturbance are set so that the transistor figure holds the row with margin, and the model
        within 20% of it.
-     - Not covered yet. One rippled and one quiet run now take 2 to 3 hours of CPU each with the
-       shared options, and none was run at any corner on them (signoff/pending).
+     - Not covered yet. A rippled and a quiet deck take well over 6,500 s of CPU each on the shared
+       options; those at tt, ss_hot and ff_cold were started and not finished (signoff/pending).
    * - V8
      - Once the follower fit refused a trace that it misses by over half the step (V5), the rates
        bench stopped at ff_cold, where the wide setting's follower on node 1 rings at a damping near
