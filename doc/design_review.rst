@@ -642,8 +642,9 @@ those runs.
      - Rerun on converged decks at tt, ss_hot and ff_cold; the filter and the clk_div-rate
        disturbance are set so that the transistor figure holds the row with margin, and the model
        within 20% of it.
-     - Not covered yet. A rippled and a quiet deck take well over 6,500 s of CPU each on the shared
-       options; those at tt, ss_hot and ff_cold were started and not finished (signoff/pending).
+     - In part. make ripple-2mhz at tt on the shared options: 9.10 ps, the model's 2 MHz part 14.2%
+       under (ripple note). ss_hot and ff_cold, at about 7,000 s of CPU a deck, were not finished
+       (signoff/pending).
    * - V8
      - Once the follower fit refused a trace that it misses by over half the step (V5), the rates
        bench stopped at ff_cold, where the wide setting's follower on node 1 rings at a damping near

@@ -138,7 +138,7 @@ and fast corners itself. Stretch rows gate nothing (doc/notes/stretch-rows.md). 
 lists what is missed outside the rows (the pump's charge after a move, the 630 MHz margin at ss_cold,
 tapmatch at ff_hot, the tt lock point near the centring threshold, the loop's swing at the ss_cold
 crossing, the model's settling within 10% at ff_cold, the dummy follower's miss, the convergence runs
-not yet made, 2 MHz supply ripple on the shared options and CI's time against 45 minutes) and the parts not built yet (the
+not yet made, 2 MHz supply ripple at ss_hot and ff_cold on the shared options (tt gives 9.10 ps, doc/notes/ripple-transistors.md) and CI's time against 45 minutes) and the parts not built yet (the
 third-order variant and the drawn pump, detector and tap matching blocks).
 
 ## Set-up

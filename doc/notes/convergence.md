@@ -90,6 +90,6 @@ CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 
 ## Not run
 
 - The cold start's lock time at any setting. make coldstart was not rerun on the shared options.
-- make ripple-2mhz at any corner. The rippled and quiet decks at tt, ss_hot and ff_cold were started on KLU and stopped unfinished after 6,480 s (tt) and 4,500 s (ss_hot, ff_cold) of CPU a deck, paused while CI ran beside them; each 773-cycle deck takes well over 6,500 s of CPU on the shared options.
+- make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base run on the shared options and KLU finished at tt (9.10 ps rippled less quiet, 14,022 s of CPU for both decks, doc/notes/ripple-transistors.md); those at ss_hot and ff_cold were stopped unfinished after about 5,100 s of CPU a deck.
 - The kick bench at tt and ss_hot with the step halved or with reltol 1e-4, and the loop bench at ss_hot with reltol 1e-4 (its fit stopped, above).
 - The reltol runs of the loop bench at tt and ff_cold and of the kick bench at ff_cold, which were stopped unfinished.

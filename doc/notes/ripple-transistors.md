@@ -55,3 +55,17 @@ Both corners stay under the row's 10 ps on transistors, but the model's 2 MHz pa
 also puts the transistors' WN1 well under the model's (188%, the note on the small-signal rates), and
 below fn the ripple that reaches the output scales with how slowly the loop follows, so the two misses
 are likely one. The runs with a quiet deck beside them and two whole periods are still to do.
+
+## 2 MHz at tt on the shared charge options
+
+`make ripple-2mhz CORNER=tt` on commit d81fed4 (loop deck with chgtol 0.1 fC and KLU, committed tt fit): band 2, start 60 ps short at vc 0.985 V, 20 mV p-p 2 MHz on vddl from 44 ns to 1546 ns, a rippled and a quiet deck side by side, periods 2 and 3 measured. 14,022 s of CPU for both decks (9.07 s a reference cycle a deck), run on a machine shared with CI for part of the time.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| Rippled less quiet, peak to peak | 9.10 ps | |
+| 2 MHz part of rippled less quiet | 8.71 ps | 7.47 ps (2 MHz part of the model's offsets) |
+| Rippled run alone, peak to peak | 11.26 ps | 7.57 ps |
+| Quiet run alone, peak to peak | 2.85 ps | |
+| Phase of the 2 MHz part to the ripple | -85 deg | -96 deg |
+
+The difference of 9.10 ps stays under the row's 10 ps and matches the earlier 9.02 ps (default options) and 9.06 ps (chgtol 1e-16 added), so this figure barely moves with the options. The model's 2 MHz part is 14.2% under the transistors', inside the plan's 20%, and the model's own row gives 7.57 ps. The rippled run alone is 11.26 ps p-p, because it also holds the quiet run's 2.85 ps clk_div-rate disturbance. The ss_hot and ff_cold runs were started beside it and stopped unfinished after about 5,100 s of CPU a deck.
