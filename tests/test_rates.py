@@ -216,6 +216,8 @@ def test_a_step_error_other_than_a_refusal_ends_the_bench(monkeypatch):
     monkeypatch.setattr(bench.fitting, "pump_step", garbled)
     with pytest.raises(ValueError, match="no samples"):
         bench.step_or_refusal()
-    monkeypatch.setattr(bench.fitting, "pump_step", lambda *args: (_ for _ in ()).throw(
-        bench.fitting.FollowerRefused("on a bound")))
+
+    def refused(*args):
+        raise bench.fitting.FollowerRefused("on a bound")
+    monkeypatch.setattr(bench.fitting, "pump_step", refused)
     assert isinstance(bench.step_or_refusal(), bench.fitting.FollowerRefused)
