@@ -21,7 +21,7 @@ STATIC_LIMIT = 1.0           # ps, for a static timing offset
 # STATIC_LIMIT. The split of the halves is a static offset of the line's taps, so it is held
 # to the static errors' ps.
 BENCHES = {
-    "loop": dict(command=["bench/loop.py"],
+    "loop": dict(command=["bench/loop.py", "--fresh"],
                  figures=[("static_phase_error_ps", "ps"), ("pfd2_error_ps", "ps"), ("split_ps", "ps"),
                           ("settling_ns", "share"), ("model_settling_ns", "share")]),
     "kick": dict(command=["bench/smallsignal.py", "--jobs", "3"],

@@ -5,7 +5,6 @@ import json
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,19 +12,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import fit as fitting  # noqa: E402
-from model.loop import lock_point, run_from  # noqa: E402
-from sim import benches, line, measure, netlist, spice, stimulus  # noqa: E402
+from model.loop import run_from  # noqa: E402
+from sim import line, measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
 START_AT = 4e-9
-# Two decks side by side. The step from the presets gives the settling, which ends by 70 ns at
-# every corner, and its last 32 cycles give the final value that the step settles to. The lock
-# deck starts at the transistors' committed lock (make locks) and gives the static figures over
-# its last 32 cycles: the step's own last cycles lay on a slow tail at tt, 1.6 ps of pfd1 error
-# between cycles 100 and 150 of the 150-cycle deck that did both (doc/notes/convergence.md).
-CYCLES = 80
-LOCK_DECK_CYCLES = 48
-LOCK_TAIL = 32
+CYCLES = 150
 STEP = spice.largest_step(10e-12)
 CENTRE = 0.9
 
@@ -57,12 +49,11 @@ def search_band(table, period, threshold):
     return band, lock_vc(band)
 
 
-def deck(header, cells, corner, band, period, cycles, step, operating_point=False, start_vc=None,
-         start_nodes=None):
+def deck(header, cells, corner, band, period, cycles, step, operating_point=False, start_vc=None):
     """The closed loop from the start-up's own state: presets closed, so vc1 = vc2 = vss, in
     the band the search ends in. The presets open and both detectors arm at START_AT.
     With start_vc, one voltage or a (vc1, vc2) pair, the presets stay open and the nodes start
-    there instead, and start_nodes maps more of the top's nodes (xcp1.rep) to their start."""
+    there instead."""
     vdd = corner["vdd"]
     stop = START_AT + cycles * period
     bits = [(band >> i) & 1 for i in range(3)]
@@ -104,10 +95,6 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
             lines += [f"vhold{n} xdll.vc{n} 0 {vc:.4f}" for n, vc in zip((1, 2), starts)]
         else:
             lines += [f".ic v(xdll.vc1)={starts[0]:.4f} v(xdll.vc2)={starts[1]:.4f}"]
-            if start_nodes:
-                lines += [".ic " + " ".join(f"v(xdll.{node})={v:.4f}" for node, v in start_nodes.items())]
-    elif start_nodes:
-        raise ValueError("start_nodes without start_vc")
     lines += [
               ".control",
               "set num_threads=1"]
@@ -232,26 +219,17 @@ def write_cycles(path, series):
             writer.writerow([f"{v:.6g}" for v in row])
 
 
-def run_deck(text, work, name):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(text, work, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="cycles of the step from the presets")
-    parser.add_argument("--lock-cycles", type=int, default=LOCK_DECK_CYCLES,
-                        help="cycles of the deck from the transistors' committed lock")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--fref", type=float, default=FREF, help="reference frequency in Hz")
     parser.add_argument("--armed-short", type=float, default=None,
-                        help="start the step with the presets open and the line this many seconds short of the period")
+                        help="start with the presets open and the line this many seconds short of the period")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells replaced by their behavioural stand-ins")
     parser.add_argument("--fresh", action="store_true", help="fit the model afresh instead of the committed fit")
     parser.add_argument("--reuse", action="store_true",
-                        help="measure the run folder's last fit and loop runs again, cut to --cycles and --lock-cycles")
+                        help="measure the run folder's last fit and loop run again, cut to --cycles")
     args = parser.parse_args()
 
     corner = spice.run_corner()
@@ -265,8 +243,6 @@ def main():
         cells = netlist.swap(cells, stand_ins)
 
     period = 1 / args.fref
-    if args.lock_cycles < LOCK_TAIL + 8:
-        raise SystemExit(f"--lock-cycles {args.lock_cycles}: {LOCK_TAIL + 8} at least")
 
     # MODEL FITTED AT THIS CORNER
     # The committed fit, made by make fits from the same decks and identical to a fit made here
@@ -294,69 +270,48 @@ def main():
     band, lock_vc = search_band(table, period, fit["thresholds"]["mean_centre"])
     start_vc = None
     if args.armed_short is None:
-        print(f"# band {band}, lock near vc {lock_vc:.3f} V; step from the presets at vss")
+        print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
     else:
         delays = table["out"][band]
         start_vc = float(np.interp(period - args.armed_short, delays, table["vcs"]))
-        print(f"# band {band}, lock near vc {lock_vc:.3f} V; step from {args.armed_short * 1e12:.0f} ps short "
+        print(f"# band {band}, lock near vc {lock_vc:.3f} V; start {args.armed_short * 1e12:.0f} ps short "
               f"at vc {start_vc:.3f} V with the presets open")
 
-    # THE TRANSISTORS' LOCK
-    # The committed lock of make locks at this corner and 500 MHz, refused when older than the
-    # cells, top or layout; at another frequency the lock deck starts from the fit's lock point.
-    if args.fref == FREF:
-        lock = benches.load("smallsignal").committed_lock(name)
-        lock_from = f"the transistors' lock (model/locks/{name}.json)"
-    else:
-        _, *fit_vc = lock_point(fit, args.fref, band=band)
-        lock = {"vc1": round(fit_vc[0], 4), "vc2": round(fit_vc[1], 4)}
-        lock_from = "the fit's lock point"
-    lock_pair = (lock["vc1"], lock["vc2"])
-    lock_nodes = {node: v for node, v in lock.items() if node not in ("vc1", "vc2")}
-    print(f"# lock deck: {args.lock_cycles} cycles from {lock_from}, vc1 {lock_pair[0]:.4f} V, "
-          f"vc2 {lock_pair[1]:.4f} V, presets open; static figures over its last {LOCK_TAIL}")
-
-    # CLOSED LOOP, BOTH DECKS SIDE BY SIDE
-    decks = {"step": dict(cycles=args.cycles, start_vc=start_vc, start_nodes=None),
-             "lock": dict(cycles=args.lock_cycles, start_vc=lock_pair, start_nodes=lock_nodes)}
-    cpu = {}
+    # CLOSED LOOP
     if args.reuse:
-        cpu = {label: float("nan") for label in decks}
+        cpu = float("nan")
     else:
-        for label, options in decks.items():
-            spice.run(deck(header, cells, corner, band, period, options["cycles"], STEP, operating_point=True,
-                           start_vc=options["start_vc"]), work / label, "op")
-            check_operating_point(work / label / "op.txt", corner["vdd"])
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            futures = {label: pool.submit(run_deck, deck(header, cells, corner, band, period, options["cycles"],
-                                                         STEP, start_vc=options["start_vc"],
-                                                         start_nodes=options["start_nodes"]), work / label, "loop")
-                       for label, options in decks.items()}
-            cpu = {label: future.result() for label, future in futures.items()}
-    data = {label: cut(spice.read_wrdata(work / label / "loop.dat"), START_AT + options["cycles"] * period)
-            for label, options in decks.items()}
-    for label, options in decks.items():
-        print(f"# {label} deck: {options['cycles']} cycles, {len(data[label]['time'])} time points, "
-              f"{cpu[label]:.1f} s CPU")
+        spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True,
+                       start_vc=start_vc), work, "op")
+        check_operating_point(work / "op.txt", corner["vdd"])
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, start_vc=start_vc), work, "loop")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    data = cut(spice.read_wrdata(work / "loop.dat"), START_AT + args.cycles * period)
+    steps = len(data["time"])
 
-    # STATIC FIGURES FROM THE LOCK DECK
-    result, lock_series = figures(data["lock"], corner["vdd"], period, START_AT, cycles=LOCK_TAIL)
+    tail = min(32, args.cycles // 2)
+    result, series = figures(data, corner["vdd"], period, START_AT, cycles=tail)
+
+    print(f"# loop run: {args.cycles} cycles, {steps} time points, {cpu:.1f} s CPU")
     print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over the last "
-          f"{LOCK_TAIL} cycles; vc1 {result['vc1_min']:.3f}..{result['vc1_max']:.3f} V, "
+          f"{tail} cycles; vc1 {result['vc1_min']:.3f}..{result['vc1_max']:.3f} V, "
           f"vc2 {result['vc2_min']:.3f}..{result['vc2_max']:.3f} V")
     print(f"# line delay {result['delay_periods_min']:.3f} to {result['delay_periods_max']:.3f} periods")
+    print(f"locked = {result['locked']}")
     print(f"static_phase_error_ps = {result['static_phase_error_ps']:.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
 
     # LOOP TWO AND THE HALVES
-    # A run that gives no figure here still goes on to the settling, and these rows then fail as
-    # not measured.
+    # A run that gives no figure here still goes on to the comparison, and these rows then fail
+    # as not measured.
     try:
-        two, columns = loop_two(data["lock"], corner["vdd"], period, lock_series["time"], cycles=LOCK_TAIL)
+        two, columns = loop_two(data, corner["vdd"], period, series["time"], cycles=tail)
     except ValueError as error:
         print(f"# loop two: {error}")
     else:
-        lock_series.update(error2=columns["error2"], split=columns["split"])
+        series.update(error2=columns["error2"], split=columns["split"])
         print(f"# pfd2 error {two['mean_pfd2_error_ps']:+.2f} ps mean (positive: outm late); halves D1 "
               f"{two['first_ps']:.2f} ps, D2 {two['second_ps']:.2f} ps, D2 - D1 {two['mean_split_ps']:+.2f} ps")
         print(f"# cycle means vc1 {two['vc1_mean']:.4f} V, vc2 {two['vc2_mean']:.4f} V, vc1 - vc2 "
@@ -365,39 +320,18 @@ def main():
         print(f"split_ps = {two['split_ps']:.3f}")
         print(f"split_v = {two['split_v']:.4f}")
         print(f"lock_margin_v = {two['lock_margin_v']:.4f}")
-    write_cycles(work / "lock_cycles.csv", lock_series)
-
-    # THE STEP FROM THE PRESETS
-    tail = min(32, args.cycles // 2)
-    step_result, series = figures(data["step"], corner["vdd"], period, START_AT, cycles=tail)
-    print(f"# step: error {step_result['mean_error_ps']:+.2f} ps mean, {step_result['error_pp_ps']:.2f} ps p-p "
-          f"over its last {tail} cycles")
-    try:
-        _, step_columns = loop_two(data["step"], corner["vdd"], period, series["time"], cycles=tail)
-        series.update(error2=step_columns["error2"], split=step_columns["split"])
-    except ValueError as error:
-        print(f"# step, loop two: {error}")
     write_cycles(work / "loop_cycles.csv", series)
-    try:
-        measured = measure.settling_time(series["time"], series["error"], START_AT, tail=tail)
-    except ValueError as error:
-        measured = None
-        print(f"# settling: {error}")
-    # Locked: the step from the presets settles inside its run, and the lock deck's last cycles
-    # hold the lock (error, both nodes, flags and one period of delay).
-    print(f"locked = {int(bool(result['locked']) and measured is not None)}")
-    if measured is None:
-        return
 
     # MODEL AGAINST TRANSISTORS FROM THE SAME START
-    # A model run that has not settled gives no figure, and the row then fails as not measured.
+    # A run that has not settled gives no figure, and the row then fails as not measured.
     start = 0.0 if start_vc is None else start_vc
     run = run_from(fit, args.fref, band, start, start, START_AT, args.cycles)
     write_cycles(work / "model_cycles.csv", run)
     try:
+        measured = measure.settling_time(series["time"], series["error"], START_AT, tail=tail)
         modelled = measure.settling_time(run["time"], run["error"], START_AT)
     except ValueError as error:
-        print(f"# model settling: {error}")
+        print(f"# settling: {error}")
         return
     difference = (modelled - measured) / measured * 100
     print(f"# settling to 10% of the step: transistors {measured * 1e9:.1f} ns, model {modelled * 1e9:.1f} ns "

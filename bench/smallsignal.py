@@ -24,7 +24,7 @@ closed_loop = benches.load("loop")
 coldstart = benches.load("coldstart")
 
 FREF = 500e6
-SETTLE_CYCLES = 8            # from the transistors' committed lock, presets open
+SETTLE_CYCLES = 20           # from the model's lock point, presets open
 CHARGE = 20e-15
 KICK_CURRENT = 100e-6
 KICK_EDGE = 20e-12
@@ -36,12 +36,6 @@ PUMP_NODES = ("dummy", "nbias", "rep")
 RUNS = ("quiet",) + NODES    # one deck a kicked node, each less the quiet one
 STEP_CYCLES = 150
 LOCK_CYCLES = 16             # the quiet run's last cycle means, its lock point
-# The lock run (make locks): the quiet deck from the model's lock point, long enough that vc1,
-# whose time constant is about 1/WN1 (25 to 35 ns), has settled, and the pumps' slow nodes
-# (nbias behind 0.2 pF, rep behind 147 kohm) with it. Its last cycle means start every kick deck.
-LOCK_RUN_CYCLES = 200
-LOCKS = ROOT / "model" / "locks"
-START_NODES = NODES + tuple(f"xcp{n}.{node}" for n in (1, 2) for node in PUMP_NODES)
 
 
 # MEASUREMENT
@@ -117,31 +111,23 @@ def pulse_width(charge=CHARGE, current=KICK_CURRENT, edge=KICK_EDGE):
     return width
 
 
-def deck(header, cells, corner, band, period, start, kicked=None, operating_point=False, stop=None):
-    """The loop deck from start with the presets open, and a charge on the node kicked, if any.
-    start maps vc1, vc2 and any of the pumps' own nodes (START_NODES) to their voltages at t = 0;
-    a (vc1, vc2) pair starts the control nodes alone. Every run carries both kick sources, so the
-    decks differ in one amplitude. stop defaults to the kick's window."""
-    start = dict(zip(NODES, start)) if not isinstance(start, dict) else dict(start)
-    unknown = sorted(set(start) - set(START_NODES))
-    if unknown or any(node not in start for node in NODES):
-        raise ValueError(f"start {sorted(start)}: vc1 and vc2, and only nodes of {START_NODES}")
-    stop = stop_time(period) if stop is None else stop
+def deck(header, cells, corner, band, period, start_vc, kicked=None, operating_point=False):
+    """The loop deck from start_vc (vc1, vc2) with the presets open, and a charge on the node
+    kicked, if any. Every run carries both kick sources, so the decks differ in one amplitude."""
+    stop = stop_time(period)
     cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
-    pumps = {node: start[node] for node in START_NODES[len(NODES):] if node in start}
     base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
-                            operating_point=operating_point, start_vc=(start["vc1"], start["vc2"]),
-                            start_nodes=pumps)
+                            operating_point=operating_point, start_vc=start_vc)
     if operating_point:
         return base
     if kicked not in (None,) + NODES:
         raise ValueError(f"no node {kicked!r} to kick")
     width = pulse_width()
-    begin = kick_time(period)
+    start = kick_time(period)
     sources = ["* CHARGE KICKS BEHIND 1 GOHM"]
     for node in NODES:
         amplitude = KICK_CURRENT if node == kicked else 0.0
-        sources += [f"ikick_{node} 0 xdll.{node} pulse(0 {amplitude:.6g} {begin:.6g} {KICK_EDGE:.6g} "
+        sources += [f"ikick_{node} 0 xdll.{node} pulse(0 {amplitude:.6g} {start:.6g} {KICK_EDGE:.6g} "
                     f"{KICK_EDGE:.6g} {width:.6g} 1)",
                     f"rkick_{node} xdll.{node} 0 {KICK_SOURCE_OHMS:.6g}"]
     saved = ["xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2"]
@@ -157,9 +143,9 @@ def deck(header, cells, corner, band, period, start, kicked=None, operating_poin
     return head + "\n" + "\n".join(sources) + "\n.control\n" + tail
 
 
-def run_deck(header, cells, corner, band, period, start, work, kicked, stop=None):
+def run_deck(header, cells, corner, band, period, start_vc, work, kicked):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, cells, corner, band, period, start, kicked, stop=stop), work, "smallsignal")
+    spice.run(deck(header, cells, corner, band, period, start_vc, kicked), work, "smallsignal")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -250,59 +236,6 @@ def with_dummy(fit, corner, work):
     return load_fit(merged)
 
 
-# LOCK POINT ON TRANSISTORS
-
-def lock_means(times, waves, bounds, cycles=LOCK_CYCLES):
-    """Each wave's mean over the last `cycles` whole cycles between bounds, and its drift: that
-    mean less the mean over the `cycles` before them. waves maps a name to its samples."""
-    bounds = measure._increasing(measure._vector(bounds, "bounds"), "bounds")
-    if cycles < 1 or bounds.size < 2 * cycles + 1:
-        raise ValueError(f"{bounds.size - 1} cycles for two groups of {cycles}")
-    means, drift = {}, {}
-    for name, wave in waves.items():
-        values = measure.cycle_means(times, wave, bounds)
-        means[name] = float(np.mean(values[-cycles:]))
-        drift[name] = means[name] - float(np.mean(values[-2 * cycles:-cycles]))
-    return means, drift
-
-
-def lock_record(corner, start, means, drift, cycles, cpu, sources):
-    """The committed lock of a corner, as make locks writes it."""
-    return {"generator": f"python3 bench/smallsignal.py --corner {corner} --lock (make locks): {cycles} cycles "
-                         f"of the quiet kick deck from the fit's lock point with the presets open; each node's "
-                         f"mean over the last {LOCK_CYCLES} cycles, and its drift from the {LOCK_CYCLES} before",
-            "corner": corner, "sources": sources, "cycles": cycles, "cpu_s": round(cpu, 1),
-            "start": {node: round(v, 4) for node, v in start.items()},
-            "nodes": {node: round(means[node], 5) for node in START_NODES},
-            "drift_mv": {node: round(drift[node] * 1e3, 3) for node in START_NODES}}
-
-
-def committed_lock(corner, folder=LOCKS):
-    """The transistors' committed lock at a corner, refused when missing, garbled or older than
-    the cells, top or layout that it was run on."""
-    path = Path(folder) / f"{corner}.json"
-    if not path.is_file():
-        raise spice.SpiceError(f"no lock {path}: run make locks")
-    data = json.loads(path.read_text())
-    for key in ("generator", "corner", "sources", "nodes"):
-        if key not in data:
-            raise ValueError(f"{path}: no {key}")
-    if data["corner"] != corner:
-        raise spice.SpiceError(f"{path} holds the lock of {data['corner']}")
-    nodes = data["nodes"]
-    for node in START_NODES:
-        value = nodes.get(node)
-        if not isinstance(value, (int, float)) or not np.isfinite(value):
-            raise ValueError(f"{path}: {node} is {value!r}")
-    now = fitting.source_hashes()
-    then = data["sources"]
-    changed = sorted([name for name, digest in then.items() if now.get(name) != digest]
-                     + [name for name in now if name not in then])
-    if not then or changed:
-        raise spice.SpiceError(f"{path} is older than {', '.join(changed) or 'its sources'}: run make locks")
-    return {node: float(nodes[node]) for node in START_NODES}
-
-
 # MAIN
 
 def main():
@@ -316,10 +249,6 @@ def main():
     parser.add_argument("--jobs", type=int, default=len(RUNS), help="ngspice processes at a time")
     parser.add_argument("--dummy", action="store_true",
                         help="measure each pump's dummy follower at this corner and carry it into the fit")
-    parser.add_argument("--lock", action="store_true",
-                        help="run the quiet deck from the fit's lock point for LOCK_RUN_CYCLES and write the "
-                             "transistors' lock to model/locks/CORNER.json (make locks)")
-    parser.add_argument("--lock-out", type=Path, default=None, help="with --lock, default model/locks/CORNER.json")
     args = parser.parse_args()
 
     os.environ["SIGNOFF_CORNER"] = args.corner
@@ -340,46 +269,13 @@ def main():
     table = {"vcs": halves["vcs"],
              "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
     band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
-    _, *fit_vc = lock_point(fit, FREF, band=band)
-    fit_start = {node: round(v, 4) for node, v in zip(NODES, fit_vc)}
+    _, *start_vc = lock_point(fit, FREF, band=band)
+    start_vc = tuple(round(v, 4) for v in start_vc)
     kick = kick_time(period)
     stop = stop_time(period)
-
-    # LOCK RUN
-    if args.lock:
-        lock_stop = closed_loop.START_AT + LOCK_RUN_CYCLES * period
-        print(f"# {args.corner}: band {band}; lock run of {LOCK_RUN_CYCLES} cycles from the fit's lock point, "
-              f"vc1 {fit_start['vc1']:.3f} V, vc2 {fit_start['vc2']:.3f} V, presets open")
-        header = spice.run_header()
-        cells = spice.cells_netlist()
-        check = work / "op_lock"
-        spice.run(deck(header, cells, corner, band, period, fit_start, operating_point=True), check, "op")
-        closed_loop.check_operating_point(check / "op.txt", vdd)
-        cpu = run_deck(header, cells, corner, band, period, fit_start, work / "lock", None, stop=lock_stop)
-        data = spice.read_wrdata(work / "lock" / "smallsignal.dat")
-        refs = measure.rising_edges(data["time"], data["v(xdll.refr)"], vdd / 2)
-        bounds = refs[(refs > closed_loop.START_AT) & (refs + period <= data["time"][-1])]
-        means, drift = lock_means(data["time"], {node: data[f"v(xdll.{node})"] for node in START_NODES}, bounds)
-        record = lock_record(args.corner, fit_start, means, drift, LOCK_RUN_CYCLES, cpu, fitting.source_hashes())
-        out = args.lock_out or LOCKS / f"{args.corner}.json"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(record, indent=1) + "\n")
-        for node in START_NODES:
-            print(f"# {node:<12} {means[node]:.4f} V, drift {drift[node] * 1e3:+.2f} mV over the last "
-                  f"{LOCK_CYCLES} cycles")
-        print(f"# lock run: {len(data['time'])} time points, {cpu:.1f} s CPU; wrote {out}")
-        return
-
-    # START AT THE TRANSISTORS' LOCK
-    # The committed lock of make locks, refused when older than the cells, top or layout. From
-    # the model's lock point (60 to 116 mV away) the quiet run was still settling through the
-    # kicks, and the kicked run less the quiet one was a difference along a moving path.
-    start = committed_lock(args.corner)
-    print(f"# {args.corner}: band {band}; start at the transistors' lock (model/locks/{args.corner}.json), "
-          f"vc1 {start['vc1']:.4f} V, vc2 {start['vc2']:.4f} V, the pumps' slow nodes with them, presets open "
-          f"(the fit's lock point is vc1 {fit_start['vc1']:.3f} V, vc2 {fit_start['vc2']:.3f} V); "
-          f"{CHARGE * 1e15:.0f} fC on one node at {kick * 1e9:.1f} ns; stop {stop * 1e9:.0f} ns "
-          f"({int(np.ceil(stop * FREF))} cycles)")
+    print(f"# {args.corner}: band {band}; start at the fit's lock point, vc1 {start_vc[0]:.3f} V, vc2 "
+          f"{start_vc[1]:.3f} V, presets open; {CHARGE * 1e15:.0f} fC on one node at {kick * 1e9:.1f} ns; "
+          f"stop {stop * 1e9:.0f} ns ({int(np.ceil(stop * FREF))} cycles)")
 
     # TRANSISTORS
     if args.only == "step" and not args.reuse:
@@ -393,10 +289,10 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         # one operating point a process, so that two decks started side by side share no folder
         check = work / ("op_" + "_".join(runs))
-        spice.run(deck(header, cells, corner, band, period, start, operating_point=True), check, "op")
+        spice.run(deck(header, cells, corner, band, period, start_vc, operating_point=True), check, "op")
         closed_loop.check_operating_point(check / "op.txt", vdd)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start, work / name,
+            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start_vc, work / name,
                                          None if name == "quiet" else name) for name in runs}
             for name, future in futures.items():
                 (work / name / "cpu.txt").write_text(f"{future.result():.1f}\n")
@@ -440,13 +336,8 @@ def main():
     except ValueError as why:
         model = None
         print(f"# model: no rate from its kicked response ({why})")
-    # The quiet run's own lock is read at its end, and its drift from the start is printed: a
-    # quiet run that moves through the kicks makes each difference one along a moving path.
+    # The quiet run starts at the model's lock point, so its own lock is read at its end.
     quiet_lock = {node: float(np.mean(quiet_means[node][-LOCK_CYCLES:])) for node in NODES}
-    for node in NODES:
-        early = quiet_means[node][(centres > kick) & (centres < kick + LOCK_CYCLES * period)]
-        print(f"# quiet {node}: {start[node]:.4f} V at the start, {np.mean(early):.4f} V over the {LOCK_CYCLES} "
-              f"cycles after the kick, {quiet_lock[node]:.4f} V over the last {LOCK_CYCLES}")
     model_lock = model_lock_point(fit, FREF)
     print(f"# quiet lock over its last {LOCK_CYCLES} cycles: vc1 {quiet_lock['vc1']:.3f} V, "
           f"vc2 {quiet_lock['vc2']:.3f} V; "

@@ -117,19 +117,3 @@ def test_cut_keeps_the_run_up_to_its_stop():
     assert loop.cut(data, 10e-9)["v(a)"].size == 11
     with pytest.raises(spice.SpiceError):
         loop.cut(data, 12e-9)
-
-
-def test_lock_deck_starts_more_nodes_with_the_pair():
-    deck = loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 4, 10e-12, start_vc=(0.81, 0.93),
-                     start_nodes={"xcp1.rep": 0.8, "xcp2.nbias": 0.61})
-    rows = deck.splitlines()
-    assert ".ic v(xdll.vc1)=0.8100 v(xdll.vc2)=0.9300" in rows
-    assert ".ic v(xdll.xcp1.rep)=0.8000 v(xdll.xcp2.nbias)=0.6100" in rows
-    assert "vpre_src pre_src 0 pwl(0 0)" in rows
-    # the operating point holds the pair alone
-    op = loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 4, 10e-12, operating_point=True,
-                   start_vc=(0.81, 0.93), start_nodes={"xcp1.rep": 0.8})
-    assert "xcp1.rep" not in op
-    assert "vhold1 xdll.vc1 0 0.8100" in op.splitlines()
-    with pytest.raises(ValueError):
-        loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 4, 10e-12, start_nodes={"xcp1.rep": 0.8})

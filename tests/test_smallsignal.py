@@ -1,5 +1,4 @@
 import importlib.util
-import json
 
 import numpy as np
 import pytest
@@ -153,26 +152,6 @@ def test_kick_falls_between_reference_edges_and_the_run_holds_its_window():
     assert smallsignal.stop_time(T) - start > smallsignal.FIT_WINDOW
 
 
-def test_deck_starts_the_pumps_slow_nodes_with_the_control_nodes():
-    start = {node: 0.5 + 0.01 * i for i, node in enumerate(smallsignal.START_NODES)}
-    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, start)
-    assert ".ic v(xdll.vc1)=0.5000 v(xdll.vc2)=0.5100" in text
-    assert ".ic v(xdll.xcp1.dummy)=0.5200 v(xdll.xcp1.nbias)=0.5300 v(xdll.xcp1.rep)=0.5400 " \
-           "v(xdll.xcp2.dummy)=0.5500 v(xdll.xcp2.nbias)=0.5600 v(xdll.xcp2.rep)=0.5700" in text
-    # the pair starts the control nodes alone
-    pair = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51))
-    assert "xcp1.nbias" not in pair.split(".control")[0]
-    with pytest.raises(ValueError):
-        smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, {"vc1": 0.5})
-    with pytest.raises(ValueError):
-        smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, {"vc1": 0.5, "vc2": 0.5, "xcp3.rep": 0.4})
-
-
-def test_deck_runs_to_the_stop_it_is_given():
-    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.5), stop=404e-9)
-    assert "tran 1e-11 4.04e-07" in text
-
-
 def test_decks_differ_only_in_the_kicked_node_amplitude():
     decks = {node: smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), node)
              for node in (None, "vc1", "vc2")}
@@ -186,71 +165,3 @@ def test_decks_differ_only_in_the_kicked_node_amplitude():
     assert "vpre_src pre_src 0 pwl(0 0)" in decks[None]
     with pytest.raises(ValueError):
         smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), "vc3")
-
-
-# LOCK POINT ON TRANSISTORS
-
-def lock_trace(final, drift_per_cycle, count=60):
-    t = np.linspace(0, count * T, 40 * count + 1)
-    # a ripple at the cycle rate, which the cycle means remove, on a slow ramp
-    v = final - drift_per_cycle * (count * T - t) / T + 0.03 * np.sin(2 * np.pi * t / T)
-    return t, v, T * np.arange(count + 1)
-
-
-@pytest.mark.parametrize("drift", [0.0, 1e-3, -2e-4])
-def test_lock_means_give_the_last_cycles_and_their_drift(drift):
-    t, v, bounds = lock_trace(0.9, drift)
-    means, drifts = smallsignal.lock_means(t, {"vc1": v}, bounds, cycles=16)
-    # mean of the last 16 cycles of the ramp lies 8 cycles before its end
-    assert means["vc1"] == pytest.approx(0.9 - 8 * drift, abs=1e-6)
-    assert drifts["vc1"] == pytest.approx(16 * drift, abs=1e-6)
-
-
-def test_lock_means_of_too_few_cycles_fail():
-    t, v, bounds = lock_trace(0.9, 0.0, count=20)
-    with pytest.raises(ValueError):
-        smallsignal.lock_means(t, {"vc1": v}, bounds, cycles=16)
-
-
-def write_lock(tmp_path, corner="tt", **changes):
-    nodes = {node: 0.6 for node in smallsignal.START_NODES}
-    record = smallsignal.lock_record(corner, {"vc1": 0.5, "vc2": 0.5}, nodes, dict.fromkeys(nodes, 1e-4), 200,
-                                     12.3, smallsignal.fitting.source_hashes())
-    record.update(changes)
-    (tmp_path / f"{corner}.json").write_text(json.dumps(record))
-    return record
-
-
-def test_committed_lock_reads_every_start_node(tmp_path):
-    record = write_lock(tmp_path)
-    assert record["drift_mv"]["vc1"] == pytest.approx(0.1)
-    assert smallsignal.committed_lock("tt", tmp_path) == {node: 0.6 for node in smallsignal.START_NODES}
-
-
-def test_committed_lock_refuses_a_stale_missing_or_garbled_file(tmp_path):
-    with pytest.raises(spice.SpiceError):
-        smallsignal.committed_lock("tt", tmp_path)
-    write_lock(tmp_path, sources={"cells/cpump.spice": "0" * 64})
-    with pytest.raises(spice.SpiceError, match="make locks"):
-        smallsignal.committed_lock("tt", tmp_path)
-    write_lock(tmp_path, sources={})
-    with pytest.raises(spice.SpiceError):
-        smallsignal.committed_lock("tt", tmp_path)
-    write_lock(tmp_path, corner="tt", nodes={"vc1": 0.6, "vc2": 0.6})
-    with pytest.raises(ValueError):
-        smallsignal.committed_lock("tt", tmp_path)
-    write_lock(tmp_path, corner="tt", nodes=dict.fromkeys(smallsignal.START_NODES, float("nan")))
-    with pytest.raises(ValueError):
-        smallsignal.committed_lock("tt", tmp_path)
-    record = write_lock(tmp_path)
-    record.pop("sources")
-    (tmp_path / "tt.json").write_text(json.dumps(record))
-    with pytest.raises(ValueError):
-        smallsignal.committed_lock("tt", tmp_path)
-
-
-def test_committed_lock_of_another_corner_is_refused(tmp_path):
-    write_lock(tmp_path, corner="ss_hot")
-    (tmp_path / "ss_hot.json").rename(tmp_path / "tt.json")
-    with pytest.raises(spice.SpiceError):
-        smallsignal.committed_lock("tt", tmp_path)
