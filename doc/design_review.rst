@@ -656,3 +656,16 @@ those runs.
        stops it. The model's fit, which runs the lock setting only, still stops on a refusal.
      - tests/test_rates.py (a refused fit prints no dummy figure; another error ends the bench);
        tests/test_model.py (a garbled record is no refusal); the rates bench at ff_cold.
+   * - V9
+     - Started at the transistors' own lock with the presets open, the closed loop lost one
+       reference edge when the detectors armed: the arm latch counts a feedback edge first, and in
+       lock the reference edge leads at the detector by a few ps, so dn1 stayed high for 2.1 ns and
+       vc1 jumped from 1.19 to 1.55 V at tt. Holding both nodes through the arm, or starting vc2
+       short, moved the loop further. The kick and loop decks could not start at the lock.
+     - medium
+     - None in the product: the sequencer drives pre as the complement of arm, so the detectors arm
+       only as the presets open, with the line far short of the period. The decks stay on the fit's
+       lock point (kick) and the step from the presets (loop); a start from a whole saved state is
+       the next step.
+     - The note on decks started at the transistors' lock (doc/notes/loop-lock-start.md); the
+       quiet run's drift at ff_cold stays on the pending list.
