@@ -144,10 +144,11 @@ def deck(header, cells, corner, band, period, start_vc, kicked=None, operating_p
 
 
 def run_deck(header, cells, corner, band, period, start_vc, work, kicked):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """One deck in its folder, and the ngspice CPU of that deck alone. The decks run side by side
+    in threads, so the process's children's usage would mix them; sim.spice.run times each child."""
     spice.run(deck(header, cells, corner, band, period, start_vc, kicked), work, "smallsignal")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return next(seconds for folder, name, seconds in reversed(spice.RUNS)
+                if folder == str(Path(work)) and name == "smallsignal")
 
 
 def run_step(header, cells, corner, band, period, work):

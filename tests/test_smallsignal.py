@@ -165,3 +165,18 @@ def test_decks_differ_only_in_the_kicked_node_amplitude():
     assert "vpre_src pre_src 0 pwl(0 0)" in decks[None]
     with pytest.raises(ValueError):
         smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), "vc3")
+
+
+def test_each_deck_is_timed_alone(monkeypatch, tmp_path):
+    # two decks side by side: each gets its own ngspice CPU, not the children's sum
+    seconds = {"quiet": 1270.9, "vc1": 1291.9}
+
+    def fake_run(text, work, name):
+        smallsignal.spice.RUNS.append((str(work), name, seconds[work.name]))
+        smallsignal.spice.RUNS.append((str(tmp_path / "other"), name, 9999.0))
+
+    monkeypatch.setattr(smallsignal.spice, "run", fake_run)
+    for run in ("quiet", "vc1"):
+        cpu = smallsignal.run_deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.8, 0.9), tmp_path / run,
+                                   None if run == "quiet" else run)
+        assert cpu == seconds[run]

@@ -81,9 +81,28 @@ Three decks a corner (quiet, vc1 kicked, vc2 kicked), each from the fit's lock p
 
 The reltol run at ff_cold was stopped unfinished after about 1,320 s of CPU a deck, to leave the machine to a CI run.
 
-At ff_cold chgtol at 0.1 fC is not enough: halving the step still moves WN1 by 18% and Q from 0.940 to 0.818, and the kick_q row misses at the base setting. What moves is vc1's decay after its kick, as on the default options. The kick rows at ff_cold are on the pending list with both figures, and the bench has not yet moved to a step that the check shows converged. tt and ss_hot were not run with the step halved or with reltol 1e-4.
+At ff_cold chgtol at 0.1 fC is not enough: halving the step still moves WN1 by 18% and Q from 0.940 to 0.818, and the kick_q row misses at the base setting. What moves is vc1's decay after its kick, as on the default options. The kick rows at ff_cold are on the pending list with both figures, and the bench has not yet moved to a step that the check shows converged. The quiet run at ff_cold is still settling when the kicks land. Its vc1, from the fit's lock point of 0.864 V, is 0.954 V at the kick (cycle 20), 0.967 V 25 ns later and 0.975 V from about 90 ns on, a first-order approach with a time constant near 25 ns (1/WN1); vc2 and the pumps' dummy, bias and replica nodes sit within 5 mV of their end from cycle 15 on. The model's lock point lies 116 mV from the transistors' at ff_cold against 60 and 68 mV at tt and ss_hot, so ff_cold's kicks land furthest from a settled lock, and the kicked run less the quiet one is a difference of two runs along a moving, slightly nonlinear path. This is offered as the likely reason that ff_cold alone moves with the step, not shown: no run with a later kick or a closer start was made. The kick_model_lock row (the model's lock point within 30 mV) is what would put the start on the lock, and it is open.
 
-The quiet run at ff_cold is still settling when the kicks land. Its vc1, from the fit's lock point of 0.864 V, is 0.954 V at the kick (cycle 20), 0.967 V 25 ns later and 0.975 V from about 90 ns on, a first-order approach with a time constant near 25 ns (1/WN1); vc2 and the pumps' dummy, bias and replica nodes sit within 5 mV of their end from cycle 15 on. The model's lock point lies 116 mV from the transistors' at ff_cold against 60 and 68 mV at tt and ss_hot, so ff_cold's kicks land furthest from a settled lock, and the kicked run less the quiet one is a difference of two runs along a moving, slightly nonlinear path. This is offered as the likely reason that ff_cold alone moves with the step, not shown: no run with a later kick or a closer start was made. The kick_model_lock row (the model's lock point within 30 mV) is what would put the start on the lock, and it is open.
+### With the step halved at tt and ss_hot, on KLU
+
+`bench/convergence.py run --bench kick --corner C --setting step` on commit 06ba77b's benches (the kick bench as in CI, committed fits, KLU), against CI's sign-off run of commit 6d5d0c0 as the base, which runs the same kick bench with signoff's corner header:
+
+| Corner | Figure | base (CI) | step | moved |
+|---|---|---|---|---|
+| tt | WN1, WN2 (rad/s) | 2.935e7, 5.768e7 | 3.188e7, 6.128e7 | +8.6%, +6.2% |
+| tt | Q, fn | 0.7134, 6.549 MHz | 0.7213, 7.035 MHz | +1.1%, +7.4% |
+| tt | residual, undershoot | 17.83%, 0 | 18.06%, 0 | +1.3%, none |
+| tt | model rates, model lock | 18.20%, 59.8 mV | 11.26%, 57.3 mV | -38%, -4.2% |
+| ss_hot | WN1, WN2 (rad/s) | 4.099e7, 6.588e7 | 4.085e7, 6.621e7 | -0.3%, +0.5% |
+| ss_hot | Q, fn | 0.7888, 8.27 MHz | 0.7855, 8.277 MHz | -0.4%, +0.1% |
+| ss_hot | residual, undershoot | 17.87%, 0 | 17.44%, 0 | -2.4%, none |
+| ss_hot | model rates, model lock | 9.12%, 67.6 mV | 8.81%, 68.2 mV | -3.4%, +0.9% |
+
+ss_hot is converged in the step: every figure moves by under 5%. tt is not: both rates rise by 6 to 9% with the step halved, so fn moves by 7.4% and the model's rate error, a difference of two rates, from 18.2% to 11.3%; Q, the square root of their ratio, moves by 1.1%. Together with ff_cold's 18% on WN1, the kick rates at the 10 ps step are converged only at ss_hot, and the kick bench has not moved to a setting that converges at all three corners; With the step halved a deck took 1,238 to 1,292 s of ngspice CPU at tt and 1,141 to 1,165 s at ss_hot, about 1.1 to 1.3 times the base decks, against 1,540 to 4,690 s at ff_cold without KLU. (The bench's own per-deck CPU lines summed the usage of every child that had ended, so with three decks side by side they gave up to 3,800 s; the bench now prints each deck's own figure.) The reltol runs at tt and ss_hot were not made.
+
+### A start at the transistors' own lock
+
+A lock run of 200 cycles gave the transistors' lock at each corner to within 0.3 mV (doc/notes/loop-lock-start.md), 57 mV (tt, vc1), 70 mV (ss_hot, vc2) and 111 mV (ff_cold, vc1) from the fit's points. Decks started there lose one reference edge when the detectors arm in lock, and vc1 jumps by about 0.37 V at tt; four ways round it were tried by hand and none kept the quiet run within a few mV. The kick decks therefore still start at the fit's lock point, and the drift above stays.
 
 CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 1,390 s (ff_cold) at base; 1,540 to 4,690 s at ff_cold with the step halved.
 
@@ -91,5 +110,5 @@ CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 
 
 - The cold start's lock time at any setting. make coldstart was not rerun on the shared options.
 - make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base run on the shared options and KLU finished at tt (9.10 ps rippled less quiet, 14,022 s of CPU for both decks, doc/notes/ripple-transistors.md); those at ss_hot and ff_cold were stopped unfinished after about 5,100 s of CPU a deck.
-- The kick bench at tt and ss_hot with the step halved or with reltol 1e-4, and the loop bench at ss_hot with reltol 1e-4 (its fit stopped, above).
+- The kick bench at tt and ss_hot with reltol 1e-4, and the loop bench at ss_hot with reltol 1e-4 (its fit stopped, above).
 - The reltol runs of the loop bench at tt and ff_cold and of the kick bench at ff_cold, which were stopped unfinished.
