@@ -665,7 +665,8 @@ those runs.
      - medium
      - None in the product: the sequencer drives pre as the complement of arm, so the detectors arm
        only as the presets open, with the line far short of the period. The decks stay on the fit's
-       lock point (kick) and the step from the presets (loop); a start from a whole saved state is
-       the next step.
+       lock point (kick) and the step from the presets (loop). A start from the whole state of a
+       settled run, every node at a clock period with the detectors armed, held the lock from the
+       first cycle in a hand run at tt and is the next step.
      - The note on decks started at the transistors' lock (doc/notes/loop-lock-start.md); the
        quiet run's drift at ff_cold stays on the pending list.

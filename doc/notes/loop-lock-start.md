@@ -29,8 +29,10 @@ The product never arms there: the sequencer drives pre as the complement of arm 
 3. The same switches at the values that vc1 and vc2 take at refr's rising edge in the lock run (tt 1.1619 and 1.0949 V, ff_cold 0.9781 and 0.7177 V), released at a refr edge. Worse: vc1 at tt fell to 1.066 V and vc2 at ff_cold to 0.565 V before coming back.
 4. vc1 at its lock and vc2 started low by 25 ps of line delay over K2 (87 mV at tt, 117 mV at ff_cold), so that the feedback edge leads at arm. The loop left the lock far behind: at tt vc2 fell to 0.78 V and vc1 rose to 1.37 V, at ff_cold vc2 fell to 0.34 V, outside the window, and at ss_hot both nodes jumped by about 0.24 V at 8.8 ns, which looks like a lost edge again.
 
-Each attempt was a 40-cycle deck (15 cycles for the first) by hand on the same cells, outside any bench, and none left a start from which the quiet run stays within a few mV.
+Each of these was a 40-cycle deck (15 cycles for the first) by hand on the same cells, outside any bench, and none left a start from which the quiet run stays within a few mV.
+
+5. The whole state of a settled run. Deck A is the quiet kick deck at tt from the fit's lock point, run to T_s = 204 ns (100 cycles after the arm, a whole number of clock periods) with `tran 10p 204n 203.996n 10p` and `wrdata ... all`, which writes every vector over the last 4 ps only (1,271 s of CPU). Deck B is the loop deck with an .ic on each of the 557 circuit nodes at T_s (the devices' own body nodes left to the operating point), the detectors armed from t = 0, and each clock leg at the phase it has at T_s (the periodic wave carried back to t = 0, so that it starts low on the p leg instead of at the common mode). Over its 30 cycles (343 s of CPU) vc1's cycle mean stays within 1.1734 to 1.1774 V and vc2's within 1.0830 to 1.0898 V, and pfd1's error within 3.8 to 7.1 ps, repeating every eight cycles with clk_div: the loop carries on in lock from the first cycle. The largest step must be given to tran with a tstart, or ngspice takes (tstop - tstart)/50; the first try without it ran at 80 fs and stopped at 4.2 ns ("Timestep too small").
 
 ## Where it stands
 
-The kick and loop decks stay on the fit's lock point (kick) and the 150-cycle step from the presets (loop), as in CI before this work. The quiet run's drift through the kicks at ff_cold, and the tt loop deck's slow tail, are still open on the pending list. A start that neither races the arm latch nor disturbs the pumps would need the whole state of a settled run (every node, including the detectors' dynamic nodes, at a reference edge), which ngspice can write with `wrdata ... all` over a short tstart window but which was not tried.
+The kick and loop decks stay on the fit's lock point (kick) and the 150-cycle step from the presets (loop), as in CI before this work, so the quiet run's drift through the kicks at ff_cold and the tt loop deck's slow tail stay open on the pending list. The fifth attempt is the way on: a lock run per corner that writes the whole state at a clock period (make locks, committed with its generator and refused when older than the cells, top or layout), the kick decks and a lock deck of the loop bench started from it with the kick in the first cycles, which would also take 8 to 20 cycles off each kick deck and most of the loop bench's static measurement. It was run by hand at tt only; ss_hot and ff_cold, and the kicks themselves from such a start, were not run.
