@@ -163,7 +163,9 @@ def model_offsets(fit, fref, periods, frequency=RIPPLE_HZ, duration=None):
     loop.vddl = lambda t: nominal + RIPPLE_PP / 2 * np.sin(2 * np.pi * frequency * (t - start))
     if duration is None:
         duration = (periods + 1) / frequency
-    loop.run_edges(int(round(duration * fref)), band, 0, 1, 0)
+    # Two reference edges past the duration, so that the last edges inside it have their output
+    # edges whatever phase the settled run starts at (at ff_cold the last one fell 4 ns short).
+    loop.run_edges(int(round(duration * fref)) + 2, band, 0, 1, 0)
     times, offsets = output_offsets(loop, start)
     return times - start, offsets
 

@@ -69,3 +69,18 @@ are likely one. The runs with a quiet deck beside them and two whole periods are
 | Phase of the 2 MHz part to the ripple | -85 deg | -96 deg |
 
 The difference of 9.10 ps stays under the row's 10 ps and matches the earlier 9.02 ps (default options) and 9.06 ps (chgtol 1e-16 added), so this figure barely moves with the options. The model's 2 MHz part is 14.2% under the transistors', inside the plan's 20%, and the model's own row gives 7.57 ps. The rippled run alone is 11.26 ps p-p, because it also holds the quiet run's 2.85 ps clk_div-rate disturbance. The ss_hot and ff_cold runs were started beside it and stopped unfinished after about 5,100 s of CPU a deck.
+
+## 2 MHz at ss_hot and ff_cold on the shared charge options
+
+`make ripple-2mhz CORNER=ss_hot` and `CORNER=ff_cold` on commit c6ab9f0's benches (loop deck with chgtol 0.1 fC and KLU, committed fits), the two corners side by side, each with its rippled and quiet decks side by side, four ngspice threads on 8 cores shared with other runs. ss_hot: band 1, start 60 ps short at vc 0.794 V, 9,750 s of CPU for both decks (6.31 s a reference cycle a deck). ff_cold: band 5, start 60 ps short at vc 0.671 V, 16,737 s (10.83 s a reference cycle a deck). The ff_cold run first stopped in its model part: the model's run ended one reference edge short of the last measured period (its last edge at 1.496 us against 1.497 us), so the bench now runs the model two edges longer (a test holds the model's run over the window at all three corners), and the ff_cold figures below were measured again from the same transistor data (`--reuse`).
+
+| Figure | ss_hot, transistors | ss_hot, model | ff_cold, transistors | ff_cold, model |
+|---|---|---|---|---|
+| Rippled less quiet, peak to peak | 7.20 ps | | 7.71 ps | |
+| 2 MHz part of rippled less quiet | 6.90 ps | 6.90 ps | 7.58 ps | 4.36 ps |
+| Rippled run alone, peak to peak | 9.01 ps | 7.02 ps | 8.47 ps | 4.46 ps |
+| Quiet run alone, peak to peak | 2.07 ps | | 1.18 ps | |
+| Phase of the 2 MHz part to the ripple | -100 deg | -93 deg | -111 deg | -100 deg |
+| The model's row (four periods after the first) | | 7.02 ps | | 4.46 ps |
+
+With tt's 9.10 ps, all three corners hold the row's 10 ps on transistors for the rippled run less the quiet one, and the rippled run alone stays under it at ss_hot and ff_cold too (11.26 ps at tt, where the quiet run's own 2.85 ps adds). The model's 2 MHz part matches at ss_hot (6.90 against 6.90 ps), is 14.2% under at tt and 42.4% under at ff_cold, against the 20% the plan holds it to. ff_cold is also where the kick bench puts the model's rates furthest from the transistors' (48.5% in CI) and the model's lock point furthest from theirs (116 mV), so the model's ripple figure there is not to be relied on; the miss stays on the pending list. No run was made with the step halved or with reltol 1e-4.
