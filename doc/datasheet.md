@@ -245,15 +245,15 @@ The kick bench (bench/smallsignal.py) puts 20 fC on each node of the locked tran
 of its own, from the fit's lock point, and subtracts the unkicked deck. Each rate is the step over the
 area under the response. Every deck of the loop rests on charges of a few fC a cycle, so it runs with
 ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and on KLU. On those options the transistor
-loop gives Q 0.713 and 0.789 and fn 6.55 and 8.27 MHz at tt and ss_hot (CI's sign-off run of commit
-6d5d0c0; 0.700 and 0.788 in the convergence note's base runs without KLU). At ff_cold the figure is not
-converged in the time step: Q is 0.954 at the deck's 10 ps largest step (0.940 without KLU) and 0.818
-with it halved, so the kick_q row misses there and is open on the pending list with these figures. The
-quiet run at ff_cold is still settling from the model's lock point, 116 mV from the transistors', when
-the kicks land. The earlier Q of 0.626 at ff_cold came from ngspice's default tolerances, on which it
-moved by a factor of two with the step. The responses are not one pole (17.8 to 27.5% of the step off
-it). The model's rates are within 20% of the transistors' at tt and ss_hot (18.2 and 9.1%), and its
-lock points are 60 to 116 mV off.
+loop gives Q 0.713, 0.789 and 0.954 and fn 6.55, 8.27 and 7.71 MHz at tt, ss_hot and ff_cold (CI's
+sign-off run of commit 6d5d0c0). Only the ss_hot figures are converged in the time step: with the
+largest step halved every kick figure there moves by under 5%, while at tt both rates rise by 6 to 9%
+(Q 0.721, fn 7.04 MHz) and at ff_cold WN1 falls by 18% (Q 0.818, a run without KLU). The kick_q row
+misses at ff_cold and is open on the pending list with these figures. The quiet run at ff_cold is still
+settling from the model's lock point, 116 mV from the transistors', when the kicks land; a start at the
+transistors' own lock lost a reference edge at arm (doc/notes/loop-lock-start.md). The responses are
+not one pole (17.8 to 27.5% of the step off it). The model's rates are within 20% of the transistors'
+at tt and ss_hot (18.2 and 9.1%), and its lock points are 60 to 116 mV off.
 
 ## Pump budgets
 
@@ -510,14 +510,14 @@ caught. signoff/pending, which CI prints, holds the items below:
   nodes' share against the line's kick on vc2 sets, the tt lock point near the centring threshold, the
   630 MHz margin at ss_cold (626.7 MHz), tapmatch at ff_hot (-9.6 ps) and the lightly damped pair at
   the ss_cold crossing (Q 0.82 by kicks, a 120 ns swing of the pfd1 error, the split at 92 ps).
-- The small-signal rows on transistors. Q by kicks at ff_cold (0.940, 0.818 with the step halved, not
-  converged), no response one pole (17.5 to 27.6% of the step off it), the model's rates at ff_cold
-  (47.5% off) and its lock points (60 to 116 mV off) against their 20% and 30 mV. The convergence check
-  has not yet been run for the kicks at tt and ss_hot, the cold start or the 2 MHz ripple.
+- The small-signal rows on transistors. Q by kicks at ff_cold (0.954, 0.818 with the step halved, not
+  converged; the tt rates also move by 6 to 9% with the step halved, ss_hot's by under 5%), no response
+  one pole (17.8 to 27.5% of the step off it), the model's rates at ff_cold (48.5% off) and its lock
+  points (60 to 116 mV off) against their 20% and 30 mV. The reltol runs of the kicks are not done.
 - The model against the transistors. Settling within 10% at ff_cold (13.1%, inside the 20% row), the
-  dummy follower's miss of the dip at the start of its step, the 2 MHz ripple on transistors (not rerun
-  on the shared charge options; earlier 9.11 and 8.36 ps at ss_hot and ff_cold, under the row, with the
-  2 MHz part 24 and 54% over the model's), and the supply-jitter stretch target at tt (stretch rows
-  gate nothing, doc/notes/stretch-rows.md).
+  dummy follower's miss of the dip at the start of its step, the model's 2 MHz ripple at ff_cold (4.36
+  ps against the transistors' 7.58 ps, 42.4% under; all three corners hold the row on transistors, 9.10,
+  7.20 and 7.71 ps of rippled less quiet output offset, doc/notes/ripple-transistors.md), and the
+  supply-jitter stretch target at tt (stretch rows gate nothing, doc/notes/stretch-rows.md).
 - Parts not built yet. The third-order variant and its drawn line, and the drawn pump, detector and
   tap matching blocks, whose locked limits no configuration includes yet.
