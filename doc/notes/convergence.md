@@ -85,7 +85,7 @@ At ff_cold chgtol at 0.1 fC is not enough: halving the step still moves WN1 by 1
 
 ### With the step halved at tt and ss_hot, on KLU
 
-`bench/convergence.py run --bench kick --corner C --setting step` on commit 06ba77b's benches (the kick bench as in CI, committed fits, KLU), against CI's sign-off run of commit 6d5d0c0 as the base, which runs the same kick bench with signoff's corner header:
+`bench/convergence.py run --bench kick --corner C --setting step` on commit 4210303's benches (the kick bench as in CI, committed fits, KLU), against CI's sign-off run of commit 6d5d0c0 as the base, which runs the same kick bench with signoff's corner header:
 
 | Corner | Figure | base (CI) | step | moved |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ At ff_cold chgtol at 0.1 fC is not enough: halving the step still moves WN1 by 1
 | ss_hot | residual, undershoot | 17.87%, 0 | 17.44%, 0 | -2.4%, none |
 | ss_hot | model rates, model lock | 9.12%, 67.6 mV | 8.81%, 68.2 mV | -3.4%, +0.9% |
 
-ss_hot is converged in the step: every figure moves by under 5%. tt is not: both rates rise by 6 to 9% with the step halved, so fn moves by 7.4% and the model's rate error, a difference of two rates, from 18.2% to 11.3%; Q, the square root of their ratio, moves by 1.1%. Together with ff_cold's 18% on WN1, the kick rates at the 10 ps step are converged only at ss_hot, and the kick bench has not moved to a setting that converges at all three corners; With the step halved a deck took 1,238 to 1,292 s of ngspice CPU at tt and 1,141 to 1,165 s at ss_hot, about 1.1 to 1.3 times the base decks, against 1,540 to 4,690 s at ff_cold without KLU. (The bench's own per-deck CPU lines summed the usage of every child that had ended, so with three decks side by side they gave up to 3,800 s; the bench now prints each deck's own figure.) With reltol 1e-4 at ss_hot (same commit, 2,476 to 2,508 s of CPU a deck) the figures are WN1 4.102e7 and WN2 6.694e7 rad/s, Q 0.7828, fn 8.34 MHz, residual 17.15%, no undershoot, the model's rate error 9.19% and its lock 68.6 mV: every kick figure at ss_hot moves by under 5% under both settings (`bench/convergence.py report --bench kick`, largest move 4.0% on the residual). The reltol run at tt was not made.
+ss_hot is converged in the step: every figure moves by under 5%. tt is not: both rates rise by 6 to 9% with the step halved, so fn moves by 7.4% and the model's rate error, a difference of two rates, from 18.2% to 11.3%; Q, the square root of their ratio, moves by 1.1%. Together with ff_cold's 18% on WN1, the kick rates at the 10 ps step are converged only at ss_hot, and the kick bench has not moved to a setting that converges at all three corners; With the step halved a deck took 1,238 to 1,292 s of ngspice CPU at tt and 1,141 to 1,165 s at ss_hot, about 1.1 to 1.3 times the base decks, against 1,540 to 4,690 s at ff_cold without KLU. (The bench's own per-deck CPU lines summed the usage of every child that had ended, so with three decks side by side they gave up to 3,800 s; the bench now prints each deck's own figure.) With reltol 1e-4 at ss_hot (commit ad32ce7, whose decks are those of 4210303; 2,476 to 2,508 s of CPU a deck) the figures are WN1 4.102e7 and WN2 6.694e7 rad/s, Q 0.7828, fn 8.34 MHz, residual 17.15%, no undershoot, the model's rate error 9.19% and its lock 68.6 mV: every kick figure at ss_hot moves by under 5% under both settings (`bench/convergence.py report --bench kick`, largest move 4.0% on the residual). The reltol run at tt was not made.
 
 ### A start at the transistors' own lock
 
@@ -108,7 +108,7 @@ CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 
 
 ## Not run
 
-- The cold start's lock time at any setting. make coldstart was not rerun on the shared options.
-- make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base run on the shared options and KLU finished at tt (9.10 ps rippled less quiet, 14,022 s of CPU for both decks, doc/notes/ripple-transistors.md); those at ss_hot and ff_cold were stopped unfinished after about 5,100 s of CPU a deck.
+- The cold start's lock time at any setting. `bench/convergence.py run --bench coldstart --setting base` was started at tt, ss_hot and ff_cold on commit a3f0865's benches and stopped unfinished after 71 to 90 minutes of CPU each, to leave the machine to a CI run; no cold-start figure on the shared options exists.
+- make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base runs on the shared options and KLU are done at all three corners (9.10, 7.20 and 7.71 ps rippled less quiet at tt, ss_hot and ff_cold, 14,022, 9,750 and 16,737 s of CPU for both decks, doc/notes/ripple-transistors.md).
 - The kick bench at tt with reltol 1e-4, and the loop bench at ss_hot with reltol 1e-4 (its fit stopped, above).
 - The reltol runs of the loop bench at tt and ff_cold and of the kick bench at ff_cold, which were stopped unfinished.
