@@ -124,10 +124,15 @@ that rests on charges of a few fC takes ngspice's chgtol at 0.1 fC (doc/notes/co
 the loop deck and those built on it run on KLU. The loop, model and kick benches read the committed
 fit of their corner (make fits) and refuse a fit older than the cells, top or layout; the rates bench
 simulates the lock point's loop numbers afresh at every corner. Q by kicks is 0.713, 0.789 and 0.954
-at tt, ss_hot and ff_cold; the ff_cold figure moves to 0.818 with the largest step halved, so it is not
-converged and the kick_q row is open. The convergence note covers the loop bench at three corners and
-the kick bench at ff_cold with the step halved; the reltol runs, the kick bench at tt and ss_hot and
-the cold start were not rerun on these options.
+at tt, ss_hot and ff_cold. With the largest step halved the kick figures at ss_hot move by under 5%
+(and with reltol 1e-4 too), but tt's rates move by 6 to 9% and ff_cold's WN1 by 18% (Q 0.818), so
+the kick rows at tt and ff_cold are not converged and kick_q is open. The kick decks start at the fit's
+lock point: started at the transistors' own lock, the detectors lost a reference edge at arm
+(doc/notes/loop-lock-start.md). make ripple-2mhz gives 9.10, 7.20 and 7.71 ps of rippled less quiet
+output offset at tt, ss_hot and ff_cold, under the 10 ps row, with the model's 2 MHz part 42.4% under
+the transistors' at ff_cold (doc/notes/ripple-transistors.md). The reltol runs of the kicks at tt and
+ff_cold and of the loop bench, and the ripple and cold-start runs with the step halved or reltol
+1e-4, were not made.
 SIGNOFF OPEN means that every item that failed is on signoff/pending: the project's own rows on the
 pump's budgets (small-signal gain and its spread, the dummy's offset, coupling, follower speed and
 damping, the lone-pulse match at ss_hot and the rate down from above the window), on loop two's static
@@ -138,7 +143,7 @@ and fast corners itself. Stretch rows gate nothing (doc/notes/stretch-rows.md). 
 lists what is missed outside the rows (the pump's charge after a move, the 630 MHz margin at ss_cold,
 tapmatch at ff_hot, the tt lock point near the centring threshold, the loop's swing at the ss_cold
 crossing, the model's settling within 10% at ff_cold, the dummy follower's miss, the convergence runs
-not yet made, 2 MHz supply ripple at ss_hot and ff_cold on the shared options (tt gives 9.10 ps, doc/notes/ripple-transistors.md) and CI's time against 45 minutes) and the parts not built yet (the
+not yet made, the model's 2 MHz ripple at ff_cold and CI's time against 45 minutes) and the parts not built yet (the
 third-order variant and the drawn pump, detector and tap matching blocks).
 
 ## Set-up
