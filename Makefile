@@ -62,6 +62,17 @@ fits: extract
 		$(PYTHON) -m model.fit --corner $$corner --work build/fits/$$corner --out model/fits/$$corner.json || exit 1; \
 	done
 
+# Every node of the settled closed loop at each corner of the kick bench, at 500 MHz, which the
+# kick decks and the loop bench's lock deck go on from (sim/lockstate.py), committed with their
+# generator; run after make fits or any change to the cells, top or layout, since the benches
+# refuse a state made on another circuit. The corners are independent (make -j3 locks).
+LOCK_CORNERS := tt ss_hot ff_cold
+.PHONY: locks $(LOCK_CORNERS:%=lock-%)
+locks: $(LOCK_CORNERS:%=lock-%)
+
+$(LOCK_CORNERS:%=lock-%): lock-%: extract
+	$(PYTHON) bench/smallsignal.py --corner $* --lock
+
 # Controller closed around the committed fits, and its reset test
 logic:
 	$(PYTHON) tb/run.py logic

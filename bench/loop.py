@@ -5,6 +5,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,11 +14,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import fit as fitting  # noqa: E402
 from model.loop import run_from  # noqa: E402
-from sim import line, measure, netlist, spice, stimulus  # noqa: E402
+from sim import line, lockstate, measure, netlist, spice, stimulus  # noqa: E402
 
 FREF = 500e6
 START_AT = 4e-9
-CYCLES = 150
+# Two decks side by side where make locks has committed a settled state. The step from the
+# presets gives the settling, which ends by 70 ns at every corner, and its last 32 cycles give
+# the final value that the step settles to. The lock deck goes on from the settled state and
+# gives the static figures over its last 32 cycles, 8 after its start. Without a state, one
+# deck of 150 cycles gives both.
+CYCLES = 80
+ALONE_CYCLES = 150
+LOCK_DECK_CYCLES = 40
+LOCK_TAIL = 32
 STEP = spice.largest_step(10e-12)
 CENTRE = 0.9
 
@@ -49,13 +58,17 @@ def search_band(table, period, threshold):
     return band, lock_vc(band)
 
 
-def deck(header, cells, corner, band, period, cycles, step, operating_point=False, start_vc=None):
+def deck(header, cells, corner, band, period, cycles, step, operating_point=False, start_vc=None, state=None):
     """The closed loop from the start-up's own state: presets closed, so vc1 = vc2 = vss, in
     the band the search ends in. The presets open and both detectors arm at START_AT.
     With start_vc, one voltage or a (vc1, vc2) pair, the presets stay open and the nodes start
-    there instead."""
+    there instead. With state, every node of a settled run at a whole period (sim.lockstate),
+    the deck goes on from it at t = 0: presets open, detectors armed and the clock running, and
+    its cycles count from t = 0."""
+    if state is not None and (start_vc is not None or operating_point):
+        raise ValueError("a deck from a settled state takes no start_vc and no operating point")
     vdd = corner["vdd"]
-    stop = START_AT + cycles * period
+    stop = (0 if state else START_AT) + cycles * period
     bits = [(band >> i) & 1 for i in range(3)]
     lines = ["* sirdll closed loop", header, cells, netlist.top_level(),
              netlist.kit_cell("sky130_fd_sc_hd__buf_2")]
@@ -65,12 +78,16 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
               f"vddl vddl 0 {vdd}",
               f"vdig vdig 0 {vdd}"]
 
-    lines += ["* FORWARDED CLOCK", stimulus.forwarded_clock(period)]
+    lines += ["* FORWARDED CLOCK", stimulus.forwarded_clock(period, periodic=state is not None)]
 
     lines += ["* CONTROLLER OUTPUTS THROUGH KIT BUFFERS"]
     controls = {f"b{i}": f"pwl(0 {vdd * bit})" for i, bit in enumerate(bits)}
-    controls["pre"] = f"pwl(0 {vdd} {START_AT} {vdd} {START_AT + 100e-12} 0)" if start_vc is None else "pwl(0 0)"
-    controls["arm"] = f"pwl(0 0 {START_AT} 0 {START_AT + 100e-12} {vdd})"
+    if state is not None:
+        controls["pre"] = "pwl(0 0)"
+        controls["arm"] = f"pwl(0 {vdd})"
+    else:
+        controls["pre"] = f"pwl(0 {vdd} {START_AT} {vdd} {START_AT + 100e-12} 0)" if start_vc is None else "pwl(0 0)"
+        controls["arm"] = f"pwl(0 0 {START_AT} 0 {START_AT + 100e-12} {vdd})"
     # The run starts near lock and is compared with the model in the lock setting, which is
     # the one the Q and fn rows judge, as the control register can force it.
     controls["wide"] = "pwl(0 0)"
@@ -95,6 +112,9 @@ def deck(header, cells, corner, band, period, cycles, step, operating_point=Fals
             lines += [f"vhold{n} xdll.vc{n} 0 {vc:.4f}" for n, vc in zip((1, 2), starts)]
         else:
             lines += [f".ic v(xdll.vc1)={starts[0]:.4f} v(xdll.vc2)={starts[1]:.4f}"]
+    if state is not None:
+        lines += ["* EVERY NODE FROM THE SETTLED RUN'S STATE"]
+        lines += lockstate.ic_lines(state, driven=lockstate.driven_nodes("\n".join(lines)))
     lines += [
               ".control",
               "set num_threads=1"]
@@ -130,13 +150,15 @@ def check_operating_point(path, vdd, margin=0.3):
         raise spice.SpiceError("operating point outside the rails: " + ", ".join(bad[:8]))
 
 
-def figures(data, vdd, period, release, cycles=32):
+def figures(data, vdd, period, release, cycles=32, in_flight=0):
+    """Loop one's lock figures over the last `cycles` reference edges after release. in_flight
+    is 1 for a deck that goes on from a settled state, whose line holds one edge at the start."""
     t = data["time"]
     level = vdd / 2
     ref = measure.rising_edges(t, data["v(xdll.refr)"], level)
     out = measure.rising_edges(t, data["v(xdll.outr)"], level)
     times, errors = measure.phase_errors(ref, out, period)
-    paired, delays = measure.line_delays(ref, out)
+    paired, delays = measure.line_delays(ref, out, in_flight)
 
     # flags settle after each reference edge, so they are read half a period later, and an
     # edge whose reading falls past the end of the run is dropped
@@ -163,9 +185,10 @@ def figures(data, vdd, period, release, cycles=32):
     return result, dict(time=times, error=errors, vc1=vc1, vc2=vc2, early=early, late=late)
 
 
-def loop_two(data, vdd, period, times, cycles=32):
+def loop_two(data, vdd, period, times, cycles=32, in_flight=0):
     """pfd2's error, the split of the halves and each node's cycle mean at every reference edge
-    in times, and loop two's figures over the last `cycles` of them."""
+    in times, and loop two's figures over the last `cycles` of them. in_flight as in figures:
+    a line locked at one period then holds an edge on its way to out, none to mid."""
     t = data["time"]
     level = vdd / 2
     midb = measure.rising_edges(t, data["v(xdll.midb)"], level)
@@ -175,7 +198,7 @@ def loop_two(data, vdd, period, times, cycles=32):
     # The line's own nodes are timed at half of vddl, the level of the line delay tables, so that
     # D1 and D2 are the tables' first and second halves and the split reads against their gains.
     ref, mid, out = (measure.rising_edges(t, data[f"v(xdll.{node})"], level) for node in ("ref", "mid", "out"))
-    launched, first, second = measure.half_delays(ref, mid, out)
+    launched, first, second = measure.half_delays(ref, mid, out, (0, in_flight))
 
     columns = {"error2": measure.nearest_values(times, pfd2_times, pfd2_errors, period),
                "first": measure.nearest_values(times, launched, first, period),
@@ -219,21 +242,39 @@ def write_cycles(path, series):
             writer.writerow([f"{v:.6g}" for v in row])
 
 
+def run_deck(text, work, name):
+    """Run one deck, and the ngspice CPU of that deck alone: the decks run side by side in
+    threads, so the process's children's usage would mix them; sim.spice.run times each child."""
+    spice.run(text, work, name)
+    return next(seconds for folder, run, seconds in reversed(spice.RUNS) if folder == str(Path(work)) and run == name)
+
+
+def circuit(header, cells, corner, band, period):
+    """The key of the loop deck's circuit, against which a committed state is checked."""
+    return lockstate.circuit_key(deck(header, cells, corner, band, period, 1, STEP))
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--cycles", type=int, default=None,
+                        help=f"cycles of the step from the presets: {CYCLES} beside a lock deck, {ALONE_CYCLES} alone")
+    parser.add_argument("--lock-cycles", type=int, default=LOCK_DECK_CYCLES,
+                        help="cycles of the deck from the transistors' committed state")
     parser.add_argument("--fref", type=float, default=FREF, help="reference frequency in Hz")
     parser.add_argument("--armed-short", type=float, default=None,
-                        help="start with the presets open and the line this many seconds short of the period")
+                        help="start the step with the presets open and the line this many seconds short of the period")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells replaced by their behavioural stand-ins")
     parser.add_argument("--fresh", action="store_true", help="fit the model afresh instead of the committed fit")
+    parser.add_argument("--alone", action="store_true",
+                        help="one deck from the presets for every figure, without the committed state")
     parser.add_argument("--reuse", action="store_true",
-                        help="measure the run folder's last fit and loop run again, cut to --cycles")
+                        help="measure the run folder's last fit and loop runs again, cut to --cycles and --lock-cycles")
     args = parser.parse_args()
 
     corner = spice.run_corner()
     name = os.environ.get("SIGNOFF_CORNER", "tt")
+    crossing = any(os.environ.get(key) for key in ("SIGNOFF_TEMP", "SIGNOFF_VDD"))
     work = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / name)
     work.mkdir(parents=True, exist_ok=True)
     header = spice.run_header()
@@ -243,6 +284,8 @@ def main():
         cells = netlist.swap(cells, stand_ins)
 
     period = 1 / args.fref
+    if args.lock_cycles < LOCK_TAIL + 8:
+        raise SystemExit(f"--lock-cycles {args.lock_cycles}: {LOCK_TAIL + 8} at least")
 
     # MODEL FITTED AT THIS CORNER
     # The committed fit, made by make fits from the same decks and identical to a fit made here
@@ -270,48 +313,76 @@ def main():
     band, lock_vc = search_band(table, period, fit["thresholds"]["mean_centre"])
     start_vc = None
     if args.armed_short is None:
-        print(f"# band {band}, lock near vc {lock_vc:.3f} V; start from the presets at vss")
+        print(f"# band {band}, lock near vc {lock_vc:.3f} V; step from the presets at vss")
     else:
         delays = table["out"][band]
         start_vc = float(np.interp(period - args.armed_short, delays, table["vcs"]))
-        print(f"# band {band}, lock near vc {lock_vc:.3f} V; start {args.armed_short * 1e12:.0f} ps short "
+        print(f"# band {band}, lock near vc {lock_vc:.3f} V; step from {args.armed_short * 1e12:.0f} ps short "
               f"at vc {start_vc:.3f} V with the presets open")
 
-    # CLOSED LOOP
-    if args.reuse:
-        cpu = float("nan")
+    # THE TRANSISTORS' SETTLED STATE
+    # make locks commits every node of a settled run at each corner of the kick bench, at 500 MHz
+    # (sim.lockstate). There a lock deck goes on from it and gives the static figures over its
+    # last LOCK_TAIL cycles, beside a shorter step from the presets for the settling: the step's
+    # own last cycles lay on a slow tail at tt (doc/notes/convergence.md). A committed state made
+    # on another circuit fails the run. At a crossing, another corner or another frequency there
+    # is none, and one deck of ALONE_CYCLES from the presets gives every figure.
+    path = lockstate.LOCKS / f"{name}.json"
+    state = None
+    if not (args.alone or crossing or args.fref != FREF or stand_ins) and path.is_file():
+        state = lockstate.committed(path, name, args.fref, band, circuit(header, cells, corner, band, period))
+        print(f"# lock deck: {args.lock_cycles} cycles from the settled state of make locks ({path.name}, "
+              f"{len(state)} nodes, vc1 {state['xdll.vc1']:.4f} V, vc2 {state['xdll.vc2']:.4f} V); static "
+              f"figures over its last {LOCK_TAIL}")
     else:
-        spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, operating_point=True,
-                       start_vc=start_vc), work, "op")
-        check_operating_point(work / "op.txt", corner["vdd"])
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck(header, cells, corner, band, period, args.cycles, STEP, start_vc=start_vc), work, "loop")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    data = cut(spice.read_wrdata(work / "loop.dat"), START_AT + args.cycles * period)
-    steps = len(data["time"])
+        print(f"# no committed state here: one deck from the presets gives every figure")
+    cycles = args.cycles or (CYCLES if state else ALONE_CYCLES)
 
-    tail = min(32, args.cycles // 2)
-    result, series = figures(data, corner["vdd"], period, START_AT, cycles=tail)
+    # CLOSED LOOP, THE DECKS SIDE BY SIDE
+    decks = {"step": dict(cycles=cycles, start_vc=start_vc, state=None, origin=START_AT)}
+    if state:
+        decks["lock"] = dict(cycles=args.lock_cycles, start_vc=None, state=state, origin=0.0)
+    if args.reuse:
+        cpu = {label: float("nan") for label in decks}
+    else:
+        spice.run(deck(header, cells, corner, band, period, cycles, STEP, operating_point=True, start_vc=start_vc),
+                  work / "step", "op")
+        check_operating_point(work / "step" / "op.txt", corner["vdd"])
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            futures = {label: pool.submit(run_deck, deck(header, cells, corner, band, period, options["cycles"],
+                                                         STEP, start_vc=options["start_vc"], state=options["state"]),
+                                          work / label, "loop")
+                       for label, options in decks.items()}
+            cpu = {label: future.result() for label, future in futures.items()}
+    data = {label: cut(spice.read_wrdata(work / label / "loop.dat"), options["origin"] + options["cycles"] * period)
+            for label, options in decks.items()}
+    for label, options in decks.items():
+        print(f"# {label} deck: {options['cycles']} cycles, {len(data[label]['time'])} time points, "
+              f"{cpu[label]:.1f} s CPU")
 
-    print(f"# loop run: {args.cycles} cycles, {steps} time points, {cpu:.1f} s CPU")
-    print(f"# error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over the last "
-          f"{tail} cycles; vc1 {result['vc1_min']:.3f}..{result['vc1_max']:.3f} V, "
+    # STATIC FIGURES FROM THE LOCK DECK, OR FROM THE STEP'S LAST CYCLES
+    static = "lock" if state else "step"
+    tail = LOCK_TAIL if state else min(LOCK_TAIL, cycles // 2)
+    in_flight = 1 if state else 0
+    result, lock_series = figures(data[static], corner["vdd"], period, decks[static]["origin"], cycles=tail,
+                                  in_flight=in_flight)
+    print(f"# {static} deck: error {result['mean_error_ps']:+.2f} ps mean, {result['error_pp_ps']:.2f} ps p-p over "
+          f"its last {tail} cycles; vc1 {result['vc1_min']:.3f}..{result['vc1_max']:.3f} V, "
           f"vc2 {result['vc2_min']:.3f}..{result['vc2_max']:.3f} V")
     print(f"# line delay {result['delay_periods_min']:.3f} to {result['delay_periods_max']:.3f} periods")
-    print(f"locked = {result['locked']}")
     print(f"static_phase_error_ps = {result['static_phase_error_ps']:.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
 
     # LOOP TWO AND THE HALVES
-    # A run that gives no figure here still goes on to the comparison, and these rows then fail
-    # as not measured.
+    # A run that gives no figure here still goes on to the settling, and these rows then fail as
+    # not measured.
     try:
-        two, columns = loop_two(data, corner["vdd"], period, series["time"], cycles=tail)
+        two, columns = loop_two(data[static], corner["vdd"], period, lock_series["time"], cycles=tail,
+                                in_flight=in_flight)
     except ValueError as error:
         print(f"# loop two: {error}")
     else:
-        series.update(error2=columns["error2"], split=columns["split"])
+        lock_series.update(error2=columns["error2"], split=columns["split"])
         print(f"# pfd2 error {two['mean_pfd2_error_ps']:+.2f} ps mean (positive: outm late); halves D1 "
               f"{two['first_ps']:.2f} ps, D2 {two['second_ps']:.2f} ps, D2 - D1 {two['mean_split_ps']:+.2f} ps")
         print(f"# cycle means vc1 {two['vc1_mean']:.4f} V, vc2 {two['vc2_mean']:.4f} V, vc1 - vc2 "
@@ -320,18 +391,46 @@ def main():
         print(f"split_ps = {two['split_ps']:.3f}")
         print(f"split_v = {two['split_v']:.4f}")
         print(f"lock_margin_v = {two['lock_margin_v']:.4f}")
-    write_cycles(work / "loop_cycles.csv", series)
+    write_cycles(work / f"{static}_cycles.csv" if state else work / "loop_cycles.csv", lock_series)
+
+    # THE STEP FROM THE PRESETS
+    step_tail = min(LOCK_TAIL, cycles // 2)
+    if state:
+        step_result, series = figures(data["step"], corner["vdd"], period, START_AT, cycles=step_tail)
+        print(f"# step: error {step_result['mean_error_ps']:+.2f} ps mean, {step_result['error_pp_ps']:.2f} ps p-p "
+              f"over its last {step_tail} cycles")
+        try:
+            _, step_columns = loop_two(data["step"], corner["vdd"], period, series["time"], cycles=step_tail)
+            series.update(error2=step_columns["error2"], split=step_columns["split"])
+        except ValueError as error:
+            print(f"# step, loop two: {error}")
+        write_cycles(work / "loop_cycles.csv", series)
+    else:
+        series = lock_series
+    # The step settles to the lock deck's mean error where there is one: the step's own last
+    # cycles still ring (12 ps p-p at tt and 14 ps at ss_hot over cycles 48 to 80).
+    final = float(np.mean(lock_series["error"][-tail:])) if state else None
+    try:
+        measured = measure.settling_time(series["time"], series["error"], START_AT, tail=step_tail, final=final)
+    except ValueError as error:
+        measured = None
+        print(f"# settling: {error}")
+    # Locked: the step from the presets settles inside its run, and the static deck's last cycles
+    # hold the lock (error, both nodes, flags and one period of delay).
+    print(f"locked = {int(bool(result['locked']) and measured is not None)}")
+    if measured is None:
+        return
 
     # MODEL AGAINST TRANSISTORS FROM THE SAME START
-    # A run that has not settled gives no figure, and the row then fails as not measured.
+    # A model run that has not settled gives no figure, and the row then fails as not measured.
     start = 0.0 if start_vc is None else start_vc
-    run = run_from(fit, args.fref, band, start, start, START_AT, args.cycles)
+    # The model runs ALONE_CYCLES whatever the transistors' step, so that its own tail has settled.
+    run = run_from(fit, args.fref, band, start, start, START_AT, max(cycles, ALONE_CYCLES))
     write_cycles(work / "model_cycles.csv", run)
     try:
-        measured = measure.settling_time(series["time"], series["error"], START_AT, tail=tail)
         modelled = measure.settling_time(run["time"], run["error"], START_AT)
     except ValueError as error:
-        print(f"# settling: {error}")
+        print(f"# model settling: {error}")
         return
     difference = (modelled - measured) / measured * 100
     print(f"# settling to 10% of the step: transistors {measured * 1e9:.1f} ns, model {modelled * 1e9:.1f} ns "

@@ -17,14 +17,18 @@ sys.path.insert(0, str(ROOT))
 from model import fit as fitting  # noqa: E402
 from model.fit import committed_fit, load_fit  # noqa: E402
 from model.loop import lock_point, run_from, settle_in_lock  # noqa: E402
-from sim import benches, measure, spice  # noqa: E402
+from sim import benches, lockstate, measure, spice  # noqa: E402
 
 
 closed_loop = benches.load("loop")
 coldstart = benches.load("coldstart")
 
 FREF = 500e6
-SETTLE_CYCLES = 20           # from the model's lock point, presets open
+SETTLE_CYCLES = 4            # from the committed settled state, before the kick
+# The largest step of the kick decks. At the loop deck's 10 ps, halving it moved WN2 by 13% at
+# tt and WN1 by 18% at ff_cold; the rates are read at 5 ps, checked against 2.5 ps
+# (doc/notes/convergence.md). The settled state itself comes from a 10 ps run (make locks).
+STEP = spice.largest_step(5e-12)
 CHARGE = 20e-15
 KICK_CURRENT = 100e-6
 KICK_EDGE = 20e-12
@@ -36,6 +40,14 @@ PUMP_NODES = ("dummy", "nbias", "rep")
 RUNS = ("quiet",) + NODES    # one deck a kicked node, each less the quiet one
 STEP_CYCLES = 150
 LOCK_CYCLES = 16             # the quiet run's last cycle means, its lock point
+# The lock run (make locks): the quiet deck from the model's lock point with the detectors armed
+# at START_AT, long enough that vc1, whose time constant is about 1/WN1 (25 to 35 ns), has
+# settled, and the pumps' slow nodes (nbias behind 0.2 pF, rep behind 147 kohm) with it: over
+# 200 cycles each node's cycle mean drifted by under 0.3 mV in its last 16 at tt, ss_hot and
+# ff_cold (doc/notes/loop-lock-start.md). Every node at its end starts every kick deck.
+LOCK_RUN_CYCLES = 200
+SUMMARY_NODES = tuple(f"xdll.{node}" for node in NODES) + tuple(
+    f"xdll.xcp{n}.{node}" for n in (1, 2) for node in PUMP_NODES)
 
 
 # MEASUREMENT
@@ -96,8 +108,9 @@ def worst_mismatch(pairs):
 # DECK
 
 def kick_time(period):
-    """Start of the charge pulse, half a period after a reference edge."""
-    return closed_loop.START_AT + SETTLE_CYCLES * period + period / 2
+    """Start of the charge pulse, half a period after a reference edge, SETTLE_CYCLES after the
+    start from the settled state."""
+    return SETTLE_CYCLES * period + period / 2
 
 
 def stop_time(period):
@@ -111,44 +124,51 @@ def pulse_width(charge=CHARGE, current=KICK_CURRENT, edge=KICK_EDGE):
     return width
 
 
-def deck(header, cells, corner, band, period, start_vc, kicked=None, operating_point=False):
-    """The loop deck from start_vc (vc1, vc2) with the presets open, and a charge on the node
-    kicked, if any. Every run carries both kick sources, so the decks differ in one amplitude."""
-    stop = stop_time(period)
-    cycles = int(np.ceil((stop - closed_loop.START_AT) / period))
-    base = closed_loop.deck(header, cells, corner, band, period, cycles, closed_loop.STEP,
-                            operating_point=operating_point, start_vc=start_vc)
+def deck(header, cells, corner, band, period, start, kicked=None, operating_point=False, stop=None, control=None):
+    """The loop deck with the presets open and a charge on the node kicked, if any. start is a
+    settled state (every node's voltage, sim.lockstate), from which the deck goes on at t = 0,
+    or a (vc1, vc2) pair at which both nodes start, with the detectors armed at START_AT, as
+    the lock run starts. Every run carries both kick sources, so the decks differ in one
+    amplitude. stop defaults to the kick's window; control replaces the .control block."""
+    settled = isinstance(start, dict)
+    origin = 0.0 if settled else closed_loop.START_AT
+    stop = stop_time(period) if stop is None else stop
+    cycles = int(np.ceil((stop - origin) / period - 1e-9))
+    base = closed_loop.deck(header, cells, corner, band, period, cycles, STEP,
+                            operating_point=operating_point, start_vc=None if settled else tuple(start),
+                            state=start if settled else None)
     if operating_point:
         return base
     if kicked not in (None,) + NODES:
         raise ValueError(f"no node {kicked!r} to kick")
     width = pulse_width()
-    start = kick_time(period)
+    begin = kick_time(period)
     sources = ["* CHARGE KICKS BEHIND 1 GOHM"]
     for node in NODES:
         amplitude = KICK_CURRENT if node == kicked else 0.0
-        sources += [f"ikick_{node} 0 xdll.{node} pulse(0 {amplitude:.6g} {start:.6g} {KICK_EDGE:.6g} "
+        sources += [f"ikick_{node} 0 xdll.{node} pulse(0 {amplitude:.6g} {begin:.6g} {KICK_EDGE:.6g} "
                     f"{KICK_EDGE:.6g} {width:.6g} 1)",
                     f"rkick_{node} xdll.{node} 0 {KICK_SOURCE_OHMS:.6g}"]
     saved = ["xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2"]
     saved += [f"xdll.xcp{n}.{node}" for n in (1, 2) for node in PUMP_NODES]
-    control = ["set wr_singlescale",
-               "set wr_vecnames",
-               "save " + " ".join(saved),
-               f"tran {closed_loop.STEP} {stop}",
-               "wrdata smallsignal.dat " + " ".join(f"v({name})" for name in saved),
-               "rusage time"]
+    if control is None:
+        control = ["set wr_singlescale",
+                   "set wr_vecnames",
+                   "save " + " ".join(saved),
+                   f"tran {STEP} {stop}",
+                   "wrdata smallsignal.dat " + " ".join(f"v({name})" for name in saved),
+                   "rusage time"]
     text = coldstart.rework(base, control=control)
     head, tail = text.split("\n.control\n", 1)
     return head + "\n" + "\n".join(sources) + "\n.control\n" + tail
 
 
-def run_deck(header, cells, corner, band, period, start_vc, work, kicked):
+def run_deck(header, cells, corner, band, period, start, work, kicked, stop=None, control=None, name="smallsignal"):
     """One deck in its folder, and the ngspice CPU of that deck alone. The decks run side by side
     in threads, so the process's children's usage would mix them; sim.spice.run times each child."""
-    spice.run(deck(header, cells, corner, band, period, start_vc, kicked), work, "smallsignal")
-    return next(seconds for folder, name, seconds in reversed(spice.RUNS)
-                if folder == str(Path(work)) and name == "smallsignal")
+    spice.run(deck(header, cells, corner, band, period, start, kicked, stop=stop, control=control), work, name)
+    return next(seconds for folder, run, seconds in reversed(spice.RUNS)
+                if folder == str(Path(work)) and run == name)
 
 
 def run_step(header, cells, corner, band, period, work):
@@ -237,6 +257,36 @@ def with_dummy(fit, corner, work):
     return load_fit(merged)
 
 
+# SETTLED STATE ON TRANSISTORS
+
+def lock_run(header, cells, corner, name, band, period, fit_start, work):
+    """The lock run of make locks: the quiet deck from the fit's lock point for LOCK_RUN_CYCLES,
+    armed at START_AT, which writes every node at the first whole period after them. Returns
+    the committed record."""
+    pair = (fit_start["vc1"], fit_start["vc2"])
+    stop = lockstate.snapshot_time(closed_loop.START_AT + LOCK_RUN_CYCLES * period, period)
+    check = work / "op_lock"
+    spice.run(deck(header, cells, corner, band, period, pair, operating_point=True), check, "op")
+    closed_loop.check_operating_point(check / "op.txt", corner["vdd"])
+    control = lockstate.snapshot_control(stop, closed_loop.STEP)
+    text = deck(header, cells, corner, band, period, pair, stop=stop, control=control)
+    cpu = run_deck(header, cells, corner, band, period, pair, work / "lock", None, stop=stop, control=control,
+                   name="lock")
+    time, state = lockstate.read_state(work / "lock" / lockstate.STATE_FILE, lockstate.driven_nodes(text))
+    if abs(time - stop) > 1e-15:
+        raise spice.SpiceError(f"the lock run's last point is at {time:.6g} s, not {stop:.6g} s")
+    missing = [node for node in SUMMARY_NODES if node not in state]
+    if missing:
+        raise spice.SpiceError(f"the lock run's state has no {', '.join(missing)}")
+    generator = (f"python3 bench/smallsignal.py --corner {name} --lock (make locks): the quiet kick deck from the "
+                 f"fit's lock point, armed at {closed_loop.START_AT * 1e9:g} ns, every circuit node at "
+                 f"{stop * 1e9:g} ns ({LOCK_RUN_CYCLES} cycles and more, to a whole period)")
+    summary = {"fit_start": {node: round(v, 4) for node, v in fit_start.items()},
+               "nodes": {node: round(state[node], 5) for node in SUMMARY_NODES}}
+    return lockstate.record(generator, name, FREF, band, stop, state,
+                            closed_loop.circuit(header, cells, corner, band, period), cpu, summary)
+
+
 # MAIN
 
 def main():
@@ -250,6 +300,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=len(RUNS), help="ngspice processes at a time")
     parser.add_argument("--dummy", action="store_true",
                         help="measure each pump's dummy follower at this corner and carry it into the fit")
+    parser.add_argument("--lock", action="store_true",
+                        help="run the quiet deck from the fit's lock point for LOCK_RUN_CYCLES and write every "
+                             "node at its end to model/locks/CORNER.json (make locks)")
+    parser.add_argument("--lock-out", type=Path, default=None, help="with --lock, default model/locks/CORNER.json")
     args = parser.parse_args()
 
     os.environ["SIGNOFF_CORNER"] = args.corner
@@ -270,13 +324,42 @@ def main():
     table = {"vcs": halves["vcs"],
              "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
     band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
-    _, *start_vc = lock_point(fit, FREF, band=band)
-    start_vc = tuple(round(v, 4) for v in start_vc)
+    _, *fit_vc = lock_point(fit, FREF, band=band)
+    fit_start = {node: round(v, 4) for node, v in zip(NODES, fit_vc)}
     kick = kick_time(period)
     stop = stop_time(period)
-    print(f"# {args.corner}: band {band}; start at the fit's lock point, vc1 {start_vc[0]:.3f} V, vc2 "
-          f"{start_vc[1]:.3f} V, presets open; {CHARGE * 1e15:.0f} fC on one node at {kick * 1e9:.1f} ns; "
-          f"stop {stop * 1e9:.0f} ns ({int(np.ceil(stop * FREF))} cycles)")
+
+    # LOCK RUN
+    if args.lock:
+        print(f"# {args.corner}: band {band}; lock run of {LOCK_RUN_CYCLES} cycles from the fit's lock point, "
+              f"vc1 {fit_start['vc1']:.3f} V, vc2 {fit_start['vc2']:.3f} V, presets open")
+        record = lock_run(spice.run_header(), spice.cells_netlist(), corner, args.corner, band, period, fit_start,
+                          work)
+        out = args.lock_out or lockstate.LOCKS / f"{args.corner}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(record, indent=1) + "\n")
+        for node, value in record["summary"]["nodes"].items():
+            print(f"# {node:<16} {value:.4f} V at {record['time'] * 1e9:g} ns")
+        print(f"# lock run: {record['cpu_s']:.1f} s CPU, {len(record['state'])} nodes; wrote {out}")
+        return
+
+    # START FROM THE TRANSISTORS' SETTLED STATE
+    # Every node of the lock run of make locks, refused when made on another circuit. From the
+    # model's lock point (60 to 116 mV away) the quiet run was still settling through the kicks,
+    # and the kicked run less the quiet one was a difference along a moving path; armed at the
+    # transistors' lock from a few nodes, the detectors lost a reference edge
+    # (doc/notes/loop-lock-start.md).
+    if args.only != "step" or args.reuse:
+        header = spice.run_header()
+        cells = spice.cells_netlist()
+        path = lockstate.LOCKS / f"{args.corner}.json"
+        start = lockstate.committed(path, args.corner, FREF, band,
+                                    closed_loop.circuit(header, cells, corner, band, period))
+        print(f"# {args.corner}: band {band}; start from the settled state of make locks ({path.name}, "
+              f"{len(start)} nodes), vc1 {start['xdll.vc1']:.4f} V, vc2 {start['xdll.vc2']:.4f} V, armed "
+              f"(the fit's lock point is vc1 {fit_start['vc1']:.3f} V, vc2 {fit_start['vc2']:.3f} V); "
+              f"{CHARGE * 1e15:.0f} fC on one node at {kick * 1e9:.1f} ns; stop {stop * 1e9:.0f} ns "
+              f"({int(np.ceil(stop * FREF))} cycles)")
 
     # TRANSISTORS
     if args.only == "step" and not args.reuse:
@@ -285,15 +368,9 @@ def main():
         return
     runs = [args.only] if args.only else list(RUNS)
     if not args.reuse:
-        header = spice.run_header()
-        cells = spice.cells_netlist()
         work.mkdir(parents=True, exist_ok=True)
-        # one operating point a process, so that two decks started side by side share no folder
-        check = work / ("op_" + "_".join(runs))
-        spice.run(deck(header, cells, corner, band, period, start_vc, operating_point=True), check, "op")
-        closed_loop.check_operating_point(check / "op.txt", vdd)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start_vc, work / name,
+            futures = {name: pool.submit(run_deck, header, cells, corner, band, period, start, work / name,
                                          None if name == "quiet" else name) for name in runs}
             for name, future in futures.items():
                 (work / name / "cpu.txt").write_text(f"{future.result():.1f}\n")
@@ -311,7 +388,7 @@ def main():
 
     quiet = data["quiet"]
     refs = measure.rising_edges(quiet["time"], quiet["v(xdll.refr)"], vdd / 2)
-    refs = refs[(refs > closed_loop.START_AT) & (refs < stop)]
+    refs = refs[(refs > 0) & (refs < stop)]
     bounds = refs[refs + period <= min(d["time"][-1] for d in data.values())]
     centres = 0.5 * (bounds[1:] + bounds[:-1])
     # Each pump's own nodes are read in the run that kicked its control node.
@@ -337,8 +414,13 @@ def main():
     except ValueError as why:
         model = None
         print(f"# model: no rate from its kicked response ({why})")
-    # The quiet run starts at the model's lock point, so its own lock is read at its end.
+    # The quiet run's own lock is read at its end, and its drift from the start is printed: a
+    # quiet run that moves through the kicks makes each difference one along a moving path.
     quiet_lock = {node: float(np.mean(quiet_means[node][-LOCK_CYCLES:])) for node in NODES}
+    for node in NODES:
+        early = quiet_means[node][(centres > kick) & (centres < kick + LOCK_CYCLES * period)]
+        print(f"# quiet {node}: {start['xdll.' + node]:.4f} V at the start, {np.mean(early):.4f} V over the {LOCK_CYCLES} "
+              f"cycles after the kick, {quiet_lock[node]:.4f} V over the last {LOCK_CYCLES}")
     model_lock = model_lock_point(fit, FREF)
     print(f"# quiet lock over its last {LOCK_CYCLES} cycles: vc1 {quiet_lock['vc1']:.3f} V, "
           f"vc2 {quiet_lock['vc2']:.3f} V; "

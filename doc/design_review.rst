@@ -597,8 +597,10 @@ those runs.
      - high
      - Every deck whose figure rests on charges of a few fC takes chgtol 0.1 fC from one place
        (sim/spice.py), and a test fails a deck without it. Each long-transient figure is rerun once
-       per corner with the largest step halved and with reltol 1e-4. The kick decks start from the
-       fit's lock point. The fits are rebuilt on the same options.
+       per corner with the largest step halved and with reltol 1e-4. The kick decks go on from every
+       node of a settled run (make locks) and run at a 5 ps largest step, checked against 2.5 ps,
+       since at 10 ps halving the step still moved WN2 by 13% at tt. The fits are rebuilt on the
+       same options.
      - tests/test_charge_options.py; the convergence note (doc/notes/convergence.md) with the
        loop and kick benches at three corners; the kick rows in CI.
    * - V3
@@ -664,9 +666,12 @@ those runs.
        short, moved the loop further. The kick and loop decks could not start at the lock.
      - medium
      - None in the product: the sequencer drives pre as the complement of arm, so the detectors arm
-       only as the presets open, with the line far short of the period. The decks stay on the fit's
-       lock point (kick) and the step from the presets (loop). A start from the whole state of a
-       settled run, every node at a clock period with the detectors armed, held the lock from the
-       first cycle in a hand run at tt and is the next step.
-     - The note on decks started at the transistors' lock (doc/notes/loop-lock-start.md); the
-       quiet run's drift at ff_cold stays on the pending list.
+       only as the presets open, with the line far short of the period. The decks now go on from
+       the whole state of a settled run (sim/lockstate.py): make locks commits every circuit node at
+       a clock period at tt, ss_hot and ff_cold, and a deck sets each by .ic with the detectors
+       armed and the clock legs at the same phase from t = 0, refused when made on another circuit.
+       The kick decks start there, and the loop bench reads its static figures from a 40-cycle lock
+       deck started there, whose line holds one edge at the start (sim.measure.line_delays).
+     - The note on decks started at the transistors' lock (doc/notes/loop-lock-start.md), where the
+       quiet kick run holds its cycle means to 0.3 mV; tests/test_lockstate.py and
+       tests/test_measure.py; the kick and loop benches in CI.

@@ -105,18 +105,28 @@ def phase_errors(ref_edges, fb_edges, period=None):
     return ref[keep], error[keep]
 
 
-def line_delays(ref_edges, fb_edges):
+def line_delays(ref_edges, fb_edges, in_flight=0):
     """Delay of the line for each reference edge, with edges paired by count.
 
     The k-th feedback edge after the first reference edge is the one that the k-th
     reference edge launched, so a line settled at 2T gives delays of two periods where
     the nearest-edge pairing of phase_errors sees a small error. The line must start
-    empty and lose no edge. Returns the reference edges that have a feedback edge and
-    their delays.
+    empty and lose no edge, or hold in_flight edges launched before the run, as a deck
+    that goes on from a settled state does: near lock the last of those arrives within
+    a few ps of the first reference edge, on either side, so the first in_flight feedback
+    edges from half a reference period before it on are theirs and are dropped. Returns
+    the reference edges that have a feedback edge and their delays.
     """
     ref = _increasing(_vector(ref_edges, "ref_edges"), "ref_edges")
     fb = _increasing(_vector(fb_edges, "fb_edges"), "fb_edges")
-    fb = fb[fb > ref[0]]
+    if in_flight < 0 or in_flight != int(in_flight):
+        raise ValueError(f"in_flight: {in_flight}")
+    if in_flight:
+        if ref.size < 2:
+            raise ValueError("edges in flight need two reference edges to give the period")
+        fb = fb[fb > ref[0] - (ref[1] - ref[0]) / 2][int(in_flight):]
+    else:
+        fb = fb[fb > ref[0]]
     if fb.size == 0:
         raise ValueError("no feedback edge after the first reference edge")
     count = min(ref.size, fb.size)
@@ -186,14 +196,15 @@ def lock_figures(times, errors, vc1, vc2, early, late, delays, period, cycles=32
 
 # LOOP TWO AND THE HALVES
 
-def half_delays(ref_edges, mid_edges, out_edges):
+def half_delays(ref_edges, mid_edges, out_edges, in_flight=(0, 0)):
     """Delays of the two halves for each reference edge, with edges paired by count.
 
     D1 runs from ref to mid and D2 from mid to out, each edge the one that the reference
-    edge launched, as in line_delays. Returns the reference edges, D1 and D2.
+    edge launched, as in line_delays; in_flight gives the edges that each of ref to mid
+    and ref to out holds at the start. Returns the reference edges, D1 and D2.
     """
-    ref, to_mid = line_delays(ref_edges, mid_edges)
-    _, to_out = line_delays(ref_edges, out_edges)
+    ref, to_mid = line_delays(ref_edges, mid_edges, in_flight[0])
+    _, to_out = line_delays(ref_edges, out_edges, in_flight[1])
     count = min(to_mid.size, to_out.size)
     return ref[:count], to_mid[:count], to_out[:count] - to_mid[:count]
 
@@ -282,12 +293,13 @@ def average_power(t, v, i, t0, t1):
 
 # SETTLING
 
-def settling_time(times, errors, t_release, tail=32):
+def settling_time(times, errors, t_release, tail=32, final=None):
     """Time after t_release at which the error last lies outside 10% of its step.
 
-    The final value is the mean of the last `tail` errors, and the step is the
-    distance of the first error after release from it. A last excursion inside
-    the tail window means the run ended before it settled, and raises.
+    The final value is the mean of the last `tail` errors, or `final` where a settled
+    run gives it, and the step is the distance of the first error after release from it.
+    A last excursion inside the tail window means the run ended before it settled, and
+    raises.
     """
     times = _increasing(_vector(times, "times"), "times")
     errors = _vector(errors, "errors")
@@ -297,7 +309,10 @@ def settling_time(times, errors, t_release, tail=32):
     if tail < 1 or times.size < tail:
         raise ValueError(f"{times.size} errors for a tail of {tail}")
 
-    final = float(errors[-tail:].mean())
+    if final is None:
+        final = float(errors[-tail:].mean())
+    elif not np.isfinite(final):
+        raise ValueError(f"final value: {final}")
     after = np.flatnonzero(times > t_release)
     if after.size == 0:
         raise ValueError("no error after release")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import fit as fitting
-from sim import benches, measure, spice
+from sim import benches, lockstate, measure, spice
 
 loop = benches.load("loop")
 smallsignal = benches.load("smallsignal")
@@ -29,7 +29,10 @@ def charge_decks():
     return {
         "loop": loop.deck("* header", "* cells", CORNER, 2, T, 4, loop.STEP),
         "loop from a pair": loop.deck("* header", "* cells", CORNER, 2, T, 4, loop.STEP, start_vc=(0.8, 0.9)),
-        "kick": smallsignal.deck("* header", "* cells", CORNER, 2, T, (0.8, 0.9), "vc1"),
+        "loop from a state": loop.deck("* header", "* cells", CORNER, 2, T, 4, loop.STEP, state={"xdll.vc1": 0.8}),
+        "kick": smallsignal.deck("* header", "* cells", CORNER, 2, T, {"xdll.vc1": 0.8}, "vc1"),
+        "lock run": smallsignal.deck("* header", "* cells", CORNER, 2, T, (0.8, 0.9), stop=404e-9,
+                                     control=lockstate.snapshot_control(404e-9, loop.STEP)),
         "cold start": coldstart.deck("* header", "* cells", CORNER, T, 1.2e-6, 3e-7),
         "ripple": ripple_check.deck("* header", "* cells", CORNER, 2, T, 0.9, 40e-9, 200e-9),
         "fit pump": fitting.pump_deck("* header", "* cells", 1.8, [0.9], fitting.PUMP_ERRORS)[0],

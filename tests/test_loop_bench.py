@@ -4,7 +4,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from sim import spice
+from sim import lockstate, spice
 
 spec = importlib.util.spec_from_file_location("loop_bench", spice.ROOT / "bench" / "loop.py")
 loop = importlib.util.module_from_spec(spec)
@@ -117,3 +117,31 @@ def test_cut_keeps_the_run_up_to_its_stop():
     assert loop.cut(data, 10e-9)["v(a)"].size == 11
     with pytest.raises(spice.SpiceError):
         loop.cut(data, 12e-9)
+
+
+def test_deck_from_a_state_counts_its_cycles_from_zero():
+    state = {"xdll.vc1": 1.17, "xdll.vc2": 1.08, "clk_div": 0.0, "sp": 0.75}
+    deck = loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 40, 10e-12, state=state)
+    rows = deck.splitlines()
+    assert f"tran 1e-11 {40 * T:g}" in rows
+    assert "varm_src arm_src 0 pwl(0 1.8)" in rows and "vpre_src pre_src 0 pwl(0 0)" in rows
+    ics = [row for row in rows if row.startswith(".ic ")]
+    assert ics == [".ic v(clk_div)=0.000000 v(xdll.vc1)=1.170000 v(xdll.vc2)=1.080000"]
+    # the deck from the presets arms at START_AT and runs past it
+    presets = loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 40, 10e-12).splitlines()
+    assert f"tran 1e-11 {loop.START_AT + 40 * T:g}" in presets
+    with pytest.raises(ValueError):
+        loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 40, 10e-12, start_vc=0.9, state=state)
+    with pytest.raises(ValueError):
+        loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 40, 10e-12, operating_point=True, state=state)
+
+
+def test_circuit_key_is_the_same_for_the_decks_that_share_a_state():
+    key = loop.circuit("* header", "* cells", {"vdd": 1.8}, 2, T)
+    state = {"xdll.vc1": 1.17}
+    assert lockstate.circuit_key(loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 40, 10e-12, state=state)) == key
+    assert lockstate.circuit_key(loop.deck("* header", "* cells", {"vdd": 1.8}, 2, T, 80, 5e-12,
+                                           start_vc=(0.8, 0.9))) == key
+    # another band or supply is another circuit
+    assert loop.circuit("* header", "* cells", {"vdd": 1.8}, 3, T) != key
+    assert loop.circuit("* header", "* cells", {"vdd": 1.71}, 2, T) != key

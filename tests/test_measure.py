@@ -260,6 +260,36 @@ def test_line_delays_pair_edges_by_count_not_by_distance():
     assert np.allclose(delays, 2.4e-9)
 
 
+@pytest.mark.parametrize("error", [6e-12, -4e-12])
+def test_line_delays_of_a_line_that_holds_an_edge_at_the_start(error):
+    # a deck from a settled state: the edge launched before the run arrives a few ps after or
+    # before the first reference edge, and the line's delay is one period plus the error
+    ref = 0.3e-9 + T * np.arange(12)
+    fb = np.concatenate(([ref[0] + error], ref + T + error))
+    paired, delays = measure.line_delays(ref, fb, in_flight=1)
+    assert paired == pytest.approx(ref)
+    assert delays == pytest.approx(np.full(12, T + error), abs=1e-16)
+    # counted as empty, a line whose held edge comes after the first reference edge would give
+    # a delay of a few ps (the tt lock deck's first run, whose split came out NaN)
+    _, empty = measure.line_delays(ref, fb)
+    expected = error if error > 0 else T + error
+    assert empty[:11] == pytest.approx(np.full(11, expected), abs=1e-16)
+    with pytest.raises(ValueError):
+        measure.line_delays(ref, fb, in_flight=-1)
+    with pytest.raises(ValueError):
+        measure.line_delays(ref[:1], fb, in_flight=1)
+
+
+def test_half_delays_of_a_line_that_holds_an_edge_on_its_way_out():
+    ref = 0.3e-9 + T * np.arange(12)
+    first, second = 0.99e-9, 1.015e-9
+    mid = np.concatenate(([ref[0] - T + first], ref + first))
+    out = np.concatenate(([ref[0] - T + first + second], ref + first + second))
+    _, d1, d2 = measure.half_delays(ref, mid, out, (0, 1))
+    assert d1 == pytest.approx(np.full(12, first), abs=1e-16)
+    assert d2 == pytest.approx(np.full(12, second), abs=1e-16)
+
+
 @pytest.mark.parametrize("ref, fb", [([], [1e-9]), ([1e-9], []), ([1e-9, 0.5e-9], [2e-9]),
                                      ([2e-9], [1e-9]), ([np.nan], [1e-9])])
 def test_line_delays_reject_bad_edges(ref, fb):
@@ -489,6 +519,20 @@ def test_settling_ignores_errors_before_release():
     times = np.concatenate(([1e-9, 2e-9], times))
     errors = np.concatenate(([900e-12, -900e-12], errors))
     assert measure.settling_time(times, errors, 4e-9) == pytest.approx(times[29] - 4e-9)
+
+
+@pytest.mark.parametrize("final", [5e-12, 9e-12])
+def test_settling_to_a_final_value_given(final):
+    # the run's own tail rings by 5 ps; the final value of a settled run replaces its mean
+    times, errors = decay(count=80)
+    errors[-32:] += 5e-12 * np.sin(np.arange(32))
+    settled = measure.settling_time(times, errors, 4e-9, final=final)
+    last = np.flatnonzero(np.abs(errors - final) > 0.1 * abs(errors[0] - final))[-1]
+    assert settled == pytest.approx(times[last] - 4e-9)
+    # 200 ps exp(-k/12) - (final - 5 ps) stays over a tenth of the step up to k = 27 or 25
+    assert last == (27 if final == 5e-12 else 25)
+    with pytest.raises(ValueError):
+        measure.settling_time(times, errors, 4e-9, final=float("nan"))
 
 
 def test_settling_fails_when_the_tail_is_not_settled():

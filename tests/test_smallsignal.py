@@ -1,4 +1,5 @@
 import importlib.util
+import json
 
 import numpy as np
 import pytest
@@ -148,12 +149,44 @@ def test_pulse_carries_the_charge():
 
 def test_kick_falls_between_reference_edges_and_the_run_holds_its_window():
     start = smallsignal.kick_time(T)
-    assert (start - smallsignal.closed_loop.START_AT) % T == pytest.approx(T / 2)
+    # the deck goes on from a state at a whole period, so its reference edges lie at whole periods
+    assert start % T == pytest.approx(T / 2)
+    assert start > 2 * T
     assert smallsignal.stop_time(T) - start > smallsignal.FIT_WINDOW
 
 
+STATE = {"xdll.vc1": 1.17, "xdll.vc2": 1.08, "xdll.xcp1.rep": 0.61, "arm": 1.8, "clk_p": 0.8, "vdd": 1.8}
+
+
+def test_deck_from_a_state_goes_on_from_every_node_armed():
+    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE)
+    rows = text.splitlines()
+    ics = " ".join(row for row in rows if row.startswith(".ic "))
+    assert "v(xdll.vc1)=1.170000" in ics and "v(xdll.xcp1.rep)=0.610000" in ics and "v(arm)=1.800000" in ics
+    # a node that a source drives is left to it
+    assert "v(vdd)=" not in ics
+    assert "varm_src arm_src 0 pwl(0 1.8)" in rows
+    assert "vpre_src pre_src 0 pwl(0 0)" in rows
+    # the clock legs hold the running wave's level before their first edge
+    assert any(row.startswith("vclkp sp 0 pwl(0 0.75 ") for row in rows)
+    # the kick decks run at half the loop deck's largest step
+    assert f"tran 5e-12 {smallsignal.stop_time(T):.6g}" in rows
+
+
+def test_deck_from_a_pair_arms_at_start():
+    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51), stop=404e-9)
+    rows = text.splitlines()
+    assert ".ic v(xdll.vc1)=0.5000 v(xdll.vc2)=0.5100" in rows
+    assert "varm_src arm_src 0 pwl(0 0 4e-09 0 4.1e-09 1.8)" in rows
+    assert "tran 5e-12 4.04e-07" in text
+    # a control block given replaces the bench's own
+    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51), stop=404e-9,
+                            control=["tran 1e-11 4.04e-07 4.03996e-07 1e-11", "wrdata state.dat all"])
+    assert "wrdata state.dat all" in text and "smallsignal.dat" not in text
+
+
 def test_decks_differ_only_in_the_kicked_node_amplitude():
-    decks = {node: smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), node)
+    decks = {node: smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE, node)
              for node in (None, "vc1", "vc2")}
     kicks = {node: [row for row in text.splitlines() if row.startswith("ikick_")] for node, text in decks.items()}
     assert all(" pulse(0 0 " in row for row in kicks[None])
@@ -161,10 +194,8 @@ def test_decks_differ_only_in_the_kicked_node_amplitude():
     assert [" pulse(0 0.0001 " in row for row in kicks["vc2"]] == [False, True]
     others = {node: [row for row in text.splitlines() if not row.startswith("ikick_")] for node, text in decks.items()}
     assert others[None] == others["vc1"] == others["vc2"]
-    assert ".ic v(xdll.vc1)=0.8100 v(xdll.vc2)=0.9300" in decks[None]
-    assert "vpre_src pre_src 0 pwl(0 0)" in decks[None]
     with pytest.raises(ValueError):
-        smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.81, 0.93), "vc3")
+        smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE, "vc3")
 
 
 def test_each_deck_is_timed_alone(monkeypatch, tmp_path):
@@ -180,3 +211,52 @@ def test_each_deck_is_timed_alone(monkeypatch, tmp_path):
         cpu = smallsignal.run_deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.8, 0.9), tmp_path / run,
                                    None if run == "quiet" else run)
         assert cpu == seconds[run]
+
+
+# SETTLED STATE ON TRANSISTORS
+
+def test_lock_run_writes_the_state_at_a_whole_period(monkeypatch, tmp_path):
+    # ngspice stands in: the state file holds two time points, the last at the snapshot
+    decks = {}
+
+    def fake_run(text, work, name):
+        work.mkdir(parents=True, exist_ok=True)
+        decks[name] = text
+        if name == "op":
+            (work / "op.txt").write_text("v(xdll.vc1) = 1.1\n")
+        else:
+            stop = float(next(row for row in text.splitlines() if row.startswith("tran ")).split()[2])
+            names = ["time", "v(xdll.vc1)", "v(xdll.vc2)"] + [f"v({node})" for node in smallsignal.SUMMARY_NODES[2:]]
+            names += ["v(vdd)", "m.x1.m1#dbody", "vdd#branch"]
+            rows = [" ".join(names), " ".join(["4.03996e-07"] + ["0.5"] * (len(names) - 1)),
+                    " ".join([f"{stop:.12g}", "1.17", "1.08"] + ["0.6"] * (len(names) - 3))]
+            (work / "state.dat").write_text("\n".join(rows) + "\n")
+        smallsignal.spice.RUNS.append((str(work), name, 42.0))
+
+    monkeypatch.setattr(smallsignal.spice, "run", fake_run)
+    monkeypatch.setattr(smallsignal.closed_loop, "check_operating_point", lambda path, vdd: None)
+    record = smallsignal.lock_run("* header", "* cells", {"vdd": 1.8}, "tt", 2, T, {"vc1": 1.1, "vc2": 1.0},
+                                  tmp_path)
+    assert record["time"] == pytest.approx(404e-9)
+    assert record["state"]["xdll.vc1"] == 1.17 and record["state"]["xdll.vc2"] == 1.08
+    assert "vdd" not in record["state"] and len(record["state"]) == len(smallsignal.SUMMARY_NODES)
+    assert record["cpu_s"] == 42.0 and record["band"] == 2 and record["fref"] == smallsignal.FREF
+    assert "tran 1e-11 4.04e-07 4.03996e-07 1e-11" in decks["lock"].splitlines()
+    # the record reads back against the same circuit
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(record))
+    key = smallsignal.closed_loop.circuit("* header", "* cells", {"vdd": 1.8}, 2, T)
+    assert smallsignal.lockstate.committed(path, "tt", smallsignal.FREF, 2, key)["xdll.vc2"] == 1.08
+
+
+def test_lock_run_that_ends_off_its_snapshot_fails(monkeypatch, tmp_path):
+    def fake_run(text, work, name):
+        work.mkdir(parents=True, exist_ok=True)
+        if name == "lock":
+            (work / "state.dat").write_text("time v(xdll.vc1)\n1e-07 1.1\n")
+        smallsignal.spice.RUNS.append((str(work), name, 1.0))
+
+    monkeypatch.setattr(smallsignal.spice, "run", fake_run)
+    monkeypatch.setattr(smallsignal.closed_loop, "check_operating_point", lambda path, vdd: None)
+    with pytest.raises(spice.SpiceError):
+        smallsignal.lock_run("* header", "* cells", {"vdd": 1.8}, "tt", 2, T, {"vc1": 1.1, "vc2": 1.0}, tmp_path)

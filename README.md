@@ -123,20 +123,20 @@ The table above is CI's sign-off run of commit 6d5d0c0 on a clean clone (6,838 s
 that rests on charges of a few fC takes ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and
 the loop deck and those built on it run on KLU. The loop, model and kick benches read the committed
 fit of their corner (make fits) and refuse a fit older than the cells, top or layout; the rates bench
-simulates the lock point's loop numbers afresh at every corner. Q by kicks is 0.713, 0.789 and 0.954
-at tt, ss_hot and ff_cold. With the largest step halved the kick figures at ss_hot move by under 5%
-(and with reltol 1e-4 too), but tt's rates move by 6 to 9% and ff_cold's WN1 by 18% (Q 0.818), so
-the kick rows at tt and ff_cold are not converged and kick_q is open. The kick decks start at the fit's
-lock point: started at the transistors' own lock, the detectors lost a reference edge at arm
-(doc/notes/loop-lock-start.md). make ripple-2mhz gives 9.10, 7.20 and 7.71 ps of rippled less quiet
-output offset at tt, ss_hot and ff_cold, under the 10 ps row, with the model's 2 MHz part 42.4% under
-the transistors' at ff_cold (doc/notes/ripple-transistors.md). The reltol runs of the kicks at tt and
-ff_cold and of the loop bench, and the ripple and cold-start runs with the step halved or reltol
-1e-4, were not made.
+simulates the lock point's loop numbers afresh at every corner. The kick decks and the loop bench's
+lock deck go on from every node of a settled run at each corner (make locks, committed in
+model/locks/ and refused when made on another circuit), with the detectors armed and the clock
+running from t = 0: armed at the lock from a few nodes, the detectors lost a reference edge
+(doc/notes/loop-lock-start.md). The kick decks run at a 5 ps largest step, since at 10 ps halving the
+step moved WN2 by 13% at tt (doc/notes/convergence.md). make ripple-2mhz gives 9.10, 7.20 and 7.71 ps
+of rippled less quiet output offset at tt, ss_hot and ff_cold, under the 10 ps row, with the model's
+2 MHz part 42.4% under the transistors' at ff_cold (doc/notes/ripple-transistors.md). The reltol runs
+of the kick and loop benches from the settled state, and the ripple and cold-start runs with the step
+halved or reltol 1e-4, were not made.
 SIGNOFF OPEN means that every item that failed is on signoff/pending: the project's own rows on the
 pump's budgets (small-signal gain and its spread, the dummy's offset, coupling, follower speed and
 damping, the lone-pulse match at ss_hot and the rate down from above the window), on loop two's static
-error, and on the kick bench's transistor Q at ff_cold, residual of one pole and model figures, each
+error, and on the kick bench's residual of one pole and model figures, each
 with its figure; at ff_cold the three dummy rows print no figure, because the wide setting's follower
 there rings and its fit is refused. The flow rows sit in the tt column because the flow bench runs once and times its slow
 and fast corners itself. Stretch rows gate nothing (doc/notes/stretch-rows.md). signoff/pending also
@@ -156,9 +156,10 @@ the PATH), from the repository root:
 | `make layout` | draws the delay line into build/layout/vcdl.gds |
 | `make extract` | extracts the drawn line with Magic and adds the varactor wells' sidewall junctions (build/layout/vcdl.extracted.spice), the netlist that every bench of the line simulates |
 | `make layout-plot` | writes doc/plots/vcdl_layout.png from the built GDS |
-| `make lock` | runs the closed transistor loop at the typical corner from the presets, prints its figures and writes doc/plots/lock_tt.png with the model's run beside it |
+| `make lock` | runs the loop bench at the typical corner (the step from the presets beside the lock deck from the committed state), prints its figures and writes doc/plots/lock_tt.png with the model's run beside it |
 | `make test` | the test command: pytest on the measurement code, the model and the logic bench's checks, then `signoff run` whole on each configuration in signoff/ |
 | `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around and the loop, model, kick and ripple benches read (each refuses a fit older than the cells, top or layout; a change to the fit's own decks needs this run by hand) |
+| `make locks` | runs the locked transistor loop for 200 cycles at tt, ss_hot and ff_cold and commits every circuit node at its end to model/locks/, the settled state that the kick decks and the loop bench's lock deck go on from (each refuses a state made on another circuit; run after make fits or any change to the cells, top or layout) |
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, into build/flow |

@@ -242,18 +242,17 @@ same Q and fn from the nominal line, the pump at the lock point and the node tot
 bench that the planted filter fault is aimed at.
 
 The kick bench (bench/smallsignal.py) puts 20 fC on each node of the locked transistor loop in a deck
-of its own, from the fit's lock point, and subtracts the unkicked deck. Each rate is the step over the
-area under the response. Every deck of the loop rests on charges of a few fC a cycle, so it runs with
-ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and on KLU. On those options the transistor
-loop gives Q 0.713, 0.789 and 0.954 and fn 6.55, 8.27 and 7.71 MHz at tt, ss_hot and ff_cold (CI's
-sign-off run of commit 6d5d0c0). Only the ss_hot figures are converged in the time step: with the
-largest step halved every kick figure there moves by under 5%, while at tt both rates rise by 6 to 9%
-(Q 0.721, fn 7.04 MHz) and at ff_cold WN1 falls by 18% (Q 0.818, a run without KLU). The kick_q row
-misses at ff_cold and is open on the pending list with these figures. The quiet run at ff_cold is still
-settling from the model's lock point, 116 mV from the transistors', when the kicks land; a start at the
-transistors' own lock lost a reference edge at arm (doc/notes/loop-lock-start.md). The responses are
-not one pole (17.8 to 27.5% of the step off it). The model's rates are within 20% of the transistors'
-at tt and ss_hot (18.2 and 9.1%), and its lock points are 60 to 116 mV off.
+of its own, which goes on from every node of a settled run at that corner (make locks), and subtracts
+the unkicked deck. Each rate is the step over the area under the response. Every deck of the loop rests
+on charges of a few fC a cycle, so it runs with ngspice's chgtol at 0.1 fC (doc/notes/convergence.md),
+on KLU, and the kick decks at a 5 ps largest step. From the settled state at 5 ps the transistor loop
+gives Q 0.720, 0.778 and 0.788 and fn 7.04, 8.16 and 7.19 MHz at tt, ss_hot and ff_cold
+(`bench/convergence.py run --bench kick --setting base`, schematic blocks with the extracted line); at
+2.5 ps every figure at tt and ss_hot moves by under 5%, and at ff_cold Q by 3.7% (0.817) but WN2 by
+6.0%, so ff_cold's rates are open on the pending list. The quiet run holds the lock run's cycle means
+to a few mV through the kicks. The responses are not one pole (18.0 to 26.4% of the step off it). The
+model's rates are within 20% of the transistors' at tt and ss_hot (11.0 and 8.9%) and 31.5% off at
+ff_cold, and its lock points are 58 to 115 mV off.
 
 ## Pump budgets
 
@@ -284,33 +283,39 @@ rises. Each miss is on signoff/pending, and the note on the pump budgets gives t
 
 ## Closed loop on transistors
 
-The loop bench (bench/loop.py) starts as the start-up does: both presets closed in the band that the
-search ends in at that corner, presets opened and both detectors armed at 4 ns, then 150 reference cycles
-at 500 MHz, in the lock setting. Lock is judged over the last 32 cycles. Extracted line with every other
-block as schematic, from the sign-off run of commit ef3d0ae (.ci/run on a clean clone).
+The loop bench (bench/loop.py) runs two decks side by side, in the lock setting at 500 MHz. The step
+starts as the start-up does: both presets closed in the band that the search ends in at that corner,
+presets opened and both detectors armed at 4 ns, then 80 reference cycles; it gives the settling and
+the model's comparison. The lock deck goes on for 40 cycles from every node of a settled run at that
+corner (make locks, sim/lockstate.py), with the detectors armed and the clock running from t = 0, and
+gives the static figures over its last 32 cycles; the step settles to its mean error. Where no state is
+committed (a crossing, another corner or frequency), one 150-cycle deck from the presets gives every
+figure, as before. Extracted line with every other block as schematic, from `bench/convergence.py run
+--bench loop --setting base` on this commit's benches (the bench's own fit, which equals the
+committed one).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, one-period vc | 2, 1.09 V | 1, 0.88 V | 5, 0.81 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | +5.30 ps | −4.21 ps | +5.58 ps |
-| Error peak to peak, last 32 cycles | 2.83 ps | 2.11 ps | 1.03 ps |
-| Static phase error at pfd2, midb against outm (mean) | −6.80 ps | +15.07 ps | −22.10 ps |
-| Split of the halves, D2 − D1 | −3.00 ps | +28.22 ps | −25.73 ps |
-| vc1, vc2 at lock (cycle means) | 1.172, 1.088 V | 0.880, 0.918 V | 0.971, 0.731 V |
+| Static phase error at pfd1 (mean) | +5.67 ps | −4.32 ps | +6.78 ps |
+| Error peak to peak, last 32 cycles | 2.84 ps | 2.05 ps | 1.11 ps |
+| Static phase error at pfd2, midb against outm (mean) | −7.18 ps | +14.79 ps | −21.81 ps |
+| Split of the halves, D2 − D1 | −4.01 ps | +27.74 ps | −26.25 ps |
+| vc1, vc2 at lock (cycle means) | 1.175, 1.087 V | 0.881, 0.919 V | 0.975, 0.733 V |
 | Power of the analog blocks (row at tt only) | 4.84 mW | 3.94 mW | 6.19 mW |
 | Settling to 10% of the step, transistors | 58.7 ns | 68.8 ns | 56.6 ns |
-| Settling from the same start, model | 60.0 ns | 78.0 ns | 66.0 ns |
-| Model against transistors | 2.2% | 13.3% | 16.7% |
-| CPU time of the 150-cycle transient | 455 s | 439 s | 529 s |
+| Settling from the same start, model | 58.0 ns | 74.0 ns | 64.0 ns |
+| Model against transistors | 1.2% | 7.5% | 13.1% |
+| CPU time of the step and lock decks | 820, 411 s | 658, 332 s | 989, 495 s |
 
 Loop one's static error stays within the project's own 10 ps at every corner. Loop two's does not meet
 its 5 ps, which matters because it counts twice in the split of the halves, and it is open
 (signoff/pending). The split itself stays within its 36 ps budget, and both lock points lie at least
-0.23 V inside 0.4 to 1.4 V. The pump's charge at zero error, about -3 fC a cycle before this commit,
+0.22 V inside 0.4 to 1.4 V. The pump's charge at zero error, about -3 fC a cycle before this commit,
 took 16.5 ps of error at pfd2 at tt and 14.0 ps at pfd1 at ss_hot. Both fell once it was brought under
 1 fC (the note on the pump budgets). The model's settling is inside the 20% row at every corner and
-outside the 10% target at ss_hot and ff_cold.
+outside the 10% target at ff_cold.
 
 The control nodes carry an in-cycle kick of 70 to 140 mV from the line's edges (the note on the cold
 start), so the table gives each node's cycle mean, which lies some mV off its value at refr's rising

@@ -106,9 +106,53 @@ A lock run of 200 cycles gave the transistors' lock at each corner to within 0.3
 
 CPU of one kick deck: 1,090 to 1,160 s (tt), 860 to 930 s (ss_hot) and 1,330 to 1,390 s (ff_cold) at base; 1,540 to 4,690 s at ff_cold with the step halved.
 
+## From the settled state
+
+The kick decks and the loop bench's lock deck now go on from every node of a settled run, committed by make locks (doc/notes/loop-lock-start.md). The runs below are `bench/convergence.py run` on this change's benches (committed fits, KLU), except where named.
+
+### Loop bench
+
+Static figures from the 40-cycle lock deck's last 32 cycles; settling from the 80-cycle step from the presets, to the lock deck's mean error. The step column ran with CONVERGENCE=step and the committed fit (`bench/loop.py`, not `--fresh`), so its model settling is the base fit's; its transistor figures are those of the halved step.
+
+| Corner | Figure | base | step | moved |
+|---|---|---|---|---|
+| tt | pfd1, pfd2 error (ps) | 5.670, 7.180 | 5.802, 6.448 | 0.13, 0.73 ps |
+| tt | split (ps) | 4.006 | 2.844 | 1.16 ps |
+| tt | settling, transistors / model (ns) | 58.70 / 58.00 | 58.69 / 58.00 | none |
+| ss_hot | pfd1, pfd2 error (ps) | 4.316, 14.789 | 4.242, 14.757 | 0.07, 0.03 ps |
+| ss_hot | split (ps) | 27.743 | 27.475 | 0.27 ps |
+| ss_hot | settling, transistors / model (ns) | 68.83 / 74.00 | 68.83 / 74.00 | none |
+| ff_cold | pfd1, pfd2 error (ps) | 6.779, 21.812 | 7.237, 21.155 | 0.46, 0.66 ps |
+| ff_cold | split (ps) | 26.254 | 25.508 | 0.75 ps |
+| ff_cold | settling, transistors / model (ns) | 56.58 / 64.00 | 56.58 / 64.00 | none |
+
+Every static error moves by under 1 ps and no settling moves, but the split at tt still moves by 1.16 ps, twice pfd2's 0.73 ps less pfd1's move, as the split carries 2ε2 − ε1. Read on a lock deck, the slow tail of the 150-cycle deck is gone (pfd1 at tt 5.67 ps against 5.75 ps over cycles 118 to 150, 7.34 ps over cycles 68 to 100). CPU: step and lock decks 820 and 411 s (tt), 658 and 332 s (ss_hot), 989 and 495 s (ff_cold) at 10 ps; 1,054 and 515, 947 and 480, 1,056 and 516 s with the step halved. No reltol run was made.
+
+### Kick bench
+
+The kick lands half a period after the fourth reference edge from the state; each deck runs 69 cycles. At the loop deck's 10 ps largest step the figures from the state were not converged either, and the rates halved to 5 ps agree with the 5 ps runs from the fit's lock point (tt: 3.184e7 and 6.140e7 against 3.188e7 and 6.128e7 rad/s), so the kick bench now runs at 5 ps and the check halves that.
+
+| Corner | Figure | 10 ps | 5 ps (base) | 2.5 ps (step) |
+|---|---|---|---|---|
+| tt | WN1, WN2 (rad/s) | 3.253e7, 5.432e7 | 3.184e7, 6.140e7 | 3.190e7, 6.131e7 |
+| tt | Q, fn | 0.774, 6.69 MHz | 0.720, 7.04 MHz | 0.721, 7.04 MHz |
+| tt | residual, undershoot | 18.00%, 0 | 18.00%, 0 | 18.05%, 0 |
+| tt | model rates, model lock | 25.5%, 60.2 mV | 11.0%, 57.5 mV | 11.2%, 57.2 mV |
+| ss_hot | WN1, WN2 (rad/s) | 4.146e7, 6.269e7 | 3.992e7, 6.589e7 | 4.010e7, 6.607e7 |
+| ss_hot | Q, fn | 0.813, 8.11 MHz | 0.778, 8.16 MHz | 0.779, 8.19 MHz |
+| ss_hot | residual, undershoot | 20.65%, 0 | 19.96%, 0 | 19.90%, 0 |
+| ss_hot | model rates, model lock | 14.5%, 69.5 mV | 8.9%, 69.9 mV | 8.6%, 69.9 mV |
+| ff_cold | WN1, WN2 (rad/s) | 3.647e7, 5.698e7 | 3.561e7, 5.734e7 | 3.602e7, 5.392e7 |
+| ff_cold | Q, fn | 0.800, 7.25 MHz | 0.788, 7.19 MHz | 0.817, 7.01 MHz |
+| ff_cold | residual, undershoot | 27.62%, 2.84% | 26.43%, 0.11% | 26.80%, 0 |
+| ff_cold | model rates, model lock | 32.4%, 116.2 mV | 31.5%, 115.0 mV | 39.9%, 114.9 mV |
+
+From 5 to 2.5 ps every kick figure at tt and ss_hot moves by under 5% (largest: the model's rate error at ss_hot, 3.4%, a difference of two rates), so the kick rows there are converged in the step. At ff_cold they are not: WN2 falls by 6.0% and the model's rate error rises from 31.5 to 39.9%; Q moves by 3.7% (0.788 to 0.817, inside the row at both), fn by 2.5%, the residual by 1.4%, and the undershoot goes from 0.11% to none. At 10 ps the same figures moved by 13% (WN2 at tt) and 18% (WN1 at ff_cold from the fit's lock point). The kick bench runs at 5 ps in CI; ff_cold's rates stay on the pending list as not converged.
+
+The quiet run holds the state's cycle means to 0.3 mV at 10 ps, the step of the lock run; at 5 ps it moves by 1 to 4 mV over its 69 cycles (vc1 at tt 1.1748 V after the kick, 1.1728 V over the last 16 cycles; vc2 at ff_cold 0.7359 and 0.7370 V), a lock point a few mV away at the finer step, which the kicked run less the quiet one removes. The state was not rerun at 5 ps. CPU a deck: 673 to 685 s (tt), 540 to 554 s (ss_hot) and 817 to 822 s (ff_cold) at 10 ps; 902 to 909, 836 to 859 and 934 to 940 s at 5 ps; 1,458 to 1,472 s (tt), 1,459 to 1,467 s (ss_hot) and 1,501 to 1,511 s (ff_cold) at 2.5 ps. No reltol run from the state finished: those at tt and ff_cold were stopped after about 4 minutes of CPU a deck, to leave the machine to the step runs and CI.
+
 ## Not run
 
-- The cold start's lock time at any setting. `bench/convergence.py run --bench coldstart --setting base` was started at tt, ss_hot and ff_cold on commit a3f0865's benches and stopped unfinished after 71 to 90 minutes of CPU each, to leave the machine to a CI run; no cold-start figure on the shared options exists.
+- The cold start's lock time at any setting. `bench/convergence.py run --bench coldstart --setting base` was started at tt, ss_hot and ff_cold on commit a3f0865's benches and stopped unfinished after 71 to 90 minutes of CPU each, and again at tt on commit 30c9c57's benches after 58 minutes of CPU, each time to leave the machine to other runs and CI; no cold-start figure on the shared options exists.
 - make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base runs on the shared options and KLU are done at all three corners (9.10, 7.20 and 7.71 ps rippled less quiet at tt, ss_hot and ff_cold, 14,022, 9,750 and 16,737 s of CPU for both decks, doc/notes/ripple-transistors.md).
-- The kick bench at tt with reltol 1e-4, and the loop bench at ss_hot with reltol 1e-4 (its fit stopped, above).
-- The reltol runs of the loop bench at tt and ff_cold and of the kick bench at ff_cold, which were stopped unfinished.
+- The kick and loop benches with reltol 1e-4 from the settled state at any corner (the kick runs at tt and ff_cold were stopped after about 4 minutes of CPU a deck). The earlier reltol runs from the fit's lock point are in the sections above (ss_hot kicks done; the loop's stopped or refused).

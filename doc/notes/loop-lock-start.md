@@ -33,6 +33,27 @@ Each of these was a 40-cycle deck (15 cycles for the first) by hand on the same 
 
 5. The whole state of a settled run. Deck A is the quiet kick deck at tt from the fit's lock point, run to T_s = 204 ns (100 cycles after the arm, a whole number of clock periods) with `tran 10p 204n 203.996n 10p` and `wrdata ... all`, which writes every vector over the last 4 ps only (1,271 s of CPU). Deck B is the loop deck with an .ic on each of the 557 circuit nodes at T_s (the devices' own body nodes left to the operating point), the detectors armed from t = 0, and each clock leg at the phase it has at T_s (the periodic wave carried back to t = 0, so that it starts low on the p leg instead of at the common mode). Over its 30 cycles (343 s of CPU) vc1's cycle mean stays within 1.1734 to 1.1774 V and vc2's within 1.0830 to 1.0898 V, and pfd1's error within 3.8 to 7.1 ps, repeating every eight cycles with clk_div: the loop carries on in lock from the first cycle. The largest step must be given to tran with a tstart, or ngspice takes (tstop - tstart)/50; the first try without it ran at 80 fs and stopped at 4.2 ns ("Timestep too small").
 
-## Where it stands
+## Built
 
-The kick and loop decks stay on the fit's lock point (kick) and the 150-cycle step from the presets (loop), as in CI before this work, so the quiet run's drift through the kicks at ff_cold and the tt loop deck's slow tail stay open on the pending list. The fifth attempt is the way on: a lock run per corner that writes the whole state at a clock period (make locks, committed with its generator and refused when older than the cells, top or layout), the kick decks and a lock deck of the loop bench started from it with the kick in the first cycles, which would also take 8 to 20 cycles off each kick deck and most of the loop bench's static measurement. It was run by hand at tt only; ss_hot and ff_cold, and the kicks themselves from such a start, were not run.
+The fifth attempt is now the start of the kick decks and of a lock deck of the loop bench (sim/lockstate.py):
+
+- `make locks` (bench/smallsignal.py --corner C --lock) runs the quiet kick deck from the fit's lock point, armed at 4 ns, to 404 ns (200 cycles, to a whole clock period), storing only its last 4 ps with the largest step given to tran, and commits every circuit node at 404 ns to model/locks/C.json with its generator: 546 nodes (the devices' own body nodes and branch currents left out, and the nodes that a source drives). CPU: 1,840 s (tt), 1,483 s (ss_hot), 2,207 s (ff_cold).
+- A deck from the state sets an .ic on each node, arms the detectors and opens the presets from t = 0, and starts each clock leg at the level that the running wave has at a whole period (sim.stimulus.clock_leg with periodic), so its first edge comes 0.2 ns in, as at 404.2 ns in the lock run.
+- The record holds a hash of the deck's circuit (its lines less comments, options, .ic lines, the control block and the arm, preset, clock and kick sources, sorted, since signoff writes the same cells in its own order) with the corner, frequency and band. A bench refuses a state made on another circuit, corner, frequency or band, and asks for make locks; tests/test_lockstate.py holds these checks.
+- The kick decks start from the state and kick half a period after the fourth reference edge (9 ns); each deck is 69 cycles, against 87 from the fit's lock point.
+- The loop bench runs a 40-cycle lock deck from the state beside an 80-cycle step from the presets, and reads the static figures over the lock deck's last 32 cycles; the step gives the settling and the model's comparison. At a crossing, another frequency, with stand-ins or where no state is committed, one 150-cycle deck from the presets gives every figure, as before.
+
+The kick bench from the states (`bench/convergence.py run --bench kick --setting base`, this change's benches, committed fits, KLU):
+
+| Corner | Quiet vc1, vc2 over the 16 cycles after the kick | Over the last 16 | Q | fn | Model rates | CPU a deck |
+|---|---|---|---|---|---|---|
+| tt | 1.1754, 1.0870 V | 1.1755, 1.0871 V | 0.774 | 6.69 MHz | 25.5% | 673 to 685 s |
+| ss_hot | 0.8808, 0.9184 V | 0.8809, 0.9187 V | 0.813 | 8.11 MHz | 14.5% | 540 to 554 s |
+| ff_cold | 0.9749, 0.7326 V | 0.9748, 0.7327 V | 0.800 | 7.25 MHz | 32.4% | 817 to 822 s |
+
+(These runs were at the loop deck's 10 ps largest step; the kick bench now runs at 5 ps, where the figures are converged at tt and ss_hot, doc/notes/convergence.md.) The quiet run now holds its lock through the kicks to 0.3 mV, at the lock run's own cycle means. From the fit's lock point CI gave Q 0.713, 0.789 and 0.954 and the model's rate error 18.2, 9.1 and 48.5%: the start moved ff_cold's Q into the row and tt's model rates out of their 20%. Each deck takes about a third less CPU than from the fit's lock point (1,005 to 1,027 s at tt, 830 to 850 s at ss_hot and 1,171 to 1,198 s at ff_cold in CI's run of 87b805f).
+
+Two measurement faults came out of the first loop runs from the states, both mended in sim/measure.py with tests:
+
+- At tt the lock deck printed no loop-two figure (the split was NaN) and locked = 0, with a line delay of 0.002 periods. line_delays pairs edges by count and took the line as empty at the start, but a line locked at one period holds one edge on its way to out, launched before t = 0. At tt the reference leads, so that edge arrives a few ps after the first reference edge and was paired with it; at ss_hot it arrives a few ps before and was dropped, which is why ss_hot measured right. line_delays and half_delays now take the edges in flight (one to out, none to mid), counted from half a period before the first reference edge.
+- The 80-cycle step from the presets still rings over its last 32 cycles (12.6 ps p-p at tt, 14.1 ps at ss_hot), so its own tail moved the settling (60.7 against 58.7 ns at tt). The step now settles to the lock deck's mean error (settling_time's final), and the model runs its own 150 cycles; the settling then equals the 150-cycle deck's at all three corners (58.7, 68.8 and 56.6 ns).
