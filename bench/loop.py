@@ -249,6 +249,13 @@ def run_deck(text, work, name):
     return next(seconds for folder, run, seconds in reversed(spice.RUNS) if folder == str(Path(work)) and run == name)
 
 
+def at_crossing(name, corner):
+    """Whether this run's temperature or supply differs from its corner's own. signoff sets both
+    at every corner, so their being set says nothing."""
+    own = spice.corners()[name]
+    return any(abs(float(corner[key]) - float(own[key])) > 1e-9 for key in ("temp", "vdd"))
+
+
 def circuit(header, cells, corner, band, period):
     """The key of the loop deck's circuit, against which a committed state is checked."""
     return lockstate.circuit_key(deck(header, cells, corner, band, period, 1, STEP))
@@ -274,7 +281,7 @@ def main():
 
     corner = spice.run_corner()
     name = os.environ.get("SIGNOFF_CORNER", "tt")
-    crossing = any(os.environ.get(key) for key in ("SIGNOFF_TEMP", "SIGNOFF_VDD"))
+    crossing = at_crossing(name, corner)
     work = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / name)
     work.mkdir(parents=True, exist_ok=True)
     header = spice.run_header()

@@ -145,3 +145,18 @@ def test_circuit_key_is_the_same_for_the_decks_that_share_a_state():
     # another band or supply is another circuit
     assert loop.circuit("* header", "* cells", {"vdd": 1.8}, 3, T) != key
     assert loop.circuit("* header", "* cells", {"vdd": 1.71}, 2, T) != key
+
+
+def test_a_crossing_is_a_temperature_or_supply_off_the_corner_own(monkeypatch):
+    # signoff sets SIGNOFF_TEMP and SIGNOFF_VDD at every corner, to the corner's own values there
+    for name in ("tt", "ss_hot"):
+        monkeypatch.setenv("SIGNOFF_CORNER", name)
+        own = spice.corners()[name]
+        monkeypatch.setenv("SIGNOFF_TEMP", str(own["temp"]))
+        monkeypatch.setenv("SIGNOFF_VDD", str(own["vdd"]))
+        assert not loop.at_crossing(name, spice.run_corner())
+        monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+        assert loop.at_crossing(name, spice.run_corner())
+        monkeypatch.setenv("SIGNOFF_TEMP", str(own["temp"]))
+        monkeypatch.setenv("SIGNOFF_VDD", str(own["vdd"] * 0.95))
+        assert loop.at_crossing(name, spice.run_corner())
