@@ -57,3 +57,4 @@ Two measurement faults came out of the first loop runs from the states, both men
 
 - At tt the lock deck printed no loop-two figure (the split was NaN) and locked = 0, with a line delay of 0.002 periods. line_delays pairs edges by count and took the line as empty at the start, but a line locked at one period holds one edge on its way to out, launched before t = 0. At tt the reference leads, so that edge arrives a few ps after the first reference edge and was paired with it; at ss_hot it arrives a few ps before and was dropped, which is why ss_hot measured right. line_delays and half_delays now take the edges in flight (one to out, none to mid), counted from half a period before the first reference edge.
 - The 80-cycle step from the presets still rings over its last 32 cycles (12.6 ps p-p at tt, 14.1 ps at ss_hot), so its own tail moved the settling (60.7 against 58.7 ns at tt). The step now settles to the lock deck's mean error (settling_time's final), and the model runs its own 150 cycles; the settling then equals the 150-cycle deck's at all three corners (58.7, 68.8 and 56.6 ns).
+- In signoff's first run of these benches (a CI run of commit 1693440, stopped) the loop bench at every corner printed "no committed state here" and ran the 150-cycle deck alone: it took any set SIGNOFF_TEMP or SIGNOFF_VDD for a crossing, and signoff sets both at every corner, to the corner's own values. A crossing is now a temperature or supply off the corner's own (bench/loop.py at_crossing, with a test).
