@@ -47,14 +47,14 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 6d5d0c0 (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-23, 114 minutes on 8 cores, shared with six ripple decks for its first hour and with two for its last 37 minutes). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit 09c8d26 (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-23, the spec stage 3,906 s on 8 cores, alone). A corner column of '-' means the row was not measured in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.753 | 4.301 | 6.762 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.845 | - | - | mW | extracted line, other blocks schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.67 | 4.316 | 6.779 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.84 | - | - | mW | extracted line, other blocks schematic |
 | Model against transistors, settling time of the same phase step | at most 20 | 1.18 | 7.51 | 13.12 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
@@ -82,16 +82,16 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.753, ss_hot: 4.301, ff_cold: 6.762 | ps | extracted line, other blocks schematic |
-| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 7.278, ss_hot: 14.74, ff_cold: 21.83 | ps | extracted line, other blocks schematic |
-| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 4.354, ss_hot: 27.51, ff_cold: 26.3 | ps | extracted line, other blocks schematic |
-| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.224, ss_hot: 0.4808, ff_cold: 0.3326 | V | extracted line, other blocks schematic |
-| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7134, ss_hot: 0.7888, ff_cold: 0.9541 |  | extracted line, other blocks schematic |
-| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 6.549, ss_hot: 8.27, ff_cold: 7.713 | MHz | extracted line, other blocks schematic |
-| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 17.83, ss_hot: 17.87, ff_cold: 27.47 | % | extracted line, other blocks schematic |
-| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 2.87 | % | extracted line, other blocks schematic |
-| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 18.2, ss_hot: 9.12, ff_cold: 48.47 | % | model against transistors, extracted line |
-| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 59.8, ss_hot: 67.6, ff_cold: 116.1 | mV | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.67, ss_hot: 4.316, ff_cold: 6.779 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 7.18, ss_hot: 14.79, ff_cold: 21.81 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 4.006, ss_hot: 27.74, ff_cold: 26.25 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2246, ss_hot: 0.4808, ff_cold: 0.3328 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7201, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.037, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 18, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
+| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0.11 | % | extracted line, other blocks schematic |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 11.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.5, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
 | Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
 | Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
 | Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | - |  | - |
@@ -119,7 +119,7 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 | Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
-The table above is CI's sign-off run of commit 6d5d0c0 on a clean clone (6,838 s, on a machine shared with the ripple runs; a run alone of commit 87b805f took 4,750 s). Every deck
+The table above is CI's sign-off run of commit 09c8d26 on a clean clone (its spec stage 3,906 s, alone on 8 cores; the commit after it changes only the docs). Every deck
 that rests on charges of a few fC takes ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and
 the loop deck and those built on it run on KLU. The loop, model and kick benches read the committed
 fit of their corner (make fits) and refuse a fit older than the cells, top or layout; the rates bench
