@@ -119,7 +119,7 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 | Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
-The table above is CI's sign-off run of commit 09c8d26 on a clean clone (its spec stage 3,906 s, alone on 8 cores; the commit after it changes only the docs). Every deck
+The table above is CI's sign-off run of commit 09c8d26 on a clean clone (4,722 s alone on 8 cores, the spec stage 3,908 s; the commits after it change only the docs and the pending reasons). Every deck
 that rests on charges of a few fC takes ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and
 the loop deck and those built on it run on KLU. The loop, model and kick benches read the committed
 fit of their corner (make fits) and refuse a fit older than the cells, top or layout; the rates bench
