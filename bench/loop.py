@@ -243,10 +243,9 @@ def write_cycles(path, series):
 
 
 def run_deck(text, work, name):
-    """Run one deck, and the ngspice CPU of that deck alone: the decks run side by side in
-    threads, so the process's children's usage would mix them; sim.spice.run times each child."""
+    """Run one deck, and the ngspice CPU of that deck alone."""
     spice.run(text, work, name)
-    return next(seconds for folder, run, seconds in reversed(spice.RUNS) if folder == str(Path(work)) and run == name)
+    return spice.cpu_seconds(work, name)
 
 
 def at_crossing(name, corner):
@@ -398,7 +397,7 @@ def main():
         print(f"split_ps = {two['split_ps']:.3f}")
         print(f"split_v = {two['split_v']:.4f}")
         print(f"lock_margin_v = {two['lock_margin_v']:.4f}")
-    write_cycles(work / f"{static}_cycles.csv" if state else work / "loop_cycles.csv", lock_series)
+    write_cycles(work / ("lock_cycles.csv" if state else "loop_cycles.csv"), lock_series)
 
     # THE STEP FROM THE PRESETS
     step_tail = min(LOCK_TAIL, cycles // 2)

@@ -163,12 +163,10 @@ def deck(header, cells, corner, band, period, start, kicked=None, operating_poin
     return head + "\n" + "\n".join(sources) + "\n.control\n" + tail
 
 
-def run_deck(header, cells, corner, band, period, start, work, kicked, stop=None, control=None, name="smallsignal"):
-    """One deck in its folder, and the ngspice CPU of that deck alone. The decks run side by side
-    in threads, so the process's children's usage would mix them; sim.spice.run times each child."""
-    spice.run(deck(header, cells, corner, band, period, start, kicked, stop=stop, control=control), work, name)
-    return next(seconds for folder, run, seconds in reversed(spice.RUNS)
-                if folder == str(Path(work)) and run == name)
+def run_deck(header, cells, corner, band, period, start, work, kicked):
+    """One deck in its folder, and the ngspice CPU of that deck alone."""
+    spice.run(deck(header, cells, corner, band, period, start, kicked), work, "smallsignal")
+    return spice.cpu_seconds(work, "smallsignal")
 
 
 def run_step(header, cells, corner, band, period, work):
@@ -270,8 +268,8 @@ def lock_run(header, cells, corner, name, band, period, fit_start, work):
     closed_loop.check_operating_point(check / "op.txt", corner["vdd"])
     control = lockstate.snapshot_control(stop, closed_loop.STEP)
     text = deck(header, cells, corner, band, period, pair, stop=stop, control=control)
-    cpu = run_deck(header, cells, corner, band, period, pair, work / "lock", None, stop=stop, control=control,
-                   name="lock")
+    spice.run(text, work / "lock", "lock")
+    cpu = spice.cpu_seconds(work / "lock", "lock")
     time, state = lockstate.read_state(work / "lock" / lockstate.STATE_FILE, lockstate.driven_nodes(text))
     if abs(time - stop) > 1e-15:
         raise spice.SpiceError(f"the lock run's last point is at {time:.6g} s, not {stop:.6g} s")

@@ -215,6 +215,15 @@ def run(deck, workdir, name):
     return output
 
 
+def cpu_seconds(workdir, name):
+    """ngspice CPU of the last deck `name` that run() finished in workdir. Decks run side by side
+    in threads are timed apart this way, where the process's children's usage would mix them."""
+    for folder, run_name, seconds in reversed(RUNS):
+        if folder == str(Path(workdir)) and run_name == name:
+            return seconds
+    raise SpiceError(f"no finished run of {name} in {workdir}")
+
+
 def parallel(calls):
     """Results of independent simulations run side by side, by name. calls maps a name to a
     function and its arguments; the first failure is raised."""

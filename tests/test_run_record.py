@@ -73,3 +73,13 @@ def test_cpu_report_without_runs_fails(monkeypatch):
     monkeypatch.setattr(spice, "RUNS", [])
     with pytest.raises(spice.SpiceError):
         spice.cpu_report()
+
+
+def test_cpu_seconds_of_one_deck_among_others(monkeypatch, tmp_path):
+    # decks of the same name in other folders, and a later one in this folder, side by side
+    monkeypatch.setattr(spice, "RUNS", [(str(tmp_path / "a"), "deck", 10.0), (str(tmp_path / "b"), "deck", 99.0),
+                                        (str(tmp_path / "a"), "other", 5.0), (str(tmp_path / "a"), "deck", 12.5)])
+    assert spice.cpu_seconds(tmp_path / "a", "deck") == 12.5
+    assert spice.cpu_seconds(tmp_path / "b", "deck") == 99.0
+    with pytest.raises(spice.SpiceError):
+        spice.cpu_seconds(tmp_path / "c", "deck")
