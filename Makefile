@@ -2,7 +2,16 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/sirdll.sim.loop/spec/loop/tt
 
-.PHONY: layout extract lock test pytest signoff sizing tuning duty fits logic crossings plots ripple-plot noise-plot results clean
+.PHONY: setup layout extract lock test pytest signoff sizing tuning duty fits logic crossings plots ripple-plot noise-plot results clean
+
+# Python packages that the project imports. Debian's ngspice or Icarus is installed only where that
+# tool is not on the PATH, because the machine's own builds come first.
+PACKAGES := numpy scipy matplotlib pytest cocotb gdstk
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@for tool in ngspice iverilog; do \
+		command -v $$tool >/dev/null || { apt-get update -qq && apt-get install -y -qq $$tool >/dev/null; } || exit 1; \
+	done
 
 # The drawn delay line, which every sign-off run of the line reads
 layout: build/layout/vcdl.gds
@@ -22,12 +31,12 @@ $(EXTRACTED): build/layout/vcdl.gds layout/junction.py cells/vcdl.spice cells/dc
 # Closed transistor loop at the typical corner, with its lock transient plot.
 # signoff sim exits non-zero when any row misses, so the plot step, which needs this run's
 # cycles, is what fails a broken run.
-lock: extract
+lock: setup extract
 	rm -rf $(LOOP_RUN)
 	-signoff sim signoff/sirdll.toml loop --corner tt
 	$(PYTHON) doc/plot_lock.py $(LOOP_RUN)/loop_cycles.csv doc/plots/lock_tt.png
 
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -62,16 +71,17 @@ fits: extract
 		$(PYTHON) -m model.fit --corner $$corner --work build/fits/$$corner --out model/fits/$$corner.json || exit 1; \
 	done
 
-# Every node of the settled closed loop at each corner of the kick bench, at 500 MHz, which the
-# kick decks and the loop bench's lock deck go on from (sim/lockstate.py), committed with their
-# generator; run after make fits or any change to the cells, top or layout, since the benches
-# refuse a state made on another circuit. The corners are independent (make -j3 locks).
+# Every node of the settled closed loop at each corner, at 500 MHz and in the band that the
+# start-up ends in, which the loop bench's lock and kicked decks go on from (sim/lockstate.py),
+# committed with their generator; run after make fits or any change to the cells, top or layout,
+# since the loop bench refuses a state made on another circuit or in another band. The corners
+# are independent (make -j3 locks).
 LOCK_CORNERS := tt ss_hot ff_cold
 .PHONY: locks $(LOCK_CORNERS:%=lock-%)
 locks: $(LOCK_CORNERS:%=lock-%)
 
 $(LOCK_CORNERS:%=lock-%): lock-%: extract
-	$(PYTHON) bench/smallsignal.py --corner $* --lock
+	$(PYTHON) bench/loop.py --corner $* --lock
 
 # Controller closed around the committed fits, and its reset test
 logic:
@@ -112,13 +122,16 @@ ripple-check: extract
 ripple-2mhz: extract
 	$(PYTHON) bench/ripple_check.py --corner $(CORNER) --frequency 2e6 --settle 20 --periods 2 --quiet
 
-# Small-signal rates of the locked transistor loop beside the model's, outside CI: a kicked and a
-# quiet deck side by side, then the step from the presets (make smallsignal CORNER=ss_hot)
-.PHONY: smallsignal
-smallsignal: extract
-	$(PYTHON) bench/smallsignal.py --corner $(CORNER) --jobs 2
-	$(PYTHON) bench/smallsignal.py --corner $(CORNER) --only step
-	$(PYTHON) bench/smallsignal.py --corner $(CORNER) --reuse
+# Convergence of the loop bench at one corner (make convergence CORNER=ss_hot SETTING=reltol):
+# the base run, the largest step halved or reltol 1e-4, each in build/convergence/loop/CORNER/;
+# make convergence-report prints every figure's move against the base run.
+SETTING ?= base
+.PHONY: convergence convergence-report
+convergence: extract
+	$(PYTHON) bench/convergence.py run --bench loop --corner $(CORNER) --setting $(SETTING)
+
+convergence-report:
+	$(PYTHON) bench/convergence.py report --bench loop
 
 # Tuning curves and the README's results table, from the last whole sign-off run
 RUN := build/signoff/sirdll/spec
@@ -145,3 +158,19 @@ results:
 
 clean:
 	rm -rf build
+
+# Random jitter estimate at the kick transient's step and at half that step, side by side, with
+# the committed fit's lock point and loop numbers (make noise-step CORNER=ss_hot)
+NOISE_STEP_RUN = build/noise-step/$(CORNER)
+.PHONY: noise-step
+noise-step: extract
+	@mkdir -p $(NOISE_STEP_RUN)
+	@steps=$$($(PYTHON) -c "from model import noise; print(noise.KICK_STEP, noise.KICK_STEP / 2)"); \
+	pids=""; for step in $$steps; do \
+		SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(NOISE_STEP_RUN)/$$step $(PYTHON) model/noise.py --fit model/fits/$(CORNER).json \
+			--kick-step $$step --json $(NOISE_STEP_RUN)/$$step.json > $(NOISE_STEP_RUN)/$$step.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for step in $$steps; do grep -h "kick step\|^rj_ps_rms\|Error" $(NOISE_STEP_RUN)/$$step.log; done; \
+	[ $$status = 0 ] && $(PYTHON) -c "import json, sys; kept, half = (json.load(open(f'$(NOISE_STEP_RUN)/{step}.json'))['rj_ps_rms'] for step in sys.argv[1:]); \
+		print(f'rj_ps_rms moves by {100 * (half / kept - 1):+.2f}% at half the step (under 5% to keep the step)')" $$steps

@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import load_fit  # noqa: E402
 from model.loop import Loop  # noqa: E402
-from sim import benches, measure, spice  # noqa: E402
+from sim import closedloop as closed_loop  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
-closed_loop = benches.load("loop")
 
 FREF = 500e6
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -179,25 +179,6 @@ def controller_block(vdd, program="controller.vvp"):
 
 # DECK
 
-def rework(deck, lines=None, control=None):
-    """Deck of bench/loop.py with whole lines replaced, each found by its first word, and the
-    .control block replaced. A line replaced by None is dropped."""
-    rows = deck.splitlines()
-    for first, new in (lines or {}).items():
-        hits = [i for i, row in enumerate(rows) if row is not None and row.split(" ", 1)[0] == first]
-        if len(hits) != 1:
-            raise spice.SpiceError(f"{first}: {len(hits)} lines in the loop deck, one expected")
-        rows[hits[0]] = new
-    rows = [row for row in rows if row is not None]
-    if control is not None:
-        starts = [i for i, row in enumerate(rows) if row.strip() == ".control"]
-        ends = [i for i, row in enumerate(rows) if row.strip() == ".endc"]
-        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-            raise spice.SpiceError("the loop deck has no single .control block")
-        rows[starts[0] + 1:ends[0]] = ["set num_threads=1"] + list(control)
-    return "\n".join(rows) + "\n"
-
-
 SAVED = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2", "clk_div", "miss") + FLAGS + CONTROLS \
     + tuple(f"{name}_pin" for name in MONITORS)
 
@@ -211,7 +192,7 @@ def deck(header, cells, corner, period, limit, after, operating_point=False):
     if operating_point:
         # d_cosim starts every output low, so the transient's operating point has the presets
         # open and band 0 until the reset state arrives OUTPUT_DELAY later. The check sees the same.
-        return rework(base, {f"v{name}_src": f"v{name}_src {name}_src 0 0" for name in CONTROLS})
+        return closed_loop.rework(base, {f"v{name}_src": f"v{name}_src {name}_src 0 0" for name in CONTROLS})
     sources = {f"v{name}_src": None for name in CONTROLS}
     sources["vb0_src"] = controller_block(vdd)
     control = ["set wr_singlescale",
@@ -228,7 +209,7 @@ def deck(header, cells, corner, period, limit, after, operating_point=False):
                "end",
                "wrdata coldstart.dat " + " ".join(f"v({name})" for name in SAVED) + " i(vdd) i(vddl)",
                "rusage time"]
-    return rework(base, sources, control)
+    return closed_loop.rework(base, sources, control)
 
 
 def switch_deck(header, cells, corner, band, period, operating_point=False):
@@ -239,7 +220,7 @@ def switch_deck(header, cells, corner, band, period, operating_point=False):
                             operating_point=operating_point)
     wide = f"vwide_src wide_src 0 pwl(0 {vdd} {SWITCH_AT:.6g} {vdd} {SWITCH_AT + EDGE:.6g} 0)"
     if operating_point:
-        return rework(base, {"vwide_src": wide})
+        return closed_loop.rework(base, {"vwide_src": wide})
     saved = ("xdll.refr", "xdll.outr", "xdll.vc1", "xdll.vc2") + PUMP_NODES
     control = ["set wr_singlescale",
                "set wr_vecnames",
@@ -247,7 +228,7 @@ def switch_deck(header, cells, corner, band, period, operating_point=False):
                f"tran {closed_loop.STEP} {SWITCH_STOP}",
                "wrdata switch.dat " + " ".join(f"v({name})" for name in saved),
                "rusage time"]
-    return rework(base, {"vwide_src": wide}, control)
+    return closed_loop.rework(base, {"vwide_src": wide}, control)
 
 
 def transient(operating_point, deck_text, work, name, vdd, reuse=False):

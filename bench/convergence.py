@@ -21,12 +21,11 @@ STATIC_LIMIT = 1.0           # ps, for a static timing offset
 # STATIC_LIMIT. The split of the halves is a static offset of the line's taps, so it is held
 # to the static errors' ps.
 BENCHES = {
-    "loop": dict(command=["bench/loop.py", "--fresh"],
+    "loop": dict(command=["bench/loop.py"],
                  figures=[("static_phase_error_ps", "ps"), ("pfd2_error_ps", "ps"), ("split_ps", "ps"),
-                          ("settling_ns", "share"), ("model_settling_ns", "share")]),
-    "kick": dict(command=["bench/smallsignal.py", "--jobs", "3"],
-                 figures=[("wn1", "share"), ("wn2", "share"), ("q", "share"), ("fn_mhz", "share"),
-                          ("residual_pct", "share"), ("undershoot_pct", "share"),
+                          ("power_mw", "share"), ("lock_margin_v", "share"), ("settling_ns", "share"),
+                          ("model_settling_ns", "share"), ("wn1", "share"), ("wn2", "share"), ("q", "share"),
+                          ("fn_mhz", "share"), ("residual_pct", "share"), ("undershoot_pct", "share"),
                           ("model_rate_error_pct", "share"), ("model_lock_mv", "share")]),
     "coldstart": dict(command=["bench/coldstart.py"], trace=True,
                       figures=[("reset_to_lock_us", "share")]),
@@ -112,9 +111,7 @@ def run(bench, corner, setting):
         trace_dir = work / "model"
         steps.append(([sys.executable, "tb/run.py", "reset-to-lock", f"model/fits/{corner}.json"],
                       dict(environment, SIGNOFF_DIR=str(trace_dir))))
-    command = [sys.executable] + BENCHES[bench]["command"]
-    if bench != "loop":
-        command += ["--corner", corner]
+    command = [sys.executable] + BENCHES[bench]["command"] + ["--corner", corner]
     steps.append((command, environment))
     with open(work / "run.log", "w") as log:
         for command, env in steps:

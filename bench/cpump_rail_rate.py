@@ -289,19 +289,23 @@ def run_case(header, cells, work, setting, start, error, ip, c):
 
 
 def run_corner(header, cells, work):
+    """Every case of one corner. The cases are independent, so they run side by side, one
+    ngspice each, and the rows keep the order of the settings, starts and errors."""
     vdd = line.header_vdd(header)
     points = node_points(vdd)
-    rows = []
+    logs = spice.parallel({setting: (spice.run, reference_deck(header, cells, vdd, setting), work,
+                                     f"reference_{setting}") for setting in SETTINGS})
+    cases = {}
     for setting in SETTINGS:
-        log = spice.run(reference_deck(header, cells, vdd, setting), work, f"reference_{setting}")
-        ip, c = reference(log, points)
+        ip, c = reference(logs[setting], points)
         print(f"# {setting}: Ip {1e6 * ip:.1f} uA, node " +
               ", ".join(f"{1e15 * x:.1f} fF at {v:.2f} V" for v, x in zip(points, c)))
         for start in (LOW_START, vdd + KICK):
             c_mean = mean_capacitance(points, c, start)
             for error in ERRORS:
-                rows.append(run_case(header, cells, work, setting, start, error, ip, c_mean))
-    return rows
+                cases[(setting, start, error)] = (run_case, header, cells, work, setting, start, error, ip, c_mean)
+    rows = spice.parallel(cases, workers=os.cpu_count())
+    return [rows[key] for key in cases]
 
 
 def table(rows):

@@ -13,7 +13,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sim import benches, line, spice  # noqa: E402
+import sim.bias  # noqa: E402
+import sim.clkmon  # noqa: E402
+import sim.div8  # noqa: E402
+import sim.lksamp  # noqa: E402
+import sim.pfd  # noqa: E402
+import sim.pump  # noqa: E402
+import sim.wincmp  # noqa: E402
+from sim import line, spice  # noqa: E402
 
 RUNS = ROOT / "build" / "crossings"
 NOTE = ROOT / "doc" / "notes" / "crossings.md"
@@ -60,29 +67,6 @@ SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOF
 
 class BenchFault(RuntimeError):
     pass
-
-
-class Serial:
-    """Stands in for a bench's thread pool, so that one ngspice runs at a time."""
-
-    def __init__(self, *args, **kwargs):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
-
-    def map(self, function, *iterables):
-        return list(map(function, *iterables))
-
-
-def load_bench(name):
-    module = benches.load(name)
-    if hasattr(module, "ThreadPoolExecutor"):
-        module.ThreadPoolExecutor = Serial
-    return module
 
 
 def finite(value):
@@ -310,26 +294,25 @@ def transfer_faults(errors_ps, charges):
 
 
 def pfd(crossing, work):
-    module = load_bench("pfd")
     work.mkdir(parents=True, exist_ok=True)
     work = work.resolve()
-    rows = module.transfer(crossing, work, 2e-9, PFD_ERRORS_PS)
+    rows = sim.pfd.transfer(crossing, work, 2e-9, PFD_ERRORS_PS)
     errors = [r[0] for r in rows]
     charges = [1e15 * r[1] for r in rows]
     faults = transfer_faults(errors, charges)
     zero = rows[errors.index(0)]
     if not (finite(zero[2]) and finite(zero[3])):
         faults.append("no up and dn pulse at zero error")
-    before, dn_first, _ = module.arm_check(crossing, work, 2e-9)
+    before, dn_first, _ = sim.pfd.arm_check(crossing, work, 2e-9)
     if before or not dn_first:
         faults.append(f"arm: {before} pulses before arm, first pulse after arm {'dn' if dn_first else 'up'}")
 
     # race cases as the bench judges them, against its feedback-first reference case
-    reference = module.race_reference(module.race_check(crossing, work, 2e-9, module.REFERENCE_LAG))
+    reference = sim.pfd.race_reference(sim.pfd.race_check(crossing, work, 2e-9, sim.pfd.REFERENCE_LAG))
     races = []
     for lag in PFD_RACE_PS:
-        figures = module.race_check(crossing, work, 2e-9, lag)
-        failed = module.race_verdict(figures, lag, reference)
+        figures = sim.pfd.race_check(crossing, work, 2e-9, lag)
+        failed = sim.pfd.race_verdict(figures, lag, reference)
         races.append(f"{lag:+d} ps {1e12 * figures['dn_first']:.0f}/{1e12 * figures['dn_steady']:.0f} ps")
         if failed:
             faults.append(f"race at {lag:+d} ps: {', '.join(failed)} wrong")
@@ -370,15 +353,14 @@ def climb_faults(vc):
 
 
 def cpump(crossing, work):
-    module = load_bench("cpump")
     work.mkdir(parents=True, exist_ok=True)
-    sweeps = module.static_currents(crossing, work)
+    sweeps = sim.pump.static_currents(crossing, work)
     up, dn, idle = sweeps["up"], sweeps["dn"], sweeps["idle"]
-    fig = pump_currents(up["v-sweep"], up["ivc"], dn["ivc"], module.VC_WINDOW)
+    fig = pump_currents(up["v-sweep"], up["ivc"], dn["ivc"], sim.pump.VC_WINDOW)
     vdd = spice.corners()[crossing]["vdd"]
     power = 1e6 * vdd * np.interp(0.9, idle["v-sweep"], idle["isup"])
-    fall = module.preset_fall(crossing, work)
-    vc, share = module.climb(crossing, work.resolve(), (fig["iup_09"] + fig["idn_09"]) / 2)
+    fall = sim.pump.preset_fall(crossing, work)
+    vc, share = sim.pump.climb(crossing, work.resolve(), (fig["iup_09"] + fig["idn_09"]) / 2)
     header_check(work, crossing)
     faults = climb_faults(vc)
     if fig["mismatch_pct"] > PUMP_MISMATCH_PCT:
@@ -417,9 +399,8 @@ def node_ratios(node, units):
 
 
 def cfilt(crossing, work):
-    module = load_bench("cpump")
     units = filter_units((ROOT / "top" / "sirdll.spice").read_text())
-    node = module.node_capacitance(crossing, work)
+    node = sim.pump.node_capacitance(crossing, work)
     header_check(work, crossing)
     unit = node["unit"]
     if not finite(unit) or unit <= 0:
@@ -460,15 +441,14 @@ def wide_faults(low, high):
 
 
 def bias(crossing, work):
-    module = load_bench("bias")
-    op = module.operating_point(crossing, work)
-    ramps = module.start_up(crossing, work)
+    op = sim.bias.operating_point(crossing, work)
+    ramps = sim.bias.start_up(crossing, work)
     header_check(work, crossing)
     vdd = spice.corners()[crossing]["vdd"]
     low, high = op["low"], op["high"]
     start_faults = bias_faults(low["ip1"], ramps)
     faults = start_faults + wide_faults(low, high)
-    ramp_times = " and ".join(f"{r:g}" for r in module.RAMPS_US)
+    ramp_times = " and ".join(f"{r:g}" for r in sim.bias.RAMPS_US)
     text = (f"ip1/ip2 {1e6 * low['ip1']:.2f}/{1e6 * low['ip2']:.2f} uA with wide low and "
             f"{1e6 * high['ip1']:.2f}/{1e6 * high['ip2']:.2f} uA with wide high, imon {1e6 * low['imon']:.2f} uA, "
             f"own power {1e6 * vdd * low['own']:.0f} uW, start-up on {ramp_times} us ramps "
@@ -479,17 +459,15 @@ def bias(crossing, work):
 # DIGITAL AND MIXED BLOCKS
 
 def div8(crossing, work):
-    module = load_bench("div8")
-    module.RUNS = work
     vdd = spice.corners()[crossing]["vdd"]
     rng = random.Random(8)
-    jobs = [(f, None, "") for f in module.FREQS_MHZ]
+    jobs = [(f, None, "") for f in sim.div8.FREQS_MHZ]
     for k in range(4):
-        jobs.append((500, {n: rng.choice((0.0, vdd)) for n in module.DYNAMIC_NODES}, f"_start{k}"))
+        jobs.append((500, {n: rng.choice((0.0, vdd)) for n in sim.div8.DYNAMIC_NODES}, f"_start{k}"))
     faults, duties = [], []
     power = float("nan")
     for freq, state, tag in jobs:
-        r = module.one(crossing, freq, state, tag)
+        r = sim.div8.run(crossing, freq, work / f"{crossing}_{freq}{tag}", state)
         if not r["ok"]:
             faults.append(f"{freq} MHz{tag.replace('_', ', ')}: ratio {r['ratio']:.3f}, swing {r['swing']:.2f} V")
         if finite(r["duty"]):
@@ -498,36 +476,33 @@ def div8(crossing, work):
             power = r["power_uw"]
     header_check(work, crossing)
     span = f"{min(duties):.1f} to {max(duties):.1f}%" if duties else "none"
-    freqs = f"{module.FREQS_MHZ[0]} to {module.FREQS_MHZ[-1]} MHz"
+    freqs = f"{sim.div8.FREQS_MHZ[0]} to {sim.div8.FREQS_MHZ[-1]} MHz"
     text = (f"divides by 8 in {len(jobs) - len(faults)} of {len(jobs)} runs ({freqs}, 4 start states), "
             f"duty {span}, power {power:.0f} uW at 500 MHz")
     return text, faults
 
 
 def clkmon(crossing, work):
-    module = load_bench("clkmon")
-    module.RUNS = work
     faults, trips, peaks = [], [], []
-    for current in module.CURRENTS_UA:
-        r = module.one((crossing, current))
+    for current in sim.clkmon.CURRENTS_UA:
+        r = sim.clkmon.run(crossing, current, work / f"{crossing}_{current}")
         trip = max(r["trip_high_ns"], r["trip_low_ns"])
         trips.append(trip)
         peaks.append(r["ramp_peak_mv"])
         if r["false_trip"]:
             faults.append(f"{current:g} uA: trips while the clock runs at 400 MHz")
-        if not trip < module.LIMIT_NS:
-            faults.append(f"{current:g} uA: trips {trip:.1f} ns after the last edge, limit {module.LIMIT_NS:g} ns")
+        if not trip < sim.clkmon.LIMIT_NS:
+            faults.append(f"{current:g} uA: trips {trip:.1f} ns after the last edge, "
+                          f"limit {sim.clkmon.LIMIT_NS:g} ns")
     header_check(work, crossing)
-    currents = "/".join(f"{c:g}" for c in module.CURRENTS_UA)
+    currents = "/".join(f"{c:g}" for c in sim.clkmon.CURRENTS_UA)
     text = (f"trip {'/'.join(f'{t:.1f}' for t in trips)} ns at {currents} uA, "
             f"ramp peak while running {max(peaks):.0f} mV")
     return text, faults
 
 
 def lksamp(crossing, work):
-    module = load_bench("lksamp")
-    module.RUNS = work
-    r = module.one(crossing)
+    r = sim.lksamp.run(crossing, work / crossing)
     header_check(work, crossing)
     faults = []
     if not r["polarity_ok"]:
@@ -541,26 +516,24 @@ def lksamp(crossing, work):
 
 
 def wincmp(crossing, work):
-    module = load_bench("wincmp")
-    module.RUNS = work
     vdd = spice.corners()[crossing]["vdd"]
-    sweeps = tuple(name for name in ("equal_low", "equal_centre", "equal_high") if name in module.SWEEPS)
-    report = module.run_corner(crossing, ("sweeps", "cases"), sweeps)
+    sweeps = tuple(name for name in ("equal_low", "equal_centre", "equal_high") if name in sim.wincmp.SWEEPS)
+    report = sim.wincmp.run_corner(crossing, work / crossing, ("sweeps", "cases"), sweeps)
     header_check(work, crossing)
     faults = []
     for name, trips in report["sweeps"].items():
-        for o in module.OUTPUTS:
+        for o in sim.wincmp.OUTPUTS:
             trip = trips[o]
-            tap = module.NOMINAL[o] * vdd / 1.8
-            if o in module.expected_trips(name):
+            tap = sim.wincmp.NOMINAL[o] * vdd / 1.8
+            if o in sim.wincmp.expected_trips(name):
                 if not finite(trip):
                     faults.append(f"{name}: {o} does not trip once")
-                elif abs(trip - tap) > module.TRIP_TOLERANCE:
+                elif abs(trip - tap) > sim.wincmp.TRIP_TOLERANCE:
                     faults.append(f"{name}: {o} trips at {trip:.3f} V, tap {tap:.3f} V")
             elif trip is not None:
                 faults.append(f"{name}: {o} trips where it must not")
     wrong = [case for case in report["cases"] if case[2] != case[3]]
-    order = " ".join(module.OUTPUTS)
+    order = " ".join(sim.wincmp.OUTPUTS)
     faults += [f"held case vc1 {vc1:.2f} V, vc2 {vc2:.2f} V (scaled): {order} {''.join(map(str, got))}, "
                f"expected {''.join(map(str, expected))}" for vc1, vc2, expected, got in wrong]
     low, high = report["sweeps"]["equal_low"], report["sweeps"]["equal_high"]

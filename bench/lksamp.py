@@ -7,28 +7,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bench import deck  # noqa: E402
-from sim import spice  # noqa: E402
+from sim import lksamp, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "aux" / "lksamp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-PERIOD = 2e-9
 EDGE = 50e-12
-# offsets of outr and midr as bench/lksamp.sp sweeps them
-SPAN = 200e-12  # from -SPAN to +SPAN
-STEP = 2.5e-12  # change per cycle
-STEP_TOLERANCE_PS = 0.5
 WINDOW_PS = 60.0
 
 # range check on the real line at preset (band 0, vc1 = vc2 = 0)
 PRESET_CORNER = "ss_hot"
 PRESET_FREQS_MHZ = (500, 600, 700, 800)
 PRESET_CYCLES = 12
-
-
-def offsets():
-    return np.arange(-SPAN, SPAN + STEP / 2, STEP)
 
 
 def driver(name, node):
@@ -39,54 +29,6 @@ xna{name} b{name} c{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xpb{name} {node} b{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb{name} {node} b{name} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 """
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    idx = idx[above[idx + 1] == rising]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def edge_of(offset_ps, bits):
-    """Offset where a monotonic flag changes; NaN when it changes more than once or never."""
-    changes = np.nonzero(bits[1:] != bits[:-1])[0]
-    if len(changes) != 1:
-        return float("nan")
-    k = changes[0]
-    return float((offset_ps[k] + offset_ps[k + 1]) / 2)
-
-
-def measure(data, vdd):
-    t = data["time"]
-    ref_up = crossings(t, data["v(refr)"], vdd / 2, True)
-    ref_down = crossings(t, data["v(refr)"], vdd / 2, False)
-    out_up = crossings(t, data["v(outr)"], vdd / 2, True)
-    mid_up = crossings(t, data["v(midr)"], vdd / 2, True)
-
-    # offsets at the cell's pins, one a cycle
-    # A deck whose sweep differs from offsets() fails here instead of giving edges on a wrong scale.
-    n = len(offsets())
-    if len(out_up) != n or len(mid_up) != n or len(ref_up) < n + 2 or len(ref_down) < n + 1:
-        raise ValueError(f"{len(out_up)} outr and {len(mid_up)} midr edges, the sweep has {n}")
-    refs = ref_up[1:1 + n]
-    out_off = (out_up - refs) * 1e12
-    mid_off = (mid_up - ref_down[1:1 + n]) * 1e12
-    for name, off in (("outr", out_off), ("midr", mid_off)):
-        if np.abs(np.diff(off) - 1e12 * STEP).max() > STEP_TOLERANCE_PS:
-            raise ValueError(f"{name} does not step by {1e12 * STEP:g} ps a cycle against refr")
-    read = refs + PERIOD - 0.1e-9
-    bits = {k: (np.interp(read, t, data[f"v({k})"]) > vdd / 2).astype(int) for k in ("early", "late", "rng")}
-
-    early_edge = edge_of(out_off, bits["early"])
-    late_edge = edge_of(out_off, bits["late"])
-    rng_edge = edge_of(mid_off, bits["rng"])
-    polarity_ok = (bits["early"][0] == 1 and bits["early"][-1] == 0 and bits["late"][0] == 0
-                   and bits["late"][-1] == 1 and bits["rng"][0] == 1 and bits["rng"][-1] == 0)
-    window = (t > refs[0]) & (t < refs[-1])
-    power = -np.trapezoid(data["i(vdut)"][window], t[window]) / (refs[-1] - refs[0]) * vdd
-    return {"early_ps": early_edge, "late_ps": late_edge, "rng_ps": rng_edge,
-            "polarity_ok": bool(polarity_ok), "power_uw": float(power * 1e6)}
 
 
 def preset_deck(corner, freq_mhz):
@@ -139,8 +81,8 @@ def preset_check(corner, freq_mhz):
     data = spice.read_wrdata(work / "preset.dat")
     t = data["time"]
     period = 1e-6 / freq_mhz
-    ref_down = crossings(t, data["v(refr)"], vdd / 2, False)
-    mid_up = crossings(t, data["v(midr)"], vdd / 2, True)
+    ref_down = lksamp.crossings(t, data["v(refr)"], vdd / 2, False)
+    mid_up = lksamp.crossings(t, data["v(midr)"], vdd / 2, True)
     mid_up = mid_up[mid_up > t[-1] - 4 * period][:2]
     margins = [float((m - ref_down[ref_down < m + period / 2].max()) * 1e12) for m in mid_up]
     # the last flag value before the end
@@ -149,9 +91,7 @@ def preset_check(corner, freq_mhz):
 
 
 def one(corner):
-    work = RUNS / corner
-    deck.run("lksamp", corner, work)
-    return measure(spice.read_wrdata(work / "lksamp.dat"), spice.corners()[corner]["vdd"])
+    return lksamp.run(corner, RUNS / corner)
 
 
 def main():

@@ -3,8 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pfd  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sim import pfd  # noqa: E402
 
 PERIOD = 2e-9
 # the lags either side of the arm latch's decision point, where the cold slow corner fails first

@@ -10,9 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import fit as fitting  # noqa: E402
-from sim import benches, line, measure, netlist, spice  # noqa: E402
-
-cpump = benches.load("cpump")
+from sim import line, measure, netlist, spice  # noqa: E402
+from sim.pump import (EXTRAS, PERIOD, STEADY, VC_PULSED, VC_WINDOW, per_cycle, pulse, rail_row,  # noqa: E402
+                      steady, widths)
 
 SETTINGS = {"lock": 0, "wide": 1}      # level of the bias cell's wide input, as a share of vdd
 PUMPS = (1, 2)
@@ -22,7 +22,7 @@ OFFSET_VCS = tuple(round(0.3 + 0.1 * k, 3) for k in range(12))
 LOW_RAIL_VCS = (0.0, 0.05, 0.1)
 TOP_RAIL_STEPS = (-0.1, 0.0, 0.1)      # from vdd
 DC_STEP = 0.1
-CYCLES = 28                            # the last cpump.STEADY of them are measured
+CYCLES = 28                            # the last STEADY of them are measured
 MAX_STEP = 100e-12
 LOAD_IMON = ("sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
              "$ clkmon's mirror input")
@@ -116,14 +116,14 @@ def static_currents(header, cells, work, vdd):
 
 
 def static_row(sweep, vdd):
-    """Ip at vc 0.9 V (mean of up and dn) and the worst DC mismatch over cpump.VC_WINDOW."""
+    """Ip at vc 0.9 V (mean of up and dn) and the worst DC mismatch over VC_WINDOW."""
     vc, iup, idn = (np.asarray(sweep[key], dtype=float) for key in ("vc", "up", "dn"))
     if not (np.all(np.isfinite(iup)) and np.all(np.isfinite(idn))):
         raise BudgetError("a static current is not a number")
-    inside = (vc >= cpump.VC_WINDOW[0] - 1e-6) & (vc <= cpump.VC_WINDOW[1] + 1e-6)
+    inside = (vc >= VC_WINDOW[0] - 1e-6) & (vc <= VC_WINDOW[1] + 1e-6)
     if np.any(iup[inside] <= 0) or np.any(idn[inside] <= 0):
         raise BudgetError("up or dn current not positive inside the window")
-    row = cpump.rail_row(vc, iup, idn, vdd)
+    row = rail_row(vc, iup, idn, vdd)
     return {"ip": 0.5e-6 * (row["up_09_ua"] + row["dn_09_ua"]), "up_09_ua": row["up_09_ua"],
             "dn_09_ua": row["dn_09_ua"], "mismatch_pct": row["mismatch_pct"], "mismatch_vc": row["mismatch_vc"]}
 
@@ -135,19 +135,19 @@ def static_row(sweep, vdd):
 
 def transient_deck(header, cells, vdd, pairs, runs, title, cycles=CYCLES):
     """Bias cells, each with pump one on ip1 and pump two on ip2, every pump on its own held vc
-    and driven by its own up and dn pulses (cpump.pulse, real edges behind 50 ohm).
+    and driven by its own up and dn pulses (sim.pump.pulse, real edges behind 50 ohm).
 
     pairs holds one ((up, dn), (up, dn)) pair of widths for each bias cell, and runs holds
     (name, setting, {pump id: vc}) for each transient. A pump id is "k_p", bias cell k and pump p."""
     parts = []
     probes = []
-    for k, widths in enumerate(pairs):
+    for k, pair in enumerate(pairs):
         parts.append(f"xbias{k} ip1_{k} ip2_{k} imon{k} wide vdd 0 bias\n"
                      f"xlimon{k} imon{k} imon{k} vdd vdd {LOAD_IMON}\n")
-        for pump, (up, dn) in zip(PUMPS, widths):
+        for pump, (up, dn) in zip(PUMPS, pair):
             name = f"{k}_{pump}"
-            parts.append(cpump.pulse(f"up{name}", f"up{name}", 0.5e-9, up)
-                         + cpump.pulse(f"dn{name}", f"dn{name}", 0.5e-9, dn)
+            parts.append(pulse(f"up{name}", f"up{name}", 0.5e-9, up)
+                         + pulse(f"dn{name}", f"dn{name}", 0.5e-9, dn)
                          + f"vhold{name} vc{name} 0 0.9\n"
                          + f"xcp{name} up{name} dn{name} pre ip{pump}_{k} vc{name} vdd 0 cpump\n")
             probes.append(f"i(vhold{name}) v(xcp{name}.dummy)")
@@ -158,7 +158,7 @@ def transient_deck(header, cells, vdd, pairs, runs, title, cycles=CYCLES):
             raise BudgetError(f"run {name} holds {sorted(vcs)}, the deck {sorted(ids)}")
         control.append(f"alter vwide dc = {vdd * SETTINGS[setting]:.4g}")
         control += [f"alter vhold{pump} dc = {vc:.4g}" for pump, vc in sorted(vcs.items())]
-        control += [f"tran 5p {(cycles + 0.25) * cpump.PERIOD:.6e} 0 {spice.largest_step(MAX_STEP):.3g}",
+        control += [f"tran 5p {(cycles + 0.25) * PERIOD:.6e} 0 {spice.largest_step(MAX_STEP):.3g}",
                     f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
     body = "\n".join(control)
     return f"""* {title}
@@ -180,13 +180,13 @@ quit
 """
 
 
-def steady_pump(time, current, dummy, vc, last=cpump.STEADY):
+def steady_pump(time, current, dummy, vc, last=STEADY):
     """Steady charge a cycle into vc and its spread, and over the same last cycles the mean of
     dummy less vc and the swing (max - min) of dummy's cycle means. Each cycle starts 0.25 ns
     ahead of its pulses."""
-    charges = cpump.per_cycle(time, current)
-    mean, spread = cpump.steady(charges, last)
-    edges = 0.25e-9 + cpump.PERIOD * np.arange(len(charges) - last, len(charges) + 1)
+    charges = per_cycle(time, current)
+    mean, spread = steady(charges, last)
+    edges = 0.25e-9 + PERIOD * np.arange(len(charges) - last, len(charges) + 1)
     means = measure.cycle_means(time, dummy, edges)
     return {"charge": float(mean), "spread": float(spread), "offset": float(np.mean(means)) - vc,
             "swing": float(np.ptp(means))}
@@ -209,7 +209,7 @@ def run_transients(header, cells, work, vdd, tag, pairs, runs):
 
 def gain_case(header, cells, work, vdd):
     """Steady charge at +-GAIN_ERROR on both pumps at every GAIN_VCS, keyed (setting, pump, vc, sign)."""
-    plus, minus = cpump.widths(GAIN_ERROR), cpump.widths(-GAIN_ERROR)
+    plus, minus = widths(GAIN_ERROR), widths(-GAIN_ERROR)
     pairs = [(plus, plus), (minus, minus)]
     runs = [(f"gain_{setting}_{vc}", setting, {pump: vc for pump in ("0_1", "0_2", "1_1", "1_2")})
             for setting in SETTINGS for vc in GAIN_VCS]
@@ -227,12 +227,11 @@ def lone_case(header, cells, work, vdd):
     """Steady charge at the lock width and with a lone extra pulse on up or dn, keyed
     (setting, vc, extra, case) with case lock, up or dn. Each extra runs on its own pump beside
     that pump's own lock case: the first extra on pump one, the second on pump two."""
-    first, second = cpump.EXTRAS
-    lock = cpump.widths(0.0)
-    pairs = [(lock, lock), (cpump.widths(first), cpump.widths(second)),
-             (cpump.widths(-first), cpump.widths(-second))]
+    first, second = EXTRAS
+    lock = widths(0.0)
+    pairs = [(lock, lock), (widths(first), widths(second)), (widths(-first), widths(-second))]
     runs = [(f"lone_{setting}_{vc}", setting, {f"{k}_{pump}": vc for k in range(3) for pump in PUMPS})
-            for setting in SETTINGS for vc in cpump.VC_PULSED]
+            for setting in SETTINGS for vc in VC_PULSED]
     found = run_transients(header, cells, work, vdd, "lone", pairs, runs)
     out = {}
     for name, setting, vcs in runs:
@@ -255,7 +254,7 @@ def offset_case(header, cells, work, vdd):
     points = offset_points(vdd)
     if len(points) % 2:
         points = points + (points[-1],)
-    pairs = [(cpump.widths(0.0), cpump.widths(0.0))]
+    pairs = [(widths(0.0), widths(0.0))]
     runs = [(f"dummy_{setting}_{k}", setting, {"0_1": points[2 * k], "0_2": points[2 * k + 1]})
             for setting in SETTINGS for k in range(len(points) // 2)]
     found = run_transients(header, cells, work, vdd, "dummy", pairs, runs)
@@ -317,7 +316,7 @@ def lone_mismatch(q_lock, q_up, q_dn):
     return 100 * abs(up - dn) / ((up + dn) / 2)
 
 
-def pulse_figures(charges, settings=tuple(SETTINGS), vcs=cpump.VC_PULSED, extras=cpump.EXTRAS):
+def pulse_figures(charges, settings=tuple(SETTINGS), vcs=VC_PULSED, extras=EXTRAS):
     """Worst lone-pulse mismatch over every setting, vc and extra, from charges keyed
     (setting, vc, extra, case) with case lock, up or dn."""
     cases = ("lock", "up", "dn")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import os
 import resource
 import sys
@@ -14,11 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from model.fit import committed_fit, load_fit  # noqa: E402
 from model.loop import output_offsets, settle_in_lock, supply_jitter  # noqa: E402
-from sim import benches, measure, spice  # noqa: E402
+from sim import closedloop as closed_loop  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
-
-closed_loop = benches.load("loop")
-coldstart = benches.load("coldstart")
 
 FREF = 500e6
 ARMED_SHORT = 60e-12
@@ -142,7 +141,7 @@ def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, oper
                             operating_point=operating_point, start_vc=start_vc)
     supply = {"vddl": f"vddl vddl 0 dc {vdd} sin({vdd} {ripple_pp / 2:.6g} {frequency:.6g} {ripple_start:.6g})"}
     if operating_point:
-        return coldstart.rework(base, supply)
+        return closed_loop.rework(base, supply)
     saved = ("xdll.refr", "xdll.outr", "xdll.midb", "xdll.outm", "xdll.vc1", "xdll.vc2", "vddl", "early", "late")
     control = ["set wr_singlescale",
                "set wr_vecnames",
@@ -150,14 +149,14 @@ def deck(header, cells, corner, band, period, start_vc, ripple_start, stop, oper
                f"tran {closed_loop.STEP} {stop}",
                "wrdata ripple.dat " + " ".join(f"v({name})" for name in saved),
                "rusage time"]
-    return coldstart.rework(base, supply, control)
+    return closed_loop.rework(base, supply, control)
 
 
-def model_offsets(fit, fref, periods, frequency=RIPPLE_HZ, duration=None):
-    """The model's run of supply_jitter in the lock setting, its offsets and reference times
-    measured from the start of the ripple. duration, where given, replaces periods + 1 ripple
-    periods."""
-    loop, band = settle_in_lock(fit, fref)
+def model_offsets(fit, fref, band, periods, frequency=RIPPLE_HZ, duration=None):
+    """The model's run of supply_jitter in the lock setting and band, its offsets and reference
+    times measured from the start of the ripple. duration, where given, replaces periods + 1
+    ripple periods."""
+    loop, band = settle_in_lock(fit, fref, band=band)
     start = loop.time
     nominal = float(loop.vdd)
     loop.vddl = lambda t: nominal + RIPPLE_PP / 2 * np.sin(2 * np.pi * frequency * (t - start))
@@ -226,12 +225,12 @@ def main():
     if args.quiet and not whole_periods:
         raise SystemExit("--quiet measures whole ripple periods; leave out --skip and --span")
 
-    # BAND AND START FROM THE FITTED LINE
-    halves = fit["line"]
-    nominal = halves["vddl"].index(fit["vdd"])
-    table = {"vcs": halves["vcs"],
-             "out": np.array(halves["first"][nominal]) + np.array(halves["second"][nominal])}
-    band, lock_vc = closed_loop.search_band(table, period, fit["thresholds"]["mean_centre"])
+    # BAND OF THE START-UP AND START FROM THE FITTED LINE
+    fit_path = work / "fit.json"
+    fit_path.write_text(json.dumps(fit, indent=1) + "\n")
+    band = closed_loop.start_band(fit_path, FREF, work / "start")
+    table = closed_loop.line_table(fit)
+    lock_vc = closed_loop.lock_vc(table, band, period)
     start_vc = float(np.interp(period - ARMED_SHORT, table["out"][band], table["vcs"]))
     ripple_start = closed_loop.START_AT + args.settle * period
     stop = ripple_start + skip + span + period
@@ -283,10 +282,10 @@ def main():
           f"vc2 {vc2[settled].mean():.3f} V")
 
     # JITTER
-    model_times, model_offsets_s = model_offsets(fit, FREF, periods, frequency, skip + span)
+    model_times, model_offsets_s = model_offsets(fit, FREF, band, periods, frequency, skip + span)
     window = (refs >= ripple_start + skip) & (refs < ripple_start + skip + span)
     inside = (model_times >= skip) & (model_times < skip + span)
-    row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock")
+    row = supply_jitter(fit, FREF, RIPPLE_PP, frequency, setting="lock", band=band)
     if whole_periods:
         measured = offset_pp(refs, offsets, ripple_start, ripple_period, periods)
         modelled = offset_pp(model_times, model_offsets_s, 0.0, ripple_period, periods)

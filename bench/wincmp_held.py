@@ -4,8 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bench import wincmp  # noqa: E402
-from sim import spice  # noqa: E402
+from sim import spice, wincmp  # noqa: E402
 
 
 def wrong_cases(results):

@@ -372,13 +372,14 @@ def settling_from(fit, fref, band, vc1, vc2, arm_after=4e-9, cycles=150):
     return measure.settling_time(run["time"], run["error"], arm_after)
 
 
-def settle_in_lock(fit, fref, edges=400, below=0.1, wide=0):
-    """A loop armed just below its lock point and run for some edges, with recording on.
+def settle_in_lock(fit, fref, edges=400, below=0.1, wide=0, band=None):
+    """A loop armed just below its lock point (in band, else the band nearest the centre) and
+    run for some edges, with recording on.
 
     Both halves start a little short, as they do after the presets: armed with zero error,
     a detector can take the feedback edge of one cycle with the reference edge of the next
     and drive its node to the rail, and so can the cell."""
-    band, vc1, vc2 = lock_point(fit, fref)
+    band, vc1, vc2 = lock_point(fit, fref, band=band)
     loop = Loop(fit, fref)
     loop.record = True
     loop.hold(max(vc1 - below, 0.0), max(vc2 - below, 0.0))
@@ -400,17 +401,19 @@ def output_offsets(loop, since):
 SETTINGS = ("lock", "wide", "first_order")
 
 
-def supply_jitter(fit, fref=500e6, ripple_pp=0.02, frequency=2e6, periods=4, setting="lock", halves=(1, 2)):
+def supply_jitter(fit, fref=500e6, ripple_pp=0.02, frequency=2e6, periods=4, setting="lock", halves=(1, 2),
+                  band=None):
     """Peak-to-peak output jitter in lock for a sine on vddl, over whole ripple periods after
     the first, which holds the start transient.
 
     setting is the lock setting, wide (both pump currents doubled) or first_order, the
     conventional loop that the lock setting becomes with vc2 held where it settled. halves
-    names the halves of the line whose cells see the ripple."""
+    names the halves of the line whose cells see the ripple, and band, where given, the band of
+    the lock point (else the band nearest the centre)."""
     if setting not in SETTINGS:
         raise ValueError(f"setting {setting} is not one of {', '.join(SETTINGS)}")
     wide = int(setting == "wide")
-    loop, band = settle_in_lock(fit, fref, wide=wide)
+    loop, band = settle_in_lock(fit, fref, wide=wide, band=band)
     loop.rippled = tuple(halves)
     if setting == "first_order":
         loop.hold(vc2=loop.vc2)

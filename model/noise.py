@@ -36,6 +36,9 @@ KICK_SPAN = (-1.7, 1.5)
 # 17 kicks, 0.2 cell delays apart. 33 gave the same estimate at tt within 0.3% (0.5543 against
 # 0.5529 ps rms on the extracted line) for 1.65 times the CPU.
 KICK_COUNT = 17
+# Print step of the kick transient, with its largest step at twice that. At 8 ps the estimate is
+# within 0.2% of the 4 ps run at tt, ss_hot and ff_cold, for a fifth of the kick CPU at 1 ps.
+KICK_STEP = 8e-12                    # s
 WARM = 3                             # cycles before the first kick
 NOISE_SWEEP = (1e3, 1e11, 10)        # Hz, Hz, points a decade
 
@@ -201,10 +204,14 @@ def kick_source(name, node, times):
     return f"i{name} 0 {node} pwl({' '.join(points)})"
 
 
-def transient_control(stop, save, out):
+def transient_control(stop, save, out, step=1e-12):
+    """Control block of a transient at a print step, with its largest step at twice that."""
+    if not np.isfinite(step) or step <= 0:
+        raise NoiseError(f"transient step {step!r} s")
+    picoseconds = round(step * 1e12, 6)
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=9",
-                      f"tran 1p {stop} 0 2p",
+                      f"tran {picoseconds:g}p {stop} 0 {2 * picoseconds:g}p",
                       f"wrdata {out} {' '.join(save)}",
                       "quit", ".endc", ".end", ""])
 
@@ -269,7 +276,7 @@ def kick_offsets(delay, period):
     return np.linspace(KICK_SPAN[0] * delay, KICK_SPAN[1] * delay, KICK_COUNT)
 
 
-def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets):
+def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets, step=KICK_STEP):
     """Delay of the next cell's first node per charge kicked into x or out of the cell under test.
 
     Chain a kicks x on rising input edges and out on falling ones, chain b the other way round,
@@ -292,7 +299,7 @@ def cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, off
                 base = points[half, name]["time"]
                 times = [base + (j * period) + offset for j, offset in enumerate(offsets)]
                 body.append(kick_source(f"{tag}{node}", nodes(tag, flat)[node], times))
-    spice.run("\n".join(body) + "\n" + transient_control(stop, save, "kicks.txt"), workdir, "kicks")
+    spice.run("\n".join(body) + "\n" + transient_control(stop, save, "kicks.txt", step), workdir, "kicks")
     data = spice.read_wrdata(Path(workdir) / "kicks.txt")
 
     time = data["time"]
@@ -543,7 +550,7 @@ def injection_check(header, cells, workdir, band, vcs, fref=FREF, cycles=60, sig
 # ESTIMATE
 
 def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF, fref=FREF,
-                  band=2, vc1=0.9, vc2=0.9, c1=C1, c2=C2, pulse_width=None, vdd=None):
+                  band=2, vc1=0.9, vc2=0.9, c1=C1, c2=C2, pulse_width=None, vdd=None, kick_step=KICK_STEP):
     """Estimate of the line-induced random jitter of the output's rising edge, noiseless
     reference, from .noise of the delay cell and the pumps shaped by the loop's transfers."""
     workdir = Path(workdir)
@@ -555,7 +562,7 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
 
     points = cell_baseline(header, cells, workdir, vdd, band, vcs, period)
     offsets = kick_offsets(max(points[1, "delay"], points[2, "delay"]), period)
-    gamma = cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets)
+    gamma = cell_sensitivity(header, cells, workdir, vdd, band, vcs, period, points, offsets, kick_step)
     currents = cell_noise(header, cells, workdir, vdd, band, vcs, points)
     pumps = pump_noise(header, cells, workdir, vdd, vcs, (c1, c2))
 
@@ -622,6 +629,7 @@ def random_jitter(header, cells, workdir, wn1=WN1, wn2=WN2, k1=K_HALF, k2=K_HALF
         "transitions": transitions,
         "loop": {"wn1": wn1, "wn2": wn2, "k1": k1, "k2": k2, "c1": c1, "c2": c2, "fref": fref,
                  "band": band, "vc1": vc1, "vc2": vc2, "pump_duty": [duty[1], duty[2]]},
+        "kick_step": kick_step,
         "psd": {"f": f, "total": total, **out},
     }
 
@@ -645,21 +653,53 @@ def lock_point(header, cells, workdir, fref=FREF):
     return band, vc1, vc2, gains
 
 
+def fit_loop(path, corner):
+    """Lock point and loop numbers of a committed fit, as the model bench passes them, refused
+    where the fit is of another corner or older than its sources."""
+    from model import fit as fitting
+    try:
+        fit = fitting.load_fit(path)
+        loop = {name: float(fit["figures"][name]) for name in ("wn1", "wn2", "k1", "k2", "c1", "c2", "vc1", "vc2")}
+        loop["band"] = int(fit["figures"]["band"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise NoiseError(f"{path}: {error!r}") from error
+    if fit["corner"] != corner:
+        raise NoiseError(f"{path} holds the fit of {fit['corner']}, not of {corner}")
+    changed = fitting.stale(fit)
+    if changed:
+        raise NoiseError(f"{path} is older than {', '.join(changed)}: run make fits")
+    return loop
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="with --vc1 and --vc2; else the lock point is found")
     parser.add_argument("--vc1", type=float)
     parser.add_argument("--vc2", type=float)
     for name, value in (("wn1", WN1), ("wn2", WN2), ("k1", K_HALF), ("k2", K_HALF), ("c1", C1), ("c2", C2)):
-        parser.add_argument(f"--{name}", type=float, default=value, help=f"SI units, default {value:g}")
+        parser.add_argument(f"--{name}", type=float, help=f"SI units, default {value:g}")
+    parser.add_argument("--fit", help="take the lock point and loop numbers from this committed fit instead")
+    parser.add_argument("--kick-step", type=float, default=KICK_STEP,
+                        help=f"print step of the kick transient in s, default {KICK_STEP:g}")
     parser.add_argument("--json", help="write the figures here")
     parser.add_argument("--psd", help="write the output jitter PSD of each source here (CSV)")
     parser.add_argument("--check-injection", action="store_true",
                         help="only compare edge jitter under injected white noise with the sensitivity")
     args = parser.parse_args()
+    if not np.isfinite(args.kick_step) or args.kick_step <= 0:
+        parser.error(f"--kick-step {args.kick_step:g} s")
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     work = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "noise" / corner)
+    loop = {"wn1": WN1, "wn2": WN2, "k1": K_HALF, "k2": K_HALF, "c1": C1, "c2": C2}
+    given = {name: getattr(args, name) for name in ("band", "vc1", "vc2", *loop) if getattr(args, name) is not None}
+    if args.fit:
+        if given:
+            parser.error(f"--fit sets {', '.join(given)} itself")
+        loop.update(fit_loop(args.fit, corner))
+        args.band, args.vc1, args.vc2 = loop.pop("band"), loop.pop("vc1"), loop.pop("vc2")
+    else:
+        loop.update({name: value for name, value in given.items() if name in loop})
     header, cells = spice.run_header(), spice.cells_netlist()
     if None in (args.band, args.vc1, args.vc2):
         band, vc1, vc2, gains = lock_point(header, cells, work)
@@ -675,11 +715,12 @@ def main():
         return
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = random_jitter(header, cells, work, wn1=args.wn1, wn2=args.wn2, k1=args.k1, k2=args.k2,
-                           c1=args.c1, c2=args.c2, band=band, vc1=vc1, vc2=vc2)
+    result = random_jitter(header, cells, work, band=band, vc1=vc1, vc2=vc2, kick_step=args.kick_step, **loop)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    kick_cpu = spice.cpu_seconds(work, "kicks")
 
+    print(f"# {corner}: kick step {args.kick_step * 1e12:g} ps, ngspice CPU of the kick transient {kick_cpu:.1f} s")
     print(f"# {corner}: band {band}, vc1 {vc1:.3f} V, vc2 {vc2:.3f} V, ngspice CPU {cpu:.1f} s, "
           f"pump duty {np.round(result['loop']['pump_duty'], 4)}, "
           f"cell delay {np.round(result['cell_delay_ps'], 1)} ps")
@@ -694,7 +735,7 @@ def main():
     print(f"rj_ps_rms = {result['rj_ps_rms']:.4f}")
     if args.json:
         keep = {k: v for k, v in result.items() if k != "psd"}
-        keep.update(corner=corner, cpu_s=cpu)
+        keep.update(corner=corner, cpu_s=cpu, kick_cpu_s=kick_cpu)
         Path(args.json).write_text(json.dumps(keep, indent=1))
     if args.psd:
         psd = result["psd"]

@@ -224,10 +224,11 @@ def cpu_seconds(workdir, name):
     raise SpiceError(f"no finished run of {name} in {workdir}")
 
 
-def parallel(calls):
+def parallel(calls, workers=None):
     """Results of independent simulations run side by side, by name. calls maps a name to a
-    function and its arguments; the first failure is raised."""
-    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+    function and its arguments; the first failure is raised. workers bounds the runs at a time
+    (default: every call at once)."""
+    with ThreadPoolExecutor(max_workers=max(1, min(len(calls), workers or len(calls)))) as pool:
         futures = {name: pool.submit(function, *args) for name, (function, *args) in calls.items()}
         return {name: future.result() for name, future in futures.items()}
 

@@ -123,6 +123,24 @@ def reset_to_lock(fit):
     return 0
 
 
+# BAND OF THE START-UP
+
+def start_band(fit, fref):
+    """The band in which the controller's start-up ends at fref, closed around this fit."""
+    if not Path(fit).is_file():
+        raise CannotRun(f"no fit file {fit}")
+    work = work_folder("start_band")
+    runner = build(work)
+    rows = json.loads(simulate(runner, work, "test_reset_to_lock",
+                               {"LOGIC_FIT": str(Path(fit).resolve()), "LOGIC_FREQUENCIES": f"{fref:.9g}"}).read_text())
+    if len(rows) != 1 or rows[0]["band"] is None:
+        print(f"{fref / 1e6:.0f} MHz: no lock within the run")
+        return 1
+    print(f"# {fref / 1e6:.0f} MHz: lock after {rows[0]['us']:.3f} us ({rows[0]['cycles']} clk_div cycles)")
+    print(f"band = {rows[0]['band']}")
+    return 0
+
+
 def worst(rows):
     """Longest reset to lock over 400, 500 and 600 MHz, or None when one is missing or never locked."""
     if sorted(round(row["fref"]) for row in rows) != [400_000_000, 500_000_000, 600_000_000]:
@@ -140,10 +158,15 @@ def main():
                        help="folder holding tt, ss_hot, ff_cold and tt_cold fits")
     timing = commands.add_parser("reset-to-lock", help="reset to lock at 400, 500 and 600 MHz with one fit")
     timing.add_argument("fit", type=Path)
+    band = commands.add_parser("start-band", help="band in which the start-up ends at one frequency, with one fit")
+    band.add_argument("fit", type=Path)
+    band.add_argument("--fref", type=float, default=500e6, help="reference frequency in Hz")
     args = parser.parse_args()
     try:
         if args.command == "logic":
             return logic(args.fits.resolve())
+        if args.command == "start-band":
+            return start_band(args.fit, args.fref)
         return reset_to_lock(args.fit)
     except (CannotRun, OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"cannot run: {error}", file=sys.stderr)

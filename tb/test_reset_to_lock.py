@@ -11,6 +11,14 @@ FREQUENCIES = (400e6, 500e6, 600e6)
 LIMIT = 400
 
 
+def frequencies():
+    """The reference frequencies of this run: LOGIC_FREQUENCIES (Hz, comma-separated) where set."""
+    text = os.environ.get("LOGIC_FREQUENCIES", "")
+    if not text:
+        return FREQUENCIES
+    return tuple(float(word) for word in text.split(","))
+
+
 def write_trace(trace, name):
     """The controller's outputs and the model's nodes, one row a clk_div cycle, beside the result."""
     path = os.path.join(os.path.dirname(os.environ["LOGIC_RESULT"]), name)
@@ -27,7 +35,7 @@ async def reset_to_lock(dut):
     """Reset to lock flag through the model at 400, 500 and 600 MHz."""
     fit = load_fit(os.environ["LOGIC_FIT"])
     rows = []
-    for fref in FREQUENCIES:
+    for fref in frequencies():
         bench = ClosedLoop(dut, fit, fref)
         await bench.reset()
         start = bench.released_at

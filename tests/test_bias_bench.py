@@ -1,12 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
-import bias  # noqa: E402
-from sim import spice  # noqa: E402
+from sim import bias, spice
 
 LOG = """ip1_low = 5.004210e-06
 ip2_low = 5.004208e-06

@@ -1,18 +1,19 @@
+import importlib.util
 import re
 
 import numpy as np
 import pytest
 
 from model import fit as fitting
-from sim import benches, lockstate, measure, spice
+from scripts import load
+from sim import closedloop as loop
+from sim import lockstate, measure, spice
 
-loop = benches.load("loop")
-smallsignal = benches.load("smallsignal")
-coldstart = benches.load("coldstart")
-ripple_check = benches.load("ripple_check")
-pump_budget = benches.load("pump_budget")
-rail_rate = benches.load("cpump_rail_rate")
-cpump = benches.load("cpump")
+coldstart = load("coldstart")
+ripple_check = load("ripple_check")
+pump_budget = load("pump_budget")
+rail_rate = load("cpump_rail_rate")
+cpump = load("cpump")
 
 T = 2e-9
 CORNER = {"vdd": 1.8}
@@ -30,9 +31,10 @@ def charge_decks():
         "loop": loop.deck("* header", "* cells", CORNER, 2, T, 4, loop.STEP),
         "loop from a pair": loop.deck("* header", "* cells", CORNER, 2, T, 4, loop.STEP, start_vc=(0.8, 0.9)),
         "loop from a state": loop.deck("* header", "* cells", CORNER, 2, T, 4, loop.STEP, state={"xdll.vc1": 0.8}),
-        "kick": smallsignal.deck("* header", "* cells", CORNER, 2, T, {"xdll.vc1": 0.8}, "vc1"),
-        "lock run": smallsignal.deck("* header", "* cells", CORNER, 2, T, (0.8, 0.9), stop=404e-9,
-                                     control=lockstate.snapshot_control(404e-9, loop.STEP)),
+        "lock deck": loop.kick_deck("* header", "* cells", CORNER, 2, T, {"xdll.vc1": 0.8}),
+        "kick": loop.kick_deck("* header", "* cells", CORNER, 2, T, {"xdll.vc1": 0.8}, "vc1"),
+        "lock run": loop.kick_deck("* header", "* cells", CORNER, 2, T, (0.8, 0.9), stop=404e-9,
+                                   control=lockstate.snapshot_control(404e-9, loop.STEP)),
         "cold start": coldstart.deck("* header", "* cells", CORNER, T, 1.2e-6, 3e-7),
         "ripple": ripple_check.deck("* header", "* cells", CORNER, 2, T, 0.9, 40e-9, 200e-9),
         "fit pump": fitting.pump_deck("* header", "* cells", 1.8, [0.9], fitting.PUMP_ERRORS)[0],
@@ -77,9 +79,13 @@ def test_convergence_settings_halve_the_step_or_tighten_reltol(monkeypatch):
 
 def test_loop_deck_step_follows_the_convergence_setting(monkeypatch):
     monkeypatch.setenv("CONVERGENCE", "step")
-    halved = benches.load("loop")
-    assert halved.STEP == pytest.approx(5e-12)
+    # a module of its own, so that the halved steps do not reach the other tests
+    spec = importlib.util.spec_from_file_location("closedloop_halved", loop.__file__)
+    halved = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(halved)
+    assert halved.STEP == pytest.approx(5e-12) and halved.KICK_STEP == pytest.approx(2.5e-12)
     assert "tran 5e-12 " in halved.deck("* header", "* cells", CORNER, 2, T, 4, halved.STEP)
+    assert "tran 2.5e-12 " in halved.kick_deck("* header", "* cells", CORNER, 2, T, {"xdll.vc1": 0.8})
     deck = fitting.step_deck("* header", "* cells", 1.8)
     assert re.search(r"^tran 2p \S+ 0 1e-11$", deck, re.M)
 

@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from sim import measure, spice
+from sim import closedloop, measure, spice
 
 spec = importlib.util.spec_from_file_location("coldstart", spice.ROOT / "bench" / "coldstart.py")
 coldstart = importlib.util.module_from_spec(spec)
@@ -55,7 +55,7 @@ DECK = "* t\nvdd vdd 0 1.8\nvddl vddl 0 1.8\n.control\nset num_threads=1\ntran 1
 
 
 def test_rework_replaces_lines_and_the_control_block():
-    text = coldstart.rework(DECK, {"vddl": "vddl vddl 0 sin(1.8 0.01 1e7)"}, ["tran 10p 2n"])
+    text = closedloop.rework(DECK, {"vddl": "vddl vddl 0 sin(1.8 0.01 1e7)"}, ["tran 10p 2n"])
     assert "vddl vddl 0 sin(1.8 0.01 1e7)" in text and "vdd vdd 0 1.8" in text
     assert text.count(".control\nset num_threads=1\ntran 10p 2n\n.endc") == 1
 
@@ -64,17 +64,17 @@ def test_rework_replaces_lines_and_the_control_block():
                                          (DECK + "vddl x 0 1\n", {"vddl": "vddl vddl 0 1"})])
 def test_rework_fails_on_a_missing_or_repeated_line(deck, lines):
     with pytest.raises(spice.SpiceError):
-        coldstart.rework(deck, lines)
+        closedloop.rework(deck, lines)
 
 
 def test_rework_drops_a_line_replaced_by_nothing():
-    text = coldstart.rework(DECK, {"vddl": None, "vdd": "vdd vdd 0 1.71"})
+    text = closedloop.rework(DECK, {"vddl": None, "vdd": "vdd vdd 0 1.71"})
     assert "vddl" not in text and "vdd vdd 0 1.71\n.control" in text
 
 
 def test_rework_fails_without_a_control_block():
     with pytest.raises(spice.SpiceError):
-        coldstart.rework("* t\n.end\n", control=["tran 1p 1n"])
+        closedloop.rework("* t\n.end\n", control=["tran 1p 1n"])
 
 
 # SAMPLES AT CLK_DIV

@@ -1,8 +1,8 @@
 import pytest
 
-from sim import benches
+from scripts import load
 
-convergence = benches.load("convergence")
+convergence = load("convergence")
 
 
 def test_share_of_a_figure_tells_five_percent():
@@ -36,8 +36,8 @@ def test_missing_or_garbled_figures_fail(base, other, kind):
 
 
 def results(changes=None):
-    figures = {"static_phase_error_ps": 5.0, "pfd2_error_ps": 7.0, "split_ps": 3.0, "settling_ns": 58.0,
-               "model_settling_ns": 60.0}
+    figures = {name: 1.0 for name, _ in convergence.BENCHES["loop"]["figures"]}
+    figures.update(static_phase_error_ps=5.0, pfd2_error_ps=7.0, split_ps=3.0, settling_ns=58.0, model_settling_ns=60.0)
     out = {}
     for corner in convergence.CORNERS:
         for setting in convergence.SETTINGS:

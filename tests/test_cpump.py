@@ -7,8 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import cpump  # noqa: E402
+from sim import pump  # noqa: E402
 
-PERIOD = cpump.PERIOD
+PERIOD = pump.PERIOD
 
 
 def pulse_train(charges, start=0.25e-9, width=200e-12, step=1e-12):
@@ -24,7 +25,7 @@ def pulse_train(charges, start=0.25e-9, width=200e-12, step=1e-12):
 # CHARGE PER CYCLE
 def test_per_cycle_known_charges_and_sign():
     charges = [45e-15, -20e-15, 5e-15, -45e-15]
-    q = cpump.per_cycle(*pulse_train(charges))
+    q = pump.per_cycle(*pulse_train(charges))
     assert q == pytest.approx(charges, rel=0.01, abs=0.05e-15)
 
 
@@ -32,28 +33,28 @@ def test_per_cycle_uneven_time_steps():
     t, i = pulse_train([30e-15, 30e-15])
     keep = np.ones_like(t, bool)
     keep[1::3] = False
-    q = cpump.per_cycle(t[keep], i[keep])
+    q = pump.per_cycle(t[keep], i[keep])
     assert q == pytest.approx([30e-15, 30e-15], rel=0.02)
 
 
 def test_per_cycle_rejects_bad_input():
     t, i = pulse_train([10e-15, 10e-15])
     with pytest.raises(ValueError):
-        cpump.per_cycle(t, i[:-1])
+        pump.per_cycle(t, i[:-1])
     with pytest.raises(ValueError):
-        cpump.per_cycle(t[::-1], i)
+        pump.per_cycle(t[::-1], i)
     bad = i.copy()
     bad[5] = np.nan
     with pytest.raises(ValueError):
-        cpump.per_cycle(t, bad)
+        pump.per_cycle(t, bad)
     with pytest.raises(ValueError):
-        cpump.per_cycle(t[:100], i[:100])
+        pump.per_cycle(t[:100], i[:100])
 
 
 # STEADY CHARGE
 def test_steady_mean_and_spread_of_the_last_cycles():
     q = [-80e-15, -60e-15] + [-42e-15, -48e-15] * 4
-    mean, spread = cpump.steady(q, last=8)
+    mean, spread = pump.steady(q, last=8)
     assert mean == pytest.approx(-45e-15)
     assert spread == pytest.approx(6e-15)
 
@@ -61,23 +62,23 @@ def test_steady_mean_and_spread_of_the_last_cycles():
 def test_steady_refuses_an_unsettled_record():
     q = [-45e-15] * 4 + [-30e-15, -60e-15] * 4
     with pytest.raises(ValueError):
-        cpump.steady(q, last=8)
+        pump.steady(q, last=8)
     with pytest.raises(ValueError):
-        cpump.steady(q[::-1][:-4] + [-45e-15] * 4, last=8)
+        pump.steady(q[::-1][:-4] + [-45e-15] * 4, last=8)
 
 
 def test_steady_needs_enough_finite_cycles():
     with pytest.raises(ValueError):
-        cpump.steady([1e-15] * 8, last=8)
+        pump.steady([1e-15] * 8, last=8)
     with pytest.raises(ValueError):
-        cpump.steady([1e-15] * 8 + [np.nan], last=8)
+        pump.steady([1e-15] * 8 + [np.nan], last=8)
 
 
 # PULSE WIDTHS AND FRACTION
 def test_widths_follow_the_error_sign():
-    assert cpump.widths(20e-12, lock=150e-12) == pytest.approx((170e-12, 150e-12))
-    assert cpump.widths(-20e-12, lock=150e-12) == pytest.approx((150e-12, 170e-12))
-    assert cpump.widths(0.0, lock=150e-12) == pytest.approx((150e-12, 150e-12))
+    assert pump.widths(20e-12, lock=150e-12) == pytest.approx((170e-12, 150e-12))
+    assert pump.widths(-20e-12, lock=150e-12) == pytest.approx((150e-12, 170e-12))
+    assert pump.widths(0.0, lock=150e-12) == pytest.approx((150e-12, 150e-12))
 
 
 def test_fraction_keeps_sign_and_size():
@@ -140,12 +141,12 @@ def test_move_worst_refuses_odd_or_missing_moves():
 # PRESET
 
 def test_preset_fall_time_from_the_edge():
-    assert cpump.fall_time({"t_fall": 12.3e-9, "v_before": 1.4}) == pytest.approx(10.3e-9)
+    assert pump.fall_time({"t_fall": 12.3e-9, "v_before": 1.4}) == pytest.approx(10.3e-9)
 
 
 @pytest.mark.parametrize("measures", [{"v_before": 1.4}, {"t_fall": float("nan")}, {"t_fall": 1.5e-9}])
 def test_preset_without_a_fall_gives_no_time(measures):
-    assert np.isnan(cpump.fall_time(measures))
+    assert np.isnan(pump.fall_time(measures))
 
 
 # TOP RAIL
@@ -202,7 +203,7 @@ def rail_sweep(vdd=1.8):
 
 def test_rail_row_known_currents():
     vc, iup, idn = rail_sweep()
-    row = cpump.rail_row(vc, iup, idn, 1.8)
+    row = pump.rail_row(vc, iup, idn, 1.8)
     assert row["up_09_ua"] == pytest.approx(224)
     assert row["dn_09_ua"] == pytest.approx(220)
     assert row["dn_vdd_ua"] == pytest.approx(110)
@@ -215,10 +216,10 @@ def test_rail_row_finds_the_worst_mismatch_in_either_order():
     vc, iup, idn = rail_sweep()
     low = idn.copy()
     low[np.isclose(vc, 0.5)] = 200e-6
-    assert cpump.rail_row(vc, iup, low, 1.8)["mismatch_vc"] == pytest.approx(0.5)
+    assert pump.rail_row(vc, iup, low, 1.8)["mismatch_vc"] == pytest.approx(0.5)
     high = idn.copy()
     high[np.isclose(vc, 1.3)] = 250e-6
-    row = cpump.rail_row(vc, iup, high, 1.8)
+    row = pump.rail_row(vc, iup, high, 1.8)
     assert row["mismatch_vc"] == pytest.approx(1.3)
     assert row["mismatch_pct"] == pytest.approx(100 * 26 / 237, rel=1e-3)
 
@@ -226,8 +227,8 @@ def test_rail_row_finds_the_worst_mismatch_in_either_order():
 def test_rail_row_fails_on_a_short_or_garbled_sweep():
     vc, iup, idn = rail_sweep()
     with pytest.raises(ValueError):
-        cpump.rail_row(vc[vc <= 1.8], iup[vc <= 1.8], idn[vc <= 1.8], 1.8)
+        pump.rail_row(vc[vc <= 1.8], iup[vc <= 1.8], idn[vc <= 1.8], 1.8)
     with pytest.raises(ValueError):
-        cpump.rail_row(vc[::-1], iup, idn, 1.8)
+        pump.rail_row(vc[::-1], iup, idn, 1.8)
     with pytest.raises(ValueError):
-        cpump.rail_row(vc, iup[:-1], idn, 1.8)
+        pump.rail_row(vc, iup[:-1], idn, 1.8)

@@ -1,13 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "bench" / "crossings.py")
-crossings = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(crossings)
+from scripts import load
+from sim import deck, div8, lksamp, spice
+
+crossings = load("crossings")
 
 PS = 1e-12
 VCS = np.round(np.arange(0.4, 1.401, 0.1), 2)
@@ -340,3 +337,46 @@ def test_stepping_row_follows_its_strict_row(tmp_path, monkeypatch):
     assert [r["figures"] for r in rows] == ["not run", "figures"]
     assert [crossings.verdict(r) for r in rows] == ["fail", "pass"]
     assert "stepping warnings accepted" in rows[1]["bench"]
+
+
+# RUN FOLDERS
+
+def test_div8_runs_each_case_in_its_own_folder(tmp_path, monkeypatch):
+    folders = []
+
+    def run(text, work, name):
+        folders.append(work)
+        work.mkdir(parents=True)
+        (work / f"{name}.sp").write_text(text)
+        return ""
+
+    def flat(path):
+        time = np.linspace(0, 1e-6, 50)
+        return {"time": time, "v(ref)": 0 * time, "v(div)": 0 * time, "i(vdut)": 0 * time}
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", flat)
+    text, faults = crossings.div8("ss_cold", tmp_path)
+    names = [f"ss_cold_{f}" for f in div8.FREQS_MHZ] + [f"ss_cold_500_start{k}" for k in range(4)]
+    assert folders == [tmp_path / name for name in names]
+    assert len(faults) == len(names)
+    assert "divides by 8 in 0 of 9 runs" in text
+
+
+def test_lksamp_runs_its_deck_in_the_crossing_folder(tmp_path, monkeypatch):
+    folders = []
+
+    def run(name, corner, work):
+        folders.append(work)
+        work.mkdir(parents=True)
+        (work / "header.spice").write_text(spice.corner_header(corner))
+        return ""
+
+    figures = {"early_ps": -70.0, "late_ps": 60.0, "rng_ps": -5.0, "polarity_ok": True, "power_uw": 150.0}
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(lksamp, "measure", lambda data, vdd: figures)
+    text, faults = crossings.lksamp("ff_hot", tmp_path)
+    assert folders == [tmp_path / "ff_hot"]
+    assert faults == []
+    assert text.startswith("early/late edges -70/+60 ps")

@@ -1,6 +1,10 @@
+import inspect
+import json
+
 import numpy as np
 import pytest
 
+from model import fit as fitting
 from model import noise
 
 WN1 = 4.4e7
@@ -170,6 +174,61 @@ def test_kicks_that_move_nothing_fail():
         noise.kick_sensitivity(reference, reference.copy(), 1e-15)
 
 
+# TRANSIENT STEP
+
+def tran_row(deck):
+    return next(row for row in deck.splitlines() if row.startswith("tran "))
+
+
+@pytest.mark.parametrize("step, row", [
+    (1e-12, "tran 1p 4e-08 0 2p"),
+    (4e-12, "tran 4p 4e-08 0 8p"),
+    (0.5e-12, "tran 0.5p 4e-08 0 1p"),
+])
+def test_transient_runs_at_its_step(step, row):
+    assert tran_row(noise.transient_control(4e-8, ["v(a)"], "out.txt", step)) == row
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-12, float("nan"), float("inf")])
+def test_transient_step_that_is_not_positive_fails(step):
+    with pytest.raises(noise.NoiseError):
+        noise.transient_control(4e-8, ["v(a)"], "out.txt", step)
+
+
+class Stop(Exception):
+    pass
+
+
+def kick_deck(monkeypatch, tmp_path, **step):
+    decks = []
+
+    def run(deck, workdir, name):
+        decks.append((name, deck))
+        raise Stop
+
+    monkeypatch.setattr(noise.spice, "run", run)
+    points = {(half, name): {"time": 6.5e-9 + 0.1e-9 * k}
+              for half in (1, 2) for k, name in enumerate(noise.TRANSITIONS)}
+    offsets = noise.kick_offsets(120 * PS, 2e-9)
+    with pytest.raises(Stop):
+        noise.cell_sensitivity("* header", FLAT_LINE, tmp_path, 1.8, 2, (0.9, 0.9), 2e-9, points, offsets,
+                               **step)
+    assert [name for name, _ in decks] == ["kicks"]
+    return decks[0][1]
+
+
+def test_kick_deck_runs_at_the_step_it_is_given(monkeypatch, tmp_path):
+    assert tran_row(kick_deck(monkeypatch, tmp_path, step=4e-12)).split()[1::3] == ["4p", "8p"]
+    assert tran_row(kick_deck(monkeypatch, tmp_path, step=2e-12)).split()[1::3] == ["2p", "4p"]
+
+
+def test_kick_deck_and_estimate_default_to_the_kick_step(monkeypatch, tmp_path):
+    picoseconds = f"{noise.KICK_STEP * 1e12:g}p"
+    assert tran_row(kick_deck(monkeypatch, tmp_path)).split()[1] == picoseconds
+    # the model bench passes no step, so the estimate's default is the bench's step
+    assert inspect.signature(noise.random_jitter).parameters["kick_step"].default == noise.KICK_STEP
+
+
 # NOISE OUTPUT
 
 def write_spectrum(path, rows, header="frequency       onoise_spectrum"):
@@ -312,3 +371,53 @@ def test_nodes_of_the_cell_under_test():
     assert flat == {"in": "xh1r.n1", "x": "xh1r.x2_x", "out": "xh1r.n2", "next": "xh1r.x3_x"}
     assert noise.nodes("h1r", False)["x"] == "xh1r.x2.x"
     assert noise.nodes("h1r", False)["next"] == "xh1r.x3.x"
+
+
+# LOOP FROM A COMMITTED FIT
+
+def fresh_fit(tmp_path, corner="tt", **changes):
+    fit = json.loads((fitting.ROOT / "model" / "fits" / "tt.json").read_text())
+    fit["sources"] = fitting.source_hashes()
+    fit["corner"] = corner
+    fit["figures"].update(changes)
+    path = tmp_path / f"{corner}.json"
+    path.write_text(json.dumps(fit))
+    return path, fit
+
+
+def test_loop_from_a_fit_is_what_the_model_bench_passes(tmp_path):
+    path, fit = fresh_fit(tmp_path, band=3.0, wn1=2.5e7, k2=4.1e-10, vc2=0.71)
+    loop = noise.fit_loop(path, "tt")
+    assert loop["band"] == 3 and isinstance(loop["band"], int)
+    assert loop["wn1"] == 2.5e7 and loop["k2"] == 4.1e-10 and loop["vc2"] == 0.71
+    for name in ("wn2", "k1", "c1", "c2", "vc1"):
+        assert loop[name] == fit["figures"][name]
+
+
+def test_fit_of_another_corner_fails(tmp_path):
+    path, _ = fresh_fit(tmp_path, corner="ss_hot")
+    with pytest.raises(noise.NoiseError):
+        noise.fit_loop(path, "tt")
+
+
+def test_fit_older_than_its_sources_fails(tmp_path):
+    path, fit = fresh_fit(tmp_path)
+    name = next(iter(fit["sources"]))
+    fit["sources"][name] = "0" * 64
+    path.write_text(json.dumps(fit))
+    with pytest.raises(noise.NoiseError):
+        noise.fit_loop(path, "tt")
+
+
+@pytest.mark.parametrize("case", ["absent", "figure", "text"])
+def test_missing_or_garbled_fit_fails(tmp_path, case):
+    path, fit = fresh_fit(tmp_path)
+    if case == "absent":
+        path = tmp_path / "absent.json"
+    elif case == "figure":
+        del fit["figures"]["wn2"]
+        path.write_text(json.dumps(fit))
+    else:
+        path.write_text("{ no fit")
+    with pytest.raises(noise.NoiseError):
+        noise.fit_loop(path, "tt")

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-import pfd  # noqa: E402
+from sim import pfd  # noqa: E402
 
 T = 2e-9
 VDD = 1.8

@@ -3,10 +3,10 @@ import re
 import numpy as np
 import pytest
 
-from sim import benches
+from scripts import load
+from sim.pump import EXTRAS, PERIOD, widths
 
-bench = benches.load("pump_budget")
-PERIOD = bench.cpump.PERIOD
+bench = load("pump_budget")
 
 
 def sweep(up=224e-6, dn=220e-6, bump=None, vdd=1.8):
@@ -376,7 +376,7 @@ def test_dc_mismatch_picks_the_worst_in_either_order(order):
 # DECKS AND THEIR RECORDS
 
 def test_transient_deck_runs_every_pump_in_both_settings():
-    pairs = [(bench.cpump.widths(10e-12), bench.cpump.widths(10e-12))]
+    pairs = [(widths(10e-12), widths(10e-12))]
     runs = [("a", "lock", {"0_1": 0.5, "0_2": 0.7}), ("b", "wide", {"0_1": 0.9, "0_2": 1.1})]
     deck = bench.transient_deck("* header", "* cells", 1.8, pairs, runs, "test")
     assert deck.count(" cpump\n") == 2 and deck.count(" bias\n") == 1
@@ -436,7 +436,7 @@ def test_lone_case_keys_each_extra_on_its_own_pump(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench.spice, "run", fake_run(pulse_case_columns(ip)))
     found = bench.lone_case("", "", tmp_path, 1.8)
-    first, second = bench.cpump.EXTRAS
+    first, second = EXTRAS
     assert found[("lock", 1.4, first, "lock")] == pytest.approx(1.4e-16, rel=1e-9, abs=0)
     assert found[("lock", 1.4, first, "up")] == pytest.approx(200e-6 * first + 1.4e-16, rel=1e-9, abs=0)
     assert found[("wide", 0.4, second, "dn")] == pytest.approx(-300e-6 * second + 0.4e-16, rel=1e-9, abs=0)

@@ -3,9 +3,10 @@ import re
 import numpy as np
 import pytest
 
-from sim import benches, spice
+from scripts import load
+from sim import spice
 
-bench = benches.load("cpump_rail_rate")
+bench = load("cpump_rail_rate")
 
 T = bench.PERIOD
 

@@ -112,112 +112,37 @@ def test_lock_of_a_line_that_never_locks_fails():
         bench.lock_of_line(fit["line"], fit["vdd"], fref=100e6)
 
 
-# DUMMY COUPLING AND FOLLOWER
+# WHOLE BENCH ON THE LINEAR FIT
 
-def loop_numbers(c1=1.0e-12, c2=0.5e-12, wn1=4e7, wn2=8e7, scale=1.0):
-    return {"c1": c1, "c2": c2, "wn1": wn1 * scale, "wn2": wn2 * scale}
+def test_bench_runs_the_lock_pump_alone_and_prints_q_and_fn(monkeypatch, tmp_path, capsys):
+    fit = linear_fit(wn1=4.4e7, wn2=8.9e7)
+    pumps = []
 
+    def pump_table(header, cells, work, vdd, wide=0, vcs=None):
+        pumps.append(wide)
+        return fit["pump1"]
 
-def dummy(share=10e-15, frequency=1.6e8, damping=0.6):
-    return {"share": share, "frequency": frequency, "damping": damping}
+    def no_step(*args):
+        raise AssertionError("the rates bench ran a dummy step")
 
+    def node_totals(log, names, vcs):
+        return (np.full(len(vcs), fit["nodes"]["c1"][0]), np.full(len(vcs), fit["nodes"]["c2"][0]))
 
-def dummies():
-    return {(setting, which): dummy() for setting in bench.SETTINGS for which in (1, 2)}
-
-
-def test_dummy_figures_known_answer():
-    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
-    figures = bench.dummy_figures(numbers, dummies())
-    # 10 fF at 500 MHz on 0.5 pF against 8e7 rad/s
-    assert figures["coupling_ratio"] == pytest.approx(10e-15 * 500e6 / (0.5e-12 * 8e7))
-    assert figures["rows"][("wide", 2)]["coupling"] == pytest.approx(10e-15 * 500e6 / (0.5e-12 * 16e7))
-    assert figures["follower_ratio"] == pytest.approx(2.0)
-    assert figures["follower_damping"] == pytest.approx(0.6)
-
-
-def test_dummy_figures_hold_the_follower_to_the_lock_setting_wn2():
-    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
-    figures = bench.dummy_figures(numbers, dummies())
-    assert figures["rows"][("wide", 1)]["follower"] == pytest.approx(1.6e8 / 8e7)
-    assert figures["rows"][("wide", 1)]["wn"] == pytest.approx(8e7)
-
-
-@pytest.mark.parametrize("worse, better", [(("lock", 1), ("wide", 2)), (("wide", 2), ("lock", 1))])
-def test_dummy_figures_pick_the_worst_in_either_order(worse, better):
-    numbers = {"lock": loop_numbers(c1=0.5e-12), "wide": loop_numbers(c1=0.5e-12)}
-    changes = {worse: {"share": -60e-15, "frequency": 1.2e8, "damping": 0.3},
-               better: {"share": 20e-15, "frequency": 1.4e8, "damping": 0.4}}
-    found = dummies()
-    found.update({key: dummy(**value) for key, value in changes.items()})
-    figures = bench.dummy_figures(numbers, found)
-    wn = {1: 4e7, 2: 8e7}[worse[1]]
-    assert figures["coupling_ratio"] == pytest.approx(60e-15 * 500e6 / (0.5e-12 * wn))
-    assert figures["follower_ratio"] == pytest.approx(1.2e8 / 8e7)
-    assert figures["follower_damping"] == pytest.approx(0.3)
-
-
-@pytest.mark.parametrize("garble", ["missing", "setting", "nan", "wn", "damping"])
-def test_dummy_figures_fail_on_missing_or_garbled_input(garble):
-    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
-    found = dummies()
-    if garble == "missing":
-        del found[("wide", 2)]
-    elif garble == "setting":
-        del numbers["wide"]
-    elif garble == "nan":
-        found[("lock", 1)]["share"] = float("nan")
-    elif garble == "wn":
-        numbers["wide"]["wn1"] = 0.0
-    else:
-        found[("lock", 2)]["damping"] = -0.1
-    with pytest.raises(ValueError):
-        bench.dummy_figures(numbers, found)
-
-
-def test_dummy_table_marks_a_damping_on_the_fit_bounds():
-    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
-    found = dummies()
-    found[("lock", 2)] = dict(dummy(damping=bench.DAMPING_BOUNDS[0]), follow_misfit=2.5e-3)
-    found[("wide", 1)] = dummy(damping=bench.DAMPING_BOUNDS[1])
-    lines = bench.dummy_table(bench.dummy_figures(numbers, found), (1.118, 1.066))
-    assert all(line.startswith("#") for line in lines)
-    rows = [line for line in lines if line.startswith("# lock ") or line.startswith("# wide ")]
-    assert len(rows) == 4
-    assert "1.066" in rows[1] and "2.50" in rows[1]
-    floor = [line for line in lines if "floor" in line]
-    assert len(floor) == 1 and "node 2, lock setting" in floor[0]
-    ceiling = [line for line in lines if "ceiling" in line]
-    assert len(ceiling) == 1 and "node 1, wide setting" in ceiling[0]
-
-
-def test_dummy_report_prints_the_three_figures():
-    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
-    lines = bench.dummy_report(numbers, dummies(), (1.0, 0.9))
-    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-    assert float(figures["coupling_ratio"]) == pytest.approx(10e-15 * 500e6 / (0.5e-12 * 8e7), rel=1e-3)
-    assert float(figures["follower_ratio"]) == pytest.approx(2.0, rel=1e-3)
-    assert float(figures["follower_damping"]) == pytest.approx(0.6, rel=1e-3)
-
-
-@pytest.mark.parametrize("key", [("lock", 1), ("wide", 2)])
-def test_dummy_report_of_a_refused_fit_prints_no_figure(key):
-    numbers = {"lock": loop_numbers(), "wide": loop_numbers(scale=2.0)}
-    found = dummies()
-    found[key] = bench.fitting.FollowerRefused("dummy follower fit misses the trace by 12.25 mV rms")
-    lines = bench.dummy_report(numbers, found, (1.0, 0.9))
-    assert all(line.startswith("#") for line in lines)
-    assert any(f"node {key[1]}, {key[0]} setting" in line and "12.25" in line for line in lines)
-
-
-def test_a_step_error_other_than_a_refusal_ends_the_bench(monkeypatch):
-    def garbled(*args):
-        raise ValueError("no samples in the cycle at 16.0 ns")
-    monkeypatch.setattr(bench.fitting, "pump_step", garbled)
-    with pytest.raises(ValueError, match="no samples"):
-        bench.step_or_refusal()
-
-    def refused(*args):
-        raise bench.fitting.FollowerRefused("on a bound")
-    monkeypatch.setattr(bench.fitting, "pump_step", refused)
-    assert isinstance(bench.step_or_refusal(), bench.fitting.FollowerRefused)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.spice, "run_header", lambda: ".param vdd=1.8\n")
+    monkeypatch.setattr(bench.spice, "cells_netlist", lambda: "")
+    monkeypatch.setattr(bench.spice, "run", lambda deck, work, name: "")
+    monkeypatch.setattr(bench.spice, "cpu_report", lambda: ["total  0.0 s"])
+    monkeypatch.setattr(bench.fitting, "line_tables", lambda *args: dict(fit["line"]))
+    monkeypatch.setattr(bench.fitting, "receiver_duty", lambda *args: 0.5)
+    monkeypatch.setattr(bench.fitting, "pump_table", pump_table)
+    monkeypatch.setattr(bench.fitting, "pump_step", no_step)
+    monkeypatch.setattr(bench.fitting, "node_deck", lambda *args: ("", []))
+    monkeypatch.setattr(bench.fitting, "node_totals", node_totals)
+    assert bench.main() == 0
+    assert pumps == [0]
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if not line.startswith("#"))
+    assert sorted(figures) == ["fn_mhz", "q"]
+    assert float(figures["q"]) == pytest.approx(np.sqrt(4.4 / 8.9), rel=1e-3)
+    assert float(figures["fn_mhz"]) == pytest.approx(np.sqrt(4.4e7 * 8.9e7) / (2 * np.pi) / 1e6, rel=1e-3)

@@ -157,12 +157,12 @@ def test_garbled_quiet_offsets_fail():
         ripple_check.quiet_difference(times, rippled, times, quiet, 0.0, RIPPLE, 2, 1 / RIPPLE)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_model_run_covers_the_measured_periods(corner):
+@pytest.mark.parametrize("corner, band", [("tt", 3), ("ss_hot", 1), ("ff_cold", 5)])
+def test_model_run_covers_the_measured_periods(corner, band):
     # the model's offsets must reach the end of the last measured ripple period at every corner
     from model.fit import load_fit
     fit = load_fit(spice.ROOT / "model" / "fits" / f"{corner}.json")
     frequency = 2e6
-    times, offsets = ripple_check.model_offsets(fit, 500e6, 2, frequency, 1.5e-6)
+    times, offsets = ripple_check.model_offsets(fit, 500e6, band, 2, frequency, 1.5e-6)
     assert times[-1] >= 1.5e-6 - 1.5 * T
     assert np.isfinite(ripple_check.offset_pp(times, offsets, 0.0, 1 / frequency, 2))

@@ -1,12 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
-import wincmp  # noqa: E402
+from sim import wincmp
 
 VDD = 1.8
 PERIOD = wincmp.PERIOD

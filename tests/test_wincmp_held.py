@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tests"))
-import wincmp  # noqa: E402
+from sim import wincmp  # noqa: E402
 import wincmp_held  # noqa: E402
 from test_wincmp_bench import cases_data  # noqa: E402
 

@@ -1,12 +1,9 @@
 import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from sim import spice  # noqa: E402
+from sim import spice
 
-BENCH = ROOT / "bench"
+BENCH = spice.ROOT / "bench"
 
 
 def run(name, corner, work):

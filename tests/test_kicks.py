@@ -1,14 +1,12 @@
-import importlib.util
 import json
 
 import numpy as np
 import pytest
 
-from sim import measure, spice
+from scripts import load
+from sim import closedloop, lockstate, measure, spice
 
-spec = importlib.util.spec_from_file_location("smallsignal", spice.ROOT / "bench" / "smallsignal.py")
-smallsignal = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(smallsignal)
+bench = load("loop")
 
 T = 2e-9
 
@@ -51,7 +49,7 @@ def one_pole(rate, step=15e-3, kick=20e-9, count=200):
 @pytest.mark.parametrize("rate, step", [(5.5e7, 20e-3), (7.8e7, -35e-3)])
 def test_kick_response_of_one_pole_gives_its_rate(rate, step):
     times, difference = one_pole(rate, step)
-    figures = smallsignal.kick_response(times, difference, 20e-9)
+    figures = closedloop.kick_response(times, difference, 20e-9)
     assert figures["step"] == pytest.approx(step)
     assert figures["rate"] == pytest.approx(rate, rel=0.01)
     assert figures["residual"] < 0.01
@@ -59,8 +57,8 @@ def test_kick_response_of_one_pole_gives_its_rate(rate, step):
 
 
 def test_kick_response_tells_a_factor_of_two():
-    fast = smallsignal.kick_response(*one_pole(8e7), 20e-9)["rate"]
-    slow = smallsignal.kick_response(*one_pole(4e7), 20e-9)["rate"]
+    fast = closedloop.kick_response(*one_pole(8e7), 20e-9)["rate"]
+    slow = closedloop.kick_response(*one_pole(4e7), 20e-9)["rate"]
     assert fast / slow == pytest.approx(2, rel=0.02)
 
 
@@ -72,7 +70,7 @@ def test_kick_response_gives_residual_undershoot_and_fast_part():
     fast = 7e-3 * np.exp(-after / 1e-9)
     dip = -3e-3 * np.exp(-((after - 60e-9) / 15e-9) ** 2)
     difference = np.where(times >= kick, slow + fast + dip, 0.0)
-    figures = smallsignal.kick_response(times, difference, kick)
+    figures = closedloop.kick_response(times, difference, kick)
     first = np.flatnonzero(times >= kick)[0]
     step = difference[first]
     assert figures["step"] == pytest.approx(step)
@@ -87,7 +85,7 @@ def test_kick_response_gives_residual_undershoot_and_fast_part():
 
 def test_kick_response_of_a_negative_kick_keeps_its_sign():
     times, difference = one_pole(5e7, -10e-3, kick=10e-9)
-    figures = smallsignal.kick_response(times, difference, 10e-9)
+    figures = closedloop.kick_response(times, difference, 10e-9)
     assert figures["step"] < 0
     assert figures["undershoot"] == 0
     assert figures["rate"] == pytest.approx(5e7, rel=0.01)
@@ -96,7 +94,7 @@ def test_kick_response_of_a_negative_kick_keeps_its_sign():
 def test_kick_response_of_an_undershoot_on_a_negative_kick():
     times, difference = one_pole(5e7, -10e-3, kick=10e-9)
     difference = difference + 2e-3 * np.exp(-((times - 80e-9) / 15e-9) ** 2)
-    figures = smallsignal.kick_response(times, difference, 10e-9)
+    figures = closedloop.kick_response(times, difference, 10e-9)
     assert figures["undershoot"] == pytest.approx(difference.max() / 10e-3, rel=1e-6)
     assert 0.15 < figures["undershoot"] < 0.2
 
@@ -109,13 +107,13 @@ def test_kick_response_of_an_undershoot_on_a_negative_kick():
 ])
 def test_kick_response_with_no_decay_fails(values):
     with pytest.raises(ValueError):
-        smallsignal.kick_response(cycle_times(200), values, 10e-9)
+        closedloop.kick_response(cycle_times(200), values, 10e-9)
 
 
 def test_kick_response_of_a_run_too_short_fails():
     times = cycle_times(40)
     with pytest.raises(ValueError):
-        smallsignal.kick_response(times, np.exp(-5e7 * times), 10e-9)
+        closedloop.kick_response(times, np.exp(-5e7 * times), 10e-9)
 
 
 # WORST OF THE RATES
@@ -127,7 +125,7 @@ def test_kick_response_of_a_run_too_short_fails():
     ({"WN2": (7.8e7, 9.9e7), "WN1": (5.5e7, 5.4e7)}, "WN2"),
 ])
 def test_worst_mismatch_in_either_order(pairs, label):
-    worst, share = smallsignal.worst_mismatch(pairs)
+    worst, share = closedloop.worst_mismatch(pairs)
     assert worst == label
     measured, modelled = pairs[label]
     assert share == pytest.approx((modelled - measured) / measured)
@@ -136,30 +134,30 @@ def test_worst_mismatch_in_either_order(pairs, label):
 @pytest.mark.parametrize("pairs", [{}, {"WN1": (0.0, 4e7)}, {"WN1": (np.nan, 4e7)}])
 def test_worst_mismatch_of_garbled_pairs_fails(pairs):
     with pytest.raises(ValueError):
-        smallsignal.worst_mismatch(pairs)
+        closedloop.worst_mismatch(pairs)
 
 
 # DECK
 
 def test_pulse_carries_the_charge():
-    width = smallsignal.pulse_width()
-    charge = smallsignal.KICK_CURRENT * (width + smallsignal.KICK_EDGE)
-    assert charge == pytest.approx(smallsignal.CHARGE)
+    width = closedloop.pulse_width()
+    charge = closedloop.KICK_CURRENT * (width + closedloop.KICK_EDGE)
+    assert charge == pytest.approx(closedloop.CHARGE)
 
 
 def test_kick_falls_between_reference_edges_and_the_run_holds_its_window():
-    start = smallsignal.kick_time(T)
+    start = closedloop.kick_time(T)
     # the deck goes on from a state at a whole period, so its reference edges lie at whole periods
     assert start % T == pytest.approx(T / 2)
     assert start > 2 * T
-    assert smallsignal.stop_time(T) - start > smallsignal.FIT_WINDOW
+    assert closedloop.stop_time(T) - start > closedloop.FIT_WINDOW
 
 
 STATE = {"xdll.vc1": 1.17, "xdll.vc2": 1.08, "xdll.xcp1.rep": 0.61, "arm": 1.8, "clk_p": 0.8, "vdd": 1.8}
 
 
 def test_deck_from_a_state_goes_on_from_every_node_armed():
-    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE)
+    text = closedloop.kick_deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE)
     rows = text.splitlines()
     ics = " ".join(row for row in rows if row.startswith(".ic "))
     assert "v(xdll.vc1)=1.170000" in ics and "v(xdll.xcp1.rep)=0.610000" in ics and "v(arm)=1.800000" in ics
@@ -170,23 +168,23 @@ def test_deck_from_a_state_goes_on_from_every_node_armed():
     # the clock legs hold the running wave's level before their first edge
     assert any(row.startswith("vclkp sp 0 pwl(0 0.75 ") for row in rows)
     # the kick decks run at half the loop deck's largest step
-    assert f"tran 5e-12 {smallsignal.stop_time(T):.6g}" in rows
+    assert f"tran 5e-12 {closedloop.stop_time(T):.6g}" in rows
 
 
 def test_deck_from_a_pair_arms_at_start():
-    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51), stop=404e-9)
+    text = closedloop.kick_deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51), stop=404e-9)
     rows = text.splitlines()
     assert ".ic v(xdll.vc1)=0.5000 v(xdll.vc2)=0.5100" in rows
     assert "varm_src arm_src 0 pwl(0 0 4e-09 0 4.1e-09 1.8)" in rows
     assert "tran 5e-12 4.04e-07" in text
     # a control block given replaces the bench's own
-    text = smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51), stop=404e-9,
+    text = closedloop.kick_deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.5, 0.51), stop=404e-9,
                             control=["tran 1e-11 4.04e-07 4.03996e-07 1e-11", "wrdata state.dat all"])
-    assert "wrdata state.dat all" in text and "smallsignal.dat" not in text
+    assert "wrdata state.dat all" in text and "loop.dat" not in text
 
 
 def test_decks_differ_only_in_the_kicked_node_amplitude():
-    decks = {node: smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE, node)
+    decks = {node: closedloop.kick_deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE, node)
              for node in (None, "vc1", "vc2")}
     kicks = {node: [row for row in text.splitlines() if row.startswith("ikick_")] for node, text in decks.items()}
     assert all(" pulse(0 0 " in row for row in kicks[None])
@@ -195,7 +193,7 @@ def test_decks_differ_only_in_the_kicked_node_amplitude():
     others = {node: [row for row in text.splitlines() if not row.startswith("ikick_")] for node, text in decks.items()}
     assert others[None] == others["vc1"] == others["vc2"]
     with pytest.raises(ValueError):
-        smallsignal.deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE, "vc3")
+        closedloop.kick_deck("* header", "* cells", {"vdd": 1.8}, 2, T, STATE, "vc3")
 
 
 def test_each_deck_is_timed_alone(monkeypatch, tmp_path):
@@ -203,13 +201,12 @@ def test_each_deck_is_timed_alone(monkeypatch, tmp_path):
     seconds = {"quiet": 1270.9, "vc1": 1291.9}
 
     def fake_run(text, work, name):
-        smallsignal.spice.RUNS.append((str(work), name, seconds[work.name]))
-        smallsignal.spice.RUNS.append((str(tmp_path / "other"), name, 9999.0))
+        spice.RUNS.append((str(work), name, seconds[work.name]))
+        spice.RUNS.append((str(tmp_path / "other"), name, 9999.0))
 
-    monkeypatch.setattr(smallsignal.spice, "run", fake_run)
+    monkeypatch.setattr(spice, "run", fake_run)
     for run in ("quiet", "vc1"):
-        cpu = smallsignal.run_deck("* header", "* cells", {"vdd": 1.8}, 2, T, (0.8, 0.9), tmp_path / run,
-                                   None if run == "quiet" else run)
+        cpu = closedloop.run_deck("* deck", tmp_path / run, "loop")
         assert cpu == seconds[run]
 
 
@@ -226,27 +223,27 @@ def test_lock_run_writes_the_state_at_a_whole_period(monkeypatch, tmp_path):
             (work / "op.txt").write_text("v(xdll.vc1) = 1.1\n")
         else:
             stop = float(next(row for row in text.splitlines() if row.startswith("tran ")).split()[2])
-            names = ["time", "v(xdll.vc1)", "v(xdll.vc2)"] + [f"v({node})" for node in smallsignal.SUMMARY_NODES[2:]]
+            names = ["time", "v(xdll.vc1)", "v(xdll.vc2)"] + [f"v({node})" for node in bench.SUMMARY_NODES[2:]]
             names += ["v(vdd)", "m.x1.m1#dbody", "vdd#branch"]
             rows = [" ".join(names), " ".join(["4.03996e-07"] + ["0.5"] * (len(names) - 1)),
                     " ".join([f"{stop:.12g}", "1.17", "1.08"] + ["0.6"] * (len(names) - 3))]
             (work / "state.dat").write_text("\n".join(rows) + "\n")
-        smallsignal.spice.RUNS.append((str(work), name, 42.0))
+        spice.RUNS.append((str(work), name, 42.0))
 
-    monkeypatch.setattr(smallsignal.spice, "run", fake_run)
-    monkeypatch.setattr(smallsignal.closed_loop, "check_operating_point", lambda path, vdd: None)
-    record = smallsignal.lock_run("* header", "* cells", {"vdd": 1.8}, "tt", 2, T, {"vc1": 1.1, "vc2": 1.0},
-                                  tmp_path)
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(closedloop, "check_operating_point", lambda path, vdd: None)
+    record = bench.lock_run("* header", "* cells", {"vdd": 1.8}, "tt", 2, T, {"vc1": 1.1, "vc2": 1.0},
+                            tmp_path)
     assert record["time"] == pytest.approx(404e-9)
     assert record["state"]["xdll.vc1"] == 1.17 and record["state"]["xdll.vc2"] == 1.08
-    assert "vdd" not in record["state"] and len(record["state"]) == len(smallsignal.SUMMARY_NODES)
-    assert record["cpu_s"] == 42.0 and record["band"] == 2 and record["fref"] == smallsignal.FREF
+    assert "vdd" not in record["state"] and len(record["state"]) == len(bench.SUMMARY_NODES)
+    assert record["cpu_s"] == 42.0 and record["band"] == 2 and record["fref"] == bench.FREF
     assert "tran 1e-11 4.04e-07 4.03996e-07 1e-11" in decks["lock"].splitlines()
     # the record reads back against the same circuit
     path = tmp_path / "tt.json"
     path.write_text(json.dumps(record))
-    key = smallsignal.closed_loop.circuit("* header", "* cells", {"vdd": 1.8}, 2, T)
-    assert smallsignal.lockstate.committed(path, "tt", smallsignal.FREF, 2, key)["xdll.vc2"] == 1.08
+    key = closedloop.circuit("* header", "* cells", {"vdd": 1.8}, 2, T)
+    assert lockstate.committed(path, "tt", bench.FREF, 2, key)["xdll.vc2"] == 1.08
 
 
 def test_lock_run_that_ends_off_its_snapshot_fails(monkeypatch, tmp_path):
@@ -254,9 +251,9 @@ def test_lock_run_that_ends_off_its_snapshot_fails(monkeypatch, tmp_path):
         work.mkdir(parents=True, exist_ok=True)
         if name == "lock":
             (work / "state.dat").write_text("time v(xdll.vc1)\n1e-07 1.1\n")
-        smallsignal.spice.RUNS.append((str(work), name, 1.0))
+        spice.RUNS.append((str(work), name, 1.0))
 
-    monkeypatch.setattr(smallsignal.spice, "run", fake_run)
-    monkeypatch.setattr(smallsignal.closed_loop, "check_operating_point", lambda path, vdd: None)
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(closedloop, "check_operating_point", lambda path, vdd: None)
     with pytest.raises(spice.SpiceError):
-        smallsignal.lock_run("* header", "* cells", {"vdd": 1.8}, "tt", 2, T, {"vc1": 1.1, "vc2": 1.0}, tmp_path)
+        bench.lock_run("* header", "* cells", {"vdd": 1.8}, "tt", 2, T, {"vc1": 1.1, "vc2": 1.0}, tmp_path)

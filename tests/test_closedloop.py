@@ -1,14 +1,10 @@
 import csv
-import importlib.util
 
 import numpy as np
 import pytest
 
+from sim import closedloop as loop
 from sim import lockstate, spice
-
-spec = importlib.util.spec_from_file_location("loop_bench", spice.ROOT / "bench" / "loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
 
 T = 2e-9
 VDD = 1.8
@@ -160,3 +156,51 @@ def test_a_crossing_is_a_temperature_or_supply_off_the_corner_own(monkeypatch):
         monkeypatch.setenv("SIGNOFF_TEMP", str(own["temp"]))
         monkeypatch.setenv("SIGNOFF_VDD", str(own["vdd"] * 0.95))
         assert loop.at_crossing(name, spice.run_corner())
+
+
+# BAND OF THE START-UP
+
+def test_band_is_read_from_the_start_up_run():
+    assert loop.read_band("# 500 MHz: lock after 0.608 us (38 clk_div cycles)\nband = 3\n") == 3
+    assert loop.read_band("band = 0\n") == 0
+
+
+@pytest.mark.parametrize("output, code", [("band = 3\n", 1), ("500 MHz: no lock within the run\n", 1), ("", 0),
+                                          ("band = 3\nband = 4\n", 0), ("band = three\n", 0), ("band = 8\n", 0),
+                                          ("band = -1\n", 0)])
+def test_a_failed_or_garbled_start_up_run_fails(output, code):
+    with pytest.raises(spice.SpiceError):
+        loop.read_band(output, code)
+
+
+def test_lock_vc_of_a_band_and_its_ends():
+    table = {"vcs": [0.4, 0.9, 1.4], "out": [[1.5e-9, 1.8e-9, 2.1e-9], [1.9e-9, 2.3e-9, 2.7e-9]]}
+    assert loop.lock_vc(table, 0, 2e-9) == pytest.approx(1.2333, abs=1e-4)
+    assert loop.lock_vc(table, 1, 2e-9) == pytest.approx(0.525, abs=1e-4)
+    assert loop.lock_vc(table, 0, 2.2e-9) == np.inf
+    assert loop.lock_vc(table, 1, 1.8e-9) == -np.inf
+
+
+def test_line_table_adds_the_halves_at_nominal_vddl():
+    fit = {"vdd": 1.8, "line": {"vddl": [1.7, 1.8], "vcs": [0.4, 1.4],
+                                "first": [[[1e-9, 2e-9]], [[3e-9, 4e-9]]],
+                                "second": [[[5e-9, 6e-9]], [[7e-9, 8e-9]]]}}
+    table = loop.line_table(fit)
+    assert np.asarray(table["out"]) == pytest.approx(np.array([[1e-8, 1.2e-8]]), rel=1e-12)
+    with pytest.raises(ValueError):
+        loop.line_table({**fit, "vdd": 1.9})
+
+
+def test_lock_deck_saves_what_the_static_figures_read():
+    state = {"xdll.vc1": 1.17, "xdll.vc2": 1.08}
+    rows = loop.kick_deck("* header", "* cells", {"vdd": 1.8}, 3, T, state).splitlines()
+    save = next(row for row in rows if row.startswith("save "))
+    wrdata = next(row for row in rows if row.startswith("wrdata "))
+    for node in ("refr", "outr", "midb", "outm", "ref", "mid", "out", "vc1", "vc2", "xcp1.dummy", "xcp2.rep"):
+        assert f"xdll.{node} " in save + " " and f"v(xdll.{node})" in wrdata
+    for vector in ("v(early)", "v(late)", "i(vdd)", "i(vddl)"):
+        assert vector in wrdata
+    assert wrdata.startswith("wrdata loop.dat ")
+    # the lock deck and the kicked decks share the loop deck's circuit, and so its committed state
+    key = loop.circuit("* header", "* cells", {"vdd": 1.8}, 3, T)
+    assert lockstate.circuit_key("\n".join(rows)) == key

@@ -35,9 +35,9 @@ the plan and of the first loop.
      |        |              midpoint inverter: midb   transmission gate: outm
      |        |                 |          |
      |   [cpump1] <- [pfd1] <- refr, outr          [lksamp] <- refr, outr, midr
-     |    cfilt x5   [pfd2] <- midb, outm
+     |    cfilt x4   [pfd2] <- midb, outm
      |   [cpump2] <-----'
-     |    cfilt x2
+     |    cfilt x1
      |
   [div8] clk_div --> [wincmp] (vc1, vc2)    [clkmon] (ref) --> miss
   [bias] beta multiplier, replica-inverter leg, wide leg --> pump and monitor currents
@@ -148,16 +148,24 @@ third-order variant and the drawn pump, detector and tap matching blocks).
 
 ## Set-up
 
-On a fresh machine of the project's kind (ngspice, the sky130A kit under PDK_ROOT and `signoff` on
-the PATH), from the repository root:
+A new user needs two commands, run from the repository root on a machine of the project's kind (the
+sky130A kit under PDK_ROOT and `signoff` on the PATH):
+
+- `make lock` runs the closed loop on transistors at the typical corner (the step from the presets
+  beside the lock deck from the committed state), prints its figures and writes doc/plots/lock_tt.png
+  with the model's run beside it.
+- `make test` is the test command, which runs pytest on the measurement code, the model and the logic
+  bench's checks, then `signoff run` whole on each configuration in signoff/.
+
+Both run `make setup` first, so the packages and tools that the project imports are installed on a
+fresh clone. The other targets are:
 
 | Command | What it does |
 |---|---|
+| `make setup` | installs the Python packages that the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk) with pip, and Debian's ngspice or Icarus Verilog (apt-get, as root) only where that tool is not on the PATH; it takes a few seconds when everything is already there |
 | `make layout` | draws the delay line into build/layout/vcdl.gds |
 | `make extract` | extracts the drawn line with Magic and adds the varactor wells' sidewall junctions (build/layout/vcdl.extracted.spice), the netlist that every bench of the line simulates |
 | `make layout-plot` | writes doc/plots/vcdl_layout.png from the built GDS |
-| `make lock` | runs the loop bench at the typical corner (the step from the presets beside the lock deck from the committed state), prints its figures and writes doc/plots/lock_tt.png with the model's run beside it |
-| `make test` | the test command: pytest on the measurement code, the model and the logic bench's checks, then `signoff run` whole on each configuration in signoff/ |
 | `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around and the loop, model, kick and ripple benches read (each refuses a fit older than the cells, top or layout; a change to the fit's own decks needs this run by hand) |
 | `make locks` | runs the locked transistor loop for 200 cycles at tt, ss_hot and ff_cold and commits every circuit node at its end to model/locks/, the settled state that the kick decks and the loop bench's lock deck go on from (each refuses a state made on another circuit; run after make fits or any change to the cells, top or layout) |
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
@@ -167,8 +175,8 @@ the PATH), from the repository root:
 | `make ripple-check CORNER=tt RIPPLE_HZ=2e6` | one supply-ripple point on transistors beside the model's, outside CI |
 | `make smallsignal CORNER=tt` | the kick bench of CI (bench kick: a 20 fC kick on each control node of the locked transistor loop, the unkicked run subtracted, each rate the step over the area under the response, beside the model's), then the loop's step from the presets beside the model's |
 
-`bash .ci/run` installs the Python packages the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk),
-falls back to Debian's ngspice and Icarus Verilog where the machine has none, and runs `make test`.
+`bash .ci/run` is what CI runs on a clean clone. It gives pip and matplotlib a writable home, runs
+`make setup`, checks that ngspice, iverilog, signoff and make are on the PATH and runs `make test`.
 
 ## Sign-off
 

@@ -59,7 +59,7 @@ rising on a rising input, x rising and out falling on a falling input) is treate
   the source that holds the node (through a 1 V/A current-controlled source). This current holds the
   flicker and thermal noise of the devices on the node and the bank switches' noise through the MIM
   units.
-- Sensitivity: 1 fC triangular kicks (2 ps) are injected into x or out once an edge, at 33 times from
+- Sensitivity: 1 fC triangular kicks (2 ps) are injected into x or out once an edge, at 17 times from
   -1.7 to +1.5 cell delays around the node's crossing, in chains run beside an unkicked copy in the same
   transient. The shift of the next cell's first node per charge is Γ(t). The run fails if Γ at either
   end of the window is above 15% of its peak. Kicks of 0.5 and 2 fC gave the same Γ within 0.5% (earlier
@@ -155,4 +155,35 @@ edge's figure in the results table is printed for the link designer and is not t
 
 The kick transient was the longest run of the model bench (9.5 minutes at ff_cold on the extracted line). At tt, with the loop numbers of the fits of commit cd78e79, 33 kicks gave 0.5543 ps rms (620 s of ngspice CPU) and 17 kicks 0.5529 ps rms (376 s); the delay cells' parts moved by 1%, and the pumps' parts not at all. The estimate now uses 17 kicks, 0.2 cell delays apart over the same span. Both runs: `python3 model/noise.py` at tt with the fit's band, vc1, vc2, K, C and WN values, one with KICK_COUNT set to 17.
 
-The kick transient is still the largest deck of the model bench. In `signoff sim signoff/sirdll.toml model --corner tt` on commit 664e79f, with other simulations on the machine, it took 620 s of the bench's 1,305 s of ngspice CPU, and the rest of the estimate 74 s. Six whole lines are simulated at a 2 ps maximum step although only three cells of each matter, because the extracted line is flat and cannot be cut.
+The kick transient is still the largest deck of the model bench. In `signoff sim signoff/sirdll.toml model --corner tt` on commit 664e79f, with other simulations on the machine, it took 620 s of the bench's 1,305 s of ngspice CPU, and the rest of the estimate 74 s. Six whole lines are simulated although only three cells of each matter, because the extracted line is flat and cannot be cut.
+
+## Kick step
+
+The kick transient runs at an 8 ps print step with a 16 ps largest step (KICK_STEP in model/noise.py, which the model bench uses), where it ran at 1 ps and 2 ps before. Within each edge ngspice's truncation-error control takes much smaller steps than the largest step, and the 2 ps kick triangles are breakpoints of their sources, so the coarser step mostly thins the quiet part of each cycle. The 8 ps run still takes about 230 time points a cycle, against about 1,080 at 1 ps.
+
+We keep the coarsest step at which rj_ps_rms moves by under 5% when the step is halved, at each of tt, ss_hot and ff_cold. Each run below is the whole estimate on the extracted line, with the lock point and loop numbers of the committed fit (model/fits/CORNER.json) that the model bench passes, on commit fa91b08 with the step made a setting. The command at tt and 8 ps, from the repository root:
+
+```
+SIGNOFF_CORNER=tt SIGNOFF_DIR=build/noise-step/tt/8e-12 python3 model/noise.py --fit model/fits/tt.json --kick-step 8e-12 --json build/noise-step/tt/8e-12.json
+```
+
+| Corner | Step | rj_ps_rms (estimate) | Move at half the step | ngspice CPU, kick transient | ngspice CPU, whole estimate |
+|---|---|---|---|---|---|
+| tt | 1 ps | 0.4741 ps | | 458 s | 530 s |
+| tt | 2 ps | 0.4741 ps | +0.001% | 258 s | 316 s |
+| tt | 4 ps | 0.4743 ps | -0.05% | 147 s | 215 s |
+| tt | 8 ps | 0.4743 ps | -0.005% | 98 s | 152 s |
+| ss_hot | 1 ps | 0.6155 ps | | 431 s | 490 s |
+| ss_hot | 2 ps | 0.6155 ps | -0.004% | 239 s | 298 s |
+| ss_hot | 4 ps | 0.6156 ps | -0.02% | 142 s | 199 s |
+| ss_hot | 8 ps | 0.6169 ps | -0.20% | 86 s | 145 s |
+| ff_cold | 1 ps | 0.4356 ps | | 461 s | 516 s |
+| ff_cold | 2 ps | 0.4355 ps | +0.009% | 257 s | 313 s |
+| ff_cold | 4 ps | 0.4355 ps | +0.003% | 149 s | 203 s |
+| ff_cold | 8 ps | 0.4349 ps | +0.15% | 101 s | 156 s |
+
+Every step passed at every corner, and 8 ps was the coarsest step tried. A 16 ps print step was not tried, since its 32 ps largest step would fall under the 200 points a cycle that jitter runs take (Tool notes, section ngspice), where 8 ps still takes about 230. Between 4 and 8 ps the delay cells' parts moved by up to 1.3% (tt, second half, 0.2050 to 0.2077 ps) and the pumps' parts not at all, since their decks do not depend on the step. Γ passed its end check at every step.
+
+The runs shared the 8 cores with other simulations (load 10 to 13), so their CPU is up to 1.7 times that of a quiet machine. The kick transient at 8 ps took a fifth of its CPU at 1 ps at every corner, which saved 360 s (tt), 345 s (ss_hot) and 360 s (ff_cold) here, or about 200 s a corner against the 262 s that the 1 ps transient takes in the model bench.
+
+`make noise-step CORNER=tt` runs the estimate at the set step and at half of it side by side, into build/noise-step/CORNER, and prints the move. At tt it gave 0.4743 ps at both 8 and 4 ps (-0.01%), with 84 and 113 s of ngspice CPU for the kick transient on a quieter machine.

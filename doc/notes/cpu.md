@@ -1,0 +1,95 @@
+# CPU time of the sign-off run
+
+The sign-off run is bound by CPU, and ngspice takes nearly all of it, so we keep its budget in CPU seconds. The tables below give, for one CI run, the ngspice CPU of every bench at every corner, crossing and mismatch sample, its wall time and decks, the planted faults, the whole run's CPU and elapsed time, and the machine. They hold the run of commit fa91b08, before the change that cuts the run's CPU. The run after that change, on the same machine, adds a column to the totals and a row to every bench and fault.
+
+## The run before the change
+
+.ci/run ran once under `/usr/bin/time -v` on a clean clone of commit fa91b08, on 8 cores, and exited 0. It took 18,694 s of CPU and 46.1 minutes, of which the sirdll spec stage was 38.7 minutes and its faults stage 6.8 minutes. The vcdl run beside it took under two minutes.
+
+- The decks that print their CPU took 17,848 s of ngspice, 95% of the whole run. The remaining 846 s are pip, pytest, Magic, OpenROAD, Icarus, Python, signoff itself and the seven decks that signoff runs itself.
+- The kick bench is the largest, at 4,966 s (28% of the ngspice CPU). The loop, rail rate, rates and model benches follow at 1,614 to 2,043 s each, the duty bench takes 1,459 s (1,258 s of it in its 20 mismatch samples at tt) and the pump budget 1,096 s. These seven benches hold 84% of the ngspice CPU.
+- The faults stage is 1,908 s of ngspice CPU, of which 1,432 s is filters_swapped rerunning the whole rates bench at three corners.
+- The spec stage ends on the rail rate bench. Its 16 cases run one after another at each corner, and its runs started about 1,530 s into the stage and the last ended at 2,319 s, after every other bench.
+- The kick, loop and rates benches run decks side by side, so for most of the first 1,700 s of the stage 10 to 20 ngspice processes shared the 8 cores. A bench's wall time therefore says little about its own cost. The model bench, for example, took 970 to 1,000 s per corner for 534 to 540 s of ngspice CPU and 4 s of Python.
+
+## How each figure is taken
+
+- **ngspice CPU of a deck.** sim.spice.run() takes the user and system time of the ngspice child from wait4 and appends it to the deck's log as `* ngspice CPU 12.34 s`. The script sums these lines over every deck (a NAME.sp with its NAME.log) in the run's folder and its subfolders. A deck without a log, or a log whose CPU line is missing, garbled or not the last line, stops the script. Where a bench prints its own table of deck CPU (model, rates, pump budget, rail rate), the logs must add up to at least its printed total, which catches a log overwritten by a later deck of the same name. In this run they agree to 0.05 s.
+- **signoff's own deck runs.** The rail and wincmpheld benches are decks that signoff runs. Their ngspice runs from a .control section and prints no time figure, so these seven decks are counted but carry no CPU. Each is one ngspice on one thread, so its wall time bounds its CPU, at most 104 s for rail's three runs and 385 s for wincmpheld's four.
+- **Wall time of a bench run.** It runs from the creation of the run's command.log (signoff's run.log for a deck bench) to the last write of that log (of post.log where the bench has a post script). signoff creates the log once the run has its core, so the wait in signoff's queue is left out. The command.log.cmd beside it is written before that wait, so its time is not used. The creation time is the file system's birth time, read with GNU stat, and a copy of a run folder takes new birth times, so the script refuses a log that was created after its last write. These times agree with signoff's own figure for the stage, since the last sirdll bench ended 2,319 s after the first began, and report.json gives the spec stage 2,320 s.
+- **Longest run and span.** The longest run is the longest single corner, crossing or sample of the bench, and the span runs from its first start to its last end.
+- **Stages.** The spec and faults stages are the seconds that signoff's report.json gives each check, for each configuration.
+- **Faults.** A fault runs from the creation of the first log in its folder (patch.log) to the last write of its last (run.log of the nested signoff run). Its CPU is the sum of the deck logs under the nested run's spec folder. The Magic extraction that varactor_well_on_supply runs as its build is not ngspice and is not counted.
+- **Whole run.** User plus system time and elapsed time of `/usr/bin/time -v bash .ci/run`, which counts every child that was waited for.
+- **Machine.** Cores as nproc counts them (the cores that signoff uses by default) and the processor model of /proc/cpuinfo. The script records the machine that reads the run, and since it refuses copies that is the machine that made the run. A later run on the same machine therefore gets the same entry.
+
+## Tables
+
+<!-- cpu table: written by doc/cpu_table.py; do not edit by hand -->
+CPU is user and system time and wall is elapsed time, both in seconds.
+
+| | before (commit fa91b08) |
+|---|---|
+| Machine | 8 cores, AMD EPYC |
+| Exit status of .ci/run | 0 |
+| Whole run, CPU (user + sys) | 18,694 s |
+| Whole run, elapsed | 2,765 s (46.1 min) |
+| ngspice CPU of the benches | 15,940 s |
+| ngspice CPU of the faults | 1,908 s |
+| ngspice CPU in all | 17,848 s (95% of the whole run) |
+| Decks whose ngspice printed no CPU | 7 |
+| sirdll, spec stage, wall | 2,320 s (38.7 min) |
+| sirdll, faults stage, wall | 407 s (6.8 min) |
+| vcdl, spec stage, wall | 97 s (1.6 min) |
+| vcdl, faults stage, wall | 3.3 s (0.1 min) |
+
+ngspice CPU of each bench by where it ran. A corner without a run reads 'missing', a point that the bench does not have reads '-', a run without ngspice reads 'no deck' and signoff's own deck runs, whose ngspice prints no CPU, read 'not printed'. The longest run names its point, and the span runs from the first start to the last end of the bench's runs.
+
+| Bench | Run | tt | ss_hot | ff_cold | Crossings | Samples | Total | Decks | Longest run, wall | Span, wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| kick | before (commit fa91b08) | 1,645 | 1,543 | 1,778 | - | - | 4,966 | 9 | 1,114 (ff_cold) | 1,264 |
+| loop | before (commit fa91b08) | 671 | 536 | 836 | - | - | 2,043 | 9 | 843 (ff_cold) | 843 |
+| railrate | before (commit fa91b08) | 650 | 684 | 582 | - | - | 1,917 | 54 | 762 (ss_hot) | 789 |
+| rates | before (commit fa91b08) | 500 | 679 | 662 | - | - | 1,841 | 39 | 607 (ss_hot) | 895 |
+| model | before (commit fa91b08) | 534 | 540 | 540 | - | - | 1,614 | 18 | 1,004 (ff_cold) | 1,031 |
+| duty | before (commit fa91b08) | 67 | 61 | 74 | - | 1,258 | 1,459 | 46 | 108 (tt_sample_2) | 523 |
+| pumpbudget | before (commit fa91b08) | 365 | 330 | 401 | - | - | 1,096 | 12 | 507 (ff_cold) | 559 |
+| tuning | before (commit fa91b08) | 101 | 94 | 114 | 221 | - | 530 | 5 | 187 (ff_cold) | 1,877 |
+| pfdrace | before (commit fa91b08) | 72 | 73 | 70 | 66 | - | 281 | 20 | 74 (ss_hot) | 141 |
+| line | before (commit fa91b08) | 48 | 45 | 54 | 46 | - | 193 | 4 | 96 (ff_cold) | 96 |
+| flow | before (commit fa91b08) | no deck | - | - | - | - | no deck | 0 | 306 (tt) | 306 |
+| logic | before (commit fa91b08) | no deck | - | - | - | - | no deck | 0 | 12 (tt) | 12 |
+| rail | before (commit fa91b08) | not printed | not printed | not printed | - | - | not printed | 3 | 39 (ff_cold) | 77 |
+| wincmpheld | before (commit fa91b08) | not printed | not printed | not printed | not printed | - | not printed | 4 | 101 (ff_cold) | 155 |
+
+Planted faults, each rerunning the checks it is aimed at in a copy of the project.
+
+| Fault | Run | Checks rerun | Benches rerun | ngspice CPU | Decks | Wall |
+|---|---|---|---|---|---|---|
+| filters_swapped | before (commit fa91b08) | spec | rates | 1,432 | 39 | 407 |
+| outbuf_pmos_as_nmos | before (commit fa91b08) | spec | duty | 178 | 6 | 123 |
+| rng_polarity | before (commit fa91b08) | spec | logic | no deck | 0 | 8.8 |
+| varactor_well_on_supply | before (commit fa91b08) | spec | tuning | 297 | 3 | 231 |
+| vc_rail_joined | before (commit fa91b08) | lvs | - | no deck | 0 | 3.0 |
+
+What each bench's decks run. A run is one corner, crossing or sample.
+
+| Bench | Configuration | Decks a run | What they are for |
+|---|---|---|---|
+| kick | sirdll | 3 | a quiet deck and one kicked with 20 fC on each of vc1 and vc2, 69 cycles at 5 ps from the committed settled state, side by side |
+| loop | sirdll | 3 | operating point, then a step from the presets (80 cycles) and a lock deck of 40 cycles from the committed settled state, side by side |
+| railrate | sirdll | 18 | a reference deck and 8 cases from above the window in each setting, one after another |
+| rates | sirdll | 12 to 14 | line table and receiver duty, then the pump table in both settings and the node totals at the lock point, then floor and step decks of the four dummy steps |
+| model | sirdll | 6 | the random jitter estimate: the delay cell's charge kicks (most of the bench) and .noise of the cells and pumps |
+| duty | sirdll | 2 | the line table for the band, then receiver, line and output buffer at the lock point, also in 20 mismatch samples at tt |
+| pumpbudget | sirdll | 4 | a DC sweep deck, then a gain, a lone-pulse and a dummy deck, each with both settings |
+| tuning | sirdll | 1 | one deck of 8 bands by 11 control voltages on the extracted line |
+| pfdrace | sirdll | 5 | the detector at a reference lag of 160 ps, then its arm race at lags of 0, 10, 20 and -20 ps |
+| line | vcdl | 1 | the extracted line's delay table at 8 bands by 5 control voltages |
+| flow | sirdll | 0 | no ngspice deck: the controller through OpenROAD on sky130hd |
+| logic | sirdll | 0 | no ngspice deck: the controller in Icarus with cocotb, closed around the committed fits |
+| rail | sirdll | 1 | signoff's own deck: pump one from 100 mV above the supply with a 200 ps late feedback edge |
+| wincmpheld | sirdll | 1 | signoff's own deck: 17 held pairs of vc1 and vc2 into the window comparator |
+<!-- end of cpu table -->
+
+The tables were written by `python3 doc/cpu_table.py --run "before (commit fa91b08)" CLONE/build/signoff TIME_LOG`, where CLONE is the clean clone in which `/usr/bin/time -v bash .ci/run` ran and TIME_LOG is the output of time. The run after the change is added with a second `--run LABEL CLONE/build/signoff TIME_LOG` in the same command, with the first run's folder still in place, and the script then rewrites both. It has not been made yet.
