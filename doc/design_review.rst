@@ -675,3 +675,109 @@ those runs.
      - The note on decks started at the transistors' lock (doc/notes/loop-lock-start.md), where the
        quiet kick run holds its cycle means to 0.3 mV; tests/test_lockstate.py and
        tests/test_measure.py; the kick and loop benches in CI.
+
+Review of the convergence work and of the plan's CPU time
+---------------------------------------------------------
+
+The convergence work was reviewed once it had landed: CI on a clean clone with an empty HOME, the
+convergence, ripple and lock-start notes, the pending list and each bench's CPU in CI's logs, and the
+loop bench's own deck run from the presets at tt in bands 2 and 3. The plan's section on CPU time was
+then rewritten and read by one more reviewer (Y1 to Y5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The sign-off run is bound by CPU and took 80 to 92 minutes on slower machines against CI's
+       limit of 120 minutes. The kick bench, the rail-rate bench, the loop bench, the rates bench
+       and its fault held most of it.
+     - high
+     - The budget is kept in CPU. The loop and kick benches are one bench whose lock deck is the
+       kicks' quiet run, the dummy steps left the rates bench for a bench of their own, so the
+       filter fault reruns only the line, pump and node decks, the model bench's noise kicks run at
+       8 ps, and the rail-rate cases run side by side.
+     - doc/notes/cpu.md: the same machine's run before and after, written from signoff's logs by
+       doc/cpu_table.py (tests/test_cpu_table.py).
+   * - X2
+     - The convergence check asked every long bench at three corners under two settings and could
+       not be run in the time one change allows; the reltol runs were stopped three times.
+     - medium
+     - Both settings once per corner on the loop bench, which gates the loop and kick rows, as the
+       recorded target make convergence, each run's CPU counted before it was started.
+     - The loop bench's base, step and reltol runs in doc/notes/convergence.md; a run not finished
+       is listed on signoff/pending.
+   * - X3
+     - Time-outs had been raised to three to four and a half times a bench's own run, so growth
+       showed as a longer run.
+     - low
+     - Each bench's minutes are about twice its longest corner on the slowest machine recorded,
+       with one comment in signoff/sirdll.toml saying how they were set.
+     - signoff/sirdll.toml; the longest corners in doc/notes/cpu.md.
+   * - X4
+     - The results table printed '-' at every corner for the three dummy rows, which the bench had
+       printed at tt and ss_hot, and the block diagram gave five and two filter units where the top
+       has four and one.
+     - low
+     - The table shows every figure that a corner printed (from values.csv, and from the bench's
+       own log where signoff leaves the row out) and marks a corner that printed none as not
+       measured; the diagram follows top/sirdll.spice.
+     - tests/test_results_table.py (a missing corner, a row with no value, a garbled value).
+   * - X5
+     - Only .ci/run installed the Python packages, so make lock on a fresh machine ran only where the
+       machine already held them, and Set-up listed thirteen targets first.
+     - medium
+     - make setup installs what the project imports; make lock and make test depend on it and .ci/run
+       calls it. Set-up opens with make lock and make test.
+     - .ci/run on a clean clone with an empty HOME.
+   * - X6
+     - At tt the loop benches put 500 MHz in band 2, while the model's start-up and the transistors'
+       cold start end in band 3, so the power, static-error and kick rows at tt judged a band the
+       product does not use.
+     - high
+     - sim/closedloop.py takes the band from the controller of rtl/ closed around the corner's fit
+       from reset (tb/run.py start-band). The loop bench, make locks and the ripple bench use it,
+       with the model beside them in the same band; make locks was rerun at tt in band 3. Band 3
+       leaves vc2 0.141 V over 0.4 V; a centring tap at 1.15 V is left for the pump with still
+       switch nodes, since the transistors' search reads the pump's stall above the window.
+     - tests/test_closedloop.py (the band read from the start-up run); the loop bench at tt in CI;
+       doc/notes/loop-start-band.md. The model bench's rows still read band 2 at tt
+       (signoff/pending).
+   * - Y1
+     - Measured against a kicked deck's own four cycles before the kick, the kick rates move by up
+       to 67%, because the locked loop carries a pattern of 4 to 7 mV at the clk_div rate.
+     - high
+     - A quiet reference stays: the loop bench's lock deck runs at the kick decks' step and length
+       and is both the static figures' deck and the kicks' quiet run.
+     - The loop bench in CI; its kick figures at ss_hot and ff_cold equal the kick bench's of CI's
+       run of commit fa91b08 to the printed digits.
+   * - Y2
+     - Side-by-side runs shorten only the tail; a machine 2.6 times slower needs the whole run under
+       about 8,300 s of CPU on the faster one to finish in 45 minutes.
+     - high
+     - Cuts in CPU, largest first (X1); the pump with still switch nodes takes the rail-rate cases
+       that run to their bound and the dummy steps away.
+     - doc/notes/cpu.md; the ci-time row of signoff/pending.
+   * - Y3
+     - Finer steps where the 5% rule asks them add CPU: the split at tt moved 1.16 ps with the step
+       halved, and the kick rates at ff_cold 6%.
+     - medium
+     - Finer steps where the check asks them, with their cost in the table.
+     - doc/notes/convergence.md; ff_cold's kick rates stay at 5 ps and on signoff/pending, with the
+       cost of 2.5 ps in doc/notes/cpu.md.
+   * - Y4
+     - Stopping the rail-rate cases early would save nothing the pump does not already save, and
+       would change the share they print.
+     - medium
+     - The cases and bounds stay; they run side by side.
+     - The rail-rate bench in CI, 16 cases at each of three corners.
+   * - Y5
+     - reltol 1e-4 moved the kick figures at ss_hot more than halving the step did.
+     - medium
+     - Both settings are run on the loop bench at each corner.
+     - doc/notes/convergence.md.

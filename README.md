@@ -47,65 +47,65 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 09c8d26 (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-23, the spec stage 3,906 s on 8 cores, alone). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit 33ca88b (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-24, 2,344 s in all and the spec stage 1,947 s on 8 cores, shared for its first 12 minutes with four convergence decks). Where a row's bench printed no figure at a corner, the cell reads "not measured", and a blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
-| Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
+| Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 |  |  |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.67 | 4.316 | 6.779 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.84 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 1.18 | 7.51 | 13.12 | % | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 8.458 | 4.143 | 7.109 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.93 |  |  | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 15.55 | 7.51 | 13.12 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
-| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) |  |  | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
 | Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6978 | 0.7089 | 0.7446 |  | model fitted on the extracted line |
 | Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.442 | 8.204 | 8.97 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4741 | 0.6155 | 0.4356 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4741 | 0.6155 | 0.4356 | ps | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
 | Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
 | Supply-induced jitter, stretch target | at most 6 (stretch) | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
-| Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
-| Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
-| A clock outside every band is flagged | at least 1 | 1 | - | - |  | logic bench around the model |
-| Outputs unknown after reset in Icarus | at most 0 | 0 | - | - |  | logic bench around the model |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.68 | - | - | ns | routed controller, OpenROAD on sky130hd |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.071 | - | - | ns | routed controller, OpenROAD on sky130hd |
-| Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
-| Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
+| Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  |  | logic bench around the model |
+| Cases run by the logic bench | at least 6 | 17 |  |  |  | logic bench around the model |
+| A clock outside every band is flagged | at least 1 | 1 |  |  |  | logic bench around the model |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | logic bench around the model |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.68 |  |  | ns | routed controller, OpenROAD on sky130hd |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.071 |  |  | ns | routed controller, OpenROAD on sky130hd |
+| Router violations of the routed logic | at most 0 | 0 |  |  |  | routed controller, OpenROAD on sky130hd |
+| Antenna violations of the routed logic | at most 0 | 0 |  |  |  | routed controller, OpenROAD on sky130hd |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line |
 
 Rows of the project's own configurations, in the same run (crossings reached with `at`).
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.67, ss_hot: 4.316, ff_cold: 6.779 | ps | extracted line, other blocks schematic |
-| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 7.18, ss_hot: 14.79, ff_cold: 21.81 | ps | extracted line, other blocks schematic |
-| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 4.006, ss_hot: 27.74, ff_cold: 26.25 | ps | extracted line, other blocks schematic |
-| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2246, ss_hot: 0.4808, ff_cold: 0.3328 | V | extracted line, other blocks schematic |
-| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7201, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
-| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.037, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
-| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 18, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 8.458, ss_hot: 4.143, ff_cold: 7.109 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 8.263, ss_hot: 14.78, ff_cold: 21.08 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 20.19, ss_hot: 27.44, ff_cold: 25.24 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.1413, ss_hot: 0.4809, ff_cold: 0.337 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7286, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 6.786, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 14.58, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
 | Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0.11 | % | extracted line, other blocks schematic |
-| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 11.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
-| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.5, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
-| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | - |  | - |
-| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | - |  | - |
-| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | - |  | - |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 25.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.2, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
 | Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
 | Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
 | Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
 | Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
 | DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
 | Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6648, ss_hot: 1.132, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.084, ss_hot: 1.92, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3479, ss_hot: 0.2245, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
 | Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 372.3, ss_hot: 318.7, ff_cold: 441.1 | mV | schematic |
 | Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5626, ss_hot: 0.7114, ff_cold: 0.453 |  | schematic |
-| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
@@ -119,32 +119,22 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 | Highest reference frequency at which some band of the extracted line reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line |
 <!-- end of results table -->
 
-The table above is CI's sign-off run of commit 09c8d26 on a clean clone (4,722 s alone on 8 cores, the spec stage 3,908 s; the commits after it change only the docs and the pending reasons). Every deck
-that rests on charges of a few fC takes ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), and
-the loop deck and those built on it run on KLU. The loop, model and kick benches read the committed
-fit of their corner (make fits) and refuse a fit older than the cells, top or layout; the rates bench
-simulates the lock point's loop numbers afresh at every corner. The kick decks and the loop bench's
-lock deck go on from every node of a settled run at each corner (make locks, committed in
-model/locks/ and refused when made on another circuit), with the detectors armed and the clock
-running from t = 0: armed at the lock from a few nodes, the detectors lost a reference edge
-(doc/notes/loop-lock-start.md). The kick decks run at a 5 ps largest step, since at 10 ps halving the
-step moved WN2 by 13% at tt (doc/notes/convergence.md). make ripple-2mhz gives 9.10, 7.20 and 7.71 ps
-of rippled less quiet output offset at tt, ss_hot and ff_cold, under the 10 ps row, with the model's
-2 MHz part 42.4% under the transistors' at ff_cold (doc/notes/ripple-transistors.md). The reltol runs
-of the kick and loop benches from the settled state, and the ripple and cold-start runs with the step
-halved or reltol 1e-4, were not made.
-SIGNOFF OPEN means that every item that failed is on signoff/pending: the project's own rows on the
-pump's budgets (small-signal gain and its spread, the dummy's offset, coupling, follower speed and
-damping, the lone-pulse match at ss_hot and the rate down from above the window), on loop two's static
-error, and on the kick bench's residual of one pole and model figures, each
-with its figure; at ff_cold the three dummy rows print no figure, because the wide setting's follower
-there rings and its fit is refused. The flow rows sit in the tt column because the flow bench runs once and times its slow
-and fast corners itself. Stretch rows gate nothing (doc/notes/stretch-rows.md). signoff/pending also
-lists what is missed outside the rows (the pump's charge after a move, the 630 MHz margin at ss_cold,
-tapmatch at ff_hot, the tt lock point near the centring threshold, the loop's swing at the ss_cold
-crossing, the model's settling within 10% at ff_cold, the dummy follower's miss, the convergence runs
-not yet made, the model's 2 MHz ripple at ff_cold and CI's time against 45 minutes) and the parts not built yet (the
-third-order variant and the drawn pump, detector and tap matching blocks).
+Each figure comes from the run named above the table, and its source column says what was simulated:
+the extracted line with every other block as its schematic, the schematic of one block, the phase
+model fitted to those benches, or the routed controller. The loop rows are measured in the band that
+the start-up ends in at each corner (band 3 at tt, 1 at ss_hot and 5 at ff_cold at 500 MHz), on decks
+that go on from the settled state of make locks. Every deck that rests on charges of a few fC runs
+with ngspice's chgtol at 0.1 fC, and the convergence of each long transient under a halved step and
+under reltol 1e-4 is recorded in doc/notes/convergence.md. The model's Q and fn rows and the rates
+bench's loop numbers are taken at the fit's lock point nearest the window's centre.
+
+SIGNOFF OPEN is the verdict of a run in which every item that failed is on signoff/pending, which CI
+prints before the run. Those items are the pump's own budgets, loop two's static error, the kick
+responses' distance from one pole and the model's rates and lock points against the transistors, each
+with its figure and the runs behind it. The same list names what is missed outside the rows and the
+parts not built yet. Stretch rows gate nothing. The flow rows sit in the tt column because the flow
+bench runs once and times its slow and fast corners itself. The CPU that each bench takes is in
+doc/notes/cpu.md.
 
 ## Set-up
 
@@ -166,14 +156,15 @@ fresh clone. The other targets are:
 | `make layout` | draws the delay line into build/layout/vcdl.gds |
 | `make extract` | extracts the drawn line with Magic and adds the varactor wells' sidewall junctions (build/layout/vcdl.extracted.spice), the netlist that every bench of the line simulates |
 | `make layout-plot` | writes doc/plots/vcdl_layout.png from the built GDS |
-| `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around and the loop, model, kick and ripple benches read (each refuses a fit older than the cells, top or layout; a change to the fit's own decks needs this run by hand) |
-| `make locks` | runs the locked transistor loop for 200 cycles at tt, ss_hot and ff_cold and commits every circuit node at its end to model/locks/, the settled state that the kick decks and the loop bench's lock deck go on from (each refuses a state made on another circuit; run after make fits or any change to the cells, top or layout) |
+| `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around and the loop, model, dummy and ripple benches read (each refuses a fit older than the cells, top or layout; a change to the fit's own decks needs this run by hand) |
+| `make locks` | runs the locked transistor loop for 200 cycles at tt, ss_hot and ff_cold, in the band that the start-up ends in, and commits every circuit node at its end to model/locks/, the settled state that the loop bench's lock and kicked decks go on from (the bench refuses a state made on another circuit or in another band; run after make fits or any change to the cells, top or layout) |
 | `make logic` | the controller's cocotb bench around the committed fits, and its Icarus reset test |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI; writes the table of doc/notes/crossings.md |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, into build/flow |
 | `make coldstart CORNER=tt` | the whole start-up on transistors at tt, ss_hot or ff_cold, with the SystemVerilog controller in the deck through d_cosim, beside the model's run, outside CI |
 | `make ripple-check CORNER=tt RIPPLE_HZ=2e6` | one supply-ripple point on transistors beside the model's, outside CI |
-| `make smallsignal CORNER=tt` | the kick bench of CI (bench kick: a 20 fC kick on each control node of the locked transistor loop, the unkicked run subtracted, each rate the step over the area under the response, beside the model's), then the loop's step from the presets beside the model's |
+| `make convergence CORNER=tt SETTING=step` | the loop bench at one corner as signed off (SETTING=base), with the largest step halved (step) or with reltol 1e-4 (reltol), into build/convergence/loop/CORNER/SETTING; `make convergence-report` prints every figure's move against the base run |
+| `make noise-step CORNER=tt` | the random-jitter estimate at the model bench's kick step and at half of it, side by side |
 
 `bash .ci/run` is what CI runs on a clean clone. It gives pip and matplotlib a writable home, runs
 `make setup`, checks that ngspice, iverilog, signoff and make are on the PATH and runs `make test`.
@@ -199,7 +190,7 @@ and no configuration includes them yet, so they judge nothing.
 | top/ | the analog top (sirdll.spice), instances and filter units only |
 | layout/ | the gdstk script of the delay line and the repair of Magic's extraction |
 | bench/ | benches: ngspice decks and the command benches run by signoff; bench/behavioural/ holds the stand-ins |
-| sim/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code |
+| sim/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code, the closed-loop deck and the start-up's band (closedloop.py) and each block's decks and measures; no bench loads another |
 | model/ | the edge-by-edge phase model, its fit benches, the random-jitter estimate and the committed fits |
 | rtl/, tb/ | the controller in SystemVerilog, its cocotb bench closed around the model and its Icarus reset test |
 | sizing/ | gm/ID and inverter-delay sweeps out of ngspice and the tables they write |

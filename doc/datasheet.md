@@ -143,65 +143,65 @@ table. The source column says whether a figure is extracted, schematic or model.
 nothing.
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 09c8d26 (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-23, the spec stage 3,906 s on 8 cores, alone). A corner column of '-' means the row was not measured in that run.
+Figures of the sign-off run of commit 33ca88b (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-24, 2,344 s in all and the spec stage 1,947 s on 8 cores, shared for its first 12 minutes with four convergence decks). Where a row's bench printed no figure at a corner, the cell reads "not measured", and a blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
-| Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 | - | - |  | extracted line, other blocks schematic |
+| Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 |  |  |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 5.67 | 4.316 | 6.779 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.84 | - | - | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 1.18 | 7.51 | 13.12 | % | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 8.458 | 4.143 | 7.109 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.93 |  |  | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 15.55 | 7.51 | 13.12 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
-| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) | - | - | % | extracted line, other blocks schematic |
+| Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) |  |  | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
 | Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6978 | 0.7089 | 0.7446 |  | model fitted on the extracted line |
 | Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.442 | 8.204 | 8.97 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4741 | 0.6155 | 0.4356 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4741 | 0.6155 | 0.4356 | ps | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
 | Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
 | Supply-induced jitter, stretch target | at most 6 (stretch) | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
-| Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | - | - |  | logic bench around the model |
-| Cases run by the logic bench | at least 6 | 17 | - | - |  | logic bench around the model |
-| A clock outside every band is flagged | at least 1 | 1 | - | - |  | logic bench around the model |
-| Outputs unknown after reset in Icarus | at most 0 | 0 | - | - |  | logic bench around the model |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.68 | - | - | ns | routed controller, OpenROAD on sky130hd |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.071 | - | - | ns | routed controller, OpenROAD on sky130hd |
-| Router violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
-| Antenna violations of the routed logic | at most 0 | 0 | - | - |  | routed controller, OpenROAD on sky130hd |
+| Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  |  | logic bench around the model |
+| Cases run by the logic bench | at least 6 | 17 |  |  |  | logic bench around the model |
+| A clock outside every band is flagged | at least 1 | 1 |  |  |  | logic bench around the model |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | logic bench around the model |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.68 |  |  | ns | routed controller, OpenROAD on sky130hd |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.071 |  |  | ns | routed controller, OpenROAD on sky130hd |
+| Router violations of the routed logic | at most 0 | 0 |  |  |  | routed controller, OpenROAD on sky130hd |
+| Antenna violations of the routed logic | at most 0 | 0 |  |  |  | routed controller, OpenROAD on sky130hd |
 | Highest reference frequency at which some band of the extracted line reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line |
 
 Rows of the project's own configurations, in the same run (crossings reached with `at`).
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 5.67, ss_hot: 4.316, ff_cold: 6.779 | ps | extracted line, other blocks schematic |
-| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 7.18, ss_hot: 14.79, ff_cold: 21.81 | ps | extracted line, other blocks schematic |
-| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 4.006, ss_hot: 27.74, ff_cold: 26.25 | ps | extracted line, other blocks schematic |
-| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.2246, ss_hot: 0.4808, ff_cold: 0.3328 | V | extracted line, other blocks schematic |
-| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7201, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
-| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.037, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
-| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 18, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 8.458, ss_hot: 4.143, ff_cold: 7.109 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 8.263, ss_hot: 14.78, ff_cold: 21.08 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 20.19, ss_hot: 27.44, ff_cold: 25.24 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.1413, ss_hot: 0.4809, ff_cold: 0.337 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7286, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 6.786, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 14.58, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
 | Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0.11 | % | extracted line, other blocks schematic |
-| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 11.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
-| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.5, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
-| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | - |  | - |
-| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | - |  | - |
-| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | - |  | - |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 25.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.2, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
 | Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
 | Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
 | Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
 | Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
 | DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
 | Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6648, ss_hot: 1.132, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.084, ss_hot: 1.92, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3479, ss_hot: 0.2245, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
 | Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 372.3, ss_hot: 318.7, ff_cold: 441.1 | mV | schematic |
 | Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5626, ss_hot: 0.7114, ff_cold: 0.453 |  | schematic |
-| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
@@ -241,24 +241,25 @@ setting can be forced for lock from the control register. The rates bench (bench
 same Q and fn from the nominal line, the pump at the lock point and the node totals alone, and is the
 bench that the planted filter fault is aimed at.
 
-The kick bench (bench/smallsignal.py) puts 20 fC on each node of the locked transistor loop in a deck
-of its own, which goes on from every node of a settled run at that corner (make locks), and subtracts
-the unkicked deck. Each rate is the step over the area under the response. Every deck of the loop rests
-on charges of a few fC a cycle, so it runs with ngspice's chgtol at 0.1 fC (doc/notes/convergence.md),
-on KLU, and the kick decks at a 5 ps largest step. From the settled state at 5 ps the transistor loop
-gives Q 0.720, 0.778 and 0.788 and fn 7.04, 8.16 and 7.19 MHz at tt, ss_hot and ff_cold
-(`bench/convergence.py run --bench kick --setting base`, schematic blocks with the extracted line); at
-2.5 ps every figure at tt and ss_hot moves by under 5%, and at ff_cold Q by 3.7% (0.817) but WN2 by
-6.0%, so ff_cold's rates are open on the pending list. The quiet run holds the lock run's cycle means
-to a few mV through the kicks. The responses are not one pole (18.0 to 26.4% of the step off it). The
-model's rates are within 20% of the transistors' at tt and ss_hot (11.0 and 8.9%) and 31.5% off at
-ff_cold, and its lock points are 58 to 115 mV off.
+The loop bench (bench/loop.py, below) also puts 20 fC on each node of the locked transistor loop, each
+in a deck of its own that goes on from every node of a settled run at that corner (make locks), and
+subtracts its lock deck, which is the same deck without the kick. Each rate is the step over the area
+under the response. Every deck of the loop rests on charges of a few fC a cycle, so it runs with
+ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), on KLU, and the decks from the settled state at
+a 5 ps largest step. In the band that the start-up ends in, the transistor loop gives Q 0.729, 0.778
+and 0.788 and fn 6.79, 8.16 and 7.19 MHz at tt (band 3), ss_hot and ff_cold (`bench/convergence.py run
+--bench loop --setting base`, commit 33ca88b, schematic blocks with the extracted line). At 2.5 ps
+every figure at ss_hot moves by under 5%, and at ff_cold Q by 3.7% (0.817) but WN2 by 6.0%, so
+ff_cold's rates are open on the pending list. The responses are not one pole (14.6 to 26.4% of the
+step off it). The model's rates are within 20% of the transistors' at ss_hot (8.9%) and 25.0% and 31.5%
+off at tt and ff_cold, and its lock points are 57 to 115 mV off. The Q and fn above are the model's
+at the lock point nearest the window's centre, which is band 2 at tt (signoff/pending).
 
 ## Pump budgets
 
 Each pump is held to budgets of its own at every corner and in both settings, on the bias cell's
 outputs and driven by pulse sources with real edges, so that the figures are the pump's and not its
-detector's (bench/pump_budget.py, bench/rates.py at the lock point, bench/cpump_rail_rate.py). Schematic,
+detector's (bench/pump_budget.py, bench/dummy.py at the committed fit's lock point, bench/cpump_rail_rate.py). Schematic,
 from the sign-off run of commit ef3d0ae.
 
 | Figure | Budget | tt | ss_hot | ff_cold |
@@ -283,45 +284,46 @@ rises. Each miss is on signoff/pending, and the note on the pump budgets gives t
 
 ## Closed loop on transistors
 
-The loop bench (bench/loop.py) runs two decks side by side, in the lock setting at 500 MHz. The step
-starts as the start-up does: both presets closed in the band that the search ends in at that corner,
-presets opened and both detectors armed at 4 ns, then 80 reference cycles; it gives the settling and
-the model's comparison. The lock deck goes on for 40 cycles from every node of a settled run at that
-corner (make locks, sim/lockstate.py), with the detectors armed and the clock running from t = 0, and
-gives the static figures over its last 32 cycles; the step settles to its mean error. Where no state is
-committed (a crossing, another corner or frequency), one 150-cycle deck from the presets gives every
-figure, as before. Extracted line with every other block as schematic, from `bench/convergence.py run
---bench loop --setting base` on this commit's benches (the bench's own fit, which equals the
-committed one).
+The loop bench (bench/loop.py) runs four decks side by side, in the lock setting at 500 MHz and in
+the band that the start-up ends in at that corner: the controller of rtl/ closed around the corner's
+fit from reset (sim/closedloop.py, doc/notes/loop-start-band.md). The step starts as the start-up
+does: both presets closed, presets opened and both detectors armed at 4 ns, then 80 reference cycles
+at a 10 ps largest step; it gives the settling and the model's comparison. The lock deck goes on for 69
+cycles at 5 ps from every node of a settled run at that corner (make locks, sim/lockstate.py), with the
+detectors armed and the clock running from t = 0, and gives the static figures over its last 32
+cycles; the step settles to its mean error. The two kicked decks are the lock deck with 20 fC on one
+node. Where no state is committed (a crossing, another frequency), one 150-cycle deck from the
+presets gives the lock figures. Extracted line with every other block as schematic, from
+`bench/convergence.py run --bench loop --setting base` on commit 33ca88b (committed fits).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band, one-period vc | 2, 1.09 V | 1, 0.88 V | 5, 0.81 V |
+| Band, one-period vc | 3, 0.62 V | 1, 0.88 V | 5, 0.81 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | +5.67 ps | −4.32 ps | +6.78 ps |
-| Error peak to peak, last 32 cycles | 2.84 ps | 2.05 ps | 1.11 ps |
-| Static phase error at pfd2, midb against outm (mean) | −7.18 ps | +14.79 ps | −21.81 ps |
-| Split of the halves, D2 − D1 | −4.01 ps | +27.74 ps | −26.25 ps |
-| vc1, vc2 at lock (cycle means) | 1.175, 1.087 V | 0.881, 0.919 V | 0.975, 0.733 V |
-| Power of the analog blocks (row at tt only) | 4.84 mW | 3.94 mW | 6.19 mW |
-| Settling to 10% of the step, transistors | 58.7 ns | 68.8 ns | 56.6 ns |
-| Settling from the same start, model | 58.0 ns | 74.0 ns | 64.0 ns |
-| Model against transistors | 1.2% | 7.5% | 13.1% |
-| CPU time of the step and lock decks | 820, 411 s | 658, 332 s | 989, 495 s |
+| Static phase error at pfd1 (mean) | +8.46 ps | −4.14 ps | +7.11 ps |
+| Error peak to peak, last 32 cycles | 0.65 ps | 2.07 ps | 1.05 ps |
+| Static phase error at pfd2, midb against outm (mean) | −8.26 ps | +14.78 ps | −21.08 ps |
+| Split of the halves, D2 − D1 | −20.19 ps | +27.44 ps | −25.24 ps |
+| vc1, vc2 at lock (cycle means) | 0.737, 0.541 V | 0.883, 0.919 V | 0.974, 0.737 V |
+| Least margin of a lock point to 0.4 and 1.4 V | 0.141 V | 0.481 V | 0.337 V |
+| Power of the analog blocks (row at tt only) | 4.93 mW | 3.94 mW | 6.19 mW |
+| Settling to 10% of the step, transistors | 72.7 ns | 68.8 ns | 56.6 ns |
+| Settling from the same start, model | 84.0 ns | 74.0 ns | 64.0 ns |
+| Model against transistors | 15.6% | 7.5% | 13.1% |
+| ngspice CPU of the step, lock and two kicked decks | 458, 497, 495, 492 s | 421, 525, 518, 520 s | 609, 567, 552, 571 s |
 
 Loop one's static error stays within the project's own 10 ps at every corner. Loop two's does not meet
 its 5 ps, which matters because it counts twice in the split of the halves, and it is open
-(signoff/pending). The split itself stays within its 36 ps budget, and both lock points lie at least
-0.22 V inside 0.4 to 1.4 V. The pump's charge at zero error, about -3 fC a cycle before this commit,
-took 16.5 ps of error at pfd2 at tt and 14.0 ps at pfd1 at ss_hot. Both fell once it was brought under
-1 fC (the note on the pump budgets). The model's settling is inside the 20% row at every corner and
-outside the 10% target at ff_cold.
+(signoff/pending). The split itself stays within its 36 ps budget. At tt the start-up's band 3 leaves
+vc2 0.141 V over 0.4 V and takes 4.93 mW, where band 2 left 0.22 V and 4.84 mW; the note on the
+start-up's band gives why the search is not changed yet. The model's settling is inside the 20% row at
+every corner and outside the 10% target at tt and ff_cold.
 
 The control nodes carry an in-cycle kick of 70 to 140 mV from the line's edges (the note on the cold
 start), so the table gives each node's cycle mean, which lies some mV off its value at refr's rising
 edge.
 
-doc/plots/lock_tt.png shows the tt run with the model's run from the same start.
+doc/plots/lock_tt.png shows the step from the presets at tt in band 3, from CI's sign-off run of commit 33ca88b (extracted line, other blocks schematic), with the model's run from the same start.
 
 ![Lock transient at tt on the extracted line](plots/lock_tt.png)
 
@@ -497,7 +499,7 @@ changed since.
 | lksamp | early and late window edges | −71, +61 ps | −111, +71 ps | −44, +54 ps | bench/lksamp.py |
 | clkmon | trip after the last edge | 22.5 ns | 26.3 ns | 19.6 ns | bench/clkmon.py |
 
-The pump's power at lock was 508 µW at tt before its dummy buffer took 6.7 µW more, against a 500 µW budget. The whole analog part stays inside the 5 mW row (4.84 mW at tt). The
+The pump's power at lock was 508 µW at tt before its dummy buffer took 6.7 µW more, against a 500 µW budget. The whole analog part stays inside the 5 mW row (4.93 mW at tt in band 3, the start-up's band). The
 wincmp trip points of mlo and mhi at ss_hot and ff_cold come from sweeps before the centring comparator
 was added; at tt they were swept again and agree within 1 mV.
 
@@ -511,15 +513,16 @@ caught. signoff/pending, which CI prints, holds the items below:
   nodes' share (0.66 to 0.92 of WN against 0.1), the dummy follower's speed at ss_hot and its damping,
   the rate down from above the window, and the charge after a control-voltage move (20.9 to 54.6% off
   its own 10% target).
-- The loop on transistors. Loop two's static error (6.8 to 22.1 ps against 5 ps), which the switch
-  nodes' share against the line's kick on vc2 sets, the tt lock point near the centring threshold, the
-  630 MHz margin at ss_cold (626.7 MHz), tapmatch at ff_hot (-9.6 ps) and the lightly damped pair at
-  the ss_cold crossing (Q 0.82 by kicks, a 120 ns swing of the pfd1 error, the split at 92 ps).
-- The small-signal rows on transistors. Q by kicks at ff_cold (0.954, 0.818 with the step halved, not
-  converged; the tt rates also move by 6 to 9% with the step halved, ss_hot's by under 5%), no response
-  one pole (17.8 to 27.5% of the step off it), the model's rates at ff_cold (48.5% off) and its lock
-  points (60 to 116 mV off) against their 20% and 30 mV. The reltol runs of the kicks are not done.
-- The model against the transistors. Settling within 10% at ff_cold (13.1%, inside the 20% row), the
+- The loop on transistors. Loop two's static error (8.3 to 21.1 ps against 5 ps), which the switch
+  nodes' share against the line's kick on vc2 sets, band 3 at tt with vc2 0.141 V over 0.4 V, the
+  model's rows still read at band 2 there, the 630 MHz margin at ss_cold (626.7 MHz), tapmatch at ff_hot
+  (-9.6 ps) and the lightly damped pair at the ss_cold crossing (Q 0.82 by kicks, a 120 ns swing of the
+  pfd1 error, the split at 92 ps).
+- The small-signal rows on transistors. Q by kicks at ff_cold (0.788, 0.817 with the step halved, WN2
+  6.0% off, not converged), no response one pole (14.6 to 26.4% of the step off it), the model's rates
+  at tt and ff_cold (25.0 and 31.5% off) and its lock points (57 to 115 mV off) against their 20% and
+  30 mV.
+- The model against the transistors. Settling within 10% at tt and ff_cold (15.6 and 13.1%, inside the 20% row), the
   dummy follower's miss of the dip at the start of its step, the model's 2 MHz ripple at ff_cold (4.36
   ps against the transistors' 7.58 ps, 42.4% under; all three corners hold the row on transistors, 9.10,
   7.20 and 7.71 ps of rippled less quiet output offset, doc/notes/ripple-transistors.md), and the

@@ -29,7 +29,7 @@ are printed and not judged here.
 | clkrx | bench/clkrx.sp, 500 MHz, common mode 0.6, 0.9 and 1.2 V | ref duty within 50 ± 0.5% at each common mode |
 | dcell | bench/tuning.py, eight bands, vc 0.4 to 1.4 V | f_low at most 400 MHz, f_high at least 600 MHz, band overlap at least 10%, worst band step inside the 0.8 V window |
 | tapmatch | delay table of the same tuning run, at the lock point of 400, 500 and 600 MHz | midpoint inverter against transmission gate within ±8 ps at 500 MHz |
-| pfd | bench/pfd.py with its pump: errors of 0, ±10, ±20 and ±100 ps at 500 MHz, the arm case, and the race cases at 0 and 20 ps (feedback edge first) and -20 ps (reference edge first) | charge monotonic in the error, gain within ±10 ps at least half the overall gain, pulses on both outputs at zero error, no pulse before arm and dn first, each race case as the bench's own race_verdict judges it against its 160 ps reference case |
+| pfd | bench/pfd.py with its pump: errors of 0, ±10, ±20 and ±100 ps at 500 MHz, the arm case, and the race cases at 0 and 20 ps (feedback edge first) and -20 ps (reference edge first) | charge monotonic in the error, gain within ±10 ps at least half the overall gain, pulses on both outputs at zero error, no pulse before arm and dn first, each race case as race_verdict (sim/pfd.py) judges it against its 160 ps reference case |
 | cpump | bench/cpump_dc.sp (DC sweep), bench/cpump_preset.sp, and bench/cpump_climb.sp (the climb from the preset with a 100 ps error into 1.2 pF), measured by bench/cpump.py | up/down mismatch at most 5% over vc 0.4 to 1.4 V, preset pulls vc below 0.1 V, vc rises in every cycle of the climb |
 | cfilt | node decks of bench/cpump.py at 10 MHz: one unit, and the line and pump loads at vc 0.5, 0.9 and 1.3 V | a capacitance is measured. The ratio C1/C2 of the node totals, with the units of top/sirdll.spice, is printed for the loop's Q row, which the model judges |
 | bias | bench/bias.sp, operating point with wide low and with wide high, and the supply ramps of 0.1 and 10 µs of bench/bias.py with wide low | ip1 and ip2 with wide high within 5% of twice their value with wide low, and on both ramps ip1 reaches 2 µA and ends within 5% of the operating point |
@@ -201,12 +201,14 @@ tuning.py and duty.py take the crossing through SIGNOFF_CORNER and run_header(),
 SIGNOFF_DIR. The other block benches take the corner as --corner and do not read SIGNOFF_CORNER:
 
 - bias.py, pfd.py and cpump.py accept a crossing on the command line. bias.py writes to a fixed folder
-  (build/pump/bias), and pfd.py and cpump.py to one under SIGNOFF_DIR. crossings.py calls the benches'
-  own functions with a folder in build/crossings.
+  (build/pump/bias), and pfd.py and cpump.py to one under SIGNOFF_DIR. crossings.py calls the block
+  functions that these benches share from sim/ (sim/bias.py, sim/pfd.py, sim/pump.py) with a folder in
+  build/crossings.
 - div8.py, clkmon.py, lksamp.py and wincmp.py accept only tt, ss_hot and ff_cold on the command line,
   and run two ngspice processes by default. A crossing needs their choice lists widened to
-  spice.corners(). Until then crossings.py calls their run functions with the crossing, one at a time,
-  with their folder pointed at build/crossings.
+  spice.corners(). Until then crossings.py calls their run functions in sim/ (sim/div8.py, sim/clkmon.py,
+  sim/lksamp.py, sim/wincmp.py) with the crossing, one at a time, and passes each its folder in
+  build/crossings.
 - The plain decks of bench/ (clkrx.sp, outbuf.sp, bias.sp, cpump_dc.sp, cpump_preset.sp,
   cpump_climb.sp, lksamp.sp and wincmp.sp) include header.spice from the folder they run in. The bench
   or crossings.py writes the crossing's header there and runs the deck where it lies in bench/, because
