@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -131,10 +130,7 @@ def main():
         print(text)
 
     # RUN TIME
-    print("# ngspice CPU by deck:")
-    for row in spice.cpu_report():
-        print(f"#   {row}")
-    print(f"# python CPU {time.process_time():.1f} s")
+    spice.print_run_time()
     return 0
 
 

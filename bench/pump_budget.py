@@ -2,7 +2,6 @@
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -435,10 +434,7 @@ def main(argv=None):
     print(f"pulse_mismatch_pct = {pulse['pulse_mismatch_pct']:.4g}")
 
     # RUN TIME
-    print("# ngspice CPU by deck:")
-    for row in spice.cpu_report():
-        print(f"#   {row}")
-    print(f"# python CPU {time.process_time():.1f} s")
+    spice.print_run_time()
     return 0
 
 

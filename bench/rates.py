@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -86,10 +85,7 @@ def main():
     print(f"fn_mhz = {n['fn'] / 1e6:.4f}")
 
     # RUN TIME
-    print("# ngspice CPU by deck:")
-    for row in spice.cpu_report():
-        print(f"#   {row}")
-    print(f"# python CPU {time.process_time():.1f} s")
+    spice.print_run_time()
     return 0
 
 

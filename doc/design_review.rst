@@ -710,8 +710,9 @@ then rewritten and read by one more reviewer (Y1 to Y5).
      - medium
      - Both settings once per corner on the loop bench, which gates the loop and kick rows, as the
        recorded target make convergence, each run's CPU counted before it was started.
-     - The loop bench's base, step and reltol runs in doc/notes/convergence.md; a run not finished
-       is listed on signoff/pending.
+     - The loop bench's base, step and reltol runs at three corners in doc/notes/convergence.md
+       (28,600 s of CPU). The cold start and the 2 MHz ripple runs were not run under either setting
+       (signoff/pending).
    * - X3
      - Time-outs had been raised to three to four and a half times a bench's own run, so growth
        showed as a longer run.
@@ -780,4 +781,5 @@ then rewritten and read by one more reviewer (Y1 to Y5).
      - reltol 1e-4 moved the kick figures at ss_hot more than halving the step did.
      - medium
      - Both settings are run on the loop bench at each corner.
-     - doc/notes/convergence.md.
+     - doc/notes/convergence.md: at ff_cold both settings move WN2 by 6.0% and agree with each other,
+       so the 5 ps base is the outlier (signoff/pending).

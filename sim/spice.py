@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -90,6 +91,14 @@ def cpu_report(runs=None, since=0):
              for folder, name, seconds in sorted(runs, key=lambda run: -run[2])]
     lines.append(f"{'total':<{width}}  {sum(run[2] for run in runs):8.1f} s")
     return lines
+
+
+def print_run_time():
+    """A bench's closing lines: the ngspice CPU of its decks, longest first, and its own CPU."""
+    print("# ngspice CPU by deck:")
+    for row in cpu_report():
+        print(f"#   {row}")
+    print(f"# python CPU {time.process_time():.1f} s")
 
 
 def corners():

@@ -151,8 +151,55 @@ From 5 to 2.5 ps every kick figure at tt and ss_hot moves by under 5% (largest: 
 
 The quiet run holds the state's cycle means to 0.3 mV at 10 ps, the step of the lock run; at 5 ps it moves by 1 to 4 mV over its 69 cycles (vc1 at tt 1.1748 V after the kick, 1.1728 V over the last 16 cycles; vc2 at ff_cold 0.7359 and 0.7370 V), a lock point a few mV away at the finer step, which the kicked run less the quiet one removes. The state was not rerun at 5 ps. CPU a deck: 673 to 685 s (tt), 540 to 554 s (ss_hot) and 817 to 822 s (ff_cold) at 10 ps; 902 to 909, 836 to 859 and 934 to 940 s at 5 ps; 1,458 to 1,472 s (tt), 1,459 to 1,467 s (ss_hot) and 1,501 to 1,511 s (ff_cold) at 2.5 ps. No reltol run from the state finished: those at tt and ff_cold were stopped after about 4 minutes of CPU a deck, to leave the machine to the step runs and CI.
 
+## One loop bench
+
+The loop and kick benches are now one bench (bench/loop.py on sim/closedloop.py), in the band that the start-up ends in (doc/notes/loop-start-band.md). Its lock deck is the quiet kick deck, 69 cycles at 5 ps from the settled state, and gives the static figures over its last 32 cycles; the 40-cycle lock deck at 10 ps is gone. The kicked decks and the step from the presets are unchanged.
+
+Against the two benches, CI's sign-off runs of commit fa91b08 (two benches) and commit 33ca88b (one bench) give:
+
+| Corner | Figure | two benches | one bench |
+|---|---|---|---|
+| tt | band | 2 | 3 |
+| tt | pfd1, pfd2 error, split (ps) | 5.670, 7.180, 4.006 | 8.458, 8.263, 20.190 |
+| tt | lock margin, power | 0.2246 V, 4.841 mW | 0.1413 V, 4.930 mW |
+| tt | Q, fn, residual | 0.7201, 7.037 MHz, 18.00% | 0.7286, 6.786 MHz, 14.58% |
+| tt | model rates, model lock, settling | 11.04%, 57.5 mV, 1.18% | 25.04%, 57.2 mV, 15.55% |
+| ss_hot | pfd1, pfd2 error, split (ps) | 4.316, 14.789, 27.743 | 4.143, 14.781, 27.439 |
+| ss_hot | lock margin | 0.4808 V | 0.4809 V |
+| ss_hot | kick and settling figures | Q 0.7784, fn 8.162 MHz, 19.96%, 8.91%, 69.9 mV, 7.51% | the same |
+| ff_cold | pfd1, pfd2 error, split (ps) | 6.779, 21.812, 26.254 | 7.109, 21.077, 25.244 |
+| ff_cold | lock margin | 0.3328 V | 0.3370 V |
+| ff_cold | kick and settling figures | Q 0.7881, fn 7.192 MHz, 26.43%, 31.52%, 115.0 mV, 13.12% | the same |
+
+At ss_hot and ff_cold the kick and settling figures are equal to the printed digits, since those decks did not change, and the static figures moved by 0.17 to 1.01 ps, from the 10 ps lock deck to the 5 ps one. At tt every figure moved with the band. The bench's ngspice CPU is in doc/notes/cpu.md (7,009 s for both benches before, 6,065 s after).
+
+`make convergence CORNER=C SETTING=S` (bench/convergence.py run --bench loop) on commit 33ca88b, committed fits, the extracted line and every other block as schematic; `make convergence-report` gives the table. The step deck from the presets and the kicked decks at ss_hot and ff_cold are the decks of the kick and loop benches above, so their step-halved runs there stand; the runs below are the whole bench, lock deck included.
+
+| Corner | Figure | base | step | reltol | moved |
+|---|---|---|---|---|---|
+| ss_hot | pfd1, pfd2 error, split (ps) | 4.143, 14.781, 27.439 | 4.078, 14.705, 27.234 | 4.087, 14.854, 27.551 | 0.20 ps at most |
+| ss_hot | WN1, WN2 (rad/s) | 3.992e7, 6.589e7 | 4.010e7, 6.607e7 | 3.987e7, 6.645e7 | 0.8% |
+| ss_hot | Q, fn, residual | 0.7784, 8.162 MHz, 19.96% | 0.7790, 8.191 MHz, 19.90% | 0.7746, 8.192 MHz, 19.85% | 0.6% |
+| ss_hot | model rates, model lock | 8.91%, 69.9 mV | 8.61%, 69.9 mV | 7.98%, 70.3 mV | 10.4% (0.9 points) |
+| ss_hot | settling, transistors / model | 68.83 / 74.00 ns | the same | the same | none |
+| ff_cold | pfd1, pfd2 error, split (ps) | 7.109, 21.077, 25.244 | 7.145, 20.966, 25.134 | 7.154, 20.920, 25.000 | 0.25 ps at most |
+| ff_cold | WN1, WN2 (rad/s) | 3.561e7, 5.734e7 | 3.602e7, 5.392e7 | 3.606e7, 5.414e7 | 6.0% |
+| ff_cold | Q, fn, residual | 0.7881, 7.192 MHz, 26.43% | 0.8173, 7.014 MHz, 26.80% | 0.8161, 7.032 MHz, 26.79% | 3.7% |
+| ff_cold | undershoot | 0.11% | 0 | 0 | all of it |
+| ff_cold | model rates, model lock | 31.52%, 115.0 mV | 39.86%, 114.9 mV | 39.30%, 114.4 mV | 26.5% |
+| ff_cold | settling, transistors / model | 56.58 / 64.00 ns | the same | the same | none |
+| tt | pfd1, pfd2 error, split (ps) | 8.458, 8.263, 20.190 | 8.527, 8.194, 20.150 | 8.527, 8.193, 20.060 | 0.13 ps at most |
+| tt | WN1, WN2 (rad/s) | 3.107e7, 5.851e7 | 3.196e7, 5.827e7 | 3.178e7, 5.835e7 | 2.9% |
+| tt | Q, fn, residual | 0.7286, 6.786 MHz, 14.58% | 0.7406, 6.869 MHz, 14.70% | 0.7380, 6.854 MHz, 14.66% | 1.6% |
+| tt | model rates, model lock | 25.04%, 57.2 mV | 21.53%, 57.4 mV | 22.22%, 57.1 mV | 14.0% (3.5 points) |
+| tt | settling, transistors / model | 72.70 / 84.00 ns | 72.69 / 84.00 ns | the same as step | 0.0% |
+
+At tt (band 3) every figure holds under both settings except the model's rate error, a difference of two rates of 25% that moved by 3.5 points while WN1 moved by 2.9%; it stays over its 20% row under both. At ss_hot every figure holds under both settings except the model's rate error under reltol, a difference of two rates of 9% that moved by 0.9 points while the rates moved by under 1%. At ff_cold the static figures, the settling and Q hold, but WN2 moves by 6.0% under both settings, and the two settings agree with each other within 0.4%: the 5 ps base is the outlier, and a 2.5 ps deck is the converged one. Moving ff_cold's three decks from the settled state to 2.5 ps would add about 850 s to CI (doc/notes/cpu.md); it was not made in this change, and ff_cold's kick rates stay on signoff/pending as not converged. The 0.11% undershoot at ff_cold is one cycle mean of 0.03 mV and goes to zero under both settings.
+
+CPU a deck (step, lock, vc1, vc2) at base: 458, 497, 495, 492 s (tt), 421, 525, 518, 520 s (ss_hot) and 609, 567, 552, 571 s (ff_cold); with the step halved 558, 856, 810, 846 s (tt), 531, 802, 797, 791 s (ss_hot) and 617, 839, 824, 825 s (ff_cold); with reltol 1,293, 1,106, 1,071, 1,094 s (tt), 1,029, 873, 865, 864 s (ss_hot) and 1,469, 1,192, 1,196, 1,178 s (ff_cold), 28,600 s for the nine runs. Up to 20 decks shared the 8 cores, so these are up to a fifth over a quiet machine's.
+
 ## Not run
 
 - The cold start's lock time at any setting. `bench/convergence.py run --bench coldstart --setting base` was started at tt, ss_hot and ff_cold on commit a3f0865's benches and stopped unfinished after 71 to 90 minutes of CPU each, and again at tt on commit 30c9c57's benches after 58 minutes of CPU, each time to leave the machine to other runs and CI; no cold-start figure on the shared options exists.
-- make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base runs on the shared options and KLU are done at all three corners (9.10, 7.20 and 7.71 ps rippled less quiet at tt, ss_hot and ff_cold, 14,022, 9,750 and 16,737 s of CPU for both decks, doc/notes/ripple-transistors.md).
-- The kick and loop benches with reltol 1e-4 from the settled state at any corner (the kick runs at tt and ff_cold were stopped after about 4 minutes of CPU a deck). The earlier reltol runs from the fit's lock point are in the sections above (ss_hot kicks done; the loop's stopped or refused).
+- make ripple-2mhz with the step halved or reltol 1e-4 at any corner. Its base runs on the shared options and KLU are done at all three corners (9.10, 7.20 and 7.71 ps rippled less quiet at tt, ss_hot and ff_cold, 14,022, 9,750 and 16,737 s of CPU for both decks, doc/notes/ripple-transistors.md). The tt run was made in band 2, before the ripple bench took the start-up's band, and was not rerun in band 3.
+- The model bench's and the rates bench's figures, which are not long transients of the loop; the model bench's noise kicks have their own step check (doc/notes/noise-estimate.md).

@@ -21,7 +21,7 @@ sim/closedloop.py holds the closed-loop deck, its measures and the band. The ban
 
 ## Margin of band 3 at tt
 
-In the fit, band 3 at 500 MHz locks with vc1 at 0.695 V and vc2 at 0.533 V, 0.133 V over the node range's bottom, where band 2 leaves 0.28 V. The transistors' cold start ended band 3 with vc2 at 0.541 V and 4.93 mW. Band 3 is the band with less margin, so we looked at changing the search:
+In the fit, band 3 at 500 MHz locks with vc1 at 0.695 V and vc2 at 0.533 V, 0.133 V over the node range's bottom, where band 2 leaves 0.28 V. On transistors (CI's sign-off run of commit 33ca88b, the loop bench's lock deck) band 3 holds vc1 at 0.737 V and vc2 at 0.541 V as cycle means, 0.141 V of margin against 0.225 V in band 2, with 4.93 mW against 4.84 mW, pfd1's error at 8.46 ps against 5.67 ps and the split at 20.2 ps against 4.0 ps. Every row that band 2 met is still met in band 3, but with less margin, so we looked at changing the search:
 
 - The centring threshold is the 11/18 tap of wincmp's ladder, 0.2 V above the centre. The band step at tt is now 0.48 V (band 2 to 3 at 500 MHz), where it was 0.36 V when the tap was chosen, so half a step is 0.24 V. A tap at 11.5/18 of vdd (1.15 V, one ladder unit split into two pairs of parallel units) would sit at half the step within 10 mV at tt and keep the band that the scan of the fits gives, or a band with more margin, at every corner and at 400 to 600 MHz.
 - It would not move the transistors. In the transistors' cold start the search reads vc1 stalled at 1.43 to 1.50 V in band 2, past the window's long-delay edge (mhi), which no centring threshold changes. That stall is the pump's rate from above the window (pump_rail_rate on the pending list), which the pump with still switch nodes removes.
