@@ -118,9 +118,9 @@ def kick_figures(data, vdd, period, work):
     centres = 0.5 * (bounds[1:] + bounds[:-1])
     columns = [("vc1", "v(xdll.vc1)", "vc1"), ("vc2", "v(xdll.vc2)", "vc2")]
     columns += [(f"{node}{n}", f"v(xdll.xcp{n}.{node})", f"vc{n}") for n in (1, 2) for node in loop.PUMP_NODES]
-    differences = {label: measure.cycle_means(data[run]["time"], data[run][name], bounds)
-                   - measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name, run in columns}
-    quiet_means = {label: measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name, _ in columns[:2]}
+    quiet_means = {label: measure.cycle_means(quiet["time"], quiet[name], bounds) for label, name, _ in columns}
+    differences = {label: measure.cycle_means(data[run]["time"], data[run][name], bounds) - quiet_means[label]
+                   for label, name, run in columns}
     with open(work / "kick_cycles.csv", "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["time_ns", "vc1_quiet_v", "vc2_quiet_v"] + [f"d{label}_mv" for label, _, _ in columns])
