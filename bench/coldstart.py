@@ -231,14 +231,15 @@ def switch_deck(header, cells, corner, band, period, operating_point=False):
     return closed_loop.rework(base, {"vwide_src": wide}, control)
 
 
-def transient(operating_point, deck_text, work, name, vdd, reuse=False):
-    """Operating-point check, then the transient with its CPU time kept beside the data."""
+def transient(operating_point, deck_text, work, name, vdd, reuse=False, progress=None):
+    """Operating-point check, then the transient with its CPU time kept beside the data; progress,
+    a spice.Progress, prints the transient's simulated time as it runs."""
     work = Path(work)
     if not reuse:
         spice.run(operating_point, work, f"{name}_op")
         closed_loop.check_operating_point(work / "op.txt", vdd)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck_text, work, name)
+        spice.run(deck_text, work, name, progress=progress)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         (work / f"{name}_cpu.txt").write_text(f"{cpu:.1f}\n")
@@ -253,7 +254,8 @@ def switch_run(work, band, period, corner, reuse):
     else:
         header, cells = spice.run_header(), spice.cells_netlist()
         cpu = transient(switch_deck(header, cells, corner, band, period, operating_point=True),
-                        switch_deck(header, cells, corner, band, period), work, "switch", vdd)
+                        switch_deck(header, cells, corner, band, period), work, "switch", vdd,
+                        progress=spice.Progress(f"coldstart {corner['name']} switch", SWITCH_STOP))
     data = spice.read_wrdata(Path(work) / "switch.dat")
     t = data["time"]
     refs = measure.rising_edges(t, data["v(xdll.refr)"], vdd / 2)
@@ -473,8 +475,10 @@ def main():
         header = spice.run_header()
         cells = spice.cells_netlist()
         build_controller(work)
+        # The transient stops after_lock cycles past the lock flag, so its stop here is a bound.
         transient(deck(header, cells, corner, period, limit, args.after_lock * period, operating_point=True),
-                  deck(header, cells, corner, period, limit, args.after_lock * period), work, "coldstart", vdd)
+                  deck(header, cells, corner, period, limit, args.after_lock * period), work, "coldstart", vdd,
+                  progress=spice.Progress(f"coldstart {args.corner}", limit))
     cpu = float((work / "coldstart_cpu.txt").read_text())
     data = single_times(spice.read_wrdata(work / "coldstart.dat"))
     t = data["time"]

@@ -97,7 +97,8 @@ def folder(bench, corner, setting):
 
 
 def run(bench, corner, setting):
-    """One bench at one corner and setting in its own folder, its output in run.log."""
+    """One bench at one corner and setting in its own folder, its output in run.log and its
+    progress lines on the terminal as well."""
     work = folder(bench, corner, setting)
     work.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(work))
@@ -113,13 +114,20 @@ def run(bench, corner, setting):
                       dict(environment, SIGNOFF_DIR=str(trace_dir))))
     command = [sys.executable] + BENCHES[bench]["command"] + ["--corner", corner]
     steps.append((command, environment))
-    with open(work / "run.log", "w") as log:
+    with open(work / "run.log", "wb") as log:
         for command, env in steps:
-            log.write("$ " + " ".join(command) + "\n")
+            log.write(("$ " + " ".join(command) + "\n").encode())
             log.flush()
-            done = subprocess.run(command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
-            if done.returncode != 0:
-                return done.returncode
+            child = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            with child.stdout:
+                for line in child.stdout:
+                    log.write(line)
+                    log.flush()
+                    text = line.decode(errors="replace").rstrip("\n")
+                    if spice.PROGRESS_LINE.match(text):
+                        print(text, flush=True)
+            if child.wait() != 0:
+                return child.returncode
     return 0
 
 

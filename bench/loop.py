@@ -251,6 +251,8 @@ def main():
         fit_start = {node: round(v, 4) for node, v in zip(loop.NODES, fit_vc)}
         print(f"# {name}: lock run of {LOCK_RUN_CYCLES} cycles from the fit's lock point, vc1 {fit_start['vc1']:.3f} V, "
               f"vc2 {fit_start['vc2']:.3f} V, presets open")
+        print(f"# the lock deck stores its last {lockstate.WINDOW * 1e12:g} ps alone, and ngspice reports no simulated "
+              f"time before them: nothing more is printed until the deck ends", flush=True)
         record = lock_run(header, cells, corner, name, band, period, fit_start, work)
         out = args.lock_out or lockstate.LOCKS / f"{name}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -296,8 +298,12 @@ def main():
                             start_vc=start_vc), work / "step", "op")
         loop.check_operating_point(work / "step" / "op.txt", vdd)
         with ThreadPoolExecutor(max_workers=args.jobs or len(texts)) as pool:
-            futures = {label: pool.submit(loop.run_deck, text, work / label, "loop") for label, text in texts.items()}
-            cpu = {label: future.result() for label, future in futures.items()}
+            futures = [pool.submit(spice.run, text, work / label, "loop",
+                                   spice.Progress(f"loop {name} {label}", stops[label]))
+                       for label, text in texts.items()]
+            for future in futures:
+                future.result()
+        cpu = {label: spice.cpu_seconds(work / label, "loop") for label in texts}
         for label, seconds in cpu.items():
             (work / label / "cpu.txt").write_text(f"{seconds:.1f}\n")
     data = {label: loop.cut(spice.read_wrdata(work / label / "loop.dat"), stop) for label, stop in stops.items()}

@@ -22,6 +22,8 @@ LOW_RAIL_VCS = (0.0, 0.05, 0.1)
 TOP_RAIL_STEPS = (-0.1, 0.0, 0.1)      # from vdd
 DC_STEP = 0.1
 CYCLES = 28                            # the last STEADY of them are measured
+HEADROOM_VCS = (0.9, 1.4)              # up current at the top of the window against mid-window
+SWITCH_NODES = ("ps", "ns")            # common sources of the up and dn switches
 MAX_STEP = 100e-12
 LOAD_IMON = ("sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
              "$ clkmon's mirror input")
@@ -127,17 +129,33 @@ def static_row(sweep, vdd):
             "dn_09_ua": row["dn_09_ua"], "mismatch_pct": row["mismatch_pct"], "mismatch_vc": row["mismatch_vc"]}
 
 
+def headroom_row(sweep, vcs=HEADROOM_VCS):
+    """Up current at the two vcs and its shortfall (%) at the second against the first."""
+    vc, iup = (np.asarray(sweep[key], dtype=float) for key in ("vc", "up"))
+    if vc.ndim != 1 or vc.shape != iup.shape or len(vc) < 2:
+        raise BudgetError(f"{vc.shape} sweep points for {iup.shape} up currents")
+    if not (np.all(np.isfinite(vc)) and np.all(np.isfinite(iup))) or np.any(np.diff(vc) <= 0):
+        raise BudgetError("the up sweep is not a finite rising vc")
+    if vc[0] > min(vcs) + 1e-6 or vc[-1] < max(vcs) - 1e-6:
+        raise BudgetError(f"sweep {vc[0]:.2f} to {vc[-1]:.2f} V misses {vcs} V")
+    mid, top = (float(np.interp(point, vc, iup)) for point in vcs)
+    if not mid > 0:
+        raise BudgetError(f"up current {mid:.3e} A at {vcs[0]} V")
+    return {"mid_ua": 1e6 * mid, "top_ua": 1e6 * top, "headroom_pct": 100 * (mid - top) / mid}
+
+
 # PULSED PUMPS
 # Pulse sources drive the pumps, not the detector. The budgets are stated per ps of pulse width,
 # and a detector in front would add its own gain and the mismatch of its up and dn paths, which
 # the detector's benches hold. Every pump has its own sources, so that the widths are exact.
 
-def transient_deck(header, cells, vdd, pairs, runs, title, cycles=CYCLES):
+def transient_deck(header, cells, vdd, pairs, runs, title, cycles=CYCLES, nodes=()):
     """Bias cells, each with pump one on ip1 and pump two on ip2, every pump on its own held vc
     and driven by its own up and dn pulses (sim.pump.pulse, real edges behind 50 ohm).
 
     pairs holds one ((up, dn), (up, dn)) pair of widths for each bias cell, and runs holds
-    (name, setting, {pump id: vc}) for each transient. A pump id is "k_p", bias cell k and pump p."""
+    (name, setting, {pump id: vc}) for each transient. A pump id is "k_p", bias cell k and pump p.
+    The pumps named in nodes also have their SWITCH_NODES written."""
     parts = []
     probes = []
     for k, pair in enumerate(pairs):
@@ -149,8 +167,11 @@ def transient_deck(header, cells, vdd, pairs, runs, title, cycles=CYCLES):
                          + pulse(f"dn{name}", f"dn{name}", 0.5e-9, dn)
                          + f"vhold{name} vc{name} 0 0.9\n"
                          + f"xcp{name} up{name} dn{name} pre ip{pump}_{k} vc{name} vdd 0 cpump\n")
-            probes.append(f"i(vhold{name}) v(xcp{name}.dummy)")
+            probes.append(f"i(vhold{name}) v(xcp{name}.dummy)"
+                          + "".join(f" v(xcp{name}.{node})" for node in SWITCH_NODES if name in nodes))
     ids = {f"{k}_{pump}" for k in range(len(pairs)) for pump in PUMPS}
+    if not set(nodes) <= ids:
+        raise BudgetError(f"switch nodes of {sorted(set(nodes) - ids)}, the deck has {sorted(ids)}")
     control = []
     for name, setting, vcs in runs:
         if set(vcs) != ids:
@@ -191,9 +212,27 @@ def steady_pump(time, current, dummy, vc, last=STEADY):
             "swing": float(np.ptp(means))}
 
 
-def run_transients(header, cells, work, vdd, tag, pairs, runs):
-    """steady_pump of every pump in every run, keyed (run, pump id)."""
-    spice.run(transient_deck(header, cells, vdd, pairs, runs, f"pump budgets, {tag}"), work, tag)
+def last_cycle_swing(time, voltage, start=0.25e-9, period=PERIOD):
+    """Peak-to-peak of voltage over the last whole period from start on."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.ndim != 1 or time.shape != voltage.shape or len(time) < 2:
+        raise ValueError("time and voltage must be vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise and the voltage be finite")
+    count = int((time[-1] - start) / period + 1e-6)
+    if count < 1:
+        raise ValueError("record shorter than one period")
+    begin = start + period * (count - 1)
+    inside = voltage[(time > begin) & (time < begin + period)]
+    ends = np.interp([begin, begin + period], time, voltage)
+    return float(np.ptp(np.concatenate((ends, inside))))
+
+
+def run_transients(header, cells, work, vdd, tag, pairs, runs, nodes=()):
+    """steady_pump of every pump in every run, keyed (run, pump id), with the last cycle's swing
+    of each of SWITCH_NODES beside it for the pumps named in nodes."""
+    deck = transient_deck(header, cells, vdd, pairs, runs, f"pump budgets, {tag}", nodes=nodes)
+    spice.run(deck, work, tag)
     out = {}
     for name, _, vcs in runs:
         data = spice.read_wrdata(Path(work) / f"{name}.txt")
@@ -201,6 +240,9 @@ def run_transients(header, cells, work, vdd, tag, pairs, runs):
             try:
                 out[(name, pump)] = steady_pump(data["time"], data[f"i(vhold{pump})"],
                                                 data[f"v(xcp{pump}.dummy)"], vc)
+                if pump in nodes:
+                    out[(name, pump)].update({node: last_cycle_swing(data["time"], data[f"v(xcp{pump}.{node})"])
+                                              for node in SWITCH_NODES})
             except (KeyError, ValueError) as why:
                 raise BudgetError(f"{tag} run {name}, pump {pump}: {why}") from why
     return out
@@ -225,20 +267,27 @@ def gain_case(header, cells, work, vdd):
 def lone_case(header, cells, work, vdd):
     """Steady charge at the lock width and with a lone extra pulse on up or dn, keyed
     (setting, vc, extra, case) with case lock, up or dn. Each extra runs on its own pump beside
-    that pump's own lock case: the first extra on pump one, the second on pump two."""
+    that pump's own lock case: the first extra on pump one, the second on pump two.
+
+    Beside it, from the lock cases, each pump's steady charge keyed (setting, pump, vc) and the
+    last cycle's swing of its switch nodes keyed (node, setting, pump, vc)."""
     first, second = EXTRAS
     lock = widths(0.0)
     pairs = [(lock, lock), (widths(first), widths(second)), (widths(-first), widths(-second))]
     runs = [(f"lone_{setting}_{vc}", setting, {f"{k}_{pump}": vc for k in range(3) for pump in PUMPS})
             for setting in SETTINGS for vc in VC_PULSED]
-    found = run_transients(header, cells, work, vdd, "lone", pairs, runs)
-    out = {}
+    found = run_transients(header, cells, work, vdd, "lone", pairs, runs, nodes=[f"0_{pump}" for pump in PUMPS])
+    charges, zero, swings = {}, {}, {}
     for name, setting, vcs in runs:
         vc = vcs["0_1"]
         for pump, extra in zip(PUMPS, (first, second)):
             for k, case in enumerate(("lock", "up", "dn")):
-                out[(setting, vc, extra, case)] = found[(name, f"{k}_{pump}")]["charge"]
-    return out
+                charges[(setting, vc, extra, case)] = found[(name, f"{k}_{pump}")]["charge"]
+            locked = found[(name, f"0_{pump}")]
+            zero[(setting, pump, vc)] = locked["charge"]
+            for node in SWITCH_NODES:
+                swings[(node, setting, pump, vc)] = locked[node]
+    return charges, zero, swings
 
 
 def offset_points(vdd):
@@ -355,14 +404,60 @@ def dc_figures(rows, settings=tuple(SETTINGS)):
     return {"dc_mismatch_pct": rows[worst]["mismatch_pct"], "dc_mismatch_at": (*worst, rows[worst]["mismatch_vc"])}
 
 
+def headroom_figures(sweeps, settings=tuple(SETTINGS)):
+    """Largest signed shortfall of the up current at vc 1.4 V against 0.9 V over every setting and
+    pump, from the static sweeps keyed (setting, pump)."""
+    keys = [(setting, pump) for setting in settings for pump in PUMPS]
+    require(sweeps, keys, "up current sweep")
+    rows = {key: headroom_row(sweeps[key]) for key in keys}
+    worst = max(rows, key=lambda key: rows[key]["headroom_pct"])
+    return {"headroom_pct": rows[worst]["headroom_pct"], "headroom_at": worst, "rows": rows}
+
+
+def zero_error_figures(charges, settings=tuple(SETTINGS), vcs=VC_PULSED):
+    """Charge a cycle at the lock width, largest in magnitude over every setting, pump and vc,
+    from charges keyed (setting, pump, vc)."""
+    keys = [(setting, pump, vc) for setting in settings for pump in PUMPS for vc in vcs]
+    require(charges, keys, "charge at the lock width")
+    if not all(np.isfinite(charges[key]) for key in keys):
+        raise BudgetError("a charge at the lock width is not a number")
+    worst = max(keys, key=lambda key: abs(charges[key]))
+    return {"zero_error_charge_fc": 1e15 * abs(charges[worst]), "zero_error_charge_signed_fc": 1e15 * charges[worst],
+            "zero_error_charge_at": worst}
+
+
+def switch_node_figures(swings, settings=tuple(SETTINGS), vcs=VC_PULSED):
+    """Largest last-cycle swing of either switch node over every setting, pump and vc, and the
+    largest of each node, from swings keyed (node, setting, pump, vc)."""
+    keys = {node: [(node, setting, pump, vc) for setting in settings for pump in PUMPS for vc in vcs]
+            for node in SWITCH_NODES}
+    require(swings, [key for node in SWITCH_NODES for key in keys[node]], "switch node swing")
+    if not all(np.isfinite(swings[key]) and swings[key] >= 0 for node in SWITCH_NODES for key in keys[node]):
+        raise BudgetError("a switch node swing is negative or not a number")
+    largest = {node: max(keys[node], key=swings.get) for node in SWITCH_NODES}
+    worst = max(largest.values(), key=swings.get)
+    return {"switch_node_swing_mv": 1e3 * swings[worst], "switch_node_swing_at": worst,
+            "largest": {node: (1e3 * swings[key], key) for node, key in largest.items()}}
+
+
 # REPORT
 
-def report(static, gain, pulse, offset, offsets, swings, vdd):
+def report(static, gain, pulse, offset, offsets, swings, vdd, headroom, zero, nodes):
     lines = ["# static currents at vc 0.9 V and the worst DC mismatch over vc 0.4 to 1.4 V",
              "# setting  pump  up_ua  dn_ua  mismatch_pct  at_vc"]
     for (setting, pump), row in sorted(static.items()):
         lines.append(f"# {setting:7s} {pump:5d} {row['up_09_ua']:6.2f} {row['dn_09_ua']:6.2f} "
                      f"{row['mismatch_pct']:12.2f} {row['mismatch_vc']:6.2f}")
+    lines += [f"# up current at vc {HEADROOM_VCS[0]} and {HEADROOM_VCS[1]} V and its shortfall at the second",
+              "# setting  pump  up_mid_ua  up_top_ua  headroom_pct"]
+    for (setting, pump), row in sorted(headroom["rows"].items()):
+        lines.append(f"# {setting:7s} {pump:5d} {row['mid_ua']:10.2f} {row['top_ua']:10.2f} "
+                     f"{row['headroom_pct']:13.3f}")
+    lines += ["# at the lock width: charge a cycle into vc, and the swing of ps and ns over the last cycle",
+              "# setting  pump  vc_v  charge_fc  ps_mv  ns_mv"]
+    for (setting, pump, vc), charge in sorted(zero.items()):
+        node_mv = "  ".join(f"{1e3 * nodes[(node, setting, pump, vc)]:6.2f}" for node in SWITCH_NODES)
+        lines.append(f"# {setting:7s} {pump:5d} {vc:5.2f} {1e15 * charge:10.3f}  {node_mv}")
     lines += [f"# small-signal charge gain over +-{GAIN_ERROR * 1e12:.0f} ps, G/Ip of each pump",
               "# setting  vc_v  " + "  ".join(f"g{p}_ua  g{p}/ip{p}" for p in PUMPS)]
     for setting in SETTINGS:
@@ -403,19 +498,24 @@ def main(argv=None):
         cells = pump_cells(run_cells(), args.cell)
 
         # MEASUREMENTS
-        static = {key: static_row(sweep, vdd) for key, sweep in static_currents(header, cells, work, vdd).items()}
+        sweeps = static_currents(header, cells, work, vdd)
+        static = {key: static_row(sweep, vdd) for key, sweep in sweeps.items()}
         gain = gain_figures(gain_case(header, cells, work, vdd), {key: row["ip"] for key, row in static.items()})
-        pulse = pulse_figures(lone_case(header, cells, work, vdd))
+        lone, zero, nodes = lone_case(header, cells, work, vdd)
+        pulse = pulse_figures(lone)
         offsets, swings = offset_case(header, cells, work, vdd)
         offset = offset_figures(offsets, vdd)
         dc = dc_figures(static)
+        headroom = headroom_figures(sweeps)
+        zero_error = zero_error_figures(zero)
+        switch = switch_node_figures(nodes)
     except (spice.SpiceError, BudgetError, ValueError, KeyError, OSError) as why:
         print(f"pump_budget: {why}", file=sys.stderr)
         return 1
 
     # PRINTED FIGURES
     print(f"# {corner}, vdd {vdd:.3f} V{', pump from ' + args.cell if args.cell else ''}")
-    for text in report(static, gain, pulse, offset, offsets, swings, vdd):
+    for text in report(static, gain, pulse, offset, offsets, swings, vdd, headroom, zero, nodes):
         print(text)
     setting, pump, vc = gain["gain_error_at"]
     print(f"# worst gain error on pump {pump} at {vc:.2f} V, {setting} setting; "
@@ -426,12 +526,24 @@ def main(argv=None):
     print(f"# worst DC mismatch on pump {pump} at {vc:.2f} V, {setting} setting")
     setting, vc, extra = pulse["pulse_mismatch_at"]
     print(f"# worst lone-pulse mismatch at {vc:.2f} V with {extra * 1e12:.0f} ps, {setting} setting")
+    setting, pump = headroom["headroom_at"]
+    print(f"# largest up current shortfall on pump {pump}, {setting} setting")
+    setting, pump, vc = zero_error["zero_error_charge_at"]
+    print(f"# largest charge at the lock width on pump {pump} at {vc:.2f} V, {setting} setting")
+    node, setting, pump, vc = switch["switch_node_swing_at"]
+    print(f"# largest switch node swing on {node} of pump {pump} at {vc:.2f} V, {setting} setting")
+    for node, (value, (_, setting, pump, vc)) in switch["largest"].items():
+        print(f"# largest {node} swing {value:.2f} mV on pump {pump} at {vc:.2f} V, {setting} setting")
     print(f"gain_error_pct = {gain['gain_error_pct']:.4g}")
     print(f"gain_spread_pct = {gain['gain_spread_pct']:.4g}")
     print(f"dummy_offset_mv = {offset['dummy_offset_mv']:.4g}")
     print(f"dummy_far_side_points = {offset['dummy_far_side_points']}")
     print(f"dc_mismatch_pct = {dc['dc_mismatch_pct']:.4g}")
     print(f"pulse_mismatch_pct = {pulse['pulse_mismatch_pct']:.4g}")
+    print(f"headroom_pct = {headroom['headroom_pct']:.4g}")
+    print(f"zero_error_charge_fc = {zero_error['zero_error_charge_fc']:.4g}")
+    print(f"zero_error_charge_signed_fc = {zero_error['zero_error_charge_signed_fc']:.4g}")
+    print(f"switch_node_swing_mv = {switch['switch_node_swing_mv']:.4g}")
 
     # RUN TIME
     spice.print_run_time()

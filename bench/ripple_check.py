@@ -182,11 +182,12 @@ def edge_offsets(data, vdd, period):
     return refs, offsets
 
 
-def run_deck(text, work, name):
-    """One transient in its own folder work/name."""
+def run_deck(text, work, name, progress=None):
+    """One transient in its own folder work/name, its simulated time printed as it runs where
+    progress, a spice.Progress, is given."""
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(text, folder, "ripple")
+    spice.run(text, folder, "ripple", progress=progress)
     return folder
 
 
@@ -252,7 +253,8 @@ def main():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             futures = [pool.submit(run_deck, deck(header, cells, corner, band, period, start_vc, ripple_start, stop,
-                                                  frequency=frequency, ripple_pp=pp), work, name)
+                                                  frequency=frequency, ripple_pp=pp), work, name,
+                                   spice.Progress(f"ripple {args.corner} {label} {name}", stop))
                        for name, pp in runs.items()]
             for future in futures:
                 future.result()

@@ -13,8 +13,6 @@ xpdummy dummy upt ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as
 xnout vc dnt ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, drop tracked by replica
 xndummy dummy dnb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xnout
 xnsink ns nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 trimmed sink fingers, gm/ID 12, nfet table at L 0.5
-xnfixcas ns vc nsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gated by vc, off near vss
-xnfix nsf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 fixed sink fingers, each mirroring xnfixdiode
 cwps ps vss 2f $ wire load
 cwns ns vss 2f $ wire load
 cwdummy dummy vss 1f $ wire load
@@ -42,8 +40,6 @@ xnrswitch2 rn1 vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnrswitch3 rn2 vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrswitch4 rn3 vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnrswitch1
 xnrsink rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink finger
-xnrfixcas rn vc rnf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to one xnfixcas unit
-xnrfix rnf nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed sink finger
 * xrtie and xrtievc are high_po units. With xhigh_po the DC sweep at ss_rclow found a state
 * with vcf at about 2 MV, where that model's resistance turns negative.
 xrtie rep vc vss sky130_fd_pr__res_high_po_0p35 l=147 $ 147 kohm at tt, trades rep lag against mismatch
@@ -53,24 +49,34 @@ xfloorvc vdd nbias vcf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 cwrep rep vss 1f $ wire load
 cwvcf vcf vss 1f $ wire load
 cwnbias nbias vss 2f $ wire load
-xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole; holds nbias against vc and switch coupling
+xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, dominant pole; holds nbias against vc and switch coupling
+* With 0.2 pF and no fixed sink the dummy and the matching loop swung together in the
+* wide setting at ff_cold.
 
-* FIXED SINK
-* The matching loop turns the trimmed sink off once the source has no headroom, so a node at
-* the top rail would see no down current. The fixed fingers keep about half the nominal sink there.
-* Their cascodes are gated by vc and cut them off near vss, where their drain load on ns slowed
-* the climb from the preset (vc 0.27 V against 0.34 V after 22 cycles at tt). The replica holds
-* one fixed finger and cascode, so the loop trims the sink to the source at every vc.
-xpfixref nfix ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger's width, about 0.45 of its current
-xnfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
-xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds nfix against ns coupling
-cwnfix nfix vss 2f $ wire load
-cwnsf nsf vss 2f $ wire load
+* KNEE REFERENCE
+* Above the window the source loses its current, and a matching loop that followed vc there
+* would turn the sink off with it. knee is the vc at which a copy of the replica's up path,
+* a source finger behind four series switches, still carries a quarter of a finger. The
+* amplifier's second pair sees the lower of vc and knee, so above knee the sink stays matched
+* to the source at knee, and the tie current into rep adds to it as vc rises. Nothing of this
+* touches ps, ns or vc, and it is idle inside the window.
+* The pair picks the lower input softly, so knee sits 0.15 to 0.2 V above the window. A lower
+* knee moved the match at vc 1.4 V, and a higher one lost the rail rows at ff_cold.
+xpknee kp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ source finger
+xpkswitch1 kp1 vss kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xpkswitch2 kp2 vss kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xpkswitch3 kp3 vss kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xpkswitch4 knee vss kp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xprswitch1
+xpkneeref nknee ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 0.3 of a source finger's width, about 0.45 of its current
+xnkneediode nknee nknee vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to a sink finger
+xnkneeload knee nknee vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xnkneediode's width
+cwknee knee vss 1f $ wire load
 
 * MATCHING AMPLIFIER
 * Two PMOS pairs share the output. The first sees rep and vc directly and covers
 * vc up to about 0.7 V, the second sees them shifted down by matched source
-* followers and covers the rest. An NMOS pair is not used, because its tail would
+* followers and covers the rest. xmpinknee beside xmpin4 makes the second pair's vc
+* side follow the lower of vc and knee. An NMOS pair is not used, because its tail would
 * rise above nbias at the top of the range.
 xmptail mtp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ tail
 xmpin1 mpd rep mtp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
@@ -86,6 +92,9 @@ xmpin3 mpd2 repshift mtp2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 p
 xmpin4 nbias vcshift mtp2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
 xmnload3 mpd2 mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xmnload4 nbias mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xmfollowknee vdd knee kneeshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xmfollowrep
+xmsinkknee kneeshift nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the tail current
+xmpinknee nbias kneeshift mtp2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beside xmpin4, takes the tail above knee
 
 * DUMMY BUFFER
 * Two stages. Complementary input pairs, because neither pair alone covers vc
@@ -100,6 +109,10 @@ xmnload4 nbias mpd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * The buffer follows vcb, which xfloorbuf holds above 0.10 to 0.17 V. With vc
 * near vss the sink cannot take the source current, and holding dummy at vc
 * would leave the drive node at its rail when the preset opens.
+* xbpout runs at the current density of the pfet loads, so drive idles near bnd and the nfet
+* pair's drains sit alike at the top of the window, where that pair alone carries the loop.
+* With drive 70 to 115 mV under bnd the pair took 12 to 23 mV of offset at vc 1.4 V. The long
+* nfet mirror does the same for the pfet pair at the bottom of the window.
 xbntail btn nb vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ 6 uA tail
 xbnin1 bnd dummy btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
 xbnin2 drive vcb btn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 22, nfet table at L 0.5
@@ -108,10 +121,10 @@ xbpload2 drive bnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=
 xbptail btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 6 uA tail
 xbpin1 bpd dummy btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
 xbpin2 drive vcb btp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, pfet table at L 0.5
-xbnload1 bpd bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xbnload2 drive bpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xbnout dummy drive vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ class AB, about 6 uA idle at vc 0.9 V
-xbpout dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=1 ad=2.923 as=2.923 pd=20.74 ps=20.74 $ three times xbnout's width
+xbnload1 bpd bpd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ mirror load, long so that bpd sits near drive
+xbnload2 drive bpd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ mirror load
+xbnout dummy drive vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ class AB, about 6 uA idle at vc 0.9 V
+xbpout dummy drive vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ current density of xbpload1 at idle, so drive sits near bnd
 xcc ccz drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.51 pF
 * xrz and xrbuf are high_po, not xhigh_po. ccz and vcb reach DC only through them, and the
 * xhigh_po model turns negative past about 20 V across a short unit, where the operating point settled.
@@ -134,7 +147,7 @@ xpupt upt upa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnupg upg vdd up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matching gate, always on
 xpupg upg vss up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matching gate, always on
 xnupb upb upg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives xpout
-xpupb upb upg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release; L 0.19 brings the charge at zero error from -3 fC to under 1 fC
+xpupb upb upg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release; L 0.19 brings the lock setting's charge at zero error from -3 fC to under 1 fC
 xndna dna dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light pump input
 xpdna dna dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light pump input
 xndnt dnt dna vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives xnout

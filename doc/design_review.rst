@@ -587,8 +587,11 @@ those runs.
      - high
      - A better circuit and a model that follows it land in the same change. The model's climb
        follows the state of the pump, not the time since the release.
-     - Not covered yet. The pump with still switch nodes (the plan's section of that name) is not
-       built; the settling row at three corners and the pump rows will cover it.
+     - The second round is the committed pump, with the model's climb fitted on a climb that
+       follows the model's own and a shortfall that builds up, holds and ends (the note on the climb
+       from the presets): the settling row at three corners in CI, 4.2, 14.6 and 1.2%, and the pump
+       rows beside it. The climb still follows the time since the release; three forms tied to the
+       pump's state are recorded there and were not kept.
    * - V2
      - The kick bench's Q and fn at ff_cold moved by a factor of two with ngspice's largest step
        (Q 1.163, 0.626 and 0.783 at 20, 10 and 5 ps). ngspice's default chgtol of 10 fC is far above
@@ -611,15 +614,17 @@ those runs.
      - high
      - Switches that stay saturated when on, so that the switch nodes stand still and the off
        branch needs no follower (the plan's section "The pump with still switch nodes").
-     - Not covered yet. The coupling, residual and loop-two rows at three corners stay on the
-       pending list until that pump is built.
+     - Not covered. The pump with still switch nodes is not built, since its sizing note puts the
+       loop at about 4.99 mW at tt (W1); the coupling, residual, loop-two and switch-node rows at
+       three corners stay on the pending list with the second round's figures.
    * - V4
      - The gain rows miss only in the wide setting at vc 1.3 V (charge gain 0.84 of Ip at tt, 0.78
        at ss_hot), where twice the current flows through the same fingers.
      - medium
      - The wide setting switches in more fingers at the same current density.
-     - Not covered yet. The gain rows in both settings at three corners, with the pump with still
-       switch nodes.
+     - Not covered. The wide setting still doubles the current in the same fingers; the gain,
+       headroom and zero-error-charge rows in both settings at three corners stay on the pending
+       list.
    * - V5
      - The committed tt fit put pump two's dummy on 650 fF and damping 0.99, where the loop bench's
        own fit found 41.6 fF and 0.35. The fit started from one point and checked no misfit, and the
@@ -675,6 +680,67 @@ those runs.
      - The note on decks started at the transistors' lock (doc/notes/loop-lock-start.md), where the
        quiet kick run holds its cycle means to 0.3 mV; tests/test_lockstate.py and
        tests/test_measure.py; the kick and loop benches in CI.
+
+Review of the plan for the pump with still switch nodes
+--------------------------------------------------------
+
+The plan's section on a pump with still switch nodes was read by one reviewer with the pump cell, its
+note and the sizing tables beside it, and no simulation; each figure below is a hand calculation
+from the kit's gm/ID tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A pfet switch saturated at 0.15 V with 224 uA needs about 143 um and 123 fF of gate, some
+       0.36 mW for both pumps swinging 0.9 V, against about 0.15 mW left under the 5 mW row.
+     - high
+     - The up path is sized from the headroom row first, with reduced swing at both ends, and a
+       sizing note closes the power at tt before any deck; if it does not close inside 4.9 mW, the
+       second round is built with the model mended (V1).
+     - doc/notes/cpump-still-switch-sizing.md with sizing/switch_charge.py (gate charge, off level
+       and the switch's source against its drain for six switches at tt): the share row asks an up
+       switch of 0.2 to 0.25 um, and two such pumps put the loop at 4.99 to 5.02 mW at tt in band 3,
+       so the second round was built; the power row in CI (4.936 mW at tt).
+   * - W2
+     - ps sits at the on rail plus the switch's Vsg, so a rail step at switch-on is a fixed charge on
+       every pulse, about 2 fC in the wide setting.
+     - high
+     - The droop row, δp·C_ps − δn·C_ns at most 0.3 fC a pulse in both settings, with the rail
+       capacitor sized for the wide setting.
+     - Not built: the second round has no on-level rails (signoff/pending, still-switch-pump).
+   * - W3
+     - The off level carries Ip times the error, about 450 fC a cycle for a lone pulse in the wide
+       setting, not only the mismatch.
+     - high
+     - A class AB follower of a fixed reference that returns the wide current within a cycle, and a
+       row on the off level, ps and ns in range during the climb and the rail runs.
+     - Not built (signoff/pending, still-switch-pump). The second round's dummy buffer is class AB
+       and its floor holds it near vss; pump_switch_nodes measures ps and ns at the lock width.
+   * - W4
+     - At the top of the window the match and the rail rule cannot both hold with a replica at vc.
+     - high
+     - The replica is referenced to the fixed off level, the on rail follows a replica of source and
+       switch, and the headroom row asks the up current within 2% at vc 1.4 V at ss_hot with 1.71 V.
+     - In part. The second round's knee reference keeps the sink matched above the window (DC
+       mismatch 3.84% at worst); pump_headroom in CI gives 6.2 to 41.1% and pump_rail_rate -0.133 to
+       0.011, both on the pending list.
+   * - W5
+     - Extra switch fingers on the same drivers double their load in the wide setting and could step
+       the charge at zero error by several fC when wide drops.
+     - medium
+     - Each finger group with its own driver, gated at its input, the extra fingers switched at
+       their sources; rows on the charge at zero error in both settings and on lock held through
+       the drop of wide.
+     - pump_zero_error_charge in CI: within 0.81 fC in the lock setting at tt and 6.2 to 6.8 fC in
+       the wide setting, on the pending list; the drop of wide in make coldstart at three corners
+       (doc/notes/cold-start.md).
 
 Review of the convergence work and of the plan's CPU time
 ---------------------------------------------------------

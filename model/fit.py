@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.tables import check, release_shape
+from model.loop import lock_point, run_from
+from model.tables import Pump, Tables, check, load_fit, release_shape
 from sim import line, netlist, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,24 +45,6 @@ def committed_fit(corner, folder=ROOT / "model" / "fits"):
     if changed:
         raise spice.SpiceError(f"model/fits/{corner}.json is older than {', '.join(changed)}: run make fits")
     return fit
-
-
-def load_fit(fit):
-    """A fit from a path or a dict, checked for every table the model reads."""
-    if isinstance(fit, dict):
-        data = fit
-    else:
-        path = Path(fit)
-        if not path.is_file():
-            raise FileNotFoundError(f"no fit file {path}")
-        data = json.loads(path.read_text())
-    for key in ("generator", "corner", "sources"):
-        if key not in data:
-            raise ValueError(f"fit has no {key}")
-    check(data)
-    if data.get("cold"):
-        check(data["cold"])
-    return data
 
 
 # PUMP BENCH
@@ -190,29 +173,48 @@ def cycle_charge(time, current, errors):
 
 # CLIMB BENCH
 
-# The error steps down as it does in the loop's climb, so that the fit sees the pump at more
-# than one rate of climb.
-CLIMB_ERRORS = np.array([-300, -200, -150, -100, -60]) * 1e-12
-CLIMB_GROUP = 6               # cycles at each error
+# The feedback edge of each cycle after the release is the error of the model's own climb from
+# the presets (the fit's line, pump and node tables, with no shortfall or dummy terms), so that the
+# pump climbs as it does in the loop. A fixed schedule of -300 to -60 ps that fell in steps left the
+# node at ss_hot for 24 ns near 0.35 V with small errors, a shortfall that lasted past 60 ns where
+# the loop's had gone by 55 ns, and the model settled 40% slow (doc/notes/model-preset-climb.md).
+CLIMB_CYCLES = 30
+CLIMB_LIMIT = 0.45 * PERIOD   # of a schedule's error, so that every feedback edge keeps its cycle
 CLIMB_RELEASE = 5.5e-9        # arm while feedback is low, just ahead of its edge, as in the loop
 CLIMB_TOP = 1.5               # cycles above this vc are left out, as the lock window ends at 1.3 V
-RELEASE_TAUS = np.geomspace(0.5e-9, 100e-9, 121)
-RELEASE_RISES = np.concatenate(([0.0], np.geomspace(1e-9, 100e-9, 41)))
+RELEASE_ENDS = np.concatenate(([0.0], np.geomspace(0.5e-9, 150e-9, 61)))
+RELEASE_WIDTHS = np.geomspace(0.5e-9, 30e-9, 25)
+RELEASE_RISES = np.concatenate(([0.0], np.geomspace(1e-9, 100e-9, 31)))
 CLIMB_SCALES = {1: 1.0, 2: 0.5}  # each pump's climb error against loop one's
 
 
-def climb_errors(scale=1.0):
-    """Phase error of each cycle after the release."""
-    return np.repeat(CLIMB_ERRORS, CLIMB_GROUP) * scale
+def loop_climb(fit, band, fref=500e6, cycles=CLIMB_CYCLES):
+    """pfd1 error of the model's first cycles after arm from the presets in band, from a fit
+    whose pump tables and node totals are done, with its shortfall and dummy terms left out."""
+    pumps = {name: {key: value for key, value in fit[name].items() if key not in ("release", "dummy")}
+             for name in ("pump1", "pump2", "pump1_wide", "pump2_wide")}
+    bare = dict(fit, **pumps, generator="climb schedule", sources={})
+    run = run_from(bare, fref, band, 0.0, 0.0, CLIMB_RELEASE, cycles + 1)
+    errors = np.asarray(run["error"][:cycles], dtype=float)
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise ValueError(f"the model's climb gives {errors.size} of {cycles} cycles")
+    return errors
 
 
-def climb_deck(header, cells, vdd, load, scale=1.0):
+def climb_errors(schedule, scale=1.0):
+    """Phase error of each cycle after the release: the schedule times scale, within CLIMB_LIMIT."""
+    errors = np.asarray(schedule, dtype=float)
+    if errors.ndim != 1 or errors.size < 6 or not np.all(np.isfinite(errors)):
+        raise ValueError("a climb schedule needs six or more finite errors")
+    return np.clip(errors * scale, -CLIMB_LIMIT, CLIMB_LIMIT)
+
+
+def climb_deck(header, cells, vdd, load, schedule, scale=1.0):
     """Loop one's detector and pump as in pump_deck, but into a free node of the node total at
     the lock point, presets released and detector armed at CLIMB_RELEASE, and the feedback
-    leading by the steps of CLIMB_ERRORS times scale. A zero-volt source meters the pump's
-    output."""
+    leading by the schedule's errors times scale. A zero-volt source meters the pump's output."""
     before = int(np.floor(CLIMB_RELEASE / PERIOD))
-    errors = climb_errors(scale)
+    errors = climb_errors(schedule, scale)
     fb_wave, _ = feedback_wave([errors[0]] * before + list(errors) + [errors[-1]], vdd)
     stop = (before + len(errors) + 1.5) * PERIOD
     ramp = CLIMB_RELEASE - 100e-12
@@ -264,12 +266,12 @@ quit
 """
 
 
-def climb_cycles(time, vc, current, release=CLIMB_RELEASE, top=CLIMB_TOP):
-    """vc at the start of each cycle after release and the charge into the node over that
-    cycle, the window centred on its reference edge as in cycle_charge."""
+def climb_cycles(time, vc, current, count=CLIMB_CYCLES, release=CLIMB_RELEASE, top=CLIMB_TOP):
+    """vc at the start of each of count cycles after release and the charge into the node over
+    that cycle, the window centred on its reference edge as in cycle_charge."""
     starts, charges = [], []
     first = int(np.floor(release / PERIOD)) + 1
-    for k in range(first, first + len(climb_errors())):
+    for k in range(first, first + count):
         edge = k * PERIOD
         inside = (time >= edge - PERIOD / 2) & (time <= edge + PERIOD / 2)
         if np.count_nonzero(inside) < 3:
@@ -284,43 +286,46 @@ def climb_cycles(time, vc, current, release=CLIMB_RELEASE, top=CLIMB_TOP):
     return np.array(starts), np.array(charges)
 
 
-def fit_release(charges, held, period=PERIOD, taus=RELEASE_TAUS, rises=RELEASE_RISES):
+def fit_release(charges, held, period=PERIOD, ends=RELEASE_ENDS, widths=RELEASE_WIDTHS, rises=RELEASE_RISES):
     """Charge a cycle that the pump loses after the presets open, from a climb.
 
-    The shortfall of cycle k against the held table is taken as
-    charge * exp(-k period / tau) * (1 - exp(-k period / rise)): the matching loop and the dummy
-    buffer start from where the presets left them, the shortfall builds up while nbias swings
-    past its working value (rise) and then decays as they recover (tau). A rise of 0 is a plain
-    exponential. For each tau and rise on the grids the charge follows by least squares, and the
-    pair of the smallest misfit is kept. Returns charge (C), tau (s), rise (s) and the rms misfit
-    (C)."""
+    The shortfall of cycle k against the held table is taken as charge * release_shape(k period,
+    end, width, rise): it builds up over rise, holds, and ends near end. The transistor loop's own
+    shortfall at ss_hot holds for 15 to 30 ns and has gone by about 55 ns, where an exponential
+    decay fitted on a climb left 4 to 8 fC a cycle from 45 to 65 ns. For each end, width
+    and rise on the grids the charge follows by least squares, and the set of the smallest misfit
+    is kept. Returns charge (C), end, width and rise (s) and the rms misfit (C)."""
     charges, held = (np.asarray(a, dtype=float) for a in (charges, held))
     if charges.shape != held.shape or charges.size < 6:
         raise ValueError("climb charges and held charges differ in length or are too few")
     if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(held))):
         raise ValueError("climb cycles hold a missing value")
     shortfall = held - charges
-    cycles = np.arange(1, charges.size + 1)
+    elapsed = np.arange(1, charges.size + 1) * period
     best = None
-    for tau in taus:
-        for rise in rises:
-            shape = release_shape(cycles * period, tau, rise)
-            charge = float(shape @ shortfall / (shape @ shape))
-            misfit = float(np.sqrt(np.mean((shortfall - charge * shape) ** 2)))
-            if best is None or misfit < best[3]:
-                best = (charge, float(tau), float(rise), misfit)
-    return dict(zip(("charge", "tau", "rise", "misfit"), best))
+    for end in ends:
+        for width in widths:
+            for rise in rises:
+                shape = release_shape(elapsed, end, width, rise)
+                norm = float(shape @ shape)
+                if norm == 0:
+                    continue
+                charge = float(shape @ shortfall / norm)
+                misfit = float(np.sqrt(np.mean((shortfall - charge * shape) ** 2)))
+                if best is None or misfit < best[4]:
+                    best = (charge, float(end), float(width), float(rise), misfit)
+    return dict(zip(("charge", "end", "width", "rise", "misfit"), best))
 
 
-def climb_release(header, cells, work, vdd, pump, load, scale=1.0):
+def climb_release(header, cells, work, vdd, pump, load, schedule, scale=1.0):
     """Shortfall of the pump after the presets open, fitted from the climb run against the held
     table."""
-    from model.tables import Pump
-    spice.run(climb_deck(header, cells, vdd, load, scale), work, "climb")
+    spice.run(climb_deck(header, cells, vdd, load, schedule, scale), work, "climb")
     data = spice.read_wrdata(Path(work) / "climb.txt")
-    starts, charges = climb_cycles(data["time"], data["v(vc1)"], data["iout"])
+    errors = climb_errors(schedule, scale)
+    starts, charges = climb_cycles(data["time"], data["v(vc1)"], data["iout"], len(errors))
     table = Pump(pump)
-    errors = climb_errors(scale)[:len(starts)]
+    errors = errors[:len(starts)]
     held = [table.charge(v, e) + table.leak(v) * table.period for v, e in zip(starts, errors)]
     release = fit_release(charges, held)
     release.update(load=load, error=errors.tolist(), vc=starts.tolist(), climb=charges.tolist(), held=held)
@@ -720,7 +725,6 @@ def fit_corner(corner, work, generator, supply=True):
     fit["pump1"] = fit["pump2"] = pump
     fit["pump1_wide"] = fit["pump2_wide"] = wide
 
-    from model.loop import lock_point
     band, vc1, vc2 = lock_point({**fit, "nodes": {"vcs": [0, 1], "c1": [1, 1], "c2": [1, 1]}}, 500e6)
     deck, names = node_deck(header, cells, vdd, band, NODE_VCS)
     c1, c2 = node_totals(spice.run(deck, work / "nodes", "nodes"), names, NODE_VCS)
@@ -730,11 +734,13 @@ def fit_corner(corner, work, generator, supply=True):
     # moves. Loop two's detector sees only the second half's share of the line's deficit, about
     # half of loop one's error, so pump two climbs at half the error. The dummy follower is
     # measured at each pump's own lock point.
+    schedule = loop_climb(fit, band)
+    fit["climb_schedule"] = {"band": band, "errors": schedule.tolist()}
     calls = {}
     for which, (vc, totals) in enumerate(((vc1, c1), (vc2, c2)), start=1):
         load = float(np.interp(vc, NODE_VCS, totals))
         calls[f"climb{which}"] = (climb_release, header, cells, work / f"climb{which}", vdd, pump, load,
-                                  CLIMB_SCALES[which])
+                                  schedule, CLIMB_SCALES[which])
         calls[f"step{which}"] = (pump_step, header, cells, work / f"step{which}", vdd, round(vc, 3))
     second = spice.parallel(calls)
     for which in (1, 2):
@@ -770,8 +776,6 @@ def rates(wn1, wn2):
 def figures(fit, fref=500e6):
     """Loop numbers at the lock point: K, Ip and C of each loop, WN1, WN2, fn and Q in the lock
     setting and with wide high, and fn with both nodes at each window edge."""
-    from model.loop import lock_point
-    from model.tables import Tables
     tables = Tables(fit)
     band, vc1, vc2 = lock_point(fit, fref)
 

@@ -2,8 +2,7 @@ import heapq
 
 import numpy as np
 
-from model.fit import load_fit
-from model.tables import Tables
+from model.tables import Tables, load_fit
 from sim import measure
 
 CELLS = 8

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 
 REQUIRED = {
@@ -44,10 +47,11 @@ def check(fit):
             raise ValueError(f"{name} leak has {len(pump['leak'])} points for {len(pump['vcs'])} vc")
         release = pump.get("release")
         if release is not None:
-            values = [release.get(key) for key in ("charge", "tau")] + [release.get("rise", 0.0)]
-            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[1] <= 0 \
-                    or values[2] < 0:
-                raise ValueError(f"{name} release needs a finite charge, a positive tau and a rise of 0 or more")
+            values = [release.get(key) for key in ("charge", "end", "width", "rise")]
+            if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values) or values[1] < 0 \
+                    or values[2] <= 0 or values[3] < 0:
+                raise ValueError(f"{name} release needs a finite charge, an end of 0 or more, a positive "
+                                 f"width and a rise of 0 or more")
         dummy = pump.get("dummy")
         if dummy is not None:
             values = [dummy.get(key) for key in DUMMY]
@@ -62,6 +66,24 @@ def check(fit):
         if c.shape != (len(nodes["vcs"]),) or not np.all(c > 0):
             raise ValueError(f"node total {key} is missing or not positive")
     return fit
+
+
+def load_fit(fit):
+    """A fit from a path or a dict, checked for every table the model reads."""
+    if isinstance(fit, dict):
+        data = fit
+    else:
+        path = Path(fit)
+        if not path.is_file():
+            raise FileNotFoundError(f"no fit file {path}")
+        data = json.loads(path.read_text())
+    for key in ("generator", "corner", "sources"):
+        if key not in data:
+            raise ValueError(f"fit has no {key}")
+    check(data)
+    if data.get("cold"):
+        check(data["cold"])
+    return data
 
 
 class Line:
@@ -93,13 +115,13 @@ class Line:
         return float(np.interp(vc, self.vcs, self.tg_rise[band]))
 
 
-def release_shape(elapsed, tau, rise):
-    """Shape of a pump's shortfall against the time since the presets opened: it builds up while
-    nbias swings past its working value (rise) and decays as the pump recovers (tau). A rise of
-    0 is a plain exponential."""
+def release_shape(elapsed, end, width, rise):
+    """Shape of a pump's shortfall against the time since the presets opened: it builds up
+    linearly over rise (at once for a rise of 0), holds while the matching loop and the dummy
+    buffer catch up with vc, and ends near end over about width."""
     elapsed = np.asarray(elapsed, dtype=float)
-    build = 1.0 if rise == 0 else 1 - np.exp(-elapsed / rise)
-    return np.exp(-elapsed / tau) * build
+    build = 1.0 if rise == 0 else np.minimum(elapsed / rise, 1.0)
+    return build / (1 + np.exp(np.clip((elapsed - end) / width, -700, 700)))
 
 
 class Pump:
@@ -125,7 +147,8 @@ class Pump:
         self.dummy_floor = float(dummy.get("floor", 0.0))
         release = pump.get("release") or {}
         self.release_charge = float(release.get("charge", 0.0))
-        self.release_tau = float(release.get("tau", 1.0))
+        self.release_end = float(release.get("end", 0.0))
+        self.release_width = float(release.get("width", 1.0))
         self.release_rise = float(release.get("rise", 0.0))
 
     def _row(self, vc):
@@ -168,7 +191,8 @@ class Pump:
     def release(self, elapsed):
         """Charge a cycle lost elapsed seconds after the presets open, while the matching loop
         and the dummy buffer recover from the state the presets left them in."""
-        return self.release_charge * release_shape(elapsed, self.release_tau, self.release_rise)
+        return self.release_charge * float(release_shape(elapsed, self.release_end, self.release_width,
+                                                         self.release_rise))
 
     def sharing(self, vc, dummy):
         """Charge into vc a cycle from the switch nodes, which swing between vc and dummy."""

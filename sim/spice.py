@@ -1,6 +1,9 @@
+import io
+import math
 import os
 import re
 import subprocess
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -198,8 +201,76 @@ def cells_netlist():
     return EXTRACTED.read_text() + "\n" + schematic_cells(others)
 
 
-def run(deck, workdir, name):
-    """Run one deck in batch mode; raise SpiceError on any failure."""
+# PROGRESS OF LONG DECKS
+# During a tran ngspice prints " Reference value :  4.12000e-07" and a carriage return about every
+# quarter second of its CPU, but only at the time points that it stores, so a deck with a tstart
+# (the lock run of make locks) reports nothing before its tstart. norefvalue, which
+# sim/ngspice/.spiceinit sets, stops these lines and is never cleared once set, so a run with
+# progress reads a copy of the start-up file without it.
+REFERENCE = re.compile(r" Reference value : *([^\r\n]*)\r")
+PROGRESS_LINE = re.compile(r"^\S.*: \d+\.\d of \d+\.\d ns simulated, \d+ min$")
+PROGRESS_INTERVAL = 60.0
+
+
+def simulated_time(text):
+    """The last simulated time, in seconds, that a piece of ngspice's output reports, or None."""
+    for value in reversed(REFERENCE.findall(text)):
+        try:
+            seconds = float(value)
+        except ValueError:
+            continue
+        if math.isfinite(seconds):
+            return seconds
+    return None
+
+
+def _print_flushed(line):
+    print(line, flush=True)
+
+
+class Progress:
+    """Progress lines of one running deck, at most one an interval: its label, the simulated time
+    against the tran's stop, and the minutes since the deck started."""
+
+    def __init__(self, label, stop, interval=PROGRESS_INTERVAL, clock=time.monotonic, write=_print_flushed):
+        self.label = label
+        self.stop = stop
+        self.interval = interval
+        self.clock = clock
+        self.write = write
+        self.start()
+
+    def start(self):
+        self.started = self.printed = self.clock()
+
+    def take(self, text):
+        """A piece of ngspice's output less its reference values; prints a progress line when the
+        piece reports a time and the interval has passed since the last line."""
+        reached = simulated_time(text)
+        if reached is not None:
+            now = self.clock()
+            if now - self.printed >= self.interval:
+                self.printed = now
+                self.write(f"{self.label}: {reached * 1e9:.1f} of {self.stop * 1e9:.1f} ns simulated, "
+                           f"{(now - self.started) / 60:.0f} min")
+        return REFERENCE.sub("", text)
+
+
+def _reporting_init(folder, scratch):
+    """A start-up folder in scratch whose .spiceinit is folder's without norefvalue."""
+    source = Path(folder) / ".spiceinit"
+    lines = source.read_text().splitlines(keepends=True) if source.is_file() else []
+    kept = [line for line in lines if line.split() != ["set", "norefvalue"]]
+    (Path(scratch) / ".spiceinit").write_text("".join(kept))
+    return scratch
+
+
+# BATCH RUNS
+
+def run(deck, workdir, name, progress=None):
+    """Run one deck in batch mode; raise SpiceError on any failure. progress, a Progress, prints
+    the simulated time while the deck runs, and leaves the log and the output returned as they are
+    without it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{name}.sp"
@@ -207,21 +278,39 @@ def run(deck, workdir, name):
     deck_path.write_text(deck)
     environment = dict(os.environ)
     environment.setdefault("SPICE_USERINIT_DIR", str(USERINIT))
-    # The child's own CPU, from wait4, so that decks run side by side in threads are timed apart
-    proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    output = proc.stdout.read()
-    proc.stdout.close()
-    _, status, usage = os.wait4(proc.pid, 0)
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    seconds = usage.ru_utime + usage.ru_stime
+    if progress is None:
+        output, returncode, seconds = _batch(deck_path, environment)
+    else:
+        with tempfile.TemporaryDirectory(prefix="ngspice-init-") as scratch:
+            environment["SPICE_USERINIT_DIR"] = _reporting_init(environment["SPICE_USERINIT_DIR"], scratch)
+            output, returncode, seconds = _batch(deck_path, environment, progress)
     log_path.write_text(output + f"\n* ngspice CPU {seconds:.2f} s\n")
     bad = FATAL.search(output)
-    if proc.returncode != 0 or bad:
-        why = bad.group(0) if bad else f"exit {proc.returncode}"
+    if returncode != 0 or bad:
+        why = bad.group(0) if bad else f"exit {returncode}"
         raise SpiceError(f"{deck_path}: {why}; see {log_path}")
     RUNS.append((str(workdir), name, seconds))
     return output
+
+
+def _batch(deck_path, environment, progress=None):
+    """ngspice's whole output for one deck, its exit code and its own CPU seconds."""
+    # The child's own CPU, from wait4, so that decks run side by side in threads are timed apart
+    proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=progress is None)
+    if progress is None:
+        output = proc.stdout.read()
+        proc.stdout.close()
+    else:
+        # Read untranslated, so that a bare carriage return ends each reference value as it comes;
+        # the newlines are then translated as a text-mode read does.
+        progress.start()
+        with io.TextIOWrapper(proc.stdout, newline="") as stream:
+            output = "".join(progress.take(line) for line in stream)
+        output = output.replace("\r\n", "\n").replace("\r", "\n")
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return output, proc.returncode, usage.ru_utime + usage.ru_stime
 
 
 def cpu_seconds(workdir, name):

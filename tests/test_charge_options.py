@@ -38,7 +38,7 @@ def charge_decks():
         "cold start": coldstart.deck("* header", "* cells", CORNER, T, 1.2e-6, 3e-7),
         "ripple": ripple_check.deck("* header", "* cells", CORNER, 2, T, 0.9, 40e-9, 200e-9),
         "fit pump": fitting.pump_deck("* header", "* cells", 1.8, [0.9], fitting.PUMP_ERRORS)[0],
-        "fit climb": fitting.climb_deck("* header", "* cells", 1.8, 300e-15),
+        "fit climb": fitting.climb_deck("* header", "* cells", 1.8, 300e-15, [-300e-12] * 30),
         "fit step": fitting.step_deck("* header", "* cells", 1.8),
         "pump budget": pump_budget.transient_deck("* header", "* cells", 1.8, pairs, runs, "test"),
         "rail rate": rail_rate.case_deck("* header", "* cells", "wide", 1.9, 20e-12, 100, "case.txt"),

@@ -286,48 +286,51 @@ def test_high_share_fails_without_edges():
 
 # PUMP IN MOTION
 
-def climb(tau, charge, cycles=30, rise=0.0):
-    """Held and climbing charges a cycle of a pump that loses
-    charge * exp(-k T / tau) * (1 - exp(-k T / rise))."""
+def climb(end, width, charge, rise=0.0, cycles=30):
+    """Held and climbing charges a cycle of a pump that loses charge * release_shape(k T)."""
     held = 80e-15 - 2e-15 * np.arange(cycles)
     elapsed = np.arange(1, cycles + 1) * fitting.PERIOD
-    build = 1.0 if rise == 0 else 1 - np.exp(-elapsed / rise)
-    return held - charge * np.exp(-elapsed / tau) * build, held
+    return held - charge * release_shape(elapsed, end, width, rise), held
 
 
-@pytest.mark.parametrize("index, charge", [(40, 50e-15), (90, 30e-15)])
-def test_release_of_a_known_climb(index, charge):
-    tau = fitting.RELEASE_TAUS[index]
-    charges, held = climb(tau, charge)
+@pytest.mark.parametrize("end_index, width_index, charge", [(40, 10, 50e-15), (50, 16, 30e-15)])
+def test_release_of_a_known_climb(end_index, width_index, charge):
+    end, width = fitting.RELEASE_ENDS[end_index], fitting.RELEASE_WIDTHS[width_index]
+    charges, held = climb(end, width, charge)
     release = fitting.fit_release(charges, held)
-    assert release["tau"] == pytest.approx(tau, rel=1e-9)
+    assert release["end"] == pytest.approx(end, rel=1e-9)
+    assert release["width"] == pytest.approx(width, rel=1e-9)
     assert release["rise"] == 0
     assert release["charge"] == pytest.approx(charge, rel=1e-6)
     assert release["misfit"] < 1e-20
 
 
-@pytest.mark.parametrize("tau_index, rise_index", [(80, 20), (60, 30)])
-def test_release_that_builds_up_before_it_decays(tau_index, rise_index):
-    tau, rise = fitting.RELEASE_TAUS[tau_index], fitting.RELEASE_RISES[rise_index]
-    charges, held = climb(tau, 40e-15, rise=rise)
+@pytest.mark.parametrize("end_index, rise_index", [(50, 12), (45, 20)])
+def test_release_that_builds_up_before_it_ends(end_index, rise_index):
+    end, rise = fitting.RELEASE_ENDS[end_index], fitting.RELEASE_RISES[rise_index]
+    width = fitting.RELEASE_WIDTHS[8]
+    charges, held = climb(end, width, 40e-15, rise=rise)
     release = fitting.fit_release(charges, held)
-    assert release["tau"] == pytest.approx(tau, rel=1e-9)
+    assert release["end"] == pytest.approx(end, rel=1e-9)
     assert release["rise"] == pytest.approx(rise, rel=1e-9)
     assert release["charge"] == pytest.approx(40e-15, rel=1e-6)
 
 
-def test_release_shape_builds_then_decays():
-    elapsed = np.array([0.0, 2e-9, 10e-9, 40e-9])
-    plain = release_shape(elapsed, 10e-9, 0.0)
-    assert plain.tolist() == pytest.approx(np.exp(-elapsed / 10e-9).tolist())
-    built = release_shape(elapsed, 10e-9, 5e-9)
+def test_release_shape_builds_holds_and_ends():
+    elapsed = np.array([0.0, 5e-9, 10e-9, 20e-9, 60e-9])
+    plain = release_shape(elapsed, 20e-9, 2e-9, 0.0)
+    assert plain[0] == pytest.approx(1 / (1 + np.exp(-10)))
+    assert plain[3] == pytest.approx(0.5)
+    assert plain[4] < 1e-8
+    built = release_shape(elapsed, 20e-9, 2e-9, 10e-9)
     assert built[0] == 0
-    assert built[2] == pytest.approx(np.exp(-1) * (1 - np.exp(-2)))
+    assert built[1] == pytest.approx(0.5 * plain[1])
+    assert built[2] == pytest.approx(plain[2])
     assert np.all(built <= plain)
 
 
 def test_release_fails_on_short_or_garbled_climbs():
-    charges, held = climb(20e-9, 50e-15)
+    charges, held = climb(20e-9, 3e-9, 50e-15)
     with pytest.raises(ValueError):
         fitting.fit_release(charges[:4], held[:4])
     with pytest.raises(ValueError):
@@ -342,11 +345,11 @@ def test_climb_cycles_of_known_pulses():
     time = np.arange(0, 70e-9, 1e-12)
     current = np.zeros_like(time)
     first = int(fitting.CLIMB_RELEASE / fitting.PERIOD) + 1
-    for k in range(first, first + len(fitting.climb_errors())):
+    for k in range(first, first + fitting.CLIMB_CYCLES):
         current[(time >= k * fitting.PERIOD - 0.3e-9) & (time < k * fitting.PERIOD - 0.1e-9)] = 200e-6
     vc = np.concatenate(([0.0], np.cumsum(current[1:] * np.diff(time)))) / 1e-12
     starts, charges = fitting.climb_cycles(time, vc, current)
-    assert len(starts) == len(fitting.climb_errors())
+    assert len(starts) == fitting.CLIMB_CYCLES
     assert charges == pytest.approx(40e-15, rel=0.01)
     assert starts[:3] == pytest.approx([0.0, 0.04, 0.08], abs=1e-3)
     assert len(fitting.climb_cycles(time, vc, current, top=0.5)[0]) == 13
@@ -365,7 +368,7 @@ def dummy_fit(share, frequency=1.3e8, damping=0.13, floor=0.12, release=None):
 
 
 def test_release_shortfall_slows_only_the_climb_from_the_presets():
-    release = {"charge": 20e-15, "tau": 10e-9}
+    release = {"charge": 20e-15, "end": 20e-9, "width": 2e-9, "rise": 0.0}
     plain = run_from(linear_fit(), FREF, 3, 0.0, 0.0, 4e-9, 200)
     slowed = run_from(dummy_fit(0.0, release=release), FREF, 3, 0.0, 0.0, 4e-9, 200)
     assert slowed["vc1"][5] < plain["vc1"][5] - 0.02
@@ -375,8 +378,11 @@ def test_release_shortfall_slows_only_the_climb_from_the_presets():
     assert held["error"] == pytest.approx(run_from(linear_fit(), FREF, 3, start, start, 4e-9, 20)["error"], abs=1e-15)
 
 
-@pytest.mark.parametrize("release", [{"charge": 1e-14, "tau": 0.0}, {"charge": float("nan"), "tau": 1e-8}, {"tau": 1e-8},
-                                     {"charge": 1e-14, "tau": 1e-8, "rise": -1e-9}])
+@pytest.mark.parametrize("release", [{"charge": 1e-14, "end": 1e-8, "width": 0.0, "rise": 0.0},
+                                     {"charge": float("nan"), "end": 1e-8, "width": 1e-9, "rise": 0.0},
+                                     {"end": 1e-8, "width": 1e-9, "rise": 0.0},
+                                     {"charge": 1e-14, "end": -1e-9, "width": 1e-9, "rise": 0.0},
+                                     {"charge": 1e-14, "end": 1e-8, "width": 1e-9, "rise": -1e-9}])
 def test_garbled_release_fails(release):
     fit = linear_fit()
     fit["pump1"]["release"] = release
@@ -549,11 +555,26 @@ def test_pump_step_runs_the_deck_of_its_setting(tmp_path, monkeypatch, wide, lev
     assert f"\nvwide wide 0 {level}\n" in decks[0]
 
 
-def test_pump_two_climbs_at_half_the_error():
+def test_pump_two_climbs_at_half_the_error_within_the_limit():
     assert fitting.CLIMB_SCALES == {1: 1.0, 2: 0.5}
-    full, half = fitting.climb_errors(), fitting.climb_errors(0.5)
-    assert half.tolist() == pytest.approx((full / 2).tolist())
-    assert np.all(full < 0) and full[0] == pytest.approx(-300e-12)
+    schedule = np.linspace(-1500e-12, -20e-12, 30)
+    full, half = fitting.climb_errors(schedule), fitting.climb_errors(schedule, 0.5)
+    assert full[0] == pytest.approx(-fitting.CLIMB_LIMIT) and full[-1] == pytest.approx(-20e-12)
+    assert half[-1] == pytest.approx(-10e-12) and half[5] == pytest.approx(schedule[5] / 2)
+    for bad in (schedule[:4], [np.nan] * 30, np.zeros((2, 15))):
+        with pytest.raises(ValueError):
+            fitting.climb_errors(bad)
+
+
+def test_climb_schedule_is_the_models_own_climb():
+    fit = dummy_fit(30e-15, release={"charge": 40e-15, "end": 20e-9, "width": 2e-9, "rise": 0.0})
+    band = 3
+    schedule = fitting.loop_climb(fit, band)
+    assert schedule.shape == (fitting.CLIMB_CYCLES,)
+    bare = linear_fit()
+    expected = run_from(bare, FREF, band, 0.0, 0.0, fitting.CLIMB_RELEASE, fitting.CLIMB_CYCLES + 1)["error"]
+    assert schedule == pytest.approx(expected[:fitting.CLIMB_CYCLES], abs=1e-15)
+    assert schedule[0] < schedule[-1] < 0
 
 
 def test_committed_fit_is_refused_when_stale_or_of_another_corner(tmp_path):

@@ -373,6 +373,156 @@ def test_dc_mismatch_picks_the_worst_in_either_order(order):
         bench.dc_figures({})
 
 
+# HEADROOM
+
+def up_sweep(mid=200e-6, slope=-8e-6, dn=210e-6, top=2.0):
+    """Up current flat to vc 0.9 V and sloping by slope (A/V) above it, with a flat dn beside it."""
+    vc = np.round(np.arange(0.0, top + 1e-9, 0.1), 3)
+    iup = mid + slope * np.clip(vc - 0.9, 0, None)
+    return {"vc": vc, "up": iup, "dn": np.full(vc.size, dn)}
+
+
+def test_headroom_known_answer():
+    row = bench.headroom_row(up_sweep())
+    assert row["mid_ua"] == pytest.approx(200.0)
+    assert row["top_ua"] == pytest.approx(196.0)
+    assert row["headroom_pct"] == pytest.approx(2.0)
+    # a rising up current is a negative shortfall, and dn plays no part
+    assert bench.headroom_row(up_sweep(slope=4e-6, dn=100e-6))["headroom_pct"] == pytest.approx(-1.0)
+
+
+def headroom_sweeps(slopes):
+    return {key: up_sweep(slope=slope) for key, slope in slopes.items()}
+
+
+@pytest.mark.parametrize("first, second", [(-6e-6, -12e-6), (-12e-6, -6e-6)])
+def test_headroom_picks_the_largest_in_either_order(first, second):
+    slopes = {("lock", 1): first, ("lock", 2): 0.0, ("wide", 1): 2e-6, ("wide", 2): second}
+    figures = bench.headroom_figures(headroom_sweeps(slopes))
+    assert figures["headroom_pct"] == pytest.approx(3.0)
+    assert figures["headroom_at"] == (("lock", 1) if first < second else ("wide", 2))
+
+
+def test_headroom_keeps_the_sign_of_the_largest():
+    slopes = {("lock", 1): 2e-6, ("lock", 2): 8e-6, ("wide", 1): 12e-6, ("wide", 2): 4e-6}
+    figures = bench.headroom_figures(headroom_sweeps(slopes))
+    assert figures["headroom_pct"] == pytest.approx(-0.5)
+    assert figures["headroom_at"] == ("lock", 1)
+
+
+def test_headroom_fails_on_a_missing_or_garbled_sweep():
+    slopes = {(s, p): -4e-6 for s in bench.SETTINGS for p in bench.PUMPS}
+    assert bench.headroom_figures(headroom_sweeps(slopes))["headroom_pct"] == pytest.approx(1.0)
+    with pytest.raises(bench.BudgetError):
+        bench.headroom_figures({key: value for key, value in headroom_sweeps(slopes).items() if key[0] != "wide"})
+    with pytest.raises(bench.BudgetError):
+        bench.headroom_figures(headroom_sweeps(slopes), ("lock", "fast"))
+    garbled = [up_sweep(), up_sweep(), up_sweep(top=1.3), up_sweep(mid=0.0, slope=0.0)]
+    garbled[0]["up"][9] = np.nan
+    garbled[1]["up"] = garbled[1]["up"][:-1]
+    for sweep in garbled:
+        with pytest.raises(bench.BudgetError):
+            bench.headroom_row(sweep)
+
+
+# ZERO-ERROR CHARGE
+
+def lock_charges(changes=None, value=0.3e-15, settings=("lock", "wide")):
+    out = {(s, p, vc): value for s in settings for p in bench.PUMPS for vc in bench.VC_PULSED}
+    out.update(changes or {})
+    return out
+
+
+def test_zero_error_charge_known_answer():
+    figures = bench.zero_error_figures(lock_charges({("wide", 2, 1.4): -0.8e-15}))
+    assert figures["zero_error_charge_fc"] == pytest.approx(0.8)
+    assert figures["zero_error_charge_signed_fc"] == pytest.approx(-0.8)
+    assert figures["zero_error_charge_at"] == ("wide", 2, 1.4)
+    assert bench.zero_error_figures(lock_charges())["zero_error_charge_signed_fc"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, second", [(0.6e-15, -0.9e-15), (-0.9e-15, 0.6e-15)])
+def test_zero_error_charge_picks_the_largest_magnitude_in_either_order(first, second):
+    figures = bench.zero_error_figures(lock_charges({("lock", 1, 0.4): first, ("lock", 2, 0.4): second}))
+    assert figures["zero_error_charge_fc"] == pytest.approx(0.9)
+    assert figures["zero_error_charge_signed_fc"] == pytest.approx(-0.9)
+    assert figures["zero_error_charge_at"] == ("lock", 1 if first < 0 else 2, 0.4)
+
+
+def test_zero_error_charge_fails_on_a_missing_or_garbled_charge():
+    with pytest.raises(bench.BudgetError):
+        bench.zero_error_figures(lock_charges(settings=("lock",)))
+    with pytest.raises(bench.BudgetError):
+        bench.zero_error_figures({key: value for key, value in lock_charges().items() if key[2] != 0.9})
+    with pytest.raises(bench.BudgetError):
+        bench.zero_error_figures(lock_charges({("lock", 2, 0.9): np.nan}))
+
+
+# SWITCH NODES
+
+def node_record(bumps, cycles=4, step=10e-12):
+    """ps near vdd with a dip of bumps[k] volts in cycle k, each cycle from 0.25 ns on."""
+    time = np.arange(0, (cycles + 0.25) * PERIOD + step / 2, step)
+    voltage = np.full(time.size, 1.7)
+    for k, bump in enumerate(bumps):
+        start = 0.25e-9 + k * PERIOD
+        voltage[(time > start + 0.5e-9) & (time < start + 0.7e-9)] -= bump
+    return time, voltage
+
+
+def test_last_cycle_swing_reads_only_the_last_cycle():
+    assert bench.last_cycle_swing(*node_record([0.08, 0.05, 0.06, 0.012])) == pytest.approx(0.012)
+    time, voltage = node_record([0.0] * 4)
+    # a ramp over the last cycle alone: the ends come from the record between samples
+    ramp = voltage + 0.02 * np.clip((time - 6.25e-9) / PERIOD, 0, None)
+    assert bench.last_cycle_swing(time, ramp) == pytest.approx(0.02)
+
+
+def test_last_cycle_swing_fails_on_a_garbled_record():
+    time, voltage = node_record([0.01] * 4)
+    with pytest.raises(ValueError):
+        bench.last_cycle_swing(time, voltage[:-1])
+    with pytest.raises(ValueError):
+        bench.last_cycle_swing(time[:100], voltage[:100])
+    voltage[-3] = np.nan
+    with pytest.raises(ValueError):
+        bench.last_cycle_swing(time, voltage)
+
+
+def node_swings(changes=None, ps=10e-3, ns=8e-3, settings=("lock", "wide")):
+    out = {(node, s, p, vc): {"ps": ps, "ns": ns}[node]
+           for node in bench.SWITCH_NODES for s in settings for p in bench.PUMPS for vc in bench.VC_PULSED}
+    out.update(changes or {})
+    return out
+
+
+def test_switch_node_swing_known_answer():
+    figures = bench.switch_node_figures(node_swings({("ns", "wide", 1, 0.4): 17e-3}))
+    assert figures["switch_node_swing_mv"] == pytest.approx(17.0)
+    assert figures["switch_node_swing_at"] == ("ns", "wide", 1, 0.4)
+    assert figures["largest"]["ps"] == (pytest.approx(10.0), ("ps", "lock", 1, 0.4))
+
+
+@pytest.mark.parametrize("ps, ns", [(14e-3, 11e-3), (11e-3, 14e-3)])
+def test_switch_node_swing_picks_the_largest_node_in_either_order(ps, ns):
+    changes = {("ps", "lock", 2, 1.4): ps, ("ns", "wide", 2, 0.9): ns}
+    figures = bench.switch_node_figures(node_swings(changes, ps=3e-3, ns=3e-3))
+    assert figures["switch_node_swing_mv"] == pytest.approx(14.0)
+    assert figures["switch_node_swing_at"] == (("ps", "lock", 2, 1.4) if ps > ns else ("ns", "wide", 2, 0.9))
+    assert figures["largest"]["ps"][0] == pytest.approx(1e3 * ps)
+    assert figures["largest"]["ns"][0] == pytest.approx(1e3 * ns)
+
+
+def test_switch_node_swing_fails_on_a_missing_or_garbled_swing():
+    with pytest.raises(bench.BudgetError):
+        bench.switch_node_figures(node_swings(settings=("lock",)))
+    with pytest.raises(bench.BudgetError):
+        bench.switch_node_figures({key: value for key, value in node_swings().items() if key[0] != "ns"})
+    for value in (np.nan, -1e-3):
+        with pytest.raises(bench.BudgetError):
+            bench.switch_node_figures(node_swings({("ps", "lock", 1, 0.9): value}))
+
+
 # DECKS AND THEIR RECORDS
 
 def test_transient_deck_runs_every_pump_in_both_settings():
@@ -386,6 +536,18 @@ def test_transient_deck_runs_every_pump_in_both_settings():
     assert "pulse(0 {vdd} 5e-10 30p 30p 1.6e-10" in deck
     with pytest.raises(bench.BudgetError):
         bench.transient_deck("", "", 1.8, pairs, [("a", "lock", {"0_1": 0.5})], "test")
+    assert ".ps)" not in deck and ".ns)" not in deck
+
+
+def test_transient_deck_writes_the_switch_nodes_of_the_named_pumps():
+    pairs = [(widths(0.0), widths(0.0))] * 2
+    runs = [("a", "lock", {"0_1": 0.4, "0_2": 0.4, "1_1": 0.9, "1_2": 0.9})]
+    deck = bench.transient_deck("", "", 1.8, pairs, runs, "test", nodes=["0_2", "1_1"])
+    probes = re.search(r"^wrdata a\.txt (.*)$", deck, re.M).group(1).split()
+    assert [probe for probe in probes if probe.endswith(("ps)", "ns)"))] == [
+        "v(xcp0_2.ps)", "v(xcp0_2.ns)", "v(xcp1_1.ps)", "v(xcp1_1.ns)"]
+    with pytest.raises(bench.BudgetError):
+        bench.transient_deck("", "", 1.8, pairs, runs, "test", nodes=["2_1"])
 
 
 def pulse_widths(deck):
@@ -435,12 +597,42 @@ def test_lone_case_keys_each_extra_on_its_own_pump(tmp_path, monkeypatch):
         return 200e-6 if pump.endswith("_1") else 300e-6
 
     monkeypatch.setattr(bench.spice, "run", fake_run(pulse_case_columns(ip)))
-    found = bench.lone_case("", "", tmp_path, 1.8)
+    found, _, _ = bench.lone_case("", "", tmp_path, 1.8)
     first, second = EXTRAS
     assert found[("lock", 1.4, first, "lock")] == pytest.approx(1.4e-16, rel=1e-9, abs=0)
     assert found[("lock", 1.4, first, "up")] == pytest.approx(200e-6 * first + 1.4e-16, rel=1e-9, abs=0)
     assert found[("wide", 0.4, second, "dn")] == pytest.approx(-300e-6 * second + 0.4e-16, rel=1e-9, abs=0)
     assert bench.pulse_figures(found)["pulse_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lone_case_keys_the_lock_charge_and_switch_nodes_per_pump(tmp_path, monkeypatch):
+    columns = pulse_case_columns(lambda *_: 200e-6)
+    step = 20e-12
+
+    def with_nodes(file, probe, alters, deck):
+        name, data = columns(file, probe, alters, deck)
+        if probe == "i(vhold0_2)":
+            data = data + 0.5e-15 / PERIOD
+        match = re.match(r"v\(xcp(\d)_(\d)\.(ps|ns)\)", probe or "")
+        if match:
+            # a square dip in the last cycle only, of a depth set by node, pump and vc
+            k, pump, node = int(match.group(1)), int(match.group(2)), match.group(3)
+            assert k == 0
+            depth = {"ps": 1e-3, "ns": 3e-3}[node] * pump * (1 + alters[f"vhold0_{pump}"])
+            time = np.arange(data.size) * step
+            last = 0.25e-9 + (bench.CYCLES - 1) * PERIOD
+            data = data - depth * ((time > last + 0.5e-9) & (time < last + 0.8e-9))
+        return name, data
+
+    monkeypatch.setattr(bench.spice, "run", fake_run(with_nodes))
+    _, zero, swings = bench.lone_case("", "", tmp_path, 1.8)
+    assert zero[("wide", 1, 1.4)] == pytest.approx(1.4e-16, rel=1e-9, abs=0)
+    assert zero[("lock", 2, 0.4)] == pytest.approx(0.4e-16 + 0.5e-15, rel=1e-9, abs=0)
+    assert swings[("ps", "lock", 1, 0.9)] == pytest.approx(1.9e-3)
+    assert swings[("ns", "wide", 2, 1.4)] == pytest.approx(2 * 3e-3 * 2.4)
+    figures = bench.switch_node_figures(swings)
+    assert figures["switch_node_swing_at"] == ("ns", "lock", 2, 1.4)
+    assert bench.zero_error_figures(zero)["zero_error_charge_at"] == ("lock", 2, 1.4)
 
 
 def test_offset_case_covers_every_point_in_both_settings(tmp_path, monkeypatch):

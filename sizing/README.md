@@ -58,3 +58,11 @@ A balanced inverter (equal rise and fall delay) is found by reading across the r
 width and load. The corner ratio for a line is the ratio of `t_avg_ps` at ss_hot or ff_cold to tt for
 the same row. A fanout row's delay includes the gates of the load inverters, so FO1 is the delay of one
 stage in a chain of equal stages.
+
+## Switch charge
+
+`python3 sizing/switch_charge.py --corner tt` prints, for candidate steering switches carrying the pump's
+224 uA, the on Vgs, the Vgs at which the switch passes 1e-3 and 1e-4 of that current, the gate charge
+of one turn-on between the on level and the 1e-4 off level and between the on level and its rail, and
+the slope of the switch's source against its drain over 0.5 to 1.3 V. It writes no table; the pump's
+sizing note quotes its output.

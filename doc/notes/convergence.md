@@ -198,6 +198,24 @@ At tt (band 3) every figure holds under both settings except the model's rate er
 
 CPU a deck (step, lock, vc1, vc2) at base: 458, 497, 495, 492 s (tt), 421, 525, 518, 520 s (ss_hot) and 609, 567, 552, 571 s (ff_cold); with the step halved 558, 856, 810, 846 s (tt), 531, 802, 797, 791 s (ss_hot) and 617, 839, 824, 825 s (ff_cold); with reltol 1,293, 1,106, 1,071, 1,094 s (tt), 1,029, 873, 865, 864 s (ss_hot) and 1,469, 1,192, 1,196, 1,178 s (ff_cold), 28,600 s for the nine runs. Up to 20 decks shared the 8 cores, so these are up to a fifth over a quiet machine's.
 
+## Second-round pump
+
+`make convergence CORNER=ss_hot SETTING=base` and `SETTING=step` on the second-round pump, its fits
+and its settled states, the machine shared with three cold starts. The base run gives the signoff
+run's figures to the printed digits. reltol 1e-4 was not run.
+
+| Figure | base | step halved | moved |
+|---|---|---|---|
+| pfd1, pfd2 error, split (ps) | 4.162, 3.969, 6.616 | 4.119, 4.001, 6.630 | 0.04 ps at most |
+| WN1, WN2 (rad/s) | 3.921e7, 7.658e7 | 3.919e7, 7.665e7 | 0.1% |
+| Q, fn, residual | 0.7156, 8.722 MHz, 12.63% | 0.7150, 8.723 MHz, 12.63% | 0.1% |
+| model rates, model lock | 3.41%, 49.8 mV | 3.46%, 50.1 mV | 1.5% |
+| settling, transistors / model | 62.83 / 72.00 ns | the same | none |
+| power, lock margin | 3.944 mW, 0.4870 V | 3.944 mW, 0.4868 V | 0.04% |
+
+Every figure holds within 5% (1 ps for the static errors). CPU a deck (step, lock, vc1, vc2): 379,
+464, 464, 474 s at base and 574, 792, 781, 785 s with the step halved.
+
 ## Not run
 
 - The cold start's lock time at any setting. `bench/convergence.py run --bench coldstart --setting base` was started at tt, ss_hot and ff_cold on commit a3f0865's benches and stopped unfinished after 71 to 90 minutes of CPU each, and again at tt on commit 30c9c57's benches after 58 minutes of CPU, each time to leave the machine to other runs and CI; no cold-start figure on the shared options exists.

@@ -297,3 +297,41 @@ tt, where a transient from vc 1.07 V dropped to vss settles at 0.13 V, as does a
 its own. The floor now comes from a deck of its own (model/fit.py, floor_deck). The committed fits'
 floors (0.104 to 0.153 V) are what that deck gives for the committed pump within 1 mV, so the fits
 were not rebuilt.
+
+## The second round, built
+
+The sizing note for a pump with still switch nodes (cpump-still-switch-sizing.md) puts the loop at
+about 4.99 mW at tt in band 3 against the 4.9 mW that the plan allows, so the second round is the
+committed pump, with the model's climb mended in the same change (model-preset-climb.md). The cell is
+that of the second round with one comment corrected. The fits (make fits) and the settled states
+(make locks, 1,058 s of CPU at ff_cold) were rebuilt on it.
+
+The signoff run of this change (signoff run signoff/sirdll.toml --only spec, 46 of 61 items, every
+miss on the pending list) gives, at tt, ss_hot and ff_cold:
+
+| Figure | First round (CI of 33ca88b) | Second round |
+|---|---|---|
+| pfd1 error, band 3 at tt | 8.46, 4.14, 7.11 ps | 3.83, 4.16, 4.49 ps |
+| pfd2 error | 8.26, 14.78, 21.08 ps | 5.96, 3.97, 6.34 ps |
+| split of the halves | 20.19, 27.44, 25.24 ps | 10.82, 6.62, 6.87 ps |
+| lock point margin | 0.141, -, - V | 0.154, 0.487, 0.411 V |
+| power at tt | 4.930 mW | 4.936 mW |
+| kick Q, fn | 0.729, 6.79 MHz at tt | 0.762, 0.716, 0.756; 7.49, 8.72, 7.59 MHz |
+| kick residual | 14.6, 20.0, 26.4% | 19.8, 12.6, 29.2% |
+| model's kick rates, lock point | 25.0, 8.9, 31.5%; 57.2, 69.9, 115.0 mV | 19.7, 3.4, 25.2%; 32.4, 49.8, 36.0 mV |
+| model's settling from the presets | 15.6, 7.5, 13.1% | 4.2, 14.6, 1.2% |
+| gain error, gain spread | 15.76, 22.07, 7.62%; 19.6, 30.3, 9.9% | 15.79, 25.17, 7.40%; 19.13, 32.61, 9.48% |
+| dummy offset | 12.4, 23.3, 3.3 mV | 5.12, 8.41, 2.86 mV |
+| DC and lone-pulse mismatch | 2.31, 3.83, 1.60%; 4.79, 15.06, 3.11% | 2.31, 3.84, 1.58%; 4.39, 5.47, 3.07% |
+| rail rate from above the window | -0.13, -0.10, 0.07 | -0.133, -0.059, 0.011 |
+| rail drop and share | 372, 319, 441 mV; 0.56, 0.71, 0.45 | 303 mV least, 0.465 least |
+| dummy coupling, follower, damping | 0.665, 1.13, -; 2.08, 1.92, -; 0.35, 0.22, - | -, 1.83, 0.394; -, 2.11, 3.12; -, 0.481, 0.381 |
+
+The dummy offset row is met at every corner, and loop two's error at ss_hot. Three rows of the plan
+were added to the pump budget bench and miss on this pump: the up current at vc 1.4 V against 0.9 V
+(6.2, 15.4 and 4.4% short in the lock setting, 28.1, 41.1 and 16.4% in the wide one, against 2%),
+the charge at zero error (within 0.81 fC in the lock setting at tt, 6.2 to 6.8 fC in the wide one,
+against 1 fC) and the swing of the switch nodes over a locked cycle (ps 18 to 49 mV and ns 64 to 290 mV
+at tt, 366 mV at ff_cold, against 20 mV). At tt the dummy bench's wide-setting fit of node 2 ends on
+its damping bound and is refused, so its three rows print nothing there. The cold starts of the second
+round above were run on the earlier fits and charge options.

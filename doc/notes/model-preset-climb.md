@@ -80,3 +80,42 @@ every corner. The bench, the attempts and their figures are in model-agreement.m
 The sign-off run of commit 70c101a stopped the climb deck at ss_hot in both the model and the loop bench ("Timestep too small" at 59 ns, at the body of the pump's xfloorvc). Its operating point had the free node vc1 at -0.72 V, the state that the 1 Tohm shunt on every node had removed before. The bias's new wide leg changed the operating-point solve enough to bring it back. The fits made with `make fits`, outside signoff's hsa compatibility mode, had found the node at vss.
 
 The climb deck now carries `.nodeset v(vc1)=0`. The presets are closed at the start, so vss is where the node is. Run by hand in the failed run's folder with its .spiceinit, the deck then finds vc1 at 0.024 V and runs to its end (4,078 points); without the nodeset it repeats the failure.
+
+## Climb of the second-round pump
+
+With the second-round pump (knee reference, no fixed sink, nbias at 0.4 pF) the model, fitted as
+before on a climb whose feedback led by -300, -200, -150, -100 and -60 ps for six cycles each,
+settled 17.0% (tt, band 3), 40.1% (ss_hot) and 15.3% (ff_cold) slower than the transistors from the
+presets (78, 88 and 56 ns against 66.7, 62.8 and 48.6 ns, bench/loop.py --alone --cycles 80 on the
+fits of make fits, 80 cycles from the presets). The specification's row allows 20%.
+
+The transistor loop's own shortfall at ss_hot, read as the rise of each node times its node total
+against the held table at the cycle's vc and error, builds to about 40 fC a cycle on vc1 (30 fC on
+vc2) within 15 ns of the release, holds to about 30 ns and has gone by 55 ns. In the stepped climb at
+ss_hot the node sat for 24 ns near 0.35 V with errors of -200 and -150 ps, the dummy trailed vc by
+170 to 190 mV, and the shortfall still came to 4 to 8 fC a cycle between 45 and 65 ns. The fitted
+exponential (ss_hot pump one 428 fC, tau 16.4 ns, rise 70.8 ns; pump two tau 49 ns) carried that
+tail into the model, which then trailed the transistors only after 40 ns, once both had climbed past
+0.6 V together.
+
+Each attempt below was worked by hand on the fits' climb decks and the --alone step decks, with the
+model run from the same presets. The rows give the model's settling against the transistors' 66.7,
+62.8 and 48.6 ns.
+
+| Attempt | tt | ss_hot | ff_cold | Outcome |
+|---|---|---|---|---|
+| a1: the committed exponential on the stepped climb | +17.0% | +40.1% | +15.3% | ss_hot over the row |
+| a2: shortfall against vc's climb since the release, not time | 126 ns | 70 ns | 76 ns | 4 to 34 fC a cycle left at the lock points, refused |
+| a3: shortfall against the pump's charge delivered since the release, alone or with time | +26 to +32% | +37 to +40% | +19 to +36% | no better than a1 |
+| a4: dummy follower limited to a slew rate, its share, no shortfall term | -31 to +29% at 15 to 5 mV/ns | +27% at 10 mV/ns | -26 to +23% at 25 to 8 mV/ns | the dummy's own slew in the climb rose from 2 to 36 mV/ns, so no one rate fits |
+| a5: the feedback of the climb following the model's own climb, exponential kept | +5% | +34% | +3% | ss_hot over the row |
+| a6: as a5, with a shortfall that builds up, holds and ends | -7.0% | +14.6% | -1.2% | kept |
+
+So the climb deck now leads its feedback by the model's own pfd1 error of its first 30 cycles from
+the presets (the fit's line, pump and node tables, with no shortfall or dummy terms, halved for pump
+two), and the shortfall is charge·min(t/rise, 1)/(1 + exp((t − end)/width)), fitted on grids of end,
+width and rise. The fits of make fits on this form give pump one 45.1 fC ending at 24.6 ns (tt),
+41.8 fC at 32.8 ns (ss_hot) and 67.7 fC at 8.7 ns (ff_cold), with an rms misfit of 1.4 to 4.8 fC.
+The model's climb still follows the time since the release, because the transistor shortfall is
+itself bounded in time in the loop. The attempts that tied it to the pump's state (a2 to a4) left
+a shortfall at lock or needed a slew rate that the climb does not show.
