@@ -739,8 +739,8 @@ from the kit's gm/ID tables.
        their sources; rows on the charge at zero error in both settings and on lock held through
        the drop of wide.
      - pump_zero_error_charge in CI: within 0.81 fC in the lock setting at tt and 6.2 to 6.8 fC in
-       the wide setting, on the pending list; the drop of wide in make coldstart at three corners
-       (doc/notes/cold-start.md).
+       the wide setting, on the pending list; the drop of wide in make coldstart at tt and ss_hot on
+       this pump (doc/notes/cold-start.md); ff_cold was not rerun (signoff/pending).
 
 Review of the convergence work and of the plan's CPU time
 ---------------------------------------------------------

@@ -47,26 +47,26 @@ the plan and of the first loop.
 ## Results
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 33ca88b (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-24, 2,344 s in all and the spec stage 1,947 s on 8 cores, shared for its first 12 minutes with four convergence decks). Where a row's bench printed no figure at a corner, the cell reads "not measured", and a blank cell is a corner at which the row is not run.
+Figures of the sign-off run of commit a3e845c (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-24, 2,178 s in all and the spec stage 1,821 s on 8 cores, shared throughout with one cold-start deck). Where a row's bench printed no figure at a corner, the cell reads "not measured", and a blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 |  |  |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 8.458 | 4.143 | 7.109 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.93 |  |  | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 15.55 | 7.51 | 13.12 | % | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 3.829 | 4.162 | 4.493 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.936 |  |  | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 4.17 | 14.6 | 1.19 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) |  |  | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6978 | 0.7089 | 0.7446 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.442 | 8.204 | 8.97 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6958 | 0.6989 | 0.7326 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.522 | 8.19 | 9.109 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4984 | 0.6671 | 0.4587 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4984 | 0.6671 | 0.4587 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.565 | 8.181 | 4.689 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.565 | 8.181 | 4.689 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 |  |  |  | logic bench around the model |
@@ -82,30 +82,33 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 8.458, ss_hot: 4.143, ff_cold: 7.109 | ps | extracted line, other blocks schematic |
-| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 8.263, ss_hot: 14.78, ff_cold: 21.08 | ps | extracted line, other blocks schematic |
-| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 20.19, ss_hot: 27.44, ff_cold: 25.24 | ps | extracted line, other blocks schematic |
-| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.1413, ss_hot: 0.4809, ff_cold: 0.337 | V | extracted line, other blocks schematic |
-| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7286, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
-| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 6.786, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
-| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 14.58, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
-| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0.11 | % | extracted line, other blocks schematic |
-| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 25.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
-| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.2, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
-| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
-| Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
-| Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
-| Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 3.829, ss_hot: 4.162, ff_cold: 4.493 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 5.96, ss_hot: 3.969, ff_cold: 6.34 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 10.82, ss_hot: 6.616, ff_cold: 6.868 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.1536, ss_hot: 0.487, ff_cold: 0.4105 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7619, ss_hot: 0.7156, ff_cold: 0.756 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.494, ss_hot: 8.722, ff_cold: 7.589 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 19.83, ss_hot: 12.63, ff_cold: 29.24 | % | extracted line, other blocks schematic |
+| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0 | % | extracted line, other blocks schematic |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 19.71, ss_hot: 3.41, ff_cold: 25.24 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 32.4, ss_hot: 49.8, ff_cold: 36 | mV | model against transistors, extracted line |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1326, ss_hot: -0.0594, ff_cold: 0.0112 |  | schematic |
+| Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.79, ss_hot: 25.17, ff_cold: 7.401 | % | schematic |
+| Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.13, ss_hot: 32.61, ff_cold: 9.48 | % | schematic |
+| Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 5.118, ss_hot: 8.414, ff_cold: 2.864 | mV | schematic |
 | Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
-| DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
-| Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
-| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6648, ss_hot: 1.132, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
-| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.084, ss_hot: 1.92, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
-| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3479, ss_hot: 0.2245, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
-| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 372.3, ss_hot: 318.7, ff_cold: 441.1 | mV | schematic |
-| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5626, ss_hot: 0.7114, ff_cold: 0.453 |  | schematic |
+| DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.306, ss_hot: 3.839, ff_cold: 1.576 | % | schematic |
+| Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.389, ss_hot: 5.468, ff_cold: 3.071 | % | schematic |
+| Shortfall of each pump's DC up current at vc 1.4 V against its value at 0.9 V, signed (a rise is negative), both settings | at most 2 | tt: 28.13, ss_hot: 41.06, ff_cold: 16.4 | % | schematic |
+| Magnitude of each pump's steady charge a cycle into vc with up and dn both at the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 1 | tt: 6.797, ss_hot: 6.19, ff_cold: 6.262 | fC | schematic |
+| Peak-to-peak of ps and of ns over the last cycle at the lock width, vc 0.4, 0.9 and 1.4 V, both pumps and settings | at most 20 | tt: 289.9, ss_hot: 220.3, ff_cold: 365.8 | mV | schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6958, ss_hot: 0.6989, ff_cold: 0.7323 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.522, ss_hot: 8.19, ff_cold: 9.105 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: not measured, ss_hot: 1.832, ff_cold: 0.3942 |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: not measured, ss_hot: 2.106, ff_cold: 3.124 |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: not measured, ss_hot: 0.4812, ff_cold: 0.3806 |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 407.4, ss_hot: 303.1, ff_cold: 703.1 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5614, ss_hot: 0.702, ff_cold: 0.4652 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |

@@ -143,26 +143,26 @@ table. The source column says whether a figure is extracted, schematic or model.
 nothing.
 
 <!-- results table: written by doc/results_table.py; do not edit by hand -->
-Figures of the sign-off run of commit 33ca88b (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-24, 2,344 s in all and the spec stage 1,947 s on 8 cores, shared for its first 12 minutes with four convergence decks). Where a row's bench printed no figure at a corner, the cell reads "not measured", and a blank cell is a corner at which the row is not run.
+Figures of the sign-off run of commit a3e845c (signoff run signoff/sirdll.toml and signoff/vcdl.toml side by side, from .ci/run on a clean clone, 2026-12-24, 2,178 s in all and the spec stage 1,821 s on 8 cores, shared throughout with one cold-start deck). Where a row's bench printed no figure at a corner, the cell reads "not measured", and a blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed loop on transistors reaches and holds lock at 500 MHz, typical corner | at least 1 | 1 |  |  |  | extracted line, other blocks schematic |
 | Closed loop on transistors reaches and holds lock at 500 MHz | at least 1 | 1 | 1 | 1 |  | extracted line, other blocks schematic |
-| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 8.458 | 4.143 | 7.109 | ps | extracted line, other blocks schematic |
-| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.93 |  |  | mW | extracted line, other blocks schematic |
-| Model against transistors, settling time of the same phase step | at most 20 | 15.55 | 7.51 | 13.12 | % | model against transistors, extracted line |
+| Static phase error at loop one's detector inputs, locked at 500 MHz | at most 50 | 3.829 | 4.162 | 4.493 | ps | extracted line, other blocks schematic |
+| Supply power of the analog blocks, locked at 500 MHz | at most 5 | 4.936 |  |  | mW | extracted line, other blocks schematic |
+| Model against transistors, settling time of the same phase step | at most 20 | 4.17 | 14.6 | 1.19 | % | model against transistors, extracted line |
 | Lowest reference frequency at which some band reaches one period of delay | at most 400 | 278.8 | 201 | 383.7 | MHz | extracted line, other blocks schematic |
 | Highest reference frequency at which some band reaches one period of delay | at least 600 | 860.4 | 690.5 | 1060 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range | at least 10 | 37.3 | 22.92 | 47.11 | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, under mismatch | 47 to 53 | 47.52 to 52.04 (20 samples) |  |  | % | extracted line, other blocks schematic |
 | Output duty cycle for a 50% input with 50 ps edges, nominal devices | 47 to 53 | 50.48 | 50.62 | 50.84 | % | extracted line, other blocks schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6978 | 0.7089 | 0.7446 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.442 | 8.204 | 8.97 | MHz | model fitted on the extracted line |
-| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
-| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4743 | 0.6169 | 0.4349 | ps | model fitted on the extracted line |
-| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
-| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.572 | 7.023 | 4.455 | ps | model fitted on the extracted line |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2) | 0.6 to 0.85 | 0.6958 | 0.6989 | 0.7326 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi | 5 to 20 | 8.522 | 8.19 | 9.109 | MHz | model fitted on the extracted line |
+| Line-induced random jitter, 10 kHz to 250 MHz, noiseless reference (estimate from .noise) | at most 3 | 0.4984 | 0.6671 | 0.4587 | ps | model fitted on the extracted line |
+| Line-induced random jitter, stretch target (estimate from .noise) | at most 2 (stretch) | 0.4984 | 0.6671 | 0.4587 | ps | model fitted on the extracted line |
+| Jitter for a 20 mV peak-to-peak 2 MHz sine on the line supply | at most 10 | 7.565 | 8.181 | 4.689 | ps | model fitted on the extracted line |
+| Supply-induced jitter, stretch target | at most 6 (stretch) | 7.565 | 8.181 | 4.689 | ps | model fitted on the extracted line |
 | Reset to lock flag with band search, worst of 400, 500 and 600 MHz | at most 2 | 0.88 | 0.64 | 1.24 | us | model fitted on the extracted line |
 | Failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  |  | logic bench around the model |
 | Cases run by the logic bench | at least 6 | 17 |  |  |  | logic bench around the model |
@@ -178,30 +178,33 @@ Rows of the project's own configurations, in the same run (crossings reached wit
 
 | Row | Limit | Where: figure | Unit | Source |
 |---|---|---|---|---|
-| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 8.458, ss_hot: 4.143, ff_cold: 7.109 | ps | extracted line, other blocks schematic |
-| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 8.263, ss_hot: 14.78, ff_cold: 21.08 | ps | extracted line, other blocks schematic |
-| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 20.19, ss_hot: 27.44, ff_cold: 25.24 | ps | extracted line, other blocks schematic |
-| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.1413, ss_hot: 0.4809, ff_cold: 0.337 | V | extracted line, other blocks schematic |
-| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7286, ss_hot: 0.7784, ff_cold: 0.7881 |  | extracted line, other blocks schematic |
-| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 6.786, ss_hot: 8.162, ff_cold: 7.192 | MHz | extracted line, other blocks schematic |
-| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 14.58, ss_hot: 19.96, ff_cold: 26.43 | % | extracted line, other blocks schematic |
-| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0.11 | % | extracted line, other blocks schematic |
-| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 25.04, ss_hot: 8.91, ff_cold: 31.52 | % | model against transistors, extracted line |
-| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 57.2, ss_hot: 69.9, ff_cold: 115 | mV | model against transistors, extracted line |
-| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1438, ss_hot: -0.095, ff_cold: 0.0359 |  | schematic |
-| Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.76, ss_hot: 22.07, ff_cold: 7.619 | % | schematic |
-| Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.62, ss_hot: 30.29, ff_cold: 9.863 | % | schematic |
-| Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 12.37, ss_hot: 23.27, ff_cold: 3.349 | mV | schematic |
+| Static phase error at loop one's detector inputs, locked at 500 MHz, the project's own budget | at most 10 | tt: 3.829, ss_hot: 4.162, ff_cold: 4.493 | ps | extracted line, other blocks schematic |
+| Static phase error at loop two's detector inputs, midb against outm, locked at 500 MHz | at most 5 | tt: 5.96, ss_hot: 3.969, ff_cold: 6.34 | ps | extracted line, other blocks schematic |
+| Split of the halves, D2 less D1 on the line's own nodes, locked at 500 MHz | at most 36 | tt: 10.82, ss_hot: 6.616, ff_cold: 6.868 | ps | extracted line, other blocks schematic |
+| Least distance of either control node's lock point (cycle mean) from 0.4 and 1.4 V, locked at 500 MHz | at least 0.1 | tt: 0.1536, ss_hot: 0.487, ff_cold: 0.4105 | V | extracted line, other blocks schematic |
+| sqrt(WN1/WN2) of the transistor loop from a 20 fC kick on each node, locked at 500 MHz | 0.6 to 0.85 | tt: 0.7619, ss_hot: 0.7156, ff_cold: 0.756 |  | extracted line, other blocks schematic |
+| sqrt(WN1 WN2)/2pi of the transistor loop from the same kicks | 5 to 20 | tt: 7.494, ss_hot: 8.722, ff_cold: 7.589 | MHz | extracted line, other blocks schematic |
+| Largest distance of either node's response from one pole at its measured rate, as a share of its step | at most 10 | tt: 19.83, ss_hot: 12.63, ff_cold: 29.24 | % | extracted line, other blocks schematic |
+| Largest excursion of either node's response past zero, as a share of its step | at most 10 | tt: 0, ss_hot: 0, ff_cold: 0 | % | extracted line, other blocks schematic |
+| The model's WN1 and WN2 from the same kicks against the transistors', with the committed fit | at most 20 | tt: 19.71, ss_hot: 3.41, ff_cold: 25.24 | % | model against transistors, extracted line |
+| The model's lock point on either node against the transistors' cycle mean, with the committed fit | at most 30 | tt: 32.4, ss_hot: 49.8, ff_cold: 36 | mV | model against transistors, extracted line |
+| Pump two's node from 1.45 V and from 100 mV above the supply, feedback edge 20 to 200 ps late, both settings: least rate to 1.2 V as a share of Ip times error times Fref over C | at least 0.4 | tt: -0.1326, ss_hot: -0.0594, ff_cold: 0.0112 |  | schematic |
+| Each pump's charge per ps over +-10 ps at vc 0.5 to 1.3 V against its DC current at 0.9 V, both settings | at most 10 | tt: 15.79, ss_hot: 25.17, ff_cold: 7.401 | % | schematic |
+| Spread of that charge gain over vc 0.5 to 1.3 V and both pumps, within one setting | at most 5 | tt: 19.13, ss_hot: 32.61, ff_cold: 9.48 | % | schematic |
+| Cycle mean of dummy less vc at the lock width, vc 0.3 to 1.4 V, both settings | at most 10 | tt: 5.118, ss_hot: 8.414, ff_cold: 2.864 | mV | schematic |
 | Points within 0.1 V of either rail (vss and vdd +-0.1 V) where dummy lies beyond vc, away from the window | at most 0 | tt: 0, ss_hot: 0, ff_cold: 0 |  | schematic |
-| DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.312, ss_hot: 3.832, ff_cold: 1.602 | % | schematic |
-| Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.791, ss_hot: 15.06, ff_cold: 3.113 | % | schematic |
-| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6978, ss_hot: 0.7089, ff_cold: 0.7444 |  | model fitted on the extracted line |
-| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.442, ss_hot: 8.204, ff_cold: 8.967 | MHz | model fitted on the extracted line |
-| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: 0.6648, ss_hot: 1.132, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
-| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: 2.084, ss_hot: 1.92, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
-| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: 0.3479, ss_hot: 0.2245, ff_cold: not measured |  | pump step decks on the schematic pumps, at the committed fit's lock point |
-| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 372.3, ss_hot: 318.7, ff_cold: 441.1 | mV | schematic |
-| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5626, ss_hot: 0.7114, ff_cold: 0.453 |  | schematic |
+| DC up against dn current of each pump on its bias output, vc 0.4 to 1.4 V, both settings | at most 5 | tt: 2.306, ss_hot: 3.839, ff_cold: 1.576 | % | schematic |
+| Charge of a lone 20 or 40 ps up pulse against a lone dn pulse on top of the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 5 | tt: 4.389, ss_hot: 5.468, ff_cold: 3.071 | % | schematic |
+| Shortfall of each pump's DC up current at vc 1.4 V against its value at 0.9 V, signed (a rise is negative), both settings | at most 2 | tt: 28.13, ss_hot: 41.06, ff_cold: 16.4 | % | schematic |
+| Magnitude of each pump's steady charge a cycle into vc with up and dn both at the lock width, vc 0.4, 0.9 and 1.4 V, both settings | at most 1 | tt: 6.797, ss_hot: 6.19, ff_cold: 6.262 | fC | schematic |
+| Peak-to-peak of ps and of ns over the last cycle at the lock width, vc 0.4, 0.9 and 1.4 V, both pumps and settings | at most 20 | tt: 289.9, ss_hot: 220.3, ff_cold: 365.8 | mV | schematic |
+| Butterworth quality factor at 500 MHz, sqrt(WN1/WN2), loop numbers alone | 0.6 to 0.85 | tt: 0.6958, ss_hot: 0.6989, ff_cold: 0.7323 |  | model fitted on the extracted line |
+| Natural frequency at 500 MHz, sqrt(WN1*WN2)/2pi, loop numbers alone | 5 to 20 | tt: 8.522, ss_hot: 8.19, ff_cold: 9.105 | MHz | model fitted on the extracted line |
+| Charge share of each pump's dummy at its node's lock point, share*Fref/(C*WN), worst of both nodes and settings | at most 0.1 | tt: not measured, ss_hot: 1.832, ff_cold: 0.3942 |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Dummy follower's natural frequency over the lock setting's WN2, least of both nodes and settings | at least 2 | tt: not measured, ss_hot: 2.106, ff_cold: 3.124 |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Damping of the dummy follower, least of both nodes and settings | at least 0.5 | tt: not measured, ss_hot: 0.4812, ff_cold: 0.3806 |  | pump step decks on the schematic pumps, at the committed fit's lock point |
+| Pump one from 100 mV above the supply with a 200 ps late feedback edge, wide setting: supply less vc after 16 cycles | at least 150 | tt: 407.4, ss_hot: 303.1, ff_cold: 703.1 | mV | schematic |
+| Pump one from 100 mV above the supply, wide setting: charge of the first four cycles as a share of Ip times the 200 ps error | at least 0.4 | tt: 0.5614, ss_hot: 0.702, ff_cold: 0.4652 |  | schematic |
 | Highest reference frequency at which some band reaches one period of delay, slow and cold | at least 600 | ss_cold: 626.7 | MHz | extracted line, other blocks schematic |
 | Least overlap of adjacent bands, as a share of the control range, slow and cold | at least 10 | ss_cold: 25.95 | % | extracted line, other blocks schematic |
 | Lowest reference frequency at which some band reaches one period of delay, fast and hot | at most 400 | ff_hot: 338.7 | MHz | extracted line, other blocks schematic |
@@ -246,13 +249,12 @@ in a deck of its own that goes on from every node of a settled run at that corne
 subtracts its lock deck, which is the same deck without the kick. Each rate is the step over the area
 under the response. Every deck of the loop rests on charges of a few fC a cycle, so it runs with
 ngspice's chgtol at 0.1 fC (doc/notes/convergence.md), on KLU, and the decks from the settled state at
-a 5 ps largest step. In the band that the start-up ends in, the transistor loop gives Q 0.729, 0.778
-and 0.788 and fn 6.79, 8.16 and 7.19 MHz at tt (band 3), ss_hot and ff_cold (`bench/convergence.py run
---bench loop --setting base`, commit 33ca88b, schematic blocks with the extracted line). At 2.5 ps
-every figure at ss_hot moves by under 5%, and at ff_cold Q by 3.7% (0.817) but WN2 by 6.0%, so
-ff_cold's rates are open on the pending list. The responses are not one pole (14.6 to 26.4% of the
-step off it). The model's rates are within 20% of the transistors' at ss_hot (8.9%) and 25.0% and 31.5%
-off at tt and ff_cold, and its lock points are 57 to 115 mV off. The Q and fn above are the model's
+a 5 ps largest step. In the band that the start-up ends in, the transistor loop gives Q 0.762, 0.716
+and 0.756 and fn 7.49, 8.72 and 7.59 MHz at tt (band 3), ss_hot and ff_cold (CI's sign-off run of
+commit a3e845c, schematic blocks with the extracted line). At 2.5 ps every figure at ss_hot moves by
+under 5% (doc/notes/convergence.md); the other corners were not rerun on this pump. The responses are
+not one pole (12.6 to 29.2% of the step off it). The model's rates are within 20% of the transistors'
+at tt (19.7%) and ss_hot (3.4%) and 25.2% off at ff_cold, and its lock points are 32 to 50 mV off. The Q and fn above are the model's
 at the lock point nearest the window's centre, which is band 2 at tt (signoff/pending).
 
 ## Pump budgets
@@ -260,27 +262,33 @@ at the lock point nearest the window's centre, which is band 2 at tt (signoff/pe
 Each pump is held to budgets of its own at every corner and in both settings, on the bias cell's
 outputs and driven by pulse sources with real edges, so that the figures are the pump's and not its
 detector's (bench/pump_budget.py, bench/dummy.py at the committed fit's lock point, bench/cpump_rail_rate.py). Schematic,
-from the sign-off run of commit ef3d0ae.
+from CI's sign-off run of commit a3e845c, on the second round of the pump note.
 
 | Figure | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Small-signal charge gain over ±10 ps against the DC current, worst of vc 0.5 to 1.3 V | within 10% | 15.8% | 22.1% | 7.6% |
-| Spread of that gain over vc and both pumps | within 5% | 19.6% | 30.3% | 9.9% |
-| Dummy less vc, cycle mean, vc 0.3 to 1.4 V | within 10 mV | 12.4 mV | 23.3 mV | 3.3 mV |
+| Small-signal charge gain over ±10 ps against the DC current, worst of vc 0.5 to 1.3 V | within 10% | 15.8% | 25.2% | 7.4% |
+| Spread of that gain over vc and both pumps | within 5% | 19.1% | 32.6% | 9.5% |
+| Dummy less vc, cycle mean, vc 0.3 to 1.4 V | within 10 mV | 5.1 mV | 8.4 mV | 2.9 mV |
 | Points near either rail with the dummy beyond vc | none | 0 | 0 | 0 |
 | DC up against dn current, vc 0.4 to 1.4 V | within 5% | 2.3% | 3.8% | 1.6% |
-| Lone 20 and 40 ps pulses, up against dn | within 5% | 4.8% | 15.1% | 3.1% |
-| Switch-node share at the lock point, share·Fref/C over WN | under 0.1 | 0.66 | 0.74 | 0.92 |
-| Dummy follower over WN2 | at least 2 | 2.06 | 1.71 | 3.42 |
-| Dummy follower damping | at least 0.5 | 0.35 | 0.23 | 0.02 |
-| Rate to 1.2 V from above the window, share of Ip·error·Fref/C | at least 0.4 | −0.13 | −0.10 | 0.07 |
+| Lone 20 and 40 ps pulses, up against dn | within 5% | 4.4% | 5.5% | 3.1% |
+| Up current at vc 1.4 V short of its value at 0.9 V | within 2% | 28.1% | 41.1% | 16.4% |
+| Charge a cycle at zero error, both pulses at the lock width | within 1 fC | 6.8 fC | 6.2 fC | 6.3 fC |
+| Swing of ps and ns over a locked cycle | within 20 mV | 290 mV | 220 mV | 366 mV |
+| Switch-node share at the lock point, share·Fref/C over WN | under 0.1 | not measured | 1.83 | 0.39 |
+| Dummy follower over WN2 | at least 2 | not measured | 2.11 | 3.12 |
+| Dummy follower damping | at least 0.5 | not measured | 0.48 | 0.38 |
+| Rate to 1.2 V from above the window, share of Ip·error·Fref/C | at least 0.4 | −0.13 | −0.06 | 0.01 |
 
-The gain error and spread come from the wide setting at 1.3 V, where the doubled current leaves the
-source without headroom, and the dummy offset from 1.4 V, where the buffer's input pairs leave
-saturation. In the lock setting the gain stays within 3% over 0.5 to 1.3 V at tt. The lone-pulse
-mismatch at ss_hot and the share both come from the fixed sink and the switch nodes' capacitance. The
-rate from above the window is worst from 1.45 V in the wide setting at 20 ps, where the node still
-rises. Each miss is on signoff/pending, and the note on the pump budgets gives the attempts.
+The gain error and spread, the headroom and the charge at zero error are worst in the wide setting,
+where twice the current flows through the same fingers; in the lock setting the gain stays within 3%
+over 0.5 to 1.3 V at tt, the up current is 6.2, 15.4 and 4.4% short at 1.4 V and the charge at zero
+error within 0.81 fC at tt. The switch nodes move because the steering switches conduct in triode
+between vc and the dummy; the pump that holds them still was sized and not built, since it would put
+the loop at about 4.99 mW at tt (the pump's sizing note). At tt the dummy bench's wide-setting fit of
+node 2 ends on its damping bound and is refused, so its three rows print nothing there. The rate from
+above the window is worst from 1.45 V in the wide setting at 20 ps, where the node still rises. Each
+miss is on signoff/pending, and the note on the pump budgets gives the attempts.
 
 ## Closed loop on transistors
 
@@ -294,64 +302,66 @@ detectors armed and the clock running from t = 0, and gives the static figures o
 cycles; the step settles to its mean error. The two kicked decks are the lock deck with 20 fC on one
 node. Where no state is committed (a crossing, another frequency), one 150-cycle deck from the
 presets gives the lock figures. Extracted line with every other block as schematic, from
-`bench/convergence.py run --bench loop --setting base` on commit 33ca88b (committed fits).
+CI's sign-off run of commit a3e845c (committed fits and settled states).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band, one-period vc | 3, 0.62 V | 1, 0.88 V | 5, 0.81 V |
 | Locked | 1 | 1 | 1 |
-| Static phase error at pfd1 (mean) | +8.46 ps | −4.14 ps | +7.11 ps |
-| Error peak to peak, last 32 cycles | 0.65 ps | 2.07 ps | 1.05 ps |
-| Static phase error at pfd2, midb against outm (mean) | −8.26 ps | +14.78 ps | −21.08 ps |
-| Split of the halves, D2 − D1 | −20.19 ps | +27.44 ps | −25.24 ps |
-| vc1, vc2 at lock (cycle means) | 0.737, 0.541 V | 0.883, 0.919 V | 0.974, 0.737 V |
-| Least margin of a lock point to 0.4 and 1.4 V | 0.141 V | 0.481 V | 0.337 V |
-| Power of the analog blocks (row at tt only) | 4.93 mW | 3.94 mW | 6.19 mW |
-| Settling to 10% of the step, transistors | 72.7 ns | 68.8 ns | 56.6 ns |
-| Settling from the same start, model | 84.0 ns | 74.0 ns | 64.0 ns |
-| Model against transistors | 15.6% | 7.5% | 13.1% |
-| ngspice CPU of the step, lock and two kicked decks | 458, 497, 495, 492 s | 421, 525, 518, 520 s | 609, 567, 552, 571 s |
+| Static phase error at pfd1 (mean) | +3.83 ps | −4.16 ps | +4.49 ps |
+| Error peak to peak, last 32 cycles | 0.68 ps | 1.97 ps | 1.37 ps |
+| Static phase error at pfd2, midb against outm (mean) | −5.96 ps | +3.97 ps | −6.34 ps |
+| Split of the halves, D2 − D1 | −10.82 ps | +6.62 ps | +6.87 ps |
+| vc1, vc2 at lock (cycle means) | 0.711, 0.554 V | 0.913, 0.890 V | 0.894, 0.811 V |
+| Least margin of a lock point to 0.4 and 1.4 V | 0.154 V | 0.487 V | 0.411 V |
+| Power of the analog blocks (row at tt only) | 4.94 mW | 3.94 mW | 6.20 mW |
+| Settling to 10% of the step, transistors | 64.7 ns | 62.8 ns | 48.6 ns |
+| Settling from the same start, model | 62.0 ns | 72.0 ns | 48.0 ns |
+| Model against transistors | 4.2% | 14.6% | 1.2% |
+| ngspice CPU of the step, lock and two kicked decks | 440, 474, 480, 483 s | 361, 438, 447, 443 s | 526, 500, 489, 492 s |
 
-Loop one's static error stays within the project's own 10 ps at every corner. Loop two's does not meet
-its 5 ps, which matters because it counts twice in the split of the halves, and it is open
+Loop one's static error stays within the project's own 10 ps at every corner. Loop two's meets its
+5 ps at ss_hot only, which matters because it counts twice in the split of the halves, and it is open
 (signoff/pending). The split itself stays within its 36 ps budget. At tt the start-up's band 3 leaves
-vc2 0.141 V over 0.4 V and takes 4.93 mW, where band 2 left 0.22 V and 4.84 mW; the note on the
-start-up's band gives why the search is not changed yet. The model's settling is inside the 20% row at
-every corner and outside the 10% target at tt and ff_cold.
+vc2 0.154 V over 0.4 V and takes 4.94 mW; the note on the start-up's band gives why the search is not
+changed yet. The model's settling is inside the 20% row at every corner and outside the 10% target at
+ss_hot.
 
 The control nodes carry an in-cycle kick of 70 to 140 mV from the line's edges (the note on the cold
 start), so the table gives each node's cycle mean, which lies some mV off its value at refr's rising
 edge.
 
-doc/plots/lock_tt.png shows the step from the presets at tt in band 3, from CI's sign-off run of commit 33ca88b (extracted line, other blocks schematic), with the model's run from the same start.
+doc/plots/lock_tt.png shows the step from the presets at tt in band 3, from CI's sign-off run of commit a3e845c (extracted line, other blocks schematic), with the model's run from the same start.
 
 ![Lock transient at tt on the extracted line](plots/lock_tt.png)
 
 ## Cold start on transistors
 
-The whole start-up runs on transistors at 500 MHz (`make coldstart CORNER=X`, outside CI, commit
-8194ad3): the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
+The whole start-up runs on transistors at 500 MHz (`make coldstart CORNER=X`, outside CI; tt and
+ss_hot on commit 55fce1b, the second-round pump, and ff_cold on commit 8194ad3, the first-round pump,
+not rerun): the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
 inside the ngspice deck through d_cosim with Icarus. The controller reads the transistors' own wincmp,
 lksamp and clkmon flags on the transistor clk_div and drives band, pre, arm and wide through kit
 buffers, so every decision comes from the transistors. The model runs beside it from the same fit.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rst_n released to lock flag, transistors | 0.624 us, band 3 | 0.432 us, band 1 | 0.832 us, band 5 |
-| The same, model | 0.768 us, band 3 | 0.416 us, band 1 | 0.800 us, band 5 |
-| Highest vc1 during the search (cycle mean) | 1.76 V | 1.33 V | 1.89 V |
+| rst_n released to lock flag, transistors | 0.608 us, band 3 | 0.416 us, band 1 | 0.832 us, band 5 |
+| The same, model | 0.608 us, band 3 | 0.416 us, band 1 | 0.800 us, band 5 |
+| Highest vc1 during the search (clk_div cycle mean) | 1.77 V | 1.33 V | 1.89 V |
 | Lock held through the drop of wide | yes | yes | yes |
-| Dip of the pfd1 error at the drop | -31.7 ps | -38.6 ps | -20.3 ps |
+| Dip of the pfd1 error at the drop | -39.7 ps | -51.9 ps | -20.3 ps |
 | Reference cycles outside ±60 ps after the drop | 0 of 79 | 0 of 79 | 0 of 79 |
-| vc1, vc2 at the end (cycle means) | 0.73, 0.54 V | 0.88, 0.92 V | 0.96, 0.73 V |
-| Supply power at the end | 4.93 mW | 3.94 mW | 6.18 mW |
-| ngspice CPU | 1,338 s | 1,188 s | 1,691 s |
+| vc1, vc2 at the end (cycle means) | 0.71, 0.55 V | 0.91, 0.89 V | 0.96, 0.73 V |
+| Supply power at the end | 4.94 mW | 3.95 mW | 6.18 mW |
+| ngspice CPU | 4,722 s | 3,218 s | 1,691 s |
 
-The search ends in the same band on transistors and in the model at every corner. At ff_cold vc1
+The search ends in the same band on transistors and in the model at every corner. The second-round
+pump's runs at tt and ss_hot took 3.5 and 2.7 times the CPU of the earlier ones, on the shared charge options and beside other runs. At ff_cold vc1
 reaches the supply while the early bands are too short, and the pump's fixed sink pulls it back once
 the band passes the lock point. At tt band 2's lock point lies 30 mV over the centring threshold, so the
 search ends in band 3, whose mean lies about as far under the window's centre as band 2's lies over it,
-and the power there is 4.93 mW. In band 2 vc1 also stalls at 1.43 to 1.50 V for about 90 ns, the pump's
+and the power there is 4.94 mW. In band 2 vc1 also stalls at 1.43 to 1.50 V for about 90 ns, the pump's
 slow return from above the window that the rail-rate row still misses. Both are open items. The note on the cold start gives the runs edge by
 edge.
 

@@ -190,3 +190,26 @@ while the early bands are too short, and comes back once the band passes the loc
 stall of review M1 is still there: in band 2 vc1 sits at 1.43 to 1.50 V for about 90 ns with the
 error at +20 to +30 ps, so the mean reads high and the search steps on before the loop settles. The
 rail-rate row, which judges this, is still missed (doc/plots/coldstart_tt.png).
+
+## Rerun on the second-round pump
+
+`make coldstart CORNER=X` on commit 55fce1b (the second-round pump, its fits and the shared charge
+options), run beside the sign-off runs of CI and the other cold starts.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rst_n released to lock flag, transistors | 0.608 us, band 3 | 0.416 us, band 1 | not run |
+| The same, model | 0.608 us, band 3 | 0.416 us, band 1 | - |
+| Highest vc1 during the search (clk_div cycle mean) | 1.766 V | 1.333 V | - |
+| Lock held through the drop of wide | yes, 0 of 79 cycles outside ±60 ps | yes, 0 of 79 cycles outside ±60 ps | - |
+| Dip of the pfd1 error at the drop | -39.71 ps | -51.86 ps | - |
+| Margin left to lksamp's window at the dip | 26.86 ps | 13.43 ps | - |
+| pfd1 error, vc1, vc2 at the end (cycle means) | +3.79 ps, 0.710, 0.555 V | -3.98 ps, 0.913, 0.891 V | - |
+| Supply power at the end | 4.936 mW | 3.945 mW | - |
+| ngspice CPU | 4,722 s | 3,218 s | - |
+
+The ff_cold run was stopped at 381 of about 960 ns of simulated time, after 74 minutes, at about
+5 ns a minute beside CI's run, so that CI could run with fewer decks beside it; the second round's
+ff_cold cold start of the pump note (0.800 us in band 5, dip -25.6 ps) was made on ngspice's default
+charge tolerance. At ss_hot the dip at the drop of wide is 13 ps deeper than on the first-round pump
+(-38.6 ps), and 13.4 ps of lksamp's window is left.

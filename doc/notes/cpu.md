@@ -27,6 +27,19 @@ The rail-rate bench runs its 16 cases a corner side by side, which takes no CPU 
 
 The band changed at tt (band 3, the start-up's), which leaves the loop bench's decks at tt within 10% of their CPU in band 2.
 
+## The run of the second-round pump
+
+.ci/run ran once the same way on a clean clone of commit a3e845c (the second-round pump, its fits and
+settled states) and exited 0: 14,598 s of CPU and 36.3 minutes, the sirdll spec stage 30.4 minutes
+and its faults 5.4. One cold-start deck (make coldstart at tt) ran beside it throughout. The ngspice CPU
+of its benches was 12,774 s and of its faults 1,088 s. Against the run of commit 33ca88b the loop bench
+took 5,610 s (6,065 s before), the pump budget 934 s with its three new figures read from its existing
+decks, the dummy bench 629 s (841 s), the rates bench 645 s and filters_swapped 603 s. The rail-rate
+bench is unchanged at 1,872 s, since this pump still runs its cases to their bound. These figures come
+from doc/cpu_table.py on that run; the tables below keep the two earlier runs, whose folders are gone.
+The run before it, of commit 55fce1b, which failed only on a pending key run into its reason, took
+17,207 s of CPU and 47.2 minutes beside three cold-start decks.
+
 ## What is left to take away
 
 - The pump with still switch nodes takes away most of the rail-rate bench: the cases from the supply and those that never reach 1.2 V run to the bound that a pump at the row's 0.4 share would need, which was 518, 646 and 474 s of its 650, 684 and 583 s at tt, ss_hot and ff_cold in the run before (1,638 s in all). It also takes the four dummy steps away (the dummy bench, 841 s, and 872 s of the old rates bench's 1,841 s).

@@ -333,5 +333,7 @@ were added to the pump budget bench and miss on this pump: the up current at vc 
 the charge at zero error (within 0.81 fC in the lock setting at tt, 6.2 to 6.8 fC in the wide one,
 against 1 fC) and the swing of the switch nodes over a locked cycle (ps 18 to 49 mV and ns 64 to 290 mV
 at tt, 366 mV at ff_cold, against 20 mV). At tt the dummy bench's wide-setting fit of node 2 ends on
-its damping bound and is refused, so its three rows print nothing there. The cold starts of the second
-round above were run on the earlier fits and charge options.
+its damping bound and is refused, so its three rows print nothing there. make coldstart was rerun on this
+pump at tt and ss_hot (0.608 and 0.416 us, lock held through the drop of wide with dips of -39.7 and
+-51.9 ps, the note on the cold start); ff_cold was not rerun, and its run above was made on ngspice's
+default charge tolerance.
