@@ -298,12 +298,10 @@ def main():
                             start_vc=start_vc), work / "step", "op")
         loop.check_operating_point(work / "step" / "op.txt", vdd)
         with ThreadPoolExecutor(max_workers=args.jobs or len(texts)) as pool:
-            futures = [pool.submit(spice.run, text, work / label, "loop",
-                                   spice.Progress(f"loop {name} {label}", stops[label]))
-                       for label, text in texts.items()]
-            for future in futures:
-                future.result()
-        cpu = {label: spice.cpu_seconds(work / label, "loop") for label in texts}
+            futures = {label: pool.submit(loop.run_deck, text, work / label, "loop",
+                                          spice.Progress(f"loop {name} {label}", stops[label]))
+                       for label, text in texts.items()}
+            cpu = {label: future.result() for label, future in futures.items()}
         for label, seconds in cpu.items():
             (work / label / "cpu.txt").write_text(f"{seconds:.1f}\n")
     data = {label: loop.cut(spice.read_wrdata(work / label / "loop.dat"), stop) for label, stop in stops.items()}

@@ -188,9 +188,10 @@ def check_operating_point(path, vdd, margin=0.3):
         raise spice.SpiceError("operating point outside the rails: " + ", ".join(bad[:8]))
 
 
-def run_deck(text, work, name):
-    """Run one deck, and the ngspice CPU of that deck alone."""
-    spice.run(text, work, name)
+def run_deck(text, work, name, progress=None):
+    """Run one deck, and the ngspice CPU of that deck alone; progress, a spice.Progress, prints its
+    simulated time as it runs."""
+    spice.run(text, work, name, progress=progress)
     return spice.cpu_seconds(work, name)
 
 

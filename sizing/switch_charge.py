@@ -26,28 +26,10 @@ def device(kind, length, width, fingers, drain, gate, source):
             f"m={fingers}")
 
 
-def sweep_deck(header, kind, length, width, fingers):
+def gate_deck(header, kind, length, width, fingers):
+    # the gate swept for the drain current, then ramped for its charge
     source = NS if kind == "nfet" else PS
-    return f"""* switch gate sweep
-{header}
-vs s 0 {source}
-vd d 0 {DRAIN}
-vg g 0 0
-{device(kind, length, width, fingers, "d", "g", "s")}
-.control
-set wr_singlescale
-set wr_vecnames
-dc vg 0 1.8 0.005
-let id = abs(i(vd))
-wrdata sweep.txt id
-.endc
-.end
-"""
-
-
-def charge_deck(header, kind, length, width, fingers):
-    source = NS if kind == "nfet" else PS
-    return f"""* switch gate charge
+    return f"""* switch gate sweep and charge
 {header}
 vs s 0 {source}
 vd d 0 {DRAIN}
@@ -56,6 +38,9 @@ vg g 0 pwl(0 0 1n 1.8)
 .control
 set wr_singlescale
 set wr_vecnames
+dc vg 0 1.8 0.005
+let id = abs(i(vd))
+wrdata sweep.txt id
 tran 1p 1n
 let ig = i(vg)
 wrdata ramp.txt v(g) ig
@@ -93,8 +78,7 @@ def columns(path):
 
 
 def figures(header, kind, length, width, fingers, work):
-    spice.run(charge_deck(header, kind, length, width, fingers), work, "charge")
-    spice.run(sweep_deck(header, kind, length, width, fingers), work, "sweep")
+    spice.run(gate_deck(header, kind, length, width, fingers), work, "gate")
     spice.run(slope_deck(header, kind, length, width, fingers), work, "slope")
     gate, current = columns(work / "sweep.txt")
     source = NS if kind == "nfet" else PS

@@ -200,7 +200,7 @@ def test_each_deck_is_timed_alone(monkeypatch, tmp_path):
     # two decks side by side: each gets its own ngspice CPU, not the children's sum
     seconds = {"quiet": 1270.9, "vc1": 1291.9}
 
-    def fake_run(text, work, name):
+    def fake_run(text, work, name, progress=None):
         spice.RUNS.append((str(work), name, seconds[work.name]))
         spice.RUNS.append((str(tmp_path / "other"), name, 9999.0))
 
