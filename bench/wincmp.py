@@ -71,7 +71,17 @@ def main():
                   f"{k['vc1']['cycle_fc']:+.3f} fC peak {k['vc1']['peak_mv']:.2f} mV, vc2 eval "
                   f"{k['vc2']['eval_fc']:+.2f} fC cycle {k['vc2']['cycle_fc']:+.3f} fC peak "
                   f"{k['vc2']['peak_mv']:.2f} mV, power {k['power_uw']:.1f} uW")
+        if rep["powerup"]:
+            taps = rep["powerup"]
+            worst = max(taps, key=lambda tap: taps[tap]["time"])
+            print(f"ladder from a {wincmp.RAMP * 1e9:g} ns supply ramp: every tap within "
+                  f"{1e3 * wincmp.LADDER_TOLERANCE:g} mV of its settled value "
+                  f"{1e6 * taps[worst]['time']:.3f} us after the ramp ends (last {worst})")
+            for tap, f in taps.items():
+                print(f"  {tap} ({wincmp.TAPS[tap]}/18 of vdd, {wincmp.TAPS[tap] * vdd / 18:.4f} V): settled "
+                      f"{f['settled']:.4f} V at {1e6 * f['time']:.3f} us")
     print(f"wincmp: {checks - failures} passed, {failures} failed")
+    spice.print_run_time()
     return 1 if failures else 0
 
 

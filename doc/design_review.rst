@@ -849,3 +849,25 @@ then rewritten and read by one more reviewer (Y1 to Y5).
      - Both settings are run on the loop bench at each corner.
      - doc/notes/convergence.md: at ff_cold both settings move WN2 by 6.0% and agree with each other,
        so the 5 ps base is the outlier (signoff/pending).
+
+Review of the datasheet against a start from a supply ramp
+-----------------------------------------------------------
+
+The datasheet and README were read against the whole top on transistors started from a 20 ns supply
+ramp at ss_hot; that deck is not among the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - rst_n released 80 ns after the ramp: the unsettled ladder misleads the search, and lock never
+       rises.
+     - high
+     - The datasheet holds rst_n low 2 us after the supplies are in range.
+     - bench/wincmp.py --part powerup (1.61 us at ss_hot).

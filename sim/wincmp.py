@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from sim import spice
-from sim.measure import rising_edges
+from sim.measure import rising_edges, sample_at
 
 OUTPUTS = ("mhi", "mcen", "mlo", "v1hi", "v1lo", "v2hi", "v2lo")
 PERIOD = 16e-9  # clk_div at 500 MHz
@@ -238,12 +238,87 @@ def kickback(data, vdd):
     return out
 
 
-PARTS = ("sweeps", "cases", "kick")
+# POWER-UP OF THE REFERENCE LADDER
+# vdd ramps from 0 V in RAMP with no initial condition, and clk_div starts 10 ns after the ramp
+# ends, once the divider has a supply. Each tap is read at every clk rise, where the comparators
+# decide. The inputs sit at 0.88 V (scaled like the sweeps); they reach the ladder only through
+# the comparators' gates.
+RAMP = 20e-9
+POWERUP_STOP = 4e-6
+POWERUP_INPUT = 0.88
+TAPS = {"r04": 4, "r05": 5, "r11": 11, "r13": 13, "r14": 14}  # tap node: eighteenths of vdd
+LADDER_TOLERANCE = 0.01  # volts from the settled tap, five times the mcen threshold's offset at ss_hot
+LADDER_TAIL = 16  # last reads that give a tap's settled value
+
+
+def powerup_deck(corner):
+    scale = spice.corners()[corner]["vdd"] / 1.8
+    level = POWERUP_INPUT * scale
+    start = (RAMP + 10e-9) * 1e9
+    return f"""* wincmp ladder from a supply ramp {corner}
+{spice.corner_header(corner)}
+{(spice.ROOT / 'cells' / 'wincmp.spice').read_text()}
+{kit_cell('sky130_fd_sc_hd__inv_1')}
+
+* SUPPLY AND CLOCK
+vdd vdd 0 pwl(0 0 {RAMP * 1e9:g}n {{vdd}})
+vsrc src 0 pulse(0 {{vdd}} {start:g}n 100p 100p {PERIOD / 2 * 1e9 - 0.1:.3f}n {PERIOD * 1e9:.3f}n)
+rsrc src clk 50
+
+* DEVICE UNDER TEST AND CONTROLLER INPUTS
+xdut vc1 vc2 clk mhi mcen mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
+""" + "".join(f"xld{o} {o} 0 0 vdd vdd ld{o} sky130_fd_sc_hd__inv_1\n" for o in OUTPUTS) + f"""
+* FILTER NODES
+vvc1 s1 0 {level:.4f}
+vvc2 s2 0 {level:.4f}
+rvc1 s1 vc1 1k
+rvc2 s2 vc2 1k
+cvc1 vc1 0 {FILTER_CAP}
+cvc2 vc2 0 {FILTER_CAP}
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p {POWERUP_STOP * 1e9:g}n 0 100p
+wrdata powerup.dat v(vdd) v(clk) {' '.join(f'v(xdut.{tap})' for tap in TAPS)}
+.endc
+.end
+"""
+
+
+def ladder_settling(data, vdd, ramp=RAMP, tolerance=LADDER_TOLERANCE, tail=LADDER_TAIL):
+    """Settled value of each ladder tap and the time from the end of the supply ramp to the first
+    clk rise from which every later read of the tap lies within tolerance of it.
+
+    The settled value is the mean of the last `tail` reads. A tap that still moves by half the
+    tolerance over those reads, or that last lies outside the tolerance inside them, has not
+    settled before the run ends, and raises."""
+    t = data["time"]
+    edges = rising_edges(t, data["v(clk)"], vdd / 2)
+    if edges.size < 2 * tail:
+        raise ValueError(f"{edges.size} clk rises for a tail of {tail}")
+    result = {}
+    for tap in TAPS:
+        reads = sample_at(t, data[f"v(xdut.{tap})"], edges)
+        settled = float(reads[-tail:].mean())
+        if np.ptp(reads[-tail:]) > tolerance / 2:
+            raise ValueError(f"{tap}: moves by {1e3 * np.ptp(reads[-tail:]):.1f} mV over its last {tail} reads")
+        outside = np.flatnonzero(np.abs(reads - settled) > tolerance)
+        first = outside[-1] + 1 if outside.size else 0
+        if first >= edges.size - tail:
+            raise ValueError(f"{tap}: not settled before its last {tail} reads")
+        result[tap] = {"settled": settled, "time": float(edges[first] - ramp)}
+    return result
+
+
+PARTS = ("sweeps", "cases", "kick", "powerup")
 
 
 def run_corner(corner, work, parts=PARTS, sweeps=tuple(SWEEPS)):
     vdd = spice.corners()[corner]["vdd"]
-    report = {"sweeps": {}, "cases": [], "kick": {}}
+    report = {"sweeps": {}, "cases": [], "kick": {}, "powerup": {}}
     for name in (sweeps if "sweeps" in parts else ()):
         split, low, high = SWEEPS[name]
         spice.run(sweep_deck(corner, split, low, high), work / name, "sweep")
@@ -257,4 +332,8 @@ def run_corner(corner, work, parts=PARTS, sweeps=tuple(SWEEPS)):
         name = f"kick_{level}"
         spice.run(kick_deck(corner, level), work / name, "kick")
         report["kick"][level] = kickback(spice.read_wrdata(work / name / "kick.dat"), vdd)
+
+    if "powerup" in parts:
+        spice.run(powerup_deck(corner), work / "powerup", "powerup")
+        report["powerup"] = ladder_settling(spice.read_wrdata(work / "powerup" / "powerup.dat"), vdd)
     return report

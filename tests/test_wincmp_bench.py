@@ -141,3 +141,63 @@ def test_held_cases_out_of_order_fail():
 def test_short_cases_record_fails():
     with pytest.raises(ValueError):
         wincmp.case_results(cases_data(stop=600e-9), VDD)
+
+
+# LADDER FROM A SUPPLY RAMP
+
+def ladder_data(taus, vdd=1.71, stop=4e-6, start=30e-9, above=()):
+    """Taps that settle exponentially from 0 V after the ramp, each with its own time constant,
+    read by a clock from `start` on; a tap in `above` settles from above instead."""
+    t = np.arange(0, stop, 0.5e-9)
+    phase = np.mod(t - start, PERIOD)
+    data = {"time": t, "v(clk)": vdd * ((t >= start) & (phase < PERIOD / 2))}
+    for tap, fraction in wincmp.TAPS.items():
+        final = fraction * vdd / 18
+        tau = taus.get(tap, 50e-9)
+        shape = np.exp(-np.maximum(t - wincmp.RAMP, 0) / tau)
+        data[f"v(xdut.{tap})"] = final * (1 + shape) if tap in above else final * (1 - shape)
+    return data
+
+
+def test_ladder_settling_of_an_exponential():
+    # r11 at 1.045 V with tau 350 ns comes within 10 mV at 350 ns x ln(104.5) = 1.627 us
+    taps = wincmp.ladder_settling(ladder_data({"r11": 350e-9}), 1.71)
+    assert taps["r11"]["settled"] == pytest.approx(1.045, abs=1e-3)
+    assert taps["r11"]["time"] == pytest.approx(350e-9 * np.log(104.5), abs=PERIOD)
+    assert taps["r04"]["time"] < 0.4e-6
+
+
+def test_ladder_settling_from_above_counts_the_same():
+    below = wincmp.ladder_settling(ladder_data({"r13": 300e-9}), 1.71)
+    above = wincmp.ladder_settling(ladder_data({"r13": 300e-9}, above=("r13",)), 1.71)
+    assert above["r13"]["time"] == pytest.approx(below["r13"]["time"], abs=PERIOD)
+    assert above["r13"]["settled"] == pytest.approx(13 * 1.71 / 18, abs=1e-3)
+
+
+def test_ladder_settling_keeps_each_tap_apart_in_either_order():
+    a = wincmp.ladder_settling(ladder_data({"r05": 400e-9, "r14": 200e-9}), 1.71)
+    b = wincmp.ladder_settling(ladder_data({"r05": 200e-9, "r14": 400e-9}), 1.71)
+    # within 10 mV at tau x ln(final / 10 mV), with r05 at 0.475 V and r14 at 1.33 V
+    for taps, tau05, tau14 in ((a, 400e-9, 200e-9), (b, 200e-9, 400e-9)):
+        assert taps["r05"]["time"] == pytest.approx(tau05 * np.log(47.5), abs=PERIOD)
+        assert taps["r14"]["time"] == pytest.approx(tau14 * np.log(133), abs=PERIOD)
+
+
+def test_ladder_still_moving_at_the_end_fails():
+    with pytest.raises(ValueError, match="r11"):
+        wincmp.ladder_settling(ladder_data({"r11": 2e-6}), 1.71)
+
+
+def test_ladder_with_a_missing_tap_or_no_clock_fails():
+    data = ladder_data({})
+    del data["v(xdut.r13)"]
+    with pytest.raises(KeyError):
+        wincmp.ladder_settling(data, 1.71)
+    data = ladder_data({})
+    data["v(clk)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        wincmp.ladder_settling(data, 1.71)
+    data = ladder_data({})
+    data["v(xdut.r04)"][100] = np.nan
+    with pytest.raises(ValueError):
+        wincmp.ladder_settling(data, 1.71)

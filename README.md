@@ -7,8 +7,8 @@ controller. It runs from 1.8 V ±5% between -40 and 125 °C. The loop is a secon
 after "Low Jitter Butterworth Delay-Locked Loops" (Section II): the line is split into two halves of
 four cells, loop one aligns the line output with the reference and steers the first half through vc1,
 and loop two aligns the output with the inverted midpoint and steers the second half through vc2.
-With the node totals C1 = 2·C2 the loop has Q = 1/√2, so a line disturbance below the natural
-frequency is rejected at 40 dB per decade.
+With the node totals C1 = 2·C2 the loop has Q = 1/√2, so a disturbance of the second half below the
+natural frequency is rejected at 40 dB per decade, and one of the first half at 20 dB per decade.
 
 Every analog block is hand-written SPICE on the kit's transistors, resistors and MIM capacitors, one
 block a file in cells/. The delay line is drawn by a short gdstk script (layout/vcdl.py), checked in

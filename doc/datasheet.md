@@ -51,7 +51,7 @@ Random jitter is an estimate from .noise and is labelled so. All offsets are unt
 | clk_div | out | ref divided by 8, clocks the controller and the register port |
 | lock | out | lock flag |
 | out_of_band_low, out_of_band_high | out | clock below every band, clock above the band in use or above every band |
-| rst_n | in | reset, asserted low, released on clk_div |
+| rst_n | in | reset, asserted low, released on clk_div; held low for at least 2 us after vdd and vddl are within their range (Start-up and calibration) |
 | reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in, in, in, out | register port, synchronous to clk_div; reg_rdata follows reg_addr without a register |
 | vdd | supply | receiver, pumps, bias, comparators, divider, output buffer and the controller's buffers |
 | vddl | supply | the delay line and tapmatch alone |
@@ -84,6 +84,13 @@ these signals. The controller's outputs reach the analog blocks through kit buff
 
 ## Start-up and calibration
 
+rst_n must stay low for at least 2 us after vdd and vddl are within their range, while wincmp's
+reference ladder settles. From a 20 ns supply ramp every tap comes within 10 mV of its settled value
+1.61 us after the ramp ends at ss_hot and at the ss_cold crossing, 1.26 us at tt and 0.95 us at
+ff_cold (schematic, `python3 bench/wincmp.py --part powerup`). On an earlier release the search can
+end in a band that cannot reach one period, and lock then stays low with neither out-of-band flag
+raised.
+
 After reset the controller holds band 0 with both presets closed and both detectors disarmed, and
 drives wide high. lksamp samples ref at the midpoint's rising edge. A low sample means that even the
 shortest half is longer than ref's high time, so the clock lies above every band: out_of_band_high rises
@@ -96,10 +103,11 @@ lies past the window's long-delay edge (1.3 V at 1.8 V) or above the centring th
 Past the short-delay edge (0.5 V) after a step it keeps the band that left the mean nearer the centre.
 The search ends on the second read in a row that finds the mean inside the window and under the centring
 threshold, so a read taken while the loop still settles from a step cannot end it one band low. The band
-is then frozen, and the fine range absorbs supply and temperature drift.
+is then frozen. A later move of supply or temperature that takes vc1 or vc2 outside the lock range drops
+lock, and with auto-relock set the start-up runs again from band 0.
 
-Lock rises after 16 consecutive good lksamp samples, each in the lock window with vc1 and vc2 inside 0.4
-to 1.4 V. At lock wide falls and the pumps drop to their lock setting. Four consecutive bad samples drop
+Lock rises after 16 consecutive good lksamp samples, each in the lock window with vc1 and vc2 inside 4/18
+to 14/18 of vdd (0.4 to 1.4 V at 1.8 V). At lock wide falls and the pumps drop to their lock setting. Four consecutive bad samples drop
 lock, and with auto-relock set the start-up runs again from band 0 with wide high. A stopped clock trips
 clkmon, which resets the controller at once and drops lock. A band override still starts and locks in
 band 0 and then steps one band at a time towards the override value, so it can never lock the line at
@@ -339,7 +347,8 @@ doc/plots/lock_tt.png shows the step from the presets at tt in band 3, from CI's
 
 The whole start-up runs on transistors at 500 MHz (`make coldstart CORNER=X`, outside CI; tt and
 ss_hot on commit 55fce1b, the second-round pump, and ff_cold on commit 8194ad3, the first-round pump,
-not rerun): the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
+not rerun). The runs start with both supplies settled (the operating point), not from a supply ramp.
+They hold the extracted line, every other block as schematic, and the SystemVerilog controller of rtl/
 inside the ngspice deck through d_cosim with Icarus. The controller reads the transistors' own wincmp,
 lksamp and clkmon flags on the transistor clk_div and drives band, pre, arm and wide through kit
 buffers, so every decision comes from the transistors. The model runs beside it from the same fit.
@@ -414,6 +423,9 @@ sign-off run, on the committed fits of that commit, and are in the table of rows
 | Least overlap of adjacent bands | 37.3% | 22.9% | 47.1% | at least 10% |
 | clk_out duty cycle, nominal devices | 50.48% | 50.62% | 50.84% | 47 to 53% |
 | clk_out duty cycle, 20 mismatch samples | 47.52 to 52.04% | | | 47 to 53% |
+
+The range and overlap rows take the control range as 0.4 to 1.4 V, and the overlap as the delay span
+that two adjacent bands share over the wider band's span.
 
 Extracted line, tuning and duty benches of the sign-off run of commit e13cf5b; the band steps are those of the note on the delay cell with lvt NMOS. The line's own
 configuration (signoff/vcdl.toml) gives the same highest frequency on the line alone.
@@ -506,6 +518,7 @@ changed since.
 | pfd | charge gain through zero error with its pump | −0.239 fC/ps | −0.246 fC/ps | −0.229 fC/ps | bench/pfd.py |
 | wincmp | centring threshold (mcen) | 1.104 V | 1.047 V | 1.157 V | bench/wincmp.py |
 | wincmp | trip points mlo, mhi | 0.499, 1.303 V | 0.475, 1.236 V | 0.523, 1.368 V | bench/wincmp.py |
+| wincmp | ladder within 10 mV of its taps after a 20 ns supply ramp | 1.26 us | 1.61 us | 0.95 us | bench/wincmp.py --part powerup |
 | lksamp | early and late window edges | −71, +61 ps | −111, +71 ps | −44, +54 ps | bench/lksamp.py |
 | clkmon | trip after the last edge | 22.5 ns | 26.3 ns | 19.6 ns | bench/clkmon.py |
 

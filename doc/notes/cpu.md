@@ -48,6 +48,12 @@ The run before it, of commit 55fce1b, which failed only on a pending key run int
 
 The run is still over 45 minutes on a machine 1.6 times slower per core than this one (a kick deck took 902 s of CPU there against about 540 s here), which is why signoff/pending keeps its ci-time row.
 
+## Block benches outside CI
+
+- `python3 bench/wincmp.py --part powerup`, the reference ladder from a supply ramp: one deck a corner,
+  239 s (tt), 235 s (ss_hot), 414 s (ff_cold) and 342 s (ss_cold) of ngspice CPU, two decks side by
+  side on an 8-core Intel Xeon at 2.0 GHz (doc/notes/wincmp-ladder-power-up.md).
+
 ## How each figure is taken
 
 - **ngspice CPU of a deck.** sim.spice.run() takes the user and system time of the ngspice child from wait4 and appends it to the deck's log as `* ngspice CPU 12.34 s`. The script sums these lines over every deck (a NAME.sp with its NAME.log) in the run's folder and its subfolders. A deck without a log, or a log whose CPU line is missing, garbled or not the last line, stops the script. Where a bench prints its own table of deck CPU (model, rates, pump budget, rail rate), the logs must add up to at least its printed total, which catches a log overwritten by a later deck of the same name. In this run they agree to 0.05 s.
