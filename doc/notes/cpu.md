@@ -40,13 +40,21 @@ from doc/cpu_table.py on that run; the tables below keep the two earlier runs, w
 The run before it, of commit 55fce1b, which failed only on a pending key run into its reason, took
 17,207 s of CPU and 47.2 minutes beside three cold-start decks.
 
+## The run of the power-up part
+
+.ci/run ran once the same way on a clean clone of commit 9325155, whose benches in CI are those of
+commit a3e845c, on another machine (8 cores, Intel Xeon at 2.0 GHz) with nothing beside it, and exited
+0: 30,569 s of CPU and 72.2 minutes, the sirdll spec stage 3,677 s and its faults 587 s. That is 2.1
+times the CPU of the run of commit a3e845c, so this machine is the slowest recorded. doc/cpu_table.py
+was not run on it.
+
 ## What is left to take away
 
 - The pump with still switch nodes takes away most of the rail-rate bench: the cases from the supply and those that never reach 1.2 V run to the bound that a pump at the row's 0.4 share would need, which was 518, 646 and 474 s of its 650, 684 and 583 s at tt, ss_hot and ff_cold in the run before (1,638 s in all). It also takes the four dummy steps away (the dummy bench, 841 s, and 872 s of the old rates bench's 1,841 s).
 - The duty bench's 20 mismatch samples at tt take 1,258 to 1,381 s and cannot be cut without dropping samples.
 - ff_cold's kick rates are not converged at 5 ps (doc/notes/convergence.md). Moving ff_cold's three decks from the settled state to 2.5 ps would add about 850 s, at the 1.5 times a deck's CPU that the step-halved runs took.
 
-The run is still over 45 minutes on a machine 1.6 times slower per core than this one (a kick deck took 902 s of CPU there against about 540 s here), which is why signoff/pending keeps its ci-time row.
+The run is still over 45 minutes on a machine 1.6 times slower per core than the AMD EPYC (a kick deck took 902 s of CPU there against about 540 s on the EPYC), and took 72.2 minutes on the Intel Xeon above, which is why signoff/pending keeps its ci-time row.
 
 ## Block benches outside CI
 
