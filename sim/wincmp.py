@@ -78,15 +78,17 @@ def kit_cell(name):
     return text[start:text.index(".ends", start) + 5]
 
 
-def common(corner, title):
+def common(corner, title, supply="{vdd}", clock_at=10e-9):
+    """Header, cell, supply, clk_div from clock_at on and the comparator with its loads. supply is
+    the vdd source's value, DC at the corner's vdd unless given."""
     return f"""* {title}
 {spice.corner_header(corner)}
 {(spice.ROOT / 'cells' / 'wincmp.spice').read_text()}
 {kit_cell('sky130_fd_sc_hd__inv_1')}
 
 * SUPPLY AND CLOCK
-vdd vdd 0 {{vdd}}
-vsrc src 0 pulse(0 {{vdd}} 10n 100p 100p {PERIOD / 2 * 1e9 - 0.1:.3f}n {PERIOD * 1e9:.3f}n)
+vdd vdd 0 {supply}
+vsrc src 0 pulse(0 {{vdd}} {clock_at * 1e9:g}n 100p 100p {PERIOD / 2 * 1e9 - 0.1:.3f}n {PERIOD * 1e9:.3f}n)
 rsrc src clk 50
 
 * DEVICE UNDER TEST AND CONTROLLER INPUTS
@@ -254,20 +256,8 @@ LADDER_TAIL = 16  # last reads that give a tap's settled value
 def powerup_deck(corner):
     scale = spice.corners()[corner]["vdd"] / 1.8
     level = POWERUP_INPUT * scale
-    start = (RAMP + 10e-9) * 1e9
-    return f"""* wincmp ladder from a supply ramp {corner}
-{spice.corner_header(corner)}
-{(spice.ROOT / 'cells' / 'wincmp.spice').read_text()}
-{kit_cell('sky130_fd_sc_hd__inv_1')}
-
-* SUPPLY AND CLOCK
-vdd vdd 0 pwl(0 0 {RAMP * 1e9:g}n {{vdd}})
-vsrc src 0 pulse(0 {{vdd}} {start:g}n 100p 100p {PERIOD / 2 * 1e9 - 0.1:.3f}n {PERIOD * 1e9:.3f}n)
-rsrc src clk 50
-
-* DEVICE UNDER TEST AND CONTROLLER INPUTS
-xdut vc1 vc2 clk mhi mcen mlo v1hi v1lo v2hi v2lo vdd 0 wincmp
-""" + "".join(f"xld{o} {o} 0 0 vdd vdd ld{o} sky130_fd_sc_hd__inv_1\n" for o in OUTPUTS) + f"""
+    supply = f"pwl(0 0 {RAMP * 1e9:g}n {{vdd}})"
+    return common(corner, f"wincmp ladder from a supply ramp {corner}", supply, RAMP + 10e-9) + f"""
 * FILTER NODES
 vvc1 s1 0 {level:.4f}
 vvc2 s2 0 {level:.4f}
