@@ -2,14 +2,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/sirdll.sim.loop/spec/loop/tt
 
-.PHONY: setup layout extract lock test pytest signoff sizing tuning duty fits logic crossings plots ripple-plot noise-plot results clean
+.PHONY: setup layout implant extract lock test pytest signoff sizing tuning duty fits logic crossings plots ripple-plot noise-plot results clean
 
-# Python packages that the project imports. Debian's ngspice or Icarus is installed only where that
-# tool is not on the PATH, because the machine's own builds come first.
-PACKAGES := numpy scipy matplotlib pytest cocotb gdstk
+# Python packages that the project imports. Debian's ngspice, Icarus or patch (which the implant
+# check's test applies its planted bug with) is installed only where that tool is not on the PATH,
+# because the machine's own builds come first.
+PACKAGES := numpy scipy matplotlib pytest cocotb gdstk klayout
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
-	@for tool in ngspice iverilog; do \
+	@for tool in ngspice iverilog patch; do \
 		command -v $$tool >/dev/null || { apt-get update -qq && apt-get install -y -qq $$tool >/dev/null; } || exit 1; \
 	done
 
@@ -19,6 +20,11 @@ layout: build/layout/vcdl.gds
 build/layout/vcdl.gds: layout/vcdl.py
 	mkdir -p build/layout
 	$(PYTHON) layout/vcdl.py $@
+
+# The implant enclosure of the drawn line's diffusion and taps (nsd.5a, psd.5a), which neither
+# Magic's rules nor the kit's KLayout deck reports; pytest runs the same check on a fresh drawing
+implant: build/layout/vcdl.gds
+	$(PYTHON) drc/implant.py $< vcdl
 
 # The extracted line that every bench simulates: Magic's, with the varactor wells' sidewall junctions
 EXTRACTED := build/layout/vcdl.extracted.spice

@@ -90,6 +90,9 @@ VDDL_RAIL = (3.46, 3.95)
 VSS_RAIL = (-2.27, -1.78)
 WELL_TOP = 4.09
 LVTN_ROW = (N_DIFF[0] - 0.18, N_DIFF[1] + 0.18)  # lvtn around the NMOS gates
+IMPLANT_END = 0.125  # nsd.5a, psd.5a: implant past the end of a tap strip
+NTAP_NSDM = (P_DIFF[1] + 0.135, NTAP[1] + 0.125)  # nsdm row of the n-tap strip
+PTAP_PSDM = (PTAP[0] - 0.125, N_DIFF[0] - 0.135)  # psdm row of the p-tap strip
 
 # HALF ROWS (u measured away from the core)
 VC_RAIL = (0.73, 1.03)
@@ -97,6 +100,7 @@ VAR_DIFF = (1.48, 2.92)
 VARACTOR_L = 3.8
 VAR_WELL = (1.3, 3.1)
 SW_TAP = (3.45, 3.86)
+SW_TAP_PSDM = (VAR_DIFF[1] + 0.125, 3.995)  # psdm row of the switch row's p-tap strip
 SW_VSS = (3.415, 3.895)
 SW_DIFF = (4.13, 4.86)
 SW_GATE = (4.42, 4.57)
@@ -124,9 +128,9 @@ def draw_core(cell):
     # RAILS, TAPS, WELL AND IMPLANTS
     core.box(NWELL, 0, P_DIFF[0] - 0.18, PITCH, WELL_TOP)
     core.box(PSDM, 0, P_DIFF[0] - 0.125, PITCH, P_DIFF[1] + 0.135)
-    core.box(NSDM, 0, P_DIFF[1] + 0.135, PITCH, NTAP[1] + 0.125)
+    core.box(NSDM, 0, NTAP_NSDM[0], PITCH, NTAP_NSDM[1])
     core.box(NSDM, 0, N_DIFF[0] - 0.135, PITCH, N_DIFF[1] + 0.125)
-    core.box(PSDM, 0, PTAP[0] - 0.125, PITCH, N_DIFF[0] - 0.135)
+    core.box(PSDM, 0, PTAP_PSDM[0], PITCH, PTAP_PSDM[1])
     core.box(LVTN, 0, LVTN_ROW[0], PITCH, LVTN_ROW[1])
     for tap, rail in ((NTAP, VDDL_RAIL), (PTAP, VSS_RAIL)):
         core.box(TAP, 0, tap[0], PITCH, tap[1])
@@ -261,8 +265,8 @@ def draw_half(cell, base, sign, node, tap_left, core_end):
     half.box(MET1, 0.2, VC_RAIL[0], PITCH - 0.2, VC_RAIL[1])
 
     # SWITCH ROW: tap and vss strap, three switches, band rails
-    half.box(PSDM, 0, VAR_DIFF[1] + 0.125, PITCH, 3.995)
-    half.box(NSDM, 0, 3.995, PITCH, SW_DIFF[1] + 0.135)
+    half.box(PSDM, 0, SW_TAP_PSDM[0], PITCH, SW_TAP_PSDM[1])
+    half.box(NSDM, 0, SW_TAP_PSDM[1], PITCH, SW_DIFF[1] + 0.135)
     half.box(TAP, 0, SW_TAP[0], PITCH, SW_TAP[1])
     half.box(LI, 0, SW_TAP[0], PITCH, SW_TAP[1])
     half.cuts(LICON, 0.17, 0.17, 0.1, SW_TAP[0], PITCH - 0.1, SW_TAP[1])
@@ -352,6 +356,13 @@ def draw_line(library, dcell):
     # WELL END: the vddl tap strip runs to both ends of the line
     line.box(NWELL, -0.2, P_DIFF[0] - 0.18, 0, WELL_TOP)
     line.box(NWELL, end, P_DIFF[0] - 0.18, end + 0.2, WELL_TOP)
+
+    # IMPLANT ENDS: the implant rows of the tap strips go on past both ends of the line
+    for x0, x1 in ((-IMPLANT_END, 0), (end, end + IMPLANT_END)):
+        line.box(NSDM, x0, NTAP_NSDM[0], x1, NTAP_NSDM[1])
+        line.box(PSDM, x0, PTAP_PSDM[0], x1, PTAP_PSDM[1])
+        for half in halves:
+            half.box(PSDM, x0, SW_TAP_PSDM[0], x1, SW_TAP_PSDM[1])
 
     # SIGNAL PORTS AND SUPPLY
     line.pin(MET2, "in", -0.4, -0.07, 0.3, 0.07)

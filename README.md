@@ -155,8 +155,9 @@ fresh clone. The other targets are:
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the Python packages that the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk) with pip, and Debian's ngspice or Icarus Verilog (apt-get, as root) only where that tool is not on the PATH; it takes a few seconds when everything is already there |
+| `make setup` | installs the Python packages that the project imports (numpy, scipy, matplotlib, pytest, cocotb, gdstk, klayout) with pip, and Debian's ngspice, Icarus Verilog or patch (apt-get, as root) only where that tool is not on the PATH; it takes a few seconds when everything is already there |
 | `make layout` | draws the delay line into build/layout/vcdl.gds |
+| `make implant` | checks the implant enclosure of the drawn line's diffusion and taps, nsd.5a and psd.5a (drc/implant.py with KLayout's Python module), which neither Magic's rules nor the kit's KLayout deck reports; pytest runs the same check on a fresh drawing |
 | `make extract` | extracts the drawn line with Magic and adds the varactor wells' sidewall junctions (build/layout/vcdl.extracted.spice), the netlist that every bench of the line simulates |
 | `make layout-plot` | writes doc/plots/vcdl_layout.png from the built GDS |
 | `make fits` | fits the phase model at tt_cold, tt, ss_hot and ff_cold and writes model/fits/, which the logic bench closes around and the loop, model, dummy and ripple benches read (each refuses a fit older than the cells, top or layout; a change to the fit's own decks needs this run by hand) |
@@ -170,7 +171,7 @@ fresh clone. The other targets are:
 | `make noise-step CORNER=tt` | the random-jitter estimate at the model bench's kick step and at half of it, side by side |
 
 `bash .ci/run` is what CI runs on a clean clone. It gives pip and matplotlib a writable home, runs
-`make setup`, checks that ngspice, iverilog, signoff and make are on the PATH and runs `make test`.
+`make setup`, checks that ngspice, iverilog, patch, signoff and make are on the PATH and runs `make test`.
 
 ## Sign-off
 
@@ -179,11 +180,13 @@ the project's benches at the typical, slow-hot and fast-cold corners (and, where
 crossings of temperature and supply) and holds every figure to the specification's limits
 (signoff/sirdll.limits.toml and, for the drawn line alone, signoff/vcdl.limits.toml, locked copies that
 are never edited). signoff/vcdl.toml also runs Magic's and KLayout's DRC, the netgen LVS and the
-extraction of the line. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every item that failed is on the pending list, signoff/pending,
-which also names each part of the specification that is not built yet. The locked files of the
-third-order variant and of the pump, detector and tap matching blocks are copied into signoff/ as well,
-and no configuration includes them yet, so they judge nothing.
+extraction of the line. The implant enclosure rules nsd.5a and psd.5a are in neither DRC, so the
+project's own check, drc/implant.py, runs them on the drawn line under pytest. The last line that
+`signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every item that failed is on the pending list, signoff/pending, which also names each part of the
+specification that is not built yet. The locked files of the third-order variant and of the pump,
+detector and tap matching blocks are copied into signoff/ as well, and no configuration includes them
+yet, so they judge nothing.
 
 ## Repository
 
@@ -192,6 +195,7 @@ and no configuration includes them yet, so they judge nothing.
 | cells/ | one block a file, hand-written SPICE with the reason for each size beside the device; vcdl.spice is the drawn line's schematic, eight delay cells |
 | top/ | the analog top (sirdll.spice), instances and filter units only |
 | layout/ | the gdstk script of the delay line and the repair of Magic's extraction |
+| drc/ | the implant enclosure check of the drawn line (nsd.5a, psd.5a), which the kit's DRC decks leave out |
 | bench/ | benches: ngspice decks and the command benches run by signoff; bench/behavioural/ holds the stand-ins |
 | sim/ | Python shared by the benches: ngspice runs, netlist assembly, measurement code, the closed-loop deck and the start-up's band (closedloop.py) and each block's decks and measures; no bench loads another |
 | model/ | the edge-by-edge phase model, its fit benches, the random-jitter estimate and the committed fits |

@@ -464,7 +464,10 @@ The delay line is the one drawn block. layout/vcdl.py draws the delay cell once 
 times at a 13.6 um pitch, with the control rail broken between cells 4 and 5 and the midpoint brought
 out. The NMOS row sits under an lvtn layer for the nfet_01v8_lvt devices. Magic's full DRC and the
 kit's KLayout deck find no violation and netgen matches 208 devices and 10 ports (the note on the drawn
-delay line, `signoff run signoff/vcdl.toml --only drc,lvs`).
+delay line, `signoff run signoff/vcdl.toml --only drc,lvs`). The implant enclosure rules nsd.5a and
+psd.5a (0.125 um of nsdm or psdm around diffusion and tap), which neither of those decks holds, find no
+violation either (`make implant`, drc/implant.py with KLayout's Python module); the implant rows of
+the tap strips go on 0.125 um past both ends of the line.
 
 | Figure | Value |
 |---|---|

@@ -1,6 +1,6 @@
 # Drawn delay line
 
-The line of cells/vcdl.spice is drawn by layout/vcdl.py (`make layout`, into build/layout/vcdl.gds). The delay cell is drawn once as the cell dcell and placed eight times in the top cell vcdl at a pitch of 13.6 um, input on the left. The top cell adds only the line's own wiring: the control rail bridges, the spines at the two ends that join the rails of the two halves, the end of the vddl well and the port shapes.
+The line of cells/vcdl.spice is drawn by layout/vcdl.py (`make layout`, into build/layout/vcdl.gds). The delay cell is drawn once as the cell dcell and placed eight times in the top cell vcdl at a pitch of 13.6 um, input on the left. The top cell adds only the line's own wiring: the control rail bridges, the spines at the two ends that join the rails of the two halves, the end of the vddl well, the ends of the tap strips' implant rows and the port shapes.
 
 | Figure | Value |
 |---|---|
@@ -58,7 +58,7 @@ All ten ports are labelled on the pin datatype of their metal in the top cell: i
 
 ## Checks and extracted loads
 
-`signoff run signoff/vcdl.toml --only drc,lvs` passes. DRC finds no violation in Magic's full sky130 rules or in the kit's KLayout deck (antenna and density rules are not run). LVS matches 208 devices and 10 ports. Magic extracts every finger as its own transistor, with half of the shared drain on each (0.152 um² for an NMOS finger), and netgen merges the two fingers into the schematic's single device before it compares the width.
+`signoff run signoff/vcdl.toml --only drc,lvs` passes. DRC finds no violation in Magic's full sky130 rules or in the kit's KLayout deck (antenna and density rules are not run). Neither holds the implant enclosure rules nsd.5a and psd.5a (0.125 um of nsdm or psdm around diffusion and tap, 0 um at a butted junction), so drc/implant.py checks them with KLayout's Python module (`make implant`, and pytest on a fresh drawing) and finds no violation. LVS matches 208 devices and 10 ports. Magic extracts every finger as its own transistor, with half of the shared drain on each (0.152 um² for an NMOS finger), and netgen merges the two fingers into the schematic's single device before it compares the width.
 
 The loads below are read from build/magic/vcdl.spice (`signoff extract signoff/vcdl.toml vcdl -D extracted= --to build/magic`, Magic with coupling capacitance and no wire resistance). The values are for cells two to seven. Cell one's x carries 7.54 fF. The line's out carries 6.59 fF, as no next cell hangs on it.
 
